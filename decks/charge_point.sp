@@ -1,0 +1,7 @@
+* point ${ID}: ${ARC} input ${EDGE}, slew ${SLEW} ps, four inv_1 loads
+echo "kwbegin ${ID}"
+${DRIVES}
+destroy all
+tran ${STEP} ${STOP} 0 ${STEP}
+meas tran kw_q integ i(vin_${INPUT}) from=${T_START} to=${T_END}
+echo "kwcharge ${ID} $&kw_q"

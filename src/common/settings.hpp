@@ -1,0 +1,42 @@
+// ----------------------------------------------------------------------
+// settings.hpp    Command-line settings shared by every stage
+// ----------------------------------------------------------------------
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace kw {
+
+struct Settings {
+    std::string kit = "sky130A";
+    std::string condition = "tt";
+    std::vector<std::string> cells;
+    int jobs = 0;                                  // 0: one worker per core
+    std::string command = "ngspice -b {deck}";
+    std::string catalogue = "cells/catalogue.toml";
+    std::string conditions = "cells/conditions.toml";
+    std::string templates = "decks";
+    std::string build = "build";
+    std::string reports = "reports";
+
+    std::string deck_folder(const std::string &cell) const { return build + "/decks/" + condition + "/" + cell; }
+    std::string points_file(const std::string &cell) const { return build + "/points/" + condition + "/" + cell + ".json"; }
+    std::string params_file(const std::string &cell) const { return build + "/params/" + condition + "/" + cell + ".json"; }
+    std::string cell_lib(const std::string &cell) const { return build + "/lib/" + condition + "/" + cell + ".lib"; }
+    std::string library() const { return build + "/lib/kornerwatch_" + condition + ".lib"; }
+};
+
+// stages, one command each
+int run_catalogue(const Settings &settings);
+int run_bench(const Settings &settings);
+int run_decks(const Settings &settings);
+int run_measure(const Settings &settings);
+int run_fit(const Settings &settings);
+int run_effort(const Settings &settings);
+int run_liberty(const Settings &settings);
+int run_head(const Settings &settings);
+int run_unseen(const Settings &settings);
+int run_cost(const Settings &settings, int points_per_corner);
+
+}  // namespace kw

@@ -1,0 +1,51 @@
+// ----------------------------------------------------------------------
+// params.hpp    Fitted parameters of a cell as JSON
+// ----------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "catalogue/catalogue.hpp"
+#include "common/project.hpp"
+#include "fit/model.hpp"
+
+namespace kw {
+
+Json model_json(const EdgeModel &model);
+EdgeModel model_from_json(const Json &json, const std::string &source);
+
+// one fitted state-edge, keyed by its Liberty (output) edge
+struct FittedEdge {
+    Arc arc;
+    bool output_rise = false;
+    bool input_rise = false;
+    EdgeModel model;
+};
+
+struct FittedCell {
+    std::string cell;
+    std::vector<FittedEdge> edges;
+    std::map<std::string, std::pair<double, double>> pins;   // pin: rise and fall capacitance, fF
+};
+
+FittedCell read_params(const std::string &path);
+
+// logical-effort numbers of the reference inverter
+struct Reference {
+    double tau_ps = 0;
+    double p_inv = 0;
+};
+
+// tau is the mean of Cin S over inv_1's two edges and p_inv the mean of D0 / tau, where
+// Cin is the capacitance of the input edge that drives each output edge
+Reference reference_numbers(const FittedCell &inverter);
+
+// g = Cin S / tau and p = D0 / tau of one edge
+std::pair<double, double> effort_numbers(const FittedEdge &edge, const FittedCell &cell, const Reference &reference);
+
+// capacitance of the input edge that drives an edge, fF
+double driving_capacitance(const FittedEdge &edge, const FittedCell &cell);
+
+}  // namespace kw

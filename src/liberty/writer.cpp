@@ -1,0 +1,171 @@
+// ----------------------------------------------------------------------
+// writer.cpp    Liberty evaluated from the fitted models
+// ----------------------------------------------------------------------
+#include "liberty/writer.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+
+#include "common/error.hpp"
+#include "liberty/table.hpp"
+
+namespace kw {
+
+namespace {
+
+std::string number(double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.7g", value);
+    return text;
+}
+
+std::string list(const std::vector<double> &values) {
+    std::string out;
+    for (size_t i = 0; i < values.size(); ++i) out += (i ? ", " : "") + number(values[i]);
+    return out;
+}
+
+std::string table_text(const std::string &kind, const Surface &surface, const std::vector<double> &index_1,
+                       const std::vector<double> &index_2, const std::string &indent, const std::string &where) {
+    std::ostringstream out;
+    out << indent << kind << " (kw_table) {\n";
+    out << indent << "  index_1 (\"" << list(index_1) << "\");\n";
+    out << indent << "  index_2 (\"" << list(index_2) << "\");\n";
+    out << indent << "  values ( \\\n";
+    for (size_t i = 0; i < index_1.size(); ++i) {
+        std::vector<double> row;
+        for (double load : index_2) {
+            double value = surface(index_1[i], load);
+            if (!std::isfinite(value))
+                throw Error(where + " " + kind + ": model gives no finite value at slew " + number(index_1[i]) +
+                            " ns, load " + number(load) + " pF");
+            row.push_back(value);
+        }
+        out << indent << "    \"" << list(row) << "\"" << (i + 1 < index_1.size() ? ", \\\n" : " \\\n");
+    }
+    out << indent << "  );\n";
+    out << indent << "}\n";
+    return out.str();
+}
+
+}  // namespace
+
+std::string cell_liberty(const CellView &cell, const Grid &grid, const LibHeader &header, WriteReport &report) {
+    std::ostringstream out;
+    out << "  cell (\"" << cell.name << "\") {\n";
+    out << "    area : " << number(cell.area) << ";\n";
+
+    // supply pins
+    const char *supplies[][3] = {{"VGND", "primary_ground", "VNB"},
+                                 {"VNB", "pwell", ""},
+                                 {"VPB", "nwell", ""},
+                                 {"VPWR", "primary_power", "VPB"}};
+    for (auto &supply : supplies) {
+        out << "    pg_pin (\"" << supply[0] << "\") {\n";
+        out << "      pg_type : \"" << supply[1] << "\";\n";
+        out << "      voltage_name : \"" << supply[0] << "\";\n";
+        if (*supply[2]) out << "      related_bias_pin : \"" << supply[2] << "\";\n";
+        else out << "      physical_connection : \"device_layer\";\n";
+        out << "    }\n";
+    }
+
+    for (const auto &pin : cell.inputs) {
+        out << "    pin (\"" << pin.name << "\") {\n";
+        out << "      direction : \"input\";\n";
+        out << "      capacitance : " << number(std::max(pin.rise_capacitance, pin.fall_capacitance)) << ";\n";
+        out << "      rise_capacitance : " << number(pin.rise_capacitance) << ";\n";
+        out << "      fall_capacitance : " << number(pin.fall_capacitance) << ";\n";
+        out << "      max_transition : " << number(header.default_max_transition) << ";\n";
+        out << "      related_ground_pin : \"VGND\";\n";
+        out << "      related_power_pin : \"VPWR\";\n";
+        out << "    }\n";
+    }
+
+    for (const auto &pin : cell.outputs) {
+        out << "    pin (\"" << pin.name << "\") {\n";
+        out << "      direction : \"output\";\n";
+        out << "      function : \"" << pin.function << "\";\n";
+        out << "      max_capacitance : " << number(pin.max_capacitance) << ";\n";
+        out << "      max_transition : " << number(header.default_max_transition) << ";\n";
+        out << "      related_ground_pin : \"VGND\";\n";
+        out << "      related_power_pin : \"VPWR\";\n";
+        for (const auto &group : pin.timing) {
+            const std::string where = cell.name + " " + group.related + " to " + pin.name +
+                                      (group.when.empty() ? "" : " when " + group.when);
+            auto refined = refine_grid({group.cell_rise, group.cell_fall, group.rise_transition, group.fall_transition},
+                                       grid.slew, grid.load, insert_rel, insert_abs_ns, insert_max);
+            report.inserted_slew = std::max(report.inserted_slew, refined.inserted_1);
+            report.inserted_load = std::max(report.inserted_load, refined.inserted_2);
+
+            out << "      timing () {\n";
+            out << "        related_pin : \"" << group.related << "\";\n";
+            out << "        timing_sense : \"" << group.sense << "\";\n";
+            out << "        timing_type : \"combinational\";\n";
+            if (!group.when.empty()) {
+                out << "        when : \"" << group.when << "\";\n";
+                out << "        sdf_cond : \"" << group.when << "\";\n";
+            }
+            const std::string indent = "        ";
+            out << table_text("cell_rise", group.cell_rise, refined.index_1, refined.index_2, indent, where);
+            out << table_text("cell_fall", group.cell_fall, refined.index_1, refined.index_2, indent, where);
+            out << table_text("rise_transition", group.rise_transition, refined.index_1, refined.index_2, indent, where);
+            out << table_text("fall_transition", group.fall_transition, refined.index_1, refined.index_2, indent, where);
+            out << "      }\n";
+            report.tables += 4;
+        }
+        out << "    }\n";
+    }
+    out << "  }\n";
+    return out.str();
+}
+
+std::string library_head(const std::string &library_name, const LibHeader &header, const LibraryCondition &condition) {
+    std::ostringstream out;
+    out << "library (\"" << library_name << "\") {\n";
+    out << "  technology (\"cmos\");\n";
+    out << "  delay_model : \"table_lookup\";\n";
+    out << "  time_unit : \"" << header.time_unit << "\";\n";
+    out << "  voltage_unit : \"" << header.voltage_unit << "\";\n";
+    out << "  current_unit : \"" << header.current_unit << "\";\n";
+    out << "  leakage_power_unit : \"" << header.leakage_power_unit << "\";\n";
+    out << "  pulling_resistance_unit : \"" << header.pulling_resistance_unit << "\";\n";
+    out << "  capacitive_load_unit (" << number(header.capacitive_load_unit) << ", \"" << header.capacitive_load_name
+        << "\");\n";
+    out << "  input_threshold_pct_rise : " << number(header.input_threshold_rise) << ";\n";
+    out << "  input_threshold_pct_fall : " << number(header.input_threshold_fall) << ";\n";
+    out << "  output_threshold_pct_rise : " << number(header.output_threshold_rise) << ";\n";
+    out << "  output_threshold_pct_fall : " << number(header.output_threshold_fall) << ";\n";
+    out << "  slew_lower_threshold_pct_rise : " << number(header.slew_lower_rise) << ";\n";
+    out << "  slew_lower_threshold_pct_fall : " << number(header.slew_lower_fall) << ";\n";
+    out << "  slew_upper_threshold_pct_rise : " << number(header.slew_upper_rise) << ";\n";
+    out << "  slew_upper_threshold_pct_fall : " << number(header.slew_upper_fall) << ";\n";
+    out << "  slew_derate_from_library : " << number(header.slew_derate) << ";\n";
+    out << "  default_max_transition : " << number(header.default_max_transition) << ";\n";
+    out << "  default_input_pin_cap : 0;\n";
+    out << "  default_output_pin_cap : 0;\n";
+    out << "  default_inout_pin_cap : 0;\n";
+    out << "  default_fanout_load : 1;\n";
+    out << "  default_cell_leakage_power : 0;\n";
+    out << "  default_leakage_power_density : 0;\n";
+    out << "  nom_process : " << number(condition.process) << ";\n";
+    out << "  nom_voltage : " << number(condition.voltage) << ";\n";
+    out << "  nom_temperature : " << number(condition.temperature) << ";\n";
+    out << "  operating_conditions (\"" << condition.name << "\") {\n";
+    out << "    process : " << number(condition.process) << ";\n";
+    out << "    voltage : " << number(condition.voltage) << ";\n";
+    out << "    temperature : " << number(condition.temperature) << ";\n";
+    out << "  }\n";
+    out << "  default_operating_conditions : \"" << condition.name << "\";\n";
+    out << "  voltage_map (\"VPWR\", " << number(condition.voltage) << ");\n";
+    out << "  voltage_map (\"VPB\", " << number(condition.voltage) << ");\n";
+    out << "  voltage_map (\"VGND\", 0);\n";
+    out << "  voltage_map (\"VNB\", 0);\n";
+    out << "  lu_table_template (\"kw_table\") {\n";
+    out << "    variable_1 : \"input_net_transition\";\n";
+    out << "    variable_2 : \"total_output_net_capacitance\";\n";
+    out << "  }\n";
+    return out.str();
+}
+
+}  // namespace kw

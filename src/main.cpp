@@ -1,0 +1,69 @@
+// ----------------------------------------------------------------------
+// main.cpp    kornerwatch command line, one subcommand a stage
+// ----------------------------------------------------------------------
+#include <cstdio>
+#include <cstdlib>
+#include <functional>
+#include <map>
+
+#include <CLI/CLI.hpp>
+
+#include "common/error.hpp"
+#include "common/settings.hpp"
+
+int main(int argc, char **argv) {
+    kw::Settings settings;
+    int cost_points = 4;
+
+    CLI::App app{"kornerwatch: logical-effort fits of sky130_fd_sc_hd cells, Liberty and drift"};
+    app.require_subcommand(1);
+
+    auto common = [&](CLI::App *command, bool with_cells) {
+        command->add_option("--kit", settings.kit, "process kit under $PDK_ROOT")->capture_default_str();
+        command->add_option("--condition", settings.condition, "operating condition")->capture_default_str();
+        if (with_cells) command->add_option("--cell", settings.cells, "cell of the catalogue (repeatable)")->required();
+    };
+
+    std::map<CLI::App *, std::function<int()>> actions;
+    auto add = [&](const char *name, const char *about, bool with_cells, std::function<int()> action) {
+        CLI::App *command = app.add_subcommand(name, about);
+        common(command, with_cells);
+        actions[command] = action;
+        return command;
+    };
+
+    add("catalogue", "print the arcs and state counts of the catalogue", false,
+        [&] { return kw::run_catalogue(settings); });
+    add("bench", "write the decks and point plan of each cell", true, [&] { return kw::run_bench(settings); });
+    auto run = add("run", "run the decks of each cell through the cache", true, [&] { return kw::run_decks(settings); });
+    run->add_option("-j,--jobs", settings.jobs, "workers (0: one per core)")->capture_default_str();
+    run->add_option("--command", settings.command, "run command; {deck} is the deck")->capture_default_str();
+    add("measure", "read the points of each cell from its ngspice output", true,
+        [&] { return kw::run_measure(settings); });
+    add("fit", "fit the model of every state-edge", true, [&] { return kw::run_fit(settings); });
+    add("effort", "derive tau, p_inv, g and p, and check tau against a hand line", true,
+        [&] { return kw::run_effort(settings); });
+    add("liberty", "write the Liberty of each cell", true, [&] { return kw::run_liberty(settings); });
+    add("head", "write the library head of the condition", false, [&] { return kw::run_head(settings); });
+    add("unseen", "judge the models and the written tables at unseen points", true,
+        [&] { return kw::run_unseen(settings); });
+    auto cost = add("cost", "time a point of each cell at the corners of its grid", true,
+                    [&] { return kw::run_cost(settings, cost_points); });
+    cost->add_option("--points", cost_points, "points timed at each corner")->capture_default_str();
+
+    CLI11_PARSE(app, argc, argv);
+
+    // every ngspice run keeps to one thread
+    setenv("OMP_NUM_THREADS", "1", 1);
+
+    try {
+        for (auto *command : app.get_subcommands()) return actions.at(command)();
+    } catch (const kw::Error &error) {
+        std::fprintf(stderr, "kornerwatch: %s\n", error.what());
+        return 2;
+    } catch (const std::exception &error) {
+        std::fprintf(stderr, "kornerwatch: unexpected failure: %s\n", error.what());
+        return 2;
+    }
+    return 2;
+}

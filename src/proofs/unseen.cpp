@@ -1,0 +1,174 @@
+// ----------------------------------------------------------------------
+// unseen.cpp    Model and written tables against unseen points
+// ----------------------------------------------------------------------
+#include "proofs/unseen.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <map>
+#include <tuple>
+
+#include "catalogue/catalogue.hpp"
+#include "common/error.hpp"
+#include "common/project.hpp"
+#include "fit/params.hpp"
+#include "liberty/kitlib.hpp"
+#include "liberty/units.hpp"
+#include "proofs/report.hpp"
+#include "spice/points.hpp"
+
+namespace kw {
+
+void Worst::take(double ratio, const std::string &where) {
+    if (!std::isfinite(ratio)) throw Error(where + ": error is not finite");
+    if (count == 0 || ratio > value) {
+        value = ratio;
+        at = where;
+    }
+    ++count;
+}
+
+double error_ratio(double predicted_ps, double simulated_ps) {
+    return std::fabs(predicted_ps - simulated_ps) / bound_ps(simulated_ps);
+}
+
+namespace {
+
+std::string edge_name(bool rise) { return rise ? "rise" : "fall"; }
+
+std::string point_label(double slew, double load) {
+    char text[64];
+    std::snprintf(text, sizeof text, "slew %.1f ps, load %.2f fF", slew, load);
+    return text;
+}
+
+struct Simulated {
+    Arc arc;
+    bool output_rise;
+    double slew, load, delay, out_slew;
+};
+
+}  // namespace
+
+std::vector<UnseenRow> unseen_rows(const std::string &cell_name, const CellSpec &spec, const Json &measured,
+                                   const FittedCell &fitted, const LibGroup &written, const LibHeader &header,
+                                   const std::string &source) {
+    std::vector<Simulated> unseen;
+    for (const auto &row : field(measured, "points", source)) {
+        std::string kind = field(row, "kind", source).get<std::string>();
+        if (kind == "training") continue;
+        unseen.push_back({arc_from_json(field(row, "arc", source), source),
+                          field(row, "output_edge", source).get<std::string>() == "rise",
+                          field(row, "slew_ps", source).get<double>(), field(row, "load_ff", source).get<double>(),
+                          field(row, "delay_ps", source).get<double>(), field(row, "out_slew_ps", source).get<double>()});
+    }
+    if (unseen.empty()) throw Error(source + ": no unseen points");
+
+    std::vector<UnseenRow> rows;
+
+    // model of every state-edge against its own runs
+    for (const auto &edge : fitted.edges) {
+        UnseenRow row;
+        row.cell = cell_name;
+        row.what = "model";
+        row.arc = edge.arc.id();
+        row.output_rise = edge.output_rise;
+        for (const auto &point : unseen) {
+            if (point.arc.id() != edge.arc.id() || point.output_rise != edge.output_rise) continue;
+            std::string where = point_label(point.slew, point.load);
+            row.delay.take(error_ratio(edge.model.delay(point.slew, point.load), point.delay), where);
+            row.slew.take(error_ratio(edge.model.slew(point.slew, point.load), point.out_slew), where);
+        }
+        if (row.delay.count == 0) throw Error(source + ": no unseen point of " + row.arc + " output " + edge_name(edge.output_rise));
+        rows.push_back(row);
+    }
+
+    // written table against the largest run of its states at each point
+    double time = ps_per_time_unit(header), cap = ff_per_cap_unit(header);
+    using Key = std::tuple<std::string, std::string, std::string, bool>;
+    std::map<Key, std::map<std::pair<double, double>, std::pair<int, std::pair<double, double>>>> groups;
+    std::map<Key, int> states;
+    for (const auto &edge : fitted.edges) {
+        Key key{edge.arc.related, edge.arc.output, spec.conditional ? edge.arc.when() : "", edge.output_rise};
+        ++states[key];
+    }
+    for (const auto &point : unseen) {
+        Key key{point.arc.related, point.arc.output, spec.conditional ? point.arc.when() : "", point.output_rise};
+        auto &slot = groups[key][{point.slew, point.load}];
+        if (slot.first == 0) slot.second = {point.delay, point.out_slew};
+        slot.second.first = std::max(slot.second.first, point.delay);
+        slot.second.second = std::max(slot.second.second, point.out_slew);
+        ++slot.first;
+    }
+    for (const auto &[key, points] : groups) {
+        const auto &[related, output, when, output_rise] = key;
+        UnseenRow row;
+        row.cell = cell_name;
+        row.what = "table";
+        row.arc = related + "-" + output + (when.empty() ? "" : " when " + when);
+        row.output_rise = output_rise;
+        Table delay = kit_table(written, spec.full_name(), output, related, when, output_rise ? "cell_rise" : "cell_fall");
+        Table slew = kit_table(written, spec.full_name(), output, related, when,
+                               output_rise ? "rise_transition" : "fall_transition");
+        for (const auto &[at, value] : points) {
+            std::string where = point_label(at.first, at.second);
+            if (value.first != states[key])
+                throw Error(source + ": " + row.arc + " at " + where + " was run in " + std::to_string(value.first) +
+                            " of " + std::to_string(states[key]) + " states");
+            double table_delay = delay.at(at.first / time, at.second / cap) * time;
+            double table_slew = slew.at(at.first / time, at.second / cap) * time;
+            row.delay.take(error_ratio(table_delay, value.second.first), where);
+            row.slew.take(error_ratio(table_slew, value.second.second), where);
+        }
+        rows.push_back(row);
+    }
+    return rows;
+}
+
+int run_unseen(const Settings &settings) {
+    Kit kit = find_kit(settings.kit);
+    auto catalogue = read_catalogue(settings.catalogue);
+    LibHeader header = read_header(*read_liberty(kit.liberty()));
+    auto written = read_liberty(settings.library());
+
+    std::vector<UnseenRow> rows;
+    for (const auto &name : settings.cells) {
+        const CellSpec &spec = find_cell(catalogue, name);
+        Json measured = read_json(settings.points_file(name));
+        FittedCell fitted = read_params(settings.params_file(name));
+        auto cell_rows = unseen_rows(name, spec, measured, fitted, *written, header, settings.points_file(name));
+        rows.insert(rows.end(), cell_rows.begin(), cell_rows.end());
+    }
+
+    bool pass = true;
+    std::string text = report_head("Unseen points at " + settings.condition,
+                                   "make unseen (kornerwatch unseen --condition " + settings.condition + ")");
+    text += "## 1 Result\n\nEvery fitted state-edge is run at 16 geometric midpoints of its training grid and at "
+            "6 points drawn with a fixed seed, none of them passed to the fit. The model of each state-edge is "
+            "compared with its own runs. The written table (bilinear) is compared with the largest run over the "
+            "states it covers, at points that every such state shares. A ratio is the error over its bound, "
+            "max(5 % of the simulated value, 2 ps), so 1 is the limit.\n\n";
+    text += "| Cell | Compared | Arc | Output edge | Points | Worst delay | at | Worst slew | at |\n";
+    text += "|---|---|---|---|---|---|---|---|---|\n";
+    char number[32];
+    for (const auto &row : rows) {
+        bool row_pass = row.delay.value <= 1 && row.slew.value <= 1;
+        pass = pass && row_pass;
+        text += "| " + row.cell + " | " + row.what + " | " + row.arc + " | " + edge_name(row.output_rise) + " | " +
+                std::to_string(row.delay.count) + " | ";
+        std::snprintf(number, sizeof number, "%.2f", row.delay.value);
+        text += std::string(number) + (row.delay.value > 1 ? " MISS" : "") + " | " + row.delay.at + " | ";
+        std::snprintf(number, sizeof number, "%.2f", row.slew.value);
+        text += std::string(number) + (row.slew.value > 1 ? " MISS" : "") + " | " + row.slew.at + " |\n";
+    }
+    write_file(settings.reports + "/unseen_" + settings.condition + ".md", text);
+
+    double worst = 0;
+    for (const auto &row : rows) worst = std::max({worst, row.delay.value, row.slew.value});
+    std::printf("unseen %s: %zu rows, worst %.2f of the bound: %s\n", settings.condition.c_str(), rows.size(), worst,
+                pass ? "pass" : "MISS");
+    return pass ? 0 : 1;
+}
+
+}  // namespace kw

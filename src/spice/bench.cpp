@@ -1,0 +1,418 @@
+// ----------------------------------------------------------------------
+// bench.cpp    Point plans and SPICE decks of one cell
+// ----------------------------------------------------------------------
+#include "spice/bench.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <map>
+#include <random>
+#include <set>
+#include <sstream>
+
+#include <toml++/toml.hpp>
+
+#include "common/error.hpp"
+
+namespace kw {
+
+namespace {
+
+std::string read_text(const std::string &path) {
+    std::ifstream in(path);
+    if (!in) throw Error("cannot read " + path);
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+std::string number(double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return text;
+}
+
+std::string lower(std::string text) {
+    for (auto &c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+// ${NAME} substitution; a name left unfilled is an error
+std::string fill(const std::string &text, const std::map<std::string, std::string> &values,
+                 const std::string &what) {
+    std::string out;
+    size_t at = 0;
+    while (true) {
+        size_t open = text.find("${", at);
+        if (open == std::string::npos) {
+            out += text.substr(at);
+            return out;
+        }
+        size_t close = text.find('}', open);
+        if (close == std::string::npos) throw Error(what + ": unclosed ${ in template");
+        std::string name = text.substr(open + 2, close - open - 2);
+        auto found = values.find(name);
+        if (found == values.end()) throw Error(what + ": template value ${" + name + "} is not set");
+        out += text.substr(at, open - at);
+        out += found->second;
+        at = close + 1;
+    }
+}
+
+uint64_t fnv1a(const std::string &text) {
+    uint64_t hash = 14695981039346656037ull;
+    for (unsigned char c : text) {
+        hash ^= c;
+        hash *= 1099511628211ull;
+    }
+    return hash;
+}
+
+std::string pwl_step(double from, double to, double start, double end) {
+    return "[ 0 " + number(from) + " " + number(start) + "p " + number(from) + " " + number(end) + "p " +
+           number(to) + " ]";
+}
+
+std::string pwl_level(double level) { return "[ 0 " + number(level) + " 1n " + number(level) + " ]"; }
+
+// drives of every input for one point: a ramp on the related pin, levels on the others
+std::string drives(const CellSpec &cell, const BenchPoint &point, double vdd, double start, double end) {
+    std::string out;
+    for (const auto &pin : cell.inputs) {
+        std::string source = "@vin_" + lower(pin) + "[pwl]";
+        if (pin == point.arc.related) {
+            out += "alter " + source + " = " +
+                   (point.input_rise ? pwl_step(0, vdd, start, end) : pwl_step(vdd, 0, start, end)) + "\n";
+            continue;
+        }
+        bool level = false;
+        bool found = false;
+        for (const auto &[side, value] : point.arc.side)
+            if (side == pin) {
+                level = value;
+                found = true;
+            }
+        if (!found) throw Error("point " + std::to_string(point.id) + ": no level for pin " + pin);
+        out += "alter " + source + " = " + pwl_level(level ? vdd : 0) + "\n";
+    }
+    return out;
+}
+
+std::string subckt_ports(const std::string &subckt) {
+    std::istringstream lines(subckt);
+    std::string line;
+    std::getline(lines, line);
+    std::istringstream words(line);
+    std::string word, ports;
+    words >> word >> word;
+    while (words >> word) {
+        std::string node = lower(word);
+        if (node == "vnb") node = "vgnd";
+        if (node == "vpb") node = "vpwr";
+        ports += (ports.empty() ? "" : " ") + node;
+    }
+    return ports;
+}
+
+std::string sources(const CellSpec &cell) {
+    std::string out;
+    for (const auto &pin : cell.inputs) out += "VIN_" + pin + " " + lower(pin) + " 0 pwl(0 0 1n 0)\n";
+    return out;
+}
+
+struct Levels {
+    double vin_mid_rise, vin_mid_fall, vout_mid, slew_low, slew_high, half, band;
+};
+
+Levels levels(const LibHeader &header, double vdd) {
+    if (header.output_threshold_rise != header.output_threshold_fall ||
+        header.slew_lower_rise != header.slew_lower_fall || header.slew_upper_rise != header.slew_upper_fall)
+        throw Error("unequal rise and fall output thresholds are not supported by the delay bench");
+    return {vdd * header.input_threshold_rise / 100, vdd * header.input_threshold_fall / 100,
+            vdd * header.output_threshold_rise / 100, vdd * header.slew_lower_rise / 100,
+            vdd * header.slew_upper_rise / 100, vdd / 2, 0.02 * vdd};
+}
+
+std::string template_text(const DeckInputs &inputs, const std::string &name) {
+    return read_text(inputs.template_dir + "/" + name);
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------
+// conditions
+// ----------------------------------------------------------------------
+
+std::vector<Condition> read_conditions(const std::string &path) {
+    toml::table file;
+    try {
+        file = toml::parse_file(path);
+    } catch (const toml::parse_error &error) {
+        throw Error(path + ": " + std::string(error.description()));
+    }
+    std::vector<Condition> out;
+    auto *list = file["condition"].as_array();
+    if (!list) throw Error(path + ": no [[condition]] table");
+    for (auto &node : *list) {
+        auto *table = node.as_table();
+        if (!table) throw Error(path + ": [[condition]] is not a table");
+        Condition condition;
+        auto name = (*table)["name"].value<std::string>();
+        auto section = (*table)["section"].value<std::string>();
+        auto vdd = (*table)["vdd"].value<double>();
+        auto temp = (*table)["temp"].value<double>();
+        auto reltol = (*table)["reltol"].value<double>();
+        auto method = (*table)["method"].value<std::string>();
+        if (!name || !section || !vdd || !temp || !reltol || !method)
+            throw Error(path + ": condition " + name.value_or("?") +
+                        " needs name, section, vdd, temp, reltol and method");
+        out.push_back({*name, *section, *vdd, *temp, *reltol, *method});
+    }
+    return out;
+}
+
+const Condition &find_condition(const std::vector<Condition> &conditions, const std::string &name) {
+    for (const auto &condition : conditions)
+        if (condition.name == name) return condition;
+    throw Error("unknown condition " + name);
+}
+
+// ----------------------------------------------------------------------
+// point plan
+// ----------------------------------------------------------------------
+
+std::string kind_name(PointKind kind) {
+    switch (kind) {
+    case PointKind::Training: return "training";
+    case PointKind::Midpoint: return "midpoint";
+    case PointKind::Drawn: return "drawn";
+    }
+    return "?";
+}
+
+std::vector<double> geometric_grid(double low, double high, int count) {
+    if (!(low > 0) || !(high > low) || count < 2) throw Error("geometric grid needs 0 < low < high and two points");
+    std::vector<double> out;
+    for (int i = 0; i < count; ++i) out.push_back(low * std::pow(high / low, double(i) / (count - 1)));
+    out.back() = high;
+    return out;
+}
+
+std::vector<std::pair<double, double>> drawn_points(const std::string &name, const Grid &range, int count) {
+    if (range.slew.empty() || range.load.empty()) throw Error(name + ": empty index range");
+    double slew_low = range.slew.front(), slew_high = range.slew.back();
+    double load_low = range.load.front(), load_high = range.load.back();
+    std::mt19937_64 generator(fnv1a("kornerwatch:" + name));
+    auto unit = [&] { return double(generator() >> 11) * 0x1.0p-53; };
+    std::vector<std::pair<double, double>> out;
+    for (int i = 0; i < count; ++i) {
+        double slew = slew_low * std::pow(slew_high / slew_low, unit());
+        double load = load_low * std::pow(load_high / load_low, unit());
+        out.emplace_back(slew, load);
+    }
+    return out;
+}
+
+std::vector<BenchPoint> plan_points(const CellSpec &cell, const std::vector<Arc> &arcs, const Grid &range) {
+    auto slews = geometric_grid(range.slew.front(), range.slew.back(), 5);
+    auto loads = geometric_grid(range.load.front(), range.load.back(), 5);
+    std::vector<BenchPoint> out;
+    for (const auto &arc : arcs) {
+        for (bool rise : {true, false}) {
+            auto add = [&](double slew, double load, PointKind kind) {
+                BenchPoint point;
+                point.id = int(out.size());
+                point.arc = arc;
+                point.input_rise = rise;
+                point.slew_ps = slew;
+                point.load_ff = load;
+                point.kind = kind;
+                out.push_back(point);
+            };
+            for (double slew : slews)
+                for (double load : loads) add(slew, load, PointKind::Training);
+            for (int i = 0; i + 1 < 5; ++i)
+                for (int j = 0; j + 1 < 5; ++j)
+                    add(std::sqrt(slews[i] * slews[i + 1]), std::sqrt(loads[j] * loads[j + 1]), PointKind::Midpoint);
+
+            // an arc without when is judged at the same points in every state
+            std::string name = cell.name + ":" + arc.related + "-" + arc.output + ":" + (rise ? "rise" : "fall");
+            if (cell.conditional) name += ":" + arc.id();
+            for (auto [slew, load] : drawn_points(name, range, 6)) add(slew, load, PointKind::Drawn);
+        }
+    }
+    return out;
+}
+
+std::vector<BenchPoint> charge_points(const std::vector<Arc> &arcs, double slew_ps) {
+    std::vector<BenchPoint> out;
+    for (const auto &arc : arcs)
+        for (bool rise : {true, false}) {
+            BenchPoint point;
+            point.id = int(out.size());
+            point.arc = arc;
+            point.input_rise = rise;
+            point.slew_ps = slew_ps;
+            out.push_back(point);
+        }
+    return out;
+}
+
+// ----------------------------------------------------------------------
+// timing of a point
+// ----------------------------------------------------------------------
+
+double ramp_ps(double slew_ps, const LibHeader &header, bool rise) {
+    double share = rise ? header.slew_upper_rise - header.slew_lower_rise : header.slew_upper_fall - header.slew_lower_fall;
+    if (!(share > 0) || !(header.slew_derate > 0)) throw Error("slew thresholds or derate are not usable");
+    return slew_ps * header.slew_derate / (share / 100);
+}
+
+double stop_time_ps(double prior_kohm, double ramp, double load_ff) {
+    if (!(prior_kohm > 0)) throw Error("drive prior must be positive");
+    return start_ps + ramp + 8 * prior_kohm * (load_ff + 5) + 100;
+}
+
+// ----------------------------------------------------------------------
+// netlist
+// ----------------------------------------------------------------------
+
+std::string cell_subckt(const std::string &netlist_path, const std::string &full_name) {
+    std::ifstream in(netlist_path);
+    if (!in) throw Error("cannot read netlist " + netlist_path);
+    std::string line, out;
+    bool inside = false;
+    while (std::getline(in, line)) {
+        std::istringstream words(line);
+        std::string first, second;
+        words >> first >> second;
+        if (!inside && lower(first) == ".subckt" && second == full_name) inside = true;
+        if (inside) {
+            out += line + "\n";
+            if (lower(first) == ".ends") return out;
+        }
+    }
+    if (inside) throw Error(netlist_path + ": subcircuit " + full_name + " has no .ends");
+    throw Error(netlist_path + ": no subcircuit " + full_name);
+}
+
+// ----------------------------------------------------------------------
+// decks
+// ----------------------------------------------------------------------
+
+namespace {
+
+std::map<std::string, std::string> head_values(const DeckInputs &inputs, const std::string &bench, size_t count) {
+    const auto &cell = *inputs.cell;
+    return {{"BENCH", bench},
+            {"CELL", cell.full_name()},
+            {"CONDITION", inputs.condition.name},
+            {"MODELS", inputs.models},
+            {"SECTION", inputs.condition.section},
+            {"TEMP", number(inputs.condition.temp)},
+            {"RELTOL", number(inputs.condition.reltol)},
+            {"METHOD", inputs.condition.method},
+            {"SUBCKT", inputs.subckt},
+            {"VDD", number(inputs.condition.vdd)},
+            {"SOURCES", sources(cell)},
+            {"PORTS", subckt_ports(inputs.subckt)},
+            {"COUNT", std::to_string(count)}};
+}
+
+}  // namespace
+
+std::string delay_deck(const DeckInputs &inputs, const std::vector<BenchPoint> &points) {
+    const auto &cell = *inputs.cell;
+    double vdd = inputs.condition.vdd;
+    Levels level = levels(inputs.header, vdd);
+    std::string point_text = template_text(inputs, "delay_point.sp");
+    std::string attempt_text = template_text(inputs, "settle_attempt.sp");
+
+    std::string loads;
+    for (const auto &[pin, function] : cell.outputs)
+        loads += "CL_" + pin + " " + lower(pin) + " 0 " + number(inputs.side_load_ff) + "f\n";
+
+    std::string body;
+    for (const auto &point : points) {
+        double ramp = ramp_ps(point.slew_ps, inputs.header, point.input_rise);
+        double end = start_ps + ramp;
+        std::string drive = drives(cell, point, vdd, start_ps, end);
+        for (const auto &[pin, function] : cell.outputs)
+            if (pin != point.arc.output)
+                drive += "alter @cl_" + lower(pin) + "[capacitance] = " + number(inputs.side_load_ff) + "f\n";
+
+        std::string attempts;
+        double stop = stop_time_ps(cell.prior_kohm, ramp, point.load_ff);
+        for (int attempt = 0; attempt < settle_attempts; ++attempt, stop *= 2)
+            attempts += fill(attempt_text,
+                             {{"STEP", number(stop / 1000) + "p"},
+                              {"STOP", number(stop) + "p"},
+                              {"VDD", number(vdd)},
+                              {"OUTPUT", lower(point.arc.output)},
+                              {"VHALF", number(level.half)},
+                              {"BAND", number(level.band)}},
+                             "settle_attempt.sp");
+
+        body += fill(point_text,
+                     {{"ID", std::to_string(point.id)},
+                      {"ARC", point.arc.id()},
+                      {"EDGE", point.input_rise ? "rise" : "fall"},
+                      {"SLEW", number(point.slew_ps)},
+                      {"LOAD", number(point.load_ff)},
+                      {"DRIVES", drive},
+                      {"OUTPUT", lower(point.arc.output)},
+                      {"INPUT", lower(point.arc.related)},
+                      {"ATTEMPTS", attempts},
+                      {"VIN_MID", number(point.input_rise ? level.vin_mid_rise : level.vin_mid_fall)},
+                      {"VOUT_MID", number(level.vout_mid)},
+                      {"VSLEW_LOW", number(level.slew_low)},
+                      {"VSLEW_HIGH", number(level.slew_high)}},
+                     "delay_point.sp");
+    }
+
+    auto values = head_values(inputs, "delay", points.size());
+    values["LOADS"] = loads;
+    values["POINTS"] = body;
+    return fill(template_text(inputs, "bench.sp"), values, "bench.sp");
+}
+
+std::string charge_deck(const DeckInputs &inputs, const std::vector<BenchPoint> &points) {
+    const auto &cell = *inputs.cell;
+    double vdd = inputs.condition.vdd;
+    std::string point_text = template_text(inputs, "charge_point.sp");
+
+    // four inv_1 inputs on every output
+    std::string loads;
+    for (const auto &[pin, function] : cell.outputs)
+        for (int k = 0; k < 4; ++k)
+            loads += "XFO_" + pin + "_" + std::to_string(k) + " " + lower(pin) + " vgnd vgnd vpwr vpwr fo_" +
+                     lower(pin) + "_" + std::to_string(k) + " sky130_fd_sc_hd__inv_1\n";
+
+    std::string body;
+    for (const auto &point : points) {
+        double ramp = ramp_ps(point.slew_ps, inputs.header, point.input_rise);
+        double end = start_ps + ramp;
+        double stop = end + 200;
+        body += fill(point_text,
+                     {{"ID", std::to_string(point.id)},
+                      {"ARC", point.arc.id()},
+                      {"EDGE", point.input_rise ? "rise" : "fall"},
+                      {"SLEW", number(point.slew_ps)},
+                      {"DRIVES", drives(cell, point, vdd, start_ps, end)},
+                      {"STEP", number(stop / 1000) + "p"},
+                      {"STOP", number(stop) + "p"},
+                      {"INPUT", lower(point.arc.related)},
+                      {"T_START", number(start_ps) + "p"},
+                      {"T_END", number(end) + "p"}},
+                     "charge_point.sp");
+    }
+
+    auto values = head_values(inputs, "charge", points.size());
+    if (cell.name != "inv_1") values["SUBCKT"] += "\n" + inputs.fanout_subckt;
+    values["LOADS"] = loads;
+    values["POINTS"] = body;
+    return fill(template_text(inputs, "bench.sp"), values, "bench.sp");
+}
+
+}  // namespace kw

@@ -1,0 +1,79 @@
+// ----------------------------------------------------------------------
+// bench.hpp    Point plans and SPICE decks of one cell
+// ----------------------------------------------------------------------
+#pragma once
+
+#include <cstdint>
+#include <string>
+#include <vector>
+
+#include "catalogue/catalogue.hpp"
+#include "liberty/kitlib.hpp"
+
+namespace kw {
+
+struct Condition {
+    std::string name;
+    std::string section;
+    double vdd = 0;
+    double temp = 0;
+    double reltol = 0;
+    std::string method;
+};
+
+std::vector<Condition> read_conditions(const std::string &path);
+const Condition &find_condition(const std::vector<Condition> &conditions, const std::string &name);
+
+enum class PointKind { Training, Midpoint, Drawn };
+std::string kind_name(PointKind kind);
+
+struct BenchPoint {
+    int id = 0;
+    Arc arc;
+    bool input_rise = true;
+    double slew_ps = 0;
+    double load_ff = 0;
+    PointKind kind = PointKind::Training;
+};
+
+// slews and loads of the training grid, geometric over [low, high], both ends included
+std::vector<double> geometric_grid(double low, double high, int count);
+
+// fixed-seed draw of count points, log-uniform over the kit range; the same
+// name always gives the same points
+std::vector<std::pair<double, double>> drawn_points(const std::string &name, const Grid &range_ps_ff, int count);
+
+// 5 by 5 training points, 16 midpoints and 6 drawn points for every state and input edge;
+// states of an arc without when share the drawn points of their pin and edge
+std::vector<BenchPoint> plan_points(const CellSpec &cell, const std::vector<Arc> &arcs, const Grid &range_ps_ff);
+
+// full 0 to 100 percent ramp time of a table slew
+double ramp_ps(double slew_ps, const LibHeader &header, bool rise);
+
+// stop time of a point from the cell's drive prior; step is stop / 1000
+double stop_time_ps(double prior_kohm, double ramp, double load_ff);
+
+// subcircuit text of a cell, cut from a SPICE netlist; throws on a missing file or cell
+std::string cell_subckt(const std::string &netlist_path, const std::string &full_name);
+
+struct DeckInputs {
+    const CellSpec *cell = nullptr;
+    std::string subckt;
+    std::string fanout_subckt;          // inv_1, the load of the charge bench
+    Condition condition;
+    LibHeader header;
+    std::string models;                 // path of sky130.lib.spice
+    std::string template_dir;           // decks/
+    double side_load_ff = 0;            // load of outputs not measured at a point
+};
+
+std::string delay_deck(const DeckInputs &inputs, const std::vector<BenchPoint> &points);
+std::string charge_deck(const DeckInputs &inputs, const std::vector<BenchPoint> &points);
+
+// points of a charge bench: every state of every input pin, both edges, at one slew
+std::vector<BenchPoint> charge_points(const std::vector<Arc> &arcs, double slew_ps);
+
+constexpr int settle_attempts = 3;      // first run and at most two reruns
+constexpr double start_ps = 20;         // input ramp starts here
+
+}  // namespace kw

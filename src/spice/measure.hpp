@@ -1,0 +1,36 @@
+// ----------------------------------------------------------------------
+// measure.hpp    Points read back from ngspice output
+// ----------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "spice/bench.hpp"
+
+namespace kw {
+
+struct DelayMeasure {
+    double delay_ps = 0;
+    double out_slew_ps = 0;      // table slew: 20 to 80 percent time over the derate
+    bool output_rise = false;    // direction the output actually moved
+};
+
+// Reads every expected point of a delay bench. Throws naming the source and the
+// point on a point that did not settle, a failed measurement, an unreadable line,
+// a missing or repeated point, or an output without its closing line.
+std::map<int, DelayMeasure> read_delay_output(const std::string &text, const std::string &source,
+                                              const std::vector<BenchPoint> &points, double vdd,
+                                              double slew_derate);
+
+// Reads every expected point of a charge bench as input capacitance in fF
+// (charge over swing). A charge of the wrong sign for its input edge is an error.
+std::map<int, double> read_charge_output(const std::string &text, const std::string &source,
+                                         const std::vector<BenchPoint> &points, double vdd);
+
+// "" when a delay or charge output holds a whole result for every point it began and a
+// closing line that counts them, else the first problem with its point
+std::string output_problem(const std::string &text);
+
+}  // namespace kw

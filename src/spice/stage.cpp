@@ -1,0 +1,435 @@
+// ----------------------------------------------------------------------
+// stage.cpp    Catalogue, bench, run and measure stages
+// ----------------------------------------------------------------------
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <iostream>
+#include <map>
+#include <sstream>
+
+#include "catalogue/catalogue.hpp"
+#include "common/error.hpp"
+#include "common/project.hpp"
+#include "common/settings.hpp"
+#include "liberty/kitlib.hpp"
+#include "liberty/units.hpp"
+#include "spice/bench.hpp"
+#include "spice/cache.hpp"
+#include "spice/measure.hpp"
+#include "spice/points.hpp"
+#include "spice/runner.hpp"
+#include "proofs/report.hpp"
+
+namespace kw {
+
+namespace fs = std::filesystem;
+
+// ----------------------------------------------------------------------
+// JSON of arcs and points
+// ----------------------------------------------------------------------
+
+Json arc_json(const Arc &arc) {
+    Json side = Json::array();
+    for (const auto &[pin, level] : arc.side) side.push_back({pin, level ? 1 : 0});
+    return {{"cell", arc.cell},         {"related", arc.related}, {"output", arc.output},
+            {"side", side},             {"positive", arc.positive}, {"id", arc.id()},
+            {"when", arc.when()}};
+}
+
+Arc arc_from_json(const Json &json, const std::string &source) {
+    Arc arc;
+    arc.cell = field(json, "cell", source).get<std::string>();
+    arc.related = field(json, "related", source).get<std::string>();
+    arc.output = field(json, "output", source).get<std::string>();
+    arc.positive = field(json, "positive", source).get<bool>();
+    for (const auto &pair : field(json, "side", source))
+        arc.side.emplace_back(pair.at(0).get<std::string>(), pair.at(1).get<int>() != 0);
+    return arc;
+}
+
+Json point_json(const BenchPoint &point) {
+    return {{"id", point.id},
+            {"arc", arc_json(point.arc)},
+            {"input_edge", point.input_rise ? "rise" : "fall"},
+            {"slew_ps", point.slew_ps},
+            {"load_ff", point.load_ff},
+            {"kind", kind_name(point.kind)}};
+}
+
+BenchPoint point_from_json(const Json &json, const std::string &source) {
+    BenchPoint point;
+    point.id = field(json, "id", source).get<int>();
+    point.arc = arc_from_json(field(json, "arc", source), source);
+    point.input_rise = field(json, "input_edge", source).get<std::string>() == "rise";
+    point.slew_ps = field(json, "slew_ps", source).get<double>();
+    point.load_ff = field(json, "load_ff", source).get<double>();
+    std::string kind = field(json, "kind", source).get<std::string>();
+    if (kind == "training") point.kind = PointKind::Training;
+    else if (kind == "midpoint") point.kind = PointKind::Midpoint;
+    else if (kind == "drawn") point.kind = PointKind::Drawn;
+    else throw Error(source + ": unknown point kind " + kind);
+    return point;
+}
+
+namespace {
+
+// ----------------------------------------------------------------------
+// shared set-up
+// ----------------------------------------------------------------------
+
+struct Setup {
+    Kit kit;
+    std::vector<CellSpec> catalogue;
+    Condition condition;
+    std::shared_ptr<LibGroup> library;
+    LibHeader header;
+};
+
+Setup setup(const Settings &settings) {
+    Setup out{find_kit(settings.kit), read_catalogue(settings.catalogue), {}, nullptr, {}};
+    out.condition = find_condition(read_conditions(settings.conditions), settings.condition);
+    out.library = read_liberty(out.kit.liberty());
+    out.header = read_header(*out.library);
+    return out;
+}
+
+std::string netlist_of(const CellSpec &cell, const Kit &kit) { return cell.netlist.empty() ? kit.netlist() : cell.netlist; }
+
+DeckInputs deck_inputs(const Setup &setup, const Settings &settings, const CellSpec &cell, const Grid &grid) {
+    DeckInputs inputs;
+    inputs.cell = &cell;
+    inputs.subckt = cell_subckt(netlist_of(cell, setup.kit), cell.full_name());
+    inputs.fanout_subckt = cell_subckt(setup.kit.netlist(), "sky130_fd_sc_hd__inv_1");
+    inputs.condition = setup.condition;
+    inputs.header = setup.header;
+    inputs.models = setup.kit.models();
+    inputs.template_dir = settings.templates;
+    inputs.side_load_ff = grid.load.front();
+    return inputs;
+}
+
+// split a cell's delay points only where every part keeps ten library loads of work
+int deck_parts(const CellSpec &cell, size_t points) {
+    double work = double(points) * cell.point_s;
+    int parts = int(std::floor(work / (10 * library_load_s)));
+    return std::max(1, parts);
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------
+// catalogue
+// ----------------------------------------------------------------------
+
+int run_catalogue(const Settings &settings) {
+    auto cells = read_catalogue(settings.catalogue);
+    size_t states = 0;
+    Json out = Json::array();
+    std::printf("%-10s %6s %12s\n", "cell", "states", "state-edges");
+    for (const auto &cell : cells) {
+        auto arcs = enumerate_arcs(cell);
+        states += arcs.size();
+        std::printf("%-10s %6zu %12zu\n", cell.name.c_str(), arcs.size(), 2 * arcs.size());
+        for (const auto &arc : arcs) out.push_back(arc_json(arc));
+    }
+    std::printf("%-10s %6zu %12zu\n", "total", states, 2 * states);
+    write_json(settings.build + "/arcs.json", out);
+    return 0;
+}
+
+// ----------------------------------------------------------------------
+// bench
+// ----------------------------------------------------------------------
+
+int run_bench(const Settings &settings) {
+    Setup set = setup(settings);
+    for (const auto &name : settings.cells) {
+        const CellSpec &cell = find_cell(set.catalogue, name);
+        auto arcs = enumerate_arcs(cell);
+        Grid grid = grid_ps_ff(cell_grid(*set.library, cell.full_name()), set.header);
+        DeckInputs inputs = deck_inputs(set, settings, cell, grid);
+
+        auto points = plan_points(cell, arcs, grid);
+        double charge_slew = grid.slew[grid.slew.size() / 2];
+        auto charges = charge_points(arcs, charge_slew);
+
+        std::string folder = settings.deck_folder(name);
+        fs::remove_all(folder);
+        make_folder(folder);
+
+        Json decks = Json::array();
+        int parts = deck_parts(cell, points.size());
+        for (int part = 0; part < parts; ++part) {
+            std::vector<BenchPoint> share;
+            for (size_t i = part; i < points.size(); i += parts) share.push_back(points[i]);
+            std::string file = "delay_" + std::to_string(part) + ".sp";
+            write_file(folder + "/" + file, delay_deck(inputs, share));
+            Json ids = Json::array();
+            for (const auto &point : share) ids.push_back(point.id);
+            decks.push_back({{"file", file}, {"bench", "delay"}, {"points", ids}});
+        }
+        write_file(folder + "/charge.sp", charge_deck(inputs, charges));
+        Json charge_ids = Json::array();
+        for (const auto &point : charges) charge_ids.push_back(point.id);
+        decks.push_back({{"file", "charge.sp"}, {"bench", "charge"}, {"points", charge_ids}});
+
+        Json plan = {{"cell", name}, {"condition", settings.condition}, {"decks", decks}};
+        for (const auto &point : points) plan["delay_points"].push_back(point_json(point));
+        for (const auto &point : charges) plan["charge_points"].push_back(point_json(point));
+        write_json(folder + "/plan.json", plan);
+        std::printf("bench %s: %zu delay points in %d deck(s), %zu charge points\n", name.c_str(), points.size(),
+                    parts, charges.size());
+    }
+    return 0;
+}
+
+// ----------------------------------------------------------------------
+// run
+// ----------------------------------------------------------------------
+
+int run_decks(const Settings &settings) {
+    std::vector<Job> jobs;
+    std::vector<std::string> outs;
+    for (const auto &name : settings.cells) {
+        std::string folder = settings.deck_folder(name);
+        Json plan = read_json(folder + "/plan.json");
+        for (const auto &deck : field(plan, "decks", folder + "/plan.json")) {
+            Job job;
+            std::string file = deck.at("file").get<std::string>();
+            job.name = settings.condition + "/" + name + "/" + file;
+            job.deck_path = folder + "/" + file;
+            job.points = int(deck.at("points").size());
+            jobs.push_back(job);
+            outs.push_back(folder + "/" + fs::path(file).stem().string() + ".out");
+        }
+    }
+
+    // the run folders take the init file under the name ngspice looks for
+    std::string init = settings.build + "/init/.spiceinit";
+    write_file(init, read_file(settings.templates + "/spiceinit"));
+
+    RunOptions options;
+    options.workers = settings.jobs;
+    options.command = settings.command;
+    options.work_dir = settings.build + "/work";
+    options.cache_dir = settings.build + "/cache";
+    options.init_files = {init};
+
+    size_t loads = jobs.size();
+    long planned = 0;
+    for (const auto &job : jobs) planned += job.points;
+    std::printf("run %s: %zu decks, %zu library loads, %ld points\n", settings.condition.c_str(), jobs.size(), loads,
+                planned);
+    std::fflush(stdout);
+
+    auto results = run_jobs(jobs, options, [](const std::string &text) { return output_problem(text); });
+    int hits = 0;
+    for (size_t i = 0; i < results.size(); ++i) {
+        write_file(outs[i], read_file(results[i].output));
+        hits += results[i].hit;
+    }
+    std::printf("run %s: %d of %zu decks from the cache\n", settings.condition.c_str(), hits, results.size());
+    return 0;
+}
+
+// ----------------------------------------------------------------------
+// measure
+// ----------------------------------------------------------------------
+
+int run_measure(const Settings &settings) {
+    Setup set = setup(settings);
+    for (const auto &name : settings.cells) {
+        std::string folder = settings.deck_folder(name);
+        std::string plan_path = folder + "/plan.json";
+        Json plan = read_json(plan_path);
+
+        std::map<int, BenchPoint> delay_points, charge_points_by_id;
+        for (const auto &json : field(plan, "delay_points", plan_path)) {
+            auto point = point_from_json(json, plan_path);
+            delay_points[point.id] = point;
+        }
+        for (const auto &json : field(plan, "charge_points", plan_path)) {
+            auto point = point_from_json(json, plan_path);
+            charge_points_by_id[point.id] = point;
+        }
+
+        Json out = {{"cell", name}, {"condition", settings.condition}};
+        out["points"] = Json::array();
+        out["charges"] = Json::array();
+        for (const auto &deck : field(plan, "decks", plan_path)) {
+            std::string file = deck.at("file").get<std::string>();
+            std::string source = folder + "/" + fs::path(file).stem().string() + ".out";
+            std::string text = read_file(source);
+            bool delay = deck.at("bench").get<std::string>() == "delay";
+            auto &by_id = delay ? delay_points : charge_points_by_id;
+            std::vector<BenchPoint> points;
+            for (const auto &id : deck.at("points")) {
+                auto found = by_id.find(id.get<int>());
+                if (found == by_id.end()) throw Error(plan_path + ": deck " + file + " names an unplanned point");
+                points.push_back(found->second);
+            }
+            if (delay) {
+                auto measured = read_delay_output(text, source, points, set.condition.vdd, set.header.slew_derate);
+                for (const auto &point : points) {
+                    const auto &m = measured.at(point.id);
+                    Json row = point_json(point);
+                    row["output_edge"] = m.output_rise ? "rise" : "fall";
+                    row["delay_ps"] = m.delay_ps;
+                    row["out_slew_ps"] = m.out_slew_ps;
+                    out["points"].push_back(row);
+                }
+            } else {
+                auto measured = read_charge_output(text, source, points, set.condition.vdd);
+                for (const auto &point : points) {
+                    Json row = point_json(point);
+                    row["capacitance_ff"] = measured.at(point.id);
+                    out["charges"].push_back(row);
+                }
+            }
+        }
+        write_json(settings.points_file(name), out);
+        std::printf("measure %s: %zu points, %zu charges\n", name.c_str(), out["points"].size(), out["charges"].size());
+    }
+    return 0;
+}
+
+// ----------------------------------------------------------------------
+// cost of a point
+// ----------------------------------------------------------------------
+
+// ngspice's "Total analysis time" runs on across a session, so the analysis time of a point is
+// the step between the readings printed before and after it; the rest of the wall time of the
+// run is library load and parsing.
+std::vector<double> analysis_readings(const std::string &text, const std::string &source) {
+    std::vector<double> out;
+    std::istringstream lines(text);
+    std::string line;
+    const std::string mark = "Total analysis time (seconds) =";
+    while (std::getline(lines, line)) {
+        auto at = line.find(mark);
+        if (at == std::string::npos) continue;
+        char *end = nullptr;
+        std::string rest = line.substr(at + mark.size());
+        double value = std::strtod(rest.c_str(), &end);
+        if (end == rest.c_str() || !std::isfinite(value)) throw Error(source + ": unreadable line '" + line + "'");
+        out.push_back(value);
+    }
+    return out;
+}
+
+int run_cost(const Settings &settings, int per_corner) {
+    if (per_corner < 1) throw Error("cost needs at least one point a corner");
+    Setup set = setup(settings);
+    std::string folder = settings.build + "/cost";
+    fs::remove_all(folder);
+    make_folder(folder);
+    write_file(folder + "/.spiceinit", read_file(settings.templates + "/spiceinit"));
+
+    struct Corner {
+        const char *label;
+        bool fast, heavy;
+    };
+    const Corner corners[] = {{"fast-heavy", true, true}, {"fast-light", true, false},
+                              {"slow-heavy", false, true}, {"slow-light", false, false}};
+
+    Json rows = Json::array();
+    std::string table, budget;
+    double total_points = 0, total_seconds = 0;
+    int total_decks = 0;
+    char line[256];
+    std::printf("%-10s %-12s %10s %10s\n", "cell", "corner", "s/point", "load s");
+    for (const auto &name : settings.cells) {
+        const CellSpec &cell = find_cell(set.catalogue, name);
+        auto arcs = enumerate_arcs(cell);
+        Grid grid = grid_ps_ff(cell_grid(*set.library, cell.full_name()), set.header);
+        DeckInputs inputs = deck_inputs(set, settings, cell, grid);
+
+        // the first state of the cell, both input edges, at each corner of its grid
+        std::vector<BenchPoint> points;
+        for (const auto &corner : corners)
+            for (int i = 0; i < per_corner; ++i) {
+                BenchPoint point;
+                point.id = int(points.size());
+                point.arc = arcs.front();
+                point.input_rise = (i % 2) == 0;
+                point.slew_ps = corner.fast ? grid.slew.front() : grid.slew.back();
+                point.load_ff = corner.heavy ? grid.load.back() : grid.load.front();
+                points.push_back(point);
+            }
+        std::string deck = delay_deck(inputs, points);
+        for (size_t at = deck.find("echo \"kwbegin"); at != std::string::npos; at = deck.find("echo \"kwbegin", at + 20))
+            deck.insert(at, "rusage time\n");
+        deck.insert(deck.find("echo \"kwdone"), "rusage time\n");
+        write_file(folder + "/" + name + ".sp", deck);
+
+        auto start = std::chrono::steady_clock::now();
+        std::string command = "cd " + folder + " && ngspice -b " + name + ".sp > " + name + ".txt 2>&1";
+        if (std::system(command.c_str()) != 0) throw Error("cost deck of " + name + " failed: see " + folder);
+        double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+
+        std::string source = folder + "/" + name + ".txt";
+        std::string text = read_file(source);
+        std::string problem = output_problem(text);
+        if (!problem.empty()) throw Error(source + ": " + problem);
+        auto readings = analysis_readings(text, source);
+        if (readings.size() != points.size() + 1)
+            throw Error(source + ": " + std::to_string(readings.size()) + " analysis times for " +
+                        std::to_string(points.size()) + " points");
+
+        // before the first point nothing has run, so its reading is the zero of the session
+        double load_s = wall - (readings.back() - readings.front());
+        double worst_point = 0;
+        for (size_t c = 0; c < 4; ++c) {
+            double spent = readings[(c + 1) * per_corner] - readings[c * per_corner];
+            double per_point = spent / per_corner;
+            std::printf("%-10s %-12s %10.3f %10.2f\n", name.c_str(), corners[c].label, per_point, load_s);
+            std::fflush(stdout);
+            rows.push_back({{"cell", name},
+                            {"corner", corners[c].label},
+                            {"slew_ps", points[c * per_corner].slew_ps},
+                            {"load_ff", points[c * per_corner].load_ff},
+                            {"seconds_per_point", per_point},
+                            {"load_seconds", load_s},
+                            {"points", per_corner}});
+            std::snprintf(line, sizeof line, "| %s | %s | %.0f | %.1f | %.3f | %.1f |\n", name.c_str(), corners[c].label,
+                          points[c * per_corner].slew_ps, points[c * per_corner].load_ff, per_point, load_s);
+            table += line;
+            worst_point = std::max(worst_point, per_point);
+        }
+
+        // a whole characterisation: 47 points a state-edge, delay decks sized by the split rule, one charge deck
+        double planned = 47.0 * 2 * double(arcs.size());
+        CellSpec sized = cell;
+        sized.point_s = worst_point;
+        int decks = deck_parts(sized, size_t(planned)) + 1;
+        double seconds = planned * worst_point + decks * load_s;
+        std::snprintf(line, sizeof line, "| %s | %zu | %.0f | %d | %.0f |\n", name.c_str(), 2 * arcs.size(), planned,
+                      decks, seconds);
+        budget += line;
+        total_points += planned;
+        total_seconds += seconds;
+        total_decks += decks;
+    }
+    write_json(folder + "/cost.json", rows);
+
+    std::snprintf(line, sizeof line, "| all | | %.0f | %d | %.0f |\n", total_points, total_decks, total_seconds);
+    budget += line;
+    std::string text = report_head("Cost of a point", "make cost (kornerwatch cost --points " +
+                                                          std::to_string(per_corner) + ")");
+    text += "## 1 Time per point\n\nEach cell's first state is run at the four corners of its kit grid, " +
+            std::to_string(per_corner) + " points a corner with both input edges, in one ngspice process with one "
+            "thread. The time of a point is the step in ngspice's own analysis time across it, settle reruns "
+            "included. The load time is the rest of the run's wall time, mostly the loading of sky130.lib.spice.\n\n";
+    text += "| Cell | Corner | Slew (ps) | Load (fF) | s per point | Load (s) |\n|---|---|---|---|---|---|\n" + table;
+    text += "\n## 2 Budget of the first library at " + settings.condition + "\n\nThe table below takes each cell's "
+            "slowest corner for every one of its 47 points a state-edge (25 training, 16 midpoints, 6 drawn), and "
+            "one library load per delay deck and per charge deck. It is CPU time on one core.\n\n";
+    text += "| Cell | State-edges | Points | Decks | CPU s |\n|---|---|---|---|---|\n" + budget;
+    write_file(settings.reports + "/point_cost.md", text);
+    return 0;
+}
+
+}  // namespace kw

@@ -1,0 +1,4 @@
+# ----------------------------------------------------------------------
+# no_cells.toml          Catalogue without a cell table
+# ----------------------------------------------------------------------
+

@@ -1,0 +1,10 @@
+# ----------------------------------------------------------------------
+# wrong_type.toml        Input list given as a string
+# ----------------------------------------------------------------------
+
+[[cell]]
+name        = "inv_1"
+inputs      = "A"
+outputs     = [ { pin = "Y", function = "!A" } ]
+conditional = false
+prior_kohm  = 6

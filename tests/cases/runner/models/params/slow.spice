@@ -1,0 +1,4 @@
+* ----------------------------------------------------------------------
+* slow.spice    Slow corner parameters
+* ----------------------------------------------------------------------
+.param rbase = 1.2k

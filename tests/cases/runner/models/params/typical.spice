@@ -1,0 +1,4 @@
+* ----------------------------------------------------------------------
+* typical.spice    Typical corner parameters
+* ----------------------------------------------------------------------
+.param rbase = 1k

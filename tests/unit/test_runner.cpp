@@ -1,0 +1,453 @@
+// ----------------------------------------------------------------------
+// test_runner.cpp    Unit tests of the worker pool and output cache
+// ----------------------------------------------------------------------
+#include "common/error.hpp"
+#include "spice/runner.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <iterator>
+#include <string>
+#include <vector>
+
+namespace fs = std::filesystem;
+
+namespace {
+
+// ======================================================================
+// Fixture
+// ======================================================================
+
+// Decks are small shell scripts run with "sh {deck}", so no simulator is
+// needed; an output is whole when it holds a line "done".
+class RunnerTest : public ::testing::Test {
+protected:
+    fs::path root;
+    kw::RunOptions options;
+    std::string saved_version;
+    bool had_version = false;
+
+    void SetUp() override
+    {
+        std::string pattern = (fs::temp_directory_path() / "kw-runner-XXXXXX").string();
+        ASSERT_NE(mkdtemp(pattern.data()), nullptr);
+        root = fs::path(pattern);
+
+        if (const char *value = std::getenv("KW_NGSPICE_VERSION")) {
+            had_version = true;
+            saved_version = value;
+        }
+        setenv("KW_NGSPICE_VERSION", "ngspice-0 stand-in", 1);
+
+        options.workers = 1;
+        options.command = "sh {deck}";
+        options.work_dir = (root / "work").string();
+        options.cache_dir = (root / "cache").string();
+    }
+
+    void TearDown() override
+    {
+        if (had_version)
+            setenv("KW_NGSPICE_VERSION", saved_version.c_str(), 1);
+        else
+            unsetenv("KW_NGSPICE_VERSION");
+        fs::remove_all(root);
+    }
+
+    fs::path write(const std::string &name, const std::string &text)
+    {
+        fs::path path = root / name;
+        fs::create_directories(path.parent_path());
+        std::ofstream(path, std::ios::binary) << text;
+        return path;
+    }
+
+    // a deck that counts its runs in runs/<name> and prints the body
+    kw::Job job(const std::string &name, const std::string &body, int points = 1)
+    {
+        fs::create_directories(root / "runs");
+        std::string script = "echo run >> '" + (root / "runs" / name).string() + "'\n" + body;
+        return kw::Job{name, write("decks/" + name + ".sh", script).string(), {}, points};
+    }
+
+    int runs_of(const std::string &name)
+    {
+        std::ifstream in(root / "runs" / name);
+        int count = 0;
+        std::string line;
+        while (std::getline(in, line))
+            ++count;
+        return count;
+    }
+
+    // cache entries, staging folders included
+    std::vector<std::string> entries()
+    {
+        std::vector<std::string> names;
+        if (fs::exists(options.cache_dir)) {
+            for (const auto &item : fs::directory_iterator(options.cache_dir))
+                names.push_back(item.path().filename().string());
+        }
+        return names;
+    }
+};
+
+std::string whole_when_done(const std::string &text)
+{
+    return text.find("done\n") == std::string::npos ? "no done line" : "";
+}
+
+std::string read(const std::string &path)
+{
+    std::ifstream in(path, std::ios::binary);
+    return std::string(std::istreambuf_iterator<char>(in), std::istreambuf_iterator<char>());
+}
+
+std::string error_of(const std::function<void()> &action)
+{
+    try {
+        action();
+    } catch (const kw::Error &error) {
+        return error.what();
+    }
+    return "";
+}
+
+bool has(const std::string &text, const std::string &part)
+{
+    return text.find(part) != std::string::npos;
+}
+
+}  // namespace
+
+// ======================================================================
+// Hits and misses
+// ======================================================================
+
+TEST_F(RunnerTest, MissFillsCacheThenHits)
+{
+    std::vector<kw::Job> jobs{job("inv", "echo 'delay 12.5'\necho done\n")};
+
+    std::vector<kw::JobResult> first = kw::run_jobs(jobs, options, whole_when_done);
+    ASSERT_EQ(first.size(), 1u);
+    EXPECT_FALSE(first[0].hit);
+    EXPECT_EQ(first[0].key.size(), 64u);
+    EXPECT_EQ(read(first[0].output), "delay 12.5\ndone\n");
+    EXPECT_TRUE(fs::is_regular_file(fs::path(options.cache_dir) / first[0].key / "complete"));
+    EXPECT_EQ(entries(), std::vector<std::string>{first[0].key});
+
+    std::vector<kw::JobResult> second = kw::run_jobs(jobs, options, whole_when_done);
+    ASSERT_EQ(second.size(), 1u);
+    EXPECT_TRUE(second[0].hit);
+    EXPECT_EQ(second[0].key, first[0].key);
+    EXPECT_EQ(second[0].output, first[0].output);
+    EXPECT_EQ(read(second[0].output), "delay 12.5\ndone\n");
+    EXPECT_EQ(runs_of("inv"), 1);
+}
+
+TEST_F(RunnerTest, DeckEditIsAMiss)
+{
+    kw::Job one = job("inv", "echo 'delay 1'\necho done\n");
+    std::string key = kw::run_jobs({one}, options, whole_when_done)[0].key;
+
+    write("decks/inv.sh", read(one.deck_path) + "echo 'extra'\n");
+    kw::JobResult again = kw::run_jobs({one}, options, whole_when_done)[0];
+    EXPECT_FALSE(again.hit);
+    EXPECT_NE(again.key, key);
+}
+
+TEST_F(RunnerTest, InitFileEditIsAMiss)
+{
+    options.init_files = {write("init/.spiceinit", "set ngbehavior=hsa\n").string()};
+    kw::Job one = job("inv", "echo done\n");
+    std::string key = kw::run_jobs({one}, options, whole_when_done)[0].key;
+
+    write("init/.spiceinit", "set ngbehavior=ps\n");
+    kw::JobResult again = kw::run_jobs({one}, options, whole_when_done)[0];
+    EXPECT_FALSE(again.hit);
+    EXPECT_NE(again.key, key);
+    EXPECT_EQ(runs_of("inv"), 2);
+}
+
+// ======================================================================
+// Failures
+// ======================================================================
+
+TEST_F(RunnerTest, NonZeroExitThrowsAndStoresNothing)
+{
+    std::vector<kw::Job> jobs{job("nand2_fall", "echo done\nexit 1\n")};
+    std::string message = error_of([&] { kw::run_jobs(jobs, options, whole_when_done); });
+    EXPECT_TRUE(has(message, "nand2_fall")) << message;
+    EXPECT_TRUE(has(message, "exit status 1")) << message;
+    EXPECT_TRUE(has(message, (fs::path(options.work_dir) / "w0").string())) << message;
+    EXPECT_TRUE(entries().empty());
+}
+
+TEST_F(RunnerTest, RejectedOutputThrowsAndStoresNothing)
+{
+    std::vector<kw::Job> jobs{job("nor2_rise", "echo 'delay 3'\n")};
+    std::string message = error_of([&] { kw::run_jobs(jobs, options, whole_when_done); });
+    EXPECT_TRUE(has(message, "nor2_rise")) << message;
+    EXPECT_TRUE(has(message, "no done line")) << message;
+    EXPECT_TRUE(has(message, (fs::path(options.work_dir) / "w0").string())) << message;
+    EXPECT_TRUE(entries().empty());
+}
+
+TEST_F(RunnerTest, FailureStopsLaterJobs)
+{
+    std::vector<kw::Job> jobs{job("first", "exit 2\n"), job("second", "echo done\n"), job("third", "echo done\n")};
+    EXPECT_THROW(kw::run_jobs(jobs, options, whole_when_done), kw::Error);
+    EXPECT_EQ(runs_of("first"), 1);
+    EXPECT_EQ(runs_of("second"), 0);
+    EXPECT_EQ(runs_of("third"), 0);
+}
+
+TEST_F(RunnerTest, FailureLetsOtherWorkerFinishItsJob)
+{
+    // The failing deck waits until the slow one has started, so both
+    // workers are busy when the failure is seen.
+    options.workers = 2;
+    std::string started = (root / "slow-started").string();
+    std::string wait = "i=0\nwhile [ ! -e '" + started + "' ] && [ $i -lt 500 ]; do sleep 0.01; i=$((i+1)); done\n";
+    std::vector<kw::Job> jobs{job("failing", wait + "exit 1\n"),
+                              job("slow", "touch '" + started + "'\nsleep 0.3\necho done\n"),
+                              job("third", "echo done\n"), job("fourth", "echo done\n")};
+
+    std::string message = error_of([&] { kw::run_jobs(jobs, options, whole_when_done); });
+    EXPECT_TRUE(has(message, "failing")) << message;
+    EXPECT_EQ(runs_of("slow"), 1);
+    EXPECT_EQ(runs_of("third"), 0);
+    EXPECT_EQ(runs_of("fourth"), 0);
+    EXPECT_EQ(entries().size(), 1u);
+}
+
+TEST_F(RunnerTest, FailedRunFolderIsKept)
+{
+    std::vector<kw::Job> jobs{job("broken", "echo partial\necho 'bad model' >&2\nexit 1\n")};
+    EXPECT_THROW(kw::run_jobs(jobs, options, whole_when_done), kw::Error);
+    fs::path folder = fs::path(options.work_dir) / "w0";
+    EXPECT_EQ(read((folder / "output.txt").string()), "partial\n");
+    EXPECT_EQ(read((folder / "error.txt").string()), "bad model\n");
+}
+
+TEST_F(RunnerTest, MissingDeckThrowsNamingJob)
+{
+    std::vector<kw::Job> jobs{kw::Job{"ghost", (root / "absent.sh").string(), {}, 1}};
+    std::string message = error_of([&] { kw::run_jobs(jobs, options, whole_when_done); });
+    EXPECT_TRUE(has(message, "ghost")) << message;
+    EXPECT_TRUE(has(message, "absent.sh")) << message;
+}
+
+TEST_F(RunnerTest, MissingBesideFileThrowsNamingJob)
+{
+    kw::Job one = job("inv", "echo done\n");
+    one.beside = {(root / "decks" / "stimulus.txt").string()};
+    std::string message = error_of([&] { kw::run_jobs({one}, options, whole_when_done); });
+    EXPECT_TRUE(has(message, "inv")) << message;
+    EXPECT_TRUE(has(message, "stimulus.txt")) << message;
+    EXPECT_TRUE(entries().empty());
+}
+
+TEST_F(RunnerTest, ClashingInputNamesThrow)
+{
+    kw::Job one = job("inv", "echo done\n");
+    one.beside = {write("other/inv.sh", "echo other\n").string()};
+    std::string message = error_of([&] { kw::run_jobs({one}, options, whole_when_done); });
+    EXPECT_TRUE(has(message, "inv.sh")) << message;
+
+    one.beside = {write("other/output.txt", "stale\n").string()};
+    message = error_of([&] { kw::run_jobs({one}, options, whole_when_done); });
+    EXPECT_TRUE(has(message, "output.txt")) << message;
+    EXPECT_TRUE(entries().empty());
+}
+
+TEST_F(RunnerTest, UncreatableCacheFolderThrows)
+{
+    write("blocker", "a file where the cache folder should be\n");
+    options.cache_dir = (root / "blocker" / "cache").string();
+    std::string message = error_of([&] { kw::run_jobs({job("inv", "echo done\n")}, options, whole_when_done); });
+    EXPECT_TRUE(has(message, "blocker")) << message;
+}
+
+// ======================================================================
+// Broken entries
+// ======================================================================
+
+TEST_F(RunnerTest, EntryWithoutMarkerIsRebuilt)
+{
+    std::vector<kw::Job> jobs{job("inv", "echo done\n")};
+    kw::JobResult first = kw::run_jobs(jobs, options, whole_when_done)[0];
+    fs::path entry = fs::path(options.cache_dir) / first.key;
+    fs::remove(entry / "complete");
+
+    testing::internal::CaptureStderr();
+    kw::JobResult second = kw::run_jobs(jobs, options, whole_when_done)[0];
+    std::string log = testing::internal::GetCapturedStderr();
+
+    EXPECT_FALSE(second.hit);
+    EXPECT_TRUE(has(log, "broken entry")) << log;
+    EXPECT_TRUE(fs::is_regular_file(entry / "complete"));
+    EXPECT_EQ(read(second.output), "done\n");
+    EXPECT_EQ(runs_of("inv"), 2);
+}
+
+TEST_F(RunnerTest, EntryWithRejectedOutputIsRebuilt)
+{
+    std::vector<kw::Job> jobs{job("inv", "echo 'delay 7'\necho done\n")};
+    kw::JobResult first = kw::run_jobs(jobs, options, whole_when_done)[0];
+    std::ofstream(first.output, std::ios::trunc) << "delay 7\n";
+
+    testing::internal::CaptureStderr();
+    kw::JobResult second = kw::run_jobs(jobs, options, whole_when_done)[0];
+    std::string log = testing::internal::GetCapturedStderr();
+
+    EXPECT_FALSE(second.hit);
+    EXPECT_TRUE(has(log, "no done line")) << log;
+    EXPECT_EQ(read(second.output), "delay 7\ndone\n");
+    EXPECT_EQ(runs_of("inv"), 2);
+}
+
+TEST_F(RunnerTest, EntryWithoutOutputIsRebuilt)
+{
+    std::vector<kw::Job> jobs{job("inv", "echo done\n")};
+    kw::JobResult first = kw::run_jobs(jobs, options, whole_when_done)[0];
+    fs::remove(first.output);
+
+    testing::internal::CaptureStderr();
+    kw::JobResult second = kw::run_jobs(jobs, options, whole_when_done)[0];
+    testing::internal::GetCapturedStderr();
+
+    EXPECT_FALSE(second.hit);
+    EXPECT_EQ(read(second.output), "done\n");
+}
+
+// ======================================================================
+// Pool
+// ======================================================================
+
+TEST_F(RunnerTest, ResultsKeepJobOrder)
+{
+    options.workers = 2;
+    std::vector<kw::Job> jobs{job("a", "sleep 0.3\necho a\necho done\n"), job("b", "sleep 0.2\necho b\necho done\n"),
+                              job("c", "sleep 0.1\necho c\necho done\n"), job("d", "echo d\necho done\n")};
+    std::vector<kw::JobResult> results = kw::run_jobs(jobs, options, whole_when_done);
+    ASSERT_EQ(results.size(), 4u);
+    EXPECT_EQ(read(results[0].output), "a\ndone\n");
+    EXPECT_EQ(read(results[1].output), "b\ndone\n");
+    EXPECT_EQ(read(results[2].output), "c\ndone\n");
+    EXPECT_EQ(read(results[3].output), "d\ndone\n");
+}
+
+TEST_F(RunnerTest, WorkersRunInSeparateFolders)
+{
+    // Each deck waits for the other to start, so the two can only finish
+    // when they run at once on different workers; the wait gives up after
+    // about five seconds so that a serial run still ends.
+    options.workers = 2;
+    std::string sync = (root / "sync").string();
+    fs::create_directories(sync);
+    auto meeting = [&](const std::string &mine, const std::string &other) {
+        return "touch '" + sync + "/" + mine + "'\n"
+               "i=0\n"
+               "while [ ! -e '" + sync + "/" + other + "' ] && [ $i -lt 500 ]; do sleep 0.01; i=$((i+1)); done\n"
+               "pwd\necho done\n";
+    };
+    std::vector<kw::Job> jobs{job("left", meeting("left", "right")), job("right", meeting("right", "left"))};
+    std::vector<kw::JobResult> results = kw::run_jobs(jobs, options, whole_when_done);
+
+    std::string left = read(results[0].output);
+    std::string right = read(results[1].output);
+    fs::path work = fs::path(options.work_dir);
+    EXPECT_TRUE(has(left, work.string() + "/w")) << left;
+    EXPECT_TRUE(has(right, work.string() + "/w")) << right;
+    EXPECT_NE(left, right);
+}
+
+TEST_F(RunnerTest, RunFolderIsEmptiedAndFilled)
+{
+    options.init_files = {write("init/.spiceinit", "set ngbehavior=hsa\n").string()};
+    kw::Job first = job("first", "touch leftover.txt\necho done\n");
+    kw::Job second = job("second", "ls -A | sort\necho done\n");
+    second.beside = {write("decks/stimulus.txt", "pulse\n").string()};
+
+    std::vector<kw::JobResult> results = kw::run_jobs({first, second}, options, whole_when_done);
+    EXPECT_EQ(read(results[1].output), ".spiceinit\nerror.txt\noutput.txt\nsecond.sh\nstimulus.txt\ndone\n");
+}
+
+TEST_F(RunnerTest, DeckNameReplacesEveryPlaceholder)
+{
+    options.command = "echo {deck} && sh {deck}";
+    kw::JobResult result = kw::run_jobs({job("inv", "echo done\n")}, options, whole_when_done)[0];
+    EXPECT_EQ(read(result.output), "inv.sh\ndone\n");
+}
+
+TEST_F(RunnerTest, SameDeckTwiceSharesOneEntry)
+{
+    options.workers = 2;
+    kw::Job one = job("inv", "sleep 0.1\necho done\n");
+    std::vector<kw::JobResult> results = kw::run_jobs({one, one}, options, whole_when_done);
+    EXPECT_EQ(results[0].key, results[1].key);
+    EXPECT_EQ(entries(), std::vector<std::string>{results[0].key});
+    EXPECT_EQ(read(results[0].output), "done\n");
+}
+
+TEST_F(RunnerTest, ZeroWorkersUsesEveryCore)
+{
+    options.workers = 0;
+    std::vector<kw::Job> jobs{job("a", "echo done\n"), job("b", "echo done\n"), job("c", "echo done\n")};
+    EXPECT_EQ(kw::run_jobs(jobs, options, whole_when_done).size(), 3u);
+}
+
+TEST_F(RunnerTest, ProgressCountsPointsOfHitsToo)
+{
+    std::vector<kw::Job> jobs{job("a", "echo done\n", 3), job("b", "echo done\n", 7)};
+
+    testing::internal::CaptureStderr();
+    kw::run_jobs(jobs, options, whole_when_done);
+    std::string first = testing::internal::GetCapturedStderr();
+    EXPECT_EQ(first, "points 3/10\npoints 10/10\n");
+
+    testing::internal::CaptureStderr();
+    std::vector<kw::JobResult> again = kw::run_jobs(jobs, options, whole_when_done);
+    std::string second = testing::internal::GetCapturedStderr();
+    EXPECT_TRUE(again[0].hit && again[1].hit);
+    EXPECT_EQ(second, "points 3/10\npoints 10/10\n");
+}
+
+// ======================================================================
+// Version line
+// ======================================================================
+
+TEST_F(RunnerTest, VersionLineFromEnvironmentIsTrimmed)
+{
+    setenv("KW_NGSPICE_VERSION", "  ngspice-45 : stand-in \n", 1);
+    EXPECT_EQ(kw::ngspice_version_line(), "ngspice-45 : stand-in");
+}
+
+TEST_F(RunnerTest, NoSimulatorOnPathThrowsButEmptyRunDoesNotAsk)
+{
+    std::string saved_path = std::getenv("PATH") ? std::getenv("PATH") : "";
+    fs::create_directories(root / "empty");
+    unsetenv("KW_NGSPICE_VERSION");
+    setenv("PATH", (root / "empty").c_str(), 1);
+
+    EXPECT_TRUE(kw::run_jobs({}, options, whole_when_done).empty());
+    std::string message = error_of([] { kw::ngspice_version_line(); });
+
+    setenv("PATH", saved_path.c_str(), 1);
+    EXPECT_TRUE(has(message, "ngspice")) << message;
+}
+
+TEST_F(RunnerTest, VersionLineFromSimulator)
+{
+    unsetenv("KW_NGSPICE_VERSION");
+    if (std::system("command -v ngspice > /dev/null 2>&1") != 0)
+        FAIL() << "ngspice is not on PATH, so its version line cannot be read";
+    std::string line = kw::ngspice_version_line();
+    EXPECT_TRUE(has(line, "ngspice-")) << line;
+    EXPECT_EQ(line, line.substr(line.find_first_not_of(' ')));
+}

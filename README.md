@@ -1,0 +1,35 @@
+# kornerwatch
+
+kornerwatch is a regression bench for sky130_fd_sc_hd gates. It simulates every timing arc of a cell with ngspice, fits an alpha-power ramp delay model in logical-effort form to the results, writes Liberty whose tables are evaluated from the fitted model, and proves the model and the written tables against ngspice runs at points the fit never saw. The design is described in doc/datasheet.md.
+
+The first library holds sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand3_2 at tt, 25 C, 1.80 V. The other five cells of the catalogue (a221oi_1, mux2i_1, xnor2_1, fa_1, buf_8) are enumerated and costed but not characterised yet; signoff/pending lists them.
+
+## 1 Commands
+
+Two commands do all the set-up on a fresh machine, from the repository's root:
+
+    make          # installs missing packages, builds, characterises the cells at tt,
+                  # writes and merges the Liberty, runs the proofs
+    make check    # unit tests and the CI checks (the characterisation and proofs above)
+
+`make` installs Debian packages with apt-get and so must run as root or under sudo. The merged library is written to build/lib/kornerwatch_tt.lib. `make cost` times a point of all seven cells and rewrites reports/point_cost.md.
+
+## 2 Tools the project needs
+
+The tools below must be on the PATH. They are not Debian packages and are not installed by `make`.
+
+| Tool | Used for |
+|---|---|
+| ngspice 45 | every simulation, with the kit's libs.tech/combined/sky130.lib.spice |
+| signoff | the project's sign-off of the written Liberty, configured in signoff/kornerwatch.toml |
+| sta (OpenSTA), yosys | read the Liberty inside signoff's checks |
+
+The process kit is read from $PDK_ROOT/sky130A ($PDK_ROOT defaults to /opt/pdk). Only a last line of `SIGNOFF PASS` from `signoff run signoff/kornerwatch.toml` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, and no release is cut while a row stands there.
+
+## 3 Packages
+
+The Debian packages are build-essential, cmake, git, rsync, libeigen3-dev, libgtest-dev, libtomlplusplus-dev, nlohmann-json3-dev, libcli11-dev and libssl-dev (OpenSSL gives the SHA-256 of the cache keys). Every package named for the project is served by Debian 13, so none is replaced.
+
+## 4 Continuous integration
+
+.ci/run installs the packages, runs `make check`, runs `signoff run signoff/kornerwatch.toml` whole, prints signoff/pending and fails when any step fails. It keeps to the repository and passes with an empty HOME.
