@@ -15,7 +15,7 @@ LIBRARY   := $(BUILD)/lib/kornerwatch_$(CONDITION).lib
 PACKAGES  := build-essential cmake git rsync libeigen3-dev libgtest-dev libtomlplusplus-dev \
              nlohmann-json3-dev libcli11-dev libssl-dev
 
-.PHONY: all check packages program unit characterise library proofs unseen effort cost catalogue
+.PHONY: all check packages program unit characterise library proofs unseen effort cost catalogue sample
 
 all: proofs
 
@@ -44,6 +44,7 @@ program: packages
 
 unit: program
 	$(UNIT) --gtest_brief=1
+	tests/cases/cli/bad_input.sh $(KW)
 
 # ======================================================================
 # characterisation
@@ -66,6 +67,10 @@ library: characterise
 	  for cell in $(CELLS); do cat $(BUILD)/lib/$(CONDITION)/$$cell.lib; done; \
 	  echo "}"; } > $(LIBRARY).partial
 	mv $(LIBRARY).partial $(LIBRARY)
+
+# committed sample of the merged library, which signoff compares with every fresh build
+sample: library
+	cp $(LIBRARY) models/kornerwatch_$(CONDITION).lib
 
 # ======================================================================
 # proofs

@@ -21,6 +21,6 @@ ${LOADS}
 
 .control
 ${POINTS}
-echo "kwdone ${COUNT}"
+echo "kwdone ${COUNT} ${VDD} ${FIRST}"
 .endc
 .end

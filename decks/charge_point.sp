@@ -1,5 +1,8 @@
+* ----------------------------------------------------------------------
+* charge_point.sp    Input charge of one pin and edge
+* ----------------------------------------------------------------------
 * point ${ID}: ${ARC} input ${EDGE}, slew ${SLEW} ps, four inv_1 loads
-echo "kwbegin ${ID}"
+echo "kwbegin ${ID} ${NEXT} ${EDGE}"
 ${DRIVES}
 destroy all
 tran ${STEP} ${STOP} 0 ${STEP}

@@ -1,5 +1,8 @@
+* ----------------------------------------------------------------------
+* delay_point.sp    Delay and output slew of one point
+* ----------------------------------------------------------------------
 * point ${ID}: ${ARC} input ${EDGE}, slew ${SLEW} ps, load ${LOAD} fF
-echo "kwbegin ${ID}"
+echo "kwbegin ${ID} ${NEXT} ${EDGE}"
 ${DRIVES}
 alter @cl_${OUTPUT}[capacitance] = ${LOAD}f
 set kw_ok = 0

@@ -1,3 +1,6 @@
+* ----------------------------------------------------------------------
+* settle_attempt.sp    One transient run of the settle rule
+* ----------------------------------------------------------------------
 if $kw_ok = 0
   destroy all
   tran ${STEP} ${STOP} 0 ${STEP}

@@ -154,6 +154,24 @@ Eigen::VectorXd least_cost(const Residuals &residuals, const std::vector<Eigen::
     }
 
     if (best.size() == 0) throw Error(std::string("fit: no starting point gave a finite ") + what + " fit");
+
+    // The bound is a worst-point limit, so the least-squares answer is refined under r^2 + r^4,
+    // which weighs the worst points more, and kept only where its worst residual is smaller.
+    Residuals steep = residuals;
+    steep.function = [&residuals](const Eigen::VectorXd &x, Eigen::VectorXd &residual) {
+        residuals(x, residual);
+        for (int i = 0; i < residual.size(); ++i) residual[i] *= std::sqrt(1.0 + residual[i] * residual[i]);
+    };
+    Eigen::VectorXd refined = best;
+    Eigen::NumericalDiff<Residuals> differences(steep);
+    Eigen::LevenbergMarquardt<Eigen::NumericalDiff<Residuals>> solver(differences);
+    solver.parameters.maxfev = kMaxEvaluations;
+    solver.minimize(refined);
+
+    Eigen::VectorXd before(residuals.count), after(residuals.count);
+    residuals(best, before);
+    residuals(refined, after);
+    if (refined.allFinite() && after.cwiseAbs().maxCoeff() < before.cwiseAbs().maxCoeff()) return refined;
     return best;
 }
 

@@ -49,6 +49,18 @@ std::string table_text(const std::string &kind, const Surface &surface, const st
     return out.str();
 }
 
+// refine_grid knows a surface only by its place in the list, so each one is named before it goes in
+Surface named(const Surface &surface, const std::string &kind, const std::string &where) {
+    if (!surface) throw Error(where + " " + kind + ": no surface given");
+    return [surface, kind, where](double slew, double load) {
+        double value = surface(slew, load);
+        if (!std::isfinite(value))
+            throw Error(where + " " + kind + ": model gives no finite value at slew " + number(slew) + " ns, load " +
+                        number(load) + " pF");
+        return value;
+    };
+}
+
 }  // namespace
 
 std::string cell_liberty(const CellView &cell, const Grid &grid, const LibHeader &header, WriteReport &report) {
@@ -93,7 +105,10 @@ std::string cell_liberty(const CellView &cell, const Grid &grid, const LibHeader
         for (const auto &group : pin.timing) {
             const std::string where = cell.name + " " + group.related + " to " + pin.name +
                                       (group.when.empty() ? "" : " when " + group.when);
-            auto refined = refine_grid({group.cell_rise, group.cell_fall, group.rise_transition, group.fall_transition},
+            auto refined = refine_grid({named(group.cell_rise, "cell_rise", where),
+                                        named(group.cell_fall, "cell_fall", where),
+                                        named(group.rise_transition, "rise_transition", where),
+                                        named(group.fall_transition, "fall_transition", where)},
                                        grid.slew, grid.load, insert_rel, insert_abs_ns, insert_max);
             report.inserted_slew = std::max(report.inserted_slew, refined.inserted_1);
             report.inserted_load = std::max(report.inserted_load, refined.inserted_2);

@@ -134,8 +134,22 @@ Levels levels(const LibHeader &header, double vdd) {
             vdd * header.slew_upper_rise / 100, vdd / 2, 0.02 * vdd};
 }
 
+std::string next_of(const std::vector<BenchPoint> &points, size_t i) {
+    return i + 1 < points.size() ? std::to_string(points[i + 1].id) : "end";
+}
+
+// A fragment's ruled banner is dropped, because the fragment is repeated at every point.
 std::string template_text(const DeckInputs &inputs, const std::string &name) {
-    return read_text(inputs.template_dir + "/" + name);
+    std::string text = read_text(inputs.template_dir + "/" + name);
+    const std::string rule = "* ---";
+    if (text.compare(0, rule.size(), rule) != 0) return text;
+    size_t at = 0;
+    for (int line = 0; line < 3; ++line) {
+        at = text.find('\n', at);
+        if (at == std::string::npos) throw Error(inputs.template_dir + "/" + name + ": banner is not closed");
+        ++at;
+    }
+    return text.substr(at);
 }
 
 }  // namespace
@@ -164,9 +178,15 @@ std::vector<Condition> read_conditions(const std::string &path) {
         auto temp = (*table)["temp"].value<double>();
         auto reltol = (*table)["reltol"].value<double>();
         auto method = (*table)["method"].value<std::string>();
-        if (!name || !section || !vdd || !temp || !reltol || !method)
-            throw Error(path + ": condition " + name.value_or("?") +
-                        " needs name, section, vdd, temp, reltol and method");
+        std::string missing;
+        if (!name) missing += " name";
+        if (!section) missing += " section";
+        if (!vdd) missing += " vdd";
+        if (!temp) missing += " temp";
+        if (!reltol) missing += " reltol";
+        if (!method) missing += " method";
+        if (!missing.empty())
+            throw Error(path + ": condition " + name.value_or("?") + " lacks" + missing);
         out.push_back({*name, *section, *vdd, *temp, *reltol, *method});
     }
     return out;
@@ -287,6 +307,8 @@ std::string cell_subckt(const std::string &netlist_path, const std::string &full
         std::istringstream words(line);
         std::string first, second;
         words >> first >> second;
+        if (inside && lower(first) == ".subckt")
+            throw Error(netlist_path + ": subcircuit " + full_name + " has no .ends before " + second);
         if (!inside && lower(first) == ".subckt" && second == full_name) inside = true;
         if (inside) {
             out += line + "\n";
@@ -303,7 +325,8 @@ std::string cell_subckt(const std::string &netlist_path, const std::string &full
 
 namespace {
 
-std::map<std::string, std::string> head_values(const DeckInputs &inputs, const std::string &bench, size_t count) {
+std::map<std::string, std::string> head_values(const DeckInputs &inputs, const std::string &bench,
+                                               const std::vector<BenchPoint> &points) {
     const auto &cell = *inputs.cell;
     return {{"BENCH", bench},
             {"CELL", cell.full_name()},
@@ -317,7 +340,8 @@ std::map<std::string, std::string> head_values(const DeckInputs &inputs, const s
             {"VDD", number(inputs.condition.vdd)},
             {"SOURCES", sources(cell)},
             {"PORTS", subckt_ports(inputs.subckt)},
-            {"COUNT", std::to_string(count)}};
+            {"COUNT", std::to_string(points.size())},
+            {"FIRST", std::to_string(points.empty() ? 0 : points.front().id)}};
 }
 
 }  // namespace
@@ -334,7 +358,8 @@ std::string delay_deck(const DeckInputs &inputs, const std::vector<BenchPoint> &
         loads += "CL_" + pin + " " + lower(pin) + " 0 " + number(inputs.side_load_ff) + "f\n";
 
     std::string body;
-    for (const auto &point : points) {
+    for (size_t i = 0; i < points.size(); ++i) {
+        const BenchPoint &point = points[i];
         double ramp = ramp_ps(point.slew_ps, inputs.header, point.input_rise);
         double end = start_ps + ramp;
         std::string drive = drives(cell, point, vdd, start_ps, end);
@@ -356,6 +381,7 @@ std::string delay_deck(const DeckInputs &inputs, const std::vector<BenchPoint> &
 
         body += fill(point_text,
                      {{"ID", std::to_string(point.id)},
+                      {"NEXT", next_of(points, i)},
                       {"ARC", point.arc.id()},
                       {"EDGE", point.input_rise ? "rise" : "fall"},
                       {"SLEW", number(point.slew_ps)},
@@ -371,7 +397,7 @@ std::string delay_deck(const DeckInputs &inputs, const std::vector<BenchPoint> &
                      "delay_point.sp");
     }
 
-    auto values = head_values(inputs, "delay", points.size());
+    auto values = head_values(inputs, "delay", points);
     values["LOADS"] = loads;
     values["POINTS"] = body;
     return fill(template_text(inputs, "bench.sp"), values, "bench.sp");
@@ -390,12 +416,14 @@ std::string charge_deck(const DeckInputs &inputs, const std::vector<BenchPoint> 
                      lower(pin) + "_" + std::to_string(k) + " sky130_fd_sc_hd__inv_1\n";
 
     std::string body;
-    for (const auto &point : points) {
+    for (size_t i = 0; i < points.size(); ++i) {
+        const BenchPoint &point = points[i];
         double ramp = ramp_ps(point.slew_ps, inputs.header, point.input_rise);
         double end = start_ps + ramp;
         double stop = end + 200;
         body += fill(point_text,
                      {{"ID", std::to_string(point.id)},
+                      {"NEXT", next_of(points, i)},
                       {"ARC", point.arc.id()},
                       {"EDGE", point.input_rise ? "rise" : "fall"},
                       {"SLEW", number(point.slew_ps)},
@@ -408,7 +436,7 @@ std::string charge_deck(const DeckInputs &inputs, const std::vector<BenchPoint> 
                      "charge_point.sp");
     }
 
-    auto values = head_values(inputs, "charge", points.size());
+    auto values = head_values(inputs, "charge", points);
     if (cell.name != "inv_1") values["SUBCKT"] += "\n" + inputs.fanout_subckt;
     values["LOADS"] = loads;
     values["POINTS"] = body;

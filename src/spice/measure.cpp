@@ -29,15 +29,32 @@ std::vector<std::string> split(const std::string &line) {
     return out;
 }
 
-// lines of the output grouped by the point whose kwbegin precedes them
-struct Scan {
-    std::map<int, std::vector<std::string>> lines;
-    std::map<int, std::vector<std::string>> results;
-    bool done = false;
-    long done_count = -1;
+// one point's block: from its kwbegin line to the next
+struct Block {
+    std::string next;                       // id of the deck's next point, or "end"
+    std::string edge;                       // input edge, rise or fall
+    std::vector<std::string> lines;
+    std::vector<std::string> result;        // kwpoint, kwcharge or kwunsettled line, split
 };
 
-Scan scan(const std::string &text, const std::string &source, const std::string &tag) {
+struct Scan {
+    std::map<int, Block> blocks;
+    bool done = false;
+    long done_count = -1;
+    double vdd = 0;
+    int first = -1;
+};
+
+bool parse_id(const std::string &word, int &id) {
+    double value = 0;
+    if (!parse_number(word, value) || value != std::floor(value) || value < 0 || value > 1e9) return false;
+    id = int(value);
+    return true;
+}
+
+// Every point's block opens with "kwbegin ID NEXT EDGE", a result line closes it, and the
+// output ends with "kwdone COUNT VDD FIRST", so a lost block is found by the chain of NEXT.
+Scan scan(const std::string &text, const std::string &source) {
     Scan out;
     std::istringstream lines(text);
     std::string line;
@@ -48,45 +65,34 @@ Scan scan(const std::string &text, const std::string &source, const std::string 
         auto words = split(line);
         if (words.empty()) continue;
         const std::string where = source + " line " + std::to_string(number);
-        if (words[0] == "kwbegin" || words[0] == tag || words[0] == "kwunsettled" || words[0] == "kwdone") {
-            double id = 0;
-            if (words.size() < 2 || !parse_number(words[1], id) || id != std::floor(id) || id < 0)
+        const std::string &tag = words[0];
+        if (tag == "kwbegin") {
+            int id = 0, next = 0;
+            if (words.size() != 4 || !parse_id(words[1], id) || (words[2] != "end" && !parse_id(words[2], next)) ||
+                (words[3] != "rise" && words[3] != "fall"))
                 throw Error(where + ": unreadable line '" + line + "'");
-            if (words[0] == "kwdone") {
-                out.done = true;
-                out.done_count = long(id);
-                continue;
-            }
-            if (words[0] == "kwbegin") {
-                current = int(id);
-                continue;
-            }
-            if (int(id) != current)
-                throw Error(where + ": point " + std::to_string(int(id)) + " reported inside point " +
-                            std::to_string(current));
-            if (out.results.count(current)) throw Error(where + ": point " + std::to_string(current) + " reported twice");
-            out.results[current] = words;
-            continue;
+            if (out.blocks.count(id)) throw Error(where + ": point " + words[1] + " begins twice");
+            current = id;
+            out.blocks[id] = Block{words[2], words[3], {}, {}};
+        } else if (tag == "kwpoint" || tag == "kwcharge" || tag == "kwunsettled") {
+            int id = 0;
+            if (words.size() < 2 || !parse_id(words[1], id)) throw Error(where + ": unreadable line '" + line + "'");
+            if (id != current)
+                throw Error(where + ": point " + words[1] + " reported inside point " + std::to_string(current));
+            if (!out.blocks[id].result.empty()) throw Error(where + ": point " + words[1] + " reported twice");
+            out.blocks[id].result = words;
+        } else if (tag == "kwdone") {
+            int count = 0;
+            if (words.size() != 4 || !parse_id(words[1], count) || !parse_number(words[2], out.vdd) ||
+                !(out.vdd > 0) || !parse_id(words[3], out.first))
+                throw Error(where + ": unreadable line '" + line + "'");
+            out.done = true;
+            out.done_count = count;
+        } else if (current >= 0) {
+            out.blocks[current].lines.push_back(line);
         }
-        if (current >= 0) out.lines[current].push_back(line);
     }
     return out;
-}
-
-void check_point_lines(const Scan &found, int id, const std::string &source) {
-    auto lines = found.lines.find(id);
-    if (lines == found.lines.end()) return;
-    for (const auto &line : lines->second)
-        if (line.find("failed") != std::string::npos || line.find("Error") != std::string::npos ||
-            line.find("error") != std::string::npos)
-            throw Error(source + ": point " + std::to_string(id) + ": ngspice says '" + line + "'");
-}
-
-void check_closed(const Scan &found, const std::string &source, size_t count) {
-    if (!found.done) throw Error(source + ": output ends before its closing line (kwdone)");
-    if (found.done_count != long(count))
-        throw Error(source + ": closing line counts " + std::to_string(found.done_count) + " points, " +
-                    std::to_string(count) + " were planned");
 }
 
 std::vector<double> values_of(const std::vector<std::string> &words, size_t count, const std::string &where) {
@@ -100,26 +106,78 @@ std::vector<double> values_of(const std::vector<std::string> &words, size_t coun
     return out;
 }
 
+// the whole output: closing line, chain of points and every block; throws naming the point
+void check_output(const Scan &found, const std::string &source) {
+    if (!found.done) throw Error(source + ": output ends before its closing line (kwdone)");
+    if (found.done_count > 0 && !found.blocks.count(found.first))
+        throw Error(source + ": point " + std::to_string(found.first) + ": no result (its block is missing)");
+    for (const auto &[id, block] : found.blocks) {
+        int next = 0;
+        if (block.next != "end" && parse_id(block.next, next) && !found.blocks.count(next))
+            throw Error(source + ": point " + block.next + ": no result (its block is missing)");
+    }
+    if (found.done_count != long(found.blocks.size()))
+        throw Error(source + ": closing line counts " + std::to_string(found.done_count) + " points, " +
+                    std::to_string(found.blocks.size()) + " began");
+
+    for (const auto &[id, block] : found.blocks) {
+        const std::string where = source + ": point " + std::to_string(id);
+        for (const auto &line : block.lines)
+            if (line.find("failed") != std::string::npos || line.find("rror") != std::string::npos)
+                throw Error(where + ": ngspice says '" + line + "'");
+        if (block.result.empty()) throw Error(where + ": no result");
+        const std::string &tag = block.result[0];
+        if (tag == "kwunsettled")
+            throw Error(where + ": output did not settle within 2 percent of its rail after " +
+                        std::to_string(settle_attempts) + " runs");
+        if (tag == "kwpoint") {
+            auto values = values_of(block.result, 4, where);
+            if (std::fabs(values[3] - values[2]) < 0.5 * found.vdd) throw Error(where + ": output did not switch");
+        } else {
+            double charge = values_of(block.result, 1, where)[0];
+
+            // the source's current is taken into its positive node, so a rising input draws a negative charge
+            bool rise = block.edge == "rise";
+            if ((rise && charge >= 0) || (!rise && charge <= 0))
+                throw Error(where + ": charge " + block.result[2] + " C has the wrong sign for an input " + block.edge);
+        }
+    }
+}
+
+const Block &planned_block(const Scan &found, const BenchPoint &point, const std::string &where, const char *tag) {
+    auto block = found.blocks.find(point.id);
+    if (block == found.blocks.end()) throw Error(where + ": no result");
+    if (block->second.edge != (point.input_rise ? "rise" : "fall"))
+        throw Error(where + ": the output holds an input " + block->second.edge + " for this point");
+    if (block->second.result[0] != tag) throw Error(where + ": result is a " + block->second.result[0] + " line");
+    return block->second;
+}
+
+std::string point_name(const std::string &source, const BenchPoint &point) {
+    return source + ": point " + std::to_string(point.id) + " (" + point.arc.id() + ", input " +
+           (point.input_rise ? "rise" : "fall") + ")";
+}
+
 }  // namespace
 
 std::map<int, DelayMeasure> read_delay_output(const std::string &text, const std::string &source,
                                               const std::vector<BenchPoint> &points, double vdd,
                                               double slew_derate) {
-    Scan found = scan(text, source, "kwpoint");
+    if (!(slew_derate > 0)) throw Error(source + ": slew derate must be positive");
+    if (!(vdd > 0)) throw Error(source + ": VDD must be positive");
+    Scan found = scan(text, source);
+    check_output(found, source);
+    if (found.blocks.size() != points.size())
+        throw Error(source + ": " + std::to_string(found.blocks.size()) + " points in the output, " +
+                    std::to_string(points.size()) + " planned");
+
     std::map<int, DelayMeasure> out;
     for (const auto &point : points) {
-        const std::string where = source + ": point " + std::to_string(point.id) + " (" + point.arc.id() + ", input " +
-                                  (point.input_rise ? "rise" : "fall") + ")";
-        auto result = found.results.find(point.id);
-        if (result == found.results.end()) throw Error(where + ": no result");
-        if (result->second[0] == "kwunsettled")
-            throw Error(where + ": output did not settle within 2 percent of its rail after " +
-                        std::to_string(settle_attempts) + " runs");
-        check_point_lines(found, point.id, where);
-        auto values = values_of(result->second, 4, where);
+        const std::string where = point_name(source, point);
+        const Block &block = planned_block(found, point, where, "kwpoint");
+        auto values = values_of(block.result, 4, where);
         double delay = values[0], slew = values[1], start = values[2], end = values[3];
         if (std::fabs(end - start) < 0.5 * vdd) throw Error(where + ": output did not switch");
-        if (!(slew_derate > 0)) throw Error(where + ": slew derate must be positive");
 
         DelayMeasure measure;
         measure.delay_ps = delay * 1e12;
@@ -127,57 +185,31 @@ std::map<int, DelayMeasure> read_delay_output(const std::string &text, const std
         measure.output_rise = end > start;
         out[point.id] = measure;
     }
-    check_closed(found, source, points.size());
     return out;
 }
 
 std::map<int, double> read_charge_output(const std::string &text, const std::string &source,
                                          const std::vector<BenchPoint> &points, double vdd) {
-    Scan found = scan(text, source, "kwcharge");
+    if (!(vdd > 0)) throw Error(source + ": VDD must be positive");
+    Scan found = scan(text, source);
+    check_output(found, source);
+    if (found.blocks.size() != points.size())
+        throw Error(source + ": " + std::to_string(found.blocks.size()) + " points in the output, " +
+                    std::to_string(points.size()) + " planned");
+
     std::map<int, double> out;
     for (const auto &point : points) {
-        const std::string where = source + ": point " + std::to_string(point.id) + " (" + point.arc.id() + ", input " +
-                                  (point.input_rise ? "rise" : "fall") + ")";
-        auto result = found.results.find(point.id);
-        if (result == found.results.end()) throw Error(where + ": no result");
-        check_point_lines(found, point.id, where);
-        double charge = values_of(result->second, 1, where)[0];
-
-        // the source's current is taken into its positive node, so a rising input draws a negative charge
-        if ((point.input_rise && charge >= 0) || (!point.input_rise && charge <= 0))
-            throw Error(where + ": charge " + std::to_string(charge) + " C has the wrong sign for the input edge");
+        const std::string where = point_name(source, point);
+        const Block &block = planned_block(found, point, where, "kwcharge");
+        double charge = values_of(block.result, 1, where)[0];
         out[point.id] = std::fabs(charge) / vdd * 1e15;
     }
-    check_closed(found, source, points.size());
     return out;
 }
 
 std::string output_problem(const std::string &text) {
     try {
-        Scan found = scan(text, "output", "kwpoint");
-        Scan charges = scan(text, "output", "kwcharge");
-        if (!found.done) return "no closing line (kwdone)";
-        std::set<int> begun;
-        for (const auto &[id, lines] : found.lines) begun.insert(id);
-        for (const auto &[id, words] : found.results) begun.insert(id);
-        for (const auto &[id, words] : charges.results) begun.insert(id);
-        if (long(begun.size()) != found.done_count)
-            return "closing line counts " + std::to_string(found.done_count) + " points, " +
-                   std::to_string(begun.size()) + " began";
-        for (int id : begun) {
-            const std::string where = "point " + std::to_string(id);
-            check_point_lines(found, id, where);
-            auto delay = found.results.find(id);
-            auto charge = charges.results.find(id);
-            if (delay != found.results.end()) {
-                if (delay->second[0] == "kwunsettled") return where + ": output did not settle";
-                values_of(delay->second, 4, where);
-            } else if (charge != charges.results.end()) {
-                values_of(charge->second, 1, where);
-            } else {
-                return where + ": no result";
-            }
-        }
+        check_output(scan(text, "output"), "output");
     } catch (const Error &error) {
         return error.what();
     }

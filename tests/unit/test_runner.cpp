@@ -2,6 +2,7 @@
 // test_runner.cpp    Unit tests of the worker pool and output cache
 // ----------------------------------------------------------------------
 #include "common/error.hpp"
+#include "spice/measure.hpp"
 #include "spice/runner.hpp"
 
 #include <gtest/gtest.h>
@@ -194,6 +195,29 @@ TEST_F(RunnerTest, RejectedOutputThrowsAndStoresNothing)
     EXPECT_TRUE(has(message, "nor2_rise")) << message;
     EXPECT_TRUE(has(message, "no done line")) << message;
     EXPECT_TRUE(has(message, (fs::path(options.work_dir) / "w0").string())) << message;
+    EXPECT_TRUE(entries().empty());
+}
+
+// ngspice exits 0 after a failed measurement, so only the output test keeps it out of the cache
+TEST_F(RunnerTest, FailedMeasurementNamesPointAndStoresNothing)
+{
+    std::string body = "echo 'kwbegin 0 1 rise'\necho 'kwpoint 0 1e-11 2e-11 1.8 0.001'\n"
+                       "echo 'kwbegin 1 end fall'\necho 'Error: &kw_d: no such variable.'\necho 'kwpoint 1 '\n"
+                       "echo 'kwdone 2 1.8 0'\n";
+    std::vector<kw::Job> jobs{job("nand3_rise", body, 2)};
+    std::string message = error_of([&] { kw::run_jobs(jobs, options, kw::output_problem); });
+    EXPECT_TRUE(has(message, "nand3_rise")) << message;
+    EXPECT_TRUE(has(message, "point 1")) << message;
+    EXPECT_TRUE(entries().empty());
+}
+
+TEST_F(RunnerTest, GarbledPointLineNamesPointAndStoresNothing)
+{
+    std::string body = "echo 'kwbegin 0 end rise'\necho 'kwpoint 0 1e-11 2e-1x 1.8 0.001'\necho 'kwdone 1 1.8 0'\n";
+    std::vector<kw::Job> jobs{job("inv_fall", body, 1)};
+    std::string message = error_of([&] { kw::run_jobs(jobs, options, kw::output_problem); });
+    EXPECT_TRUE(has(message, "inv_fall")) << message;
+    EXPECT_TRUE(has(message, "point 0")) << message;
     EXPECT_TRUE(entries().empty());
 }
 

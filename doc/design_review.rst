@@ -1,0 +1,104 @@
+==========================
+kornerwatch design review
+==========================
+
+1 Findings and their cover
+==========================
+
+The first plan was reviewed for ordinary operation, limits and mode changes, and budgets, and its findings R1 to R12 were fixed in the plan. The table below gives each finding with the test or run of this repository that covers it. "Not built yet" names the part that will cover it and the row of signoff/pending that holds it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - Loading the model library costs as much as a hundred simulated points, so decks of a few points spend half their time loading.
+     - serious
+     - One delay deck and one charge deck per cell and condition; a delay deck is split only where each part keeps ten library loads of work.
+     - ``kornerwatch run`` prints decks, library loads and points (4 decks, 4 loads, 384 points for the first two cells); .ci/run prints its own wall time.
+   * - R2
+     - The Boolean-difference rule gives 54 states and 108 state-edges, more than planned.
+     - moderate
+     - The catalogue prints the counts.
+     - Unit test ``Arcs.StateCountsOfAllSevenCells`` in tests/unit/test_catalogue.cpp, and ``kornerwatch catalogue``.
+   * - R3
+     - A fixed fraction of the ramp as largest step makes heavy-load points very long, and one cell's point cost was taken for all.
+     - serious
+     - Largest step is the stop time over 1,000; point costs measured per cell.
+     - Unit test of the step rule in tests/unit/test_bench.cpp; reports/point_cost.md (``make cost``) gives every cell's cost at the four corners of its grid.
+   * - R4
+     - signoff's own runs and the planted faults were missing from the budget.
+     - moderate
+     - Budget rows for signoff and the faults.
+     - signoff prints the seconds of every check in the CI log. The faults are not built yet (Release 2; rows brief:r2:fault:* in signoff/pending).
+   * - R5
+     - A model just inside the bound plus interpolation error fails signoff between grid points; four inserted points were too few.
+     - serious
+     - The unseen-point proof judges the written table as well as the model; insertion repeats up to 24 points an index and the count is printed.
+     - ``make unseen`` (reports/unseen_tt.md, a model row per state-edge and a table row per timing group and edge); ``kornerwatch liberty`` prints the inserted counts; unit tests of ``refine_grid`` in tests/unit/test_table.cpp.
+   * - R6
+     - A variant that read another corner's header and grid would declare the wrong temperature and mix three changes.
+     - serious
+     - Every condition keeps the tt_025C_1v80 header and grid; nominal values come from the simulated condition.
+     - Unit test of a 1.62 V, 125 C library head and grid in tests/unit/test_writer.cpp.
+   * - R7
+     - Choosing the form by training residual always picks the larger form, and p of inv_1 lies in a flat valley.
+     - serious
+     - Forms fixed per arc; g and p derived from the fast-input asymptote.
+     - The hand-line proof of ``make effort`` (reports/effort_tt.md) and unit tests of ``reference_numbers`` in tests/unit/test_params.cpp. The two-stage form is not built yet, so the test that derives g and p from both forms on one arc is not written yet.
+   * - R8
+     - Tolerances taken from the variants they judge hold those rows inside by construction.
+     - serious
+     - Tolerances from a separate convergence run; ``drift --reference`` gates.
+     - Not built yet (Release 2; rows brief:r2:baseline and brief:r2:drift-table).
+   * - R9
+     - A sense fault changes no parameter, and a swap planted after the parameters is not seen; a settle test against the declared rail would crash.
+     - serious
+     - Parameters keyed by the output edge seen in simulation; settling judged against the rail the output approaches.
+     - Built: ``kornerwatch fit`` files points under their measured output edge, and decks/settle_attempt.sp takes the rail opposite the output's start value. The faults that prove it are not built yet (rows brief:r2:fault:fa_1-rise-fall-swap and brief:r2:fault:mux2i_1-wrong-sense).
+   * - R10
+     - An edit of a file reached through sky130.lib.spice left the cache key unchanged.
+     - moderate
+     - The key covers every file reached through .include and .lib, transitively, and the ngspice version and init file.
+     - Unit test ``CacheKey.NestedEditChangesKey`` in tests/unit/test_cache.cpp, on a copied library tree of tests/cases/runner/.
+   * - R11
+     - abc cannot map a 4-bit adder onto the seven cells.
+     - serious
+     - extract_fa and a techmap onto fa_1 first.
+     - Not built yet (row brief:r1:yosys-adder).
+   * - R12
+     - A copied CMake build folder compiles the original checkout's sources.
+     - serious
+     - Every build recipe configures afresh when the recorded source folder differs.
+     - Built in the Makefile's ``program`` target. The fault that proves it in CI is not built yet (Release 2).
+
+2 Cases of the second reading
+=============================
+
+Three cases were found later by reading the plan. Each held for the plan as written. The table below gives each with its disposition.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 25 30
+
+   * - No.
+     - Case
+     - Disposition
+     - Cover
+   * - S1
+     - Variants are compared only with the tt baseline, so a model change that moves only ss, -40 C, 1.62 V or gear is never flagged, and variant rows gate nothing.
+     - Not built yet. Each variant is to be compared with a baseline of its own and gate; the tt comparison becomes a report (doc/datasheet.md, section 9).
+     - The watcher of Release 2 (rows brief:r2:baseline, brief:r2:drift-table).
+   * - S2
+     - The baseline keeps a written table's middle value, which belongs to the slowest state and to a load that moves with inserted points, so variant rows compare different states and loads.
+     - Not built yet. The baseline is to hold delay and slew per state-edge from the model at one fixed point of the kit's original grid (doc/datasheet.md, section 9).
+     - The watcher of Release 2 (rows brief:r2:baseline, brief:r2:supply-drop).
+   * - S3
+     - The written table of an arc without when holds its slowest state, so comparing it with each state's own runs fails a correct table, and drawn points differed between states.
+     - Fixed. Drawn points of an arc without when are shared by its states; the table is judged against the largest run at each point and each state's model against its own runs.
+     - ``make unseen``; unit tests of ``unseen_rows`` in tests/unit/test_unseen.cpp. A throwaway ngspice probe of a221oi_1, C1 falling at 100 ps and 180 fF, gave 2.75 ns with all four pull-up devices on and 4.28 ns with one A and one B device on, 56 percent apart.

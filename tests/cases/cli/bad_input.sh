@@ -1,0 +1,35 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------
+# bad_input.sh    Command-line errors that must name their input
+# ----------------------------------------------------------------------
+set -u
+program=$1
+failures=0
+
+expect_error() {
+  local want=$1
+  shift
+  local text status
+  text=$("$@" 2>&1)
+  status=$?
+  if [ "$status" -eq 0 ] || ! grep -qF -- "$want" <<< "$text"; then
+    echo "FAIL: '$*' gave status $status and '$text', expected an error naming '$want'"
+    failures=$((failures + 1))
+  else
+    echo "ok: $* -> $(tail -n 1 <<< "$text")"
+  fi
+}
+
+# unknown cell, kit and condition
+expect_error "unknown cell nosuch" "$program" bench --cell nosuch
+expect_error "kit nokit is not on this machine" "$program" bench --kit nokit --cell inv_1
+expect_error "unknown condition nocorner" "$program" bench --condition nocorner --cell inv_1
+
+# a kit folder without its files
+empty=$(mktemp -d)
+mkdir -p "$empty/sky130A"
+expect_error "missing file $empty/sky130A/libs.tech/combined/sky130.lib.spice" \
+  env PDK_ROOT="$empty" "$program" bench --cell inv_1
+rm -rf "$empty"
+
+[ "$failures" -eq 0 ]

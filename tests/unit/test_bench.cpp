@@ -1,0 +1,916 @@
+// ----------------------------------------------------------------------
+// test_bench.cpp    Unit tests of point plans and bench decks
+// ----------------------------------------------------------------------
+#include "spice/bench.hpp"
+
+#include "catalogue/catalogue.hpp"
+#include "common/error.hpp"
+#include "common/project.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <set>
+#include <sstream>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace fs = std::filesystem;
+
+using kw::Arc;
+using kw::BenchPoint;
+using kw::CellSpec;
+using kw::PointKind;
+
+namespace {
+
+// ======================================================================
+// Helpers
+// ======================================================================
+
+std::string source_path(const std::string &relative) { return std::string(KW_SOURCE_DIR) + "/" + relative; }
+
+const std::vector<CellSpec> &catalogue()
+{
+    static const std::vector<CellSpec> cells = kw::read_catalogue(source_path("cells/catalogue.toml"));
+    return cells;
+}
+
+template <typename Action>
+std::string error_of(Action action)
+{
+    try {
+        action();
+    } catch (const kw::Error &error) {
+        return error.what();
+    }
+    ADD_FAILURE() << "no kw::Error was thrown";
+    return "";
+}
+
+void expect_mentions(const std::string &message, const std::vector<std::string> &fragments)
+{
+    for (const std::string &fragment : fragments)
+        EXPECT_NE(message.find(fragment), std::string::npos) << "\"" << fragment << "\" missing from: " << message;
+}
+
+bool near_relative(double value, double expected, double tolerance = 1e-5)
+{
+    return std::fabs(value - expected) <= tolerance * std::fabs(expected);
+}
+
+std::vector<std::string> lines_of(const std::string &text)
+{
+    std::vector<std::string> out;
+    std::istringstream stream(text);
+    std::string line;
+    while (std::getline(stream, line)) out.push_back(line);
+    return out;
+}
+
+std::vector<std::string> words_of(const std::string &line)
+{
+    std::vector<std::string> out;
+    std::istringstream stream(line);
+    std::string word;
+    while (stream >> word) out.push_back(word);
+    return out;
+}
+
+std::string trimmed(const std::string &line)
+{
+    size_t first = line.find_first_not_of(" \t");
+    return first == std::string::npos ? "" : line.substr(first);
+}
+
+bool starts_with(const std::string &text, const std::string &head) { return text.compare(0, head.size(), head) == 0; }
+
+size_t occurrences(const std::string &text, const std::string &part)
+{
+    size_t count = 0;
+    for (size_t at = text.find(part); at != std::string::npos; at = text.find(part, at + 1)) ++count;
+    return count;
+}
+
+// time or voltage word of a deck in ps or volts: "940p", "1n", "1.8"
+double deck_value(const std::string &word)
+{
+    char *end = nullptr;
+    double value = std::strtod(word.c_str(), &end);
+    std::string suffix = end ? end : "";
+    if (suffix == "p" || suffix.empty()) return value;
+    if (suffix == "n") return value * 1000;
+    ADD_FAILURE() << "unexpected deck value " << word;
+    return value;
+}
+
+// deck text of each point, from its kwbegin echo to the next point or the closing echo
+std::map<int, std::string> point_blocks(const std::string &deck)
+{
+    std::map<int, std::string> out;
+    const std::string mark = "echo \"kwbegin ";
+    size_t at = deck.find(mark);
+    while (at != std::string::npos) {
+        int id = std::atoi(deck.c_str() + at + mark.size());
+        size_t next = deck.find(mark, at + 1);
+        size_t end = next == std::string::npos ? deck.find("echo \"kwdone") : next;
+        EXPECT_EQ(out.count(id), 0u) << "point " << id << " appears twice in the deck";
+        out[id] = deck.substr(at, end - at);
+        at = next;
+    }
+    return out;
+}
+
+// time and level pairs of the pwl that a point block gives one input
+std::vector<std::pair<double, double>> pwl_of(const std::string &block, const std::string &pin)
+{
+    const std::string head = "alter @vin_" + pin + "[pwl] = [";
+    for (const auto &line : lines_of(block)) {
+        if (!starts_with(trimmed(line), head)) continue;
+        auto words = words_of(trimmed(line).substr(head.size()));
+        EXPECT_FALSE(words.empty());
+        if (words.empty()) return {};
+        EXPECT_EQ(words.back(), "]") << line;
+        words.pop_back();
+        EXPECT_EQ(words.size() % 2, 0u) << line;
+        std::vector<std::pair<double, double>> out;
+        for (size_t i = 0; i + 1 < words.size(); i += 2)
+            out.emplace_back(deck_value(words[i]), deck_value(words[i + 1]));
+        return out;
+    }
+    ADD_FAILURE() << "no pwl for input " << pin << " in:\n" << block;
+    return {};
+}
+
+std::string lower(std::string text)
+{
+    for (auto &c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+kw::LibHeader header_50_20_80()
+{
+    kw::LibHeader header;
+    header.input_threshold_rise = 50;
+    header.input_threshold_fall = 50;
+    header.output_threshold_rise = 50;
+    header.output_threshold_fall = 50;
+    header.slew_lower_rise = 20;
+    header.slew_lower_fall = 20;
+    header.slew_upper_rise = 80;
+    header.slew_upper_fall = 80;
+    header.slew_derate = 1;
+    return header;
+}
+
+kw::Grid made_up_grid()
+{
+    kw::Grid grid;
+    grid.slew = {6, 25, 90, 400, 1300};
+    grid.load = {0.7, 3, 14, 60, 180};
+    return grid;
+}
+
+// every state of a cell, both input edges, slews and loads varied by point
+std::vector<BenchPoint> hand_points(const CellSpec &cell)
+{
+    std::vector<BenchPoint> out;
+    for (const Arc &arc : kw::enumerate_arcs(cell))
+        for (bool rise : {true, false}) {
+            BenchPoint point;
+            point.id = int(out.size());
+            point.arc = arc;
+            point.input_rise = rise;
+            point.slew_ps = 30 + 17 * out.size();
+            point.load_ff = 1.5 + 2.5 * out.size();
+            out.push_back(point);
+        }
+    return out;
+}
+
+// scratch folder of one test, removed afterwards
+class ScratchFolder {
+public:
+    ScratchFolder()
+    {
+        std::string pattern = (fs::temp_directory_path() / "kw-bench-XXXXXX").string();
+        if (mkdtemp(pattern.data()) == nullptr) ADD_FAILURE() << "cannot make a scratch folder";
+        root_ = pattern;
+    }
+    ~ScratchFolder() { fs::remove_all(root_); }
+
+    std::string write(const std::string &name, const std::string &text) const
+    {
+        fs::path path = root_ / name;
+        std::ofstream(path, std::ios::binary) << text;
+        return path.string();
+    }
+    std::string path(const std::string &name) const { return (root_ / name).string(); }
+
+private:
+    fs::path root_;
+};
+
+// ======================================================================
+// Kit fixture
+// ======================================================================
+
+// A missing kit fails the test with the path it looked for, because a check that
+// cannot run must not pass as skipped.
+class KitBench : public ::testing::Test {
+protected:
+    kw::Kit kit;
+
+    void SetUp() override
+    {
+        try {
+            kit = kw::find_kit("sky130A");
+        } catch (const kw::Error &error) {
+            FAIL() << error.what();
+        }
+    }
+
+    kw::DeckInputs inputs_of(const CellSpec &cell) const
+    {
+        kw::DeckInputs inputs;
+        inputs.cell = &cell;
+        inputs.subckt = kw::cell_subckt(kit.netlist(), cell.full_name());
+        inputs.fanout_subckt = kw::cell_subckt(kit.netlist(), "sky130_fd_sc_hd__inv_1");
+        inputs.condition = kw::find_condition(kw::read_conditions(source_path("cells/conditions.toml")), "tt");
+        inputs.header = header_50_20_80();
+        inputs.models = kit.models();
+        inputs.template_dir = source_path("decks");
+        inputs.side_load_ff = 0.7;
+        return inputs;
+    }
+};
+
+// ======================================================================
+// Geometric grid
+// ======================================================================
+
+TEST(GeometricGrid, EndsCountAndRatio)
+{
+    auto grid = kw::geometric_grid(5, 1500, 5);
+    ASSERT_EQ(grid.size(), 5u);
+    EXPECT_EQ(grid.front(), 5.0);
+    EXPECT_EQ(grid.back(), 1500.0);
+    double ratio = std::pow(1500.0 / 5.0, 0.25);
+    for (size_t i = 0; i + 1 < grid.size(); ++i)
+        EXPECT_NEAR(grid[i + 1] / grid[i], ratio, 1e-12 * ratio) << "step " << i;
+}
+
+TEST(GeometricGrid, TwoPointsAreTheEnds)
+{
+    auto grid = kw::geometric_grid(0.25, 0.5, 2);
+    ASSERT_EQ(grid.size(), 2u);
+    EXPECT_EQ(grid[0], 0.25);
+    EXPECT_EQ(grid[1], 0.5);
+}
+
+TEST(GeometricGrid, SeventeenPointsKeepTheirEnds)
+{
+    auto grid = kw::geometric_grid(0.7, 180, 17);
+    ASSERT_EQ(grid.size(), 17u);
+    EXPECT_EQ(grid.front(), 0.7);
+    EXPECT_EQ(grid.back(), 180.0);
+    for (size_t i = 0; i + 1 < grid.size(); ++i) EXPECT_LT(grid[i], grid[i + 1]);
+}
+
+TEST(GeometricGrid, JustInsideTheLimitsIsAccepted)
+{
+    EXPECT_EQ(kw::geometric_grid(1e-9, 2e-9, 2).size(), 2u);
+    EXPECT_EQ(kw::geometric_grid(3, 3 * (1 + 1e-9), 2).size(), 2u);
+}
+
+TEST(GeometricGrid, BadRangeThrows)
+{
+    error_of([] { kw::geometric_grid(0, 100, 5); });
+    error_of([] { kw::geometric_grid(-1, 100, 5); });
+    error_of([] { kw::geometric_grid(100, 99.9, 5); });
+    error_of([] { kw::geometric_grid(100, 100, 5); });
+    error_of([] { kw::geometric_grid(5, 100, 1); });
+    error_of([] { kw::geometric_grid(5, 100, 0); });
+}
+
+// ======================================================================
+// Drawn points
+// ======================================================================
+
+TEST(DrawnPoints, SameNameSamePoints)
+{
+    auto first = kw::drawn_points("nand3_2:A-Y:rise", made_up_grid(), 6);
+    auto second = kw::drawn_points("nand3_2:A-Y:rise", made_up_grid(), 6);
+    EXPECT_EQ(first, second);
+}
+
+TEST(DrawnPoints, TwoNamesDiffer)
+{
+    auto rise = kw::drawn_points("nand3_2:A-Y:rise", made_up_grid(), 6);
+    auto fall = kw::drawn_points("nand3_2:A-Y:fall", made_up_grid(), 6);
+    ASSERT_EQ(rise.size(), fall.size());
+    for (size_t i = 0; i < rise.size(); ++i) {
+        EXPECT_NE(rise[i].first, fall[i].first) << "point " << i;
+        EXPECT_NE(rise[i].second, fall[i].second) << "point " << i;
+    }
+}
+
+TEST(DrawnPoints, CountAndRange)
+{
+    kw::Grid grid = made_up_grid();
+    for (int count : {0, 1, 6, 200}) {
+        auto points = kw::drawn_points("xnor2_1:B-Y:fall", grid, count);
+        EXPECT_EQ(points.size(), size_t(count));
+        for (const auto &[slew, load] : points) {
+            EXPECT_GE(slew, grid.slew.front());
+            EXPECT_LE(slew, grid.slew.back());
+            EXPECT_GE(load, grid.load.front());
+            EXPECT_LE(load, grid.load.back());
+        }
+    }
+}
+
+TEST(DrawnPoints, EmptyRangeThrowsNamingThePoints)
+{
+    kw::Grid no_slew = made_up_grid();
+    no_slew.slew.clear();
+    expect_mentions(error_of([&] { kw::drawn_points("inv_1:A-Y:rise", no_slew, 6); }), {"inv_1:A-Y:rise"});
+
+    kw::Grid no_load = made_up_grid();
+    no_load.load.clear();
+    expect_mentions(error_of([&] { kw::drawn_points("inv_1:A-Y:fall", no_load, 6); }), {"inv_1:A-Y:fall"});
+}
+
+// ======================================================================
+// Point plan
+// ======================================================================
+
+class PlanPoints : public ::testing::Test {
+protected:
+    static constexpr size_t per_group = 47;
+
+    kw::Grid grid = made_up_grid();
+
+    std::vector<BenchPoint> plan(const std::string &name)
+    {
+        const CellSpec &cell = kw::find_cell(catalogue(), name);
+        return kw::plan_points(cell, kw::enumerate_arcs(cell), grid);
+    }
+
+    // drawn points of one state and edge, keyed by arc id and edge
+    static std::map<std::pair<std::string, bool>, std::vector<std::pair<double, double>>>
+    drawn_by_group(const std::vector<BenchPoint> &points)
+    {
+        std::map<std::pair<std::string, bool>, std::vector<std::pair<double, double>>> out;
+        for (const auto &point : points)
+            if (point.kind == PointKind::Drawn)
+                out[{point.arc.id(), point.input_rise}].emplace_back(point.slew_ps, point.load_ff);
+        return out;
+    }
+};
+
+TEST_F(PlanPoints, FortySevenPointsPerStateAndEdge)
+{
+    for (const CellSpec &cell : catalogue()) {
+        auto arcs = kw::enumerate_arcs(cell);
+        auto points = kw::plan_points(cell, arcs, grid);
+        ASSERT_EQ(points.size(), arcs.size() * 2 * per_group) << cell.name;
+
+        for (size_t i = 0; i < points.size(); ++i) {
+            const BenchPoint &point = points[i];
+            size_t group = i / per_group, place = i % per_group;
+            EXPECT_EQ(point.id, int(i)) << cell.name;
+            EXPECT_EQ(point.arc.id(), arcs[group / 2].id()) << cell.name << " point " << i;
+            EXPECT_EQ(point.input_rise, group % 2 == 0) << cell.name << " point " << i;
+            PointKind kind = place < 25 ? PointKind::Training : place < 41 ? PointKind::Midpoint : PointKind::Drawn;
+            EXPECT_EQ(kw::kind_name(point.kind), kw::kind_name(kind)) << cell.name << " point " << i;
+        }
+    }
+}
+
+TEST_F(PlanPoints, TrainingAndMidpointValues)
+{
+    auto slews = kw::geometric_grid(grid.slew.front(), grid.slew.back(), 5);
+    auto loads = kw::geometric_grid(grid.load.front(), grid.load.back(), 5);
+    auto points = plan("nand3_2");
+
+    for (size_t start = 0; start < points.size(); start += per_group) {
+        std::set<std::pair<double, double>> training, midpoints;
+        for (size_t place = 0; place < 25; ++place)
+            training.emplace(points[start + place].slew_ps, points[start + place].load_ff);
+        for (size_t place = 25; place < 41; ++place)
+            midpoints.emplace(points[start + place].slew_ps, points[start + place].load_ff);
+
+        std::set<std::pair<double, double>> expected_training, expected_midpoints;
+        for (double slew : slews)
+            for (double load : loads) expected_training.emplace(slew, load);
+        EXPECT_EQ(training, expected_training) << "group at point " << start;
+
+        for (size_t i = 0; i + 1 < 5; ++i)
+            for (size_t j = 0; j + 1 < 5; ++j)
+                expected_midpoints.emplace(std::sqrt(slews[i] * slews[i + 1]), std::sqrt(loads[j] * loads[j + 1]));
+        ASSERT_EQ(midpoints.size(), 16u);
+        auto found = midpoints.begin();
+        for (const auto &[slew, load] : expected_midpoints) {
+            EXPECT_TRUE(near_relative(found->first, slew, 1e-12)) << found->first << " against " << slew;
+            EXPECT_TRUE(near_relative(found->second, load, 1e-12)) << found->second << " against " << load;
+            ++found;
+        }
+    }
+}
+
+TEST_F(PlanPoints, DrawnPointsInsideTheRange)
+{
+    for (const auto &point : plan("a221oi_1")) {
+        EXPECT_GE(point.slew_ps, grid.slew.front());
+        EXPECT_LE(point.slew_ps, grid.slew.back());
+        EXPECT_GE(point.load_ff, grid.load.front());
+        EXPECT_LE(point.load_ff, grid.load.back());
+    }
+}
+
+TEST_F(PlanPoints, StatesWithoutWhenShareTheirDrawnPoints)
+{
+    ASSERT_FALSE(kw::find_cell(catalogue(), "a221oi_1").conditional);
+    auto groups = drawn_by_group(plan("a221oi_1"));
+
+    // first state of each pin and edge is the reference
+    std::map<std::pair<std::string, bool>, std::vector<std::pair<double, double>>> reference;
+    std::map<std::pair<std::string, bool>, int> states;
+    for (const auto &[key, drawn] : groups) {
+        ASSERT_EQ(drawn.size(), 6u);
+        std::string pin = key.first.substr(0, key.first.find('-'));
+        auto first = reference.emplace(std::make_pair(pin, key.second), drawn);
+        EXPECT_EQ(drawn, first.first->second) << key.first << (key.second ? " rise" : " fall");
+        ++states[{pin, key.second}];
+    }
+    ASSERT_EQ(reference.size(), 10u);
+    for (const auto &[key, count] : states) EXPECT_GT(count, 1) << key.first;
+
+    // other pins and the other edge draw their own
+    EXPECT_NE(reference.at({"A1", true}), reference.at({"A2", true}));
+    EXPECT_NE(reference.at({"A1", true}), reference.at({"A1", false}));
+}
+
+TEST_F(PlanPoints, ConditionalStatesDrawTheirOwnPoints)
+{
+    ASSERT_TRUE(kw::find_cell(catalogue(), "xnor2_1").conditional);
+    auto groups = drawn_by_group(plan("xnor2_1"));
+
+    std::map<std::pair<std::string, bool>, std::vector<std::vector<std::pair<double, double>>>> by_pin;
+    for (const auto &[key, drawn] : groups)
+        by_pin[{key.first.substr(0, key.first.find('-')), key.second}].push_back(drawn);
+    ASSERT_EQ(by_pin.size(), 4u);
+    for (const auto &[key, drawn] : by_pin) {
+        ASSERT_EQ(drawn.size(), 2u) << key.first;
+        for (size_t i = 0; i < 6; ++i) {
+            EXPECT_NE(drawn[0][i].first, drawn[1][i].first) << key.first << " point " << i;
+            EXPECT_NE(drawn[0][i].second, drawn[1][i].second) << key.first << " point " << i;
+        }
+    }
+}
+
+TEST_F(PlanPoints, SamePlanTwice)
+{
+    auto first = plan("xnor2_1");
+    auto second = plan("xnor2_1");
+    ASSERT_EQ(first.size(), second.size());
+    for (size_t i = 0; i < first.size(); ++i) {
+        EXPECT_EQ(first[i].slew_ps, second[i].slew_ps);
+        EXPECT_EQ(first[i].load_ff, second[i].load_ff);
+    }
+}
+
+// ======================================================================
+// Ramp and stop time
+// ======================================================================
+
+TEST(RampTime, TwentyToEightyAtDerateOne)
+{
+    kw::LibHeader header = header_50_20_80();
+    EXPECT_NEAR(kw::ramp_ps(60, header, true), 100, 1e-9);
+    EXPECT_NEAR(kw::ramp_ps(60, header, false), 100, 1e-9);
+    EXPECT_NEAR(kw::ramp_ps(150, header, true), 250, 1e-9);
+}
+
+TEST(RampTime, DerateHalfHalvesTheRamp)
+{
+    kw::LibHeader header = header_50_20_80();
+    header.slew_derate = 0.5;
+    EXPECT_NEAR(kw::ramp_ps(60, header, true), 50, 1e-9);
+    EXPECT_NEAR(kw::ramp_ps(60, header, false), 50, 1e-9);
+}
+
+TEST(RampTime, EdgePicksItsOwnThresholds)
+{
+    // rise 10 to 90 (share 0.8), fall 30 to 70 (share 0.4)
+    kw::LibHeader header = header_50_20_80();
+    header.slew_lower_rise = 10;
+    header.slew_upper_rise = 90;
+    header.slew_lower_fall = 30;
+    header.slew_upper_fall = 70;
+    EXPECT_NEAR(kw::ramp_ps(80, header, true), 100, 1e-9);
+    EXPECT_NEAR(kw::ramp_ps(80, header, false), 200, 1e-9);
+
+    // the same shares swapped between the edges
+    std::swap(header.slew_lower_rise, header.slew_lower_fall);
+    std::swap(header.slew_upper_rise, header.slew_upper_fall);
+    EXPECT_NEAR(kw::ramp_ps(80, header, true), 200, 1e-9);
+    EXPECT_NEAR(kw::ramp_ps(80, header, false), 100, 1e-9);
+}
+
+TEST(RampTime, ZeroShareOrDerateThrows)
+{
+    kw::LibHeader header = header_50_20_80();
+    header.slew_upper_rise = header.slew_lower_rise;
+    error_of([&] { kw::ramp_ps(60, header, true); });
+    EXPECT_NEAR(kw::ramp_ps(60, header, false), 100, 1e-9);
+
+    header = header_50_20_80();
+    header.slew_upper_fall = header.slew_lower_fall;
+    error_of([&] { kw::ramp_ps(60, header, false); });
+    EXPECT_NEAR(kw::ramp_ps(60, header, true), 100, 1e-9);
+
+    header = header_50_20_80();
+    header.slew_upper_rise = 19;
+    error_of([&] { kw::ramp_ps(60, header, true); });
+
+    header = header_50_20_80();
+    header.slew_derate = 0;
+    error_of([&] { kw::ramp_ps(60, header, true); });
+    header.slew_derate = 1e-6;
+    EXPECT_GT(kw::ramp_ps(60, header, true), 0);
+}
+
+TEST(StopTime, RuleAtOnePoint)
+{
+    // 20 + 100 + 8 * 6 * (10 + 5) + 100
+    EXPECT_NEAR(kw::stop_time_ps(6, 100, 10), 940, 1e-9);
+    EXPECT_NEAR(kw::stop_time_ps(1, 0, 0), 160, 1e-9);
+}
+
+TEST(StopTime, NonPositivePriorThrows)
+{
+    error_of([] { kw::stop_time_ps(0, 100, 10); });
+    error_of([] { kw::stop_time_ps(-6, 100, 10); });
+    EXPECT_NEAR(kw::stop_time_ps(1e-9, 100, 10), 220, 1e-6);
+}
+
+// ======================================================================
+// Netlist
+// ======================================================================
+
+TEST_F(KitBench, SubcircuitOfNand3)
+{
+    std::string text = kw::cell_subckt(kit.netlist(), "sky130_fd_sc_hd__nand3_2");
+    auto lines = lines_of(text);
+    ASSERT_GE(lines.size(), 2u);
+    EXPECT_EQ(lines.front(), ".subckt sky130_fd_sc_hd__nand3_2 A B C VGND VNB VPB VPWR Y");
+    EXPECT_EQ(lines.back(), ".ends");
+    size_t devices = 0;
+    for (const auto &line : lines) devices += starts_with(line, "X");
+    EXPECT_EQ(devices, 12u);
+}
+
+TEST_F(KitBench, UnknownCellThrowsNamingIt)
+{
+    expect_mentions(error_of([&] { kw::cell_subckt(kit.netlist(), "sky130_fd_sc_hd__nand3_9"); }),
+                    {"sky130_fd_sc_hd__nand3_9", kit.netlist()});
+}
+
+TEST(CellSubckt, MissingFileThrowsNamingIt)
+{
+    ScratchFolder folder;
+    std::string path = folder.path("absent.spice");
+    expect_mentions(error_of([&] { kw::cell_subckt(path, "sky130_fd_sc_hd__inv_1"); }), {path});
+}
+
+TEST(CellSubckt, MissingCellThrowsNamingIt)
+{
+    ScratchFolder folder;
+    std::string path = folder.write("cells.spice", ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n"
+                                                   "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
+                                                   ".ends\n");
+    expect_mentions(error_of([&] { kw::cell_subckt(path, "sky130_fd_sc_hd__inv_2"); }),
+                    {"sky130_fd_sc_hd__inv_2", path});
+    EXPECT_EQ(lines_of(kw::cell_subckt(path, "sky130_fd_sc_hd__inv_1")).size(), 3u);
+}
+
+TEST(CellSubckt, SubcircuitWithoutEndsThrows)
+{
+    ScratchFolder folder;
+    std::string path = folder.write("cells.spice", ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n"
+                                                   "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n");
+    expect_mentions(error_of([&] { kw::cell_subckt(path, "sky130_fd_sc_hd__inv_1"); }),
+                    {"sky130_fd_sc_hd__inv_1", path, ".ends"});
+}
+
+// ======================================================================
+// Conditions
+// ======================================================================
+
+const char *const condition_text = "[[condition]]\n"
+                                   "name    = \"tt\"\n"
+                                   "section = \"tt\"\n"
+                                   "vdd     = 1.80\n"
+                                   "temp    = 25\n"
+                                   "reltol  = 1e-4\n"
+                                   "method  = \"trap\"\n";
+
+TEST(Conditions, TypicalFromTheProjectFile)
+{
+    auto conditions = kw::read_conditions(source_path("cells/conditions.toml"));
+    const kw::Condition &typical = kw::find_condition(conditions, "tt");
+    EXPECT_EQ(typical.name, "tt");
+    EXPECT_EQ(typical.section, "tt");
+    EXPECT_DOUBLE_EQ(typical.vdd, 1.8);
+    EXPECT_DOUBLE_EQ(typical.temp, 25);
+    EXPECT_DOUBLE_EQ(typical.reltol, 1e-4);
+    EXPECT_EQ(typical.method, "trap");
+}
+
+TEST(Conditions, EveryMissingKeyThrows)
+{
+    ScratchFolder folder;
+    EXPECT_EQ(kw::read_conditions(folder.write("whole.toml", condition_text)).size(), 1u);
+
+    for (const std::string key : {"name", "section", "vdd", "temp", "reltol", "method"}) {
+        std::string text;
+        for (const auto &line : lines_of(condition_text))
+            if (!starts_with(line, key + " ")) text += line + "\n";
+        std::string path = folder.write("no_" + key + ".toml", text);
+        expect_mentions(error_of([&] { kw::read_conditions(path); }), {path});
+    }
+}
+
+TEST(Conditions, WrongTypeThrows)
+{
+    ScratchFolder folder;
+    std::string text = condition_text;
+    text.replace(text.find("1.80"), 4, "\"1.80\"");
+    std::string path = folder.write("text_vdd.toml", text);
+    expect_mentions(error_of([&] { kw::read_conditions(path); }), {path, "tt"});
+}
+
+TEST(Conditions, MissingFileThrowsNamingIt)
+{
+    ScratchFolder folder;
+    std::string path = folder.path("absent.toml");
+    expect_mentions(error_of([&] { kw::read_conditions(path); }), {path});
+}
+
+TEST(Conditions, GarbledFileThrowsNamingIt)
+{
+    ScratchFolder folder;
+    std::string path = folder.write("garbled.toml", "[[condition]\nname = \"tt\n");
+    expect_mentions(error_of([&] { kw::read_conditions(path); }), {path});
+}
+
+TEST(Conditions, NoConditionTableThrows)
+{
+    ScratchFolder folder;
+    std::string path = folder.write("empty.toml", "title = \"conditions\"\n");
+    expect_mentions(error_of([&] { kw::read_conditions(path); }), {path, "condition"});
+}
+
+TEST(Conditions, UnknownConditionThrowsNamingIt)
+{
+    auto conditions = kw::read_conditions(source_path("cells/conditions.toml"));
+    expect_mentions(error_of([&] { kw::find_condition(conditions, "nocorner"); }), {"nocorner"});
+}
+
+// ======================================================================
+// Delay deck
+// ======================================================================
+
+TEST_F(KitBench, DelayDeckHeadAndClosing)
+{
+    const CellSpec &cell = kw::find_cell(catalogue(), "nand3_2");
+    auto points = hand_points(cell);
+    std::string deck = kw::delay_deck(inputs_of(cell), points);
+    auto lines = lines_of(deck);
+    ASSERT_FALSE(lines.empty());
+
+    EXPECT_TRUE(starts_with(lines.front(), "* ")) << lines.front();
+    expect_mentions(lines.front(), {"delay", "sky130_fd_sc_hd__nand3_2", "tt"});
+    EXPECT_EQ(deck.find("${"), std::string::npos);
+    EXPECT_NE(deck.find(".lib \"" + kit.models() + "\" tt\n"), std::string::npos);
+    EXPECT_NE(deck.find("VDD vpwr 0 1.8\n"), std::string::npos);
+
+    EXPECT_EQ(occurrences(deck, "echo \"kwdone "), 1u);
+    EXPECT_NE(deck.find("echo \"kwdone " + std::to_string(points.size()) + " "), std::string::npos);
+    EXPECT_EQ(point_blocks(deck).size(), points.size());
+}
+
+TEST_F(KitBench, DelayDeckTiesBodiesToTheRails)
+{
+    const CellSpec &cell = kw::find_cell(catalogue(), "nand3_2");
+    std::string deck = kw::delay_deck(inputs_of(cell), hand_points(cell));
+    std::vector<std::string> instances;
+    for (const auto &line : lines_of(deck))
+        if (starts_with(line, "XDUT")) instances.push_back(line);
+    ASSERT_EQ(instances.size(), 1u);
+    EXPECT_EQ(instances[0], "XDUT a b c vgnd vgnd vpwr vpwr y sky130_fd_sc_hd__nand3_2");
+}
+
+TEST_F(KitBench, DelayDeckDrivesEveryInput)
+{
+    const double vdd = 1.8;
+    bool high_side = false, low_side = false;
+
+    for (const char *name : {"nand3_2", "a221oi_1"}) {
+        const CellSpec &cell = kw::find_cell(catalogue(), name);
+        auto points = hand_points(cell);
+        auto blocks = point_blocks(kw::delay_deck(inputs_of(cell), points));
+        ASSERT_EQ(blocks.size(), points.size()) << name;
+
+        for (const auto &point : points) {
+            const std::string &block = blocks.at(point.id);
+            double end = 20 + point.slew_ps / 0.6;
+
+            auto ramp = pwl_of(block, lower(point.arc.related));
+            ASSERT_EQ(ramp.size(), 3u) << block;
+            double from = point.input_rise ? 0 : vdd, to = point.input_rise ? vdd : 0;
+            EXPECT_EQ(ramp[0], std::make_pair(0.0, from)) << block;
+            EXPECT_EQ(ramp[1], std::make_pair(20.0, from)) << block;
+            EXPECT_TRUE(near_relative(ramp[2].first, end)) << ramp[2].first << " against " << end;
+            EXPECT_EQ(ramp[2].second, to) << block;
+
+            for (const auto &[pin, level] : point.arc.side) {
+                auto steady = pwl_of(block, lower(pin));
+                ASSERT_EQ(steady.size(), 2u) << block;
+                double expected = level ? vdd : 0;
+                EXPECT_EQ(steady[0], std::make_pair(0.0, expected)) << name << " " << pin << "\n" << block;
+                EXPECT_EQ(steady[1], std::make_pair(1000.0, expected)) << name << " " << pin << "\n" << block;
+                (level ? high_side : low_side) = true;
+            }
+
+            std::ostringstream load;
+            load << "alter @cl_y[capacitance] = " << point.load_ff << "f\n";
+            EXPECT_NE(block.find(load.str()), std::string::npos) << block;
+        }
+    }
+    EXPECT_TRUE(high_side);
+    EXPECT_TRUE(low_side);
+}
+
+TEST_F(KitBench, DelayDeckMeasureLevels)
+{
+    const CellSpec &cell = kw::find_cell(catalogue(), "nand3_2");
+    auto points = hand_points(cell);
+    auto blocks = point_blocks(kw::delay_deck(inputs_of(cell), points));
+    for (const auto &point : points) {
+        const std::string &block = blocks.at(point.id);
+        std::string input = lower(point.arc.related);
+        expect_mentions(block, {"meas tran kw_d trig v(" + input + ") val=0.9 cross=1 targ v(y) val=0.9 cross=1\n",
+                                "meas tran kw_s trig v(y) val=0.36 cross=1 targ v(y) val=1.44 cross=1\n",
+                                "echo \"kwpoint " + std::to_string(point.id) + " ",
+                                "echo \"kwunsettled " + std::to_string(point.id) + " "});
+    }
+}
+
+TEST_F(KitBench, DelayDeckInputThresholdFollowsTheEdge)
+{
+    const CellSpec &cell = kw::find_cell(catalogue(), "nand3_2");
+    auto points = hand_points(cell);
+    kw::DeckInputs inputs = inputs_of(cell);
+
+    // rise 40, fall 60 percent, then the other way round
+    for (auto [rise, fall] : {std::make_pair(40.0, 60.0), std::make_pair(60.0, 40.0)}) {
+        inputs.header.input_threshold_rise = rise;
+        inputs.header.input_threshold_fall = fall;
+        auto blocks = point_blocks(kw::delay_deck(inputs, points));
+        for (const auto &point : points) {
+            std::ostringstream level;
+            level << "trig v(" << lower(point.arc.related) << ") val=" << 1.8 * (point.input_rise ? rise : fall) / 100
+                  << " cross=1 targ v(y) val=0.9 ";
+            expect_mentions(blocks.at(point.id), {level.str()});
+        }
+    }
+}
+
+TEST_F(KitBench, DelayDeckRefusesUnequalOutputThresholds)
+{
+    const CellSpec &cell = kw::find_cell(catalogue(), "nand3_2");
+    auto points = hand_points(cell);
+
+    kw::DeckInputs inputs = inputs_of(cell);
+    inputs.header.output_threshold_fall = 45;
+    expect_mentions(error_of([&] { kw::delay_deck(inputs, points); }), {"threshold"});
+
+    inputs = inputs_of(cell);
+    inputs.header.slew_lower_fall = 10;
+    expect_mentions(error_of([&] { kw::delay_deck(inputs, points); }), {"threshold"});
+
+    inputs = inputs_of(cell);
+    inputs.header.slew_upper_rise = 90;
+    expect_mentions(error_of([&] { kw::delay_deck(inputs, points); }), {"threshold"});
+}
+
+// the step of every transient is a thousandth of its stop time, and reruns double the stop time
+TEST_F(KitBench, DelayDeckStepRule)
+{
+    const CellSpec &cell = kw::find_cell(catalogue(), "nand3_2");
+    auto points = hand_points(cell);
+    std::string deck = kw::delay_deck(inputs_of(cell), points);
+
+    size_t transients = 0;
+    for (const auto &line : lines_of(deck)) {
+        auto words = words_of(line);
+        if (words.empty() || words[0] != "tran") continue;
+        ++transients;
+        ASSERT_EQ(words.size(), 5u) << line;
+        EXPECT_EQ(words[3], "0") << line;
+        EXPECT_EQ(words[4], words[1]) << line;
+        EXPECT_TRUE(near_relative(deck_value(words[1]), deck_value(words[2]) / 1000)) << line;
+    }
+    EXPECT_EQ(transients, points.size() * kw::settle_attempts);
+
+    auto blocks = point_blocks(deck);
+    for (const auto &point : points) {
+        std::vector<double> stops;
+        for (const auto &line : lines_of(blocks.at(point.id))) {
+            auto words = words_of(line);
+            if (!words.empty() && words[0] == "tran") stops.push_back(deck_value(words[2]));
+        }
+        ASSERT_EQ(stops.size(), 3u) << "point " << point.id;
+        double first = kw::stop_time_ps(cell.prior_kohm, point.slew_ps / 0.6, point.load_ff);
+        EXPECT_TRUE(near_relative(stops[0], first)) << stops[0] << " against " << first;
+        EXPECT_TRUE(near_relative(stops[1], 2 * stops[0])) << "point " << point.id;
+        EXPECT_TRUE(near_relative(stops[2], 4 * stops[0])) << "point " << point.id;
+    }
+}
+
+TEST_F(KitBench, MissingTemplateFolderThrowsNamingTheFile)
+{
+    const CellSpec &cell = kw::find_cell(catalogue(), "nand3_2");
+    kw::DeckInputs inputs = inputs_of(cell);
+    inputs.template_dir = source_path("decks-absent");
+    expect_mentions(error_of([&] { kw::delay_deck(inputs, hand_points(cell)); }),
+                    {source_path("decks-absent"), ".sp"});
+    expect_mentions(error_of([&] { kw::charge_deck(inputs, kw::charge_points(kw::enumerate_arcs(cell), 50)); }),
+                    {source_path("decks-absent/charge_point.sp")});
+}
+
+// ======================================================================
+// Charge deck
+// ======================================================================
+
+TEST_F(KitBench, ChargeDeckOfNand3HoldsFourInverterLoads)
+{
+    const CellSpec &cell = kw::find_cell(catalogue(), "nand3_2");
+    auto points = kw::charge_points(kw::enumerate_arcs(cell), 50);
+    std::string deck = kw::charge_deck(inputs_of(cell), points);
+
+    EXPECT_EQ(occurrences(deck, ".subckt sky130_fd_sc_hd__inv_1 "), 1u);
+    EXPECT_EQ(occurrences(deck, ".subckt sky130_fd_sc_hd__nand3_2 "), 1u);
+    EXPECT_EQ(deck.find("${"), std::string::npos);
+    EXPECT_NE(deck.find("echo \"kwdone " + std::to_string(points.size()) + " "), std::string::npos);
+
+    std::vector<std::string> fanouts;
+    for (const auto &line : lines_of(deck))
+        if (starts_with(line, "XFO_")) fanouts.push_back(line);
+    ASSERT_EQ(fanouts.size(), 4u);
+    for (int k = 0; k < 4; ++k)
+        EXPECT_EQ(fanouts[k], "XFO_Y_" + std::to_string(k) + " y vgnd vgnd vpwr vpwr fo_y_" + std::to_string(k) +
+                                  " sky130_fd_sc_hd__inv_1");
+
+    auto blocks = point_blocks(deck);
+    ASSERT_EQ(blocks.size(), points.size());
+    for (const auto &point : points) {
+        std::ostringstream window;
+        window << "meas tran kw_q integ i(vin_" << lower(point.arc.related) << ") from=20p to=" << 20 + 50 / 0.6
+               << "p\n";
+        expect_mentions(blocks.at(point.id), {window.str(), "echo \"kwcharge " + std::to_string(point.id) + " "});
+    }
+}
+
+TEST_F(KitBench, ChargeDeckLoadsEveryOutput)
+{
+    const CellSpec &cell = kw::find_cell(catalogue(), "fa_1");
+    std::string deck = kw::charge_deck(inputs_of(cell), kw::charge_points(kw::enumerate_arcs(cell), 50));
+    size_t cout_loads = 0, sum_loads = 0;
+    for (const auto &line : lines_of(deck)) {
+        cout_loads += starts_with(line, "XFO_COUT_") && words_of(line)[1] == "cout";
+        sum_loads += starts_with(line, "XFO_SUM_") && words_of(line)[1] == "sum";
+    }
+    EXPECT_EQ(cout_loads, 4u);
+    EXPECT_EQ(sum_loads, 4u);
+    EXPECT_EQ(occurrences(deck, ".subckt sky130_fd_sc_hd__inv_1 "), 1u);
+}
+
+TEST_F(KitBench, ChargeDeckOfInverterHoldsItsSubcircuitOnce)
+{
+    const CellSpec &cell = kw::find_cell(catalogue(), "inv_1");
+    std::string deck = kw::charge_deck(inputs_of(cell), kw::charge_points(kw::enumerate_arcs(cell), 50));
+    EXPECT_EQ(occurrences(deck, ".subckt sky130_fd_sc_hd__inv_1 "), 1u);
+    EXPECT_EQ(occurrences(deck, "\nXFO_Y_"), 4u);
+    EXPECT_EQ(occurrences(deck, "\nXDUT a vgnd vgnd vpwr vpwr y sky130_fd_sc_hd__inv_1\n"), 1u);
+}
+
+}  // namespace

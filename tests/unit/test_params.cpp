@@ -1,0 +1,315 @@
+// ----------------------------------------------------------------------
+// test_params.cpp    Effort numbers, parameter files and the hand line
+// ----------------------------------------------------------------------
+#include "fit/params.hpp"
+
+#include "common/error.hpp"
+#include "common/project.hpp"
+#include "proofs/report.hpp"
+#include "spice/bench.hpp"
+#include "spice/points.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+#include <limits>
+#include <string>
+#include <vector>
+
+namespace {
+
+using kw::Error;
+
+template <typename Call>
+std::string error_of(Call call) {
+    try {
+        call();
+    } catch (const Error &error) {
+        return error.what();
+    }
+    return "";
+}
+
+#define EXPECT_CONTAINS(text, part) EXPECT_NE(std::string(text).find(part), std::string::npos) << (text)
+
+kw::Arc inverter_arc() {
+    kw::Arc arc;
+    arc.cell = "inv_1";
+    arc.related = "A";
+    arc.output = "Y";
+    arc.positive = false;
+    return arc;
+}
+
+// one-stage model whose asymptote is S = r_kohm and D0 = r_kohm * cp_ff + d0_ps
+kw::EdgeModel model_with(double r_kohm, double cp_ff, double d0_ps) {
+    kw::EdgeModel model;
+    model.form = kw::Form::OneStage;
+    model.ramp_per_slew = 1.0 / 0.6;
+    model.delay_params = {r_kohm, cp_ff, 0.45, 1.1, d0_ps, 0.08};
+    model.slew_params = {r_kohm * 1.2, 3.0, 0.5, 0.9, 0.02, 400.0};
+    return model;
+}
+
+kw::FittedEdge inverter_edge(bool input_rise, const kw::EdgeModel &model) {
+    kw::FittedEdge edge;
+    edge.arc = inverter_arc();
+    edge.input_rise = input_rise;
+    edge.output_rise = !input_rise;
+    edge.model = model;
+    return edge;
+}
+
+// output fall: S = 5, D0 = 5 * 0.4 + 2 = 4; output rise: S = 8, D0 = 8 * 0.5 + 2 = 6
+kw::FittedCell made_up_inverter(double rise_ff, double fall_ff) {
+    kw::FittedCell cell;
+    cell.cell = "inv_1";
+    cell.edges = {inverter_edge(true, model_with(5, 0.4, 2)), inverter_edge(false, model_with(8, 0.5, 2))};
+    cell.pins["A"] = {rise_ff, fall_ff};
+    return cell;
+}
+
+// ======================================================================
+// Reference inverter
+// ======================================================================
+
+TEST(ReferenceNumbers, ByHand) {
+    kw::FittedCell inverter = made_up_inverter(2.0, 1.5);
+    ASSERT_DOUBLE_EQ(inverter.edges[0].model.asymptote().slope_ps_per_ff, 5);
+    ASSERT_DOUBLE_EQ(inverter.edges[0].model.asymptote().intercept_ps, 4);
+    ASSERT_DOUBLE_EQ(inverter.edges[1].model.asymptote().slope_ps_per_ff, 8);
+    ASSERT_DOUBLE_EQ(inverter.edges[1].model.asymptote().intercept_ps, 6);
+
+    // The output fall is driven by the input rise (2.0 fF), the output rise by the input fall (1.5 fF):
+    //   tau   = (2.0 * 5 + 1.5 * 8) / 2 = (10 + 12) / 2 = 11 ps
+    //   p_inv = ((4 + 6) / 2) / 11 = 5 / 11
+    kw::Reference reference = kw::reference_numbers(inverter);
+    EXPECT_NEAR(reference.tau_ps, 11.0, 1e-9);
+    EXPECT_NEAR(reference.p_inv, 5.0 / 11.0, 1e-9);
+
+    // a factor of two on tau lies far outside the comparison above
+    EXPECT_GT(std::fabs(2 * reference.tau_ps - 11.0), 1e-9);
+    EXPECT_GT(std::fabs(reference.p_inv / 2 - 5.0 / 11.0), 1e-9);
+}
+
+TEST(ReferenceNumbers, SwappedCapacitancesChangeTau) {
+    // tau = (1.5 * 5 + 2.0 * 8) / 2 = (7.5 + 16) / 2 = 11.75 ps
+    kw::Reference reference = kw::reference_numbers(made_up_inverter(1.5, 2.0));
+    EXPECT_NEAR(reference.tau_ps, 11.75, 1e-9);
+    EXPECT_NEAR(reference.p_inv, 5.0 / 11.75, 1e-9);
+}
+
+TEST(ReferenceNumbers, EdgeOrderDoesNotMatter) {
+    kw::FittedCell inverter = made_up_inverter(2.0, 1.5);
+    std::swap(inverter.edges[0], inverter.edges[1]);
+    kw::Reference reference = kw::reference_numbers(inverter);
+    EXPECT_NEAR(reference.tau_ps, 11.0, 1e-9);
+    EXPECT_NEAR(reference.p_inv, 5.0 / 11.0, 1e-9);
+}
+
+TEST(ReferenceNumbers, EdgeCountAndTau) {
+    kw::FittedCell one_edge = made_up_inverter(2.0, 1.5);
+    one_edge.edges.pop_back();
+    EXPECT_CONTAINS(error_of([&] { kw::reference_numbers(one_edge); }), "exactly two edges");
+
+    kw::FittedCell three_edges = made_up_inverter(2.0, 1.5);
+    three_edges.edges.push_back(three_edges.edges.front());
+    EXPECT_CONTAINS(error_of([&] { kw::reference_numbers(three_edges); }), "exactly two edges");
+
+    kw::FittedCell no_drive = made_up_inverter(2.0, 1.5);
+    no_drive.edges[0].model.delay_params[0] = 0;
+    no_drive.edges[1].model.delay_params[0] = 0;
+    EXPECT_CONTAINS(error_of([&] { kw::reference_numbers(no_drive); }), "tau is not positive");
+}
+
+// ======================================================================
+// Effort of one edge
+// ======================================================================
+
+TEST(EffortNumbers, ByHand) {
+    kw::FittedCell cell;
+    cell.cell = "nand2_1";
+    cell.pins["A"] = {2.4, 2.2};
+    cell.pins["B"] = {2.6, 2.5};
+    kw::FittedEdge edge = inverter_edge(true, model_with(3, 2, 3));
+    edge.arc.cell = "nand2_1";
+
+    // S = 3, D0 = 3 * 2 + 3 = 9, Cin of the input rise 2.4 fF, tau 11 ps:
+    //   g = 2.4 * 3 / 11 = 7.2 / 11,  p = 9 / 11
+    kw::Reference reference{11.0, 0.5};
+    auto [g, p] = kw::effort_numbers(edge, cell, reference);
+    EXPECT_NEAR(g, 7.2 / 11, 1e-9);
+    EXPECT_NEAR(p, 9.0 / 11, 1e-9);
+
+    // the input fall takes 2.2 fF
+    edge.input_rise = false;
+    edge.output_rise = true;
+    std::tie(g, p) = kw::effort_numbers(edge, cell, reference);
+    EXPECT_NEAR(g, 2.2 * 3 / 11, 1e-9);
+    EXPECT_NEAR(p, 9.0 / 11, 1e-9);
+}
+
+TEST(DrivingCapacitance, InputEdgePicksItsOwn) {
+    kw::FittedCell rise_larger = made_up_inverter(2.0, 1.5);
+    EXPECT_EQ(kw::driving_capacitance(rise_larger.edges[0], rise_larger), 2.0);
+    EXPECT_EQ(kw::driving_capacitance(rise_larger.edges[1], rise_larger), 1.5);
+
+    kw::FittedCell fall_larger = made_up_inverter(1.5, 2.0);
+    EXPECT_EQ(kw::driving_capacitance(fall_larger.edges[0], fall_larger), 1.5);
+    EXPECT_EQ(kw::driving_capacitance(fall_larger.edges[1], fall_larger), 2.0);
+}
+
+TEST(DrivingCapacitance, PinWithoutCapacitance) {
+    kw::FittedCell cell = made_up_inverter(2.0, 1.5);
+    cell.edges[0].arc.related = "B";
+    std::string message = error_of([&] { kw::driving_capacitance(cell.edges[0], cell); });
+    EXPECT_CONTAINS(message, "pin B");
+    EXPECT_CONTAINS(message, "inv_1");
+    EXPECT_CONTAINS(error_of([&] { kw::reference_numbers(cell); }), "pin B");
+}
+
+// ======================================================================
+// Parameter files
+// ======================================================================
+
+TEST(ModelJson, RoundTrip) {
+    kw::EdgeModel model = model_with(6.25, 1.75, 3.125);
+    model.delay_params[3] = 1.0 / 3.0;
+    kw::Json parsed = kw::Json::parse(kw::model_json(model).dump());
+    kw::EdgeModel back = kw::model_from_json(parsed, "params.json");
+    EXPECT_EQ(back.form, model.form);
+    EXPECT_EQ(back.ramp_per_slew, model.ramp_per_slew);
+    EXPECT_EQ(back.delay_params, model.delay_params);
+    EXPECT_EQ(back.slew_params, model.slew_params);
+    EXPECT_EQ(back.delay(120, 15), model.delay(120, 15));
+}
+
+TEST(ModelJson, MissingFieldNamesIt) {
+    for (const char *name : {"form", "ramp_per_slew", "delay_params", "slew_params"}) {
+        kw::Json json = kw::model_json(model_with(5, 0.4, 2));
+        json.erase(name);
+        std::string message = error_of([&] { kw::model_from_json(json, "params.json"); });
+        EXPECT_CONTAINS(message, std::string("missing field ") + name);
+        EXPECT_CONTAINS(message, "params.json");
+    }
+}
+
+TEST(ModelJson, UnknownForm) {
+    kw::Json json = kw::model_json(model_with(5, 0.4, 2));
+    json["form"] = "three-stage";
+    EXPECT_CONTAINS(error_of([&] { kw::model_from_json(json, "params.json"); }), "three-stage");
+}
+
+TEST(ReadParams, MissingFile) {
+    std::string path = std::string(KW_SOURCE_DIR) + "/tests/cases/project/absent_params.json";
+    EXPECT_CONTAINS(error_of([&] { kw::read_params(path); }), path);
+}
+
+// ======================================================================
+// Hand line
+// ======================================================================
+
+// training rows of inv_1 with d = S C + D0 + k s on each input edge
+kw::Json straight_line_points(const std::vector<double> &slews) {
+    struct Edge {
+        const char *input;
+        double s, d0, k;
+    };
+    const Edge edges[] = {{"rise", 5, 4, 0.3}, {"fall", 8, 6, 0.2}};
+    kw::Json rows = kw::Json::array();
+    int id = 0;
+    for (const auto &edge : edges) {
+        for (double slew : slews) {
+            for (double load : {1.0, 5.0, 20.0}) {
+                kw::BenchPoint point;
+                point.id = id++;
+                point.arc = inverter_arc();
+                point.input_rise = std::string(edge.input) == "rise";
+                point.slew_ps = slew;
+                point.load_ff = load;
+                kw::Json row = kw::point_json(point);
+                row["output_edge"] = point.input_rise ? "fall" : "rise";
+                row["delay_ps"] = edge.s * load + edge.d0 + edge.k * slew;
+                row["out_slew_ps"] = 2 * edge.s * load + 3;
+                rows.push_back(row);
+            }
+        }
+    }
+
+    // an unseen point at a faster slew, off every line
+    kw::BenchPoint unseen;
+    unseen.id = id++;
+    unseen.arc = inverter_arc();
+    unseen.slew_ps = 2;
+    unseen.load_ff = 50;
+    unseen.kind = kw::PointKind::Midpoint;
+    kw::Json row = kw::point_json(unseen);
+    row["output_edge"] = "fall";
+    row["delay_ps"] = 1000.0;
+    row["out_slew_ps"] = 1000.0;
+    rows.push_back(row);
+    return {{"cell", "inv_1"}, {"points", rows}, {"charges", kw::Json::array()}};
+}
+
+TEST(HandReference, StraightLinesRecoverAsymptotes) {
+    kw::FittedCell inverter = made_up_inverter(2.0, 1.5);
+    kw::HandReference hand = kw::hand_reference(straight_line_points({35, 10, 120}), inverter, "points.json");
+
+    // Lines at 10 and 35 ps carried back to a step give S and D0 of each input edge:
+    //   tau = (2.0 * 5 + 1.5 * 8) / 2 = 11 ps,  p_inv = ((4 + 6) / 2) / 11
+    EXPECT_NEAR(hand.tau_ps, 11.0, 1e-9);
+    EXPECT_NEAR(hand.p_inv, 5.0 / 11.0, 1e-9);
+    EXPECT_EQ(hand.slew_ps, 10);
+    EXPECT_EQ(hand.second_slew_ps, 35);
+
+    kw::Reference reference = kw::reference_numbers(inverter);
+    EXPECT_NEAR(hand.tau_ps, reference.tau_ps, 1e-9);
+    EXPECT_NEAR(hand.p_inv, reference.p_inv, 1e-9);
+}
+
+TEST(HandReference, SwappedCapacitancesChangeTau) {
+    kw::HandReference hand = kw::hand_reference(straight_line_points({10, 35}), made_up_inverter(1.5, 2.0), "points.json");
+    EXPECT_NEAR(hand.tau_ps, 11.75, 1e-9);
+}
+
+TEST(HandReference, FewerThanTwoSlews) {
+    std::string message =
+        error_of([&] { kw::hand_reference(straight_line_points({10}), made_up_inverter(2.0, 1.5), "points.json"); });
+    EXPECT_CONTAINS(message, "points.json");
+    EXPECT_CONTAINS(message, "fewer than two training slews");
+}
+
+TEST(HandReference, MissingPinCapacitance) {
+    kw::FittedCell inverter = made_up_inverter(2.0, 1.5);
+    inverter.pins.clear();
+    std::string message = error_of([&] { kw::hand_reference(straight_line_points({10, 35}), inverter, "points.json"); });
+    EXPECT_CONTAINS(message, "pin A");
+}
+
+// ======================================================================
+// Agreement
+// ======================================================================
+
+TEST(Agrees, EachSideOfTolerance) {
+    EXPECT_TRUE(kw::agrees(10.99, 10, 0.10));
+    EXPECT_FALSE(kw::agrees(11.01, 10, 0.10));
+    EXPECT_TRUE(kw::agrees(9.01, 10, 0.10));
+    EXPECT_FALSE(kw::agrees(8.99, 10, 0.10));
+
+    // a negative hand number scales by its size
+    EXPECT_TRUE(kw::agrees(-10.99, -10, 0.10));
+    EXPECT_FALSE(kw::agrees(-11.01, -10, 0.10));
+}
+
+TEST(Agrees, NonFiniteAndZeroHand) {
+    const double nan = std::numeric_limits<double>::quiet_NaN();
+    const double inf = std::numeric_limits<double>::infinity();
+    EXPECT_FALSE(kw::agrees(nan, 10, 0.10));
+    EXPECT_FALSE(kw::agrees(10, nan, 0.10));
+    EXPECT_FALSE(kw::agrees(inf, 10, 0.10));
+    EXPECT_FALSE(kw::agrees(0, 0, 0.10));
+    EXPECT_FALSE(kw::agrees(1e-12, 0, 0.10));
+}
+
+}  // namespace

@@ -1,0 +1,371 @@
+// ----------------------------------------------------------------------
+// test_unseen.cpp    Unseen-point comparison of models and tables
+// ----------------------------------------------------------------------
+#include "proofs/unseen.hpp"
+
+#include "common/error.hpp"
+#include "common/project.hpp"
+#include "liberty/writer.hpp"
+#include "spice/bench.hpp"
+#include "spice/points.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+#include <limits>
+#include <string>
+#include <vector>
+
+#include <unistd.h>
+
+namespace {
+
+namespace fs = std::filesystem;
+using kw::Error;
+
+template <typename Call>
+std::string error_of(Call call) {
+    try {
+        call();
+    } catch (const Error &error) {
+        return error.what();
+    }
+    return "";
+}
+
+#define EXPECT_CONTAINS(text, part) EXPECT_NE(std::string(text).find(part), std::string::npos) << (text)
+
+// ======================================================================
+// Error ratio
+// ======================================================================
+
+TEST(ErrorRatio, FloorOfTwoPicoseconds) {
+    // 5 % of 10 ps is 0.5 ps, so the 2 ps floor holds
+    EXPECT_GT(kw::error_ratio(12.01, 10), 1);
+    EXPECT_LT(kw::error_ratio(11.99, 10), 1);
+    EXPECT_GT(kw::error_ratio(7.99, 10), 1);
+    EXPECT_LT(kw::error_ratio(8.01, 10), 1);
+    EXPECT_NEAR(kw::error_ratio(12.01, 10), 2.01 / 2, 1e-12);
+}
+
+TEST(ErrorRatio, FivePercentAtOneHundredPicoseconds) {
+    EXPECT_LT(kw::error_ratio(104.99, 100), 1);
+    EXPECT_GT(kw::error_ratio(105.01, 100), 1);
+    EXPECT_LT(kw::error_ratio(95.01, 100), 1);
+    EXPECT_GT(kw::error_ratio(94.99, 100), 1);
+    EXPECT_NEAR(kw::error_ratio(105.01, 100), 5.01 / 5, 1e-12);
+}
+
+TEST(ErrorRatio, BoundTakesTheSimulatedValue) {
+    // 2.1 ps apart: the bound is 2 ps at a simulated 40 ps and 2.105 ps at a simulated 42.1 ps
+    EXPECT_GT(kw::error_ratio(42.1, 40), 1);
+    EXPECT_LT(kw::error_ratio(40, 42.1), 1);
+}
+
+// ======================================================================
+// Worst
+// ======================================================================
+
+TEST(WorstTake, LargestGivenFirstOrLast) {
+    kw::Worst first;
+    first.take(3.0, "p1");
+    first.take(1.0, "p2");
+    first.take(2.0, "p3");
+    EXPECT_EQ(first.value, 3.0);
+    EXPECT_EQ(first.at, "p1");
+    EXPECT_EQ(first.count, 3);
+
+    kw::Worst last;
+    last.take(1.0, "p1");
+    last.take(2.0, "p2");
+    last.take(3.0, "p3");
+    EXPECT_EQ(last.value, 3.0);
+    EXPECT_EQ(last.at, "p3");
+    EXPECT_EQ(last.count, 3);
+}
+
+TEST(WorstTake, FirstRatioIsKeptEvenWhenZero) {
+    kw::Worst worst;
+    worst.take(0.0, "p1");
+    EXPECT_EQ(worst.at, "p1");
+    EXPECT_EQ(worst.count, 1);
+}
+
+TEST(WorstTake, NonFiniteRatioThrows) {
+    kw::Worst worst;
+    worst.take(0.5, "p1");
+    std::string message = error_of([&] { worst.take(std::numeric_limits<double>::quiet_NaN(), "slew 10 ps"); });
+    EXPECT_CONTAINS(message, "slew 10 ps");
+    EXPECT_CONTAINS(message, "not finite");
+    EXPECT_CONTAINS(error_of([&] { worst.take(std::numeric_limits<double>::infinity(), "p3"); }), "p3");
+    EXPECT_EQ(worst.value, 0.5);
+    EXPECT_EQ(worst.at, "p1");
+}
+
+// ======================================================================
+// Unseen rows
+// ======================================================================
+
+// A cell with one unconditional arc A to Y, sensitised by both levels of S.
+kw::CellSpec made_up_spec() {
+    kw::CellSpec spec;
+    spec.name = "kwcase_pass";
+    spec.inputs = {"A", "S"};
+    spec.outputs = {{"Y", kw::Function::parse("(A&S)|(A&!S)")}};
+    spec.conditional = false;
+    return spec;
+}
+
+kw::Arc state(bool s) {
+    kw::Arc arc;
+    arc.cell = "kwcase_pass";
+    arc.related = "A";
+    arc.output = "Y";
+    arc.side = {{"S", s}};
+    arc.positive = true;
+    return arc;
+}
+
+kw::EdgeModel model_with(double r_kohm, double d0_ps) {
+    kw::EdgeModel model;
+    model.form = kw::Form::OneStage;
+    model.ramp_per_slew = 1.0 / 0.6;
+    model.delay_params = {r_kohm, 2.0, 0.45, 1.1, d0_ps, 0.08};
+    model.slew_params = {r_kohm * 1.2, 3.0, 0.5, 0.9, 0.02, 400.0};
+    return model;
+}
+
+kw::FittedCell made_up_fit() {
+    kw::FittedCell fitted;
+    fitted.cell = "kwcase_pass";
+    for (bool s : {false, true}) {
+        kw::FittedEdge edge;
+        edge.arc = state(s);
+        edge.input_rise = true;
+        edge.output_rise = true;
+        edge.model = s ? model_with(7.0, 6.0) : model_with(4.0, 3.0);
+        fitted.edges.push_back(edge);
+    }
+    fitted.pins["A"] = {2.0, 1.9};
+    fitted.pins["S"] = {1.5, 1.6};
+    return fitted;
+}
+
+// Planar written tables in ns of ns and pF, so bilinear lookup returns them exactly off the grid.
+double table_delay(double s, double c) { return 0.012 + 0.21 * s + 6.3 * c; }
+double table_slew(double s, double c) { return 0.018 + 0.34 * s + 9.1 * c; }
+
+kw::LibHeader made_up_header() {
+    kw::LibHeader header;
+    header.time_unit               = "1ns";
+    header.voltage_unit            = "1V";
+    header.current_unit            = "1mA";
+    header.leakage_power_unit      = "1nW";
+    header.pulling_resistance_unit = "1kohm";
+    header.capacitive_load_unit    = 1.0;
+    header.capacitive_load_name    = "pf";
+    header.input_threshold_rise    = 50;
+    header.input_threshold_fall    = 50;
+    header.output_threshold_rise   = 50;
+    header.output_threshold_fall   = 50;
+    header.slew_lower_rise         = 20;
+    header.slew_lower_fall         = 20;
+    header.slew_upper_rise         = 80;
+    header.slew_upper_fall         = 80;
+    header.slew_derate             = 1.0;
+    header.default_max_transition  = 1.5;
+    return header;
+}
+
+class UnseenRows : public ::testing::Test {
+protected:
+    void SetUp() override {
+        folder_ = fs::temp_directory_path() / ("kw_unseen_" + std::to_string(getpid()));
+        fs::remove_all(folder_);
+        fs::create_directories(folder_);
+
+        kw::CellView view;
+        view.name = made_up_spec().full_name();
+        view.area = 5.0;
+        view.inputs = {{"A", 0.002, 0.0019}, {"S", 0.0015, 0.0016}};
+        kw::OutputPin output;
+        output.name = "Y";
+        output.function = "(A&S)|(A&!S)";
+        output.max_capacitance = 0.2;
+        kw::TimingGroup group;
+        group.related = "A";
+        group.sense = "positive_unate";
+        group.cell_rise = table_delay;
+        group.cell_fall = [](double s, double c) { return table_delay(s, c) + 0.003; };
+        group.rise_transition = table_slew;
+        group.fall_transition = [](double s, double c) { return table_slew(s, c) + 0.004; };
+        output.timing = {group};
+        view.outputs = {output};
+
+        kw::Grid grid;
+        grid.slew = {0.01, 0.05, 0.2, 1.5};
+        grid.load = {0.0005, 0.005, 0.05, 0.2};
+        kw::WriteReport report;
+        std::string path = (folder_ / "written.lib").string();
+        kw::write_file(path, kw::library_head("kwcase", header_, {"typical", 1, 1.8, 25}) +
+                                 kw::cell_liberty(view, grid, header_, report) + "}\n");
+        written_ = kw::read_liberty(path);
+    }
+
+    void TearDown() override {
+        std::error_code ignored;
+        fs::remove_all(folder_, ignored);
+    }
+
+    // One row per state at each point, as run_measure writes them. At even points S=1 is the
+    // slower state and at odd points S=0. The slower run equals the written table, and the
+    // faster run lies 30 percent below it, past the bound at every point.
+    kw::Json measured(bool slower_first) const {
+        kw::Json rows = kw::Json::array();
+        int id = 0;
+        for (size_t i = 0; i < points_.size(); ++i) {
+            bool slower_s = i % 2 == 0;
+            auto [slew, load] = points_[i];
+            for (int order = 0; order < 2; ++order) {
+                bool slower = (order == 0) == slower_first;
+                bool s = slower ? slower_s : !slower_s;
+                rows.push_back(row(id++, s, slew, load, simulated_delay(i, s), simulated_slew(i, s),
+                                   i < 4 ? kw::PointKind::Midpoint : kw::PointKind::Drawn));
+            }
+        }
+
+        // a training row of one state alone, which the comparison must pass over
+        rows.push_back(row(id++, true, 15, 2, 500, 500, kw::PointKind::Training));
+        return {{"cell", "kwcase_pass"}, {"condition", "typical"}, {"points", rows}, {"charges", kw::Json::array()}};
+    }
+
+    double simulated_delay(size_t i, bool s) const {
+        auto [slew, load] = points_[i];
+        return 1000 * table_delay(slew / 1000, load / 1000) * ((i % 2 == 0) == s ? 1 : 0.7);
+    }
+
+    double simulated_slew(size_t i, bool s) const {
+        auto [slew, load] = points_[i];
+        return 1000 * table_slew(slew / 1000, load / 1000) * ((i % 2 == 0) == s ? 1 : 0.7);
+    }
+
+    static kw::Json row(int id, bool s, double slew, double load, double delay, double out_slew, kw::PointKind kind) {
+        kw::BenchPoint point;
+        point.id = id;
+        point.arc = state(s);
+        point.input_rise = true;
+        point.slew_ps = slew;
+        point.load_ff = load;
+        point.kind = kind;
+        kw::Json json = kw::point_json(point);
+        json["output_edge"] = "rise";
+        json["delay_ps"] = delay;
+        json["out_slew_ps"] = out_slew;
+        return json;
+    }
+
+    // worst ratio of one state's model over its own runs
+    double own_worst(const kw::FittedCell &fitted, bool s, bool delay) const {
+        const kw::EdgeModel &model = fitted.edges[s ? 1 : 0].model;
+        double worst = 0;
+        for (size_t i = 0; i < points_.size(); ++i) {
+            auto [slew, load] = points_[i];
+            double ratio = delay ? kw::error_ratio(model.delay(slew, load), simulated_delay(i, s))
+                                 : kw::error_ratio(model.slew(slew, load), simulated_slew(i, s));
+            worst = std::max(worst, ratio);
+        }
+        return worst;
+    }
+
+    kw::LibHeader header_ = made_up_header();
+    std::shared_ptr<kw::LibGroup> written_;
+    std::vector<std::pair<double, double>> points_ = {{23, 1.2}, {71, 6.5}, {260, 31}, {1120, 140},
+                                                      {44, 170}, {900, 2.7}};
+    fs::path folder_;
+};
+
+TEST_F(UnseenRows, TableTakesTheSlowerStateGivenFirstOrLast) {
+    for (bool slower_first : {true, false}) {
+        SCOPED_TRACE(slower_first ? "slower first" : "slower last");
+        auto rows = kw::unseen_rows("kwcase_pass", made_up_spec(), measured(slower_first), made_up_fit(), *written_,
+                                    header_, "points.json");
+        ASSERT_EQ(rows.size(), 3u);
+        const kw::UnseenRow &table = rows[2];
+        EXPECT_EQ(table.what, "table");
+        EXPECT_EQ(table.arc, "A-Y");
+        EXPECT_TRUE(table.output_rise);
+        EXPECT_EQ(table.delay.count, 6);
+        EXPECT_EQ(table.slew.count, 6);
+
+        // the slower run agrees with the table to print precision; the faster one misses by 3 bounds or more
+        EXPECT_LT(table.delay.value, 1e-3);
+        EXPECT_LT(table.slew.value, 1e-3);
+    }
+}
+
+TEST_F(UnseenRows, ModelsMeetTheirOwnRuns) {
+    kw::FittedCell fitted = made_up_fit();
+    auto rows = kw::unseen_rows("kwcase_pass", made_up_spec(), measured(true), fitted, *written_, header_,
+                                "points.json");
+    ASSERT_EQ(rows.size(), 3u);
+    for (bool s : {false, true}) {
+        const kw::UnseenRow &row = rows[s ? 1 : 0];
+        SCOPED_TRACE(row.arc);
+        EXPECT_EQ(row.what, "model");
+        EXPECT_EQ(row.arc, s ? "A-Y-S=1" : "A-Y-S=0");
+        EXPECT_EQ(row.delay.count, 6);
+        EXPECT_NEAR(row.delay.value, own_worst(fitted, s, true), 1e-9);
+        EXPECT_NEAR(row.slew.value, own_worst(fitted, s, false), 1e-9);
+    }
+
+    // the two models differ enough that a swap of runs would show
+    EXPECT_GT(std::fabs(own_worst(fitted, false, true) - own_worst(fitted, true, true)), 1);
+
+    // the same with the slower state given last
+    auto reversed = kw::unseen_rows("kwcase_pass", made_up_spec(), measured(false), fitted, *written_, header_,
+                                    "points.json");
+    EXPECT_NEAR(reversed[0].delay.value, rows[0].delay.value, 1e-12);
+    EXPECT_NEAR(reversed[1].delay.value, rows[1].delay.value, 1e-12);
+}
+
+TEST_F(UnseenRows, PointOfOneStateThrows) {
+    kw::Json json = measured(true);
+    json["points"].erase(3);
+    std::string message = error_of([&] {
+        kw::unseen_rows("kwcase_pass", made_up_spec(), json, made_up_fit(), *written_, header_, "points.json");
+    });
+    EXPECT_CONTAINS(message, "points.json");
+    EXPECT_CONTAINS(message, "A-Y");
+    EXPECT_CONTAINS(message, "1 of 2 states");
+}
+
+TEST_F(UnseenRows, NoUnseenPointsThrows) {
+    kw::Json json = measured(true);
+    kw::Json training = kw::Json::array();
+    for (const auto &row : json["points"])
+        if (row["kind"] == "training") training.push_back(row);
+    json["points"] = training;
+    std::string message = error_of([&] {
+        kw::unseen_rows("kwcase_pass", made_up_spec(), json, made_up_fit(), *written_, header_, "points.json");
+    });
+    EXPECT_CONTAINS(message, "points.json");
+    EXPECT_CONTAINS(message, "no unseen points");
+
+    json.erase("points");
+    message = error_of([&] {
+        kw::unseen_rows("kwcase_pass", made_up_spec(), json, made_up_fit(), *written_, header_, "points.json");
+    });
+    EXPECT_CONTAINS(message, "missing field points");
+}
+
+TEST_F(UnseenRows, StateWithoutRunsThrows) {
+    kw::FittedCell fitted = made_up_fit();
+    fitted.edges[1].arc.side = {{"S", true}, {"T", false}};
+    std::string message = error_of([&] {
+        kw::unseen_rows("kwcase_pass", made_up_spec(), measured(true), fitted, *written_, header_, "points.json");
+    });
+    EXPECT_CONTAINS(message, "no unseen point of A-Y-S=1,T=0");
+}
+
+}  // namespace

@@ -1,0 +1,106 @@
+# kornerwatch datasheet
+
+## 1 Design
+
+kornerwatch characterises sky130_fd_sc_hd cells from the kit's own SPICE netlist. Every sensitising state of every arc is simulated with ngspice on a grid of input slews and loads, an alpha-power ramp model in logical-effort form is fitted to each state and output edge, and Liberty tables are evaluated from the fitted models. The models and the written tables are then judged against ngspice runs at points that were never passed to the fit.
+
+The flow runs one way, and every stage leaves files that the next stage reads. The stages are listed below with the command that runs each.
+
+| Stage | Command | Reads | Writes |
+|---|---|---|---|
+| catalogue | `kornerwatch catalogue` | cells/catalogue.toml | build/arcs.json, state counts on stdout |
+| bench | `kornerwatch bench` | catalogue, kit netlist and tt Liberty, decks/ | build/decks/COND/CELL/*.sp, plan.json |
+| run | `kornerwatch run -j N` | decks | build/cache/KEY/, build/decks/COND/CELL/*.out |
+| measure | `kornerwatch measure` | plan, ngspice output | build/points/COND/CELL.json |
+| fit | `kornerwatch fit` | points | build/params/COND/CELL.json |
+| liberty | `kornerwatch liberty`, `head`, make | parameters, kit header and grid, kit LEF | build/lib/COND/CELL.lib, build/lib/kornerwatch_COND.lib |
+| proofs | `kornerwatch unseen`, `effort` | points, parameters, written Liberty | reports/unseen_COND.md, reports/effort_COND.md |
+
+`make` runs the stages in order for the cells named in CELLS (default inv_1 and nand3_2) at CONDITION (default tt). Every stage stops with a message that names the file, cell or point at fault, and nothing is given a default value.
+
+## 2 Cells and arcs
+
+The catalogue gives each cell's inputs in port order, the Liberty function of each output, whether its arcs carry `when`, a rough drive resistance used only for the stop time of a bench, and the measured time of a point. Arcs are enumerated from the functions. For each output and input, every assignment of the other inputs for which the Boolean difference is 1 is a sensitising state, and its sense follows from the function. The state counts below are printed by `kornerwatch catalogue` and checked by a unit test.
+
+| Cell | States | State-edges | Arcs carry when | Characterised |
+|---|---|---|---|---|
+| inv_1 | 1 | 2 | no | yes |
+| nand3_2 | 3 | 6 | no | yes |
+| a221oi_1 | 21 | 42 | no | no |
+| mux2i_1 | 6 | 12 | yes | no |
+| xnor2_1 | 4 | 8 | yes | no |
+| fa_1 | 18 | 36 | yes | no |
+| buf_8 | 1 | 2 | no | no |
+
+An arc without `when` is written with the largest delay and slew over its states at every table point. A conditional arc is written per state with `when` and `sdf_cond` set to the state's levels.
+
+## 3 Benches
+
+Each deck is filled from the templates in decks/ and loads libs.tech/combined/sky130.lib.spice once, at the condition's section. The cell's subcircuit is copied into the deck as text. One delay deck holds the points of one cell, and a second deck holds its charge points. A delay deck is split only where every part keeps at least ten library loads of estimated work (points times the catalogue's time a point, against a load of 7 s), so no cell of the first library is split.
+
+Every input has a piecewise-linear source that is changed with `alter` at each point. The related pin gets a linear ramp that starts at 20 ps and whose 20 to 80 percent time, scaled by slew_derate_from_library, is the table slew. The other inputs are held at their state's levels. The output carries a capacitor set to the point's load, and an output not measured at a point carries the grid's smallest load. The figures of a point are as follows.
+
+| Figure | Definition |
+|---|---|
+| delay | input 50 percent crossing to output 50 percent crossing, either direction |
+| output slew | output 20 to 80 percent time divided by slew_derate_from_library |
+| output edge | rise when the output ends above its start value; recorded for every point |
+| input capacitance | integral of the input source's current over the input ramp, divided by VDD, output loaded by four inv_1 inputs, slew at the middle of the kit grid |
+
+The stop time of a point is 20 ps + ramp + 8 R (C + 5 fF) + 100 ps, with R the catalogue's drive prior, and the largest step is the stop time over 1,000. A point whose output has not come within 2 percent of VDD of the rail it approaches (the rail opposite its start value) is run again with twice the stop time, at most twice. A point that still fails, a failed measurement, an unreadable line and a charge of the wrong sign for its input edge each stop the run with the point named. The pin capacitance written is the largest over the pin's states, per input edge.
+
+## 4 Model and fit
+
+The delay of a state-edge is modelled with T the full ramp time (the table slew over 0.6 for 20 to 80 percent thresholds) and x = R (C + Cp).
+
+    t(q) = vt T + (1 - vt) T ((alpha + 1) q / ((1 - vt) T))^(1 / (alpha + 1))   when q <= T (1 - vt) / (alpha + 1)
+    t(q) = T + q - T (1 - vt) / (alpha + 1)                                        otherwise
+    d    = t(x) - T/2 + d0 + kT T
+
+The term kT T is an addition to the one-stage form of the plan. Without it, the slope of the heavy-load delay against T is tied to vt and alpha, and the bottom input of nand3_2 (C, output falling) missed the bound by about half at slow, heavy points. With it, that state-edge reaches 0.66 of the bound on unseen points (reports/unseen_tt.md, made by `make unseen`). The term vanishes at T = 0, so g and p are unchanged by it.
+
+The output slew has its own R, Cp, vt and alpha and adds a floor that grows as m T for slow inputs and fades below a knee.
+
+    s = t(1.6 x) - t(0.4 x) + m T^3 / (T^2 + knee^2)
+
+Both fits use Eigen's Levenberg-Marquardt solver with each residual divided by the bound at its point, max(5 % of the value, 2 ps). R, alpha, m and the knee are fitted through logarithms, vt through a logistic and Cp as a square. The delay fit starts from 27 fixed points and the slew fit from 36, and the least cost wins. Because the bound limits the worst point, the winner is then refined under the cost r^2 + r^4 and the refined answer is kept where its worst residual is smaller. No step draws a random number, so a run repeats bit for bit. Training points form a 5 by 5 grid, geometric in slew and load over the kit's index range, both ends included.
+
+Only the one-stage form is built. A cell with a transistor gated by an internal net (mux2i_1, xnor2_1, fa_1 and buf_8) is refused by `kornerwatch fit` until the two-stage form exists.
+
+The fast-input delay is exactly R (C + Cp) + d0, so its slope is S = R and its intercept D0 = R Cp + d0. tau is the mean over inv_1's two output edges of Cin S, where Cin is the capacitance of the input edge that drives the output edge, and p_inv is the mean of D0 / tau. For every other edge g = Cin S / tau and p = D0 / tau.
+
+## 5 Liberty
+
+The header (units, delay and slew thresholds, slew_derate_from_library, default_max_transition) and each cell's index grid are read from the kit's sky130_fd_sc_hd__tt_025C_1v80 Liberty and kept for every condition. nom_voltage, nom_temperature, operating_conditions and voltage_map come from the simulated condition. No table value is read from a shipped library.
+
+Each table is evaluated from the fitted models at the kit's grid. A point is inserted in an index wherever bilinear interpolation of any of the four surfaces of a timing group (cell_rise, cell_fall, rise_transition, fall_transition) differs from the surface by more than 1 percent or 0.5 ps, judged at eight points inside each interval along every grid line and midline of the other index, until the test passes, up to 24 points an index. Area comes from the cell's SIZE in the kit's LEF. Input pins carry capacitance, rise_capacitance, fall_capacitance and max_transition, and output pins their function, max_capacitance (the grid's largest load) and max_transition. One file is written per cell, and make merges them under a head written once.
+
+## 6 Proofs
+
+The proofs below run in CI. signoff's liberty, arcs and reference checks judge the Liberty itself and are not repeated here.
+
+| Proof | Method | Bound | Fails CI when missed |
+|---|---|---|---|
+| unseen points | model of every state-edge against its own runs, and every written table against the largest run over its states, at the 16 geometric midpoints of the training grid and 6 points drawn with a fixed seed | worst error at most 5 % or 2 ps | yes |
+| hand line | tau and p_inv of the fitted model against a line through inv_1's two heaviest training points at the two fastest slews, carried back to a step input | tau within 10 %, p_inv within 35 % | yes |
+
+The drawn points of an arc without `when` are shared by all its states, so that the written table, which holds the slowest state, is judged against the largest simulated value at the same point. The model of each state is still judged against its own runs. A state whose run is missing at a shared point stops the proof.
+
+The kit-table comparison with its histograms and the Yosys mapping of the adder are not built yet and stand in signoff/pending.
+
+## 7 Runner and cache
+
+A pool of workers (`-j N`, one per core by default) takes decks from a list. Each worker owns build/work/wN/, emptied before each deck, and ngspice runs there with the project's decks/spiceinit as .spiceinit (`set num_threads=1`) and OMP_NUM_THREADS=1. The run command is a template (`ngspice -b {deck}` by default, `--command`), so a site can point it at a scheduler.
+
+The cache key is the SHA-256 of the deck's text, the ngspice version line, the init file, and the path and contents of every file reached from the deck through `.include` and `.lib`, followed transitively through the named section only. An output enters build/cache/KEY/ only when ngspice exited 0 and every point it began has a whole result and the closing line counts them. An entry is written to a temporary folder, marked complete last and renamed into place, and an entry without its mark or with an output that fails the test is removed and run again. Progress is printed as points done over points planned.
+
+## 8 Cost
+
+`make cost` runs each cell's first state at the four corners of its grid and writes reports/point_cost.md, which gives the time of a point at each corner, the load time, and the CPU time of a whole characterisation of each cell. The catalogue's time a point comes from that report.
+
+## 9 Watcher (not built)
+
+The watcher of Release 2 is not built. Two rules are fixed for it now, from cases found by reading the plan.
+
+1. Each variant is compared with a baseline of its own, taken from the same variant, and any row outside its tolerance fails. The comparison of a variant with the tt baseline is a report only. Comparing a variant with tt alone cannot see a model change that moves only that variant.
+2. The baseline stores delay and output slew per state-edge, evaluated from the model at one fixed slew and load of the kit's original grid, and every variant is compared at the same state and point. A value read from a written table at its middle grid point can belong to another state (the slowest) or to another load (inserted points move the middle).
