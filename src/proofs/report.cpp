@@ -36,7 +36,9 @@ std::string format(const char *pattern, double value) {
 std::string commit_label() {
     std::string commit = first_line_of("git rev-parse --short HEAD 2>/dev/null");
     if (commit.empty()) return "no commit";
-    std::string changes = first_line_of("git status --porcelain --untracked-files=no 2>/dev/null");
+    // the generated reports and samples themselves do not make the tree differ
+    std::string changes =
+        first_line_of("git status --porcelain --untracked-files=no -- . ':!reports' ':!models' 2>/dev/null");
     return changes.empty() ? commit : commit + "+changes";
 }
 
