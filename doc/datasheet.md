@@ -104,3 +104,22 @@ The watcher of Release 2 is not built. Two rules are fixed for it now, from case
 
 1. Each variant is compared with a baseline of its own, taken from the same variant, and any row outside its tolerance fails. The comparison of a variant with the tt baseline is a report only. Comparing a variant with tt alone cannot see a model change that moves only that variant.
 2. The baseline stores delay and output slew per state-edge, evaluated from the model at one fixed slew and load of the kit's original grid, and every variant is compared at the same state and point. A value read from a written table at its middle grid point can belong to another state (the slowest) or to another load (inserted points move the middle).
+
+## 10 Measured figures
+
+The figures below come from the runs named in each row, at commit 262b2e5 on this repository's machine kind. The reports in reports/ hold the full tables.
+
+| Figure | Value | Run |
+|---|---|---|
+| worst unseen-point error, models (inv_1, nand3_2) | 0.74 of the bound (nand3_2 C to Y, output rise, slew) | `make unseen`, reports/unseen_tt.md |
+| worst unseen-point error, written tables | 0.82 of the bound (nand3_2 C to Y, output rise, slew) | `make unseen`, reports/unseen_tt.md |
+| worst training-point error | 0.95 of the bound (nand3_2 C to Y, output rise, slew) | `kornerwatch fit`, printed |
+| median error against the kit's tt tables | 8.0 % (plain netlists; limit 25 %) | `signoff run signoff/kornerwatch.toml`, figure kit_median_error_tt_plain_pct |
+| signoff arcs check | 36 of 36 items within 5 % or 2 ps | `signoff run signoff/kornerwatch.toml` |
+| tau, p_inv | 9.80 ps, 0.757 (hand line 9.73 ps, 0.948) | `make effort`, reports/effort_tt.md |
+| inserted index points | up to 8 in slew and 13 in load | `kornerwatch liberty`, printed |
+| time of a point | 0.017 to 0.025 s (inv_1), up to 0.27 s (fa_1) | `make cost`, reports/point_cost.md |
+| library load | 6.4 to 7.9 s | `make cost`, reports/point_cost.md |
+| first library at tt, all seven cells | 5,076 points and about 16 CPU minutes | `make cost`, reports/point_cost.md |
+
+The time figures moved by up to a quarter between two `make cost` runs on the same machine, so they size decks and budgets but gate nothing.
