@@ -5,7 +5,7 @@ kornerwatch design review
 1 Findings and their cover
 ==========================
 
-The first plan was reviewed for ordinary operation, limits and mode changes, and budgets, and its findings R1 to R12 were fixed in the plan. The table below gives each finding with the test or run of this repository that covers it. "Not built yet" names the part that will cover it and the row of signoff/pending that holds it open.
+The design review of the first plan lists twelve findings, R1 to R12, on ordinary operation, limits and mode changes, and budgets, each with a fix in the plan. The table below gives each finding with the test or run of this repository that covers it. "Not built yet" names the part that will cover it and the row of signoff/pending that holds it open.
 
 .. list-table::
    :header-rows: 1

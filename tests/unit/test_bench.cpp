@@ -19,6 +19,7 @@
 #include <string>
 #include <utility>
 #include <vector>
+#include "support.hpp"
 
 namespace fs = std::filesystem;
 
@@ -41,23 +42,8 @@ const std::vector<CellSpec> &catalogue()
     return cells;
 }
 
-template <typename Action>
-std::string error_of(Action action)
-{
-    try {
-        action();
-    } catch (const kw::Error &error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no kw::Error was thrown";
-    return "";
-}
-
-void expect_mentions(const std::string &message, const std::vector<std::string> &fragments)
-{
-    for (const std::string &fragment : fragments)
-        EXPECT_NE(message.find(fragment), std::string::npos) << "\"" << fragment << "\" missing from: " << message;
-}
+using kw_test::error_of;
+using kw_test::expect_mentions;
 
 bool near_relative(double value, double expected, double tolerance = 1e-5)
 {

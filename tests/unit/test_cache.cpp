@@ -13,6 +13,7 @@
 #include <functional>
 #include <string>
 #include <vector>
+#include "support.hpp"
 
 namespace fs = std::filesystem;
 
@@ -54,15 +55,7 @@ protected:
     std::string in_case(const std::string &name) { return (root / "case" / name).string(); }
 };
 
-std::string error_of(const std::function<void()> &action)
-{
-    try {
-        action();
-    } catch (const kw::Error &error) {
-        return error.what();
-    }
-    return "";
-}
+using kw_test::error_of;
 
 bool has(const std::string &text, const std::string &part)
 {

@@ -11,6 +11,7 @@
 #include <map>
 #include <string>
 #include <vector>
+#include "support.hpp"
 
 using kw::Arc;
 using kw::CellSpec;
@@ -22,23 +23,8 @@ std::string catalogue_path() { return std::string(KW_SOURCE_DIR) + "/cells/catal
 
 std::string case_path(const std::string &name) { return std::string(KW_SOURCE_DIR) + "/tests/cases/catalogue/" + name; }
 
-template <typename Action>
-std::string error_of(Action action)
-{
-    try {
-        action();
-    } catch (const kw::Error &error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no kw::Error was thrown";
-    return "";
-}
-
-void expect_mentions(const std::string &message, const std::vector<std::string> &fragments)
-{
-    for (const std::string &fragment : fragments)
-        EXPECT_NE(message.find(fragment), std::string::npos) << "\"" << fragment << "\" missing from: " << message;
-}
+using kw_test::error_of;
+using kw_test::expect_mentions;
 
 using Reference = std::function<bool(const std::map<std::string, bool> &)>;
 

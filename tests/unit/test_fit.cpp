@@ -10,6 +10,7 @@
 
 #include "common/error.hpp"
 #include "fit/model.hpp"
+#include "support.hpp"
 
 namespace {
 
@@ -57,15 +58,7 @@ Worst worst_of(const kw::EdgeModel &model, const std::vector<kw::Point> &points,
     return worst;
 }
 
-template <typename Body>
-std::string error_of(Body body) {
-    try {
-        body();
-    } catch (const kw::Error &error) {
-        return error.what();
-    }
-    return "";
-}
+using kw_test::error_of;
 
 }  // namespace
 

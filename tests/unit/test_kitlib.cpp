@@ -10,6 +10,7 @@
 #include <cstdlib>
 #include <fstream>
 #include <string>
+#include "support.hpp"
 
 namespace {
 
@@ -28,15 +29,7 @@ std::string kit_lef() { return kit_root() + "/lef/sky130_fd_sc_hd.lef"; }
 bool exists(const std::string &path) { return std::ifstream(path).good(); }
 
 // message of the kw::Error thrown by a call, or "" when none is thrown
-template <typename Call>
-std::string error_of(Call call) {
-    try {
-        call();
-    } catch (const Error &error) {
-        return error.what();
-    }
-    return "";
-}
+using kw_test::error_of;
 
 #define EXPECT_CONTAINS(text, part) EXPECT_NE(std::string(text).find(part), std::string::npos) << (text)
 

@@ -10,6 +10,7 @@
 #include <map>
 #include <string>
 #include <vector>
+#include "support.hpp"
 
 using kw::Arc;
 using kw::BenchPoint;
@@ -23,23 +24,8 @@ namespace {
 const std::string source = "nand3_2/delay_0.out";
 const double vdd = 1.8;
 
-template <typename Action>
-std::string error_of(Action action)
-{
-    try {
-        action();
-    } catch (const kw::Error &error) {
-        return error.what();
-    }
-    ADD_FAILURE() << "no kw::Error was thrown";
-    return "";
-}
-
-void expect_mentions(const std::string &message, const std::vector<std::string> &fragments)
-{
-    for (const std::string &fragment : fragments)
-        EXPECT_NE(message.find(fragment), std::string::npos) << "\"" << fragment << "\" missing from: " << message;
-}
+using kw_test::error_of;
+using kw_test::expect_mentions;
 
 Arc nand3_arc(const std::string &related)
 {

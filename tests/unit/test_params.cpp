@@ -16,20 +16,13 @@
 #include <limits>
 #include <string>
 #include <vector>
+#include "support.hpp"
 
 namespace {
 
 using kw::Error;
 
-template <typename Call>
-std::string error_of(Call call) {
-    try {
-        call();
-    } catch (const Error &error) {
-        return error.what();
-    }
-    return "";
-}
+using kw_test::error_of;
 
 #define EXPECT_CONTAINS(text, part) EXPECT_NE(std::string(text).find(part), std::string::npos) << (text)
 

@@ -14,6 +14,7 @@
 #include <iterator>
 #include <string>
 #include <vector>
+#include "support.hpp"
 
 namespace fs = std::filesystem;
 
@@ -108,15 +109,7 @@ std::string read(const std::string &path)
     return std::string(std::istreambuf_iterator<char>(in), std::istreambuf_iterator<char>());
 }
 
-std::string error_of(const std::function<void()> &action)
-{
-    try {
-        action();
-    } catch (const kw::Error &error) {
-        return error.what();
-    }
-    return "";
-}
+using kw_test::error_of;
 
 bool has(const std::string &text, const std::string &part)
 {

@@ -19,21 +19,14 @@
 #include <vector>
 
 #include <unistd.h>
+#include "support.hpp"
 
 namespace {
 
 namespace fs = std::filesystem;
 using kw::Error;
 
-template <typename Call>
-std::string error_of(Call call) {
-    try {
-        call();
-    } catch (const Error &error) {
-        return error.what();
-    }
-    return "";
-}
+using kw_test::error_of;
 
 #define EXPECT_CONTAINS(text, part) EXPECT_NE(std::string(text).find(part), std::string::npos) << (text)
 
