@@ -153,6 +153,16 @@ const Block &planned_block(const Scan &found, const BenchPoint &point, const std
     return block->second;
 }
 
+// a whole output that holds as many points as the plan gives it
+Scan planned_scan(const std::string &text, const std::string &source, const std::vector<BenchPoint> &points) {
+    Scan found = scan(text, source);
+    check_output(found, source);
+    if (found.blocks.size() != points.size())
+        throw Error(source + ": " + std::to_string(found.blocks.size()) + " points in the output, " +
+                    std::to_string(points.size()) + " planned");
+    return found;
+}
+
 std::string point_name(const std::string &source, const BenchPoint &point) {
     return source + ": point " + std::to_string(point.id) + " (" + point.arc.id() + ", input " +
            (point.input_rise ? "rise" : "fall") + ")";
@@ -165,11 +175,7 @@ std::map<int, DelayMeasure> read_delay_output(const std::string &text, const std
                                               double slew_derate) {
     if (!(slew_derate > 0)) throw Error(source + ": slew derate must be positive");
     if (!(vdd > 0)) throw Error(source + ": VDD must be positive");
-    Scan found = scan(text, source);
-    check_output(found, source);
-    if (found.blocks.size() != points.size())
-        throw Error(source + ": " + std::to_string(found.blocks.size()) + " points in the output, " +
-                    std::to_string(points.size()) + " planned");
+    Scan found = planned_scan(text, source, points);
 
     std::map<int, DelayMeasure> out;
     for (const auto &point : points) {
@@ -191,11 +197,7 @@ std::map<int, DelayMeasure> read_delay_output(const std::string &text, const std
 std::map<int, double> read_charge_output(const std::string &text, const std::string &source,
                                          const std::vector<BenchPoint> &points, double vdd) {
     if (!(vdd > 0)) throw Error(source + ": VDD must be positive");
-    Scan found = scan(text, source);
-    check_output(found, source);
-    if (found.blocks.size() != points.size())
-        throw Error(source + ": " + std::to_string(found.blocks.size()) + " points in the output, " +
-                    std::to_string(points.size()) + " planned");
+    Scan found = planned_scan(text, source, points);
 
     std::map<int, double> out;
     for (const auto &point : points) {
