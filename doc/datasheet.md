@@ -107,7 +107,7 @@ The watcher of Release 2 is not built. Two rules are fixed for it now, from case
 
 ## 10 Measured figures
 
-The figures below come from the runs named in each row, on this repository's machine kind. Each report in reports/ names the commit that made it and holds the full table. The signoff figures are from the run of .ci/run on a clean clone at the commit that added this section.
+The figures below come from the runs named in each row, on this repository's machine kind. Each report in reports/ names the commit that made it and holds the full table. The signoff figures are from `signoff run signoff/kornerwatch.toml` inside .ci/run on a clean clone at commit e146316, pinned to two cores, which passed in 163 s.
 
 | Figure | Value | Run |
 |---|---|---|
