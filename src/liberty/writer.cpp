@@ -27,7 +27,7 @@ std::string list(const std::vector<double> &values) {
 }
 
 std::string table_text(const std::string &kind, const Surface &surface, const std::vector<double> &index_1,
-                       const std::vector<double> &index_2, const std::string &indent, const std::string &where) {
+                       const std::vector<double> &index_2, const std::string &indent) {
     std::ostringstream out;
     out << indent << kind << " (kw_table) {\n";
     out << indent << "  index_1 (\"" << list(index_1) << "\");\n";
@@ -36,11 +36,7 @@ std::string table_text(const std::string &kind, const Surface &surface, const st
     for (size_t i = 0; i < index_1.size(); ++i) {
         std::vector<double> row;
         for (double load : index_2) {
-            double value = surface(index_1[i], load);
-            if (!std::isfinite(value))
-                throw Error(where + " " + kind + ": model gives no finite value at slew " + number(index_1[i]) +
-                            " ns, load " + number(load) + " pF");
-            row.push_back(value);
+            row.push_back(surface(index_1[i], load));
         }
         out << indent << "    \"" << list(row) << "\"" << (i + 1 < index_1.size() ? ", \\\n" : " \\\n");
     }
@@ -105,11 +101,14 @@ std::string cell_liberty(const CellView &cell, const Grid &grid, const LibHeader
         for (const auto &group : pin.timing) {
             const std::string where = cell.name + " " + group.related + " to " + pin.name +
                                       (group.when.empty() ? "" : " when " + group.when);
-            auto refined = refine_grid({named(group.cell_rise, "cell_rise", where),
-                                        named(group.cell_fall, "cell_fall", where),
-                                        named(group.rise_transition, "rise_transition", where),
-                                        named(group.fall_transition, "fall_transition", where)},
-                                       grid.slew, grid.load, insert_rel, insert_abs_ns, insert_max);
+            const std::vector<std::pair<std::string, Surface>> tables = {
+                {"cell_rise", named(group.cell_rise, "cell_rise", where)},
+                {"cell_fall", named(group.cell_fall, "cell_fall", where)},
+                {"rise_transition", named(group.rise_transition, "rise_transition", where)},
+                {"fall_transition", named(group.fall_transition, "fall_transition", where)}};
+            std::vector<Surface> surfaces;
+            for (const auto &table : tables) surfaces.push_back(table.second);
+            auto refined = refine_grid(surfaces, grid.slew, grid.load, insert_rel, insert_abs_ns, insert_max);
             report.inserted_slew = std::max(report.inserted_slew, refined.inserted_1);
             report.inserted_load = std::max(report.inserted_load, refined.inserted_2);
 
@@ -122,10 +121,8 @@ std::string cell_liberty(const CellView &cell, const Grid &grid, const LibHeader
                 out << "        sdf_cond : \"" << group.when << "\";\n";
             }
             const std::string indent = "        ";
-            out << table_text("cell_rise", group.cell_rise, refined.index_1, refined.index_2, indent, where);
-            out << table_text("cell_fall", group.cell_fall, refined.index_1, refined.index_2, indent, where);
-            out << table_text("rise_transition", group.rise_transition, refined.index_1, refined.index_2, indent, where);
-            out << table_text("fall_transition", group.fall_transition, refined.index_1, refined.index_2, indent, where);
+            for (const auto &[kind, surface] : tables)
+                out << table_text(kind, surface, refined.index_1, refined.index_2, indent);
             out << "      }\n";
             report.tables += 4;
         }

@@ -154,9 +154,13 @@ const Block &planned_block(const Scan &found, const BenchPoint &point, const std
 }
 
 // a whole output that holds as many points as the plan gives it
-Scan planned_scan(const std::string &text, const std::string &source, const std::vector<BenchPoint> &points) {
+Scan planned_scan(const std::string &text, const std::string &source, const std::vector<BenchPoint> &points,
+                  double vdd) {
     Scan found = scan(text, source);
     check_output(found, source);
+    if (std::fabs(found.vdd - vdd) > 1e-9 * vdd)
+        throw Error(source + ": the deck ran at VDD " + std::to_string(found.vdd) + " V, the condition is " +
+                    std::to_string(vdd) + " V");
     if (found.blocks.size() != points.size())
         throw Error(source + ": " + std::to_string(found.blocks.size()) + " points in the output, " +
                     std::to_string(points.size()) + " planned");
@@ -175,7 +179,7 @@ std::map<int, DelayMeasure> read_delay_output(const std::string &text, const std
                                               double slew_derate) {
     if (!(slew_derate > 0)) throw Error(source + ": slew derate must be positive");
     if (!(vdd > 0)) throw Error(source + ": VDD must be positive");
-    Scan found = planned_scan(text, source, points);
+    Scan found = planned_scan(text, source, points, vdd);
 
     std::map<int, DelayMeasure> out;
     for (const auto &point : points) {
@@ -183,7 +187,6 @@ std::map<int, DelayMeasure> read_delay_output(const std::string &text, const std
         const Block &block = planned_block(found, point, where, "kwpoint");
         auto values = values_of(block.result, 4, where);
         double delay = values[0], slew = values[1], start = values[2], end = values[3];
-        if (std::fabs(end - start) < 0.5 * vdd) throw Error(where + ": output did not switch");
 
         DelayMeasure measure;
         measure.delay_ps = delay * 1e12;
@@ -197,7 +200,7 @@ std::map<int, DelayMeasure> read_delay_output(const std::string &text, const std
 std::map<int, double> read_charge_output(const std::string &text, const std::string &source,
                                          const std::vector<BenchPoint> &points, double vdd) {
     if (!(vdd > 0)) throw Error(source + ": VDD must be positive");
-    Scan found = planned_scan(text, source, points);
+    Scan found = planned_scan(text, source, points, vdd);
 
     std::map<int, double> out;
     for (const auto &point : points) {

@@ -9,6 +9,7 @@
 #include <gtest/gtest.h>
 
 #include "common/error.hpp"
+#include "liberty/kitlib.hpp"
 
 namespace kw_test {
 
@@ -28,6 +29,29 @@ std::string error_of(Action action) {
 inline void expect_mentions(const std::string &message, const std::vector<std::string> &fragments) {
     for (const std::string &fragment : fragments)
         EXPECT_NE(message.find(fragment), std::string::npos) << "\"" << fragment << "\" missing from: " << message;
+}
+
+// header with the kit's tt units, 50 percent delay and 20 to 80 percent slew thresholds
+inline kw::LibHeader tt_like_header() {
+    kw::LibHeader header;
+    header.time_unit               = "1ns";
+    header.voltage_unit            = "1V";
+    header.current_unit            = "1mA";
+    header.leakage_power_unit      = "1nW";
+    header.pulling_resistance_unit = "1kohm";
+    header.capacitive_load_unit    = 1.0;
+    header.capacitive_load_name    = "pf";
+    header.input_threshold_rise    = 50;
+    header.input_threshold_fall    = 50;
+    header.output_threshold_rise   = 50;
+    header.output_threshold_fall   = 50;
+    header.slew_lower_rise         = 20;
+    header.slew_lower_fall         = 20;
+    header.slew_upper_rise         = 80;
+    header.slew_upper_fall         = 80;
+    header.slew_derate             = 1.0;
+    header.default_max_transition  = 1.5;
+    return header;
 }
 
 }  // namespace kw_test

@@ -139,21 +139,6 @@ std::string lower(std::string text)
     return text;
 }
 
-kw::LibHeader header_50_20_80()
-{
-    kw::LibHeader header;
-    header.input_threshold_rise = 50;
-    header.input_threshold_fall = 50;
-    header.output_threshold_rise = 50;
-    header.output_threshold_fall = 50;
-    header.slew_lower_rise = 20;
-    header.slew_lower_fall = 20;
-    header.slew_upper_rise = 80;
-    header.slew_upper_fall = 80;
-    header.slew_derate = 1;
-    return header;
-}
-
 kw::Grid made_up_grid()
 {
     kw::Grid grid;
@@ -228,7 +213,7 @@ protected:
         inputs.subckt = kw::cell_subckt(kit.netlist(), cell.full_name());
         inputs.fanout_subckt = kw::cell_subckt(kit.netlist(), "sky130_fd_sc_hd__inv_1");
         inputs.condition = kw::find_condition(kw::read_conditions(source_path("cells/conditions.toml")), "tt");
-        inputs.header = header_50_20_80();
+        inputs.header = kw_test::tt_like_header();
         inputs.models = kit.models();
         inputs.template_dir = source_path("decks");
         inputs.side_load_ff = 0.7;
@@ -478,7 +463,7 @@ TEST_F(PlanPoints, SamePlanTwice)
 
 TEST(RampTime, TwentyToEightyAtDerateOne)
 {
-    kw::LibHeader header = header_50_20_80();
+    kw::LibHeader header = kw_test::tt_like_header();
     EXPECT_NEAR(kw::ramp_ps(60, header, true), 100, 1e-9);
     EXPECT_NEAR(kw::ramp_ps(60, header, false), 100, 1e-9);
     EXPECT_NEAR(kw::ramp_ps(150, header, true), 250, 1e-9);
@@ -486,7 +471,7 @@ TEST(RampTime, TwentyToEightyAtDerateOne)
 
 TEST(RampTime, DerateHalfHalvesTheRamp)
 {
-    kw::LibHeader header = header_50_20_80();
+    kw::LibHeader header = kw_test::tt_like_header();
     header.slew_derate = 0.5;
     EXPECT_NEAR(kw::ramp_ps(60, header, true), 50, 1e-9);
     EXPECT_NEAR(kw::ramp_ps(60, header, false), 50, 1e-9);
@@ -495,7 +480,7 @@ TEST(RampTime, DerateHalfHalvesTheRamp)
 TEST(RampTime, EdgePicksItsOwnThresholds)
 {
     // rise 10 to 90 (share 0.8), fall 30 to 70 (share 0.4)
-    kw::LibHeader header = header_50_20_80();
+    kw::LibHeader header = kw_test::tt_like_header();
     header.slew_lower_rise = 10;
     header.slew_upper_rise = 90;
     header.slew_lower_fall = 30;
@@ -512,21 +497,21 @@ TEST(RampTime, EdgePicksItsOwnThresholds)
 
 TEST(RampTime, ZeroShareOrDerateThrows)
 {
-    kw::LibHeader header = header_50_20_80();
+    kw::LibHeader header = kw_test::tt_like_header();
     header.slew_upper_rise = header.slew_lower_rise;
     error_of([&] { kw::ramp_ps(60, header, true); });
     EXPECT_NEAR(kw::ramp_ps(60, header, false), 100, 1e-9);
 
-    header = header_50_20_80();
+    header = kw_test::tt_like_header();
     header.slew_upper_fall = header.slew_lower_fall;
     error_of([&] { kw::ramp_ps(60, header, false); });
     EXPECT_NEAR(kw::ramp_ps(60, header, true), 100, 1e-9);
 
-    header = header_50_20_80();
+    header = kw_test::tt_like_header();
     header.slew_upper_rise = 19;
     error_of([&] { kw::ramp_ps(60, header, true); });
 
-    header = header_50_20_80();
+    header = kw_test::tt_like_header();
     header.slew_derate = 0;
     error_of([&] { kw::ramp_ps(60, header, true); });
     header.slew_derate = 1e-6;

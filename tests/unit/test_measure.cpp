@@ -271,6 +271,16 @@ TEST(DelayOutput, OutputThatDidNotSwitchThrows)
     EXPECT_TRUE(measured.at(3).output_rise);
 }
 
+// a deck run at another supply than its condition's must not be read as that condition
+TEST(DelayOutput, DeckAtAnotherSupplyThrows)
+{
+    Output output = whole_delay();
+    output.closing = "kwdone 4 1.62 0\n";
+    expect_mentions(read_delay_error(output), {source, "VDD 1.62"});
+    expect_mentions(error_of([&] { kw::read_charge_output(output.text(), source, four_points(), vdd); }),
+                    {source, "VDD 1.62"});
+}
+
 TEST(DelayOutput, MissingClosingLineThrows)
 {
     Output output = whole_delay();

@@ -4,6 +4,7 @@
 #include "common/error.hpp"
 #include "spice/measure.hpp"
 #include "spice/runner.hpp"
+#include "support.hpp"
 
 #include <gtest/gtest.h>
 
@@ -14,7 +15,6 @@
 #include <iterator>
 #include <string>
 #include <vector>
-#include "support.hpp"
 
 namespace fs = std::filesystem;
 

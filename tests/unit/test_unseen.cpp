@@ -149,28 +149,6 @@ kw::FittedCell made_up_fit() {
 double table_delay(double s, double c) { return 0.012 + 0.21 * s + 6.3 * c; }
 double table_slew(double s, double c) { return 0.018 + 0.34 * s + 9.1 * c; }
 
-kw::LibHeader made_up_header() {
-    kw::LibHeader header;
-    header.time_unit               = "1ns";
-    header.voltage_unit            = "1V";
-    header.current_unit            = "1mA";
-    header.leakage_power_unit      = "1nW";
-    header.pulling_resistance_unit = "1kohm";
-    header.capacitive_load_unit    = 1.0;
-    header.capacitive_load_name    = "pf";
-    header.input_threshold_rise    = 50;
-    header.input_threshold_fall    = 50;
-    header.output_threshold_rise   = 50;
-    header.output_threshold_fall   = 50;
-    header.slew_lower_rise         = 20;
-    header.slew_lower_fall         = 20;
-    header.slew_upper_rise         = 80;
-    header.slew_upper_fall         = 80;
-    header.slew_derate             = 1.0;
-    header.default_max_transition  = 1.5;
-    return header;
-}
-
 class UnseenRows : public ::testing::Test {
 protected:
     void SetUp() override {
@@ -271,7 +249,7 @@ protected:
         return worst;
     }
 
-    kw::LibHeader header_ = made_up_header();
+    kw::LibHeader header_ = kw_test::tt_like_header();
     std::shared_ptr<kw::LibGroup> written_;
     std::vector<std::pair<double, double>> points_ = {{23, 1.2}, {71, 6.5}, {260, 31}, {1120, 140},
                                                       {44, 170}, {900, 2.7}};
