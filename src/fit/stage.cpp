@@ -13,8 +13,7 @@
 #include "common/settings.hpp"
 #include "fit/model.hpp"
 #include "fit/params.hpp"
-#include "liberty/kitlib.hpp"
-#include "proofs/report.hpp"
+#include "kit/kitlib.hpp"
 #include "spice/bench.hpp"
 #include "spice/points.hpp"
 
@@ -140,76 +139,6 @@ int run_fit(const Settings &settings) {
         write_json(settings.params_file(name), out);
     }
     return 0;
-}
-
-// ----------------------------------------------------------------------
-// logical effort
-// ----------------------------------------------------------------------
-
-// Hand calculation from inv_1's own training points. At each of the two fastest slews a line
-// runs through the two heaviest loads; slope and intercept are then carried straight back to
-// a step input, where the delay at such loads is linear in the ramp.
-HandReference hand_reference(const Json &measured, const FittedCell &inverter, const std::string &source) {
-    std::vector<double> slews;
-    for (const auto &row : field(measured, "points", source))
-        if (field(row, "kind", source).get<std::string>() == "training")
-            slews.push_back(field(row, "slew_ps", source).get<double>());
-    std::sort(slews.begin(), slews.end());
-    slews.erase(std::unique(slews.begin(), slews.end()), slews.end());
-    if (slews.size() < 2) throw Error(source + ": fewer than two training slews");
-
-    auto line_at = [&](const std::string &input, double slew) {
-        std::vector<std::pair<double, double>> points;
-        for (const auto &row : field(measured, "points", source)) {
-            if (field(row, "kind", source).get<std::string>() != "training") continue;
-            if (field(row, "slew_ps", source).get<double>() != slew) continue;
-            if (field(row, "input_edge", source).get<std::string>() != input) continue;
-            points.emplace_back(field(row, "load_ff", source).get<double>(), field(row, "delay_ps", source).get<double>());
-        }
-        if (points.size() < 2) throw Error(source + ": fewer than two points at slew " + std::to_string(slew));
-        std::sort(points.begin(), points.end());
-        auto [c1, d1] = points[points.size() - 2];
-        auto [c2, d2] = points[points.size() - 1];
-        double slope = (d2 - d1) / (c2 - c1);
-        return std::make_pair(slope, d1 - slope * c1);
-    };
-
-    HandReference out;
-    double sum_cs = 0, sum_d0 = 0;
-    double s1 = slews[0], s2 = slews[1];
-    for (const char *input : {"rise", "fall"}) {
-        auto [slope_1, intercept_1] = line_at(input, s1);
-        auto [slope_2, intercept_2] = line_at(input, s2);
-        double slope = slope_1 - s1 * (slope_2 - slope_1) / (s2 - s1);
-        double intercept = intercept_1 - s1 * (intercept_2 - intercept_1) / (s2 - s1);
-        auto pin = inverter.pins.find("A");
-        if (pin == inverter.pins.end()) throw Error(source + ": inv_1 has no capacitance of pin A");
-        double cin = std::string(input) == "rise" ? pin->second.first : pin->second.second;
-        sum_cs += cin * slope;
-        sum_d0 += intercept;
-    }
-    out.tau_ps = sum_cs / 2;
-    out.p_inv = sum_d0 / 2 / out.tau_ps;
-    out.slew_ps = s1;
-    out.second_slew_ps = s2;
-    return out;
-}
-
-int run_effort(const Settings &settings) {
-    FittedCell inverter = read_params(settings.params_file("inv_1"));
-    Reference reference = reference_numbers(inverter);
-    Json measured = read_json(settings.points_file("inv_1"));
-    HandReference hand = hand_reference(measured, inverter, settings.points_file("inv_1"));
-
-    std::vector<EffortRow> rows;
-    for (const auto &name : settings.cells) {
-        FittedCell cell = read_params(settings.params_file(name));
-        for (const auto &edge : cell.edges) {
-            auto [g, p] = effort_numbers(edge, cell, reference);
-            rows.push_back({name, edge.arc.id(), edge.output_rise, g, p});
-        }
-    }
-    return write_effort_report(settings, reference, hand, rows);
 }
 
 }  // namespace kw

@@ -10,8 +10,8 @@
 #include "common/project.hpp"
 #include "common/settings.hpp"
 #include "fit/params.hpp"
-#include "liberty/kitlib.hpp"
-#include "liberty/units.hpp"
+#include "kit/kitlib.hpp"
+#include "kit/units.hpp"
 #include "liberty/writer.hpp"
 #include "spice/bench.hpp"
 

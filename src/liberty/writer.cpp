@@ -8,7 +8,7 @@
 #include <sstream>
 
 #include "common/error.hpp"
-#include "liberty/table.hpp"
+#include "common/table.hpp"
 
 namespace kw {
 

@@ -7,7 +7,7 @@
 #include <string>
 #include <vector>
 
-#include "liberty/kitlib.hpp"
+#include "kit/kitlib.hpp"
 
 namespace kw {
 

@@ -13,9 +13,9 @@
 #include "common/error.hpp"
 #include "common/project.hpp"
 #include "fit/params.hpp"
-#include "liberty/kitlib.hpp"
-#include "liberty/units.hpp"
-#include "proofs/report.hpp"
+#include "kit/kitlib.hpp"
+#include "kit/units.hpp"
+#include "common/report.hpp"
 #include "spice/points.hpp"
 
 namespace kw {

@@ -10,7 +10,7 @@
 #include "common/project.hpp"
 #include "common/settings.hpp"
 #include "fit/params.hpp"
-#include "liberty/kitlib.hpp"
+#include "kit/kitlib.hpp"
 
 namespace kw {
 

@@ -8,7 +8,7 @@
 #include <vector>
 
 #include "catalogue/catalogue.hpp"
-#include "liberty/kitlib.hpp"
+#include "kit/kitlib.hpp"
 
 namespace kw {
 

@@ -14,14 +14,14 @@
 #include "common/error.hpp"
 #include "common/project.hpp"
 #include "common/settings.hpp"
-#include "liberty/kitlib.hpp"
-#include "liberty/units.hpp"
+#include "kit/kitlib.hpp"
+#include "kit/units.hpp"
 #include "spice/bench.hpp"
 #include "spice/cache.hpp"
 #include "spice/measure.hpp"
 #include "spice/points.hpp"
 #include "spice/runner.hpp"
-#include "proofs/report.hpp"
+#include "common/report.hpp"
 
 namespace kw {
 

@@ -9,7 +9,7 @@
 #include <gtest/gtest.h>
 
 #include "common/error.hpp"
-#include "liberty/kitlib.hpp"
+#include "kit/kitlib.hpp"
 
 namespace kw_test {
 

@@ -1,7 +1,7 @@
 // ----------------------------------------------------------------------
 // test_kitlib.cpp    Kit Liberty reader and LEF area
 // ----------------------------------------------------------------------
-#include "liberty/kitlib.hpp"
+#include "kit/kitlib.hpp"
 
 #include "common/error.hpp"
 

@@ -5,7 +5,7 @@
 
 #include "common/error.hpp"
 #include "common/project.hpp"
-#include "proofs/report.hpp"
+#include "proofs/effort.hpp"
 #include "spice/bench.hpp"
 #include "spice/points.hpp"
 

@@ -1,7 +1,7 @@
 // ----------------------------------------------------------------------
 // test_table.cpp    Bilinear lookup and grid point insertion
 // ----------------------------------------------------------------------
-#include "liberty/table.hpp"
+#include "common/table.hpp"
 
 #include "common/error.hpp"
 

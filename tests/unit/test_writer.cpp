@@ -6,8 +6,8 @@
 #include "common/error.hpp"
 #include "common/project.hpp"
 #include "fit/model.hpp"
-#include "liberty/kitlib.hpp"
-#include "liberty/table.hpp"
+#include "kit/kitlib.hpp"
+#include "common/table.hpp"
 
 #include <gtest/gtest.h>
 

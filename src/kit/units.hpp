@@ -6,7 +6,7 @@
 #include <string>
 
 #include "common/error.hpp"
-#include "liberty/kitlib.hpp"
+#include "kit/kitlib.hpp"
 
 namespace kw {
 

@@ -8,7 +8,7 @@
 #include <string>
 #include <vector>
 
-#include "liberty/table.hpp"
+#include "common/table.hpp"
 
 namespace kw {
 

@@ -1,7 +1,7 @@
 // ----------------------------------------------------------------------
 // kitlib.cpp    Kit Liberty reader, header, tables and LEF area
 // ----------------------------------------------------------------------
-#include "liberty/kitlib.hpp"
+#include "kit/kitlib.hpp"
 
 #include "common/error.hpp"
 

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------
-// report.hpp    Short reports of the proofs
+// effort.hpp    Logical-effort numbers and their report
 // ----------------------------------------------------------------------
 #pragma once
 
@@ -10,12 +10,6 @@
 #include "fit/params.hpp"
 
 namespace kw {
-
-// commit of the checkout, with "+changes" when the tree differs from it; "no commit" outside git
-std::string commit_label();
-
-// first lines of every generated report
-std::string report_head(const std::string &title, const std::string &command);
 
 struct HandReference {
     double tau_ps = 0;

@@ -1,7 +1,7 @@
 // ----------------------------------------------------------------------
 // table.cpp    Bilinear table lookup and grid point insertion
 // ----------------------------------------------------------------------
-#include "liberty/table.hpp"
+#include "common/table.hpp"
 
 #include "common/error.hpp"
 

@@ -1,0 +1,16 @@
+// ----------------------------------------------------------------------
+// report.hpp    Head lines of generated markdown reports
+// ----------------------------------------------------------------------
+#pragma once
+
+#include <string>
+
+namespace kw {
+
+// commit of the checkout, with "+changes" when the tree differs from it; "no commit" outside git
+std::string commit_label();
+
+// first lines of every generated report
+std::string report_head(const std::string &title, const std::string &command);
+
+}  // namespace kw

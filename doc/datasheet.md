@@ -6,15 +6,17 @@ kornerwatch characterises sky130_fd_sc_hd cells from the kit's own SPICE netlist
 
 The flow runs one way, and every stage leaves files that the next stage reads. The stages are listed below with the command that runs each.
 
-| Stage | Command | Reads | Writes |
-|---|---|---|---|
-| catalogue | `kornerwatch catalogue` | cells/catalogue.toml | build/arcs.json, state counts on stdout |
-| bench | `kornerwatch bench` | catalogue, kit netlist and tt Liberty, decks/ | build/decks/COND/CELL/*.sp, plan.json |
-| run | `kornerwatch run -j N` | decks | build/cache/KEY/, build/decks/COND/CELL/*.out |
-| measure | `kornerwatch measure` | plan, ngspice output | build/points/COND/CELL.json |
-| fit | `kornerwatch fit` | points | build/params/COND/CELL.json |
-| liberty | `kornerwatch liberty`, `head`, make | parameters, kit header and grid, kit LEF | build/lib/COND/CELL.lib, build/lib/kornerwatch_COND.lib |
-| proofs | `kornerwatch unseen`, `effort` | points, parameters, written Liberty | reports/unseen_COND.md, reports/effort_COND.md |
+| Stage | Command | Source | Reads | Writes |
+|---|---|---|---|---|
+| catalogue | `kornerwatch catalogue` | src/catalogue | cells/catalogue.toml | build/arcs.json, state counts on stdout |
+| bench | `kornerwatch bench` | src/spice | catalogue, kit netlist and tt Liberty, decks/ | build/decks/COND/CELL/*.sp, plan.json |
+| run | `kornerwatch run -j N` | src/spice | decks | build/cache/KEY/, build/decks/COND/CELL/*.out |
+| measure | `kornerwatch measure` | src/spice | plan, ngspice output | build/points/COND/CELL.json |
+| fit | `kornerwatch fit` | src/fit | points | build/params/COND/CELL.json |
+| liberty | `kornerwatch liberty`, `head`, make | src/liberty | parameters, kit header and grid, kit LEF | build/lib/COND/CELL.lib, build/lib/kornerwatch_COND.lib |
+| proofs | `kornerwatch unseen`, `effort` | src/proofs | points, parameters, written Liberty | reports/unseen_COND.md, reports/effort_COND.md |
+
+The readers of the kit's files (the Liberty header, index grids and tables, and the LEF) are in src/kit, and the code that every stage shares (project files, two-index tables, report heads) in src/common. Both lie below every stage, and a stage includes only the stages before it.
 
 `make` runs the stages in order for the cells named in CELLS (default inv_1 and nand3_2) at CONDITION (default tt). Every stage stops with a message that names the file, cell or point at fault, and nothing is given a default value.
 
