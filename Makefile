@@ -2,7 +2,7 @@
 # Makefile    Build, characterisation, Liberty and proofs
 # ----------------------------------------------------------------------
 CONDITION ?= tt
-CELLS     ?= inv_1 nand3_2
+CELLS     ?= inv_1 nand3_2 buf_8 a221oi_1
 JOBS      ?= 0
 
 BUILD     := build
@@ -15,7 +15,7 @@ LIBRARY   := $(BUILD)/lib/kornerwatch_$(CONDITION).lib
 PACKAGES  := build-essential cmake git rsync libeigen3-dev libgtest-dev libtomlplusplus-dev \
              nlohmann-json3-dev libcli11-dev libssl-dev
 
-.PHONY: all check packages program unit characterise library proofs unseen effort cost catalogue sample
+.PHONY: all check packages program unit measured characterise forms library proofs unseen effort cost catalogue sample
 
 all: proofs
 
@@ -53,12 +53,19 @@ unit: program
 catalogue: program
 	$(KW) catalogue
 
-characterise: program
+measured: program
 	$(KW) catalogue
 	$(KW) bench $(CELL_ARGS)
 	$(KW) run $(CELL_ARGS) -j $(JOBS)
 	$(KW) measure $(CELL_ARGS)
+
+characterise: measured
 	$(KW) fit $(CELL_ARGS)
+
+# model form of every state-edge with an internal stage, chosen at tt into the committed
+# cells/forms.toml, which every condition's fit reads
+forms: measured
+	$(KW) forms $(CELL_ARGS)
 
 library: characterise
 	$(KW) liberty $(CELL_ARGS)

@@ -41,6 +41,8 @@ int main(int argc, char **argv) {
     add("measure", "read the points of each cell from its ngspice output", true,
         [&] { return kw::run_measure(settings); });
     add("fit", "fit the model of every state-edge", true, [&] { return kw::run_fit(settings); });
+    add("forms", "choose the model form of each state-edge at the reference condition", true,
+        [&] { return kw::run_forms(settings); });
     add("effort", "derive tau, p_inv, g and p, and check tau against a hand line", true,
         [&] { return kw::run_effort(settings); });
     add("liberty", "write the Liberty of each cell", true, [&] { return kw::run_liberty(settings); });

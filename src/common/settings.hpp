@@ -8,6 +8,9 @@
 
 namespace kw {
 
+// condition at which the model form of every state-edge is chosen
+constexpr const char *reference_condition = "tt";
+
 struct Settings {
     std::string kit = "sky130A";
     std::string condition = "tt";
@@ -16,6 +19,7 @@ struct Settings {
     std::string command = "ngspice -b {deck}";
     std::string catalogue = "cells/catalogue.toml";
     std::string conditions = "cells/conditions.toml";
+    std::string forms = "cells/forms.toml";
     std::string templates = "decks";
     std::string build = "build";
     std::string reports = "reports";
@@ -33,6 +37,7 @@ int run_bench(const Settings &settings);
 int run_decks(const Settings &settings);
 int run_measure(const Settings &settings);
 int run_fit(const Settings &settings);
+int run_forms(const Settings &settings);
 int run_effort(const Settings &settings);
 int run_liberty(const Settings &settings);
 int run_head(const Settings &settings);

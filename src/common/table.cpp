@@ -6,6 +6,7 @@
 #include "common/error.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 
@@ -63,6 +64,18 @@ double split_point(double low, double high) {
     return std::sqrt(low * high);
 }
 
+// a quarter, half and three quarters of the way, spaced as split_point spaces them
+std::array<double, 3> interior_points(double low, double high) {
+    double centre = split_point(low, high);
+    if (low <= 0) return {0.5 * (low + centre), centre, 0.5 * (centre + high)};
+    return {std::sqrt(low * centre), centre, std::sqrt(centre * high)};
+}
+
+struct CellSplit {
+    bool slew = false;
+    bool load = false;
+};
+
 // ======================================================================
 // Refinement
 // ======================================================================
@@ -91,6 +104,52 @@ public:
         return false;
     }
 
+    // The four-corner value is checked at the 3 by 3 interior points of the cell. A failing cell is split in one
+    // index when a split there alone would leave at most half the error left by a split in the other, and in both
+    // otherwise, so curvature in one index alone, which a split of the other cannot reduce, still splits its own.
+    CellSplit cell_split(double slew_low, double slew_high, double load_low, double load_high) const {
+        auto slews = interior_points(slew_low, slew_high);
+        auto loads = interior_points(load_low, load_high);
+        bool fails = false;
+
+        // worst error left were a point inserted at each interior slew, or at each interior load
+        double left_by_slew = 0;
+        double left_by_load = 0;
+
+        for (std::size_t f = 0; f < fs_.size(); ++f) {
+            double low_low = value_at(f, slew_low, load_low);
+            double low_high = value_at(f, slew_low, load_high);
+            double high_low = value_at(f, slew_high, load_low);
+            double high_high = value_at(f, slew_high, load_high);
+
+            // cell edges
+            std::array<double, 3> on_load_low, on_load_high, on_slew_low, on_slew_high;
+            for (std::size_t k = 0; k < 3; ++k) {
+                on_load_low[k] = value_at(f, slews[k], load_low);
+                on_load_high[k] = value_at(f, slews[k], load_high);
+                on_slew_low[k] = value_at(f, slew_low, loads[k]);
+                on_slew_high[k] = value_at(f, slew_high, loads[k]);
+            }
+
+            for (std::size_t a = 0; a < 3; ++a) {
+                double t = (slews[a] - slew_low) / (slew_high - slew_low);
+                for (std::size_t b = 0; b < 3; ++b) {
+                    double u = (loads[b] - load_low) / (load_high - load_low);
+                    double exact = value_at(f, slews[a], loads[b]);
+                    double bilinear = blend(blend(low_low, low_high, u), blend(high_low, high_high, u), t);
+                    if (std::fabs(bilinear - exact) > std::max(rel_ * std::fabs(exact), abs_)) fails = true;
+                    left_by_slew = std::max(left_by_slew, std::fabs(blend(on_load_low[a], on_load_high[a], u) - exact));
+                    left_by_load = std::max(left_by_load, std::fabs(blend(on_slew_low[b], on_slew_high[b], t) - exact));
+                }
+            }
+        }
+
+        if (!fails) return {};
+        if (left_by_slew <= 0.5 * left_by_load) return {true, false};
+        if (left_by_load <= 0.5 * left_by_slew) return {false, true};
+        return {true, true};
+    }
+
 private:
     // grid points of the other index and the midpoints between them
     static std::vector<double> lines(const std::vector<double> &other) {
@@ -103,8 +162,10 @@ private:
     }
 
     double value(std::size_t f, bool first_index, double position, double line) const {
-        double slew = first_index ? position : line;
-        double load = first_index ? line : position;
+        return first_index ? value_at(f, position, line) : value_at(f, line, position);
+    }
+
+    double value_at(std::size_t f, double slew, double load) const {
         double result = fs_[f](slew, load);
         if (!std::isfinite(result))
             throw Error("refine_grid: function " + std::to_string(f + 1) + " is not finite at slew " +
@@ -125,8 +186,11 @@ std::vector<std::size_t> failing(const Refiner &refiner, bool first_index, const
     return result;
 }
 
-void split(std::vector<double> &index, const std::vector<std::size_t> &intervals, int &inserted, int max_inserted,
+void split(std::vector<double> &index, std::vector<std::size_t> intervals, int &inserted, int max_inserted,
            const char *name) {
+    std::sort(intervals.begin(), intervals.end());
+    intervals.erase(std::unique(intervals.begin(), intervals.end()), intervals.end());
+
     std::vector<double> points;
     for (std::size_t i : intervals) {
         double low = index[i];
@@ -191,6 +255,16 @@ Refinement refine_grid(const std::vector<std::function<double(double, double)>> 
     while (true) {
         auto slew_failures = failing(refiner, true, index_1, index_2);
         auto load_failures = failing(refiner, false, index_2, index_1);
+
+        // cell interiors
+        for (std::size_t i = 0; i + 1 < index_1.size(); ++i) {
+            for (std::size_t j = 0; j + 1 < index_2.size(); ++j) {
+                auto cell = refiner.cell_split(index_1[i], index_1[i + 1], index_2[j], index_2[j + 1]);
+                if (cell.slew) slew_failures.push_back(i);
+                if (cell.load) load_failures.push_back(j);
+            }
+        }
+
         if (slew_failures.empty() && load_failures.empty()) break;
         split(index_1, slew_failures, result.inserted_1, max_inserted, "slew");
         split(index_2, load_failures, result.inserted_2, max_inserted, "load");

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------
-// model.cpp    One-stage ramp delay model and its weighted fit
+// model.cpp    Ramp delay models and their weighted fit
 // ----------------------------------------------------------------------
 #include "fit/model.hpp"
 
@@ -28,12 +28,13 @@ constexpr double kBoundShare      = 0.05;
 constexpr double kBoundFloorPs    = 2.0;
 constexpr double kLowCharge       = 0.4;     // 2 f x at 20 percent of the swing
 constexpr double kHighCharge      = 1.6;     // 2 f x at 80 percent of the swing
-constexpr int    kDelayParams     = 6;
-constexpr int    kSlewParams      = 6;
+constexpr int    kOneStageDelay   = 8;       // R, Cp, vt, alpha, d0, kT, L, CL
+constexpr int    kOneStageSlew    = 6;       // R, Cp, vt, alpha, m, knee
+constexpr int    kFirstStage      = 5;       // added by the two-stage form
 constexpr int    kMaxEvaluations  = 2000;
 constexpr double kBadResidual     = 1e6;
-
-const char *const kTwoStageMissing = "two-stage form not built yet";
+constexpr double kLeastFirstStage = 1e-3;    // ps for T20, plain for beta
+constexpr double kLagLoadShare    = 0.25;    // CL at most this share of the heaviest load
 
 std::string number(double value) {
     char text[32];
@@ -70,11 +71,18 @@ void check_query(const char *what, double slew_ps, double load_ff) {
                     " fF; both must be finite and not negative");
 }
 
-void check_count(const char *what, const std::vector<double> &params, int expected) {
+int param_count(Form form, bool delay) {
+    int one_stage = delay ? kOneStageDelay : kOneStageSlew;
+    return form == Form::OneStage ? one_stage : one_stage + kFirstStage;
+}
+
+void check_count(const char *what, Form form, bool delay, const std::vector<double> &params) {
+    int expected = param_count(form, delay);
     if (static_cast<int>(params.size()) != expected)
-        throw Error(std::string("one-stage ") + what + " model holds " + std::to_string(params.size()) +
+        throw Error(form_name(form) + " " + what + " model holds " + std::to_string(params.size()) +
                     " parameters, needs " + std::to_string(expected));
 }
+
 
 // ----------------------------------------------------------------------
 // Parameter transforms
@@ -82,7 +90,10 @@ void check_count(const char *what, const std::vector<double> &params, int expect
 double logistic(double value) { return 1.0 / (1.0 + std::exp(-value)); }
 double logit(double share) { return std::log(share / (1.0 - share)); }
 
-// unconstrained vector order: log R, sqrt Cp, logit vt, log alpha, then the tail
+// unconstrained vector order: log R, sqrt Cp, logit vt, log alpha, then the one-stage tail
+// (delay: d0, kT, log L, logit of CL over its cap; slew: log m, log knee), then the two-stage form's sqrt T20,
+// sqrt beta and its own three (delay: log q1, logit vt1, log alpha1; slew: logit gamma,
+// log x0, log s0)
 Stage decode_stage(const Eigen::VectorXd &x) {
     return {std::exp(x[0]), x[1] * x[1], logistic(x[2]), std::exp(x[3])};
 }
@@ -94,14 +105,21 @@ void encode_stage(Eigen::VectorXd &x, const Stage &stage) {
     x[3] = std::log(stage.alpha);
 }
 
-std::vector<double> delay_physical(const Eigen::VectorXd &x) {
+std::vector<double> delay_physical(const Eigen::VectorXd &x, double lag_cap_ff) {
     Stage stage = decode_stage(x);
-    return {stage.r_kohm, stage.cp_ff, stage.vt, stage.alpha, x[4], x[5]};
+    std::vector<double> params{stage.r_kohm, stage.cp_ff, stage.vt, stage.alpha, x[4], x[5], std::exp(x[6]),
+                               lag_cap_ff * logistic(x[7])};
+    if (x.size() == kOneStageDelay + kFirstStage)
+        params.insert(params.end(), {x[8] * x[8], x[9] * x[9], std::exp(x[10]), logistic(x[11]), std::exp(x[12])});
+    return params;
 }
 
 std::vector<double> slew_physical(const Eigen::VectorXd &x) {
     Stage stage = decode_stage(x);
-    return {stage.r_kohm, stage.cp_ff, stage.vt, stage.alpha, std::exp(x[4]), std::exp(x[5])};
+    std::vector<double> params{stage.r_kohm, stage.cp_ff, stage.vt, stage.alpha, std::exp(x[4]), std::exp(x[5])};
+    if (x.size() == kOneStageSlew + kFirstStage)
+        params.insert(params.end(), {x[6] * x[6], x[7] * x[7], logistic(x[8]), std::exp(x[9]), std::exp(x[10])});
+    return params;
 }
 
 // ----------------------------------------------------------------------
@@ -224,7 +242,8 @@ Line line_at_fastest_slew(const std::vector<Point> &points, double Point::*value
     return line;
 }
 
-std::vector<Eigen::VectorXd> delay_starts(const std::vector<Point> &points, double ramp_per_slew) {
+std::vector<Eigen::VectorXd> delay_starts(const std::vector<Point> &points, double ramp_per_slew, double t20_ps,
+                                          double beta) {
     Line line = line_at_fastest_slew(points, &Point::delay_ps);
     double fastest = points.front().slew_ps, lightest = points.front().load_ff;
     for (const auto &point : points) {
@@ -237,22 +256,30 @@ std::vector<Eigen::VectorXd> delay_starts(const std::vector<Point> &points, doub
     double r_kohm = line.slope;
     double cp_ff = std::max(0.5 * line.intercept / r_kohm, 0.05 * lightest);
 
+    // the lag L starts either next to nothing or at a share of the lightest delay, with CL
+    // at a tenth of its cap
+    double light_delay = std::max(std::fabs(line.intercept + line.slope * lightest), 1.0);
+
     std::vector<Eigen::VectorXd> starts;
-    for (double per_ramp : {0.0, -0.2, 0.2}) {
-        for (double vt : {0.2, 0.4, 0.6}) {
-            for (double alpha : {0.5, 1.0, 2.0}) {
-                Eigen::VectorXd x(kDelayParams);
-                encode_stage(x, {r_kohm, cp_ff, vt, alpha});
-                x[5] = per_ramp;
-                x[4] = line.intercept - r_kohm * cp_ff - ramp * (0.5 - (1.0 - vt) / (alpha + 1.0) + per_ramp);
-                starts.push_back(x);
-            }
-        }
-    }
+    for (double lag : {kLeastFirstStage, 0.3 * light_delay})
+        for (double per_ramp : {0.0, -0.2, 0.2})
+            for (double vt : {0.2, 0.4, 0.6})
+                for (double alpha : {0.5, 1.0, 2.0}) {
+                    Eigen::VectorXd x(kOneStageDelay);
+                    encode_stage(x, {r_kohm, cp_ff, vt, alpha});
+                    double driven = t20_ps + beta * ramp;
+                    x[4] = line.intercept - r_kohm * cp_ff - driven * (0.5 - (1.0 - vt) / (alpha + 1.0)) -
+                           per_ramp * ramp - lag;
+                    x[5] = per_ramp;
+                    x[6] = std::log(lag);
+                    x[7] = logit(0.1);
+                    starts.push_back(x);
+                }
     return starts;
 }
 
-std::vector<Eigen::VectorXd> slew_starts(const std::vector<Point> &points, double ramp_per_slew) {
+std::vector<Eigen::VectorXd> slew_starts(const std::vector<Point> &points, double ramp_per_slew, double t20_ps,
+                                         double beta) {
     Line line = line_at_fastest_slew(points, &Point::out_slew_ps);
     double fastest = points.front().slew_ps, slowest = fastest, lightest = points.front().load_ff;
     for (const auto &point : points) {
@@ -260,7 +287,7 @@ std::vector<Eigen::VectorXd> slew_starts(const std::vector<Point> &points, doubl
         slowest = std::max(slowest, point.slew_ps);
         lightest = std::min(lightest, point.load_ff);
     }
-    double middle_ramp = ramp_per_slew * std::sqrt(fastest * slowest);
+    double middle_ramp = t20_ps + beta * ramp_per_slew * std::sqrt(fastest * slowest);
 
     // the fast-input output slew is 1.2 R (C + Cp)
     double r_kohm = line.slope / (kHighCharge - kLowCharge);
@@ -271,7 +298,7 @@ std::vector<Eigen::VectorXd> slew_starts(const std::vector<Point> &points, doubl
         for (double alpha : {0.5, 1.0, 2.0}) {
             for (double per_ramp : {0.1, 0.3}) {
                 for (double knee_share : {0.25, 1.0}) {
-                    Eigen::VectorXd x(kSlewParams);
+                    Eigen::VectorXd x(kOneStageSlew);
                     encode_stage(x, {r_kohm, cp_ff, vt, alpha});
                     x[4] = std::log(per_ramp);
                     x[5] = std::log(knee_share * middle_ramp);
@@ -286,14 +313,14 @@ std::vector<Eigen::VectorXd> slew_starts(const std::vector<Point> &points, doubl
 // ----------------------------------------------------------------------
 // Input checks
 // ----------------------------------------------------------------------
-void check_points(const std::vector<Point> &points, double ramp_per_slew) {
+void check_points(const std::vector<Point> &points, Form form, double ramp_per_slew) {
     if (!std::isfinite(ramp_per_slew) || ramp_per_slew <= 0)
         throw Error("fit: ramp per slew is " + number(ramp_per_slew) + "; it must be finite and positive");
 
-    int needed = std::max(kDelayParams, kSlewParams);
+    int needed = param_count(form, true);
     if (static_cast<int>(points.size()) < needed)
-        throw Error("fit: " + std::to_string(points.size()) + " points for a one-stage model that needs at least " +
-                    std::to_string(needed));
+        throw Error("fit: " + std::to_string(points.size()) + " points for a " + form_name(form) +
+                    " model that needs at least " + std::to_string(needed));
 
     // A delay may be zero or negative: with a slow input and a light load the output can pass
     // 50 percent before the input does.
@@ -350,85 +377,205 @@ double charge_time(double charge_ps, double ramp_ps, double vt, double alpha) {
 // ----------------------------------------------------------------------
 // kT adds a delay in proportion to the ramp. Without it the heavy-load slope in T is tied to
 // vt and alpha, and nand3_2's bottom input C missed the bound by half at slow, heavy points.
+// L C / (C + CL) is a lag that saturates with the load: the fast-input slope of a221oi_1's
+// stacked pull-down falls from 7.9 to 5.5 ps/fF over its grid, and without the lag one of its
+// state-edges missed the bound by 1.13 on its training points. The fit keeps CL below a
+// quarter of the heaviest load, so that the lag has saturated where the fast-input line is
+// read; a free CL turned the lag into a second slope and the line's intercept ran away.
+// In the two-stage form the output stage sees the first stage's ramp T20 + beta T, and the
+// first stage adds its own charge time at a fixed internal load.
 double EdgeModel::delay(double slew_ps, double load_ff) const {
-    if (form == Form::TwoStage) throw Error(kTwoStageMissing);
-    check_count("delay", delay_params, kDelayParams);
+    check_count("delay", form, true, delay_params);
     check_query("delay", slew_ps, load_ff);
 
-    Stage stage = stage_of(delay_params);
+    const auto &p = delay_params;
+    Stage stage = stage_of(p);
     double ramp = ramp_per_slew * slew_ps;
-    return stage.time_at(stage.load_charge(load_ff), ramp) - 0.5 * ramp + delay_params[4] + delay_params[5] * ramp;
+    double driven = form == Form::OneStage ? ramp : p[8] + p[9] * ramp;
+    double charge = stage.load_charge(load_ff);
+    double out = stage.time_at(charge, driven) - 0.5 * driven + p[4] + p[5] * ramp + p[6] * load_ff / (load_ff + p[7]);
+    if (form == Form::TwoStage) out += charge_time(p[10], ramp, p[11], p[12]) - 0.5 * ramp;
+    return out;
 }
 
 // The output slew keeps its own R, Cp, vt and alpha: reusing the delay's set and fitting only
 // a scale and a floor left up to seven bounds of error on nand3_2 at light load.
+// In the two-stage form the first stage's ramp grows as T to the power gamma, its floor fades
+// as the load charge passes x0, and s0 is a fixed part. With T20 + beta T and a plain floor,
+// buf_8's falling output missed the bound by 1.7 on its training points.
 double EdgeModel::slew(double slew_ps, double load_ff) const {
-    if (form == Form::TwoStage) throw Error(kTwoStageMissing);
-    check_count("output slew", slew_params, kSlewParams);
+    check_count("output slew", form, false, slew_params);
     check_query("output slew", slew_ps, load_ff);
 
-    Stage stage = stage_of(slew_params);
+    const auto &p = slew_params;
+    Stage stage = stage_of(p);
     double ramp = ramp_per_slew * slew_ps;
     double charge = stage.load_charge(load_ff);
-    double spread = stage.time_at(kHighCharge * charge, ramp) - stage.time_at(kLowCharge * charge, ramp);
-    return spread + slew_floor(ramp, slew_params[4], slew_params[5]);
+    if (form == Form::OneStage) {
+        double spread = stage.time_at(kHighCharge * charge, ramp) - stage.time_at(kLowCharge * charge, ramp);
+        return spread + slew_floor(ramp, p[4], p[5]);
+    }
+
+    double driven = p[6] + p[7] * std::pow(ramp, p[8]);
+    double spread = stage.time_at(kHighCharge * charge, driven) - stage.time_at(kLowCharge * charge, driven);
+    return spread + slew_floor(driven, p[4], p[5]) / (1.0 + charge / p[9]) + p[10];
 }
 
+// At T = 0 the output stage sees the ramp T20 (none in the one-stage form), and past the joint
+// charge_time is T20 + x - T20 (1 - vt) / (alpha + 1), a line of slope R in the load. The lag
+// tends to L, and the first stage adds its own fixed charge time q1.
 Asymptote EdgeModel::asymptote() const {
-    if (form == Form::TwoStage) throw Error(kTwoStageMissing);
-    check_count("delay", delay_params, kDelayParams);
-    return {delay_params[0], delay_params[0] * delay_params[1] + delay_params[4]};
+    check_count("delay", form, true, delay_params);
+    const auto &p = delay_params;
+    double intercept = p[0] * p[1] + p[4] + p[6];
+    if (form == Form::TwoStage) intercept += p[8] * (0.5 - (1.0 - p[2]) / (p[3] + 1.0)) + p[10];
+    return {p[0], intercept};
 }
 
 std::vector<std::string> EdgeModel::delay_param_names() const {
-    if (form == Form::TwoStage) throw Error(kTwoStageMissing);
-    return {"R", "Cp", "vt", "alpha", "d0", "kT"};
+    std::vector<std::string> names{"R", "Cp", "vt", "alpha", "d0", "kT", "L", "CL"};
+    if (form == Form::TwoStage) names.insert(names.end(), {"T20", "beta", "q1", "vt1", "alpha1"});
+    return names;
 }
 
 std::vector<std::string> EdgeModel::slew_param_names() const {
-    if (form == Form::TwoStage) throw Error(kTwoStageMissing);
-    return {"R", "Cp", "vt", "alpha", "m", "knee"};
+    std::vector<std::string> names{"R", "Cp", "vt", "alpha", "m", "knee"};
+    if (form == Form::TwoStage) names.insert(names.end(), {"T20", "beta", "gamma", "x0", "s0"});
+    return names;
 }
+
+// ----------------------------------------------------------------------
+// Starts of either form
+// ----------------------------------------------------------------------
+namespace {
+
+// fastest-slew, lightest-load point: its delay sets the scale of the first stage
+const Point &fast_light_point(const std::vector<Point> &points) {
+    const Point *least = &points.front();
+    for (const auto &point : points)
+        if (point.slew_ps < least->slew_ps || (point.slew_ps == least->slew_ps && point.load_ff < least->load_ff))
+            least = &point;
+    return *least;
+}
+
+// one-stage start followed by the first stage's five, from physical values; the square
+// transforms have no gradient at zero, so T20 and beta start above it
+Eigen::VectorXd with_first_stage(const Eigen::VectorXd &one_stage, bool delay, double t20, double beta, double a,
+                                 double b, double c) {
+    Eigen::VectorXd x(one_stage.size() + kFirstStage);
+    x.head(one_stage.size()) = one_stage;
+    Eigen::Index at = one_stage.size();
+    x[at] = std::sqrt(std::max(t20, kLeastFirstStage));
+    x[at + 1] = std::sqrt(std::max(beta, kLeastFirstStage));
+    x[at + 2] = delay ? std::log(a) : logit(a);
+    x[at + 3] = delay ? logit(b) : std::log(b);
+    x[at + 4] = std::log(c);
+    return x;
+}
+
+// One-stage starts, or for the two-stage form those starts at each first-stage ramp, share of
+// the input and first-stage threshold (delay) or power of the ramp (slew). The one-stage
+// answer is one more start, with the first stage set where it adds next to nothing.
+std::vector<Eigen::VectorXd> starts_of(Form form, bool delay, const std::vector<Point> &points,
+                                       double ramp_per_slew, const Eigen::VectorXd &one_stage_answer) {
+    auto list = delay ? delay_starts : slew_starts;
+    if (form == Form::OneStage) return list(points, ramp_per_slew, 0.0, 1.0);
+
+    const Point &light = fast_light_point(points);
+    double scale = std::max(std::fabs(light.delay_ps), 1.0);
+    double fast_ramp = ramp_per_slew * light.slew_ps;
+    double slowest = light.slew_ps;
+    for (const auto &point : points) slowest = std::max(slowest, point.slew_ps);
+    double middle_ramp = ramp_per_slew * std::sqrt(light.slew_ps * slowest);
+    double light_charge = std::max(light.out_slew_ps / (kHighCharge - kLowCharge), kLeastFirstStage);
+
+    std::vector<Eigen::VectorXd> out;
+    for (double t20 : {0.5 * scale, 2.0 * scale})
+        for (double share : {0.03, 0.15, 0.5}) {
+            if (delay) {
+                for (double vt1 : {0.3, 0.6})
+                    for (auto start : list(points, ramp_per_slew, t20, share)) {
+                        start[4] -= charge_time(0.5 * scale, fast_ramp, vt1, 1.0) - 0.5 * fast_ramp;
+                        out.push_back(with_first_stage(start, true, t20, share, 0.5 * scale, vt1, 1.0));
+                    }
+            } else {
+                for (double gamma : {0.5, 0.9}) {
+                    double beta = share * std::pow(middle_ramp, 1.0 - gamma);
+                    for (const auto &start : list(points, ramp_per_slew, t20, share))
+                        out.push_back(with_first_stage(start, false, t20, beta, gamma, 4.0 * light_charge,
+                                                       0.2 * light.out_slew_ps));
+                }
+            }
+        }
+    if (delay) out.push_back(with_first_stage(one_stage_answer, true, 0.0, 1.0, kLeastFirstStage, 0.5, 1.0));
+    else out.push_back(with_first_stage(one_stage_answer, false, 0.0, 1.0, 0.999, 1e6, kLeastFirstStage));
+    return out;
+}
+
+// unconstrained vector of a fitted one-stage model, the inverse of the decoders above
+Eigen::VectorXd encoded(const EdgeModel &model, bool delay, double lag_cap_ff) {
+    const auto &p = delay ? model.delay_params : model.slew_params;
+    Eigen::VectorXd x(p.size());
+    encode_stage(x, stage_of(p));
+    if (delay) {
+        x[4] = p[4];
+        x[5] = p[5];
+        x[6] = std::log(p[6]);
+        x[7] = logit(std::clamp(p[7] / lag_cap_ff, 1e-9, 1.0 - 1e-9));
+    } else {
+        x[4] = std::log(p[4]);
+        x[5] = std::log(p[5]);
+    }
+    return x;
+}
+
+}  // namespace
 
 // ----------------------------------------------------------------------
 // Fit of one state-edge
 // ----------------------------------------------------------------------
 FitResult fit_edge(const std::vector<Point> &points, Form form, double ramp_per_slew) {
-    if (form == Form::TwoStage) throw Error(kTwoStageMissing);
-    check_points(points, ramp_per_slew);
+    check_points(points, form, ramp_per_slew);
 
     int count = static_cast<int>(points.size());
+    double heaviest = 0;
+    for (const auto &point : points) heaviest = std::max(heaviest, point.load_ff);
+    double lag_cap = kLagLoadShare * heaviest;
     EdgeModel trial;
     trial.form = form;
     trial.ramp_per_slew = ramp_per_slew;
 
-    // delay
-    Residuals delay_residuals{kDelayParams, count, [&](const Eigen::VectorXd &x, Eigen::VectorXd &residual) {
-                                  EdgeModel model = trial;
-                                  model.delay_params = delay_physical(x);
-                                  for (int i = 0; i < count; ++i) {
-                                      const Point &point = points[i];
-                                      residual[i] = (model.delay(point.slew_ps, point.load_ff) - point.delay_ps) /
-                                                    bound_ps(point.delay_ps);
-                                  }
-                              }};
-    Eigen::VectorXd delay_x = least_cost(delay_residuals, delay_starts(points, ramp_per_slew), "delay");
+    auto residuals_of = [&](bool delay) {
+        return Residuals{param_count(form, delay), count,
+                         [&, delay](const Eigen::VectorXd &x, Eigen::VectorXd &residual) {
+                             EdgeModel model = trial;
+                             if (delay) model.delay_params = delay_physical(x, lag_cap);
+                             else model.slew_params = slew_physical(x);
+                             for (int i = 0; i < count; ++i) {
+                                 const Point &point = points[i];
+                                 double measured = delay ? point.delay_ps : point.out_slew_ps;
+                                 double value = delay ? model.delay(point.slew_ps, point.load_ff)
+                                                      : model.slew(point.slew_ps, point.load_ff);
+                                 residual[i] = (value - measured) / bound_ps(measured);
+                             }
+                         }};
+    };
 
-    // output slew
-    Residuals slew_residuals{kSlewParams, count, [&](const Eigen::VectorXd &x, Eigen::VectorXd &residual) {
-                                 EdgeModel model = trial;
-                                 model.slew_params = slew_physical(x);
-                                 for (int i = 0; i < count; ++i) {
-                                     const Point &point = points[i];
-                                     residual[i] = (model.slew(point.slew_ps, point.load_ff) - point.out_slew_ps) /
-                                                   bound_ps(point.out_slew_ps);
-                                 }
-                             }};
-    Eigen::VectorXd slew_x = least_cost(slew_residuals, slew_starts(points, ramp_per_slew), "output slew");
+    // the two-stage form starts, among others, from the one-stage answer
+    Eigen::VectorXd delay_answer, slew_answer;
+    if (form == Form::TwoStage) {
+        EdgeModel one_stage = fit_edge(points, Form::OneStage, ramp_per_slew).model;
+        delay_answer = encoded(one_stage, true, lag_cap);
+        slew_answer = encoded(one_stage, false, lag_cap);
+    }
+    Eigen::VectorXd delay_x =
+        least_cost(residuals_of(true), starts_of(form, true, points, ramp_per_slew, delay_answer), "delay");
+    Eigen::VectorXd slew_x =
+        least_cost(residuals_of(false), starts_of(form, false, points, ramp_per_slew, slew_answer), "output slew");
 
     FitResult result;
     result.model = trial;
-    result.model.delay_params = delay_physical(delay_x);
+    result.model.delay_params = delay_physical(delay_x, lag_cap);
     result.model.slew_params = slew_physical(slew_x);
 
     // worst training points

@@ -11,6 +11,7 @@
 #include "common/error.hpp"
 #include "common/project.hpp"
 #include "common/settings.hpp"
+#include "fit/forms.hpp"
 #include "fit/model.hpp"
 #include "fit/params.hpp"
 #include "kit/kitlib.hpp"
@@ -40,6 +41,57 @@ bool has_internal_gate(const std::string &subckt, const CellSpec &cell) {
 
 std::string edge_name(bool rise) { return rise ? "rise" : "fall"; }
 
+// training points of one state-edge, filed under the edge the output was seen to take
+struct Group {
+    Arc arc;
+    bool output_rise = false;
+    bool input_rise = false;
+    std::vector<Point> points;
+};
+
+std::vector<Group> training_groups(const Json &measured, const std::string &source) {
+    std::map<std::string, size_t> index;
+    std::vector<Group> groups;
+    for (const auto &row : field(measured, "points", source)) {
+        if (field(row, "kind", source).get<std::string>() != "training") continue;
+        Arc arc = arc_from_json(field(row, "arc", source), source);
+        bool output_rise = field(row, "output_edge", source).get<std::string>() == "rise";
+        bool input_rise = field(row, "input_edge", source).get<std::string>() == "rise";
+        std::string key = arc.id() + "/" + edge_name(output_rise);
+        auto found = index.find(key);
+        if (found == index.end()) {
+            index[key] = groups.size();
+            groups.push_back(Group{arc, output_rise, input_rise, {}});
+        } else if (groups[found->second].input_rise != input_rise) {
+            throw Error(source + ": " + key + " is reached by both input edges");
+        }
+        Point point;
+        point.slew_ps = field(row, "slew_ps", source).get<double>();
+        point.load_ff = field(row, "load_ff", source).get<double>();
+        point.delay_ps = field(row, "delay_ps", source).get<double>();
+        point.out_slew_ps = field(row, "out_slew_ps", source).get<double>();
+        groups[index[key]].points.push_back(point);
+    }
+    return groups;
+}
+
+std::string group_name(const std::string &cell, const Group &group) {
+    return cell + " " + group.arc.id() + " output " + edge_name(group.output_rise);
+}
+
+FitResult fit_group(const std::string &cell, const Group &group, Form form, const LibHeader &header) {
+    try {
+        return fit_edge(group.points, form, ramp_ps(1.0, header, group.input_rise));
+    } catch (const Error &error) {
+        throw Error(group_name(cell, group) + ", " + form_name(form) + ": " + error.what());
+    }
+}
+
+bool internal_stage(const Kit &kit, const CellSpec &cell) {
+    std::string netlist = cell.netlist.empty() ? kit.netlist() : cell.netlist;
+    return has_internal_gate(cell_subckt(netlist, cell.full_name()), cell);
+}
+
 }  // namespace
 
 // ----------------------------------------------------------------------
@@ -51,60 +103,24 @@ int run_fit(const Settings &settings) {
     auto catalogue = read_catalogue(settings.catalogue);
     auto library = read_liberty(kit.liberty());
     LibHeader header = read_header(*library);
+    FormFile forms = read_forms(settings.forms, catalogue);
 
     for (const auto &name : settings.cells) {
         const CellSpec &cell = find_cell(catalogue, name);
-        std::string netlist = cell.netlist.empty() ? kit.netlist() : cell.netlist;
-        if (has_internal_gate(cell_subckt(netlist, cell.full_name()), cell))
-            throw Error(name + ": the cell has an internal stage, and the two-stage form is not built yet");
-        Form form = Form::OneStage;
+        bool internal = internal_stage(kit, cell);
+        if (!internal) check_no_rows(forms, name);
 
         std::string source = settings.points_file(name);
         Json measured = read_json(source);
 
-        // training points filed under the edge the output was seen to take
-        struct Group {
-            Arc arc;
-            bool output_rise = false;
-            bool input_rise = false;
-            std::vector<Point> points;
-        };
-        std::map<std::string, Group> groups;
-        std::vector<std::string> order;
-        for (const auto &row : field(measured, "points", source)) {
-            if (field(row, "kind", source).get<std::string>() != "training") continue;
-            Arc arc = arc_from_json(field(row, "arc", source), source);
-            bool output_rise = field(row, "output_edge", source).get<std::string>() == "rise";
-            bool input_rise = field(row, "input_edge", source).get<std::string>() == "rise";
-            std::string key = arc.id() + "/" + edge_name(output_rise);
-            auto found = groups.find(key);
-            if (found == groups.end()) {
-                groups[key] = Group{arc, output_rise, input_rise, {}};
-                order.push_back(key);
-            } else if (found->second.input_rise != input_rise) {
-                throw Error(source + ": " + key + " is reached by both input edges");
-            }
-            Point point;
-            point.slew_ps = field(row, "slew_ps", source).get<double>();
-            point.load_ff = field(row, "load_ff", source).get<double>();
-            point.delay_ps = field(row, "delay_ps", source).get<double>();
-            point.out_slew_ps = field(row, "out_slew_ps", source).get<double>();
-            groups[key].points.push_back(point);
-        }
-
         Json edges = Json::array();
-        for (const auto &key : order) {
-            const Group &group = groups[key];
-            double ramp_per_slew = ramp_ps(1.0, header, group.input_rise);
-            FitResult result;
-            try {
-                result = fit_edge(group.points, form, ramp_per_slew);
-            } catch (const Error &error) {
-                throw Error(name + " " + key + ": " + error.what());
-            }
+        for (const auto &group : training_groups(measured, source)) {
+            std::string output = edge_name(group.output_rise);
+            Form form = internal ? form_of(forms, name, group.arc.id(), output) : Form::OneStage;
+            FitResult result = fit_group(name, group, form, header);
             auto line = result.model.asymptote();
             edges.push_back({{"arc", arc_json(group.arc)},
-                             {"output_edge", edge_name(group.output_rise)},
+                             {"output_edge", output},
                              {"input_edge", edge_name(group.input_rise)},
                              {"model", model_json(result.model)},
                              {"training_points", group.points.size()},
@@ -112,8 +128,9 @@ int run_fit(const Settings &settings) {
                              {"worst_slew_ratio", result.worst_slew_ratio},
                              {"slope_ps_per_ff", line.slope_ps_per_ff},
                              {"intercept_ps", line.intercept_ps}});
-            std::printf("fit %s %-28s worst training delay %.2f, slew %.2f of the bound\n", name.c_str(), key.c_str(),
-                        result.worst_delay_ratio, result.worst_slew_ratio);
+            std::printf("fit %s %-28s %s, worst training delay %.2f, slew %.2f of the bound\n", name.c_str(),
+                        (group.arc.id() + "/" + output).c_str(), form_name(form).c_str(), result.worst_delay_ratio,
+                        result.worst_slew_ratio);
         }
 
         // largest charge over each pin's sensitising states, per input edge
@@ -134,10 +151,59 @@ int run_fit(const Settings &settings) {
             pin_rows.push_back({{"pin", input}, {"rise_ff", found->second.first}, {"fall_ff", found->second.second}});
         }
 
-        Json out = {{"cell", name}, {"condition", settings.condition}, {"form", form_name(form)}, {"edges", edges},
-                    {"pins", pin_rows}};
+        Json out = {{"cell", name}, {"condition", settings.condition}, {"edges", edges}, {"pins", pin_rows}};
         write_json(settings.params_file(name), out);
     }
+    return 0;
+}
+
+// ----------------------------------------------------------------------
+// forms
+// ----------------------------------------------------------------------
+
+// Both forms are fitted to every state-edge of each cell with an internal stage, and the
+// choice replaces that cell's rows in the committed file; other cells' rows are kept.
+int run_forms(const Settings &settings) {
+    if (settings.condition != reference_condition)
+        throw Error("forms are chosen at the reference condition " + std::string(reference_condition) + " only, not " +
+                    settings.condition);
+    Kit kit = find_kit(settings.kit);
+    auto catalogue = read_catalogue(settings.catalogue);
+    auto library = read_liberty(kit.liberty());
+    LibHeader header = read_header(*library);
+    FormFile forms = read_forms(settings.forms, catalogue);
+
+    std::vector<FormChoice> rows;
+    for (const auto &row : forms.rows)
+        if (std::find(settings.cells.begin(), settings.cells.end(), row.cell) == settings.cells.end())
+            rows.push_back(row);
+
+    for (const auto &name : settings.cells) {
+        const CellSpec &cell = find_cell(catalogue, name);
+        if (!internal_stage(kit, cell)) {
+            std::printf("forms %s: no internal stage, one-stage throughout\n", name.c_str());
+            continue;
+        }
+        std::string source = settings.points_file(name);
+        for (const auto &group : training_groups(read_json(source), source)) {
+            FitResult one = fit_group(name, group, Form::OneStage, header);
+            FitResult two = fit_group(name, group, Form::TwoStage, header);
+            FormChoice row;
+            row.cell = name;
+            row.arc = group.arc.id();
+            row.output_edge = edge_name(group.output_rise);
+            row.one_stage_worst = std::max(one.worst_delay_ratio, one.worst_slew_ratio);
+            row.two_stage_worst = std::max(two.worst_delay_ratio, two.worst_slew_ratio);
+            row.form = choose_form(row.one_stage_worst, row.two_stage_worst);
+            rows.push_back(row);
+            std::printf("forms %s: one-stage %.2f, two-stage %.2f, %s\n", group_name(name, group).c_str(),
+                        row.one_stage_worst, row.two_stage_worst, form_name(row.form).c_str());
+        }
+    }
+
+    std::string cells;
+    for (const auto &name : settings.cells) cells += " --cell " + name;
+    write_file(settings.forms, forms_text(rows, "kornerwatch forms --condition " + settings.condition + cells));
     return 0;
 }
 

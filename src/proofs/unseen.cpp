@@ -57,7 +57,7 @@ std::vector<UnseenRow> unseen_rows(const std::string &cell_name, const CellSpec 
     std::vector<Simulated> unseen;
     for (const auto &row : field(measured, "points", source)) {
         std::string kind = field(row, "kind", source).get<std::string>();
-        if (kind == "training") continue;
+        if (kind != "midpoint" && kind != "drawn") continue;
         unseen.push_back({arc_from_json(field(row, "arc", source), source),
                           field(row, "output_edge", source).get<std::string>() == "rise",
                           field(row, "slew_ps", source).get<double>(), field(row, "load_ff", source).get<double>(),

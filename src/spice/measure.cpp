@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------
 #include "spice/measure.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <set>
@@ -28,6 +29,111 @@ std::vector<std::string> split(const std::string &line) {
     while (words >> word) out.push_back(word);
     return out;
 }
+
+// ======================================================================
+// Line forms
+// ======================================================================
+
+// Every line inside a point's block must fit one of these forms, matched word
+// by word: "#" is a finite number and "..." any run of words. ngspice writes
+// most error forms to stderr, so they reach the block only when the run
+// command sends stderr to the output as well.
+const char *const error_forms[] = {
+    "Error: ...",                      // command, let and measure errors
+    "Error on line ...",               // netlist errors
+    "ERROR: ...",                      // fatal errors
+    "doAnalyses: ...",                 // analysis stopped
+    "... simulation(s) aborted",       // analysis aborted
+    "meas ... failed!",                // measure without a result
+    "Warning: ... stepping failed",    // gmin or source stepping
+    "Warning: singular matrix: ...",
+    "Warning from checkvalid: ...",    // unknown vector
+};
+
+const char *const harmless_forms[] = {
+    "Doing analysis at TEMP = # and TNOM = #",    // transient run
+    "Using SPARSE 1.3 as Direct Linear Solver",
+    "Initial Transient Solution",
+    "--------------------------",
+    "Node Voltage",                               // operating point table
+    "---- -------",
+    "Reference value : #",                        // progress
+    "No. of Data Rows : #",
+    "kw_d = # targ= # trig= #",                   // measures
+    "kw_s = # targ= # trig= #",
+    "kw_q = # from= # to= #",
+    "Note: ...",
+};
+
+using LineForm = std::vector<std::string>;
+
+template <size_t count>
+std::vector<LineForm> forms_of(const char *const (&table)[count]) {
+    std::vector<LineForm> out;
+    for (const char *form : table) out.push_back(split(form));
+    return out;
+}
+
+bool word_fits(const std::string &pattern, const std::string &word) {
+    double value = 0;
+    return pattern == "#" ? parse_number(word, value) : pattern == word;
+}
+
+bool fits(const LineForm &form, const std::vector<std::string> &words) {
+    auto gap = std::find(form.begin(), form.end(), "...");
+    size_t head = gap - form.begin();
+    size_t tail = gap == form.end() ? 0 : form.end() - gap - 1;
+    if (gap == form.end() ? words.size() != form.size() : words.size() < head + tail) return false;
+    for (size_t i = 0; i < head; ++i)
+        if (!word_fits(form[i], words[i])) return false;
+    for (size_t i = 1; i <= tail; ++i)
+        if (!word_fits(form[form.size() - i], words[words.size() - i])) return false;
+    return true;
+}
+
+bool fits_any(const std::vector<LineForm> &forms, const std::vector<std::string> &words) {
+    return std::any_of(forms.begin(), forms.end(), [&](const LineForm &form) { return fits(form, words); });
+}
+
+std::string trimmed(const std::string &text) {
+    size_t first = text.find_first_not_of(" \t");
+    if (first == std::string::npos) return "";
+    return text.substr(first, text.find_last_not_of(" \t") - first + 1);
+}
+
+// a row of the operating point table: node or branch name, then its value
+bool table_row(const std::vector<std::string> &words) {
+    double value = 0;
+    return words.size() == 2 && !parse_number(words[0], value) && words[0].find('=') == std::string::npos &&
+           parse_number(words[1], value);
+}
+
+// Progress lines end in a carriage return and follow one another on one line,
+// so every part between carriage returns is read as a line of its own.
+void check_lines(const std::vector<std::string> &lines, const std::string &where) {
+    static const std::vector<LineForm> errors = forms_of(error_forms);
+    static const std::vector<LineForm> harmless = forms_of(harmless_forms);
+    static const LineForm table_head = split("---- -------");
+
+    bool in_table = false;
+    for (const auto &line : lines) {
+        std::istringstream parts(line + '\r');
+        std::string part;
+        while (std::getline(parts, part, '\r')) {
+            auto words = split(part);
+            if (in_table && table_row(words)) continue;
+            in_table = words == table_head;
+
+            if (words.empty()) continue;
+            if (fits_any(errors, words)) throw Error(where + ": ngspice says '" + trimmed(part) + "'");
+            if (!fits_any(harmless, words)) throw Error(where + ": unknown line '" + trimmed(part) + "'");
+        }
+    }
+}
+
+// ======================================================================
+// Blocks
+// ======================================================================
 
 // one point's block: from its kwbegin line to the next
 struct Block {
@@ -122,9 +228,7 @@ void check_output(const Scan &found, const std::string &source) {
 
     for (const auto &[id, block] : found.blocks) {
         const std::string where = source + ": point " + std::to_string(id);
-        for (const auto &line : block.lines)
-            if (line.find("failed") != std::string::npos || line.find("rror") != std::string::npos)
-                throw Error(where + ": ngspice says '" + line + "'");
+        check_lines(block.lines, where);
         if (block.result.empty()) throw Error(where + ": no result");
         const std::string &tag = block.result[0];
         if (tag == "kwunsettled")

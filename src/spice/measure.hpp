@@ -18,8 +18,9 @@ struct DelayMeasure {
 };
 
 // Reads every expected point of a delay bench. Throws naming the source and the
-// point on a point that did not settle, a failed measurement, an unreadable line,
-// a missing or repeated point, or an output without its closing line.
+// point on a point that did not settle, a failed measurement, an ngspice error
+// line, a line of no known form, an unreadable line, a missing or repeated point,
+// or an output without its closing line.
 std::map<int, DelayMeasure> read_delay_output(const std::string &text, const std::string &source,
                                               const std::vector<BenchPoint> &points, double vdd,
                                               double slew_derate);

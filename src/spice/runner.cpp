@@ -266,6 +266,12 @@ private:
             throw Error("job " + job.name + ": command failed with " + status +
                         "; run folder " + folder.string());
 
+        // ngspice writes its errors and warnings to stderr, which stays empty on a good run
+        std::string errors = trim(read_whole(folder / "error.txt"));
+        if (!errors.empty())
+            throw Error("job " + job.name + ": the command wrote to stderr ('" + errors.substr(0, errors.find('\n')) +
+                        "'); run folder " + folder.string());
+
         std::string reason = judge(read_whole(folder / "output.txt"));
         if (!reason.empty())
             throw Error("job " + job.name + ": output incomplete (" + reason +

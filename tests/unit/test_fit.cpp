@@ -20,7 +20,7 @@ kw::EdgeModel known_model(double d0_ps = 5.0) {
     kw::EdgeModel model;
     model.form = kw::Form::OneStage;
     model.ramp_per_slew = kRampPerSlew;
-    model.delay_params = {3.5, 2.0, 0.45, 1.1, d0_ps, 0.08};
+    model.delay_params = {3.5, 2.0, 0.45, 1.1, d0_ps, 0.08, 4.0, 6.0};
     model.slew_params = {4.2, 3.0, 0.5, 0.9, 0.02, 400.0};
     return model;
 }
@@ -92,19 +92,21 @@ TEST(ChargeTime, NoChargeWaitsForThreshold) {
 // ----------------------------------------------------------------------
 // Model by hand
 // ----------------------------------------------------------------------
-// R 2 kOhm, Cp 1 fF, vt 0.5, alpha 1, d0 3 ps, kT 0.1, slew 60 ps so T = 100 ps, joint at q = 25 ps.
-// Load 4 fF: x = 2 (4 + 1) = 10 ps, below the joint, so
-//   t = 50 + 50 sqrt(2 * 10 / 50) = 50 + 50 sqrt(0.4) = 81.6228 ps, d = 81.6228 - 50 + 3 + 10 = 44.6228 ps.
-// Load 19 fF: x = 40 ps, past the joint, so t = 100 + 40 - 25 = 115 ps, d = 115 - 50 + 3 + 10 = 78 ps.
-// A charge of 2 x in place of x would give 57.72 ps at 4 fF.
+// R 2 kOhm, Cp 1 fF, vt 0.5, alpha 1, d0 3 ps, kT 0.1, lag L 6 ps with CL 4 fF, slew 60 ps so
+// T = 100 ps, joint at q = 25 ps.
+// Load 4 fF: x = 2 (4 + 1) = 10 ps, below the joint, so t = 50 + 50 sqrt(2 * 10 / 50) = 81.6228 ps,
+//   lag 6 * 4 / 8 = 3 ps, d = 81.6228 - 50 + 3 + 10 + 3 = 47.6228 ps.
+// Load 19 fF: x = 40 ps, past the joint, so t = 100 + 40 - 25 = 115 ps, lag 6 * 19 / 23 = 4.956522 ps,
+//   d = 115 - 50 + 3 + 10 + 4.956522 = 82.956522 ps.
+// A charge of 2 x in place of x would give 60.72 ps at 4 fF.
 TEST(EdgeModel, DelayByHand) {
     kw::EdgeModel model;
     model.ramp_per_slew = kRampPerSlew;
-    model.delay_params = {2.0, 1.0, 0.5, 1.0, 3.0, 0.1};
+    model.delay_params = {2.0, 1.0, 0.5, 1.0, 3.0, 0.1, 6.0, 4.0};
 
-    EXPECT_NEAR(model.delay(60.0, 4.0), 13.0 + 50.0 * std::sqrt(0.4), 1e-9);
-    EXPECT_NEAR(model.delay(60.0, 4.0), 44.6228, 1e-4);
-    EXPECT_NEAR(model.delay(60.0, 19.0), 78.0, 1e-9);
+    EXPECT_NEAR(model.delay(60.0, 4.0), 16.0 + 50.0 * std::sqrt(0.4), 1e-9);
+    EXPECT_NEAR(model.delay(60.0, 4.0), 47.6228, 1e-4);
+    EXPECT_NEAR(model.delay(60.0, 19.0), 82.956522, 1e-6);
 }
 
 // Same stage with m 0.1 and knee 100 ps, slew 60 ps (T = 100 ps), load 4 fF (x = 10 ps):
@@ -123,7 +125,7 @@ TEST(EdgeModel, SlewByHand) {
 TEST(EdgeModel, WrongParameterCountThrows) {
     kw::EdgeModel model = known_model();
     model.delay_params.pop_back();
-    EXPECT_NE(error_of([&] { model.delay(10.0, 1.0); }).find("holds 5 parameters, needs 6"), std::string::npos);
+    EXPECT_NE(error_of([&] { model.delay(10.0, 1.0); }).find("holds 7 parameters, needs 8"), std::string::npos);
 
     model = known_model();
     model.slew_params.push_back(1.0);
@@ -149,7 +151,7 @@ TEST(EdgeModel, ParameterNames) {
 // ----------------------------------------------------------------------
 TEST(EdgeModel, AsymptoteMatchesFastInputDelay) {
     kw::EdgeModel model = known_model();
-    double light = 1000.0, heavy = 2000.0;
+    double light = 1e6, heavy = 2e6;
     double delay_light = model.delay(0.0, light);
     double delay_heavy = model.delay(0.0, heavy);
     double slope = (delay_heavy - delay_light) / (heavy - light);
@@ -157,9 +159,9 @@ TEST(EdgeModel, AsymptoteMatchesFastInputDelay) {
 
     kw::Asymptote line = model.asymptote();
     EXPECT_NEAR(line.slope_ps_per_ff, slope, 1e-9);
-    EXPECT_NEAR(line.intercept_ps, intercept, 1e-6);
+    EXPECT_NEAR(line.intercept_ps, intercept, 1e-3);
     EXPECT_NEAR(line.slope_ps_per_ff, 3.5, 1e-12);
-    EXPECT_NEAR(line.intercept_ps, 3.5 * 2.0 + 5.0, 1e-12);
+    EXPECT_NEAR(line.intercept_ps, 3.5 * 2.0 + 5.0 + 4.0, 1e-12);
 }
 
 // ----------------------------------------------------------------------
@@ -264,12 +266,14 @@ TEST(Fit, WorstSlewRatioFirstAndLast) {
 
 TEST(Fit, FewerPointsThanParametersThrows) {
     std::vector<kw::Point> points = grid_points(known_model());
-    std::vector<kw::Point> six = {points[0], points[6], points[12], points[18], points[24], points[4]};
-    std::vector<kw::Point> five(six.begin(), six.end() - 1);
+    std::vector<kw::Point> eight = {points[0], points[6], points[12], points[18], points[24], points[4], points[20],
+                                    points[2]};
+    std::vector<kw::Point> seven(eight.begin(), eight.end() - 1);
 
-    std::string message = error_of([&] { kw::fit_edge(five, kw::Form::OneStage, kRampPerSlew); });
-    EXPECT_NE(message.find("5 points"), std::string::npos) << message;
-    EXPECT_NO_THROW(kw::fit_edge(six, kw::Form::OneStage, kRampPerSlew));
+    std::string message = error_of([&] { kw::fit_edge(seven, kw::Form::OneStage, kRampPerSlew); });
+    EXPECT_NE(message.find("7 points"), std::string::npos) << message;
+    EXPECT_NE(message.find("at least 8"), std::string::npos) << message;
+    EXPECT_NO_THROW(kw::fit_edge(eight, kw::Form::OneStage, kRampPerSlew));
     EXPECT_THROW(kw::fit_edge({}, kw::Form::OneStage, kRampPerSlew), kw::Error);
 }
 
@@ -321,15 +325,4 @@ TEST(Form, NamesRoundTrip) {
     EXPECT_EQ(kw::parse_form("two-stage"), kw::Form::TwoStage);
     EXPECT_NE(error_of([] { kw::parse_form("three-stage"); }).find("'three-stage'"), std::string::npos);
     EXPECT_THROW(kw::parse_form(""), kw::Error);
-}
-
-TEST(Form, TwoStageNotBuilt) {
-    kw::EdgeModel model = known_model();
-    model.form = kw::Form::TwoStage;
-    std::vector<kw::Point> points = grid_points(known_model());
-
-    EXPECT_NE(error_of([&] { model.delay(10.0, 1.0); }).find("not built yet"), std::string::npos);
-    EXPECT_NE(error_of([&] { model.slew(10.0, 1.0); }).find("not built yet"), std::string::npos);
-    EXPECT_NE(error_of([&] { kw::fit_edge(points, kw::Form::TwoStage, kRampPerSlew); }).find("not built yet"),
-              std::string::npos);
 }

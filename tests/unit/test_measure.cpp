@@ -7,7 +7,9 @@
 
 #include <gtest/gtest.h>
 
+#include <fstream>
 #include <map>
+#include <sstream>
 #include <string>
 #include <vector>
 #include "support.hpp"
@@ -113,6 +115,12 @@ std::string charge_block(int id, const std::string &charge, const std::string &n
 {
     return begin_line(id, next) + transient_lines + "kw_q                =  " + charge +
            " from=  2.000000e-11 to=  1.033333e-10\n" + "kwcharge " + std::to_string(id) + " " + charge + "\n";
+}
+
+// a block whose only line after the transient run is its result line
+std::string result_block(int id, const std::string &result)
+{
+    return begin_line(id) + transient_lines + result + "\n";
 }
 
 // a rising input draws a negative charge from its source
@@ -359,11 +367,11 @@ TEST(ChargeOutput, NegativeChargeOnFallingInputThrows)
 TEST(ChargeOutput, BrokenPointsThrow)
 {
     Output output = whole_charge();
-    output.blocks[2] = charge_block(2, "");
+    output.blocks[2] = result_block(2, "kwcharge 2");
     expect_mentions(read_charge_error(output), {source, "point 2", "values"});
 
-    output.blocks[2] = charge_block(2, "-2.7e-1S");
-    expect_mentions(read_charge_error(output), {source, "point 2", "-2.7e-1S"});
+    output.blocks[2] = result_block(2, "kwcharge 2 -2.7e-1S");
+    expect_mentions(read_charge_error(output), {source, "point 2", "unreadable value '-2.7e-1S'"});
 
     output = whole_charge();
     output.blocks[2] = begin_line(2) + "Error: &kw_q: no such variable.\nkwcharge 2\n";
@@ -386,6 +394,166 @@ TEST(ChargeOutput, ClosingLineChecked)
 
     output.closing = "kwdone 3 1.8 0\n";
     expect_mentions(read_charge_error(output), {source, "counts 3"});
+}
+
+// ======================================================================
+// Line forms
+// ======================================================================
+
+const std::string failed_measure = " meas tran kw_d trig v(a) val=0.9 cross=1 targ v(y) val=5 cross=1 failed!";
+
+// point 2 with extra lines between its transient run and its result
+Output delay_with(const std::string &lines)
+{
+    Output output = whole_delay();
+    output.blocks[2] = begin_line(2) + transient_lines + lines +
+                       point_line(2, "4.100000e-11", "-3.000000e-11", "1.800000e+00", "1.000000e-05") + "\n";
+    return output;
+}
+
+TEST(LineForms, FailedMeasureNamesThePoint)
+{
+    Output output = whole_delay();
+    output.blocks[2] = begin_line(2) + transient_lines + failed_measure + "\n\n" +
+                       "kw_s                = -3.000000e-11 targ=  3.016000e-10 trig=  3.316000e-10\n" +
+                       point_line(2, "", "-3.000000e-11", "1.800000e+00", "1.000000e-05") + "\n";
+    expect_mentions(read_delay_error(output), {source, "point 2", "ngspice says '" + failed_measure.substr(1) + "'"});
+}
+
+TEST(LineForms, ErrorLinesNameThePoint)
+{
+    const std::vector<std::string> lines = {
+        "doAnalyses: TRAN:  Timestep too small; time = 1.02e-09, timestep = 1.25e-24: trouble with node \"y\"",
+        "tran simulation(s) aborted",
+        "Error: measure  kw_d  trig(TARG) : out of interval",
+        "Error: &kw_d: no such variable.",
+        "Error: no such device or model name cl_z",
+        "Error: RHS \"v(zz)[0]\" invalid",
+        "Warning from checkvalid: vector zz is not available or has zero length.",
+        "Warning: singular matrix:  check node a",
+        "Warning: Dynamic gmin stepping failed",
+        "Warning: True gmin stepping failed",
+        "Warning: source stepping failed",
+        "Error on line 4 or its substitute:",
+        "ERROR: fatal error in ngspice, exit(1)",
+    };
+    for (const std::string &line : lines) {
+        SCOPED_TRACE(line);
+        expect_mentions(read_delay_error(delay_with(line + "\n")), {source, "point 2", "ngspice says '" + line + "'"});
+        expect_mentions(kw::output_problem(delay_with(line + "\n").text()), {"point 2", line});
+    }
+}
+
+TEST(LineForms, HarmlessLinesPass)
+{
+    const std::string lines = "Using SPARSE 1.3 as Direct Linear Solver\n"
+                              " Reference value :  1.26667e-10\r Reference value :  2.69863e-10\r\n"
+                              "Note: Starting dynamic gmin stepping\n"
+                              "Note: Transient op started\n"
+                              "Note: Transient op finished successfully\n"
+                              "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n"
+                              "\n";
+    auto measured = kw::read_delay_output(delay_with(lines).text(), source, four_points(), vdd, 1);
+    EXPECT_NEAR(measured.at(2).delay_ps, 41, 1e-9);
+    EXPECT_EQ(kw::output_problem(delay_with(lines).text()), "");
+}
+
+TEST(LineForms, UnknownLinesNameThePoint)
+{
+    const std::vector<std::string> lines = {
+        "Segmentation fault",
+        "kw_d 4.100000e-11",
+        "kw_r                =  0.00000e+00 from=  nan to=  1.00000e-09",
+        "No. of Data Rows : many",
+        "y                                          1.8",
+        "Simulation interrupted due to error!",
+    };
+    for (const std::string &line : lines) {
+        SCOPED_TRACE(line);
+        expect_mentions(read_delay_error(delay_with(line + "\n")), {source, "point 2", "unknown line '" + line + "'"});
+        expect_mentions(kw::output_problem(delay_with(line + "\n").text()), {"point 2", "unknown line"});
+    }
+}
+
+// a node row stands only inside the operating point table
+TEST(LineForms, NodeRowsBelongToTheTable)
+{
+    Output output = whole_delay();
+    output.blocks[2] = begin_line(2) + transient_lines + "a                                          1.8\n" +
+                       point_line(2, "4.100000e-11", "-3.000000e-11", "1.800000e+00", "1.000000e-05") + "\n";
+    expect_mentions(read_delay_error(output),
+                    {source, "point 2", "unknown line 'a                                          1.8'"});
+}
+
+// "rror" and "failed" inside a node name are no error
+TEST(LineForms, ErrorWordsInsideKnownFormsPass)
+{
+    Output output = whole_delay();
+    output.blocks[2] = begin_line(2) + "Initial Transient Solution\n--------------------------\n\n"
+                       "Node                                   Voltage\n"
+                       "----                                   -------\n"
+                       "mirror                                     1.8\n"
+                       "failed_net                                   0\n"
+                       "vin_mirror#branch                            0\n\n" +
+                       point_line(2, "4.100000e-11", "-3.000000e-11", "1.800000e+00", "1.000000e-05") + "\n";
+    EXPECT_EQ(kw::output_problem(output.text()), "");
+}
+
+// ======================================================================
+// Real ngspice outputs
+// ======================================================================
+
+std::string ngspice_case(const std::string &name)
+{
+    std::ifstream file(std::string(KW_SOURCE_DIR) + "/tests/cases/ngspice/" + name, std::ios::binary);
+    EXPECT_TRUE(file.good()) << name;
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+// the first points of the inv_1 decks, A to Y
+std::vector<BenchPoint> inv_points(const std::vector<bool> &rises)
+{
+    std::vector<BenchPoint> out;
+    for (size_t id = 0; id < rises.size(); ++id) {
+        BenchPoint point;
+        point.id = int(id);
+        point.arc.cell = "inv_1";
+        point.arc.related = "A";
+        point.arc.output = "Y";
+        point.input_rise = rises[id];
+        out.push_back(point);
+    }
+    return out;
+}
+
+TEST(RealOutput, DelayReadsCleanly)
+{
+    std::string text = ngspice_case("inv_1_delay_two_points.out");
+    auto measured = kw::read_delay_output(text, "inv_1_delay_two_points.out", inv_points({true, true}), 1.8, 1);
+    EXPECT_NEAR(measured.at(0).delay_ps, 10.2671, 1e-9);
+    EXPECT_NEAR(measured.at(1).out_slew_ps, 11.5722, 1e-9);
+    EXPECT_FALSE(measured.at(1).output_rise);
+    EXPECT_EQ(kw::output_problem(text), "");
+}
+
+TEST(RealOutput, ChargeReadsCleanly)
+{
+    std::string text = ngspice_case("inv_1_charge.out");
+    auto measured = kw::read_charge_output(text, "inv_1_charge.out", inv_points({true, false}), 1.8);
+    EXPECT_NEAR(measured.at(0), 3.55384 / 1.8, 1e-9);
+    EXPECT_NEAR(measured.at(1), 3.21008 / 1.8, 1e-9);
+    EXPECT_EQ(kw::output_problem(text), "");
+}
+
+TEST(RealOutput, FailedMeasureNamesThePoint)
+{
+    std::string text = ngspice_case("inv_1_delay_failed_measure.out");
+    expect_mentions(
+        error_of([&] { kw::read_delay_output(text, "failed.out", inv_points({true, true}), 1.8, 1); }),
+        {"failed.out: point 0", "ngspice says 'meas tran kw_d", "failed!'"});
+    expect_mentions(kw::output_problem(text), {"point 0", "failed!"});
 }
 
 // ======================================================================
@@ -496,11 +664,11 @@ TEST(OutputProblem, ClosingLine)
 TEST(OutputProblem, BrokenChargeOutput)
 {
     Output output = whole_charge();
-    output.blocks[2] = charge_block(2, "");
+    output.blocks[2] = result_block(2, "kwcharge 2");
     expect_mentions(kw::output_problem(output.text()), {"point 2", "values"});
 
-    output.blocks[2] = charge_block(2, "-2.7e-1S");
-    expect_mentions(kw::output_problem(output.text()), {"point 2", "-2.7e-1S"});
+    output.blocks[2] = result_block(2, "kwcharge 2 -2.7e-1S");
+    expect_mentions(kw::output_problem(output.text()), {"point 2", "unreadable value '-2.7e-1S'"});
 
     output = whole_charge();
     output.blocks[2] += "kwcharge 2 -2.700000e-15\n";

@@ -181,6 +181,22 @@ TEST_F(RunnerTest, NonZeroExitThrowsAndStoresNothing)
     EXPECT_TRUE(entries().empty());
 }
 
+// a timestep failure followed by a good run leaves only a line on stderr and exit status 0
+TEST_F(RunnerTest, StderrLineThrowsAndStoresNothing)
+{
+    std::vector<kw::Job> jobs{job("inv_rise", "echo done\necho 'doAnalyses: TRAN:  Timestep too small' >&2\n")};
+    std::string message = error_of([&] { kw::run_jobs(jobs, options, whole_when_done); });
+    EXPECT_TRUE(has(message, "inv_rise")) << message;
+    EXPECT_TRUE(has(message, "Timestep too small")) << message;
+    EXPECT_TRUE(entries().empty());
+}
+
+TEST_F(RunnerTest, BlankStderrIsNoError)
+{
+    std::vector<kw::Job> jobs{job("inv_fall", "echo done\necho ' ' >&2\n")};
+    EXPECT_EQ(kw::run_jobs(jobs, options, whole_when_done).size(), 1u);
+}
+
 TEST_F(RunnerTest, RejectedOutputThrowsAndStoresNothing)
 {
     std::vector<kw::Job> jobs{job("nor2_rise", "echo 'delay 3'\n")};

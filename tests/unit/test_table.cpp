@@ -138,10 +138,10 @@ TEST(RefineGrid, OneInsertionPastTheLimit) {
     EXPECT_CONTAINS(message, "load interval [1, 4]");
 }
 
-// x squared on [0, 1] departs from its chord by at most 20/81 at the samples 4/9 and 5/9.
+// x squared on [0, 1] departs from its chord by 1/4 at the cell centre, more than the 20/81 at the line samples.
 TEST(RefineGrid, AbsoluteLimitDecides) {
     Function square = [](double x, double) { return x * x; };
-    double worst = 20.0 / 81.0;
+    double worst = 0.25;
 
     auto above = kw::refine_grid({square}, {0, 1}, {1, 2}, 0, worst * (1 + 1e-9), 3);
     EXPECT_EQ(above.inserted_1, 0);
@@ -175,6 +175,102 @@ TEST(RefineGrid, StepCannotBeMet) {
     std::string message = error_of([&] { kw::refine_grid({step}, {0, 1}, {1, 2}, 0, 0.01, 5); });
     EXPECT_CONTAINS(message, "slew interval [0.297302, 0.32421]");
     EXPECT_CONTAINS(message, "limit 5");
+}
+
+// ----------------------------------------------------------------------
+// Cell interiors
+// ----------------------------------------------------------------------
+
+// worst error the line check sees: eight samples per interval along grid lines and midlines of the other index
+double worst_on_lines(const Function &f, const std::vector<double> &index_1, const std::vector<double> &index_2) {
+    double worst = 0;
+    for (bool first : {true, false}) {
+        const auto &index = first ? index_1 : index_2;
+        const auto &other = first ? index_2 : index_1;
+        auto at = [&](double position, double line) { return first ? f(position, line) : f(line, position); };
+
+        std::vector<double> lines = other;
+        for (size_t j = 0; j + 1 < other.size(); ++j) lines.push_back(0.5 * (other[j] + other[j + 1]));
+
+        for (double line : lines) {
+            for (size_t i = 0; i + 1 < index.size(); ++i) {
+                for (int k = 1; k <= 8; ++k) {
+                    double w = k / 9.0;
+                    double chord = (1 - w) * at(index[i], line) + w * at(index[i + 1], line);
+                    worst = std::max(worst, std::fabs(chord - at(index[i] + w * (index[i + 1] - index[i]), line)));
+                }
+            }
+        }
+    }
+    return worst;
+}
+
+// worst error of the written table at the centre of every cell
+double worst_at_centres(const Function &f, const std::vector<double> &index_1, const std::vector<double> &index_2) {
+    kw::Table table;
+    table.index_1 = index_1;
+    table.index_2 = index_2;
+    for (double x : index_1) {
+        table.values.emplace_back();
+        for (double y : index_2) table.values.back().push_back(f(x, y));
+    }
+
+    auto centre = [](double low, double high) { return low > 0 ? std::sqrt(low * high) : 0.5 * (low + high); };
+    double worst = 0;
+    for (size_t i = 0; i + 1 < index_1.size(); ++i) {
+        for (size_t j = 0; j + 1 < index_2.size(); ++j) {
+            double x = centre(index_1[i], index_1[i + 1]);
+            double y = centre(index_2[j], index_2[j + 1]);
+            worst = std::max(worst, std::fabs(table.at(x, y) - f(x, y)));
+        }
+    }
+    return worst;
+}
+
+// bilinear surface plus a pyramid of half-width 0.05, narrower than the gap between the line samples 4/9 and 5/9
+Function bumped(double x0, double y0, double height) {
+    return [=](double x, double y) {
+        return bilinear(x, y) + height * std::max(0.0, 1 - (std::fabs(x - x0) + std::fabs(y - y0)) / 0.05);
+    };
+}
+
+// The kink of |x - y| runs corner to corner through the diagonal cells and meets every midline between two samples.
+TEST(RefineGrid, DiagonalKinkCaughtAtCellCentres) {
+    Function kink = [](double x, double y) { return std::fabs(x - y); };
+    std::vector<double> grid = {0, 1, 2};
+    double limit = 0.47;
+
+    // 4/9 along the lines, 1/2 and 0.485 at the centres
+    EXPECT_LE(worst_on_lines(kink, grid, grid), limit);
+    EXPECT_GT(worst_at_centres(kink, grid, grid), limit);
+
+    auto result = kw::refine_grid({kink}, grid, grid, 0, limit, 4);
+    EXPECT_EQ(result.inserted_1, 2);
+    EXPECT_EQ(result.inserted_2, 2);
+    EXPECT_LE(worst_at_centres(kink, result.index_1, result.index_2), limit);
+}
+
+TEST(RefineGrid, CentreLimitDecides) {
+    Function bump = bumped(0.5, 0.5, 0.1);
+    EXPECT_LT(worst_on_lines(bump, {0, 1}, {0, 1}), 1e-12);
+
+    auto above = kw::refine_grid({bump}, {0, 1}, {0, 1}, 0, 0.1 * (1 + 1e-9), 3);
+    EXPECT_EQ(above.inserted_1, 0);
+    EXPECT_EQ(above.inserted_2, 0);
+
+    // only the centre is off, so a split of either index alone leaves the same error and both are split
+    auto below = kw::refine_grid({bump}, {0, 1}, {0, 1}, 0, 0.1 * (1 - 1e-9), 3);
+    EXPECT_EQ(below.index_1, (std::vector<double>{0, 0.5, 1}));
+    EXPECT_EQ(below.index_2, (std::vector<double>{0, 0.5, 1}));
+}
+
+// The centre of the slew interval [1, 2] is geometric.
+TEST(RefineGrid, CentreInsertionPastTheLimit) {
+    Function bump = bumped(std::sqrt(2.0), 0.5, 0.1);
+    EXPECT_LE(worst_on_lines(bump, {0, 1, 2}, {0, 1}), 0.05);
+
+    std::string message = error_of([&] { kw::refine_grid({bump}, {0, 1, 2}, {0, 1}, 0, 0.05, 0); });
+    kw_test::expect_mentions(message, {"slew interval [1, 2]", "after 0 inserted points (limit 0)"});
 }
 
 TEST(RefineGrid, GarbledInputs) {

@@ -25,6 +25,9 @@ expect_error "unknown cell nosuch" "$program" bench --cell nosuch
 expect_error "kit nokit is not on this machine" "$program" bench --kit nokit --cell inv_1
 expect_error "unknown condition nocorner" "$program" bench --condition nocorner --cell inv_1
 
+# forms are chosen at the reference condition only
+expect_error "reference condition tt only" "$program" forms --condition ss --cell buf_8
+
 # a kit folder without its files
 empty=$(mktemp -d)
 mkdir -p "$empty/sky130A"
