@@ -1,10 +1,14 @@
 * ----------------------------------------------------------------------
 * charge_point.sp    Input charge of one pin and edge
 * ----------------------------------------------------------------------
-* point ${ID}: ${ARC} input ${EDGE}, slew ${SLEW} ps, four inv_1 loads
+* point ${ID}: ${ARC} input ${EDGE}, slew ${SLEW} ps, ${DRIVER}, four inv_1 loads
 echo "kwbegin ${ID} ${NEXT} ${EDGE}"
 ${DRIVES}
-destroy all
-tran ${STEP} ${STOP} 0 ${STEP}
-meas tran kw_q integ i(vin_${INPUT}) from=${T_START} to=${T_END}
-echo "kwcharge ${ID} $&kw_q"
+set kw_ok = 0
+${ATTEMPTS}
+if $kw_ok = 1
+  meas tran kw_q integ i(vin_${INPUT}) from=${T_START}
+  echo "kwcharge ${ID} $&kw_q"
+else
+  echo "kwunsettled ${ID} $&kw_vend"
+end

@@ -393,7 +393,8 @@ private:
             fail(table, label, "bad cell name '" + cell.name + "'");
         label = cell.name;
 
-        check_keys(table, {"name", "inputs", "outputs", "conditional", "prior_kohm", "point_s", "netlist"},
+        check_keys(table,
+                   {"name", "inputs", "outputs", "conditional", "prior_kohm", "point_s", "netlist", "reference_benches"},
                    [&](const toml::node &node, const std::string &key) { fail(node, label, "unknown key '" + key + "'"); });
 
         // inputs
@@ -445,6 +446,13 @@ private:
             cell.point_s = cost.value<double>().value_or(0.0);
             if (!cost.is_number() || !(cell.point_s > 0) || !std::isfinite(cell.point_s))
                 fail(cost, label, "'point_s' must be a positive number");
+        }
+
+        if (table.contains("reference_benches")) {
+            const toml::node &reference = *table.get("reference_benches");
+            if (!reference.is_boolean())
+                fail(reference, label, "'reference_benches' must be true or false");
+            cell.reference_benches = reference.as_boolean()->get();
         }
 
         if (table.contains("netlist")) {

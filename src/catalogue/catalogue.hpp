@@ -34,6 +34,7 @@ struct CellSpec {
     std::string netlist;                                  // override, relative to the project root
     double prior_kohm = 0;                                // rough drive for the stop time
     double point_s = 0.3;                                 // measured seconds a point, for deck sizing
+    bool reference_benches = false;                       // step and series-resistor benches as well
 
     std::string full_name() const { return "sky130_fd_sc_hd__" + name; }
 };

@@ -1,15 +1,18 @@
 // ----------------------------------------------------------------------
-// effort.cpp    Logical-effort numbers and their report
+// effort.cpp    Logical-effort numbers and their second simulation
 // ----------------------------------------------------------------------
 #include "proofs/effort.hpp"
 
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <map>
 
 #include "common/error.hpp"
 #include "common/project.hpp"
 #include "common/report.hpp"
+#include "spice/bench.hpp"
+#include "spice/points.hpp"
 
 namespace kw {
 
@@ -23,114 +26,221 @@ std::string format(const char *pattern, double value) {
 
 }  // namespace
 
-bool agrees(double derived, double hand, double tolerance) {
-    if (!std::isfinite(derived) || !std::isfinite(hand) || hand == 0) return false;
-    return std::fabs(derived - hand) <= tolerance * std::fabs(hand);
+bool agrees(double derived, double reference, double tolerance) {
+    if (!std::isfinite(derived) || !std::isfinite(reference) || reference == 0) return false;
+    return std::fabs(derived - reference) <= tolerance * std::fabs(reference);
 }
 
-int write_effort_report(const Settings &settings, const Reference &reference, const HandReference &hand,
-                        const std::vector<EffortRow> &rows) {
-    bool tau_ok = agrees(reference.tau_ps, hand.tau_ps, hand_tau_tolerance);
-    bool p_ok = agrees(reference.p_inv, hand.p_inv, hand_p_inv_tolerance);
+// ----------------------------------------------------------------------
+// Reference benches
+// ----------------------------------------------------------------------
+
+std::vector<StepLine> step_lines(const Json &measured, const std::string &source) {
+    struct Pair {
+        StepLine line;
+        std::vector<std::pair<double, double>> points;
+    };
+    std::map<std::string, Pair> found;
+    std::vector<std::string> order;
+    for (const auto &row : field(measured, "points", source)) {
+        if (field(row, "kind", source).get<std::string>() != "step") continue;
+        Arc arc = arc_from_json(field(row, "arc", source), source);
+        bool output_rise = field(row, "output_edge", source).get<std::string>() == "rise";
+        std::string key = arc.id() + " output " + (output_rise ? "rise" : "fall");
+        if (!found.count(key)) {
+            order.push_back(key);
+            found[key].line.arc = arc;
+            found[key].line.output_rise = output_rise;
+            found[key].line.input_rise = field(row, "input_edge", source).get<std::string>() == "rise";
+        }
+        found[key].points.emplace_back(field(row, "load_ff", source).get<double>(),
+                                       field(row, "delay_ps", source).get<double>());
+    }
+
+    std::vector<StepLine> out;
+    for (const auto &key : order) {
+        auto &pair = found[key];
+        if (pair.points.size() != 2)
+            throw Error(source + ": " + key + " has " + std::to_string(pair.points.size()) +
+                        " step points, a line needs exactly two");
+        auto [c1, d1] = pair.points[0];
+        auto [c2, d2] = pair.points[1];
+        if (!(std::fabs(c2 - c1) > 0) || !std::isfinite(d1) || !std::isfinite(d2))
+            throw Error(source + ": " + key + ": the step points give no line (loads " + format("%g", c1) + " and " +
+                        format("%g", c2) + " fF)");
+        pair.line.slope_ps_per_ff = (d2 - d1) / (c2 - c1);
+        pair.line.intercept_ps = d1 - pair.line.slope_ps_per_ff * c1;
+        out.push_back(pair.line);
+    }
+    return out;
+}
+
+Reference step_reference(const std::vector<StepLine> &lines, const FittedCell &inverter) {
+    if (lines.size() != 2 || lines[0].output_rise == lines[1].output_rise)
+        throw Error(inverter.cell + ": the step bench needs one line for each output edge, found " +
+                    std::to_string(lines.size()));
+    double sum_cs = 0, sum_d0 = 0;
+    for (const auto &line : lines) {
+        auto pin = inverter.pins.find(line.arc.related);
+        if (pin == inverter.pins.end())
+            throw Error(inverter.cell + ": no capacitance of pin " + line.arc.related);
+        double cin = line.input_rise ? pin->second.first : pin->second.second;
+        sum_cs += cin * line.slope_ps_per_ff;
+        sum_d0 += line.intercept_ps;
+    }
+    Reference out;
+    out.tau_ps = sum_cs / 2;
+    if (!(out.tau_ps > 0)) throw Error(inverter.cell + ": tau from the step bench is not positive");
+    out.p_inv = sum_d0 / 2 / out.tau_ps;
+    return out;
+}
+
+std::vector<LineCheck> line_checks(const FittedCell &cell, const std::vector<StepLine> &lines) {
+    std::vector<LineCheck> out;
+    for (const auto &line : lines) {
+        const FittedEdge *edge = nullptr;
+        for (const auto &candidate : cell.edges)
+            if (candidate.arc.id() == line.arc.id() && candidate.output_rise == line.output_rise) edge = &candidate;
+        if (!edge)
+            throw Error(cell.cell + ": " + line.arc.id() + " output " + (line.output_rise ? "rise" : "fall") +
+                        " has a step line and no fitted model");
+        LineCheck check;
+        check.cell = cell.cell;
+        check.arc = line.arc.id();
+        check.output_rise = line.output_rise;
+        check.form = form_name(edge->model.form);
+        check.model = edge->model.asymptote();
+        check.bench = {line.slope_ps_per_ff, line.intercept_ps};
+        check.ok = agrees(check.model.slope_ps_per_ff, check.bench.slope_ps_per_ff, tau_tolerance) &&
+                   agrees(check.model.intercept_ps, check.bench.intercept_ps, p_tolerance);
+        out.push_back(check);
+    }
+    return out;
+}
+
+std::vector<CapacitanceCheck> capacitance_checks(const std::string &cell, const Json &measured,
+                                                 const std::string &source) {
+    auto by_state = [&](const char *name) {
+        std::map<std::pair<std::string, bool>, double> out;
+        for (const auto &row : field(measured, name, source)) {
+            Arc arc = arc_from_json(field(row, "arc", source), source);
+            bool rise = field(row, "input_edge", source).get<std::string>() == "rise";
+            out[{arc.id(), rise}] = field(row, "capacitance_ff", source).get<double>();
+        }
+        return out;
+    };
+    auto ramp = by_state("charges");
+    auto series = by_state("series_charges");
+    if (series.empty()) throw Error(source + ": no series-resistor charges");
+
+    std::vector<CapacitanceCheck> out;
+    for (const auto &[key, value] : ramp) {
+        auto found = series.find(key);
+        if (found == series.end())
+            throw Error(source + ": " + key.first + " input " + (key.second ? "rise" : "fall") +
+                        " has no series-resistor charge");
+        out.push_back({cell, key.first, key.second, value, found->second,
+                       agrees(value, found->second, capacitance_tolerance)});
+    }
+    if (out.size() != series.size()) throw Error(source + ": a series-resistor charge has no ramp charge");
+    return out;
+}
+
+// ----------------------------------------------------------------------
+// Report
+// ----------------------------------------------------------------------
+
+int write_effort_report(const Settings &settings, const EffortReport &report) {
+    bool tau_ok = agrees(report.model.tau_ps, report.bench.tau_ps, tau_tolerance);
+    bool p_ok = agrees(report.model.p_inv, report.bench.p_inv, p_tolerance);
+    bool all_ok = tau_ok && p_ok;
+    auto verdict = [&](bool ok) {
+        all_ok = all_ok && ok;
+        return ok ? std::string("agrees") : std::string("MISSES");
+    };
 
     std::string text = report_head("Logical effort at " + settings.condition,
                                    "kornerwatch effort --condition " + settings.condition);
     text += "## 1 Reference inverter\n\n";
-    text += "tau and p_inv come from the fast-input asymptote of inv_1's fitted model. The hand line runs "
-            "through inv_1's two heaviest-load training points at each of the two fastest training slews (" +
-            format("%.1f", hand.slew_ps) + " and " + format("%.1f", hand.second_slew_ps) +
-            " ps), and its slope and intercept are carried straight back to a step input.\n\n";
-    text += "| Number | Fitted model | Hand line | Tolerance | Result |\n|---|---|---|---|---|\n";
-    text += "| tau (ps) | " + format("%.3f", reference.tau_ps) + " | " + format("%.3f", hand.tau_ps) + " | " +
-            format("%.0f %%", 100 * hand_tau_tolerance) + " | " + (tau_ok ? "agrees" : "MISSES") + " |\n";
-    text += "| p_inv | " + format("%.3f", reference.p_inv) + " | " + format("%.3f", hand.p_inv) + " | " +
-            format("%.0f %%", 100 * hand_p_inv_tolerance) + " | " + (p_ok ? "agrees" : "MISSES") + " |\n\n";
+    text += "tau and p_inv come from the fast-input asymptote of inv_1's fitted model. The step bench drives inv_1 "
+            "with a " + format("%g", step_ramp_ps) + " ps ramp at the two heaviest training loads of each input edge; "
+            "the line through those two points gives the slope and intercept, with Cin of the driving edge from the "
+            "charge bench.\n\n";
+    text += "| Number | Fitted model | Step bench | Tolerance | Result |\n|---|---|---|---|---|\n";
+    text += "| tau (ps) | " + format("%.3f", report.model.tau_ps) + " | " + format("%.3f", report.bench.tau_ps) + " | " +
+            format("%.0f %%", 100 * tau_tolerance) + " | " + verdict(tau_ok) + " |\n";
+    text += "| p_inv | " + format("%.3f", report.model.p_inv) + " | " + format("%.3f", report.bench.p_inv) + " | " +
+            format("%.0f %%", 100 * p_tolerance) + " | " + verdict(p_ok) + " |\n\n";
 
-    text += "## 2 Effort of every edge\n\nThe table below gives g and p of every fitted state-edge, keyed by "
+    text += "## 2 Fast-input line of the reference cells\n\nThe table below compares, for every state-edge of a "
+            "cell with reference benches, the slope S and intercept D0 of the fitted model's asymptote with the "
+            "step bench's line. With tau and Cin in common, g follows S and p follows D0. Tolerances are " +
+            format("%.0f %%", 100 * tau_tolerance) + " in S and " + format("%.0f %%", 100 * p_tolerance) +
+            " in D0.\n\n";
+    text += "| Cell | Arc | Output edge | Form | S model (ps/fF) | S bench | D0 model (ps) | D0 bench | Result |\n"
+            "|---|---|---|---|---|---|---|---|---|\n";
+    for (const auto &line : report.lines)
+        text += "| " + line.cell + " | " + line.arc + " | " + (line.output_rise ? "rise" : "fall") + " | " + line.form +
+                " | " + format("%.4f", line.model.slope_ps_per_ff) + " | " + format("%.4f", line.bench.slope_ps_per_ff) +
+                " | " + format("%.2f", line.model.intercept_ps) + " | " + format("%.2f", line.bench.intercept_ps) +
+                " | " + verdict(line.ok) + " |\n";
+
+    text += "\n## 3 Input capacitance\n\nThe charge bench ramps the input at the middle slew of the grid; the "
+            "series-resistor bench steps it through " + format("%g", series_kohm) + " kOhm. Both integrate the "
+            "input's charge until the output has settled, with four inv_1 loads, so both give the same charge over "
+            "swing. The tolerance is " + format("%.0f %%", 100 * capacitance_tolerance) + ".\n\n";
+    text += "| Cell | Arc | Input edge | Charge bench (fF) | Series-resistor bench (fF) | Result |\n"
+            "|---|---|---|---|---|---|\n";
+    for (const auto &check : report.capacitances)
+        text += "| " + check.cell + " | " + check.arc + " | " + (check.input_rise ? "rise" : "fall") + " | " +
+                format("%.4f", check.ramp_ff) + " | " + format("%.4f", check.series_ff) + " | " + verdict(check.ok) +
+                " |\n";
+
+    text += "\n## 4 Effort of every edge\n\nThe table below gives g and p of every fitted state-edge, keyed by "
             "its output edge.\n\n";
-    text += "| Cell | Arc | Output edge | g | p |\n|---|---|---|---|---|\n";
-    for (const auto &row : rows)
-        text += "| " + row.cell + " | " + row.arc + " | " + (row.output_rise ? "rise" : "fall") + " | " +
-                format("%.3f", row.g) + " | " + format("%.3f", row.p) + " |\n";
+    text += "| Cell | Arc | Output edge | Form | g | p |\n|---|---|---|---|---|---|\n";
+    for (const auto &row : report.rows)
+        text += "| " + row.cell + " | " + row.arc + " | " + (row.output_rise ? "rise" : "fall") + " | " + row.form +
+                " | " + format("%.3f", row.g) + " | " + format("%.3f", row.p) + " |\n";
 
     write_file(settings.reports + "/effort_" + settings.condition + ".md", text);
-    std::printf("effort %s: tau %.3f ps (hand %.3f), p_inv %.3f (hand %.3f)\n", settings.condition.c_str(),
-                reference.tau_ps, hand.tau_ps, reference.p_inv, hand.p_inv);
-    if (!tau_ok || !p_ok) {
-        std::fprintf(stderr, "effort %s: tau or p_inv misses the hand calculation\n", settings.condition.c_str());
+    std::printf("effort %s: tau %.3f ps (step bench %.3f), p_inv %.3f (step bench %.3f)\n", settings.condition.c_str(),
+                report.model.tau_ps, report.bench.tau_ps, report.model.p_inv, report.bench.p_inv);
+    if (!all_ok) {
+        std::fprintf(stderr, "effort %s: a derived number misses its reference bench\n", settings.condition.c_str());
         return 1;
     }
     return 0;
 }
 
 // ----------------------------------------------------------------------
-// logical effort
+// effort
 // ----------------------------------------------------------------------
 
-// Hand calculation from inv_1's own training points. At each of the two fastest slews a line
-// runs through the two heaviest loads; slope and intercept are then carried straight back to
-// a step input, where the delay at such loads is linear in the ramp.
-HandReference hand_reference(const Json &measured, const FittedCell &inverter, const std::string &source) {
-    std::vector<double> slews;
-    for (const auto &row : field(measured, "points", source))
-        if (field(row, "kind", source).get<std::string>() == "training")
-            slews.push_back(field(row, "slew_ps", source).get<double>());
-    std::sort(slews.begin(), slews.end());
-    slews.erase(std::unique(slews.begin(), slews.end()), slews.end());
-    if (slews.size() < 2) throw Error(source + ": fewer than two training slews");
-
-    auto line_at = [&](const std::string &input, double slew) {
-        std::vector<std::pair<double, double>> points;
-        for (const auto &row : field(measured, "points", source)) {
-            if (field(row, "kind", source).get<std::string>() != "training") continue;
-            if (field(row, "slew_ps", source).get<double>() != slew) continue;
-            if (field(row, "input_edge", source).get<std::string>() != input) continue;
-            points.emplace_back(field(row, "load_ff", source).get<double>(), field(row, "delay_ps", source).get<double>());
-        }
-        if (points.size() < 2) throw Error(source + ": fewer than two points at slew " + std::to_string(slew));
-        std::sort(points.begin(), points.end());
-        auto [c1, d1] = points[points.size() - 2];
-        auto [c2, d2] = points[points.size() - 1];
-        double slope = (d2 - d1) / (c2 - c1);
-        return std::make_pair(slope, d1 - slope * c1);
-    };
-
-    HandReference out;
-    double sum_cs = 0, sum_d0 = 0;
-    double s1 = slews[0], s2 = slews[1];
-    for (const char *input : {"rise", "fall"}) {
-        auto [slope_1, intercept_1] = line_at(input, s1);
-        auto [slope_2, intercept_2] = line_at(input, s2);
-        double slope = slope_1 - s1 * (slope_2 - slope_1) / (s2 - s1);
-        double intercept = intercept_1 - s1 * (intercept_2 - intercept_1) / (s2 - s1);
-        auto pin = inverter.pins.find("A");
-        if (pin == inverter.pins.end()) throw Error(source + ": inv_1 has no capacitance of pin A");
-        double cin = std::string(input) == "rise" ? pin->second.first : pin->second.second;
-        sum_cs += cin * slope;
-        sum_d0 += intercept;
-    }
-    out.tau_ps = sum_cs / 2;
-    out.p_inv = sum_d0 / 2 / out.tau_ps;
-    out.slew_ps = s1;
-    out.second_slew_ps = s2;
-    return out;
-}
-
 int run_effort(const Settings &settings) {
+    auto catalogue = read_catalogue(settings.catalogue);
     FittedCell inverter = read_params(settings.params_file("inv_1"));
-    Reference reference = reference_numbers(inverter);
-    Json measured = read_json(settings.points_file("inv_1"));
-    HandReference hand = hand_reference(measured, inverter, settings.points_file("inv_1"));
+    std::string inverter_points = settings.points_file("inv_1");
 
-    std::vector<EffortRow> rows;
+    EffortReport report;
+    report.model = reference_numbers(inverter);
+    report.bench = step_reference(step_lines(read_json(inverter_points), inverter_points), inverter);
+
     for (const auto &name : settings.cells) {
         FittedCell cell = read_params(settings.params_file(name));
         for (const auto &edge : cell.edges) {
-            auto [g, p] = effort_numbers(edge, cell, reference);
-            rows.push_back({name, edge.arc.id(), edge.output_rise, g, p});
+            auto [g, p] = effort_numbers(edge, cell, report.model);
+            report.rows.push_back({name, edge.arc.id(), edge.output_rise, form_name(edge.model.form), g, p});
         }
+        if (!find_cell(catalogue, name).reference_benches) continue;
+
+        std::string source = settings.points_file(name);
+        Json measured = read_json(source);
+        for (auto &check : line_checks(cell, step_lines(measured, source))) report.lines.push_back(check);
+        for (auto &check : capacitance_checks(name, measured, source)) report.capacitances.push_back(check);
     }
-    return write_effort_report(settings, reference, hand, rows);
+    if (report.lines.empty()) throw Error("effort: no cell with reference benches among the cells given");
+    return write_effort_report(settings, report);
 }
 
 }  // namespace kw

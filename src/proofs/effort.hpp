@@ -1,43 +1,90 @@
 // ----------------------------------------------------------------------
-// effort.hpp    Logical-effort numbers and their report
+// effort.hpp    Logical-effort numbers and their second simulation
 // ----------------------------------------------------------------------
 #pragma once
 
 #include <string>
 #include <vector>
 
+#include "catalogue/catalogue.hpp"
+#include "common/project.hpp"
 #include "common/settings.hpp"
 #include "fit/params.hpp"
 
 namespace kw {
 
-struct HandReference {
-    double tau_ps = 0;
-    double p_inv = 0;
-    double slew_ps = 0;        // the two fastest training slews, where the hand lines are taken
-    double second_slew_ps = 0;
+// Tolerances against the reference benches. The near-step line through the two heaviest
+// training loads met the fitted asymptotes of inv_1 and buf_8 within 0.3 % in slope and 6 %
+// in intercept, and both charge benches agreed within 0.2 %. Each tolerance lies below the
+// error it must catch: 10 % in tau, 20 % in p_inv and 10 % in a capacitance.
+constexpr double tau_tolerance         = 0.03;   // tau and every slope S
+constexpr double p_tolerance           = 0.10;   // p_inv and every intercept D0
+constexpr double capacitance_tolerance = 0.02;   // ramp bench against series-resistor bench
+
+// true when the derived number lies within the tolerance of the reference one
+bool agrees(double derived, double reference, double tolerance);
+
+// straight line through the two near-step points of one state-edge
+struct StepLine {
+    Arc arc;
+    bool output_rise = false;
+    bool input_rise = false;
+    double slope_ps_per_ff = 0;    // S
+    double intercept_ps = 0;       // D0
 };
+
+// one line per state-edge that has step points; throws naming the state-edge unless it has
+// exactly two, at different loads
+std::vector<StepLine> step_lines(const Json &measured, const std::string &source);
+
+// tau and p_inv of inv_1 from its step lines, with Cin of the input edge from the fitted cell
+Reference step_reference(const std::vector<StepLine> &lines, const FittedCell &inverter);
+
+struct LineCheck {
+    std::string cell;
+    std::string arc;
+    bool output_rise = false;
+    std::string form;
+    Asymptote model;
+    Asymptote bench;
+    bool ok = false;
+};
+
+struct CapacitanceCheck {
+    std::string cell;
+    std::string arc;
+    bool input_rise = false;
+    double ramp_ff = 0;
+    double series_ff = 0;
+    bool ok = false;
+};
+
+// every fitted state-edge with a step line, against it; throws on a line with no fitted edge
+std::vector<LineCheck> line_checks(const FittedCell &cell, const std::vector<StepLine> &lines);
+
+// every charge against the series-resistor charge of the same state and edge; throws when one
+// of either is missing
+std::vector<CapacitanceCheck> capacitance_checks(const std::string &cell, const Json &measured,
+                                                 const std::string &source);
 
 struct EffortRow {
     std::string cell;
     std::string arc;
     bool output_rise = false;
+    std::string form;
     double g = 0;
     double p = 0;
 };
 
-// The hand line is carried back to a step input from two slews of 10 and 35 ps, so its
-// intercept, a few picoseconds, keeps more error than its slope does.
-constexpr double hand_tau_tolerance = 0.10;
-constexpr double hand_p_inv_tolerance = 0.35;
+struct EffortReport {
+    Reference model;
+    Reference bench;
+    std::vector<LineCheck> lines;
+    std::vector<CapacitanceCheck> capacitances;
+    std::vector<EffortRow> rows;
+};
 
-// true when the derived number lies within the tolerance of the hand calculation
-bool agrees(double derived, double hand, double tolerance);
-
-// writes reports/effort_CONDITION.md; returns 1 when tau or p_inv misses the hand calculation
-int write_effort_report(const Settings &settings, const Reference &reference, const HandReference &hand,
-                        const std::vector<EffortRow> &rows);
-
-HandReference hand_reference(const Json &measured, const FittedCell &inverter, const std::string &source);
+// writes reports/effort_CONDITION.md; returns 1 when any check misses its tolerance
+int write_effort_report(const Settings &settings, const EffortReport &report);
 
 }  // namespace kw

@@ -207,6 +207,7 @@ std::string kind_name(PointKind kind) {
     case PointKind::Training: return "training";
     case PointKind::Midpoint: return "midpoint";
     case PointKind::Drawn: return "drawn";
+    case PointKind::Step: return "step";
     }
     return "?";
 }
@@ -234,7 +235,8 @@ std::vector<std::pair<double, double>> drawn_points(const std::string &name, con
     return out;
 }
 
-std::vector<BenchPoint> plan_points(const CellSpec &cell, const std::vector<Arc> &arcs, const Grid &range) {
+std::vector<BenchPoint> plan_points(const CellSpec &cell, const std::vector<Arc> &arcs, const Grid &range,
+                                    const LibHeader &header) {
     auto slews = geometric_grid(range.slew.front(), range.slew.back(), 5);
     auto loads = geometric_grid(range.load.front(), range.load.back(), 5);
     std::vector<BenchPoint> out;
@@ -260,6 +262,11 @@ std::vector<BenchPoint> plan_points(const CellSpec &cell, const std::vector<Arc>
             std::string name = cell.name + ":" + arc.related + "-" + arc.output + ":" + (rise ? "rise" : "fall");
             if (cell.conditional) name += ":" + arc.id();
             for (auto [slew, load] : drawn_points(name, range, 6)) add(slew, load, PointKind::Drawn);
+
+            if (cell.reference_benches) {
+                double slew = step_ramp_ps / ramp_ps(1.0, header, rise);
+                for (size_t j = loads.size() - 2; j < loads.size(); ++j) add(slew, loads[j], PointKind::Step);
+            }
         }
     }
     return out;
@@ -403,10 +410,12 @@ std::string delay_deck(const DeckInputs &inputs, const std::vector<BenchPoint> &
     return fill(template_text(inputs, "bench.sp"), values, "bench.sp");
 }
 
-std::string charge_deck(const DeckInputs &inputs, const std::vector<BenchPoint> &points) {
+std::string charge_deck(const DeckInputs &inputs, const std::vector<BenchPoint> &points, double series_kohm) {
     const auto &cell = *inputs.cell;
     double vdd = inputs.condition.vdd;
+    Levels level = levels(inputs.header, vdd);
     std::string point_text = template_text(inputs, "charge_point.sp");
+    std::string attempt_text = template_text(inputs, "settle_attempt.sp");
 
     // four inv_1 inputs on every output
     std::string loads;
@@ -420,23 +429,44 @@ std::string charge_deck(const DeckInputs &inputs, const std::vector<BenchPoint> 
         const BenchPoint &point = points[i];
         double ramp = ramp_ps(point.slew_ps, inputs.header, point.input_rise);
         double end = start_ps + ramp;
-        double stop = end + 200;
+
+        // through the series resistor the input itself settles only after several RC, which the
+        // output's settle test does not see, so ten time constants of the largest pin are added
+        std::string attempts;
+        double stop = stop_time_ps(cell.prior_kohm, ramp, charge_load_ff);
+        if (series_kohm > 0) stop += 10 * series_kohm * series_pin_ff;
+        for (int attempt = 0; attempt < settle_attempts; ++attempt, stop *= 2)
+            attempts += fill(attempt_text,
+                             {{"STEP", number(stop / 1000) + "p"},
+                              {"STOP", number(stop) + "p"},
+                              {"VDD", number(vdd)},
+                              {"OUTPUT", lower(point.arc.output)},
+                              {"VHALF", number(level.half)},
+                              {"BAND", number(level.band)}},
+                             "settle_attempt.sp");
+
         body += fill(point_text,
                      {{"ID", std::to_string(point.id)},
                       {"NEXT", next_of(points, i)},
                       {"ARC", point.arc.id()},
                       {"EDGE", point.input_rise ? "rise" : "fall"},
                       {"SLEW", number(point.slew_ps)},
+                      {"DRIVER", series_kohm > 0 ? "driven through " + number(series_kohm) + " kOhm" : "driven directly"},
                       {"DRIVES", drives(cell, point, vdd, start_ps, end)},
-                      {"STEP", number(stop / 1000) + "p"},
-                      {"STOP", number(stop) + "p"},
+                      {"ATTEMPTS", attempts},
                       {"INPUT", lower(point.arc.related)},
-                      {"T_START", number(start_ps) + "p"},
-                      {"T_END", number(end) + "p"}},
+                      {"T_START", number(start_ps) + "p"}},
                      "charge_point.sp");
     }
 
-    auto values = head_values(inputs, "charge", points);
+    auto values = head_values(inputs, series_kohm > 0 ? "series-resistor charge" : "charge", points);
+    if (series_kohm > 0) {
+        std::string sources;
+        for (const auto &pin : cell.inputs)
+            sources += "VIN_" + pin + " " + lower(pin) + "_drive 0 pwl(0 0 1n 0)\nRIN_" + pin + " " + lower(pin) +
+                       "_drive " + lower(pin) + " " + number(series_kohm) + "k\n";
+        values["SOURCES"] = sources;
+    }
     if (cell.name != "inv_1") values["SUBCKT"] += "\n" + inputs.fanout_subckt;
     values["LOADS"] = loads;
     values["POINTS"] = body;

@@ -24,7 +24,7 @@ struct Condition {
 std::vector<Condition> read_conditions(const std::string &path);
 const Condition &find_condition(const std::vector<Condition> &conditions, const std::string &name);
 
-enum class PointKind { Training, Midpoint, Drawn };
+enum class PointKind { Training, Midpoint, Drawn, Step };
 std::string kind_name(PointKind kind);
 
 struct BenchPoint {
@@ -44,8 +44,11 @@ std::vector<double> geometric_grid(double low, double high, int count);
 std::vector<std::pair<double, double>> drawn_points(const std::string &name, const Grid &range_ps_ff, int count);
 
 // 5 by 5 training points, 16 midpoints and 6 drawn points for every state and input edge;
-// states of an arc without when share the drawn points of their pin and edge
-std::vector<BenchPoint> plan_points(const CellSpec &cell, const std::vector<Arc> &arcs, const Grid &range_ps_ff);
+// states of an arc without when share the drawn points of their pin and edge. A cell with
+// reference benches adds, for every state and input edge, a near-step input (step_ramp_ps)
+// at the two heaviest training loads; the header gives the slew of that ramp.
+std::vector<BenchPoint> plan_points(const CellSpec &cell, const std::vector<Arc> &arcs, const Grid &range_ps_ff,
+                                    const LibHeader &header);
 
 // full 0 to 100 percent ramp time of a table slew
 double ramp_ps(double slew_ps, const LibHeader &header, bool rise);
@@ -68,12 +71,20 @@ struct DeckInputs {
 };
 
 std::string delay_deck(const DeckInputs &inputs, const std::vector<BenchPoint> &points);
-std::string charge_deck(const DeckInputs &inputs, const std::vector<BenchPoint> &points);
+
+// Charge over swing of each point's input, integrated from the start of its ramp until the
+// output has settled. With series_kohm > 0 every input is driven through a resistor of that
+// value, which is the series-resistor bench.
+std::string charge_deck(const DeckInputs &inputs, const std::vector<BenchPoint> &points, double series_kohm = 0);
 
 // points of a charge bench: every state of every input pin, both edges, at one slew
 std::vector<BenchPoint> charge_points(const std::vector<Arc> &arcs, double slew_ps);
 
-constexpr int settle_attempts = 3;      // first run and at most two reruns
-constexpr double start_ps = 20;         // input ramp starts here
+constexpr int    settle_attempts  = 3;      // first run and at most two reruns
+constexpr double start_ps         = 20;     // input ramp starts here
+constexpr double step_ramp_ps     = 1;      // near-step input of the reference benches
+constexpr double series_kohm      = 10;     // driver resistance of the series-resistor bench
+constexpr double charge_load_ff   = 10;     // four inv_1 inputs, rounded up, for the stop time only
+constexpr double series_pin_ff    = 20;     // above any pin of the library, for the stop time only
 
 }  // namespace kw

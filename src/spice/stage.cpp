@@ -70,6 +70,7 @@ BenchPoint point_from_json(const Json &json, const std::string &source) {
     if (kind == "training") point.kind = PointKind::Training;
     else if (kind == "midpoint") point.kind = PointKind::Midpoint;
     else if (kind == "drawn") point.kind = PointKind::Drawn;
+    else if (kind == "step") point.kind = PointKind::Step;
     else throw Error(source + ": unknown point kind " + kind);
     return point;
 }
@@ -152,7 +153,7 @@ int run_bench(const Settings &settings) {
         Grid grid = grid_ps_ff(cell_grid(*set.library, cell.full_name()), set.header);
         DeckInputs inputs = deck_inputs(set, settings, cell, grid);
 
-        auto points = plan_points(cell, arcs, grid);
+        auto points = plan_points(cell, arcs, grid, set.header);
         double charge_slew = grid.slew[grid.slew.size() / 2];
         auto charges = charge_points(arcs, charge_slew);
 
@@ -171,14 +172,25 @@ int run_bench(const Settings &settings) {
             for (const auto &point : share) ids.push_back(point.id);
             decks.push_back({{"file", file}, {"bench", "delay"}, {"points", ids}});
         }
-        write_file(folder + "/charge.sp", charge_deck(inputs, charges));
         Json charge_ids = Json::array();
         for (const auto &point : charges) charge_ids.push_back(point.id);
+        write_file(folder + "/charge.sp", charge_deck(inputs, charges));
         decks.push_back({{"file", "charge.sp"}, {"bench", "charge"}, {"points", charge_ids}});
+
+        // the same charges through a series resistor from a near-step source
+        std::vector<BenchPoint> series = charges;
+        if (cell.reference_benches) {
+            for (auto &point : series) point.slew_ps = step_ramp_ps / ramp_ps(1.0, set.header, point.input_rise);
+            write_file(folder + "/charge_series.sp", charge_deck(inputs, series, series_kohm));
+            decks.push_back({{"file", "charge_series.sp"}, {"bench", "charge_series"}, {"points", charge_ids}});
+        }
 
         Json plan = {{"cell", name}, {"condition", settings.condition}, {"decks", decks}};
         for (const auto &point : points) plan["delay_points"].push_back(point_json(point));
         for (const auto &point : charges) plan["charge_points"].push_back(point_json(point));
+        plan["series_points"] = Json::array();
+        if (cell.reference_benches)
+            for (const auto &point : series) plan["series_points"].push_back(point_json(point));
         write_json(folder + "/plan.json", plan);
         std::printf("bench %s: %zu delay points in %d deck(s), %zu charge points\n", name.c_str(), points.size(),
                     parts, charges.size());
@@ -246,7 +258,7 @@ int run_measure(const Settings &settings) {
         std::string plan_path = folder + "/plan.json";
         Json plan = read_json(plan_path);
 
-        std::map<int, BenchPoint> delay_points, charge_points_by_id;
+        std::map<int, BenchPoint> delay_points, charge_points_by_id, series_points_by_id;
         for (const auto &json : field(plan, "delay_points", plan_path)) {
             auto point = point_from_json(json, plan_path);
             delay_points[point.id] = point;
@@ -255,16 +267,24 @@ int run_measure(const Settings &settings) {
             auto point = point_from_json(json, plan_path);
             charge_points_by_id[point.id] = point;
         }
+        for (const auto &json : field(plan, "series_points", plan_path)) {
+            auto point = point_from_json(json, plan_path);
+            series_points_by_id[point.id] = point;
+        }
 
         Json out = {{"cell", name}, {"condition", settings.condition}};
         out["points"] = Json::array();
         out["charges"] = Json::array();
+        out["series_charges"] = Json::array();
         for (const auto &deck : field(plan, "decks", plan_path)) {
             std::string file = deck.at("file").get<std::string>();
             std::string source = folder + "/" + fs::path(file).stem().string() + ".out";
             std::string text = read_file(source);
-            bool delay = deck.at("bench").get<std::string>() == "delay";
-            auto &by_id = delay ? delay_points : charge_points_by_id;
+            std::string bench = deck.at("bench").get<std::string>();
+            bool delay = bench == "delay";
+            bool series = bench == "charge_series";
+            if (!delay && !series && bench != "charge") throw Error(plan_path + ": deck " + file + " has bench " + bench);
+            auto &by_id = delay ? delay_points : series ? series_points_by_id : charge_points_by_id;
             std::vector<BenchPoint> points;
             for (const auto &id : deck.at("points")) {
                 auto found = by_id.find(id.get<int>());
@@ -286,7 +306,7 @@ int run_measure(const Settings &settings) {
                 for (const auto &point : points) {
                     Json row = point_json(point);
                     row["capacitance_ff"] = measured.at(point.id);
-                    out["charges"].push_back(row);
+                    out[series ? "series_charges" : "charges"].push_back(row);
                 }
             }
         }

@@ -330,7 +330,7 @@ protected:
     std::vector<BenchPoint> plan(const std::string &name)
     {
         const CellSpec &cell = kw::find_cell(catalogue(), name);
-        return kw::plan_points(cell, kw::enumerate_arcs(cell), grid);
+        return kw::plan_points(cell, kw::enumerate_arcs(cell), grid, kw_test::tt_like_header());
     }
 
     // drawn points of one state and edge, keyed by arc id and edge
@@ -345,23 +345,47 @@ protected:
     }
 };
 
+// 47 points a state and edge, and two step points more where the cell has reference benches
 TEST_F(PlanPoints, FortySevenPointsPerStateAndEdge)
 {
     for (const CellSpec &cell : catalogue()) {
         auto arcs = kw::enumerate_arcs(cell);
-        auto points = kw::plan_points(cell, arcs, grid);
-        ASSERT_EQ(points.size(), arcs.size() * 2 * per_group) << cell.name;
+        auto points = kw::plan_points(cell, arcs, grid, kw_test::tt_like_header());
+        size_t group_size = per_group + (cell.reference_benches ? 2 : 0);
+        ASSERT_EQ(points.size(), arcs.size() * 2 * group_size) << cell.name;
 
         for (size_t i = 0; i < points.size(); ++i) {
             const BenchPoint &point = points[i];
-            size_t group = i / per_group, place = i % per_group;
+            size_t group = i / group_size, place = i % group_size;
             EXPECT_EQ(point.id, int(i)) << cell.name;
             EXPECT_EQ(point.arc.id(), arcs[group / 2].id()) << cell.name << " point " << i;
             EXPECT_EQ(point.input_rise, group % 2 == 0) << cell.name << " point " << i;
-            PointKind kind = place < 25 ? PointKind::Training : place < 41 ? PointKind::Midpoint : PointKind::Drawn;
+            PointKind kind = place < 25   ? PointKind::Training
+                             : place < 41 ? PointKind::Midpoint
+                             : place < 47 ? PointKind::Drawn
+                                          : PointKind::Step;
             EXPECT_EQ(kw::kind_name(point.kind), kw::kind_name(kind)) << cell.name << " point " << i;
         }
     }
+}
+
+// tt-like header: 20 to 80 percent, derate 1, so a 1 ps ramp is a 0.6 ps table slew
+TEST_F(PlanPoints, StepPointsAtTheTwoHeaviestLoads)
+{
+    ASSERT_TRUE(kw::find_cell(catalogue(), "inv_1").reference_benches);
+    ASSERT_FALSE(kw::find_cell(catalogue(), "nand3_2").reference_benches);
+    auto loads = kw::geometric_grid(grid.load.front(), grid.load.back(), 5);
+
+    std::vector<std::pair<bool, double>> steps;
+    for (const auto &point : plan("inv_1"))
+        if (point.kind == PointKind::Step) {
+            EXPECT_NEAR(point.slew_ps, 0.6, 1e-12);
+            EXPECT_NEAR(kw::ramp_ps(point.slew_ps, kw_test::tt_like_header(), point.input_rise), 1.0, 1e-12);
+            steps.emplace_back(point.input_rise, point.load_ff);
+        }
+    std::vector<std::pair<bool, double>> expected{{true, loads[3]}, {true, loads[4]}, {false, loads[3]}, {false, loads[4]}};
+    EXPECT_EQ(steps, expected);
+    for (const auto &point : plan("nand3_2")) EXPECT_NE(point.kind, PointKind::Step);
 }
 
 TEST_F(PlanPoints, TrainingAndMidpointValues)
@@ -851,14 +875,33 @@ TEST_F(KitBench, ChargeDeckOfNand3HoldsFourInverterLoads)
         EXPECT_EQ(fanouts[k], "XFO_Y_" + std::to_string(k) + " y vgnd vgnd vpwr vpwr fo_y_" + std::to_string(k) +
                                   " sky130_fd_sc_hd__inv_1");
 
+    // the charge runs from the start of the ramp to the end of a run in which the output settled
     auto blocks = point_blocks(deck);
     ASSERT_EQ(blocks.size(), points.size());
     for (const auto &point : points) {
-        std::ostringstream window;
-        window << "meas tran kw_q integ i(vin_" << lower(point.arc.related) << ") from=20p to=" << 20 + 50 / 0.6
-               << "p\n";
-        expect_mentions(blocks.at(point.id), {window.str(), "echo \"kwcharge " + std::to_string(point.id) + " "});
+        std::string window = "meas tran kw_q integ i(vin_" + lower(point.arc.related) + ") from=20p\n";
+        expect_mentions(blocks.at(point.id), {window, "echo \"kwcharge " + std::to_string(point.id) + " ",
+                                              "echo \"kwunsettled " + std::to_string(point.id) + " "});
+        EXPECT_EQ(occurrences(blocks.at(point.id), "\n  tran "), size_t(kw::settle_attempts));
+        EXPECT_EQ(blocks.at(point.id).find(" to="), std::string::npos);
     }
+    EXPECT_NE(deck.find("VIN_A a 0 pwl"), std::string::npos);
+    EXPECT_EQ(deck.find("RIN_"), std::string::npos);
+}
+
+TEST_F(KitBench, SeriesResistorDeckDrivesEveryInputThroughIt)
+{
+    const CellSpec &cell = kw::find_cell(catalogue(), "nand3_2");
+    auto points = kw::charge_points(kw::enumerate_arcs(cell), 0.6);
+    std::string deck = kw::charge_deck(inputs_of(cell), points, kw::series_kohm);
+
+    for (const char *pin : {"A", "B", "C"}) {
+        std::string node = lower(pin);
+        expect_mentions(deck, {"VIN_" + std::string(pin) + " " + node + "_drive 0 pwl",
+                               "RIN_" + std::string(pin) + " " + node + "_drive " + node + " 10k"});
+    }
+    EXPECT_EQ(deck.find("VIN_A a 0 pwl"), std::string::npos);
+    expect_mentions(deck, {"series-resistor charge bench", "driven through 10 kOhm"});
 }
 
 TEST_F(KitBench, ChargeDeckLoadsEveryOutput)

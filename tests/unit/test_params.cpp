@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------
-// test_params.cpp    Effort numbers, parameter files and the hand line
+// test_params.cpp    Effort numbers, parameter files and the step bench
 // ----------------------------------------------------------------------
 #include "fit/params.hpp"
 
@@ -200,84 +200,157 @@ TEST(ReadParams, MissingFile) {
 }
 
 // ======================================================================
-// Hand line
+// Step bench
 // ======================================================================
 
-// training rows of inv_1 with d = S C + D0 + k s on each input edge
-kw::Json straight_line_points(const std::vector<double> &slews) {
+// step rows of inv_1 on d = S C + D0, output fall: S 5, D0 4; output rise: S 8, D0 6, at
+// two heavy loads each, with a training row off both lines that must be ignored
+kw::Json step_points(const std::vector<double> &loads) {
     struct Edge {
-        const char *input;
-        double s, d0, k;
+        bool input_rise;
+        double s, d0;
     };
-    const Edge edges[] = {{"rise", 5, 4, 0.3}, {"fall", 8, 6, 0.2}};
+    const Edge edges[] = {{true, 5, 4}, {false, 8, 6}};
     kw::Json rows = kw::Json::array();
     int id = 0;
-    for (const auto &edge : edges) {
-        for (double slew : slews) {
-            for (double load : {1.0, 5.0, 20.0}) {
-                kw::BenchPoint point;
-                point.id = id++;
-                point.arc = inverter_arc();
-                point.input_rise = std::string(edge.input) == "rise";
-                point.slew_ps = slew;
-                point.load_ff = load;
-                kw::Json row = kw::point_json(point);
-                row["output_edge"] = point.input_rise ? "fall" : "rise";
-                row["delay_ps"] = edge.s * load + edge.d0 + edge.k * slew;
-                row["out_slew_ps"] = 2 * edge.s * load + 3;
-                rows.push_back(row);
-            }
+    for (const auto &edge : edges)
+        for (double load : loads) {
+            kw::BenchPoint point;
+            point.id = id++;
+            point.arc = inverter_arc();
+            point.input_rise = edge.input_rise;
+            point.slew_ps = 0.6;
+            point.load_ff = load;
+            point.kind = kw::PointKind::Step;
+            kw::Json row = kw::point_json(point);
+            row["output_edge"] = edge.input_rise ? "fall" : "rise";
+            row["delay_ps"] = edge.s * load + edge.d0;
+            row["out_slew_ps"] = 2 * edge.s * load;
+            rows.push_back(row);
         }
-    }
 
-    // an unseen point at a faster slew, off every line
-    kw::BenchPoint unseen;
-    unseen.id = id++;
-    unseen.arc = inverter_arc();
-    unseen.slew_ps = 2;
-    unseen.load_ff = 50;
-    unseen.kind = kw::PointKind::Midpoint;
-    kw::Json row = kw::point_json(unseen);
+    kw::BenchPoint training;
+    training.id = id++;
+    training.arc = inverter_arc();
+    training.slew_ps = 10;
+    training.load_ff = 50;
+    kw::Json row = kw::point_json(training);
     row["output_edge"] = "fall";
     row["delay_ps"] = 1000.0;
     row["out_slew_ps"] = 1000.0;
     rows.push_back(row);
-    return {{"cell", "inv_1"}, {"points", rows}, {"charges", kw::Json::array()}};
+    return {{"cell", "inv_1"}, {"points", rows}};
 }
 
-TEST(HandReference, StraightLinesRecoverAsymptotes) {
+TEST(StepLines, TwoPointsGiveTheLine) {
+    auto lines = kw::step_lines(step_points({40, 180}), "points.json");
+    ASSERT_EQ(lines.size(), 2u);
+    EXPECT_FALSE(lines[0].output_rise);
+    EXPECT_TRUE(lines[0].input_rise);
+    EXPECT_NEAR(lines[0].slope_ps_per_ff, 5.0, 1e-12);
+    EXPECT_NEAR(lines[0].intercept_ps, 4.0, 1e-9);
+    EXPECT_NEAR(lines[1].slope_ps_per_ff, 8.0, 1e-12);
+    EXPECT_NEAR(lines[1].intercept_ps, 6.0, 1e-9);
+}
+
+TEST(StepLines, OneOrThreePointsOrOneLoadThrow) {
+    EXPECT_CONTAINS(error_of([&] { kw::step_lines(step_points({40}), "points.json"); }), "has 1 step points");
+    EXPECT_CONTAINS(error_of([&] { kw::step_lines(step_points({40, 90, 180}), "points.json"); }), "has 3 step points");
+    std::string message = error_of([&] { kw::step_lines(step_points({40, 40}), "points.json"); });
+    EXPECT_CONTAINS(message, "A-Y output fall");
+    EXPECT_CONTAINS(message, "no line");
+    EXPECT_TRUE(kw::step_lines(kw::Json{{"points", kw::Json::array()}}, "points.json").empty());
+    EXPECT_THROW(kw::step_lines(kw::Json::object(), "points.json"), Error);
+}
+
+// tau = (Cin rise * S fall + Cin fall * S rise) / 2 = (2.0 * 5 + 1.5 * 8) / 2 = 11 ps,
+// p_inv = ((4 + 6) / 2) / 11; the model of made_up_inverter carries the same lines
+TEST(StepReference, ByHandAndAgainstTheModel) {
     kw::FittedCell inverter = made_up_inverter(2.0, 1.5);
-    kw::HandReference hand = kw::hand_reference(straight_line_points({35, 10, 120}), inverter, "points.json");
+    kw::Reference bench = kw::step_reference(kw::step_lines(step_points({40, 180}), "p"), inverter);
+    EXPECT_NEAR(bench.tau_ps, 11.0, 1e-9);
+    EXPECT_NEAR(bench.p_inv, 5.0 / 11.0, 1e-9);
 
-    // Lines at 10 and 35 ps carried back to a step give S and D0 of each input edge:
-    //   tau = (2.0 * 5 + 1.5 * 8) / 2 = 11 ps,  p_inv = ((4 + 6) / 2) / 11
-    EXPECT_NEAR(hand.tau_ps, 11.0, 1e-9);
-    EXPECT_NEAR(hand.p_inv, 5.0 / 11.0, 1e-9);
-    EXPECT_EQ(hand.slew_ps, 10);
-    EXPECT_EQ(hand.second_slew_ps, 35);
-
-    kw::Reference reference = kw::reference_numbers(inverter);
-    EXPECT_NEAR(hand.tau_ps, reference.tau_ps, 1e-9);
-    EXPECT_NEAR(hand.p_inv, reference.p_inv, 1e-9);
+    kw::Reference model = kw::reference_numbers(inverter);
+    EXPECT_NEAR(model.tau_ps, bench.tau_ps, 1e-9);
+    EXPECT_NEAR(model.p_inv, bench.p_inv, 1e-9);
 }
 
-TEST(HandReference, SwappedCapacitancesChangeTau) {
-    kw::HandReference hand = kw::hand_reference(straight_line_points({10, 35}), made_up_inverter(1.5, 2.0), "points.json");
-    EXPECT_NEAR(hand.tau_ps, 11.75, 1e-9);
+// swapped input edges give (1.5 * 5 + 2.0 * 8) / 2 = 11.75 ps
+TEST(StepReference, SwappedCapacitancesChangeTau) {
+    kw::Reference bench =
+        kw::step_reference(kw::step_lines(step_points({40, 180}), "p"), made_up_inverter(1.5, 2.0));
+    EXPECT_NEAR(bench.tau_ps, 11.75, 1e-9);
 }
 
-TEST(HandReference, FewerThanTwoSlews) {
-    std::string message =
-        error_of([&] { kw::hand_reference(straight_line_points({10}), made_up_inverter(2.0, 1.5), "points.json"); });
-    EXPECT_CONTAINS(message, "points.json");
-    EXPECT_CONTAINS(message, "fewer than two training slews");
+TEST(StepReference, MissingEdgeOrPinThrows) {
+    auto lines = kw::step_lines(step_points({40, 180}), "p");
+    auto one = lines;
+    one.pop_back();
+    EXPECT_CONTAINS(error_of([&] { kw::step_reference(one, made_up_inverter(2.0, 1.5)); }), "one line for each");
+    auto same = lines;
+    same[1].output_rise = same[0].output_rise;
+    EXPECT_THROW(kw::step_reference(same, made_up_inverter(2.0, 1.5)), Error);
+    kw::FittedCell no_pin = made_up_inverter(2.0, 1.5);
+    no_pin.pins.clear();
+    EXPECT_CONTAINS(error_of([&] { kw::step_reference(lines, no_pin); }), "pin A");
 }
 
-TEST(HandReference, MissingPinCapacitance) {
+// model lines S 5, D0 4 and S 8, D0 6 against bench lines moved each side of the tolerances
+TEST(LineChecks, EachSideOfTheTolerances) {
     kw::FittedCell inverter = made_up_inverter(2.0, 1.5);
-    inverter.pins.clear();
-    std::string message = error_of([&] { kw::hand_reference(straight_line_points({10, 35}), inverter, "points.json"); });
-    EXPECT_CONTAINS(message, "pin A");
+    auto lines = kw::step_lines(step_points({40, 180}), "p");
+    for (const auto &check : kw::line_checks(inverter, lines)) EXPECT_TRUE(check.ok) << check.arc;
+
+    struct Case {
+        double slope_scale, intercept_scale;
+        bool ok;
+    };
+    const double s = kw::tau_tolerance, p = kw::p_tolerance;
+    const Case cases[] = {{1 / (1 + s * 0.99), 1, true}, {1 / (1 + s * 1.01), 1, false},
+                          {1, 1 / (1 - p * 0.99), true}, {1, 1 / (1 - p * 1.01), false}};
+    for (const auto &c : cases) {
+        auto moved = lines;
+        moved[0].slope_ps_per_ff *= c.slope_scale;
+        moved[0].intercept_ps *= c.intercept_scale;
+        auto checks = kw::line_checks(inverter, moved);
+        EXPECT_EQ(checks[0].ok, c.ok) << c.slope_scale << " " << c.intercept_scale;
+        EXPECT_TRUE(checks[1].ok);
+    }
+
+    auto orphan = lines;
+    orphan[0].arc.related = "B";
+    EXPECT_CONTAINS(error_of([&] { kw::line_checks(inverter, orphan); }), "no fitted model");
+}
+
+kw::Json charge_rows(const std::vector<std::pair<bool, double>> &values) {
+    kw::Json rows = kw::Json::array();
+    for (const auto &[rise, value] : values) {
+        kw::BenchPoint point;
+        point.arc = inverter_arc();
+        point.input_rise = rise;
+        kw::Json row = kw::point_json(point);
+        row["capacitance_ff"] = value;
+        rows.push_back(row);
+    }
+    return rows;
+}
+
+TEST(CapacitanceChecks, EachSideOfTheToleranceAndMissingRows) {
+    const double c = kw::capacitance_tolerance;
+    kw::Json measured = {{"charges", charge_rows({{true, 2.0 * (1 + 0.99 * c)}, {false, 2.0 * (1 + 1.01 * c)}})},
+                         {"series_charges", charge_rows({{true, 2.0}, {false, 2.0}})}};
+    auto checks = kw::capacitance_checks("inv_1", measured, "p");
+    ASSERT_EQ(checks.size(), 2u);
+    for (const auto &check : checks) EXPECT_EQ(check.ok, check.input_rise) << check.input_rise;
+
+    kw::Json one_series = {{"charges", charge_rows({{true, 2.0}, {false, 2.0}})},
+                           {"series_charges", charge_rows({{true, 2.0}})}};
+    EXPECT_CONTAINS(error_of([&] { kw::capacitance_checks("inv_1", one_series, "p"); }), "A-Y input fall");
+    kw::Json no_series = {{"charges", charge_rows({{true, 2.0}})}, {"series_charges", kw::Json::array()}};
+    EXPECT_CONTAINS(error_of([&] { kw::capacitance_checks("inv_1", no_series, "p"); }), "no series-resistor");
+    kw::Json extra = {{"charges", charge_rows({{true, 2.0}})}, {"series_charges", charge_rows({{true, 2.0}, {false, 2.0}})}};
+    EXPECT_THROW(kw::capacitance_checks("inv_1", extra, "p"), Error);
 }
 
 // ======================================================================
