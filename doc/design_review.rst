@@ -20,12 +20,12 @@ The design review of the first plan lists twelve findings, R1 to R12, on ordinar
      - Loading the model library costs as much as a hundred simulated points, so decks of a few points spend half their time loading.
      - serious
      - One delay deck and one charge deck per cell and condition; a delay deck is split only where each part keeps ten library loads of work.
-     - ``kornerwatch run`` prints decks, library loads and points (4 decks, 4 loads, 384 points for the first two cells); .ci/run prints its own wall time.
+     - ``kornerwatch run`` prints decks, library loads and points (11 decks, 11 loads, 2,508 points for the four cells of the tt library; a221oi_1's delay points are split into two decks); .ci/run prints its own wall time.
    * - R2
      - The Boolean-difference rule gives 54 states and 108 state-edges, more than planned.
      - moderate
      - The catalogue prints the counts.
-     - Unit test ``Arcs.StateCountsOfAllSevenCells`` in tests/unit/test_catalogue.cpp, and ``kornerwatch catalogue``.
+     - Unit test ``Arcs.StateCounts`` in tests/unit/test_catalogue.cpp, and ``kornerwatch catalogue``.
    * - R3
      - A fixed fraction of the ramp as largest step makes heavy-load points very long, and one cell's point cost was taken for all.
      - serious
@@ -40,7 +40,7 @@ The design review of the first plan lists twelve findings, R1 to R12, on ordinar
      - A model just inside the bound plus interpolation error fails signoff between grid points; four inserted points were too few.
      - serious
      - The unseen-point proof judges the written table as well as the model; insertion repeats up to 24 points an index and the count is printed.
-     - ``make unseen`` (reports/unseen_tt.md, a model row per state-edge and a table row per timing group and edge); ``kornerwatch liberty`` prints the inserted counts; unit tests of ``refine_grid`` in tests/unit/test_table.cpp.
+     - ``make unseen`` (reports/unseen_tt.md, a model row per state-edge and a table row per timing group and edge); ``kornerwatch liberty`` prints the inserted counts; unit tests of ``refine_grid`` in tests/unit/test_table.cpp, among them ``RefineGrid.DiagonalKinkCaughtAtCellCentres``, where a kink between the sample lines is caught only at the cell interiors.
    * - R6
      - A variant that read another corner's header and grid would declare the wrong temperature and mix three changes.
      - serious
@@ -50,7 +50,7 @@ The design review of the first plan lists twelve findings, R1 to R12, on ordinar
      - Choosing the form by training residual always picks the larger form, and p of inv_1 lies in a flat valley.
      - serious
      - Forms fixed per arc; g and p derived from the fast-input asymptote.
-     - The hand-line proof of ``make effort`` (reports/effort_tt.md) and unit tests of ``reference_numbers`` in tests/unit/test_params.cpp. The two-stage form is not built yet, so the test that derives g and p from both forms on one arc is not written yet.
+     - Unit test ``TwoStage.BothFormsGiveTheSameEffort`` in tests/unit/test_two_stage.cpp fits both forms to one arc and finds S and D0 within 2 %; the form is chosen once at tt into the committed cells/forms.toml (``make forms``), with the cut of a third tested in tests/unit/test_forms.cpp. The step-bench proof of ``make effort`` (reports/effort_tt.md) compares tau, p_inv and the fast-input lines of inv_1 and buf_8 with a second simulation.
    * - R8
      - Tolerances taken from the variants they judge hold those rows inside by construction.
      - serious

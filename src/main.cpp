@@ -43,7 +43,7 @@ int main(int argc, char **argv) {
     add("fit", "fit the model of every state-edge", true, [&] { return kw::run_fit(settings); });
     add("forms", "choose the model form of each state-edge at the reference condition", true,
         [&] { return kw::run_forms(settings); });
-    add("effort", "derive tau, p_inv, g and p, and check tau against a hand line", true,
+    add("effort", "derive tau, p_inv, g and p, and check them against the reference benches", true,
         [&] { return kw::run_effort(settings); });
     add("liberty", "write the Liberty of each cell", true, [&] { return kw::run_liberty(settings); });
     add("head", "write the library head of the condition", false, [&] { return kw::run_head(settings); });

@@ -50,19 +50,24 @@ double driving_capacitance(const FittedEdge &edge, const FittedCell &cell) {
     return edge.input_rise ? found->second.first : found->second.second;
 }
 
-Reference reference_numbers(const FittedCell &inverter) {
-    if (inverter.edges.size() != 2) throw Error(inverter.cell + ": the reference inverter needs exactly two edges");
+Reference reference_from_lines(const std::vector<std::pair<double, Asymptote>> &driven_lines, const std::string &cell) {
+    if (driven_lines.size() != 2) throw Error(cell + ": the reference inverter needs exactly two edges");
     double sum_cs = 0, sum_d0 = 0;
-    for (const auto &edge : inverter.edges) {
-        auto line = edge.model.asymptote();
-        sum_cs += driving_capacitance(edge, inverter) * line.slope_ps_per_ff;
+    for (const auto &[cin, line] : driven_lines) {
+        sum_cs += cin * line.slope_ps_per_ff;
         sum_d0 += line.intercept_ps;
     }
     Reference out;
     out.tau_ps = sum_cs / 2;
-    if (!(out.tau_ps > 0)) throw Error(inverter.cell + ": tau is not positive");
+    if (!(out.tau_ps > 0)) throw Error(cell + ": tau is not positive");
     out.p_inv = sum_d0 / 2 / out.tau_ps;
     return out;
+}
+
+Reference reference_numbers(const FittedCell &inverter) {
+    std::vector<std::pair<double, Asymptote>> lines;
+    for (const auto &edge : inverter.edges) lines.emplace_back(driving_capacitance(edge, inverter), edge.model.asymptote());
+    return reference_from_lines(lines, inverter.cell);
 }
 
 std::pair<double, double> effort_numbers(const FittedEdge &edge, const FittedCell &cell, const Reference &reference) {

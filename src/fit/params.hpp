@@ -42,6 +42,9 @@ struct Reference {
 // Cin is the capacitance of the input edge that drives each output edge
 Reference reference_numbers(const FittedCell &inverter);
 
+// the same from two lines, each with the Cin of its driving edge; throws naming the cell
+Reference reference_from_lines(const std::vector<std::pair<double, Asymptote>> &driven_lines, const std::string &cell);
+
 // g = Cin S / tau and p = D0 / tau of one edge
 std::pair<double, double> effort_numbers(const FittedEdge &edge, const FittedCell &cell, const Reference &reference);
 

@@ -79,20 +79,15 @@ Reference step_reference(const std::vector<StepLine> &lines, const FittedCell &i
     if (lines.size() != 2 || lines[0].output_rise == lines[1].output_rise)
         throw Error(inverter.cell + ": the step bench needs one line for each output edge, found " +
                     std::to_string(lines.size()));
-    double sum_cs = 0, sum_d0 = 0;
+    std::vector<std::pair<double, Asymptote>> driven;
     for (const auto &line : lines) {
         auto pin = inverter.pins.find(line.arc.related);
         if (pin == inverter.pins.end())
             throw Error(inverter.cell + ": no capacitance of pin " + line.arc.related);
         double cin = line.input_rise ? pin->second.first : pin->second.second;
-        sum_cs += cin * line.slope_ps_per_ff;
-        sum_d0 += line.intercept_ps;
+        driven.push_back({cin, {line.slope_ps_per_ff, line.intercept_ps}});
     }
-    Reference out;
-    out.tau_ps = sum_cs / 2;
-    if (!(out.tau_ps > 0)) throw Error(inverter.cell + ": tau from the step bench is not positive");
-    out.p_inv = sum_d0 / 2 / out.tau_ps;
-    return out;
+    return reference_from_lines(driven, inverter.cell + " step bench");
 }
 
 std::vector<LineCheck> line_checks(const FittedCell &cell, const std::vector<StepLine> &lines) {

@@ -134,6 +134,22 @@ Levels levels(const LibHeader &header, double vdd) {
             vdd * header.slew_upper_rise / 100, vdd / 2, 0.02 * vdd};
 }
 
+// the first run and its reruns, each with twice the stop time of the one before
+std::string settle_runs(const std::string &attempt_text, double stop, double vdd, const std::string &output,
+                        const Levels &level) {
+    std::string out;
+    for (int attempt = 0; attempt < settle_attempts; ++attempt, stop *= 2)
+        out += fill(attempt_text,
+                    {{"STEP", number(stop / 1000) + "p"},
+                     {"STOP", number(stop) + "p"},
+                     {"VDD", number(vdd)},
+                     {"OUTPUT", output},
+                     {"VHALF", number(level.half)},
+                     {"BAND", number(level.band)}},
+                    "settle_attempt.sp");
+    return out;
+}
+
 std::string next_of(const std::vector<BenchPoint> &points, size_t i) {
     return i + 1 < points.size() ? std::to_string(points[i + 1].id) : "end";
 }
@@ -376,15 +392,7 @@ std::string delay_deck(const DeckInputs &inputs, const std::vector<BenchPoint> &
 
         std::string attempts;
         double stop = stop_time_ps(cell.prior_kohm, ramp, point.load_ff);
-        for (int attempt = 0; attempt < settle_attempts; ++attempt, stop *= 2)
-            attempts += fill(attempt_text,
-                             {{"STEP", number(stop / 1000) + "p"},
-                              {"STOP", number(stop) + "p"},
-                              {"VDD", number(vdd)},
-                              {"OUTPUT", lower(point.arc.output)},
-                              {"VHALF", number(level.half)},
-                              {"BAND", number(level.band)}},
-                             "settle_attempt.sp");
+        attempts += settle_runs(attempt_text, stop, vdd, lower(point.arc.output), level);
 
         body += fill(point_text,
                      {{"ID", std::to_string(point.id)},
@@ -435,15 +443,7 @@ std::string charge_deck(const DeckInputs &inputs, const std::vector<BenchPoint> 
         std::string attempts;
         double stop = stop_time_ps(cell.prior_kohm, ramp, charge_load_ff);
         if (series_kohm > 0) stop += 10 * series_kohm * series_pin_ff;
-        for (int attempt = 0; attempt < settle_attempts; ++attempt, stop *= 2)
-            attempts += fill(attempt_text,
-                             {{"STEP", number(stop / 1000) + "p"},
-                              {"STOP", number(stop) + "p"},
-                              {"VDD", number(vdd)},
-                              {"OUTPUT", lower(point.arc.output)},
-                              {"VHALF", number(level.half)},
-                              {"BAND", number(level.band)}},
-                             "settle_attempt.sp");
+        attempts += settle_runs(attempt_text, stop, vdd, lower(point.arc.output), level);
 
         body += fill(point_text,
                      {{"ID", std::to_string(point.id)},
@@ -455,6 +455,8 @@ std::string charge_deck(const DeckInputs &inputs, const std::vector<BenchPoint> 
                       {"DRIVES", drives(cell, point, vdd, start_ps, end)},
                       {"ATTEMPTS", attempts},
                       {"INPUT", lower(point.arc.related)},
+                      {"VIN_END", number(point.input_rise ? vdd : 0)},
+                      {"BAND", number(level.band)},
                       {"T_START", number(start_ps) + "p"}},
                      "charge_point.sp");
     }

@@ -8,7 +8,10 @@
 
 #include <gtest/gtest.h>
 
+#include <cmath>
+
 #include "common/error.hpp"
+#include "fit/model.hpp"
 #include "kit/kitlib.hpp"
 
 namespace kw_test {
@@ -23,6 +26,21 @@ std::string error_of(Action action) {
     }
     ADD_FAILURE() << "no kw::Error was thrown";
     return "";
+}
+
+// points of a model on a 5 by 5 geometric grid over 10 to 1500 ps and 0.5 to 180 fF
+inline std::vector<kw::Point> grid_points(const kw::EdgeModel &model) {
+    std::vector<kw::Point> points;
+    for (int i = 0; i < 5; ++i)
+        for (int j = 0; j < 5; ++j) {
+            kw::Point point;
+            point.slew_ps = 10.0 * std::pow(150.0, i / 4.0);
+            point.load_ff = 0.5 * std::pow(360.0, j / 4.0);
+            point.delay_ps = model.delay(point.slew_ps, point.load_ff);
+            point.out_slew_ps = model.slew(point.slew_ps, point.load_ff);
+            points.push_back(point);
+        }
+    return points;
 }
 
 // every fragment must stand in the message

@@ -883,6 +883,8 @@ TEST_F(KitBench, ChargeDeckOfNand3HoldsFourInverterLoads)
         expect_mentions(blocks.at(point.id), {window, "echo \"kwcharge " + std::to_string(point.id) + " ",
                                               "echo \"kwunsettled " + std::to_string(point.id) + " "});
         EXPECT_EQ(occurrences(blocks.at(point.id), "\n  tran "), size_t(kw::settle_attempts));
+        std::string input_end = "if abs(kw_input_end - " + std::string(point.input_rise ? "1.8" : "0") + ") gt 0.036";
+        expect_mentions(blocks.at(point.id), {input_end});
         EXPECT_EQ(blocks.at(point.id).find(" to="), std::string::npos);
     }
     EXPECT_NE(deck.find("VIN_A a 0 pwl"), std::string::npos);

@@ -228,6 +228,7 @@ TEST(Catalogue, ReadsSevenCellsInOrder)
         EXPECT_DOUBLE_EQ(cell.prior_kohm, drive.at(cell.name)) << cell.name;
         EXPECT_EQ(cell.conditional, conditional.at(cell.name)) << cell.name;
         EXPECT_TRUE(cell.netlist.empty()) << cell.name;
+        EXPECT_EQ(cell.reference_benches, cell.name == "inv_1" || cell.name == "buf_8") << cell.name;
     }
     EXPECT_EQ(kw::find_cell(cells, "a221oi_1").full_name(), "sky130_fd_sc_hd__a221oi_1");
 }
@@ -331,6 +332,8 @@ TEST(Catalogue, DuplicatesAndBadValues)
                     {"zero_drive.toml", "cell inv_1", "'prior_kohm' must be positive"});
     expect_mentions(error_of([] { kw::read_catalogue(case_path("absolute_netlist.toml")); }),
                     {"absolute_netlist.toml", "cell inv_1", "relative to the project root"});
+    expect_mentions(error_of([] { kw::read_catalogue(case_path("reference_not_bool.toml")); }),
+                    {"reference_not_bool.toml", "cell inv_1", "'reference_benches' must be true or false"});
 }
 
 // ======================================================================

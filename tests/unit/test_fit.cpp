@@ -25,22 +25,6 @@ kw::EdgeModel known_model(double d0_ps = 5.0) {
     return model;
 }
 
-// 5 by 5 geometric grid over 10 to 1500 ps and 0.5 to 180 fF
-std::vector<kw::Point> grid_points(const kw::EdgeModel &model) {
-    std::vector<kw::Point> points;
-    for (int i = 0; i < 5; ++i) {
-        for (int j = 0; j < 5; ++j) {
-            kw::Point point;
-            point.slew_ps = 10.0 * std::pow(150.0, i / 4.0);
-            point.load_ff = 0.5 * std::pow(360.0, j / 4.0);
-            point.delay_ps = model.delay(point.slew_ps, point.load_ff);
-            point.out_slew_ps = model.slew(point.slew_ps, point.load_ff);
-            points.push_back(point);
-        }
-    }
-    return points;
-}
-
 struct Worst {
     double ratio = 0;
     size_t index = 0;
@@ -59,6 +43,7 @@ Worst worst_of(const kw::EdgeModel &model, const std::vector<kw::Point> &points,
 }
 
 using kw_test::error_of;
+using kw_test::grid_points;
 
 }  // namespace
 

@@ -35,22 +35,8 @@ kw::EdgeModel one_stage_model() {
     return model;
 }
 
-// 5 by 5 geometric grid over 10 to 1500 ps and 0.5 to 180 fF
-std::vector<kw::Point> grid_points(const kw::EdgeModel &model) {
-    std::vector<kw::Point> points;
-    for (int i = 0; i < 5; ++i)
-        for (int j = 0; j < 5; ++j) {
-            kw::Point point;
-            point.slew_ps = 10.0 * std::pow(150.0, i / 4.0);
-            point.load_ff = 0.5 * std::pow(360.0, j / 4.0);
-            point.delay_ps = model.delay(point.slew_ps, point.load_ff);
-            point.out_slew_ps = model.slew(point.slew_ps, point.load_ff);
-            points.push_back(point);
-        }
-    return points;
-}
-
 using kw_test::error_of;
+using kw_test::grid_points;
 using kw_test::expect_mentions;
 
 }  // namespace

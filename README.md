@@ -2,7 +2,7 @@
 
 kornerwatch is a regression bench for sky130_fd_sc_hd gates. It simulates every timing arc of a cell with ngspice, fits an alpha-power ramp delay model in logical-effort form to the results, writes Liberty whose tables are evaluated from the fitted model, and proves the model and the written tables against ngspice runs at points the fit never saw. The design is described in doc/datasheet.md.
 
-The first library holds sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand3_2 at tt, 25 C, 1.80 V. The other five cells of the catalogue (a221oi_1, mux2i_1, xnor2_1, fa_1, buf_8) are enumerated and costed but not characterised yet; signoff/pending lists them.
+The first library holds sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand3_2, sky130_fd_sc_hd__buf_8 (two-stage form) and sky130_fd_sc_hd__a221oi_1 (21 states, written as the slowest) at tt, 25 C, 1.80 V. The other three cells of the catalogue (mux2i_1, xnor2_1, fa_1) are enumerated and costed but not characterised yet; signoff/pending lists them.
 
 ## 1 Commands
 
@@ -12,7 +12,7 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
                   # writes and merges the Liberty, runs the proofs
     make check    # unit tests and the CI checks (the characterisation and proofs above)
 
-`make` installs Debian packages with apt-get and so must run as root or under sudo. The merged library is written to build/lib/kornerwatch_tt.lib. `make cost` times a point of all seven cells and rewrites reports/point_cost.md.
+`make` installs Debian packages with apt-get and so must run as root or under sudo. The merged library is written to build/lib/kornerwatch_tt.lib. `make cost` times a point of all seven cells and rewrites reports/point_cost.md. `make forms` fits both model forms at tt and rewrites the committed cells/forms.toml; it is run by hand when a cell with an internal stage is added or the model changes.
 
 ## 2 Tools the project needs
 

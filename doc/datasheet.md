@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-kornerwatch characterises sky130_fd_sc_hd cells from the kit's own SPICE netlist. Every sensitising state of every arc is simulated with ngspice on a grid of input slews and loads, an alpha-power ramp model in logical-effort form is fitted to each state and output edge, and Liberty tables are evaluated from the fitted models. The models and the written tables are then judged against ngspice runs at points that were never passed to the fit.
+kornerwatch characterises sky130_fd_sc_hd cells from the kit's own SPICE netlist. Every sensitising state of every arc is simulated with ngspice on a grid of input slews and loads, an alpha-power ramp model in logical-effort form (one stage, or two where an internal net gates the output stage) is fitted to each state and output edge, and Liberty tables are evaluated from the fitted models. The models and the written tables are then judged against ngspice runs at points that were never passed to the fit.
 
 The flow runs one way, and every stage leaves files that the next stage reads. The stages are listed below with the command that runs each.
 
@@ -12,13 +12,14 @@ The flow runs one way, and every stage leaves files that the next stage reads. T
 | bench | `kornerwatch bench` | src/spice | catalogue, kit netlist and tt Liberty, decks/ | build/decks/COND/CELL/*.sp, plan.json |
 | run | `kornerwatch run -j N` | src/spice | decks | build/cache/KEY/, build/decks/COND/CELL/*.out |
 | measure | `kornerwatch measure` | src/spice | plan, ngspice output | build/points/COND/CELL.json |
-| fit | `kornerwatch fit` | src/fit | points | build/params/COND/CELL.json |
+| forms | `kornerwatch forms` (tt only) | src/fit | points | cells/forms.toml, committed |
+| fit | `kornerwatch fit` | src/fit | points, cells/forms.toml | build/params/COND/CELL.json |
 | liberty | `kornerwatch liberty`, `head`, make | src/liberty | parameters, kit header and grid, kit LEF | build/lib/COND/CELL.lib, build/lib/kornerwatch_COND.lib |
-| proofs | `kornerwatch unseen`, `effort` | src/proofs | points, parameters, written Liberty | reports/unseen_COND.md, reports/effort_COND.md |
+| proofs | `kornerwatch unseen`, `effort` | src/proofs | points, step and charge benches, parameters, written Liberty | reports/unseen_COND.md, reports/effort_COND.md |
 
 The readers of the kit's files (the Liberty header, index grids and tables, and the LEF) are in src/kit, and the code that every stage shares (project files, two-index tables, report heads) in src/common. Both lie below every stage, and a stage includes only the stages before it.
 
-`make` runs the stages in order for the cells named in CELLS (default inv_1 and nand3_2) at CONDITION (default tt). Every stage stops with a message that names the file, cell or point at fault, and nothing is given a default value.
+`make` runs the stages in order for the cells named in CELLS (default inv_1, nand3_2, buf_8 and a221oi_1) at CONDITION (default tt). `make forms` is run by hand at tt only, and its output is committed. Every stage stops with a message that names the file, cell or point at fault, and nothing is given a default value.
 
 ## 2 Cells and arcs
 
@@ -28,17 +29,17 @@ The catalogue gives each cell's inputs in port order, the Liberty function of ea
 |---|---|---|---|---|
 | inv_1 | 1 | 2 | no | yes |
 | nand3_2 | 3 | 6 | no | yes |
-| a221oi_1 | 21 | 42 | no | no |
+| a221oi_1 | 21 | 42 | no | yes |
 | mux2i_1 | 6 | 12 | yes | no |
 | xnor2_1 | 4 | 8 | yes | no |
 | fa_1 | 18 | 36 | yes | no |
-| buf_8 | 1 | 2 | no | no |
+| buf_8 | 1 | 2 | no | yes |
 
 An arc without `when` is written with the largest delay and slew over its states at every table point. A conditional arc is written per state with `when` and `sdf_cond` set to the state's levels.
 
 ## 3 Benches
 
-Each deck is filled from the templates in decks/ and loads libs.tech/combined/sky130.lib.spice once, at the condition's section. The cell's subcircuit is copied into the deck as text. One delay deck holds the points of one cell, and a second deck holds its charge points. A delay deck is split only where every part keeps at least ten library loads of estimated work (points times the catalogue's time a point, against a load of 7 s), so no cell of the first library is split.
+Each deck is filled from the templates in decks/ and loads libs.tech/combined/sky130.lib.spice once, at the condition's section. The cell's subcircuit is copied into the deck as text. One delay deck holds the points of one cell, and a second deck holds its charge points. A delay deck is split only where every part keeps at least ten library loads of estimated work (points times the catalogue's time a point, against a load of 7 s). Of the four cells characterised, a221oi_1 alone is split, into two decks.
 
 Every input has a piecewise-linear source that is changed with `alter` at each point. The related pin gets a linear ramp that starts at 20 ps and whose 20 to 80 percent time, scaled by slew_derate_from_library, is the table slew. The other inputs are held at their state's levels. The output carries a capacitor set to the point's load, and an output not measured at a point carries the grid's smallest load. The figures of a point are as follows.
 
@@ -47,9 +48,18 @@ Every input has a piecewise-linear source that is changed with `alter` at each p
 | delay | input 50 percent crossing to output 50 percent crossing, either direction |
 | output slew | output 20 to 80 percent time divided by slew_derate_from_library |
 | output edge | rise when the output ends above its start value; recorded for every point |
-| input capacitance | integral of the input source's current over the input ramp, divided by VDD, output loaded by four inv_1 inputs, slew at the middle of the kit grid |
+| input capacitance | integral of the input source's current from the start of the ramp to the end of a run in which the output has settled, divided by VDD, output loaded by four inv_1 inputs, slew at the middle of the kit grid |
 
-The stop time of a point is 20 ps + ramp + 8 R (C + 5 fF) + 100 ps, with R the catalogue's drive prior, and the largest step is the stop time over 1,000. A point whose output has not come within 2 percent of VDD of the rail it approaches (the rail opposite its start value) is run again with twice the stop time, at most twice. A point that still fails, a failed measurement, an unreadable line and a charge of the wrong sign for its input edge each stop the run with the point named. The pin capacitance written is the largest over the pin's states, per input edge.
+The stop time of a point is 20 ps + ramp + 8 R (C + 5 fF) + 100 ps, with R the catalogue's drive prior, and the largest step is the stop time over 1,000. The charge bench takes C as 10 fF. A point whose output has not come within 2 percent of VDD of the rail it approaches (the rail opposite its start value) is run again with twice the stop time, at most twice, in the delay and the charge bench alike. A point that still fails, a failed measurement, an unreadable line and a charge of the wrong sign for its input edge each stop the run with the point named. The pin capacitance written is the largest over the pin's states, per input edge.
+
+A cell marked reference_benches in the catalogue (inv_1 and buf_8) gets two benches more, which the effort proof compares with the fitted models. They are listed below.
+
+| Bench | Input | Loads | Gives |
+|---|---|---|---|
+| step | 1 ps ramp, every state and input edge | the two heaviest training loads | slope and intercept of the fast-input line |
+| series resistor | 1 ps ramp through 10 kOhm on every input, integrated until settled | four inv_1 inputs | the pin's charge over swing a second time |
+
+The series-resistor bench adds ten time constants of a 20 fF pin (2 ns) to its stop time, because the input itself settles only after several RC and the output's settle test does not see it.
 
 ## 4 Model and fit
 
@@ -57,25 +67,32 @@ The delay of a state-edge is modelled with T the full ramp time (the table slew 
 
     t(q) = vt T + (1 - vt) T ((alpha + 1) q / ((1 - vt) T))^(1 / (alpha + 1))   when q <= T (1 - vt) / (alpha + 1)
     t(q) = T + q - T (1 - vt) / (alpha + 1)                                        otherwise
-    d    = t(x) - T/2 + d0 + kT T
+    d    = t(x) - T/2 + d0 + kT T + L C / (C + CL)
 
-The term kT T is an addition to the one-stage form of the plan. Without it, the slope of the heavy-load delay against T is tied to vt and alpha, and the bottom input of nand3_2 (C, output falling) missed the bound by about half at slow, heavy points. With it, that state-edge reaches 0.66 of the bound on unseen points (reports/unseen_tt.md, made by `make unseen`). The term vanishes at T = 0, so g and p are unchanged by it.
+The terms kT T and L C / (C + CL) are additions to the one-stage form of the plan. Without kT T, the slope of the heavy-load delay against T is tied to vt and alpha, and the bottom input of nand3_2 (C, output falling) missed the bound by about half at slow, heavy points. The lag L C / (C + CL) follows a fast-input slope that falls with the load, as in a221oi_1's stacked pull-down (7.9 ps/fF at the lightest loads, 5.5 ps/fF at the heaviest). Without it, a221oi_1 A1 to Y (A2 high, output falling) missed the bound by 1.13 on its training points and by 1.02 on unseen points, and with it every state-edge of the four cells stays within 0.88 (reports/unseen_tt.md). The fit keeps CL below a quarter of the heaviest training load, so the lag has saturated where the fast-input line is read. A free CL let the lag act as a second slope, and the intercept of nand3_2's fast-input line ran to thousands of picoseconds.
 
 The output slew has its own R, Cp, vt and alpha and adds a floor that grows as m T for slow inputs and fades below a knee.
 
     s = t(1.6 x) - t(0.4 x) + m T^3 / (T^2 + knee^2)
 
-Both fits use Eigen's Levenberg-Marquardt solver with each residual divided by the bound at its point, max(5 % of the value, 2 ps). R, alpha, m and the knee are fitted through logarithms, vt through a logistic and Cp as a square. The delay fit starts from 27 fixed points and the slew fit from 36, and the least cost wins. Because the bound limits the worst point, the winner is then refined under the cost r^2 + r^4 and the refined answer is kept where its worst residual is smaller. No step draws a random number, so a run repeats bit for bit. Training points form a 5 by 5 grid, geometric in slew and load over the kit's index range, both ends included.
+Both fits use Eigen's Levenberg-Marquardt solver with each residual divided by the bound at its point, max(5 % of the value, 2 ps). R, alpha, L, m and the knee are fitted through logarithms, vt and CL (as a share of its cap) through a logistic and Cp as a square. The delay fit starts from 54 fixed points and the slew fit from 36, and the least cost wins. Because the bound limits the worst point, the winner is then refined under the cost r^2 + r^4 and the refined answer is kept where its worst residual is smaller. No step draws a random number, so a run repeats bit for bit. Training points form a 5 by 5 grid, geometric in slew and load over the kit's index range, both ends included.
 
-Only the one-stage form is built. A cell with a transistor gated by an internal net (mux2i_1, xnor2_1, fa_1 and buf_8) is refused by `kornerwatch fit` until the two-stage form exists.
+In the two-stage form a first stage with a fixed internal load passes a ramp T2 to the output stage. The output stage keeps the one-stage parameters and sees T2 in place of T, and the first stage adds its own charge time at a fixed charge q1.
 
-The fast-input delay is exactly R (C + Cp) + d0, so its slope is S = R and its intercept D0 = R Cp + d0. tau is the mean over inv_1's two output edges of Cin S, where Cin is the capacitance of the input edge that drives the output edge, and p_inv is the mean of D0 / tau. For every other edge g = Cin S / tau and p = D0 / tau.
+    d  = t1(q1) - T/2 + t(x; T2) - T2/2 + d0 + kT T + L C / (C + CL),   T2 = T20 + beta T
+    s  = t(1.6 x; T2s) - t(0.4 x; T2s) + m T2s^3 / (T2s^2 + knee^2) / (1 + x / x0) + s0,   T2s = T20s + beta_s T^gamma
+
+Here t1 is the charge time of the first stage with its own vt1 and alpha1 under the input ramp T. The slew form departs from the plan's T20 + beta T: with that ramp and a plain floor, buf_8's falling output missed the bound by 1.7 on its training points, while a ramp growing as T^gamma, a floor that fades as the load charge passes x0, and a fixed part s0 bring it to 0.71. The two-stage fit starts from the one-stage starts at two first-stage ramps and three shares of the input (and two vt1 or two gamma), and from the one-stage answer with the first stage set to add next to nothing. It is therefore never worse than the one-stage fit on its training points.
+
+The form of every state-edge is fixed. A cell whose transistors are all gated by its own ports takes the one-stage form. For any other cell `make forms` fits both forms at tt and takes the two-stage form only where it cuts the worst training residual (the larger of delay and slew, in bounds) by at least a third. The choice, with both residuals, is written to cells/forms.toml, which is committed with its generator and read by `kornerwatch fit` at every condition. A row naming a cell or arc that is not in the catalogue, a missing file or row for a cell with an internal stage, and a row for a cell without one each stop the fit with the cell and arc named. Of the four cells, only buf_8 has an internal stage, and both of its state-edges take the two-stage form.
+
+The fast-input delay becomes a straight line at large loads, with slope S = R and intercept D0 = R Cp + d0 + L in the one-stage form. In the two-stage form the output stage still sees the ramp T20 at T = 0, so D0 = R Cp + T20 (1/2 - (1 - vt) / (alpha + 1)) + d0 + L + q1. tau is the mean over inv_1's two output edges of Cin S, where Cin is the capacitance of the input edge that drives the output edge, and p_inv is the mean of D0 / tau. For every other edge g = Cin S / tau and p = D0 / tau. A unit test fits both forms to one synthetic arc and finds the same S and D0, hence the same g and p, within 2 %.
 
 ## 5 Liberty
 
 The header (units, delay and slew thresholds, slew_derate_from_library, default_max_transition) and each cell's index grid are read from the kit's sky130_fd_sc_hd__tt_025C_1v80 Liberty and kept for every condition. nom_voltage, nom_temperature, operating_conditions and voltage_map come from the simulated condition. No table value is read from a shipped library.
 
-Each table is evaluated from the fitted models at the kit's grid. A point is inserted in an index wherever bilinear interpolation of any of the four surfaces of a timing group (cell_rise, cell_fall, rise_transition, fall_transition) differs from the surface by more than 1 percent or 0.5 ps, judged at eight points inside each interval along every grid line and midline of the other index, until the test passes, up to 24 points an index. Area comes from the cell's SIZE in the kit's LEF. Input pins carry capacitance, rise_capacitance, fall_capacitance and max_transition, and output pins their function, max_capacitance (the grid's largest load) and max_transition. One file is written per cell, and make merges them under a head written once.
+Each table is evaluated from the fitted models at the kit's grid. A point is inserted in an index wherever bilinear interpolation of any of the four surfaces of a timing group (cell_rise, cell_fall, rise_transition, fall_transition) differs from the surface by more than 1 percent or 0.5 ps, judged at eight points inside each interval along every grid line and midline of the other index and at the 3 by 3 interior points (quarters) of every table cell, until the test passes, up to 24 points an index. A failing cell interior is split in the index whose split leaves the smaller estimated error, or in both where neither estimate is at most half the other. Area comes from the cell's SIZE in the kit's LEF. Input pins carry capacitance, rise_capacitance, fall_capacitance and max_transition, and output pins their function, max_capacitance (the grid's largest load) and max_transition. One file is written per cell, and make merges them under a head written once.
 
 ## 6 Proofs
 
@@ -84,9 +101,12 @@ The proofs below run in CI. signoff's liberty, arcs and reference checks judge t
 | Proof | Method | Bound | Fails CI when missed |
 |---|---|---|---|
 | unseen points | model of every state-edge against its own runs, and every written table against the largest run over its states, at the 16 geometric midpoints of the training grid and 6 points drawn with a fixed seed | worst error at most 5 % or 2 ps | yes |
-| hand line | tau and p_inv of the fitted model against a line through inv_1's two heaviest training points at the two fastest slews, carried back to a step input | tau within 10 %, p_inv within 35 % | yes |
+| step bench | tau and p_inv of the fitted model against inv_1's step-bench lines; S and D0 of every state-edge of inv_1 and buf_8 against its step-bench line | tau and S within 3 %, p_inv and D0 within 10 % | yes |
+| series-resistor bench | every charge of inv_1 and buf_8 against the same state and edge driven through 10 kOhm | 2 % | yes |
 
 The drawn points of an arc without `when` are shared by all its states, so that the written table, which holds the slowest state, is judged against the largest simulated value at the same point. The model of each state is still judged against its own runs. A state whose run is missing at a shared point stops the proof.
+
+The step-bench tolerances were set from what the comparison showed (reports/effort_tt.md, made by `make effort`): slopes within 0.3 % and intercepts within 6 %, with the largest gap on inv_1's falling output (D0 5.81 ps against 6.17 ps). The tolerances lie below the errors the proof must catch, 10 % in tau and 20 % in p_inv. Both charge benches agreed within 0.2 %, and inv_1's written capacitance (2.056 fF) lies inside signoff's charge over swing (2.054 to 2.057 fF).
 
 The kit-table comparison with its histograms and the Yosys mapping of the adder are not built yet and stand in signoff/pending.
 
@@ -94,7 +114,7 @@ The kit-table comparison with its histograms and the Yosys mapping of the adder 
 
 A pool of workers (`-j N`, one per core by default) takes decks from a list. Each worker owns build/work/wN/, emptied before each deck, and ngspice runs there with the project's decks/spiceinit as .spiceinit (`set num_threads=1`) and OMP_NUM_THREADS=1. The run command is a template (`ngspice -b {deck}` by default, `--command`), so a site can point it at a scheduler.
 
-The cache key is the SHA-256 of the deck's text, the ngspice version line, the init file, and the path and contents of every file reached from the deck through `.include` and `.lib`, followed transitively through the named section only. An output enters build/cache/KEY/ only when ngspice exited 0 and every point it began has a whole result and the closing line counts them. An entry is written to a temporary folder, marked complete last and renamed into place, and an entry without its mark or with an output that fails the test is removed and run again. Progress is printed as points done over points planned.
+The cache key is the SHA-256 of the deck's text, the ngspice version line, the init file, and the path and contents of every file reached from the deck through `.include` and `.lib`, followed transitively through the named section only. An output enters build/cache/KEY/ only when ngspice exited 0, wrote nothing to stderr (where it puts its errors and warnings), every point it began has a whole result and the closing line counts them. Every line inside a point's block must fit one of a closed set of forms, matched word by word: the transient run's own lines, the operating-point table, progress lines and the measure results. A line in one of ngspice's error forms (an `Error:` line, a failed `meas`, an aborted analysis, a stepping failure) and any unknown line stop the run with the point named. An entry is written to a temporary folder, marked complete last and renamed into place, and an entry without its mark or with an output that fails the test is removed and run again. Progress is printed as points done over points planned.
 
 ## 8 Cost
 
