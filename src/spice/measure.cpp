@@ -59,6 +59,7 @@ const char *const harmless_forms[] = {
     "---- -------",
     "Reference value : #",                        // progress
     "No. of Data Rows : #",
+    "Total analysis time (seconds) = #",          // rusage, in the cost decks
     "kw_d = # targ= # trig= #",                   // measures
     "kw_s = # targ= # trig= #",
     "kw_q = # from= # to= #",

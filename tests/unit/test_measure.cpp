@@ -452,6 +452,7 @@ TEST(LineForms, HarmlessLinesPass)
                               "Note: Transient op started\n"
                               "Note: Transient op finished successfully\n"
                               "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n"
+                              "Total analysis time (seconds) = 0.0196758\n"
                               "\n";
     auto measured = kw::read_delay_output(delay_with(lines).text(), source, four_points(), vdd, 1);
     EXPECT_NEAR(measured.at(2).delay_ps, 41, 1e-9);

@@ -129,19 +129,20 @@ The watcher of Release 2 is not built. Two rules are fixed for it now, from case
 
 ## 10 Measured figures
 
-The figures below come from the runs named in each row, on this repository's machine kind. Each report in reports/ names the commit that made it and holds the full table. The signoff figures are from `signoff run signoff/kornerwatch.toml` inside .ci/run on a clean clone at commit e146316, pinned to two cores, which passed in 163 s.
+The figures below come from the runs named in each row, on this repository's machine kind. Each report in reports/ names the commit that made it and holds the full table. The signoff figures are from `signoff run signoff/kornerwatch.toml` inside .ci/run on a clean clone at commit af11333, pinned to two cores with `taskset -c 0,1`, which passed in 427 s. The other rows are from runs at commit 924d03a.
 
 | Figure | Value | Run |
 |---|---|---|
-| worst unseen-point error, models (inv_1, nand3_2) | 0.74 of the bound (nand3_2 C to Y, output rise, slew) | `make unseen`, reports/unseen_tt.md |
-| worst unseen-point error, written tables | 0.82 of the bound (nand3_2 C to Y, output rise, slew) | `make unseen`, reports/unseen_tt.md |
+| worst unseen-point error, models (four cells) | 0.58 of the bound in delay, 0.88 in slew (a221oi_1 A1 to Y with A2 high, output fall, slew) | `make unseen`, reports/unseen_tt.md |
+| worst unseen-point error, written tables | 0.60 in delay (a221oi_1 A1 to Y, output fall), 0.84 in slew (buf_8, output fall) | `make unseen`, reports/unseen_tt.md |
 | worst training-point error | 0.95 of the bound (nand3_2 C to Y, output rise, slew) | `kornerwatch fit`, printed |
-| median error against the kit's tt tables | 8.0 % (plain netlists; limit 25 %) | `signoff run signoff/kornerwatch.toml`, figure kit_median_error_tt_plain_pct |
-| signoff arcs check | 36 of 36 items within 5 % or 2 ps | `signoff run signoff/kornerwatch.toml` |
-| tau, p_inv | 9.80 ps, 0.757 (hand line 9.73 ps, 0.948) | `make effort`, reports/effort_tt.md |
-| inserted index points | up to 8 in slew and 13 in load | `kornerwatch liberty`, printed |
-| time of a point | 0.017 to 0.025 s (inv_1), up to 0.27 s (fa_1) | `make cost`, reports/point_cost.md |
-| library load | 6.4 to 7.9 s | `make cost`, reports/point_cost.md |
-| first library at tt, all seven cells | 5,076 points and about 16 CPU minutes | `make cost`, reports/point_cost.md |
+| buf_8 worst training residual, one-stage against two-stage | 5.32 against 0.32 (output rise), 3.11 against 0.71 (output fall) | `make forms`, cells/forms.toml |
+| median error against the kit's tt tables | 8.6 % (plain netlists; limit 25 %; buf_8 furthest at 14.5 %) | `signoff run signoff/kornerwatch.toml`, figure kit_median_error_tt_plain_pct |
+| signoff arcs check | 90 of 90 items within 5 % or 2 ps, and each pin's capacitance within a factor of 1.35 | `signoff run signoff/kornerwatch.toml` |
+| inv_1 pin capacitance | 2.056 fF on both edges; signoff's charge over swing 2.054 to 2.057 fF; series-resistor bench 2.053 fF | `make effort`, reports/effort_tt.md, and the signoff run |
+| tau, p_inv | 10.875 ps, 0.836 (step bench 10.868 ps, 0.865) | `make effort`, reports/effort_tt.md |
+| fast-input lines against the step bench | S within 0.3 %, D0 within 6 % (inv_1 output fall, 5.81 ps against 6.17 ps) | `make effort`, reports/effort_tt.md |
+| inserted index points | up to 15 in slew and 20 in load | `kornerwatch liberty`, printed |
+| time of a point, library load, first library | see reports/point_cost.md | `make cost`, reports/point_cost.md |
 
 The time figures moved by up to a quarter between two `make cost` runs on the same machine, so they size decks and budgets but gate nothing.
