@@ -420,11 +420,12 @@ int run_cost(const Settings &settings, int per_corner) {
             worst_point = std::max(worst_point, per_point);
         }
 
-        // a whole characterisation: 47 points a state-edge, delay decks sized by the split rule, one charge deck
-        double planned = 47.0 * 2 * double(arcs.size());
+        // a whole characterisation: 47 points a state-edge and two step points where the cell has
+        // reference benches, delay decks sized by the split rule, one charge deck and the series one
+        double planned = (cell.reference_benches ? 49.0 : 47.0) * 2 * double(arcs.size());
         CellSpec sized = cell;
         sized.point_s = worst_point;
-        int decks = deck_parts(sized, size_t(planned)) + 1;
+        int decks = deck_parts(sized, size_t(planned)) + (cell.reference_benches ? 2 : 1);
         double seconds = planned * worst_point + decks * load_s;
         std::snprintf(line, sizeof line, "| %s | %zu | %.0f | %d | %.0f |\n", name.c_str(), 2 * arcs.size(), planned,
                       decks, seconds);
@@ -445,8 +446,10 @@ int run_cost(const Settings &settings, int per_corner) {
             "included. The load time is the rest of the run's wall time, mostly the loading of sky130.lib.spice.\n\n";
     text += "| Cell | Corner | Slew (ps) | Load (fF) | s per point | Load (s) |\n|---|---|---|---|---|---|\n" + table;
     text += "\n## 2 Budget of the first library at " + settings.condition + "\n\nThe table below takes each cell's "
-            "slowest corner for every one of its 47 points a state-edge (25 training, 16 midpoints, 6 drawn), and "
-            "one library load per delay deck and per charge deck. It is CPU time on one core.\n\n";
+            "slowest corner for every one of its 47 points a state-edge (25 training, 16 midpoints, 6 drawn), two "
+            "step points more a state-edge in a cell with reference benches, and one library load per delay deck, "
+            "per charge deck and per series-resistor deck. The charge points, a few a cell, are not counted. It is "
+            "CPU time on one core.\n\n";
     text += "| Cell | State-edges | Points | Decks | CPU s |\n|---|---|---|---|---|\n" + budget;
     write_file(settings.reports + "/point_cost.md", text);
     return 0;
