@@ -16,7 +16,7 @@ Arc arc_from_json(const Json &json, const std::string &source);
 Json point_json(const BenchPoint &point);
 BenchPoint point_from_json(const Json &json, const std::string &source);
 
-// seconds to load sky130.lib.spice once (6.2 to 8.6 s in reports/point_cost.md)
+// seconds to load sky130.lib.spice once; make cost has measured 6.2 to 9.9 s, varying between runs
 constexpr double library_load_s = 7.0;
 
 }  // namespace kw

@@ -129,7 +129,7 @@ The watcher of Release 2 is not built. Two rules are fixed for it now, from case
 
 ## 10 Measured figures
 
-The figures below come from the runs named in each row, on this repository's machine kind. Each report in reports/ names the commit that made it and holds the full table. The signoff figures are from `signoff run signoff/kornerwatch.toml` inside .ci/run on a clean clone at commit af11333, pinned to two cores with `taskset -c 0,1`, which passed in 427 s. The other rows are from runs at commit 924d03a.
+The figures below come from the runs named in each row, on this repository's machine kind. Each report in reports/ names the commit that made it and holds the full table. The signoff figures are from `signoff run signoff/kornerwatch.toml` inside .ci/run on a clean clone at commit af11333, pinned to two cores with `taskset -c 0,1`, which passed in 427 s. The other rows are from runs at commit 607b7a6.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -143,6 +143,8 @@ The figures below come from the runs named in each row, on this repository's mac
 | tau, p_inv | 10.875 ps, 0.836 (step bench 10.868 ps, 0.865) | `make effort`, reports/effort_tt.md |
 | fast-input lines against the step bench | S within 0.3 %, D0 within 6 % (inv_1 output fall, 5.81 ps against 6.17 ps) | `make effort`, reports/effort_tt.md |
 | inserted index points | up to 15 in slew and 20 in load | `kornerwatch liberty`, printed |
-| time of a point, library load, first library | see reports/point_cost.md | `make cost`, reports/point_cost.md |
+| time of a point | 0.030 to 0.037 s (inv_1), up to 0.32 s (fa_1, fast and heavy) | `make cost`, reports/point_cost.md |
+| library load | 7.1 to 9.9 s | `make cost`, reports/point_cost.md |
+| first library at tt, all seven cells | 5,084 points and about 20 CPU minutes | `make cost`, reports/point_cost.md |
 
-The time figures moved by up to a quarter between two `make cost` runs on the same machine, so they size decks and budgets but gate nothing.
+The time figures moved by up to a third between `make cost` runs on the same machine (nand3_2's run loaded the library in 6.5 s at commit d107e6f and in 9.7 s at 607b7a6), so they size decks and budgets but gate nothing.
