@@ -54,25 +54,15 @@ private:
 
 const char *const cell_name = "sky130_fd_sc_hd__kwcase_nand2";
 
+// tt units with unequal rise and fall thresholds and a derate of one half
 kw::LibHeader made_up_header() {
-    kw::LibHeader header;
-    header.time_unit               = "1ns";
-    header.voltage_unit            = "1V";
-    header.current_unit            = "1mA";
-    header.leakage_power_unit      = "1nW";
-    header.pulling_resistance_unit = "1kohm";
-    header.capacitive_load_unit    = 1.0;
-    header.capacitive_load_name    = "pf";
-    header.input_threshold_rise    = 50;
+    kw::LibHeader header = kw_test::tt_like_header();
     header.input_threshold_fall    = 45;
     header.output_threshold_rise   = 55;
     header.output_threshold_fall   = 48;
-    header.slew_lower_rise         = 20;
     header.slew_lower_fall         = 10;
-    header.slew_upper_rise         = 80;
     header.slew_upper_fall         = 90;
     header.slew_derate             = 0.5;
-    header.default_max_transition  = 1.5;
     return header;
 }
 
