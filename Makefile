@@ -2,7 +2,7 @@
 # Makefile    Build, characterisation, Liberty and proofs
 # ----------------------------------------------------------------------
 CONDITION ?= tt
-CELLS     ?= inv_1 nand3_2 buf_8 a221oi_1
+CELLS     ?= inv_1 nand3_2 buf_8 a221oi_1 mux2i_1 xnor2_1 fa_1
 JOBS      ?= 0
 
 BUILD     := build
@@ -60,12 +60,12 @@ measured: program
 	$(KW) measure $(CELL_ARGS)
 
 characterise: measured
-	$(KW) fit $(CELL_ARGS)
+	$(KW) fit $(CELL_ARGS) -j $(JOBS)
 
 # model form of every state-edge with an internal stage, chosen at tt into the committed
 # cells/forms.toml, which every condition's fit reads
 forms: measured
-	$(KW) forms $(CELL_ARGS)
+	$(KW) forms $(CELL_ARGS) -j $(JOBS)
 
 library: characterise
 	$(KW) liberty $(CELL_ARGS)

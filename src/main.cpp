@@ -40,9 +40,11 @@ int main(int argc, char **argv) {
     run->add_option("--command", settings.command, "run command; {deck} is the deck")->capture_default_str();
     add("measure", "read the points of each cell from its ngspice output", true,
         [&] { return kw::run_measure(settings); });
-    add("fit", "fit the model of every state-edge", true, [&] { return kw::run_fit(settings); });
-    add("forms", "choose the model form of each state-edge at the reference condition", true,
-        [&] { return kw::run_forms(settings); });
+    auto fit = add("fit", "fit the model of every state-edge", true, [&] { return kw::run_fit(settings); });
+    fit->add_option("-j,--jobs", settings.jobs, "threads (0: one per core)")->capture_default_str();
+    auto forms = add("forms", "choose the model form of each state-edge at the reference condition", true,
+                     [&] { return kw::run_forms(settings); });
+    forms->add_option("-j,--jobs", settings.jobs, "threads (0: one per core)")->capture_default_str();
     add("effort", "derive tau, p_inv, g and p, and check them against the reference benches", true,
         [&] { return kw::run_effort(settings); });
     add("liberty", "write the Liberty of each cell", true, [&] { return kw::run_liberty(settings); });

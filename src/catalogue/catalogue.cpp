@@ -285,6 +285,17 @@ std::string Arc::when() const
     return text;
 }
 
+std::string Arc::sdf_cond() const
+{
+    std::string text;
+    for (const auto &[pin, level] : side) {
+        if (!text.empty())
+            text += " && ";
+        text += pin + (level ? " == 1'b1" : " == 1'b0");
+    }
+    return text;
+}
+
 std::string Arc::id() const
 {
     std::string text = related + "-" + output;

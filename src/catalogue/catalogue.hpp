@@ -48,6 +48,7 @@ struct Arc {
     bool positive = false;                                // output moves with the input
 
     std::string when() const;                             // e.g. "A1&!B1", "" for no side input
+    std::string sdf_cond() const;                         // e.g. "A1 == 1'b1 && B1 == 1'b0"
     std::string id() const;                               // e.g. "A1-Y-A2=1,B1=0"
 };
 

@@ -20,6 +20,8 @@ struct Settings {
     std::string catalogue = "cells/catalogue.toml";
     std::string conditions = "cells/conditions.toml";
     std::string forms = "cells/forms.toml";
+    std::string left_out = "cells/left_out.toml";
+    std::string effort_misses = "cells/effort_misses.toml";
     std::string templates = "decks";
     std::string build = "build";
     std::string reports = "reports";

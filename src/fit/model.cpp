@@ -34,6 +34,7 @@ constexpr int    kFirstStage      = 5;       // added by the two-stage form
 constexpr int    kMaxEvaluations  = 2000;
 constexpr double kBadResidual     = 1e6;
 constexpr double kLeastFirstStage = 1e-3;    // ps for T20, plain for beta
+constexpr double kLogTop          = 50.0;    // largest magnitude of a log-encoded parameter
 constexpr double kLagLoadShare    = 0.25;    // CL at most this share of the heaviest load
 
 std::string number(double value) {
@@ -88,6 +89,10 @@ void check_count(const char *what, Form form, bool delay, const std::vector<doub
 // Parameter transforms
 // ----------------------------------------------------------------------
 double logistic(double value) { return 1.0 / (1.0 + std::exp(-value)); }
+
+// A fit may drive a log-encoded parameter without limit where it stops mattering (x0 of a floor
+// that never fades), and exp would overflow to inf. Past e^50 the value is held.
+double bounded_exp(double value) { return std::exp(std::clamp(value, -kLogTop, kLogTop)); }
 double logit(double share) { return std::log(share / (1.0 - share)); }
 
 // unconstrained vector order: log R, sqrt Cp, logit vt, log alpha, then the one-stage tail
@@ -95,7 +100,7 @@ double logit(double share) { return std::log(share / (1.0 - share)); }
 // sqrt beta and its own three (delay: log q1, logit vt1, log alpha1; slew: logit gamma,
 // log x0, log s0)
 Stage decode_stage(const Eigen::VectorXd &x) {
-    return {std::exp(x[0]), x[1] * x[1], logistic(x[2]), std::exp(x[3])};
+    return {bounded_exp(x[0]), x[1] * x[1], logistic(x[2]), bounded_exp(x[3])};
 }
 
 void encode_stage(Eigen::VectorXd &x, const Stage &stage) {
@@ -107,18 +112,21 @@ void encode_stage(Eigen::VectorXd &x, const Stage &stage) {
 
 std::vector<double> delay_physical(const Eigen::VectorXd &x, double lag_cap_ff) {
     Stage stage = decode_stage(x);
-    std::vector<double> params{stage.r_kohm, stage.cp_ff, stage.vt, stage.alpha, x[4], x[5], std::exp(x[6]),
+    std::vector<double> params{stage.r_kohm, stage.cp_ff, stage.vt, stage.alpha, x[4], x[5], bounded_exp(x[6]),
                                lag_cap_ff * logistic(x[7])};
     if (x.size() == kOneStageDelay + kFirstStage)
-        params.insert(params.end(), {x[8] * x[8], x[9] * x[9], std::exp(x[10]), logistic(x[11]), std::exp(x[12])});
+        params.insert(params.end(),
+                      {x[8] * x[8], x[9] * x[9], bounded_exp(x[10]), logistic(x[11]), bounded_exp(x[12])});
     return params;
 }
 
 std::vector<double> slew_physical(const Eigen::VectorXd &x) {
     Stage stage = decode_stage(x);
-    std::vector<double> params{stage.r_kohm, stage.cp_ff, stage.vt, stage.alpha, std::exp(x[4]), std::exp(x[5])};
+    std::vector<double> params{stage.r_kohm,     stage.cp_ff,       stage.vt,
+                               stage.alpha,      bounded_exp(x[4]), bounded_exp(x[5])};
     if (x.size() == kOneStageSlew + kFirstStage)
-        params.insert(params.end(), {x[6] * x[6], x[7] * x[7], logistic(x[8]), std::exp(x[9]), std::exp(x[10])});
+        params.insert(params.end(),
+                      {x[6] * x[6], x[7] * x[7], logistic(x[8]), bounded_exp(x[9]), bounded_exp(x[10])});
     return params;
 }
 

@@ -3,14 +3,42 @@
 // ----------------------------------------------------------------------
 #include "fit/params.hpp"
 
+#include <algorithm>
 #include <cmath>
+#include <cstdio>
 
 #include "common/error.hpp"
 #include "spice/points.hpp"
 
 namespace kw {
 
+namespace {
+
+// JSON has no inf or NaN (nlohmann writes null), so a non-finite parameter stops the writer
+void check_finite(const std::vector<double> &values, const std::vector<std::string> &names, const std::string &what) {
+    for (std::size_t k = 0; k < values.size(); ++k)
+        if (!std::isfinite(values[k]))
+            throw Error(what + " parameter " + (k < names.size() ? names[k] : std::to_string(k)) + " is " +
+                        std::to_string(values[k]) + ", not a finite number");
+}
+
+std::vector<double> finite_numbers(const Json &json, const std::string &name, const std::string &source) {
+    const Json &list = field(json, name, source);
+    if (!list.is_array()) throw Error(source + ": " + name + " is not a list");
+    std::vector<double> values;
+    for (const auto &item : list) {
+        if (!item.is_number() || !std::isfinite(item.get<double>()))
+            throw Error(source + ": " + name + " holds " + item.dump() + ", not a finite number");
+        values.push_back(item.get<double>());
+    }
+    return values;
+}
+
+}  // namespace
+
 Json model_json(const EdgeModel &model) {
+    check_finite(model.delay_params, model.delay_param_names(), "delay");
+    check_finite(model.slew_params, model.slew_param_names(), "output slew");
     return {{"form", form_name(model.form)},
             {"ramp_per_slew", model.ramp_per_slew},
             {"delay_params", model.delay_params},
@@ -20,9 +48,12 @@ Json model_json(const EdgeModel &model) {
 EdgeModel model_from_json(const Json &json, const std::string &source) {
     EdgeModel model;
     model.form = parse_form(field(json, "form", source).get<std::string>());
-    model.ramp_per_slew = field(json, "ramp_per_slew", source).get<double>();
-    model.delay_params = field(json, "delay_params", source).get<std::vector<double>>();
-    model.slew_params = field(json, "slew_params", source).get<std::vector<double>>();
+    const Json &ramp = field(json, "ramp_per_slew", source);
+    if (!ramp.is_number() || !(ramp.get<double>() > 0))
+        throw Error(source + ": ramp_per_slew is " + ramp.dump() + ", not a positive number");
+    model.ramp_per_slew = ramp.get<double>();
+    model.delay_params = finite_numbers(json, "delay_params", source);
+    model.slew_params = finite_numbers(json, "slew_params", source);
     return model;
 }
 
@@ -48,6 +79,45 @@ double driving_capacitance(const FittedEdge &edge, const FittedCell &cell) {
     auto found = cell.pins.find(edge.arc.related);
     if (found == cell.pins.end()) throw Error(cell.cell + ": no capacitance for pin " + edge.arc.related);
     return edge.input_rise ? found->second.first : found->second.second;
+}
+
+std::map<std::string, std::pair<double, double>> pin_capacitances(const Json &charges, const CellSpec &cell,
+                                                                  const std::string &source) {
+    if (!charges.is_array()) throw Error(source + ": charges are not a list");
+
+    std::map<std::string, std::pair<double, double>> pins;
+    for (const auto &row : charges) {
+        Arc arc = arc_from_json(field(row, "arc", source), source);
+        if (std::find(cell.inputs.begin(), cell.inputs.end(), arc.related) == cell.inputs.end())
+            throw Error(source + ": charge of " + arc.id() + " is on pin " + arc.related + ", not an input of " +
+                        cell.name);
+
+        const Json &edge = field(row, "input_edge", source);
+        if (!edge.is_string() || (edge != "rise" && edge != "fall"))
+            throw Error(source + ": charge of " + arc.id() + " has input edge " + edge.dump() + ", not rise or fall");
+        bool rise = edge == "rise";
+
+        const Json &value = field(row, "capacitance_ff", source);
+        double ff = value.is_number() ? value.get<double>() : 0.0;
+        if (!value.is_number() || !std::isfinite(ff) || !(ff > 0)) {
+            // nlohmann prints NaN as null, so a number is printed here instead
+            char text[32];
+            std::snprintf(text, sizeof text, "%g", ff);
+            throw Error(source + ": charge of " + arc.id() + " input " + edge.get<std::string>() + " is " +
+                        (value.is_number() ? std::string(text) : value.dump()) + " fF, not a finite positive number");
+        }
+
+        auto &pin = pins[arc.related];
+        double &slot = rise ? pin.first : pin.second;
+        slot = std::max(slot, ff);
+    }
+
+    for (const auto &input : cell.inputs) {
+        auto found = pins.find(input);
+        if (found == pins.end() || !(found->second.first > 0) || !(found->second.second > 0))
+            throw Error(source + ": no capacitance of pin " + input + " for both edges");
+    }
+    return pins;
 }
 
 Reference reference_from_lines(const std::vector<std::pair<double, Asymptote>> &driven_lines, const std::string &cell) {

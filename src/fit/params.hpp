@@ -51,4 +51,9 @@ std::pair<double, double> effort_numbers(const FittedEdge &edge, const FittedCel
 // capacitance of the input edge that drives an edge, fF
 double driving_capacitance(const FittedEdge &edge, const FittedCell &cell);
 
+// pin: rise and fall capacitance in fF, each the largest over the pin's sensitising states;
+// throws naming the source on a garbled row or an input without a positive value for an edge
+std::map<std::string, std::pair<double, double>> pin_capacitances(const Json &charges, const CellSpec &cell,
+                                                                  const std::string &source);
+
 }  // namespace kw

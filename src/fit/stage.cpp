@@ -9,6 +9,7 @@
 
 #include "catalogue/catalogue.hpp"
 #include "common/error.hpp"
+#include "common/parallel.hpp"
 #include "common/project.hpp"
 #include "common/settings.hpp"
 #include "fit/forms.hpp"
@@ -113,16 +114,33 @@ int run_fit(const Settings &settings) {
         std::string source = settings.points_file(name);
         Json measured = read_json(source);
 
+        // the forms are looked up before any fit starts, so a missing row stops the stage at once
+        auto groups = training_groups(measured, source);
+        std::vector<Form> chosen;
+        for (const auto &group : groups)
+            chosen.push_back(internal ? form_of(forms, name, group.arc.id(), edge_name(group.output_rise))
+                                      : Form::OneStage);
+        std::vector<FitResult> results(groups.size());
+        parallel_for(groups.size(), settings.jobs,
+                     [&](std::size_t k) { results[k] = fit_group(name, groups[k], chosen[k], header); });
+
         Json edges = Json::array();
-        for (const auto &group : training_groups(measured, source)) {
+        for (std::size_t k = 0; k < groups.size(); ++k) {
+            const Group &group = groups[k];
+            const FitResult &result = results[k];
+            Form form = chosen[k];
             std::string output = edge_name(group.output_rise);
-            Form form = internal ? form_of(forms, name, group.arc.id(), output) : Form::OneStage;
-            FitResult result = fit_group(name, group, form, header);
             auto line = result.model.asymptote();
+            Json model;
+            try {
+                model = model_json(result.model);
+            } catch (const Error &error) {
+                throw Error(group_name(name, group) + ", " + form_name(form) + ": " + error.what());
+            }
             edges.push_back({{"arc", arc_json(group.arc)},
                              {"output_edge", output},
                              {"input_edge", edge_name(group.input_rise)},
-                             {"model", model_json(result.model)},
+                             {"model", model},
                              {"training_points", group.points.size()},
                              {"worst_delay_ratio", result.worst_delay_ratio},
                              {"worst_slew_ratio", result.worst_slew_ratio},
@@ -133,23 +151,10 @@ int run_fit(const Settings &settings) {
                         result.worst_slew_ratio);
         }
 
-        // largest charge over each pin's sensitising states, per input edge
-        std::map<std::string, std::pair<double, double>> pins;
-        for (const auto &row : field(measured, "charges", source)) {
-            Arc arc = arc_from_json(field(row, "arc", source), source);
-            bool rise = field(row, "input_edge", source).get<std::string>() == "rise";
-            double value = field(row, "capacitance_ff", source).get<double>();
-            auto &pin = pins[arc.related];
-            double &slot = rise ? pin.first : pin.second;
-            slot = std::max(slot, value);
-        }
+        auto pins = pin_capacitances(field(measured, "charges", source), cell, source);
         Json pin_rows = Json::array();
-        for (const auto &input : cell.inputs) {
-            auto found = pins.find(input);
-            if (found == pins.end() || !(found->second.first > 0) || !(found->second.second > 0))
-                throw Error(source + ": no capacitance of pin " + input + " for both edges");
-            pin_rows.push_back({{"pin", input}, {"rise_ff", found->second.first}, {"fall_ff", found->second.second}});
-        }
+        for (const auto &input : cell.inputs)
+            pin_rows.push_back({{"pin", input}, {"rise_ff", pins[input].first}, {"fall_ff", pins[input].second}});
 
         Json out = {{"cell", name}, {"condition", settings.condition}, {"edges", edges}, {"pins", pin_rows}};
         write_json(settings.params_file(name), out);
@@ -185,9 +190,20 @@ int run_forms(const Settings &settings) {
             continue;
         }
         std::string source = settings.points_file(name);
-        for (const auto &group : training_groups(read_json(source), source)) {
-            FitResult one = fit_group(name, group, Form::OneStage, header);
-            FitResult two = fit_group(name, group, Form::TwoStage, header);
+        auto groups = training_groups(read_json(source), source);
+        std::vector<FitResult> ones(groups.size()), twos(groups.size());
+        parallel_for(2 * groups.size(), settings.jobs, [&](std::size_t k) {
+            const Group &group = groups[k / 2];
+            if (k % 2 == 0)
+                ones[k / 2] = fit_group(name, group, Form::OneStage, header);
+            else
+                twos[k / 2] = fit_group(name, group, Form::TwoStage, header);
+        });
+
+        for (std::size_t k = 0; k < groups.size(); ++k) {
+            const Group &group = groups[k];
+            const FitResult &one = ones[k];
+            const FitResult &two = twos[k];
             FormChoice row;
             row.cell = name;
             row.arc = group.arc.id();

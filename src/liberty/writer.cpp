@@ -6,6 +6,7 @@
 #include <cmath>
 #include <cstdio>
 #include <sstream>
+#include <tuple>
 
 #include "common/error.hpp"
 #include "common/table.hpp"
@@ -101,11 +102,25 @@ std::string cell_liberty(const CellView &cell, const Grid &grid, const LibHeader
         for (const auto &group : pin.timing) {
             const std::string where = cell.name + " " + group.related + " to " + pin.name +
                                       (group.when.empty() ? "" : " when " + group.when);
-            const std::vector<std::pair<std::string, Surface>> tables = {
-                {"cell_rise", named(group.cell_rise, "cell_rise", where)},
-                {"cell_fall", named(group.cell_fall, "cell_fall", where)},
-                {"rise_transition", named(group.rise_transition, "rise_transition", where)},
-                {"fall_transition", named(group.fall_transition, "fall_transition", where)}};
+            if (group.when.empty() != group.sdf_cond.empty())
+                throw Error(where + ": " + (group.when.empty() ? "sdf_cond \"" + group.sdf_cond + "\" without when"
+                                                                : "when without sdf_cond"));
+            // an output edge left out of the library has neither of its two tables
+            for (const auto &[delay, transition, delay_name, transition_name] :
+                 {std::tuple{&group.cell_rise, &group.rise_transition, "cell_rise", "rise_transition"},
+                  std::tuple{&group.cell_fall, &group.fall_transition, "cell_fall", "fall_transition"}})
+                if (bool(*delay) != bool(*transition))
+                    throw Error(where + ": " + (*delay ? delay_name : transition_name) + " without " +
+                                (*delay ? transition_name : delay_name) +
+                                "; an output edge has its delay or its transition table alone");
+            if (!group.cell_rise && !group.cell_fall) throw Error(where + ": no surface given");
+            std::vector<std::pair<std::string, Surface>> tables;
+            if (group.cell_rise) tables.emplace_back("cell_rise", named(group.cell_rise, "cell_rise", where));
+            if (group.cell_fall) tables.emplace_back("cell_fall", named(group.cell_fall, "cell_fall", where));
+            if (group.rise_transition)
+                tables.emplace_back("rise_transition", named(group.rise_transition, "rise_transition", where));
+            if (group.fall_transition)
+                tables.emplace_back("fall_transition", named(group.fall_transition, "fall_transition", where));
             std::vector<Surface> surfaces;
             for (const auto &table : tables) surfaces.push_back(table.second);
             auto refined = refine_grid(surfaces, grid.slew, grid.load, insert_rel, insert_abs_ns, insert_max);
@@ -118,13 +133,13 @@ std::string cell_liberty(const CellView &cell, const Grid &grid, const LibHeader
             out << "        timing_type : \"combinational\";\n";
             if (!group.when.empty()) {
                 out << "        when : \"" << group.when << "\";\n";
-                out << "        sdf_cond : \"" << group.when << "\";\n";
+                out << "        sdf_cond : \"" << group.sdf_cond << "\";\n";
             }
             const std::string indent = "        ";
             for (const auto &[kind, surface] : tables)
                 out << table_text(kind, surface, refined.index_1, refined.index_2, indent);
             out << "      }\n";
-            report.tables += 4;
+            report.tables += int(tables.size());
         }
         out << "    }\n";
     }

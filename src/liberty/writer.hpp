@@ -18,7 +18,8 @@ struct TimingGroup {
     std::string related;
     std::string sense;              // positive_unate, negative_unate, non_unate
     std::string when;               // "" for an arc without when
-    Surface cell_rise, cell_fall, rise_transition, fall_transition;
+    std::string sdf_cond;           // the same state in SDF syntax, "" with when
+    Surface cell_rise, cell_fall, rise_transition, fall_transition;   // an edge left out has neither of its two
 };
 
 struct OutputPin {

@@ -6,7 +6,11 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <filesystem>
 #include <map>
+#include <set>
+
+#include <toml++/toml.hpp>
 
 #include "common/error.hpp"
 #include "common/project.hpp"
@@ -142,6 +146,49 @@ std::vector<CapacitanceCheck> capacitance_checks(const std::string &cell, const 
 }
 
 // ----------------------------------------------------------------------
+// Listed lines
+// ----------------------------------------------------------------------
+
+std::vector<ListedLine> read_listed_lines(const std::string &path) {
+    if (!std::filesystem::exists(path)) throw Error(path + ": no such file");
+    toml::table file;
+    try {
+        file = toml::parse_file(path);
+    } catch (const toml::parse_error &error) {
+        throw Error(path + ": " + std::string(error.description()));
+    }
+    for (const auto &[key, node] : file)
+        if (key.str() != "line") throw Error(path + ": unknown key " + std::string(key.str()));
+
+    std::vector<ListedLine> rows;
+    auto *list = file["line"].as_array();
+    if (!list) return rows;
+    std::set<std::string> seen;
+    for (auto &node : *list) {
+        auto *table = node.as_table();
+        if (!table) throw Error(path + ": [[line]] is not a table");
+        for (const auto &[key, value] : *table) {
+            std::string name(key.str());
+            if (name != "cell" && name != "arc" && name != "output" && name != "note")
+                throw Error(path + ": unknown key " + name + " in a [[line]] row");
+        }
+        auto cell = (*table)["cell"].value<std::string>();
+        auto arc = (*table)["arc"].value<std::string>();
+        auto output = (*table)["output"].value<std::string>();
+        auto note = (*table)["note"].value<std::string>();
+        if (!cell || !arc || !output || !note)
+            throw Error(path + ": a [[line]] row lacks one of cell, arc, output, note");
+        std::string name = *cell + " " + *arc + " output " + *output;
+        if (*output != "rise" && *output != "fall") throw Error(path + ": " + name + ": output edge must be rise or fall");
+        if (!seen.insert(name).second) throw Error(path + ": " + name + " is listed twice");
+        rows.push_back({*cell, *arc, *output, *note});
+    }
+    return rows;
+}
+
+bool line_passes(bool agrees_with_bench, bool listed) { return listed ? !agrees_with_bench : agrees_with_bench; }
+
+// ----------------------------------------------------------------------
 // Report
 // ----------------------------------------------------------------------
 
@@ -171,14 +218,31 @@ int write_effort_report(const Settings &settings, const EffortReport &report) {
             "cell with reference benches, the slope S and intercept D0 of the fitted model's asymptote with the "
             "step bench's line. With tau and Cin in common, g follows S and p follows D0. Tolerances are " +
             format("%.0f %%", 100 * tau_tolerance) + " in S and " + format("%.0f %%", 100 * p_tolerance) +
-            " in D0.\n\n";
+            " in D0. A listed miss stands in " + settings.effort_misses + " and signoff/pending with its "
+            "figures; it must still miss, or it leaves the list.\n\n";
     text += "| Cell | Arc | Output edge | Form | S model (ps/fF) | S bench | D0 model (ps) | D0 bench | Result |\n"
             "|---|---|---|---|---|---|---|---|---|\n";
-    for (const auto &line : report.lines)
-        text += "| " + line.cell + " | " + line.arc + " | " + (line.output_rise ? "rise" : "fall") + " | " + line.form +
-                " | " + format("%.4f", line.model.slope_ps_per_ff) + " | " + format("%.4f", line.bench.slope_ps_per_ff) +
+    for (const auto &row : report.listed) {
+        bool held = std::any_of(report.lines.begin(), report.lines.end(), [&](const LineCheck &line) {
+            return line.cell == row.cell && line.arc == row.arc && (line.output_rise ? "rise" : "fall") == row.output_edge;
+        });
+        if (!held) throw Error("effort: listed line " + row.cell + " " + row.arc + " output " + row.output_edge +
+                               " has no step-bench line among the cells given");
+    }
+    for (const auto &line : report.lines) {
+        std::string edge = line.output_rise ? "rise" : "fall";
+        bool listed = std::any_of(report.listed.begin(), report.listed.end(), [&](const ListedLine &row) {
+            return row.cell == line.cell && row.arc == line.arc && row.output_edge == edge;
+        });
+        bool pass = line_passes(line.ok, listed);
+        all_ok = all_ok && pass;
+        std::string result = !listed ? (line.ok ? "agrees" : "MISSES")
+                                     : (pass ? "listed miss" : "listed miss, now AGREES; take it off the list");
+        text += "| " + line.cell + " | " + line.arc + " | " + edge + " | " + line.form + " | " +
+                format("%.4f", line.model.slope_ps_per_ff) + " | " + format("%.4f", line.bench.slope_ps_per_ff) +
                 " | " + format("%.2f", line.model.intercept_ps) + " | " + format("%.2f", line.bench.intercept_ps) +
-                " | " + verdict(line.ok) + " |\n";
+                " | " + result + " |\n";
+    }
 
     text += "\n## 3 Input capacitance\n\nThe charge bench ramps the input at the middle slew of the grid; the "
             "series-resistor bench steps it through " + format("%g", series_kohm) + " kOhm. Both integrate the "
@@ -220,6 +284,7 @@ int run_effort(const Settings &settings) {
     EffortReport report;
     report.model = reference_numbers(inverter);
     report.bench = step_reference(step_lines(read_json(inverter_points), inverter_points), inverter);
+    report.listed = read_listed_lines(settings.effort_misses);
 
     for (const auto &name : settings.cells) {
         FittedCell cell = read_params(settings.params_file(name));

@@ -76,15 +76,32 @@ struct EffortRow {
     double p = 0;
 };
 
+// a fast-input line known to miss its step bench, listed so that it does not fail the proof
+struct ListedLine {
+    std::string cell;
+    std::string arc;            // Arc::id()
+    std::string output_edge;    // rise or fall
+    std::string note;           // measured figures
+};
+
+// Throws naming the file when it is missing or garbled, or on a row that lacks a key, has an
+// unknown key or edge, or repeats another.
+std::vector<ListedLine> read_listed_lines(const std::string &path);
+
+// A listed line must still miss, so that a mended one leaves the list; any other must agree.
+bool line_passes(bool agrees_with_bench, bool listed);
+
 struct EffortReport {
     Reference model;
     Reference bench;
     std::vector<LineCheck> lines;
+    std::vector<ListedLine> listed;
     std::vector<CapacitanceCheck> capacitances;
     std::vector<EffortRow> rows;
 };
 
-// writes reports/effort_CONDITION.md; returns 1 when any check misses its tolerance
+// writes reports/effort_CONDITION.md; returns 1 when any check misses its tolerance, other than a
+// listed line, or a listed line agrees; throws on a listed line that the report does not hold
 int write_effort_report(const Settings &settings, const EffortReport &report);
 
 }  // namespace kw

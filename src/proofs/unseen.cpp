@@ -53,7 +53,7 @@ struct Simulated {
 
 std::vector<UnseenRow> unseen_rows(const std::string &cell_name, const CellSpec &spec, const Json &measured,
                                    const FittedCell &fitted, const LibGroup &written, const LibHeader &header,
-                                   const std::string &source) {
+                                   const std::string &source, const std::vector<LeftOut> &left_out) {
     std::vector<Simulated> unseen;
     for (const auto &row : field(measured, "points", source)) {
         std::string kind = field(row, "kind", source).get<std::string>();
@@ -74,6 +74,11 @@ std::vector<UnseenRow> unseen_rows(const std::string &cell_name, const CellSpec 
         row.what = "model";
         row.arc = edge.arc.id();
         row.output_rise = edge.output_rise;
+        row.left_out = is_left_out(left_out, cell_name, edge.arc.id(), edge.output_rise);
+        for (const auto &listed : left_out)
+            if (listed.cell == cell_name && listed.arc == edge.arc.id() &&
+                (listed.output_edge == "rise") == edge.output_rise)
+                row.found_by_signoff = listed.found == "signoff";
         for (const auto &point : unseen) {
             if (point.arc.id() != edge.arc.id() || point.output_rise != edge.output_rise) continue;
             std::string where = point_label(point.slew, point.load);
@@ -90,10 +95,12 @@ std::vector<UnseenRow> unseen_rows(const std::string &cell_name, const CellSpec 
     std::map<Key, std::map<std::pair<double, double>, std::pair<int, std::pair<double, double>>>> groups;
     std::map<Key, int> states;
     for (const auto &edge : fitted.edges) {
+        if (is_left_out(left_out, cell_name, edge.arc.id(), edge.output_rise)) continue;
         Key key{edge.arc.related, edge.arc.output, spec.conditional ? edge.arc.when() : "", edge.output_rise};
         ++states[key];
     }
     for (const auto &point : unseen) {
+        if (is_left_out(left_out, cell_name, point.arc.id(), point.output_rise)) continue;
         Key key{point.arc.related, point.arc.output, spec.conditional ? point.arc.when() : "", point.output_rise};
         auto &slot = groups[key][{point.slew, point.load}];
         if (slot.first == 0) slot.second = {point.delay, point.out_slew};
@@ -126,18 +133,26 @@ std::vector<UnseenRow> unseen_rows(const std::string &cell_name, const CellSpec 
     return rows;
 }
 
+bool row_passes(const UnseenRow &row) {
+    bool within = row.delay.value <= 1 && row.slew.value <= 1;
+    if (!row.left_out) return within;
+    return row.found_by_signoff || !within;
+}
+
 int run_unseen(const Settings &settings) {
     Kit kit = find_kit(settings.kit);
     auto catalogue = read_catalogue(settings.catalogue);
     LibHeader header = read_header(*read_liberty(kit.liberty()));
     auto written = read_liberty(settings.library());
+    auto left_out = read_left_out(settings.left_out, catalogue);
 
     std::vector<UnseenRow> rows;
     for (const auto &name : settings.cells) {
         const CellSpec &spec = find_cell(catalogue, name);
         Json measured = read_json(settings.points_file(name));
         FittedCell fitted = read_params(settings.params_file(name));
-        auto cell_rows = unseen_rows(name, spec, measured, fitted, *written, header, settings.points_file(name));
+        auto cell_rows =
+            unseen_rows(name, spec, measured, fitted, *written, header, settings.points_file(name), left_out);
         rows.insert(rows.end(), cell_rows.begin(), cell_rows.end());
     }
 
@@ -148,14 +163,20 @@ int run_unseen(const Settings &settings) {
             "6 points drawn with a fixed seed, none of them passed to the fit. The model of each state-edge is "
             "compared with its own runs. The written table (bilinear) is compared with the largest run over the "
             "states it covers, at points that every such state shares. A ratio is the error over its bound, "
-            "max(5 % of the simulated value, 2 ps), so 1 is the limit.\n\n";
+            "max(5 % of the simulated value, 2 ps), so 1 is the limit. A state-edge listed in " +
+            settings.left_out + " is not written. Where these points found the miss, its model row must still "
+            "miss, or the edge goes back into the library; where signoff's arcs check found it, the row is "
+            "reported only.\n\n";
     text += "| Cell | Compared | Arc | Output edge | Points | Worst delay | at | Worst slew | at |\n";
     text += "|---|---|---|---|---|---|---|---|---|\n";
     char number[32];
     for (const auto &row : rows) {
-        bool row_pass = row.delay.value <= 1 && row.slew.value <= 1;
-        pass = pass && row_pass;
-        text += "| " + row.cell + " | " + row.what + " | " + row.arc + " | " + edge_name(row.output_rise) + " | " +
+        pass = pass && row_passes(row);
+        std::string what = row.what;
+        if (row.left_out)
+            what += row.found_by_signoff ? " (left out, signoff misses)"
+                                         : (row_passes(row) ? " (left out)" : " (left out, now within the bound)");
+        text += "| " + row.cell + " | " + what + " | " + row.arc + " | " + edge_name(row.output_rise) + " | " +
                 std::to_string(row.delay.count) + " | ";
         std::snprintf(number, sizeof number, "%.2f", row.delay.value);
         text += std::string(number) + (row.delay.value > 1 ? " MISS" : "") + " | " + row.delay.at + " | ";
@@ -165,8 +186,13 @@ int run_unseen(const Settings &settings) {
     write_file(settings.reports + "/unseen_" + settings.condition + ".md", text);
 
     double worst = 0;
-    for (const auto &row : rows) worst = std::max({worst, row.delay.value, row.slew.value});
-    std::printf("unseen %s: %zu rows, worst %.2f of the bound: %s\n", settings.condition.c_str(), rows.size(), worst,
+    for (const auto &row : rows)
+        if (!row.left_out) worst = std::max({worst, row.delay.value, row.slew.value});
+    for (const auto &row : rows)
+        if (row.left_out && !row_passes(row))
+            std::printf("unseen %s: %s %s output %s is within the bound; take it off %s\n", settings.condition.c_str(),
+                        row.cell.c_str(), row.arc.c_str(), edge_name(row.output_rise).c_str(), settings.left_out.c_str());
+    std::printf("unseen %s: %zu rows, worst written %.2f of the bound: %s\n", settings.condition.c_str(), rows.size(), worst,
                 pass ? "pass" : "MISS");
     return pass ? 0 : 1;
 }

@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "catalogue/catalogue.hpp"
+#include "catalogue/left_out.hpp"
 #include "common/project.hpp"
 #include "common/settings.hpp"
 #include "fit/params.hpp"
@@ -31,11 +32,18 @@ struct UnseenRow {
     std::string what;        // model or table
     std::string arc;
     bool output_rise = false;
+    bool left_out = false;          // model of a state-edge that is not written
+    bool found_by_signoff = false;  // left out for a miss at signoff's points, not these
     Worst delay, slew;
 };
 
+// A left-out state-edge keeps its model row and has no table row.
 std::vector<UnseenRow> unseen_rows(const std::string &cell_name, const CellSpec &spec, const Json &measured,
                                    const FittedCell &fitted, const LibGroup &written, const LibHeader &header,
-                                   const std::string &source);
+                                   const std::string &source, const std::vector<LeftOut> &left_out = {});
+
+// A written row passes within the bound. A row left out for a miss at these points must still
+// miss, so that an edge whose model has come within the bound goes back into the library.
+bool row_passes(const UnseenRow &row);
 
 }  // namespace kw

@@ -228,7 +228,7 @@ TEST(Catalogue, ReadsSevenCellsInOrder)
         EXPECT_DOUBLE_EQ(cell.prior_kohm, drive.at(cell.name)) << cell.name;
         EXPECT_EQ(cell.conditional, conditional.at(cell.name)) << cell.name;
         EXPECT_TRUE(cell.netlist.empty()) << cell.name;
-        EXPECT_EQ(cell.reference_benches, cell.name == "inv_1" || cell.name == "buf_8") << cell.name;
+        EXPECT_EQ(cell.reference_benches, cell.name == "inv_1" || cell.name == "buf_8" || cell.name == "xnor2_1") << cell.name;
     }
     EXPECT_EQ(kw::find_cell(cells, "a221oi_1").full_name(), "sky130_fd_sc_hd__a221oi_1");
 }
@@ -504,4 +504,27 @@ TEST(Arcs, WhenAndIdOfHandBuiltArc)
     arc.side = {{"A2", true}, {"B1", false}, {"B2", true}};
     EXPECT_EQ(arc.when(), "A2&!B1&B2");
     EXPECT_EQ(arc.id(), "A1-Y-A2=1,B1=0,B2=1");
+}
+
+TEST(Arcs, SdfCondInPortOrder)
+{
+    Arc one;
+    one.related = "A";
+    one.output = "Y";
+    one.side = {{"B", false}};
+    EXPECT_EQ(one.sdf_cond(), "B == 1'b0");
+
+    Arc two;
+    two.related = "A";
+    two.output = "SUM";
+    two.side = {{"B", true}, {"CIN", false}};
+    EXPECT_EQ(two.sdf_cond(), "B == 1'b1 && CIN == 1'b0");
+
+    two.side = {{"B", false}, {"CIN", true}};
+    EXPECT_EQ(two.sdf_cond(), "B == 1'b0 && CIN == 1'b1");
+
+    Arc none;
+    none.related = "A";
+    none.output = "Y";
+    EXPECT_EQ(none.sdf_cond(), "");
 }

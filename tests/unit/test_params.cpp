@@ -194,6 +194,43 @@ TEST(ModelJson, UnknownForm) {
     EXPECT_CONTAINS(error_of([&] { kw::model_from_json(json, "params.json"); }), "three-stage");
 }
 
+TEST(ModelJson, NonFiniteParameterIsNotWritten) {
+    kw::EdgeModel model = model_with(5, 0.4, 2);
+    model.slew_params[4] = std::numeric_limits<double>::infinity();
+    std::string message = error_of([&] { kw::model_json(model); });
+    EXPECT_CONTAINS(message, "output slew parameter m");
+    EXPECT_CONTAINS(message, "not a finite number");
+
+    model = model_with(5, 0.4, 2);
+    model.delay_params[0] = std::numeric_limits<double>::quiet_NaN();
+    EXPECT_CONTAINS(error_of([&] { kw::model_json(model); }), "delay parameter R");
+}
+
+TEST(ModelJson, NullOrTextParameterNamesTheFile) {
+    for (const kw::Json &bad : {kw::Json(nullptr), kw::Json("3.5"), kw::Json::array()}) {
+        SCOPED_TRACE(bad.dump());
+        kw::Json json = kw::model_json(model_with(5, 0.4, 2));
+        json["slew_params"][2] = bad;
+        std::string message = error_of([&] { kw::model_from_json(json, "params.json"); });
+        EXPECT_CONTAINS(message, "params.json");
+        EXPECT_CONTAINS(message, "slew_params");
+    }
+
+    kw::Json json = kw::model_json(model_with(5, 0.4, 2));
+    json["delay_params"] = 4.0;
+    EXPECT_CONTAINS(error_of([&] { kw::model_from_json(json, "params.json"); }), "delay_params is not a list");
+}
+
+TEST(ModelJson, RampPerSlewMustBePositive) {
+    for (const kw::Json &bad : {kw::Json(0.0), kw::Json(-1.6), kw::Json(nullptr)}) {
+        kw::Json json = kw::model_json(model_with(5, 0.4, 2));
+        json["ramp_per_slew"] = bad;
+        std::string message = error_of([&] { kw::model_from_json(json, "params.json"); });
+        EXPECT_CONTAINS(message, "params.json");
+        EXPECT_CONTAINS(message, "ramp_per_slew");
+    }
+}
+
 TEST(ReadParams, MissingFile) {
     std::string path = std::string(KW_SOURCE_DIR) + "/tests/cases/project/absent_params.json";
     EXPECT_CONTAINS(error_of([&] { kw::read_params(path); }), path);
@@ -354,6 +391,152 @@ TEST(CapacitanceChecks, EachSideOfTheToleranceAndMissingRows) {
 }
 
 // ======================================================================
+// Pin capacitance
+// ======================================================================
+
+// A passes to Y under either level of S; S has one sensitising state
+kw::CellSpec pin_cell() {
+    kw::CellSpec cell;
+    cell.name = "kwcase_pins";
+    cell.inputs = {"A", "S"};
+    cell.outputs = {{"Y", kw::Function::parse("(A&S)|(A&!S)")}};
+    return cell;
+}
+
+kw::Arc pin_arc(const std::string &related, const std::string &side, bool level) {
+    kw::Arc arc;
+    arc.cell = "kwcase_pins";
+    arc.related = related;
+    arc.output = "Y";
+    arc.side = {{side, level}};
+    arc.positive = true;
+    return arc;
+}
+
+kw::Json charge_row(const kw::Arc &arc, const kw::Json &edge, const kw::Json &value) {
+    kw::BenchPoint point;
+    point.arc = arc;
+    kw::Json row = kw::point_json(point);
+    row["input_edge"] = edge;
+    row["capacitance_ff"] = value;
+    return row;
+}
+
+// A at S=0 and S=1 with the given rise and fall values, then S at A=1
+kw::Json pin_rows(double rise_s0, double fall_s0, double rise_s1, double fall_s1) {
+    return {charge_row(pin_arc("A", "S", false), "rise", rise_s0), charge_row(pin_arc("A", "S", false), "fall", fall_s0),
+            charge_row(pin_arc("A", "S", true), "rise", rise_s1),  charge_row(pin_arc("A", "S", true), "fall", fall_s1),
+            charge_row(pin_arc("S", "A", true), "rise", 1.5),      charge_row(pin_arc("S", "A", true), "fall", 1.6)};
+}
+
+kw::Json reversed(const kw::Json &rows) {
+    kw::Json out = kw::Json::array();
+    for (auto it = rows.rbegin(); it != rows.rend(); ++it) out.push_back(*it);
+    return out;
+}
+
+TEST(PinCapacitances, LargestStatePerEdgeInEitherOrder) {
+    struct Case {
+        kw::Json rows;
+        double rise, fall;
+    };
+
+    // rise is largest in one state and fall in the other, so a single maximum over both
+    // edges, or the edges swapped, gives other numbers
+    const Case cases[] = {{pin_rows(2.0, 1.1, 1.4, 1.7), 2.0, 1.7}, {pin_rows(1.4, 1.7, 2.0, 1.1), 2.0, 1.7},
+                          {pin_rows(1.1, 2.0, 1.7, 1.4), 1.7, 2.0}, {pin_rows(1.7, 1.4, 1.1, 2.0), 1.7, 2.0}};
+    for (const auto &c : cases)
+        for (const kw::Json &rows : {c.rows, reversed(c.rows)}) {
+            SCOPED_TRACE(rows.dump());
+            auto pins = kw::pin_capacitances(rows, pin_cell(), "points.json");
+            ASSERT_EQ(pins.size(), 2u);
+            EXPECT_EQ(pins["A"].first, c.rise);
+            EXPECT_EQ(pins["A"].second, c.fall);
+            EXPECT_EQ(pins["S"].first, 1.5);
+            EXPECT_EQ(pins["S"].second, 1.6);
+        }
+}
+
+TEST(PinCapacitances, MissingPinOrEdgeThrows) {
+    for (int drop : {0, 1, 2, 3, 4, 5}) {
+        kw::Json rows = pin_rows(2.0, 1.1, 1.4, 1.7);
+        rows.erase(drop);
+        if (drop < 4) {
+            // the other state of A still gives the edge
+            EXPECT_NO_THROW(kw::pin_capacitances(rows, pin_cell(), "points.json")) << drop;
+            continue;
+        }
+        std::string message = error_of([&] { kw::pin_capacitances(rows, pin_cell(), "points.json"); });
+        EXPECT_CONTAINS(message, "points.json");
+        EXPECT_CONTAINS(message, "no capacitance of pin S for both edges");
+    }
+
+    kw::Json no_fall = pin_rows(2.0, 1.1, 1.4, 1.7);
+    no_fall.erase(3);
+    no_fall.erase(1);
+    std::string message = error_of([&] { kw::pin_capacitances(no_fall, pin_cell(), "points.json"); });
+    EXPECT_CONTAINS(message, "points.json");
+    EXPECT_CONTAINS(message, "pin A");
+
+    message = error_of([&] { kw::pin_capacitances(kw::Json::array(), pin_cell(), "points.json"); });
+    EXPECT_CONTAINS(message, "no capacitance of pin A");
+
+    kw::Json no_value = pin_rows(2.0, 1.1, 1.4, 1.7);
+    no_value[2].erase("capacitance_ff");
+    message = error_of([&] { kw::pin_capacitances(no_value, pin_cell(), "points.json"); });
+    EXPECT_CONTAINS(message, "points.json");
+    EXPECT_CONTAINS(message, "missing field capacitance_ff");
+
+    EXPECT_CONTAINS(error_of([&] { kw::pin_capacitances(kw::Json::object(), pin_cell(), "points.json"); }),
+                    "points.json");
+}
+
+TEST(PinCapacitances, GarbledEdgeThrows) {
+    for (const kw::Json &edge : {kw::Json("rising"), kw::Json("Rise"), kw::Json(""), kw::Json(1)}) {
+        kw::Json rows = pin_rows(2.0, 1.1, 1.4, 1.7);
+        rows[1]["input_edge"] = edge;
+        std::string message = error_of([&] { kw::pin_capacitances(rows, pin_cell(), "points.json"); });
+        EXPECT_CONTAINS(message, "points.json");
+        EXPECT_CONTAINS(message, "A-Y-S=0");
+        EXPECT_CONTAINS(message, edge.dump());
+    }
+}
+
+TEST(PinCapacitances, ValueMustBeFiniteAndPositive) {
+    const double nan = std::numeric_limits<double>::quiet_NaN();
+    const double inf = std::numeric_limits<double>::infinity();
+    for (const kw::Json &value : {kw::Json(0.0), kw::Json(-1e-6), kw::Json(-1.4), kw::Json(nan), kw::Json(inf),
+                                  kw::Json("1.4"), kw::Json(nullptr)}) {
+        kw::Json rows = pin_rows(2.0, 1.1, 1.4, 1.7);
+        rows[2]["capacitance_ff"] = value;
+        std::string message = error_of([&] { kw::pin_capacitances(rows, pin_cell(), "points.json"); });
+        EXPECT_CONTAINS(message, "points.json");
+        EXPECT_CONTAINS(message, "A-Y-S=1 input rise");
+        EXPECT_CONTAINS(message, "not a finite positive number");
+    }
+    kw::Json nan_rows = pin_rows(2.0, 1.1, nan, 1.7);
+    EXPECT_CONTAINS(error_of([&] { kw::pin_capacitances(nan_rows, pin_cell(), "points.json"); }), "is nan fF");
+
+    // just above zero is taken
+    auto pins = kw::pin_capacitances(pin_rows(1e-6, 1.1, 1e-6, 1.7), pin_cell(), "points.json");
+    EXPECT_EQ(pins["A"].first, 1e-6);
+}
+
+TEST(PinCapacitances, UnknownPinThrows) {
+    kw::Json rows = pin_rows(2.0, 1.1, 1.4, 1.7);
+    rows.push_back(charge_row(pin_arc("B", "S", true), "rise", 1.2));
+    std::string message = error_of([&] { kw::pin_capacitances(rows, pin_cell(), "points.json"); });
+    EXPECT_CONTAINS(message, "points.json");
+    EXPECT_CONTAINS(message, "pin B");
+    EXPECT_CONTAINS(message, "kwcase_pins");
+
+    // the output is no input either
+    rows = pin_rows(2.0, 1.1, 1.4, 1.7);
+    rows[0]["arc"]["related"] = "Y";
+    EXPECT_CONTAINS(error_of([&] { kw::pin_capacitances(rows, pin_cell(), "points.json"); }), "pin Y");
+}
+
+// ======================================================================
 // Agreement
 // ======================================================================
 
@@ -376,6 +559,42 @@ TEST(Agrees, NonFiniteAndZeroHand) {
     EXPECT_FALSE(kw::agrees(inf, 10, 0.10));
     EXPECT_FALSE(kw::agrees(0, 0, 0.10));
     EXPECT_FALSE(kw::agrees(1e-12, 0, 0.10));
+}
+
+// ======================================================================
+// Listed step-bench misses
+// ======================================================================
+
+std::string effort_case(const std::string &name) { return std::string(KW_SOURCE_DIR) + "/tests/cases/effort/" + name; }
+
+TEST(ListedLines, ReadsRows) {
+    auto rows = kw::read_listed_lines(effort_case("good.toml"));
+    ASSERT_EQ(rows.size(), 1u);
+    EXPECT_EQ(rows[0].cell, "xnor2_1");
+    EXPECT_EQ(rows[0].arc, "B-Y-A=0");
+    EXPECT_EQ(rows[0].output_edge, "fall");
+    EXPECT_TRUE(kw::read_listed_lines(effort_case("empty.toml")).empty());
+}
+
+TEST(ListedLines, BadFilesNameThemselves) {
+    const std::vector<std::pair<std::string, std::string>> cases = {
+        {"absent.toml", "no such file"},           {"garbled.toml", "garbled.toml"},
+        {"bad_edge.toml", "rise or fall"},         {"repeated.toml", "listed twice"},
+        {"unknown_key.toml", "unknown key worst"}, {"no_note.toml", "lacks one of"}};
+    for (const auto &[name, fragment] : cases) {
+        SCOPED_TRACE(name);
+        std::string message = error_of([&] { kw::read_listed_lines(effort_case(name)); });
+        EXPECT_CONTAINS(message, name);
+        EXPECT_CONTAINS(message, fragment);
+    }
+}
+
+// a listed line that comes to agree must leave the list
+TEST(ListedLines, ListedMustStillMiss) {
+    EXPECT_TRUE(kw::line_passes(true, false));
+    EXPECT_FALSE(kw::line_passes(false, false));
+    EXPECT_TRUE(kw::line_passes(false, true));
+    EXPECT_FALSE(kw::line_passes(true, true));
 }
 
 }  // namespace

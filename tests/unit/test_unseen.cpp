@@ -14,6 +14,7 @@
 #include <cmath>
 #include <filesystem>
 #include <limits>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -337,6 +338,252 @@ TEST_F(UnseenRows, StateWithoutRunsThrows) {
         kw::unseen_rows("kwcase_pass", made_up_spec(), measured(true), fitted, *written_, header_, "points.json");
     });
     EXPECT_CONTAINS(message, "no unseen point of A-Y-S=1,T=0");
+}
+
+// ======================================================================
+// Unseen rows of a conditional cell
+// ======================================================================
+
+// A passes to Y under either level of S, with its own written group for each state.
+kw::CellSpec conditional_spec() {
+    kw::CellSpec spec = made_up_spec();
+    spec.name = "kwcase_cond";
+    spec.conditional = true;
+    return spec;
+}
+
+kw::Arc conditional_state(bool s) {
+    kw::Arc arc = state(s);
+    arc.cell = "kwcase_cond";
+    return arc;
+}
+
+// S=1 takes the planar tables above and S=0 six tenths of them, at least 4 bounds apart at every point
+double state_scale(bool s) { return s ? 1.0 : 0.6; }
+
+class ConditionalUnseenRows : public ::testing::Test {
+protected:
+    void SetUp() override {
+        folder_ = fs::temp_directory_path() / ("kw_unseen_cond_" + std::to_string(getpid()));
+        fs::remove_all(folder_);
+        fs::create_directories(folder_);
+    }
+
+    void TearDown() override {
+        std::error_code ignored;
+        fs::remove_all(folder_, ignored);
+    }
+
+    // written Liberty with one timing group for each state given, in that order
+    std::shared_ptr<kw::LibGroup> written(const std::vector<bool> &states) const {
+        kw::CellView view;
+        view.name = conditional_spec().full_name();
+        view.area = 5.0;
+        view.inputs = {{"A", 0.002, 0.0019}, {"S", 0.0015, 0.0016}};
+        kw::OutputPin output;
+        output.name = "Y";
+        output.function = "(A&S)|(A&!S)";
+        output.max_capacitance = 0.2;
+        for (bool s : states) {
+            double scale = state_scale(s);
+            kw::TimingGroup group;
+            group.related = "A";
+            group.sense = "positive_unate";
+            group.when = s ? "S" : "!S";
+            group.sdf_cond = s ? "S == 1'b1" : "S == 1'b0";
+            group.cell_rise = [scale](double slew, double load) { return scale * table_delay(slew, load); };
+            group.cell_fall = [scale](double slew, double load) { return scale * table_delay(slew, load) + 0.003; };
+            group.rise_transition = [scale](double slew, double load) { return scale * table_slew(slew, load); };
+            group.fall_transition = [scale](double slew, double load) {
+                return scale * table_slew(slew, load) + 0.004;
+            };
+            output.timing.push_back(group);
+        }
+        view.outputs = {output};
+
+        kw::Grid grid;
+        grid.slew = {0.01, 0.05, 0.2, 1.5};
+        grid.load = {0.0005, 0.005, 0.05, 0.2};
+        kw::WriteReport report;
+        std::string path = (folder_ / "written.lib").string();
+        kw::write_file(path, kw::library_head("kwcase", header_, {"typical", 1, 1.8, 25}) +
+                                 kw::cell_liberty(view, grid, header_, report) + "}\n");
+        return kw::read_liberty(path);
+    }
+
+    // Each state's runs equal its own table. With swapped set, the runs of S=1 are filed
+    // under S=0 and the reverse.
+    kw::Json measured(bool s0_first, bool swapped) const {
+        kw::Json rows = kw::Json::array();
+        int id = 0;
+        for (size_t i = 0; i < points_.size(); ++i) {
+            auto [slew, load] = points_[i];
+            for (bool s : {!s0_first, s0_first}) {
+                bool ran = swapped ? !s : s;
+                double scale = state_scale(ran);
+                kw::BenchPoint point;
+                point.id = id++;
+                point.arc = conditional_state(s);
+                point.input_rise = true;
+                point.slew_ps = slew;
+                point.load_ff = load;
+                point.kind = i < 4 ? kw::PointKind::Midpoint : kw::PointKind::Drawn;
+                kw::Json json = kw::point_json(point);
+                json["output_edge"] = "rise";
+                json["delay_ps"] = 1000 * scale * table_delay(slew / 1000, load / 1000);
+                json["out_slew_ps"] = 1000 * scale * table_slew(slew / 1000, load / 1000);
+                rows.push_back(json);
+            }
+        }
+        return {{"cell", "kwcase_cond"}, {"condition", "typical"}, {"points", rows}, {"charges", kw::Json::array()}};
+    }
+
+    kw::FittedCell fitted() const {
+        kw::FittedCell out;
+        out.cell = "kwcase_cond";
+        for (bool s : {false, true}) {
+            kw::FittedEdge edge;
+            edge.arc = conditional_state(s);
+            edge.input_rise = true;
+            edge.output_rise = true;
+            edge.model = s ? model_with(7.0, 6.0) : model_with(4.0, 3.0);
+            out.edges.push_back(edge);
+        }
+        out.pins["A"] = {2.0, 1.9};
+        out.pins["S"] = {1.5, 1.6};
+        return out;
+    }
+
+    // table rows by arc text
+    std::map<std::string, kw::UnseenRow> tables(const std::vector<kw::UnseenRow> &rows) const {
+        std::map<std::string, kw::UnseenRow> out;
+        for (const auto &row : rows)
+            if (row.what == "table") out[row.arc] = row;
+        return out;
+    }
+
+    kw::LibHeader header_ = kw_test::tt_like_header();
+    std::vector<std::pair<double, double>> points_ = {{23, 1.2}, {71, 6.5}, {260, 31}, {1120, 140},
+                                                      {44, 170}, {900, 2.7}};
+    fs::path folder_;
+};
+
+TEST_F(ConditionalUnseenRows, EachTableMeetsItsOwnStateInEitherOrder) {
+    for (bool groups_s_first : {true, false})
+        for (bool s0_first : {true, false}) {
+            SCOPED_TRACE(std::string(groups_s_first ? "group S first" : "group !S first") +
+                         (s0_first ? ", runs of S=0 first" : ", runs of S=1 first"));
+            auto library = written(groups_s_first ? std::vector<bool>{true, false} : std::vector<bool>{false, true});
+            auto rows = kw::unseen_rows("kwcase_cond", conditional_spec(), measured(s0_first, false), fitted(),
+                                        *library, header_, "points.json");
+            ASSERT_EQ(rows.size(), 4u);
+            auto table = tables(rows);
+            ASSERT_EQ(table.size(), 2u);
+            for (const char *arc : {"A-Y when S", "A-Y when !S"}) {
+                SCOPED_TRACE(arc);
+                ASSERT_EQ(table.count(arc), 1u);
+                const kw::UnseenRow &row = table[arc];
+                EXPECT_EQ(row.cell, "kwcase_cond");
+                EXPECT_TRUE(row.output_rise);
+                EXPECT_EQ(row.delay.count, 6);
+                EXPECT_EQ(row.slew.count, 6);
+                EXPECT_LT(row.delay.value, 1e-3);
+                EXPECT_LT(row.slew.value, 1e-3);
+            }
+        }
+}
+
+TEST_F(ConditionalUnseenRows, SwappedRunsMissBothTables) {
+    auto library = written({true, false});
+    for (bool s0_first : {true, false}) {
+        SCOPED_TRACE(s0_first ? "runs of S=0 first" : "runs of S=1 first");
+        auto rows = kw::unseen_rows("kwcase_cond", conditional_spec(), measured(s0_first, true), fitted(), *library,
+                                    header_, "points.json");
+        auto table = tables(rows);
+        ASSERT_EQ(table.size(), 2u);
+        for (const char *arc : {"A-Y when S", "A-Y when !S"}) {
+            SCOPED_TRACE(arc);
+            ASSERT_EQ(table.count(arc), 1u);
+            EXPECT_GT(table[arc].delay.value, 1);
+            EXPECT_GT(table[arc].slew.value, 1);
+        }
+    }
+}
+
+TEST_F(ConditionalUnseenRows, MissingStateGroupThrows) {
+    for (bool kept : {true, false}) {
+        std::string missing = kept ? "!S" : "S";
+        SCOPED_TRACE("missing " + missing);
+        auto library = written({kept});
+        std::string message = error_of([&] {
+            kw::unseen_rows("kwcase_cond", conditional_spec(), measured(true, false), fitted(), *library, header_,
+                            "points.json");
+        });
+        EXPECT_CONTAINS(message, "kwcase_cond");
+        EXPECT_CONTAINS(message, "when \"" + missing + "\"");
+    }
+}
+
+TEST_F(ConditionalUnseenRows, LeftOutStateHasModelRowAndNoTableRow) {
+    for (bool left_s : {true, false}) {
+        SCOPED_TRACE(left_s ? "S=1 left out" : "S=0 left out");
+        auto library = written({!left_s});
+        std::vector<kw::LeftOut> left_out = {
+            {"kwcase_cond", conditional_state(left_s).id(), "rise", "slew", 2.0}};
+        auto rows = kw::unseen_rows("kwcase_cond", conditional_spec(), measured(true, false), fitted(), *library,
+                                    header_, "points.json", left_out);
+        ASSERT_EQ(rows.size(), 3u);
+        int models = 0, left = 0;
+        for (const auto &row : rows) {
+            if (row.what == "model") ++models;
+            if (row.left_out) {
+                ++left;
+                EXPECT_EQ(row.arc, conditional_state(left_s).id());
+                EXPECT_EQ(row.delay.count, 6);
+            }
+        }
+        EXPECT_EQ(models, 2);
+        EXPECT_EQ(left, 1);
+        auto table = tables(rows);
+        ASSERT_EQ(table.size(), 1u);
+        EXPECT_EQ(table.count(left_s ? "A-Y when !S" : "A-Y when S"), 1u);
+    }
+}
+
+// ======================================================================
+// Pass rule
+// ======================================================================
+
+kw::UnseenRow row_with(double delay, double slew, bool left_out) {
+    kw::UnseenRow row;
+    row.left_out = left_out;
+    row.delay.take(delay, "p1");
+    row.slew.take(slew, "p1");
+    return row;
+}
+
+TEST(RowPasses, WrittenRowWithinTheBound) {
+    EXPECT_TRUE(kw::row_passes(row_with(1.0, 0.3, false)));
+    EXPECT_TRUE(kw::row_passes(row_with(0.3, 1.0, false)));
+    EXPECT_FALSE(kw::row_passes(row_with(1.001, 0.3, false)));
+    EXPECT_FALSE(kw::row_passes(row_with(0.3, 1.001, false)));
+}
+
+// a left-out edge whose model comes within the bound must go back into the library
+TEST(RowPasses, LeftOutRowMustStillMiss) {
+    EXPECT_TRUE(kw::row_passes(row_with(0.3, 1.001, true)));
+    EXPECT_TRUE(kw::row_passes(row_with(1.001, 0.3, true)));
+    EXPECT_FALSE(kw::row_passes(row_with(0.3, 1.0, true)));
+    EXPECT_FALSE(kw::row_passes(row_with(1.0, 0.3, true)));
+}
+
+// signoff's arcs check found the miss at its own points, which these need not repeat
+TEST(RowPasses, LeftOutBySignoffIsReportedOnly) {
+    for (double slew : {0.3, 1.001}) {
+        kw::UnseenRow row = row_with(0.3, slew, true);
+        row.found_by_signoff = true;
+        EXPECT_TRUE(kw::row_passes(row));
+    }
 }
 
 }  // namespace

@@ -91,11 +91,12 @@ double bent_rise_transition(double s, double c) {
     return plain_rise_transition(s, c) + 6.0 * hinge(c, load_bend, 0.001);
 }
 
-kw::TimingGroup plain_group(const std::string &related, const std::string &when) {
+kw::TimingGroup plain_group(const std::string &related, const std::string &when, const std::string &sdf_cond) {
     kw::TimingGroup group;
     group.related = related;
     group.sense = "negative_unate";
     group.when = when;
+    group.sdf_cond = sdf_cond;
     group.cell_rise = plain_cell_rise;
     group.cell_fall = plain_cell_fall;
     group.rise_transition = plain_rise_transition;
@@ -114,7 +115,7 @@ kw::CellView made_up_cell() {
     output.name = "Y";
     output.function = "!(A&B)";
     output.max_capacitance = 0.2;
-    output.timing = {plain_group("A", ""), plain_group("B", "A")};
+    output.timing = {plain_group("A", "", ""), plain_group("B", "A", "A == 1'b1")};
     cell.outputs = {output};
     return cell;
 }
@@ -216,7 +217,7 @@ TEST(CellLiberty, PinsAndTimingGroupsReadBack) {
     ASSERT_NE(timing[1]->attr("when"), nullptr);
     ASSERT_NE(timing[1]->attr("sdf_cond"), nullptr);
     EXPECT_EQ(*timing[1]->attr("when"), "A");
-    EXPECT_EQ(*timing[1]->attr("sdf_cond"), "A");
+    EXPECT_EQ(*timing[1]->attr("sdf_cond"), "A == 1'b1");
 
     EXPECT_EQ(report.tables, 8);
     EXPECT_EQ(report.inserted_slew, 0);
@@ -354,6 +355,25 @@ TEST(CellLiberty, NonFiniteOrMissingSurfaceNamesCellAndTable) {
     message = error_of([&] { kw::cell_liberty(missing, made_up_grid(), header, report); });
     EXPECT_CONTAINS(message, cell_name);
     EXPECT_CONTAINS(message, "rise_transition");
+}
+
+TEST(CellLiberty, WhenWithoutSdfCondOrTheReverseThrows) {
+    kw::LibHeader header = made_up_header();
+    kw::WriteReport report;
+
+    kw::CellView no_sdf_cond = made_up_cell();
+    no_sdf_cond.outputs[0].timing[1].sdf_cond.clear();
+    std::string message = error_of([&] { kw::cell_liberty(no_sdf_cond, made_up_grid(), header, report); });
+    EXPECT_CONTAINS(message, cell_name);
+    EXPECT_CONTAINS(message, "B to Y when A");
+    EXPECT_CONTAINS(message, "without sdf_cond");
+
+    kw::CellView no_when = made_up_cell();
+    no_when.outputs[0].timing[0].sdf_cond = "B == 1'b1";
+    message = error_of([&] { kw::cell_liberty(no_when, made_up_grid(), header, report); });
+    EXPECT_CONTAINS(message, cell_name);
+    EXPECT_CONTAINS(message, "A to Y");
+    EXPECT_CONTAINS(message, "sdf_cond \"B == 1'b1\" without when");
 }
 
 // ======================================================================

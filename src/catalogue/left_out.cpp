@@ -1,0 +1,81 @@
+// ----------------------------------------------------------------------
+// left_out.cpp    State-edges left out of the written library
+// ----------------------------------------------------------------------
+#include "catalogue/left_out.hpp"
+
+#include <cmath>
+#include <filesystem>
+#include <set>
+
+#include <toml++/toml.hpp>
+
+#include "common/error.hpp"
+
+namespace kw {
+
+std::vector<LeftOut> read_left_out(const std::string &path, const std::vector<CellSpec> &catalogue) {
+    if (!std::filesystem::exists(path)) throw Error(path + ": no such file");
+    toml::table file;
+    try {
+        file = toml::parse_file(path);
+    } catch (const toml::parse_error &error) {
+        throw Error(path + ": " + std::string(error.description()));
+    }
+    for (const auto &[key, node] : file)
+        if (key.str() != "edge") throw Error(path + ": unknown key " + std::string(key.str()));
+
+    std::vector<LeftOut> rows;
+    auto *list = file["edge"].as_array();
+    if (!list) return rows;
+
+    std::set<std::string> seen;
+    for (auto &node : *list) {
+        auto *table = node.as_table();
+        if (!table) throw Error(path + ": [[edge]] is not a table");
+        for (const auto &[key, value] : *table) {
+            std::string name(key.str());
+            if (name != "cell" && name != "arc" && name != "output" && name != "figure" && name != "worst" &&
+                name != "found")
+                throw Error(path + ": unknown key " + name + " in an [[edge]] row");
+        }
+        auto cell = (*table)["cell"].value<std::string>();
+        auto arc = (*table)["arc"].value<std::string>();
+        auto output = (*table)["output"].value<std::string>();
+        auto figure = (*table)["figure"].value<std::string>();
+        auto worst = (*table)["worst"].value<double>();
+        auto found = (*table)["found"].value<std::string>();
+        if (!cell || !arc || !output || !figure || !worst || !found)
+            throw Error(path + ": an [[edge]] row lacks one of cell, arc, output, figure, worst, found");
+
+        LeftOut row{*cell, *arc, *output, *figure, *worst, *found};
+        const std::string where = path + ": " + row.name();
+        const CellSpec *spec = nullptr;
+        for (const auto &candidate : catalogue)
+            if (candidate.name == row.cell) spec = &candidate;
+        if (!spec) throw Error(where + ": the catalogue has no cell " + row.cell);
+
+        // a table without when holds the slowest state, so one state cannot be dropped from it
+        if (!spec->conditional)
+            throw Error(where + ": " + row.cell + " has no when, so only the whole cell can be left out");
+        bool known = false;
+        for (const auto &candidate : enumerate_arcs(*spec)) known = known || candidate.id() == row.arc;
+        if (!known) throw Error(where + ": " + row.cell + " has no arc " + row.arc);
+        if (row.output_edge != "rise" && row.output_edge != "fall")
+            throw Error(where + ": output edge must be rise or fall");
+        if (row.figure != "delay" && row.figure != "slew") throw Error(where + ": figure must be delay or slew");
+        if (row.found != "unseen" && row.found != "signoff") throw Error(where + ": found must be unseen or signoff");
+        if (!std::isfinite(row.worst) || !(row.worst > 1))
+            throw Error(where + ": worst " + std::to_string(row.worst) + " is within the bound, so the edge is written");
+        if (!seen.insert(row.name()).second) throw Error(where + " is listed twice");
+        rows.push_back(row);
+    }
+    return rows;
+}
+
+bool is_left_out(const std::vector<LeftOut> &rows, const std::string &cell, const std::string &arc, bool output_rise) {
+    for (const auto &row : rows)
+        if (row.cell == cell && row.arc == arc && (row.output_edge == "rise") == output_rise) return true;
+    return false;
+}
+
+}  // namespace kw

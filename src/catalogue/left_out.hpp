@@ -1,0 +1,32 @@
+// ----------------------------------------------------------------------
+// left_out.hpp    State-edges left out of the written library
+// ----------------------------------------------------------------------
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "catalogue/catalogue.hpp"
+
+namespace kw {
+
+// one state-edge of a conditional cell whose model misses at unseen points
+struct LeftOut {
+    std::string cell;
+    std::string arc;            // Arc::id()
+    std::string output_edge;    // rise or fall
+    std::string figure;         // delay or slew
+    double worst = 0;           // measured worst error, in bounds
+    std::string found;          // unseen (make unseen) or signoff (its arcs check)
+
+    std::string name() const { return cell + " " + arc + " output " + output_edge; }
+};
+
+// Throws naming the file when it is missing or garbled, or on a row whose cell is not a
+// conditional cell of the catalogue, whose arc is not one of the cell's, whose edge, figure or
+// finder is unknown, whose worst is not above 1, or that repeats another.
+std::vector<LeftOut> read_left_out(const std::string &path, const std::vector<CellSpec> &catalogue);
+
+bool is_left_out(const std::vector<LeftOut> &rows, const std::string &cell, const std::string &arc, bool output_rise);
+
+}  // namespace kw

@@ -1,0 +1,4 @@
+[[line]]
+cell = "xnor2_1"
+arc = "B-Y-A=0"
+output = "fall"

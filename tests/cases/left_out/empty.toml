@@ -1,0 +1,1 @@
+# no edge is left out

@@ -1,0 +1,2 @@
+[[edge]
+cell = "fa_1"

@@ -1,0 +1,15 @@
+[[edge]]
+cell   = "fa_1"
+arc    = "B-COUT-A=0,CIN=1"
+output = "fall"
+figure = "slew"
+worst  = 3.11
+found  = "unseen"
+
+[[edge]]
+cell   = "xnor2_1"
+arc    = "B-Y-A=1"
+output = "fall"
+figure = "slew"
+worst  = 1.11
+found  = "signoff"

@@ -1,0 +1,207 @@
+// ----------------------------------------------------------------------
+// test_left_out.cpp    State-edges left out of the written library
+// ----------------------------------------------------------------------
+#include "catalogue/left_out.hpp"
+
+#include "common/error.hpp"
+#include "common/project.hpp"
+#include "kit/kitlib.hpp"
+#include "liberty/view.hpp"
+#include "liberty/writer.hpp"
+
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include <unistd.h>
+#include "support.hpp"
+
+namespace {
+
+namespace fs = std::filesystem;
+
+using kw_test::error_of;
+using kw_test::expect_mentions;
+
+const std::vector<kw::CellSpec> &catalogue() {
+    static const std::vector<kw::CellSpec> cells =
+        kw::read_catalogue(std::string(KW_SOURCE_DIR) + "/cells/catalogue.toml");
+    return cells;
+}
+
+std::string case_path(const std::string &name) {
+    return std::string(KW_SOURCE_DIR) + "/tests/cases/left_out/" + name;
+}
+
+std::string read_error(const std::string &name) {
+    return error_of([&] { kw::read_left_out(case_path(name), catalogue()); });
+}
+
+// ======================================================================
+// Reader
+// ======================================================================
+
+TEST(ReadLeftOut, RowsInFileOrder) {
+    auto rows = kw::read_left_out(case_path("good.toml"), catalogue());
+    ASSERT_EQ(rows.size(), 2u);
+    EXPECT_EQ(rows[0].name(), "fa_1 B-COUT-A=0,CIN=1 output fall");
+    EXPECT_EQ(rows[0].figure, "slew");
+    EXPECT_DOUBLE_EQ(rows[0].worst, 3.11);
+    EXPECT_EQ(rows[0].found, "unseen");
+    EXPECT_EQ(rows[1].name(), "xnor2_1 B-Y-A=1 output fall");
+    EXPECT_EQ(rows[1].found, "signoff");
+
+    EXPECT_TRUE(kw::is_left_out(rows, "fa_1", "B-COUT-A=0,CIN=1", false));
+    EXPECT_FALSE(kw::is_left_out(rows, "fa_1", "B-COUT-A=0,CIN=1", true));
+    EXPECT_FALSE(kw::is_left_out(rows, "fa_1", "B-COUT-A=1,CIN=0", false));
+    EXPECT_FALSE(kw::is_left_out(rows, "xnor2_1", "B-COUT-A=0,CIN=1", false));
+}
+
+TEST(ReadLeftOut, FileWithoutRowsLeavesNothingOut) {
+    EXPECT_TRUE(kw::read_left_out(case_path("empty.toml"), catalogue()).empty());
+}
+
+TEST(ReadLeftOut, WorstMustBePastTheBound) {
+    expect_mentions(read_error("worst_at_bound.toml"), {"worst_at_bound.toml", "within the bound"});
+    EXPECT_EQ(kw::read_left_out(case_path("worst_past_bound.toml"), catalogue()).size(), 1u);
+}
+
+TEST(ReadLeftOut, BadRowsNameTheFileAndRow) {
+    const std::vector<std::pair<std::string, std::string>> cases = {
+        {"no_when.toml", "only the whole cell can be left out"},
+        {"unknown_arc.toml", "fa_1 has no arc B-COUT-A=1,CIN=1"},
+        {"unknown_cell.toml", "the catalogue has no cell nokit_1"},
+        {"bad_edge.toml", "output edge must be rise or fall"},
+        {"bad_figure.toml", "figure must be delay or slew"},
+        {"bad_finder.toml", "found must be unseen or signoff"},
+        {"repeated.toml", "listed twice"},
+        {"unknown_key.toml", "unknown key error"},
+        {"missing_figure.toml", "lacks one of"},
+        {"stray_table.toml", "unknown key note"}};
+    for (const auto &[name, fragment] : cases) {
+        SCOPED_TRACE(name);
+        expect_mentions(read_error(name), {name, fragment});
+    }
+}
+
+TEST(ReadLeftOut, MissingOrGarbledFileThrows) {
+    expect_mentions(read_error("absent.toml"), {"absent.toml", "no such file"});
+    expect_mentions(read_error("garbled.toml"), {"garbled.toml"});
+}
+
+// ======================================================================
+// Written library
+// ======================================================================
+
+kw::EdgeModel model_with(double r_kohm, double d0_ps) {
+    kw::EdgeModel model;
+    model.form = kw::Form::OneStage;
+    model.ramp_per_slew = 1.0 / 0.6;
+    model.delay_params = {r_kohm, 2.0, 0.45, 1.1, d0_ps, 0.08, 0.0, 1.0};
+    model.slew_params = {r_kohm * 1.2, 3.0, 0.5, 0.9, 0.02, 400.0};
+    return model;
+}
+
+kw::FittedCell fit_of(const kw::CellSpec &spec) {
+    kw::FittedCell fitted;
+    fitted.cell = spec.name;
+    for (const auto &arc : kw::enumerate_arcs(spec))
+        for (bool output_rise : {true, false}) {
+            kw::FittedEdge edge;
+            edge.arc = arc;
+            edge.output_rise = output_rise;
+            edge.input_rise = arc.positive == output_rise;
+            edge.model = model_with(output_rise ? 6.0 : 4.0, 3.0);
+            fitted.edges.push_back(edge);
+        }
+    for (const auto &input : spec.inputs) fitted.pins[input] = {1.5, 1.7};
+    return fitted;
+}
+
+kw::Grid small_grid() {
+    kw::Grid grid;
+    grid.slew = {0.01, 0.1, 0.6};
+    grid.load = {0.001, 0.01, 0.08};
+    return grid;
+}
+
+const kw::TimingGroup *group_of(const kw::CellView &view, const std::string &output, const std::string &related,
+                                const std::string &when) {
+    for (const auto &pin : view.outputs)
+        if (pin.name == output)
+            for (const auto &group : pin.timing)
+                if (group.related == related && group.when == when) return &group;
+    return nullptr;
+}
+
+TEST(LeftOutView, LeftOutEdgeHasNoTablesAndTheOtherEdgeKeepsItsOwn) {
+    const kw::CellSpec &spec = kw::find_cell(catalogue(), "fa_1");
+    std::vector<kw::LeftOut> left_out = {{"fa_1", "B-COUT-A=0,CIN=1", "fall", "slew", 3.11}};
+    kw::CellView view =
+        kw::cell_view(spec, fit_of(spec), small_grid(), kw_test::tt_like_header(), 20.0, left_out);
+
+    const kw::TimingGroup *group = group_of(view, "COUT", "B", "!A&CIN");
+    ASSERT_NE(group, nullptr);
+    EXPECT_TRUE(group->cell_rise);
+    EXPECT_TRUE(group->rise_transition);
+    EXPECT_FALSE(group->cell_fall);
+    EXPECT_FALSE(group->fall_transition);
+
+    // the other state of the same pin is whole
+    const kw::TimingGroup *other = group_of(view, "COUT", "B", "A&!CIN");
+    ASSERT_NE(other, nullptr);
+    EXPECT_TRUE(other->cell_fall);
+    EXPECT_TRUE(other->fall_transition);
+
+    // written with two tables in that group, and read back without its fall tables
+    fs::path folder = fs::temp_directory_path() / ("kw_left_out_" + std::to_string(getpid()));
+    fs::create_directories(folder);
+    kw::WriteReport report;
+    kw::LibHeader header = kw_test::tt_like_header();
+    std::string path = (folder / "written.lib").string();
+    kw::write_file(path, kw::library_head("kwcase", header, {"typical", 1, 1.8, 25}) +
+                             kw::cell_liberty(view, small_grid(), header, report) + "}\n");
+    EXPECT_EQ(report.tables, 18 * 4 - 2);
+    auto library = kw::read_liberty(path);
+    EXPECT_NO_THROW(kw::kit_table(*library, spec.full_name(), "COUT", "B", "!A&CIN", "cell_rise"));
+    EXPECT_THROW(kw::kit_table(*library, spec.full_name(), "COUT", "B", "!A&CIN", "cell_fall"), kw::Error);
+    EXPECT_THROW(kw::kit_table(*library, spec.full_name(), "COUT", "B", "!A&CIN", "fall_transition"), kw::Error);
+    std::error_code ignored;
+    fs::remove_all(folder, ignored);
+}
+
+TEST(LeftOutView, StateWithBothEdgesLeftOutHasNoGroup) {
+    const kw::CellSpec &spec = kw::find_cell(catalogue(), "xnor2_1");
+    std::vector<kw::LeftOut> left_out = {{"xnor2_1", "B-Y-A=1", "fall", "slew", 1.11},
+                                         {"xnor2_1", "B-Y-A=1", "rise", "slew", 1.2}};
+    kw::CellView view =
+        kw::cell_view(spec, fit_of(spec), small_grid(), kw_test::tt_like_header(), 10.0, left_out);
+    EXPECT_EQ(group_of(view, "Y", "B", "A"), nullptr);
+    EXPECT_NE(group_of(view, "Y", "B", "!A"), nullptr);
+    ASSERT_EQ(view.outputs.size(), 1u);
+    EXPECT_EQ(view.outputs[0].timing.size(), 3u);
+}
+
+// a table without when holds the slowest state, which a dropped state would make fast
+TEST(LeftOutView, StateOfACellWithoutWhenThrows) {
+    const kw::CellSpec &spec = kw::find_cell(catalogue(), "nand3_2");
+    std::vector<kw::LeftOut> left_out = {{"nand3_2", "A-Y-B=1,C=1", "fall", "slew", 1.5}};
+    std::string message = error_of([&] {
+        kw::cell_view(spec, fit_of(spec), small_grid(), kw_test::tt_like_header(), 10.0, left_out);
+    });
+    expect_mentions(message, {"sky130_fd_sc_hd__nand3_2", "A-Y-B=1,C=1", "cannot be left out"});
+}
+
+TEST(LeftOutView, DelayTableWithoutItsTransitionThrows) {
+    const kw::CellSpec &spec = kw::find_cell(catalogue(), "xnor2_1");
+    kw::CellView view = kw::cell_view(spec, fit_of(spec), small_grid(), kw_test::tt_like_header(), 10.0);
+    view.outputs[0].timing[0].fall_transition = nullptr;
+    kw::WriteReport report;
+    std::string message =
+        error_of([&] { kw::cell_liberty(view, small_grid(), kw_test::tt_like_header(), report); });
+    expect_mentions(message, {"sky130_fd_sc_hd__xnor2_1", "delay or its transition table alone"});
+}
+
+}  // namespace
