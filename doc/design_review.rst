@@ -20,7 +20,7 @@ The design review of the first plan lists twelve findings, R1 to R12, on ordinar
      - Loading the model library costs as much as a hundred simulated points, so decks of a few points spend half their time loading.
      - serious
      - One delay deck and one charge deck per cell and condition; a delay deck is split only where each part keeps ten library loads of work.
-     - ``kornerwatch run`` prints decks, library loads and points (11 decks, 11 loads, 2,508 points for the four cells of the tt library; a221oi_1's delay points are split into two decks); .ci/run prints its own wall time.
+     - ``kornerwatch run`` prints decks, library loads and points (23 decks, 23 loads, 5,220 points for the seven cells of the tt library; a221oi_1's delay points are split into two decks and fa_1's into six); .ci/run prints its own wall time.
    * - R2
      - The Boolean-difference rule gives 54 states and 108 state-edges, more than planned.
      - moderate
@@ -50,7 +50,7 @@ The design review of the first plan lists twelve findings, R1 to R12, on ordinar
      - Choosing the form by training residual always picks the larger form, and p of inv_1 lies in a flat valley.
      - serious
      - Forms fixed per arc; g and p derived from the fast-input asymptote.
-     - Unit test ``TwoStage.BothFormsGiveTheSameEffort`` in tests/unit/test_two_stage.cpp fits both forms to one arc and finds S and D0 within 2 %; the form is chosen once at tt into the committed cells/forms.toml (``make forms``), with the cut of a third tested in tests/unit/test_forms.cpp. The step-bench proof of ``make effort`` (reports/effort_tt.md) compares tau, p_inv and the fast-input lines of inv_1 and buf_8 with a second simulation.
+     - Unit test ``TwoStage.BothFormsGiveTheSameEffort`` in tests/unit/test_two_stage.cpp fits both forms to one arc and finds S and D0 within 2 %; the form is chosen once at tt into the committed cells/forms.toml (``make forms``), with the cut of a third tested in tests/unit/test_forms.cpp. The step-bench proof of ``make effort`` (reports/effort_tt.md) compares tau, p_inv and the fast-input lines of inv_1, buf_8 and every state-edge of the conditional xnor2_1 with a second simulation; one xnor2_1 intercept misses and is a listed miss in cells/effort_misses.toml and signoff/pending.
    * - R8
      - Tolerances taken from the variants they judge hold those rows inside by construction.
      - serious
@@ -101,4 +101,4 @@ Three cases were found later by reading the plan. Each held for the plan as writ
    * - S3
      - The written table of an arc without when holds its slowest state, so comparing it with each state's own runs fails a correct table, and drawn points differed between states.
      - Fixed. Drawn points of an arc without when are shared by its states; the table is judged against the largest run at each point and each state's model against its own runs.
-     - ``make unseen``; unit tests of ``unseen_rows`` in tests/unit/test_unseen.cpp. A throwaway ngspice probe of a221oi_1, C1 falling at 100 ps and 180 fF, gave 2.75 ns with all four pull-up devices on and 4.28 ns with one A and one B device on, 56 percent apart.
+     - ``make unseen``; unit tests of ``unseen_rows`` in tests/unit/test_unseen.cpp, on a cell without when and on a conditional cell (``ConditionalUnseenRows``). A throwaway ngspice probe of a221oi_1, C1 falling at 100 ps and 180 fF, gave 2.75 ns with all four pull-up devices on and 4.28 ns with one A and one B device on, 56 percent apart.

@@ -19,7 +19,7 @@ The flow runs one way, and every stage leaves files that the next stage reads. T
 
 The readers of the kit's files (the Liberty header, index grids and tables, and the LEF) are in src/kit, and the code that every stage shares (project files, two-index tables, report heads) in src/common. Both lie below every stage, and a stage includes only the stages before it.
 
-`make` runs the stages in order for the cells named in CELLS (default inv_1, nand3_2, buf_8 and a221oi_1) at CONDITION (default tt). `make forms` is run by hand at tt only, and its output is committed. Every stage stops with a message that names the file, cell or point at fault, and nothing is given a default value.
+`make` runs the stages in order for the cells named in CELLS (default all seven cells of the catalogue) at CONDITION (default tt). The fit and forms stages fit the state-edges of a cell on `-j N` threads (JOBS, one per core by default); each fit is independent of the others, so the result does not depend on the count. `make forms` is run by hand at tt only, and its output is committed. Every stage stops with a message that names the file, cell or point at fault, and nothing is given a default value.
 
 ## 2 Cells and arcs
 
@@ -30,16 +30,30 @@ The catalogue gives each cell's inputs in port order, the Liberty function of ea
 | inv_1 | 1 | 2 | no | yes |
 | nand3_2 | 3 | 6 | no | yes |
 | a221oi_1 | 21 | 42 | no | yes |
-| mux2i_1 | 6 | 12 | yes | no |
-| xnor2_1 | 4 | 8 | yes | no |
-| fa_1 | 18 | 36 | yes | no |
+| mux2i_1 | 6 | 12 | yes | yes |
+| xnor2_1 | 4 | 8 | yes | yes, one state-edge left out |
+| fa_1 | 18 | 36 | yes | yes, four state-edges left out |
 | buf_8 | 1 | 2 | no | yes |
 
-An arc without `when` is written with the largest delay and slew over its states at every table point. A conditional arc is written per state with `when` and `sdf_cond` set to the state's levels.
+An arc without `when` is written with the largest delay and slew over its states at every table point. A conditional arc is written per state, with its own sense (positive or negative unate) and its own tables. `when` is the conjunction of the side inputs' levels in port order, in Liberty syntax, and `sdf_cond` the same state in SDF syntax, for example `when : "B&!CIN"` and `sdf_cond : "B == 1'b1 && CIN == 1'b0"` on fa_1's A to SUM. OpenSTA matches an SDF COND against sdf_cond with blanks ignored. fa_1 has two outputs. At every point the output not measured carries the grid's smallest load, and both outputs carry their functions.
+
+Before a cell is written, every fitted state-edge is matched with the states that the functions give. A missing or repeated state-edge, a sense that differs from the function and an input edge that cannot give the recorded output edge each stop the liberty stage with the cell, arc and state named.
+
+A state-edge of a conditional cell whose model misses is left out of the library. cells/left_out.toml lists it with the figure, the measured error and the check that found it (unseen points or signoff's arcs check), and signoff/pending holds a row for it. Its two tables (cell_fall and fall_transition, for a falling output) are not written, while the state's other edge keeps its own. A state of a cell without `when` cannot be left out alone, because the table of such an arc holds the slowest state. The rows are listed below.
+
+| Cell | State-edge | Figure | Worst | Found by |
+|---|---|---|---|---|
+| xnor2_1 | B to Y, A high, output fall | slew | 1.11 | unseen points |
+| fa_1 | B to COUT, A low, CIN high, output fall | slew | 3.11 | unseen points |
+| fa_1 | CIN to COUT, A low, B high, output fall | slew | 1.06 | unseen points |
+| fa_1 | CIN to SUM, A and B low, output fall | slew | 2.06 | unseen points |
+| fa_1 | CIN to COUT, A high, B low, output fall | slew | 1.05 | signoff's arcs check (40.83 ps against 38.74 ps at 282.3 ps, 1.303 fF) |
+
+Every miss is the falling output's slew of a slow input. On fa_1's B to COUT (A low, CIN high) at 1.03 fF, a probe sweep of the input ramp gave an output slew flat near 38 ps up to a ramp of about 714 ps, then rising almost linearly to 63 ps at 2,500 ps. The training grid has no slew between 428.6 ps (a 714 ps ramp) and 1,500 ps, so the fitted slew places the knee too late, and the unseen midpoint at 801.8 ps misses.
 
 ## 3 Benches
 
-Each deck is filled from the templates in decks/ and loads libs.tech/combined/sky130.lib.spice once, at the condition's section. The cell's subcircuit is copied into the deck as text. One delay deck holds the points of one cell, and a second deck holds its charge points. A delay deck is split only where every part keeps at least ten library loads of estimated work (points times the catalogue's time a point, against a load of 7 s). Of the four cells characterised, a221oi_1 alone is split, into two decks.
+Each deck is filled from the templates in decks/ and loads libs.tech/combined/sky130.lib.spice once, at the condition's section. The cell's subcircuit is copied into the deck as text. One delay deck holds the points of one cell, and a second deck holds its charge points. A delay deck is split only where every part keeps at least ten library loads of estimated work (points times the catalogue's time a point, against a load of 7 s). Of the seven cells, a221oi_1 is split into two decks and fa_1 into six.
 
 Every input has a piecewise-linear source that is changed with `alter` at each point. The related pin gets a linear ramp that starts at 20 ps and whose 20 to 80 percent time, scaled by slew_derate_from_library, is the table slew. The other inputs are held at their state's levels. The output carries a capacitor set to the point's load, and an output not measured at a point carries the grid's smallest load. The figures of a point are as follows.
 
@@ -52,7 +66,7 @@ Every input has a piecewise-linear source that is changed with `alter` at each p
 
 The stop time of a point is 20 ps + ramp + 8 R (C + 5 fF) + 100 ps, with R the catalogue's drive prior, and the largest step is the stop time over 1,000. The charge bench takes C as 10 fF. A point whose output has not come within 2 percent of VDD of the rail it approaches (the rail opposite its start value) is run again with twice the stop time, at most twice, in the delay and the charge bench alike. A point that still fails, a failed measurement, an unreadable line and a charge of the wrong sign for its input edge each stop the run with the point named. The pin capacitance written is the largest over the pin's states, per input edge.
 
-A cell marked reference_benches in the catalogue (inv_1 and buf_8) gets two benches more, which the effort proof compares with the fitted models. They are listed below.
+A cell marked reference_benches in the catalogue (inv_1, buf_8 and xnor2_1) gets two benches more, which the effort proof compares with the fitted models. They are listed below.
 
 | Bench | Input | Loads | Gives |
 |---|---|---|---|
@@ -69,7 +83,7 @@ The delay of a state-edge is modelled with T the full ramp time (the table slew 
     t(q) = T + q - T (1 - vt) / (alpha + 1)                                        otherwise
     d    = t(x) - T/2 + d0 + kT T + L C / (C + CL)
 
-The terms kT T and L C / (C + CL) are additions to the one-stage form of the plan. Without kT T, the slope of the heavy-load delay against T is tied to vt and alpha, and the bottom input of nand3_2 (C, output falling) missed the bound by about half at slow, heavy points. The lag L C / (C + CL) follows a fast-input slope that falls with the load, as in a221oi_1's stacked pull-down (7.9 ps/fF at the lightest loads, 5.5 ps/fF at the heaviest). Without it, a221oi_1 A1 to Y (A2 high, output falling) missed the bound by 1.13 on its training points and by 1.02 on unseen points, and with it every state-edge of the four cells stays within 0.88 (reports/unseen_tt.md). The fit keeps CL below a quarter of the heaviest training load, so the lag has saturated where the fast-input line is read. A free CL let the lag act as a second slope, and the intercept of nand3_2's fast-input line ran to thousands of picoseconds.
+The terms kT T and L C / (C + CL) are additions to the one-stage form of the plan. Without kT T, the slope of the heavy-load delay against T is tied to vt and alpha, and the bottom input of nand3_2 (C, output falling) missed the bound by about half at slow, heavy points. The lag L C / (C + CL) follows a fast-input slope that falls with the load, as in a221oi_1's stacked pull-down (7.9 ps/fF at the lightest loads, 5.5 ps/fF at the heaviest). Without it, a221oi_1 A1 to Y (A2 high, output falling) missed the bound by 1.13 on its training points and by 1.02 on unseen points, and with it that state-edge stays within 0.88 (reports/unseen_tt.md). The fit keeps CL below a quarter of the heaviest training load, so the lag has saturated where the fast-input line is read. A free CL let the lag act as a second slope, and the intercept of nand3_2's fast-input line ran to thousands of picoseconds.
 
 The output slew has its own R, Cp, vt and alpha and adds a floor that grows as m T for slow inputs and fades below a knee.
 
@@ -84,7 +98,7 @@ In the two-stage form a first stage with a fixed internal load passes a ramp T2 
 
 Here t1 is the charge time of the first stage with its own vt1 and alpha1 under the input ramp T. The slew form departs from the plan's T20 + beta T: with that ramp and a plain floor, buf_8's falling output missed the bound by 1.7 on its training points, while a ramp growing as T^gamma, a floor that fades as the load charge passes x0, and a fixed part s0 bring it to 0.71. The two-stage fit starts from the one-stage starts at two first-stage ramps and three shares of the input (and two vt1 or two gamma), and from the one-stage answer with the first stage set to add next to nothing. It is therefore never worse than the one-stage fit on its training points.
 
-The form of every state-edge is fixed. A cell whose transistors are all gated by its own ports takes the one-stage form. For any other cell `make forms` fits both forms at tt and takes the two-stage form only where it cuts the worst training residual (the larger of delay and slew, in bounds) by at least a third. The choice, with both residuals, is written to cells/forms.toml, which is committed with its generator and read by `kornerwatch fit` at every condition. A row naming a cell or arc that is not in the catalogue, a missing file or row for a cell with an internal stage, and a row for a cell without one each stop the fit with the cell and arc named. Of the four cells, only buf_8 has an internal stage, and both of its state-edges take the two-stage form.
+The form of every state-edge is fixed. A cell whose transistors are all gated by its own ports takes the one-stage form. For any other cell `make forms` fits both forms at tt and takes the two-stage form only where it cuts the worst training residual (the larger of delay and slew, in bounds) by at least a third. The choice, with both residuals, is written to cells/forms.toml, which is committed with its generator and read by `kornerwatch fit` at every condition. A row naming a cell or arc that is not in the catalogue, a missing file or row for a cell with an internal stage, and a row for a cell without one each stop the fit with the cell and arc named. buf_8, mux2i_1, xnor2_1 and fa_1 have an internal stage. Both of buf_8's state-edges take the two-stage form, as do 3 of mux2i_1's 12, 5 of xnor2_1's 8 and 34 of fa_1's 36 (cells/forms.toml).
 
 The fast-input delay becomes a straight line at large loads, with slope S = R and intercept D0 = R Cp + d0 + L in the one-stage form. In the two-stage form the output stage still sees the ramp T20 at T = 0, so D0 = R Cp + T20 (1/2 - (1 - vt) / (alpha + 1)) + d0 + L + q1. tau is the mean over inv_1's two output edges of Cin S, where Cin is the capacitance of the input edge that drives the output edge, and p_inv is the mean of D0 / tau. For every other edge g = Cin S / tau and p = D0 / tau. A unit test fits both forms to one synthetic arc and finds the same S and D0, hence the same g and p, within 2 %.
 
@@ -101,10 +115,12 @@ The proofs below run in CI. signoff's liberty, arcs and reference checks judge t
 | Proof | Method | Bound | Fails CI when missed |
 |---|---|---|---|
 | unseen points | model of every state-edge against its own runs, and every written table against the largest run over its states, at the 16 geometric midpoints of the training grid and 6 points drawn with a fixed seed | worst error at most 5 % or 2 ps | yes |
-| step bench | tau and p_inv of the fitted model against inv_1's step-bench lines; S and D0 of every state-edge of inv_1 and buf_8 against its step-bench line | tau and S within 3 %, p_inv and D0 within 10 % | yes |
-| series-resistor bench | every charge of inv_1 and buf_8 against the same state and edge driven through 10 kOhm | 2 % | yes |
+| step bench | tau and p_inv of the fitted model against inv_1's step-bench lines; S and D0 of every state-edge of inv_1, buf_8 and xnor2_1 against its step-bench line | tau and S within 3 %, p_inv and D0 within 10 % | yes, except a line listed in cells/effort_misses.toml, which fails the proof once it agrees |
+| series-resistor bench | every charge of inv_1, buf_8 and xnor2_1 against the same state and edge driven through 10 kOhm | 2 % | yes |
 
-The drawn points of an arc without `when` are shared by all its states, so that the written table, which holds the slowest state, is judged against the largest simulated value at the same point. The model of each state is still judged against its own runs. A state whose run is missing at a shared point stops the proof.
+The drawn points of an arc without `when` are shared by all its states, so that the written table, which holds the slowest state, is judged against the largest simulated value at the same point. The table of each state of a conditional arc is judged against that state's own runs. The model of each state is always judged against its own runs. A state whose run is missing at a shared point stops the proof. A left-out state-edge has no table row, and its model row is reported. Where the unseen points found its miss, the row must still miss, and the proof fails once it comes within the bound, so that the edge returns to the library.
+
+The step bench of xnor2_1 compares the fast-input line of every state-edge with a second simulation, so g and p of a conditional state are checked as those of inv_1 are (reports/effort_tt.md). Slopes agree within 0.8 %, which separates the two edges of a state (5.4 and 15.2 ps/fF on A to Y with B low). Seven of the eight intercepts agree within 10 %. B to Y with A low, output falling, gives 19.47 ps against 16.30 ps (19 %); it is listed in cells/effort_misses.toml and signoff/pending and is not mended.
 
 The step-bench tolerances were set from what the comparison showed (reports/effort_tt.md, made by `make effort`): slopes within 0.3 % and intercepts within 6 %, with the largest gap on inv_1's falling output (D0 5.81 ps against 6.17 ps). The tolerances lie below the errors the proof must catch, 10 % in tau and 20 % in p_inv. Both charge benches agreed within 0.2 %, and inv_1's written capacitance (2.056 fF) lies inside signoff's charge over swing (2.054 to 2.057 fF).
 
@@ -129,22 +145,27 @@ The watcher of Release 2 is not built. Two rules are fixed for it now, from case
 
 ## 10 Measured figures
 
-The figures below come from the runs named in each row, on this repository's machine kind. Each report in reports/ names the commit that made it and holds the full table. The signoff figures are from `signoff run signoff/kornerwatch.toml` inside .ci/run on a clean clone at commit af11333, pinned to two cores with `taskset -c 0,1`, which passed in 427 s. The other rows are from runs at commit 607b7a6.
+The figures below come from the runs named in each row, on this repository's machine kind. Each report in reports/ names the commit that made it and holds the full table. Unless a row says otherwise, the runs are `make forms`, `make sample`, `make proofs` and `signoff run signoff/kornerwatch.toml` at commit 12037a9, on the seven cells.
 
 | Figure | Value | Run |
 |---|---|---|
-| worst unseen-point error, models (four cells) | 0.58 of the bound in delay, 0.88 in slew (a221oi_1 A1 to Y with A2 high, output fall, slew) | `make unseen`, reports/unseen_tt.md |
-| worst unseen-point error, written tables | 0.60 in delay (a221oi_1 A1 to Y, output fall), 0.84 in slew (buf_8, output fall) | `make unseen`, reports/unseen_tt.md |
-| worst training-point error | 0.95 of the bound (nand3_2 C to Y, output rise, slew) | `kornerwatch fit`, printed |
+| worst unseen-point error, models of written state-edges | 0.58 of the bound in delay (a221oi_1 A1 to Y with A2 high, output fall), 0.89 in slew (fa_1 CIN to SUM with A and B high, output rise) | `make unseen`, reports/unseen_tt.md |
+| worst unseen-point error, written tables | 0.60 in delay (a221oi_1 A1 to Y, output fall), 0.96 in slew (fa_1 CIN to SUM when A&B, output rise) | `make unseen`, reports/unseen_tt.md |
+| state-edges left out | 5 of 108 (section 2), worst 3.11 of the bound (fa_1 B to COUT, A low, CIN high, output fall, slew) | `make unseen` and the signoff run |
+| worst training-point error, written state-edges | 0.95 of the bound (nand3_2 C to Y, output rise, slew) | `kornerwatch fit`, printed |
 | buf_8 worst training residual, one-stage against two-stage | 5.32 against 0.32 (output rise), 3.11 against 0.71 (output fall) | `make forms`, cells/forms.toml |
-| median error against the kit's tt tables | 8.6 % (plain netlists; limit 25 %; buf_8 furthest at 14.5 %) | `signoff run signoff/kornerwatch.toml`, figure kit_median_error_tt_plain_pct |
-| signoff arcs check | 90 of 90 items within 5 % or 2 ps, and each pin's capacitance within a factor of 1.35 | `signoff run signoff/kornerwatch.toml` |
-| inv_1 pin capacitance | 2.056 fF on both edges; signoff's charge over swing 2.054 to 2.057 fF; series-resistor bench 2.053 fF | `make effort`, reports/effort_tt.md, and the signoff run |
+| fa_1 worst training residual, one-stage against the chosen form | up to 3.06 against 1.17 (CIN to COUT, A high, B low, output fall) | `make forms`, cells/forms.toml |
+| median error against the kit's tt tables | 9.6 % of 35,482 entries (plain netlists; limit 25 %; fa_1 furthest at 19.4 %) | signoff run, figure kit_median_error_tt_plain_pct |
+| signoff arcs check | 302 of 302 items within 5 % or 2 ps, and each pin's capacitance within a factor of 1.35 | signoff run |
+| signoff liberty check | 25 of 25 items; the left-out arcs are noted (xnor2_1 B fall to Y fall, fa_1 CIN fall to COUT fall) | signoff run |
+| inv_1 pin capacitance | 2.056 fF on both edges; signoff's charge over swing 2.054 to 2.057 fF at commit af11333; series-resistor bench 2.053 fF | `make effort`, reports/effort_tt.md |
 | tau, p_inv | 10.875 ps, 0.836 (step bench 10.868 ps, 0.865) | `make effort`, reports/effort_tt.md |
-| fast-input lines against the step bench | S within 0.3 %, D0 within 6 % (inv_1 output fall, 5.81 ps against 6.17 ps) | `make effort`, reports/effort_tt.md |
+| fast-input lines against the step bench | S within 0.8 %; D0 within 10 % on 13 of 14 state-edges, xnor2_1 B to Y (A low, output fall) 19 % and listed | `make effort`, reports/effort_tt.md |
 | inserted index points | up to 15 in slew and 20 in load | `kornerwatch liberty`, printed |
-| time of a point | 0.030 to 0.037 s (inv_1), up to 0.32 s (fa_1, fast and heavy) | `make cost`, reports/point_cost.md |
-| library load | 7.1 to 9.9 s | `make cost`, reports/point_cost.md |
-| first library at tt, all seven cells | 5,084 points and about 20 CPU minutes | `make cost`, reports/point_cost.md |
+| time of a point | 0.030 to 0.037 s (inv_1), up to 0.32 s (fa_1, fast and heavy) | `make cost` at commit 607b7a6, reports/point_cost.md |
+| library load | 7.1 to 9.9 s | `make cost` at commit 607b7a6, reports/point_cost.md |
+| first library at tt, all seven cells | 5,084 points and about 20 CPU minutes | `make cost` at commit 607b7a6, reports/point_cost.md |
+| characterisation of the three conditional cells | 2,688 points in 11 decks, 3 min 21 s wall and 14 CPU minutes on six workers | `make measured` at commit 87ccdc8 with the three cells, timed by the shell |
+| forms, fit, Liberty, proofs and signoff of all seven cells, every deck from the cache | 4 min 56 s wall and 21.5 CPU minutes, JOBS=6 | `make forms`, `make sample`, `make proofs` and the signoff run at commit 12037a9, timed by the shell |
 
 The time figures moved by up to a third between `make cost` runs on the same machine (nand3_2's run loaded the library in 6.5 s at commit d107e6f and in 9.7 s at 607b7a6), so they size decks and budgets but gate nothing.
