@@ -4,46 +4,23 @@
 #include "catalogue/left_out.hpp"
 
 #include <cmath>
-#include <filesystem>
 #include <set>
 
-#include <toml++/toml.hpp>
-
 #include "common/error.hpp"
+#include "common/rows.hpp"
 
 namespace kw {
 
 std::vector<LeftOut> read_left_out(const std::string &path, const std::vector<CellSpec> &catalogue) {
-    if (!std::filesystem::exists(path)) throw Error(path + ": no such file");
-    toml::table file;
-    try {
-        file = toml::parse_file(path);
-    } catch (const toml::parse_error &error) {
-        throw Error(path + ": " + std::string(error.description()));
-    }
-    for (const auto &[key, node] : file)
-        if (key.str() != "edge") throw Error(path + ": unknown key " + std::string(key.str()));
-
     std::vector<LeftOut> rows;
-    auto *list = file["edge"].as_array();
-    if (!list) return rows;
-
     std::set<std::string> seen;
-    for (auto &node : *list) {
-        auto *table = node.as_table();
-        if (!table) throw Error(path + ": [[edge]] is not a table");
-        for (const auto &[key, value] : *table) {
-            std::string name(key.str());
-            if (name != "cell" && name != "arc" && name != "output" && name != "figure" && name != "worst" &&
-                name != "found")
-                throw Error(path + ": unknown key " + name + " in an [[edge]] row");
-        }
-        auto cell = (*table)["cell"].value<std::string>();
-        auto arc = (*table)["arc"].value<std::string>();
-        auto output = (*table)["output"].value<std::string>();
-        auto figure = (*table)["figure"].value<std::string>();
-        auto worst = (*table)["worst"].value<double>();
-        auto found = (*table)["found"].value<std::string>();
+    for (const auto &entry : read_rows(path, "edge", {"cell", "arc", "output", "figure", "worst", "found"})) {
+        auto cell = entry["cell"].value<std::string>();
+        auto arc = entry["arc"].value<std::string>();
+        auto output = entry["output"].value<std::string>();
+        auto figure = entry["figure"].value<std::string>();
+        auto worst = entry["worst"].value<double>();
+        auto found = entry["found"].value<std::string>();
         if (!cell || !arc || !output || !figure || !worst || !found)
             throw Error(path + ": an [[edge]] row lacks one of cell, arc, output, figure, worst, found");
 

@@ -22,6 +22,7 @@ struct Settings {
     std::string forms = "cells/forms.toml";
     std::string left_out = "cells/left_out.toml";
     std::string effort_misses = "cells/effort_misses.toml";
+    std::string pending = "signoff/pending";
     std::string templates = "decks";
     std::string build = "build";
     std::string reports = "reports";

@@ -6,15 +6,14 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <filesystem>
 #include <map>
 #include <set>
 
-#include <toml++/toml.hpp>
-
 #include "common/error.hpp"
+#include "common/pending.hpp"
 #include "common/project.hpp"
 #include "common/report.hpp"
+#include "common/rows.hpp"
 #include "spice/bench.hpp"
 #include "spice/points.hpp"
 
@@ -150,32 +149,13 @@ std::vector<CapacitanceCheck> capacitance_checks(const std::string &cell, const 
 // ----------------------------------------------------------------------
 
 std::vector<ListedLine> read_listed_lines(const std::string &path) {
-    if (!std::filesystem::exists(path)) throw Error(path + ": no such file");
-    toml::table file;
-    try {
-        file = toml::parse_file(path);
-    } catch (const toml::parse_error &error) {
-        throw Error(path + ": " + std::string(error.description()));
-    }
-    for (const auto &[key, node] : file)
-        if (key.str() != "line") throw Error(path + ": unknown key " + std::string(key.str()));
-
     std::vector<ListedLine> rows;
-    auto *list = file["line"].as_array();
-    if (!list) return rows;
     std::set<std::string> seen;
-    for (auto &node : *list) {
-        auto *table = node.as_table();
-        if (!table) throw Error(path + ": [[line]] is not a table");
-        for (const auto &[key, value] : *table) {
-            std::string name(key.str());
-            if (name != "cell" && name != "arc" && name != "output" && name != "note")
-                throw Error(path + ": unknown key " + name + " in a [[line]] row");
-        }
-        auto cell = (*table)["cell"].value<std::string>();
-        auto arc = (*table)["arc"].value<std::string>();
-        auto output = (*table)["output"].value<std::string>();
-        auto note = (*table)["note"].value<std::string>();
+    for (const auto &entry : read_rows(path, "line", {"cell", "arc", "output", "note"})) {
+        auto cell = entry["cell"].value<std::string>();
+        auto arc = entry["arc"].value<std::string>();
+        auto output = entry["output"].value<std::string>();
+        auto note = entry["note"].value<std::string>();
         if (!cell || !arc || !output || !note)
             throw Error(path + ": a [[line]] row lacks one of cell, arc, output, note");
         std::string name = *cell + " " + *arc + " output " + *output;
@@ -285,6 +265,9 @@ int run_effort(const Settings &settings) {
     report.model = reference_numbers(inverter);
     report.bench = step_reference(step_lines(read_json(inverter_points), inverter_points), inverter);
     report.listed = read_listed_lines(settings.effort_misses);
+    std::vector<std::string> listed;
+    for (const auto &row : report.listed) listed.push_back(row.cell + "/" + row.arc + "/" + row.output_edge);
+    check_pending(settings.pending, "miss:effort:", listed);
 
     for (const auto &name : settings.cells) {
         FittedCell cell = read_params(settings.params_file(name));

@@ -11,6 +11,7 @@
 
 #include "catalogue/catalogue.hpp"
 #include "common/error.hpp"
+#include "common/pending.hpp"
 #include "common/project.hpp"
 #include "fit/params.hpp"
 #include "kit/kitlib.hpp"
@@ -145,6 +146,9 @@ int run_unseen(const Settings &settings) {
     LibHeader header = read_header(*read_liberty(kit.liberty()));
     auto written = read_liberty(settings.library());
     auto left_out = read_left_out(settings.left_out, catalogue);
+    std::vector<std::string> listed;
+    for (const auto &row : left_out) listed.push_back(row.cell + "/" + row.arc + "/" + row.output_edge);
+    check_pending(settings.pending, "miss:left-out:", listed);
 
     std::vector<UnseenRow> rows;
     for (const auto &name : settings.cells) {

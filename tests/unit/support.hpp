@@ -43,6 +43,16 @@ inline std::vector<kw::Point> grid_points(const kw::EdgeModel &model) {
     return points;
 }
 
+// one-stage model with a fitted look, for states whose values must differ by drive and intrinsic delay
+inline kw::EdgeModel one_stage_model(double r_kohm, double d0_ps) {
+    kw::EdgeModel model;
+    model.form = kw::Form::OneStage;
+    model.ramp_per_slew = 1.0 / 0.6;
+    model.delay_params = {r_kohm, 2.0, 0.45, 1.1, d0_ps, 0.08, 0.0, 1.0};
+    model.slew_params = {r_kohm * 1.2, 3.0, 0.5, 0.9, 0.02, 400.0};
+    return model;
+}
+
 // every fragment must stand in the message
 inline void expect_mentions(const std::string &message, const std::vector<std::string> &fragments) {
     for (const std::string &fragment : fragments)

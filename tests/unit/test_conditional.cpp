@@ -75,18 +75,9 @@ constexpr double probe_load = 0.01;
 // Synthetic fits
 // ======================================================================
 
-kw::EdgeModel model_with(double r_kohm, double d0_ps) {
-    kw::EdgeModel model;
-    model.form = kw::Form::OneStage;
-    model.ramp_per_slew = 1.0 / 0.6;
-    model.delay_params = {r_kohm, 2.0, 0.45, 1.1, d0_ps, 0.08, 0.0, 1.0};
-    model.slew_params = {r_kohm * 1.2, 3.0, 0.5, 0.9, 0.02, 400.0};
-    return model;
-}
-
 // the output rise drives harder than the fall, and each state adds its own intrinsic delay
 kw::EdgeModel state_model(std::size_t state, bool output_rise) {
-    return model_with(output_rise ? 6.0 : 4.0, 3.0 + 2.5 * double(state) + (output_rise ? 1.0 : 0.0));
+    return kw_test::one_stage_model(output_rise ? 6.0 : 4.0, 3.0 + 2.5 * double(state) + (output_rise ? 1.0 : 0.0));
 }
 
 // two edges a state, output rise first; pin capacitances in fF, fall above rise
@@ -463,7 +454,7 @@ kw::CellSpec made_up_spec() {
 
 // S=0 is the slower state on the output rise and S=1 on the fall
 kw::EdgeModel pass_model(bool s, bool output_rise) {
-    return s == output_rise ? model_with(4.0, 3.0) : model_with(7.0, 6.0);
+    return s == output_rise ? kw_test::one_stage_model(4.0, 3.0) : kw_test::one_stage_model(7.0, 6.0);
 }
 
 kw::FittedCell pass_fit(bool s_high_first) {

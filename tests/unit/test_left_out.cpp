@@ -95,15 +95,6 @@ TEST(ReadLeftOut, MissingOrGarbledFileThrows) {
 // Written library
 // ======================================================================
 
-kw::EdgeModel model_with(double r_kohm, double d0_ps) {
-    kw::EdgeModel model;
-    model.form = kw::Form::OneStage;
-    model.ramp_per_slew = 1.0 / 0.6;
-    model.delay_params = {r_kohm, 2.0, 0.45, 1.1, d0_ps, 0.08, 0.0, 1.0};
-    model.slew_params = {r_kohm * 1.2, 3.0, 0.5, 0.9, 0.02, 400.0};
-    return model;
-}
-
 kw::FittedCell fit_of(const kw::CellSpec &spec) {
     kw::FittedCell fitted;
     fitted.cell = spec.name;
@@ -113,7 +104,7 @@ kw::FittedCell fit_of(const kw::CellSpec &spec) {
             edge.arc = arc;
             edge.output_rise = output_rise;
             edge.input_rise = arc.positive == output_rise;
-            edge.model = model_with(output_rise ? 6.0 : 4.0, 3.0);
+            edge.model = kw_test::one_stage_model(output_rise ? 6.0 : 4.0, 3.0);
             fitted.edges.push_back(edge);
         }
     for (const auto &input : spec.inputs) fitted.pins[input] = {1.5, 1.7};
@@ -138,7 +129,7 @@ const kw::TimingGroup *group_of(const kw::CellView &view, const std::string &out
 
 TEST(LeftOutView, LeftOutEdgeHasNoTablesAndTheOtherEdgeKeepsItsOwn) {
     const kw::CellSpec &spec = kw::find_cell(catalogue(), "fa_1");
-    std::vector<kw::LeftOut> left_out = {{"fa_1", "B-COUT-A=0,CIN=1", "fall", "slew", 3.11}};
+    std::vector<kw::LeftOut> left_out = {{"fa_1", "B-COUT-A=0,CIN=1", "fall", "slew", 3.11, "unseen"}};
     kw::CellView view =
         kw::cell_view(spec, fit_of(spec), small_grid(), kw_test::tt_like_header(), 20.0, left_out);
 
@@ -174,8 +165,8 @@ TEST(LeftOutView, LeftOutEdgeHasNoTablesAndTheOtherEdgeKeepsItsOwn) {
 
 TEST(LeftOutView, StateWithBothEdgesLeftOutHasNoGroup) {
     const kw::CellSpec &spec = kw::find_cell(catalogue(), "xnor2_1");
-    std::vector<kw::LeftOut> left_out = {{"xnor2_1", "B-Y-A=1", "fall", "slew", 1.11},
-                                         {"xnor2_1", "B-Y-A=1", "rise", "slew", 1.2}};
+    std::vector<kw::LeftOut> left_out = {{"xnor2_1", "B-Y-A=1", "fall", "slew", 1.11, "unseen"},
+                                         {"xnor2_1", "B-Y-A=1", "rise", "slew", 1.2, "unseen"}};
     kw::CellView view =
         kw::cell_view(spec, fit_of(spec), small_grid(), kw_test::tt_like_header(), 10.0, left_out);
     EXPECT_EQ(group_of(view, "Y", "B", "A"), nullptr);
@@ -187,7 +178,7 @@ TEST(LeftOutView, StateWithBothEdgesLeftOutHasNoGroup) {
 // a table without when holds the slowest state, which a dropped state would make fast
 TEST(LeftOutView, StateOfACellWithoutWhenThrows) {
     const kw::CellSpec &spec = kw::find_cell(catalogue(), "nand3_2");
-    std::vector<kw::LeftOut> left_out = {{"nand3_2", "A-Y-B=1,C=1", "fall", "slew", 1.5}};
+    std::vector<kw::LeftOut> left_out = {{"nand3_2", "A-Y-B=1,C=1", "fall", "slew", 1.5, "unseen"}};
     std::string message = error_of([&] {
         kw::cell_view(spec, fit_of(spec), small_grid(), kw_test::tt_like_header(), 10.0, left_out);
     });

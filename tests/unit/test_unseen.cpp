@@ -121,15 +121,6 @@ kw::Arc state(bool s) {
     return arc;
 }
 
-kw::EdgeModel model_with(double r_kohm, double d0_ps) {
-    kw::EdgeModel model;
-    model.form = kw::Form::OneStage;
-    model.ramp_per_slew = 1.0 / 0.6;
-    model.delay_params = {r_kohm, 2.0, 0.45, 1.1, d0_ps, 0.08, 0.0, 1.0};
-    model.slew_params = {r_kohm * 1.2, 3.0, 0.5, 0.9, 0.02, 400.0};
-    return model;
-}
-
 kw::FittedCell made_up_fit() {
     kw::FittedCell fitted;
     fitted.cell = "kwcase_pass";
@@ -138,7 +129,7 @@ kw::FittedCell made_up_fit() {
         edge.arc = state(s);
         edge.input_rise = true;
         edge.output_rise = true;
-        edge.model = s ? model_with(7.0, 6.0) : model_with(4.0, 3.0);
+        edge.model = s ? kw_test::one_stage_model(7.0, 6.0) : kw_test::one_stage_model(4.0, 3.0);
         fitted.edges.push_back(edge);
     }
     fitted.pins["A"] = {2.0, 1.9};
@@ -446,7 +437,7 @@ protected:
             edge.arc = conditional_state(s);
             edge.input_rise = true;
             edge.output_rise = true;
-            edge.model = s ? model_with(7.0, 6.0) : model_with(4.0, 3.0);
+            edge.model = s ? kw_test::one_stage_model(7.0, 6.0) : kw_test::one_stage_model(4.0, 3.0);
             out.edges.push_back(edge);
         }
         out.pins["A"] = {2.0, 1.9};
@@ -529,7 +520,7 @@ TEST_F(ConditionalUnseenRows, LeftOutStateHasModelRowAndNoTableRow) {
         SCOPED_TRACE(left_s ? "S=1 left out" : "S=0 left out");
         auto library = written({!left_s});
         std::vector<kw::LeftOut> left_out = {
-            {"kwcase_cond", conditional_state(left_s).id(), "rise", "slew", 2.0}};
+            {"kwcase_cond", conditional_state(left_s).id(), "rise", "slew", 2.0, "unseen"}};
         auto rows = kw::unseen_rows("kwcase_cond", conditional_spec(), measured(true, false), fitted(), *library,
                                     header_, "points.json", left_out);
         ASSERT_EQ(rows.size(), 3u);

@@ -1,0 +1,1 @@
+edge = "fa_1"

@@ -1,0 +1,3 @@
+[[edge]]
+cell = "fa_1"
+error = 3

@@ -39,7 +39,7 @@ An arc without `when` is written with the largest delay and slew over its states
 
 Before a cell is written, every fitted state-edge is matched with the states that the functions give. A missing or repeated state-edge, a sense that differs from the function and an input edge that cannot give the recorded output edge each stop the liberty stage with the cell, arc and state named.
 
-A state-edge of a conditional cell whose model misses is left out of the library. cells/left_out.toml lists it with the figure, the measured error and the check that found it (unseen points or signoff's arcs check), and signoff/pending holds a row for it. Its two tables (cell_fall and fall_transition, for a falling output) are not written, while the state's other edge keeps its own. A state of a cell without `when` cannot be left out alone, because the table of such an arc holds the slowest state. The rows are listed below.
+A state-edge of a conditional cell whose model misses is left out of the library. cells/left_out.toml lists it with the figure, the measured error and the check that found it (unseen points or signoff's arcs check), and signoff/pending holds a row miss:left-out:CELL/ARC/EDGE for it. `make unseen` stops unless the rows and the list name the same state-edges. Its two tables (cell_fall and fall_transition, for a falling output) are not written, while the state's other edge keeps its own. A state of a cell without `when` cannot be left out alone, because the table of such an arc holds the slowest state. The rows are listed below.
 
 | Cell | State-edge | Figure | Worst | Found by |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ A state-edge of a conditional cell whose model misses is left out of the library
 | fa_1 | CIN to SUM, A and B low, output fall | slew | 2.06 | unseen points |
 | fa_1 | CIN to COUT, A high, B low, output fall | slew | 1.05 | signoff's arcs check (40.83 ps against 38.74 ps at 282.3 ps, 1.303 fF) |
 
-Every miss is the falling output's slew of a slow input. On fa_1's B to COUT (A low, CIN high) at 1.03 fF, a probe sweep of the input ramp gave an output slew flat near 38 ps up to a ramp of about 714 ps, then rising almost linearly to 63 ps at 2,500 ps. The training grid has no slew between 428.6 ps (a 714 ps ramp) and 1,500 ps, so the fitted slew places the knee too late, and the unseen midpoint at 801.8 ps misses.
+Every miss is the falling output's slew of a slow input. On fa_1's B to COUT (A low, CIN high) at 1.03 fF, a probe sweep of the input ramp gave an output slew flat near 38 ps up to a ramp of about 714 ps, then rising almost linearly to 63 ps at 2,500 ps. The training grid has no slew between 428.6 ps (a 714 ps ramp) and 1,500 ps, so the fitted slew places the knee too late, and the unseen midpoint at 801.8 ps misses. A throwaway ngspice deck cut from the project's fa_1 bench, outside the repository, ran the same state-edge on a 6 by 5 training grid and its 20 midpoints. The two-stage form then reached 0.89 of the bound at the midpoints and 1.05 on its training points. On the 5 by 5 grid the same form reaches 1.06 and 1.24, and the one-stage form, which the rule of section 4 chooses there, misses by 3.11.
 
 ## 3 Benches
 
@@ -120,7 +120,7 @@ The proofs below run in CI. signoff's liberty, arcs and reference checks judge t
 
 The drawn points of an arc without `when` are shared by all its states, so that the written table, which holds the slowest state, is judged against the largest simulated value at the same point. The table of each state of a conditional arc is judged against that state's own runs. The model of each state is always judged against its own runs. A state whose run is missing at a shared point stops the proof. A left-out state-edge has no table row, and its model row is reported. Where the unseen points found its miss, the row must still miss, and the proof fails once it comes within the bound, so that the edge returns to the library.
 
-The step bench of xnor2_1 compares the fast-input line of every state-edge with a second simulation, so g and p of a conditional state are checked as those of inv_1 are (reports/effort_tt.md). Slopes agree within 0.8 %, which separates the two edges of a state (5.4 and 15.2 ps/fF on A to Y with B low). Seven of the eight intercepts agree within 10 %. B to Y with A low, output falling, gives 19.47 ps against 16.30 ps (19 %); it is listed in cells/effort_misses.toml and signoff/pending and is not mended.
+The step bench of xnor2_1 compares the fast-input line of every state-edge with a second simulation, so g and p of a conditional state are checked as those of inv_1 are (reports/effort_tt.md). Slopes agree within 0.8 %, which separates the two edges of a state (5.4 and 15.2 ps/fF on A to Y with B low). Seven of the eight intercepts agree within 10 %. B to Y with A low, output falling, gives 19.47 ps against 16.30 ps (19 %); it is listed in cells/effort_misses.toml and, as miss:effort:CELL/ARC/EDGE, in signoff/pending, and is not mended. `make effort` stops unless both name the same lines.
 
 The step-bench tolerances were set from what the comparison showed (reports/effort_tt.md, made by `make effort`): slopes within 0.3 % and intercepts within 6 %, with the largest gap on inv_1's falling output (D0 5.81 ps against 6.17 ps). The tolerances lie below the errors the proof must catch, 10 % in tau and 20 % in p_inv. Both charge benches agreed within 0.2 %, and inv_1's written capacitance (2.056 fF) lies inside signoff's charge over swing (2.054 to 2.057 fF).
 
