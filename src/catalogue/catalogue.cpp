@@ -519,6 +519,17 @@ const CellSpec &find_cell(const std::vector<CellSpec> &cells, const std::string 
     throw Error("unknown cell " + name);
 }
 
+const CellSpec &find_state_edge(const std::vector<CellSpec> &cells, const std::string &cell, const std::string &arc,
+                                const std::string &output_edge) {
+    auto spec = std::find_if(cells.begin(), cells.end(), [&](const CellSpec &candidate) { return candidate.name == cell; });
+    if (spec == cells.end()) throw Error("the catalogue has no cell " + cell);
+    auto arcs = enumerate_arcs(*spec);
+    if (std::none_of(arcs.begin(), arcs.end(), [&](const Arc &candidate) { return candidate.id() == arc; }))
+        throw Error(cell + " has no arc " + arc);
+    if (output_edge != "rise" && output_edge != "fall") throw Error("output edge must be rise or fall");
+    return *spec;
+}
+
 // ======================================================================
 // Arc enumeration
 // ======================================================================

@@ -54,6 +54,11 @@ struct Arc {
 
 std::vector<CellSpec> read_catalogue(const std::string &path);        // throws on a missing or garbled file
 const CellSpec &find_cell(const std::vector<CellSpec> &cells, const std::string &name);   // throws on an unknown cell
+
+// cell of a state-edge named in a committed file; throws on an unknown cell or arc (Arc::id())
+// and on an output edge other than rise or fall
+const CellSpec &find_state_edge(const std::vector<CellSpec> &cells, const std::string &cell, const std::string &arc,
+                                const std::string &output_edge);
 std::vector<Arc> enumerate_arcs(const CellSpec &cell);                 // output order, then input order, then state
 
 }  // namespace kw

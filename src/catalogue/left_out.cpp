@@ -27,18 +27,15 @@ std::vector<LeftOut> read_left_out(const std::string &path, const std::vector<Ce
         LeftOut row{*cell, *arc, *output, *figure, *worst, *found};
         const std::string where = path + ": " + row.name();
         const CellSpec *spec = nullptr;
-        for (const auto &candidate : catalogue)
-            if (candidate.name == row.cell) spec = &candidate;
-        if (!spec) throw Error(where + ": the catalogue has no cell " + row.cell);
+        try {
+            spec = &find_state_edge(catalogue, row.cell, row.arc, row.output_edge);
+        } catch (const Error &error) {
+            throw Error(where + ": " + error.what());
+        }
 
         // a table without when holds the slowest state, so one state cannot be dropped from it
         if (!spec->conditional)
             throw Error(where + ": " + row.cell + " has no when, so only the whole cell can be left out");
-        bool known = false;
-        for (const auto &candidate : enumerate_arcs(*spec)) known = known || candidate.id() == row.arc;
-        if (!known) throw Error(where + ": " + row.cell + " has no arc " + row.arc);
-        if (row.output_edge != "rise" && row.output_edge != "fall")
-            throw Error(where + ": output edge must be rise or fall");
         if (row.figure != "delay" && row.figure != "slew") throw Error(where + ": figure must be delay or slew");
         if (row.found != "unseen" && row.found != "signoff") throw Error(where + ": found must be unseen or signoff");
         if (!std::isfinite(row.worst) || !(row.worst > 1))
@@ -49,10 +46,11 @@ std::vector<LeftOut> read_left_out(const std::string &path, const std::vector<Ce
     return rows;
 }
 
-bool is_left_out(const std::vector<LeftOut> &rows, const std::string &cell, const std::string &arc, bool output_rise) {
+const LeftOut *find_left_out(const std::vector<LeftOut> &rows, const std::string &cell, const std::string &arc,
+                             bool output_rise) {
     for (const auto &row : rows)
-        if (row.cell == cell && row.arc == arc && (row.output_edge == "rise") == output_rise) return true;
-    return false;
+        if (row.cell == cell && row.arc == arc && (row.output_edge == "rise") == output_rise) return &row;
+    return nullptr;
 }
 
 }  // namespace kw

@@ -20,6 +20,7 @@ struct LeftOut {
     std::string found;          // unseen (make unseen) or signoff (its arcs check)
 
     std::string name() const { return cell + " " + arc + " output " + output_edge; }
+    std::string pending_item() const { return cell + "/" + arc + "/" + output_edge; }   // after miss:left-out:
 };
 
 // Throws naming the file when it is missing or garbled, or on a row whose cell is not a
@@ -27,6 +28,8 @@ struct LeftOut {
 // finder is unknown, whose worst is not above 1, or that repeats another.
 std::vector<LeftOut> read_left_out(const std::string &path, const std::vector<CellSpec> &catalogue);
 
-bool is_left_out(const std::vector<LeftOut> &rows, const std::string &cell, const std::string &arc, bool output_rise);
+// the row of one state-edge, or none
+const LeftOut *find_left_out(const std::vector<LeftOut> &rows, const std::string &cell, const std::string &arc,
+                             bool output_rise);
 
 }  // namespace kw

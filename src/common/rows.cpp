@@ -25,7 +25,8 @@ std::vector<toml::table> read_rows(const std::string &path, const std::string &a
     std::vector<toml::table> rows;
     auto *list = file[array].as_array();
     if (!list) {
-        if (file.contains(array)) throw Error(path + ": " + array + " is not an array of tables");
+        if (file.contains(array))
+            throw Error(path + ": no [[" + array + "]] table; " + array + " is not an array of tables");
         return rows;
     }
     for (auto &node : *list) {

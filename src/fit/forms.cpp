@@ -8,10 +8,9 @@
 #include <filesystem>
 #include <set>
 
-#include <toml++/toml.hpp>
-
 #include "common/error.hpp"
 #include "common/report.hpp"
+#include "common/rows.hpp"
 
 namespace kw {
 
@@ -30,40 +29,23 @@ FormFile read_forms(const std::string &path, const std::vector<CellSpec> &catalo
     if (!std::filesystem::exists(path)) return out;
     out.present = true;
 
-    toml::table file;
-    try {
-        file = toml::parse_file(path);
-    } catch (const toml::parse_error &error) {
-        throw Error(path + ": " + std::string(error.description()));
-    }
-    auto *list = file["edge"].as_array();
-    if (!list) throw Error(path + ": no [[edge]] table");
+    auto entries = read_rows(path, "edge", {"cell", "arc", "output", "form", "one_stage", "two_stage"});
+    if (entries.empty()) throw Error(path + ": no [[edge]] table");
 
     std::set<std::string> seen;
-    for (auto &node : *list) {
-        auto *table = node.as_table();
-        if (!table) throw Error(path + ": [[edge]] is not a table");
+    for (const auto &entry : entries) {
         FormChoice row;
-        auto cell = (*table)["cell"].value<std::string>();
-        auto arc = (*table)["arc"].value<std::string>();
-        auto output = (*table)["output"].value<std::string>();
-        auto form = (*table)["form"].value<std::string>();
-        auto one = (*table)["one_stage"].value<double>();
-        auto two = (*table)["two_stage"].value<double>();
+        auto cell = entry["cell"].value<std::string>();
+        auto arc = entry["arc"].value<std::string>();
+        auto output = entry["output"].value<std::string>();
+        auto form = entry["form"].value<std::string>();
+        auto one = entry["one_stage"].value<double>();
+        auto two = entry["two_stage"].value<double>();
         if (!cell || !arc || !output || !form || !one || !two)
             throw Error(path + ": an [[edge]] row lacks one of cell, arc, output, form, one_stage, two_stage");
         const std::string name = *cell + " " + *arc + " output " + *output;
-
-        const CellSpec *spec = nullptr;
-        for (const auto &candidate : catalogue)
-            if (candidate.name == *cell) spec = &candidate;
-        if (!spec) throw Error(path + ": " + name + ": the catalogue has no cell " + *cell);
-        bool known = false;
-        for (const auto &candidate : enumerate_arcs(*spec)) known = known || candidate.id() == *arc;
-        if (!known) throw Error(path + ": " + name + ": " + *cell + " has no arc " + *arc);
-        if (*output != "rise" && *output != "fall")
-            throw Error(path + ": " + name + ": output edge must be rise or fall");
         try {
+            find_state_edge(catalogue, *cell, *arc, *output);
             row.form = parse_form(*form);
         } catch (const Error &error) {
             throw Error(path + ": " + name + ": " + error.what());

@@ -84,16 +84,15 @@ void check_count(const char *what, Form form, bool delay, const std::vector<doub
                     " parameters, needs " + std::to_string(expected));
 }
 
-
 // ----------------------------------------------------------------------
 // Parameter transforms
 // ----------------------------------------------------------------------
 double logistic(double value) { return 1.0 / (1.0 + std::exp(-value)); }
+double logit(double share) { return std::log(share / (1.0 - share)); }
 
 // A fit may drive a log-encoded parameter without limit where it stops mattering (x0 of a floor
 // that never fades), and exp would overflow to inf. Past e^50 the value is held.
 double bounded_exp(double value) { return std::exp(std::clamp(value, -kLogTop, kLogTop)); }
-double logit(double share) { return std::log(share / (1.0 - share)); }
 
 // unconstrained vector order: log R, sqrt Cp, logit vt, log alpha, then the one-stage tail
 // (delay: d0, kT, log L, logit of CL over its cap; slew: log m, log knee), then the two-stage form's sqrt T20,
@@ -542,7 +541,7 @@ Eigen::VectorXd encoded(const EdgeModel &model, bool delay, double lag_cap_ff) {
 // ----------------------------------------------------------------------
 // Fit of one state-edge
 // ----------------------------------------------------------------------
-FitResult fit_edge(const std::vector<Point> &points, Form form, double ramp_per_slew) {
+FitResult fit_edge(const std::vector<Point> &points, Form form, double ramp_per_slew, const EdgeModel *one_stage) {
     check_points(points, form, ramp_per_slew);
 
     int count = static_cast<int>(points.size());
@@ -572,9 +571,13 @@ FitResult fit_edge(const std::vector<Point> &points, Form form, double ramp_per_
     // the two-stage form starts, among others, from the one-stage answer
     Eigen::VectorXd delay_answer, slew_answer;
     if (form == Form::TwoStage) {
-        EdgeModel one_stage = fit_edge(points, Form::OneStage, ramp_per_slew).model;
-        delay_answer = encoded(one_stage, true, lag_cap);
-        slew_answer = encoded(one_stage, false, lag_cap);
+        if (one_stage && (one_stage->form != Form::OneStage || one_stage->ramp_per_slew != ramp_per_slew))
+            throw Error("fit: the two-stage fit was given a " + form_name(one_stage->form) +
+                        " answer for a ramp per slew of " + number(one_stage->ramp_per_slew) + ", not a one-stage one for " +
+                        number(ramp_per_slew));
+        EdgeModel answer = one_stage ? *one_stage : fit_edge(points, Form::OneStage, ramp_per_slew).model;
+        delay_answer = encoded(answer, true, lag_cap);
+        slew_answer = encoded(answer, false, lag_cap);
     }
     Eigen::VectorXd delay_x =
         least_cost(residuals_of(true), starts_of(form, true, points, ramp_per_slew, delay_answer), "delay");

@@ -55,6 +55,9 @@ struct FitResult {
 
 // weighted Levenberg-Marquardt from a fixed list of starting points; deterministic.
 // Throws on fewer points than parameters, a non-finite value, or a non-positive slew, load or output slew.
-FitResult fit_edge(const std::vector<Point> &points, Form form, double ramp_per_slew);
+// The two-stage form also starts from the one-stage answer, which is fitted here unless the
+// caller has it already (one_stage, fitted to the same points); any other model throws.
+FitResult fit_edge(const std::vector<Point> &points, Form form, double ramp_per_slew,
+                   const EdgeModel *one_stage = nullptr);
 
 }  // namespace kw

@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <set>
 
 #include "common/error.hpp"
 #include "spice/points.hpp"
@@ -75,41 +76,59 @@ FittedCell read_params(const std::string &path) {
     return out;
 }
 
-double driving_capacitance(const FittedEdge &edge, const FittedCell &cell) {
-    auto found = cell.pins.find(edge.arc.related);
-    if (found == cell.pins.end()) throw Error(cell.cell + ": no capacitance for pin " + edge.arc.related);
-    return edge.input_rise ? found->second.first : found->second.second;
+double pin_capacitance(const FittedCell &cell, const std::string &pin, bool input_rise) {
+    auto found = cell.pins.find(pin);
+    if (found == cell.pins.end()) throw Error(cell.cell + ": no capacitance of pin " + pin);
+    return input_rise ? found->second.first : found->second.second;
 }
 
-std::map<std::string, std::pair<double, double>> pin_capacitances(const Json &charges, const CellSpec &cell,
-                                                                  const std::string &source) {
+double driving_capacitance(const FittedEdge &edge, const FittedCell &cell) {
+    return pin_capacitance(cell, edge.arc.related, edge.input_rise);
+}
+
+std::vector<ChargeRow> read_charges(const Json &charges, const std::string &source) {
     if (!charges.is_array()) throw Error(source + ": charges are not a list");
 
-    std::map<std::string, std::pair<double, double>> pins;
-    for (const auto &row : charges) {
-        Arc arc = arc_from_json(field(row, "arc", source), source);
-        if (std::find(cell.inputs.begin(), cell.inputs.end(), arc.related) == cell.inputs.end())
-            throw Error(source + ": charge of " + arc.id() + " is on pin " + arc.related + ", not an input of " +
-                        cell.name);
+    std::vector<ChargeRow> rows;
+    std::set<std::pair<std::string, bool>> seen;
+    for (const auto &entry : charges) {
+        ChargeRow row;
+        row.arc = arc_from_json(field(entry, "arc", source), source);
 
-        const Json &edge = field(row, "input_edge", source);
+        const Json &edge = field(entry, "input_edge", source);
         if (!edge.is_string() || (edge != "rise" && edge != "fall"))
-            throw Error(source + ": charge of " + arc.id() + " has input edge " + edge.dump() + ", not rise or fall");
-        bool rise = edge == "rise";
+            throw Error(source + ": charge of " + row.arc.id() + " has input edge " + edge.dump() +
+                        ", not rise or fall");
+        row.input_rise = edge == "rise";
 
-        const Json &value = field(row, "capacitance_ff", source);
+        const Json &value = field(entry, "capacitance_ff", source);
         double ff = value.is_number() ? value.get<double>() : 0.0;
         if (!value.is_number() || !std::isfinite(ff) || !(ff > 0)) {
             // nlohmann prints NaN as null, so a number is printed here instead
             char text[32];
             std::snprintf(text, sizeof text, "%g", ff);
-            throw Error(source + ": charge of " + arc.id() + " input " + edge.get<std::string>() + " is " +
+            throw Error(source + ": charge of " + row.arc.id() + " input " + edge.get<std::string>() + " is " +
                         (value.is_number() ? std::string(text) : value.dump()) + " fF, not a finite positive number");
         }
+        row.capacitance_ff = ff;
 
-        auto &pin = pins[arc.related];
-        double &slot = rise ? pin.first : pin.second;
-        slot = std::max(slot, ff);
+        if (!seen.insert({row.arc.id(), row.input_rise}).second)
+            throw Error(source + ": charge of " + row.arc.id() + " input " + edge.get<std::string>() + " is given twice");
+        rows.push_back(row);
+    }
+    return rows;
+}
+
+std::map<std::string, std::pair<double, double>> pin_capacitances(const Json &charges, const CellSpec &cell,
+                                                                  const std::string &source) {
+    std::map<std::string, std::pair<double, double>> pins;
+    for (const auto &row : read_charges(charges, source)) {
+        if (std::find(cell.inputs.begin(), cell.inputs.end(), row.arc.related) == cell.inputs.end())
+            throw Error(source + ": charge of " + row.arc.id() + " is on pin " + row.arc.related +
+                        ", not an input of " + cell.name);
+        auto &pin = pins[row.arc.related];
+        double &slot = row.input_rise ? pin.first : pin.second;
+        slot = std::max(slot, row.capacitance_ff);
     }
 
     for (const auto &input : cell.inputs) {

@@ -48,8 +48,22 @@ Reference reference_from_lines(const std::vector<std::pair<double, Asymptote>> &
 // g = Cin S / tau and p = D0 / tau of one edge
 std::pair<double, double> effort_numbers(const FittedEdge &edge, const FittedCell &cell, const Reference &reference);
 
+// capacitance of one pin and input edge, fF; throws naming the cell and pin
+double pin_capacitance(const FittedCell &cell, const std::string &pin, bool input_rise);
+
 // capacitance of the input edge that drives an edge, fF
 double driving_capacitance(const FittedEdge &edge, const FittedCell &cell);
+
+// one charge-bench result
+struct ChargeRow {
+    Arc arc;
+    bool input_rise = false;
+    double capacitance_ff = 0;
+};
+
+// every row of a charge list; throws naming the source on a garbled row, an input edge other
+// than rise or fall, a value that is not a finite positive number, or a state and edge given twice
+std::vector<ChargeRow> read_charges(const Json &charges, const std::string &source);
 
 // pin: rise and fall capacitance in fF, each the largest over the pin's sensitising states;
 // throws naming the source on a garbled row or an input without a positive value for an edge

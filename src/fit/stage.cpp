@@ -80,9 +80,10 @@ std::string group_name(const std::string &cell, const Group &group) {
     return cell + " " + group.arc.id() + " output " + edge_name(group.output_rise);
 }
 
-FitResult fit_group(const std::string &cell, const Group &group, Form form, const LibHeader &header) {
+FitResult fit_group(const std::string &cell, const Group &group, Form form, const LibHeader &header,
+                    const EdgeModel *one_stage = nullptr) {
     try {
-        return fit_edge(group.points, form, ramp_ps(1.0, header, group.input_rise));
+        return fit_edge(group.points, form, ramp_ps(1.0, header, group.input_rise), one_stage);
     } catch (const Error &error) {
         throw Error(group_name(cell, group) + ", " + form_name(form) + ": " + error.what());
     }
@@ -192,12 +193,9 @@ int run_forms(const Settings &settings) {
         std::string source = settings.points_file(name);
         auto groups = training_groups(read_json(source), source);
         std::vector<FitResult> ones(groups.size()), twos(groups.size());
-        parallel_for(2 * groups.size(), settings.jobs, [&](std::size_t k) {
-            const Group &group = groups[k / 2];
-            if (k % 2 == 0)
-                ones[k / 2] = fit_group(name, group, Form::OneStage, header);
-            else
-                twos[k / 2] = fit_group(name, group, Form::TwoStage, header);
+        parallel_for(groups.size(), settings.jobs, [&](std::size_t k) {
+            ones[k] = fit_group(name, groups[k], Form::OneStage, header);
+            twos[k] = fit_group(name, groups[k], Form::TwoStage, header, &ones[k].model);
         });
 
         for (std::size_t k = 0; k < groups.size(); ++k) {

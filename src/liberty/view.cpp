@@ -100,7 +100,7 @@ CellView cell_view(const CellSpec &spec, const FittedCell &fitted, const Grid &g
             std::string key = arc.related + (spec.conditional ? "|" + arc.when() : "");
             for (bool output_rise : {true, false}) {
                 const FittedEdge *edge = fitted_edge(fitted, arc, output_rise, view.name, spec.conditional);
-                if (is_left_out(left_out, spec.name, arc.id(), output_rise)) {
+                if (find_left_out(left_out, spec.name, arc.id(), output_rise)) {
                     if (!spec.conditional)
                         throw Error(view.name + ": " + arc.id() + " has no when, so it cannot be left out alone");
                     continue;

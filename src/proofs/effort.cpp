@@ -83,13 +83,9 @@ Reference step_reference(const std::vector<StepLine> &lines, const FittedCell &i
         throw Error(inverter.cell + ": the step bench needs one line for each output edge, found " +
                     std::to_string(lines.size()));
     std::vector<std::pair<double, Asymptote>> driven;
-    for (const auto &line : lines) {
-        auto pin = inverter.pins.find(line.arc.related);
-        if (pin == inverter.pins.end())
-            throw Error(inverter.cell + ": no capacitance of pin " + line.arc.related);
-        double cin = line.input_rise ? pin->second.first : pin->second.second;
-        driven.push_back({cin, {line.slope_ps_per_ff, line.intercept_ps}});
-    }
+    for (const auto &line : lines)
+        driven.push_back({pin_capacitance(inverter, line.arc.related, line.input_rise),
+                          {line.slope_ps_per_ff, line.intercept_ps}});
     return reference_from_lines(driven, inverter.cell + " step bench");
 }
 
@@ -120,11 +116,8 @@ std::vector<CapacitanceCheck> capacitance_checks(const std::string &cell, const 
                                                  const std::string &source) {
     auto by_state = [&](const char *name) {
         std::map<std::pair<std::string, bool>, double> out;
-        for (const auto &row : field(measured, name, source)) {
-            Arc arc = arc_from_json(field(row, "arc", source), source);
-            bool rise = field(row, "input_edge", source).get<std::string>() == "rise";
-            out[{arc.id(), rise}] = field(row, "capacitance_ff", source).get<double>();
-        }
+        for (const auto &row : read_charges(field(measured, name, source), source))
+            out[{row.arc.id(), row.input_rise}] = row.capacitance_ff;
         return out;
     };
     auto ramp = by_state("charges");
@@ -266,7 +259,7 @@ int run_effort(const Settings &settings) {
     report.bench = step_reference(step_lines(read_json(inverter_points), inverter_points), inverter);
     report.listed = read_listed_lines(settings.effort_misses);
     std::vector<std::string> listed;
-    for (const auto &row : report.listed) listed.push_back(row.cell + "/" + row.arc + "/" + row.output_edge);
+    for (const auto &row : report.listed) listed.push_back(row.pending_item());
     check_pending(settings.pending, "miss:effort:", listed);
 
     for (const auto &name : settings.cells) {

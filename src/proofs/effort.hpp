@@ -82,6 +82,8 @@ struct ListedLine {
     std::string arc;            // Arc::id()
     std::string output_edge;    // rise or fall
     std::string note;           // measured figures
+
+    std::string pending_item() const { return cell + "/" + arc + "/" + output_edge; }   // after miss:effort:
 };
 
 // Throws naming the file when it is missing or garbled, or on a row that lacks a key, has an

@@ -75,11 +75,9 @@ std::vector<UnseenRow> unseen_rows(const std::string &cell_name, const CellSpec 
         row.what = "model";
         row.arc = edge.arc.id();
         row.output_rise = edge.output_rise;
-        row.left_out = is_left_out(left_out, cell_name, edge.arc.id(), edge.output_rise);
-        for (const auto &listed : left_out)
-            if (listed.cell == cell_name && listed.arc == edge.arc.id() &&
-                (listed.output_edge == "rise") == edge.output_rise)
-                row.found_by_signoff = listed.found == "signoff";
+        const LeftOut *listed = find_left_out(left_out, cell_name, edge.arc.id(), edge.output_rise);
+        row.left_out = listed != nullptr;
+        row.found_by_signoff = listed && listed->found == "signoff";
         for (const auto &point : unseen) {
             if (point.arc.id() != edge.arc.id() || point.output_rise != edge.output_rise) continue;
             std::string where = point_label(point.slew, point.load);
@@ -96,12 +94,12 @@ std::vector<UnseenRow> unseen_rows(const std::string &cell_name, const CellSpec 
     std::map<Key, std::map<std::pair<double, double>, std::pair<int, std::pair<double, double>>>> groups;
     std::map<Key, int> states;
     for (const auto &edge : fitted.edges) {
-        if (is_left_out(left_out, cell_name, edge.arc.id(), edge.output_rise)) continue;
+        if (find_left_out(left_out, cell_name, edge.arc.id(), edge.output_rise)) continue;
         Key key{edge.arc.related, edge.arc.output, spec.conditional ? edge.arc.when() : "", edge.output_rise};
         ++states[key];
     }
     for (const auto &point : unseen) {
-        if (is_left_out(left_out, cell_name, point.arc.id(), point.output_rise)) continue;
+        if (find_left_out(left_out, cell_name, point.arc.id(), point.output_rise)) continue;
         Key key{point.arc.related, point.arc.output, spec.conditional ? point.arc.when() : "", point.output_rise};
         auto &slot = groups[key][{point.slew, point.load}];
         if (slot.first == 0) slot.second = {point.delay, point.out_slew};
@@ -147,7 +145,7 @@ int run_unseen(const Settings &settings) {
     auto written = read_liberty(settings.library());
     auto left_out = read_left_out(settings.left_out, catalogue);
     std::vector<std::string> listed;
-    for (const auto &row : left_out) listed.push_back(row.cell + "/" + row.arc + "/" + row.output_edge);
+    for (const auto &row : left_out) listed.push_back(row.pending_item());
     check_pending(settings.pending, "miss:left-out:", listed);
 
     std::vector<UnseenRow> rows;

@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------
 #pragma once
 
+#include <filesystem>
 #include <string>
 #include <vector>
 
@@ -10,6 +11,9 @@
 
 #include <cmath>
 
+#include <unistd.h>
+
+#include "catalogue/catalogue.hpp"
 #include "common/error.hpp"
 #include "fit/model.hpp"
 #include "kit/kitlib.hpp"
@@ -52,6 +56,36 @@ inline kw::EdgeModel one_stage_model(double r_kohm, double d0_ps) {
     model.slew_params = {r_kohm * 1.2, 3.0, 0.5, 0.9, 0.02, 400.0};
     return model;
 }
+
+// made-up cell with one arc A to Y, sensitised by both levels of S and written without when
+inline kw::CellSpec made_up_spec() {
+    kw::CellSpec spec;
+    spec.name = "kwcase_pass";
+    spec.inputs = {"A", "S"};
+    spec.outputs = {{"Y", kw::Function::parse("(A&S)|(A&!S)")}};
+    spec.conditional = false;
+    return spec;
+}
+
+// folder of one test's files, removed at the end
+class Scratch {
+public:
+    explicit Scratch(const std::string &name)
+        : folder_(std::filesystem::temp_directory_path() / ("kw_" + name + "_" + std::to_string(getpid()))) {
+        std::filesystem::remove_all(folder_);
+        std::filesystem::create_directories(folder_);
+    }
+    ~Scratch() {
+        std::error_code ignored;
+        std::filesystem::remove_all(folder_, ignored);
+    }
+    Scratch(const Scratch &) = delete;
+    Scratch &operator=(const Scratch &) = delete;
+    std::string path(const std::string &file) const { return (folder_ / file).string(); }
+
+private:
+    std::filesystem::path folder_;
+};
 
 // every fragment must stand in the message
 inline void expect_mentions(const std::string &message, const std::vector<std::string> &fragments) {

@@ -528,3 +528,20 @@ TEST(Arcs, SdfCondInPortOrder)
     none.output = "Y";
     EXPECT_EQ(none.sdf_cond(), "");
 }
+
+TEST(FindStateEdge, KnownStateEdgeGivesItsCell) {
+    auto cells = kw::read_catalogue(catalogue_path());
+    EXPECT_EQ(kw::find_state_edge(cells, "fa_1", "B-COUT-A=0,CIN=1", "fall").name, "fa_1");
+    EXPECT_EQ(kw::find_state_edge(cells, "inv_1", "A-Y", "rise").name, "inv_1");
+}
+
+TEST(FindStateEdge, UnknownCellArcOrEdgeThrows) {
+    auto cells = kw::read_catalogue(catalogue_path());
+    kw_test::expect_mentions(error_of([&] { kw::find_state_edge(cells, "nokit_1", "A-Y", "rise"); }),
+                             {"the catalogue has no cell nokit_1"});
+    // COUT is high whatever B does while A and CIN are both high
+    kw_test::expect_mentions(error_of([&] { kw::find_state_edge(cells, "fa_1", "B-COUT-A=1,CIN=1", "rise"); }),
+                             {"fa_1 has no arc B-COUT-A=1,CIN=1"});
+    kw_test::expect_mentions(error_of([&] { kw::find_state_edge(cells, "inv_1", "A-Y", "up"); }),
+                             {"output edge must be rise or fall"});
+}

@@ -16,39 +16,20 @@
 
 #include <algorithm>
 #include <cmath>
-#include <filesystem>
 #include <map>
 #include <string>
 #include <tuple>
 #include <vector>
 
-#include <unistd.h>
 #include "support.hpp"
 
 namespace {
 
-namespace fs = std::filesystem;
 
 using kw_test::error_of;
 using kw_test::expect_mentions;
 
-// folder of this test's files, removed at the end
-class Scratch {
-public:
-    explicit Scratch(const std::string &name)
-        : folder_(fs::temp_directory_path() / ("kw_conditional_" + name + "_" + std::to_string(getpid()))) {
-        fs::remove_all(folder_);
-        fs::create_directories(folder_);
-    }
-    ~Scratch() {
-        std::error_code ignored;
-        fs::remove_all(folder_, ignored);
-    }
-    std::string path(const std::string &file) const { return (folder_ / file).string(); }
-
-private:
-    fs::path folder_;
-};
+using kw_test::Scratch;
 
 const kw::CellSpec &catalogue_cell(const std::string &name) {
     static const std::vector<kw::CellSpec> cells =
@@ -212,7 +193,7 @@ std::vector<GroupKey> written_groups(const kw::LibGroup &cell, const kw::CellSpe
 }
 
 TEST(ConditionalCells, GroupCountsPerOutput) {
-    Scratch scratch("counts");
+    Scratch scratch("conditional_counts");
     auto library = written_conditional_cells(scratch);
 
     const std::map<std::string, std::map<std::string, std::size_t>> counts = {
@@ -242,7 +223,7 @@ TEST(ConditionalCells, GroupCountsPerOutput) {
 }
 
 TEST(ConditionalCells, WhenAndSdfCondSpellTheState) {
-    Scratch scratch("states");
+    Scratch scratch("conditional_states");
     auto library = written_conditional_cells(scratch);
 
     for (const char *name : conditional_cells) {
@@ -262,7 +243,7 @@ TEST(ConditionalCells, WhenAndSdfCondSpellTheState) {
 }
 
 TEST(ConditionalCells, WhenSensitisesTheWrittenSense) {
-    Scratch scratch("sense");
+    Scratch scratch("conditional_sense");
     auto library = written_conditional_cells(scratch);
 
     for (const char *name : conditional_cells) {
@@ -327,7 +308,7 @@ TEST(ConditionalCells, FullAdderSumFromAWithBHighAndCinLow) {
     ASSERT_NE(falling, nullptr);
     ASSERT_NE(rising, nullptr);
 
-    Scratch scratch("adder");
+    Scratch scratch("conditional_adder");
     kw::CellView view = kw::cell_view(spec, fitted, small_grid(), kw_test::tt_like_header(), 10.0);
     auto library = write_and_read(scratch, {view});
     const kw::LibGroup *cell = child_named(*library, "cell", spec.full_name());
@@ -442,15 +423,7 @@ TEST(ConditionalCells, StateTheFunctionDoesNotSensitiseThrows) {
 // Worst of states without when
 // ======================================================================
 
-// A cell with one unconditional arc A to Y, sensitised by both levels of S.
-kw::CellSpec made_up_spec() {
-    kw::CellSpec spec;
-    spec.name = "kwcase_pass";
-    spec.inputs = {"A", "S"};
-    spec.outputs = {{"Y", kw::Function::parse("(A&S)|(A&!S)")}};
-    spec.conditional = false;
-    return spec;
-}
+using kw_test::made_up_spec;
 
 // S=0 is the slower state on the output rise and S=1 on the fall
 kw::EdgeModel pass_model(bool s, bool output_rise) {
@@ -500,7 +473,7 @@ TEST(UnconditionalCells, WorstStateGivenFirstOrLast) {
         EXPECT_EQ(group.sdf_cond, "");
         EXPECT_EQ(group.sense, "positive_unate");
 
-        Scratch scratch("pass");
+        Scratch scratch("conditional_pass");
         auto library = write_and_read(scratch, {view});
         ASSERT_EQ(child_named(*child_named(*library, "cell", spec.full_name()), "pin", "Y")->children("timing").size(),
                   1u);

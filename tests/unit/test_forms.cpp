@@ -117,7 +117,8 @@ TEST_F(FormFileTest, GarbledRowsThrow) {
     const Case cases[] = {{"\"rise\"", "\"up\"", "rise or fall"},
                           {"\"two-stage\"", "\"three-stage\"", "three-stage"},
                           {"one_stage = 6.668\n", "", "lacks"},
-                          {"[[edge]]", "[edge]", "no [[edge]] table"}};
+                          {"[[edge]]", "[edge]", "no [[edge]] table"},
+                          {"one_stage = 6.668\n", "one_stage = 6.668\nworst = 1.0\n", "unknown key worst"}};
     for (const auto &c : cases) {
         std::string text = kRow;
         text.replace(text.find(c.from), c.from.size(), c.to);

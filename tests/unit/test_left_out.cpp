@@ -11,16 +11,13 @@
 
 #include <gtest/gtest.h>
 
-#include <filesystem>
 #include <string>
 #include <vector>
 
-#include <unistd.h>
 #include "support.hpp"
 
 namespace {
 
-namespace fs = std::filesystem;
 
 using kw_test::error_of;
 using kw_test::expect_mentions;
@@ -53,10 +50,12 @@ TEST(ReadLeftOut, RowsInFileOrder) {
     EXPECT_EQ(rows[1].name(), "xnor2_1 B-Y-A=1 output fall");
     EXPECT_EQ(rows[1].found, "signoff");
 
-    EXPECT_TRUE(kw::is_left_out(rows, "fa_1", "B-COUT-A=0,CIN=1", false));
-    EXPECT_FALSE(kw::is_left_out(rows, "fa_1", "B-COUT-A=0,CIN=1", true));
-    EXPECT_FALSE(kw::is_left_out(rows, "fa_1", "B-COUT-A=1,CIN=0", false));
-    EXPECT_FALSE(kw::is_left_out(rows, "xnor2_1", "B-COUT-A=0,CIN=1", false));
+    EXPECT_EQ(kw::find_left_out(rows, "fa_1", "B-COUT-A=0,CIN=1", false), &rows[0]);
+    EXPECT_EQ(kw::find_left_out(rows, "xnor2_1", "B-Y-A=1", false), &rows[1]);
+    EXPECT_EQ(kw::find_left_out(rows, "fa_1", "B-COUT-A=0,CIN=1", true), nullptr);
+    EXPECT_EQ(kw::find_left_out(rows, "fa_1", "B-COUT-A=1,CIN=0", false), nullptr);
+    EXPECT_EQ(kw::find_left_out(rows, "xnor2_1", "B-COUT-A=0,CIN=1", false), nullptr);
+    EXPECT_EQ(rows[0].pending_item(), "fa_1/B-COUT-A=0,CIN=1/fall");
 }
 
 TEST(ReadLeftOut, FileWithoutRowsLeavesNothingOut) {
@@ -147,11 +146,10 @@ TEST(LeftOutView, LeftOutEdgeHasNoTablesAndTheOtherEdgeKeepsItsOwn) {
     EXPECT_TRUE(other->fall_transition);
 
     // written with two tables in that group, and read back without its fall tables
-    fs::path folder = fs::temp_directory_path() / ("kw_left_out_" + std::to_string(getpid()));
-    fs::create_directories(folder);
+    kw_test::Scratch scratch("left_out_view");
     kw::WriteReport report;
     kw::LibHeader header = kw_test::tt_like_header();
-    std::string path = (folder / "written.lib").string();
+    std::string path = scratch.path("written.lib");
     kw::write_file(path, kw::library_head("kwcase", header, {"typical", 1, 1.8, 25}) +
                              kw::cell_liberty(view, small_grid(), header, report) + "}\n");
     EXPECT_EQ(report.tables, 18 * 4 - 2);
@@ -159,8 +157,6 @@ TEST(LeftOutView, LeftOutEdgeHasNoTablesAndTheOtherEdgeKeepsItsOwn) {
     EXPECT_NO_THROW(kw::kit_table(*library, spec.full_name(), "COUT", "B", "!A&CIN", "cell_rise"));
     EXPECT_THROW(kw::kit_table(*library, spec.full_name(), "COUT", "B", "!A&CIN", "cell_fall"), kw::Error);
     EXPECT_THROW(kw::kit_table(*library, spec.full_name(), "COUT", "B", "!A&CIN", "fall_transition"), kw::Error);
-    std::error_code ignored;
-    fs::remove_all(folder, ignored);
 }
 
 TEST(LeftOutView, StateWithBothEdgesLeftOutHasNoGroup) {

@@ -388,6 +388,26 @@ TEST(CapacitanceChecks, EachSideOfTheToleranceAndMissingRows) {
     EXPECT_CONTAINS(error_of([&] { kw::capacitance_checks("inv_1", no_series, "p"); }), "no series-resistor");
     kw::Json extra = {{"charges", charge_rows({{true, 2.0}})}, {"series_charges", charge_rows({{true, 2.0}, {false, 2.0}})}};
     EXPECT_THROW(kw::capacitance_checks("inv_1", extra, "p"), Error);
+
+    // the charge rows are read as strictly as for the written pin capacitance
+    kw::Json garbled = {{"charges", charge_rows({{true, 2.0}, {false, 2.0}})},
+                        {"series_charges", charge_rows({{true, 2.0}, {false, 2.0}})}};
+    garbled["series_charges"][1]["capacitance_ff"] = "2.0";
+    EXPECT_CONTAINS(error_of([&] { kw::capacitance_checks("inv_1", garbled, "p"); }), "not a finite positive number");
+    kw::Json twice = {{"charges", charge_rows({{true, 2.0}, {false, 2.0}, {true, 2.1}})},
+                      {"series_charges", charge_rows({{true, 2.0}, {false, 2.0}})}};
+    EXPECT_CONTAINS(error_of([&] { kw::capacitance_checks("inv_1", twice, "p"); }), "A-Y input rise is given twice");
+}
+
+TEST(PinCapacitance, EachEdgeAndAMissingPin) {
+    kw::FittedCell cell;
+    cell.cell = "inv_1";
+    cell.pins["A"] = {2.0, 1.9};
+    EXPECT_EQ(kw::pin_capacitance(cell, "A", true), 2.0);
+    EXPECT_EQ(kw::pin_capacitance(cell, "A", false), 1.9);
+    std::string message = error_of([&] { kw::pin_capacitance(cell, "B", true); });
+    EXPECT_CONTAINS(message, "inv_1");
+    EXPECT_CONTAINS(message, "no capacitance of pin B");
 }
 
 // ======================================================================

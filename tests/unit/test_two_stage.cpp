@@ -127,6 +127,27 @@ TEST(TwoStage, NeverWorseThanOneStage) {
     EXPECT_LE(two.worst_slew_ratio, one.worst_slew_ratio + 1e-9);
 }
 
+// make forms hands the one-stage answer over rather than fitting it twice, to the same bits
+TEST(TwoStage, GivenOneStageAnswerGivesTheSameFit) {
+    std::vector<kw::Point> points = grid_points(two_stage_model());
+    kw::FitResult one = kw::fit_edge(points, kw::Form::OneStage, kRampPerSlew);
+    kw::FitResult alone = kw::fit_edge(points, kw::Form::TwoStage, kRampPerSlew);
+    kw::FitResult given = kw::fit_edge(points, kw::Form::TwoStage, kRampPerSlew, &one.model);
+    EXPECT_EQ(given.model.delay_params, alone.model.delay_params);
+    EXPECT_EQ(given.model.slew_params, alone.model.slew_params);
+}
+
+TEST(TwoStage, GivenAnswerOfAnotherFormOrRampThrows) {
+    std::vector<kw::Point> points = grid_points(two_stage_model());
+    kw::EdgeModel two = two_stage_model();
+    expect_mentions(error_of([&] { kw::fit_edge(points, kw::Form::TwoStage, kRampPerSlew, &two); }),
+                    {"two-stage answer"});
+    kw::EdgeModel other_ramp = one_stage_model();
+    other_ramp.ramp_per_slew = 2.0;
+    expect_mentions(error_of([&] { kw::fit_edge(points, kw::Form::TwoStage, kRampPerSlew, &other_ramp); }),
+                    {"ramp per slew of 2"});
+}
+
 // Both forms fitted to the same one-stage arc carry the same fast-input line, so the same g
 // and p: with a common Cin and tau, g follows S and p follows D0. Stated tolerance: 2 percent.
 TEST(TwoStage, BothFormsGiveTheSameEffort) {

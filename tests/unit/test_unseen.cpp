@@ -101,15 +101,7 @@ TEST(WorstTake, NonFiniteRatioThrows) {
 // Unseen rows
 // ======================================================================
 
-// A cell with one unconditional arc A to Y, sensitised by both levels of S.
-kw::CellSpec made_up_spec() {
-    kw::CellSpec spec;
-    spec.name = "kwcase_pass";
-    spec.inputs = {"A", "S"};
-    spec.outputs = {{"Y", kw::Function::parse("(A&S)|(A&!S)")}};
-    spec.conditional = false;
-    return spec;
-}
+using kw_test::made_up_spec;
 
 kw::Arc state(bool s) {
     kw::Arc arc;

@@ -13,40 +13,21 @@
 
 #include <algorithm>
 #include <cmath>
-#include <filesystem>
 #include <limits>
 #include <string>
 #include <vector>
 
-#include <unistd.h>
 #include "support.hpp"
 
 namespace {
 
-namespace fs = std::filesystem;
 using kw::Error;
 
 using kw_test::error_of;
 
 #define EXPECT_CONTAINS(text, part) EXPECT_NE(std::string(text).find(part), std::string::npos) << (text)
 
-// folder of this test's files, removed at the end
-class Scratch {
-public:
-    explicit Scratch(const std::string &name)
-        : folder_(fs::temp_directory_path() / ("kw_writer_" + name + "_" + std::to_string(getpid()))) {
-        fs::remove_all(folder_);
-        fs::create_directories(folder_);
-    }
-    ~Scratch() {
-        std::error_code ignored;
-        fs::remove_all(folder_, ignored);
-    }
-    std::string path(const std::string &file) const { return (folder_ / file).string(); }
-
-private:
-    fs::path folder_;
-};
+using kw_test::Scratch;
 
 // ======================================================================
 // Made-up cell
@@ -173,7 +154,7 @@ kw::Surface plain_surface(const std::string &kind) {
 // ======================================================================
 
 TEST(CellLiberty, PinsAndTimingGroupsReadBack) {
-    Scratch scratch("pins");
+    Scratch scratch("writer_pins");
     kw::LibHeader header = made_up_header();
     kw::WriteReport report;
     std::string text = kw::cell_liberty(made_up_cell(), made_up_grid(), header, report);
@@ -225,7 +206,7 @@ TEST(CellLiberty, PinsAndTimingGroupsReadBack) {
 }
 
 TEST(CellLiberty, GridValuesEqualSurfaces) {
-    Scratch scratch("values");
+    Scratch scratch("writer_values");
     kw::LibHeader header = made_up_header();
     kw::Grid grid = made_up_grid();
     kw::WriteReport report;
@@ -255,7 +236,7 @@ TEST(CellLiberty, GridValuesEqualSurfaces) {
 }
 
 TEST(CellLiberty, SharpBendInsertsPointsAndInterpolationHolds) {
-    Scratch scratch("bend");
+    Scratch scratch("writer_bend");
     kw::LibHeader header = made_up_header();
     kw::Grid grid = made_up_grid();
     kw::CellView cell = made_up_cell();
@@ -422,7 +403,7 @@ TEST(LibraryHead, HotLowVoltageKeepsKitHeaderAndGrid) {
     output.timing = {group};
     cell.outputs = {output};
 
-    Scratch scratch("head");
+    Scratch scratch("writer_head");
     kw::WriteReport report;
     std::string text = kw::cell_liberty(cell, grid, header, report);
     auto library = write_and_read(scratch, kw::library_head("kornerwatch_hot", header, {"hot", 1, 1.62, 125}), text);
