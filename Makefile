@@ -11,11 +11,12 @@ KW        := $(CMAKE_DIR)/kornerwatch
 UNIT      := $(CMAKE_DIR)/unit_tests
 CELL_ARGS := --condition $(CONDITION) $(foreach cell,$(CELLS),--cell $(cell))
 LIBRARY   := $(BUILD)/lib/kornerwatch_$(CONDITION).lib
+ADDER     := adder4_$(CONDITION)
 
 PACKAGES  := build-essential cmake git rsync libeigen3-dev libgtest-dev libtomlplusplus-dev \
              nlohmann-json3-dev libcli11-dev libssl-dev
 
-.PHONY: all check packages program unit measured characterise forms library proofs unseen effort cost catalogue sample
+.PHONY: all check packages program unit measured characterise forms library proofs unseen effort adder kit-tables cost catalogue sample
 
 all: proofs
 
@@ -83,13 +84,33 @@ sample: library
 # proofs
 # ======================================================================
 
-proofs: unseen effort
+proofs: unseen effort adder
 
 unseen: library
 	$(KW) unseen $(CELL_ARGS)
 
 effort: library
 	$(KW) effort $(CELL_ARGS)
+
+# 4-bit adder mapped onto the library, proven against its RTL and timed with OpenSTA.
+# TMPDIR is kept short because abc inside Yosys hangs under a long one.
+adder: library
+	mkdir -p $(BUILD)/synth $(BUILD)/sta
+	export TMPDIR=/tmp RTL=tests/cases/adder4.v TOP=adder4 LIBERTY=$(LIBRARY) FA_CELLS=4 \
+	  NETLIST=$(BUILD)/synth/$(ADDER).v; \
+	yosys -q -l $(BUILD)/synth/$(ADDER).map.log -c synth/map_adder.tcl && \
+	yosys -q -l $(BUILD)/synth/$(ADDER).proof.log -c synth/prove_adder.tcl
+	LIBERTY=$(LIBRARY) NETLIST=$(BUILD)/synth/$(ADDER).v TOP=adder4 SDF=$(BUILD)/sta/$(ADDER).sdf \
+	  PATH_REPORT=$(BUILD)/sta/$(ADDER).path PATH_REPORT_SDF=$(BUILD)/sta/$(ADDER).sdf.path \
+	  sta/run.sh $(BUILD)/sta/$(ADDER).log sta/adder.tcl
+	$(KW) path --condition $(CONDITION) --path $(BUILD)/sta/$(ADDER).path \
+	  --sdf-path $(BUILD)/sta/$(ADDER).sdf.path --netlist $(BUILD)/synth/$(ADDER).v
+	tests/cases/synth/cases.sh $(LIBRARY)
+
+# models against ngspice and the kit's tables, with histograms; signoff's kit median is read
+# from its report.json, so this follows make check and a signoff run, whose files it reads
+kit-tables: program
+	$(KW) kit-tables $(CELL_ARGS) --signoff $(BUILD)/signoff/kornerwatch/report.json
 
 # time of a point at the corners of each cell's grid, written to reports/point_cost.md
 cost: program

@@ -14,6 +14,8 @@
 int main(int argc, char **argv) {
     kw::Settings settings;
     int cost_points = 4;
+    std::string signoff_report = "build/signoff/kornerwatch/report.json";
+    std::string path_report, sdf_path_report, netlist;
 
     CLI::App app{"kornerwatch: logical-effort fits of sky130_fd_sc_hd cells, Liberty and drift"};
     app.require_subcommand(1);
@@ -51,6 +53,15 @@ int main(int argc, char **argv) {
     add("head", "write the library head of the condition", false, [&] { return kw::run_head(settings); });
     add("unseen", "judge the models and the written tables at unseen points", true,
         [&] { return kw::run_unseen(settings); });
+    auto kit_tables = add("kit-tables", "compare the models with ngspice and the kit's tables, with histograms", true,
+                          [&] { return kw::run_kit_tables(settings, signoff_report); });
+    kit_tables->add_option("--signoff", signoff_report, "signoff's report.json, for its kit median")
+        ->capture_default_str();
+    auto path = add("path", "check OpenSTA's longest adder path against the written tables", false,
+                    [&] { return kw::run_path(settings, path_report, sdf_path_report, netlist); });
+    path->add_option("--path", path_report, "report_checks path before SDF")->required();
+    path->add_option("--sdf-path", sdf_path_report, "report_checks path after read_sdf")->required();
+    path->add_option("--netlist", netlist, "mapped Verilog netlist")->required();
     auto cost = add("cost", "time a point of each cell at the corners of its grid", true,
                     [&] { return kw::run_cost(settings, cost_points); });
     cost->add_option("--points", cost_points, "points timed at each corner")->capture_default_str();

@@ -512,10 +512,11 @@ Grid cell_grid(const LibGroup &library, const std::string &full_cell_name) {
 }
 
 Table kit_table(const LibGroup &library, const std::string &full_cell_name, const std::string &output,
-                const std::string &related, const std::string &when, const std::string &kind) {
+                const std::string &related, const std::string &when, const std::string &kind,
+                const std::string &sense) {
     const LibGroup *cell = find_cell(library, full_cell_name);
     std::string arc = "cell " + full_cell_name + ", pin " + output + ", related_pin " + related + ", when \"" +
-                      when + "\", " + kind;
+                      when + "\"" + (sense.empty() ? "" : ", " + sense) + ", " + kind;
     std::string wanted = normal_when(when);
 
     const LibGroup *pin = nullptr;
@@ -525,18 +526,25 @@ Table kit_table(const LibGroup &library, const std::string &full_cell_name, cons
     if (!pin) throw Error(where(library) + ": cell " + full_cell_name + " has no pin " + output);
 
     const LibGroup *table = nullptr;
+    int matches = 0;
     for (const auto *timing : pin->children("timing")) {
         const std::string *timing_related = timing->attr("related_pin");
         if (!timing_related || !names_pin(*timing_related, related)) continue;
         const std::string *timing_when = timing->attr("when");
         if (normal_when(timing_when ? *timing_when : std::string()) != wanted) continue;
-        auto tables = timing->children(kind);
-        if (!tables.empty()) {
-            table = tables.front();
-            break;
+        if (!sense.empty()) {
+            const std::string *timing_sense = timing->attr("timing_sense");
+            if (!timing_sense || *timing_sense != sense) continue;
         }
+        auto tables = timing->children(kind);
+        if (tables.empty()) continue;
+        if (!table) table = tables.front();
+        ++matches;
+        if (sense.empty()) break;
     }
     if (!table) throw Error(where(library) + ": no table for " + arc);
+    if (matches > 1)
+        throw Error(where(library) + ": " + std::to_string(matches) + " timing groups hold the table for " + arc);
 
     Table result;
     result.index_1 = table_index(library, *table, full_cell_name, "index_1");

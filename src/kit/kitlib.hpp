@@ -51,9 +51,12 @@ struct Grid {
 Grid cell_grid(const LibGroup &library, const std::string &full_cell_name);   // throws on an unknown cell
 
 // one shipped table: cell, output pin, related pin, when ("" if none), and kind
-// (cell_rise, cell_fall, rise_transition, fall_transition); throws when absent
+// (cell_rise, cell_fall, rise_transition, fall_transition); throws when absent. A sense
+// (positive_unate, negative_unate) picks between timing groups that differ only in timing_sense,
+// and then exactly one group must match.
 Table kit_table(const LibGroup &library, const std::string &full_cell_name, const std::string &output,
-                const std::string &related, const std::string &when, const std::string &kind);
+                const std::string &related, const std::string &when, const std::string &kind,
+                const std::string &sense = "");
 
 // width times height of the macro's SIZE in a LEF file, in square microns; throws when absent
 double lef_area(const std::string &lef_path, const std::string &full_cell_name);

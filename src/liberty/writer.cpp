@@ -5,6 +5,7 @@
 
 #include <cmath>
 #include <cstdio>
+#include <map>
 #include <sstream>
 #include <tuple>
 
@@ -27,10 +28,11 @@ std::string list(const std::vector<double> &values) {
     return out;
 }
 
-std::string table_text(const std::string &kind, const Surface &surface, const std::vector<double> &index_1,
-                       const std::vector<double> &index_2, const std::string &indent) {
+std::string table_text(const std::string &kind, const std::string &template_name, const Surface &surface,
+                       const std::vector<double> &index_1, const std::vector<double> &index_2,
+                       const std::string &indent) {
     std::ostringstream out;
-    out << indent << kind << " (kw_table) {\n";
+    out << indent << kind << " (" << template_name << ") {\n";
     out << indent << "  index_1 (\"" << list(index_1) << "\");\n";
     out << indent << "  index_2 (\"" << list(index_2) << "\");\n";
     out << indent << "  values ( \\\n";
@@ -61,6 +63,24 @@ Surface named(const Surface &surface, const std::string &kind, const std::string
 }  // namespace
 
 std::string cell_liberty(const CellView &cell, const Grid &grid, const LibHeader &header, WriteReport &report) {
+    // abc's Liberty reader takes a table's size from its template, so every shape gets one
+    std::map<std::pair<std::size_t, std::size_t>, std::string> template_names;
+    std::ostringstream templates;
+    auto template_of = [&](const std::vector<double> &index_1, const std::vector<double> &index_2) {
+        auto shape = std::make_pair(index_1.size(), index_2.size());
+        auto found = template_names.find(shape);
+        if (found != template_names.end()) return found->second;
+        std::string name = "kw_" + cell.name + "_" + std::to_string(shape.first) + "_" + std::to_string(shape.second);
+        templates << "  lu_table_template (\"" << name << "\") {\n";
+        templates << "    variable_1 : \"input_net_transition\";\n";
+        templates << "    variable_2 : \"total_output_net_capacitance\";\n";
+        templates << "    index_1 (\"" << list(index_1) << "\");\n";
+        templates << "    index_2 (\"" << list(index_2) << "\");\n";
+        templates << "  }\n";
+        template_names[shape] = name;
+        return name;
+    };
+
     std::ostringstream out;
     out << "  cell (\"" << cell.name << "\") {\n";
     out << "    area : " << number(cell.area) << ";\n";
@@ -136,15 +156,16 @@ std::string cell_liberty(const CellView &cell, const Grid &grid, const LibHeader
                 out << "        sdf_cond : \"" << group.sdf_cond << "\";\n";
             }
             const std::string indent = "        ";
+            std::string template_name = template_of(refined.index_1, refined.index_2);
             for (const auto &[kind, surface] : tables)
-                out << table_text(kind, surface, refined.index_1, refined.index_2, indent);
+                out << table_text(kind, template_name, surface, refined.index_1, refined.index_2, indent);
             out << "      }\n";
             report.tables += int(tables.size());
         }
         out << "    }\n";
     }
     out << "  }\n";
-    return out.str();
+    return templates.str() + out.str();
 }
 
 std::string library_head(const std::string &library_name, const LibHeader &header, const LibraryCondition &condition) {
@@ -188,10 +209,6 @@ std::string library_head(const std::string &library_name, const LibHeader &heade
     out << "  voltage_map (\"VPB\", " << number(condition.voltage) << ");\n";
     out << "  voltage_map (\"VGND\", 0);\n";
     out << "  voltage_map (\"VNB\", 0);\n";
-    out << "  lu_table_template (\"kw_table\") {\n";
-    out << "    variable_1 : \"input_net_transition\";\n";
-    out << "    variable_2 : \"total_output_net_capacitance\";\n";
-    out << "  }\n";
     return out.str();
 }
 

@@ -59,7 +59,8 @@ constexpr double insert_rel = 0.01;       // 1 percent
 constexpr double insert_abs_ns = 0.0005;  // 0.5 ps
 constexpr int insert_max = 24;
 
-// one cell group; tables on the grid refined until bilinear interpolation of every surface holds
+// one cell group; tables on the grid refined until bilinear interpolation of every surface holds.
+// The cell's lu_table_templates, one for each table shape, come before it.
 std::string cell_liberty(const CellView &cell, const Grid &grid, const LibHeader &header, WriteReport &report);
 
 // library group opening, with the kit's header and the simulated condition; closed by "}\n"

@@ -44,18 +44,10 @@ std::string point_label(double slew, double load) {
     return text;
 }
 
-struct Simulated {
-    Arc arc;
-    bool output_rise;
-    double slew, load, delay, out_slew;
-};
-
 }  // namespace
 
-std::vector<UnseenRow> unseen_rows(const std::string &cell_name, const CellSpec &spec, const Json &measured,
-                                   const FittedCell &fitted, const LibGroup &written, const LibHeader &header,
-                                   const std::string &source, const std::vector<LeftOut> &left_out) {
-    std::vector<Simulated> unseen;
+std::vector<UnseenPoint> unseen_points(const Json &measured, const std::string &source) {
+    std::vector<UnseenPoint> unseen;
     for (const auto &row : field(measured, "points", source)) {
         std::string kind = field(row, "kind", source).get<std::string>();
         if (kind != "midpoint" && kind != "drawn") continue;
@@ -65,6 +57,13 @@ std::vector<UnseenRow> unseen_rows(const std::string &cell_name, const CellSpec 
                           field(row, "delay_ps", source).get<double>(), field(row, "out_slew_ps", source).get<double>()});
     }
     if (unseen.empty()) throw Error(source + ": no unseen points");
+    return unseen;
+}
+
+std::vector<UnseenRow> unseen_rows(const std::string &cell_name, const CellSpec &spec, const Json &measured,
+                                   const FittedCell &fitted, const LibGroup &written, const LibHeader &header,
+                                   const std::string &source, const std::vector<LeftOut> &left_out) {
+    std::vector<UnseenPoint> unseen = unseen_points(measured, source);
 
     std::vector<UnseenRow> rows;
 
@@ -80,9 +79,9 @@ std::vector<UnseenRow> unseen_rows(const std::string &cell_name, const CellSpec 
         row.found_by_signoff = listed && listed->found == "signoff";
         for (const auto &point : unseen) {
             if (point.arc.id() != edge.arc.id() || point.output_rise != edge.output_rise) continue;
-            std::string where = point_label(point.slew, point.load);
-            row.delay.take(error_ratio(edge.model.delay(point.slew, point.load), point.delay), where);
-            row.slew.take(error_ratio(edge.model.slew(point.slew, point.load), point.out_slew), where);
+            std::string where = point_label(point.slew_ps, point.load_ff);
+            row.delay.take(error_ratio(edge.model.delay(point.slew_ps, point.load_ff), point.delay_ps), where);
+            row.slew.take(error_ratio(edge.model.slew(point.slew_ps, point.load_ff), point.out_slew_ps), where);
         }
         if (row.delay.count == 0) throw Error(source + ": no unseen point of " + row.arc + " output " + edge_name(edge.output_rise));
         rows.push_back(row);
@@ -101,10 +100,10 @@ std::vector<UnseenRow> unseen_rows(const std::string &cell_name, const CellSpec 
     for (const auto &point : unseen) {
         if (find_left_out(left_out, cell_name, point.arc.id(), point.output_rise)) continue;
         Key key{point.arc.related, point.arc.output, spec.conditional ? point.arc.when() : "", point.output_rise};
-        auto &slot = groups[key][{point.slew, point.load}];
-        if (slot.first == 0) slot.second = {point.delay, point.out_slew};
-        slot.second.first = std::max(slot.second.first, point.delay);
-        slot.second.second = std::max(slot.second.second, point.out_slew);
+        auto &slot = groups[key][{point.slew_ps, point.load_ff}];
+        if (slot.first == 0) slot.second = {point.delay_ps, point.out_slew_ps};
+        slot.second.first = std::max(slot.second.first, point.delay_ps);
+        slot.second.second = std::max(slot.second.second, point.out_slew_ps);
         ++slot.first;
     }
     for (const auto &[key, points] : groups) {

@@ -27,6 +27,16 @@ struct Worst {
 // |predicted - simulated| over max(5 % of the simulated value, 2 ps)
 double error_ratio(double predicted_ps, double simulated_ps);
 
+// one run at a point that the fit never saw (a midpoint or a drawn point)
+struct UnseenPoint {
+    Arc arc;
+    bool output_rise = false;
+    double slew_ps = 0, load_ff = 0, delay_ps = 0, out_slew_ps = 0;
+};
+
+// every unseen point of a measured cell; throws naming the source when it holds none
+std::vector<UnseenPoint> unseen_points(const Json &measured, const std::string &source);
+
 struct UnseenRow {
     std::string cell;
     std::string what;        // model or table

@@ -30,6 +30,7 @@ bool exists(const std::string &path) { return std::ifstream(path).good(); }
 
 // message of the kw::Error thrown by a call, or "" when none is thrown
 using kw_test::error_of;
+using kw_test::expect_mentions;
 
 #define EXPECT_CONTAINS(text, part) EXPECT_NE(std::string(text).find(part), std::string::npos) << (text)
 
@@ -229,6 +230,24 @@ TEST(KitTable, AbsentArcs) {
 
     message = error_of([&] { kw::kit_table(*library, "kw_absent", "Y", "A", "", "cell_rise"); });
     EXPECT_CONTAINS(message, "unknown cell kw_absent");
+}
+
+TEST(KitTable, SensePicksBetweenGroupsWithoutWhen) {
+    auto library = kw::read_liberty(case_path("senses.lib"));
+
+    // either sense, whichever group comes first in the file
+    EXPECT_DOUBLE_EQ(kw::kit_table(*library, "kw_xnor", "Y", "A", "", "cell_rise", "negative_unate").values[0][0], 0.11);
+    EXPECT_DOUBLE_EQ(kw::kit_table(*library, "kw_xnor", "Y", "A", "", "cell_rise", "positive_unate").values[1][1], 0.24);
+
+    // no sense given: the first group, as before
+    EXPECT_DOUBLE_EQ(kw::kit_table(*library, "kw_xnor", "Y", "A", "", "cell_rise").values[0][0], 0.11);
+
+    std::string message =
+        error_of([&] { kw::kit_table(*library, "kw_xnor", "Y", "B", "", "cell_rise", "negative_unate"); });
+    expect_mentions(message, {"senses.lib", "no table for cell kw_xnor", "related_pin B", "negative_unate"});
+
+    message = error_of([&] { kw::kit_table(*library, "kw_xnor", "Y", "B", "", "cell_rise", "positive_unate"); });
+    expect_mentions(message, {"senses.lib", "2 timing groups hold the table", "kw_xnor", "related_pin B"});
 }
 
 TEST(KitTable, ShapeDisagreesWithIndices) {

@@ -311,6 +311,51 @@ TEST(CellLiberty, SharpBendInsertsPointsAndInterpolationHolds) {
     }
 }
 
+// abc's reader asserts that a table has as many index points as its template, so a bent
+// group (points inserted) and a plain one (none) need two templates, each before the cell.
+TEST(CellLiberty, TemplateOfEveryTableShape) {
+    Scratch scratch("writer_templates");
+    kw::LibHeader header = made_up_header();
+    kw::Grid grid = made_up_grid();
+    kw::CellView cell = made_up_cell();
+    cell.outputs[0].timing[1].cell_fall = bent_cell_fall;
+
+    kw::WriteReport report;
+    std::string text = kw::cell_liberty(cell, grid, header, report);
+    ASSERT_GT(report.inserted_slew, 0);
+    EXPECT_LT(text.rfind("lu_table_template"), text.find("  cell ("));
+    auto library = write_and_read(scratch, kw::library_head("kwcase", header, {"typical", 1, 1.8, 25}), text);
+
+    auto templates = library->children("lu_table_template");
+    ASSERT_EQ(templates.size(), 2u);
+    const kw::LibGroup *cell_group = child_named(*library, "cell", cell_name);
+    ASSERT_NE(cell_group, nullptr);
+    int tables = 0;
+    for (const auto *pin : cell_group->children("pin")) {
+        for (const auto *timing : pin->children("timing")) {
+            for (const auto &table : timing->groups) {
+                ASSERT_EQ(table->args.size(), 1u);
+                const kw::LibGroup *shape = child_named(*library, "lu_table_template", table->args.front());
+                ASSERT_NE(shape, nullptr) << table->args.front();
+                EXPECT_EQ(*shape->attr("variable_1"), "input_net_transition");
+                EXPECT_EQ(*shape->attr("variable_2"), "total_output_net_capacitance");
+                for (const char *index : {"index_1", "index_2"}) {
+                    auto count = [&](const kw::LibGroup &group) {
+                        for (const auto &[key, values] : group.complex)
+                            if (key == index && values.size() == 1)
+                                return std::count(values.front().begin(), values.front().end(), ',') + 1;
+                        return std::ptrdiff_t(0);
+                    };
+                    EXPECT_GT(count(*table), 0);
+                    EXPECT_EQ(count(*shape), count(*table)) << table->type << " " << index;
+                }
+                ++tables;
+            }
+        }
+    }
+    EXPECT_EQ(tables, 8);
+}
+
 TEST(CellLiberty, NonFiniteOrMissingSurfaceNamesCellAndTable) {
     kw::LibHeader header = made_up_header();
     kw::WriteReport report;

@@ -28,6 +28,17 @@ expect_error "unknown condition nocorner" "$program" bench --condition nocorner 
 # forms are chosen at the reference condition only
 expect_error "reference condition tt only" "$program" forms --condition ss --cell buf_8
 
+# the kit's tables are compared at tt, with signoff's median read from its report
+expect_error "reference condition tt only, not ss" "$program" kit-tables --condition ss --cell inv_1
+expect_error "tests/cases/kit_tables/absent.json" \
+  "$program" kit-tables --cell inv_1 --signoff tests/cases/kit_tables/absent.json
+expect_error "tests/cases/kit_tables/no_figure.json: no figure kit_median_error_tt_plain_pct" \
+  "$program" kit-tables --cell inv_1 --signoff tests/cases/kit_tables/no_figure.json
+
+# the adder's path reports
+expect_error "tests/cases/sta/absent.path" "$program" path --path tests/cases/sta/absent.path \
+  --sdf-path tests/cases/sta/path_two_cells.txt --netlist tests/cases/synth/adder4_wrong.v
+
 # a kit folder without its files
 empty=$(mktemp -d)
 mkdir -p "$empty/sky130A"

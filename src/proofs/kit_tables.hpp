@@ -1,0 +1,75 @@
+// ----------------------------------------------------------------------
+// kit_tables.hpp    Models against ngspice and the kit's tables
+// ----------------------------------------------------------------------
+#pragma once
+
+#include <array>
+#include <string>
+#include <vector>
+
+#include "catalogue/catalogue.hpp"
+#include "catalogue/left_out.hpp"
+#include "common/project.hpp"
+#include "fit/model.hpp"
+#include "fit/params.hpp"
+#include "kit/kitlib.hpp"
+
+namespace kw {
+
+// how an arc of the project's library is written
+enum class Written { SingleState, WorstOfStates, Conditional };
+std::string written_name(Written written);    // "single state", "worst of states", "conditional"
+
+// conditional for a cell written per state, else by the count of the arc's sensitising states
+Written written_class(const CellSpec &spec, const Arc &arc);
+
+// one compared figure at one point
+struct Comparison {
+    std::string cell;
+    std::string arc;                // Arc::id(), or RELATED-OUTPUT SENSE for a kit arc
+    bool output_rise = false;
+    bool slew = false;              // output slew, else delay
+    Form form = Form::OneStage;     // of the state whose model is compared
+    Written written = Written::SingleState;
+    int states = 1;                 // states whose largest model value is compared
+    double slew_ps = 0, load_ff = 0;
+    double model_ps = 0, reference_ps = 0;
+
+    double error_pct() const;       // 100 (model - reference) / reference
+    std::string where() const;
+};
+
+// The model of every written state-edge at each of its own unseen points (midpoints and drawn
+// points), against those runs. Left-out state-edges are passed over.
+std::vector<Comparison> against_ngspice(const std::string &cell_name, const CellSpec &spec, const Json &measured,
+                                        const FittedCell &fitted, const std::string &source,
+                                        const std::vector<LeftOut> &left_out = {});
+
+// The model against the kit's table, bilinear, at the unseen points of every written state-edge.
+// The kit's timing groups carry no when and differ by timing_sense, so the states of one
+// related pin, output, sense and output edge are compared together, each point by the largest
+// of their models. Throws naming the kit file and cell on a missing cell, a missing or garbled
+// table, a point outside a table, or a kit arc that no state of the catalogue gives.
+std::vector<Comparison> against_kit(const std::string &cell_name, const CellSpec &spec, const Json &measured,
+                                    const FittedCell &fitted, const LibGroup &kit, const LibHeader &header,
+                                    const std::string &source, const std::vector<LeftOut> &left_out = {});
+
+// signed error bins in percent: below -50, -50 to -25, ..., 25 to 50, above 50
+constexpr std::array<double, 11> bin_edges_pct = {-50, -25, -10, -5, -2, 0, 2, 5, 10, 25, 50};
+
+struct Summary {
+    int count = 0;
+    double median_pct = 0;          // of the absolute errors
+    double worst_pct = 0;           // signed error of the largest absolute error
+    std::string worst_at;
+    std::array<int, bin_edges_pct.size() + 1> bins{};
+};
+
+// a value on a bin edge goes to the bin above it; throws on a non-finite error
+Summary summarise(const std::vector<const Comparison *> &figures);
+
+// signoff's figure of one name from its report.json; throws naming the file when the file,
+// the figure or its number is missing
+double signoff_figure(const Json &report, const std::string &name, const std::string &source);
+
+}  // namespace kw

@@ -1,0 +1,308 @@
+// ----------------------------------------------------------------------
+// path.cpp    OpenSTA path report against the written tables
+// ----------------------------------------------------------------------
+#include "proofs/path.hpp"
+
+#include <cmath>
+#include <cstdlib>
+#include <sstream>
+
+#include "catalogue/catalogue.hpp"
+#include "catalogue/left_out.hpp"
+#include "common/error.hpp"
+#include "common/pending.hpp"
+#include "common/project.hpp"
+#include "common/report.hpp"
+#include "common/settings.hpp"
+#include "common/table.hpp"
+#include "kit/units.hpp"
+
+#include <cstdio>
+#include <fstream>
+#include <map>
+#include <tuple>
+
+namespace kw {
+
+namespace {
+
+// rounding of the report's six digits, twice over
+constexpr double time_tolerance = 2e-6;
+
+bool read_number(const std::string &word, double &value) {
+    const char *begin = word.c_str();
+    char *stop = nullptr;
+    value = std::strtod(begin, &stop);
+    return stop != begin && *stop == '\0' && std::isfinite(value);
+}
+
+std::string trimmed(const std::string &text) {
+    auto first = text.find_first_not_of(" \t\r");
+    if (first == std::string::npos) return "";
+    auto last = text.find_last_not_of(" \t\r");
+    return text.substr(first, last - first + 1);
+}
+
+bool starts_with(const std::string &text, const std::string &prefix) { return text.rfind(prefix, 0) == 0; }
+
+std::string instance_of(const std::string &pin) {
+    auto slash = pin.rfind('/');
+    return slash == std::string::npos ? "" : pin.substr(0, slash);
+}
+
+std::string port_of(const std::string &pin) { return pin.substr(pin.rfind('/') + 1); }
+
+}  // namespace
+
+PathReport read_path_report(const std::string &text, const std::string &source) {
+    PathReport report;
+    std::istringstream lines(text);
+    std::string line;
+    int number = 0;
+    bool headed = false, inside = false, done = false, arrival = false;
+    while (std::getline(lines, line)) {
+        ++number;
+        std::string where = source + ":" + std::to_string(number);
+        std::string content = trimmed(line);
+        if (starts_with(content, "Startpoint:")) report.startpoint = trimmed(content.substr(11));
+        if (starts_with(content, "Endpoint:")) report.endpoint = trimmed(content.substr(9));
+        if (done || content.empty()) continue;
+        if (!headed) {
+            headed = starts_with(content, "Cap") && content.find("Description") != std::string::npos;
+            continue;
+        }
+        if (content.find_first_not_of('-') == std::string::npos) {
+            done = inside;
+            inside = true;
+            continue;
+        }
+        if (!inside) throw Error(where + ": cannot read \"" + content + "\" before the path's first line");
+
+        // leading numbers, then an edge and the pin, or the arrival time alone
+        std::istringstream words(content);
+        std::vector<std::string> tokens;
+        for (std::string word; words >> word;) tokens.push_back(word);
+        std::vector<double> numbers;
+        std::size_t k = 0;
+        for (double value = 0; k < tokens.size() && read_number(tokens[k], value); ++k) numbers.push_back(value);
+        std::string rest;
+        for (; k < tokens.size(); ++k) rest += (rest.empty() ? "" : " ") + tokens[k];
+
+        if (rest == "data arrival time" && numbers.size() == 1) {
+            report.arrival = numbers.front();
+            arrival = true;
+            continue;
+        }
+        if ((rest == "^ input external delay" || rest == "v input external delay") && numbers.size() == 2) continue;
+
+        PathStep step;
+        step.line = number;
+        bool edge = rest.size() > 2 && (rest[0] == '^' || rest[0] == 'v') && rest[1] == ' ';
+        auto open = rest.rfind(" (");
+        if (!edge || open == std::string::npos || rest.back() != ')' || numbers.size() < 3 || numbers.size() > 4)
+            throw Error(where + ": cannot read \"" + content + "\" as a pin of the path");
+        step.rise = rest[0] == '^';
+        step.pin = trimmed(rest.substr(2, open - 2));
+        step.cell = rest.substr(open + 2, rest.size() - open - 3);
+        if (step.pin.empty() || step.cell.empty() || step.pin.find(' ') != std::string::npos)
+            throw Error(where + ": cannot read \"" + content + "\" as a pin of the path");
+        step.has_cap = numbers.size() == 4;
+        std::size_t i = 0;
+        if (step.has_cap) step.cap = numbers[i++];
+        step.slew = numbers[i++];
+        step.delay = numbers[i++];
+        step.time = numbers[i];
+        report.steps.push_back(step);
+    }
+
+    if (report.startpoint.empty()) throw Error(source + ": no Startpoint line");
+    if (report.endpoint.empty()) throw Error(source + ": no Endpoint line");
+    if (report.steps.empty()) throw Error(source + ": no pin of the path");
+    if (!arrival) throw Error(source + ": no data arrival time");
+    return report;
+}
+
+std::vector<ArcCheck> check_path(const PathReport &path, const LibGroup &library, const std::string &source) {
+    // the times add up
+    double time = 0;
+    for (const auto &step : path.steps) {
+        time += step.delay;
+        if (std::fabs(step.time - time) > time_tolerance)
+            throw Error(source + ":" + std::to_string(step.line) + ": " + step.pin + " arrives at " +
+                        std::to_string(step.time) + ", not at the sum of the delays before it, " + std::to_string(time));
+    }
+    if (std::fabs(path.arrival - path.steps.back().time) > time_tolerance)
+        throw Error(source + ": data arrival time " + std::to_string(path.arrival) + " is not that of " +
+                    path.steps.back().pin);
+
+    std::vector<ArcCheck> checks;
+    for (std::size_t i = 0; i + 1 < path.steps.size(); ++i) {
+        const PathStep &in = path.steps[i], &out = path.steps[i + 1];
+        std::string instance = instance_of(in.pin);
+        if (instance.empty() || instance != instance_of(out.pin)) continue;
+        if (in.cell != out.cell || !out.has_cap)
+            throw Error(source + ":" + std::to_string(out.line) + ": " + out.pin + " does not drive the arc from " + in.pin);
+
+        ArcCheck check;
+        check.from = in.pin;
+        check.to = out.pin;
+        check.cell = in.cell;
+        check.input_rise = in.rise;
+        check.output_rise = out.rise;
+        check.slew = in.slew;
+        check.load = out.cap;
+        check.sta_delay = out.delay;
+
+        const LibGroup *cell = nullptr;
+        for (const auto *candidate : library.children("cell"))
+            if (!candidate->args.empty() && candidate->args.front() == in.cell) cell = candidate;
+        std::string file = library.file.empty() ? "the library" : library.file;
+        if (!cell) throw Error(source + ": cell " + in.cell + " of " + instance + " is missing from " + file);
+
+        std::string related = port_of(in.pin), output = port_of(out.pin);
+        std::string kind = out.rise ? "cell_rise" : "cell_fall";
+        for (const auto *pin : cell->children("pin")) {
+            if (pin->args.empty() || pin->args.front() != output) continue;
+            for (const auto *timing : pin->children("timing")) {
+                const std::string *timing_related = timing->attr("related_pin");
+                const std::string *sense = timing->attr("timing_sense");
+                if (!timing_related || *timing_related != related || !sense) continue;
+                bool gives = *sense == "non_unate" || (*sense == "positive_unate") == (in.rise == out.rise);
+                if (!gives || timing->children(kind).empty()) continue;
+                const std::string *when = timing->attr("when");
+                Table table = kit_table(library, in.cell, output, related, when ? *when : "", kind, *sense);
+                double delay = table.at(check.slew, check.load);
+                check.table_delay = check.groups == 0 ? delay : std::max(check.table_delay, delay);
+                ++check.groups;
+            }
+        }
+        if (check.groups == 0)
+            throw Error(source + ": " + file + " has no " + kind + " table of " + in.cell + " from " + related + " " +
+                        (in.rise ? "rise" : "fall") + " to " + output);
+        checks.push_back(check);
+    }
+    if (checks.empty()) throw Error(source + ": the path passes through no cell");
+    return checks;
+}
+
+bool arc_agrees(const ArcCheck &check) { return std::fabs(check.sta_delay - check.table_delay) <= path_delay_tolerance; }
+
+// ======================================================================
+// Report
+// ======================================================================
+
+namespace {
+
+std::string fixed(double value, int digits) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.*f", digits, value);
+    return text;
+}
+
+std::string edge(bool rise) { return rise ? "rise" : "fall"; }
+
+// instances of each library cell in a mapped Verilog netlist
+std::map<std::string, int> cell_counts(const std::string &netlist) {
+    std::map<std::string, int> counts;
+    std::istringstream lines(read_file(netlist));
+    for (std::string line; std::getline(lines, line);) {
+        std::istringstream words(line);
+        std::string type, name;
+        if (words >> type >> name && starts_with(type, "sky130_fd_sc_hd__")) ++counts[type];
+    }
+    if (counts.empty()) throw Error(netlist + ": no cell of the library");
+    return counts;
+}
+
+}  // namespace
+
+int run_path(const Settings &settings, const std::string &path_file, const std::string &sdf_path_file,
+             const std::string &netlist) {
+    auto library = read_liberty(settings.library());
+    LibHeader header = read_header(*library);
+    double ps = ps_per_time_unit(header), ff = ff_per_cap_unit(header);
+    auto catalogue = read_catalogue(settings.catalogue);
+    auto left_out = read_left_out(settings.left_out, catalogue);
+    std::vector<std::string> listed;
+    for (const auto &row : left_out) listed.push_back(row.pending_item());
+    check_pending(settings.pending, "miss:left-out:", listed);
+
+    std::string text_before = read_file(path_file);
+    PathReport before = read_path_report(text_before, path_file);
+    PathReport after = read_path_report(read_file(sdf_path_file), sdf_path_file);
+    auto checks = check_path(before, *library, path_file);
+    check_path(after, *library, sdf_path_file);
+    auto counts = cell_counts(netlist);
+
+    bool same = before.steps.size() == after.steps.size() && std::fabs(before.arrival - after.arrival) <= 2e-6;
+    for (std::size_t i = 0; same && i < before.steps.size(); ++i)
+        same = before.steps[i].pin == after.steps[i].pin && before.steps[i].rise == after.steps[i].rise;
+    int misses = 0;
+    for (const auto &check : checks) misses += arc_agrees(check) ? 0 : 1;
+
+    std::string conditions = text_before.substr(0, text_before.find('\n'));
+    if (!starts_with(conditions, "# ")) throw Error(path_file + ": the first line does not state the conditions");
+    conditions = conditions.substr(2);
+
+    std::string text = report_head("Mapped adder at " + settings.condition,
+                                   "make adder (kornerwatch path --condition " + settings.condition + ")");
+    text += "## 1 Mapping\n\n";
+    text += "tests/cases/adder4.v is mapped onto " + settings.library() + " by synth/map_adder.tcl and proved equal "
+            "to its RTL by synth/prove_adder.tcl, which reads each cell's function from the same Liberty. This report "
+            "is written by make adder after both have passed. The mapped netlist holds the cells below.\n\n";
+    text += "| Cell | Instances |\n|---|---|\n";
+    for (const auto &[cell, count] : counts) text += "| " + cell + " | " + std::to_string(count) + " |\n";
+
+    text += "\n## 2 Longest path\n\n";
+    text += "OpenSTA (sta/adder.tcl) times the mapped netlist with " + conditions + ". Its longest path runs from " +
+            before.startpoint + " to " + before.endpoint + " and arrives at " + fixed(before.arrival * ps, 1) +
+            " ps. After write_sdf and read_sdf the longest path is " +
+            (same ? "the same, at " + fixed(after.arrival * ps, 1) + " ps"
+                  : "a different one, arriving at " + fixed(after.arrival * ps, 1) + " ps") + ".\n\n";
+    text += "Each arc's delay below is computed again from the written tables with the project's own bilinear "
+            "interpolation, at the input pin's slew and the output's load as OpenSTA reports them, as the largest "
+            "over the timing groups (states) that give the arc's edges. The two must agree within " +
+            fixed(path_delay_tolerance * ps, 2) + " ps.\n\n";
+    text += "| From | To | Cell | Edges | Input slew (ps) | Load (fF) | OpenSTA (ps) | Tables (ps) | Difference (ps) "
+            "| Groups |\n|---|---|---|---|---|---|---|---|---|---|\n";
+    for (const auto &check : checks)
+        text += "| " + check.from + " | " + check.to + " | " + check.cell + " | " + edge(check.input_rise) + " to " +
+                edge(check.output_rise) + " | " + fixed(check.slew * ps, 2) + " | " + fixed(check.load * ff, 3) +
+                " | " + fixed(check.sta_delay * ps, 2) + " | " + fixed(check.table_delay * ps, 2) + " | " +
+                fixed(std::fabs(check.sta_delay - check.table_delay) * ps < 5e-4 ? 0.0 : (check.sta_delay - check.table_delay) * ps, 3) + (arc_agrees(check) ? "" : " MISS") + " | " +
+                std::to_string(check.groups) + " |\n";
+
+    // left-out state-edges of the netlist's cells, and the edges that lose every state
+    std::string untimed, lost;
+    for (const auto &spec : catalogue) {
+        if (!counts.count(spec.full_name())) continue;
+        for (const auto &row : left_out)
+            if (row.cell == spec.name) untimed += "- " + row.name() + "\n";
+        std::map<std::tuple<std::string, std::string, bool>, std::pair<int, int>> edges;   // listed, states
+        for (const auto &arc : enumerate_arcs(spec))
+            for (bool rise : {true, false}) {
+                auto &[listed, states] = edges[{arc.related, arc.output, rise}];
+                ++states;
+                if (find_left_out(left_out, spec.name, arc.id(), rise)) ++listed;
+            }
+        for (const auto &[key, tally] : edges)
+            if (tally.first == tally.second)
+                lost += "- " + spec.name + " " + std::get<0>(key) + " to " + std::get<1>(key) + ", output " +
+                        edge(std::get<2>(key)) + "\n";
+    }
+    if (!untimed.empty())
+        text += "\nThe state-edges below are left out of the library (" + settings.left_out +
+                "), so OpenSTA has no table for them and cannot time them in this netlist.\n\n" + untimed;
+    if (!lost.empty())
+        text += "\nEvery state of the edges below is left out, so OpenSTA has no such arc at all, and no path "
+                "through one is timed:\n\n" + lost;
+    write_file(settings.reports + "/adder_" + settings.condition + ".md", text);
+
+    std::printf("path %s: %s to %s arrives at %.1f ps (%.1f ps after SDF), %zu arcs, %d differ from the tables\n",
+                settings.condition.c_str(), before.startpoint.c_str(), before.endpoint.c_str(), before.arrival * ps,
+                after.arrival * ps, checks.size(), misses);
+    if (!same) std::printf("path %s: the longest path after read_sdf differs\n", settings.condition.c_str());
+    return misses == 0 && same ? 0 : 1;
+}
+
+}  // namespace kw

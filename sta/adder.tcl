@@ -1,0 +1,69 @@
+# ----------------------------------------------------------------------
+# adder.tcl    Longest adder path before and after SDF
+# ----------------------------------------------------------------------
+
+proc setting {name} {
+  if {![info exists ::env($name)] || $::env($name) eq ""} {
+    error "environment variable $name is not set"
+  }
+  return $::env($name)
+}
+
+set liberty          [setting LIBERTY]
+set netlist          [setting NETLIST]
+set top              [setting TOP]
+set sdf              [setting SDF]
+set path_report      [setting PATH_REPORT]
+set path_report_sdf  [setting PATH_REPORT_SDF]
+
+set input_transition 0.1
+set output_load      0.005
+
+# ======================================================================
+# design
+# ======================================================================
+
+read_liberty $liberty
+read_verilog $netlist
+
+# Black boxes would hide a cell that the library lacks, so they are refused.
+if {![link_design -no_black_boxes $top]} {
+  error "$netlist does not link as $top against $liberty"
+}
+
+set_input_transition $input_transition [all_inputs]
+set_load $output_load [all_outputs]
+
+# ======================================================================
+# reports
+# ======================================================================
+
+# The design has no clock, so its paths are unconstrained and only
+# -unconstrained lets report_checks show them.
+proc report_longest {file note} {
+  set handle [open $file w]
+  puts $handle "# $note"
+  close $handle
+  report_checks -unconstrained -path_delay max -format full \
+    -fields {capacitance slew input_pin} -digits 6 >> $file
+}
+
+set conditions "input transition $input_transition ns on all inputs, load $output_load pF on all outputs"
+
+# computed delays
+report_longest $path_report "$conditions, delays from $liberty"
+
+# SDF round trip
+# Six digits are written because at the default three the rounded delays
+# tie, and the longest path after read_sdf can differ from the computed one.
+write_sdf -digits 6 -no_timestamp $sdf
+read_sdf $sdf
+
+sta::redirect_string_begin
+report_annotated_delay -cell -net
+set annotated [sta::redirect_string_end]
+if {![regexp {\n\s+(\d+)\s+(\d+)\s+0\s*\n} $annotated -> total count] || $total != $count} {
+  error "$sdf leaves arcs of $top unannotated:\n$annotated"
+}
+
+report_longest $path_report_sdf "$conditions, delays from $sdf"

@@ -1,0 +1,14 @@
+// ----------------------------------------------------------------------
+// adder4_inverted.v    Adder with inverted outputs, left to abc
+// ----------------------------------------------------------------------
+module adder4 (
+  input  [3:0] a,
+  input  [3:0] b,
+  input        cin,
+  output [3:0] sum,
+  output       cout
+);
+
+  assign {cout, sum} = ~(a + b + cin);
+
+endmodule
