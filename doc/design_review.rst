@@ -70,7 +70,7 @@ The design review of the first plan lists twelve findings, R1 to R12, on ordinar
      - abc cannot map a 4-bit adder onto the seven cells.
      - serious
      - extract_fa and a techmap onto fa_1 first.
-     - Not built yet (row brief:r1:yosys-adder).
+     - ``make adder`` in CI: synth/map_adder.tcl maps tests/cases/adder4.v to four fa_1 and no other cell, synth/prove_adder.tcl proves it equal to the RTL, and tests/cases/synth/cases.sh holds the cases that must fail (reports/adder_tt.md). abc still fails an assertion on any logic that needs a two-input gate; only inverters are left to it, as in tests/cases/synth/adder4_inverted.v.
    * - R12
      - A copied CMake build folder compiles the original checkout's sources.
      - serious
@@ -80,7 +80,7 @@ The design review of the first plan lists twelve findings, R1 to R12, on ordinar
 2 Cases of the second reading
 =============================
 
-Three cases were found later by reading the plan. Each held for the plan as written. The table below gives each with its disposition.
+Three cases (S1 to S3) were found later by reading the plan, and each held for the plan as written. Three more (S4 to S6) were found while mapping and timing the adder. The table below gives each with its disposition.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,15 @@ Three cases were found later by reading the plan. Each held for the plan as writ
      - The written table of an arc without when holds its slowest state, so comparing it with each state's own runs fails a correct table, and drawn points differed between states.
      - Fixed. Drawn points of an arc without when are shared by its states; the table is judged against the largest run at each point and each state's model against its own runs.
      - ``make unseen``; unit tests of ``unseen_rows`` in tests/unit/test_unseen.cpp, on a cell without when and on a conditional cell (``ConditionalUnseenRows``). A throwaway ngspice probe of a221oi_1, C1 falling at 100 ps and 180 fF, gave 2.75 ns with all four pull-up devices on and 4.28 ns with one A and one B device on, 56 percent apart.
+   * - S4
+     - The written library had one lu_table_template without index points, and abc's Liberty reader crashed on it; abc takes a table's size from its template.
+     - Fixed. Each cell's file opens with one template for every table shape it uses, with that shape's index points.
+     - Unit test ``CellLiberty.TemplateOfEveryTableShape`` in tests/unit/test_writer.cpp; abc maps the inverters of tests/cases/synth/adder4_inverted.v onto the written library in ``make adder``.
+   * - S5
+     - Every state of fa_1's CIN to COUT falling edge is left out of the library, so OpenSTA has no such arc and never times a falling carry through the chain; the adder's reported longest path holds rising carries only.
+     - Open. The edge returns when its model passes at the unseen points and in signoff's arcs check (rows miss:left-out:fa_1/* in signoff/pending).
+     - reports/adder_tt.md lists the left-out state-edges of the mapped cells and the edges that have lost every state.
+   * - S6
+     - OpenSTA writes an arc that has a rise table alone as a single SDF value, which a simulator applies to both edges, so the SDF of the adder gives a falling B to COUT (A low, CIN high) the rising delay.
+     - Open, with S5; no simulator reads the SDF in this project.
+     - The SDF round trip in ``make adder`` reads it back into OpenSTA only.

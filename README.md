@@ -1,6 +1,6 @@
 # kornerwatch
 
-kornerwatch is a regression bench for sky130_fd_sc_hd gates. It simulates every timing arc of a cell with ngspice, fits an alpha-power ramp delay model in logical-effort form to the results, writes Liberty whose tables are evaluated from the fitted model, and proves the model and the written tables against ngspice runs at points the fit never saw. The design is described in doc/datasheet.md.
+kornerwatch is a regression bench for sky130_fd_sc_hd gates. It simulates every timing arc of a cell with ngspice, fits an alpha-power ramp delay model in logical-effort form to the results, writes Liberty whose tables are evaluated from the fitted model, and proves the model and the written tables against ngspice runs at points the fit never saw. It compares the models with the kit's own tt tables, maps a 4-bit adder onto the written library with Yosys, proves the mapped netlist equal to its RTL, and times it with OpenSTA, which writes and reads back its SDF. The design is described in doc/datasheet.md.
 
 The first library holds all seven cells of the catalogue at tt, 25 C, 1.80 V: sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand3_2, sky130_fd_sc_hd__buf_8 (two-stage form), sky130_fd_sc_hd__a221oi_1 (21 states, written as the slowest) and the conditional cells sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__xnor2_1 and sky130_fd_sc_hd__fa_1, whose arcs are written per state with `when` and `sdf_cond`. Five state-edges of xnor2_1 and fa_1 whose models miss are left out of the library; cells/left_out.toml and signoff/pending list them with their measured errors.
 
@@ -12,7 +12,7 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
                   # writes and merges the Liberty, runs the proofs
     make check    # unit tests and the CI checks (the characterisation and proofs above)
 
-`make` installs Debian packages with apt-get and so must run as root or under sudo. The merged library is written to build/lib/kornerwatch_tt.lib. `make cost` times a point of all seven cells and rewrites reports/point_cost.md. `make forms` fits both model forms at tt and rewrites the committed cells/forms.toml; it is run by hand when a cell with an internal stage is added or the model changes.
+`make` installs Debian packages with apt-get and so must run as root or under sudo. The merged library is written to build/lib/kornerwatch_tt.lib. `make adder`, which `make` and `make check` run, maps tests/cases/adder4.v onto it, proves the result and times it (reports/adder_tt.md). `make kit-tables` compares the models with ngspice and with the kit's tables and writes the histograms of reports/kit_tables_tt.md. It reads the points and parameters that `make check` leaves and signoff's kit median from build/signoff/kornerwatch/report.json, so it runs after `make check` and `signoff run signoff/kornerwatch.toml`. `make cost` times a point of all seven cells and rewrites reports/point_cost.md. `make forms` fits both model forms at tt and rewrites the committed cells/forms.toml; it is run by hand when a cell with an internal stage is added or the model changes.
 
 ## 2 Tools the project needs
 
@@ -22,7 +22,8 @@ The tools below must be on the PATH. They are not Debian packages and are not in
 |---|---|
 | ngspice 45 | every simulation, with the kit's libs.tech/combined/sky130.lib.spice |
 | signoff | the project's sign-off of the written Liberty, configured in signoff/kornerwatch.toml |
-| sta (OpenSTA), yosys | read the Liberty inside signoff's checks |
+| yosys | maps and proves the adder (synth/), and reads the Liberty inside signoff's checks |
+| sta (OpenSTA) | times the mapped adder and writes and reads its SDF (sta/), and reads the Liberty inside signoff's checks |
 
 The process kit is read from $PDK_ROOT/sky130A ($PDK_ROOT defaults to /opt/pdk). Only a last line of `SIGNOFF PASS` from `signoff run signoff/kornerwatch.toml` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, and no release is cut while a row stands there.
 
@@ -32,4 +33,4 @@ The Debian packages are build-essential, cmake, git, rsync, libeigen3-dev, libgt
 
 ## 4 Continuous integration
 
-.ci/run installs the packages, runs `make check`, runs `signoff run signoff/kornerwatch.toml` whole, prints signoff/pending and fails when any step fails. It keeps to the repository and passes with an empty HOME.
+.ci/run installs the packages, runs `make check`, runs `signoff run signoff/kornerwatch.toml` whole, runs `make kit-tables`, prints signoff/pending and fails when any step fails. It keeps to the repository and passes with an empty HOME.

@@ -15,7 +15,8 @@ The flow runs one way, and every stage leaves files that the next stage reads. T
 | forms | `kornerwatch forms` (tt only) | src/fit | points | cells/forms.toml, committed |
 | fit | `kornerwatch fit` | src/fit | points, cells/forms.toml | build/params/COND/CELL.json |
 | liberty | `kornerwatch liberty`, `head`, make | src/liberty | parameters, kit header and grid, kit LEF | build/lib/COND/CELL.lib, build/lib/kornerwatch_COND.lib |
-| proofs | `kornerwatch unseen`, `effort` | src/proofs | points, step and charge benches, parameters, written Liberty | reports/unseen_COND.md, reports/effort_COND.md |
+| proofs | `kornerwatch unseen`, `effort`, `kit-tables` (tt only) | src/proofs | points, step and charge benches, parameters, written Liberty, kit tt Liberty, signoff's report.json | reports/unseen_COND.md, reports/effort_COND.md, reports/kit_tables_tt.md |
+| mapping | yosys (synth/), sta (sta/), `kornerwatch path` | synth/, sta/, src/proofs | tests/cases/adder4.v, written Liberty | build/synth/, build/sta/, reports/adder_COND.md |
 
 The readers of the kit's files (the Liberty header, index grids and tables, and the LEF) are in src/kit, and the code that every stage shares (project files, two-index tables, report heads) in src/common. Both lie below every stage, and a stage includes only the stages before it.
 
@@ -106,7 +107,7 @@ The fast-input delay becomes a straight line at large loads, with slope S = R an
 
 The header (units, delay and slew thresholds, slew_derate_from_library, default_max_transition) and each cell's index grid are read from the kit's sky130_fd_sc_hd__tt_025C_1v80 Liberty and kept for every condition. nom_voltage, nom_temperature, operating_conditions and voltage_map come from the simulated condition. No table value is read from a shipped library.
 
-Each table is evaluated from the fitted models at the kit's grid. A point is inserted in an index wherever bilinear interpolation of any of the four surfaces of a timing group (cell_rise, cell_fall, rise_transition, fall_transition) differs from the surface by more than 1 percent or 0.5 ps, judged at eight points inside each interval along every grid line and midline of the other index and at the 3 by 3 interior points (quarters) of every table cell, until the test passes, up to 24 points an index. A failing cell interior is split in the index whose split leaves the smaller estimated error, or in both where neither estimate is at most half the other. Area comes from the cell's SIZE in the kit's LEF. Input pins carry capacitance, rise_capacitance, fall_capacitance and max_transition, and output pins their function, max_capacitance (the grid's largest load) and max_transition. One file is written per cell, and make merges them under a head written once.
+Each table is evaluated from the fitted models at the kit's grid, and each cell's file opens with one lu_table_template for every table shape it uses (input_net_transition by total_output_net_capacitance, with that shape's index points), because abc's Liberty reader takes a table's size from its template. A point is inserted in an index wherever bilinear interpolation of any of the four surfaces of a timing group (cell_rise, cell_fall, rise_transition, fall_transition) differs from the surface by more than 1 percent or 0.5 ps, judged at eight points inside each interval along every grid line and midline of the other index and at the 3 by 3 interior points (quarters) of every table cell, until the test passes, up to 24 points an index. A failing cell interior is split in the index whose split leaves the smaller estimated error, or in both where neither estimate is at most half the other. Area comes from the cell's SIZE in the kit's LEF. Input pins carry capacitance, rise_capacitance, fall_capacitance and max_transition, and output pins their function, max_capacitance (the grid's largest load) and max_transition. One file is written per cell, and make merges them under a head written once.
 
 ## 6 Proofs
 
@@ -117,6 +118,9 @@ The proofs below run in CI. signoff's liberty, arcs and reference checks judge t
 | unseen points | model of every state-edge against its own runs, and every written table against the largest run over its states, at the 16 geometric midpoints of the training grid and 6 points drawn with a fixed seed | worst error at most 5 % or 2 ps | yes |
 | step bench | tau and p_inv of the fitted model against inv_1's step-bench lines; S and D0 of every state-edge of inv_1, buf_8 and xnor2_1 against its step-bench line | tau and S within 3 %, p_inv and D0 within 10 % | yes, except a line listed in cells/effort_misses.toml, which fails the proof once it agrees |
 | series-resistor bench | every charge of inv_1, buf_8 and xnor2_1 against the same state and edge driven through 10 kOhm | 2 % | yes |
+| kit tables and histograms | model against ngspice and against the kit's tt tables (bilinear) at every unseen point, with histograms per class (section 6.1) | reported; the median is signoff's reference check | no (signoff's reference check fails CI) |
+| mapping | tests/cases/adder4.v onto the written library, proved equal to its RTL (section 6.2) | no generic cell, one fa_1 a bit, proof complete | yes |
+| adder timing | OpenSTA's longest path, SDF written and read back, every arc's delay computed again from the written tables (section 6.2) | no warning, every arc annotated, within 0.05 ps, the same path after SDF | yes |
 
 The drawn points of an arc without `when` are shared by all its states, so that the written table, which holds the slowest state, is judged against the largest simulated value at the same point. The table of each state of a conditional arc is judged against that state's own runs. The model of each state is always judged against its own runs. A state whose run is missing at a shared point stops the proof. A left-out state-edge has no table row, and its model row is reported. Where the unseen points found its miss, the row must still miss, and the proof fails once it comes within the bound, so that the edge returns to the library.
 
@@ -124,7 +128,21 @@ The step bench of xnor2_1 compares the fast-input line of every state-edge with 
 
 The step-bench tolerances were set from what the comparison showed (reports/effort_tt.md, made by `make effort`): slopes within 0.3 % and intercepts within 6 %, with the largest gap on inv_1's falling output (D0 5.81 ps against 6.17 ps). The tolerances lie below the errors the proof must catch, 10 % in tau and 20 % in p_inv. Both charge benches agreed within 0.2 %, and inv_1's written capacitance (2.056 fF) lies inside signoff's charge over swing (2.054 to 2.057 fF).
 
-The kit-table comparison with its histograms and the Yosys mapping of the adder are not built yet and stand in signoff/pending.
+### 6.1 Kit tables and histograms
+
+`make kit-tables` compares every written state-edge at its unseen points twice: the model against its own ngspice runs, and the model against the kit's tt table, which is read from the kit's Liberty and interpolated bilinearly by the same lookup that the unseen-point proof uses (src/common/table.cpp). A point outside a kit table stops the comparison. The kit's timing groups carry no `when` and differ only in timing_sense, so the states of one related pin, output, sense and output edge are compared together, at each point by the largest of their models. This applies to every multi-state arc of a221oi_1, mux2i_1 and fa_1, and the report lists them. No kit value reaches a written Liberty.
+
+An error is 100 (model - reference) / reference. The report gives, for delay and output slew separately, the count, median absolute error, worst error and a histogram in signed bins for four classes: one-stage and two-stage (the form of the state compared), conditional (a cell written per state) and worst of states (a cell written without `when` whose arc has several states). These figures are reported, not gated. The median against the kit's tables is gated by signoff's reference check (kit_median_error_tt_plain_pct, limit 25 % for plain netlists), which the project does not judge again; the report quotes signoff's figure from build/signoff/kornerwatch/report.json and stops when it is missing. One kit figure is computed by hand in a unit test, from the four shipped values of inv_1's falling delay and transition around 200 ps and 15 fF.
+
+### 6.2 Mapped adder
+
+`make adder` maps tests/cases/adder4.v, a 4-bit ripple-carry adder with carry in and out, onto the written library. synth/map_adder.tcl synthesises it, runs extract_fa, removes the partial adders that extract_fa leaves with hanging outputs, maps $fa onto fa_1 with synth/fa_map.v, and runs abc with the written Liberty on what remains. It stops on a generic cell or a cell the library lacks, naming the RTL file and the cell, and on any count of fa_1 other than one a bit. synth/prove_adder.tcl reads the mapped netlist with each cell's function from the same Liberty and proves it equal to the RTL with a SAT miter over all nine input bits, with undefined values modelled.
+
+abc reads the written library, but its mapper fails an assertion on any logic that needs a two-input gate, which the seven cells lack. Once the full adders are fa_1 nothing is left for it in adder4. A second case (tests/cases/synth/adder4_inverted.v, inverted outputs) leaves inverters, which abc maps to inv_1, and that netlist is proved equal to its own RTL.
+
+sta/adder.tcl reads the library and the netlist into OpenSTA, links with black boxes refused, and reports the longest unconstrained path at an input transition of 0.1 ns and an output load of 0.005 pF. It then writes SDF (six digits), reads it back, requires every cell arc to be annotated, and reports the path again. sta/run.sh fails the run on any Warning or Error line. `kornerwatch path` reads both path reports and computes every cell arc's delay again from the written tables with the project's bilinear lookup, at the input pin's slew and the output's load that OpenSTA reports, as the largest over the timing groups that give the arc's edges. Each must agree with OpenSTA within 0.05 ps, and the path after read_sdf must be the same path with the same arrival (reports/adder_tt.md). tests/cases/synth/cases.sh holds the mapping, proof and timing cases that must fail: a registered adder that leaves $_DFF_P_, a netlist with two inputs swapped, a cell missing from the library and a port missing from a cell.
+
+Every state of fa_1's CIN to COUT falling edge is left out of the library (section 2), so OpenSTA has no falling arc from CIN to COUT and no falling carry is timed through the chain. The longest path reported is therefore one of rising carries. OpenSTA writes an arc with a rise table alone as a single SDF value, which a simulator would apply to both edges.
 
 ## 7 Runner and cache
 
@@ -145,7 +163,7 @@ The watcher of Release 2 is not built. Two rules are fixed for it now, from case
 
 ## 10 Measured figures
 
-The figures below come from the runs named in each row, on this repository's machine kind. Each report in reports/ names the commit that made it and holds the full table. Unless a row says otherwise, the runs are `make forms`, `make sample`, `make proofs` and `signoff run signoff/kornerwatch.toml` at commit 12037a9, on the seven cells.
+The figures below come from the runs named in each row, on this repository's machine kind. Each report in reports/ names the commit that made it and holds the full table. Unless a row says otherwise, the runs are `make sample`, `make proofs` (with `make adder`), `signoff run signoff/kornerwatch.toml` and `make kit-tables` at commit 0c3c060, on the seven cells, and `make forms` at commit 12037a9.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -156,6 +174,12 @@ The figures below come from the runs named in each row, on this repository's mac
 | buf_8 worst training residual, one-stage against two-stage | 5.32 against 0.32 (output rise), 3.11 against 0.71 (output fall) | `make forms`, cells/forms.toml |
 | fa_1 worst training residual, one-stage against the chosen form | up to 3.06 against 1.17 (CIN to COUT, A high, B low, output fall) | `make forms`, cells/forms.toml |
 | median error against the kit's tt tables | 9.6 % of 35,482 entries (plain netlists; limit 25 %; fa_1 furthest at 19.4 %) | signoff run, figure kit_median_error_tt_plain_pct |
+| model against ngspice at unseen points, written state-edges | median 0.3 % in delay and 0.6 % in slew over 2,266 points; worst 4.4 % in delay (inv_1 A to Y, output fall, 801.8 ps, 1.04 fF) and 12.9 % in slew (buf_8 A to X, output fall, 102.8 ps, 1.58 fF, inside the 2 ps floor) | `make kit-tables`, reports/kit_tables_tt.md |
+| model against the kit's tt tables at unseen points | median 14.6 % in delay and 10.8 % in slew over 1,258 points; by class, delay and slew: one-stage 9.4 % and 9.0 %, two-stage 19.3 % and 13.3 %, conditional 17.1 % and 10.4 %, worst of states 10.9 % and 11.0 %; fa_1 furthest at 21.9 % in delay | `make kit-tables`, reports/kit_tables_tt.md |
+| sign of the error against the kit's tables | the model is faster than the kit at 1,108 of 1,258 delay points and 975 of 1,258 slew points; the plain netlists carry no extracted wiring capacitance | `make kit-tables`, reports/kit_tables_tt.md |
+| mapped adder | 4 fa_1 and no other cell; proved equal to the RTL over all 9 input bits | `make adder`, reports/adder_tt.md |
+| adder's longest path | b[0] to sum[3], 649.9 ps at 0.1 ns input transition and 5 fF load, a rising carry through three fa_1 and a falling SUM; the same path and arrival after write_sdf and read_sdf; each arc within 0.004 ps of the written tables | `make adder`, reports/adder_tt.md |
+| mapping, proof, timing and their cases | 2.2 s wall | `make -o library adder` at commit 0c3c060, timed by the shell |
 | signoff arcs check | 302 of 302 items within 5 % or 2 ps, and each pin's capacitance within a factor of 1.35 | signoff run |
 | signoff liberty check | 25 of 25 items; the left-out arcs are noted (xnor2_1 B fall to Y fall, fa_1 CIN fall to COUT fall) | signoff run |
 | inv_1 pin capacitance | 2.056 fF on both edges; signoff's charge over swing 2.054 to 2.057 fF at commit af11333; series-resistor bench 2.053 fF | `make effort`, reports/effort_tt.md |
