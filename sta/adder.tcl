@@ -2,12 +2,7 @@
 # adder.tcl    Longest adder path before and after SDF
 # ----------------------------------------------------------------------
 
-proc setting {name} {
-  if {![info exists ::env($name)] || $::env($name) eq ""} {
-    error "environment variable $name is not set"
-  }
-  return $::env($name)
-}
+source [file join [file dirname [info script]] .. synth environment.tcl]
 
 set liberty          [setting LIBERTY]
 set netlist          [setting NETLIST]

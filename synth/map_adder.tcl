@@ -2,12 +2,7 @@
 # map_adder.tcl    Map an adder onto the written library
 # ----------------------------------------------------------------------
 
-proc setting {name} {
-  if {![info exists ::env($name)] || $::env($name) eq ""} {
-    error "map_adder.tcl: environment variable $name is not set"
-  }
-  return $::env($name)
-}
+source [file join [file dirname [info script]] environment.tcl]
 
 set rtl       [setting RTL]
 set top       [setting TOP]

@@ -2,12 +2,7 @@
 # prove_adder.tcl    Equivalence of a mapped netlist and its RTL
 # ----------------------------------------------------------------------
 
-proc setting {name} {
-  if {![info exists ::env($name)] || $::env($name) eq ""} {
-    error "prove_adder.tcl: environment variable $name is not set"
-  }
-  return $::env($name)
-}
+source [file join [file dirname [info script]] environment.tcl]
 
 set rtl      [setting RTL]
 set top      [setting TOP]

@@ -7,6 +7,7 @@
 #include <set>
 
 #include "common/error.hpp"
+#include "common/pending.hpp"
 #include "common/rows.hpp"
 
 namespace kw {
@@ -51,6 +52,15 @@ const LeftOut *find_left_out(const std::vector<LeftOut> &rows, const std::string
     for (const auto &row : rows)
         if (row.cell == cell && row.arc == arc && (row.output_edge == "rise") == output_rise) return &row;
     return nullptr;
+}
+
+std::vector<LeftOut> read_pending_left_out(const std::string &path, const std::vector<CellSpec> &catalogue,
+                                           const std::string &pending) {
+    auto rows = read_left_out(path, catalogue);
+    std::vector<std::string> listed;
+    for (const auto &row : rows) listed.push_back(row.pending_item());
+    check_pending(pending, "miss:left-out:", listed);
+    return rows;
 }
 
 }  // namespace kw

@@ -28,6 +28,11 @@ struct LeftOut {
 // finder is unknown, whose worst is not above 1, or that repeats another.
 std::vector<LeftOut> read_left_out(const std::string &path, const std::vector<CellSpec> &catalogue);
 
+// read_left_out, after checking that the pending list's miss:left-out: rows name exactly the
+// same state-edges; throws naming both files when they differ
+std::vector<LeftOut> read_pending_left_out(const std::string &path, const std::vector<CellSpec> &catalogue,
+                                           const std::string &pending);
+
 // the row of one state-edge, or none
 const LeftOut *find_left_out(const std::vector<LeftOut> &rows, const std::string &cell, const std::string &arc,
                              bool output_rise);

@@ -12,11 +12,11 @@
 #include <tuple>
 
 #include "common/error.hpp"
-#include "common/pending.hpp"
 #include "common/report.hpp"
 #include "common/settings.hpp"
 #include "kit/units.hpp"
 #include "proofs/unseen.hpp"
+#include "spice/cache.hpp"
 
 namespace kw {
 
@@ -229,6 +229,16 @@ double signoff_figure(const Json &report, const std::string &name, const std::st
     return value.get<double>();
 }
 
+void check_signoff_library(const Json &report, const std::string &library, const std::string &sha256,
+                           const std::string &source) {
+    const Json &inputs = field(report, "inputs", source);
+    if (!inputs.is_object() || !inputs.contains(library))
+        throw Error(source + ": signoff did not read " + library + "; run signoff on it first");
+    const Json &recorded = inputs.at(library);
+    if (!recorded.is_string() || recorded.get<std::string>() != sha256)
+        throw Error(source + ": signoff read another " + library + " than the one built now; run signoff again");
+}
+
 // ======================================================================
 // Report
 // ======================================================================
@@ -307,13 +317,12 @@ int run_kit_tables(const Settings &settings, const std::string &signoff_report) 
     auto catalogue = read_catalogue(settings.catalogue);
     auto kit_library = read_liberty(kit.liberty());
     LibHeader header = read_header(*kit_library);
-    auto left_out = read_left_out(settings.left_out, catalogue);
-    std::vector<std::string> listed;
-    for (const auto &row : left_out) listed.push_back(row.pending_item());
-    check_pending(settings.pending, "miss:left-out:", listed);
+    auto left_out = read_pending_left_out(settings.left_out, catalogue, settings.pending);
 
     std::string figure_name = "kit_median_error_" + settings.condition + "_plain_pct";
-    double signoff_median = signoff_figure(read_json(signoff_report), figure_name, signoff_report);
+    Json report = read_json(signoff_report);
+    double signoff_median = signoff_figure(report, figure_name, signoff_report);
+    check_signoff_library(report, settings.library(), sha256_hex(read_file(settings.library())), signoff_report);
 
     std::vector<Comparison> ngspice, against;
     std::vector<std::string> shared;
@@ -338,8 +347,8 @@ int run_kit_tables(const Settings &settings, const std::string &signoff_report) 
                                    "make kit-tables (kornerwatch kit-tables --condition " + settings.condition + ")");
     text += "## 1 Result\n\n";
     text += "signoff's reference check found a median error of " + fixed(signoff_median, 2) +
-            " % for the written library against the kit's " + settings.condition + " tables (" + figure_name +
-            " in " + signoff_report + ", limit 25 % for plain netlists). That check is signoff's own, and the "
+            " % for this written library against the kit's " + settings.condition + " tables, over its own table "
+            "points (" + figure_name + " in " + signoff_report + ", limit 25 % for plain netlists). That check is signoff's own, and the "
             "project does not judge the median again. The tables below are the project's own comparisons and "
             "are reported, not gated.\n\n";
     text += "Both comparisons are made at the unseen points of every written state-edge: 16 geometric midpoints of "
@@ -359,8 +368,8 @@ int run_kit_tables(const Settings &settings, const std::string &signoff_report) 
     text += "Delay:\n\n" + histogram_table(ngspice, false) + "\nOutput slew:\n\n" + histogram_table(ngspice, true) + "\n";
 
     text += "## 3 Model against the kit's tables\n\n";
-    text += "The kit's table is read from its sky130_fd_sc_hd__tt_025C_1v80 Liberty and interpolated bilinearly at each point; a point outside the table is an error. The kit's timing "
-            "groups carry no when and are told apart by timing_sense, so the states of one related pin, output, "
+    text += "The kit's table is read from its sky130_fd_sc_hd__tt_025C_1v80 Liberty and interpolated bilinearly "
+            "at each point; a point outside the table is an error. The kit's timing groups carry no when and are told apart by timing_sense, so the states of one related pin, output, "
             "sense and output edge are compared together, at each point by the largest of their models, delay and "
             "slew each on its own. A point's form is that of the state whose model is compared. The arcs compared "
             "so, with more than one state, are:\n\n";

@@ -72,4 +72,9 @@ Summary summarise(const std::vector<const Comparison *> &figures);
 // the figure or its number is missing
 double signoff_figure(const Json &report, const std::string &name, const std::string &source);
 
+// throws naming the source unless signoff's report lists the library among its inputs with
+// this SHA-256, so that a figure of another build is never quoted
+void check_signoff_library(const Json &report, const std::string &library, const std::string &sha256,
+                           const std::string &source);
+
 }  // namespace kw

@@ -10,7 +10,6 @@
 #include "catalogue/catalogue.hpp"
 #include "catalogue/left_out.hpp"
 #include "common/error.hpp"
-#include "common/pending.hpp"
 #include "common/project.hpp"
 #include "common/report.hpp"
 #include "common/settings.hpp"
@@ -218,18 +217,15 @@ std::map<std::string, int> cell_counts(const std::string &netlist) {
 
 int run_path(const Settings &settings, const std::string &path_file, const std::string &sdf_path_file,
              const std::string &netlist) {
+    std::string text_before = read_file(path_file);
+    PathReport before = read_path_report(text_before, path_file);
+    PathReport after = read_path_report(read_file(sdf_path_file), sdf_path_file);
+
     auto library = read_liberty(settings.library());
     LibHeader header = read_header(*library);
     double ps = ps_per_time_unit(header), ff = ff_per_cap_unit(header);
     auto catalogue = read_catalogue(settings.catalogue);
-    auto left_out = read_left_out(settings.left_out, catalogue);
-    std::vector<std::string> listed;
-    for (const auto &row : left_out) listed.push_back(row.pending_item());
-    check_pending(settings.pending, "miss:left-out:", listed);
-
-    std::string text_before = read_file(path_file);
-    PathReport before = read_path_report(text_before, path_file);
-    PathReport after = read_path_report(read_file(sdf_path_file), sdf_path_file);
+    auto left_out = read_pending_left_out(settings.left_out, catalogue, settings.pending);
     auto checks = check_path(before, *library, path_file);
     check_path(after, *library, sdf_path_file);
     auto counts = cell_counts(netlist);

@@ -11,7 +11,6 @@
 
 #include "catalogue/catalogue.hpp"
 #include "common/error.hpp"
-#include "common/pending.hpp"
 #include "common/project.hpp"
 #include "fit/params.hpp"
 #include "kit/kitlib.hpp"
@@ -142,10 +141,7 @@ int run_unseen(const Settings &settings) {
     auto catalogue = read_catalogue(settings.catalogue);
     LibHeader header = read_header(*read_liberty(kit.liberty()));
     auto written = read_liberty(settings.library());
-    auto left_out = read_left_out(settings.left_out, catalogue);
-    std::vector<std::string> listed;
-    for (const auto &row : left_out) listed.push_back(row.pending_item());
-    check_pending(settings.pending, "miss:left-out:", listed);
+    auto left_out = read_pending_left_out(settings.left_out, catalogue, settings.pending);
 
     std::vector<UnseenRow> rows;
     for (const auto &name : settings.cells) {

@@ -470,4 +470,16 @@ TEST(SignoffFigure, ReadAndRefused) {
                     {"report.json", "figures"});
 }
 
+TEST(SignoffFigure, OnlyForTheLibraryBuiltNow) {
+    kw::Json report = {{"inputs", {{"build/lib/kornerwatch_tt.lib", "abc123"}}}};
+    EXPECT_NO_THROW(kw::check_signoff_library(report, "build/lib/kornerwatch_tt.lib", "abc123", "report.json"));
+
+    expect_mentions(error_of([&] { kw::check_signoff_library(report, "build/lib/kornerwatch_tt.lib", "abc124", "report.json"); }),
+                    {"report.json", "another build/lib/kornerwatch_tt.lib"});
+    expect_mentions(error_of([&] { kw::check_signoff_library(report, "build/lib/kornerwatch_ss.lib", "abc123", "report.json"); }),
+                    {"report.json", "did not read build/lib/kornerwatch_ss.lib"});
+    expect_mentions(error_of([&] { kw::check_signoff_library(kw::Json::object(), "x.lib", "abc123", "report.json"); }),
+                    {"report.json", "inputs"});
+}
+
 }  // namespace

@@ -58,6 +58,15 @@ TEST(ReadLeftOut, RowsInFileOrder) {
     EXPECT_EQ(rows[0].pending_item(), "fa_1/B-COUT-A=0,CIN=1/fall");
 }
 
+TEST(ReadPendingLeftOut, ListsMustAgree) {
+    std::string pending = std::string(KW_SOURCE_DIR) + "/tests/cases/pending/good";
+    EXPECT_EQ(kw::read_pending_left_out(case_path("good.toml"), catalogue(), pending).size(), 2u);
+
+    // the pending list's two left-out rows against a file that lists none
+    std::string message = error_of([&] { kw::read_pending_left_out(case_path("empty.toml"), catalogue(), pending); });
+    kw_test::expect_mentions(message, {"tests/cases/pending/good", "fa_1/B-COUT-A=0,CIN=1/fall"});
+}
+
 TEST(ReadLeftOut, FileWithoutRowsLeavesNothingOut) {
     EXPECT_TRUE(kw::read_left_out(case_path("empty.toml"), catalogue()).empty());
 }

@@ -4,21 +4,7 @@
 # ----------------------------------------------------------------------
 set -u
 program=$1
-failures=0
-
-expect_error() {
-  local want=$1
-  shift
-  local text status
-  text=$("$@" 2>&1)
-  status=$?
-  if [ "$status" -eq 0 ] || ! grep -qF -- "$want" <<< "$text"; then
-    echo "FAIL: '$*' gave status $status and '$text', expected an error naming '$want'"
-    failures=$((failures + 1))
-  else
-    echo "ok: $* -> $(tail -n 1 <<< "$text")"
-  fi
-}
+source "$(dirname "$0")/expect.sh"
 
 # unknown cell, kit and condition
 expect_error "unknown cell nosuch" "$program" bench --cell nosuch

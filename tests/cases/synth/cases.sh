@@ -6,39 +6,11 @@ set -u
 library=$1
 root=$(cd "$(dirname "$0")/../../.." && pwd)
 cases=$root/tests/cases
-failures=0
+source "$root/tests/cases/cli/expect.sh"
 
 # abc inside Yosys hangs under a long TMPDIR
 export TMPDIR=/tmp
 scratch=$(mktemp -d)
-
-expect_error() {
-  local want=$1
-  shift
-  local text status
-  text=$("$@" 2>&1)
-  status=$?
-  if [ "$status" -eq 0 ] || ! grep -qF -- "$want" <<< "$text"; then
-    echo "FAIL: '$*' gave status $status and '$text', expected an error naming '$want'"
-    failures=$((failures + 1))
-  else
-    echo "ok: $* -> $(grep -F -- "$want" <<< "$text" | head -n 1)"
-  fi
-}
-
-expect_pass() {
-  local what=$1
-  shift
-  local text status
-  text=$("$@" 2>&1)
-  status=$?
-  if [ "$status" -ne 0 ]; then
-    echo "FAIL: $what: '$*' gave status $status and '$text'"
-    failures=$((failures + 1))
-  else
-    echo "ok: $what"
-  fi
-}
 
 map() {
   env RTL="$1" TOP=adder4 LIBERTY="$library" NETLIST="$scratch/$(basename "$1")" FA_CELLS="$2" \
