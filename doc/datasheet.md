@@ -163,7 +163,7 @@ The watcher of Release 2 is not built. Two rules are fixed for it now, from case
 
 ## 10 Measured figures
 
-The figures below come from the runs named in each row, on this repository's machine kind. Each report in reports/ names the commit that made it and holds the full table. Unless a row says otherwise, the runs are `make sample`, `make proofs` (with `make adder`), `signoff run signoff/kornerwatch.toml` and `make kit-tables` at commit 0c3c060, on the seven cells, and `make forms` at commit 12037a9.
+The figures below come from the runs named in each row, on this repository's machine kind. Each report in reports/ names the commit that made it and holds the full table. Unless a row says otherwise, the runs are `make sample`, `make proofs` (with `make adder`), `signoff run signoff/kornerwatch.toml` and `make kit-tables` at commit 3b291d3, on the seven cells, and `make forms` at commit 12037a9.
 
 | Figure | Value | Run |
 |---|---|---|
