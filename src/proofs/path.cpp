@@ -25,8 +25,8 @@ namespace kw {
 
 namespace {
 
-// rounding of the report's six digits, twice over
-constexpr double time_tolerance = 2e-6;
+// three roundings to the report's six digits: a step's time, its delay and the time before it
+constexpr double time_tolerance = 1.5e-6;
 
 bool read_number(const std::string &word, double &value) {
     const char *begin = word.c_str();
@@ -92,7 +92,10 @@ PathReport read_path_report(const std::string &text, const std::string &source) 
             arrival = true;
             continue;
         }
-        if ((rest == "^ input external delay" || rest == "v input external delay") && numbers.size() == 2) continue;
+        if ((rest == "^ input external delay" || rest == "v input external delay") && numbers.size() == 2) {
+            report.start = numbers[1];
+            continue;
+        }
 
         PathStep step;
         step.line = number;
@@ -122,13 +125,14 @@ PathReport read_path_report(const std::string &text, const std::string &source) 
 }
 
 std::vector<ArcCheck> check_path(const PathReport &path, const LibGroup &library, const std::string &source) {
-    // the times add up
-    double time = 0;
+    // each step arrives at the time before it plus its delay
+    double before = path.start;
     for (const auto &step : path.steps) {
-        time += step.delay;
-        if (std::fabs(step.time - time) > time_tolerance)
+        if (std::fabs(step.time - (before + step.delay)) > time_tolerance)
             throw Error(source + ":" + std::to_string(step.line) + ": " + step.pin + " arrives at " +
-                        std::to_string(step.time) + ", not at the sum of the delays before it, " + std::to_string(time));
+                        std::to_string(step.time) + ", not at the time before it plus its delay, " +
+                        std::to_string(before + step.delay));
+        before = step.time;
     }
     if (std::fabs(path.arrival - path.steps.back().time) > time_tolerance)
         throw Error(source + ": data arrival time " + std::to_string(path.arrival) + " is not that of " +
@@ -184,6 +188,26 @@ std::vector<ArcCheck> check_path(const PathReport &path, const LibGroup &library
     return checks;
 }
 
+std::map<std::string, int> netlist_cells(const std::string &netlist) {
+    std::map<std::string, int> counts;
+    std::istringstream lines(read_file(netlist));
+    for (std::string line; std::getline(lines, line);) {
+        std::istringstream words(line);
+        std::string type, name;
+        if (words >> type >> name && starts_with(type, "sky130_fd_sc_hd__")) ++counts[type];
+    }
+    if (counts.empty()) throw Error(netlist + ": no cell of the library");
+    return counts;
+}
+
+bool same_path(const PathReport &first, const PathReport &second) {
+    if (first.steps.size() != second.steps.size() || std::fabs(first.arrival - second.arrival) > time_tolerance)
+        return false;
+    for (std::size_t i = 0; i < first.steps.size(); ++i)
+        if (first.steps[i].pin != second.steps[i].pin || first.steps[i].rise != second.steps[i].rise) return false;
+    return true;
+}
+
 bool arc_agrees(const ArcCheck &check) { return std::fabs(check.sta_delay - check.table_delay) <= path_delay_tolerance; }
 
 // ======================================================================
@@ -200,19 +224,6 @@ std::string fixed(double value, int digits) {
 
 std::string edge(bool rise) { return rise ? "rise" : "fall"; }
 
-// instances of each library cell in a mapped Verilog netlist
-std::map<std::string, int> cell_counts(const std::string &netlist) {
-    std::map<std::string, int> counts;
-    std::istringstream lines(read_file(netlist));
-    for (std::string line; std::getline(lines, line);) {
-        std::istringstream words(line);
-        std::string type, name;
-        if (words >> type >> name && starts_with(type, "sky130_fd_sc_hd__")) ++counts[type];
-    }
-    if (counts.empty()) throw Error(netlist + ": no cell of the library");
-    return counts;
-}
-
 }  // namespace
 
 int run_path(const Settings &settings, const std::string &path_file, const std::string &sdf_path_file,
@@ -228,11 +239,8 @@ int run_path(const Settings &settings, const std::string &path_file, const std::
     auto left_out = read_pending_left_out(settings.left_out, catalogue, settings.pending);
     auto checks = check_path(before, *library, path_file);
     check_path(after, *library, sdf_path_file);
-    auto counts = cell_counts(netlist);
-
-    bool same = before.steps.size() == after.steps.size() && std::fabs(before.arrival - after.arrival) <= 2e-6;
-    for (std::size_t i = 0; same && i < before.steps.size(); ++i)
-        same = before.steps[i].pin == after.steps[i].pin && before.steps[i].rise == after.steps[i].rise;
+    auto counts = netlist_cells(netlist);
+    bool same = same_path(before, after);
     int misses = 0;
     for (const auto &check : checks) misses += arc_agrees(check) ? 0 : 1;
 

@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -23,6 +24,7 @@ struct PathStep {
 struct PathReport {
     std::string startpoint, endpoint;
     std::vector<PathStep> steps;
+    double start = 0;            // time of the input external delay
     double arrival = 0;
 };
 
@@ -45,9 +47,16 @@ struct ArcCheck {
 constexpr double path_delay_tolerance = 5e-5;
 
 // Throws naming the source on a cell missing from the library, an arc that no timing group
-// gives, or steps whose times do not add up.
+// gives, or a step whose time is not the time before it plus its delay.
 std::vector<ArcCheck> check_path(const PathReport &path, const LibGroup &library, const std::string &source);
 
 bool arc_agrees(const ArcCheck &check);   // within path_delay_tolerance
+
+// the same pins and edges in order, arriving within the report's rounding
+bool same_path(const PathReport &first, const PathReport &second);
+
+// instances of each sky130_fd_sc_hd cell in a mapped Verilog netlist; throws naming the file
+// when it holds none
+std::map<std::string, int> netlist_cells(const std::string &netlist);
 
 }  // namespace kw

@@ -101,6 +101,7 @@ TEST(PathReport, StepsAndArrival) {
     EXPECT_EQ(path.endpoint, "y (output port)");
     ASSERT_EQ(path.steps.size(), 6u);
     EXPECT_DOUBLE_EQ(path.arrival, 0.11);
+    EXPECT_DOUBLE_EQ(path.start, 0);
 
     const kw::PathStep &driver = path.steps[2];
     EXPECT_EQ(driver.pin, "u1/Y");
@@ -192,7 +193,54 @@ TEST(CheckPath, TimesThatDoNotAddUp) {
     PathLibrary library(true);
     auto text = replaced(report_text(), "0.055000    0.110000 v u2/Y", "0.055000    0.120000 v u2/Y");
     expect_mentions(error_of([&] { kw::check_path(kw::read_path_report(text, "sum.txt"), library.library(), "sum.txt"); }),
-                    {"sum.txt:14", "u2/Y", "not at the sum"});
+                    {"sum.txt:14", "u2/Y", "not at the time before it plus its delay"});
+}
+
+TEST(CheckPath, TimeJustInsideAndPastTheRounding) {
+    PathLibrary library(true);
+    auto inside = replaced(report_text(), "0.055000    0.110000 v u2/Y", "0.055000    0.110001 v u2/Y");
+    inside = replaced(replaced(inside, "0.110000 v y (out)", "0.110001 v y (out)"), "0.110000   data arrival",
+                      "0.110001   data arrival");
+    EXPECT_NO_THROW(kw::check_path(kw::read_path_report(inside, "inside.txt"), library.library(), "inside.txt"));
+
+    auto past = replaced(report_text(), "0.055000    0.110000 v u2/Y", "0.055000    0.110002 v u2/Y");
+    expect_mentions(error_of([&] { kw::check_path(kw::read_path_report(past, "past.txt"), library.library(), "past.txt"); }),
+                    {"past.txt:14", "not at the time before it plus its delay"});
+}
+
+TEST(SamePath, PinsEdgesAndArrival) {
+    auto first = kw::read_path_report(report_text(), "first.txt");
+    EXPECT_TRUE(kw::same_path(first, first));
+
+    auto later = first;
+    later.arrival += 1.4e-6;
+    EXPECT_TRUE(kw::same_path(first, later));
+    later.arrival += 0.2e-6;
+    EXPECT_FALSE(kw::same_path(first, later));
+    EXPECT_FALSE(kw::same_path(later, first));
+
+    auto other_pin = first;
+    other_pin.steps[1].pin = "u1/S";
+    EXPECT_FALSE(kw::same_path(first, other_pin));
+
+    auto other_edge = first;
+    other_edge.steps[4].rise = !other_edge.steps[4].rise;
+    EXPECT_FALSE(kw::same_path(first, other_edge));
+
+    auto shorter = first;
+    shorter.steps.pop_back();
+    EXPECT_FALSE(kw::same_path(first, shorter));
+    EXPECT_FALSE(kw::same_path(shorter, first));
+}
+
+TEST(NetlistCells, CountsAndNone) {
+    auto counts = kw::netlist_cells(std::string(KW_SOURCE_DIR) + "/tests/cases/synth/adder4_wrong.v");
+    ASSERT_EQ(counts.size(), 1u);
+    EXPECT_EQ(counts.at("sky130_fd_sc_hd__fa_1"), 4);
+
+    std::string rtl = std::string(KW_SOURCE_DIR) + "/tests/cases/adder4.v";
+    expect_mentions(error_of([&] { kw::netlist_cells(rtl); }), {"adder4.v", "no cell of the library"});
+    expect_mentions(error_of([&] { kw::netlist_cells("tests/cases/synth/absent.v"); }), {"absent.v"});
 }
 
 TEST(CheckPath, CellMissingFromTheLibrary) {
