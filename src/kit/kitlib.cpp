@@ -383,8 +383,7 @@ std::vector<double> table_index(const LibGroup &library, const LibGroup &table, 
 }
 
 const LibGroup *find_cell(const LibGroup &library, const std::string &full_cell_name) {
-    for (const auto *cell : library.children("cell"))
-        if (!cell->args.empty() && cell->args.front() == full_cell_name) return cell;
+    if (const LibGroup *cell = library_cell(library, full_cell_name)) return cell;
     throw Error("unknown cell " + full_cell_name + " in " + where(library));
 }
 
@@ -546,12 +545,23 @@ Table kit_table(const LibGroup &library, const std::string &full_cell_name, cons
     if (matches > 1)
         throw Error(where(library) + ": " + std::to_string(matches) + " timing groups hold the table for " + arc);
 
-    Table result;
-    result.index_1 = table_index(library, *table, full_cell_name, "index_1");
-    result.index_2 = table_index(library, *table, full_cell_name, "index_2");
+    return table_of(library, *table, full_cell_name, arc);
+}
 
-    std::string context = where(library) + ": " + arc + " (line " + std::to_string(table->line) + ")";
-    const auto *rows = complex_attr(*table, "values");
+const LibGroup *library_cell(const LibGroup &library, const std::string &full_cell_name) {
+    for (const auto *cell : library.children("cell"))
+        if (!cell->args.empty() && cell->args.front() == full_cell_name) return cell;
+    return nullptr;
+}
+
+Table table_of(const LibGroup &library, const LibGroup &table, const std::string &full_cell_name,
+               const std::string &context_text) {
+    Table result;
+    result.index_1 = table_index(library, table, full_cell_name, "index_1");
+    result.index_2 = table_index(library, table, full_cell_name, "index_2");
+
+    std::string context = where(library) + ": " + context_text + " (line " + std::to_string(table.line) + ")";
+    const auto *rows = complex_attr(table, "values");
     if (!rows) throw Error(context + ": values are missing");
     if (rows->size() != result.index_1.size())
         throw Error(context + ": " + std::to_string(rows->size()) + " rows of values for " +

@@ -50,6 +50,14 @@ struct Grid {
 };
 Grid cell_grid(const LibGroup &library, const std::string &full_cell_name);   // throws on an unknown cell
 
+// the cell group of that full name, or none
+const LibGroup *library_cell(const LibGroup &library, const std::string &full_cell_name);
+
+// index_1, index_2 and values of one table group of a cell; throws naming the file, the context
+// and the line when the values do not match the index lengths or are not numbers
+Table table_of(const LibGroup &library, const LibGroup &table, const std::string &full_cell_name,
+               const std::string &context);
+
 // one shipped table: cell, output pin, related pin, when ("" if none), and kind
 // (cell_rise, cell_fall, rise_transition, fall_transition); throws when absent. A sense
 // (positive_unate, negative_unate) picks between timing groups that differ only in timing_sense,

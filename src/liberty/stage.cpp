@@ -21,7 +21,7 @@ int run_liberty(const Settings &settings) {
     auto catalogue = read_catalogue(settings.catalogue);
     auto library = read_liberty(kit.liberty());
     LibHeader header = read_header(*library);
-    auto left_out = read_left_out(settings.left_out, catalogue);
+    auto left_out = read_pending_left_out(settings.left_out, catalogue, settings.pending);
 
     for (const auto &name : settings.cells) {
         const CellSpec &spec = find_cell(catalogue, name);

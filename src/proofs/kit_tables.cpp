@@ -109,22 +109,19 @@ std::vector<Comparison> against_kit(const std::string &cell_name, const CellSpec
     double time = ps_per_time_unit(header), cap = ff_per_cap_unit(header);
     std::string kit_file = kit.file.empty() ? "the kit's Liberty" : kit.file;
 
-    // every kit arc of the cell, found before any state is left out
-    using ArcKey = std::tuple<std::string, std::string, bool>;           // related, output, positive
-    using EdgeKey = std::tuple<std::string, std::string, bool, bool>;    // and output rise
-    std::set<ArcKey> arcs;
+    // written state-edges by kit arc and output edge
+    using EdgeKey = std::tuple<std::string, std::string, bool, bool>;    // related, output, positive, output rise
     std::map<EdgeKey, std::vector<const FittedEdge *>> groups;
     for (const auto &edge : fitted.edges) {
-        arcs.insert({edge.arc.related, edge.arc.output, edge.arc.positive});
         if (find_left_out(left_out, cell_name, edge.arc.id(), edge.output_rise)) continue;
         groups[{edge.arc.related, edge.arc.output, edge.arc.positive, edge.output_rise}].push_back(&edge);
     }
-    if (arcs.empty()) throw Error(source + ": no fitted state-edge of " + cell_name);
+    if (groups.empty()) throw Error(source + ": no written state-edge of " + cell_name);
 
-    // each kit timing group of the cell's outputs must be one of them
-    const LibGroup *kit_cell = nullptr;
-    for (const auto *cell : kit.children("cell"))
-        if (!cell->args.empty() && cell->args.front() == spec.full_name()) kit_cell = cell;
+    // each kit timing group of the cell's outputs must be an arc of the catalogue's states
+    std::set<std::tuple<std::string, std::string, bool>> arcs;
+    for (const auto &arc : enumerate_arcs(spec)) arcs.insert({arc.related, arc.output, arc.positive});
+    const LibGroup *kit_cell = library_cell(kit, spec.full_name());
     if (!kit_cell) throw Error(kit_file + ": cell " + spec.full_name() + " is missing from the kit's Liberty");
     for (const auto *pin : kit_cell->children("pin")) {
         for (const auto *timing : pin->children("timing")) {

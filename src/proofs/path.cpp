@@ -156,9 +156,7 @@ std::vector<ArcCheck> check_path(const PathReport &path, const LibGroup &library
         check.load = out.cap;
         check.sta_delay = out.delay;
 
-        const LibGroup *cell = nullptr;
-        for (const auto *candidate : library.children("cell"))
-            if (!candidate->args.empty() && candidate->args.front() == in.cell) cell = candidate;
+        const LibGroup *cell = library_cell(library, in.cell);
         std::string file = library.file.empty() ? "the library" : library.file;
         if (!cell) throw Error(source + ": cell " + in.cell + " of " + instance + " is missing from " + file);
 
@@ -171,9 +169,10 @@ std::vector<ArcCheck> check_path(const PathReport &path, const LibGroup &library
                 const std::string *sense = timing->attr("timing_sense");
                 if (!timing_related || *timing_related != related || !sense) continue;
                 bool gives = *sense == "non_unate" || (*sense == "positive_unate") == (in.rise == out.rise);
-                if (!gives || timing->children(kind).empty()) continue;
-                const std::string *when = timing->attr("when");
-                Table table = kit_table(library, in.cell, output, related, when ? *when : "", kind, *sense);
+                auto tables = timing->children(kind);
+                if (!gives || tables.empty()) continue;
+                Table table = table_of(library, *tables.front(), in.cell,
+                                       "cell " + in.cell + ", " + related + " to " + output + ", " + kind);
                 double delay = table.at(check.slew, check.load);
                 check.table_delay = check.groups == 0 ? delay : std::max(check.table_delay, delay);
                 ++check.groups;

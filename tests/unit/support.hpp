@@ -4,6 +4,7 @@
 #pragma once
 
 #include <filesystem>
+#include <memory>
 #include <string>
 #include <vector>
 
@@ -16,7 +17,9 @@
 #include "catalogue/catalogue.hpp"
 #include "common/error.hpp"
 #include "fit/model.hpp"
+#include "common/project.hpp"
 #include "kit/kitlib.hpp"
+#include "liberty/writer.hpp"
 
 namespace kw_test {
 
@@ -114,6 +117,20 @@ inline kw::LibHeader tt_like_header() {
     header.slew_derate             = 1.0;
     header.default_max_transition  = 1.5;
     return header;
+}
+
+// cells written by the project's writer under that header, on a 4 by 4 grid over 10 to 1500 ps
+// and 0.5 to 200 fF, into path and read back
+inline std::shared_ptr<kw::LibGroup> written_library(const std::string &path, const std::vector<kw::CellView> &cells) {
+    kw::Grid grid;
+    grid.slew = {0.01, 0.05, 0.2, 1.5};
+    grid.load = {0.0005, 0.005, 0.05, 0.2};
+    kw::LibHeader header = tt_like_header();
+    kw::WriteReport report;
+    std::string text = kw::library_head("kwcase", header, {"typical", 1, 1.8, 25});
+    for (const auto &cell : cells) text += kw::cell_liberty(cell, grid, header, report);
+    kw::write_file(path, text + "}\n");
+    return kw::read_liberty(path);
 }
 
 }  // namespace kw_test

@@ -90,16 +90,8 @@ kw::Surface plane(double base, double per_slew, double per_load) {
 // a kit-like library of one cell, written by the project's own writer
 class KitLibrary {
 public:
-    KitLibrary(const std::string &name, const kw::CellView &view) : scratch_(name) {
-        kw::Grid grid;
-        grid.slew = {0.01, 0.05, 0.2, 1.5};
-        grid.load = {0.0005, 0.005, 0.05, 0.2};
-        kw::WriteReport report;
-        path_ = scratch_.path("kit.lib");
-        kw::write_file(path_, kw::library_head("kwkit", header_, {"typical", 1, 1.8, 25}) +
-                                  kw::cell_liberty(view, grid, header_, report) + "}\n");
-        library_ = kw::read_liberty(path_);
-    }
+    KitLibrary(const std::string &name, const kw::CellView &view)
+        : scratch_(name), path_(scratch_.path("kit.lib")), library_(kw_test::written_library(path_, {view})) {}
 
     const kw::LibGroup &library() const { return *library_; }
     const kw::LibHeader &header() const { return header_; }
@@ -333,12 +325,21 @@ TEST_F(XnorKit, LeftOutEdgePassedOver) {
         EXPECT_FALSE(figure.arc == "B-Y positive_unate" && !figure.output_rise) << figure.where();
 }
 
+// The same kit cell under a catalogue function in which Y follows both inputs: the kit's
+// negative_unate groups are arcs of no state, whichever states were fitted.
 TEST_F(XnorKit, KitArcThatNoStateGives) {
-    std::vector<std::string> a_only = {"A-Y-B=0", "A-Y-B=1"};
+    auto follows = spec_;
+    follows.outputs = {{"Y", kw::Function::parse("A&B")}};
     std::string message = error_of([&] {
-        kw::against_kit(spec_.name, spec_, rows(a_only), fitted(a_only), kit_.library(), kit_.header(), "points.json");
+        kw::against_kit(follows.name, follows, rows(all_), fitted(all_), kit_.library(), kit_.header(), "points.json");
     });
-    expect_mentions(message, {kit_.path(), spec_.full_name(), "no state of the catalogue gives B to Y"});
+    expect_mentions(message, {kit_.path(), spec_.full_name(), "no state of the catalogue gives A to Y negative_unate"});
+
+    // a catalogue state left unfitted is no fault of the kit's
+    std::vector<std::string> a_only = {"A-Y-B=0", "A-Y-B=1"};
+    auto figures = kw::against_kit(spec_.name, spec_, rows(a_only), fitted(a_only), kit_.library(), kit_.header(),
+                                   "points.json");
+    EXPECT_EQ(figures.size(), 8u);
 }
 
 TEST_F(XnorKit, PointOutsideTheKitTable) {

@@ -70,16 +70,8 @@ public:
         inv.inputs = {{"A", 0.002, 0.002}};
         inv.outputs = {{"Y", "!A", 0.2, {inverting}}};
 
-        kw::Grid grid;
-        grid.slew = {0.01, 0.05, 0.2, 1.5};
-        grid.load = {0.0005, 0.005, 0.05, 0.2};
-        kw::LibHeader header = kw_test::tt_like_header();
-        kw::WriteReport report;
         path_ = scratch_.path("written.lib");
-        kw::write_file(path_, kw::library_head("kwpath", header, {"typical", 1, 1.8, 25}) +
-                                  kw::cell_liberty(mux, grid, header, report) +
-                                  kw::cell_liberty(inv, grid, header, report) + "}\n");
-        library_ = kw::read_liberty(path_);
+        library_ = kw_test::written_library(path_, {mux, inv});
     }
 
     const kw::LibGroup &library() const { return *library_; }

@@ -12,18 +12,15 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
-#include <filesystem>
 #include <limits>
 #include <map>
 #include <string>
 #include <vector>
 
-#include <unistd.h>
 #include "support.hpp"
 
 namespace {
 
-namespace fs = std::filesystem;
 using kw::Error;
 
 using kw_test::error_of;
@@ -113,12 +110,14 @@ kw::Arc state(bool s) {
     return arc;
 }
 
-kw::FittedCell made_up_fit() {
+// the two states of A to Y, S=1 the slower; the cell name is that of the arcs too
+kw::FittedCell made_up_fit(const std::string &cell = "kwcase_pass") {
     kw::FittedCell fitted;
-    fitted.cell = "kwcase_pass";
+    fitted.cell = cell;
     for (bool s : {false, true}) {
         kw::FittedEdge edge;
         edge.arc = state(s);
+        edge.arc.cell = cell;
         edge.input_rise = true;
         edge.output_rise = true;
         edge.model = s ? kw_test::one_stage_model(7.0, 6.0) : kw_test::one_stage_model(4.0, 3.0);
@@ -136,10 +135,6 @@ double table_slew(double s, double c) { return 0.018 + 0.34 * s + 9.1 * c; }
 class UnseenRows : public ::testing::Test {
 protected:
     void SetUp() override {
-        folder_ = fs::temp_directory_path() / ("kw_unseen_" + std::to_string(getpid()));
-        fs::remove_all(folder_);
-        fs::create_directories(folder_);
-
         kw::CellView view;
         view.name = made_up_spec().full_name();
         view.area = 5.0;
@@ -157,20 +152,7 @@ protected:
         group.fall_transition = [](double s, double c) { return table_slew(s, c) + 0.004; };
         output.timing = {group};
         view.outputs = {output};
-
-        kw::Grid grid;
-        grid.slew = {0.01, 0.05, 0.2, 1.5};
-        grid.load = {0.0005, 0.005, 0.05, 0.2};
-        kw::WriteReport report;
-        std::string path = (folder_ / "written.lib").string();
-        kw::write_file(path, kw::library_head("kwcase", header_, {"typical", 1, 1.8, 25}) +
-                                 kw::cell_liberty(view, grid, header_, report) + "}\n");
-        written_ = kw::read_liberty(path);
-    }
-
-    void TearDown() override {
-        std::error_code ignored;
-        fs::remove_all(folder_, ignored);
+        written_ = kw_test::written_library(scratch_.path("written.lib"), {view});
     }
 
     // One row per state at each point, as run_measure writes them. At even points S=1 is the
@@ -233,11 +215,11 @@ protected:
         return worst;
     }
 
+    kw_test::Scratch scratch_{"unseen"};
     kw::LibHeader header_ = kw_test::tt_like_header();
     std::shared_ptr<kw::LibGroup> written_;
     std::vector<std::pair<double, double>> points_ = {{23, 1.2}, {71, 6.5}, {260, 31}, {1120, 140},
                                                       {44, 170}, {900, 2.7}};
-    fs::path folder_;
 };
 
 TEST_F(UnseenRows, TableTakesTheSlowerStateGivenFirstOrLast) {
@@ -346,17 +328,6 @@ double state_scale(bool s) { return s ? 1.0 : 0.6; }
 
 class ConditionalUnseenRows : public ::testing::Test {
 protected:
-    void SetUp() override {
-        folder_ = fs::temp_directory_path() / ("kw_unseen_cond_" + std::to_string(getpid()));
-        fs::remove_all(folder_);
-        fs::create_directories(folder_);
-    }
-
-    void TearDown() override {
-        std::error_code ignored;
-        fs::remove_all(folder_, ignored);
-    }
-
     // written Liberty with one timing group for each state given, in that order
     std::shared_ptr<kw::LibGroup> written(const std::vector<bool> &states) const {
         kw::CellView view;
@@ -383,15 +354,7 @@ protected:
             output.timing.push_back(group);
         }
         view.outputs = {output};
-
-        kw::Grid grid;
-        grid.slew = {0.01, 0.05, 0.2, 1.5};
-        grid.load = {0.0005, 0.005, 0.05, 0.2};
-        kw::WriteReport report;
-        std::string path = (folder_ / "written.lib").string();
-        kw::write_file(path, kw::library_head("kwcase", header_, {"typical", 1, 1.8, 25}) +
-                                 kw::cell_liberty(view, grid, header_, report) + "}\n");
-        return kw::read_liberty(path);
+        return kw_test::written_library(scratch_.path("written.lib"), {view});
     }
 
     // Each state's runs equal its own table. With swapped set, the runs of S=1 are filed
@@ -421,21 +384,7 @@ protected:
         return {{"cell", "kwcase_cond"}, {"condition", "typical"}, {"points", rows}, {"charges", kw::Json::array()}};
     }
 
-    kw::FittedCell fitted() const {
-        kw::FittedCell out;
-        out.cell = "kwcase_cond";
-        for (bool s : {false, true}) {
-            kw::FittedEdge edge;
-            edge.arc = conditional_state(s);
-            edge.input_rise = true;
-            edge.output_rise = true;
-            edge.model = s ? kw_test::one_stage_model(7.0, 6.0) : kw_test::one_stage_model(4.0, 3.0);
-            out.edges.push_back(edge);
-        }
-        out.pins["A"] = {2.0, 1.9};
-        out.pins["S"] = {1.5, 1.6};
-        return out;
-    }
+    kw::FittedCell fitted() const { return made_up_fit("kwcase_cond"); }
 
     // table rows by arc text
     std::map<std::string, kw::UnseenRow> tables(const std::vector<kw::UnseenRow> &rows) const {
@@ -445,10 +394,10 @@ protected:
         return out;
     }
 
+    kw_test::Scratch scratch_{"unseen_cond"};
     kw::LibHeader header_ = kw_test::tt_like_header();
     std::vector<std::pair<double, double>> points_ = {{23, 1.2}, {71, 6.5}, {260, 31}, {1120, 140},
                                                       {44, 170}, {900, 2.7}};
-    fs::path folder_;
 };
 
 TEST_F(ConditionalUnseenRows, EachTableMeetsItsOwnStateInEitherOrder) {
