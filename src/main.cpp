@@ -10,12 +10,15 @@
 
 #include "common/error.hpp"
 #include "common/settings.hpp"
+#include "fit/study.hpp"
 
 int main(int argc, char **argv) {
     kw::Settings settings;
     int cost_points = 4;
     std::string signoff_report = "build/signoff/kornerwatch/report.json";
     std::string path_report, sdf_path_report, netlist;
+    std::string study_folder = "build/study", study_edges = "cells/training_study.toml";
+    std::vector<int> study_slews{5, 6, 8, 9};
 
     CLI::App app{"kornerwatch: logical-effort fits of sky130_fd_sc_hd cells, Liberty and drift"};
     app.require_subcommand(1);
@@ -23,6 +26,7 @@ int main(int argc, char **argv) {
     auto common = [&](CLI::App *command, bool with_cells) {
         command->add_option("--kit", settings.kit, "process kit under $PDK_ROOT")->capture_default_str();
         command->add_option("--condition", settings.condition, "operating condition")->capture_default_str();
+        command->add_option("--build", settings.build, "folder of every file the stages write")->capture_default_str();
         if (with_cells) command->add_option("--cell", settings.cells, "cell of the catalogue (repeatable)")->required();
     };
 
@@ -36,7 +40,9 @@ int main(int argc, char **argv) {
 
     add("catalogue", "print the arcs and state counts of the catalogue", false,
         [&] { return kw::run_catalogue(settings); });
-    add("bench", "write the decks and point plan of each cell", true, [&] { return kw::run_bench(settings); });
+    auto bench = add("bench", "write the decks and point plan of each cell", true, [&] { return kw::run_bench(settings); });
+    bench->add_option("--slews", settings.slews, "training slews, for a study (0: the committed count)")
+        ->capture_default_str();
     auto run = add("run", "run the decks of each cell through the cache", true, [&] { return kw::run_decks(settings); });
     run->add_option("-j,--jobs", settings.jobs, "workers (0: one per core)")->capture_default_str();
     run->add_option("--command", settings.command, "run command; {deck} is the deck")->capture_default_str();
@@ -62,6 +68,13 @@ int main(int argc, char **argv) {
     path->add_option("--path", path_report, "report_checks path before SDF")->required();
     path->add_option("--sdf-path", sdf_path_report, "report_checks path after read_sdf")->required();
     path->add_option("--netlist", netlist, "mapped Verilog netlist")->required();
+    auto study = add("study", "fit the studied state-edges at several training slew counts and knees", false,
+                     [&] { return kw::run_study(settings, study_folder, study_slews, study_edges); });
+    study->add_option("--study", study_folder, "folder holding one build folder sN per slew count")
+        ->capture_default_str();
+    study->add_option("--slews", study_slews, "slew counts (repeatable)")->capture_default_str();
+    study->add_option("--edges", study_edges, "studied state-edges")->capture_default_str();
+    study->add_option("-j,--jobs", settings.jobs, "threads (0: one per core)")->capture_default_str();
     auto cost = add("cost", "time a point of each cell at the corners of its grid", true,
                     [&] { return kw::run_cost(settings, cost_points); });
     cost->add_option("--points", cost_points, "points timed at each corner")->capture_default_str();

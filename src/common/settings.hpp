@@ -25,6 +25,8 @@ struct Settings {
     std::string pending = "signoff/pending";
     std::string templates = "decks";
     std::string build = "build";
+    std::string cache = "build/cache";            // shared by every build folder, keyed by content
+    int slews = 0;                                 // training slews of a study; 0: the committed count
     std::string reports = "reports";
 
     std::string deck_folder(const std::string &cell) const { return build + "/decks/" + condition + "/" + cell; }

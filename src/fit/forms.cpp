@@ -20,7 +20,8 @@ Form choose_form(double one_stage_worst, double two_stage_worst) {
         throw Error("form choice needs finite residuals, not " + std::to_string(one_stage_worst) + " and " +
                     std::to_string(two_stage_worst));
     bool cut = one_stage_worst > 0 && two_stage_worst <= (1.0 - two_stage_cut) * one_stage_worst;
-    return cut ? Form::TwoStage : Form::OneStage;
+    bool rescue = one_stage_worst > 1 && two_stage_worst < one_stage_worst;
+    return cut || rescue ? Form::TwoStage : Form::OneStage;
 }
 
 FormFile read_forms(const std::string &path, const std::vector<CellSpec> &catalogue) {
@@ -87,7 +88,8 @@ std::string forms_text(const std::vector<FormChoice> &rows, const std::string &c
             "# ----------------------------------------------------------------------\n"
             "# one_stage and two_stage are the worst training residuals of each form, in\n"
             "# bounds, the larger of delay and output slew. The two-stage form is taken\n"
-            "# where it cuts the one-stage residual by at least a third.\n";
+            "# where it cuts the one-stage residual by at least a third, or where the\n"
+            "# one-stage residual is above 1 and the two-stage one is smaller.\n";
     char line[64];
     for (const auto &row : rows) {
         text += "\n[[edge]]\n";

@@ -11,10 +11,13 @@
 
 namespace kw {
 
-// The two-stage form must cut the one-stage form's worst training residual by this share.
+// The two-stage form must cut the one-stage form's worst training residual by this share,
+// unless the one-stage form misses the bound on its own training points.
 constexpr double two_stage_cut = 1.0 / 3.0;
 
-// worst training residuals in bounds, the larger of delay and output slew
+// worst training residuals in bounds, the larger of delay and output slew: the two-stage form
+// where it cuts the one-stage residual by a third, or where the one-stage residual is above 1
+// and the two-stage one is smaller
 Form choose_form(double one_stage_worst, double two_stage_worst);
 
 struct FormChoice {

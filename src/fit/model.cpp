@@ -29,13 +29,15 @@ constexpr double kBoundFloorPs    = 2.0;
 constexpr double kLowCharge       = 0.4;     // 2 f x at 20 percent of the swing
 constexpr double kHighCharge      = 1.6;     // 2 f x at 80 percent of the swing
 constexpr int    kOneStageDelay   = 8;       // R, Cp, vt, alpha, d0, kT, L, CL
-constexpr int    kOneStageSlew    = 6;       // R, Cp, vt, alpha, m, knee
+constexpr int    kOneStageSlew    = 6;       // R, Cp, vt, alpha, m, knee, and n or w but for fade
 constexpr int    kFirstStage      = 5;       // added by the two-stage form
 constexpr int    kMaxEvaluations  = 2000;
 constexpr double kBadResidual     = 1e6;
 constexpr double kLeastFirstStage = 1e-3;    // ps for T20, plain for beta
 constexpr double kLogTop          = 50.0;    // largest magnitude of a log-encoded parameter
 constexpr double kLagLoadShare    = 0.25;    // CL at most this share of the heaviest load
+constexpr double kSharpStart      = 4.0;     // knee sharpness n at every start
+constexpr double kHingeWidthShare = 0.25;    // hinge width w over the knee at every start
 
 std::string number(double value) {
     char text[32];
@@ -58,13 +60,29 @@ struct Stage {
 
 Stage stage_of(const std::vector<double> &params) { return {params[0], params[1], params[2], params[3]}; }
 
-// The slew floor follows m T once the ramp is well past the knee and fades as T cubed below it.
-// A plain m T added at every ramp overshoots the fast-input slews that do not depend on T.
-double slew_floor(double ramp_ps, double per_ramp, double knee_ps) {
+// The slew floor follows the ramp once it is well past the knee and fades below it. A plain
+// m T added at every ramp overshoots the fast-input slews that do not depend on T.
+double slew_floor(double ramp_ps, double per_ramp, double knee_ps, double shape, SlewKnee knee) {
     if (ramp_ps <= 0) return 0;
-    double cube = ramp_ps * ramp_ps * ramp_ps;
-    return per_ramp * cube / (ramp_ps * ramp_ps + knee_ps * knee_ps);
+    switch (knee) {
+    case SlewKnee::Fade: return per_ramp * ramp_ps * ramp_ps * ramp_ps / (ramp_ps * ramp_ps + knee_ps * knee_ps);
+    case SlewKnee::Sharp: {
+        // u^n overflows far past the knee, so the share is taken from whichever side is small
+        double u = ramp_ps / knee_ps;
+        double share = u <= 1 ? std::pow(u, shape) / (1.0 + std::pow(u, shape)) : 1.0 / (1.0 + std::pow(u, -shape));
+        return per_ramp * ramp_ps * share;
+    }
+    case SlewKnee::Hinge: {
+        double z = (ramp_ps - knee_ps) / shape;
+        double soft = z > 30 ? z : std::log1p(std::exp(z));
+        return per_ramp * shape * soft;
+    }
+    }
+    return 0;
 }
+
+// slew parameters of the one-stage part, and so the index of the two-stage form's first stage
+int one_stage_slew_count(SlewKnee knee) { return kOneStageSlew + (knee == SlewKnee::Fade ? 0 : 1); }
 
 void check_query(const char *what, double slew_ps, double load_ff) {
     if (!std::isfinite(slew_ps) || !std::isfinite(load_ff) || slew_ps < 0 || load_ff < 0)
@@ -72,16 +90,16 @@ void check_query(const char *what, double slew_ps, double load_ff) {
                     " fF; both must be finite and not negative");
 }
 
-int param_count(Form form, bool delay) {
-    int one_stage = delay ? kOneStageDelay : kOneStageSlew;
+int param_count(Form form, bool delay, SlewKnee knee) {
+    int one_stage = delay ? kOneStageDelay : one_stage_slew_count(knee);
     return form == Form::OneStage ? one_stage : one_stage + kFirstStage;
 }
 
-void check_count(const char *what, Form form, bool delay, const std::vector<double> &params) {
-    int expected = param_count(form, delay);
+void check_count(const char *what, Form form, bool delay, SlewKnee knee, const std::vector<double> &params) {
+    int expected = param_count(form, delay, knee);
     if (static_cast<int>(params.size()) != expected)
-        throw Error(form_name(form) + " " + what + " model holds " + std::to_string(params.size()) +
-                    " parameters, needs " + std::to_string(expected));
+        throw Error(form_name(form) + " " + what + " model" + (delay ? "" : " with a " + knee_name(knee) + " knee") +
+                    " holds " + std::to_string(params.size()) + " parameters, needs " + std::to_string(expected));
 }
 
 // ----------------------------------------------------------------------
@@ -95,9 +113,9 @@ double logit(double share) { return std::log(share / (1.0 - share)); }
 double bounded_exp(double value) { return std::exp(std::clamp(value, -kLogTop, kLogTop)); }
 
 // unconstrained vector order: log R, sqrt Cp, logit vt, log alpha, then the one-stage tail
-// (delay: d0, kT, log L, logit of CL over its cap; slew: log m, log knee), then the two-stage form's sqrt T20,
-// sqrt beta and its own three (delay: log q1, logit vt1, log alpha1; slew: logit gamma,
-// log x0, log s0)
+// (delay: d0, kT, log L, logit of CL over its cap; slew: log m, log knee, and log (n - 1) or
+// log w but for fade), then the two-stage form's sqrt T20, sqrt beta and its own three (delay:
+// log q1, logit vt1, log alpha1; slew: logit gamma, log x0, log s0)
 Stage decode_stage(const Eigen::VectorXd &x) {
     return {bounded_exp(x[0]), x[1] * x[1], logistic(x[2]), bounded_exp(x[3])};
 }
@@ -119,13 +137,16 @@ std::vector<double> delay_physical(const Eigen::VectorXd &x, double lag_cap_ff) 
     return params;
 }
 
-std::vector<double> slew_physical(const Eigen::VectorXd &x) {
+std::vector<double> slew_physical(const Eigen::VectorXd &x, SlewKnee knee) {
     Stage stage = decode_stage(x);
     std::vector<double> params{stage.r_kohm,     stage.cp_ff,       stage.vt,
                                stage.alpha,      bounded_exp(x[4]), bounded_exp(x[5])};
-    if (x.size() == kOneStageSlew + kFirstStage)
-        params.insert(params.end(),
-                      {x[6] * x[6], x[7] * x[7], logistic(x[8]), bounded_exp(x[9]), bounded_exp(x[10])});
+    if (knee == SlewKnee::Sharp) params.push_back(1.0 + bounded_exp(x[6]));
+    if (knee == SlewKnee::Hinge) params.push_back(bounded_exp(x[6]));
+    int at = one_stage_slew_count(knee);
+    if (x.size() == at + kFirstStage)
+        params.insert(params.end(), {x[at] * x[at], x[at + 1] * x[at + 1], logistic(x[at + 2]),
+                                     bounded_exp(x[at + 3]), bounded_exp(x[at + 4])});
     return params;
 }
 
@@ -286,7 +307,7 @@ std::vector<Eigen::VectorXd> delay_starts(const std::vector<Point> &points, doub
 }
 
 std::vector<Eigen::VectorXd> slew_starts(const std::vector<Point> &points, double ramp_per_slew, double t20_ps,
-                                         double beta) {
+                                         double beta, SlewKnee knee) {
     Line line = line_at_fastest_slew(points, &Point::out_slew_ps);
     double fastest = points.front().slew_ps, slowest = fastest, lightest = points.front().load_ff;
     for (const auto &point : points) {
@@ -305,10 +326,12 @@ std::vector<Eigen::VectorXd> slew_starts(const std::vector<Point> &points, doubl
         for (double alpha : {0.5, 1.0, 2.0}) {
             for (double per_ramp : {0.1, 0.3}) {
                 for (double knee_share : {0.25, 1.0}) {
-                    Eigen::VectorXd x(kOneStageSlew);
+                    Eigen::VectorXd x(one_stage_slew_count(knee));
                     encode_stage(x, {r_kohm, cp_ff, vt, alpha});
                     x[4] = std::log(per_ramp);
                     x[5] = std::log(knee_share * middle_ramp);
+                    if (knee == SlewKnee::Sharp) x[6] = std::log(kSharpStart - 1.0);
+                    if (knee == SlewKnee::Hinge) x[6] = std::log(kHingeWidthShare * knee_share * middle_ramp);
                     starts.push_back(x);
                 }
             }
@@ -320,11 +343,11 @@ std::vector<Eigen::VectorXd> slew_starts(const std::vector<Point> &points, doubl
 // ----------------------------------------------------------------------
 // Input checks
 // ----------------------------------------------------------------------
-void check_points(const std::vector<Point> &points, Form form, double ramp_per_slew) {
+void check_points(const std::vector<Point> &points, Form form, double ramp_per_slew, SlewKnee knee) {
     if (!std::isfinite(ramp_per_slew) || ramp_per_slew <= 0)
         throw Error("fit: ramp per slew is " + number(ramp_per_slew) + "; it must be finite and positive");
 
-    int needed = param_count(form, true);
+    int needed = std::max(param_count(form, true, knee), param_count(form, false, knee));
     if (static_cast<int>(points.size()) < needed)
         throw Error("fit: " + std::to_string(points.size()) + " points for a " + form_name(form) +
                     " model that needs at least " + std::to_string(needed));
@@ -366,6 +389,21 @@ Form parse_form(const std::string &name) {
     throw Error("unknown model form '" + name + "' (expected one-stage or two-stage)");
 }
 
+std::string knee_name(SlewKnee knee) {
+    switch (knee) {
+    case SlewKnee::Fade: return "fade";
+    case SlewKnee::Sharp: return "sharp";
+    case SlewKnee::Hinge: return "hinge";
+    }
+    return "?";
+}
+
+SlewKnee parse_knee(const std::string &name) {
+    for (SlewKnee knee : {SlewKnee::Fade, SlewKnee::Sharp, SlewKnee::Hinge})
+        if (knee_name(knee) == name) return knee;
+    throw Error("unknown slew knee '" + name + "' (expected fade, sharp or hinge)");
+}
+
 double bound_ps(double value_ps) { return std::max(kBoundShare * std::fabs(value_ps), kBoundFloorPs); }
 
 // The first branch holds while the ramp is still rising at the device; the second is the linear
@@ -392,7 +430,7 @@ double charge_time(double charge_ps, double ramp_ps, double vt, double alpha) {
 // In the two-stage form the output stage sees the first stage's ramp T20 + beta T, and the
 // first stage adds its own charge time at a fixed internal load.
 double EdgeModel::delay(double slew_ps, double load_ff) const {
-    check_count("delay", form, true, delay_params);
+    check_count("delay", form, true, knee, delay_params);
     check_query("delay", slew_ps, load_ff);
 
     const auto &p = delay_params;
@@ -411,28 +449,30 @@ double EdgeModel::delay(double slew_ps, double load_ff) const {
 // as the load charge passes x0, and s0 is a fixed part. With T20 + beta T and a plain floor,
 // buf_8's falling output missed the bound by 1.7 on its training points.
 double EdgeModel::slew(double slew_ps, double load_ff) const {
-    check_count("output slew", form, false, slew_params);
+    check_count("output slew", form, false, knee, slew_params);
     check_query("output slew", slew_ps, load_ff);
 
     const auto &p = slew_params;
     Stage stage = stage_of(p);
     double ramp = ramp_per_slew * slew_ps;
     double charge = stage.load_charge(load_ff);
+    double shape = knee == SlewKnee::Fade ? 0.0 : p[6];
     if (form == Form::OneStage) {
         double spread = stage.time_at(kHighCharge * charge, ramp) - stage.time_at(kLowCharge * charge, ramp);
-        return spread + slew_floor(ramp, p[4], p[5]);
+        return spread + slew_floor(ramp, p[4], p[5], shape, knee);
     }
 
-    double driven = p[6] + p[7] * std::pow(ramp, p[8]);
+    int at = one_stage_slew_count(knee);
+    double driven = p[at] + p[at + 1] * std::pow(ramp, p[at + 2]);
     double spread = stage.time_at(kHighCharge * charge, driven) - stage.time_at(kLowCharge * charge, driven);
-    return spread + slew_floor(driven, p[4], p[5]) / (1.0 + charge / p[9]) + p[10];
+    return spread + slew_floor(driven, p[4], p[5], shape, knee) / (1.0 + charge / p[at + 3]) + p[at + 4];
 }
 
 // At T = 0 the output stage sees the ramp T20 (none in the one-stage form), and past the joint
 // charge_time is T20 + x - T20 (1 - vt) / (alpha + 1), a line of slope R in the load. The lag
 // tends to L, and the first stage adds its own fixed charge time q1.
 Asymptote EdgeModel::asymptote() const {
-    check_count("delay", form, true, delay_params);
+    check_count("delay", form, true, knee, delay_params);
     const auto &p = delay_params;
     double intercept = p[0] * p[1] + p[4] + p[6];
     if (form == Form::TwoStage) intercept += p[8] * (0.5 - (1.0 - p[2]) / (p[3] + 1.0)) + p[10];
@@ -447,6 +487,8 @@ std::vector<std::string> EdgeModel::delay_param_names() const {
 
 std::vector<std::string> EdgeModel::slew_param_names() const {
     std::vector<std::string> names{"R", "Cp", "vt", "alpha", "m", "knee"};
+    if (knee == SlewKnee::Sharp) names.push_back("n");
+    if (knee == SlewKnee::Hinge) names.push_back("w");
     if (form == Form::TwoStage) names.insert(names.end(), {"T20", "beta", "gamma", "x0", "s0"});
     return names;
 }
@@ -484,8 +526,12 @@ Eigen::VectorXd with_first_stage(const Eigen::VectorXd &one_stage, bool delay, d
 // the input and first-stage threshold (delay) or power of the ramp (slew). The one-stage
 // answer is one more start, with the first stage set where it adds next to nothing.
 std::vector<Eigen::VectorXd> starts_of(Form form, bool delay, const std::vector<Point> &points,
-                                       double ramp_per_slew, const Eigen::VectorXd &one_stage_answer) {
-    auto list = delay ? delay_starts : slew_starts;
+                                       double ramp_per_slew, const Eigen::VectorXd &one_stage_answer,
+                                       SlewKnee knee) {
+    auto list = [delay, knee](const std::vector<Point> &points, double ramp_per_slew, double t20, double beta) {
+        return delay ? delay_starts(points, ramp_per_slew, t20, beta)
+                     : slew_starts(points, ramp_per_slew, t20, beta, knee);
+    };
     if (form == Form::OneStage) return list(points, ramp_per_slew, 0.0, 1.0);
 
     const Point &light = fast_light_point(points);
@@ -532,6 +578,8 @@ Eigen::VectorXd encoded(const EdgeModel &model, bool delay, double lag_cap_ff) {
     } else {
         x[4] = std::log(p[4]);
         x[5] = std::log(p[5]);
+        if (model.knee == SlewKnee::Sharp) x[6] = std::log(std::max(p[6] - 1.0, 1e-9));
+        if (model.knee == SlewKnee::Hinge) x[6] = std::log(p[6]);
     }
     return x;
 }
@@ -541,23 +589,20 @@ Eigen::VectorXd encoded(const EdgeModel &model, bool delay, double lag_cap_ff) {
 // ----------------------------------------------------------------------
 // Fit of one state-edge
 // ----------------------------------------------------------------------
-FitResult fit_edge(const std::vector<Point> &points, Form form, double ramp_per_slew, const EdgeModel *one_stage) {
-    check_points(points, form, ramp_per_slew);
+namespace {
 
-    int count = static_cast<int>(points.size());
-    double heaviest = 0;
-    for (const auto &point : points) heaviest = std::max(heaviest, point.load_ff);
-    double lag_cap = kLagLoadShare * heaviest;
+struct FitSetup {
+    const std::vector<Point> &points;
     EdgeModel trial;
-    trial.form = form;
-    trial.ramp_per_slew = ramp_per_slew;
+    double lag_cap = 0;
 
-    auto residuals_of = [&](bool delay) {
-        return Residuals{param_count(form, delay), count,
-                         [&, delay](const Eigen::VectorXd &x, Eigen::VectorXd &residual) {
+    Residuals residuals(bool delay) const {
+        int count = static_cast<int>(points.size());
+        return Residuals{param_count(trial.form, delay, trial.knee), count,
+                         [this, delay, count](const Eigen::VectorXd &x, Eigen::VectorXd &residual) {
                              EdgeModel model = trial;
                              if (delay) model.delay_params = delay_physical(x, lag_cap);
-                             else model.slew_params = slew_physical(x);
+                             else model.slew_params = slew_physical(x, trial.knee);
                              for (int i = 0; i < count; ++i) {
                                  const Point &point = points[i];
                                  double measured = delay ? point.delay_ps : point.out_slew_ps;
@@ -566,30 +611,34 @@ FitResult fit_edge(const std::vector<Point> &points, Form form, double ramp_per_
                                  residual[i] = (value - measured) / bound_ps(measured);
                              }
                          }};
-    };
-
-    // the two-stage form starts, among others, from the one-stage answer
-    Eigen::VectorXd delay_answer, slew_answer;
-    if (form == Form::TwoStage) {
-        if (one_stage && (one_stage->form != Form::OneStage || one_stage->ramp_per_slew != ramp_per_slew))
-            throw Error("fit: the two-stage fit was given a " + form_name(one_stage->form) +
-                        " answer for a ramp per slew of " + number(one_stage->ramp_per_slew) + ", not a one-stage one for " +
-                        number(ramp_per_slew));
-        EdgeModel answer = one_stage ? *one_stage : fit_edge(points, Form::OneStage, ramp_per_slew).model;
-        delay_answer = encoded(answer, true, lag_cap);
-        slew_answer = encoded(answer, false, lag_cap);
     }
-    Eigen::VectorXd delay_x =
-        least_cost(residuals_of(true), starts_of(form, true, points, ramp_per_slew, delay_answer), "delay");
-    Eigen::VectorXd slew_x =
-        least_cost(residuals_of(false), starts_of(form, false, points, ramp_per_slew, slew_answer), "output slew");
+};
 
-    FitResult result;
-    result.model = trial;
-    result.model.delay_params = delay_physical(delay_x, lag_cap);
-    result.model.slew_params = slew_physical(slew_x);
+FitSetup fit_setup(const std::vector<Point> &points, Form form, double ramp_per_slew, SlewKnee knee) {
+    check_points(points, form, ramp_per_slew, knee);
+    double heaviest = 0;
+    for (const auto &point : points) heaviest = std::max(heaviest, point.load_ff);
+    FitSetup setup{points, {}, kLagLoadShare * heaviest};
+    setup.trial.form = form;
+    setup.trial.knee = knee;
+    setup.trial.ramp_per_slew = ramp_per_slew;
+    return setup;
+}
 
-    // worst training points
+// the one-stage answer that a two-stage fit starts from, given or fitted here
+EdgeModel one_stage_answer(const std::vector<Point> &points, double ramp_per_slew, SlewKnee knee,
+                           const EdgeModel *given) {
+    if (!given) return fit_edge(points, Form::OneStage, ramp_per_slew, nullptr, knee).model;
+    if (given->form != Form::OneStage || given->ramp_per_slew != ramp_per_slew || given->knee != knee)
+        throw Error("fit: the two-stage fit was given a " + form_name(given->form) + " answer with a " +
+                    knee_name(given->knee) + " knee for a ramp per slew of " + number(given->ramp_per_slew) +
+                    ", not a one-stage one with a " + knee_name(knee) + " knee for " + number(ramp_per_slew));
+    return *given;
+}
+
+void take_worst(FitResult &result, const std::vector<Point> &points) {
+    result.worst_delay_ratio = 0;
+    result.worst_slew_ratio = 0;
     for (const auto &point : points) {
         double delay_ratio = std::fabs(result.model.delay(point.slew_ps, point.load_ff) - point.delay_ps) /
                              bound_ps(point.delay_ps);
@@ -598,6 +647,53 @@ FitResult fit_edge(const std::vector<Point> &points, Form form, double ramp_per_
         result.worst_delay_ratio = std::max(result.worst_delay_ratio, delay_ratio);
         result.worst_slew_ratio = std::max(result.worst_slew_ratio, slew_ratio);
     }
+}
+
+}  // namespace
+
+FitResult fit_edge(const std::vector<Point> &points, Form form, double ramp_per_slew, const EdgeModel *one_stage,
+                   SlewKnee knee) {
+    FitSetup setup = fit_setup(points, form, ramp_per_slew, knee);
+
+    // the two-stage form starts, among others, from the one-stage answer
+    Eigen::VectorXd delay_answer, slew_answer;
+    if (form == Form::TwoStage) {
+        EdgeModel answer = one_stage_answer(points, ramp_per_slew, knee, one_stage);
+        delay_answer = encoded(answer, true, setup.lag_cap);
+        slew_answer = encoded(answer, false, setup.lag_cap);
+    }
+    Eigen::VectorXd delay_x = least_cost(setup.residuals(true),
+                                         starts_of(form, true, points, ramp_per_slew, delay_answer, knee), "delay");
+    Eigen::VectorXd slew_x = least_cost(setup.residuals(false),
+                                        starts_of(form, false, points, ramp_per_slew, slew_answer, knee), "output slew");
+
+    FitResult result;
+    result.model = setup.trial;
+    result.model.delay_params = delay_physical(delay_x, setup.lag_cap);
+    result.model.slew_params = slew_physical(slew_x, knee);
+    take_worst(result, points);
+    return result;
+}
+
+FitResult refit_slew(const std::vector<Point> &points, const FitResult &fitted, SlewKnee knee,
+                     const EdgeModel *one_stage) {
+    Form form = fitted.model.form;
+    FitSetup setup = fit_setup(points, form, fitted.model.ramp_per_slew, knee);
+
+    Eigen::VectorXd slew_answer;
+    if (form == Form::TwoStage) {
+        if (!one_stage) throw Error("fit: a two-stage slew refit needs the one-stage answer of its knee");
+        slew_answer = encoded(one_stage_answer(points, fitted.model.ramp_per_slew, knee, one_stage), false, setup.lag_cap);
+    }
+    Eigen::VectorXd slew_x = least_cost(
+        setup.residuals(false), starts_of(form, false, points, fitted.model.ramp_per_slew, slew_answer, knee),
+        "output slew");
+
+    FitResult result;
+    result.model = fitted.model;
+    result.model.knee = knee;
+    result.model.slew_params = slew_physical(slew_x, knee);
+    take_worst(result, points);
     return result;
 }
 

@@ -12,6 +12,16 @@ enum class Form { OneStage, TwoStage };
 std::string form_name(Form form);             // "one-stage", "two-stage"
 Form parse_form(const std::string &name);     // throws on anything else
 
+// Knee of the output slew's input-following floor. fade: m T^3 / (T^2 + k^2), the first
+// library's; sharp: m T u^n / (1 + u^n) with u = T / k and a fitted sharpness n above 1;
+// hinge: m w ln(1 + e^((T - k) / w)), a line from the knee k with a fitted width w.
+enum class SlewKnee { Fade, Sharp, Hinge };
+std::string knee_name(SlewKnee knee);         // "fade", "sharp", "hinge"
+SlewKnee parse_knee(const std::string &name); // throws on anything else
+
+// knee of every fitted output slew, chosen by the training study (datasheet section 4)
+constexpr SlewKnee committed_knee = SlewKnee::Fade;
+
 // one measured point of one state-edge, in ps and fF; slews are the table's (20 to 80 percent, derated)
 struct Point {
     double slew_ps = 0;
@@ -35,6 +45,7 @@ struct Asymptote {
 
 struct EdgeModel {
     Form form = Form::OneStage;
+    SlewKnee knee = committed_knee;
     double ramp_per_slew = 0;              // full 0 to 100 percent ramp time over the table slew
     std::vector<double> delay_params;      // physical values, order given by delay_param_names
     std::vector<double> slew_params;       // physical values, order given by slew_param_names
@@ -58,6 +69,11 @@ struct FitResult {
 // The two-stage form also starts from the one-stage answer, which is fitted here unless the
 // caller has it already (one_stage, fitted to the same points); any other model throws.
 FitResult fit_edge(const std::vector<Point> &points, Form form, double ramp_per_slew,
-                   const EdgeModel *one_stage = nullptr);
+                   const EdgeModel *one_stage = nullptr, SlewKnee knee = committed_knee);
+
+// the output slew of a fitted model fitted again with another knee, its delay kept; a two-stage
+// model needs the one-stage answer of the same knee (one_stage) to start from, and throws without it
+FitResult refit_slew(const std::vector<Point> &points, const FitResult &fitted, SlewKnee knee,
+                     const EdgeModel *one_stage = nullptr);
 
 }  // namespace kw

@@ -41,6 +41,7 @@ Json model_json(const EdgeModel &model) {
     check_finite(model.delay_params, model.delay_param_names(), "delay");
     check_finite(model.slew_params, model.slew_param_names(), "output slew");
     return {{"form", form_name(model.form)},
+            {"slew_knee", knee_name(model.knee)},
             {"ramp_per_slew", model.ramp_per_slew},
             {"delay_params", model.delay_params},
             {"slew_params", model.slew_params}};
@@ -49,6 +50,11 @@ Json model_json(const EdgeModel &model) {
 EdgeModel model_from_json(const Json &json, const std::string &source) {
     EdgeModel model;
     model.form = parse_form(field(json, "form", source).get<std::string>());
+    try {
+        model.knee = parse_knee(field(json, "slew_knee", source).get<std::string>());
+    } catch (const Error &error) {
+        throw Error(source + ": " + error.what());
+    }
     const Json &ramp = field(json, "ramp_per_slew", source);
     if (!ramp.is_number() || !(ramp.get<double>() > 0))
         throw Error(source + ": ramp_per_slew is " + ramp.dump() + ", not a positive number");

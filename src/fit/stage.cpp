@@ -15,6 +15,7 @@
 #include "fit/forms.hpp"
 #include "fit/model.hpp"
 #include "fit/params.hpp"
+#include "fit/training.hpp"
 #include "kit/kitlib.hpp"
 #include "spice/bench.hpp"
 #include "spice/points.hpp"
@@ -23,58 +24,7 @@ namespace kw {
 
 namespace {
 
-// a cell whose transistors are all gated by its own ports has no internal stage
-bool has_internal_gate(const std::string &subckt, const CellSpec &cell) {
-    std::istringstream lines(subckt);
-    std::string line;
-    std::getline(lines, line);
-    while (std::getline(lines, line)) {
-        std::istringstream words(line);
-        std::string name, drain, gate;
-        if (!(words >> name >> drain >> gate)) continue;
-        if (name.empty() || (name[0] != 'X' && name[0] != 'x' && name[0] != 'M' && name[0] != 'm')) continue;
-        bool port = std::find(cell.inputs.begin(), cell.inputs.end(), gate) != cell.inputs.end();
-        for (const auto &[pin, function] : cell.outputs) port = port || pin == gate;
-        if (!port) return true;
-    }
-    return false;
-}
-
 std::string edge_name(bool rise) { return rise ? "rise" : "fall"; }
-
-// training points of one state-edge, filed under the edge the output was seen to take
-struct Group {
-    Arc arc;
-    bool output_rise = false;
-    bool input_rise = false;
-    std::vector<Point> points;
-};
-
-std::vector<Group> training_groups(const Json &measured, const std::string &source) {
-    std::map<std::string, size_t> index;
-    std::vector<Group> groups;
-    for (const auto &row : field(measured, "points", source)) {
-        if (field(row, "kind", source).get<std::string>() != "training") continue;
-        Arc arc = arc_from_json(field(row, "arc", source), source);
-        bool output_rise = field(row, "output_edge", source).get<std::string>() == "rise";
-        bool input_rise = field(row, "input_edge", source).get<std::string>() == "rise";
-        std::string key = arc.id() + "/" + edge_name(output_rise);
-        auto found = index.find(key);
-        if (found == index.end()) {
-            index[key] = groups.size();
-            groups.push_back(Group{arc, output_rise, input_rise, {}});
-        } else if (groups[found->second].input_rise != input_rise) {
-            throw Error(source + ": " + key + " is reached by both input edges");
-        }
-        Point point;
-        point.slew_ps = field(row, "slew_ps", source).get<double>();
-        point.load_ff = field(row, "load_ff", source).get<double>();
-        point.delay_ps = field(row, "delay_ps", source).get<double>();
-        point.out_slew_ps = field(row, "out_slew_ps", source).get<double>();
-        groups[index[key]].points.push_back(point);
-    }
-    return groups;
-}
 
 std::string group_name(const std::string &cell, const Group &group) {
     return cell + " " + group.arc.id() + " output " + edge_name(group.output_rise);
@@ -87,11 +37,6 @@ FitResult fit_group(const std::string &cell, const Group &group, Form form, cons
     } catch (const Error &error) {
         throw Error(group_name(cell, group) + ", " + form_name(form) + ": " + error.what());
     }
-}
-
-bool internal_stage(const Kit &kit, const CellSpec &cell) {
-    std::string netlist = cell.netlist.empty() ? kit.netlist() : cell.netlist;
-    return has_internal_gate(cell_subckt(netlist, cell.full_name()), cell);
 }
 
 }  // namespace

@@ -252,9 +252,10 @@ std::vector<std::pair<double, double>> drawn_points(const std::string &name, con
 }
 
 std::vector<BenchPoint> plan_points(const CellSpec &cell, const std::vector<Arc> &arcs, const Grid &range,
-                                    const LibHeader &header) {
-    auto slews = geometric_grid(range.slew.front(), range.slew.back(), 5);
-    auto loads = geometric_grid(range.load.front(), range.load.back(), 5);
+                                    const LibHeader &header, int slew_count) {
+    if (slew_count < 2) throw Error(cell.name + ": a training grid needs two slews, not " + std::to_string(slew_count));
+    auto slews = geometric_grid(range.slew.front(), range.slew.back(), slew_count);
+    auto loads = geometric_grid(range.load.front(), range.load.back(), training_loads);
     std::vector<BenchPoint> out;
     for (const auto &arc : arcs) {
         for (bool rise : {true, false}) {
@@ -270,14 +271,14 @@ std::vector<BenchPoint> plan_points(const CellSpec &cell, const std::vector<Arc>
             };
             for (double slew : slews)
                 for (double load : loads) add(slew, load, PointKind::Training);
-            for (int i = 0; i + 1 < 5; ++i)
-                for (int j = 0; j + 1 < 5; ++j)
+            for (size_t i = 0; i + 1 < slews.size(); ++i)
+                for (size_t j = 0; j + 1 < loads.size(); ++j)
                     add(std::sqrt(slews[i] * slews[i + 1]), std::sqrt(loads[j] * loads[j + 1]), PointKind::Midpoint);
 
             // an arc without when is judged at the same points in every state
             std::string name = cell.name + ":" + arc.related + "-" + arc.output + ":" + (rise ? "rise" : "fall");
             if (cell.conditional) name += ":" + arc.id();
-            for (auto [slew, load] : drawn_points(name, range, 6)) add(slew, load, PointKind::Drawn);
+            for (auto [slew, load] : drawn_points(name, range, drawn_count)) add(slew, load, PointKind::Drawn);
 
             if (cell.reference_benches) {
                 double slew = step_ramp_ps / ramp_ps(1.0, header, rise);

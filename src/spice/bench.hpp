@@ -24,6 +24,11 @@ struct Condition {
 std::vector<Condition> read_conditions(const std::string &path);
 const Condition &find_condition(const std::vector<Condition> &conditions, const std::string &name);
 
+// training grid of every state-edge: slews chosen by the training study (datasheet section 4)
+constexpr int training_slews = 5;
+constexpr int training_loads = 5;
+constexpr int drawn_count    = 6;
+
 enum class PointKind { Training, Midpoint, Drawn, Step };
 std::string kind_name(PointKind kind);
 
@@ -43,12 +48,13 @@ std::vector<double> geometric_grid(double low, double high, int count);
 // name always gives the same points
 std::vector<std::pair<double, double>> drawn_points(const std::string &name, const Grid &range_ps_ff, int count);
 
-// 5 by 5 training points, 16 midpoints and 6 drawn points for every state and input edge;
-// states of an arc without when share the drawn points of their pin and edge. A cell with
-// reference benches adds, for every state and input edge, a near-step input (step_ramp_ps)
-// at the two heaviest training loads; the header gives the slew of that ramp.
+// slews by training_loads training points, their geometric midpoints and 6 drawn points for
+// every state and input edge; states of an arc without when share the drawn points of their pin
+// and edge, which do not depend on the slew count. A cell with reference benches adds, for every
+// state and input edge, a near-step input (step_ramp_ps) at the two heaviest training loads; the
+// header gives the slew of that ramp. Throws on fewer than two slews.
 std::vector<BenchPoint> plan_points(const CellSpec &cell, const std::vector<Arc> &arcs, const Grid &range_ps_ff,
-                                    const LibHeader &header);
+                                    const LibHeader &header, int slews = training_slews);
 
 // full 0 to 100 percent ramp time of a table slew
 double ramp_ps(double slew_ps, const LibHeader &header, bool rise);

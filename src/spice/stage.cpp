@@ -153,7 +153,7 @@ int run_bench(const Settings &settings) {
         Grid grid = grid_ps_ff(cell_grid(*set.library, cell.full_name()), set.header);
         DeckInputs inputs = deck_inputs(set, settings, cell, grid);
 
-        auto points = plan_points(cell, arcs, grid, set.header);
+        auto points = plan_points(cell, arcs, grid, set.header, settings.slews > 0 ? settings.slews : training_slews);
         double charge_slew = grid.slew[grid.slew.size() / 2];
         auto charges = charge_points(arcs, charge_slew);
 
@@ -227,7 +227,7 @@ int run_decks(const Settings &settings) {
     options.workers = settings.jobs;
     options.command = settings.command;
     options.work_dir = settings.build + "/work";
-    options.cache_dir = settings.build + "/cache";
+    options.cache_dir = settings.cache;
     options.init_files = {init};
 
     size_t loads = jobs.size();
@@ -355,6 +355,7 @@ int run_cost(const Settings &settings, int per_corner) {
     const Corner corners[] = {{"fast-heavy", true, true}, {"fast-light", true, false},
                               {"slow-heavy", false, true}, {"slow-light", false, false}};
 
+    const double edge_points = training_slews * training_loads + (training_slews - 1) * (training_loads - 1) + drawn_count;
     Json rows = Json::array();
     std::string table, budget;
     double total_points = 0, total_seconds = 0;
@@ -420,9 +421,9 @@ int run_cost(const Settings &settings, int per_corner) {
             worst_point = std::max(worst_point, per_point);
         }
 
-        // a whole characterisation: 47 points a state-edge and two step points where the cell has
-        // reference benches, delay decks sized by the split rule, one charge deck and the series one
-        double planned = (cell.reference_benches ? 49.0 : 47.0) * 2 * double(arcs.size());
+        // a whole characterisation: the planned points a state-edge and two step points where the
+        // cell has reference benches, delay decks sized by the split rule, one charge deck and the series one
+        double planned = (edge_points + (cell.reference_benches ? 2.0 : 0.0)) * 2 * double(arcs.size());
         CellSpec sized = cell;
         sized.point_s = worst_point;
         int decks = deck_parts(sized, size_t(planned)) + (cell.reference_benches ? 2 : 1);
@@ -446,8 +447,10 @@ int run_cost(const Settings &settings, int per_corner) {
             "included. The load time is the rest of the run's wall time, mostly the loading of sky130.lib.spice.\n\n";
     text += "| Cell | Corner | Slew (ps) | Load (fF) | s per point | Load (s) |\n|---|---|---|---|---|---|\n" + table;
     text += "\n## 2 Budget of the first library at " + settings.condition + "\n\nThe table below takes each cell's "
-            "slowest corner for every one of its 47 points a state-edge (25 training, 16 midpoints, 6 drawn), two "
-            "step points more a state-edge in a cell with reference benches, and one library load per delay deck, "
+            "slowest corner for every one of its " + std::to_string(int(edge_points)) + " points a state-edge (" +
+            std::to_string(training_slews * training_loads) + " training, " +
+            std::to_string((training_slews - 1) * (training_loads - 1)) + " midpoints, " + std::to_string(drawn_count) +
+            " drawn), two step points more a state-edge in a cell with reference benches, and one library load per delay deck, "
             "per charge deck and per series-resistor deck. The charge points, a few a cell, are not counted. It is "
             "CPU time on one core.\n\n";
     text += "| Cell | State-edges | Points | Decks | CPU s |\n|---|---|---|---|---|\n" + budget;

@@ -323,7 +323,9 @@ TEST(DrawnPoints, EmptyRangeThrowsNamingThePoints)
 
 class PlanPoints : public ::testing::Test {
 protected:
-    static constexpr size_t per_group = 47;
+    static constexpr size_t training = kw::training_slews * kw::training_loads;
+    static constexpr size_t midpoints = (kw::training_slews - 1) * (kw::training_loads - 1);
+    static constexpr size_t per_group = training + midpoints + kw::drawn_count;
 
     kw::Grid grid = made_up_grid();
 
@@ -345,8 +347,9 @@ protected:
     }
 };
 
-// 47 points a state and edge, and two step points more where the cell has reference benches
-TEST_F(PlanPoints, FortySevenPointsPerStateAndEdge)
+// training points, midpoints and drawn points a state and edge, and two step points more where
+// the cell has reference benches
+TEST_F(PlanPoints, PlannedPointsPerStateAndEdge)
 {
     for (const CellSpec &cell : catalogue()) {
         auto arcs = kw::enumerate_arcs(cell);
@@ -360,10 +363,10 @@ TEST_F(PlanPoints, FortySevenPointsPerStateAndEdge)
             EXPECT_EQ(point.id, int(i)) << cell.name;
             EXPECT_EQ(point.arc.id(), arcs[group / 2].id()) << cell.name << " point " << i;
             EXPECT_EQ(point.input_rise, group % 2 == 0) << cell.name << " point " << i;
-            PointKind kind = place < 25   ? PointKind::Training
-                             : place < 41 ? PointKind::Midpoint
-                             : place < 47 ? PointKind::Drawn
-                                          : PointKind::Step;
+            PointKind kind = place < training               ? PointKind::Training
+                             : place < training + midpoints ? PointKind::Midpoint
+                             : place < per_group            ? PointKind::Drawn
+                                                            : PointKind::Step;
             EXPECT_EQ(kw::kind_name(point.kind), kw::kind_name(kind)) << cell.name << " point " << i;
         }
     }
@@ -374,7 +377,7 @@ TEST_F(PlanPoints, StepPointsAtTheTwoHeaviestLoads)
 {
     ASSERT_TRUE(kw::find_cell(catalogue(), "inv_1").reference_benches);
     ASSERT_FALSE(kw::find_cell(catalogue(), "nand3_2").reference_benches);
-    auto loads = kw::geometric_grid(grid.load.front(), grid.load.back(), 5);
+    auto loads = kw::geometric_grid(grid.load.front(), grid.load.back(), kw::training_loads);
 
     std::vector<std::pair<bool, double>> steps;
     for (const auto &point : plan("inv_1"))
@@ -383,40 +386,76 @@ TEST_F(PlanPoints, StepPointsAtTheTwoHeaviestLoads)
             EXPECT_NEAR(kw::ramp_ps(point.slew_ps, kw_test::tt_like_header(), point.input_rise), 1.0, 1e-12);
             steps.emplace_back(point.input_rise, point.load_ff);
         }
-    std::vector<std::pair<bool, double>> expected{{true, loads[3]}, {true, loads[4]}, {false, loads[3]}, {false, loads[4]}};
+    size_t last = loads.size() - 1;
+    std::vector<std::pair<bool, double>> expected{
+        {true, loads[last - 1]}, {true, loads[last]}, {false, loads[last - 1]}, {false, loads[last]}};
     EXPECT_EQ(steps, expected);
     for (const auto &point : plan("nand3_2")) EXPECT_NE(point.kind, PointKind::Step);
 }
 
+// the committed slew count and the counts of the training study, each with its own midpoints
 TEST_F(PlanPoints, TrainingAndMidpointValues)
 {
-    auto slews = kw::geometric_grid(grid.slew.front(), grid.slew.back(), 5);
-    auto loads = kw::geometric_grid(grid.load.front(), grid.load.back(), 5);
-    auto points = plan("nand3_2");
+    const CellSpec &cell = kw::find_cell(catalogue(), "nand3_2");
+    auto arcs = kw::enumerate_arcs(cell);
+    for (int slew_count : {kw::training_slews, 6, 8, 9}) {
+        auto slews = kw::geometric_grid(grid.slew.front(), grid.slew.back(), slew_count);
+        auto loads = kw::geometric_grid(grid.load.front(), grid.load.back(), kw::training_loads);
+        auto points = kw::plan_points(cell, arcs, grid, kw_test::tt_like_header(), slew_count);
+        size_t trained = size_t(slew_count) * loads.size();
+        size_t between = size_t(slew_count - 1) * (loads.size() - 1);
+        size_t group = trained + between + kw::drawn_count;
+        ASSERT_EQ(points.size(), arcs.size() * 2 * group) << slew_count << " slews";
 
-    for (size_t start = 0; start < points.size(); start += per_group) {
-        std::set<std::pair<double, double>> training, midpoints;
-        for (size_t place = 0; place < 25; ++place)
-            training.emplace(points[start + place].slew_ps, points[start + place].load_ff);
-        for (size_t place = 25; place < 41; ++place)
-            midpoints.emplace(points[start + place].slew_ps, points[start + place].load_ff);
+        for (size_t start = 0; start < points.size(); start += group) {
+            std::set<std::pair<double, double>> training, midpoints;
+            for (size_t place = 0; place < trained; ++place) {
+                EXPECT_EQ(points[start + place].kind, PointKind::Training);
+                training.emplace(points[start + place].slew_ps, points[start + place].load_ff);
+            }
+            for (size_t place = trained; place < trained + between; ++place) {
+                EXPECT_EQ(points[start + place].kind, PointKind::Midpoint);
+                midpoints.emplace(points[start + place].slew_ps, points[start + place].load_ff);
+            }
 
-        std::set<std::pair<double, double>> expected_training, expected_midpoints;
-        for (double slew : slews)
-            for (double load : loads) expected_training.emplace(slew, load);
-        EXPECT_EQ(training, expected_training) << "group at point " << start;
+            std::set<std::pair<double, double>> expected_training, expected_midpoints;
+            for (double slew : slews)
+                for (double load : loads) expected_training.emplace(slew, load);
+            EXPECT_EQ(training, expected_training) << slew_count << " slews, group at point " << start;
 
-        for (size_t i = 0; i + 1 < 5; ++i)
-            for (size_t j = 0; j + 1 < 5; ++j)
-                expected_midpoints.emplace(std::sqrt(slews[i] * slews[i + 1]), std::sqrt(loads[j] * loads[j + 1]));
-        ASSERT_EQ(midpoints.size(), 16u);
-        auto found = midpoints.begin();
-        for (const auto &[slew, load] : expected_midpoints) {
-            EXPECT_TRUE(near_relative(found->first, slew, 1e-12)) << found->first << " against " << slew;
-            EXPECT_TRUE(near_relative(found->second, load, 1e-12)) << found->second << " against " << load;
-            ++found;
+            for (size_t i = 0; i + 1 < slews.size(); ++i)
+                for (size_t j = 0; j + 1 < loads.size(); ++j)
+                    expected_midpoints.emplace(std::sqrt(slews[i] * slews[i + 1]), std::sqrt(loads[j] * loads[j + 1]));
+            ASSERT_EQ(midpoints.size(), between);
+            auto found = midpoints.begin();
+            for (const auto &[slew, load] : expected_midpoints) {
+                EXPECT_TRUE(near_relative(found->first, slew, 1e-12)) << found->first << " against " << slew;
+                EXPECT_TRUE(near_relative(found->second, load, 1e-12)) << found->second << " against " << load;
+                ++found;
+            }
         }
     }
+}
+
+// the drawn points do not move with the slew count, so every study case is judged at them
+TEST_F(PlanPoints, DrawnPointsDoNotDependOnTheSlewCount)
+{
+    const CellSpec &cell = kw::find_cell(catalogue(), "xnor2_1");
+    auto arcs = kw::enumerate_arcs(cell);
+    auto five = drawn_by_group(kw::plan_points(cell, arcs, grid, kw_test::tt_like_header(), 5));
+    auto nine = drawn_by_group(kw::plan_points(cell, arcs, grid, kw_test::tt_like_header(), 9));
+    EXPECT_EQ(five.size(), 8u);
+    EXPECT_EQ(five, nine);
+}
+
+TEST_F(PlanPoints, FewerThanTwoSlewsThrow)
+{
+    const CellSpec &cell = kw::find_cell(catalogue(), "inv_1");
+    auto arcs = kw::enumerate_arcs(cell);
+    EXPECT_EQ(kw::plan_points(cell, arcs, grid, kw_test::tt_like_header(), 2).size(),
+              2 * (2 * kw::training_loads + (kw::training_loads - 1) + kw::drawn_count + 2));
+    expect_mentions(error_of([&] { kw::plan_points(cell, arcs, grid, kw_test::tt_like_header(), 1); }),
+                    {"inv_1", "two slews", "not 1"});
 }
 
 TEST_F(PlanPoints, DrawnPointsInsideTheRange)

@@ -57,11 +57,24 @@ protected:
 // Choice
 // ----------------------------------------------------------------------
 TEST(ChooseForm, CutOfAThirdEachSide) {
-    EXPECT_EQ(kw::choose_form(3.0, 2.0), kw::Form::TwoStage);
-    EXPECT_EQ(kw::choose_form(3.0, 2.0 * (1 + 1e-9)), kw::Form::OneStage);
+    EXPECT_EQ(kw::choose_form(0.9, 0.6), kw::Form::TwoStage);
+    EXPECT_EQ(kw::choose_form(0.9, 0.6 * (1 + 1e-9)), kw::Form::OneStage);
+    EXPECT_EQ(kw::choose_form(0.9, 0.3), kw::Form::TwoStage);
+    EXPECT_EQ(kw::choose_form(0.3, 0.9), kw::Form::OneStage);
     EXPECT_EQ(kw::choose_form(3.0, 1.0), kw::Form::TwoStage);
     EXPECT_EQ(kw::choose_form(1.0, 3.0), kw::Form::OneStage);
     EXPECT_EQ(kw::choose_form(0.0, 0.0), kw::Form::OneStage);
+}
+
+// fa_1's B to COUT (A low, CIN high, output fall) gave 1.794 against 1.241 at the first
+// library's grid, a cut of 31 percent, and kept the one-stage form that misses
+TEST(ChooseForm, OneStageMissTakesAnySmallerTwoStage) {
+    EXPECT_EQ(kw::choose_form(1.794, 1.241), kw::Form::TwoStage);
+    EXPECT_EQ(kw::choose_form(1.241, 1.794), kw::Form::OneStage);
+    EXPECT_EQ(kw::choose_form(1.0 + 1e-9, 0.9), kw::Form::TwoStage);
+    EXPECT_EQ(kw::choose_form(1.0, 0.9), kw::Form::OneStage);
+    EXPECT_EQ(kw::choose_form(1.5, 1.5 * (1 - 1e-9)), kw::Form::TwoStage);
+    EXPECT_EQ(kw::choose_form(1.5, 1.5), kw::Form::OneStage);
 }
 
 TEST(ChooseForm, BadResidualsThrow) {

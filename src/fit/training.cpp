@@ -1,0 +1,73 @@
+// ----------------------------------------------------------------------
+// training.cpp    Measured points grouped by state-edge
+// ----------------------------------------------------------------------
+#include "fit/training.hpp"
+
+#include <algorithm>
+#include <map>
+#include <sstream>
+
+#include "common/error.hpp"
+#include "spice/bench.hpp"
+#include "spice/points.hpp"
+
+namespace kw {
+
+namespace {
+
+bool has_internal_gate(const std::string &subckt, const CellSpec &cell) {
+    std::istringstream lines(subckt);
+    std::string line;
+    std::getline(lines, line);
+    while (std::getline(lines, line)) {
+        std::istringstream words(line);
+        std::string name, drain, gate;
+        if (!(words >> name >> drain >> gate)) continue;
+        if (name.empty() || (name[0] != 'X' && name[0] != 'x' && name[0] != 'M' && name[0] != 'm')) continue;
+        bool port = std::find(cell.inputs.begin(), cell.inputs.end(), gate) != cell.inputs.end();
+        for (const auto &[pin, function] : cell.outputs) port = port || pin == gate;
+        if (!port) return true;
+    }
+    return false;
+}
+
+}  // namespace
+
+std::vector<Group> point_groups(const Json &measured, const std::string &source,
+                                const std::vector<std::string> &kinds) {
+    std::map<std::string, size_t> index;
+    std::vector<Group> groups;
+    for (const auto &row : field(measured, "points", source)) {
+        std::string kind = field(row, "kind", source).get<std::string>();
+        if (std::find(kinds.begin(), kinds.end(), kind) == kinds.end()) continue;
+        Arc arc = arc_from_json(field(row, "arc", source), source);
+        bool output_rise = field(row, "output_edge", source).get<std::string>() == "rise";
+        bool input_rise = field(row, "input_edge", source).get<std::string>() == "rise";
+        std::string key = arc.id() + "/" + (output_rise ? "rise" : "fall");
+        auto found = index.find(key);
+        if (found == index.end()) {
+            index[key] = groups.size();
+            groups.push_back(Group{arc, output_rise, input_rise, {}});
+        } else if (groups[found->second].input_rise != input_rise) {
+            throw Error(source + ": " + key + " is reached by both input edges");
+        }
+        Point point;
+        point.slew_ps = field(row, "slew_ps", source).get<double>();
+        point.load_ff = field(row, "load_ff", source).get<double>();
+        point.delay_ps = field(row, "delay_ps", source).get<double>();
+        point.out_slew_ps = field(row, "out_slew_ps", source).get<double>();
+        groups[index[key]].points.push_back(point);
+    }
+    return groups;
+}
+
+std::vector<Group> training_groups(const Json &measured, const std::string &source) {
+    return point_groups(measured, source, {"training"});
+}
+
+bool internal_stage(const Kit &kit, const CellSpec &cell) {
+    std::string netlist = cell.netlist.empty() ? kit.netlist() : cell.netlist;
+    return has_internal_gate(cell_subckt(netlist, cell.full_name()), cell);
+}
+
+}  // namespace kw

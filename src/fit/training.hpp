@@ -1,0 +1,35 @@
+// ----------------------------------------------------------------------
+// training.hpp    Measured points grouped by state-edge
+// ----------------------------------------------------------------------
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "catalogue/catalogue.hpp"
+#include "common/project.hpp"
+#include "fit/model.hpp"
+#include "kit/kitlib.hpp"
+
+namespace kw {
+
+// points of one state-edge, filed under the edge the output was seen to take
+struct Group {
+    Arc arc;
+    bool output_rise = false;
+    bool input_rise = false;
+    std::vector<Point> points;
+};
+
+// points of the given kinds (training, midpoint, drawn, review) by state-edge, in the order met;
+// throws naming the source on a state-edge reached by both input edges
+std::vector<Group> point_groups(const Json &measured, const std::string &source,
+                                const std::vector<std::string> &kinds);
+
+// training points only, which are all that a fit is given
+std::vector<Group> training_groups(const Json &measured, const std::string &source);
+
+// a cell whose transistors are all gated by its own ports has no internal stage
+bool internal_stage(const Kit &kit, const CellSpec &cell);
+
+}  // namespace kw

@@ -1,0 +1,5 @@
+[[edge]]
+cell   = "buf_8"
+arc    = "A-X"
+output = "fall"
+reason = ""

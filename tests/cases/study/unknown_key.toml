@@ -1,0 +1,6 @@
+[[edge]]
+cell   = "buf_8"
+arc    = "A-X"
+output = "fall"
+reason = "least margin"
+slews  = 9

@@ -1,0 +1,5 @@
+[[edge]]
+cell   = "xnor2_1"
+arc    = "B-Y-A=1"
+output = "fall"
+reason = 3
