@@ -16,7 +16,7 @@ ADDER     := adder4_$(CONDITION)
 PACKAGES  := build-essential cmake git rsync libeigen3-dev libgtest-dev libtomlplusplus-dev \
              nlohmann-json3-dev libcli11-dev libssl-dev
 
-.PHONY: all check packages program unit measured characterise forms library proofs unseen effort adder kit-tables cost catalogue sample
+.PHONY: all check packages program unit measured characterise forms library proofs unseen effort adder kit-tables cost catalogue sample study
 
 all: proofs
 
@@ -111,6 +111,23 @@ adder: library
 # from its report.json, so this follows make check and a signoff run, whose files it reads
 kit-tables: program
 	$(KW) kit-tables $(CELL_ARGS) --signoff $(BUILD)/signoff/kornerwatch/report.json
+
+# every cell characterised again on training grids of each slew count of STUDY_SLEWS, each in
+# its own build folder, and the studied state-edges fitted there with every knee; run by hand,
+# its report reports/training_study_tt.md is committed
+STUDY_SLEWS ?= 5 6 8 9
+STUDY_DIR   := $(BUILD)/study
+ALL_CELL_ARGS = $(foreach cell,$(ALL_CELLS),--cell $(cell))
+
+study: program
+	for slews in $(STUDY_SLEWS); do \
+	  folder=$(STUDY_DIR)/s$$slews; \
+	  $(KW) catalogue --build $$folder > /dev/null && \
+	  $(KW) bench --build $$folder --condition $(CONDITION) $(ALL_CELL_ARGS) --slews $$slews && \
+	  $(KW) run --build $$folder --condition $(CONDITION) $(ALL_CELL_ARGS) -j $(JOBS) && \
+	  $(KW) measure --build $$folder --condition $(CONDITION) $(ALL_CELL_ARGS) || exit 1; \
+	done
+	$(KW) study --condition $(CONDITION) --study $(STUDY_DIR) $(foreach slews,$(STUDY_SLEWS),--slews $(slews)) -j $(JOBS)
 
 # time of a point at the corners of each cell's grid, written to reports/point_cost.md
 cost: program
