@@ -56,7 +56,7 @@ Every miss is the falling output's slew of a slow input. On fa_1's B to COUT (A 
 
 Each deck is filled from the templates in decks/ and loads libs.tech/combined/sky130.lib.spice once, at the condition's section. The cell's subcircuit is copied into the deck as text. One delay deck holds the points of one cell, and a second deck holds its charge points. A delay deck is split only where every part keeps at least ten library loads of estimated work (points times the catalogue's time a point, against a load of 7 s). Of the seven cells, a221oi_1 is split into two decks and fa_1 into six.
 
-Every input has a piecewise-linear source that is changed with `alter` at each point. The related pin gets a linear ramp that starts at 20 ps and whose 20 to 80 percent time, scaled by slew_derate_from_library, is the table slew. The other inputs are held at their state's levels. The output carries a capacitor set to the point's load, and an output not measured at a point carries the grid's smallest load. The figures of a point are as follows.
+Every input has a piecewise-linear source that is changed with `alter` at each point. The related pin gets a linear ramp that starts at 20 ps and whose 20 to 80 percent time is the table slew multiplied by slew_derate_from_library. The full ramp is that time divided by the share of the swing between the lower and upper slew thresholds (0.6 for 20 and 80 percent). The other inputs are held at their state's levels. The output carries a capacitor set to the point's load, and an output not measured at a point carries the grid's smallest load. The figures of a point are as follows.
 
 | Figure | Definition |
 |---|---|
@@ -78,7 +78,7 @@ The series-resistor bench adds ten time constants of a 20 fF pin (2 ns) to its s
 
 ## 4 Model and fit
 
-The delay of a state-edge is modelled with T the full ramp time (the table slew over 0.6 for 20 to 80 percent thresholds) and x = R (C + Cp).
+The delay of a state-edge is modelled with T the full ramp time of section 3 (the table slew times slew_derate_from_library, over 0.6 for 20 to 80 percent thresholds) and x = R (C + Cp).
 
     t(q) = vt T + (1 - vt) T ((alpha + 1) q / ((1 - vt) T))^(1 / (alpha + 1))   when q <= T (1 - vt) / (alpha + 1)
     t(q) = T + q - T (1 - vt) / (alpha + 1)                                        otherwise
