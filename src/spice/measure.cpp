@@ -152,6 +152,9 @@ struct Scan {
     int first = -1;
 };
 
+// the line that closes a point's block
+bool result_tag(const std::string &tag) { return tag == "kwpoint" || tag == "kwcharge" || tag == "kwunsettled"; }
+
 bool parse_id(const std::string &word, int &id) {
     double value = 0;
     if (!parse_number(word, value) || value != std::floor(value) || value < 0 || value > 1e9) return false;
@@ -181,7 +184,7 @@ Scan scan(const std::string &text, const std::string &source) {
             if (out.blocks.count(id)) throw Error(where + ": point " + words[1] + " begins twice");
             current = id;
             out.blocks[id] = Block{words[2], words[3], {}, {}};
-        } else if (tag == "kwpoint" || tag == "kwcharge" || tag == "kwunsettled") {
+        } else if (result_tag(tag)) {
             int id = 0;
             if (words.size() < 2 || !parse_id(words[1], id)) throw Error(where + ": unreadable line '" + line + "'");
             if (id != current)
@@ -315,6 +318,11 @@ std::map<int, double> read_charge_output(const std::string &text, const std::str
         out[point.id] = std::fabs(charge) / vdd * 1e15;
     }
     return out;
+}
+
+bool ends_point(const std::string &line) {
+    auto words = split(line);
+    return !words.empty() && result_tag(words[0]);
 }
 
 std::string output_problem(const std::string &text) {

@@ -30,6 +30,10 @@ std::map<int, DelayMeasure> read_delay_output(const std::string &text, const std
 std::map<int, double> read_charge_output(const std::string &text, const std::string &source,
                                          const std::vector<BenchPoint> &points, double vdd);
 
+// true for the line that closes a point's block in a delay or charge output
+// (kwpoint, kwcharge or kwunsettled), whether or not its values are readable
+bool ends_point(const std::string &line);
+
 // "" when a delay or charge output holds a whole result for every point it began and a
 // closing line that counts them, else the first problem with its point
 std::string output_problem(const std::string &text);

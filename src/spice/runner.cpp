@@ -60,19 +60,30 @@ std::string trim(const std::string &text)
     return text.substr(first, last - first + 1);
 }
 
-// Runs the command through /bin/sh inside the folder, with stdout and
-// stderr in output.txt and error.txt. Returns "" on exit status 0.
-std::string run_command(const std::string &command, const fs::path &folder)
+// Runs the command through /bin/sh inside the folder, with stderr in error.txt.
+// stdout is read through a pipe into output.txt, and every line is handed to
+// on_line as it arrives. Returns "" on exit status 0.
+std::string run_command(const std::string &command, const fs::path &folder,
+                        const std::function<void(const std::string &)> &on_line)
 {
-    std::string output = (folder / "output.txt").string();
     std::string error = (folder / "error.txt").string();
     std::string place = folder.string();
+
+    std::ofstream output(folder / "output.txt", std::ios::binary | std::ios::trunc);
+    if (!output)
+        return "cannot write " + (folder / "output.txt").string();
+
+    // Both ends are closed on exec, so a child started by another worker
+    // cannot hold this pipe open; dup2 clears the flag on the child's stdout.
+    int ends[2];
+    if (pipe2(ends, O_CLOEXEC) != 0)
+        return std::string("cannot make a pipe: ") + std::strerror(errno);
 
     posix_spawn_file_actions_t actions;
     posix_spawn_file_actions_init(&actions);
     posix_spawn_file_actions_addchdir_np(&actions, place.c_str());
     posix_spawn_file_actions_addopen(&actions, 0, "/dev/null", O_RDONLY, 0);
-    posix_spawn_file_actions_addopen(&actions, 1, output.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+    posix_spawn_file_actions_adddup2(&actions, ends[1], 1);
     posix_spawn_file_actions_addopen(&actions, 2, error.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
 
     std::string shell = "/bin/sh";
@@ -83,14 +94,61 @@ std::string run_command(const std::string &command, const fs::path &folder)
     pid_t child = 0;
     int failed = posix_spawn(&child, shell.c_str(), &actions, nullptr, arguments, environ);
     posix_spawn_file_actions_destroy(&actions);
-    if (failed != 0)
+    close(ends[1]);
+    if (failed != 0) {
+        close(ends[0]);
         return std::string("cannot start /bin/sh: ") + std::strerror(failed);
+    }
+
+    // stdout, line by line
+    std::string problem;
+    std::exception_ptr thrown;
+    std::string pending;
+    auto hand_over = [&](const std::string &text) {
+        if (thrown)
+            return;
+        try {
+            on_line(text);
+        } catch (...) {
+            thrown = std::current_exception();
+        }
+    };
+    char buffer[65536];
+    while (true) {
+        ssize_t count = read(ends[0], buffer, sizeof buffer);
+        if (count < 0 && errno == EINTR)
+            continue;
+        if (count < 0) {
+            problem = std::string("cannot read the command's stdout: ") + std::strerror(errno);
+            break;
+        }
+        if (count == 0)
+            break;
+        output.write(buffer, count);
+        pending.append(buffer, static_cast<size_t>(count));
+        size_t from = 0;
+        for (size_t end = pending.find('\n'); end != std::string::npos; end = pending.find('\n', from)) {
+            hand_over(pending.substr(from, end - from));
+            from = end + 1;
+        }
+        pending.erase(0, from);
+    }
+    if (!pending.empty())
+        hand_over(pending);
+    close(ends[0]);
+    output.close();
+    if (!output && problem.empty())
+        problem = "cannot write " + (folder / "output.txt").string();
 
     int status = 0;
     while (waitpid(child, &status, 0) < 0) {
         if (errno != EINTR)
             return std::string("cannot wait for /bin/sh: ") + std::strerror(errno);
     }
+    if (thrown)
+        std::rethrow_exception(thrown);
+    if (!problem.empty())
+        return problem;
     if (WIFEXITED(status)) {
         if (WEXITSTATUS(status) == 0)
             return "";
@@ -112,7 +170,7 @@ public:
         : jobs_(jobs), options_(options), complete_(complete), results_(jobs.size())
     {
         for (const Job &job : jobs)
-            total_points_ += job.points;
+            total_points_ += planned(job);
     }
 
     std::vector<JobResult> run()
@@ -165,6 +223,9 @@ private:
     std::exception_ptr failure_;
     long done_points_ = 0;
     long total_points_ = 0;
+    long shown_percent_ = 0;
+
+    static long planned(const Job &job) { return job.points > 0 ? job.points : 0; }
 
     void work(int worker)
     {
@@ -173,8 +234,9 @@ private:
             if (index >= jobs_.size())
                 return;
 
+            long counted = 0;
             try {
-                results_[index] = run_job(jobs_[index], worker);
+                results_[index] = run_job(jobs_[index], worker, counted);
             } catch (const Error &) {
                 fail(std::current_exception());
                 return;
@@ -182,11 +244,25 @@ private:
                 fail(std::make_exception_ptr(Error("job " + jobs_[index].name + ": " + error.what())));
                 return;
             }
-
-            std::lock_guard<std::mutex> guard(lock_);
-            done_points_ += jobs_[index].points;
-            std::cerr << "points " << done_points_ << "/" << total_points_ << std::endl;
+            credit(planned(jobs_[index]) - counted);
         }
+    }
+
+    // adds points done and reports each new whole percent and the end of the plan
+    void credit(long points)
+    {
+        if (points <= 0)
+            return;
+        std::lock_guard<std::mutex> guard(lock_);
+        done_points_ += points;
+        long percent = done_points_ * 100 / total_points_;
+        if (done_points_ < total_points_ && percent <= shown_percent_)
+            return;
+        shown_percent_ = percent;
+        if (options_.progress)
+            options_.progress(done_points_, total_points_);
+        else
+            std::cerr << "points " << done_points_ << "/" << total_points_ << std::endl;
     }
 
     void fail(std::exception_ptr error)
@@ -216,7 +292,8 @@ private:
         return "";
     }
 
-    JobResult run_job(const Job &job, int worker)
+    // counted: points credited from the job's output as it ran
+    JobResult run_job(const Job &job, int worker, long &counted)
     {
         JobResult result;
         try {
@@ -260,8 +337,14 @@ private:
             fs::copy_file(input, folder / name);
         }
 
+        auto on_line = [&](const std::string &line) {
+            if (job.ends_point && counted < planned(job) && job.ends_point(line)) {
+                ++counted;
+                credit(1);
+            }
+        };
         std::string deck_name = fs::path(job.deck_path).filename().string();
-        std::string status = run_command(replace_all(options_.command, "{deck}", deck_name), folder);
+        std::string status = run_command(replace_all(options_.command, "{deck}", deck_name), folder, on_line);
         if (!status.empty())
             throw Error("job " + job.name + ": command failed with " + status +
                         "; run folder " + folder.string());

@@ -214,6 +214,7 @@ int run_decks(const Settings &settings) {
             job.name = settings.condition + "/" + name + "/" + file;
             job.deck_path = folder + "/" + file;
             job.points = int(deck.at("points").size());
+            job.ends_point = ends_point;
             jobs.push_back(job);
             outs.push_back(folder + "/" + fs::path(file).stem().string() + ".out");
         }

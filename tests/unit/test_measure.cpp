@@ -687,4 +687,42 @@ TEST(OutputProblem, ChargeOfTheWrongSign)
     expect_mentions(kw::output_problem(output.text()), {"point 0"});
 }
 
+// ======================================================================
+// Point ends
+// ======================================================================
+
+int point_ends(const std::string &text)
+{
+    std::istringstream lines(text);
+    std::string line;
+    int count = 0;
+    while (std::getline(lines, line)) count += kw::ends_point(line);
+    return count;
+}
+
+TEST(PointEnds, OneLineForEachPoint)
+{
+    EXPECT_EQ(point_ends(whole_delay().text()), 4);
+    EXPECT_EQ(point_ends(whole_charge().text()), 4);
+    EXPECT_EQ(point_ends(ngspice_case("inv_1_delay_two_points.out")), 2);
+    EXPECT_EQ(point_ends(ngspice_case("inv_1_charge.out")), 2);
+}
+
+TEST(PointEnds, ResultLinesOnly)
+{
+    EXPECT_TRUE(kw::ends_point("kwpoint 3 3.3e-10 -1.2e-10 1.8 4.2e-05"));
+    EXPECT_TRUE(kw::ends_point("kwcharge 0 -3.70142E-15"));
+    EXPECT_TRUE(kw::ends_point("kwunsettled 7 0.93"));
+    EXPECT_TRUE(kw::ends_point("  kwpoint 1 \r"));
+    EXPECT_TRUE(kw::ends_point("kwpoint 1 "));
+
+    EXPECT_FALSE(kw::ends_point(""));
+    EXPECT_FALSE(kw::ends_point("kwbegin 0 1 rise"));
+    EXPECT_FALSE(kw::ends_point("kwdone 2 1.8 0"));
+    EXPECT_FALSE(kw::ends_point("kwpointx 1"));
+    EXPECT_FALSE(kw::ends_point("kw point 1"));
+    EXPECT_FALSE(kw::ends_point("echo \"kwpoint 1\""));
+    EXPECT_FALSE(kw::ends_point(" Reference value :  0.00000e+00\rkwpoint 1"));
+}
+
 }  // namespace

@@ -8,12 +8,16 @@
 
 #include <gtest/gtest.h>
 
+#include <sys/stat.h>
+
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <functional>
 #include <iterator>
+#include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace fs = std::filesystem;
@@ -23,6 +27,9 @@ namespace {
 // ======================================================================
 // Fixture
 // ======================================================================
+
+using Report = std::pair<long, long>;
+using Reports = std::vector<Report>;
 
 // Decks are small shell scripts run with "sh {deck}", so no simulator is
 // needed; an output is whole when it holds a line "done".
@@ -73,7 +80,7 @@ protected:
     {
         fs::create_directories(root / "runs");
         std::string script = "echo run >> '" + (root / "runs" / name).string() + "'\n" + body;
-        return kw::Job{name, write("decks/" + name + ".sh", script).string(), {}, points};
+        return kw::Job{name, write("decks/" + name + ".sh", script).string(), {}, points, {}};
     }
 
     int runs_of(const std::string &name)
@@ -84,6 +91,14 @@ protected:
         while (std::getline(in, line))
             ++count;
         return count;
+    }
+
+    // progress reports, recorded in place of the stderr lines
+    Reports reports;
+
+    void record()
+    {
+        options.progress = [this](long done, long planned) { reports.emplace_back(done, planned); };
     }
 
     // cache entries, staging folders included
@@ -110,6 +125,19 @@ std::string read(const std::string &path)
 }
 
 using kw_test::error_of;
+
+// a job whose points end at ngspice's result lines
+kw::Job marked(kw::Job job)
+{
+    job.ends_point = kw::ends_point;
+    return job;
+}
+
+// a deck body printing one result line for each of count points, then "done"
+std::string points_body(int count)
+{
+    return "i=0\nwhile [ $i -lt " + std::to_string(count) + " ]; do echo \"kwpoint $i\"; i=$((i+1)); done\necho done\n";
+}
 
 bool has(const std::string &text, const std::string &part)
 {
@@ -269,7 +297,7 @@ TEST_F(RunnerTest, FailedRunFolderIsKept)
 
 TEST_F(RunnerTest, MissingDeckThrowsNamingJob)
 {
-    std::vector<kw::Job> jobs{kw::Job{"ghost", (root / "absent.sh").string(), {}, 1}};
+    std::vector<kw::Job> jobs{kw::Job{"ghost", (root / "absent.sh").string(), {}, 1, {}}};
     std::string message = error_of([&] { kw::run_jobs(jobs, options, whole_when_done); });
     EXPECT_TRUE(has(message, "ghost")) << message;
     EXPECT_TRUE(has(message, "absent.sh")) << message;
@@ -449,6 +477,124 @@ TEST_F(RunnerTest, ProgressCountsPointsOfHitsToo)
     std::string second = testing::internal::GetCapturedStderr();
     EXPECT_TRUE(again[0].hit && again[1].hit);
     EXPECT_EQ(second, "points 3/10\npoints 10/10\n");
+}
+
+// ======================================================================
+// Progress by point
+// ======================================================================
+
+TEST_F(RunnerTest, ProgressArrivesWhileTheDeckRuns)
+{
+    // The deck stops after two points until the test writes to its named
+    // pipe, which the test does on the first progress report.
+    // A runner that reports only when a deck ends hangs here, which is accepted because such a run can never pass.
+    std::string gate = (root / "gate").string();
+    ASSERT_EQ(mkfifo(gate.c_str(), 0600), 0);
+    std::string body = "echo 'kwpoint 0'\necho 'kwpoint 1'\nread word < '" + gate +
+                       "'\necho 'kwpoint 2'\necho 'kwpoint 3'\necho done\n";
+    kw::Job one = marked(job("fa", body, 4));
+    options.progress = [&](long done, long planned) {
+        reports.emplace_back(done, planned);
+        if (reports.size() == 1)
+            std::ofstream(gate) << "go\n";
+    };
+
+    kw::run_jobs({one}, options, whole_when_done);
+    EXPECT_EQ(reports, (Reports{{1, 4}, {2, 4}, {3, 4}, {4, 4}}));
+}
+
+TEST_F(RunnerTest, HitsCountTheirPointsAtOnce)
+{
+    std::vector<kw::Job> jobs{marked(job("a", points_body(3), 3)), marked(job("b", points_body(7), 7))};
+    record();
+
+    kw::run_jobs(jobs, options, whole_when_done);
+    EXPECT_EQ(reports, (Reports{{1, 10}, {2, 10}, {3, 10}, {4, 10}, {5, 10}, {6, 10}, {7, 10}, {8, 10}, {9, 10},
+                                {10, 10}}));
+
+    reports.clear();
+    std::vector<kw::JobResult> again = kw::run_jobs(jobs, options, whole_when_done);
+    EXPECT_TRUE(again[0].hit && again[1].hit);
+    EXPECT_EQ(reports, (Reports{{3, 10}, {10, 10}}));
+}
+
+// "over" prints five markers for a plan of two, "under" one for a plan of three
+TEST_F(RunnerTest, ProgressKeepsToThePlanOfEachJob)
+{
+    std::vector<kw::Job> jobs{marked(job("over", points_body(5), 2)), marked(job("under", points_body(1), 3))};
+    record();
+    kw::run_jobs(jobs, options, whole_when_done);
+    EXPECT_EQ(reports, (Reports{{1, 5}, {2, 5}, {3, 5}, {5, 5}}));
+}
+
+TEST_F(RunnerTest, ProgressAtMostOncePerPercent)
+{
+    record();
+    kw::run_jobs({marked(job("hundred", points_body(100), 100))}, options, whole_when_done);
+    ASSERT_EQ(reports.size(), 100u);
+    for (long i = 0; i < 100; ++i)
+        EXPECT_EQ(reports[i], (Report{i + 1, 100}));
+
+    // the first point of 101 is below one percent
+    reports.clear();
+    kw::run_jobs({marked(job("hundred_one", points_body(101), 101))}, options, whole_when_done);
+    ASSERT_EQ(reports.size(), 100u);
+    for (long i = 0; i < 100; ++i)
+        EXPECT_EQ(reports[i], (Report{i + 2, 101}));
+}
+
+TEST_F(RunnerTest, ProgressOfTwoWorkersEndsAtThePlan)
+{
+    options.workers = 2;
+    std::vector<kw::Job> jobs;
+    for (const char *name : {"a", "b", "c", "d"})
+        jobs.push_back(marked(job(name, points_body(30), 30)));
+    record();
+
+    kw::run_jobs(jobs, options, whole_when_done);
+    ASSERT_FALSE(reports.empty());
+    EXPECT_EQ(reports.back(), (Report{120, 120}));
+    for (size_t i = 1; i < reports.size(); ++i)
+        EXPECT_GT(reports[i].first * 100 / 120, reports[i - 1].first * 100 / 120) << i;
+}
+
+TEST_F(RunnerTest, LastLineWithoutNewlineCounts)
+{
+    record();
+    kw::run_jobs({marked(job("inv", "echo done\nprintf 'kwpoint 0'\n", 2))}, options, whole_when_done);
+    EXPECT_EQ(reports, (Reports{{1, 2}, {2, 2}}));
+}
+
+TEST_F(RunnerTest, GarbledMarkersAreNotCountedAndNameTheJob)
+{
+    std::string body = "echo 'kwbegin 0 1 rise'\necho 'kwpoint 0 1e-11 2e-11 0 1.8'\necho 'kwbegin 1 2 fall'\n"
+                       "echo 'kwpointx 1 1e-11 2e-11 1.8 0'\necho 'kwbegin 2 end rise'\necho 'kw point 2'\n";
+    record();
+    std::string message = error_of([&] { kw::run_jobs({marked(job("nand3", body, 3))}, options, kw::output_problem); });
+    EXPECT_TRUE(has(message, "job nand3")) << message;
+    EXPECT_TRUE(has(message, "kwdone")) << message;
+    EXPECT_EQ(reports, (Reports{{1, 3}}));
+    EXPECT_TRUE(entries().empty());
+}
+
+TEST_F(RunnerTest, MissingMarkersCountNothingAndNameTheJob)
+{
+    std::string body = "echo 'kwbegin 0 1 rise'\necho 'kwbegin 1 end fall'\necho 'kwdone 2 1.8 0'\n";
+    record();
+    std::string message = error_of([&] { kw::run_jobs({marked(job("xnor2", body, 2))}, options, kw::output_problem); });
+    EXPECT_TRUE(has(message, "job xnor2")) << message;
+    EXPECT_TRUE(has(message, "point 0: no result")) << message;
+    EXPECT_TRUE(reports.empty());
+    EXPECT_TRUE(entries().empty());
+}
+
+TEST_F(RunnerTest, ThrowingProgressNamesTheJob)
+{
+    options.progress = [](long, long) { throw std::runtime_error("progress sink closed"); };
+    std::string message = error_of([&] { kw::run_jobs({marked(job("inv", points_body(2), 2))}, options, whole_when_done); });
+    EXPECT_TRUE(has(message, "job inv")) << message;
+    EXPECT_TRUE(has(message, "progress sink closed")) << message;
+    EXPECT_TRUE(entries().empty());
 }
 
 // ======================================================================
