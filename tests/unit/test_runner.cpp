@@ -405,19 +405,18 @@ TEST_F(RunnerTest, ResultsKeepJobOrder)
 
 TEST_F(RunnerTest, WorkersRunInSeparateFolders)
 {
-    // Each deck waits for the other to start, so the two can only finish
-    // when they run at once on different workers; the wait gives up after
-    // about five seconds so that a serial run still ends.
+    // Left writes into right's named pipe and then reads its own, right does the
+    // same the other way round, and the open of a named pipe blocks until its
+    // other end is opened, so neither deck ends unless both run at once.
+    // A serial runner hangs in the first deck's open, which is accepted because such a run can never pass.
     options.workers = 2;
-    std::string sync = (root / "sync").string();
-    fs::create_directories(sync);
-    auto meeting = [&](const std::string &mine, const std::string &other) {
-        return "touch '" + sync + "/" + mine + "'\n"
-               "i=0\n"
-               "while [ ! -e '" + sync + "/" + other + "' ] && [ $i -lt 500 ]; do sleep 0.01; i=$((i+1)); done\n"
-               "pwd\necho done\n";
-    };
-    std::vector<kw::Job> jobs{job("left", meeting("left", "right")), job("right", meeting("right", "left"))};
+    std::string to_left = (root / "to-left").string();
+    std::string to_right = (root / "to-right").string();
+    ASSERT_EQ(mkfifo(to_left.c_str(), 0600), 0);
+    ASSERT_EQ(mkfifo(to_right.c_str(), 0600), 0);
+    std::string left_body = "echo left > '" + to_right + "'\nread word < '" + to_left + "'\npwd\necho done\n";
+    std::string right_body = "read word < '" + to_right + "'\necho right > '" + to_left + "'\npwd\necho done\n";
+    std::vector<kw::Job> jobs{job("left", left_body), job("right", right_body)};
     std::vector<kw::JobResult> results = kw::run_jobs(jobs, options, whole_when_done);
 
     std::string left = read(results[0].output);
