@@ -148,7 +148,7 @@ Every state of fa_1's CIN to COUT falling edge is left out of the library (secti
 
 A pool of workers (`-j N`, one per core by default) takes decks from a list. Each worker owns build/work/wN/, emptied before each deck, and ngspice runs there with the project's decks/spiceinit as .spiceinit (`set num_threads=1`) and OMP_NUM_THREADS=1. The run command is a template (`ngspice -b {deck}` by default, `--command`), so a site can point it at a scheduler.
 
-The cache key is the SHA-256 of the deck's text, the ngspice version line, the init file, and the path and contents of every file reached from the deck through `.include` and `.lib`, followed transitively through the named section only. An output enters build/cache/KEY/ only when ngspice exited 0, wrote nothing to stderr (where it puts its errors and warnings), every point it began has a whole result and the closing line counts them. Every line inside a point's block must fit one of a closed set of forms, matched word by word: the transient run's own lines, the operating-point table, progress lines and the measure results. A line in one of ngspice's error forms (an `Error:` line, a failed `meas`, an aborted analysis, a stepping failure) and any unknown line stop the run with the point named. An entry is written to a temporary folder, marked complete last and renamed into place, and an entry without its mark or with an output that fails the test is removed and run again. Progress is printed as points done over points planned.
+The cache key is the SHA-256 of the deck's text, the ngspice version line, the init file, and the path and contents of every file reached from the deck through `.include` and `.lib`, followed transitively through the named section only. An output enters build/cache/KEY/ only when ngspice exited 0, wrote nothing to stderr (where it puts its errors and warnings), every point it began has a whole result and the closing line counts them. Every line inside a point's block must fit one of a closed set of forms, matched word by word: the transient run's own lines, the operating-point table, progress lines and the measure results. A line in one of ngspice's error forms (an `Error:` line, a failed `meas`, an aborted analysis, a stepping failure) and any unknown line stop the run with the point named. An entry is written to a temporary folder, marked complete last and renamed into place, and an entry without its mark or with an output that fails the test is removed and run again. ngspice's stdout is read through a pipe as it runs, and every result line of a point (kwpoint, kwcharge or kwunsettled) counts one point of its deck, up to the deck's plan. A deck that ends whole counts the rest of its plan, and a cache hit counts all its points at once. A line of points done over points planned is printed each time the count reaches a new whole percent of the plan, and when it reaches the plan.
 
 ## 8 Cost
 
