@@ -56,7 +56,7 @@ Every miss is the falling output's slew of a slow input. On fa_1's B to COUT (A 
 
 Each deck is filled from the templates in decks/ and loads libs.tech/combined/sky130.lib.spice once, at the condition's section. The cell's subcircuit is copied into the deck as text. One delay deck holds the points of one cell, and a second deck holds its charge points. A delay deck is split only where every part keeps at least ten library loads of estimated work (points times the catalogue's time a point, against a load of 7 s). Of the seven cells, a221oi_1 is split into two decks and fa_1 into six.
 
-Every input has a piecewise-linear source that is changed with `alter` at each point. The related pin gets a linear ramp that starts at 20 ps and whose 20 to 80 percent time, scaled by slew_derate_from_library, is the table slew. The other inputs are held at their state's levels. The output carries a capacitor set to the point's load, and an output not measured at a point carries the grid's smallest load. The figures of a point are as follows.
+Every input has a piecewise-linear source that is changed with `alter` at each point. The related pin gets a linear ramp that starts at 20 ps and whose 20 to 80 percent time is the table slew multiplied by slew_derate_from_library. The full ramp is that time divided by the share of the swing between the lower and upper slew thresholds (0.6 for 20 and 80 percent). The other inputs are held at their state's levels. The output carries a capacitor set to the point's load, and an output not measured at a point carries the grid's smallest load. The figures of a point are as follows.
 
 | Figure | Definition |
 |---|---|
@@ -78,7 +78,7 @@ The series-resistor bench adds ten time constants of a 20 fF pin (2 ns) to its s
 
 ## 4 Model and fit
 
-The delay of a state-edge is modelled with T the full ramp time (the table slew over 0.6 for 20 to 80 percent thresholds) and x = R (C + Cp).
+The delay of a state-edge is modelled with T the full ramp time of section 3 (the table slew times slew_derate_from_library, over 0.6 for 20 to 80 percent thresholds) and x = R (C + Cp).
 
     t(q) = vt T + (1 - vt) T ((alpha + 1) q / ((1 - vt) T))^(1 / (alpha + 1))   when q <= T (1 - vt) / (alpha + 1)
     t(q) = T + q - T (1 - vt) / (alpha + 1)                                        otherwise
@@ -148,7 +148,7 @@ Every state of fa_1's CIN to COUT falling edge is left out of the library (secti
 
 A pool of workers (`-j N`, one per core by default) takes decks from a list. Each worker owns build/work/wN/, emptied before each deck, and ngspice runs there with the project's decks/spiceinit as .spiceinit (`set num_threads=1`) and OMP_NUM_THREADS=1. The run command is a template (`ngspice -b {deck}` by default, `--command`), so a site can point it at a scheduler.
 
-The cache key is the SHA-256 of the deck's text, the ngspice version line, the init file, and the path and contents of every file reached from the deck through `.include` and `.lib`, followed transitively through the named section only. An output enters build/cache/KEY/ only when ngspice exited 0, wrote nothing to stderr (where it puts its errors and warnings), every point it began has a whole result and the closing line counts them. Every line inside a point's block must fit one of a closed set of forms, matched word by word: the transient run's own lines, the operating-point table, progress lines and the measure results. A line in one of ngspice's error forms (an `Error:` line, a failed `meas`, an aborted analysis, a stepping failure) and any unknown line stop the run with the point named. An entry is written to a temporary folder, marked complete last and renamed into place, and an entry without its mark or with an output that fails the test is removed and run again. Progress is printed as points done over points planned.
+The cache key is the SHA-256 of the deck's text, the ngspice version line, the init file, and the path and contents of every file reached from the deck through `.include` and `.lib`, followed transitively through the named section only. An output enters build/cache/KEY/ only when ngspice exited 0, wrote nothing to stderr (where it puts its errors and warnings), every point it began has a whole result and the closing line counts them. Every line inside a point's block must fit one of a closed set of forms, matched word by word: the transient run's own lines, the operating-point table, progress lines and the measure results. A line in one of ngspice's error forms (an `Error:` line, a failed `meas`, an aborted analysis, a stepping failure) and any unknown line stop the run with the point named. An entry is written to a temporary folder, marked complete last and renamed into place, and an entry without its mark or with an output that fails the test is removed and run again. ngspice's stdout is read through a pipe as it runs, and every result line of a point (kwpoint, kwcharge or kwunsettled) counts one point of its deck, up to the deck's plan. A deck that ends whole counts the rest of its plan, and a cache hit counts all its points at once. A line of points done over points planned is printed each time the count reaches a new whole percent of the plan, and when it reaches the plan.
 
 ## 8 Cost
 
