@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <iterator>
 #include <map>
 #include <set>
 
@@ -60,19 +61,28 @@ std::vector<StepLine> step_lines(const Json &measured, const std::string &source
                                        field(row, "delay_ps", source).get<double>());
     }
 
+    // least-squares line over the step loads, which must all differ
+    const size_t count = std::size(step_load_factors);
     std::vector<StepLine> out;
     for (const auto &key : order) {
         auto &pair = found[key];
-        if (pair.points.size() != 2)
-            throw Error(source + ": " + key + " has " + std::to_string(pair.points.size()) +
-                        " step points, a line needs exactly two");
-        auto [c1, d1] = pair.points[0];
-        auto [c2, d2] = pair.points[1];
-        if (!(std::fabs(c2 - c1) > 0) || !std::isfinite(d1) || !std::isfinite(d2))
-            throw Error(source + ": " + key + ": the step points give no line (loads " + format("%g", c1) + " and " +
-                        format("%g", c2) + " fF)");
-        pair.line.slope_ps_per_ff = (d2 - d1) / (c2 - c1);
-        pair.line.intercept_ps = d1 - pair.line.slope_ps_per_ff * c1;
+        if (pair.points.size() != count)
+            throw Error(source + ": " + key + " has " + std::to_string(pair.points.size()) + " step points, a line needs " +
+                        std::to_string(count));
+        std::set<double> loads;
+        double sum_c = 0, sum_d = 0, sum_cc = 0, sum_cd = 0;
+        for (auto [load, delay] : pair.points) {
+            if (!std::isfinite(load) || !std::isfinite(delay) || !loads.insert(load).second)
+                throw Error(source + ": " + key + ": the step points give no line (load " + format("%g", load) +
+                            " fF, delay " + format("%g", delay) + " ps, loads must differ)");
+            sum_c += load;
+            sum_d += delay;
+            sum_cc += load * load;
+            sum_cd += load * delay;
+        }
+        double n = double(count);
+        pair.line.slope_ps_per_ff = (n * sum_cd - sum_c * sum_d) / (n * sum_cc - sum_c * sum_c);
+        pair.line.intercept_ps = (sum_d - pair.line.slope_ps_per_ff * sum_c) / n;
         out.push_back(pair.line);
     }
     return out;
@@ -174,13 +184,18 @@ int write_effort_report(const Settings &settings, const EffortReport &report) {
         return ok ? std::string("agrees") : std::string("MISSES");
     };
 
+    std::string factors;
+    for (size_t i = 0; i < std::size(step_load_factors); ++i)
+        factors += (i == 0 ? "" : i + 1 == std::size(step_load_factors) ? " and " : ", ") +
+                   format("%g", step_load_factors[i]);
+
     std::string text = report_head("Logical effort at " + settings.condition,
                                    "kornerwatch effort --condition " + settings.condition);
     text += "## 1 Reference inverter\n\n";
     text += "tau and p_inv come from the fast-input asymptote of inv_1's fitted model. The step bench drives inv_1 "
-            "with a " + format("%g", step_ramp_ps) + " ps ramp at the two heaviest training loads of each input edge; "
-            "the line through those two points gives the slope and intercept, with Cin of the driving edge from the "
-            "charge bench.\n\n";
+            "with a " + format("%g", step_ramp_ps) + " ps ramp at " + factors + " times the heaviest training load for "
+            "each input edge; the least-squares line through those points gives the slope and intercept, with Cin of "
+            "the driving edge from the charge bench.\n\n";
     text += "| Number | Fitted model | Step bench | Tolerance | Result |\n|---|---|---|---|---|\n";
     text += "| tau (ps) | " + format("%.3f", report.model.tau_ps) + " | " + format("%.3f", report.bench.tau_ps) + " | " +
             format("%.0f %%", 100 * tau_tolerance) + " | " + verdict(tau_ok) + " |\n";

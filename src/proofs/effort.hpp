@@ -13,10 +13,10 @@
 
 namespace kw {
 
-// Tolerances against the reference benches. The near-step line through the two heaviest
-// training loads met the fitted asymptotes of inv_1 and buf_8 within 0.3 % in slope and 6 %
-// in intercept, and both charge benches agreed within 0.2 %. Each tolerance lies below the
-// error it must catch: 10 % in tau, 20 % in p_inv and 10 % in a capacitance.
+// Tolerances against the reference benches. The first step bench, a line through the two
+// heaviest training loads, met the fitted asymptotes of inv_1 and buf_8 within 0.3 % in slope
+// and 6 % in intercept, and both charge benches agreed within 0.2 %. Each tolerance lies below
+// the error it must catch: 10 % in tau, 20 % in p_inv and 10 % in a capacitance.
 constexpr double tau_tolerance         = 0.03;   // tau and every slope S
 constexpr double p_tolerance           = 0.10;   // p_inv and every intercept D0
 constexpr double capacitance_tolerance = 0.02;   // ramp bench against series-resistor bench
@@ -24,7 +24,7 @@ constexpr double capacitance_tolerance = 0.02;   // ramp bench against series-re
 // true when the derived number lies within the tolerance of the reference one
 bool agrees(double derived, double reference, double tolerance);
 
-// straight line through the two near-step points of one state-edge
+// least-squares line through the near-step points of one state-edge
 struct StepLine {
     Arc arc;
     bool output_rise = false;
@@ -34,7 +34,7 @@ struct StepLine {
 };
 
 // one line per state-edge that has step points; throws naming the state-edge unless it has
-// exactly two, at different loads
+// exactly as many points as there are step loads, at loads that all differ
 std::vector<StepLine> step_lines(const Json &measured, const std::string &source);
 
 // tau and p_inv of inv_1 from its step lines, with Cin of the input edge from the fitted cell

@@ -281,10 +281,18 @@ std::vector<BenchPoint> plan_points(const CellSpec &cell, const std::vector<Arc>
 
             if (cell.reference_benches) {
                 double slew = step_ramp_ps / ramp_ps(1.0, header, rise);
-                for (size_t j = loads.size() - 2; j < loads.size(); ++j) add(slew, loads[j], PointKind::Step);
+                for (double load : step_loads(loads.back())) add(slew, load, PointKind::Step);
             }
         }
     }
+    return out;
+}
+
+std::vector<double> step_loads(double heaviest_ff) {
+    if (!std::isfinite(heaviest_ff) || !(heaviest_ff > 0))
+        throw Error("step loads need a finite, positive heaviest load, not " + number(heaviest_ff) + " fF");
+    std::vector<double> out;
+    for (double factor : step_load_factors) out.push_back(factor * heaviest_ff);
     return out;
 }
 

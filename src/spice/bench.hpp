@@ -46,9 +46,14 @@ std::vector<std::pair<double, double>> drawn_points(const std::string &name, con
 // 5 by 5 training points, 16 midpoints and 6 drawn points for every state and input edge;
 // states of an arc without when share the drawn points of their pin and edge. A cell with
 // reference benches adds, for every state and input edge, a near-step input (step_ramp_ps)
-// at the two heaviest training loads; the header gives the slew of that ramp.
+// at the step loads; the header gives the slew of that ramp.
 std::vector<BenchPoint> plan_points(const CellSpec &cell, const std::vector<Arc> &arcs, const Grid &range_ps_ff,
                                     const LibHeader &header);
+
+// Loads of the step bench, the heaviest training load times step_load_factors. The delay of
+// xnor2_1 still bends between the two heaviest training loads, so the line is read at and past
+// the heaviest. Throws unless the heaviest load is finite and positive.
+std::vector<double> step_loads(double heaviest_ff);
 
 // full 0 to 100 percent ramp time of a table slew
 double ramp_ps(double slew_ps, const LibHeader &header, bool rise);
@@ -83,6 +88,7 @@ std::vector<BenchPoint> charge_points(const std::vector<Arc> &arcs, double slew_
 constexpr int    settle_attempts  = 3;      // first run and at most two reruns
 constexpr double start_ps         = 20;     // input ramp starts here
 constexpr double step_ramp_ps     = 1;      // near-step input of the reference benches
+inline constexpr double step_load_factors[] = {1, 2, 4};
 constexpr double series_kohm      = 10;     // driver resistance of the series-resistor bench
 constexpr double charge_load_ff   = 10;     // four inv_1 inputs, rounded up, for the stop time only
 constexpr double series_pin_ff    = 20;     // above any pin of the library, for the stop time only

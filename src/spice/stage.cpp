@@ -7,6 +7,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <iostream>
+#include <iterator>
 #include <map>
 #include <sstream>
 
@@ -420,9 +421,10 @@ int run_cost(const Settings &settings, int per_corner) {
             worst_point = std::max(worst_point, per_point);
         }
 
-        // a whole characterisation: 47 points a state-edge and two step points where the cell has
+        // a whole characterisation: 47 points a state-edge and the step points where the cell has
         // reference benches, delay decks sized by the split rule, one charge deck and the series one
-        double planned = (cell.reference_benches ? 49.0 : 47.0) * 2 * double(arcs.size());
+        double steps = cell.reference_benches ? double(std::size(step_load_factors)) : 0.0;
+        double planned = (47.0 + steps) * 2 * double(arcs.size());
         CellSpec sized = cell;
         sized.point_s = worst_point;
         int decks = deck_parts(sized, size_t(planned)) + (cell.reference_benches ? 2 : 1);
@@ -446,8 +448,9 @@ int run_cost(const Settings &settings, int per_corner) {
             "included. The load time is the rest of the run's wall time, mostly the loading of sky130.lib.spice.\n\n";
     text += "| Cell | Corner | Slew (ps) | Load (fF) | s per point | Load (s) |\n|---|---|---|---|---|---|\n" + table;
     text += "\n## 2 Budget of the first library at " + settings.condition + "\n\nThe table below takes each cell's "
-            "slowest corner for every one of its 47 points a state-edge (25 training, 16 midpoints, 6 drawn), two "
-            "step points more a state-edge in a cell with reference benches, and one library load per delay deck, "
+            "slowest corner for every one of its 47 points a state-edge (25 training, 16 midpoints, 6 drawn), " +
+            std::to_string(std::size(step_load_factors)) + " step points more a state-edge in a cell with reference "
+            "benches, and one library load per delay deck, "
             "per charge deck and per series-resistor deck. The charge points, a few a cell, are not counted. It is "
             "CPU time on one core.\n\n";
     text += "| Cell | State-edges | Points | Decks | CPU s |\n|---|---|---|---|---|\n" + budget;

@@ -345,13 +345,13 @@ protected:
     }
 };
 
-// 47 points a state and edge, and two step points more where the cell has reference benches
+// 47 points a state and edge, and three step points more where the cell has reference benches
 TEST_F(PlanPoints, FortySevenPointsPerStateAndEdge)
 {
     for (const CellSpec &cell : catalogue()) {
         auto arcs = kw::enumerate_arcs(cell);
         auto points = kw::plan_points(cell, arcs, grid, kw_test::tt_like_header());
-        size_t group_size = per_group + (cell.reference_benches ? 2 : 0);
+        size_t group_size = per_group + (cell.reference_benches ? 3 : 0);
         ASSERT_EQ(points.size(), arcs.size() * 2 * group_size) << cell.name;
 
         for (size_t i = 0; i < points.size(); ++i) {
@@ -370,11 +370,11 @@ TEST_F(PlanPoints, FortySevenPointsPerStateAndEdge)
 }
 
 // tt-like header: 20 to 80 percent, derate 1, so a 1 ps ramp is a 0.6 ps table slew
-TEST_F(PlanPoints, StepPointsAtTheTwoHeaviestLoads)
+TEST_F(PlanPoints, StepPointsAtAndPastTheHeaviestLoad)
 {
     ASSERT_TRUE(kw::find_cell(catalogue(), "inv_1").reference_benches);
     ASSERT_FALSE(kw::find_cell(catalogue(), "nand3_2").reference_benches);
-    auto loads = kw::geometric_grid(grid.load.front(), grid.load.back(), 5);
+    double heaviest = kw::geometric_grid(grid.load.front(), grid.load.back(), 5).back();
 
     std::vector<std::pair<bool, double>> steps;
     for (const auto &point : plan("inv_1"))
@@ -383,9 +383,24 @@ TEST_F(PlanPoints, StepPointsAtTheTwoHeaviestLoads)
             EXPECT_NEAR(kw::ramp_ps(point.slew_ps, kw_test::tt_like_header(), point.input_rise), 1.0, 1e-12);
             steps.emplace_back(point.input_rise, point.load_ff);
         }
-    std::vector<std::pair<bool, double>> expected{{true, loads[3]}, {true, loads[4]}, {false, loads[3]}, {false, loads[4]}};
+    std::vector<std::pair<bool, double>> expected{{true, heaviest},      {true, 2 * heaviest},  {true, 4 * heaviest},
+                                                  {false, heaviest},     {false, 2 * heaviest}, {false, 4 * heaviest}};
     EXPECT_EQ(steps, expected);
     for (const auto &point : plan("nand3_2")) EXPECT_NE(point.kind, PointKind::Step);
+}
+
+TEST(StepLoads, MultiplesOfTheHeaviestLoad)
+{
+    EXPECT_EQ(kw::step_loads(69.5), (std::vector<double>{69.5, 139.0, 278.0}));
+    EXPECT_EQ(kw::step_loads(1e-9), (std::vector<double>{1e-9, 2e-9, 4e-9}));
+}
+
+TEST(StepLoads, ZeroNegativeOrNonFiniteLoadThrows)
+{
+    EXPECT_NE(error_of([] { kw::step_loads(0); }).find("heaviest load"), std::string::npos);
+    error_of([] { kw::step_loads(-1e-9); });
+    error_of([] { kw::step_loads(std::nan("")); });
+    error_of([] { kw::step_loads(HUGE_VAL); });
 }
 
 TEST_F(PlanPoints, TrainingAndMidpointValues)

@@ -11,6 +11,7 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <limits>
@@ -241,7 +242,7 @@ TEST(ReadParams, MissingFile) {
 // ======================================================================
 
 // step rows of inv_1 on d = S C + D0, output fall: S 5, D0 4; output rise: S 8, D0 6, at
-// two heavy loads each, with a training row off both lines that must be ignored
+// the given loads each, with a training row off both lines that must be ignored
 kw::Json step_points(const std::vector<double> &loads) {
     struct Edge {
         bool input_rise;
@@ -279,8 +280,8 @@ kw::Json step_points(const std::vector<double> &loads) {
     return {{"cell", "inv_1"}, {"points", rows}};
 }
 
-TEST(StepLines, TwoPointsGiveTheLine) {
-    auto lines = kw::step_lines(step_points({40, 180}), "points.json");
+TEST(StepLines, ThreePointsGiveTheLine) {
+    auto lines = kw::step_lines(step_points({40, 80, 160}), "points.json");
     ASSERT_EQ(lines.size(), 2u);
     EXPECT_FALSE(lines[0].output_rise);
     EXPECT_TRUE(lines[0].input_rise);
@@ -290,21 +291,51 @@ TEST(StepLines, TwoPointsGiveTheLine) {
     EXPECT_NEAR(lines[1].intercept_ps, 6.0, 1e-9);
 }
 
-TEST(StepLines, OneOrThreePointsOrOneLoadThrow) {
-    EXPECT_CONTAINS(error_of([&] { kw::step_lines(step_points({40}), "points.json"); }), "has 1 step points");
-    EXPECT_CONTAINS(error_of([&] { kw::step_lines(step_points({40, 90, 180}), "points.json"); }), "has 3 step points");
-    std::string message = error_of([&] { kw::step_lines(step_points({40, 40}), "points.json"); });
+// off a line at 1, 2 and 4 fF: 10, 13 and 20 ps give S = 47 / 14 and D0 = 6.5 by hand, in
+// either order of the rows
+TEST(StepLines, LeastSquaresOffALineInEitherOrder) {
+    kw::Json measured = step_points({1, 2, 4});
+    const double delays[] = {10, 13, 20};
+    for (int i = 0; i < 3; ++i) measured["points"][i]["delay_ps"] = delays[i];
+    kw::Json reversed = measured;
+    std::reverse(reversed["points"].begin(), reversed["points"].end());
+    for (const auto &rows : {measured, reversed}) {
+        auto lines = kw::step_lines(rows, "points.json");
+        ASSERT_EQ(lines.size(), 2u);
+        const kw::StepLine &fall = lines[0].output_rise ? lines[1] : lines[0];
+        EXPECT_NEAR(fall.slope_ps_per_ff, 47.0 / 14.0, 1e-12);
+        EXPECT_NEAR(fall.intercept_ps, 6.5, 1e-12);
+    }
+}
+
+TEST(StepLines, TwoOrFourPointsOrARepeatedLoadThrow) {
+    EXPECT_CONTAINS(error_of([&] { kw::step_lines(step_points({40, 80}), "points.json"); }), "has 2 step points");
+    EXPECT_CONTAINS(error_of([&] { kw::step_lines(step_points({40, 80, 160, 320}), "points.json"); }),
+                    "has 4 step points");
+    std::string message = error_of([&] { kw::step_lines(step_points({40, 80, 40}), "points.json"); });
     EXPECT_CONTAINS(message, "A-Y output fall");
     EXPECT_CONTAINS(message, "no line");
     EXPECT_TRUE(kw::step_lines(kw::Json{{"points", kw::Json::array()}}, "points.json").empty());
     EXPECT_THROW(kw::step_lines(kw::Json::object(), "points.json"), Error);
 }
 
+TEST(StepLines, NonFiniteOrMissingDelayThrows) {
+    kw::Json infinite = step_points({40, 80, 160});
+    infinite["points"][1]["delay_ps"] = HUGE_VAL;
+    EXPECT_CONTAINS(error_of([&] { kw::step_lines(infinite, "points.json"); }), "no line");
+    kw::Json missing = step_points({40, 80, 160});
+    missing["points"][2].erase("delay_ps");
+    EXPECT_THROW(kw::step_lines(missing, "points.json"), Error);
+    kw::Json garbled = step_points({40, 80, 160});
+    garbled["points"][0]["load_ff"] = "40";
+    EXPECT_THROW(kw::step_lines(garbled, "points.json"), std::exception);
+}
+
 // tau = (Cin rise * S fall + Cin fall * S rise) / 2 = (2.0 * 5 + 1.5 * 8) / 2 = 11 ps,
 // p_inv = ((4 + 6) / 2) / 11; the model of made_up_inverter carries the same lines
 TEST(StepReference, ByHandAndAgainstTheModel) {
     kw::FittedCell inverter = made_up_inverter(2.0, 1.5);
-    kw::Reference bench = kw::step_reference(kw::step_lines(step_points({40, 180}), "p"), inverter);
+    kw::Reference bench = kw::step_reference(kw::step_lines(step_points({40, 80, 160}), "p"), inverter);
     EXPECT_NEAR(bench.tau_ps, 11.0, 1e-9);
     EXPECT_NEAR(bench.p_inv, 5.0 / 11.0, 1e-9);
 
@@ -316,12 +347,12 @@ TEST(StepReference, ByHandAndAgainstTheModel) {
 // swapped input edges give (1.5 * 5 + 2.0 * 8) / 2 = 11.75 ps
 TEST(StepReference, SwappedCapacitancesChangeTau) {
     kw::Reference bench =
-        kw::step_reference(kw::step_lines(step_points({40, 180}), "p"), made_up_inverter(1.5, 2.0));
+        kw::step_reference(kw::step_lines(step_points({40, 80, 160}), "p"), made_up_inverter(1.5, 2.0));
     EXPECT_NEAR(bench.tau_ps, 11.75, 1e-9);
 }
 
 TEST(StepReference, MissingEdgeOrPinThrows) {
-    auto lines = kw::step_lines(step_points({40, 180}), "p");
+    auto lines = kw::step_lines(step_points({40, 80, 160}), "p");
     auto one = lines;
     one.pop_back();
     EXPECT_CONTAINS(error_of([&] { kw::step_reference(one, made_up_inverter(2.0, 1.5)); }), "one line for each");
@@ -336,7 +367,7 @@ TEST(StepReference, MissingEdgeOrPinThrows) {
 // model lines S 5, D0 4 and S 8, D0 6 against bench lines moved each side of the tolerances
 TEST(LineChecks, EachSideOfTheTolerances) {
     kw::FittedCell inverter = made_up_inverter(2.0, 1.5);
-    auto lines = kw::step_lines(step_points({40, 180}), "p");
+    auto lines = kw::step_lines(step_points({40, 80, 160}), "p");
     for (const auto &check : kw::line_checks(inverter, lines)) EXPECT_TRUE(check.ok) << check.arc;
 
     struct Case {
