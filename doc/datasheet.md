@@ -71,10 +71,12 @@ A cell marked reference_benches in the catalogue (inv_1, buf_8 and xnor2_1) gets
 
 | Bench | Input | Loads | Gives |
 |---|---|---|---|
-| step | 1 ps ramp, every state and input edge | the two heaviest training loads | slope and intercept of the fast-input line |
+| step | 1 ps ramp, every state and input edge | 1, 2 and 4 times the heaviest training load | slope and intercept of the least-squares line through the three points, the fast-input line |
 | series resistor | 1 ps ramp through 10 kOhm on every input, integrated until settled | four inv_1 inputs | the pin's charge over swing a second time |
 
 The series-resistor bench adds ten time constants of a 20 fF pin (2 ns) to its stop time, because the input itself settles only after several RC and the output's settle test does not see it.
+
+The step loads lie at and beyond the heaviest training load because the fast-input delay still bends between the two heaviest. On xnor2_1 B to Y with A low (output fall), 1 ps steps at ten loads from 5.9 to 557 fF gave a local intercept (the line through neighbouring loads) of 15.8 ps between 5.9 and 20.3 fF, 16.5 ps between 37.5 and 69.6 fF and 16.8 ps beyond 200 fF. The line through the two heaviest training loads read 16.30 ps there, and the three step loads read 16.70 ps. Over the 14 state-edges of inv_1, buf_8 and xnor2_1 the change of loads moved the intercept by up to 0.82 ps and the slope by up to 0.2 %. The sweep was run with a throwaway ngspice deck cut from the project's xnor2_1 bench at commit 817a40f, outside the repository, with the bench's own stop time and step rule. A fixed 0.25 ps step moved no delay of that state-edge by more than 0.13 ps.
 
 ## 4 Model and fit
 
@@ -84,7 +86,7 @@ The delay of a state-edge is modelled with T the full ramp time (the table slew 
     t(q) = T + q - T (1 - vt) / (alpha + 1)                                        otherwise
     d    = t(x) - T/2 + d0 + kT T + L C / (C + CL)
 
-The terms kT T and L C / (C + CL) are additions to the one-stage form of the plan. Without kT T, the slope of the heavy-load delay against T is tied to vt and alpha, and the bottom input of nand3_2 (C, output falling) missed the bound by about half at slow, heavy points. The lag L C / (C + CL) follows a fast-input slope that falls with the load, as in a221oi_1's stacked pull-down (7.9 ps/fF at the lightest loads, 5.5 ps/fF at the heaviest). Without it, a221oi_1 A1 to Y (A2 high, output falling) missed the bound by 1.13 on its training points and by 1.02 on unseen points, and with it that state-edge stays within 0.88 (reports/unseen_tt.md). The fit keeps CL below a quarter of the heaviest training load, so the lag has saturated where the fast-input line is read. A free CL let the lag act as a second slope, and the intercept of nand3_2's fast-input line ran to thousands of picoseconds.
+The terms kT T and L C / (C + CL) are additions to the one-stage form of the plan. Without kT T, the slope of the heavy-load delay against T is tied to vt and alpha, and the bottom input of nand3_2 (C, output falling) missed the bound by about half at slow, heavy points. The lag L C / (C + CL) follows a fast-input slope that falls with the load, as in a221oi_1's stacked pull-down (7.9 ps/fF at the lightest loads, 5.5 ps/fF at the heaviest). Without it, a221oi_1 A1 to Y (A2 high, output falling) missed the bound by 1.13 on its training points and by 1.02 on unseen points, and with it that state-edge stays within 0.88 (reports/unseen_tt.md). The fit keeps CL below a quarter of the heaviest training load, so the lag has reached at least 80 % of L at every load of the step bench (section 3). A free CL let the lag act as a second slope, and the intercept of nand3_2's fast-input line ran to thousands of picoseconds.
 
 The output slew has its own R, Cp, vt and alpha and adds a floor that grows as m T for slow inputs and fades below a knee.
 
@@ -124,9 +126,11 @@ The proofs below run in CI. signoff's liberty, arcs and reference checks judge t
 
 The drawn points of an arc without `when` are shared by all its states, so that the written table, which holds the slowest state, is judged against the largest simulated value at the same point. The table of each state of a conditional arc is judged against that state's own runs. The model of each state is always judged against its own runs. A state whose run is missing at a shared point stops the proof. A left-out state-edge has no table row, and its model row is reported. Where the unseen points found its miss, the row must still miss, and the proof fails once it comes within the bound, so that the edge returns to the library.
 
-The step bench of xnor2_1 compares the fast-input line of every state-edge with a second simulation, so g and p of a conditional state are checked as those of inv_1 are (reports/effort_tt.md). Slopes agree within 0.8 %, which separates the two edges of a state (5.4 and 15.2 ps/fF on A to Y with B low). Seven of the eight intercepts agree within 10 %. B to Y with A low, output falling, gives 19.47 ps against 16.30 ps (19 %); it is listed in cells/effort_misses.toml and, as miss:effort:CELL/ARC/EDGE, in signoff/pending, and is not mended. `make effort` stops unless both name the same lines.
+The step bench of xnor2_1 compares the fast-input line of every state-edge with a second simulation, so g and p of a conditional state are checked as those of inv_1 are (reports/effort_tt.md). Slopes agree within 0.9 %, which separates the two edges of a state (5.4 and 15.1 ps/fF on A to Y with B low). Seven of the eight intercepts agree within 10 %. B to Y with A low, output falling, gives 19.47 ps against 16.70 ps (17 %). It is listed in cells/effort_misses.toml and, as miss:effort:CELL/ARC/EDGE, in signoff/pending, and `make effort` stops unless both name the same lines.
 
-The step-bench tolerances were set from what the comparison showed (reports/effort_tt.md, made by `make effort`): slopes within 0.3 % and intercepts within 6 %, with the largest gap on inv_1's falling output (D0 5.81 ps against 6.17 ps). The tolerances lie below the errors the proof must catch, 10 % in tau and 20 % in p_inv. Both charge benches agreed within 0.2 %, and inv_1's written capacitance (2.056 fF) lies inside signoff's charge over swing (2.054 to 2.057 fF).
+The miss lies in the model, not in the bench. In the sweep of section 3 the model's delay (parameters of `make effort` at commit f4b1384) at the bench's 1 ps ramp lies above ngspice at every load, by 3.1 ps at 5.9 fF, 6.0 ps at 69.6 fF and 28 ps at 557 fF, and its slope (5.396 ps/fF) is 0.85 % above the simulated 5.350 ps/fF. The gap is already present inside the training grid. At the fastest training slew (10 ps) the model lies 3.6 ps above ngspice at 69.6 fF, which is 0.18 of the bound there, so the fit is not driven to close it, and the extrapolation from that slew (a 16.7 ps ramp) to the step adds 2.4 ps more. A 10 % tolerance on an intercept of 17 ps asks for about 0.4 % of the delay at the heaviest training load, far inside the fit's 5 % bound. The line is not mended.
+
+The step-bench tolerances were set from what the first step bench, a line through the two heaviest training loads, showed (reports/effort_tt.md, made by `make effort` at commit 3b291d3): slopes within 0.3 % and intercepts within 6 %, with the largest gap on inv_1's falling output (D0 5.81 ps against 6.17 ps). The tolerances lie below the errors the proof must catch, 10 % in tau and 20 % in p_inv. Both charge benches agreed within 0.2 %, and inv_1's written capacitance (2.056 fF) lies inside signoff's charge over swing (2.054 to 2.057 fF).
 
 ### 6.1 Kit tables and histograms
 
@@ -183,8 +187,8 @@ The figures below come from the runs named in each row, on this repository's mac
 | signoff arcs check | 302 of 302 items within 5 % or 2 ps, and each pin's capacitance within a factor of 1.35 | signoff run |
 | signoff liberty check | 25 of 25 items; the left-out arcs are noted (xnor2_1 B fall to Y fall, fa_1 CIN fall to COUT fall) | signoff run |
 | inv_1 pin capacitance | 2.056 fF on both edges; signoff's charge over swing 2.054 to 2.057 fF at commit af11333; series-resistor bench 2.053 fF | `make effort`, reports/effort_tt.md |
-| tau, p_inv | 10.875 ps, 0.836 (step bench 10.868 ps, 0.865) | `make effort`, reports/effort_tt.md |
-| fast-input lines against the step bench | S within 0.8 %; D0 within 10 % on 13 of 14 state-edges, xnor2_1 B to Y (A low, output fall) 19 % and listed | `make effort`, reports/effort_tt.md |
+| tau, p_inv | 10.875 ps, 0.836 (step bench 10.868 ps, 0.867) | `make effort` at commit f4b1384, reports/effort_tt.md |
+| fast-input lines against the step bench | S within 0.9 %; D0 within 10 % on 13 of 14 state-edges (worst 6.4 %, xnor2_1 B to Y with A low, output rise), xnor2_1 B to Y (A low, output fall) 17 % and listed | `make effort` at commit f4b1384, reports/effort_tt.md |
 | inserted index points | up to 15 in slew and 20 in load | `kornerwatch liberty`, printed |
 | time of a point | 0.030 to 0.037 s (inv_1), up to 0.32 s (fa_1, fast and heavy) | `make cost` at commit 607b7a6, reports/point_cost.md |
 | library load | 7.1 to 9.9 s | `make cost` at commit 607b7a6, reports/point_cost.md |
