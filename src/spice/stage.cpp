@@ -7,6 +7,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <iostream>
+#include <iterator>
 #include <map>
 #include <sstream>
 
@@ -422,9 +423,10 @@ int run_cost(const Settings &settings, int per_corner) {
             worst_point = std::max(worst_point, per_point);
         }
 
-        // a whole characterisation: the planned points a state-edge and two step points where the
+        // a whole characterisation: the planned points a state-edge and the step points where the
         // cell has reference benches, delay decks sized by the split rule, one charge deck and the series one
-        double planned = (edge_points + (cell.reference_benches ? 2.0 : 0.0)) * 2 * double(arcs.size());
+        double steps = cell.reference_benches ? double(std::size(step_load_factors)) : 0.0;
+        double planned = (edge_points + steps) * 2 * double(arcs.size());
         CellSpec sized = cell;
         sized.point_s = worst_point;
         int decks = deck_parts(sized, size_t(planned)) + (cell.reference_benches ? 2 : 1);
@@ -451,7 +453,8 @@ int run_cost(const Settings &settings, int per_corner) {
             "slowest corner for every one of its " + std::to_string(int(edge_points)) + " points a state-edge (" +
             std::to_string(training_slews * training_loads) + " training, " +
             std::to_string((training_slews - 1) * (training_loads - 1)) + " midpoints, " + std::to_string(drawn_count) +
-            " drawn), two step points more a state-edge in a cell with reference benches, and one library load per delay deck, "
+            " drawn), " + std::to_string(std::size(step_load_factors)) + " step points more a state-edge in a cell "
+            "with reference benches, and one library load per delay deck, "
             "per charge deck and per series-resistor deck. The charge points, a few a cell, are not counted. It is "
             "CPU time on one core.\n\n";
     text += "| Cell | State-edges | Points | Decks | CPU s |\n|---|---|---|---|---|\n" + budget;

@@ -347,14 +347,14 @@ protected:
     }
 };
 
-// training points, midpoints and drawn points a state and edge, and two step points more where
-// the cell has reference benches
+// training points, midpoints and drawn points a state and edge, and three step points more
+// where the cell has reference benches
 TEST_F(PlanPoints, PlannedPointsPerStateAndEdge)
 {
     for (const CellSpec &cell : catalogue()) {
         auto arcs = kw::enumerate_arcs(cell);
         auto points = kw::plan_points(cell, arcs, grid, kw_test::tt_like_header());
-        size_t group_size = per_group + (cell.reference_benches ? 2 : 0);
+        size_t group_size = per_group + (cell.reference_benches ? 3 : 0);
         ASSERT_EQ(points.size(), arcs.size() * 2 * group_size) << cell.name;
 
         for (size_t i = 0; i < points.size(); ++i) {
@@ -373,11 +373,11 @@ TEST_F(PlanPoints, PlannedPointsPerStateAndEdge)
 }
 
 // tt-like header: 20 to 80 percent, derate 1, so a 1 ps ramp is a 0.6 ps table slew
-TEST_F(PlanPoints, StepPointsAtTheTwoHeaviestLoads)
+TEST_F(PlanPoints, StepPointsAtAndPastTheHeaviestLoad)
 {
     ASSERT_TRUE(kw::find_cell(catalogue(), "inv_1").reference_benches);
     ASSERT_FALSE(kw::find_cell(catalogue(), "nand3_2").reference_benches);
-    auto loads = kw::geometric_grid(grid.load.front(), grid.load.back(), kw::training_loads);
+    double heaviest = kw::geometric_grid(grid.load.front(), grid.load.back(), kw::training_loads).back();
 
     std::vector<std::pair<bool, double>> steps;
     for (const auto &point : plan("inv_1"))
@@ -386,9 +386,8 @@ TEST_F(PlanPoints, StepPointsAtTheTwoHeaviestLoads)
             EXPECT_NEAR(kw::ramp_ps(point.slew_ps, kw_test::tt_like_header(), point.input_rise), 1.0, 1e-12);
             steps.emplace_back(point.input_rise, point.load_ff);
         }
-    size_t last = loads.size() - 1;
-    std::vector<std::pair<bool, double>> expected{
-        {true, loads[last - 1]}, {true, loads[last]}, {false, loads[last - 1]}, {false, loads[last]}};
+    std::vector<std::pair<bool, double>> expected{{true, heaviest},      {true, 2 * heaviest},  {true, 4 * heaviest},
+                                                  {false, heaviest},     {false, 2 * heaviest}, {false, 4 * heaviest}};
     EXPECT_EQ(steps, expected);
     for (const auto &point : plan("nand3_2")) EXPECT_NE(point.kind, PointKind::Step);
 }
@@ -453,7 +452,7 @@ TEST_F(PlanPoints, FewerThanTwoSlewsThrow)
     const CellSpec &cell = kw::find_cell(catalogue(), "inv_1");
     auto arcs = kw::enumerate_arcs(cell);
     EXPECT_EQ(kw::plan_points(cell, arcs, grid, kw_test::tt_like_header(), 2).size(),
-              2 * (2 * kw::training_loads + (kw::training_loads - 1) + kw::drawn_count + 2));
+              2 * (2 * kw::training_loads + (kw::training_loads - 1) + kw::drawn_count + std::size(kw::step_load_factors)));
     expect_mentions(error_of([&] { kw::plan_points(cell, arcs, grid, kw_test::tt_like_header(), 1); }),
                     {"inv_1", "two slews", "not 1"});
 }
