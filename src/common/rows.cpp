@@ -17,7 +17,8 @@ std::vector<toml::table> read_rows(const std::string &path, const std::string &a
     try {
         file = toml::parse_file(path);
     } catch (const toml::parse_error &error) {
-        throw Error(path + ": " + std::string(error.description()));
+        throw Error(path + ": line " + std::to_string(error.source().begin.line) + ": " +
+                    std::string(error.description()));
     }
     for (const auto &[key, node] : file)
         if (key.str() != array) throw Error(path + ": unknown key " + std::string(key.str()));
@@ -30,11 +31,12 @@ std::vector<toml::table> read_rows(const std::string &path, const std::string &a
         return rows;
     }
     for (auto &node : *list) {
+        std::string where = path + ": row " + std::to_string(rows.size() + 1);
         auto *table = node.as_table();
-        if (!table) throw Error(path + ": [[" + array + "]] is not a table");
+        if (!table) throw Error(where + ": [[" + array + "]] is not a table");
         for (const auto &[key, value] : *table)
             if (std::find(keys.begin(), keys.end(), std::string(key.str())) == keys.end())
-                throw Error(path + ": unknown key " + std::string(key.str()) + " in a [[" + array + "]] row");
+                throw Error(where + ": unknown key " + std::string(key.str()) + " in a [[" + array + "]] row");
         rows.push_back(*table);
     }
     return rows;

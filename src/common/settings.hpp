@@ -21,6 +21,7 @@ struct Settings {
     std::string conditions = "cells/conditions.toml";
     std::string forms = "cells/forms.toml";
     std::string left_out = "cells/left_out.toml";
+    std::string review_points = "cells/review_points.toml";
     std::string effort_misses = "cells/effort_misses.toml";
     std::string pending = "signoff/pending";
     std::string templates = "decks";

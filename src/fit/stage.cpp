@@ -4,7 +4,6 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <map>
 #include <sstream>
 
 #include "catalogue/catalogue.hpp"
@@ -15,6 +14,7 @@
 #include "fit/forms.hpp"
 #include "fit/model.hpp"
 #include "fit/params.hpp"
+#include "fit/training.hpp"
 #include "kit/kitlib.hpp"
 #include "spice/bench.hpp"
 #include "spice/points.hpp"
@@ -42,45 +42,11 @@ bool has_internal_gate(const std::string &subckt, const CellSpec &cell) {
 
 std::string edge_name(bool rise) { return rise ? "rise" : "fall"; }
 
-// training points of one state-edge, filed under the edge the output was seen to take
-struct Group {
-    Arc arc;
-    bool output_rise = false;
-    bool input_rise = false;
-    std::vector<Point> points;
-};
-
-std::vector<Group> training_groups(const Json &measured, const std::string &source) {
-    std::map<std::string, size_t> index;
-    std::vector<Group> groups;
-    for (const auto &row : field(measured, "points", source)) {
-        if (field(row, "kind", source).get<std::string>() != "training") continue;
-        Arc arc = arc_from_json(field(row, "arc", source), source);
-        bool output_rise = field(row, "output_edge", source).get<std::string>() == "rise";
-        bool input_rise = field(row, "input_edge", source).get<std::string>() == "rise";
-        std::string key = arc.id() + "/" + edge_name(output_rise);
-        auto found = index.find(key);
-        if (found == index.end()) {
-            index[key] = groups.size();
-            groups.push_back(Group{arc, output_rise, input_rise, {}});
-        } else if (groups[found->second].input_rise != input_rise) {
-            throw Error(source + ": " + key + " is reached by both input edges");
-        }
-        Point point;
-        point.slew_ps = field(row, "slew_ps", source).get<double>();
-        point.load_ff = field(row, "load_ff", source).get<double>();
-        point.delay_ps = field(row, "delay_ps", source).get<double>();
-        point.out_slew_ps = field(row, "out_slew_ps", source).get<double>();
-        groups[index[key]].points.push_back(point);
-    }
-    return groups;
-}
-
-std::string group_name(const std::string &cell, const Group &group) {
+std::string group_name(const std::string &cell, const TrainingGroup &group) {
     return cell + " " + group.arc.id() + " output " + edge_name(group.output_rise);
 }
 
-FitResult fit_group(const std::string &cell, const Group &group, Form form, const LibHeader &header,
+FitResult fit_group(const std::string &cell, const TrainingGroup &group, Form form, const LibHeader &header,
                     const EdgeModel *one_stage = nullptr) {
     try {
         return fit_edge(group.points, form, ramp_ps(1.0, header, group.input_rise), one_stage);
@@ -127,7 +93,7 @@ int run_fit(const Settings &settings) {
 
         Json edges = Json::array();
         for (std::size_t k = 0; k < groups.size(); ++k) {
-            const Group &group = groups[k];
+            const TrainingGroup &group = groups[k];
             const FitResult &result = results[k];
             Form form = chosen[k];
             std::string output = edge_name(group.output_rise);
@@ -199,7 +165,7 @@ int run_forms(const Settings &settings) {
         });
 
         for (std::size_t k = 0; k < groups.size(); ++k) {
-            const Group &group = groups[k];
+            const TrainingGroup &group = groups[k];
             const FitResult &one = ones[k];
             const FitResult &two = twos[k];
             FormChoice row;

@@ -49,6 +49,15 @@ namespace {
 
 std::string sense_name(bool positive) { return positive ? "positive_unate" : "negative_unate"; }
 
+// Review points are left out of the histograms: they were chosen because they missed, so they
+// would weigh the counts and medians towards misses.
+std::vector<UnseenPoint> planned_unseen_points(const Json &measured, const std::string &source) {
+    std::vector<UnseenPoint> out;
+    for (const auto &point : unseen_points(measured, source))
+        if (!point.review) out.push_back(point);
+    return out;
+}
+
 // the two figures of a model at one point against reference values
 void compare(std::vector<Comparison> &out, Comparison base, double model_delay, Form delay_form, double model_slew,
              Form slew_form, double reference_delay, double reference_slew) {
@@ -74,7 +83,7 @@ void compare(std::vector<Comparison> &out, Comparison base, double model_delay, 
 std::vector<Comparison> against_ngspice(const std::string &cell_name, const CellSpec &spec, const Json &measured,
                                         const FittedCell &fitted, const std::string &source,
                                         const std::vector<LeftOut> &left_out) {
-    std::vector<UnseenPoint> unseen = unseen_points(measured, source);
+    std::vector<UnseenPoint> unseen = planned_unseen_points(measured, source);
     std::vector<Comparison> out;
     for (const auto &edge : fitted.edges) {
         if (find_left_out(left_out, cell_name, edge.arc.id(), edge.output_rise)) continue;
@@ -105,7 +114,7 @@ std::vector<Comparison> against_ngspice(const std::string &cell_name, const Cell
 std::vector<Comparison> against_kit(const std::string &cell_name, const CellSpec &spec, const Json &measured,
                                     const FittedCell &fitted, const LibGroup &kit, const LibHeader &header,
                                     const std::string &source, const std::vector<LeftOut> &left_out) {
-    std::vector<UnseenPoint> unseen = unseen_points(measured, source);
+    std::vector<UnseenPoint> unseen = planned_unseen_points(measured, source);
     double time = ps_per_time_unit(header), cap = ff_per_cap_unit(header);
     std::string kit_file = kit.file.empty() ? "the kit's Liberty" : kit.file;
 
@@ -349,7 +358,8 @@ int run_kit_tables(const Settings &settings, const std::string &signoff_report) 
             "project does not judge the median again. The tables below are the project's own comparisons and "
             "are reported, not gated.\n\n";
     text += "Both comparisons are made at the unseen points of every written state-edge: 16 geometric midpoints of "
-            "the training grid and 6 points drawn with a fixed seed, none of them passed to the fit. An error is "
+            "the training grid and 6 points drawn with a fixed seed, none of them passed to the fit. The review points "
+            "of " + settings.review_points + " are left out, because they were chosen for missing. An error is "
             "100 (model - reference) / reference, in percent, and the median is that of the absolute errors. The "
             "worst is the signed error of largest size. State-edges listed in " + settings.left_out +
             " are not written and are left out of both comparisons.\n\n";

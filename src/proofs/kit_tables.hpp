@@ -40,12 +40,13 @@ struct Comparison {
 };
 
 // The model of every written state-edge at each of its own unseen points (midpoints and drawn
-// points), against those runs. Left-out state-edges are passed over.
+// points), against those runs. Review points and left-out state-edges are passed over.
 std::vector<Comparison> against_ngspice(const std::string &cell_name, const CellSpec &spec, const Json &measured,
                                         const FittedCell &fitted, const std::string &source,
                                         const std::vector<LeftOut> &left_out = {});
 
-// The model against the kit's table, bilinear, at the unseen points of every written state-edge.
+// The model against the kit's table, bilinear, at the midpoints and drawn points of every
+// written state-edge.
 // The kit's timing groups carry no when and differ by timing_sense, so the states of one
 // related pin, output, sense and output edge are compared together, each point by the largest
 // of their models. Throws naming the kit file and cell on a missing cell, a missing or garbled

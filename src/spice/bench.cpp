@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------
 #include "spice/bench.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -10,6 +11,7 @@
 #include <random>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 #include <toml++/toml.hpp>
 
@@ -224,6 +226,7 @@ std::string kind_name(PointKind kind) {
     case PointKind::Midpoint: return "midpoint";
     case PointKind::Drawn: return "drawn";
     case PointKind::Step: return "step";
+    case PointKind::Review: return "review";
     }
     return "?";
 }
@@ -283,6 +286,33 @@ std::vector<BenchPoint> plan_points(const CellSpec &cell, const std::vector<Arc>
                 double slew = step_ramp_ps / ramp_ps(1.0, header, rise);
                 for (size_t j = loads.size() - 2; j < loads.size(); ++j) add(slew, loads[j], PointKind::Step);
             }
+        }
+    }
+    return out;
+}
+
+std::vector<BenchPoint> plan_review_points(const CellSpec &cell, const std::vector<Arc> &arcs,
+                                           const std::vector<ReviewPoint> &review, int first_id) {
+    std::vector<BenchPoint> out;
+    std::set<std::tuple<std::string, bool, double, double>> planned;
+    for (const auto &row : review) {
+        if (row.cell != cell.name) throw Error("review point " + row.name() + " is not of " + cell.name);
+        auto own = std::find_if(arcs.begin(), arcs.end(), [&](const Arc &arc) { return arc.id() == row.arc; });
+        if (own == arcs.end()) throw Error("review point " + row.name() + ": " + cell.name + " has no arc " + row.arc);
+        bool input_rise = own->positive == row.output_rise();
+
+        for (const auto &arc : arcs) {
+            bool same_pin = arc.related == own->related && arc.output == own->output;
+            if (cell.conditional ? arc.id() != own->id() : !same_pin) continue;
+            if (!planned.insert({arc.id(), input_rise, row.slew_ps, row.load_ff}).second) continue;
+            BenchPoint point;
+            point.id = first_id + int(out.size());
+            point.arc = arc;
+            point.input_rise = input_rise;
+            point.slew_ps = row.slew_ps;
+            point.load_ff = row.load_ff;
+            point.kind = PointKind::Review;
+            out.push_back(point);
         }
     }
     return out;

@@ -8,6 +8,7 @@
 #include <vector>
 
 #include "catalogue/catalogue.hpp"
+#include "catalogue/review_points.hpp"
 #include "kit/kitlib.hpp"
 
 namespace kw {
@@ -24,7 +25,7 @@ struct Condition {
 std::vector<Condition> read_conditions(const std::string &path);
 const Condition &find_condition(const std::vector<Condition> &conditions, const std::string &name);
 
-enum class PointKind { Training, Midpoint, Drawn, Step };
+enum class PointKind { Training, Midpoint, Drawn, Step, Review };
 std::string kind_name(PointKind kind);
 
 struct BenchPoint {
@@ -49,6 +50,14 @@ std::vector<std::pair<double, double>> drawn_points(const std::string &name, con
 // at the two heaviest training loads; the header gives the slew of that ramp.
 std::vector<BenchPoint> plan_points(const CellSpec &cell, const std::vector<Arc> &arcs, const Grid &range_ps_ff,
                                     const LibHeader &header);
+
+// Bench points of a cell's review points, numbered on from first_id. The input edge follows
+// from the arc's sense. A point of a cell without when is run in every state of its related
+// pin, output and input edge, as the drawn points are, because the written table holds the
+// slowest state; a point that two rows give that way is run once. Throws on a row of another
+// cell or an arc the cell does not have.
+std::vector<BenchPoint> plan_review_points(const CellSpec &cell, const std::vector<Arc> &arcs,
+                                           const std::vector<ReviewPoint> &review, int first_id);
 
 // full 0 to 100 percent ramp time of a table slew
 double ramp_ps(double slew_ps, const LibHeader &header, bool rise);

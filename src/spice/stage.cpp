@@ -71,6 +71,7 @@ BenchPoint point_from_json(const Json &json, const std::string &source) {
     else if (kind == "midpoint") point.kind = PointKind::Midpoint;
     else if (kind == "drawn") point.kind = PointKind::Drawn;
     else if (kind == "step") point.kind = PointKind::Step;
+    else if (kind == "review") point.kind = PointKind::Review;
     else throw Error(source + ": unknown point kind " + kind);
     return point;
 }
@@ -95,6 +96,10 @@ Setup setup(const Settings &settings) {
     out.library = read_liberty(out.kit.liberty());
     out.header = read_header(*out.library);
     return out;
+}
+
+CellRange kit_range(const Setup &setup) {
+    return [&setup](const CellSpec &cell) { return grid_ps_ff(cell_grid(*setup.library, cell.full_name()), setup.header); };
 }
 
 std::string netlist_of(const CellSpec &cell, const Kit &kit) { return cell.netlist.empty() ? kit.netlist() : cell.netlist; }
@@ -147,6 +152,7 @@ int run_catalogue(const Settings &settings) {
 
 int run_bench(const Settings &settings) {
     Setup set = setup(settings);
+    auto review = read_review_points(settings.review_points, set.catalogue, kit_range(set));
     for (const auto &name : settings.cells) {
         const CellSpec &cell = find_cell(set.catalogue, name);
         auto arcs = enumerate_arcs(cell);
@@ -154,6 +160,12 @@ int run_bench(const Settings &settings) {
         DeckInputs inputs = deck_inputs(set, settings, cell, grid);
 
         auto points = plan_points(cell, arcs, grid, set.header);
+
+        // committed review points, numbered after the plan
+        auto review_runs = plan_review_points(cell, arcs, review_points_of(review, name),
+                                              points.empty() ? 0 : points.back().id + 1);
+        points.insert(points.end(), review_runs.begin(), review_runs.end());
+
         double charge_slew = grid.slew[grid.slew.size() / 2];
         auto charges = charge_points(arcs, charge_slew);
 
@@ -192,8 +204,8 @@ int run_bench(const Settings &settings) {
         if (cell.reference_benches)
             for (const auto &point : series) plan["series_points"].push_back(point_json(point));
         write_json(folder + "/plan.json", plan);
-        std::printf("bench %s: %zu delay points in %d deck(s), %zu charge points\n", name.c_str(), points.size(),
-                    parts, charges.size());
+        std::printf("bench %s: %zu delay points (%zu review) in %d deck(s), %zu charge points\n", name.c_str(),
+                    points.size(), review_runs.size(), parts, charges.size());
     }
     return 0;
 }

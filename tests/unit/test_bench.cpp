@@ -6,6 +6,7 @@
 #include "catalogue/catalogue.hpp"
 #include "common/error.hpp"
 #include "common/project.hpp"
+#include "spice/points.hpp"
 
 #include <gtest/gtest.h>
 
@@ -479,6 +480,139 @@ TEST_F(PlanPoints, SamePlanTwice)
         EXPECT_EQ(first[i].slew_ps, second[i].slew_ps);
         EXPECT_EQ(first[i].load_ff, second[i].load_ff);
     }
+}
+
+// ======================================================================
+// Review points
+// ======================================================================
+
+kw::ReviewPoint review_row(const std::string &cell, const std::string &arc, const std::string &output, double slew,
+                           double load)
+{
+    kw::ReviewPoint row;
+    row.cell = cell;
+    row.arc = arc;
+    row.output_edge = output;
+    row.slew_ps = slew;
+    row.load_ff = load;
+    row.note = "made up for a test";
+    return row;
+}
+
+const Arc &arc_named(const std::vector<Arc> &arcs, const std::string &id)
+{
+    for (const Arc &arc : arcs)
+        if (arc.id() == id) return arc;
+    throw kw::Error("no arc " + id);
+}
+
+// a221oi_1 has no when, so a point of one state is run in all three states of A1 to Y
+TEST(PlanReviewPoints, CellWithoutWhenRunsEveryStateOfThePinAndEdge)
+{
+    const CellSpec &cell = kw::find_cell(catalogue(), "a221oi_1");
+    ASSERT_FALSE(cell.conditional);
+    auto arcs = kw::enumerate_arcs(cell);
+    const Arc &own = arc_named(arcs, "A1-Y-A2=1,B1=0,B2=0,C1=0");
+    ASSERT_FALSE(own.positive);
+
+    auto points = kw::plan_review_points(cell, arcs, {review_row("a221oi_1", own.id(), "fall", 120, 4)}, 500);
+    std::set<std::string> states;
+    for (const Arc &arc : arcs)
+        if (arc.related == "A1" && arc.output == "Y") states.insert(arc.id());
+    ASSERT_EQ(states.size(), 3u);
+    ASSERT_EQ(points.size(), states.size());
+    for (size_t i = 0; i < points.size(); ++i) {
+        const BenchPoint &point = points[i];
+        EXPECT_EQ(point.id, 500 + int(i));
+        EXPECT_EQ(point.kind, PointKind::Review);
+        EXPECT_EQ(point.arc.related, "A1");
+        EXPECT_TRUE(point.input_rise) << "a falling output of a negative arc needs a rising input";
+        EXPECT_EQ(point.slew_ps, 120);
+        EXPECT_EQ(point.load_ff, 4);
+        EXPECT_EQ(states.erase(point.arc.id()), 1u) << point.arc.id();
+    }
+
+    // a second state of the same pin and edge at the same point adds no run
+    auto twice = kw::plan_review_points(cell, arcs,
+                                        {review_row("a221oi_1", own.id(), "fall", 120, 4),
+                                         review_row("a221oi_1", "A1-Y-A2=1,B1=1,B2=0,C1=0", "fall", 120, 4)},
+                                        0);
+    EXPECT_EQ(twice.size(), 3u);
+
+    // the other output edge is run with the other input edge
+    auto rise = kw::plan_review_points(cell, arcs, {review_row("a221oi_1", own.id(), "rise", 120, 4)}, 0);
+    ASSERT_EQ(rise.size(), 3u);
+    for (const auto &point : rise) EXPECT_FALSE(point.input_rise);
+}
+
+TEST(PlanReviewPoints, ConditionalCellRunsItsOwnStateOnly)
+{
+    const CellSpec &cell = kw::find_cell(catalogue(), "fa_1");
+    ASSERT_TRUE(cell.conditional);
+    auto arcs = kw::enumerate_arcs(cell);
+
+    // SUM follows CIN with A and B high and is its inverse with A high and B low
+    ASSERT_TRUE(arc_named(arcs, "CIN-SUM-A=1,B=1").positive);
+    ASSERT_FALSE(arc_named(arcs, "CIN-SUM-A=1,B=0").positive);
+    auto points = kw::plan_review_points(cell, arcs,
+                                         {review_row("fa_1", "CIN-SUM-A=1,B=1", "rise", 904.35, 0.8188),
+                                          review_row("fa_1", "CIN-SUM-A=1,B=0", "rise", 730.47, 0.5769),
+                                          review_row("fa_1", "CIN-SUM-A=1,B=1", "fall", 904.35, 0.8188)},
+                                         7);
+    ASSERT_EQ(points.size(), 3u);
+    EXPECT_EQ(points[0].arc.id(), "CIN-SUM-A=1,B=1");
+    EXPECT_TRUE(points[0].input_rise);
+    EXPECT_EQ(points[1].arc.id(), "CIN-SUM-A=1,B=0");
+    EXPECT_FALSE(points[1].input_rise);
+    EXPECT_EQ(points[2].arc.id(), "CIN-SUM-A=1,B=1");
+    EXPECT_FALSE(points[2].input_rise);
+    for (size_t i = 0; i < points.size(); ++i) {
+        EXPECT_EQ(points[i].id, 7 + int(i));
+        EXPECT_EQ(kw::kind_name(points[i].kind), "review");
+    }
+    EXPECT_EQ(points[1].slew_ps, 730.47);
+    EXPECT_EQ(points[1].load_ff, 0.5769);
+}
+
+TEST(PlanReviewPoints, RowOfAnotherCellOrArcThrows)
+{
+    const CellSpec &cell = kw::find_cell(catalogue(), "fa_1");
+    auto arcs = kw::enumerate_arcs(cell);
+    expect_mentions(error_of([&] {
+                        kw::plan_review_points(cell, arcs, {review_row("xnor2_1", "A-Y-B=1", "rise", 100, 1)}, 0);
+                    }),
+                    {"xnor2_1 A-Y-B=1 output rise", "is not of fa_1"});
+    expect_mentions(error_of([&] {
+                        kw::plan_review_points(cell, arcs, {review_row("fa_1", "CIN-SUM-A=1", "rise", 100, 1)}, 0);
+                    }),
+                    {"fa_1 has no arc CIN-SUM-A=1"});
+    EXPECT_TRUE(kw::plan_review_points(cell, arcs, {}, 0).empty());
+}
+
+TEST(PointJson, EveryKindReadsBackAndAnUnknownKindThrows)
+{
+    const CellSpec &cell = kw::find_cell(catalogue(), "fa_1");
+    BenchPoint point;
+    point.id = 12;
+    point.arc = kw::enumerate_arcs(cell).front();
+    point.input_rise = false;
+    point.slew_ps = 904.35;
+    point.load_ff = 0.8188;
+    for (PointKind kind : {PointKind::Training, PointKind::Midpoint, PointKind::Drawn, PointKind::Step,
+                           PointKind::Review}) {
+        point.kind = kind;
+        BenchPoint back = kw::point_from_json(kw::point_json(point), "plan.json");
+        EXPECT_EQ(back.kind, kind) << kw::kind_name(kind);
+        EXPECT_EQ(back.id, 12);
+        EXPECT_EQ(back.arc.id(), point.arc.id());
+        EXPECT_FALSE(back.input_rise);
+        EXPECT_EQ(back.slew_ps, 904.35);
+        EXPECT_EQ(back.load_ff, 0.8188);
+    }
+
+    kw::Json json = kw::point_json(point);
+    json["kind"] = "reviewed";
+    expect_mentions(error_of([&] { kw::point_from_json(json, "plan.json"); }), {"plan.json", "unknown point kind reviewed"});
 }
 
 // ======================================================================

@@ -168,7 +168,8 @@ TEST(AgainstNgspice, SignedErrorOfEachStateAtItsOwnPoints) {
     double d = model.delay(100, 10), s = model.slew(100, 10);
     kw::Json rows = {point_row(0, arc_of(spec, "A-Y-B=0"), true, 100, 10, d / 1.1, s / 1.1),
                      point_row(1, arc_of(spec, "A-Y-B=1"), true, 100, 10, d / 0.8, s / 0.8),
-                     point_row(2, arc_of(spec, "A-Y-B=1"), true, 100, 10, 1, 1, kw::PointKind::Training)};
+                     point_row(2, arc_of(spec, "A-Y-B=1"), true, 100, 10, 1, 1, kw::PointKind::Training),
+                     point_row(3, arc_of(spec, "A-Y-B=1"), true, 300, 20, 1, 1, kw::PointKind::Review)};
     auto figures = kw::against_ngspice(spec.name, spec, measured_of(spec.name, rows), fitted, "points.json");
     ASSERT_EQ(figures.size(), 4u);
     EXPECT_NEAR(find_figure(figures, "A-Y-B=0", true, false, 100)->error_pct(), 10, 1e-9);
@@ -176,6 +177,9 @@ TEST(AgainstNgspice, SignedErrorOfEachStateAtItsOwnPoints) {
     EXPECT_NEAR(find_figure(figures, "A-Y-B=1", true, false, 100)->error_pct(), -20, 1e-9);
     EXPECT_EQ(figures.front().written, kw::Written::Conditional);
     EXPECT_EQ(figures.front().form, kw::Form::OneStage);
+
+    // the review run is passed over, so no figure stands at 300 ps
+    for (const auto &figure : figures) EXPECT_NE(figure.slew_ps, 300) << figure.where();
 
     // a left-out state-edge is passed over
     std::vector<kw::LeftOut> left_out = {{spec.name, "A-Y-B=1", "rise", "slew", 1.2, "unseen"}};
@@ -313,6 +317,21 @@ TEST_F(XnorKit, EachStateMeetsTheTableOfItsSense) {
         if (figure.arc == "B-Y positive_unate" && !figure.slew && !figure.output_rise) {
             EXPECT_NEAR(figure.reference_ps, 1000 * (0.09 + 0.004 + 0.25 * 0.1 + 5 * 0.01), 1e-9);
         }
+    }
+}
+
+// the histograms hold the planned unseen points alone
+TEST_F(XnorKit, ReviewRunsPassedOver) {
+    for (bool review_first : {true, false}) {
+        SCOPED_TRACE(review_first ? "review run first" : "review run last");
+        kw::Json measured = rows(all_);
+        kw::Json review = point_row(50, arc_of(spec_, "B-Y-A=1"), false, 300, 20, 1, 1, kw::PointKind::Review);
+        kw::Json &points = measured["points"];
+        points.insert(review_first ? points.begin() : points.end(), review);
+        auto figures = kw::against_kit(spec_.name, spec_, measured, fitted(all_), kit_.library(), kit_.header(),
+                                       "points.json");
+        EXPECT_EQ(figures.size(), 16u);
+        for (const auto &figure : figures) EXPECT_EQ(figure.slew_ps, 100) << figure.where();
     }
 }
 

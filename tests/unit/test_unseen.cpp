@@ -24,6 +24,7 @@ namespace {
 using kw::Error;
 
 using kw_test::error_of;
+using kw_test::expect_mentions;
 
 #define EXPECT_CONTAINS(text, part) EXPECT_NE(std::string(text).find(part), std::string::npos) << (text)
 
@@ -306,6 +307,136 @@ TEST_F(UnseenRows, StateWithoutRunsThrows) {
 }
 
 // ======================================================================
+// Review points
+// ======================================================================
+
+// The review point lies between the grid points of the written table, at 600 ps and 20 fF.
+class ReviewUnseenRows : public UnseenRows {
+protected:
+    static constexpr double review_slew = 600, review_load = 20;
+
+    // one run of each state at the review point: S=1 at `slower` times the table and S=0 at 0.7
+    // times it, placed before or after the other rows
+    kw::Json with_review(kw::Json json, double slower, bool review_first) const {
+        double delay = 1000 * table_delay(review_slew / 1000, review_load / 1000);
+        double slew = 1000 * table_slew(review_slew / 1000, review_load / 1000);
+        kw::Json runs = kw::Json::array();
+        runs.push_back(row(100, true, review_slew, review_load, slower * delay, slower * slew, kw::PointKind::Review));
+        runs.push_back(row(101, false, review_slew, review_load, 0.7 * delay, 0.7 * slew, kw::PointKind::Review));
+        kw::Json &points = json["points"];
+        for (const auto &run : runs) points.insert(review_first ? points.begin() : points.end(), run);
+        return json;
+    }
+
+    // the slower run of the drawn point at 44 ps and 170 fF (S=1) scaled by `scale`
+    static void scale_drawn(kw::Json &json, double scale) {
+        for (auto &point : json["points"])
+            if (point["kind"] == "drawn" && point["slew_ps"] == 44.0 && point["arc"]["id"] == "A-Y-S=1") {
+                point["delay_ps"] = scale * point["delay_ps"].get<double>();
+                point["out_slew_ps"] = scale * point["out_slew_ps"].get<double>();
+            }
+    }
+
+    std::vector<kw::UnseenRow> judge(const kw::Json &json, const kw::FittedCell &fitted) const {
+        return kw::unseen_rows("kwcase_pass", made_up_spec(), json, fitted, *written_, header_, "points.json");
+    }
+};
+
+TEST_F(ReviewUnseenRows, TableWorstAtTheReviewPointGivenFirstOrLast) {
+    for (bool review_first : {true, false}) {
+        SCOPED_TRACE(review_first ? "review runs first" : "review runs last");
+        kw::Json json = with_review(measured(true), 1.2, review_first);
+        scale_drawn(json, 1.1);
+        auto rows = judge(json, made_up_fit());
+        ASSERT_EQ(rows.size(), 3u);
+        const kw::UnseenRow &table = rows[2];
+        ASSERT_EQ(table.what, "table");
+        EXPECT_EQ(table.delay.count, 7);
+
+        // 0.2 of the run over 5 % of it at the review point, 0.1 over 5.5 % at the drawn point
+        EXPECT_NEAR(table.delay.value, 0.2 / 0.06, 1e-6);
+        EXPECT_NEAR(table.slew.value, 0.2 / 0.06, 1e-6);
+        EXPECT_EQ(table.delay.at, "slew 600.0 ps, load 20.00 fF (review)");
+        EXPECT_EQ(table.slew.at, "slew 600.0 ps, load 20.00 fF (review)");
+    }
+}
+
+TEST_F(ReviewUnseenRows, TableWorstElsewhereGivenFirstOrLast) {
+    for (bool review_first : {true, false}) {
+        SCOPED_TRACE(review_first ? "review runs first" : "review runs last");
+        kw::Json json = with_review(measured(false), 1.1, review_first);
+        scale_drawn(json, 1.2);
+        auto rows = judge(json, made_up_fit());
+        const kw::UnseenRow &table = rows[2];
+        ASSERT_EQ(table.what, "table");
+        EXPECT_EQ(table.delay.count, 7);
+        EXPECT_NEAR(table.delay.value, 0.2 / 0.06, 1e-6);
+        EXPECT_EQ(table.delay.at, "slew 44.0 ps, load 170.00 fF");
+        EXPECT_EQ(table.slew.at, "slew 44.0 ps, load 170.00 fF");
+    }
+}
+
+// S=1's run at the review point is a third of its model, or equal to it
+TEST_F(ReviewUnseenRows, ModelWorstTakesTheReviewPoint) {
+    kw::FittedCell fitted = made_up_fit();
+    const kw::EdgeModel &model = fitted.edges[1].model;
+    double delay = model.delay(review_slew, review_load), slew = model.slew(review_slew, review_load);
+    double own_delay = own_worst(fitted, true, true), own_slew = own_worst(fitted, true, false);
+    double far_delay = kw::error_ratio(delay, delay / 3), far_slew = kw::error_ratio(slew, slew / 3);
+    ASSERT_GT(far_delay, own_delay + 1);
+    ASSERT_GT(far_slew, own_slew + 1);
+
+    for (bool review_first : {true, false})
+        for (bool far : {true, false}) {
+            SCOPED_TRACE(std::string(review_first ? "review runs first" : "review runs last") +
+                         (far ? ", run a third of the model" : ", run equal to the model"));
+            double scale = far ? 1.0 / 3 : 1.0;
+            kw::Json json = measured(true);
+            kw::Json &points = json["points"];
+            kw::Json run = row(100, true, review_slew, review_load, scale * delay, scale * slew, kw::PointKind::Review);
+            kw::Json other = row(101, false, review_slew, review_load, 1, 1, kw::PointKind::Review);
+            for (const auto &added : {run, other}) points.insert(review_first ? points.begin() : points.end(), added);
+
+            auto rows = judge(json, fitted);
+            const kw::UnseenRow &model_row = rows[1];
+            ASSERT_EQ(model_row.arc, "A-Y-S=1");
+            EXPECT_EQ(model_row.delay.count, 7);
+            if (far) {
+                EXPECT_NEAR(model_row.delay.value, far_delay, 1e-9);
+                EXPECT_NEAR(model_row.slew.value, far_slew, 1e-9);
+                EXPECT_EQ(model_row.delay.at, "slew 600.0 ps, load 20.00 fF (review)");
+                EXPECT_EQ(model_row.slew.at, "slew 600.0 ps, load 20.00 fF (review)");
+            } else {
+                EXPECT_NEAR(model_row.delay.value, own_delay, 1e-9);
+                EXPECT_NEAR(model_row.slew.value, own_slew, 1e-9);
+                EXPECT_EQ(model_row.delay.at.find("(review)"), std::string::npos) << model_row.delay.at;
+                EXPECT_EQ(model_row.slew.at.find("(review)"), std::string::npos) << model_row.slew.at;
+            }
+        }
+}
+
+// a review point at a drawn point's slew and load is judged on its own
+TEST_F(ReviewUnseenRows, ReviewPointAtADrawnPointIsKeptApart) {
+    kw::Json json = measured(true);
+    auto [slew, load] = points_[4];
+    double delay = 1000 * table_delay(slew / 1000, load / 1000), out_slew = 1000 * table_slew(slew / 1000, load / 1000);
+    json["points"].push_back(row(100, true, slew, load, 1.2 * delay, 1.2 * out_slew, kw::PointKind::Review));
+    json["points"].push_back(row(101, false, slew, load, delay, out_slew, kw::PointKind::Review));
+    auto rows = judge(json, made_up_fit());
+    const kw::UnseenRow &table = rows[2];
+    EXPECT_EQ(table.delay.count, 7);
+    EXPECT_NEAR(table.delay.value, 0.2 / 0.06, 1e-6);
+    EXPECT_EQ(table.delay.at, "slew 44.0 ps, load 170.00 fF (review)");
+}
+
+TEST_F(ReviewUnseenRows, ReviewPointOfOneStateThrows) {
+    kw::Json json = with_review(measured(true), 1.2, false);
+    json["points"].erase(json["points"].size() - 1);
+    expect_mentions(error_of([&] { judge(json, made_up_fit()); }),
+                    {"points.json", "slew 600.0 ps, load 20.00 fF (review)", "1 of 2 states"});
+}
+
+// ======================================================================
 // Unseen rows of a conditional cell
 // ======================================================================
 
@@ -479,6 +610,38 @@ TEST_F(ConditionalUnseenRows, LeftOutStateHasModelRowAndNoTableRow) {
         auto table = tables(rows);
         ASSERT_EQ(table.size(), 1u);
         EXPECT_EQ(table.count(left_s ? "A-Y when !S" : "A-Y when S"), 1u);
+    }
+}
+
+// a review point of a conditional cell is run in its own state only, and judged against its own table
+TEST_F(ConditionalUnseenRows, ReviewPointOfOneStateMeetsItsOwnTable) {
+    auto library = written({true, false});
+    for (bool review_first : {true, false}) {
+        SCOPED_TRACE(review_first ? "review run first" : "review run last");
+        kw::Json json = measured(true, false);
+        kw::BenchPoint point;
+        point.id = 100;
+        point.arc = conditional_state(true);
+        point.input_rise = true;
+        point.slew_ps = 600;
+        point.load_ff = 20;
+        point.kind = kw::PointKind::Review;
+        kw::Json run = kw::point_json(point);
+        run["output_edge"] = "rise";
+        run["delay_ps"] = 1.2 * 1000 * table_delay(0.6, 0.02);
+        run["out_slew_ps"] = 1000 * table_slew(0.6, 0.02);
+        kw::Json &points = json["points"];
+        points.insert(review_first ? points.begin() : points.end(), run);
+
+        auto table = tables(kw::unseen_rows("kwcase_cond", conditional_spec(), json, fitted(), *library, header_,
+                                            "points.json"));
+        ASSERT_EQ(table.size(), 2u);
+        EXPECT_EQ(table["A-Y when S"].delay.count, 7);
+        EXPECT_EQ(table["A-Y when !S"].delay.count, 6);
+        EXPECT_NEAR(table["A-Y when S"].delay.value, 0.2 / 0.06, 1e-6);
+        EXPECT_EQ(table["A-Y when S"].delay.at, "slew 600.0 ps, load 20.00 fF (review)");
+        EXPECT_LT(table["A-Y when S"].slew.value, 1e-3);
+        EXPECT_LT(table["A-Y when !S"].delay.value, 1e-3);
     }
 }
 

@@ -1,0 +1,8 @@
+
+[[point]]
+cell    = "fa_1"
+arc     = "CIN-SUM-A=1,B=1"
+output  = "rise"
+slew_ps = 100
+load_ff = -1
+note    = "negative"

@@ -1,0 +1,1 @@
+note = "a top-level key"

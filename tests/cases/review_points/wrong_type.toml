@@ -1,0 +1,8 @@
+
+[[point]]
+cell    = "fa_1"
+arc     = "CIN-SUM-A=1,B=1"
+output  = "rise"
+slew_ps = "904.35"
+load_ff = 1
+note    = "slew as text"
