@@ -199,9 +199,9 @@ int run_unseen(const Settings &settings) {
     text += "## 1 Result\n\nEvery fitted state-edge is run at 16 geometric midpoints of its training grid, at 6 "
             "points drawn with a fixed seed and at the review points listed for it in " + settings.review_points +
             ", none of them passed to the fit. A review point is a point at which a draw with new seeds found a "
-            "model or a written table outside the bound. It is run in the states that share a drawn point (every "
-            "state of its pin and input edge for a cell without when), " + std::to_string(review_runs) +
-            " runs in this report, and a worst found at one is marked (review). The model of each state-edge is "
+            "model or a written table outside the bound. It is run in every state that shares its drawn points "
+            "(for a cell without when, every state of its related pin, output and input edge). This report holds " +
+            std::to_string(review_runs) + " such runs, and a worst found at one is marked (review). The model of each state-edge is "
             "compared with its own runs. The written table (bilinear) is compared with the largest run over the "
             "states it covers, at points that every such state shares. A ratio is the error over its bound, "
             "max(5 % of the simulated value, 2 ps), so 1 is the limit. A state-edge listed in " +

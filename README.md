@@ -2,7 +2,7 @@
 
 kornerwatch is a regression bench for sky130_fd_sc_hd gates. It simulates every timing arc of a cell with ngspice, fits an alpha-power ramp delay model in logical-effort form to the results, writes Liberty whose tables are evaluated from the fitted model, and proves the model and the written tables against ngspice runs at points the fit never saw. It compares the models with the kit's own tt tables, maps a 4-bit adder onto the written library with Yosys, proves the mapped netlist equal to its RTL, and times it with OpenSTA, which writes and reads back its SDF. The design is described in doc/datasheet.md.
 
-The first library holds all seven cells of the catalogue at tt, 25 C, 1.80 V: sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand3_2, sky130_fd_sc_hd__buf_8 (two-stage form), sky130_fd_sc_hd__a221oi_1 (21 states, written as the slowest) and the conditional cells sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__xnor2_1 and sky130_fd_sc_hd__fa_1, whose arcs are written per state with `when` and `sdf_cond`. Five state-edges of xnor2_1 and fa_1 whose models miss are left out of the library; cells/left_out.toml and signoff/pending list them with their measured errors.
+The first library holds all seven cells of the catalogue at tt, 25 C, 1.80 V: sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand3_2, sky130_fd_sc_hd__buf_8 (two-stage form), sky130_fd_sc_hd__a221oi_1 (21 states, written as the slowest) and the conditional cells sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__xnor2_1 and sky130_fd_sc_hd__fa_1, whose arcs are written per state with `when` and `sdf_cond`. Five state-edges of xnor2_1 and fa_1 whose models miss are left out of the library; cells/left_out.toml and signoff/pending list them with their measured errors. Points at which a draw with new seeds found a state-edge outside the bound are kept in cells/review_points.toml. They are run with each cell's other points, never passed to the fit, and judged by the unseen-point proof like its midpoints and drawn points.
 
 ## 1 Commands
 

@@ -9,13 +9,13 @@ The flow runs one way, and every stage leaves files that the next stage reads. T
 | Stage | Command | Source | Reads | Writes |
 |---|---|---|---|---|
 | catalogue | `kornerwatch catalogue` | src/catalogue | cells/catalogue.toml | build/arcs.json, state counts on stdout |
-| bench | `kornerwatch bench` | src/spice | catalogue, kit netlist and tt Liberty, decks/ | build/decks/COND/CELL/*.sp, plan.json |
+| bench | `kornerwatch bench` | src/spice | catalogue, cells/review_points.toml, kit netlist and tt Liberty, decks/ | build/decks/COND/CELL/*.sp, plan.json |
 | run | `kornerwatch run -j N` | src/spice | decks | build/cache/KEY/, build/decks/COND/CELL/*.out |
 | measure | `kornerwatch measure` | src/spice | plan, ngspice output | build/points/COND/CELL.json |
 | forms | `kornerwatch forms` (tt only) | src/fit | points | cells/forms.toml, committed |
 | fit | `kornerwatch fit` | src/fit | points, cells/forms.toml | build/params/COND/CELL.json |
 | liberty | `kornerwatch liberty`, `head`, make | src/liberty | parameters, kit header and grid, kit LEF | build/lib/COND/CELL.lib, build/lib/kornerwatch_COND.lib |
-| proofs | `kornerwatch unseen`, `effort`, `kit-tables` (tt only) | src/proofs | points, step and charge benches, parameters, written Liberty, kit tt Liberty, signoff's report.json | reports/unseen_COND.md, reports/effort_COND.md, reports/kit_tables_tt.md |
+| proofs | `kornerwatch unseen`, `effort`, `kit-tables` (tt only) | src/proofs | points, step and charge benches, parameters, cells/review_points.toml, written Liberty, kit tt Liberty, signoff's report.json | reports/unseen_COND.md, reports/effort_COND.md, reports/kit_tables_tt.md |
 | mapping | yosys (synth/), sta (sta/), `kornerwatch path` | synth/, sta/, src/proofs | tests/cases/adder4.v, written Liberty | build/synth/, build/sta/, reports/adder_COND.md |
 
 The readers of the kit's files (the Liberty header, index grids and tables, and the LEF) are in src/kit, and the code that every stage shares (project files, two-index tables, report heads) in src/common. Both lie below every stage, and a stage includes only the stages before it.
@@ -52,6 +52,8 @@ A state-edge of a conditional cell whose model misses is left out of the library
 
 Every miss is the falling output's slew of a slow input. On fa_1's B to COUT (A low, CIN high) at 1.03 fF, a probe sweep of the input ramp gave an output slew flat near 38 ps up to a ramp of about 714 ps, then rising almost linearly to 63 ps at 2,500 ps. The training grid has no slew between 428.6 ps (a 714 ps ramp) and 1,500 ps, so the fitted slew places the knee too late, and the unseen midpoint at 801.8 ps misses. A throwaway ngspice deck cut from the project's fa_1 bench, outside the repository, ran the same state-edge on a 6 by 5 training grid and its 20 midpoints. The two-stage form then reached 0.89 of the bound at the midpoints and 1.05 on its training points. On the 5 by 5 grid the same form reaches 1.06 and 1.24, and the one-stage form, which the rule of section 4 chooses there, misses by 3.11.
 
+A point at which a draw with new seeds finds a state-edge outside the bound is added to cells/review_points.toml. Each row gives the state-edge (cell, arc and output edge), the table slew in ps, the load in fF and a note that says where the point came from. The unseen-point proof judges a review point as it judges a midpoint, so the state-edge fails the proof until its model passes there or it is left out by the route above. A missing or garbled file, an unknown key, a state-edge that is not in the catalogue, a slew or load that is not a finite positive number or lies outside the kit's index range of the cell, and a point given twice each stop the bench and the proof with the file and row named. The file holds two points of fa_1 CIN to SUM with A and B high, output rise (904.35 ps at 0.8188 fF and 730.47 ps at 0.5769 fF), found by re-simulations of the sample library with new seeds. Both miss in output slew, in the written table and in the model (section 10).
+
 ## 3 Benches
 
 Each deck is filled from the templates in decks/ and loads libs.tech/combined/sky130.lib.spice once, at the condition's section. The cell's subcircuit is copied into the deck as text. One delay deck holds the points of one cell, and a second deck holds its charge points. A delay deck is split only where every part keeps at least ten library loads of estimated work (points times the catalogue's time a point, against a load of 7 s). Of the seven cells, a221oi_1 is split into two decks and fa_1 into six.
@@ -64,6 +66,8 @@ Every input has a piecewise-linear source that is changed with `alter` at each p
 | output slew | output 20 to 80 percent time divided by slew_derate_from_library |
 | output edge | rise when the output ends above its start value; recorded for every point |
 | input capacitance | integral of the input source's current from the start of the ramp to the end of a run in which the output has settled, divided by VDD, output loaded by four inv_1 inputs, slew at the middle of the kit grid |
+
+A cell's review points (section 2) are placed in its delay decks after the planned points, as points of kind review. The input edge follows from the arc's sense. A review point of a cell without `when` is run in every state of its related pin, output and input edge, as a drawn point is, and a review point of a conditional cell in its own state only.
 
 The stop time of a point is 20 ps + ramp + 8 R (C + 5 fF) + 100 ps, with R the catalogue's drive prior, and the largest step is the stop time over 1,000. The charge bench takes C as 10 fF. A point whose output has not come within 2 percent of VDD of the rail it approaches (the rail opposite its start value) is run again with twice the stop time, at most twice, in the delay and the charge bench alike. A point that still fails, a failed measurement, an unreadable line and a charge of the wrong sign for its input edge each stop the run with the point named. The pin capacitance written is the largest over the pin's states, per input edge.
 
@@ -115,14 +119,16 @@ The proofs below run in CI. signoff's liberty, arcs and reference checks judge t
 
 | Proof | Method | Bound | Fails CI when missed |
 |---|---|---|---|
-| unseen points | model of every state-edge against its own runs, and every written table against the largest run over its states, at the 16 geometric midpoints of the training grid and 6 points drawn with a fixed seed | worst error at most 5 % or 2 ps | yes |
+| unseen points | model of every state-edge against its own runs, and every written table against the largest run over its states, at the 16 geometric midpoints of the training grid, 6 points drawn with a fixed seed and the review points of cells/review_points.toml | worst error at most 5 % or 2 ps | yes |
 | step bench | tau and p_inv of the fitted model against inv_1's step-bench lines; S and D0 of every state-edge of inv_1, buf_8 and xnor2_1 against its step-bench line | tau and S within 3 %, p_inv and D0 within 10 % | yes, except a line listed in cells/effort_misses.toml, which fails the proof once it agrees |
 | series-resistor bench | every charge of inv_1, buf_8 and xnor2_1 against the same state and edge driven through 10 kOhm | 2 % | yes |
-| kit tables and histograms | model against ngspice and against the kit's tt tables (bilinear) at every unseen point, with histograms per class (section 6.1) | reported; the median is signoff's reference check | no (signoff's reference check fails CI) |
+| kit tables and histograms | model against ngspice and against the kit's tt tables (bilinear) at every midpoint and drawn point, with histograms per class (section 6.1) | reported; the median is signoff's reference check | no (signoff's reference check fails CI) |
 | mapping | tests/cases/adder4.v onto the written library, proved equal to its RTL (section 6.2) | no generic cell, one fa_1 a bit, proof complete | yes |
 | adder timing | OpenSTA's longest path, SDF written and read back, every arc's delay computed again from the written tables (section 6.2) | no warning, every arc annotated, within 0.05 ps, the same path after SDF | yes |
 
 The drawn points of an arc without `when` are shared by all its states, so that the written table, which holds the slowest state, is judged against the largest simulated value at the same point. The table of each state of a conditional arc is judged against that state's own runs. The model of each state is always judged against its own runs. A state whose run is missing at a shared point stops the proof. A left-out state-edge has no table row, and its model row is reported. Where the unseen points found its miss, the row must still miss, and the proof fails once it comes within the bound, so that the edge returns to the library.
+
+Review points are judged like the other unseen points, for the models and the written tables, and a worst that stands at one is marked (review) in reports/unseen_COND.md. `make unseen` reads cells/review_points.toml, checks it against the catalogue and the kit's ranges, and stops when a review point of the file has no run in the points file or a review run is not in the file. No review point reaches the fit, which takes training points only.
 
 The step bench of xnor2_1 compares the fast-input line of every state-edge with a second simulation, so g and p of a conditional state are checked as those of inv_1 are (reports/effort_tt.md). Slopes agree within 0.8 %, which separates the two edges of a state (5.4 and 15.2 ps/fF on A to Y with B low). Seven of the eight intercepts agree within 10 %. B to Y with A low, output falling, gives 19.47 ps against 16.30 ps (19 %); it is listed in cells/effort_misses.toml and, as miss:effort:CELL/ARC/EDGE, in signoff/pending, and is not mended. `make effort` stops unless both name the same lines.
 
@@ -130,7 +136,7 @@ The step-bench tolerances were set from what the comparison showed (reports/effo
 
 ### 6.1 Kit tables and histograms
 
-`make kit-tables` compares every written state-edge at its unseen points twice: the model against its own ngspice runs, and the model against the kit's tt table, which is read from the kit's Liberty and interpolated bilinearly by the same lookup that the unseen-point proof uses (src/common/table.cpp). A point outside a kit table stops the comparison. The kit's timing groups carry no `when` and differ only in timing_sense, so the states of one related pin, output, sense and output edge are compared together, at each point by the largest of their models. This applies to every multi-state arc of a221oi_1, mux2i_1 and fa_1, and the report lists them. No kit value reaches a written Liberty.
+`make kit-tables` compares every written state-edge at its midpoints and drawn points twice: the model against its own ngspice runs, and the model against the kit's tt table, which is read from the kit's Liberty and interpolated bilinearly by the same lookup that the unseen-point proof uses (src/common/table.cpp). A point outside a kit table stops the comparison. The review points are left out, because they were chosen for missing and would weigh the counts and medians towards misses. The kit's timing groups carry no `when` and differ only in timing_sense, so the states of one related pin, output, sense and output edge are compared together, at each point by the largest of their models. This applies to every multi-state arc of a221oi_1, mux2i_1 and fa_1, and the report lists them. No kit value reaches a written Liberty.
 
 An error is 100 (model - reference) / reference. The report gives, for delay and output slew separately, the count, median absolute error, worst error and a histogram in signed bins for four classes: one-stage and two-stage (the form of the state compared), conditional (a cell written per state) and worst of states (a cell written without `when` whose arc has several states). These figures are reported, not gated. The median against the kit's tables is gated by signoff's reference check (kit_median_error_tt_plain_pct, limit 25 % for plain netlists), which the project does not judge again; the report quotes signoff's figure from build/signoff/kornerwatch/report.json and stops when it is missing. One kit figure is computed by hand in a unit test, from the four shipped values of inv_1's falling delay and transition around 200 ps and 15 fF.
 
@@ -169,6 +175,7 @@ The figures below come from the runs named in each row, on this repository's mac
 |---|---|---|
 | worst unseen-point error, models of written state-edges | 0.58 of the bound in delay (a221oi_1 A1 to Y with A2 high, output fall), 0.89 in slew (fa_1 CIN to SUM with A and B high, output rise) | `make unseen`, reports/unseen_tt.md |
 | worst unseen-point error, written tables | 0.60 in delay (a221oi_1 A1 to Y, output fall), 0.96 in slew (fa_1 CIN to SUM when A&B, output rise) | `make unseen`, reports/unseen_tt.md |
+| review points of fa_1 CIN to SUM, A and B high, output rise | written slew 34.98 ps against 37.37 ps simulated (1.19 of the bound) at 904.35 ps, 0.8188 fF and 29.74 ps against 31.98 ps (1.12) at 730.47 ps, 0.5769 fF; the model's slew 1.12 and 1.10; delay within 0.22 | `make library CELLS=fa_1 JOBS=2` and `kornerwatch unseen --condition tt --cell fa_1` at commit e2247dd; the figures below the worst computed from that run's points, parameters and Liberty by a throwaway probe outside the repository |
 | state-edges left out | 5 of 108 (section 2), worst 3.11 of the bound (fa_1 B to COUT, A low, CIN high, output fall, slew) | `make unseen` and the signoff run |
 | worst training-point error, written state-edges | 0.95 of the bound (nand3_2 C to Y, output rise, slew) | `kornerwatch fit`, printed |
 | buf_8 worst training residual, one-stage against two-stage | 5.32 against 0.32 (output rise), 3.11 against 0.71 (output fall) | `make forms`, cells/forms.toml |
