@@ -4,7 +4,6 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <map>
 #include <sstream>
 
 #include "catalogue/catalogue.hpp"
@@ -26,11 +25,11 @@ namespace {
 
 std::string edge_name(bool rise) { return rise ? "rise" : "fall"; }
 
-std::string group_name(const std::string &cell, const Group &group) {
+std::string group_name(const std::string &cell, const EdgePoints &group) {
     return cell + " " + group.arc.id() + " output " + edge_name(group.output_rise);
 }
 
-FitResult fit_group(const std::string &cell, const Group &group, Form form, const LibHeader &header,
+FitResult fit_group(const std::string &cell, const EdgePoints &group, Form form, const LibHeader &header,
                     const EdgeModel *one_stage = nullptr) {
     try {
         return fit_edge(group.points, form, ramp_ps(1.0, header, group.input_rise), one_stage);
@@ -72,7 +71,7 @@ int run_fit(const Settings &settings) {
 
         Json edges = Json::array();
         for (std::size_t k = 0; k < groups.size(); ++k) {
-            const Group &group = groups[k];
+            const EdgePoints &group = groups[k];
             const FitResult &result = results[k];
             Form form = chosen[k];
             std::string output = edge_name(group.output_rise);
@@ -144,7 +143,7 @@ int run_forms(const Settings &settings) {
         });
 
         for (std::size_t k = 0; k < groups.size(); ++k) {
-            const Group &group = groups[k];
+            const EdgePoints &group = groups[k];
             const FitResult &one = ones[k];
             const FitResult &two = twos[k];
             FormChoice row;

@@ -139,7 +139,7 @@ std::array<KneeResult, kKneeCount> study_task(const Task &task) {
     return out;
 }
 
-const Group *find_group(const std::vector<Group> &groups, const StudyEdge &edge) {
+const EdgePoints *find_group(const std::vector<EdgePoints> &groups, const StudyEdge &edge) {
     for (const auto &group : groups)
         if (group.arc.id() == edge.arc && (group.output_rise ? "rise" : "fall") == edge.output_edge) return &group;
     return nullptr;
@@ -188,11 +188,13 @@ int run_study(const Settings &settings, const std::string &study_folder, const s
             task.slews = slews;
             task.internal = internal_stage(kit, cell);
             const std::string name = edge.cell + " " + edge.arc + " output " + edge.output_edge;
-            const Group *training = find_group(training_groups(points, source), edge);
-            const Group *unseen = find_group(point_groups(points, source, {"midpoint", "drawn"}), edge);
+            auto training_groups_of = training_groups(points, source);
+            auto unseen_groups = point_groups(points, source, {"midpoint", "drawn"});
+            const EdgePoints *training = find_group(training_groups_of, edge);
+            const EdgePoints *unseen = find_group(unseen_groups, edge);
             if (!training || !unseen) throw Error(source + ": no training or unseen points of " + name);
             auto review_groups = point_groups(points, source, {"review"});
-            const Group *review = find_group(review_groups, edge);
+            const EdgePoints *review = find_group(review_groups, edge);
             task.training = training->points;
             task.unseen = unseen->points;
             if (review) task.review = review->points;

@@ -33,10 +33,10 @@ bool has_internal_gate(const std::string &subckt, const CellSpec &cell) {
 
 }  // namespace
 
-std::vector<Group> point_groups(const Json &measured, const std::string &source,
+std::vector<EdgePoints> point_groups(const Json &measured, const std::string &source,
                                 const std::vector<std::string> &kinds) {
     std::map<std::string, size_t> index;
-    std::vector<Group> groups;
+    std::vector<EdgePoints> groups;
     for (const auto &row : field(measured, "points", source)) {
         std::string kind = field(row, "kind", source).get<std::string>();
         if (std::find(kinds.begin(), kinds.end(), kind) == kinds.end()) continue;
@@ -47,7 +47,7 @@ std::vector<Group> point_groups(const Json &measured, const std::string &source,
         auto found = index.find(key);
         if (found == index.end()) {
             index[key] = groups.size();
-            groups.push_back(Group{arc, output_rise, input_rise, {}});
+            groups.push_back(EdgePoints{arc, output_rise, input_rise, {}});
         } else if (groups[found->second].input_rise != input_rise) {
             throw Error(source + ": " + key + " is reached by both input edges");
         }
@@ -61,7 +61,7 @@ std::vector<Group> point_groups(const Json &measured, const std::string &source,
     return groups;
 }
 
-std::vector<Group> training_groups(const Json &measured, const std::string &source) {
+std::vector<EdgePoints> training_groups(const Json &measured, const std::string &source) {
     return point_groups(measured, source, {"training"});
 }
 

@@ -14,7 +14,7 @@
 namespace kw {
 
 // points of one state-edge, filed under the edge the output was seen to take
-struct Group {
+struct EdgePoints {
     Arc arc;
     bool output_rise = false;
     bool input_rise = false;
@@ -23,11 +23,11 @@ struct Group {
 
 // points of the given kinds (training, midpoint, drawn, review) by state-edge, in the order met;
 // throws naming the source on a state-edge reached by both input edges
-std::vector<Group> point_groups(const Json &measured, const std::string &source,
+std::vector<EdgePoints> point_groups(const Json &measured, const std::string &source,
                                 const std::vector<std::string> &kinds);
 
 // training points only, which are all that a fit is given
-std::vector<Group> training_groups(const Json &measured, const std::string &source);
+std::vector<EdgePoints> training_groups(const Json &measured, const std::string &source);
 
 // a cell whose transistors are all gated by its own ports has no internal stage
 bool internal_stage(const Kit &kit, const CellSpec &cell);

@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------
 #include "spice/bench.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -10,6 +11,7 @@
 #include <random>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 #include <toml++/toml.hpp>
 
@@ -224,6 +226,7 @@ std::string kind_name(PointKind kind) {
     case PointKind::Midpoint: return "midpoint";
     case PointKind::Drawn: return "drawn";
     case PointKind::Step: return "step";
+    case PointKind::Review: return "review";
     }
     return "?";
 }
@@ -294,6 +297,33 @@ std::vector<double> step_loads(double heaviest_ff) {
         throw Error("step loads need a finite, positive heaviest load, not " + number(heaviest_ff) + " fF");
     std::vector<double> out;
     for (double factor : step_load_factors) out.push_back(factor * heaviest_ff);
+    return out;
+}
+
+std::vector<BenchPoint> plan_review_points(const CellSpec &cell, const std::vector<Arc> &arcs,
+                                           const std::vector<ReviewPoint> &review, int first_id) {
+    std::vector<BenchPoint> out;
+    std::set<std::tuple<std::string, bool, double, double>> planned;
+    for (const auto &row : review) {
+        if (row.cell != cell.name) throw Error("review point " + row.name() + " is not of " + cell.name);
+        auto own = std::find_if(arcs.begin(), arcs.end(), [&](const Arc &arc) { return arc.id() == row.arc; });
+        if (own == arcs.end()) throw Error("review point " + row.name() + ": " + cell.name + " has no arc " + row.arc);
+        bool input_rise = own->positive == row.output_rise();
+
+        for (const auto &arc : arcs) {
+            bool same_pin = arc.related == own->related && arc.output == own->output;
+            if (cell.conditional ? arc.id() != own->id() : !same_pin) continue;
+            if (!planned.insert({arc.id(), input_rise, row.slew_ps, row.load_ff}).second) continue;
+            BenchPoint point;
+            point.id = first_id + int(out.size());
+            point.arc = arc;
+            point.input_rise = input_rise;
+            point.slew_ps = row.slew_ps;
+            point.load_ff = row.load_ff;
+            point.kind = PointKind::Review;
+            out.push_back(point);
+        }
+    }
     return out;
 }
 

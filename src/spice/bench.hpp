@@ -8,6 +8,7 @@
 #include <vector>
 
 #include "catalogue/catalogue.hpp"
+#include "catalogue/review_points.hpp"
 #include "kit/kitlib.hpp"
 
 namespace kw {
@@ -29,7 +30,7 @@ constexpr int training_slews = 5;
 constexpr int training_loads = 5;
 constexpr int drawn_count    = 6;
 
-enum class PointKind { Training, Midpoint, Drawn, Step };
+enum class PointKind { Training, Midpoint, Drawn, Step, Review };
 std::string kind_name(PointKind kind);
 
 struct BenchPoint {
@@ -60,6 +61,14 @@ std::vector<BenchPoint> plan_points(const CellSpec &cell, const std::vector<Arc>
 // xnor2_1 still bends between the two heaviest training loads, so the line is read at and past
 // the heaviest. Throws unless the heaviest load is finite and positive.
 std::vector<double> step_loads(double heaviest_ff);
+
+// Bench points of a cell's review points, numbered on from first_id. The input edge follows
+// from the arc's sense. A point of a cell without when is run in every state of its related
+// pin, output and input edge, as the drawn points are, because the written table holds the
+// slowest state; a point that two rows give that way is run once. Throws on a row of another
+// cell or an arc the cell does not have.
+std::vector<BenchPoint> plan_review_points(const CellSpec &cell, const std::vector<Arc> &arcs,
+                                           const std::vector<ReviewPoint> &review, int first_id);
 
 // full 0 to 100 percent ramp time of a table slew
 double ramp_ps(double slew_ps, const LibHeader &header, bool rise);
