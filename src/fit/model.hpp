@@ -20,7 +20,7 @@ std::string knee_name(SlewKnee knee);         // "fade", "sharp", "hinge"
 SlewKnee parse_knee(const std::string &name); // throws on anything else
 
 // knee of every fitted output slew, chosen by the training study (datasheet section 4)
-constexpr SlewKnee committed_knee = SlewKnee::Fade;
+constexpr SlewKnee committed_knee = SlewKnee::Hinge;
 
 // one measured point of one state-edge, in ps and fF; slews are the table's (20 to 80 percent, derated)
 struct Point {

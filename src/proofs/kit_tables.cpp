@@ -16,6 +16,7 @@
 #include "common/settings.hpp"
 #include "kit/units.hpp"
 #include "proofs/unseen.hpp"
+#include "spice/bench.hpp"
 #include "spice/cache.hpp"
 
 namespace kw {
@@ -357,8 +358,9 @@ int run_kit_tables(const Settings &settings, const std::string &signoff_report) 
             "points (" + figure_name + " in " + signoff_report + ", limit 25 % for plain netlists). That check is signoff's own, and the "
             "project does not judge the median again. The tables below are the project's own comparisons and "
             "are reported, not gated.\n\n";
-    text += "Both comparisons are made at the unseen points of every written state-edge: 16 geometric midpoints of "
-            "the training grid and 6 points drawn with a fixed seed, none of them passed to the fit. The review points "
+    text += "Both comparisons are made at the unseen points of every written state-edge: " +
+            std::to_string((training_slews - 1) * (training_loads - 1)) + " geometric midpoints of the training grid and " +
+            std::to_string(drawn_count) + " points drawn with a fixed seed, none of them passed to the fit. The review points "
             "of " + settings.review_points + " are left out, because they were chosen for missing. An error is "
             "100 (model - reference) / reference, in percent, and the median is that of the absolute errors. The "
             "worst is the signed error of largest size. State-edges listed in " + settings.left_out +

@@ -18,6 +18,7 @@
 #include "kit/kitlib.hpp"
 #include "kit/units.hpp"
 #include "common/report.hpp"
+#include "spice/bench.hpp"
 #include "spice/points.hpp"
 
 namespace kw {
@@ -196,8 +197,10 @@ int run_unseen(const Settings &settings) {
     bool pass = true;
     std::string text = report_head("Unseen points at " + settings.condition,
                                    "make unseen (kornerwatch unseen --condition " + settings.condition + ")");
-    text += "## 1 Result\n\nEvery fitted state-edge is run at 16 geometric midpoints of its training grid, at 6 "
-            "points drawn with a fixed seed and at the review points listed for it in " + settings.review_points +
+    text += "## 1 Result\n\nEvery fitted state-edge is run at the " +
+            std::to_string((training_slews - 1) * (training_loads - 1)) + " geometric midpoints of its " +
+            std::to_string(training_slews) + " by " + std::to_string(training_loads) + " training grid, at " +
+            std::to_string(drawn_count) + " points drawn with a fixed seed and at the review points listed for it in " + settings.review_points +
             ", none of them passed to the fit. A review point is a point at which a draw with new seeds found a "
             "model or a written table outside the bound. It is run in every state that shares its drawn points "
             "(for a cell without when, every state of its related pin, output and input edge). This report holds " +

@@ -26,7 +26,7 @@ std::vector<Condition> read_conditions(const std::string &path);
 const Condition &find_condition(const std::vector<Condition> &conditions, const std::string &name);
 
 // training grid of every state-edge: slews chosen by the training study (datasheet section 4)
-constexpr int training_slews = 5;
+constexpr int training_slews = 6;
 constexpr int training_loads = 5;
 constexpr int drawn_count    = 6;
 

@@ -57,6 +57,7 @@ inline kw::EdgeModel one_stage_model(double r_kohm, double d0_ps) {
     model.ramp_per_slew = 1.0 / 0.6;
     model.delay_params = {r_kohm, 2.0, 0.45, 1.1, d0_ps, 0.08, 0.0, 1.0};
     model.slew_params = {r_kohm * 1.2, 3.0, 0.5, 0.9, 0.02, 400.0};
+    model.knee = kw::SlewKnee::Fade;
     return model;
 }
 

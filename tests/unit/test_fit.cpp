@@ -22,6 +22,7 @@ kw::EdgeModel known_model(double d0_ps = 5.0) {
     model.ramp_per_slew = kRampPerSlew;
     model.delay_params = {3.5, 2.0, 0.45, 1.1, d0_ps, 0.08, 4.0, 6.0};
     model.slew_params = {4.2, 3.0, 0.5, 0.9, 0.02, 400.0};
+    model.knee = kw::SlewKnee::Fade;
     return model;
 }
 
@@ -102,6 +103,7 @@ TEST(EdgeModel, SlewByHand) {
     kw::EdgeModel model;
     model.ramp_per_slew = kRampPerSlew;
     model.slew_params = {2.0, 1.0, 0.5, 1.0, 0.1, 100.0};
+    model.knee = kw::SlewKnee::Fade;
 
     EXPECT_NEAR(model.slew(60.0, 4.0), 25.0, 1e-9);
     EXPECT_NEAR(model.slew(0.0, 4.0), 12.0, 1e-12);
@@ -165,7 +167,7 @@ TEST(Bound, EachSideOfKnee) {
 // ----------------------------------------------------------------------
 TEST(Fit, RecoversKnownParameters) {
     kw::EdgeModel truth = known_model();
-    kw::FitResult result = kw::fit_edge(grid_points(truth), kw::Form::OneStage, kRampPerSlew);
+    kw::FitResult result = kw::fit_edge(grid_points(truth), kw::Form::OneStage, kRampPerSlew, nullptr, kw::SlewKnee::Fade);
 
     ASSERT_EQ(result.model.delay_params.size(), truth.delay_params.size());
     ASSERT_EQ(result.model.slew_params.size(), truth.slew_params.size());
@@ -197,7 +199,7 @@ TEST(Fit, FastestSlewWithOneLoad) {
     std::vector<kw::Point> points = grid_points(truth);
     points.erase(points.begin() + 1, points.begin() + 5);
 
-    kw::FitResult result = kw::fit_edge(points, kw::Form::OneStage, kRampPerSlew);
+    kw::FitResult result = kw::fit_edge(points, kw::Form::OneStage, kRampPerSlew, nullptr, kw::SlewKnee::Fade);
     EXPECT_LT(result.worst_delay_ratio, 1e-3);
     EXPECT_LT(result.worst_slew_ratio, 1e-3);
     EXPECT_NEAR(result.model.delay_params[0], truth.delay_params[0], 1e-3 * truth.delay_params[0]);

@@ -43,6 +43,7 @@ kw::EdgeModel model_with(double r_kohm, double cp_ff, double d0_ps) {
     model.ramp_per_slew = 1.0 / 0.6;
     model.delay_params = {r_kohm, cp_ff, 0.45, 1.1, d0_ps, 0.08, 0.0, 1.0};
     model.slew_params = {r_kohm * 1.2, 3.0, 0.5, 0.9, 0.02, 400.0};
+    model.knee = kw::SlewKnee::Fade;
     return model;
 }
 

@@ -136,10 +136,22 @@ TEST(SlewKnee, SharpFitFollowsASharpKnee) {
     EXPECT_EQ(sharp.worst_delay_ratio, fade.worst_delay_ratio);
 }
 
+// the committed knee fitted to points of a known hinge model lands within a hundredth of the bound
+TEST(SlewKnee, HingeFitRecoversAHinge) {
+    ASSERT_EQ(kw::committed_knee, kw::SlewKnee::Hinge);
+    kw::EdgeModel truth = kw_test::one_stage_model(3.0, 5.0);
+    truth.knee = kw::SlewKnee::Hinge;
+    truth.slew_params = {3.6, 3.0, 0.5, 0.9, 0.02, 600.0, 150.0};
+    kw::FitResult fit = kw::fit_edge(dense_points(truth), kw::Form::OneStage, kRampPerSlew);
+    EXPECT_EQ(fit.model.knee, kw::SlewKnee::Hinge);
+    EXPECT_EQ(fit.model.slew_params.size(), 7u);
+    EXPECT_LT(fit.worst_slew_ratio, 0.01);
+}
+
 TEST(SlewKnee, TwoStageRefitNeedsTheOneStageAnswerOfItsKnee) {
     kw::EdgeModel truth = kw_test::one_stage_model(3.0, 5.0);
     auto points = dense_points(truth);
-    kw::FitResult one = kw::fit_edge(points, kw::Form::OneStage, kRampPerSlew);
+    kw::FitResult one = kw::fit_edge(points, kw::Form::OneStage, kRampPerSlew, nullptr, kw::SlewKnee::Fade);
     kw::FitResult two;
     two.model = one.model;
     two.model.form = kw::Form::TwoStage;

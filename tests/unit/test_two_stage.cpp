@@ -23,6 +23,7 @@ kw::EdgeModel two_stage_model() {
     model.ramp_per_slew = kRampPerSlew;
     model.delay_params = {0.8, 20.0, 0.4, 1.2, 4.0, 0.02, 3.0, 10.0, 30.0, 0.03, 25.0, 0.35, 1.1};
     model.slew_params = {1.0, 15.0, 0.45, 1.1, 0.2, 300.0, 20.0, 0.5, 0.6, 40.0, 2.0};
+    model.knee = kw::SlewKnee::Fade;
     return model;
 }
 
@@ -32,6 +33,7 @@ kw::EdgeModel one_stage_model() {
     model.ramp_per_slew = kRampPerSlew;
     model.delay_params = {3.5, 2.0, 0.45, 1.1, 5.0, 0.08, 4.0, 6.0};
     model.slew_params = {4.2, 3.0, 0.5, 0.9, 0.02, 400.0};
+    model.knee = kw::SlewKnee::Fade;
     return model;
 }
 
@@ -71,6 +73,7 @@ TEST(TwoStage, SlewByHand) {
     model.form = kw::Form::TwoStage;
     model.ramp_per_slew = kRampPerSlew;
     model.slew_params = {2.0, 1.0, 0.5, 1.0, 0.1, 100.0, 20.0, 0.5, 0.5, 20.0, 1.5};
+    model.knee = kw::SlewKnee::Fade;
 
     EXPECT_NEAR(model.slew(60.0, 4.0), 13.848039, 1e-6);
 }

@@ -413,6 +413,7 @@ kw::Surface model_surface(bool delay, double r_kohm) {
     model.ramp_per_slew = 1.0 / 0.6;
     model.delay_params = {r_kohm, 2.0, 0.45, 1.1, 5.0, 0.08, 0.0, 1.0};
     model.slew_params = {r_kohm * 1.2, 3.0, 0.5, 0.9, 0.02, 400.0};
+    model.knee = kw::SlewKnee::Fade;
     return [model, delay](double slew, double load) {
         double value = delay ? model.delay(slew * 1000, load * 1000) : model.slew(slew * 1000, load * 1000);
         return value / 1000;
