@@ -49,9 +49,10 @@ set conditions "input transition $input_transition ns on all inputs, load $outpu
 report_longest $path_report "$conditions, delays from $liberty"
 
 # SDF round trip
-# Six digits are written because at the default three the rounded delays
-# tie, and the longest path after read_sdf can differ from the computed one.
-write_sdf -digits 6 -no_timestamp $sdf
+# Nine digits are written because each arc's delay is rounded on its own in
+# the SDF. At the default three the rounded delays tie, and at six the sum of
+# four roundings moved the adder's arrival by 2e-6 ns, past the path check.
+write_sdf -digits 9 -no_timestamp $sdf
 read_sdf $sdf
 
 sta::redirect_string_begin

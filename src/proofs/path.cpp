@@ -262,6 +262,13 @@ int run_path(const Settings &settings, const std::string &path_file, const std::
             " ps. After write_sdf and read_sdf the longest path is " +
             (same ? "the same, at " + fixed(after.arrival * ps, 1) + " ps"
                   : "a different one, arriving at " + fixed(after.arrival * ps, 1) + " ps") + ".\n\n";
+    std::map<std::pair<std::string, bool>, int> ends;
+    for (const auto &check : checks) ++ends[{check.to.substr(check.to.find('/') + 1), check.output_rise}];
+    text += "By output pin and edge, the path's cell arcs end on";
+    for (const auto &[end, count] : ends)
+        text += std::string(end == ends.begin()->first ? " " : ", ") + end.first + " " + edge(end.second) + " (" +
+                std::to_string(count) + ")";
+    text += ".\n\n";
     text += "Each arc's delay below is computed again from the written tables with the project's own bilinear "
             "interpolation, at the input pin's slew and the output's load as OpenSTA reports them, as the largest "
             "over the timing groups (states) that give the arc's edges. The two must agree within " +

@@ -150,7 +150,7 @@ An error is 100 (model - reference) / reference. The report gives, for delay and
 
 abc reads the written library, but its mapper fails an assertion on any logic that needs a two-input gate, which the seven cells lack. Once the full adders are fa_1 nothing is left for it in adder4. A second case (tests/cases/synth/adder4_inverted.v, inverted outputs) leaves inverters, which abc maps to inv_1, and that netlist is proved equal to its own RTL.
 
-sta/adder.tcl reads the library and the netlist into OpenSTA, links with black boxes refused, and reports the longest unconstrained path at an input transition of 0.1 ns and an output load of 0.005 pF. It then writes SDF (six digits), reads it back, requires every cell arc to be annotated, and reports the path again. sta/run.sh fails the run on any Warning or Error line. `kornerwatch path` reads both path reports and computes every cell arc's delay again from the written tables with the project's bilinear lookup, at the input pin's slew and the output's load that OpenSTA reports, as the largest over the timing groups that give the arc's edges. Each must agree with OpenSTA within 0.05 ps, and the path after read_sdf must be the same path with the same arrival (reports/adder_tt.md). tests/cases/synth/cases.sh holds the mapping, proof and timing cases that must fail: a registered adder that leaves $_DFF_P_, a netlist with two inputs swapped, a cell missing from the library and a port missing from a cell.
+sta/adder.tcl reads the library and the netlist into OpenSTA, links with black boxes refused, and reports the longest unconstrained path at an input transition of 0.1 ns and an output load of 0.005 pF. It then writes SDF (nine digits, so that the rounding of each arc's delay stays below the reports' own), reads it back, requires every cell arc to be annotated, and reports the path again. sta/run.sh fails the run on any Warning or Error line. `kornerwatch path` reads both path reports and computes every cell arc's delay again from the written tables with the project's bilinear lookup, at the input pin's slew and the output's load that OpenSTA reports, as the largest over the timing groups that give the arc's edges. Each must agree with OpenSTA within 0.05 ps, and the path after read_sdf must be the same path with the same arrival (reports/adder_tt.md). tests/cases/synth/cases.sh holds the mapping, proof and timing cases that must fail: a registered adder that leaves $_DFF_P_, a netlist with two inputs swapped, a cell missing from the library and a port missing from a cell.
 
 Every state of fa_1's CIN to COUT falling edge is left out of the library (section 2), so OpenSTA has no falling arc from CIN to COUT and no falling carry is timed through the chain. The longest path reported is therefore one of rising carries. OpenSTA writes an arc with a rise table alone as a single SDF value, which a simulator would apply to both edges.
 
