@@ -116,7 +116,8 @@ std::array<KneeResult, kKneeCount> study_task(const Task &task) {
     std::array<KneeResult, kKneeCount> out;
     FitResult one_fade = fit_edge(task.training, Form::OneStage, task.ramp_per_slew, nullptr, SlewKnee::Fade);
     std::optional<FitResult> two_fade;
-    if (task.internal) two_fade = fit_edge(task.training, Form::TwoStage, task.ramp_per_slew, &one_fade.model);
+    if (task.internal)
+        two_fade = fit_edge(task.training, Form::TwoStage, task.ramp_per_slew, &one_fade.model, SlewKnee::Fade);
 
     for (int k = 0; k < kKneeCount; ++k) {
         SlewKnee knee = kKnees[k];
