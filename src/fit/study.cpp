@@ -152,6 +152,12 @@ std::string two_places(double value) {
     return text;
 }
 
+std::string three_places(double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.3f", value);
+    return text;
+}
+
 std::string form_short(Form form) { return form == Form::OneStage ? "one" : "two"; }
 
 }  // namespace
@@ -252,7 +258,7 @@ int run_study(const Settings &settings, const std::string &study_folder, const s
             two_places(study_training_margin) +
             " of the bound. Unseen and review points are reported beside it and take no part in the choice.\n\n";
     text += "Chosen: " + std::to_string(chosen.slews) + " slews with the " + knee_name(chosen.knee) +
-            " knee, worst training residual " + two_places(chosen.worst_training) + ", " +
+            " knee, worst training residual " + three_places(chosen.worst_training) + ", " +
             std::to_string(long(chosen.points)) + " planned points.\n\n";
 
     text += "## 2 Cases\n\nThe table below gives, for each slew count and knee, the planned points of the first "
@@ -265,7 +271,7 @@ int run_study(const Settings &settings, const std::string &study_folder, const s
         const Worst &unseen = unseen_of[{one.slews, int(c % kKneeCount)}];
         const Worst &review = review_of[{one.slews, int(c % kKneeCount)}];
         text += "| " + std::to_string(one.slews) + " | " + knee_name(one.knee) + " | " +
-                std::to_string(long(one.points)) + " | " + two_places(one.worst_training) + " | " +
+                std::to_string(long(one.points)) + " | " + three_places(one.worst_training) + " | " +
                 two_places(unseen.delay) + " | " + two_places(unseen.slew) + " | " + std::to_string(review.count) +
                 " | " + (review.count ? two_places(review.delay) : "-") + " | " +
                 (review.count ? two_places(review.slew) : "-") + " |\n";
