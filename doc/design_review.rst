@@ -108,9 +108,69 @@ Three cases (S1 to S3) were found later by reading the plan, and each held for t
      - Unit test ``CellLiberty.TemplateOfEveryTableShape`` in tests/unit/test_writer.cpp; abc maps the inverters of tests/cases/synth/adder4_inverted.v onto the written library in ``make adder``.
    * - S5
      - Every state of fa_1's CIN to COUT falling edge is left out of the library, so OpenSTA has no such arc and never times a falling carry through the chain; the adder's reported longest path holds rising carries only.
-     - Open. The edge returns when its model passes at the unseen points and in signoff's arcs check (rows miss:left-out:fa_1/* in signoff/pending).
-     - reports/adder_tt.md lists the left-out state-edges of the mapped cells and the edges that have lost every state.
+     - Fixed by the six-slew training grid and the hinge knee (doc/datasheet.md, section 4.1), which bring every left-out state-edge back.
+     - ``make adder`` (reports/adder_tt.md): the longest path runs from b[0] to sum[3] through three falling carries (COUT fall three times, SUM rise once); cells/left_out.toml is empty.
    * - S6
      - OpenSTA writes an arc that has a rise table alone as a single SDF value, which a simulator applies to both edges, so the SDF of the adder gives a falling B to COUT (A low, CIN high) the rising delay.
-     - Open, with S5; no simulator reads the SDF in this project.
-     - The SDF round trip in ``make adder`` reads it back into OpenSTA only.
+     - Fixed with S5, because no state-edge of fa_1 is left out. It returns whenever a state-edge is left out of a conditional cell.
+     - The SDF of ``make adder`` (build/sta/adder4_tt.sdf) holds two values on every one of its 72 IOPATH lines. No simulator reads the SDF in this project.
+
+3 Findings of the Release 2 review
+==================================
+
+The review of the Release 2 plan lists nine findings, DR1 to DR9. The table below gives each with the test or run of this repository that covers it, or the row of signoff/pending that holds it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - DR1
+     - A wrong sense or a relabelled output edge is stopped by the Liberty stage before any drift row prints.
+     - serious
+     - The watcher reads only the parameters, the catalogue and cells/forms.toml, straight after the fit.
+     - Not built yet (rows brief:r2:drift-table, brief:r2:fault:mux2i_1-wrong-sense and brief:r2:fault:fa_1-rise-fall-swap).
+   * - DR2
+     - Fault copies rebuild from scratch and refit the library, which would take CI past its budget.
+     - serious
+     - ccache based at the checkout; the reference drift run fits only the watched state-edges.
+     - Not built yet (rows brief:r2:fault:*). The CI time on 2 cores of this commit is given in doc/datasheet.md, section 10.
+   * - DR3
+     - k and the supply-drop figure have no second computation.
+     - serious
+     - Secant of two fixed slews against direct runs; the supply drop from direct runs with the model beside it.
+     - Not built yet (rows brief:r2:baseline and brief:r2:supply-drop).
+   * - DR4
+     - A training grid of 7 slews puts every kit slew on the training grid, and a training study after the baselines voids them.
+     - serious
+     - The fixed point is fixed by value, off the training grid; the study lands before the first baseline.
+     - The study landed first: ``make study`` (reports/training_study_tt.md) chose 6 slews, and no baseline exists yet. Unit test ``PlanPoints.TrainingAndMidpointValues`` in tests/unit/test_bench.cpp plans the grids of 5, 6, 8 and 9 slews. The unit test of the fixed point is not built yet (row brief:r2:baseline).
+   * - DR5
+     - A red drift run is made green by editing one typed tolerance.
+     - serious
+     - Tolerances generated from a convergence run and computed again by the drift command.
+     - Not built yet (row brief:r2:drift-table).
+   * - DR6
+     - One tolerance per kind mixes tau with long delays, and a k near zero widens a relative tolerance.
+     - moderate
+     - A tolerance per value name, relative except k.
+     - Not built yet (row brief:r2:drift-table).
+   * - DR7
+     - g and p at the variants are extrapolated from fits checked at one point only.
+     - moderate
+     - The step bench runs at every condition for every watched state-edge.
+     - Built at tt only: ``make effort`` (reports/effort_tt.md). The variants are not built yet (rows brief:r2:variant:*).
+   * - DR8
+     - A point that a review draw finds outside the bound goes on the pending list while the state-edge stays in the library.
+     - moderate
+     - The point joins the committed review points of its state-edge, which the unseen-point proof judges.
+     - cells/review_points.toml holds the two points of fa_1 CIN to SUM (A and B high, output rise). ``make unseen`` judges them (reports/unseen_tt.md), and unit tests in tests/unit/test_review_points.cpp stop the proof on a row that is not in the catalogue, a garbled row and a point outside the kit's range.
+   * - DR9
+     - A cell written as the slowest of its states is tied to another state in the chain.
+     - moderate
+     - Side inputs select the slowest state at that stage's slew and load.
+     - Not built yet (row brief:r2:fo4-chain).

@@ -25,6 +25,14 @@ expect_error "tests/cases/kit_tables/no_figure.json: no figure kit_median_error_
 expect_error "tests/cases/sta/absent.path" "$program" path --path tests/cases/sta/absent.path \
   --sdf-path tests/cases/sta/path_two_cells.txt --netlist tests/cases/synth/adder4_wrong.v
 
+# the training study: a grid of one slew, a missing edge list, a slew count never run
+scratch=$(mktemp -d)
+expect_error "inv_1: a training grid needs two slews, not 1" \
+  "$program" bench --cell inv_1 --slews 1 --build "$scratch"
+expect_error "tests/cases/study/absent.toml: no such file" "$program" study --edges tests/cases/study/absent.toml
+expect_error "$scratch/s5/decks/tt/inv_1/plan.json" "$program" study --study "$scratch" --slews 5
+rm -rf "$scratch"
+
 # a kit folder without its files
 empty=$(mktemp -d)
 mkdir -p "$empty/sky130A"

@@ -2,7 +2,7 @@
 
 kornerwatch is a regression bench for sky130_fd_sc_hd gates. It simulates every timing arc of a cell with ngspice, fits an alpha-power ramp delay model in logical-effort form to the results, writes Liberty whose tables are evaluated from the fitted model, and proves the model and the written tables against ngspice runs at points the fit never saw. It compares the models with the kit's own tt tables, maps a 4-bit adder onto the written library with Yosys, proves the mapped netlist equal to its RTL, and times it with OpenSTA, which writes and reads back its SDF. The design is described in doc/datasheet.md.
 
-The first library holds all seven cells of the catalogue at tt, 25 C, 1.80 V: sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand3_2, sky130_fd_sc_hd__buf_8 (two-stage form), sky130_fd_sc_hd__a221oi_1 (21 states, written as the slowest) and the conditional cells sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__xnor2_1 and sky130_fd_sc_hd__fa_1, whose arcs are written per state with `when` and `sdf_cond`. Five state-edges of xnor2_1 and fa_1 whose models miss are left out of the library; cells/left_out.toml and signoff/pending list them with their measured errors. Points at which a draw with new seeds found a state-edge outside the bound are kept in cells/review_points.toml. They are run with each cell's other points, never passed to the fit, and judged by the unseen-point proof like its midpoints and drawn points.
+The first library holds all seven cells of the catalogue at tt, 25 C, 1.80 V: sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand3_2, sky130_fd_sc_hd__buf_8 (two-stage form), sky130_fd_sc_hd__a221oi_1 (21 states, written as the slowest) and the conditional cells sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__xnor2_1 and sky130_fd_sc_hd__fa_1, whose arcs are written per state with `when` and `sdf_cond`. Every state-edge is written. A state-edge whose model misses would be left out of the library and listed with its measured error in cells/left_out.toml and signoff/pending; the list is empty since the training study (doc/datasheet.md, section 4.1) brought back the five that the first library left out. Points at which a draw with new seeds found a state-edge outside the bound are kept in cells/review_points.toml. They are run with each cell's other points, never passed to the fit, and judged by the unseen-point proof like its midpoints and drawn points.
 
 ## 1 Commands
 
@@ -12,7 +12,7 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
                   # writes and merges the Liberty, runs the proofs
     make check    # unit tests and the CI checks (the characterisation and proofs above)
 
-`make` installs Debian packages with apt-get and so must run as root or under sudo. The merged library is written to build/lib/kornerwatch_tt.lib. `make adder`, which `make` and `make check` run, maps tests/cases/adder4.v onto it, proves the result and times it (reports/adder_tt.md). `make kit-tables` compares the models with ngspice and with the kit's tables and writes the histograms of reports/kit_tables_tt.md. It reads the points and parameters that `make check` leaves and signoff's kit median from build/signoff/kornerwatch/report.json, so it runs after `make check` and `signoff run signoff/kornerwatch.toml`. `make cost` times a point of all seven cells and rewrites reports/point_cost.md. `make forms` fits both model forms at tt and rewrites the committed cells/forms.toml; it is run by hand when a cell with an internal stage is added or the model changes.
+`make` installs Debian packages with apt-get and so must run as root or under sudo. The merged library is written to build/lib/kornerwatch_tt.lib. `make adder`, which `make` and `make check` run, maps tests/cases/adder4.v onto it, proves the result and times it (reports/adder_tt.md). `make kit-tables` compares the models with ngspice and with the kit's tables and writes the histograms of reports/kit_tables_tt.md. It reads the points and parameters that `make check` leaves and signoff's kit median from build/signoff/kornerwatch/report.json, so it runs after `make check` and `signoff run signoff/kornerwatch.toml`. `make cost` times a point of all seven cells and rewrites reports/point_cost.md. `make forms` fits both model forms at tt and rewrites the committed cells/forms.toml; it is run by hand when a cell with an internal stage is added or the model changes. `make study` characterises every cell again on training grids of 5, 6, 8 and 9 slews (STUDY_SLEWS), each in build/study/sN, fits the state-edges listed in cells/training_study.toml with each knee of the output slew, and rewrites reports/training_study_tt.md; it is run by hand, takes about an hour of CPU time, and decides the training grid and knee that the program holds.
 
 ## 2 Tools the project needs
 

@@ -32,27 +32,17 @@ The catalogue gives each cell's inputs in port order, the Liberty function of ea
 | nand3_2 | 3 | 6 | no | yes |
 | a221oi_1 | 21 | 42 | no | yes |
 | mux2i_1 | 6 | 12 | yes | yes |
-| xnor2_1 | 4 | 8 | yes | yes, one state-edge left out |
-| fa_1 | 18 | 36 | yes | yes, four state-edges left out |
+| xnor2_1 | 4 | 8 | yes | yes |
+| fa_1 | 18 | 36 | yes | yes |
 | buf_8 | 1 | 2 | no | yes |
 
 An arc without `when` is written with the largest delay and slew over its states at every table point. A conditional arc is written per state, with its own sense (positive or negative unate) and its own tables. `when` is the conjunction of the side inputs' levels in port order, in Liberty syntax, and `sdf_cond` the same state in SDF syntax, for example `when : "B&!CIN"` and `sdf_cond : "B == 1'b1 && CIN == 1'b0"` on fa_1's A to SUM. OpenSTA matches an SDF COND against sdf_cond with blanks ignored. fa_1 has two outputs. At every point the output not measured carries the grid's smallest load, and both outputs carry their functions.
 
 Before a cell is written, every fitted state-edge is matched with the states that the functions give. A missing or repeated state-edge, a sense that differs from the function and an input edge that cannot give the recorded output edge each stop the liberty stage with the cell, arc and state named.
 
-A state-edge of a conditional cell whose model misses is left out of the library. cells/left_out.toml lists it with the figure, the measured error and the check that found it (unseen points or signoff's arcs check), and signoff/pending holds a row miss:left-out:CELL/ARC/EDGE for it. `make unseen` stops unless the rows and the list name the same state-edges. Its two tables (cell_fall and fall_transition, for a falling output) are not written, while the state's other edge keeps its own. A state of a cell without `when` cannot be left out alone, because the table of such an arc holds the slowest state. The rows are listed below.
+A state-edge of a conditional cell whose model misses is left out of the library. cells/left_out.toml lists it with the figure, the measured error and the check that found it (unseen points or signoff's arcs check), and signoff/pending holds a row miss:left-out:CELL/ARC/EDGE for it. `make unseen` stops unless the rows and the list name the same state-edges. Its two tables (cell_fall and fall_transition, for a falling output) are not written, while the state's other edge keeps its own. A state of a cell without `when` cannot be left out alone, because the table of such an arc holds the slowest state. The list is empty. The first library, on a 5 by 5 training grid, left out five falling state-edges of xnor2_1 and fa_1 whose output slew missed at slow inputs, and all five returned with the training grid of section 4.1.
 
-| Cell | State-edge | Figure | Worst | Found by |
-|---|---|---|---|---|
-| xnor2_1 | B to Y, A high, output fall | slew | 1.11 | unseen points |
-| fa_1 | B to COUT, A low, CIN high, output fall | slew | 3.11 | unseen points |
-| fa_1 | CIN to COUT, A low, B high, output fall | slew | 1.06 | unseen points |
-| fa_1 | CIN to SUM, A and B low, output fall | slew | 2.06 | unseen points |
-| fa_1 | CIN to COUT, A high, B low, output fall | slew | 1.05 | signoff's arcs check (40.83 ps against 38.74 ps at 282.3 ps, 1.303 fF) |
-
-Every miss is the falling output's slew of a slow input. On fa_1's B to COUT (A low, CIN high) at 1.03 fF, a probe sweep of the input ramp gave an output slew flat near 38 ps up to a ramp of about 714 ps, then rising almost linearly to 63 ps at 2,500 ps. The training grid has no slew between 428.6 ps (a 714 ps ramp) and 1,500 ps, so the fitted slew places the knee too late, and the unseen midpoint at 801.8 ps misses. A throwaway ngspice deck cut from the project's fa_1 bench, outside the repository, ran the same state-edge on a 6 by 5 training grid and its 20 midpoints. The two-stage form then reached 0.89 of the bound at the midpoints and 1.05 on its training points. On the 5 by 5 grid the same form reaches 1.06 and 1.24, and the one-stage form, which the rule of section 4 chooses there, misses by 3.11.
-
-A point at which a draw with new seeds finds a state-edge outside the bound is added to cells/review_points.toml. Each row gives the state-edge (cell, arc and output edge), the table slew in ps, the load in fF and a note that says where the point came from. The unseen-point proof judges a review point as it judges a midpoint, so the state-edge fails the proof until its model passes there or it is left out by the route above. A missing or garbled file, an unknown key, a state-edge that is not in the catalogue, a slew or load that is not a finite positive number or lies outside the kit's index range of the cell, and a point given twice each stop the bench and the proof with the file and row named. The file holds two points of fa_1 CIN to SUM with A and B high, output rise (904.35 ps at 0.8188 fF and 730.47 ps at 0.5769 fF), found by re-simulations of the sample library with new seeds. Both miss in output slew, in the written table and in the model (section 10).
+A point at which a draw with new seeds finds a state-edge outside the bound is added to cells/review_points.toml. Each row gives the state-edge (cell, arc and output edge), the table slew in ps, the load in fF and a note that says where the point came from. The unseen-point proof judges a review point as it judges a midpoint, so the state-edge fails the proof until its model passes there or it is left out by the route above. A missing or garbled file, an unknown key, a state-edge that is not in the catalogue, a slew or load that is not a finite positive number or lies outside the kit's index range of the cell, and a point given twice each stop the bench and the proof with the file and row named. The file holds two points of fa_1 CIN to SUM with A and B high, output rise (904.35 ps at 0.8188 fF and 730.47 ps at 0.5769 fF), found by re-simulations of the first library with new seeds, where both missed in output slew (1.19 and 1.12 of the bound in the written table). On the training grid of section 4.1 the state-edge passes at both (section 10).
 
 ## 3 Benches
 
@@ -92,22 +82,58 @@ The delay of a state-edge is modelled with T the full ramp time of section 3 (th
 
 The terms kT T and L C / (C + CL) are additions to the one-stage form of the plan. Without kT T, the slope of the heavy-load delay against T is tied to vt and alpha, and the bottom input of nand3_2 (C, output falling) missed the bound by about half at slow, heavy points. The lag L C / (C + CL) follows a fast-input slope that falls with the load, as in a221oi_1's stacked pull-down (7.9 ps/fF at the lightest loads, 5.5 ps/fF at the heaviest). Without it, a221oi_1 A1 to Y (A2 high, output falling) missed the bound by 1.13 on its training points and by 1.02 on unseen points, and with it that state-edge stays within 0.88 (reports/unseen_tt.md). The fit keeps CL below a quarter of the heaviest training load, so the lag has reached at least 80 % of L at every load of the step bench (section 3). A free CL let the lag act as a second slope, and the intercept of nand3_2's fast-input line ran to thousands of picoseconds.
 
-The output slew has its own R, Cp, vt and alpha and adds a floor that grows as m T for slow inputs and fades below a knee.
+The output slew has its own R, Cp, vt and alpha and adds a floor that follows the input past a knee, a hinge of slope m rounded over a width w.
 
-    s = t(1.6 x) - t(0.4 x) + m T^3 / (T^2 + knee^2)
+    s = t(1.6 x) - t(0.4 x) + m w ln(1 + e^((T - knee) / w))
 
-Both fits use Eigen's Levenberg-Marquardt solver with each residual divided by the bound at its point, max(5 % of the value, 2 ps). R, alpha, L, m and the knee are fitted through logarithms, vt and CL (as a share of its cap) through a logistic and Cp as a square. The delay fit starts from 54 fixed points and the slew fit from 36, and the least cost wins. Because the bound limits the worst point, the winner is then refined under the cost r^2 + r^4 and the refined answer is kept where its worst residual is smaller. No step draws a random number, so a run repeats bit for bit. Training points form a 5 by 5 grid, geometric in slew and load over the kit's index range, both ends included.
+The first library's floor, m T^3 / (T^2 + knee^2), tends to a line m T through the origin and fades only slowly below its knee. The falling outputs of fa_1 and xnor2_1 keep a flat slew until the ramp passes a knee and then rise. On fa_1's B to COUT (A low, CIN high) at 0.5 fF the output slew stays at 33.6 ps from a table slew of 10 ps up to 428.6 ps and reaches 56.7 ps at 1,500 ps, and at 1.03 fF it is 38.2 ps at 229.1 ps and 47.7 ps at 801.8 ps (`make measured` at commit 817a40f). The hinge places its knee where the data turn, and its width lets the turn be as sharp as they are. It was chosen by the training study of section 4.1.
+
+Both fits use Eigen's Levenberg-Marquardt solver with each residual divided by the bound at its point, max(5 % of the value, 2 ps). R, alpha, L, m, the knee and w are fitted through logarithms, vt and CL (as a share of its cap) through a logistic and Cp as a square. The delay fit starts from 54 fixed points and the slew fit from 36, and the least cost wins. Because the bound limits the worst point, the winner is then refined under the cost r^2 + r^4 and the refined answer is kept where its worst residual is smaller. No step draws a random number, so a run repeats bit for bit. Training points form a 6 by 5 grid (slews by loads), geometric in slew and load over the kit's index range, both ends included (section 4.1).
 
 In the two-stage form a first stage with a fixed internal load passes a ramp T2 to the output stage. The output stage keeps the one-stage parameters and sees T2 in place of T, and the first stage adds its own charge time at a fixed charge q1.
 
     d  = t1(q1) - T/2 + t(x; T2) - T2/2 + d0 + kT T + L C / (C + CL),   T2 = T20 + beta T
-    s  = t(1.6 x; T2s) - t(0.4 x; T2s) + m T2s^3 / (T2s^2 + knee^2) / (1 + x / x0) + s0,   T2s = T20s + beta_s T^gamma
+    s  = t(1.6 x; T2s) - t(0.4 x; T2s) + m w ln(1 + e^((T2s - knee) / w)) / (1 + x / x0) + s0,   T2s = T20s + beta_s T^gamma
 
 Here t1 is the charge time of the first stage with its own vt1 and alpha1 under the input ramp T. The slew form departs from the plan's T20 + beta T: with that ramp and a plain floor, buf_8's falling output missed the bound by 1.7 on its training points, while a ramp growing as T^gamma, a floor that fades as the load charge passes x0, and a fixed part s0 bring it to 0.71. The two-stage fit starts from the one-stage starts at two first-stage ramps and three shares of the input (and two vt1 or two gamma), and from the one-stage answer with the first stage set to add next to nothing. It is therefore never worse than the one-stage fit on its training points.
 
-The form of every state-edge is fixed. A cell whose transistors are all gated by its own ports takes the one-stage form. For any other cell `make forms` fits both forms at tt and takes the two-stage form only where it cuts the worst training residual (the larger of delay and slew, in bounds) by at least a third. The choice, with both residuals, is written to cells/forms.toml, which is committed with its generator and read by `kornerwatch fit` at every condition. A row naming a cell or arc that is not in the catalogue, a missing file or row for a cell with an internal stage, and a row for a cell without one each stop the fit with the cell and arc named. buf_8, mux2i_1, xnor2_1 and fa_1 have an internal stage. Both of buf_8's state-edges take the two-stage form, as do 3 of mux2i_1's 12, 5 of xnor2_1's 8 and 34 of fa_1's 36 (cells/forms.toml).
+The form of every state-edge is fixed. A cell whose transistors are all gated by its own ports takes the one-stage form. For any other cell `make forms` fits both forms at tt and takes the two-stage form where it cuts the worst training residual (the larger of delay and slew, in bounds) by at least a third, or where the one-stage form misses the bound on its own training points and the two-stage form's residual is smaller. The margin of a third keeps the one-stage form where both fit, because the two-stage form contains it and would otherwise win by a hair and leave p in a flat valley. Where the one-stage form misses on its own training points that reason is gone, and the first library's rule kept the one-stage form on fa_1's B to COUT (A low, CIN high) and CIN to SUM (A and B low), both output fall, at 1.79 against 1.24 and 1.70 against 1.22, and both were left out. On the six-slew grid both take the two-stage form by the cut of a third as well (1.78 against 0.65 and 1.66 against 0.65), so no state-edge of the library depends on the new clause today. The choice, with both residuals, is written to cells/forms.toml, which is committed with its generator and read by `kornerwatch fit` at every condition. A row naming a cell or arc that is not in the catalogue, a missing file or row for a cell with an internal stage, and a row for a cell without one each stop the fit with the cell and arc named. buf_8, mux2i_1, xnor2_1 and fa_1 have an internal stage. Both of buf_8's state-edges take the two-stage form, as do 3 of mux2i_1's 12, 5 of xnor2_1's 8 and all 36 of fa_1's (cells/forms.toml, `make forms` at commit 75ecd3a).
 
 The fast-input delay becomes a straight line at large loads, with slope S = R and intercept D0 = R Cp + d0 + L in the one-stage form. In the two-stage form the output stage still sees the ramp T20 at T = 0, so D0 = R Cp + T20 (1/2 - (1 - vt) / (alpha + 1)) + d0 + L + q1. tau is the mean over inv_1's two output edges of Cin S, where Cin is the capacitance of the input edge that drives the output edge, and p_inv is the mean of D0 / tau. For every other edge g = Cin S / tau and p = D0 / tau. A unit test fits both forms to one synthetic arc and finds the same S and D0, hence the same g and p, within 2 %.
+
+### 4.1 Training grid
+
+The training grid holds 6 slews by 5 loads, and every fitted output slew takes the hinge knee. Both were chosen by `make study`, which characterises all seven cells again on grids of 5, 6, 8 and 9 slews (7 would put every slew of the kit's index on the training grid, so that no fixed point of the watcher could lie off it), and fits the nine state-edges of cells/training_study.toml on each grid with three knees: fade (the first library's), sharp (m T u^n / (1 + u^n), u = T / knee, with a fitted n above 1) and hinge. The nine are the five state-edges that the first library left out, fa_1 CIN to SUM with A and B high (output rise), which missed at the review points, and the three with the least margin (nand3_2 C to Y, output rise; a221oi_1 A1 to Y with A2 high, output fall; buf_8 A to X, output fall). The form of each is taken by the rule of section 4.
+
+The choice uses training residuals and cost alone: the grid and knee with the fewest planned points whose worst training residual over the nine is at most 0.8 of the bound, and, where none is, the smallest worst training residual. No case came within 0.8, and 6 slews with the hinge knee had the smallest, 0.878 against 0.882 for the sharp knee on the same grid, on nand3_2 C to Y (output rise). The table below gives every case (reports/training_study_tt.md, `make study` at commit 00cdc4b, whose decks were run at commits 9343097 and 78a6c55). The unseen and review columns are reported and take no part in the choice.
+
+| Slews | Knee | Points | Worst training | Worst unseen, delay | Worst unseen, slew | Worst review, slew |
+|---|---|---|---|---|---|---|
+| 5 | fade | 5,234 | 1.241 | 0.87 | 1.11 | 1.12 |
+| 5 | sharp | 5,234 | 0.964 | 0.87 | 5.64 | 3.37 |
+| 5 | hinge | 5,234 | 0.964 | 0.87 | 2.12 | 0.50 |
+| 6 | fade | 6,206 | 1.442 | 0.69 | 1.65 | 0.79 |
+| 6 | sharp | 6,206 | 0.882 | 0.69 | 8.98 | 0.62 |
+| 6 | hinge | 6,206 | 0.878 | 0.69 | 0.85 | 0.41 |
+| 8 | fade | 8,150 | 1.390 | 0.68 | 1.47 | 0.61 |
+| 8 | sharp | 8,150 | 0.982 | 0.68 | 4.37 | 0.22 |
+| 8 | hinge | 8,150 | 0.925 | 0.68 | 0.89 | 0.27 |
+| 9 | fade | 9,122 | 1.395 | 0.63 | 1.39 | 0.60 |
+| 9 | sharp | 9,122 | 0.982 | 0.63 | 4.30 | 0.25 |
+| 9 | hinge | 9,122 | 0.997 | 0.63 | 0.91 | 0.28 |
+
+Note that the training residuals do not separate the sharp knee from the hinge, while the sharp knee misses its unseen points by 4 to 9 bounds on every grid. The choice fell on the hinge by 0.004 of the bound, so a later study that moves the residuals by that much could take the sharp knee on training residuals alone. More slews do not lower the worst training residual (0.878 at 6 slews and 0.997 at 9, with the hinge).
+
+The cost of the first library at each slew count is given below. The points are those planned by `make study`. The ngspice time is the user and system CPU time of `kornerwatch run` over all seven cells from decks that were not in the cache, taken by /usr/bin/time (5 slews: `make measured` at commit 817a40f; 6, 8 and 9 slews: the study's runs at commit 9343097, with the step bench at two loads and without review points, 14 to 18 points fewer than planned). The fit time is that of `kornerwatch fit` over all seven cells on each grid with the hinge knee and cells/forms.toml of commit efcdc4d, at commit 152ebac with 8 threads.
+
+| Slews | Points | ngspice CPU (s) | Fit CPU (s) |
+|---|---|---|---|
+| 5 | 5,234 | 1,288 | 392 |
+| 6 | 6,206 | 1,335 | 441 |
+| 8 | 8,150 | 1,808 | 531 |
+| 9 | 9,122 | 1,992 | 634 |
+
+Each figure comes from a single run. The time of a point has moved by up to a third between `make cost` runs on this machine (section 10), so the table gives the scale of the cost rather than a fine ranking.
 
 ## 5 Liberty
 
@@ -121,7 +147,7 @@ The proofs below run in CI. signoff's liberty, arcs and reference checks judge t
 
 | Proof | Method | Bound | Fails CI when missed |
 |---|---|---|---|
-| unseen points | model of every state-edge against its own runs, and every written table against the largest run over its states, at the 16 geometric midpoints of the training grid, 6 points drawn with a fixed seed and the review points of cells/review_points.toml | worst error at most 5 % or 2 ps | yes |
+| unseen points | model of every state-edge against its own runs, and every written table against the largest run over its states, at the 20 geometric midpoints of the training grid, 6 points drawn with a fixed seed and the review points of cells/review_points.toml | worst error at most 5 % or 2 ps | yes |
 | step bench | tau and p_inv of the fitted model against inv_1's step-bench lines; S and D0 of every state-edge of inv_1, buf_8 and xnor2_1 against its step-bench line | tau and S within 3 %, p_inv and D0 within 10 % | yes, except a line listed in cells/effort_misses.toml, which fails the proof once it agrees |
 | series-resistor bench | every charge of inv_1, buf_8 and xnor2_1 against the same state and edge driven through 10 kOhm | 2 % | yes |
 | kit tables and histograms | model against ngspice and against the kit's tt tables (bilinear) at every midpoint and drawn point, with histograms per class (section 6.1) | reported; the median is signoff's reference check | no (signoff's reference check fails CI) |
@@ -132,9 +158,9 @@ The drawn points of an arc without `when` are shared by all its states, so that 
 
 Review points are judged like the other unseen points, for the models and the written tables, and a worst that stands at one is marked (review) in reports/unseen_COND.md. `make unseen` reads cells/review_points.toml, checks it against the catalogue and the kit's ranges, and stops when a review point of the file has no run in the points file or a review run is not in the file. No review point reaches the fit, which takes training points only.
 
-The step bench of xnor2_1 compares the fast-input line of every state-edge with a second simulation, so g and p of a conditional state are checked as those of inv_1 are (reports/effort_tt.md). Slopes agree within 0.9 %, which separates the two edges of a state (5.4 and 15.1 ps/fF on A to Y with B low). Seven of the eight intercepts agree within 10 %. B to Y with A low, output falling, gives 19.47 ps against 16.70 ps (17 %). It is listed in cells/effort_misses.toml and, as miss:effort:CELL/ARC/EDGE, in signoff/pending, and `make effort` stops unless both name the same lines.
+The step bench of xnor2_1 compares the fast-input line of every state-edge with a second simulation, so g and p of a conditional state are checked as those of inv_1 are (reports/effort_tt.md). Slopes agree within 1.0 %, which separates the two edges of a state (5.4 and 15.2 ps/fF on A to Y with B low). Seven of the eight intercepts agree within 10 %. B to Y with A low, output falling, gives 19.63 ps against 16.70 ps (18 %, `make effort` at commit 204df94 on the six-slew grid; 19.47 ps on the first library's grid). It is listed in cells/effort_misses.toml and, as miss:effort:CELL/ARC/EDGE, in signoff/pending, and `make effort` stops unless both name the same lines.
 
-The miss lies in the model, not in the bench. In the sweep of section 3 the model's delay (parameters of `make effort` at commit f4b1384) at the bench's 1 ps ramp lies above ngspice at every load, by 3.1 ps at 5.9 fF, 6.0 ps at 69.6 fF and 28 ps at 557 fF, and its slope (5.396 ps/fF) is 0.85 % above the simulated 5.350 ps/fF. The gap is already present inside the training grid. At the fastest training slew (10 ps) the model lies 3.6 ps above ngspice at 69.6 fF, which is 0.18 of the bound there, so the fit is not driven to close it, and the extrapolation from that slew (a 16.7 ps ramp) to the step adds 2.4 ps more. A 10 % tolerance on an intercept of 17 ps asks for about 0.4 % of the delay at the heaviest training load, far inside the fit's 5 % bound. The line is not mended.
+The miss lies in the model, not in the bench. In the sweep of section 3 the model's delay (parameters of `make effort` at commit f4b1384, on the first library's 5 by 5 grid) at the bench's 1 ps ramp lies above ngspice at every load, by 3.1 ps at 5.9 fF, 6.0 ps at 69.6 fF and 28 ps at 557 fF, and its slope (5.396 ps/fF) is 0.85 % above the simulated 5.350 ps/fF. The gap is already present inside the training grid. At the fastest training slew (10 ps) the model lies 3.6 ps above ngspice at 69.6 fF, which is 0.18 of the bound there, so the fit is not driven to close it, and the extrapolation from that slew (a 16.7 ps ramp) to the step adds 2.4 ps more. A 10 % tolerance on an intercept of 17 ps asks for about 0.4 % of the delay at the heaviest training load, far inside the fit's 5 % bound. The line is not mended, and the six-slew grid, whose fastest slew is the same 10 ps, leaves it listed.
 
 The step-bench tolerances were set from what the first step bench, a line through the two heaviest training loads, showed (reports/effort_tt.md, made by `make effort` at commit 3b291d3): slopes within 0.3 % and intercepts within 6 %, with the largest gap on inv_1's falling output (D0 5.81 ps against 6.17 ps). The tolerances lie below the errors the proof must catch, 10 % in tau and 20 % in p_inv. Both charge benches agreed within 0.2 %, and inv_1's written capacitance (2.056 fF) lies inside signoff's charge over swing (2.054 to 2.057 fF).
 
