@@ -35,19 +35,31 @@ std::string error_of(Action action) {
     return "";
 }
 
-// points of a model on a 5 by 5 geometric grid over 10 to 1500 ps and 0.5 to 180 fF
-inline std::vector<kw::Point> grid_points(const kw::EdgeModel &model) {
+// points of a model on a slews by 5 geometric grid over 10 to 1500 ps and 0.5 to 180 fF
+inline std::vector<kw::Point> grid_points(const kw::EdgeModel &model, int slews = 5) {
     std::vector<kw::Point> points;
-    for (int i = 0; i < 5; ++i)
+    for (int i = 0; i < slews; ++i)
         for (int j = 0; j < 5; ++j) {
             kw::Point point;
-            point.slew_ps = 10.0 * std::pow(150.0, i / 4.0);
+            point.slew_ps = 10.0 * std::pow(150.0, double(i) / (slews - 1));
             point.load_ff = 0.5 * std::pow(360.0, j / 4.0);
             point.delay_ps = model.delay(point.slew_ps, point.load_ff);
             point.out_slew_ps = model.slew(point.slew_ps, point.load_ff);
             points.push_back(point);
         }
     return points;
+}
+
+// the committed catalogue, read once
+inline const std::vector<kw::CellSpec> &project_catalogue() {
+    static const std::vector<kw::CellSpec> cells =
+        kw::read_catalogue(std::string(KW_SOURCE_DIR) + "/cells/catalogue.toml");
+    return cells;
+}
+
+// a file of tests/cases/FOLDER
+inline std::string case_file(const std::string &folder, const std::string &name) {
+    return std::string(KW_SOURCE_DIR) + "/tests/cases/" + folder + "/" + name;
 }
 
 // one-stage model with a fitted look, for states whose values must differ by drive and intrinsic delay

@@ -22,15 +22,9 @@ namespace {
 using kw_test::error_of;
 using kw_test::expect_mentions;
 
-const std::vector<kw::CellSpec> &catalogue() {
-    static const std::vector<kw::CellSpec> cells =
-        kw::read_catalogue(std::string(KW_SOURCE_DIR) + "/cells/catalogue.toml");
-    return cells;
-}
+const std::vector<kw::CellSpec> &catalogue() { return kw_test::project_catalogue(); }
 
-std::string case_path(const std::string &name) {
-    return std::string(KW_SOURCE_DIR) + "/tests/cases/left_out/" + name;
-}
+std::string case_path(const std::string &name) { return kw_test::case_file("left_out", name); }
 
 std::string read_error(const std::string &name) {
     return error_of([&] { kw::read_left_out(case_path(name), catalogue()); });

@@ -22,15 +22,9 @@ namespace {
 using kw_test::error_of;
 using kw_test::expect_mentions;
 
-const std::vector<kw::CellSpec> &catalogue() {
-    static const std::vector<kw::CellSpec> cells =
-        kw::read_catalogue(std::string(KW_SOURCE_DIR) + "/cells/catalogue.toml");
-    return cells;
-}
+const std::vector<kw::CellSpec> &catalogue() { return kw_test::project_catalogue(); }
 
-std::string case_path(const std::string &name) {
-    return std::string(KW_SOURCE_DIR) + "/tests/cases/review_points/" + name;
-}
+std::string case_path(const std::string &name) { return kw_test::case_file("review_points", name); }
 
 // the ends of the kit's tt grid of fa_1, for every cell
 kw::Grid kit_like_range(const kw::CellSpec &) {

@@ -22,12 +22,9 @@ using kw_test::expect_mentions;
 
 constexpr double kRampPerSlew = 1.0 / 0.6;
 
-const std::vector<kw::CellSpec> &catalogue() {
-    static const auto cells = kw::read_catalogue(std::string(KW_SOURCE_DIR) + "/cells/catalogue.toml");
-    return cells;
-}
+const std::vector<kw::CellSpec> &catalogue() { return kw_test::project_catalogue(); }
 
-std::string study_case(const std::string &name) { return std::string(KW_SOURCE_DIR) + "/tests/cases/study/" + name; }
+std::string study_case(const std::string &name) { return kw_test::case_file("study", name); }
 
 // stage of the slew-by-hand test of test_fit.cpp: R 2 kOhm, Cp 1 fF, vt 0.5, alpha 1
 kw::EdgeModel hand_model(kw::SlewKnee knee, std::vector<double> tail) {
@@ -40,19 +37,7 @@ kw::EdgeModel hand_model(kw::SlewKnee knee, std::vector<double> tail) {
 }
 
 // points of a model on a 9 by 5 geometric grid over 10 to 1500 ps and 0.5 to 180 fF
-std::vector<kw::Point> dense_points(const kw::EdgeModel &model) {
-    std::vector<kw::Point> points;
-    for (int i = 0; i < 9; ++i)
-        for (int j = 0; j < 5; ++j) {
-            kw::Point point;
-            point.slew_ps = 10.0 * std::pow(150.0, i / 8.0);
-            point.load_ff = 0.5 * std::pow(360.0, j / 4.0);
-            point.delay_ps = model.delay(point.slew_ps, point.load_ff);
-            point.out_slew_ps = model.slew(point.slew_ps, point.load_ff);
-            points.push_back(point);
-        }
-    return points;
-}
+std::vector<kw::Point> dense_points(const kw::EdgeModel &model) { return kw_test::grid_points(model, 9); }
 
 }  // namespace
 
