@@ -20,7 +20,7 @@ The design review of the first plan lists twelve findings, R1 to R12, on ordinar
      - Loading the model library costs as much as a hundred simulated points, so decks of a few points spend half their time loading.
      - serious
      - One delay deck and one charge deck per cell and condition; a delay deck is split only where each part keeps ten library loads of work.
-     - ``kornerwatch run`` prints decks, library loads and points (23 decks, 23 loads, 5,220 points for the seven cells of the tt library; a221oi_1's delay points are split into two decks and fa_1's into six); .ci/run prints its own wall time.
+     - ``kornerwatch run`` prints decks, library loads and points (25 decks, 25 loads, 6,206 points for the seven cells of the tt library at commit ac577a7; a221oi_1's delay points are split into three decks and fa_1's into seven); .ci/run prints its own wall time.
    * - R2
      - The Boolean-difference rule gives 54 states and 108 state-edges, more than planned.
      - moderate
@@ -50,7 +50,7 @@ The design review of the first plan lists twelve findings, R1 to R12, on ordinar
      - Choosing the form by training residual always picks the larger form, and p of inv_1 lies in a flat valley.
      - serious
      - Forms fixed per arc; g and p derived from the fast-input asymptote.
-     - Unit test ``TwoStage.BothFormsGiveTheSameEffort`` in tests/unit/test_two_stage.cpp fits both forms to one arc and finds S and D0 within 2 %; the form is chosen once at tt into the committed cells/forms.toml (``make forms``), with the cut of a third tested in tests/unit/test_forms.cpp. The step-bench proof of ``make effort`` (reports/effort_tt.md) compares tau, p_inv and the fast-input lines of inv_1, buf_8 and every state-edge of the conditional xnor2_1 with a second simulation; one xnor2_1 intercept misses and is a listed miss in cells/effort_misses.toml and signoff/pending.
+     - Unit test ``TwoStage.BothFormsGiveTheSameEffort`` in tests/unit/test_two_stage.cpp fits both forms to one arc and finds S and D0 within 2 %; the form is chosen once at tt into the committed cells/forms.toml (``make forms``), with the cut of a third, and the two-stage form where the one-stage form misses its own training points, tested in tests/unit/test_forms.cpp. The step-bench proof of ``make effort`` (reports/effort_tt.md) compares tau, p_inv and the fast-input lines of inv_1, buf_8 and every state-edge of the conditional xnor2_1 with a second simulation; one xnor2_1 intercept misses and is a listed miss in cells/effort_misses.toml and signoff/pending.
    * - R8
      - Tolerances taken from the variants they judge hold those rows inside by construction.
      - serious

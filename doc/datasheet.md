@@ -46,7 +46,7 @@ A point at which a draw with new seeds finds a state-edge outside the bound is a
 
 ## 3 Benches
 
-Each deck is filled from the templates in decks/ and loads libs.tech/combined/sky130.lib.spice once, at the condition's section. The cell's subcircuit is copied into the deck as text. One delay deck holds the points of one cell, and a second deck holds its charge points. A delay deck is split only where every part keeps at least ten library loads of estimated work (points times the catalogue's time a point, against a load of 7 s). Of the seven cells, a221oi_1 is split into two decks and fa_1 into six.
+Each deck is filled from the templates in decks/ and loads libs.tech/combined/sky130.lib.spice once, at the condition's section. The cell's subcircuit is copied into the deck as text. One delay deck holds the points of one cell, and a second deck holds its charge points. A delay deck is split only where every part keeps at least ten library loads of estimated work (points times the catalogue's time a point, against a load of 7 s). Of the seven cells, a221oi_1 is split into three decks and fa_1 into seven (`make sample` at commit ac577a7).
 
 Every input has a piecewise-linear source that is changed with `alter` at each point. The related pin gets a linear ramp that starts at 20 ps and whose 20 to 80 percent time is the table slew multiplied by slew_derate_from_library. The full ramp is that time divided by the share of the swing between the lower and upper slew thresholds (0.6 for 20 and 80 percent). The other inputs are held at their state's levels. The output carries a capacitor set to the point's load, and an output not measured at a point carries the grid's smallest load. The figures of a point are as follows.
 
@@ -199,33 +199,35 @@ The watcher of Release 2 is not built. Two rules are fixed for it now, from case
 
 ## 10 Measured figures
 
-The figures below come from the runs named in each row, on this repository's machine kind. Each report in reports/ names the commit that made it and holds the full table. Unless a row says otherwise, the runs are `make sample`, `make proofs` (with `make adder`), `signoff run signoff/kornerwatch.toml` and `make kit-tables` at commit 3b291d3, on the seven cells, and `make forms` at commit 12037a9.
+The figures below come from the runs named in each row, on this repository's machine kind. Each report in reports/ names the commit that made it and holds the full table. Unless a row says otherwise, the runs are `make sample`, `make proofs` (with `make adder`), `signoff run signoff/kornerwatch.toml`, `make kit-tables`, `make cost` and `kornerwatch study` at commit ac577a7, on the seven cells with the six-slew grid and the hinge knee, and `make forms` at commit 75ecd3a.
 
 | Figure | Value | Run |
 |---|---|---|
-| worst unseen-point error, models of written state-edges | 0.58 of the bound in delay (a221oi_1 A1 to Y with A2 high, output fall), 0.89 in slew (fa_1 CIN to SUM with A and B high, output rise) | `make unseen`, reports/unseen_tt.md |
-| worst unseen-point error, written tables | 0.60 in delay (a221oi_1 A1 to Y, output fall), 0.96 in slew (fa_1 CIN to SUM when A&B, output rise) | `make unseen`, reports/unseen_tt.md |
-| review points of fa_1 CIN to SUM, A and B high, output rise | written slew 34.98 ps against 37.37 ps simulated (1.19 of the bound) at 904.35 ps, 0.8188 fF and 29.74 ps against 31.98 ps (1.12) at 730.47 ps, 0.5769 fF; the model's slew 1.12 and 1.10; delay within 0.22 | `make library CELLS=fa_1 JOBS=2` and `kornerwatch unseen --condition tt --cell fa_1` at commit e2247dd; the figures below the worst computed from that run's points, parameters and Liberty by a throwaway probe outside the repository |
-| state-edges left out | 5 of 108 (section 2), worst 3.11 of the bound (fa_1 B to COUT, A low, CIN high, output fall, slew) | `make unseen` and the signoff run |
-| worst training-point error, written state-edges | 0.95 of the bound (nand3_2 C to Y, output rise, slew) | `kornerwatch fit`, printed |
-| buf_8 worst training residual, one-stage against two-stage | 5.32 against 0.32 (output rise), 3.11 against 0.71 (output fall) | `make forms`, cells/forms.toml |
-| fa_1 worst training residual, one-stage against the chosen form | up to 3.06 against 1.17 (CIN to COUT, A high, B low, output fall) | `make forms`, cells/forms.toml |
-| median error against the kit's tt tables | 9.6 % of 35,482 entries (plain netlists; limit 25 %; fa_1 furthest at 19.4 %) | signoff run, figure kit_median_error_tt_plain_pct |
-| model against ngspice at unseen points, written state-edges | median 0.3 % in delay and 0.6 % in slew over 2,266 points; worst 4.4 % in delay (inv_1 A to Y, output fall, 801.8 ps, 1.04 fF) and 12.9 % in slew (buf_8 A to X, output fall, 102.8 ps, 1.58 fF, inside the 2 ps floor) | `make kit-tables`, reports/kit_tables_tt.md |
-| model against the kit's tt tables at unseen points | median 14.6 % in delay and 10.8 % in slew over 1,258 points; by class, delay and slew: one-stage 9.4 % and 9.0 %, two-stage 19.3 % and 13.3 %, conditional 17.1 % and 10.4 %, worst of states 10.9 % and 11.0 %; fa_1 furthest at 21.9 % in delay | `make kit-tables`, reports/kit_tables_tt.md |
-| sign of the error against the kit's tables | the model is faster than the kit at 1,108 of 1,258 delay points and 975 of 1,258 slew points; the plain netlists carry no extracted wiring capacitance | `make kit-tables`, reports/kit_tables_tt.md |
+| worst unseen-point error, models of written state-edges | 0.69 of the bound in delay (fa_1 CIN to SUM with A and B low, output fall), 0.85 in slew (a221oi_1 A1 to Y with A2 high, B1, B2 and C1 low, output fall) | `make unseen`, reports/unseen_tt.md |
+| worst unseen-point error, written tables | 0.68 in delay (fa_1 CIN to SUM when !A&!B, output fall), 0.80 in slew (buf_8 A to X, output fall, 494.8 ps, 228.56 fF) | `make unseen`, reports/unseen_tt.md |
+| review points of fa_1 CIN to SUM, A and B high, output rise | written table 0.48 of the bound in slew, worst at 904.35 ps, 0.8188 fF; model 0.41 in slew (reports/training_study_tt.md, 6 slews, hinge) | `make unseen`, reports/unseen_tt.md |
+| the same review points on the first library's 5 by 5 grid | written slew 34.98 ps against 37.37 ps simulated (1.19 of the bound) at 904.35 ps, 0.8188 fF and 29.74 ps against 31.98 ps (1.12) at 730.47 ps, 0.5769 fF; the model's slew 1.12 and 1.10; delay within 0.22 | `make library CELLS=fa_1 JOBS=2` and `kornerwatch unseen --condition tt --cell fa_1` at commit e2247dd; the figures below the worst computed from that run's points, parameters and Liberty by a throwaway probe outside the repository |
+| state-edges left out | none of 108 (the first library left out 5, section 2) | `make unseen` and the signoff run |
+| worst training-point error | 0.93 of the bound (a221oi_1 C1 to Y with A1 high, A2, B1 and B2 low, output rise, slew) | `kornerwatch fit`, printed |
+| training grid study | 6 slews and the hinge knee chosen on a worst training residual of 0.878 over nine state-edges; 1.241 with the first library's 5 slews and fade knee (section 4.1) | `make study` (decks at commits 9343097 and 78a6c55), reports/training_study_tt.md |
+| buf_8 worst training residual, one-stage against two-stage | 4.45 against 0.27 (output rise), 2.05 against 0.67 (output fall) | `make forms`, cells/forms.toml |
+| fa_1 worst training residual, one-stage against the chosen form | up to 3.41 against 0.83 (CIN to COUT, A high, B low, output fall); every state-edge two-stage | `make forms`, cells/forms.toml |
+| median error against the kit's tt tables | 10.06 % of 37,088 entries (plain netlists; limit 25 %; fa_1 furthest at 19.5 %) | signoff run, figure kit_median_error_tt_plain_pct |
+| model against ngspice at unseen points, written state-edges | median 0.3 % in delay and 0.5 % in slew over 2,808 points; worst 9.7 % in delay (inv_1 A to Y, output fall, 908.8 ps, 1.04 fF, inside the 2 ps floor) and 7.3 % in slew (a221oi_1 C1 to Y with A1 and B1 high, output fall, 16.5 ps, 0.90 fF) | `make kit-tables`, reports/kit_tables_tt.md |
+| model against the kit's tt tables at unseen points | median 15.0 % in delay and 11.0 % in slew over 1,536 points; by class, delay and slew: one-stage 9.7 % and 9.1 %, two-stage 19.0 % and 13.8 %, conditional 17.1 % and 10.7 %, worst of states 10.9 % and 10.8 %; fa_1 furthest at 20.7 % in delay | `make kit-tables`, reports/kit_tables_tt.md |
+| sign of the error against the kit's tables | the model is faster than the kit at 1,363 of 1,536 delay points and 1,212 of 1,536 slew points (the negative bins); the plain netlists carry no extracted wiring capacitance | `make kit-tables`, reports/kit_tables_tt.md |
 | mapped adder | 4 fa_1 and no other cell; proved equal to the RTL over all 9 input bits | `make adder`, reports/adder_tt.md |
-| adder's longest path | b[0] to sum[3], 649.9 ps at 0.1 ns input transition and 5 fF load, a rising carry through three fa_1 and a falling SUM; the same path and arrival after write_sdf and read_sdf; each arc within 0.004 ps of the written tables | `make adder`, reports/adder_tt.md |
+| adder's longest path | b[0] to sum[3], 1,156.4 ps at 0.1 ns input transition and 5 fF load, through three falling carries (B to COUT, then CIN to COUT twice) and a rising SUM; the same path and arrival after write_sdf and read_sdf; each arc within 0.002 ps of the written tables. The first library, without a falling carry, reported 649.9 ps through rising carries | `make adder`, reports/adder_tt.md |
 | mapping, proof, timing and their cases | 2.2 s wall | `make -o library adder` at commit 0c3c060, timed by the shell |
-| signoff arcs check | 302 of 302 items within 5 % or 2 ps, and each pin's capacitance within a factor of 1.35 | signoff run |
-| signoff liberty check | 25 of 25 items; the left-out arcs are noted (xnor2_1 B fall to Y fall, fa_1 CIN fall to COUT fall) | signoff run |
+| signoff arcs check | 322 of 322 items within 5 % or 2 ps, and each pin's capacitance within a factor of 1.35 | signoff run |
+| signoff liberty check | 25 of 25 items | signoff run |
 | inv_1 pin capacitance | 2.056 fF on both edges; signoff's charge over swing 2.054 to 2.057 fF at commit af11333; series-resistor bench 2.053 fF | `make effort`, reports/effort_tt.md |
-| tau, p_inv | 10.875 ps, 0.836 (step bench 10.868 ps, 0.867) | `make effort` at commit f4b1384, reports/effort_tt.md |
-| fast-input lines against the step bench | S within 0.9 %; D0 within 10 % on 13 of 14 state-edges (worst 6.4 %, xnor2_1 B to Y with A low, output rise), xnor2_1 B to Y (A low, output fall) 17 % and listed | `make effort` at commit f4b1384, reports/effort_tt.md |
+| tau, p_inv | 10.877 ps, 0.824 (step bench 10.868 ps, 0.867) | `make effort`, reports/effort_tt.md |
+| fast-input lines against the step bench | S within 1.0 %; D0 within 10 % on 13 of 14 state-edges (worst 6.1 %, xnor2_1 B to Y with A low, output rise), xnor2_1 B to Y (A low, output fall) 18 % and listed | `make effort`, reports/effort_tt.md |
 | inserted index points | up to 15 in slew and 20 in load | `kornerwatch liberty`, printed |
-| time of a point | 0.030 to 0.037 s (inv_1), up to 0.32 s (fa_1, fast and heavy) | `make cost` at commit 607b7a6, reports/point_cost.md |
-| library load | 7.1 to 9.9 s | `make cost` at commit 607b7a6, reports/point_cost.md |
-| first library at tt, all seven cells | 5,084 points and about 20 CPU minutes | `make cost` at commit 607b7a6, reports/point_cost.md |
+| time of a point | 0.033 to 0.040 s (inv_1), up to 0.30 s (fa_1, slow and light) | `make cost`, reports/point_cost.md |
+| library load | 8.5 to 11.8 s | `make cost`, reports/point_cost.md |
+| first library at tt, all seven cells | 6,206 points planned by `make study` (6,084 delay points in the cost budget); 1,335 s of ngspice CPU and 441 s of fit CPU (section 4.1); 1,351 CPU s in the cost budget | `make cost`, reports/point_cost.md, and the runs of section 4.1 |
 | characterisation of the three conditional cells | 2,688 points in 11 decks, 3 min 21 s wall and 14 CPU minutes on six workers | `make measured` at commit 87ccdc8 with the three cells, timed by the shell |
 | forms, fit, Liberty, proofs and signoff of all seven cells, every deck from the cache | 4 min 56 s wall and 21.5 CPU minutes, JOBS=6 | `make forms`, `make sample`, `make proofs` and the signoff run at commit 12037a9, timed by the shell |
 
