@@ -138,7 +138,7 @@ The review of the Release 2 plan lists nine findings, DR1 to DR9. The table belo
      - Fault copies rebuild from scratch and refit the library, which would take CI past its budget.
      - serious
      - ccache based at the checkout; the reference drift run fits only the watched state-edges.
-     - Not built yet (rows brief:r2:fault:*). The CI time on 2 cores of this commit is given in doc/datasheet.md, section 10.
+     - Not built yet (rows brief:r2:fault:*). .ci/run on a clean clone on 2 cores took 1,205 s with the six-slew grid (doc/datasheet.md, section 10).
    * - DR3
      - k and the supply-drop figure have no second computation.
      - serious

@@ -178,7 +178,7 @@ abc reads the written library, but its mapper fails an assertion on any logic th
 
 sta/adder.tcl reads the library and the netlist into OpenSTA, links with black boxes refused, and reports the longest unconstrained path at an input transition of 0.1 ns and an output load of 0.005 pF. It then writes SDF (nine digits, so that the rounding of each arc's delay stays below the reports' own), reads it back, requires every cell arc to be annotated, and reports the path again. sta/run.sh fails the run on any Warning or Error line. `kornerwatch path` reads both path reports and computes every cell arc's delay again from the written tables with the project's bilinear lookup, at the input pin's slew and the output's load that OpenSTA reports, as the largest over the timing groups that give the arc's edges. Each must agree with OpenSTA within 0.05 ps, and the path after read_sdf must be the same path with the same arrival (reports/adder_tt.md). tests/cases/synth/cases.sh holds the mapping, proof and timing cases that must fail: a registered adder that leaves $_DFF_P_, a netlist with two inputs swapped, a cell missing from the library and a port missing from a cell.
 
-Every state of fa_1's CIN to COUT falling edge is left out of the library (section 2), so OpenSTA has no falling arc from CIN to COUT and no falling carry is timed through the chain. The longest path reported is therefore one of rising carries. OpenSTA writes an arc with a rise table alone as a single SDF value, which a simulator would apply to both edges.
+Every state-edge of fa_1 is written, so OpenSTA times carries of both edges. The longest path runs through three falling carries (B to COUT, then CIN to COUT twice) and a rising SUM, and every IOPATH of the SDF carries a rise and a fall value. With the first library, which left out every state of fa_1's CIN to COUT falling edge, the longest path held rising carries only, and OpenSTA wrote the arcs that had a rise table alone as single SDF values, which a simulator would apply to both edges.
 
 ## 7 Runner and cache
 
@@ -228,6 +228,7 @@ The figures below come from the runs named in each row, on this repository's mac
 | time of a point | 0.033 to 0.040 s (inv_1), up to 0.30 s (fa_1, slow and light) | `make cost`, reports/point_cost.md |
 | library load | 8.5 to 11.8 s | `make cost`, reports/point_cost.md |
 | first library at tt, all seven cells | 6,206 points planned by `make study` (6,084 delay points in the cost budget); 1,335 s of ngspice CPU and 441 s of fit CPU (section 4.1); 1,351 CPU s in the cost budget | `make cost`, reports/point_cost.md, and the runs of section 4.1 |
+| .ci/run on a clean clone, 2 cores, empty HOME | passed in 1,205 s (20 min) with every deck run afresh, against CI's budget of 45 minutes on 2 cores; 434 unit tests; SIGNOFF PASS | .ci/run at commit 2cf11e4 under `taskset -c 0,1`, with a copy of the shared folder beside the clone |
 | characterisation of the three conditional cells | 2,688 points in 11 decks, 3 min 21 s wall and 14 CPU minutes on six workers | `make measured` at commit 87ccdc8 with the three cells, timed by the shell |
 | forms, fit, Liberty, proofs and signoff of all seven cells, every deck from the cache | 4 min 56 s wall and 21.5 CPU minutes, JOBS=6 | `make forms`, `make sample`, `make proofs` and the signoff run at commit 12037a9, timed by the shell |
 
