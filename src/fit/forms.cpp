@@ -14,12 +14,16 @@
 
 namespace kw {
 
+bool cuts_a_third(double one_stage_worst, double two_stage_worst) {
+    return one_stage_worst > 0 && two_stage_worst <= (1.0 - two_stage_cut) * one_stage_worst;
+}
+
 Form choose_form(double one_stage_worst, double two_stage_worst) {
     if (!std::isfinite(one_stage_worst) || !std::isfinite(two_stage_worst) || one_stage_worst < 0 ||
         two_stage_worst < 0)
         throw Error("form choice needs finite residuals, not " + std::to_string(one_stage_worst) + " and " +
                     std::to_string(two_stage_worst));
-    bool cut = one_stage_worst > 0 && two_stage_worst <= (1.0 - two_stage_cut) * one_stage_worst;
+    bool cut = cuts_a_third(one_stage_worst, two_stage_worst);
     bool rescue = one_stage_worst > 1 && two_stage_worst < one_stage_worst;
     return cut || rescue ? Form::TwoStage : Form::OneStage;
 }

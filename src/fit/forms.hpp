@@ -15,6 +15,9 @@ namespace kw {
 // unless the one-stage form misses the bound on its own training points.
 constexpr double two_stage_cut = 1.0 / 3.0;
 
+// whether the two-stage residual cuts the one-stage one by two_stage_cut, the first library's rule alone
+bool cuts_a_third(double one_stage_worst, double two_stage_worst);
+
 // worst training residuals in bounds, the larger of delay and output slew: the two-stage form
 // where it cuts the one-stage residual by a third, or where the one-stage residual is above 1
 // and the two-stage one is smaller

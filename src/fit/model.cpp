@@ -636,20 +636,21 @@ EdgeModel one_stage_answer(const std::vector<Point> &points, double ramp_per_sle
     return *given;
 }
 
-void take_worst(FitResult &result, const std::vector<Point> &points) {
-    result.worst_delay_ratio = 0;
-    result.worst_slew_ratio = 0;
+}  // namespace
+
+FitResult judged(const EdgeModel &model, const std::vector<Point> &points) {
+    FitResult result;
+    result.model = model;
     for (const auto &point : points) {
-        double delay_ratio = std::fabs(result.model.delay(point.slew_ps, point.load_ff) - point.delay_ps) /
-                             bound_ps(point.delay_ps);
-        double slew_ratio = std::fabs(result.model.slew(point.slew_ps, point.load_ff) - point.out_slew_ps) /
-                            bound_ps(point.out_slew_ps);
+        double delay_ratio =
+            std::fabs(model.delay(point.slew_ps, point.load_ff) - point.delay_ps) / bound_ps(point.delay_ps);
+        double slew_ratio =
+            std::fabs(model.slew(point.slew_ps, point.load_ff) - point.out_slew_ps) / bound_ps(point.out_slew_ps);
         result.worst_delay_ratio = std::max(result.worst_delay_ratio, delay_ratio);
         result.worst_slew_ratio = std::max(result.worst_slew_ratio, slew_ratio);
     }
+    return result;
 }
-
-}  // namespace
 
 FitResult fit_edge(const std::vector<Point> &points, Form form, double ramp_per_slew, const EdgeModel *one_stage,
                    SlewKnee knee) {
@@ -667,12 +668,10 @@ FitResult fit_edge(const std::vector<Point> &points, Form form, double ramp_per_
     Eigen::VectorXd slew_x = least_cost(setup.residuals(false),
                                         starts_of(form, false, points, ramp_per_slew, slew_answer, knee), "output slew");
 
-    FitResult result;
-    result.model = setup.trial;
-    result.model.delay_params = delay_physical(delay_x, setup.lag_cap);
-    result.model.slew_params = slew_physical(slew_x, knee);
-    take_worst(result, points);
-    return result;
+    EdgeModel model = setup.trial;
+    model.delay_params = delay_physical(delay_x, setup.lag_cap);
+    model.slew_params = slew_physical(slew_x, knee);
+    return judged(model, points);
 }
 
 FitResult refit_slew(const std::vector<Point> &points, const FitResult &fitted, SlewKnee knee,
@@ -689,12 +688,10 @@ FitResult refit_slew(const std::vector<Point> &points, const FitResult &fitted, 
         setup.residuals(false), starts_of(form, false, points, fitted.model.ramp_per_slew, slew_answer, knee),
         "output slew");
 
-    FitResult result;
-    result.model = fitted.model;
-    result.model.knee = knee;
-    result.model.slew_params = slew_physical(slew_x, knee);
-    take_worst(result, points);
-    return result;
+    EdgeModel model = fitted.model;
+    model.knee = knee;
+    model.slew_params = slew_physical(slew_x, knee);
+    return judged(model, points);
 }
 
 }  // namespace kw

@@ -64,6 +64,9 @@ struct FitResult {
     double worst_slew_ratio = 0;
 };
 
+// the model with its worst |model - point| / bound over the points, delay and output slew apart
+FitResult judged(const EdgeModel &model, const std::vector<Point> &points);
+
 // weighted Levenberg-Marquardt from a fixed list of starting points; deterministic.
 // Throws on fewer points than parameters, a non-finite value, or a non-positive slew, load or output slew.
 // The two-stage form also starts from the one-stage answer, which is fitted here unless the

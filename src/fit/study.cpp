@@ -85,15 +85,8 @@ struct Worst {
 };
 
 Worst worst_of(const EdgeModel &model, const std::vector<Point> &points) {
-    Worst out;
-    for (const auto &point : points) {
-        out.delay = std::max(out.delay, std::fabs(model.delay(point.slew_ps, point.load_ff) - point.delay_ps) /
-                                            bound_ps(point.delay_ps));
-        out.slew = std::max(out.slew, std::fabs(model.slew(point.slew_ps, point.load_ff) - point.out_slew_ps) /
-                                          bound_ps(point.out_slew_ps));
-        ++out.count;
-    }
-    return out;
+    FitResult result = judged(model, points);
+    return {result.worst_delay_ratio, result.worst_slew_ratio, int(points.size())};
 }
 
 // one studied state-edge at one slew count
@@ -130,7 +123,7 @@ std::array<KneeResult, kKneeCount> study_task(const Task &task) {
             two = knee == SlewKnee::Fade ? *two_fade : refit_slew(task.training, *two_fade, knee, &one.model);
             result.two_stage = std::max(two.worst_delay_ratio, two.worst_slew_ratio);
             result.form = choose_form(result.one_stage, result.two_stage);
-            result.cut_only = result.two_stage <= (1.0 - two_stage_cut) * result.one_stage;
+            result.cut_only = cuts_a_third(result.one_stage, result.two_stage);
             if (result.form == Form::TwoStage) taken = &two.model;
         }
         result.training = worst_of(*taken, task.training);

@@ -359,7 +359,7 @@ int run_kit_tables(const Settings &settings, const std::string &signoff_report) 
             "project does not judge the median again. The tables below are the project's own comparisons and "
             "are reported, not gated.\n\n";
     text += "Both comparisons are made at the unseen points of every written state-edge: " +
-            std::to_string((training_slews - 1) * (training_loads - 1)) + " geometric midpoints of the training grid and " +
+            std::to_string(midpoint_count) + " geometric midpoints of the training grid and " +
             std::to_string(drawn_count) + " points drawn with a fixed seed, none of them passed to the fit. The review points "
             "of " + settings.review_points + " are left out, because they were chosen for missing. An error is "
             "100 (model - reference) / reference, in percent, and the median is that of the absolute errors. The "

@@ -198,7 +198,7 @@ int run_unseen(const Settings &settings) {
     std::string text = report_head("Unseen points at " + settings.condition,
                                    "make unseen (kornerwatch unseen --condition " + settings.condition + ")");
     text += "## 1 Result\n\nEvery fitted state-edge is run at the " +
-            std::to_string((training_slews - 1) * (training_loads - 1)) + " geometric midpoints of its " +
+            std::to_string(midpoint_count) + " geometric midpoints of its " +
             std::to_string(training_slews) + " by " + std::to_string(training_loads) + " training grid, at " +
             std::to_string(drawn_count) + " points drawn with a fixed seed and at the review points listed for it in " + settings.review_points +
             ", none of them passed to the fit. A review point is a point at which a draw with new seeds found a "

@@ -29,6 +29,9 @@ const Condition &find_condition(const std::vector<Condition> &conditions, const 
 constexpr int training_slews = 6;
 constexpr int training_loads = 5;
 constexpr int drawn_count    = 6;
+constexpr int training_count = training_slews * training_loads;
+constexpr int midpoint_count = (training_slews - 1) * (training_loads - 1);
+constexpr int edge_points    = training_count + midpoint_count + drawn_count;   // step and review points aside
 
 enum class PointKind { Training, Midpoint, Drawn, Step, Review };
 std::string kind_name(PointKind kind);

@@ -369,7 +369,6 @@ int run_cost(const Settings &settings, int per_corner) {
     const Corner corners[] = {{"fast-heavy", true, true}, {"fast-light", true, false},
                               {"slow-heavy", false, true}, {"slow-light", false, false}};
 
-    const double edge_points = training_slews * training_loads + (training_slews - 1) * (training_loads - 1) + drawn_count;
     Json rows = Json::array();
     std::string table, budget;
     double total_points = 0, total_seconds = 0;
@@ -462,9 +461,8 @@ int run_cost(const Settings &settings, int per_corner) {
             "included. The load time is the rest of the run's wall time, mostly the loading of sky130.lib.spice.\n\n";
     text += "| Cell | Corner | Slew (ps) | Load (fF) | s per point | Load (s) |\n|---|---|---|---|---|---|\n" + table;
     text += "\n## 2 Budget of the first library at " + settings.condition + "\n\nThe table below takes each cell's "
-            "slowest corner for every one of its " + std::to_string(int(edge_points)) + " points a state-edge (" +
-            std::to_string(training_slews * training_loads) + " training, " +
-            std::to_string((training_slews - 1) * (training_loads - 1)) + " midpoints, " + std::to_string(drawn_count) +
+            "slowest corner for every one of its " + std::to_string(edge_points) + " points a state-edge (" +
+            std::to_string(training_count) + " training, " + std::to_string(midpoint_count) + " midpoints, " + std::to_string(drawn_count) +
             " drawn), " + std::to_string(std::size(step_load_factors)) + " step points more a state-edge in a cell "
             "with reference benches, and one library load per delay deck, "
             "per charge deck and per series-resistor deck. The charge points, a few a cell, are not counted. It is "

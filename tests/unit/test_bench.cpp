@@ -324,9 +324,9 @@ TEST(DrawnPoints, EmptyRangeThrowsNamingThePoints)
 
 class PlanPoints : public ::testing::Test {
 protected:
-    static constexpr size_t training = kw::training_slews * kw::training_loads;
-    static constexpr size_t midpoints = (kw::training_slews - 1) * (kw::training_loads - 1);
-    static constexpr size_t per_group = training + midpoints + kw::drawn_count;
+    static constexpr size_t training = kw::training_count;
+    static constexpr size_t midpoints = kw::midpoint_count;
+    static constexpr size_t per_group = kw::edge_points;
 
     kw::Grid grid = made_up_grid();
 

@@ -77,6 +77,13 @@ TEST(ChooseForm, OneStageMissTakesAnySmallerTwoStage) {
     EXPECT_EQ(kw::choose_form(1.5, 1.5), kw::Form::OneStage);
 }
 
+TEST(ChooseForm, CutOfAThirdAloneEachSide) {
+    EXPECT_TRUE(kw::cuts_a_third(1.794, 1.196));
+    EXPECT_FALSE(kw::cuts_a_third(1.794, 1.241));
+    EXPECT_FALSE(kw::cuts_a_third(1.241, 1.794));
+    EXPECT_FALSE(kw::cuts_a_third(0.0, 0.0));
+}
+
 TEST(ChooseForm, BadResidualsThrow) {
     EXPECT_THROW(kw::choose_form(std::numeric_limits<double>::quiet_NaN(), 1.0), kw::Error);
     EXPECT_THROW(kw::choose_form(1.0, std::numeric_limits<double>::infinity()), kw::Error);

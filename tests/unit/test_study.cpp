@@ -149,6 +149,24 @@ TEST(SlewKnee, TwoStageRefitNeedsTheOneStageAnswerOfItsKnee) {
 }
 
 // ----------------------------------------------------------------------
+// Worst ratios of a model
+// ----------------------------------------------------------------------
+// The hand model of SlewByHand gives 25 ps of slew at 60 ps and 4 fF. Points 3 ps and 1 ps
+// above it are 3 / 2 and 1 / 2 of the 2 ps floor off; the worst is 1.5 in either order.
+TEST(Judged, WorstOfUnequalPointsInEitherOrder) {
+    kw::EdgeModel model = hand_model(kw::SlewKnee::Fade, {0.1, 100.0});
+    model.delay_params = {2.0, 1.0, 0.5, 1.0, 3.0, 0.1, 6.0, 4.0};
+    double delay = model.delay(60.0, 4.0);
+    kw::Point far{60.0, 4.0, delay + 0.2, 28.0}, near{60.0, 4.0, delay - 0.1, 26.0};
+    for (auto points : {std::vector<kw::Point>{far, near}, std::vector<kw::Point>{near, far}}) {
+        kw::FitResult result = kw::judged(model, points);
+        EXPECT_NEAR(result.worst_slew_ratio, 1.5, 1e-9);
+        EXPECT_NEAR(result.worst_delay_ratio, 0.2 / kw::bound_ps(delay + 0.2), 1e-9);
+    }
+    EXPECT_EQ(kw::judged(model, {}).worst_slew_ratio, 0.0);
+}
+
+// ----------------------------------------------------------------------
 // Choice of the study
 // ----------------------------------------------------------------------
 TEST(ChooseStudy, CheapestWithinTheMargin) {
