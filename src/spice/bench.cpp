@@ -137,12 +137,12 @@ Levels levels(const LibHeader &header, double vdd) {
 }
 
 // the first run and its reruns, each with twice the stop time of the one before
-std::string settle_runs(const std::string &attempt_text, double stop, double vdd, const std::string &output,
-                        const Levels &level) {
+std::string settle_runs(const std::string &attempt_text, double stop, int steps, double vdd,
+                        const std::string &output, const Levels &level) {
     std::string out;
     for (int attempt = 0; attempt < settle_attempts; ++attempt, stop *= 2)
         out += fill(attempt_text,
-                    {{"STEP", number(stop / 1000) + "p"},
+                    {{"STEP", number(stop / steps) + "p"},
                      {"STOP", number(stop) + "p"},
                      {"VDD", number(vdd)},
                      {"OUTPUT", output},
@@ -176,6 +176,15 @@ std::string template_text(const DeckInputs &inputs, const std::string &name) {
 // conditions
 // ----------------------------------------------------------------------
 
+std::string condition_kind_name(ConditionKind kind) {
+    switch (kind) {
+    case ConditionKind::Reference: return "reference";
+    case ConditionKind::Variant: return "variant";
+    case ConditionKind::Convergence: return "convergence";
+    }
+    return "?";
+}
+
 std::vector<Condition> read_conditions(const std::string &path) {
     toml::table file;
     try {
@@ -196,17 +205,37 @@ std::vector<Condition> read_conditions(const std::string &path) {
         auto temp = (*table)["temp"].value<double>();
         auto reltol = (*table)["reltol"].value<double>();
         auto method = (*table)["method"].value<std::string>();
+        auto kind = (*table)["kind"].value<std::string>();
+        auto steps = (*table)["steps"].value<int64_t>();
         std::string missing;
         if (!name) missing += " name";
+        if (!kind) missing += " kind";
         if (!section) missing += " section";
         if (!vdd) missing += " vdd";
         if (!temp) missing += " temp";
         if (!reltol) missing += " reltol";
         if (!method) missing += " method";
+        if (!steps) missing += " steps";
         if (!missing.empty())
             throw Error(path + ": condition " + name.value_or("?") + " lacks" + missing);
-        out.push_back({*name, *section, *vdd, *temp, *reltol, *method});
+        condition = {*name, *section, *vdd, *temp, *reltol, *method, ConditionKind::Reference, int(*steps)};
+
+        bool known = false;
+        for (auto each : {ConditionKind::Reference, ConditionKind::Variant, ConditionKind::Convergence})
+            if (condition_kind_name(each) == *kind) {
+                condition.kind = each;
+                known = true;
+            }
+        if (!known)
+            throw Error(path + ": condition " + *name + " has kind " + *kind +
+                        " (expected reference, variant or convergence)");
+        if (*steps < 100) throw Error(path + ": condition " + *name + " has " + std::to_string(*steps) + " steps, fewer than 100");
+        for (const auto &earlier : out)
+            if (earlier.name == *name) throw Error(path + ": condition " + *name + " is given twice");
+        out.push_back(condition);
     }
+    if (conditions_of(out, ConditionKind::Reference).size() != 1)
+        throw Error(path + ": exactly one condition must be the reference");
     return out;
 }
 
@@ -214,6 +243,13 @@ const Condition &find_condition(const std::vector<Condition> &conditions, const 
     for (const auto &condition : conditions)
         if (condition.name == name) return condition;
     throw Error("unknown condition " + name);
+}
+
+std::vector<std::string> conditions_of(const std::vector<Condition> &conditions, ConditionKind kind) {
+    std::vector<std::string> out;
+    for (const auto &condition : conditions)
+        if (condition.kind == kind) out.push_back(condition.name);
+    return out;
 }
 
 // ----------------------------------------------------------------------
@@ -431,7 +467,7 @@ std::string delay_deck(const DeckInputs &inputs, const std::vector<BenchPoint> &
 
         std::string attempts;
         double stop = stop_time_ps(cell.prior_kohm, ramp, point.load_ff);
-        attempts += settle_runs(attempt_text, stop, vdd, lower(point.arc.output), level);
+        attempts += settle_runs(attempt_text, stop, inputs.condition.steps, vdd, lower(point.arc.output), level);
 
         body += fill(point_text,
                      {{"ID", std::to_string(point.id)},
@@ -482,7 +518,7 @@ std::string charge_deck(const DeckInputs &inputs, const std::vector<BenchPoint> 
         std::string attempts;
         double stop = stop_time_ps(cell.prior_kohm, ramp, charge_load_ff);
         if (series_kohm > 0) stop += 10 * series_kohm * series_pin_ff;
-        attempts += settle_runs(attempt_text, stop, vdd, lower(point.arc.output), level);
+        attempts += settle_runs(attempt_text, stop, inputs.condition.steps, vdd, lower(point.arc.output), level);
 
         body += fill(point_text,
                      {{"ID", std::to_string(point.id)},

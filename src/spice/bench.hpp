@@ -13,6 +13,11 @@
 
 namespace kw {
 
+// reference: tt, the condition every variant changes one thing of; variant: one of the watched
+// conditions; convergence: the reference with a tighter reltol or a smaller step, for make tolerances
+enum class ConditionKind { Reference, Variant, Convergence };
+std::string condition_kind_name(ConditionKind kind);
+
 struct Condition {
     std::string name;
     std::string section;
@@ -20,10 +25,17 @@ struct Condition {
     double temp = 0;
     double reltol = 0;
     std::string method;
+    ConditionKind kind = ConditionKind::Reference;
+    int steps = 1000;                  // stop time over the largest time step
 };
 
+// Throws naming the file on a missing or garbled file, a condition that lacks a key, an
+// unknown kind, a step count below 100, a repeated name, or a file without exactly one reference.
 std::vector<Condition> read_conditions(const std::string &path);
 const Condition &find_condition(const std::vector<Condition> &conditions, const std::string &name);
+
+// names of the conditions of one kind, in file order
+std::vector<std::string> conditions_of(const std::vector<Condition> &conditions, ConditionKind kind);
 
 // training grid of every state-edge: slews chosen by the training study (datasheet section 4)
 constexpr int training_slews = 6;
@@ -76,7 +88,7 @@ std::vector<BenchPoint> plan_review_points(const CellSpec &cell, const std::vect
 // full 0 to 100 percent ramp time of a table slew
 double ramp_ps(double slew_ps, const LibHeader &header, bool rise);
 
-// stop time of a point from the cell's drive prior; step is stop / 1000
+// stop time of a point from the cell's drive prior; the largest step is it over the condition's steps
 double stop_time_ps(double prior_kohm, double ramp, double load_ff);
 
 // subcircuit text of a cell, cut from a SPICE netlist; throws on a missing file or cell

@@ -787,7 +787,9 @@ const char *const condition_text = "[[condition]]\n"
                                    "vdd     = 1.80\n"
                                    "temp    = 25\n"
                                    "reltol  = 1e-4\n"
-                                   "method  = \"trap\"\n";
+                                   "method  = \"trap\"\n"
+                                   "kind    = \"reference\"\n"
+                                   "steps   = 1000\n";
 
 TEST(Conditions, TypicalFromTheProjectFile)
 {
@@ -799,6 +801,50 @@ TEST(Conditions, TypicalFromTheProjectFile)
     EXPECT_DOUBLE_EQ(typical.temp, 25);
     EXPECT_DOUBLE_EQ(typical.reltol, 1e-4);
     EXPECT_EQ(typical.method, "trap");
+    EXPECT_EQ(typical.kind, kw::ConditionKind::Reference);
+    EXPECT_EQ(typical.steps, 1000);
+}
+
+TEST(Conditions, EightVariantsEachChangeOneThing)
+{
+    auto conditions = kw::read_conditions(source_path("cells/conditions.toml"));
+    const kw::Condition &typical = kw::find_condition(conditions, "tt");
+    auto variants = kw::conditions_of(conditions, kw::ConditionKind::Variant);
+    ASSERT_EQ(variants.size(), 8u);
+    for (const auto &name : variants) {
+        const kw::Condition &variant = kw::find_condition(conditions, name);
+        int changed = (variant.section != typical.section) + (variant.vdd != typical.vdd) +
+                      (variant.temp != typical.temp) + (variant.reltol != typical.reltol) +
+                      (variant.method != typical.method) + (variant.steps != typical.steps);
+        EXPECT_EQ(changed, 1) << name;
+    }
+    EXPECT_EQ(kw::conditions_of(conditions, kw::ConditionKind::Convergence).size(), 2u);
+}
+
+TEST(Conditions, UnknownKindFewStepsRepeatAndNoReferenceThrow)
+{
+    ScratchFolder folder;
+    std::string text = condition_text;
+    std::string kind = text;
+    kind.replace(kind.find("reference"), 9, "corner");
+    std::string path = folder.write("kind.toml", kind);
+    expect_mentions(error_of([&] { kw::read_conditions(path); }), {path, "corner"});
+
+    std::string steps = text;
+    steps.replace(steps.find("1000"), 4, "99");
+    path = folder.write("steps.toml", steps);
+    expect_mentions(error_of([&] { kw::read_conditions(path); }), {path, "99"});
+    steps = text;
+    steps.replace(steps.find("1000"), 4, "100");
+    EXPECT_EQ(kw::read_conditions(folder.write("least_steps.toml", steps)).size(), 1u);
+
+    path = folder.write("twice.toml", text + text);
+    expect_mentions(error_of([&] { kw::read_conditions(path); }), {path, "twice"});
+
+    std::string variant = text;
+    variant.replace(variant.find("reference"), 9, "variant");
+    path = folder.write("no_reference.toml", variant);
+    expect_mentions(error_of([&] { kw::read_conditions(path); }), {path, "reference"});
 }
 
 TEST(Conditions, EveryMissingKeyThrows)
@@ -806,7 +852,7 @@ TEST(Conditions, EveryMissingKeyThrows)
     ScratchFolder folder;
     EXPECT_EQ(kw::read_conditions(folder.write("whole.toml", condition_text)).size(), 1u);
 
-    for (const std::string key : {"name", "section", "vdd", "temp", "reltol", "method"}) {
+    for (const std::string key : {"name", "section", "vdd", "temp", "reltol", "method", "kind", "steps"}) {
         std::string text;
         for (const auto &line : lines_of(condition_text))
             if (!starts_with(line, key + " ")) text += line + "\n";
