@@ -28,7 +28,7 @@ std::string commit_label() {
     if (commit.empty()) return "no commit";
     // the generated reports, samples and form file themselves do not make the tree differ
     std::string changes = first_line_of(
-        "git status --porcelain --untracked-files=no -- . ':!reports' ':!models' ':!cells/forms.toml' 2>/dev/null");
+        "git status --porcelain --untracked-files=no -- . ':!reports' ':!models' ':!cells/forms.toml' ':!baseline' 2>/dev/null");
     return changes.empty() ? commit : commit + "+changes";
 }
 
