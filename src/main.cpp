@@ -43,9 +43,11 @@ int main(int argc, char **argv) {
     auto bench = add("bench", "write the decks and point plan of each cell", true, [&] { return kw::run_bench(settings); });
     bench->add_option("--slews", settings.slews, "training slews, for a study (0: the committed count)")
         ->capture_default_str();
+    bench->add_flag("--watch", settings.watch, "bench the watched states only, with fixed points and step bench");
     auto run = add("run", "run the decks of each cell through the cache", true, [&] { return kw::run_decks(settings); });
     run->add_option("-j,--jobs", settings.jobs, "workers (0: one per core)")->capture_default_str();
     run->add_option("--command", settings.command, "run command; {deck} is the deck")->capture_default_str();
+    run->add_option("--and-condition", settings.more_conditions, "further condition run in the same pool (repeatable)");
     add("measure", "read the points of each cell from its ngspice output", true,
         [&] { return kw::run_measure(settings); });
     auto fit = add("fit", "fit the model of every state-edge", true, [&] { return kw::run_fit(settings); });
@@ -75,6 +77,12 @@ int main(int argc, char **argv) {
     study->add_option("--slews", study_slews, "slew counts (repeatable)")->capture_default_str();
     study->add_option("--edges", study_edges, "studied state-edges")->capture_default_str();
     study->add_option("-j,--jobs", settings.jobs, "threads (0: one per core)")->capture_default_str();
+    auto readings = add("readings", "judge the watched models against direct runs and the step bench at every condition",
+                        false, [&] { return kw::run_readings(settings); });
+    readings->add_option("--watch-list", settings.watch_list, "watch list")->capture_default_str();
+    auto supply = add("supply-drop", "compare the delay increase at 1.62 V from direct runs and models", false,
+                      [&] { return kw::run_supply_drop(settings); });
+    supply->add_option("--watch-list", settings.watch_list, "watch list")->capture_default_str();
     auto cost = add("cost", "time a point of each cell at the corners of its grid", true,
                     [&] { return kw::run_cost(settings, cost_points); });
     cost->add_option("--points", cost_points, "points timed at each corner")->capture_default_str();

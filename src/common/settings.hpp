@@ -29,6 +29,9 @@ struct Settings {
     std::string cache = "build/cache";            // shared by every build folder, keyed by content
     int slews = 0;                                 // training slews of a study; 0: the committed count
     std::string reports = "reports";
+    std::string watch_list = "baseline/watch.toml";
+    bool watch = false;                            // bench: the watch list's states instead of the library's
+    std::vector<std::string> more_conditions;      // run: further conditions whose decks share the pool
 
     std::string deck_folder(const std::string &cell) const { return build + "/decks/" + condition + "/" + cell; }
     std::string points_file(const std::string &cell) const { return build + "/points/" + condition + "/" + cell + ".json"; }
@@ -52,5 +55,7 @@ int run_kit_tables(const Settings &settings, const std::string &signoff_report);
 int run_path(const Settings &settings, const std::string &path_report, const std::string &sdf_path_report,
              const std::string &netlist);
 int run_cost(const Settings &settings, int points_per_corner);
+int run_readings(const Settings &settings);
+int run_supply_drop(const Settings &settings);
 
 }  // namespace kw

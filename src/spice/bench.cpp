@@ -263,6 +263,7 @@ std::string kind_name(PointKind kind) {
     case PointKind::Drawn: return "drawn";
     case PointKind::Step: return "step";
     case PointKind::Review: return "review";
+    case PointKind::Fixed: return "fixed";
     }
     return "?";
 }
@@ -325,6 +326,35 @@ std::vector<BenchPoint> plan_points(const CellSpec &cell, const std::vector<Arc>
             }
         }
     }
+    return out;
+}
+
+std::vector<BenchPoint> plan_watch_points(const std::vector<Arc> &watched, const Grid &range, const LibHeader &header,
+                                          double fixed_slew_ps, double second_slew_ps, double fixed_load_ff,
+                                          int slew_count) {
+    if (slew_count < 2) throw Error("a training grid needs two slews, not " + std::to_string(slew_count));
+    auto slews = geometric_grid(range.slew.front(), range.slew.back(), slew_count);
+    auto loads = geometric_grid(range.load.front(), range.load.back(), training_loads);
+    std::vector<BenchPoint> out;
+    for (const auto &arc : watched)
+        for (bool rise : {true, false}) {
+            auto add = [&](double slew, double load, PointKind kind) {
+                BenchPoint point;
+                point.id = int(out.size());
+                point.arc = arc;
+                point.input_rise = rise;
+                point.slew_ps = slew;
+                point.load_ff = load;
+                point.kind = kind;
+                out.push_back(point);
+            };
+            for (double slew : slews)
+                for (double load : loads) add(slew, load, PointKind::Training);
+            add(fixed_slew_ps, fixed_load_ff, PointKind::Fixed);
+            add(second_slew_ps, fixed_load_ff, PointKind::Fixed);
+            double step_slew = step_ramp_ps / ramp_ps(1.0, header, rise);
+            for (double load : step_loads(loads.back())) add(step_slew, load, PointKind::Step);
+        }
     return out;
 }
 

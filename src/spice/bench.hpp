@@ -45,7 +45,7 @@ constexpr int training_count = training_slews * training_loads;
 constexpr int midpoint_count = (training_slews - 1) * (training_loads - 1);
 constexpr int edge_points    = training_count + midpoint_count + drawn_count;   // step and review points aside
 
-enum class PointKind { Training, Midpoint, Drawn, Step, Review };
+enum class PointKind { Training, Midpoint, Drawn, Step, Review, Fixed };
 std::string kind_name(PointKind kind);
 
 struct BenchPoint {
@@ -71,6 +71,13 @@ std::vector<std::pair<double, double>> drawn_points(const std::string &name, con
 // slew of that ramp. Throws on fewer than two slews.
 std::vector<BenchPoint> plan_points(const CellSpec &cell, const std::vector<Arc> &arcs, const Grid &range_ps_ff,
                                     const LibHeader &header, int slews = training_slews);
+
+// Points of the watched states of a cell at one condition: for every state and input edge the
+// training grid of slews by training_loads, the fixed point and its second slew, and the near-step
+// input at the step loads. Throws on fewer than two slews.
+std::vector<BenchPoint> plan_watch_points(const std::vector<Arc> &watched, const Grid &range_ps_ff,
+                                          const LibHeader &header, double fixed_slew_ps, double second_slew_ps,
+                                          double fixed_load_ff, int slews = training_slews);
 
 // Loads of the step bench, the heaviest training load times step_load_factors. The delay of
 // xnor2_1 still bends between the two heaviest training loads, so the line is read at and past

@@ -23,6 +23,7 @@
 #include "spice/points.hpp"
 #include "spice/runner.hpp"
 #include "common/report.hpp"
+#include "watch/watch_list.hpp"
 
 namespace kw {
 
@@ -73,6 +74,7 @@ BenchPoint point_from_json(const Json &json, const std::string &source) {
     else if (kind == "drawn") point.kind = PointKind::Drawn;
     else if (kind == "step") point.kind = PointKind::Step;
     else if (kind == "review") point.kind = PointKind::Review;
+    else if (kind == "fixed") point.kind = PointKind::Fixed;
     else throw Error(source + ": unknown point kind " + kind);
     return point;
 }
@@ -153,19 +155,40 @@ int run_catalogue(const Settings &settings) {
 
 int run_bench(const Settings &settings) {
     Setup set = setup(settings);
-    auto review = read_review_points(settings.review_points, set.catalogue, kit_range(set));
+    int slews = settings.slews > 0 ? settings.slews : training_slews;
+    bool watching = settings.watch;
+    WatchList watch;
+    std::vector<ReviewPoint> review;
+    if (watching) watch = read_watch_list(settings.watch_list, set.catalogue);
+    else review = read_review_points(settings.review_points, set.catalogue, kit_range(set));
+
     for (const auto &name : settings.cells) {
         const CellSpec &cell = find_cell(set.catalogue, name);
         auto arcs = enumerate_arcs(cell);
         Grid grid = grid_ps_ff(cell_grid(*set.library, cell.full_name()), set.header);
         DeckInputs inputs = deck_inputs(set, settings, cell, grid);
 
-        auto points = plan_points(cell, arcs, grid, set.header, settings.slews > 0 ? settings.slews : training_slews);
+        std::vector<BenchPoint> points;
+        size_t review_count = 0;
+        if (watching) {
+            // watched states only, with their fixed points and step bench
+            const FixedPoint &fixed = watch.fixed_of(name);
+            check_fixed_point(name, fixed, grid, slews);
+            std::vector<Arc> watched;
+            for (const auto &row : watch.arcs_of(name))
+                for (const auto &arc : arcs)
+                    if (arc.id() == row.arc) watched.push_back(arc);
+            points = plan_watch_points(watched, grid, set.header, fixed.slew_ps, fixed.second_slew_ps, fixed.load_ff,
+                                       slews);
+        } else {
+            points = plan_points(cell, arcs, grid, set.header, slews);
 
-        // committed review points, numbered after the plan
-        auto review_runs = plan_review_points(cell, arcs, review_points_of(review, name),
-                                              points.empty() ? 0 : points.back().id + 1);
-        points.insert(points.end(), review_runs.begin(), review_runs.end());
+            // committed review points, numbered after the plan
+            auto review_runs = plan_review_points(cell, arcs, review_points_of(review, name),
+                                                  points.empty() ? 0 : points.back().id + 1);
+            points.insert(points.end(), review_runs.begin(), review_runs.end());
+            review_count = review_runs.size();
+        }
 
         double charge_slew = grid.slew[grid.slew.size() / 2];
         auto charges = charge_points(arcs, charge_slew);
@@ -190,9 +213,10 @@ int run_bench(const Settings &settings) {
         write_file(folder + "/charge.sp", charge_deck(inputs, charges));
         decks.push_back({{"file", "charge.sp"}, {"bench", "charge"}, {"points", charge_ids}});
 
-        // the same charges through a series resistor from a near-step source
+        // the same charges through a series resistor from a near-step source, for the effort proof
         std::vector<BenchPoint> series = charges;
-        if (cell.reference_benches) {
+        bool with_series = cell.reference_benches && !watching;
+        if (with_series) {
             for (auto &point : series) point.slew_ps = step_ramp_ps / ramp_ps(1.0, set.header, point.input_rise);
             write_file(folder + "/charge_series.sp", charge_deck(inputs, series, series_kohm));
             decks.push_back({{"file", "charge_series.sp"}, {"bench", "charge_series"}, {"points", charge_ids}});
@@ -202,11 +226,11 @@ int run_bench(const Settings &settings) {
         for (const auto &point : points) plan["delay_points"].push_back(point_json(point));
         for (const auto &point : charges) plan["charge_points"].push_back(point_json(point));
         plan["series_points"] = Json::array();
-        if (cell.reference_benches)
+        if (with_series)
             for (const auto &point : series) plan["series_points"].push_back(point_json(point));
         write_json(folder + "/plan.json", plan);
         std::printf("bench %s: %zu delay points (%zu review) in %d deck(s), %zu charge points\n", name.c_str(),
-                    points.size(), review_runs.size(), parts, charges.size());
+                    points.size(), review_count, parts, charges.size());
     }
     return 0;
 }
@@ -218,13 +242,17 @@ int run_bench(const Settings &settings) {
 int run_decks(const Settings &settings) {
     std::vector<Job> jobs;
     std::vector<std::string> outs;
-    for (const auto &name : settings.cells) {
-        std::string folder = settings.deck_folder(name);
+    std::vector<std::string> conditions{settings.condition};
+    conditions.insert(conditions.end(), settings.more_conditions.begin(), settings.more_conditions.end());
+    for (const auto &condition : conditions) for (const auto &name : settings.cells) {
+        Settings each = settings;
+        each.condition = condition;
+        std::string folder = each.deck_folder(name);
         Json plan = read_json(folder + "/plan.json");
         for (const auto &deck : field(plan, "decks", folder + "/plan.json")) {
             Job job;
             std::string file = deck.at("file").get<std::string>();
-            job.name = settings.condition + "/" + name + "/" + file;
+            job.name = condition + "/" + name + "/" + file;
             job.deck_path = folder + "/" + file;
             job.points = int(deck.at("points").size());
             job.ends_point = ends_point;
@@ -247,8 +275,9 @@ int run_decks(const Settings &settings) {
     size_t loads = jobs.size();
     long planned = 0;
     for (const auto &job : jobs) planned += job.points;
-    std::printf("run %s: %zu decks, %zu library loads, %ld points\n", settings.condition.c_str(), jobs.size(), loads,
-                planned);
+    std::string named;
+    for (const auto &condition : conditions) named += (named.empty() ? "" : ", ") + condition;
+    std::printf("run %s: %zu decks, %zu library loads, %ld points\n", named.c_str(), jobs.size(), loads, planned);
     std::fflush(stdout);
 
     auto results = run_jobs(jobs, options, [](const std::string &text) { return output_problem(text); });
@@ -257,7 +286,7 @@ int run_decks(const Settings &settings) {
         write_file(outs[i], read_file(results[i].output));
         hits += results[i].hit;
     }
-    std::printf("run %s: %d of %zu decks from the cache\n", settings.condition.c_str(), hits, results.size());
+    std::printf("run %s: %d of %zu decks from the cache\n", named.c_str(), hits, results.size());
     return 0;
 }
 

@@ -6,6 +6,8 @@
 #include <string>
 #include <vector>
 
+#include "catalogue/left_out.hpp"
+#include "fit/params.hpp"
 #include "watch/watch_list.hpp"
 
 namespace kw {
@@ -35,5 +37,19 @@ struct WatchValues {
     double p_inv = 0;
     std::vector<EdgeValues> edges;   // in watch-list order
 };
+
+// the model's delay secant between the two fixed slews at the fixed load, ps per ps
+double model_secant(const EdgeModel &model, const FixedPoint &fixed);
+
+// the fitted state-edge of a cell, or none
+const FittedEdge *find_edge(const FittedCell &cell, const std::string &arc, bool output_rise);
+
+// Values of every watched state-edge from the fitted parameters in params_folder (CELL.json a
+// cell) and the catalogue's arcs. Throws naming the file and the state-edge on a watched
+// state-edge that cells/left_out.toml leaves out of the tt library, that the catalogue does not
+// hold, or that the parameters lack.
+WatchValues watch_values(const WatchList &watch, const std::string &params_folder, const std::string &condition,
+                         const std::vector<CellSpec> &catalogue, const std::vector<LeftOut> &left_out,
+                         const std::string &left_out_path);
 
 }  // namespace kw

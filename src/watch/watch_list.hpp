@@ -55,10 +55,11 @@ struct WatchList {
 constexpr double least_slew_span = 5.0;    // second fixed slew over the first, at least
 constexpr double off_grid_ratio  = 1.1;    // fixed value against its nearest training value, at least
 
-// Throws naming the file and the row (counted from 1) when the file is missing or garbled, or
-// on an unknown key, a missing or wrongly typed value, a cell or arc not in the catalogue, an
-// arc whose cell has no fixed point, a fixed point of a cell with no watched arc, a repeat, a
-// value that is not a finite positive number, or a second slew below least_slew_span times the first.
+// One [[cell]] row a watched cell: name, arcs, slew_ps, second_slew_ps and load_ff. Throws naming
+// the file and the row (counted from 1) when the file is missing or garbled, or on an unknown
+// key, a missing or wrongly typed value, a cell or arc not in the catalogue, a cell without
+// arcs, a repeated cell or arc, a value that is not a finite positive number, or a second slew
+// below least_slew_span times the first.
 WatchList read_watch_list(const std::string &path, const std::vector<CellSpec> &catalogue);
 
 // Throws naming the cell unless both slews and the load lie inside the kit range (ends
