@@ -16,11 +16,13 @@ ADDER     := adder4_$(CONDITION)
 PACKAGES  := build-essential cmake git rsync libeigen3-dev libgtest-dev libtomlplusplus-dev \
              nlohmann-json3-dev libcli11-dev libssl-dev
 
-.PHONY: all check packages program unit measured characterise forms library proofs unseen effort adder kit-tables cost catalogue sample study
+.PHONY: all check packages program unit measured characterise forms library proofs unseen effort adder kit-tables cost \
+        catalogue sample study watch-reference drift-reference watch-variants watch baseline tolerances
 
-all: proofs
+all: drift-reference proofs watch
 
-check: unit proofs
+# the reference drift runs straight after the watched fits, before any Liberty is written
+check: unit drift-reference proofs watch
 
 # ======================================================================
 # packages and program
@@ -134,3 +136,60 @@ cost: program
 	$(KW) cost --condition $(CONDITION) --points 8 $(foreach cell,$(ALL_CELLS),--cell $(cell))
 
 ALL_CELLS := inv_1 nand3_2 a221oi_1 mux2i_1 xnor2_1 fa_1 buf_8
+
+# ======================================================================
+# watcher
+# ======================================================================
+
+# The watched states of every cell run in their own build folder at each condition. A
+# variant's fit starts from the reference fit; the convergence runs fit from the full start list.
+WATCH        := $(BUILD)/watch
+WATCH_CELLS  := inv_1 nand3_2 a221oi_1 mux2i_1 xnor2_1 fa_1 buf_8
+REFERENCE    := tt
+VARIANTS     := ss ff vdd_1v62 vdd_1v95 temp_m40 temp_125 reltol_1e-3 gear
+CONVERGENCE  := tt_reltol_1e-5 tt_step_half
+WATCH_ARGS   := --build $(WATCH) $(foreach cell,$(WATCH_CELLS),--cell $(cell))
+
+define watch_runs
+	for condition in $(1); do \
+	  $(KW) bench --watch --condition $$condition $(WATCH_ARGS) > /dev/null || exit 1; \
+	done
+	$(KW) run --condition $(firstword $(1)) $(foreach condition,$(wordlist 2,99,$(1)),--and-condition $(condition)) \
+	  $(WATCH_ARGS) -j $(JOBS)
+	for condition in $(1); do \
+	  $(KW) measure --condition $$condition $(WATCH_ARGS) > /dev/null && \
+	  $(KW) fit --condition $$condition $(WATCH_ARGS) -j $(JOBS) $(2) || exit 1; \
+	done
+endef
+
+watch-reference: program
+	$(call watch_runs,$(REFERENCE),)
+
+# the watched values at tt against baseline/tt.json; any row outside fails
+drift-reference: watch-reference
+	$(KW) drift --build $(WATCH) --reference
+
+watch-variants: watch-reference
+	$(call watch_runs,$(VARIANTS),--start $(WATCH)/params/$(REFERENCE))
+
+# Second readings and the supply drop at every condition, each variant against its own baseline
+# (each gates), and every variant against tt in reports/drift.md. Every check runs before the
+# target fails, so that one miss does not hide another.
+watch: drift-reference watch-variants
+	status=0; \
+	$(KW) readings --build $(WATCH) || status=1; \
+	$(KW) supply-drop --build $(WATCH) || status=1; \
+	for condition in $(VARIANTS); do $(KW) drift --build $(WATCH) --condition $$condition || status=1; done; \
+	$(KW) drift-table --build $(WATCH) || status=1; \
+	exit $$status
+
+# baseline/CONDITION.json for the reference and every variant; run by hand, never by CI
+baseline: watch-variants
+	for condition in $(REFERENCE) $(VARIANTS); do \
+	  $(KW) baseline --build $(WATCH) --condition $$condition || exit 1; \
+	done
+
+# baseline/tolerances.toml and reports/convergence.md from the convergence runs; run by hand
+tolerances: watch-reference
+	$(call watch_runs,$(CONVERGENCE),)
+	$(KW) tolerances --build $(WATCH)

@@ -83,6 +83,23 @@ int main(int argc, char **argv) {
     auto supply = add("supply-drop", "compare the delay increase at 1.62 V from direct runs and models", false,
                       [&] { return kw::run_supply_drop(settings); });
     supply->add_option("--watch-list", settings.watch_list, "watch list")->capture_default_str();
+    auto baseline = add("baseline", "write baseline/CONDITION.json from the watched fits", false,
+                        [&] { return kw::run_baseline(settings); });
+    auto tolerances = add("tolerances", "write the tolerances from the convergence runs of the reference", false,
+                          [&] { return kw::run_tolerances(settings); });
+    bool reference = false;
+    auto drift = add("drift", "compare the watched values of a condition with its baseline", false, [&] {
+        if (reference) settings.condition = kw::reference_condition;
+        return kw::run_drift(settings);
+    });
+    drift->add_flag("--reference", reference, "the reference condition against baseline/tt.json");
+    auto table = add("drift-table", "write every variant against the reference baseline to reports/drift.md", false,
+                     [&] { return kw::run_drift_table(settings); });
+    for (auto *command : {readings, supply, baseline, tolerances, drift, table}) {
+        if (command != readings && command != supply)
+            command->add_option("--watch-list", settings.watch_list, "watch list")->capture_default_str();
+        command->add_option("--baseline", settings.baseline, "folder of baselines and tolerances")->capture_default_str();
+    }
     auto cost = add("cost", "time a point of each cell at the corners of its grid", true,
                     [&] { return kw::run_cost(settings, cost_points); });
     cost->add_option("--points", cost_points, "points timed at each corner")->capture_default_str();

@@ -30,6 +30,7 @@ struct Settings {
     int slews = 0;                                 // training slews of a study; 0: the committed count
     std::string reports = "reports";
     std::string watch_list = "baseline/watch.toml";
+    std::string baseline = "baseline";             // baselines and tolerances
     bool watch = false;                            // bench: the watch list's states instead of the library's
     std::vector<std::string> more_conditions;      // run: further conditions whose decks share the pool
 
@@ -56,6 +57,10 @@ int run_path(const Settings &settings, const std::string &path_report, const std
              const std::string &netlist);
 int run_cost(const Settings &settings, int points_per_corner);
 int run_readings(const Settings &settings);
+int run_baseline(const Settings &settings);
+int run_tolerances(const Settings &settings);
+int run_drift(const Settings &settings);
+int run_drift_table(const Settings &settings);
 int run_supply_drop(const Settings &settings);
 
 }  // namespace kw

@@ -1,7 +1,9 @@
 // ----------------------------------------------------------------------
 // stage.cpp    Watcher stages: readings, supply drop, baselines, drift
 // ----------------------------------------------------------------------
+#include <cmath>
 #include <cstdio>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -12,7 +14,11 @@
 #include "common/settings.hpp"
 #include "fit/params.hpp"
 #include "spice/bench.hpp"
+#include "common/report.hpp"
+#include "watch/baseline.hpp"
+#include "watch/drift.hpp"
 #include "watch/readings.hpp"
+#include "watch/tolerances.hpp"
 #include "watch/supply_drop.hpp"
 #include "watch/values.hpp"
 #include "watch/watch_list.hpp"
@@ -52,7 +58,173 @@ std::vector<std::pair<double, double>> training_grid(const Json &measured, const
     return out;
 }
 
+struct Watcher {
+    std::vector<CellSpec> catalogue;
+    WatchList watch;
+    std::vector<LeftOut> left_out;
+};
+
+Watcher watcher(const Settings &settings) {
+    Watcher out;
+    out.catalogue = read_catalogue(settings.catalogue);
+    out.watch = read_watch_list(settings.watch_list, out.catalogue);
+    out.left_out = read_left_out(settings.left_out, out.catalogue);
+    return out;
+}
+
+WatchValues values_at(const Settings &settings, const Watcher &watcher, const std::string &condition) {
+    return watch_values(watcher.watch, params_folder(settings, condition), condition, watcher.catalogue,
+                        watcher.left_out, settings.left_out);
+}
+
+std::string baseline_path(const Settings &settings, const std::string &condition) {
+    return settings.baseline + "/" + condition + ".json";
+}
+
+// the committed tolerances, after computing them again from the committed convergence figures
+Tolerances checked_tolerances(const Settings &settings) {
+    std::string tolerances = settings.baseline + "/tolerances.toml";
+    std::string convergence = settings.reports + "/convergence.md";
+    Tolerances typed = read_tolerances(tolerances);
+    check_tolerances(typed, tolerances, read_convergence(convergence), convergence);
+    return typed;
+}
+
+std::string format(const char *pattern, double value) {
+    char text[64];
+    std::snprintf(text, sizeof text, pattern, value);
+    return text;
+}
+
 }  // namespace
+
+// ----------------------------------------------------------------------
+// baseline, tolerances and drift
+// ----------------------------------------------------------------------
+
+int run_baseline(const Settings &settings) {
+    Watcher watch = watcher(settings);
+    WatchValues values = values_at(settings, watch, settings.condition);
+    std::string path = baseline_path(settings, settings.condition);
+    write_json(path, values_json(values, "make baseline (kornerwatch baseline --condition " + settings.condition + ")"));
+    std::printf("baseline %s: %zu state-edges written to %s\n", settings.condition.c_str(), values.edges.size(),
+                path.c_str());
+    return 0;
+}
+
+int run_tolerances(const Settings &settings) {
+    Watcher watch = watcher(settings);
+    auto conditions = read_conditions(settings.conditions);
+    std::string reference = conditions_of(conditions, ConditionKind::Reference).front();
+    auto runs = conditions_of(conditions, ConditionKind::Convergence);
+    if (runs.empty()) throw Error(settings.conditions + ": no convergence condition");
+
+    WatchValues values = values_at(settings, watch, reference);
+    std::vector<WatchValues> tightened;
+    for (const auto &run : runs) tightened.push_back(values_at(settings, watch, run));
+    auto figures = convergence_figures(values, tightened);
+
+    std::string command = "make tolerances (kornerwatch tolerances)";
+    write_file(settings.reports + "/convergence.md", convergence_report(figures, runs, command));
+    write_file(settings.baseline + "/tolerances.toml", tolerances_text(tolerances_from(figures), command));
+    for (const auto &figure : figures)
+        std::printf("tolerances %-6s largest change %.6g (%s, %s)\n", figure.value.c_str(), figure.largest_change,
+                    figure.item.c_str(), figure.run.c_str());
+    return 0;
+}
+
+int run_drift(const Settings &settings) {
+    Watcher watch = watcher(settings);
+    Tolerances tolerances = checked_tolerances(settings);
+    std::string condition = settings.condition;
+    WatchValues now = values_at(settings, watch, condition);
+    WatchValues baseline = read_baseline(baseline_path(settings, condition), watch.watch, condition);
+    auto rows = drift_rows(baseline, now, tolerances);
+
+    std::fputs(drift_lines(rows).c_str(), stdout);
+    size_t outside = outside_count(rows);
+    for (const auto &row : rows)
+        if (row.outside)
+            std::printf("drift: OUTSIDE %s %s at %s against baseline/%s.json: %s to %s\n", row.item.c_str(),
+                        row.value.c_str(), condition.c_str(), condition.c_str(), row.baseline_text.c_str(),
+                        row.now_text.c_str());
+    std::printf("drift %s: %zu of %zu rows outside their tolerance\n", condition.c_str(), outside, rows.size());
+    return outside == 0 ? 0 : 1;
+}
+
+// Each variant against the reference baseline. The table holds the change of every value, a
+// relative one in percent and k in ps per ps, with an asterisk where it lies outside its tolerance.
+int run_drift_table(const Settings &settings) {
+    Watcher watch = watcher(settings);
+    Tolerances tolerances = checked_tolerances(settings);
+    auto conditions = read_conditions(settings.conditions);
+    std::string reference = conditions_of(conditions, ConditionKind::Reference).front();
+    WatchValues baseline = read_baseline(baseline_path(settings, reference), watch.watch, reference);
+
+    std::string text = report_head("Drift of the watched values across conditions", "kornerwatch drift-table");
+    text += "## 1 Method\n\nEvery variant of the reference condition " + reference + " is fitted on the same training "
+            "grid, and its watched values are compared with baseline/" + reference + ".json. A relative change is given "
+            "in percent of the baseline value, and k, whose tolerance is absolute, in ps per ps. A change outside its "
+            "tolerance carries an asterisk, and sense and form must not change at all. The tolerances come from "
+            "reports/convergence.md. Each variant is also compared with its own baseline, which gates CI; this table "
+            "is a report only, because a corner is expected to move.\n\n";
+    text += "The tolerances in use are given below.\n\n| Value | Kind | Tolerance |\n|---|---|---|\n";
+    for (const auto &tolerance : tolerances.items)
+        text += "| " + tolerance.value + " | " + kind_name(tolerance.kind) + " | " +
+                (tolerance.kind == ToleranceKind::Relative ? format("%.3g %%", 100 * tolerance.amount)
+                                                           : format("%.3g ps/ps", tolerance.amount)) + " |\n";
+
+    int section = 2;
+    size_t all_rows = 0, all_outside = 0;
+    std::vector<std::string> exact_changes;
+    for (const auto &variant : conditions_of(conditions, ConditionKind::Variant)) {
+        auto rows = drift_rows(baseline, values_at(settings, watch, variant), tolerances);
+        all_rows += rows.size();
+        all_outside += outside_count(rows);
+
+        auto cell = [&](const DriftRow &row) {
+            if (row.exact) return row.outside ? row.now_text + " *" : std::string("same");
+            std::string change = row.value == "k" ? format("%+.4f", row.change) : format("%+.1f", 100 * row.change);
+            return change + (row.outside ? " *" : "");
+        };
+        text += "\n## " + std::to_string(section++) + " " + variant + "\n\n";
+        text += "The table below gives the change of every watched value from " + reference + " to " + variant + ". ";
+        text += std::to_string(outside_count(rows)) + " of " + std::to_string(rows.size()) + " rows lie outside.\n\n";
+
+        std::map<std::string, std::map<std::string, std::string>> by_item;
+        std::vector<std::string> items;
+        for (const auto &row : rows) {
+            if (!by_item.count(row.item)) items.push_back(row.item);
+            by_item[row.item][row.value] = cell(row);
+            if (row.exact && row.outside)
+                exact_changes.push_back(row.item + " " + row.value + " at " + variant + ": " + row.baseline_text +
+                                        " to " + row.now_text);
+        }
+        text += "| Item | tau | p_inv | g | p | k | Cin | delay | slew | sense | form |\n"
+                "|---|---|---|---|---|---|---|---|---|---|---|\n";
+        for (const auto &item : items) {
+            text += "| " + item;
+            for (const char *value : {"tau", "p_inv", "g", "p", "k", "Cin", "delay", "slew", "sense", "form"}) {
+                auto found = by_item[item].find(value);
+                text += " | " + (found == by_item[item].end() ? std::string("") : found->second);
+            }
+            text += " |\n";
+        }
+    }
+
+    text += "\n## " + std::to_string(section) + " Summary\n\n" + std::to_string(all_outside) + " of " +
+            std::to_string(all_rows) + " rows over the variants lie outside their tolerance against " + reference +
+            "; each is marked with an asterisk above. ";
+    if (exact_changes.empty()) text += "No sense or form changes.\n";
+    else {
+        text += "Sense or form changes in:\n\n";
+        for (const auto &change : exact_changes) text += "- " + change + "\n";
+    }
+    write_file(settings.reports + "/drift.md", text);
+    std::printf("drift-table: %zu of %zu rows outside against %s, written to %s/drift.md\n", all_outside, all_rows,
+                reference.c_str(), settings.reports.c_str());
+    return 0;
+}
 
 // ----------------------------------------------------------------------
 // second readings
