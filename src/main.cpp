@@ -50,6 +50,7 @@ int main(int argc, char **argv) {
         [&] { return kw::run_measure(settings); });
     auto fit = add("fit", "fit the model of every state-edge", true, [&] { return kw::run_fit(settings); });
     fit->add_option("-j,--jobs", settings.jobs, "threads (0: one per core)")->capture_default_str();
+    fit->add_option("--start", settings.start, "params folder of the reference fit to start from");
     auto forms = add("forms", "choose the model form of each state-edge at the reference condition", true,
                      [&] { return kw::run_forms(settings); });
     forms->add_option("-j,--jobs", settings.jobs, "threads (0: one per core)")->capture_default_str();

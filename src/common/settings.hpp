@@ -29,6 +29,7 @@ struct Settings {
     std::string cache = "build/cache";            // shared by every build folder, keyed by content
     int slews = 0;                                 // training slews of a study; 0: the committed count
     std::string reports = "reports";
+    std::string start;                             // params folder a fit starts from; empty: the fixed list
 
     std::string deck_folder(const std::string &cell) const { return build + "/decks/" + condition + "/" + cell; }
     std::string points_file(const std::string &cell) const { return build + "/points/" + condition + "/" + cell + ".json"; }

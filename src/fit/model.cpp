@@ -584,7 +584,80 @@ Eigen::VectorXd encoded(const EdgeModel &model, bool delay, double lag_cap_ff) {
     return x;
 }
 
+// A start taken from a fitted model must keep a gradient in every parameter: the square
+// transforms have none at zero and the logistic has next to none at its limits, so those values
+// are held just inside. A value outside the decoder's range (a negative Cp, a share above 1)
+// becomes NaN here and is refused by the caller.
+double held_square_root(double value) {
+    return value < 0 ? std::numeric_limits<double>::quiet_NaN() : std::sqrt(std::max(value, kLeastFirstStage));
+}
+
+double held_logit(double share) {
+    if (!(share >= 0 && share <= 1)) return std::numeric_limits<double>::quiet_NaN();
+    return logit(std::clamp(share, 1e-9, 1.0 - 1e-9));
+}
+
+// unconstrained vector of a whole model of either form, the inverse of delay_physical and
+// slew_physical; CL above its cap is held at the cap, as for the one-stage answer
+Eigen::VectorXd whole_encoded(const EdgeModel &model, bool delay, double lag_cap_ff) {
+    const auto &p = delay ? model.delay_params : model.slew_params;
+    Eigen::VectorXd x = encoded(model, delay, lag_cap_ff);
+    x[1] = held_square_root(p[1]);
+    x[2] = held_logit(p[2]);
+    if (delay) x[7] = held_logit(std::min(p[7] / lag_cap_ff, 1.0));
+    if (model.form == Form::OneStage) return x;
+
+    int at = delay ? kOneStageDelay : one_stage_slew_count(model.knee);
+    x[at] = held_square_root(p[at]);
+    x[at + 1] = held_square_root(p[at + 1]);
+    x[at + 2] = delay ? std::log(p[at + 2]) : held_logit(p[at + 2]);
+    x[at + 3] = delay ? held_logit(p[at + 3]) : std::log(p[at + 3]);
+    x[at + 4] = std::log(p[at + 4]);
+    return x;
+}
+
 }  // namespace
+
+// ----------------------------------------------------------------------
+// Solver coordinates
+// ----------------------------------------------------------------------
+SolverVectors solver_vectors(const EdgeModel &model, double lag_cap_ff) {
+    if (!std::isfinite(lag_cap_ff) || lag_cap_ff <= 0)
+        throw Error("fit: the cap of CL is " + number(lag_cap_ff) + " fF; it must be finite and positive");
+
+    SolverVectors out;
+    for (bool delay : {true, false}) {
+        const char *what = delay ? "delay" : "output slew";
+        const auto &params = delay ? model.delay_params : model.slew_params;
+        check_count(what, model.form, delay, model.knee, params);
+
+        Eigen::VectorXd x = whole_encoded(model, delay, lag_cap_ff);
+        auto names = delay ? model.delay_param_names() : model.slew_param_names();
+        for (Eigen::Index i = 0; i < x.size(); ++i)
+            if (!std::isfinite(x[i]))
+                throw Error(std::string("fit: ") + what + " parameter " + names[i] + " is " + number(params[i]) +
+                            ", outside the range the fit can take");
+        (delay ? out.delay : out.slew).assign(x.data(), x.data() + x.size());
+    }
+    return out;
+}
+
+EdgeModel model_of(const SolverVectors &vectors, const EdgeModel &shape, double lag_cap_ff) {
+    int delay_count = param_count(shape.form, true, shape.knee);
+    int slew_count = param_count(shape.form, false, shape.knee);
+    if (static_cast<int>(vectors.delay.size()) != delay_count || static_cast<int>(vectors.slew.size()) != slew_count)
+        throw Error("fit: solver vectors of " + std::to_string(vectors.delay.size()) + " and " +
+                    std::to_string(vectors.slew.size()) + " values for a " + form_name(shape.form) + " model with a " +
+                    knee_name(shape.knee) + " knee, which needs " + std::to_string(delay_count) + " and " +
+                    std::to_string(slew_count));
+
+    Eigen::VectorXd delay_x = Eigen::Map<const Eigen::VectorXd>(vectors.delay.data(), delay_count);
+    Eigen::VectorXd slew_x = Eigen::Map<const Eigen::VectorXd>(vectors.slew.data(), slew_count);
+    EdgeModel model = shape;
+    model.delay_params = delay_physical(delay_x, lag_cap_ff);
+    model.slew_params = slew_physical(slew_x, shape.knee);
+    return model;
+}
 
 // ----------------------------------------------------------------------
 // Fit of one state-edge
@@ -672,6 +745,34 @@ FitResult fit_edge(const std::vector<Point> &points, Form form, double ramp_per_
     model.delay_params = delay_physical(delay_x, setup.lag_cap);
     model.slew_params = slew_physical(slew_x, knee);
     return judged(model, points);
+}
+
+bool within_bound(const FitResult &result) { return result.worst_delay_ratio <= 1 && result.worst_slew_ratio <= 1; }
+
+FitResult fit_edge_from(const std::vector<Point> &points, const EdgeModel &start, bool *full_list) {
+    FitSetup setup = fit_setup(points, start.form, start.ramp_per_slew, start.knee);
+    SolverVectors from = solver_vectors(start, setup.lag_cap);
+
+    // one start gives one answer or none, and none counts as a point outside the bound
+    FitResult result;
+    bool inside = false;
+    try {
+        SolverVectors fitted;
+        for (bool delay : {true, false}) {
+            auto &x = delay ? from.delay : from.slew;
+            Eigen::VectorXd first = Eigen::Map<Eigen::VectorXd>(x.data(), static_cast<Eigen::Index>(x.size()));
+            Eigen::VectorXd answer = least_cost(setup.residuals(delay), {first}, delay ? "delay" : "output slew");
+            (delay ? fitted.delay : fitted.slew).assign(answer.data(), answer.data() + answer.size());
+        }
+        result = judged(model_of(fitted, setup.trial, setup.lag_cap), points);
+        inside = within_bound(result);
+    } catch (const Error &) {
+        inside = false;
+    }
+
+    if (full_list) *full_list = !inside;
+    if (inside) return result;
+    return fit_edge(points, start.form, start.ramp_per_slew, nullptr, start.knee);
 }
 
 FitResult refit_slew(const std::vector<Point> &points, const FitResult &fitted, SlewKnee knee,

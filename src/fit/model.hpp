@@ -67,6 +67,9 @@ struct FitResult {
 // the model with its worst |model - point| / bound over the points, delay and output slew apart
 FitResult judged(const EdgeModel &model, const std::vector<Point> &points);
 
+// every training point within its bound, delay and output slew alike (worst ratios at most 1)
+bool within_bound(const FitResult &result);
+
 // weighted Levenberg-Marquardt from a fixed list of starting points; deterministic.
 // Throws on fewer points than parameters, a non-finite value, or a non-positive slew, load or output slew.
 // The two-stage form also starts from the one-stage answer, which is fitted here unless the
@@ -78,5 +81,25 @@ FitResult fit_edge(const std::vector<Point> &points, Form form, double ramp_per_
 // model needs the one-stage answer of the same knee (one_stage) to start from, and throws without it
 FitResult refit_slew(const std::vector<Point> &points, const FitResult &fitted, SlewKnee knee,
                      const EdgeModel *one_stage = nullptr);
+
+// A model in the solver's unconstrained coordinates, delay and output slew apart, and back. CL
+// is encoded as a share of lag_cap_ff, which a fit sets to a quarter of the heaviest training
+// load. Cp, T20 and beta are held at 1e-3 or above, and vt, CL, vt1 and gamma within 1e-9 of
+// their limits, so the encoded model keeps a gradient in each; throws on a parameter count that
+// does not match the form and knee, or on a value that has no finite encoding (a log of zero or less).
+struct SolverVectors {
+    std::vector<double> delay;
+    std::vector<double> slew;
+};
+SolverVectors solver_vectors(const EdgeModel &model, double lag_cap_ff);
+
+// model of shape's form, knee and ramp per slew at those coordinates; throws on vectors of another length
+EdgeModel model_of(const SolverVectors &vectors, const EdgeModel &shape, double lag_cap_ff);
+
+// One Levenberg-Marquardt run for the delay and one for the output slew, each from the start
+// model's parameters, with the form, knee and ramp per slew of the start. Where the result leaves
+// a training point outside the bound the fixed list of fit_edge runs instead, and full_list says
+// which was returned. Throws as fit_edge does on bad points, and on a start that solver_vectors refuses.
+FitResult fit_edge_from(const std::vector<Point> &points, const EdgeModel &start, bool *full_list = nullptr);
 
 }  // namespace kw

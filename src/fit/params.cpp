@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <filesystem>
 #include <set>
 
 #include "common/error.hpp"
@@ -80,6 +81,47 @@ FittedCell read_params(const std::string &path) {
         out.pins[field(row, "pin", path).get<std::string>()] = {field(row, "rise_ff", path).get<double>(),
                                                                field(row, "fall_ff", path).get<double>()};
     return out;
+}
+
+std::vector<EdgeModel> reference_starts(const std::string &folder, const std::string &cell,
+                                        const std::vector<EdgeRequest> &requests) {
+    auto edge_name = [&](const EdgeRequest &request) {
+        return cell + " " + request.arc.id() + " output " + (request.output_rise ? "rise" : "fall");
+    };
+    if (requests.empty()) return {};
+
+    std::string path = (std::filesystem::path(folder) / (cell + ".json")).string();
+    FittedCell reference;
+    try {
+        reference = read_params(path);
+    } catch (const Error &error) {
+        throw Error(edge_name(requests.front()) + ": no reference start in " + path + ": " + error.what());
+    }
+    if (reference.cell != cell)
+        throw Error(edge_name(requests.front()) + ": " + path + " holds the fit of " + reference.cell + ", not " +
+                    cell);
+
+    std::vector<EdgeModel> starts;
+    for (const auto &request : requests) {
+        std::string where = edge_name(request) + ": the reference start in " + path;
+        const FittedEdge *found = nullptr;
+        for (const auto &edge : reference.edges) {
+            if (edge.arc.id() != request.arc.id() || edge.output_rise != request.output_rise) continue;
+            if (found) throw Error(where + " is given twice");
+            found = &edge;
+        }
+        if (!found) throw Error(where + " is missing");
+
+        const EdgeModel &model = found->model;
+        if (model.form != request.form)
+            throw Error(where + " is " + form_name(model.form) + ", but the forms file chooses " +
+                        form_name(request.form));
+        if (model.knee != committed_knee)
+            throw Error(where + " has a " + knee_name(model.knee) + " knee, not the committed " +
+                        knee_name(committed_knee));
+        starts.push_back(model);
+    }
+    return starts;
 }
 
 double pin_capacitance(const FittedCell &cell, const std::string &pin, bool input_rise) {

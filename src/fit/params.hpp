@@ -32,6 +32,20 @@ struct FittedCell {
 
 FittedCell read_params(const std::string &path);
 
+// one state-edge of a fit, with the form chosen for it
+struct EdgeRequest {
+    Arc arc;
+    bool output_rise = false;
+    Form form = Form::OneStage;
+};
+
+// Model of each requested state-edge in the reference fit FOLDER/CELL.json, in request order, for
+// its fit to start from. Throws naming the cell, arc, output edge and file on a missing or garbled
+// file, a fit of another cell, or a state-edge that is missing, given twice, of another form or
+// without the committed knee.
+std::vector<EdgeModel> reference_starts(const std::string &folder, const std::string &cell,
+                                        const std::vector<EdgeRequest> &requests);
+
 // logical-effort numbers of the reference inverter
 struct Reference {
     double tau_ps = 0;

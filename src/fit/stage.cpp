@@ -38,6 +38,17 @@ FitResult fit_group(const std::string &cell, const EdgePoints &group, Form form,
     }
 }
 
+// The start keeps the stage's own ramp per slew, which is an input of the fit and not a fitted value.
+FitResult fit_group_from(const std::string &cell, const EdgePoints &group, EdgeModel start, const LibHeader &header,
+                         bool *full_list) {
+    start.ramp_per_slew = ramp_ps(1.0, header, group.input_rise);
+    try {
+        return fit_edge_from(group.points, start, full_list);
+    } catch (const Error &error) {
+        throw Error(group_name(cell, group) + ", " + form_name(start.form) + " from the reference: " + error.what());
+    }
+}
+
 }  // namespace
 
 // ----------------------------------------------------------------------
@@ -65,9 +76,28 @@ int run_fit(const Settings &settings) {
         for (const auto &group : groups)
             chosen.push_back(internal ? form_of(forms, name, group.arc.id(), edge_name(group.output_rise))
                                       : Form::OneStage);
+
+        bool started = !settings.start.empty();
+        std::vector<EdgeModel> starts;
+        if (started) {
+            std::vector<EdgeRequest> requests;
+            for (std::size_t k = 0; k < groups.size(); ++k)
+                requests.push_back({groups[k].arc, groups[k].output_rise, chosen[k]});
+            starts = reference_starts(settings.start, name, requests);
+        }
+
+        // char, not bool: std::vector<bool> packs its elements, so workers setting neighbours would race
         std::vector<FitResult> results(groups.size());
-        parallel_for(groups.size(), settings.jobs,
-                     [&](std::size_t k) { results[k] = fit_group(name, groups[k], chosen[k], header); });
+        std::vector<char> full_lists(groups.size(), 0);
+        parallel_for(groups.size(), settings.jobs, [&](std::size_t k) {
+            if (!started) {
+                results[k] = fit_group(name, groups[k], chosen[k], header);
+                return;
+            }
+            bool full_list = false;
+            results[k] = fit_group_from(name, groups[k], starts[k], header, &full_list);
+            full_lists[k] = full_list;
+        });
 
         Json edges = Json::array();
         for (std::size_t k = 0; k < groups.size(); ++k) {
@@ -82,17 +112,24 @@ int run_fit(const Settings &settings) {
             } catch (const Error &error) {
                 throw Error(group_name(name, group) + ", " + form_name(form) + ": " + error.what());
             }
-            edges.push_back({{"arc", arc_json(group.arc)},
-                             {"output_edge", output},
-                             {"input_edge", edge_name(group.input_rise)},
-                             {"model", model},
-                             {"training_points", group.points.size()},
-                             {"worst_delay_ratio", result.worst_delay_ratio},
-                             {"worst_slew_ratio", result.worst_slew_ratio},
-                             {"slope_ps_per_ff", line.slope_ps_per_ff},
-                             {"intercept_ps", line.intercept_ps}});
+            Json row = {{"arc", arc_json(group.arc)},
+                        {"output_edge", output},
+                        {"input_edge", edge_name(group.input_rise)},
+                        {"model", model},
+                        {"training_points", group.points.size()},
+                        {"worst_delay_ratio", result.worst_delay_ratio},
+                        {"worst_slew_ratio", result.worst_slew_ratio},
+                        {"slope_ps_per_ff", line.slope_ps_per_ff},
+                        {"intercept_ps", line.intercept_ps}};
+            std::string how = form_name(form);
+            if (started) {
+                std::string start = full_lists[k] ? "full list" : "reference";
+                row["start"] = start;
+                how += ", start " + start;
+            }
+            edges.push_back(row);
             std::printf("fit %s %-28s %s, worst training delay %.2f, slew %.2f of the bound\n", name.c_str(),
-                        (group.arc.id() + "/" + output).c_str(), form_name(form).c_str(), result.worst_delay_ratio,
+                        (group.arc.id() + "/" + output).c_str(), how.c_str(), result.worst_delay_ratio,
                         result.worst_slew_ratio);
         }
 
