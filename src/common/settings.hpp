@@ -33,6 +33,7 @@ struct Settings {
     std::string baseline = "baseline";             // baselines and tolerances
     bool watch = false;                            // bench: the watch list's states instead of the library's
     std::vector<std::string> more_conditions;      // run: further conditions whose decks share the pool
+    std::string start;                             // params folder a fit starts from; empty: the fixed list
 
     std::string deck_folder(const std::string &cell) const { return build + "/decks/" + condition + "/" + cell; }
     std::string points_file(const std::string &cell) const { return build + "/points/" + condition + "/" + cell + ".json"; }
