@@ -23,6 +23,7 @@ struct Settings {
     std::string left_out = "cells/left_out.toml";
     std::string review_points = "cells/review_points.toml";
     std::string effort_misses = "cells/effort_misses.toml";
+    std::string watch_misses = "cells/watch_misses.toml";
     std::string pending = "signoff/pending";
     std::string templates = "decks";
     std::string build = "build";

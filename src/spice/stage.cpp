@@ -244,20 +244,22 @@ int run_decks(const Settings &settings) {
     std::vector<std::string> outs;
     std::vector<std::string> conditions{settings.condition};
     conditions.insert(conditions.end(), settings.more_conditions.begin(), settings.more_conditions.end());
-    for (const auto &condition : conditions) for (const auto &name : settings.cells) {
+    for (const auto &condition : conditions) {
         Settings each = settings;
         each.condition = condition;
-        std::string folder = each.deck_folder(name);
-        Json plan = read_json(folder + "/plan.json");
-        for (const auto &deck : field(plan, "decks", folder + "/plan.json")) {
-            Job job;
-            std::string file = deck.at("file").get<std::string>();
-            job.name = condition + "/" + name + "/" + file;
-            job.deck_path = folder + "/" + file;
-            job.points = int(deck.at("points").size());
-            job.ends_point = ends_point;
-            jobs.push_back(job);
-            outs.push_back(folder + "/" + fs::path(file).stem().string() + ".out");
+        for (const auto &name : settings.cells) {
+            std::string folder = each.deck_folder(name);
+            Json plan = read_json(folder + "/plan.json");
+            for (const auto &deck : field(plan, "decks", folder + "/plan.json")) {
+                Job job;
+                std::string file = deck.at("file").get<std::string>();
+                job.name = condition + "/" + name + "/" + file;
+                job.deck_path = folder + "/" + file;
+                job.points = int(deck.at("points").size());
+                job.ends_point = ends_point;
+                jobs.push_back(job);
+                outs.push_back(folder + "/" + fs::path(file).stem().string() + ".out");
+            }
         }
     }
 

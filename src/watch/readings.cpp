@@ -9,6 +9,7 @@
 
 #include "common/error.hpp"
 #include "common/report.hpp"
+#include "common/rows.hpp"
 #include "fit/params.hpp"
 #include "spice/points.hpp"
 #include "watch/values.hpp"
@@ -89,30 +90,87 @@ std::pair<Point, Point> fixed_runs(const Json &measured, const std::string &sour
 bool ConditionReadings::tau_ok() const { return agrees(model.tau_ps, bench.tau_ps, tau_tolerance); }
 bool ConditionReadings::p_inv_ok() const { return agrees(model.p_inv, bench.p_inv, p_tolerance); }
 
-std::vector<std::string> ConditionReadings::misses() const {
-    std::vector<std::string> out;
+std::vector<ReadingMiss> ConditionReadings::misses() const {
+    std::vector<ReadingMiss> out;
     std::string at = " at " + condition;
+    auto add = [&](const std::string &item, bool listable, const std::string &text) {
+        out.push_back({item, condition, listable, text});
+    };
     if (!tau_ok())
-        out.push_back("tau" + at + ": model " + format("%.3f", model.tau_ps) + " ps, step bench " +
-                      format("%.3f", bench.tau_ps) + " ps");
+        add("tau", true, "tau" + at + ": model " + format("%.3f", model.tau_ps) + " ps, step bench " +
+                             format("%.3f", bench.tau_ps) + " ps");
     if (!p_inv_ok())
-        out.push_back("p_inv" + at + ": model " + format("%.3f", model.p_inv) + ", step bench " + format("%.3f", bench.p_inv));
+        add("p_inv", true, "p_inv" + at + ": model " + format("%.3f", model.p_inv) + ", step bench " +
+                               format("%.3f", bench.p_inv));
     for (const auto &reading : fixed)
         if (!reading.ok())
-            out.push_back(reading.edge.name() + at + ", fixed point " + format("%g", reading.direct.slew_ps) + " ps, " +
-                          format("%g", reading.direct.load_ff) + " fF: delay " + format("%.2f", reading.delay_ratio) +
-                          ", slew " + format("%.2f", reading.slew_ratio) + " of the bound");
+            add(reading.edge.name(), false,
+                reading.edge.name() + at + ", fixed point " + format("%g", reading.direct.slew_ps) + " ps, " +
+                    format("%g", reading.direct.load_ff) + " fF: delay " + format("%.2f", reading.delay_ratio) +
+                    ", slew " + format("%.2f", reading.slew_ratio) + " of the bound");
     for (const auto &reading : secants)
         if (!reading.ok())
-            out.push_back(reading.edge.name() + at + ": k " + format("%.5f", reading.model_k) + " against " +
-                          format("%.5f", reading.direct_k) + " ps/ps, allowed " + format("%.5f", reading.allowed));
+            add(reading.edge.name(), false,
+                reading.edge.name() + at + ": k " + format("%.5f", reading.model_k) + " against " +
+                    format("%.5f", reading.direct_k) + " ps/ps, allowed " + format("%.5f", reading.allowed));
     for (const auto &line : lines)
-        if (!line.ok)
-            out.push_back(line.cell + "/" + line.arc + "/" + (line.output_rise ? "rise" : "fall") + at +
-                          ": step bench S " + format("%.4f", line.bench.slope_ps_per_ff) + " ps/fF, D0 " +
-                          format("%.2f", line.bench.intercept_ps) + " ps; model S " +
-                          format("%.4f", line.model.slope_ps_per_ff) + ", D0 " + format("%.2f", line.model.intercept_ps));
+        if (!line.ok) {
+            std::string item = line.cell + "/" + line.arc + "/" + (line.output_rise ? "rise" : "fall");
+            add(item, true,
+                item + at + ": step bench S " + format("%.4f", line.bench.slope_ps_per_ff) + " ps/fF, D0 " +
+                    format("%.2f", line.bench.intercept_ps) + " ps; model S " +
+                    format("%.4f", line.model.slope_ps_per_ff) + ", D0 " + format("%.2f", line.model.intercept_ps));
+        }
     return out;
+}
+
+// ----------------------------------------------------------------------
+// listed misses
+// ----------------------------------------------------------------------
+
+std::vector<ListedMiss> read_listed_misses(const std::string &path, const WatchList &watch,
+                                           const std::vector<std::string> &conditions) {
+    std::vector<std::string> items{"tau", "p_inv"};
+    for (const auto &edge : watch.edges()) items.push_back(edge.name());
+
+    std::vector<ListedMiss> out;
+    auto rows = read_rows(path, "miss", {"item", "conditions", "note"});
+    for (std::size_t i = 0; i < rows.size(); ++i) {
+        const toml::table &row = rows[i];
+        std::string where = path + ": row " + std::to_string(i + 1);
+        ListedMiss miss;
+        auto item = row["item"].value<std::string>();
+        auto note = row["note"].value<std::string>();
+        const toml::array *list = row["conditions"].as_array();
+        if (!item || !note || !list) throw Error(where + ": item and note must be strings and conditions a list");
+        miss.item = *item;
+        miss.note = *note;
+        where += " (" + miss.item + ")";
+        if (std::find(items.begin(), items.end(), miss.item) == items.end())
+            throw Error(where + ": not tau, p_inv or a watched state-edge");
+        if (miss.note.empty()) throw Error(where + ": note is empty; give the measured figures");
+        if (list->empty()) throw Error(where + ": conditions is empty");
+        for (const auto &node : *list) {
+            auto condition = node.value<std::string>();
+            if (!condition) throw Error(where + ": conditions holds a value that is not a string");
+            if (std::find(conditions.begin(), conditions.end(), *condition) == conditions.end())
+                throw Error(where + ": unknown condition " + *condition);
+            if (std::find(miss.conditions.begin(), miss.conditions.end(), *condition) != miss.conditions.end())
+                throw Error(where + ": condition " + *condition + " is named twice");
+            miss.conditions.push_back(*condition);
+        }
+        for (const auto &earlier : out)
+            if (earlier.item == miss.item) throw Error(where + ": item " + miss.item + " is listed twice");
+        out.push_back(miss);
+    }
+    return out;
+}
+
+bool is_listed(const std::vector<ListedMiss> &listed, const std::string &item, const std::string &condition) {
+    for (const auto &miss : listed)
+        if (miss.item == item)
+            return std::find(miss.conditions.begin(), miss.conditions.end(), condition) != miss.conditions.end();
+    return false;
 }
 
 ConditionReadings condition_readings(const WatchList &watch, const std::string &build, const std::string &condition) {
@@ -130,7 +188,18 @@ ConditionReadings condition_readings(const WatchList &watch, const std::string &
         std::string source = points_path(name);
         Json measured = read_json(source);
         FittedCell cell = read_params(params_path(name));
+        Json params = read_json(params_path(name));
         const FixedPoint &fixed = watch.fixed_of(name);
+
+        // worst training residuals as the fit wrote them
+        for (const auto &row : field(params, "edges", params_path(name))) {
+            std::string arc = field(field(row, "arc", params_path(name)), "id", params_path(name)).get<std::string>();
+            std::string output = field(row, "output_edge", params_path(name)).get<std::string>();
+            WatchedEdge edge{name, arc, output};
+            double worst = std::max(field(row, "worst_delay_ratio", params_path(name)).get<double>(),
+                                    field(row, "worst_slew_ratio", params_path(name)).get<double>());
+            out.training.emplace_back(edge, worst);
+        }
 
         for (const auto &edge : watch.edges()) {
             if (edge.cell != name) continue;
@@ -157,7 +226,8 @@ ConditionReadings condition_readings(const WatchList &watch, const std::string &
 // report
 // ----------------------------------------------------------------------
 
-std::string readings_report(const std::vector<ConditionReadings> &conditions, const std::string &command) {
+std::string readings_report(const std::vector<ConditionReadings> &conditions, const std::vector<ListedMiss> &listed,
+                            const std::string &command) {
     std::string text = report_head("Second readings of the watched values", command);
     text += "## 1 Method\n\nAt every condition each watched state-edge is run directly in ngspice at its cell's fixed "
             "point and at the second fixed slew, and on the step bench. The model's delay and output slew at both "
@@ -166,16 +236,17 @@ std::string readings_report(const std::vector<ConditionReadings> &conditions, co
             "The step bench's line must meet the fitted fast-input asymptote within " +
             format("%g", 100 * tau_tolerance) + " % in slope and " + format("%g", 100 * p_tolerance) +
             " % in intercept, and tau and p_inv from inv_1's step bench must meet the fitted ones within the same "
-            "tolerances. Each figure below is the worst over the watched state-edges.\n\n";
+            "tolerances. A step-bench line, tau or p_inv that misses may be listed in cells/watch_misses.toml, "
+            "and then must go on missing. A fixed point or a secant is never listed.\n\n";
 
     text += "## 2 Results\n\nThe table below gives, for each condition, the worst fixed-point errors in bounds, the worst "
-            "secant error as a share of what is allowed, the worst step-bench errors in percent and the number of "
-            "readings outside their limits.\n\n";
-    text += "| Condition | Delay | Slew | k | Slope S (%) | Intercept D0 (%) | tau (%) | p_inv (%) | Misses |\n"
-            "|---|---|---|---|---|---|---|---|---|\n";
-    std::vector<std::string> misses;
+            "secant error as a share of what is allowed, the worst step-bench errors in percent, the worst training "
+            "residual of the fits in bounds and the number of readings outside their limits.\n\n";
+    text += "| Condition | Delay | Slew | k | Slope S (%) | Intercept D0 (%) | tau (%) | p_inv (%) | Training | Misses |\n"
+            "|---|---|---|---|---|---|---|---|---|---|\n";
+    std::vector<std::string> unlisted, listed_text, training_misses;
     for (const auto &condition : conditions) {
-        double delay = 0, slew = 0, secant = 0, slope = 0, intercept = 0;
+        double delay = 0, slew = 0, secant = 0, slope = 0, intercept = 0, training = 0;
         for (const auto &reading : condition.fixed) {
             delay = std::max(delay, reading.delay_ratio);
             slew = std::max(slew, reading.slew_ratio);
@@ -186,18 +257,34 @@ std::string readings_report(const std::vector<ConditionReadings> &conditions, co
             slope = std::max(slope, share_off(line.model.slope_ps_per_ff, line.bench.slope_ps_per_ff));
             intercept = std::max(intercept, share_off(line.model.intercept_ps, line.bench.intercept_ps));
         }
+        for (const auto &[edge, worst] : condition.training) {
+            training = std::max(training, worst);
+            if (worst > 1)
+                training_misses.push_back(edge.name() + " at " + condition.condition + ": " + format("%.2f", worst) +
+                                          " of the bound");
+        }
         auto found = condition.misses();
-        misses.insert(misses.end(), found.begin(), found.end());
+        for (const auto &miss : found)
+            (miss.listable && is_listed(listed, miss.item, miss.condition) ? listed_text : unlisted).push_back(miss.text);
         text += "| " + condition.condition + " | " + format("%.2f", delay) + " | " + format("%.2f", slew) + " | " +
                 format("%.2f", secant) + " | " + format("%.2f", 100 * slope) + " | " + format("%.2f", 100 * intercept) +
                 " | " + format("%.2f", 100 * share_off(condition.model.tau_ps, condition.bench.tau_ps)) + " | " +
                 format("%.2f", 100 * share_off(condition.model.p_inv, condition.bench.p_inv)) + " | " +
-                std::to_string(found.size()) + " |\n";
+                format("%.2f", training) + " | " + std::to_string(found.size()) + " |\n";
     }
 
-    text += "\n## 3 Readings outside their limits\n\n";
-    if (misses.empty()) text += "None.\n";
-    for (const auto &miss : misses) text += "- " + miss + "\n";
+    text += "\n## 3 Readings outside their limits\n\nThe readings below miss and are not listed; each fails the run.\n\n";
+    if (unlisted.empty()) text += "None.\n";
+    for (const auto &miss : unlisted) text += "- " + miss + "\n";
+    text += "\n## 4 Listed misses\n\nThe readings below miss and are listed in cells/watch_misses.toml and "
+            "signoff/pending.\n\n";
+    if (listed_text.empty()) text += "None.\n";
+    for (const auto &miss : listed_text) text += "- " + miss + "\n";
+    text += "\n## 5 Fits outside the bound on their own training points\n\nA fit at a variant is judged at its "
+            "fixed points, as above, and not by its training residual; the fits below are named so that the "
+            "table's Training column can be read.\n\n";
+    if (training_misses.empty()) text += "None.\n";
+    for (const auto &miss : training_misses) text += "- " + miss + "\n";
     return text;
 }
 

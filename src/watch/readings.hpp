@@ -48,6 +48,15 @@ SecantReading secant_reading(const WatchedEdge &edge, const EdgeModel &model, co
 std::pair<Point, Point> fixed_runs(const Json &measured, const std::string &source, const WatchedEdge &edge,
                                    const FixedPoint &fixed);
 
+// A reading outside its limit. Only a step-bench line and tau or p_inv may be listed in
+// cells/watch_misses.toml; a fixed point or a secant is an accuracy gate and never listed.
+struct ReadingMiss {
+    std::string item;             // WatchedEdge::name(), or tau or p_inv
+    std::string condition;
+    bool listable = false;
+    std::string text;
+};
+
 // every reading of one condition
 struct ConditionReadings {
     std::string condition;
@@ -56,17 +65,36 @@ struct ConditionReadings {
     std::vector<FixedReading> fixed;
     std::vector<SecantReading> secants;
     std::vector<LineCheck> lines;
+    std::vector<std::pair<WatchedEdge, double>> training;   // worst training residual of each fit, in bounds
 
     bool tau_ok() const;
     bool p_inv_ok() const;
-    std::vector<std::string> misses() const;   // each reading outside its limit, named
+    std::vector<ReadingMiss> misses() const;
 };
+
+// a step-bench line, tau or p_inv known to miss at the conditions named
+struct ListedMiss {
+    std::string item;
+    std::vector<std::string> conditions;
+    std::string note;
+};
+
+// Rows [[miss]] of item, conditions and note. Throws naming the file and the row (counted from 1)
+// when the file is missing or garbled, or on an unknown key, a missing or wrongly typed value, an
+// item that is not tau, p_inv or a watched state-edge, an empty or unknown condition list, a
+// condition named twice, a repeated item or an empty note.
+std::vector<ListedMiss> read_listed_misses(const std::string &path, const WatchList &watch,
+                                           const std::vector<std::string> &conditions);
+
+// whether a miss of that item at that condition is listed
+bool is_listed(const std::vector<ListedMiss> &listed, const std::string &item, const std::string &condition);
 
 // Readings of one condition from the watch build: BUILD/points/CONDITION and BUILD/params/CONDITION.
 // Throws on a missing file or reading; a reading outside its limit is a miss, not an error.
 ConditionReadings condition_readings(const WatchList &watch, const std::string &build, const std::string &condition);
 
-// reports/readings.md over the conditions given
-std::string readings_report(const std::vector<ConditionReadings> &conditions, const std::string &command);
+// reports/readings.md over the conditions given, with the listed misses apart
+std::string readings_report(const std::vector<ConditionReadings> &conditions, const std::vector<ListedMiss> &listed,
+                            const std::string &command);
 
 }  // namespace kw

@@ -1,6 +1,7 @@
 // ----------------------------------------------------------------------
 // stage.cpp    Watcher stages: readings, supply drop, baselines, drift
 // ----------------------------------------------------------------------
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <map>
@@ -10,6 +11,7 @@
 #include "catalogue/catalogue.hpp"
 #include "catalogue/left_out.hpp"
 #include "common/error.hpp"
+#include "common/pending.hpp"
 #include "common/project.hpp"
 #include "common/settings.hpp"
 #include "fit/params.hpp"
@@ -230,20 +232,40 @@ int run_drift_table(const Settings &settings) {
 // second readings
 // ----------------------------------------------------------------------
 
+// A miss that cells/watch_misses.toml lists for its condition does not fail; a listed one that
+// no longer misses does, so that a mended reading leaves the list.
 int run_readings(const Settings &settings) {
     WatchList watch = read_watch_list(settings.watch_list, read_catalogue(settings.catalogue));
+    auto conditions = watched_conditions(settings);
+    auto listed = read_listed_misses(settings.watch_misses, watch, conditions);
+    std::vector<std::string> items;
+    for (const auto &miss : listed) items.push_back(miss.item);
+    check_pending(settings.pending, "miss:watch:", items);
+
     std::vector<ConditionReadings> all;
-    int misses = 0;
-    for (const auto &condition : watched_conditions(settings)) {
+    int failures = 0;
+    for (const auto &condition : conditions) {
         all.push_back(condition_readings(watch, settings.build, condition));
-        for (const auto &miss : all.back().misses()) {
-            std::printf("readings: MISS %s\n", miss.c_str());
-            ++misses;
+        auto misses = all.back().misses();
+        for (const auto &miss : misses) {
+            bool known = miss.listable && is_listed(listed, miss.item, condition);
+            std::printf("readings: %s %s\n", known ? "listed miss" : "MISS", miss.text.c_str());
+            failures += !known;
+        }
+        for (const auto &row : listed) {
+            if (std::find(row.conditions.begin(), row.conditions.end(), condition) == row.conditions.end()) continue;
+            bool still = std::any_of(misses.begin(), misses.end(), [&](const ReadingMiss &miss) {
+                return miss.listable && miss.item == row.item;
+            });
+            if (still) continue;
+            std::printf("readings: LISTED BUT MET %s at %s; take it off %s and signoff/pending\n", row.item.c_str(),
+                        condition.c_str(), settings.watch_misses.c_str());
+            ++failures;
         }
     }
-    write_file(settings.reports + "/readings.md", readings_report(all, "kornerwatch readings"));
-    std::printf("readings: %zu conditions, %d readings outside their limits\n", all.size(), misses);
-    return misses == 0 ? 0 : 1;
+    write_file(settings.reports + "/readings.md", readings_report(all, listed, "kornerwatch readings"));
+    std::printf("readings: %zu conditions, %d failing readings\n", all.size(), failures);
+    return failures == 0 ? 0 : 1;
 }
 
 // ----------------------------------------------------------------------
