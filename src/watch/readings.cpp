@@ -222,6 +222,20 @@ ConditionReadings condition_readings(const WatchList &watch, const std::string &
     return out;
 }
 
+std::vector<std::string> reading_failures(const std::vector<ReadingMiss> &misses, const std::vector<ListedMiss> &listed,
+                                          const std::string &condition) {
+    std::vector<std::string> out;
+    for (const auto &miss : misses)
+        if (!(miss.listable && is_listed(listed, miss.item, condition))) out.push_back(miss.text);
+    for (const auto &row : listed) {
+        if (!is_listed(listed, row.item, condition)) continue;
+        bool still = std::any_of(misses.begin(), misses.end(),
+                                 [&](const ReadingMiss &miss) { return miss.listable && miss.item == row.item; });
+        if (!still) out.push_back(row.item + " at " + condition + " is listed and met; take it off the list");
+    }
+    return out;
+}
+
 // ----------------------------------------------------------------------
 // report
 // ----------------------------------------------------------------------

@@ -93,6 +93,11 @@ bool is_listed(const std::vector<ListedMiss> &listed, const std::string &item, c
 // Throws on a missing file or reading; a reading outside its limit is a miss, not an error.
 ConditionReadings condition_readings(const WatchList &watch, const std::string &build, const std::string &condition);
 
+// The failures of one condition: each miss not listed for it, and each item listed for it that
+// no longer misses, so that a mended reading leaves the list.
+std::vector<std::string> reading_failures(const std::vector<ReadingMiss> &misses, const std::vector<ListedMiss> &listed,
+                                          const std::string &condition);
+
 // reports/readings.md over the conditions given, with the listed misses apart
 std::string readings_report(const std::vector<ConditionReadings> &conditions, const std::vector<ListedMiss> &listed,
                             const std::string &command);

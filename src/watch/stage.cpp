@@ -247,19 +247,11 @@ int run_readings(const Settings &settings) {
     for (const auto &condition : conditions) {
         all.push_back(condition_readings(watch, settings.build, condition));
         auto misses = all.back().misses();
-        for (const auto &miss : misses) {
-            bool known = miss.listable && is_listed(listed, miss.item, condition);
-            std::printf("readings: %s %s\n", known ? "listed miss" : "MISS", miss.text.c_str());
-            failures += !known;
-        }
-        for (const auto &row : listed) {
-            if (std::find(row.conditions.begin(), row.conditions.end(), condition) == row.conditions.end()) continue;
-            bool still = std::any_of(misses.begin(), misses.end(), [&](const ReadingMiss &miss) {
-                return miss.listable && miss.item == row.item;
-            });
-            if (still) continue;
-            std::printf("readings: LISTED BUT MET %s at %s; take it off %s and signoff/pending\n", row.item.c_str(),
-                        condition.c_str(), settings.watch_misses.c_str());
+        for (const auto &miss : misses)
+            if (miss.listable && is_listed(listed, miss.item, condition))
+                std::printf("readings: listed miss %s\n", miss.text.c_str());
+        for (const auto &failure : reading_failures(misses, listed, condition)) {
+            std::printf("readings: FAIL %s\n", failure.c_str());
             ++failures;
         }
     }

@@ -387,6 +387,123 @@ TEST(Readings, FixedRunsMissingOrRepeatedThrow)
 }
 
 // ======================================================================
+// Listed misses
+// ======================================================================
+
+const std::string kMissRow = "[[miss]]\n"
+                             "item       = \"inv_1/A-Y/fall\"\n"
+                             "conditions = [\"tt\", \"ss\"]\n"
+                             "note       = \"D0 8.25 ps against 5.36 ps\"\n";
+
+kw::WatchList inverter_watch()
+{
+    kw::WatchList watch;
+    watch.path = "watch.toml";
+    watch.cells = {{"inv_1", {47, 320, 4}}};
+    watch.arcs = {{"inv_1", "A-Y"}};
+    return watch;
+}
+
+TEST(ListedMisses, ReadAndLookedUpByItemAndCondition)
+{
+    kw_test::Scratch scratch("listed_misses");
+    std::string path = write(scratch, "good.toml", kMissRow + "\n" + replaced(replaced(kMissRow, "inv_1/A-Y/fall", "p_inv"), "\"ss\"", "\"gear\""));
+    auto listed = kw::read_listed_misses(path, inverter_watch(), {"tt", "ss", "gear"});
+    ASSERT_EQ(listed.size(), 2u);
+    EXPECT_TRUE(kw::is_listed(listed, "inv_1/A-Y/fall", "ss"));
+    EXPECT_FALSE(kw::is_listed(listed, "inv_1/A-Y/fall", "gear"));
+    EXPECT_TRUE(kw::is_listed(listed, "p_inv", "gear"));
+    EXPECT_FALSE(kw::is_listed(listed, "inv_1/A-Y/rise", "tt"));
+
+    // the committed list reads against the committed watch list and conditions
+    auto watch = kw::read_watch_list(source_path("baseline/watch.toml"), project_catalogue());
+    auto conditions = kw::read_conditions(source_path("cells/conditions.toml"));
+    std::vector<std::string> names{"tt"};
+    for (const auto &name : kw::conditions_of(conditions, kw::ConditionKind::Variant)) names.push_back(name);
+    EXPECT_NO_THROW(kw::read_listed_misses(source_path("cells/watch_misses.toml"), watch, names));
+}
+
+TEST(ListedMisses, BadRowsThrowNamingFileAndRow)
+{
+    kw_test::Scratch scratch("listed_rows");
+    const std::pair<std::string, std::string> cases[] = {
+        {"unwatched", replaced(kMissRow, "inv_1/A-Y/fall", "nand3_2/A-Y-B=1,C=1/fall")},
+        {"unknown_condition", replaced(kMissRow, "\"ss\"", "\"nocorner\"")},
+        {"twice", replaced(kMissRow, "\"ss\"", "\"tt\"")},
+        {"empty_conditions", replaced(kMissRow, "[\"tt\", \"ss\"]", "[]")},
+        {"empty_note", replaced(kMissRow, "D0 8.25 ps against 5.36 ps", "")},
+        {"no_note", replaced(kMissRow, "note       = \"D0 8.25 ps against 5.36 ps\"\n", "")},
+        {"unknown_key", kMissRow + "worst = 1.5\n"},
+    };
+    for (const auto &[name, text] : cases) {
+        std::string path = write(scratch, name + ".toml", text);
+        expect_mentions(error_of([&] { kw::read_listed_misses(path, inverter_watch(), {"tt", "ss"}); }),
+                        {path, "row 1"});
+    }
+    std::string path = write(scratch, "repeated.toml", kMissRow + "\n" + kMissRow);
+    expect_mentions(error_of([&] { kw::read_listed_misses(path, inverter_watch(), {"tt", "ss"}); }), {path, "row 2"});
+    std::string absent = scratch.path("absent.toml");
+    expect_mentions(error_of([&] { kw::read_listed_misses(absent, inverter_watch(), {"tt"}); }), {absent});
+}
+
+// a fixed point or a secant that misses can never be listed; a step line, tau and p_inv can
+TEST(ListedMisses, OnlyStepLinesTauAndPInvAreListable)
+{
+    kw::ConditionReadings readings;
+    readings.condition = "tt";
+    readings.model = {10.0, 0.95};
+    readings.bench = {10.0, 0.85};
+    kw::EdgeModel model = root_model(1.0, 40);
+    readings.fixed.push_back(kw::fixed_reading(kInverterRise, model, point_at(47, 4, model.delay(47, 4) * 1.2)));
+    readings.secants.push_back(kw::secant_reading(kInverterRise, model, point_at(47, 4, 60), point_at(320, 4, 100)));
+    kw::LineCheck line;
+    line.cell = "inv_1";
+    line.arc = "A-Y";
+    line.output_rise = false;
+    line.ok = false;
+    readings.lines.push_back(line);
+
+    auto misses = readings.misses();
+    ASSERT_EQ(misses.size(), 4u);
+    EXPECT_EQ(misses[0].item, "p_inv");
+    EXPECT_TRUE(misses[0].listable);
+    EXPECT_EQ(misses[1].item, "inv_1/A-Y/rise");
+    EXPECT_FALSE(misses[1].listable);
+    EXPECT_FALSE(misses[2].listable);
+    EXPECT_EQ(misses[3].item, "inv_1/A-Y/fall");
+    EXPECT_TRUE(misses[3].listable);
+
+    // tau just past and just inside its 3 percent
+    readings.model = {10.0 * 1.0301, 0.85};
+    EXPECT_FALSE(readings.tau_ok());
+    readings.model = {10.0 * 1.0299, 0.85};
+    EXPECT_TRUE(readings.tau_ok());
+}
+
+TEST(ListedMisses, UnlistedMissAndListedButMetBothFail)
+{
+    std::vector<kw::ListedMiss> listed{{"p_inv", {"tt"}, "0.95 against 0.85"},
+                                       {"inv_1/A-Y/fall", {"ss"}, "D0 8.25 ps against 5.36 ps"}};
+    kw::ReadingMiss p_inv{"p_inv", "tt", true, "p_inv at tt"};
+    kw::ReadingMiss line{"inv_1/A-Y/fall", "tt", true, "inv_1/A-Y/fall at tt"};
+    kw::ReadingMiss fixed{"p_inv", "tt", false, "a fixed point named like a listed item"};
+
+    EXPECT_TRUE(kw::reading_failures({p_inv}, listed, "tt").empty());
+    auto failures = kw::reading_failures({p_inv, line}, listed, "tt");
+    ASSERT_EQ(failures.size(), 1u);
+    EXPECT_EQ(failures[0], "inv_1/A-Y/fall at tt");
+
+    // listed at tt and met there
+    failures = kw::reading_failures({}, listed, "tt");
+    ASSERT_EQ(failures.size(), 1u);
+    expect_mentions(failures[0], {"p_inv", "listed and met"});
+
+    // an unlistable miss fails even under a listed item's name
+    failures = kw::reading_failures({fixed}, listed, "tt");
+    EXPECT_EQ(failures.size(), 2u);
+}
+
+// ======================================================================
 // Supply drop
 // ======================================================================
 

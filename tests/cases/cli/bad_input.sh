@@ -33,6 +33,18 @@ expect_error "tests/cases/study/absent.toml: no such file" "$program" study --ed
 expect_error "$scratch/s5/decks/tt/inv_1/plan.json" "$program" study --study "$scratch" --slews 5
 rm -rf "$scratch"
 
+# the watcher: a fixed point on the training grid, an edited tolerance, a missing fit
+scratch=$(mktemp -d)
+sed '0,/^load_ff        = 4$/s//load_ff        = 9.5/' baseline/watch.toml > "$scratch/on_grid.toml"
+expect_error "inv_1: fixed load 9.5 fF lies within" \
+  "$program" bench --watch --watch-list "$scratch/on_grid.toml" --cell inv_1 --build "$scratch"
+cp -r baseline "$scratch/baseline"
+sed -i '0,/^amount = .*/s//amount = 0.5/' "$scratch/baseline/tolerances.toml"
+expect_error "$scratch/baseline/tolerances.toml" "$program" drift --reference --baseline "$scratch/baseline"
+expect_error "$scratch/params/tt/inv_1.json" "$program" drift --reference --build "$scratch"
+expect_error "$scratch/params/tt/inv_1.json" "$program" readings --build "$scratch"
+rm -rf "$scratch"
+
 # a kit folder without its files
 empty=$(mktemp -d)
 mkdir -p "$empty/sky130A"
