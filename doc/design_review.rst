@@ -133,37 +133,37 @@ The review of the Release 2 plan lists nine findings, DR1 to DR9. The table belo
      - A wrong sense or a relabelled output edge is stopped by the Liberty stage before any drift row prints.
      - serious
      - The watcher reads only the parameters, the catalogue and cells/forms.toml, straight after the fit.
-     - Not built yet (rows brief:r2:drift-table, brief:r2:fault:mux2i_1-wrong-sense and brief:r2:fault:fa_1-rise-fall-swap).
+     - Built in part. ``kornerwatch drift`` reads build/watch/params, the catalogue's arcs and cells/left_out.toml; the form comes from the parameters, which the fit takes from cells/forms.toml. ``make check`` runs ``make drift-reference`` before the Liberty stage. Unit test ``DriftRows.SenseAndFormCompareExactly`` in tests/unit/test_drift.cpp puts a changed sense or form outside at any tolerance. The sense and swap [[fault]] entries that would show it end to end are not built yet (rows brief:r2:fault:mux2i_1-wrong-sense and brief:r2:fault:fa_1-rise-fall-swap).
    * - DR2
      - Fault copies rebuild from scratch and refit the library, which would take CI past its budget.
      - serious
      - ccache based at the checkout; the reference drift run fits only the watched state-edges.
-     - Not built yet (rows brief:r2:fault:*). .ci/run on a clean clone on 2 cores took 1,205 s with the six-slew grid (doc/datasheet.md, section 10).
+     - Built in part. ``make drift-reference`` fits only the 16 watched state-edges, and a variant's fit starts from the reference fit (``kornerwatch fit --start``, unit tests ``FitStart.*`` in tests/unit/test_fit_start.cpp). The CI time on 2 cores with the watcher in is given in doc/datasheet.md, section 10. ccache and the fault copies are not built yet (rows brief:r2:fault:*).
    * - DR3
      - k and the supply-drop figure have no second computation.
      - serious
      - Secant of two fixed slews against direct runs; the supply drop from direct runs with the model beside it.
-     - Not built yet (rows brief:r2:baseline and brief:r2:supply-drop).
+     - ``kornerwatch readings`` checks k against the direct runs' secant and the fixed points against direct runs at every condition in CI (reports/readings.md), and ``kornerwatch supply-drop`` checks the model's increase against the direct runs' within 3 points (reports/supply_drop.md). Unit tests ``WatchValues.SecantByHand``, ``Readings.SecantByHand`` and ``SupplyDrop.RowByHand`` in tests/unit/test_watch.cpp and ``DriftRows.DelayRowByHand`` and ``DriftRows.KRowByHand`` in tests/unit/test_drift.cpp compare each figure with a hand calculation; a k per ramp time would read 0.0626 against the hand figure of 0.1043 ps/ps.
    * - DR4
      - A training grid of 7 slews puts every kit slew on the training grid, and a training study after the baselines voids them.
      - serious
      - The fixed point is fixed by value, off the training grid; the study lands before the first baseline.
-     - The study landed first: ``make study`` (reports/training_study_tt.md) chose 6 slews, and no baseline exists yet. Unit test ``PlanPoints.TrainingAndMidpointValues`` in tests/unit/test_bench.cpp plans the grids of 5, 6, 8 and 9 slews. The unit test of the fixed point is not built yet (row brief:r2:baseline).
+     - The study landed first: ``make study`` (reports/training_study_tt.md) chose 6 slews, and no baseline exists yet. Unit test ``PlanPoints.TrainingAndMidpointValues`` in tests/unit/test_bench.cpp plans the grids of 5, 6, 8 and 9 slews. Unit test ``WatchList.FixedPointsStayOffEveryTrainingGrid`` in tests/unit/test_watch.cpp checks every committed fixed point against the kit's range and the training grids of 5 to 9 slews, and ``WatchList.FixedPointNearATrainingValueOrOutsideTheRangeThrows`` takes one just inside and one just outside the 10 percent margin. The baselines were taken after the study, at commit 82dac95.
    * - DR5
      - A red drift run is made green by editing one typed tolerance.
      - serious
      - Tolerances generated from a convergence run and computed again by the drift command.
-     - Not built yet (row brief:r2:drift-table).
+     - ``make tolerances`` writes baseline/tolerances.toml and reports/convergence.md, and ``kornerwatch drift`` and ``drift-table`` stop on any difference between them. Unit test ``ToleranceFiles.EditedToleranceStopsTheCheck`` in tests/unit/test_drift.cpp, and a case of tests/cases/cli/bad_input.sh that edits one amount of a copy of baseline/ and runs the drift command.
    * - DR6
      - One tolerance per kind mixes tau with long delays, and a k near zero widens a relative tolerance.
      - moderate
      - A tolerance per value name, relative except k.
-     - Not built yet (row brief:r2:drift-table).
+     - baseline/tolerances.toml holds one tolerance for each of tau, p_inv, g, p, k, Cin, delay and slew. Unit tests ``Convergence.ToleranceIsTheMultipleRounded`` and ``DriftRows.AbsoluteToleranceOfKEachSide`` in tests/unit/test_drift.cpp.
    * - DR7
      - g and p at the variants are extrapolated from fits checked at one point only.
      - moderate
      - The step bench runs at every condition for every watched state-edge.
-     - Built at tt only: ``make effort`` (reports/effort_tt.md). The variants are not built yet (rows brief:r2:variant:*).
+     - ``kornerwatch readings`` judges the step line of every watched state-edge at all nine conditions in CI (reports/readings.md). Four items miss at some conditions and are listed in cells/watch_misses.toml and signoff/pending (rows miss:watch:*).
    * - DR8
      - A point that a review draw finds outside the bound goes on the pending list while the state-edge stays in the library.
      - moderate

@@ -160,7 +160,7 @@ std::string convergence_report(const std::vector<ConvergenceFigure> &figures, co
     std::snprintf(multiple, sizeof multiple, "%g", tolerance_multiple);
 
     std::string text = report_head("Convergence of the watched values", command);
-    text += "## 1. Runs\n\n"
+    text += "## 1 Runs\n\n"
             "The watched values are fitted at the reference condition and again in each convergence run of it. "
             "One run sets reltol to 1e-5 instead of 1e-4, and the other halves the largest time step. Every other "
             "setting, the watch list and the fixed points are those of the reference. The runs compared here are " +
@@ -168,14 +168,14 @@ std::string convergence_report(const std::vector<ConvergenceFigure> &figures, co
     text += "The change of a value is (run - reference) / |reference|, except for k, whose change is run - "
             "reference in ps per ps. Sense and form must not change in a convergence run.\n\n";
 
-    text += "## 2. Tolerances\n\n"
+    text += "## 2 Tolerances\n\n"
             "Each tolerance is " + std::string(multiple) +
             " times the largest change of its value. A rerun at the reference settings carries up to the "
             "numerical error that a convergence run shows, in either direction, so two reruns can differ by twice "
             "it, and the rest is margin. The tolerances are written to baseline/tolerances.toml, and the drift "
             "command computes them again from table 1 and stops on any difference.\n\n";
 
-    text += "## 3. Largest changes\n\n"
+    text += "## 3 Largest changes\n\n"
             "Table 1 gives the largest change of each value over every watched item and run, where it occurs, and "
             "the tolerance derived from it.\n\n";
     text += table_head + "\n|---|---|---:|---|---|---:|\n";

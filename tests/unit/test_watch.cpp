@@ -503,6 +503,28 @@ TEST(ListedMisses, UnlistedMissAndListedButMetBothFail)
     EXPECT_EQ(failures.size(), 2u);
 }
 
+// the worst of each column is taken whichever order the readings come in
+TEST(ReadingsReport, WorstOfEachColumnInEitherOrder)
+{
+    kw::EdgeModel model = root_model(1.0, 40);
+    double at = model.delay(47, 4);
+    auto near = kw::fixed_reading(kInverterRise, model, point_at(47, 4, at * 1.01, model.slew(47, 4)));
+    auto far = kw::fixed_reading(kInverterRise, model, point_at(47, 4, at * 1.04, model.slew(47, 4)));
+    ASSERT_LT(near.delay_ratio, far.delay_ratio);
+    char far_text[16];
+    std::snprintf(far_text, sizeof far_text, "| %.2f |", far.delay_ratio);
+
+    for (bool reversed : {false, true}) {
+        kw::ConditionReadings readings;
+        readings.condition = "tt";
+        readings.model = readings.bench = {10.0, 0.85};
+        readings.fixed = reversed ? std::vector<kw::FixedReading>{far, near} : std::vector<kw::FixedReading>{near, far};
+        readings.training = {{kInverterRise, reversed ? 0.93 : 0.41}, {kInverterRise, reversed ? 0.41 : 0.93}};
+        std::string text = kw::readings_report({readings}, {}, "test");
+        expect_mentions(text, {std::string("| tt ") + far_text, "| 0.93 |"});
+    }
+}
+
 // ======================================================================
 // Supply drop
 // ======================================================================

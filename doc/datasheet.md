@@ -17,6 +17,7 @@ The flow runs one way, and every stage leaves files that the next stage reads. T
 | liberty | `kornerwatch liberty`, `head`, make | src/liberty | parameters, kit header and grid, kit LEF | build/lib/COND/CELL.lib, build/lib/kornerwatch_COND.lib |
 | proofs | `kornerwatch unseen`, `effort`, `kit-tables` (tt only) | src/proofs | points, step and charge benches, parameters, cells/review_points.toml, written Liberty, kit tt Liberty, signoff's report.json | reports/unseen_COND.md, reports/effort_COND.md, reports/kit_tables_tt.md |
 | mapping | yosys (synth/), sta (sta/), `kornerwatch path` | synth/, sta/, src/proofs | tests/cases/adder4.v, written Liberty | build/synth/, build/sta/, reports/adder_COND.md |
+| watcher | `kornerwatch readings`, `drift`, `drift-table`, `supply-drop`, `baseline`, `tolerances` | src/watch | build/watch/points and params of every condition, baseline/, cells/watch_misses.toml | reports/readings.md, drift.md, supply_drop.md, convergence.md; baseline/ (by hand) |
 
 The readers of the kit's files (the Liberty header, index grids and tables, and the LEF) are in src/kit, and the code that every stage shares (project files, two-index tables, report heads) in src/common. Both lie below every stage, and a stage includes only the stages before it.
 
@@ -190,12 +191,66 @@ The cache key is the SHA-256 of the deck's text, the ngspice version line, the i
 
 `make cost` runs each cell's first state at the four corners of its grid and writes reports/point_cost.md, which gives the time of a point at each corner, the load time, and the CPU time of a whole characterisation of each cell. The catalogue's time a point comes from that report.
 
-## 9 Watcher (not built)
+## 9 Watcher
 
-The watcher of Release 2 is not built. Two rules are fixed for it now, from cases found by reading the plan.
+The watcher answers how far the gates' delays move when the device models, an ngspice option or the operating condition change, and whether each move lies inside its tolerance. It watches eight arcs of baseline/watch.toml, one sensitising state each on both output edges, 16 state-edges in all, which cover every cell and every arc class. Each is characterised at every condition in its own build folder (build/watch) by the same stages as the library: `kornerwatch bench --watch` plans the training grid of the library (six slews by five loads), the cell's fixed point and second slew, and the step bench at 1, 2 and 4 times the heaviest training load, with the cell's full charge bench beside it. The watcher then reads only the fitted parameters, the catalogue's arcs and cells/left_out.toml, straight after the fit and before any Liberty is written, so a wrong sense or a relabelled edge shows as a drift row.
 
-1. Each variant is compared with a baseline of its own, taken from the same variant, and any row outside its tolerance fails. The comparison of a variant with the tt baseline is a report only. Comparing a variant with tt alone cannot see a model change that moves only that variant.
-2. The baseline stores delay and output slew per state-edge, evaluated from the model at one fixed slew and load of the kit's original grid, and every variant is compared at the same state and point. A value read from a written table at its middle grid point can belong to another state (the slowest) or to another load (inserted points move the middle).
+The watched arcs and fixed points are listed below. The fixed slew and load are set by value, inside the kit's range and at least 10 percent from every training value of the grids of 5 to 9 slews.
+
+| Cell | Watched arc (state) | Slew (ps) | Second slew (ps) | Load (fF) |
+|---|---|---|---|---|
+| inv_1 | A to Y | 47 | 320 | 4 |
+| nand3_2 | A to Y, B and C high | 47 | 320 | 5 |
+| a221oi_1 | A1 to Y, A2 high, B1, B2 and C1 low | 47 | 320 | 3 |
+| mux2i_1 | S to Y, A0 high, A1 low | 47 | 320 | 3 |
+| xnor2_1 | A to Y, B low | 47 | 320 | 3 |
+| fa_1 | A to SUM, B and CIN low; A to COUT, B low, CIN high | 47 | 320 | 4 |
+| buf_8 | A to X | 40 | 250 | 20 |
+
+The watched values of each state-edge are given below. Tolerances are relative except for k, and sense and form must match exactly.
+
+| Value | Definition |
+|---|---|
+| tau, p_inv | from inv_1 at the same condition (section 4) |
+| g, p | Cin S / tau and D0 / tau of the fast-input asymptote |
+| k | the model's delay secant between the two fixed slews at the fixed load, in ps per ps |
+| Cin | capacitance of the related pin for the input edge, from the charge bench |
+| delay, slew | the model at the fixed point |
+| sense, form | timing_sense as derived from the function, and the model form |
+
+### 9.1 Conditions
+
+The reference is tt (25 C, 1.80 V, reltol 1e-4, trap). Each variant in cells/conditions.toml changes one thing and keeps the tt header and index grid, so the thresholds scale with its supply.
+
+| Variant | Change |
+|---|---|
+| ss, ff | model section of sky130.lib.spice |
+| vdd_1v62, vdd_1v95 | supply |
+| temp_m40, temp_125 | temperature |
+| reltol_1e-3 | reltol 1e-3 |
+| gear | method=gear |
+
+A variant's fit starts from the reference fit of the same state-edge (`kornerwatch fit --start build/watch/params/tt`). One Levenberg-Marquardt run goes from there, and the full list of fixed starts runs only where that leaves a training point outside the bound. A start keeps its fitted values down to 1e-9. Held at the fixed starts' floor of 1e-3, fa_1 fits whose slew beta lies near 2e-5 left the reference even on the reference's own points. Two more conditions of kind convergence, tt with reltol 1e-5 and tt with a halved largest step (stop time over 2,000), serve `make tolerances` only.
+
+### 9.2 Second readings
+
+At every condition both fixed points of every watched state-edge run directly in ngspice. `kornerwatch readings` requires the model's delay and slew at each to lie within the bound (5 % or 2 ps) of the direct run, and its secant k to lie within the sum of the two direct delays' bounds over the slew span of the direct runs' secant. The step bench runs for every watched state-edge, and its line must meet the fitted asymptote within the effort proof's tolerances (3 % in slope, 10 % in intercept), as must tau and p_inv from inv_1's step bench. A fixed point or a secant that misses fails `make watch` and CI. A step-bench line, tau or p_inv that misses fails too unless cells/watch_misses.toml lists it for that condition, and a listed one that is met fails, so a mended reading leaves the list. reports/readings.md gives the worst figures of each condition.
+
+### 9.3 Tolerances, baselines and drift
+
+`make tolerances` runs the watch list at the two convergence conditions and writes reports/convergence.md and baseline/tolerances.toml. Each tolerance is 3 times the largest change of its value over the watch list and both runs. A rerun at the reference settings carries up to the numerical error that a convergence run shows, in either direction, so two reruns can differ by twice it, and the rest is margin. `kornerwatch drift` reads the convergence table, computes the tolerances again, and stops on any difference from the committed file.
+
+`make baseline` writes baseline/CONDITION.json for tt and the eight variants; CI never writes one. Three comparisons use `kornerwatch drift`.
+
+| Comparison | Command | Gate |
+|---|---|---|
+| tt against baseline/tt.json | `make drift-reference` (`kornerwatch drift --reference`), before the Liberty stage | any row outside fails |
+| each variant against its own baseline | `kornerwatch drift --condition VARIANT` in `make watch` | any row outside fails |
+| each variant against baseline/tt.json | `kornerwatch drift-table`, reports/drift.md | report only, every row outside marked |
+
+### 9.4 Supply-drop study
+
+`kornerwatch supply-drop` compares tt with vdd_1v62, a 10 percent drop. For every watched state-edge it takes the delay increase at the fixed point from the two direct runs and from the two models, which must agree within 3 percentage points, and the models' least, median and largest increase over the training grid, leaving aside grid points whose tt delay lies below 2 ps. Document 1 (section Dynamic IR Drop Impact on Timing) states a typical increase of 15 to 25 percent, which reports/supply_drop.md gives beside the figures as a comparison only.
 
 ## 10 Measured figures
 

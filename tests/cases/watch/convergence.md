@@ -2,7 +2,7 @@
 
 Test input of the convergence table reader, written by hand in the form of the generated report.
 
-## 1. Largest changes
+## 1 Largest changes
 
 Table 1 gives the largest change of each value over every watched item and run.
 
