@@ -217,7 +217,9 @@ TEST(WatchBench, TrainingGridFixedPointsAndStepBenchForEveryStateAndEdge)
             EXPECT_DOUBLE_EQ(point.load_ff, 4);
             EXPECT_TRUE(point.slew_ps == 47 || point.slew_ps == 320);
         }
-        if (point.kind == kw::PointKind::Step) EXPECT_GE(point.load_ff, 156.565);
+        if (point.kind == kw::PointKind::Step) {
+            EXPECT_GE(point.load_ff, 156.565);
+        }
     }
     EXPECT_EQ(kw::kind_name(kw::PointKind::Fixed), "fixed");
 }
