@@ -141,21 +141,20 @@ ALL_CELLS := inv_1 nand3_2 a221oi_1 mux2i_1 xnor2_1 fa_1 buf_8
 # watcher
 # ======================================================================
 
-# The watched states of every cell run in their own build folder at each condition. A
-# variant's fit starts from the reference fit; the convergence runs fit from the full start list.
+# The watched states of every cell run in their own build folder at each condition, and the
+# conditions of one model section share their decks. A variant's fit starts from the reference
+# fit; the convergence runs fit from the full start list.
 WATCH        := $(BUILD)/watch
 WATCH_CELLS  := inv_1 nand3_2 a221oi_1 mux2i_1 xnor2_1 fa_1 buf_8
 REFERENCE    := tt
 VARIANTS     := ss ff vdd_1v62 vdd_1v95 temp_m40 temp_125 reltol_1e-3 gear
 CONVERGENCE  := tt_reltol_1e-5 tt_step_half
 WATCH_ARGS   := --build $(WATCH) $(foreach cell,$(WATCH_CELLS),--cell $(cell))
+condition_args = --condition $(firstword $(1)) $(foreach condition,$(wordlist 2,99,$(1)),--and-condition $(condition))
 
 define watch_runs
-	for condition in $(1); do \
-	  $(KW) bench --watch --condition $$condition $(WATCH_ARGS) > /dev/null || exit 1; \
-	done
-	$(KW) run --condition $(firstword $(1)) $(foreach condition,$(wordlist 2,99,$(1)),--and-condition $(condition)) \
-	  $(WATCH_ARGS) -j $(JOBS)
+	$(KW) bench --watch $(call condition_args,$(1)) $(WATCH_ARGS)
+	$(KW) run $(call condition_args,$(1)) $(WATCH_ARGS) -j $(JOBS)
 	for condition in $(1); do \
 	  $(KW) measure --condition $$condition $(WATCH_ARGS) > /dev/null && \
 	  $(KW) fit --condition $$condition $(WATCH_ARGS) -j $(JOBS) $(2) || exit 1; \

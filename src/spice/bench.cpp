@@ -152,10 +152,6 @@ std::string settle_runs(const std::string &attempt_text, double stop, int steps,
     return out;
 }
 
-std::string next_of(const std::vector<BenchPoint> &points, size_t i) {
-    return i + 1 < points.size() ? std::to_string(points[i + 1].id) : "end";
-}
-
 // A fragment's ruled banner is dropped, because the fragment is repeated at every point.
 std::string template_text(const DeckInputs &inputs, const std::string &name) {
     std::string text = read_text(inputs.template_dir + "/" + name);
@@ -474,61 +470,144 @@ std::map<std::string, std::string> head_values(const DeckInputs &inputs, const s
 
 }  // namespace
 
-std::string delay_deck(const DeckInputs &inputs, const std::vector<BenchPoint> &points) {
-    const auto &cell = *inputs.cell;
-    double vdd = inputs.condition.vdd;
-    Levels level = levels(inputs.header, vdd);
-    std::string point_text = template_text(inputs, "delay_point.sp");
-    std::string attempt_text = template_text(inputs, "settle_attempt.sp");
+namespace {
 
-    std::string loads;
-    for (const auto &[pin, function] : cell.outputs)
-        loads += "CL_" + pin + " " + lower(pin) + " 0 " + number(inputs.side_load_ff) + "f\n";
+// a point and the inputs of its condition, in deck order
+struct Entry {
+    const DeckInputs *inputs;
+    BenchPoint point;
+};
 
-    std::string body;
-    for (size_t i = 0; i < points.size(); ++i) {
-        const BenchPoint &point = points[i];
-        double ramp = ramp_ps(point.slew_ps, inputs.header, point.input_rise);
-        double end = start_ps + ramp;
-        std::string drive = drives(cell, point, vdd, start_ps, end);
-        for (const auto &[pin, function] : cell.outputs)
-            if (pin != point.arc.output)
-                drive += "alter @cl_" + lower(pin) + "[capacitance] = " + number(inputs.side_load_ff) + "f\n";
-
-        std::string attempts;
-        double stop = stop_time_ps(cell.prior_kohm, ramp, point.load_ff);
-        attempts += settle_runs(attempt_text, stop, inputs.condition.steps, vdd, lower(point.arc.output), level);
-
-        body += fill(point_text,
-                     {{"ID", std::to_string(point.id)},
-                      {"NEXT", next_of(points, i)},
-                      {"ARC", point.arc.id()},
-                      {"EDGE", point.input_rise ? "rise" : "fall"},
-                      {"SLEW", number(point.slew_ps)},
-                      {"LOAD", number(point.load_ff)},
-                      {"DRIVES", drive},
-                      {"OUTPUT", lower(point.arc.output)},
-                      {"INPUT", lower(point.arc.related)},
-                      {"ATTEMPTS", attempts},
-                      {"VIN_MID", number(point.input_rise ? level.vin_mid_rise : level.vin_mid_fall)},
-                      {"VOUT_MID", number(level.vout_mid)},
-                      {"VSLEW_LOW", number(level.slew_low)},
-                      {"VSLEW_HIGH", number(level.slew_high)}},
-                     "delay_point.sp");
-    }
-
-    auto values = head_values(inputs, "delay", points);
-    values["LOADS"] = loads;
-    values["POINTS"] = body;
-    return fill(template_text(inputs, "bench.sp"), values, "bench.sp");
+// Lines that move a running deck from one condition to another of the same model section. Each
+// sets every setting, so a block does not depend on the one before it. ngspice gives the same
+// results this way as with the settings in the deck's header (temp_125, vdd_1v62, reltol_1e-3
+// and gear on inv_1, each compared point by point).
+std::string condition_switch(const Condition &condition) {
+    return "* condition " + condition.name + "\noption temp=" + number(condition.temp) + "\noption reltol=" +
+           number(condition.reltol) + "\noption method=" + condition.method + "\nalter vdd dc = " +
+           number(condition.vdd) + "\n";
 }
 
-std::string charge_deck(const DeckInputs &inputs, const std::vector<BenchPoint> &points, double series_kohm) {
+std::string next_entry(const std::vector<Entry> &entries, size_t i) {
+    return i + 1 < entries.size() ? std::to_string(entries[i + 1].point.id) : "end";
+}
+
+// every point's text, with a switch wherever the condition differs from the one before (the
+// header's for the first point)
+template <typename PointText>
+std::string deck_body(const std::vector<Entry> &entries, const Condition &header, PointText point_text) {
+    std::string body;
+    const Condition *current = &header;
+    for (size_t i = 0; i < entries.size(); ++i) {
+        const Condition &condition = entries[i].inputs->condition;
+        if (condition.name != current->name) body += condition_switch(condition);
+        current = &condition;
+        body += point_text(*entries[i].inputs, entries[i].point, next_entry(entries, i));
+    }
+    return body;
+}
+
+std::string delay_point_text(const DeckInputs &inputs, const BenchPoint &point, const std::string &next) {
     const auto &cell = *inputs.cell;
     double vdd = inputs.condition.vdd;
     Levels level = levels(inputs.header, vdd);
-    std::string point_text = template_text(inputs, "charge_point.sp");
-    std::string attempt_text = template_text(inputs, "settle_attempt.sp");
+    double ramp = ramp_ps(point.slew_ps, inputs.header, point.input_rise);
+    double end = start_ps + ramp;
+    std::string drive = drives(cell, point, vdd, start_ps, end);
+    for (const auto &[pin, function] : cell.outputs)
+        if (pin != point.arc.output)
+            drive += "alter @cl_" + lower(pin) + "[capacitance] = " + number(inputs.side_load_ff) + "f\n";
+
+    double stop = stop_time_ps(cell.prior_kohm, ramp, point.load_ff);
+    std::string attempts = settle_runs(template_text(inputs, "settle_attempt.sp"), stop, inputs.condition.steps, vdd,
+                                       lower(point.arc.output), level);
+    return fill(template_text(inputs, "delay_point.sp"),
+                {{"ID", std::to_string(point.id)},
+                 {"NEXT", next},
+                 {"ARC", point.arc.id()},
+                 {"EDGE", point.input_rise ? "rise" : "fall"},
+                 {"SLEW", number(point.slew_ps)},
+                 {"LOAD", number(point.load_ff)},
+                 {"DRIVES", drive},
+                 {"OUTPUT", lower(point.arc.output)},
+                 {"INPUT", lower(point.arc.related)},
+                 {"ATTEMPTS", attempts},
+                 {"VIN_MID", number(point.input_rise ? level.vin_mid_rise : level.vin_mid_fall)},
+                 {"VOUT_MID", number(level.vout_mid)},
+                 {"VSLEW_LOW", number(level.slew_low)},
+                 {"VSLEW_HIGH", number(level.slew_high)}},
+                "delay_point.sp");
+}
+
+std::string charge_point_text(const DeckInputs &inputs, const BenchPoint &point, const std::string &next,
+                              double series_kohm) {
+    const auto &cell = *inputs.cell;
+    double vdd = inputs.condition.vdd;
+    Levels level = levels(inputs.header, vdd);
+    double ramp = ramp_ps(point.slew_ps, inputs.header, point.input_rise);
+    double end = start_ps + ramp;
+
+    // through the series resistor the input itself settles only after several RC, which the
+    // output's settle test does not see, so ten time constants of the largest pin are added
+    double stop = stop_time_ps(cell.prior_kohm, ramp, charge_load_ff);
+    if (series_kohm > 0) stop += 10 * series_kohm * series_pin_ff;
+    std::string attempts = settle_runs(template_text(inputs, "settle_attempt.sp"), stop, inputs.condition.steps, vdd,
+                                       lower(point.arc.output), level);
+    return fill(template_text(inputs, "charge_point.sp"),
+                {{"ID", std::to_string(point.id)},
+                 {"NEXT", next},
+                 {"ARC", point.arc.id()},
+                 {"EDGE", point.input_rise ? "rise" : "fall"},
+                 {"SLEW", number(point.slew_ps)},
+                 {"DRIVER", series_kohm > 0 ? "driven through " + number(series_kohm) + " kOhm" : "driven directly"},
+                 {"DRIVES", drives(cell, point, vdd, start_ps, end)},
+                 {"ATTEMPTS", attempts},
+                 {"INPUT", lower(point.arc.related)},
+                 {"VIN_END", number(point.input_rise ? vdd : 0)},
+                 {"BAND", number(level.band)},
+                 {"T_START", number(start_ps) + "p"}},
+                "charge_point.sp");
+}
+
+// the entries of every part in order; throws unless the parts share one cell and model section
+// and every point id is its own
+std::vector<Entry> shared_entries(const std::vector<ConditionPoints> &parts) {
+    if (parts.empty()) throw Error("a shared deck needs at least one condition");
+    std::vector<Entry> out;
+    std::set<int> ids;
+    for (const auto &part : parts) {
+        if (part.inputs.cell != parts.front().inputs.cell)
+            throw Error("a shared deck holds one cell; " + part.inputs.condition.name + " brings another");
+        if (part.inputs.condition.section != parts.front().inputs.condition.section)
+            throw Error("condition " + part.inputs.condition.name + " is of model section " +
+                        part.inputs.condition.section + ", not " + parts.front().inputs.condition.section +
+                        ", so it cannot share a deck with " + parts.front().inputs.condition.name);
+        for (const auto &point : part.points) {
+            if (!ids.insert(point.id).second)
+                throw Error("point " + std::to_string(point.id) + " is given twice in a shared deck");
+            out.push_back({&part.inputs, point});
+        }
+    }
+    return out;
+}
+
+std::string delay_text(const DeckInputs &header, const std::vector<Entry> &entries) {
+    std::string loads;
+    for (const auto &[pin, function] : header.cell->outputs)
+        loads += "CL_" + pin + " " + lower(pin) + " 0 " + number(header.side_load_ff) + "f\n";
+    std::vector<BenchPoint> points;
+    for (const auto &entry : entries) points.push_back(entry.point);
+
+    auto values = head_values(header, "delay", points);
+    values["LOADS"] = loads;
+    values["POINTS"] = deck_body(entries, header.condition, delay_point_text);
+    return fill(template_text(header, "bench.sp"), values, "bench.sp");
+}
+
+std::string charge_text(const DeckInputs &header, const std::vector<Entry> &entries, double series_kohm) {
+    const auto &cell = *header.cell;
+    std::vector<BenchPoint> points;
+    for (const auto &entry : entries) points.push_back(entry.point);
 
     // four inv_1 inputs on every output
     std::string loads;
@@ -537,36 +616,7 @@ std::string charge_deck(const DeckInputs &inputs, const std::vector<BenchPoint> 
             loads += "XFO_" + pin + "_" + std::to_string(k) + " " + lower(pin) + " vgnd vgnd vpwr vpwr fo_" +
                      lower(pin) + "_" + std::to_string(k) + " sky130_fd_sc_hd__inv_1\n";
 
-    std::string body;
-    for (size_t i = 0; i < points.size(); ++i) {
-        const BenchPoint &point = points[i];
-        double ramp = ramp_ps(point.slew_ps, inputs.header, point.input_rise);
-        double end = start_ps + ramp;
-
-        // through the series resistor the input itself settles only after several RC, which the
-        // output's settle test does not see, so ten time constants of the largest pin are added
-        std::string attempts;
-        double stop = stop_time_ps(cell.prior_kohm, ramp, charge_load_ff);
-        if (series_kohm > 0) stop += 10 * series_kohm * series_pin_ff;
-        attempts += settle_runs(attempt_text, stop, inputs.condition.steps, vdd, lower(point.arc.output), level);
-
-        body += fill(point_text,
-                     {{"ID", std::to_string(point.id)},
-                      {"NEXT", next_of(points, i)},
-                      {"ARC", point.arc.id()},
-                      {"EDGE", point.input_rise ? "rise" : "fall"},
-                      {"SLEW", number(point.slew_ps)},
-                      {"DRIVER", series_kohm > 0 ? "driven through " + number(series_kohm) + " kOhm" : "driven directly"},
-                      {"DRIVES", drives(cell, point, vdd, start_ps, end)},
-                      {"ATTEMPTS", attempts},
-                      {"INPUT", lower(point.arc.related)},
-                      {"VIN_END", number(point.input_rise ? vdd : 0)},
-                      {"BAND", number(level.band)},
-                      {"T_START", number(start_ps) + "p"}},
-                     "charge_point.sp");
-    }
-
-    auto values = head_values(inputs, series_kohm > 0 ? "series-resistor charge" : "charge", points);
+    auto values = head_values(header, series_kohm > 0 ? "series-resistor charge" : "charge", points);
     if (series_kohm > 0) {
         std::string sources;
         for (const auto &pin : cell.inputs)
@@ -574,10 +624,33 @@ std::string charge_deck(const DeckInputs &inputs, const std::vector<BenchPoint> 
                        "_drive " + lower(pin) + " " + number(series_kohm) + "k\n";
         values["SOURCES"] = sources;
     }
-    if (cell.name != "inv_1") values["SUBCKT"] += "\n" + inputs.fanout_subckt;
+    if (cell.name != "inv_1") values["SUBCKT"] += "\n" + header.fanout_subckt;
     values["LOADS"] = loads;
-    values["POINTS"] = body;
-    return fill(template_text(inputs, "bench.sp"), values, "bench.sp");
+    values["POINTS"] = deck_body(entries, header.condition,
+                                 [series_kohm](const DeckInputs &inputs, const BenchPoint &point, const std::string &next) {
+                                     return charge_point_text(inputs, point, next, series_kohm);
+                                 });
+    return fill(template_text(header, "bench.sp"), values, "bench.sp");
+}
+
+}  // namespace
+
+std::string delay_deck(const DeckInputs &inputs, const std::vector<BenchPoint> &points) {
+    return delay_text(inputs, shared_entries({{inputs, points}}));
+}
+
+std::string charge_deck(const DeckInputs &inputs, const std::vector<BenchPoint> &points, double series_kohm) {
+    return charge_text(inputs, shared_entries({{inputs, points}}), series_kohm);
+}
+
+std::string shared_delay_deck(const std::vector<ConditionPoints> &parts) {
+    auto entries = shared_entries(parts);
+    return delay_text(parts.front().inputs, entries);
+}
+
+std::string shared_charge_deck(const std::vector<ConditionPoints> &parts) {
+    auto entries = shared_entries(parts);
+    return charge_text(parts.front().inputs, entries, 0);
 }
 
 }  // namespace kw

@@ -119,6 +119,17 @@ std::string delay_deck(const DeckInputs &inputs, const std::vector<BenchPoint> &
 // value, which is the series-resistor bench.
 std::string charge_deck(const DeckInputs &inputs, const std::vector<BenchPoint> &points, double series_kohm = 0);
 
+// Points of several conditions of one model section in one deck, the points of each condition
+// together. The header takes the first condition, and ngspice moves to each other condition's
+// temperature, reltol, method and supply before its points. Throws unless every part holds the
+// same cell and model section and every point id is its own.
+struct ConditionPoints {
+    DeckInputs inputs;
+    std::vector<BenchPoint> points;
+};
+std::string shared_delay_deck(const std::vector<ConditionPoints> &parts);
+std::string shared_charge_deck(const std::vector<ConditionPoints> &parts);
+
 // points of a charge bench: every state of every input pin, both edges, at one slew
 std::vector<BenchPoint> charge_points(const std::vector<Arc> &arcs, double slew_ps);
 

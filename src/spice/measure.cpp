@@ -261,17 +261,19 @@ const Block &planned_block(const Scan &found, const BenchPoint &point, const std
     return block->second;
 }
 
-// a whole output that holds as many points as the plan gives it
+// a whole output that holds as many points as the plan gives it, or as the shared deck holds
 Scan planned_scan(const std::string &text, const std::string &source, const std::vector<BenchPoint> &points,
-                  double vdd) {
+                  double vdd, const SharedDeck *shared) {
     Scan found = scan(text, source);
     check_output(found, source);
-    if (std::fabs(found.vdd - vdd) > 1e-9 * vdd)
-        throw Error(source + ": the deck ran at VDD " + std::to_string(found.vdd) + " V, the condition is " +
-                    std::to_string(vdd) + " V");
-    if (found.blocks.size() != points.size())
+    double deck_vdd = shared ? shared->vdd : vdd;
+    size_t count = shared ? shared->points : points.size();
+    if (std::fabs(found.vdd - deck_vdd) > 1e-9 * deck_vdd)
+        throw Error(source + ": the deck ran at VDD " + std::to_string(found.vdd) + " V, the " +
+                    (shared ? "shared deck's header" : "condition") + " is " + std::to_string(deck_vdd) + " V");
+    if (found.blocks.size() != count)
         throw Error(source + ": " + std::to_string(found.blocks.size()) + " points in the output, " +
-                    std::to_string(points.size()) + " planned");
+                    std::to_string(count) + " planned");
     return found;
 }
 
@@ -284,10 +286,10 @@ std::string point_name(const std::string &source, const BenchPoint &point) {
 
 std::map<int, DelayMeasure> read_delay_output(const std::string &text, const std::string &source,
                                               const std::vector<BenchPoint> &points, double vdd,
-                                              double slew_derate) {
+                                              double slew_derate, const SharedDeck *shared) {
     if (!(slew_derate > 0)) throw Error(source + ": slew derate must be positive");
     if (!(vdd > 0)) throw Error(source + ": VDD must be positive");
-    Scan found = planned_scan(text, source, points, vdd);
+    Scan found = planned_scan(text, source, points, vdd, shared);
 
     std::map<int, DelayMeasure> out;
     for (const auto &point : points) {
@@ -306,9 +308,10 @@ std::map<int, DelayMeasure> read_delay_output(const std::string &text, const std
 }
 
 std::map<int, double> read_charge_output(const std::string &text, const std::string &source,
-                                         const std::vector<BenchPoint> &points, double vdd) {
+                                         const std::vector<BenchPoint> &points, double vdd,
+                                         const SharedDeck *shared) {
     if (!(vdd > 0)) throw Error(source + ": VDD must be positive");
-    Scan found = planned_scan(text, source, points, vdd);
+    Scan found = planned_scan(text, source, points, vdd, shared);
 
     std::map<int, double> out;
     for (const auto &point : points) {

@@ -17,18 +17,26 @@ struct DelayMeasure {
     bool output_rise = false;    // direction the output actually moved
 };
 
+// A deck shared by several conditions holds more points than one condition's plan, and its
+// closing line gives the supply of the deck's header.
+struct SharedDeck {
+    double vdd = 0;
+    std::size_t points = 0;
+};
+
 // Reads every expected point of a delay bench. Throws naming the source and the
 // point on a point that did not settle, a failed measurement, an ngspice error
 // line, a line of no known form, an unreadable line, a missing or repeated point,
 // or an output without its closing line.
 std::map<int, DelayMeasure> read_delay_output(const std::string &text, const std::string &source,
                                               const std::vector<BenchPoint> &points, double vdd,
-                                              double slew_derate);
+                                              double slew_derate, const SharedDeck *shared = nullptr);
 
 // Reads every expected point of a charge bench as input capacitance in fF
 // (charge over swing). A charge of the wrong sign for its input edge is an error.
 std::map<int, double> read_charge_output(const std::string &text, const std::string &source,
-                                         const std::vector<BenchPoint> &points, double vdd);
+                                         const std::vector<BenchPoint> &points, double vdd,
+                                         const SharedDeck *shared = nullptr);
 
 // true for the line that closes a point's block in a delay or charge output
 // (kwpoint, kwcharge or kwunsettled), whether or not its values are readable

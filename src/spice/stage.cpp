@@ -1,6 +1,7 @@
 // ----------------------------------------------------------------------
 // stage.cpp    Catalogue, bench, run and measure stages
 // ----------------------------------------------------------------------
+#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -9,6 +10,7 @@
 #include <iostream>
 #include <iterator>
 #include <map>
+#include <set>
 #include <sstream>
 
 #include "catalogue/catalogue.hpp"
@@ -153,42 +155,144 @@ int run_catalogue(const Settings &settings) {
 // bench
 // ----------------------------------------------------------------------
 
-int run_bench(const Settings &settings) {
+namespace {
+
+// ids of a shared deck's conditions lie apart by this stride, so that every point of the deck has its own
+constexpr int shared_id_stride = 100000;
+
+// The watched states of each cell at every condition given. Conditions of one model section share
+// their decks, because loading sky130.lib.spice costs as much as a cell's whole watch plan; a
+// condition alone in its section keeps decks of its own, the same as without sharing.
+int run_watch_bench(const Settings &settings) {
     Setup set = setup(settings);
     int slews = settings.slews > 0 ? settings.slews : training_slews;
-    bool watching = settings.watch;
-    WatchList watch;
-    std::vector<ReviewPoint> review;
-    if (watching) watch = read_watch_list(settings.watch_list, set.catalogue);
-    else review = read_review_points(settings.review_points, set.catalogue, kit_range(set));
+    WatchList watch = read_watch_list(settings.watch_list, set.catalogue);
+    auto all = read_conditions(settings.conditions);
 
+    // conditions by model section, in the order given
+    std::vector<std::vector<Condition>> groups;
+    std::vector<std::string> names{settings.condition};
+    names.insert(names.end(), settings.more_conditions.begin(), settings.more_conditions.end());
+    for (const auto &name : names) {
+        const Condition &condition = find_condition(all, name);
+        auto group = std::find_if(groups.begin(), groups.end(),
+                                  [&](const auto &each) { return each.front().section == condition.section; });
+        if (group != groups.end()) group->push_back(condition);
+        else groups.push_back({condition});
+    }
+
+    for (const auto &name : settings.cells) {
+        const CellSpec &cell = find_cell(set.catalogue, name);
+        auto arcs = enumerate_arcs(cell);
+        Grid grid = grid_ps_ff(cell_grid(*set.library, cell.full_name()), set.header);
+        const FixedPoint &fixed = watch.fixed_of(name);
+        check_fixed_point(name, fixed, grid, slews);
+        std::vector<Arc> watched;
+        for (const auto &row : watch.arcs_of(name))
+            for (const auto &arc : arcs)
+                if (arc.id() == row.arc) watched.push_back(arc);
+        double charge_slew = grid.slew[grid.slew.size() / 2];
+
+        for (const auto &group : groups) {
+            bool shared = group.size() > 1;
+            std::vector<ConditionPoints> delays, charges;
+            for (size_t k = 0; k < group.size(); ++k) {
+                DeckInputs inputs = deck_inputs(set, settings, cell, grid);
+                inputs.condition = group[k];
+                auto points = plan_watch_points(watched, grid, set.header, fixed.slew_ps, fixed.second_slew_ps,
+                                                fixed.load_ff, slews);
+                auto charge = charge_points(arcs, charge_slew);
+                for (auto &point : points) point.id += int(k) * shared_id_stride;
+                for (auto &point : charge) point.id += int(k) * shared_id_stride;
+                delays.push_back({inputs, points});
+                charges.push_back({inputs, charge});
+            }
+
+            Settings first = settings;
+            first.condition = group.front().name;
+            std::string deck_folder = shared ? settings.build + "/decks/shared_" + group.front().name + "/" + name
+                                             : first.deck_folder(name);
+            fs::remove_all(deck_folder);
+            make_folder(deck_folder);
+
+            // A shared deck is not split, so that each condition's points reach the fit in plan order,
+            // as from a deck of its own: the same points of fa_1 in the order of three parts moved the
+            // fitted k of A to SUM (B and CIN low, output fall) at vdd_1v62 by 0.00058 ps/ps, past its
+            // drift tolerance. Each part takes every parts-th point of each condition.
+            size_t total = 0;
+            for (const auto &part : delays) total += part.points.size();
+            int parts = shared ? 1 : deck_parts(cell, total);
+            std::vector<Json> decks(group.size(), Json::array());
+            auto add_deck = [&](const std::string &file, const char *bench, const std::vector<ConditionPoints> &share) {
+                size_t count = 0;
+                for (const auto &part : share) count += part.points.size();
+                for (size_t k = 0; k < group.size(); ++k) {
+                    Json ids = Json::array();
+                    for (const auto &point : share[k].points) ids.push_back(point.id);
+                    Json deck = {{"file", file}, {"bench", bench}, {"points", ids}};
+                    if (shared) {
+                        deck["folder"] = deck_folder;
+                        deck["deck_points"] = count;
+                        deck["deck_vdd"] = group.front().vdd;
+                    }
+                    decks[k].push_back(deck);
+                }
+            };
+            for (int part = 0; part < parts; ++part) {
+                std::vector<ConditionPoints> share;
+                for (const auto &each : delays) {
+                    share.push_back({each.inputs, {}});
+                    for (size_t i = part; i < each.points.size(); i += parts) share.back().points.push_back(each.points[i]);
+                }
+                std::string file = "delay_" + std::to_string(part) + ".sp";
+                write_file(deck_folder + "/" + file, shared_delay_deck(share));
+                add_deck(file, "delay", share);
+            }
+            write_file(deck_folder + "/charge.sp", shared_charge_deck(charges));
+            add_deck("charge.sp", "charge", charges);
+
+            for (size_t k = 0; k < group.size(); ++k) {
+                Settings each = settings;
+                each.condition = group[k].name;
+                std::string folder = each.deck_folder(name);
+                if (shared) {
+                    fs::remove_all(folder);
+                    make_folder(folder);
+                }
+                Json plan = {{"cell", name}, {"condition", group[k].name}, {"decks", decks[k]}};
+                for (const auto &point : delays[k].points) plan["delay_points"].push_back(point_json(point));
+                for (const auto &point : charges[k].points) plan["charge_points"].push_back(point_json(point));
+                plan["series_points"] = Json::array();
+                write_json(folder + "/plan.json", plan);
+            }
+            std::printf("bench %s at %s: %zu delay points in %d deck(s)%s\n", name.c_str(),
+                        group.size() == 1 ? group.front().name.c_str() : ("every " + group.front().section + " condition").c_str(),
+                        total, parts, shared ? ", shared" : "");
+        }
+    }
+    return 0;
+}
+
+}  // namespace
+
+int run_bench(const Settings &settings) {
+    if (settings.watch) return run_watch_bench(settings);
+    if (!settings.more_conditions.empty()) throw Error("bench: only a watch bench takes more than one condition");
+
+    Setup set = setup(settings);
+    auto review = read_review_points(settings.review_points, set.catalogue, kit_range(set));
     for (const auto &name : settings.cells) {
         const CellSpec &cell = find_cell(set.catalogue, name);
         auto arcs = enumerate_arcs(cell);
         Grid grid = grid_ps_ff(cell_grid(*set.library, cell.full_name()), set.header);
         DeckInputs inputs = deck_inputs(set, settings, cell, grid);
 
-        std::vector<BenchPoint> points;
-        size_t review_count = 0;
-        if (watching) {
-            // watched states only, with their fixed points and step bench
-            const FixedPoint &fixed = watch.fixed_of(name);
-            check_fixed_point(name, fixed, grid, slews);
-            std::vector<Arc> watched;
-            for (const auto &row : watch.arcs_of(name))
-                for (const auto &arc : arcs)
-                    if (arc.id() == row.arc) watched.push_back(arc);
-            points = plan_watch_points(watched, grid, set.header, fixed.slew_ps, fixed.second_slew_ps, fixed.load_ff,
-                                       slews);
-        } else {
-            points = plan_points(cell, arcs, grid, set.header, slews);
+        auto points = plan_points(cell, arcs, grid, set.header, settings.slews > 0 ? settings.slews : training_slews);
 
-            // committed review points, numbered after the plan
-            auto review_runs = plan_review_points(cell, arcs, review_points_of(review, name),
-                                                  points.empty() ? 0 : points.back().id + 1);
-            points.insert(points.end(), review_runs.begin(), review_runs.end());
-            review_count = review_runs.size();
-        }
+        // committed review points, numbered after the plan
+        auto review_runs = plan_review_points(cell, arcs, review_points_of(review, name),
+                                              points.empty() ? 0 : points.back().id + 1);
+        points.insert(points.end(), review_runs.begin(), review_runs.end());
 
         double charge_slew = grid.slew[grid.slew.size() / 2];
         auto charges = charge_points(arcs, charge_slew);
@@ -213,10 +317,9 @@ int run_bench(const Settings &settings) {
         write_file(folder + "/charge.sp", charge_deck(inputs, charges));
         decks.push_back({{"file", "charge.sp"}, {"bench", "charge"}, {"points", charge_ids}});
 
-        // the same charges through a series resistor from a near-step source, for the effort proof
+        // the same charges through a series resistor from a near-step source
         std::vector<BenchPoint> series = charges;
-        bool with_series = cell.reference_benches && !watching;
-        if (with_series) {
+        if (cell.reference_benches) {
             for (auto &point : series) point.slew_ps = step_ramp_ps / ramp_ps(1.0, set.header, point.input_rise);
             write_file(folder + "/charge_series.sp", charge_deck(inputs, series, series_kohm));
             decks.push_back({{"file", "charge_series.sp"}, {"bench", "charge_series"}, {"points", charge_ids}});
@@ -226,11 +329,11 @@ int run_bench(const Settings &settings) {
         for (const auto &point : points) plan["delay_points"].push_back(point_json(point));
         for (const auto &point : charges) plan["charge_points"].push_back(point_json(point));
         plan["series_points"] = Json::array();
-        if (with_series)
+        if (cell.reference_benches)
             for (const auto &point : series) plan["series_points"].push_back(point_json(point));
         write_json(folder + "/plan.json", plan);
         std::printf("bench %s: %zu delay points (%zu review) in %d deck(s), %zu charge points\n", name.c_str(),
-                    points.size(), review_count, parts, charges.size());
+                    points.size(), review_runs.size(), parts, charges.size());
     }
     return 0;
 }
@@ -244,18 +347,25 @@ int run_decks(const Settings &settings) {
     std::vector<std::string> outs;
     std::vector<std::string> conditions{settings.condition};
     conditions.insert(conditions.end(), settings.more_conditions.begin(), settings.more_conditions.end());
+    std::set<std::string> queued;
     for (const auto &condition : conditions) {
         Settings each = settings;
         each.condition = condition;
         for (const auto &name : settings.cells) {
-            std::string folder = each.deck_folder(name);
-            Json plan = read_json(folder + "/plan.json");
-            for (const auto &deck : field(plan, "decks", folder + "/plan.json")) {
-                Job job;
+            std::string plan_path = each.deck_folder(name) + "/plan.json";
+            Json plan = read_json(plan_path);
+            for (const auto &deck : field(plan, "decks", plan_path)) {
                 std::string file = deck.at("file").get<std::string>();
-                job.name = condition + "/" + name + "/" + file;
+                std::string folder = deck.contains("folder") ? deck.at("folder").get<std::string>() : each.deck_folder(name);
+
+                // a shared deck runs once, for all its conditions
+                if (!queued.insert(folder + "/" + file).second) continue;
+                Job job;
+                job.name = (deck.contains("folder") ? fs::path(folder).parent_path().filename().string() : condition) +
+                           "/" + name + "/" + file;
                 job.deck_path = folder + "/" + file;
-                job.points = int(deck.at("points").size());
+                job.points = deck.contains("deck_points") ? deck.at("deck_points").get<int>()
+                                                          : int(deck.at("points").size());
                 job.ends_point = ends_point;
                 jobs.push_back(job);
                 outs.push_back(folder + "/" + fs::path(file).stem().string() + ".out");
@@ -323,7 +433,15 @@ int run_measure(const Settings &settings) {
         out["series_charges"] = Json::array();
         for (const auto &deck : field(plan, "decks", plan_path)) {
             std::string file = deck.at("file").get<std::string>();
-            std::string source = folder + "/" + fs::path(file).stem().string() + ".out";
+            std::string deck_folder = deck.contains("folder") ? deck.at("folder").get<std::string>() : folder;
+            std::string source = deck_folder + "/" + fs::path(file).stem().string() + ".out";
+            SharedDeck shared_deck;
+            const SharedDeck *shared = nullptr;
+            if (deck.contains("folder")) {
+                shared_deck.vdd = field(deck, "deck_vdd", plan_path).get<double>();
+                shared_deck.points = field(deck, "deck_points", plan_path).get<size_t>();
+                shared = &shared_deck;
+            }
             std::string text = read_file(source);
             std::string bench = deck.at("bench").get<std::string>();
             bool delay = bench == "delay";
@@ -337,7 +455,7 @@ int run_measure(const Settings &settings) {
                 points.push_back(found->second);
             }
             if (delay) {
-                auto measured = read_delay_output(text, source, points, set.condition.vdd, set.header.slew_derate);
+                auto measured = read_delay_output(text, source, points, set.condition.vdd, set.header.slew_derate, shared);
                 for (const auto &point : points) {
                     const auto &m = measured.at(point.id);
                     Json row = point_json(point);
@@ -347,7 +465,7 @@ int run_measure(const Settings &settings) {
                     out["points"].push_back(row);
                 }
             } else {
-                auto measured = read_charge_output(text, source, points, set.condition.vdd);
+                auto measured = read_charge_output(text, source, points, set.condition.vdd, shared);
                 for (const auto &point : points) {
                     Json row = point_json(point);
                     row["capacitance_ff"] = measured.at(point.id);

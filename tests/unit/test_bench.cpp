@@ -223,6 +223,62 @@ protected:
 };
 
 // ======================================================================
+// Shared decks
+// ======================================================================
+
+TEST_F(KitBench, SharedDeckSwitchesConditionOnceBetweenRuns)
+{
+    const CellSpec &cell = kw::find_cell(catalogue(), "inv_1");
+    auto conditions = kw::read_conditions(source_path("cells/conditions.toml"));
+    kw::DeckInputs low = inputs_of(cell), hot = inputs_of(cell);
+    low.condition = kw::find_condition(conditions, "vdd_1v62");
+    hot.condition = kw::find_condition(conditions, "temp_125");
+    auto arcs = kw::enumerate_arcs(cell);
+    kw::Grid range;
+    range.slew = {10, 1500};
+    range.load = {0.5, 180};
+    auto points = kw::plan_watch_points(arcs, range, kw_test::tt_like_header(), 47, 320, 4);
+    points.resize(3);
+    auto later = points;
+    for (auto &point : later) point.id += 100000;
+
+    std::string deck = kw::shared_delay_deck({{low, points}, {hot, later}});
+    EXPECT_NE(deck.find("VDD vpwr 0 1.62\n"), std::string::npos);
+    EXPECT_NE(deck.find(".temp 25\n"), std::string::npos);
+    EXPECT_EQ(occurrences(deck, "* condition "), size_t(1));
+    size_t at = deck.find("* condition temp_125\noption temp=125\noption reltol=0.0001\noption method=trap\n"
+                          "alter vdd dc = 1.8\n* point 100000:");
+    EXPECT_NE(at, std::string::npos);
+    EXPECT_LT(deck.find("echo \"kwbegin 2 100000 "), at);
+    EXPECT_NE(deck.find("echo \"kwdone 6 1.62 0\""), std::string::npos);
+
+    // one condition alone gives the deck of its own
+    EXPECT_EQ(kw::shared_delay_deck({{low, points}}), kw::delay_deck(low, points));
+}
+
+TEST_F(KitBench, SharedDeckRefusesOtherSectionCellOrRepeatedPoint)
+{
+    const CellSpec &cell = kw::find_cell(catalogue(), "inv_1");
+    const CellSpec &other = kw::find_cell(catalogue(), "buf_8");
+    auto conditions = kw::read_conditions(source_path("cells/conditions.toml"));
+    kw::DeckInputs typical = inputs_of(cell), slow = inputs_of(cell), buffer = inputs_of(other);
+    slow.condition = kw::find_condition(conditions, "ss");
+    kw::BenchPoint point;
+    point.arc = kw::enumerate_arcs(cell).front();
+    point.slew_ps = 47;
+    point.load_ff = 4;
+    kw::BenchPoint moved = point;
+    moved.id = 1;
+
+    expect_mentions(error_of([&] { kw::shared_delay_deck({{typical, {point}}, {slow, {moved}}}); }),
+                    {"ss", "model section", "tt"});
+    expect_mentions(error_of([&] { kw::shared_charge_deck({{typical, {point}}, {typical, {point}}}); }),
+                    {"point 0", "twice"});
+    expect_mentions(error_of([&] { kw::shared_delay_deck({{typical, {point}}, {buffer, {moved}}}); }), {"one cell"});
+    EXPECT_THROW(kw::shared_delay_deck({}), kw::Error);
+}
+
+// ======================================================================
 // Geometric grid
 // ======================================================================
 

@@ -548,6 +548,36 @@ TEST(RealOutput, ChargeReadsCleanly)
     EXPECT_EQ(kw::output_problem(text), "");
 }
 
+// inv_1's charge deck shared by the six conditions of the tt section, vdd_1v62 first (ids from 0)
+// and temp_m40 third (ids from 200000). The values equal those of each condition's own deck,
+// 2.000259 and 2.001094 fF for the rising input.
+TEST(RealOutput, SharedChargeDeckReadsOneConditionsPoints)
+{
+    std::string text = ngspice_case("inv_1_charge_shared.out");
+    kw::SharedDeck shared{1.62, 12};
+    auto first = kw::read_charge_output(text, "shared.out", inv_points({true, false}), 1.62, &shared);
+    EXPECT_NEAR(first.at(0), 2.000259259, 1e-8);
+
+    auto third = inv_points({true, false});
+    for (auto &point : third) point.id += 200000;
+    auto measured = kw::read_charge_output(text, "shared.out", third, 1.8, &shared);
+    EXPECT_NEAR(measured.at(200000), 2.001094444, 1e-8);
+    EXPECT_NEAR(measured.at(200001), 2.001122222, 1e-8);
+    EXPECT_EQ(kw::output_problem(text), "");
+
+    // read as a deck of its own, or with the wrong count or supply, the output is refused
+    expect_mentions(error_of([&] { kw::read_charge_output(text, "shared.out", inv_points({true, false}), 1.62); }),
+                    {"shared.out", "12 points in the output, 2 planned"});
+    expect_mentions(error_of([&] { kw::read_charge_output(text, "shared.out", third, 1.8); }),
+                    {"shared.out", "ran at VDD 1.62"});
+    kw::SharedDeck short_count{1.62, 11};
+    expect_mentions(error_of([&] { kw::read_charge_output(text, "shared.out", third, 1.8, &short_count); }),
+                    {"12 points in the output, 11 planned"});
+    kw::SharedDeck other_supply{1.8, 12};
+    expect_mentions(error_of([&] { kw::read_charge_output(text, "shared.out", third, 1.8, &other_supply); }),
+                    {"shared deck's header"});
+}
+
 TEST(RealOutput, FailedMeasureNamesThePoint)
 {
     std::string text = ngspice_case("inv_1_delay_failed_measure.out");
