@@ -518,10 +518,11 @@ std::string delay_point_text(const DeckInputs &inputs, const BenchPoint &point, 
         if (pin != point.arc.output)
             drive += "alter @cl_" + lower(pin) + "[capacitance] = " + number(inputs.side_load_ff) + "f\n";
 
+    std::string point_text = template_text(inputs, "delay_point.sp");
     double stop = stop_time_ps(cell.prior_kohm, ramp, point.load_ff);
     std::string attempts = settle_runs(template_text(inputs, "settle_attempt.sp"), stop, inputs.condition.steps, vdd,
                                        lower(point.arc.output), level);
-    return fill(template_text(inputs, "delay_point.sp"),
+    return fill(point_text,
                 {{"ID", std::to_string(point.id)},
                  {"NEXT", next},
                  {"ARC", point.arc.id()},
@@ -549,11 +550,12 @@ std::string charge_point_text(const DeckInputs &inputs, const BenchPoint &point,
 
     // through the series resistor the input itself settles only after several RC, which the
     // output's settle test does not see, so ten time constants of the largest pin are added
+    std::string point_text = template_text(inputs, "charge_point.sp");
     double stop = stop_time_ps(cell.prior_kohm, ramp, charge_load_ff);
     if (series_kohm > 0) stop += 10 * series_kohm * series_pin_ff;
     std::string attempts = settle_runs(template_text(inputs, "settle_attempt.sp"), stop, inputs.condition.steps, vdd,
                                        lower(point.arc.output), level);
-    return fill(template_text(inputs, "charge_point.sp"),
+    return fill(point_text,
                 {{"ID", std::to_string(point.id)},
                  {"NEXT", next},
                  {"ARC", point.arc.id()},
