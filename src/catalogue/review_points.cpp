@@ -20,14 +20,6 @@ std::string number(double value) {
     return text;
 }
 
-template <typename T>
-T required(const toml::table &row, const std::string &key, const std::string &type, const std::string &where) {
-    if (!row.contains(key)) throw Error(where + ": lacks " + key);
-    std::optional<T> value = row[key].value<T>();
-    if (!value) throw Error(where + ": " + key + " is not " + type);
-    return *value;
-}
-
 void check_value(double value, const std::vector<double> &index, const std::string &what, const std::string &unit,
                  const std::string &where) {
     if (!std::isfinite(value) || !(value > 0))
@@ -53,13 +45,13 @@ std::vector<ReviewPoint> read_review_points(const std::string &path, const std::
         std::string where = path + ": row " + std::to_string(i + 1);
 
         ReviewPoint point;
-        point.cell = required<std::string>(row, "cell", "a string", where);
-        point.arc = required<std::string>(row, "arc", "a string", where);
-        point.output_edge = required<std::string>(row, "output", "a string", where);
+        point.cell = required_value<std::string>(row, "cell", "a string", where);
+        point.arc = required_value<std::string>(row, "arc", "a string", where);
+        point.output_edge = required_value<std::string>(row, "output", "a string", where);
         where += " (" + point.cell + " " + point.arc + " output " + point.output_edge + ")";
-        point.slew_ps = required<double>(row, "slew_ps", "a number", where);
-        point.load_ff = required<double>(row, "load_ff", "a number", where);
-        point.note = required<std::string>(row, "note", "a string", where);
+        point.slew_ps = required_value<double>(row, "slew_ps", "a number", where);
+        point.load_ff = required_value<double>(row, "load_ff", "a number", where);
+        point.note = required_value<std::string>(row, "note", "a string", where);
         if (point.note.empty()) throw Error(where + ": note is empty; say where the point came from");
 
         const CellSpec *spec = nullptr;

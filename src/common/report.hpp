@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------
-// report.hpp    Head lines of generated markdown reports
+// report.hpp    Head lines and numbers of generated reports
 // ----------------------------------------------------------------------
 #pragma once
 
@@ -12,5 +12,8 @@ std::string commit_label();
 
 // first lines of every generated report
 std::string report_head(const std::string &title, const std::string &command);
+
+// one number in a printf pattern, such as "%.2f"
+std::string formatted(const char *pattern, double value);
 
 }  // namespace kw

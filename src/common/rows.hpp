@@ -3,10 +3,13 @@
 // ----------------------------------------------------------------------
 #pragma once
 
+#include <optional>
 #include <string>
 #include <vector>
 
 #include <toml++/toml.hpp>
+
+#include "common/error.hpp"
 
 namespace kw {
 
@@ -16,5 +19,14 @@ namespace kw {
 // counted from 1).
 std::vector<toml::table> read_rows(const std::string &path, const std::string &array,
                                    const std::vector<std::string> &keys);
+
+// value of one key of a row; throws naming the row (where) when the key is missing or not of the type
+template <typename T>
+T required_value(const toml::table &row, const std::string &key, const std::string &type, const std::string &where) {
+    if (!row.contains(key)) throw Error(where + ": lacks " + key);
+    std::optional<T> value = row[key].value<T>();
+    if (!value) throw Error(where + ": " + key + " is not " + type);
+    return *value;
+}
 
 }  // namespace kw

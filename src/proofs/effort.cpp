@@ -22,12 +22,6 @@ namespace kw {
 
 namespace {
 
-std::string format(const char *pattern, double value) {
-    char text[64];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
-
 }  // namespace
 
 bool agrees(double derived, double reference, double tolerance) {
@@ -73,8 +67,8 @@ std::vector<StepLine> step_lines(const Json &measured, const std::string &source
         double sum_c = 0, sum_d = 0, sum_cc = 0, sum_cd = 0;
         for (auto [load, delay] : pair.points) {
             if (!std::isfinite(load) || !std::isfinite(delay) || !loads.insert(load).second)
-                throw Error(source + ": " + key + ": the step points give no line (load " + format("%g", load) +
-                            " fF, delay " + format("%g", delay) + " ps, loads must differ)");
+                throw Error(source + ": " + key + ": the step points give no line (load " + formatted("%g", load) +
+                            " fF, delay " + formatted("%g", delay) + " ps, loads must differ)");
             sum_c += load;
             sum_d += delay;
             sum_cc += load * load;
@@ -187,25 +181,25 @@ int write_effort_report(const Settings &settings, const EffortReport &report) {
     std::string factors;
     for (size_t i = 0; i < std::size(step_load_factors); ++i)
         factors += (i == 0 ? "" : i + 1 == std::size(step_load_factors) ? " and " : ", ") +
-                   format("%g", step_load_factors[i]);
+                   formatted("%g", step_load_factors[i]);
 
     std::string text = report_head("Logical effort at " + settings.condition,
                                    "kornerwatch effort --condition " + settings.condition);
     text += "## 1 Reference inverter\n\n";
     text += "tau and p_inv come from the fast-input asymptote of inv_1's fitted model. The step bench drives inv_1 "
-            "with a " + format("%g", step_ramp_ps) + " ps ramp at " + factors + " times the heaviest training load for "
+            "with a " + formatted("%g", step_ramp_ps) + " ps ramp at " + factors + " times the heaviest training load for "
             "each input edge; the least-squares line through those points gives the slope and intercept, with Cin of "
             "the driving edge from the charge bench.\n\n";
     text += "| Number | Fitted model | Step bench | Tolerance | Result |\n|---|---|---|---|---|\n";
-    text += "| tau (ps) | " + format("%.3f", report.model.tau_ps) + " | " + format("%.3f", report.bench.tau_ps) + " | " +
-            format("%.0f %%", 100 * tau_tolerance) + " | " + verdict(tau_ok) + " |\n";
-    text += "| p_inv | " + format("%.3f", report.model.p_inv) + " | " + format("%.3f", report.bench.p_inv) + " | " +
-            format("%.0f %%", 100 * p_tolerance) + " | " + verdict(p_ok) + " |\n\n";
+    text += "| tau (ps) | " + formatted("%.3f", report.model.tau_ps) + " | " + formatted("%.3f", report.bench.tau_ps) + " | " +
+            formatted("%.0f %%", 100 * tau_tolerance) + " | " + verdict(tau_ok) + " |\n";
+    text += "| p_inv | " + formatted("%.3f", report.model.p_inv) + " | " + formatted("%.3f", report.bench.p_inv) + " | " +
+            formatted("%.0f %%", 100 * p_tolerance) + " | " + verdict(p_ok) + " |\n\n";
 
     text += "## 2 Fast-input line of the reference cells\n\nThe table below compares, for every state-edge of a "
             "cell with reference benches, the slope S and intercept D0 of the fitted model's asymptote with the "
             "step bench's line. With tau and Cin in common, g follows S and p follows D0. Tolerances are " +
-            format("%.0f %%", 100 * tau_tolerance) + " in S and " + format("%.0f %%", 100 * p_tolerance) +
+            formatted("%.0f %%", 100 * tau_tolerance) + " in S and " + formatted("%.0f %%", 100 * p_tolerance) +
             " in D0. A listed miss stands in " + settings.effort_misses + " and signoff/pending with its "
             "figures; it must still miss, or it leaves the list.\n\n";
     text += "| Cell | Arc | Output edge | Form | S model (ps/fF) | S bench | D0 model (ps) | D0 bench | Result |\n"
@@ -227,20 +221,20 @@ int write_effort_report(const Settings &settings, const EffortReport &report) {
         std::string result = !listed ? (line.ok ? "agrees" : "MISSES")
                                      : (pass ? "listed miss" : "listed miss, now AGREES; take it off the list");
         text += "| " + line.cell + " | " + line.arc + " | " + edge + " | " + line.form + " | " +
-                format("%.4f", line.model.slope_ps_per_ff) + " | " + format("%.4f", line.bench.slope_ps_per_ff) +
-                " | " + format("%.2f", line.model.intercept_ps) + " | " + format("%.2f", line.bench.intercept_ps) +
+                formatted("%.4f", line.model.slope_ps_per_ff) + " | " + formatted("%.4f", line.bench.slope_ps_per_ff) +
+                " | " + formatted("%.2f", line.model.intercept_ps) + " | " + formatted("%.2f", line.bench.intercept_ps) +
                 " | " + result + " |\n";
     }
 
     text += "\n## 3 Input capacitance\n\nThe charge bench ramps the input at the middle slew of the grid; the "
-            "series-resistor bench steps it through " + format("%g", series_kohm) + " kOhm. Both integrate the "
+            "series-resistor bench steps it through " + formatted("%g", series_kohm) + " kOhm. Both integrate the "
             "input's charge until the output has settled, with four inv_1 loads, so both give the same charge over "
-            "swing. The tolerance is " + format("%.0f %%", 100 * capacitance_tolerance) + ".\n\n";
+            "swing. The tolerance is " + formatted("%.0f %%", 100 * capacitance_tolerance) + ".\n\n";
     text += "| Cell | Arc | Input edge | Charge bench (fF) | Series-resistor bench (fF) | Result |\n"
             "|---|---|---|---|---|---|\n";
     for (const auto &check : report.capacitances)
         text += "| " + check.cell + " | " + check.arc + " | " + (check.input_rise ? "rise" : "fall") + " | " +
-                format("%.4f", check.ramp_ff) + " | " + format("%.4f", check.series_ff) + " | " + verdict(check.ok) +
+                formatted("%.4f", check.ramp_ff) + " | " + formatted("%.4f", check.series_ff) + " | " + verdict(check.ok) +
                 " |\n";
 
     text += "\n## 4 Effort of every edge\n\nThe table below gives g and p of every fitted state-edge, keyed by "
@@ -248,7 +242,7 @@ int write_effort_report(const Settings &settings, const EffortReport &report) {
     text += "| Cell | Arc | Output edge | Form | g | p |\n|---|---|---|---|---|---|\n";
     for (const auto &row : report.rows)
         text += "| " + row.cell + " | " + row.arc + " | " + (row.output_rise ? "rise" : "fall") + " | " + row.form +
-                " | " + format("%.3f", row.g) + " | " + format("%.3f", row.p) + " |\n";
+                " | " + formatted("%.3f", row.g) + " | " + formatted("%.3f", row.p) + " |\n";
 
     write_file(settings.reports + "/effort_" + settings.condition + ".md", text);
     std::printf("effort %s: tau %.3f ps (step bench %.3f), p_inv %.3f (step bench %.3f)\n", settings.condition.c_str(),

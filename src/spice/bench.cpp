@@ -166,6 +166,19 @@ std::string template_text(const DeckInputs &inputs, const std::string &name) {
     return text.substr(at);
 }
 
+// the next point of a plan, numbered by its place
+void add_point(std::vector<BenchPoint> &plan, const Arc &arc, bool input_rise, double slew_ps, double load_ff,
+               PointKind kind) {
+    BenchPoint point;
+    point.id = int(plan.size());
+    point.arc = arc;
+    point.input_rise = input_rise;
+    point.slew_ps = slew_ps;
+    point.load_ff = load_ff;
+    point.kind = kind;
+    plan.push_back(point);
+}
+
 }  // namespace
 
 // ----------------------------------------------------------------------
@@ -295,16 +308,7 @@ std::vector<BenchPoint> plan_points(const CellSpec &cell, const std::vector<Arc>
     std::vector<BenchPoint> out;
     for (const auto &arc : arcs) {
         for (bool rise : {true, false}) {
-            auto add = [&](double slew, double load, PointKind kind) {
-                BenchPoint point;
-                point.id = int(out.size());
-                point.arc = arc;
-                point.input_rise = rise;
-                point.slew_ps = slew;
-                point.load_ff = load;
-                point.kind = kind;
-                out.push_back(point);
-            };
+            auto add = [&](double slew, double load, PointKind kind) { add_point(out, arc, rise, slew, load, kind); };
             for (double slew : slews)
                 for (double load : loads) add(slew, load, PointKind::Training);
             for (size_t i = 0; i + 1 < slews.size(); ++i)
@@ -334,16 +338,7 @@ std::vector<BenchPoint> plan_watch_points(const std::vector<Arc> &watched, const
     std::vector<BenchPoint> out;
     for (const auto &arc : watched)
         for (bool rise : {true, false}) {
-            auto add = [&](double slew, double load, PointKind kind) {
-                BenchPoint point;
-                point.id = int(out.size());
-                point.arc = arc;
-                point.input_rise = rise;
-                point.slew_ps = slew;
-                point.load_ff = load;
-                point.kind = kind;
-                out.push_back(point);
-            };
+            auto add = [&](double slew, double load, PointKind kind) { add_point(out, arc, rise, slew, load, kind); };
             for (double slew : slews)
                 for (double load : loads) add(slew, load, PointKind::Training);
             add(fixed_slew_ps, fixed_load_ff, PointKind::Fixed);

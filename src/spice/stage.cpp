@@ -373,6 +373,20 @@ int run_decks(const Settings &settings) {
         }
     }
 
+    // the largest decks first, so that the last deck to start is a short one; a shared watch deck
+    // holds six conditions' points and would otherwise start last
+    std::vector<size_t> order(jobs.size());
+    for (size_t i = 0; i < order.size(); ++i) order[i] = i;
+    std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) { return jobs[a].points > jobs[b].points; });
+    std::vector<Job> sorted_jobs;
+    std::vector<std::string> sorted_outs;
+    for (size_t i : order) {
+        sorted_jobs.push_back(jobs[i]);
+        sorted_outs.push_back(outs[i]);
+    }
+    jobs.swap(sorted_jobs);
+    outs.swap(sorted_outs);
+
     // the run folders take the init file under the name ngspice looks for
     std::string init = settings.build + "/init/.spiceinit";
     write_file(init, read_file(settings.templates + "/spiceinit"));

@@ -9,16 +9,11 @@
 #include <map>
 
 #include "common/error.hpp"
+#include "common/report.hpp"
 
 namespace kw {
 
 namespace {
-
-std::string number(double value) {
-    char text[32];
-    std::snprintf(text, sizeof text, "%.6g", value);
-    return text;
-}
 
 bool is_inverter_value(const std::string &value) { return value == "tau" || value == "p_inv"; }
 
@@ -39,8 +34,8 @@ DriftRow numeric_row(const WatchValues &baseline, const WatchValues &now, const 
     row.value = value;
     row.baseline = before;
     row.now = after;
-    row.baseline_text = number(before);
-    row.now_text = number(after);
+    row.baseline_text = formatted("%.6g", before);
+    row.now_text = formatted("%.6g", after);
     row.change = change_of(before, after, tolerance.kind);
     row.tolerance = tolerance.amount;
     // written as a negation so that a NaN change lies outside

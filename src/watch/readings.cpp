@@ -18,12 +18,6 @@ namespace kw {
 
 namespace {
 
-std::string format(const char *pattern, double value) {
-    char text[64];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
-
 bool same_value(double a, double b) { return std::fabs(a - b) <= 1e-9 * std::max(std::fabs(a), std::fabs(b)); }
 
 double share_off(double model, double reference) { return std::fabs(model - reference) / std::fabs(reference); }
@@ -77,7 +71,7 @@ std::pair<Point, Point> fixed_runs(const Json &measured, const std::string &sour
     auto one = [&](const std::vector<Point> &runs, double slew) {
         if (runs.size() != 1)
             throw Error(source + ": " + edge.name() + " has " + std::to_string(runs.size()) + " direct runs at " +
-                        format("%g", slew) + " ps, " + format("%g", fixed.load_ff) + " fF, not one");
+                        formatted("%g", slew) + " ps, " + formatted("%g", fixed.load_ff) + " fF, not one");
         return runs.front();
     };
     return {one(first, fixed.slew_ps), one(second, fixed.second_slew_ps)};
@@ -97,29 +91,29 @@ std::vector<ReadingMiss> ConditionReadings::misses() const {
         out.push_back({item, condition, listable, text});
     };
     if (!tau_ok())
-        add("tau", true, "tau" + at + ": model " + format("%.3f", model.tau_ps) + " ps, step bench " +
-                             format("%.3f", bench.tau_ps) + " ps");
+        add("tau", true, "tau" + at + ": model " + formatted("%.3f", model.tau_ps) + " ps, step bench " +
+                             formatted("%.3f", bench.tau_ps) + " ps");
     if (!p_inv_ok())
-        add("p_inv", true, "p_inv" + at + ": model " + format("%.3f", model.p_inv) + ", step bench " +
-                               format("%.3f", bench.p_inv));
+        add("p_inv", true, "p_inv" + at + ": model " + formatted("%.3f", model.p_inv) + ", step bench " +
+                               formatted("%.3f", bench.p_inv));
     for (const auto &reading : fixed)
         if (!reading.ok())
             add(reading.edge.name(), false,
-                reading.edge.name() + at + ", fixed point " + format("%g", reading.direct.slew_ps) + " ps, " +
-                    format("%g", reading.direct.load_ff) + " fF: delay " + format("%.2f", reading.delay_ratio) +
-                    ", slew " + format("%.2f", reading.slew_ratio) + " of the bound");
+                reading.edge.name() + at + ", fixed point " + formatted("%g", reading.direct.slew_ps) + " ps, " +
+                    formatted("%g", reading.direct.load_ff) + " fF: delay " + formatted("%.2f", reading.delay_ratio) +
+                    ", slew " + formatted("%.2f", reading.slew_ratio) + " of the bound");
     for (const auto &reading : secants)
         if (!reading.ok())
             add(reading.edge.name(), false,
-                reading.edge.name() + at + ": k " + format("%.5f", reading.model_k) + " against " +
-                    format("%.5f", reading.direct_k) + " ps/ps, allowed " + format("%.5f", reading.allowed));
+                reading.edge.name() + at + ": k " + formatted("%.5f", reading.model_k) + " against " +
+                    formatted("%.5f", reading.direct_k) + " ps/ps, allowed " + formatted("%.5f", reading.allowed));
     for (const auto &line : lines)
         if (!line.ok) {
             std::string item = line.cell + "/" + line.arc + "/" + (line.output_rise ? "rise" : "fall");
             add(item, true,
-                item + at + ": step bench S " + format("%.4f", line.bench.slope_ps_per_ff) + " ps/fF, D0 " +
-                    format("%.2f", line.bench.intercept_ps) + " ps; model S " +
-                    format("%.4f", line.model.slope_ps_per_ff) + ", D0 " + format("%.2f", line.model.intercept_ps));
+                item + at + ": step bench S " + formatted("%.4f", line.bench.slope_ps_per_ff) + " ps/fF, D0 " +
+                    formatted("%.2f", line.bench.intercept_ps) + " ps; model S " +
+                    formatted("%.4f", line.model.slope_ps_per_ff) + ", D0 " + formatted("%.2f", line.model.intercept_ps));
         }
     return out;
 }
@@ -248,7 +242,7 @@ std::string readings_report(const std::vector<ConditionReadings> &conditions, co
             "points must lie within the bound, 5 % or 2 ps, of the direct runs. Its secant k between the two slews "
             "must lie within the sum of the two direct delays' bounds over the slew span of the direct runs' secant. "
             "The step bench's line must meet the fitted fast-input asymptote within " +
-            format("%g", 100 * tau_tolerance) + " % in slope and " + format("%g", 100 * p_tolerance) +
+            formatted("%g", 100 * tau_tolerance) + " % in slope and " + formatted("%g", 100 * p_tolerance) +
             " % in intercept, and tau and p_inv from inv_1's step bench must meet the fitted ones within the same "
             "tolerances. A step-bench line, tau or p_inv that misses may be listed in cells/watch_misses.toml, "
             "and then must go on missing. A fixed point or a secant is never listed.\n\n";
@@ -274,17 +268,17 @@ std::string readings_report(const std::vector<ConditionReadings> &conditions, co
         for (const auto &[edge, worst] : condition.training) {
             training = std::max(training, worst);
             if (worst > 1)
-                training_misses.push_back(edge.name() + " at " + condition.condition + ": " + format("%.2f", worst) +
+                training_misses.push_back(edge.name() + " at " + condition.condition + ": " + formatted("%.2f", worst) +
                                           " of the bound");
         }
         auto found = condition.misses();
         for (const auto &miss : found)
             (miss.listable && is_listed(listed, miss.item, miss.condition) ? listed_text : unlisted).push_back(miss.text);
-        text += "| " + condition.condition + " | " + format("%.2f", delay) + " | " + format("%.2f", slew) + " | " +
-                format("%.2f", secant) + " | " + format("%.2f", 100 * slope) + " | " + format("%.2f", 100 * intercept) +
-                " | " + format("%.2f", 100 * share_off(condition.model.tau_ps, condition.bench.tau_ps)) + " | " +
-                format("%.2f", 100 * share_off(condition.model.p_inv, condition.bench.p_inv)) + " | " +
-                format("%.2f", training) + " | " + std::to_string(found.size()) + " |\n";
+        text += "| " + condition.condition + " | " + formatted("%.2f", delay) + " | " + formatted("%.2f", slew) + " | " +
+                formatted("%.2f", secant) + " | " + formatted("%.2f", 100 * slope) + " | " + formatted("%.2f", 100 * intercept) +
+                " | " + formatted("%.2f", 100 * share_off(condition.model.tau_ps, condition.bench.tau_ps)) + " | " +
+                formatted("%.2f", 100 * share_off(condition.model.p_inv, condition.bench.p_inv)) + " | " +
+                formatted("%.2f", training) + " | " + std::to_string(found.size()) + " |\n";
     }
 
     text += "\n## 3 Readings outside their limits\n\nThe readings below miss and are not listed; each fails the run.\n\n";

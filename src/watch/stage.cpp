@@ -92,12 +92,6 @@ Tolerances checked_tolerances(const Settings &settings) {
     return typed;
 }
 
-std::string format(const char *pattern, double value) {
-    char text[64];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
-
 }  // namespace
 
 // ----------------------------------------------------------------------
@@ -173,8 +167,8 @@ int run_drift_table(const Settings &settings) {
     text += "The tolerances in use are given below.\n\n| Value | Kind | Tolerance |\n|---|---|---|\n";
     for (const auto &tolerance : tolerances.items)
         text += "| " + tolerance.value + " | " + kind_name(tolerance.kind) + " | " +
-                (tolerance.kind == ToleranceKind::Relative ? format("%.3g %%", 100 * tolerance.amount)
-                                                           : format("%.3g ps/ps", tolerance.amount)) + " |\n";
+                (tolerance.kind == ToleranceKind::Relative ? formatted("%.3g %%", 100 * tolerance.amount)
+                                                           : formatted("%.3g ps/ps", tolerance.amount)) + " |\n";
 
     int section = 2;
     size_t all_rows = 0, all_outside = 0;
@@ -186,7 +180,7 @@ int run_drift_table(const Settings &settings) {
 
         auto cell = [&](const DriftRow &row) {
             if (row.exact) return row.outside ? row.now_text + " *" : std::string("same");
-            std::string change = row.value == "k" ? format("%+.4f", row.change) : format("%+.1f", 100 * row.change);
+            std::string change = row.value == "k" ? formatted("%+.4f", row.change) : formatted("%+.1f", 100 * row.change);
             return change + (row.outside ? " *" : "");
         };
         text += "\n## " + std::to_string(section++) + " " + variant + "\n\n";

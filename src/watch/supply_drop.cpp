@@ -14,13 +14,7 @@ namespace kw {
 
 namespace {
 
-std::string format(const char *pattern, double value) {
-    char text[64];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
-
-std::string percent(double share) { return format("%.1f", 100 * share); }
+std::string percent(double share) { return formatted("%.1f", 100 * share); }
 
 }  // namespace
 
@@ -66,10 +60,10 @@ std::string supply_drop_report(const std::vector<SupplyDrop> &rows, const std::s
             "), with the tt models, 25 C and the tt header and index grid. For every watched state-edge the delay "
             "increase at its cell's fixed point is taken from two direct ngspice runs, and the fitted models of both "
             "conditions give the increase at the same point beside it. The two must agree within " +
-            format("%g", 100 * drop_agreement) + " percentage points. The models also give the least, median and "
+            formatted("%g", 100 * drop_agreement) + " percentage points. The models also give the least, median and "
             "largest increase over the training grid, leaving aside points whose tt delay lies below 2 ps. Document 1 "
             "(section Dynamic IR Drop Impact on Timing) states that a 10 percent drop typically increases gate delay by " +
-            format("%g", 100 * handbook_least_share) + " to " + format("%g", 100 * handbook_most_share) +
+            formatted("%g", 100 * handbook_least_share) + " to " + formatted("%g", 100 * handbook_most_share) +
             " percent. That range is a comparison, not a pass mark.\n\n";
 
     text += "## 2 Results\n\nThe table below gives the increases in percent. Grid is the number of training points "
@@ -79,8 +73,8 @@ std::string supply_drop_report(const std::vector<SupplyDrop> &rows, const std::s
     int inside = 0, below = 0, above = 0;
     std::vector<std::string> misses;
     for (const auto &row : rows) {
-        text += "| " + row.edge.name() + " | " + format("%.2f", row.direct_reference_ps) + " | " +
-                format("%.2f", row.direct_dropped_ps) + " | " + percent(row.direct_increase) + " | " +
+        text += "| " + row.edge.name() + " | " + formatted("%.2f", row.direct_reference_ps) + " | " +
+                formatted("%.2f", row.direct_dropped_ps) + " | " + percent(row.direct_increase) + " | " +
                 percent(row.model_increase) + " | " + (row.agrees() ? "yes" : "NO") + " | " + percent(row.least) +
                 " | " + percent(row.median) + " | " + percent(row.largest) + " | " + std::to_string(row.grid_points) +
                 " (" + std::to_string(row.set_aside) + ") |\n";

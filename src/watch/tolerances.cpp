@@ -24,15 +24,9 @@ namespace {
 
 const std::string table_head = "| Value | Kind | Largest change | State-edge | Run | Tolerance |";
 
-std::string number(double value) {
-    char text[32];
-    std::snprintf(text, sizeof text, "%.6g", value);
-    return text;
-}
-
 // TOML reads a figure without a point or exponent as an integer
 std::string toml_number(double value) {
-    std::string text = number(value);
+    std::string text = formatted("%.6g", value);
     return text.find_first_of(".eni") == std::string::npos ? text + ".0" : text;
 }
 
@@ -64,9 +58,9 @@ std::vector<std::string> cells_of(const std::string &line) {
 
 // a figure as the report prints it; the tolerance is taken from this, so that the generator
 // and the drift command, which reads the report back, arrive at the same text
-double rounded(double value) { return *parse_number(number(value)); }
+double rounded(double value) { return *parse_number(formatted("%.6g", value)); }
 
-std::string tolerance_of(double largest_change) { return number(tolerance_multiple * rounded(largest_change)); }
+std::string tolerance_of(double largest_change) { return formatted("%.6g", tolerance_multiple * rounded(largest_change)); }
 
 std::string joined(const std::vector<std::string> &names) {
     std::string text;
@@ -108,8 +102,8 @@ std::vector<ConvergenceFigure> convergence_figures(const WatchValues &reference,
         ConvergenceFigure &figure = largest[value];
         double change = change_of(before, after, figure.kind);
         if (!std::isfinite(change))
-            throw Error("convergence run " + run + ": " + item + ": " + value + " moves from " + number(before) +
-                        " to " + number(after) + ", not a finite change");
+            throw Error("convergence run " + run + ": " + item + ": " + value + " moves from " + formatted("%.6g", before) +
+                        " to " + formatted("%.6g", after) + ", not a finite change");
         double size = std::fabs(change);
         if (size > figure.largest_change ||
             (size == figure.largest_change && std::tie(run, item) < std::tie(figure.run, figure.item))) {
@@ -180,7 +174,7 @@ std::string convergence_report(const std::vector<ConvergenceFigure> &figures, co
             "the tolerance derived from it.\n\n";
     text += table_head + "\n|---|---|---:|---|---|---:|\n";
     for (const auto &figure : figures)
-        text += "| " + figure.value + " | " + kind_name(figure.kind) + " | " + number(figure.largest_change) + " | " +
+        text += "| " + figure.value + " | " + kind_name(figure.kind) + " | " + formatted("%.6g", figure.largest_change) + " | " +
                 figure.item + " | " + figure.run + " | " + tolerance_of(figure.largest_change) + " |\n";
     return text;
 }
@@ -235,8 +229,8 @@ std::vector<ConvergenceFigure> read_convergence(const std::string &path) {
         std::optional<double> tolerance = parse_number(cells[5]);
         if (!tolerance) throw Error(where + ": tolerance " + cells[5] + " is not a number");
         std::string expected = tolerance_of(figure.largest_change);
-        if (number(*tolerance) != expected)
-            throw Error(where + ": tolerance " + cells[5] + " is not " + number(tolerance_multiple) +
+        if (formatted("%.6g", *tolerance) != expected)
+            throw Error(where + ": tolerance " + cells[5] + " is not " + formatted("%.6g", tolerance_multiple) +
                         " times the largest change (" + expected + ")");
         read.push_back(figure);
     }
@@ -316,7 +310,7 @@ Tolerances read_tolerances(const std::string &path) {
         auto amount = row["amount"].value<double>();
         if (!amount) throw Error(where + ": amount is not a number");
         if (!std::isfinite(*amount) || *amount < 0)
-            throw Error(where + ": amount " + number(*amount) + " is not a finite non-negative number");
+            throw Error(where + ": amount " + formatted("%.6g", *amount) + " is not a finite non-negative number");
         tolerance.amount = *amount;
         read[*value] = tolerance;
     }
@@ -345,11 +339,11 @@ void check_tolerances(const Tolerances &typed, const std::string &tolerance_path
         if (!found) throw Error(tolerance_path + ": no tolerance for value " + computed.value + ", which " +
                                 convergence_path + " gives; make tolerances writes both files");
 
-        if (found->kind != computed.kind || number(found->amount) != number(computed.amount))
+        if (found->kind != computed.kind || formatted("%.6g", found->amount) != formatted("%.6g", computed.amount))
             throw Error(tolerance_path + ": the " + kind_name(found->kind) + " tolerance of " + computed.value +
-                        " is " + number(found->amount) + ", but " + convergence_path + " gives " +
-                        kind_name(computed.kind) + " " + number(computed.amount) + " (" + number(tolerance_multiple) +
-                        " times " + number(figure_of(figures, computed.value).largest_change) +
+                        " is " + formatted("%.6g", found->amount) + ", but " + convergence_path + " gives " +
+                        kind_name(computed.kind) + " " + formatted("%.6g", computed.amount) + " (" + formatted("%.6g", tolerance_multiple) +
+                        " times " + formatted("%.6g", figure_of(figures, computed.value).largest_change) +
                         "); make tolerances writes both files, and neither is edited by hand");
     }
 }

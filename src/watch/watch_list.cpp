@@ -9,6 +9,7 @@
 #include <optional>
 
 #include "common/error.hpp"
+#include "common/report.hpp"
 #include "common/rows.hpp"
 #include "spice/bench.hpp"
 
@@ -16,24 +17,10 @@ namespace kw {
 
 namespace {
 
-std::string number(double value) {
-    char text[32];
-    std::snprintf(text, sizeof text, "%.6g", value);
-    return text;
-}
-
-template <typename T>
-T required(const toml::table &row, const std::string &key, const std::string &type, const std::string &where) {
-    if (!row.contains(key)) throw Error(where + ": lacks " + key);
-    std::optional<T> value = row[key].value<T>();
-    if (!value) throw Error(where + ": " + key + " is not " + type);
-    return *value;
-}
-
 double positive(const toml::table &row, const std::string &key, const std::string &where) {
-    double value = required<double>(row, key, "a number", where);
+    double value = required_value<double>(row, key, "a number", where);
     if (!std::isfinite(value) || !(value > 0))
-        throw Error(where + ": " + key + " " + number(value) + " is not a finite positive number");
+        throw Error(where + ": " + key + " " + formatted("%.6g", value) + " is not a finite positive number");
     return value;
 }
 
@@ -87,7 +74,7 @@ WatchList read_watch_list(const std::string &path, const std::vector<CellSpec> &
         std::string where = path + ": row " + std::to_string(i + 1);
 
         WatchedCell cell;
-        cell.cell = required<std::string>(row, "name", "a string", where);
+        cell.cell = required_value<std::string>(row, "name", "a string", where);
         where += " (" + cell.cell + ")";
         const CellSpec *spec = nullptr;
         try {
@@ -102,8 +89,8 @@ WatchList read_watch_list(const std::string &path, const std::vector<CellSpec> &
         cell.fixed.second_slew_ps = positive(row, "second_slew_ps", where);
         cell.fixed.load_ff = positive(row, "load_ff", where);
         if (cell.fixed.second_slew_ps < least_slew_span * cell.fixed.slew_ps)
-            throw Error(where + ": second_slew_ps " + number(cell.fixed.second_slew_ps) + " is below " +
-                        number(least_slew_span) + " times slew_ps " + number(cell.fixed.slew_ps));
+            throw Error(where + ": second_slew_ps " + formatted("%.6g", cell.fixed.second_slew_ps) + " is below " +
+                        formatted("%.6g", least_slew_span) + " times slew_ps " + formatted("%.6g", cell.fixed.slew_ps));
 
         // arcs
         if (!row.contains("arcs")) throw Error(where + ": lacks arcs");
@@ -146,14 +133,14 @@ void check_fixed_point(const std::string &cell, const FixedPoint &fixed, const G
                          {"load", fixed.load_ff, range.load, load_grid, "fF"}};
     for (const auto &axis : axes) {
         if (axis.value < axis.index.front() || axis.value > axis.index.back())
-            throw Error(cell + ": fixed " + axis.what + " " + number(axis.value) + " " + axis.unit +
-                        " lies outside the kit's range " + number(axis.index.front()) + " to " +
-                        number(axis.index.back()) + " " + axis.unit);
+            throw Error(cell + ": fixed " + axis.what + " " + formatted("%.6g", axis.value) + " " + axis.unit +
+                        " lies outside the kit's range " + formatted("%.6g", axis.index.front()) + " to " +
+                        formatted("%.6g", axis.index.back()) + " " + axis.unit);
         double ratio = nearest_ratio(axis.value, axis.grid);
         if (ratio < off_grid_ratio)
-            throw Error(cell + ": fixed " + axis.what + " " + number(axis.value) + " " + axis.unit + " lies within " +
-                        number(100 * (ratio - 1)) + " percent of a training value of the " + std::to_string(slews) +
-                        "-slew grid; at least " + number(100 * (off_grid_ratio - 1)) + " percent is needed");
+            throw Error(cell + ": fixed " + axis.what + " " + formatted("%.6g", axis.value) + " " + axis.unit + " lies within " +
+                        formatted("%.6g", 100 * (ratio - 1)) + " percent of a training value of the " + std::to_string(slews) +
+                        "-slew grid; at least " + formatted("%.6g", 100 * (off_grid_ratio - 1)) + " percent is needed");
     }
 }
 

@@ -218,6 +218,8 @@ The watched values of each state-edge are given below. Tolerances are relative e
 | delay, slew | the model at the fixed point |
 | sense, form | timing_sense as derived from the function, and the model form |
 
+Loading sky130.lib.spice costs about 10 s a deck, as much as a cell's whole watch plan at one condition, so the conditions of one model section share their decks. The header of a shared deck takes the first of them, and before each other condition's points the control block sets its temperature, reltol and method with `option` and its supply with `alter`. The six variants of the tt section run in one delay deck and one charge deck a cell, and ss, ff and the reference keep decks of their own, 42 decks for the eight variants instead of 112. The design's bench section gives one deck to each cell and condition, and this is the one place where the project departs from it. Every one of the 5,344 delay and charge values of the eight variants came out equal to the last printed digit in the shared decks and in decks of their own (the decks of their own that gave the baselines of commit 82dac95 against shared decks from the working tree that became commit f864796, compared value by value by a throwaway script outside the repository). A shared deck is not split among workers, because the fit's result depends on the order of its points: fa_1's three parts moved the fitted k of A to SUM (B and CIN low, output fall) at vdd_1v62 by 0.00058 ps/ps, past its tolerance of 0.00042.
+
 ### 9.1 Conditions
 
 The reference is tt (25 C, 1.80 V, reltol 1e-4, trap). Each variant in cells/conditions.toml changes one thing and keeps the tt header and index grid, so the thresholds scale with its supply.
@@ -284,6 +286,16 @@ The figures below come from the runs named in each row, on this repository's mac
 | library load | 8.5 to 11.8 s | `make cost`, reports/point_cost.md |
 | first library at tt, all seven cells | 6,206 points planned by `make study` (6,084 delay points in the cost budget); 1,335 s of ngspice CPU and 441 s of fit CPU (section 4.1); 1,351 CPU s in the cost budget | `make cost`, reports/point_cost.md, and the runs of section 4.1 |
 | .ci/run on a clean clone, 2 cores, empty HOME | passed in 1,205 s (20 min) with every deck run afresh, against CI's budget of 45 minutes on 2 cores; 434 unit tests; SIGNOFF PASS | .ci/run at commit 2cf11e4 under `taskset -c 0,1`, with a copy of the shared folder beside the clone |
+| watcher, fixed points at all nine conditions | model within 0.37 of the bound in delay and 0.83 in slew of the direct runs at both fixed points of all 16 watched state-edges; k within 0.28 of its allowance | `kornerwatch readings` at commit f13e77f, reports/readings.md |
+| watcher, step bench at all nine conditions | every line within 3 % in slope and 10 % in intercept but the four listed items of cells/watch_misses.toml: fa_1 A to COUT (B low, CIN high, output fall) at eight conditions, slope 5.9 to 7.6 % low and intercept 16.2 to 17.2 % high; fa_1 A to SUM (B and CIN low, output fall) at six, slope 3.4 to 3.7 % high; inv_1's falling intercept and p_inv at temp_m40. Inside the training grid fa_1's model meets its fast-input points within 0.3 %, and at 2 and 4 times the heaviest training load it lies 2.4 and 4.1 % under the direct runs (A to COUT), so the lines miss in the extrapolation | `kornerwatch readings` at commit f13e77f; the model at the step loads computed by a throwaway probe outside the repository from that run's points and parameters |
+| watcher, own training points | every watched fit within the bound at tt and six variants; a221oi_1 A1 to Y (A2 high, B1, B2 and C1 low, output fall) at 1.03 of the bound in slew at ss and at vdd_1v62, judged by its fixed points, which it meets | `kornerwatch readings`, reports/readings.md, section 5 |
+| convergence of the watched values | largest change 0.016 % in tau, 0.18 % in p_inv, 0.049 % in g, 0.22 % in p, 0.00014 ps/ps in k, 0.015 % in Cin, 0.0075 % in delay and 0.11 % in slew; the tolerances are three times these | `make tolerances` at commit f13e77f, reports/convergence.md |
+| drift against each condition's own baseline | 0 of 130 rows outside at tt and at each of the eight variants | `make check` in .ci/run at commit 064bdae |
+| drift of the variants against tt | 577 of 1,040 rows outside; no sense or form changes; ss slows the watched delays by 11.4 to 31.5 % | `kornerwatch drift-table` at commit f13e77f, reports/drift.md |
+| supply drop to 1.62 V at the fixed points | 12.0 to 28.2 % by the models and 13.2 to 27.9 % by the direct runs, within 1.2 points of each other (inv_1 A to Y, output fall); 11 of 16 direct increases inside the handbook's 15 to 25 %, 2 below and 3 above | `kornerwatch supply-drop` at commit f13e77f, reports/supply_drop.md |
+| variant fits from the reference start | 128 fits in 150 CPU s, 18 of them through the full start list; 652 CPU s for the same fits from the full list alone | `kornerwatch fit --start` and without it, at commits a70b896 and 064bdae, -j 4, /usr/bin/time |
+| ngspice CPU of the eight variants | 1,292 s in 42 decks with shared decks (5,344 points); 2,174 s in 112 decks with a deck of its own for every condition | `kornerwatch run` from an empty cache at commits 064bdae and a70b896, four workers, /usr/bin/time |
+| watch list at tt, bench to fit | 346 CPU s; the 16 fits from the full start list took 97 CPU s of it in an earlier run of `kornerwatch fit -j 4` | `make watch-reference` at commit 064bdae from an empty cache, four workers, /usr/bin/time |
 | characterisation of the three conditional cells | 2,688 points in 11 decks, 3 min 21 s wall and 14 CPU minutes on six workers | `make measured` at commit 87ccdc8 with the three cells, timed by the shell |
 | forms, fit, Liberty, proofs and signoff of all seven cells, every deck from the cache | 4 min 56 s wall and 21.5 CPU minutes, JOBS=6 | `make forms`, `make sample`, `make proofs` and the signoff run at commit 12037a9, timed by the shell |
 
