@@ -183,7 +183,7 @@ Every state-edge of fa_1 is written, so OpenSTA times carries of both edges. The
 
 ## 7 Runner and cache
 
-A pool of workers (`-j N`, one per core by default) takes decks from a list. Each worker owns build/work/wN/, emptied before each deck, and ngspice runs there with the project's decks/spiceinit as .spiceinit (`set num_threads=1`) and OMP_NUM_THREADS=1. The run command is a template (`ngspice -b {deck}` by default, `--command`), so a site can point it at a scheduler.
+A pool of workers (`-j N`, one per core by default) takes decks from a list, the decks with the most points first, so that a long deck does not start last. Each worker owns build/work/wN/, emptied before each deck, and ngspice runs there with the project's decks/spiceinit as .spiceinit (`set num_threads=1`) and OMP_NUM_THREADS=1. The run command is a template (`ngspice -b {deck}` by default, `--command`), so a site can point it at a scheduler.
 
 The cache key is the SHA-256 of the deck's text, the ngspice version line, the init file, and the path and contents of every file reached from the deck through `.include` and `.lib`, followed transitively through the named section only. An output enters build/cache/KEY/ only when ngspice exited 0, wrote nothing to stderr (where it puts its errors and warnings), every point it began has a whole result and the closing line counts them. Every line inside a point's block must fit one of a closed set of forms, matched word by word: the transient run's own lines, the operating-point table, progress lines and the measure results. A line in one of ngspice's error forms (an `Error:` line, a failed `meas`, an aborted analysis, a stepping failure) and any unknown line stop the run with the point named. An entry is written to a temporary folder, marked complete last and renamed into place, and an entry without its mark or with an output that fails the test is removed and run again. ngspice's stdout is read through a pipe as it runs, and every result line of a point (kwpoint, kwcharge or kwunsettled) counts one point of its deck, up to the deck's plan. A deck that ends whole counts the rest of its plan, and a cache hit counts all its points at once. A line of points done over points planned is printed each time the count reaches a new whole percent of the plan, and when it reaches the plan.
 
@@ -285,7 +285,8 @@ The figures below come from the runs named in each row, on this repository's mac
 | time of a point | 0.033 to 0.040 s (inv_1), up to 0.30 s (fa_1, slow and light) | `make cost`, reports/point_cost.md |
 | library load | 8.5 to 11.8 s | `make cost`, reports/point_cost.md |
 | first library at tt, all seven cells | 6,206 points planned by `make study` (6,084 delay points in the cost budget); 1,335 s of ngspice CPU and 441 s of fit CPU (section 4.1); 1,351 CPU s in the cost budget | `make cost`, reports/point_cost.md, and the runs of section 4.1 |
-| .ci/run on a clean clone, 2 cores, empty HOME | passed in 1,205 s (20 min) with every deck run afresh, against CI's budget of 45 minutes on 2 cores; 434 unit tests; SIGNOFF PASS | .ci/run at commit 2cf11e4 under `taskset -c 0,1`, with a copy of the shared folder beside the clone |
+| .ci/run on a clean clone, 2 cores, empty HOME, with the watcher | passed in 2,185 s (36 min) with every deck run afresh, against CI's budget of 45 minutes on 2 cores; 505 unit tests; SIGNOFF PASS. 2,129 s at commit 064bdae, before the runner took the largest decks first, and 2,733 s at commit 5efccad, with a deck of its own for every variant | .ci/run at commit 4e61aa0 under `taskset -c 2,3`, with a copy of the shared folder beside the clone; for part of it a second run of .ci/run used two other cores |
+| .ci/run before the watcher | passed in 1,205 s (20 min); 434 unit tests | .ci/run at commit 2cf11e4 under `taskset -c 0,1` |
 | watcher, fixed points at all nine conditions | model within 0.37 of the bound in delay and 0.83 in slew of the direct runs at both fixed points of all 16 watched state-edges; k within 0.28 of its allowance | `kornerwatch readings` at commit f13e77f, reports/readings.md |
 | watcher, step bench at all nine conditions | every line within 3 % in slope and 10 % in intercept but the four listed items of cells/watch_misses.toml: fa_1 A to COUT (B low, CIN high, output fall) at eight conditions, slope 5.9 to 7.6 % low and intercept 16.2 to 17.2 % high; fa_1 A to SUM (B and CIN low, output fall) at six, slope 3.4 to 3.7 % high; inv_1's falling intercept and p_inv at temp_m40. Inside the training grid fa_1's model meets its fast-input points within 0.3 %, and at 2 and 4 times the heaviest training load it lies 2.4 and 4.1 % under the direct runs (A to COUT), so the lines miss in the extrapolation | `kornerwatch readings` at commit f13e77f; the model at the step loads computed by a throwaway probe outside the repository from that run's points and parameters |
 | watcher, own training points | every watched fit within the bound at tt and six variants; a221oi_1 A1 to Y (A2 high, B1, B2 and C1 low, output fall) at 1.03 of the bound in slew at ss and at vdd_1v62, judged by its fixed points, which it meets | `kornerwatch readings`, reports/readings.md, section 5 |
