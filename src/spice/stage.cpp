@@ -173,8 +173,10 @@ int run_watch_bench(const Settings &settings) {
     std::vector<std::vector<Condition>> groups;
     std::vector<std::string> names{settings.condition};
     names.insert(names.end(), settings.more_conditions.begin(), settings.more_conditions.end());
-    for (const auto &name : names) {
-        const Condition &condition = find_condition(all, name);
+    for (size_t i = 0; i < names.size(); ++i) {
+        const Condition &condition = find_condition(all, names[i]);
+        if (std::find(names.begin(), names.begin() + i, names[i]) != names.begin() + i)
+            throw Error("bench: condition " + names[i] + " is given twice");
         auto group = std::find_if(groups.begin(), groups.end(),
                                   [&](const auto &each) { return each.front().section == condition.section; });
         if (group != groups.end()) group->push_back(condition);

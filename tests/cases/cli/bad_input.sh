@@ -38,6 +38,8 @@ scratch=$(mktemp -d)
 sed '0,/^load_ff        = 4$/s//load_ff        = 9.5/' baseline/watch.toml > "$scratch/on_grid.toml"
 expect_error "inv_1: fixed load 9.5 fF lies within" \
   "$program" bench --watch --watch-list "$scratch/on_grid.toml" --cell inv_1 --build "$scratch"
+expect_error "bench: condition ss is given twice" \
+  "$program" bench --watch --condition ss --and-condition gear --and-condition ss --cell inv_1 --build "$scratch"
 cp -r baseline "$scratch/baseline"
 sed -i '0,/^amount = .*/s//amount = 0.5/' "$scratch/baseline/tolerances.toml"
 expect_error "$scratch/baseline/tolerances.toml" "$program" drift --reference --baseline "$scratch/baseline"
