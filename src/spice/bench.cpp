@@ -502,7 +502,19 @@ std::string deck_body(const std::vector<Entry> &entries, const Condition &header
     return body;
 }
 
-std::string delay_point_text(const DeckInputs &inputs, const BenchPoint &point, const std::string &next) {
+// a point's fragment and the settle fragment, read once a deck
+struct Fragments {
+    std::string point;
+    std::string attempt;
+};
+
+Fragments fragments(const DeckInputs &inputs, const std::string &point_template) {
+    std::string point = template_text(inputs, point_template);
+    return {point, template_text(inputs, "settle_attempt.sp")};
+}
+
+std::string delay_point_text(const DeckInputs &inputs, const BenchPoint &point, const std::string &next,
+                             const Fragments &text) {
     const auto &cell = *inputs.cell;
     double vdd = inputs.condition.vdd;
     Levels level = levels(inputs.header, vdd);
@@ -513,11 +525,9 @@ std::string delay_point_text(const DeckInputs &inputs, const BenchPoint &point, 
         if (pin != point.arc.output)
             drive += "alter @cl_" + lower(pin) + "[capacitance] = " + number(inputs.side_load_ff) + "f\n";
 
-    std::string point_text = template_text(inputs, "delay_point.sp");
     double stop = stop_time_ps(cell.prior_kohm, ramp, point.load_ff);
-    std::string attempts = settle_runs(template_text(inputs, "settle_attempt.sp"), stop, inputs.condition.steps, vdd,
-                                       lower(point.arc.output), level);
-    return fill(point_text,
+    std::string attempts = settle_runs(text.attempt, stop, inputs.condition.steps, vdd, lower(point.arc.output), level);
+    return fill(text.point,
                 {{"ID", std::to_string(point.id)},
                  {"NEXT", next},
                  {"ARC", point.arc.id()},
@@ -536,7 +546,7 @@ std::string delay_point_text(const DeckInputs &inputs, const BenchPoint &point, 
 }
 
 std::string charge_point_text(const DeckInputs &inputs, const BenchPoint &point, const std::string &next,
-                              double series_kohm) {
+                              const Fragments &text, double series_kohm) {
     const auto &cell = *inputs.cell;
     double vdd = inputs.condition.vdd;
     Levels level = levels(inputs.header, vdd);
@@ -545,12 +555,10 @@ std::string charge_point_text(const DeckInputs &inputs, const BenchPoint &point,
 
     // through the series resistor the input itself settles only after several RC, which the
     // output's settle test does not see, so ten time constants of the largest pin are added
-    std::string point_text = template_text(inputs, "charge_point.sp");
     double stop = stop_time_ps(cell.prior_kohm, ramp, charge_load_ff);
     if (series_kohm > 0) stop += 10 * series_kohm * series_pin_ff;
-    std::string attempts = settle_runs(template_text(inputs, "settle_attempt.sp"), stop, inputs.condition.steps, vdd,
-                                       lower(point.arc.output), level);
-    return fill(point_text,
+    std::string attempts = settle_runs(text.attempt, stop, inputs.condition.steps, vdd, lower(point.arc.output), level);
+    return fill(text.point,
                 {{"ID", std::to_string(point.id)},
                  {"NEXT", next},
                  {"ARC", point.arc.id()},
@@ -597,7 +605,11 @@ std::string delay_text(const DeckInputs &header, const std::vector<Entry> &entri
 
     auto values = head_values(header, "delay", points);
     values["LOADS"] = loads;
-    values["POINTS"] = deck_body(entries, header.condition, delay_point_text);
+    Fragments text = fragments(header, "delay_point.sp");
+    values["POINTS"] = deck_body(entries, header.condition,
+                                 [&text](const DeckInputs &inputs, const BenchPoint &point, const std::string &next) {
+                                     return delay_point_text(inputs, point, next, text);
+                                 });
     return fill(template_text(header, "bench.sp"), values, "bench.sp");
 }
 
@@ -623,9 +635,11 @@ std::string charge_text(const DeckInputs &header, const std::vector<Entry> &entr
     }
     if (cell.name != "inv_1") values["SUBCKT"] += "\n" + header.fanout_subckt;
     values["LOADS"] = loads;
+    Fragments text = fragments(header, "charge_point.sp");
     values["POINTS"] = deck_body(entries, header.condition,
-                                 [series_kohm](const DeckInputs &inputs, const BenchPoint &point, const std::string &next) {
-                                     return charge_point_text(inputs, point, next, series_kohm);
+                                 [&text, series_kohm](const DeckInputs &inputs, const BenchPoint &point,
+                                                      const std::string &next) {
+                                     return charge_point_text(inputs, point, next, text, series_kohm);
                                  });
     return fill(template_text(header, "bench.sp"), values, "bench.sp");
 }
