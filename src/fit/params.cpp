@@ -124,6 +124,12 @@ std::vector<EdgeModel> reference_starts(const std::string &folder, const std::st
     return starts;
 }
 
+const FittedEdge *find_edge(const FittedCell &cell, const std::string &arc, bool output_rise) {
+    for (const auto &edge : cell.edges)
+        if (edge.arc.id() == arc && edge.output_rise == output_rise) return &edge;
+    return nullptr;
+}
+
 double pin_capacitance(const FittedCell &cell, const std::string &pin, bool input_rise) {
     auto found = cell.pins.find(pin);
     if (found == cell.pins.end()) throw Error(cell.cell + ": no capacitance of pin " + pin);

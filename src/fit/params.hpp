@@ -32,6 +32,9 @@ struct FittedCell {
 
 FittedCell read_params(const std::string &path);
 
+// the fitted state-edge of a cell by arc (Arc::id()) and output edge, or none
+const FittedEdge *find_edge(const FittedCell &cell, const std::string &arc, bool output_rise);
+
 // one state-edge of a fit, with the form chosen for it
 struct EdgeRequest {
     Arc arc;

@@ -96,9 +96,7 @@ Reference step_reference(const std::vector<StepLine> &lines, const FittedCell &i
 std::vector<LineCheck> line_checks(const FittedCell &cell, const std::vector<StepLine> &lines) {
     std::vector<LineCheck> out;
     for (const auto &line : lines) {
-        const FittedEdge *edge = nullptr;
-        for (const auto &candidate : cell.edges)
-            if (candidate.arc.id() == line.arc.id() && candidate.output_rise == line.output_rise) edge = &candidate;
+        const FittedEdge *edge = find_edge(cell, line.arc.id(), line.output_rise);
         if (!edge)
             throw Error(cell.cell + ": " + line.arc.id() + " output " + (line.output_rise ? "rise" : "fall") +
                         " has a step line and no fitted model");

@@ -24,14 +24,20 @@ std::string unit_of(const std::string &value) {
     return "";
 }
 
-DriftRow numeric_row(const WatchValues &baseline, const WatchValues &now, const std::string &item,
-                     const std::string &value, double before, double after, const Tolerances &tolerances) {
-    const Tolerance &tolerance = tolerances.of(value);
+// the row's conditions, item and value name
+DriftRow row_of(const WatchValues &baseline, const WatchValues &now, const std::string &item, const std::string &value) {
     DriftRow row;
     row.condition = now.condition;
     row.baseline_condition = baseline.condition;
     row.item = item;
     row.value = value;
+    return row;
+}
+
+DriftRow numeric_row(const WatchValues &baseline, const WatchValues &now, const std::string &item,
+                     const std::string &value, double before, double after, const Tolerances &tolerances) {
+    const Tolerance &tolerance = tolerances.of(value);
+    DriftRow row = row_of(baseline, now, item, value);
     row.baseline = before;
     row.now = after;
     row.baseline_text = formatted("%.6g", before);
@@ -45,11 +51,7 @@ DriftRow numeric_row(const WatchValues &baseline, const WatchValues &now, const 
 
 DriftRow exact_row(const WatchValues &baseline, const WatchValues &now, const std::string &item,
                    const std::string &value, const std::string &before, const std::string &after) {
-    DriftRow row;
-    row.condition = now.condition;
-    row.baseline_condition = baseline.condition;
-    row.item = item;
-    row.value = value;
+    DriftRow row = row_of(baseline, now, item, value);
     row.baseline_text = before;
     row.now_text = after;
     row.exact = true;

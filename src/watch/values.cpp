@@ -17,12 +17,6 @@ double model_secant(const EdgeModel &model, const FixedPoint &fixed) {
     return (model.delay(fixed.second_slew_ps, fixed.load_ff) - model.delay(fixed.slew_ps, fixed.load_ff)) / span;
 }
 
-const FittedEdge *find_edge(const FittedCell &cell, const std::string &arc, bool output_rise) {
-    for (const auto &edge : cell.edges)
-        if (edge.arc.id() == arc && edge.output_rise == output_rise) return &edge;
-    return nullptr;
-}
-
 WatchValues watch_values(const WatchList &watch, const std::string &folder, const std::string &condition,
                          const std::vector<CellSpec> &catalogue, const std::vector<LeftOut> &left_out,
                          const std::string &left_out_path) {

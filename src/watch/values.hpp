@@ -41,9 +41,6 @@ struct WatchValues {
 // the model's delay secant between the two fixed slews at the fixed load, ps per ps
 double model_secant(const EdgeModel &model, const FixedPoint &fixed);
 
-// the fitted state-edge of a cell, or none
-const FittedEdge *find_edge(const FittedCell &cell, const std::string &arc, bool output_rise);
-
 // Values of every watched state-edge from the fitted parameters in params_folder (CELL.json a
 // cell) and the catalogue's arcs. Throws naming the file and the state-edge on a watched
 // state-edge that cells/left_out.toml leaves out of the tt library, that the catalogue does not
