@@ -16,7 +16,7 @@ ADDER     := adder4_$(CONDITION)
 PACKAGES  := build-essential cmake git rsync libeigen3-dev libgtest-dev libtomlplusplus-dev \
              nlohmann-json3-dev libcli11-dev libssl-dev
 
-.PHONY: all check packages program unit measured characterise forms library proofs unseen effort adder kit-tables cost \
+.PHONY: all check packages program unit measured characterise forms library proofs unseen effort adder chain kit-tables cost \
         catalogue sample study watch-reference drift-reference watch-variants watch baseline tolerances
 
 all: drift-reference proofs watch
@@ -86,7 +86,7 @@ sample: library
 # proofs
 # ======================================================================
 
-proofs: unseen effort adder
+proofs: unseen effort adder chain
 
 unseen: library
 	$(KW) unseen $(CELL_ARGS)
@@ -108,6 +108,19 @@ adder: library
 	$(KW) path --condition $(CONDITION) --path $(BUILD)/sta/$(ADDER).path \
 	  --sdf-path $(BUILD)/sta/$(ADDER).sdf.path --netlist $(BUILD)/synth/$(ADDER).v
 	tests/cases/synth/cases.sh $(LIBRARY)
+
+# fanout-of-four chain through every cell, timed by OpenSTA and run in ngspice; the input
+# transition is a slew of the kit's grid
+CHAIN            := fo4_$(CONDITION)
+CHAIN_NETLIST    := tests/cases/fo4/chain.v
+CHAIN_TRANSITION := 0.0531329
+
+chain: library
+	mkdir -p $(BUILD)/sta
+	LIBERTY=$(LIBRARY) NETLIST=$(CHAIN_NETLIST) TOP=fo4_chain SDF=$(BUILD)/sta/$(CHAIN).sdf \
+	  PATHS=$(BUILD)/sta/$(CHAIN) INPUT_TRANSITION=$(CHAIN_TRANSITION) \
+	  sta/run.sh $(BUILD)/sta/$(CHAIN).log sta/chain.tcl
+	$(KW) chain --condition $(CONDITION) --netlist $(CHAIN_NETLIST) --paths $(BUILD)/sta/$(CHAIN)
 
 # models against ngspice and the kit's tables, with histograms; signoff's kit median is read
 # from its report.json, so this follows make check and a signoff run, whose files it reads

@@ -74,6 +74,13 @@ int main(int argc, char **argv) {
     path->add_option("--path", path_report, "report_checks path before SDF")->required();
     path->add_option("--sdf-path", sdf_path_report, "report_checks path after read_sdf")->required();
     path->add_option("--netlist", netlist, "mapped Verilog netlist")->required();
+    std::string chain_netlist, chain_paths;
+    auto chain = add("chain", "time a chain in ngspice and compare it with OpenSTA's paths", false,
+                     [&] { return kw::run_chain(settings, chain_netlist, chain_paths); });
+    chain->add_option("--netlist", chain_netlist, "structural Verilog netlist of the chain")->required();
+    chain->add_option("--paths", chain_paths,
+                      "OpenSTA's reports PATHS.rise.path and PATHS.fall.path, and the same with .sdf before .path")
+        ->required();
     auto study = add("study", "fit the studied state-edges at several training slew counts and knees", false,
                      [&] { return kw::run_study(settings, study_folder, study_slews, study_edges); });
     study->add_option("--study", study_folder, "folder holding one build folder sN per slew count")

@@ -57,6 +57,7 @@ int run_unseen(const Settings &settings);
 int run_kit_tables(const Settings &settings, const std::string &signoff_report);
 int run_path(const Settings &settings, const std::string &path_report, const std::string &sdf_path_report,
              const std::string &netlist);
+int run_chain(const Settings &settings, const std::string &netlist, const std::string &paths);
 int run_cost(const Settings &settings, int points_per_corner);
 int run_readings(const Settings &settings);
 int run_baseline(const Settings &settings);

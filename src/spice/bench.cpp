@@ -664,4 +664,134 @@ std::string shared_charge_deck(const std::vector<ConditionPoints> &parts) {
     return charge_text(parts.front().inputs, entries, 0);
 }
 
+// ======================================================================
+// timed chain
+// ======================================================================
+
+double chain_stop_ps(double ramp, const std::vector<std::pair<double, int>> &prior_kohm_fanouts) {
+    double stop = start_ps + ramp + 100;
+    for (const auto &[prior_kohm, fanout] : prior_kohm_fanouts) {
+        if (!(prior_kohm > 0) || fanout < 1) throw Error("chain stop time: drive prior and fanout must be positive");
+        stop += 4 * prior_kohm * (fanout * chain_pin_ff + 5);
+    }
+    return stop;
+}
+
+namespace {
+
+// the instance line of one cell, its ports in the subcircuit's order
+std::string chain_instance(const ChainInstance &instance, const std::string &subckt) {
+    std::istringstream lines(subckt);
+    std::string line, word;
+    std::getline(lines, line);
+    std::istringstream words(line);
+    words >> word >> word;
+
+    std::string text = "X" + instance.name;
+    std::set<std::string> used;
+    while (words >> word) {
+        if (word == "VPWR" || word == "VPB") {
+            text += " vpwr";
+            continue;
+        }
+        if (word == "VGND" || word == "VNB") {
+            text += " vgnd";
+            continue;
+        }
+        auto node = instance.nodes.find(word);
+        if (node == instance.nodes.end())
+            throw Error("instance " + instance.name + ": port " + word + " of " + instance.cell + " has no node");
+        text += " " + node->second;
+        used.insert(word);
+    }
+    for (const auto &[pin, node] : instance.nodes)
+        if (!used.count(pin))
+            throw Error("instance " + instance.name + ": the subcircuit of " + instance.cell + " has no port " + pin);
+    return text + " " + instance.cell + "\n";
+}
+
+}  // namespace
+
+std::string chain_deck(const ChainDeckInputs &inputs) {
+    const LibHeader &header = inputs.header;
+    if (header.input_threshold_rise != header.output_threshold_rise ||
+        header.input_threshold_fall != header.output_threshold_fall)
+        throw Error("chain deck: input and output delay thresholds differ, so a stage's input crossing is not its "
+                    "driver's output crossing");
+    double vdd = inputs.condition.vdd;
+    Levels level = levels(header, vdd);
+    DeckInputs templates;
+    templates.template_dir = inputs.template_dir;
+
+    std::string subckts;
+    for (const auto &[cell, text] : inputs.subckts) subckts += text + "\n";
+    std::string instances;
+    for (const auto &instance : inputs.instances) {
+        auto subckt = inputs.subckts.find(instance.cell);
+        if (subckt == inputs.subckts.end())
+            throw Error("instance " + instance.name + ": no subcircuit of " + instance.cell);
+        instances += chain_instance(instance, subckt->second);
+    }
+    if (inputs.stages.empty()) throw Error("chain deck: the chain has no stage");
+    std::string output = inputs.stages.back().to;
+
+    // stages, then the whole path
+    std::string stage_text = template_text(templates, "chain_stage.sp");
+    std::string stages, values;
+    for (size_t i = 0; i < inputs.stages.size(); ++i) {
+        const auto &stage = inputs.stages[i];
+        std::string number_text = std::to_string(i + 1);
+        stages += fill(stage_text,
+                       {{"NUMBER", number_text},
+                        {"INSTANCE", stage.instance},
+                        {"FROM", stage.from},
+                        {"TO", stage.to},
+                        {"VMID", number(level.vout_mid)},
+                        {"VSLEW_LOW", number(level.slew_low)},
+                        {"VSLEW_HIGH", number(level.slew_high)}},
+                       "chain_stage.sp");
+        for (const char *name : {"kw_d_", "kw_s_", "kw_v0_", "kw_vend_"}) values += " $&" + std::string(name) + number_text;
+    }
+    values.erase(0, 1);
+
+    std::string run_text = template_text(templates, "chain_run.sp");
+    std::string attempt_text = template_text(templates, "settle_attempt.sp");
+    std::string runs;
+    for (int id : {chain_rise_run, chain_fall_run}) {
+        bool rise = id == chain_rise_run;
+        double ramp = ramp_ps(inputs.slew_ps, header, rise);
+        runs += fill(run_text,
+                     {{"ID", std::to_string(id)},
+                      {"NEXT", rise ? std::to_string(chain_fall_run) : "end"},
+                      {"EDGE", rise ? "rise" : "fall"},
+                      {"SLEW", number(inputs.slew_ps)},
+                      {"RAMP", rise ? pwl_step(0, vdd, start_ps, start_ps + ramp) : pwl_step(vdd, 0, start_ps, start_ps + ramp)},
+                      {"ATTEMPTS", settle_runs(attempt_text, inputs.stop_ps, inputs.condition.steps, vdd, output, level)},
+                      {"STAGES", stages},
+                      {"INPUT", inputs.input},
+                      {"OUTPUT", output},
+                      {"VMID", number(level.vout_mid)},
+                      {"VALUES", values}},
+                     "chain_run.sp");
+    }
+
+    return fill(template_text(templates, "chain.sp"),
+                {{"TOP", inputs.top},
+                 {"CONDITION", inputs.condition.name},
+                 {"SLEW", number(inputs.slew_ps)},
+                 {"MODELS", inputs.models},
+                 {"SECTION", inputs.condition.section},
+                 {"TEMP", number(inputs.condition.temp)},
+                 {"RELTOL", number(inputs.condition.reltol)},
+                 {"METHOD", inputs.condition.method},
+                 {"SUBCKTS", subckts},
+                 {"VDD", number(vdd)},
+                 {"INPUT", inputs.input},
+                 {"INSTANCES", instances},
+                 {"RUNS", runs},
+                 {"COUNT", "2"},
+                 {"FIRST", std::to_string(chain_rise_run)}},
+                "chain.sp");
+}
+
 }  // namespace kw

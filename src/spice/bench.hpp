@@ -4,6 +4,7 @@
 #pragma once
 
 #include <cstdint>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -132,6 +133,48 @@ std::string shared_charge_deck(const std::vector<ConditionPoints> &parts);
 
 // points of a charge bench: every state of every input pin, both edges, at one slew
 std::vector<BenchPoint> charge_points(const std::vector<Arc> &arcs, double slew_ps);
+
+// ======================================================================
+// timed chain
+// ======================================================================
+
+// one cell instance of a chain deck: the node on every signal pin of its cell
+struct ChainInstance {
+    std::string name;
+    std::string cell;                              // full name
+    std::map<std::string, std::string> nodes;      // pin: node, vpwr or vgnd for a tied input
+};
+
+// the on-path instance of one stage and the nodes of its input and output
+struct ChainNodes {
+    std::string instance, from, to;
+};
+
+struct ChainDeckInputs {
+    std::string top;
+    std::map<std::string, std::string> subckts;    // full cell name: subcircuit text
+    std::vector<ChainInstance> instances;
+    std::string input;                             // node of the ramp
+    std::vector<ChainNodes> stages;                // in path order
+    Condition condition;
+    LibHeader header;
+    std::string models;
+    std::string template_dir;
+    double slew_ps = 0;
+    double stop_ps = 0;
+};
+
+// One deck with a run for a rising input (chain_rise_run) and one for a falling input, each under
+// the settle rule on the last stage's output. Ports are matched to pins by name, the supply ports
+// to the rails. Throws naming the instance on a cell without a subcircuit, a signal port without a
+// node or a node on a pin the subcircuit lacks, and on delay and slew thresholds that differ.
+std::string chain_deck(const ChainDeckInputs &inputs);
+constexpr int chain_rise_run = 1;
+constexpr int chain_fall_run = 2;
+
+// stop time of a chain run: the input ramp, then each stage's prior at its fanout of chain_pin_ff pins
+constexpr double chain_pin_ff = 7;          // above any input pin of the library, for the stop time only
+double chain_stop_ps(double ramp, const std::vector<std::pair<double, int>> &prior_kohm_fanouts);
 
 constexpr int    settle_attempts  = 3;      // first run and at most two reruns
 constexpr double start_ps         = 20;     // input ramp starts here

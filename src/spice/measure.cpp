@@ -141,7 +141,7 @@ struct Block {
     std::string next;                       // id of the deck's next point, or "end"
     std::string edge;                       // input edge, rise or fall
     std::vector<std::string> lines;
-    std::vector<std::string> result;        // kwpoint, kwcharge or kwunsettled line, split
+    std::vector<std::string> result;        // kwpoint, kwcharge, kwchain or kwunsettled line, split
 };
 
 struct Scan {
@@ -153,7 +153,9 @@ struct Scan {
 };
 
 // the line that closes a point's block
-bool result_tag(const std::string &tag) { return tag == "kwpoint" || tag == "kwcharge" || tag == "kwunsettled"; }
+bool result_tag(const std::string &tag) {
+    return tag == "kwpoint" || tag == "kwcharge" || tag == "kwchain" || tag == "kwunsettled";
+}
 
 bool parse_id(const std::string &word, int &id) {
     double value = 0;
@@ -238,6 +240,7 @@ void check_output(const Scan &found, const std::string &source) {
         if (tag == "kwunsettled")
             throw Error(where + ": output did not settle within 2 percent of its rail after " +
                         std::to_string(settle_attempts) + " runs");
+        if (tag == "kwchain") throw Error(where + ": a chain run in a bench's output");
         if (tag == "kwpoint") {
             auto values = values_of(block.result, 4, where);
             if (std::fabs(values[3] - values[2]) < 0.5 * found.vdd) throw Error(where + ": output did not switch");
@@ -321,6 +324,108 @@ std::map<int, double> read_charge_output(const std::string &text, const std::str
         out[point.id] = std::fabs(charge) / vdd * 1e15;
     }
     return out;
+}
+
+// ======================================================================
+// Timed chain
+// ======================================================================
+
+namespace {
+
+// "kw_d_3 = # targ= # trig= #" for the measures of stage 3
+bool stage_measure(const std::vector<std::string> &words, int stage) {
+    static const LineForm form = split("x = # targ= # trig= #");
+    std::string number = std::to_string(stage);
+    if (words.empty() || (words[0] != "kw_d_" + number && words[0] != "kw_s_" + number)) return false;
+    std::vector<std::string> rest = words;
+    rest[0] = "x";
+    return fits(form, rest);
+}
+
+ChainMeasure chain_run(const Scan &found, int id, const std::string &source, const std::vector<std::string> &instances,
+                       double vdd, double slew_derate) {
+    bool rise = id == chain_rise_run;
+    const std::string run = source + ": run " + std::to_string(id) + " (input " + (rise ? "rise" : "fall") + ")";
+    auto block = found.blocks.find(id);
+    if (block == found.blocks.end()) throw Error(run + ": no result");
+    if (block->second.edge != (rise ? "rise" : "fall"))
+        throw Error(run + ": the output holds an input " + block->second.edge + " for this run");
+
+    // the lines of each stage apart, so that an error names its stage
+    auto stage_name = [&](int stage) {
+        return run + ", stage " + std::to_string(stage) + " (" + instances[stage - 1] + ")";
+    };
+    std::string where = run;
+    std::vector<std::string> part;
+    int stage = 0;
+    for (const auto &line : block->second.lines) {
+        auto words = split(line);
+        if (!words.empty() && words[0] == "kwstage") {
+            check_lines(part, where);
+            part.clear();
+            int number = 0;
+            if (words.size() != 3 || !parse_id(words[1], number) || number != stage + 1 ||
+                number > int(instances.size()) || words[2] != instances[number - 1])
+                throw Error(where + ": unexpected line '" + line + "'");
+            stage = number;
+            where = stage_name(stage);
+            continue;
+        }
+        if (stage > 0 && stage_measure(words, stage)) continue;
+        part.push_back(line);
+    }
+    check_lines(part, where);
+
+    const auto &result = block->second.result;
+    if (result.empty()) throw Error(where + ": no result");
+    if (result[0] == "kwunsettled")
+        throw Error(run + ": the last stage's output did not settle within 2 percent of its rail after " +
+                    std::to_string(settle_attempts) + " runs");
+    if (result[0] != "kwchain") throw Error(run + ": result is a " + result[0] + " line");
+    if (stage != int(instances.size()))
+        throw Error(run + ": " + std::to_string(stage) + " of " + std::to_string(instances.size()) +
+                    " stages measured");
+    if (result.size() != 3 + 4 * instances.size())
+        throw Error(run + ": expected the path and 4 values for each of " + std::to_string(instances.size()) +
+                    " stages");
+
+    auto value = [&](size_t at, const std::string &what, const std::string &name) {
+        double out = 0;
+        if (!parse_number(result[at], out)) throw Error(what + ": unreadable " + name + " '" + result[at] + "'");
+        return out;
+    };
+    ChainMeasure measure;
+    measure.path_ps = value(2, run, "path delay") * 1e12;
+    for (size_t k = 0; k < instances.size(); ++k) {
+        std::string what = stage_name(int(k) + 1);
+        size_t at = 3 + 4 * k;
+        ChainStageMeasure each;
+        each.delay_ps = value(at, what, "delay") * 1e12;
+        each.out_slew_ps = std::fabs(value(at + 1, what, "output slew")) * 1e12 / slew_derate;
+        double start = value(at + 2, what, "starting level"), end = value(at + 3, what, "final level");
+        if (std::fabs(end - start) < 0.5 * vdd) throw Error(what + ": output did not switch");
+        each.output_rise = end > start;
+        measure.stages.push_back(each);
+    }
+    return measure;
+}
+
+}  // namespace
+
+ChainRuns read_chain_output(const std::string &text, const std::string &source,
+                            const std::vector<std::string> &instances, double vdd, double slew_derate) {
+    if (!(slew_derate > 0)) throw Error(source + ": slew derate must be positive");
+    if (!(vdd > 0)) throw Error(source + ": VDD must be positive");
+    if (instances.empty()) throw Error(source + ": the chain has no stage");
+    Scan found = scan(text, source);
+    if (!found.done) throw Error(source + ": output ends before its closing line (kwdone)");
+    if (std::fabs(found.vdd - vdd) > 1e-9 * vdd)
+        throw Error(source + ": the deck ran at VDD " + std::to_string(found.vdd) + " V, the condition is " +
+                    std::to_string(vdd) + " V");
+    if (found.blocks.size() != 2 || found.done_count != 2)
+        throw Error(source + ": " + std::to_string(found.blocks.size()) + " runs in the output, 2 planned");
+    return {chain_run(found, chain_rise_run, source, instances, vdd, slew_derate),
+            chain_run(found, chain_fall_run, source, instances, vdd, slew_derate)};
 }
 
 bool ends_point(const std::string &line) {

@@ -38,8 +38,30 @@ std::map<int, double> read_charge_output(const std::string &text, const std::str
                                          const std::vector<BenchPoint> &points, double vdd,
                                          const SharedDeck *shared = nullptr);
 
-// true for the line that closes a point's block in a delay or charge output
-// (kwpoint, kwcharge or kwunsettled), whether or not its values are readable
+// one stage of a timed chain, as ngspice ran it
+struct ChainStageMeasure {
+    double delay_ps = 0;
+    double out_slew_ps = 0;      // 20 to 80 percent time over the derate
+    bool output_rise = false;
+};
+
+struct ChainMeasure {
+    double path_ps = 0;          // input to the last stage's output
+    std::vector<ChainStageMeasure> stages;
+};
+
+struct ChainRuns {
+    ChainMeasure rise, fall;     // by input edge
+};
+
+// Reads both runs of a chain deck; instances names each stage's on-path instance in path order.
+// Throws naming the source, the run and, inside a stage's measures, the stage, on what
+// read_delay_output refuses and on a stage measured out of order or not at all.
+ChainRuns read_chain_output(const std::string &text, const std::string &source,
+                            const std::vector<std::string> &instances, double vdd, double slew_derate);
+
+// true for the line that closes a point's block in a delay, charge or chain output
+// (kwpoint, kwcharge, kwchain or kwunsettled), whether or not its values are readable
 bool ends_point(const std::string &line);
 
 // "" when a delay or charge output holds a whole result for every point it began and a
