@@ -173,4 +173,4 @@ The review of the Release 2 plan lists nine findings, DR1 to DR9. The table belo
      - A cell written as the slowest of its states is tied to another state in the chain.
      - moderate
      - Side inputs select the slowest state at that stage's slew and load.
-     - Not built yet (row brief:r2:fo4-chain).
+     - ``make chain`` in CI (reports/fo4_tt.md names each stage's state and timing group). ``kornerwatch chain`` evaluates every state of a stage written without ``when`` by its fitted model at OpenSTA's slew and load, and stops when the tied state is not the slowest for the stage's output edge; a221oi_1 is tied on C1 with A1 and B1 high, the slowest state for both edges. Unit tests ``ChainSlowest.*`` in tests/unit/test_chain.cpp, with the tied state first and last among the states.

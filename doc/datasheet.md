@@ -17,6 +17,7 @@ The flow runs one way, and every stage leaves files that the next stage reads. T
 | liberty | `kornerwatch liberty`, `head`, make | src/liberty | parameters, kit header and grid, kit LEF | build/lib/COND/CELL.lib, build/lib/kornerwatch_COND.lib |
 | proofs | `kornerwatch unseen`, `effort`, `kit-tables` (tt only) | src/proofs | points, step and charge benches, parameters, cells/review_points.toml, written Liberty, kit tt Liberty, signoff's report.json | reports/unseen_COND.md, reports/effort_COND.md, reports/kit_tables_tt.md |
 | mapping | yosys (synth/), sta (sta/), `kornerwatch path` | synth/, sta/, src/proofs | tests/cases/adder4.v, written Liberty | build/synth/, build/sta/, reports/adder_COND.md |
+| timed chain | sta (sta/chain.tcl), `kornerwatch chain` | sta/, src/proofs, src/spice | tests/cases/fo4/chain.v, written Liberty, parameters, kit netlist and tt Liberty, decks/ | build/sta/, build/chain/COND/, reports/fo4_COND.md |
 | watcher | `kornerwatch readings`, `drift`, `drift-table`, `supply-drop`, `baseline`, `tolerances` | src/watch | build/watch/points and params of every condition, baseline/, cells/watch_misses.toml | reports/readings.md, drift.md, supply_drop.md, convergence.md; baseline/ (by hand) |
 
 The readers of the kit's files (the Liberty header, index grids and tables, and the LEF) are in src/kit, and the code that every stage shares (project files, two-index tables, report heads) in src/common. Both lie below every stage, and a stage includes only the stages before it.
@@ -154,6 +155,7 @@ The proofs below run in CI. signoff's liberty, arcs and reference checks judge t
 | kit tables and histograms | model against ngspice and against the kit's tt tables (bilinear) at every midpoint and drawn point, with histograms per class (section 6.1) | reported; the median is signoff's reference check | no (signoff's reference check fails CI) |
 | mapping | tests/cases/adder4.v onto the written library, proved equal to its RTL (section 6.2) | no generic cell, one fa_1 a bit, proof complete | yes |
 | adder timing | OpenSTA's longest path, SDF written and read back, every arc's delay computed again from the written tables (section 6.2) | no warning, every arc annotated, within 0.05 ps, the same path after SDF | yes |
+| timed chain | a fanout-of-four chain through all seven cells, OpenSTA with the written library against ngspice at transistor level, for a rising and a falling input (section 6.3) | whole path within 10 % of ngspice; no warning, every arc annotated and the same paths after SDF | yes |
 
 The drawn points of an arc without `when` are shared by all its states, so that the written table, which holds the slowest state, is judged against the largest simulated value at the same point. The table of each state of a conditional arc is judged against that state's own runs. The model of each state is always judged against its own runs. A state whose run is missing at a shared point stops the proof. A left-out state-edge has no table row, and its model row is reported. Where the unseen points found its miss, the row must still miss, and the proof fails once it comes within the bound, so that the edge returns to the library.
 
@@ -181,11 +183,28 @@ sta/adder.tcl reads the library and the netlist into OpenSTA, links with black b
 
 Every state-edge of fa_1 is written, so OpenSTA times carries of both edges. The longest path runs through three falling carries (B to COUT, then CIN to COUT twice) and a rising SUM, and every IOPATH of the SDF carries a rise and a fall value. With the first library, which left out every state of fa_1's CIN to COUT falling edge, the longest path held rising carries only, and OpenSTA wrote the arcs that had a rise table alone as single SDF values, which a simulator would apply to both edges.
 
+### 6.3 Timed chain
+
+tests/cases/fo4/chain.v is a fanout-of-four chain that holds every cell of the library, one stage a cell: inv_1, nand3_2 (A with B and C high), buf_8, a221oi_1 (C1 with A1 and B1 high, A2 and B2 low), mux2i_1 (S with A0 high and A1 low), xnor2_1 (A with B low) and fa_1 (A to COUT with B low and CIN high). Each stage drives the same input pin of four copies of the next stage's cell, whose outputs are left open, and the last stage drives four inv_1 inputs. Side inputs are tied to 1'b0 and 1'b1. The states of the conditional cells are written with `when`, which OpenSTA matches against the ties. a221oi_1 is written as the slowest of its nine C1 states, and its ties select the state that is slowest at the stage's slew and load for both output edges. On A1 the slowest state differs between the edges (B1 high for the rising output, B1 and B2 low for the falling one, 2.4 percent apart by the fitted models at the stage's slew and load in a throwaway probe), so the chain switches C1.
+
+`make chain` runs sta/chain.tcl, which reads the written library and the netlist into OpenSTA, links with black boxes refused, sets an input transition of 53.1 ps (a slew of the kit's grid) and reports the path for a rising and a falling input with each pin's slew and load. It writes SDF, reads it back, requires every arc to be annotated and reports both paths again. sta/run.sh fails the run on any Warning or Error line. `kornerwatch chain` then reads the netlist, follows the path from the input to the output through the one copy of each stage whose output leads on, and writes one deck (decks/chain.sp with decks/chain_run.sp and decks/chain_stage.sp). The deck holds the kit's subcircuits, ports matched to pins by name, the ties on the rails and a linear input ramp whose 20 to 80 percent time is the input transition. It runs one transient for each input edge, under the settle rule of section 3 on the last stage's output, and measures each stage's 50 to 50 percent delay and 20 to 80 percent output slew and the whole path. The deck goes through the runner and the cache like the benches.
+
+The whole path, input 50 percent to the last stage's output 50 percent, must agree within 10 percent of ngspice's delay for both input edges, and the paths after read_sdf must be the same. Both fail CI when missed. For every stage the program finds the timing group whose `when` the ties satisfy (or the one group of a cell written without `when`) and requires OpenSTA's delay to equal that group's table at OpenSTA's slew and load within 0.05 ps. It also names the group whose transition table gives the slew OpenSTA carries at the stage's output. OpenSTA disables the arcs whose `when` the ties rule out, but the slew it carries at an output is the largest over the timing groups of the input pin, each at the slew of its own input edge, ruled-out groups included (two stages below show it), so a ruled-out group can set the slew that the next stage sees. A stage on a left-out state-edge, a stage missing from OpenSTA's report, an edge that differs between the tools, a cell of the netlist that the library lacks, a cell of the library that no stage holds and ties of a cell without `when` that select a state other than the slowest (by the fitted models at OpenSTA's slew and load) each stop the run with the stage named. reports/fo4_tt.md gives every stage's delay and slew from both tools side by side, with its state, timing group and slew source.
+
+The figures below come from `make chain` at commit 9ab6011 (ngspice 45, 19 s for the deck).
+
+| Input | OpenSTA (ps) | ngspice (ps) | Error |
+|---|---|---|---|
+| rise | 1,153.7 | 1,136.7 | +1.5 % |
+| fall | 1,854.3 | 1,864.8 | -0.6 % |
+
+The stage errors are larger than the path's and partly cancel. The first stage is the largest (inv_1, output fall, 78.9 ps against 66.6 ps, +18.5 %). Its load is four nand3_2 inputs, which the library gives as their charge over swing over the whole transition. A likely cause, not measured here, is that less of that charge has moved at the driving edge's 50 percent point. Two slews come from a ruled-out group. mux2i_1's falling output after a falling S carries 189.3 ps from the group when !A0&A1 (rising S) against 121.5 ps in ngspice (+56 %), and fa_1's rising COUT carries the slew of the group when B&!CIN (98.2 ps against 108.2 ps). The next stage's delay is taken at that slew, so such merged slews are a source of path error that no per-arc proof sees. The same deck run again with a largest step of 0.5 ps instead of the stop time over 1,000 (7.2 ps) gave 1,136.2 ps and 1,864.7 ps (a throwaway run outside the repository).
+
 ## 7 Runner and cache
 
 A pool of workers (`-j N`, one per core by default) takes decks from a list, the decks with the most points first, so that a long deck does not start last. Each worker owns build/work/wN/, emptied before each deck, and ngspice runs there with the project's decks/spiceinit as .spiceinit (`set num_threads=1`) and OMP_NUM_THREADS=1. The run command is a template (`ngspice -b {deck}` by default, `--command`), so a site can point it at a scheduler.
 
-The cache key is the SHA-256 of the deck's text, the ngspice version line, the init file, and the path and contents of every file reached from the deck through `.include` and `.lib`, followed transitively through the named section only. An output enters build/cache/KEY/ only when ngspice exited 0, wrote nothing to stderr (where it puts its errors and warnings), every point it began has a whole result and the closing line counts them. Every line inside a point's block must fit one of a closed set of forms, matched word by word: the transient run's own lines, the operating-point table, progress lines and the measure results. A line in one of ngspice's error forms (an `Error:` line, a failed `meas`, an aborted analysis, a stepping failure) and any unknown line stop the run with the point named. An entry is written to a temporary folder, marked complete last and renamed into place, and an entry without its mark or with an output that fails the test is removed and run again. ngspice's stdout is read through a pipe as it runs, and every result line of a point (kwpoint, kwcharge or kwunsettled) counts one point of its deck, up to the deck's plan. A deck that ends whole counts the rest of its plan, and a cache hit counts all its points at once. A line of points done over points planned is printed each time the count reaches a new whole percent of the plan, and when it reaches the plan.
+The cache key is the SHA-256 of the deck's text, the ngspice version line, the init file, and the path and contents of every file reached from the deck through `.include` and `.lib`, followed transitively through the named section only. An output enters build/cache/KEY/ only when ngspice exited 0, wrote nothing to stderr (where it puts its errors and warnings), every point it began has a whole result and the closing line counts them. Every line inside a point's block must fit one of a closed set of forms, matched word by word: the transient run's own lines, the operating-point table, progress lines and the measure results. A line in one of ngspice's error forms (an `Error:` line, a failed `meas`, an aborted analysis, a stepping failure) and any unknown line stop the run with the point named. An entry is written to a temporary folder, marked complete last and renamed into place, and an entry without its mark or with an output that fails the test is removed and run again. ngspice's stdout is read through a pipe as it runs, and every result line of a point (kwpoint, kwcharge, kwchain or kwunsettled) counts one point of its deck, up to the deck's plan. A deck that ends whole counts the rest of its plan, and a cache hit counts all its points at once. A line of points done over points planned is printed each time the count reaches a new whole percent of the plan, and when it reaches the plan.
 
 ## 8 Cost
 
