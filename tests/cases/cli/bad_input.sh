@@ -25,6 +25,16 @@ expect_error "tests/cases/kit_tables/no_figure.json: no figure kit_median_error_
 expect_error "tests/cases/sta/absent.path" "$program" path --path tests/cases/sta/absent.path \
   --sdf-path tests/cases/sta/path_two_cells.txt --netlist tests/cases/synth/adder4_wrong.v
 
+# the timed chain: a netlist cell that the library lacks, a missing path report
+scratch=$(mktemp -d)
+mkdir -p "$scratch/lib"
+cp tests/cases/fo4/small.lib "$scratch/lib/kornerwatch_tt.lib"
+expect_error "tests/cases/fo4/chain.v:24: cell sky130_fd_sc_hd__nand3_2 of s2_0 is missing from $scratch/lib/kornerwatch_tt.lib" \
+  "$program" chain --build "$scratch" --netlist tests/cases/fo4/chain.v --paths tests/cases/fo4/small
+expect_error "tests/cases/fo4/absent.rise.path" \
+  "$program" chain --build "$scratch" --netlist tests/cases/fo4/small.v --paths tests/cases/fo4/absent
+rm -rf "$scratch"
+
 # the training study: a grid of one slew, a missing edge list, a slew count never run
 scratch=$(mktemp -d)
 expect_error "inv_1: a training grid needs two slews, not 1" \
