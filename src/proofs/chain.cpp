@@ -39,7 +39,7 @@ struct Source {
     std::vector<int> lines;
 };
 
-Source strip_comments(const std::string &text) {
+Source strip_comments(const std::string &text, const std::string &name) {
     Source out;
     int line = 1;
     for (size_t i = 0; i < text.size(); ++i) {
@@ -47,8 +47,9 @@ Source strip_comments(const std::string &text) {
             while (i < text.size() && text[i] != '\n') ++i;
         } else if (text.compare(i, 2, "/*") == 0) {
             size_t close = text.find("*/", i + 2);
-            for (size_t k = i; k < std::min(close, text.size()); ++k) line += text[k] == '\n';
-            i = close == std::string::npos ? text.size() : close + 1;
+            if (close == std::string::npos) throw Error(name + ":" + std::to_string(line) + ": comment without */");
+            for (size_t k = i; k < close; ++k) line += text[k] == '\n';
+            i = close + 1;
             continue;
         }
         if (i >= text.size()) break;
@@ -68,16 +69,22 @@ std::vector<std::pair<std::string, int>> statements(const Source &source, const 
         char c = source.text[i];
         if (current.empty() && std::isspace(static_cast<unsigned char>(c))) continue;
         if (current.empty()) start = source.lines[i];
+        bool space = std::isspace(static_cast<unsigned char>(c));
+        if (space && current == "endmodule") {
+            out.push_back({current, start});
+            current.clear();
+            continue;
+        }
         if (c == ';') {
             out.push_back({current, start});
             current.clear();
             continue;
         }
-        current += std::isspace(static_cast<unsigned char>(c)) ? ' ' : c;
-        if (current == "endmodule") {
-            out.push_back({current, start});
-            current.clear();
-        }
+        current += space ? ' ' : c;
+    }
+    if (current == "endmodule") {
+        out.push_back({current, start});
+        current.clear();
     }
     std::string rest;
     for (char c : current)
@@ -113,7 +120,7 @@ Netlist read_netlist(const std::string &text, const std::string &source) {
         }
     };
 
-    for (const auto &[statement, line] : statements(strip_comments(text), source)) {
+    for (const auto &[statement, line] : statements(strip_comments(text, source), source)) {
         std::string where = source + ":" + std::to_string(line);
         std::istringstream words(statement);
         std::string head;
@@ -319,10 +326,20 @@ std::vector<ChainStage> chain_stages(const Netlist &netlist, const std::vector<C
 void check_chain_cells(const Netlist &netlist, const std::vector<ChainStage> &stages, const LibGroup &library,
                        const std::string &source) {
     std::string file = library.file.empty() ? "the library" : library.file;
-    for (const auto &instance : netlist.instances)
-        if (!library_cell(library, instance.cell))
-            throw Error(source + ":" + std::to_string(instance.line) + ": cell " + instance.cell + " of " +
-                        instance.name + " is missing from " + file);
+    for (const auto &instance : netlist.instances) {
+        if (library_cell(library, instance.cell)) continue;
+
+        // the stage the instance belongs to, or the stage it loads
+        std::string role;
+        auto stage_name = [&](size_t k) { return "stage " + std::to_string(k + 1) + " (" + stages[k].instance + ")"; };
+        for (size_t k = 0; k < stages.size(); ++k)
+            if (stages[k].instance == instance.name) role = stage_name(k);
+        for (size_t k = 0; k < stages.size() && role.empty(); ++k)
+            for (const auto &[pin, net] : instance.pins)
+                if (role.empty() && net == stages[k].to) role = "a load of " + stage_name(k);
+        throw Error(source + ":" + std::to_string(instance.line) + ": cell " + instance.cell + " of " + instance.name +
+                    (role.empty() ? "" : ", " + role + ",") + " is missing from " + file);
+    }
     std::set<std::string> staged;
     for (const auto &stage : stages) staged.insert("sky130_fd_sc_hd__" + stage.cell);
     for (const auto *cell : library.children("cell"))

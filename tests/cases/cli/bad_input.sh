@@ -29,7 +29,7 @@ expect_error "tests/cases/sta/absent.path" "$program" path --path tests/cases/st
 scratch=$(mktemp -d)
 mkdir -p "$scratch/lib"
 cp tests/cases/fo4/small.lib "$scratch/lib/kornerwatch_tt.lib"
-expect_error "tests/cases/fo4/chain.v:24: cell sky130_fd_sc_hd__nand3_2 of s2_0 is missing from $scratch/lib/kornerwatch_tt.lib" \
+expect_error "tests/cases/fo4/chain.v:24: cell sky130_fd_sc_hd__nand3_2 of s2_0, stage 2 (s2_0), is missing from $scratch/lib/kornerwatch_tt.lib" \
   "$program" chain --build "$scratch" --netlist tests/cases/fo4/chain.v --paths tests/cases/fo4/small
 expect_error "tests/cases/fo4/absent.rise.path" \
   "$program" chain --build "$scratch" --netlist tests/cases/fo4/small.v --paths tests/cases/fo4/absent
