@@ -211,16 +211,27 @@ bool is_input(const CellSpec &spec, const std::string &pin) {
 }
 
 // input pins on a net: instance and pin
-std::vector<std::pair<const NetlistInstance *, std::string>> loads_of(const Netlist &netlist,
-                                                                      const std::vector<CellSpec> &catalogue,
-                                                                      const std::string &net) {
-    std::vector<std::pair<const NetlistInstance *, std::string>> out;
+using Loads = std::vector<std::pair<const NetlistInstance *, std::string>>;
+
+Loads loads_of(const Netlist &netlist, const std::vector<CellSpec> &catalogue, const std::string &net) {
+    Loads out;
     for (const auto &instance : netlist.instances) {
         const CellSpec *spec = spec_of(catalogue, instance.cell);
         for (const auto &[pin, connected] : instance.pins)
             if (connected == net && (!spec || is_input(*spec, pin))) out.push_back({&instance, pin});
     }
     return out;
+}
+
+// the stage's output net drives the same pin of four copies of one cell
+void check_fanout(ChainStage &stage, const Loads &loads, const std::string &at, const std::string &net) {
+    stage.fanout = int(loads.size());
+    bool same = std::all_of(loads.begin(), loads.end(), [&](const auto &load) {
+        return load.first->cell == loads.front().first->cell && load.second == loads.front().second;
+    });
+    if (loads.size() != 4 || !same)
+        throw Error(at + ": net " + net + " drives " + std::to_string(loads.size()) +
+                    " input pins, not the same pin of four copies of one cell");
 }
 
 }  // namespace
@@ -248,15 +259,7 @@ std::vector<ChainStage> chain_stages(const Netlist &netlist, const std::vector<C
         if (loads.empty()) throw Error(at + ": net " + net + " drives no input and is not the output");
 
         // every stage but the first is one of four copies
-        if (!stages.empty()) {
-            stages.back().fanout = int(loads.size());
-            bool same = std::all_of(loads.begin(), loads.end(), [&](const auto &load) {
-                return load.first->cell == loads.front().first->cell && load.second == loads.front().second;
-            });
-            if (loads.size() != 4 || !same)
-                throw Error(at + ": net " + net + " drives " + std::to_string(loads.size()) +
-                            " input pins, not the same pin of four copies of one cell");
-        }
+        if (!stages.empty()) check_fanout(stages.back(), loads, at, net);
 
         // the copy whose output leads on
         const NetlistInstance *next = nullptr;
@@ -311,15 +314,9 @@ std::vector<ChainStage> chain_stages(const Netlist &netlist, const std::vector<C
     }
 
     // the last stage's load
-    auto loads = loads_of(netlist, catalogue, last);
-    bool same = !loads.empty() && std::all_of(loads.begin(), loads.end(), [&](const auto &load) {
-        return load.first->cell == loads.front().first->cell && load.second == loads.front().second;
-    });
     if (stages.empty()) throw Error("module " + netlist.module + ": the input is the output");
-    stages.back().fanout = int(loads.size());
-    if (loads.size() != 4 || !same)
-        throw Error("stage " + std::to_string(stages.size()) + " (" + stages.back().instance + "): net " + last +
-                    " drives " + std::to_string(loads.size()) + " input pins, not the same pin of four copies of one cell");
+    check_fanout(stages.back(), loads_of(netlist, catalogue, last),
+                 "stage " + std::to_string(stages.size()) + " (" + stages.back().instance + ")", last);
     return stages;
 }
 
