@@ -189,8 +189,9 @@ Netlist read_netlist(const std::string &text, const std::string &source) {
             if (other.name == instance.name) throw Error(where + ": instance " + instance.name + " is given twice");
         netlist.instances.push_back(instance);
     }
-    if (netlist.module.empty()) throw Error(source + ": no module");
-    if (!ended) throw Error(source + ": no endmodule");
+    int last = int(std::count(text.begin(), text.end(), '\n')) + (text.empty() || text.back() == '\n' ? 0 : 1);
+    if (netlist.module.empty()) throw Error(source + ":" + std::to_string(last) + ": no module");
+    if (!ended) throw Error(source + ":" + std::to_string(last) + ": no endmodule");
     return netlist;
 }
 

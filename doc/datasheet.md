@@ -198,7 +198,7 @@ The figures below come from `make chain` at commit 9ab6011 (ngspice 45, 19 s for
 | rise | 1,153.7 | 1,136.7 | +1.5 % |
 | fall | 1,854.3 | 1,864.8 | -0.6 % |
 
-The stage errors are larger than the path's and partly cancel. The first stage is the largest (inv_1, output fall, 78.9 ps against 66.6 ps, +18.5 %). Its load is four nand3_2 inputs, which the library gives as their charge over swing over the whole transition. A likely cause, not measured here, is that less of that charge has moved at the driving edge's 50 percent point. Two slews come from a ruled-out group. mux2i_1's falling output after a falling S carries 189.3 ps from the group when !A0&A1 (rising S) against 121.5 ps in ngspice (+56 %), and fa_1's rising COUT carries the slew of the group when B&!CIN (98.2 ps against 108.2 ps). The next stage's delay is taken at that slew, so such merged slews are a source of path error that no per-arc proof sees. The same deck run again with a largest step of 0.5 ps instead of the stop time over 1,000 (7.2 ps) gave 1,136.2 ps and 1,864.7 ps (a throwaway run outside the repository).
+The stage errors are larger than the path's and partly cancel. The first stage is the largest (inv_1, output fall, 78.9 ps against 66.6 ps, +18.5 %). The gap lies in the load, not in inv_1's model. In a throwaway ngspice run outside the repository, inv_1 at the same ramp drove 78.8 ps (rising input) and 156.8 ps (falling input) into a 16.45 fF capacitor, the written capacitance of its four loads, as its table gives, and 66.4 ps and 150.8 ps into the four nand3_2 inputs themselves. The library gives a pin's capacitance as its charge over the whole swing, and the nand3_2 inputs draw less of it before the driving edge's 50 percent point. Two slews come from a ruled-out group. mux2i_1's falling output after a falling S carries 189.3 ps from the group when !A0&A1 (rising S) against 121.5 ps in ngspice (+56 %), and fa_1's rising COUT carries the slew of the group when B&!CIN (98.2 ps against 108.2 ps). The next stage's delay is taken at that slew, so such merged slews are a source of path error that no per-arc proof sees. The same deck run again with a largest step of 0.5 ps instead of the stop time over 1,000 (7.2 ps) gave 1,136.2 ps and 1,864.7 ps (a throwaway run outside the repository).
 
 ## 7 Runner and cache
 
