@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 source [file join [file dirname [info script]] .. synth environment.tcl]
+source [file join [file dirname [info script]] sdf.tcl]
 
 set liberty          [setting LIBERTY]
 set netlist          [setting NETLIST]
@@ -49,16 +50,8 @@ foreach edge {rise fall} {
   report_edge $paths.$edge.path $edge
 }
 
-# SDF round trip, nine digits as for the adder
-write_sdf -digits 9 -no_timestamp $sdf
-read_sdf $sdf
-
-sta::redirect_string_begin
-report_annotated_delay -cell -net
-set annotated [sta::redirect_string_end]
-if {![regexp {\n\s+(\d+)\s+(\d+)\s+0\s*\n} $annotated -> total count] || $total != $count} {
-  error "$sdf leaves arcs of $top unannotated:\n$annotated"
-}
+# SDF round trip
+sdf_round_trip $sdf $top
 
 foreach edge {rise fall} {
   report_edge $paths.$edge.sdf.path $edge

@@ -109,6 +109,14 @@ inline void expect_mentions(const std::string &message, const std::vector<std::s
         EXPECT_NE(message.find(fragment), std::string::npos) << "\"" << fragment << "\" missing from: " << message;
 }
 
+// text with one exact piece replaced; the test fails when the piece is absent
+inline std::string replaced(std::string text, const std::string &from, const std::string &to) {
+    auto at = text.find(from);
+    EXPECT_NE(at, std::string::npos) << from;
+    if (at != std::string::npos) text.replace(at, from.size(), to);
+    return text;
+}
+
 // header with the kit's tt units, 50 percent delay and 20 to 80 percent slew thresholds
 inline kw::LibHeader tt_like_header() {
     kw::LibHeader header;

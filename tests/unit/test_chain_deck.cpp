@@ -21,18 +21,11 @@ namespace {
 
 using kw_test::error_of;
 using kw_test::expect_mentions;
+using kw_test::replaced;
 
 // ======================================================================
 // Helpers
 // ======================================================================
-
-// text with one exact piece replaced; the test fails when the piece is absent
-std::string replaced(std::string text, const std::string &from, const std::string &to) {
-    auto at = text.find(from);
-    EXPECT_NE(at, std::string::npos) << from;
-    if (at != std::string::npos) text.replace(at, from.size(), to);
-    return text;
-}
 
 // the first whole line that starts with head, without its newline
 std::string line_starting(const std::string &text, const std::string &head) {

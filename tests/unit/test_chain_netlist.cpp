@@ -22,6 +22,7 @@ namespace {
 
 using kw_test::error_of;
 using kw_test::expect_mentions;
+using kw_test::replaced;
 
 // ======================================================================
 // Helpers
@@ -32,14 +33,6 @@ using Side = std::vector<std::pair<std::string, bool>>;
 const std::string chain_path = kw_test::case_file("fo4", "chain.v");
 
 std::string chain_text() { return kw::read_file(chain_path); }
-
-// text with one exact piece replaced; the test fails when the piece is absent
-std::string replaced(std::string text, const std::string &from, const std::string &to) {
-    auto at = text.find(from);
-    EXPECT_NE(at, std::string::npos) << from;
-    if (at != std::string::npos) text.replace(at, from.size(), to);
-    return text;
-}
 
 std::vector<kw::ChainStage> stages_of(const std::string &text) {
     return kw::chain_stages(kw::read_netlist(text, chain_path), kw_test::project_catalogue());

@@ -18,18 +18,11 @@ namespace {
 
 using kw_test::error_of;
 using kw_test::expect_mentions;
+using kw_test::replaced;
 
 const std::string report_path = std::string(KW_SOURCE_DIR) + "/tests/cases/sta/path_two_cells.txt";
 
 std::string report_text() { return kw::read_file(report_path); }
-
-// text with one exact piece replaced; the test fails when the piece is absent
-std::string replaced(std::string text, const std::string &from, const std::string &to) {
-    auto at = text.find(from);
-    EXPECT_NE(at, std::string::npos) << from;
-    if (at != std::string::npos) text.replace(at, from.size(), to);
-    return text;
-}
 
 kw::Surface plane(double base, double per_slew, double per_load) {
     return [=](double s, double c) { return base + per_slew * s + per_load * c; };

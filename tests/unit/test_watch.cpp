@@ -27,6 +27,7 @@ namespace {
 
 using kw_test::error_of;
 using kw_test::expect_mentions;
+using kw_test::replaced;
 using kw_test::project_catalogue;
 
 std::string source_path(const std::string &relative) { return std::string(KW_SOURCE_DIR) + "/" + relative; }
@@ -43,11 +44,6 @@ const std::string kCellRow = "[[cell]]\n"
                              "slew_ps        = 47\n"
                              "second_slew_ps = 320\n"
                              "load_ff        = 4\n";
-
-std::string replaced(std::string text, const std::string &from, const std::string &to) {
-    text.replace(text.find(from), from.size(), to);
-    return text;
-}
 
 // One-stage model whose delay is sqrt(T x) + d0 while the charge x = R (C + Cp) stays below T / 4:
 // with vt = 0.5 and alpha = 1, t(x) = T / 2 + sqrt(T x), and the lag and kT terms are zero.
