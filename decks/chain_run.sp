@@ -7,8 +7,8 @@ alter @vin[pwl] = ${RAMP}
 set kw_ok = 0
 ${ATTEMPTS}
 if $kw_ok = 1
-${STAGES}
   meas tran kw_d trig v(${INPUT}) val=${VMID} cross=1 targ v(${OUTPUT}) val=${VMID} cross=1
+${STAGES}
   echo "kwchain ${ID} $&kw_d ${VALUES}"
 else
   echo "kwunsettled ${ID} $&kw_vend"
