@@ -191,7 +191,7 @@ tests/cases/fo4/chain.v is a fanout-of-four chain that holds every cell of the l
 
 The whole path, input 50 percent to the last stage's output 50 percent, must agree within 10 percent of ngspice's delay for both input edges, and the paths after read_sdf must be the same. Both fail CI when missed. For every stage the program finds the timing group whose `when` the ties satisfy (or the one group of a cell written without `when`) and requires OpenSTA's delay to equal that group's table at OpenSTA's slew and load within 0.05 ps. It also names the group whose transition table gives the slew OpenSTA carries at the stage's output. OpenSTA disables the arcs whose `when` the ties rule out, but the slew it carries at an output is the largest over the timing groups of the input pin, each at the slew of its own input edge, ruled-out groups included (two stages below show it), so a ruled-out group can set the slew that the next stage sees. A stage on a left-out state-edge, a stage missing from OpenSTA's report, an edge that differs between the tools, a cell of the netlist that the library lacks, a cell of the library that no stage holds and ties of a cell without `when` that select a state other than the slowest (by the fitted models at OpenSTA's slew and load) each stop the run with the stage named. reports/fo4_tt.md gives every stage's delay and slew from both tools side by side, with its state, timing group and slew source.
 
-The figures below come from `make chain` at commit 9ab6011 (ngspice 45, 19 s for the deck).
+The figures below come from `make chain` at commit 50bc7fa (reports/fo4_tt.md). The deck took 19 s of ngspice at commit 9ab6011, whose deck measured the same values.
 
 | Input | OpenSTA (ps) | ngspice (ps) | Error |
 |---|---|---|---|
@@ -294,6 +294,7 @@ The figures below come from the runs named in each row, on this repository's mac
 | sign of the error against the kit's tables | the model is faster than the kit at 1,363 of 1,536 delay points and 1,212 of 1,536 slew points (the negative bins); the plain netlists carry no extracted wiring capacitance | `make kit-tables`, reports/kit_tables_tt.md |
 | mapped adder | 4 fa_1 and no other cell; proved equal to the RTL over all 9 input bits | `make adder`, reports/adder_tt.md |
 | adder's longest path | b[0] to sum[3], 1,156.4 ps at 0.1 ns input transition and 5 fF load, through three falling carries (B to COUT, then CIN to COUT twice) and a rising SUM; the same path and arrival after write_sdf and read_sdf; each arc within 0.002 ps of the written tables. The first library, without a falling carry, reported 649.9 ps through rising carries | `make adder`, reports/adder_tt.md |
+| timed chain, input 50 % to output 50 % | rising input 1,153.7 ps in OpenSTA against 1,136.7 ps in ngspice (+1.5 %), falling input 1,854.3 ps against 1,864.8 ps (-0.6 %), within the 10 % bound; the same paths after write_sdf and read_sdf. Stage errors reach +18.5 % in delay (inv_1, first stage) and +56 % in slew (mux2i_1, a slew merged from a group that the ties rule out) | `make chain` at commit 50bc7fa, reports/fo4_tt.md |
 | mapping, proof, timing and their cases | 2.2 s wall | `make -o library adder` at commit 0c3c060, timed by the shell |
 | signoff arcs check | 322 of 322 items within 5 % or 2 ps, and each pin's capacitance within a factor of 1.35 | signoff run |
 | signoff liberty check | 25 of 25 items | signoff run |
