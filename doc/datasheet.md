@@ -191,7 +191,7 @@ tests/cases/fo4/chain.v is a fanout-of-four chain that holds every cell of the l
 
 The whole path, input 50 percent to the last stage's output 50 percent, must agree within 10 percent of ngspice's delay for both input edges, and the paths after read_sdf must be the same. Both fail CI when missed. For every stage the program finds the timing group whose `when` the ties satisfy (or the one group of a cell written without `when`) and requires OpenSTA's delay to equal that group's table at OpenSTA's slew and load within 0.05 ps. It also names the group whose transition table gives the slew OpenSTA carries at the stage's output. OpenSTA disables the arcs whose `when` the ties rule out, but the slew it carries at an output is the largest over the timing groups of the input pin, each at the slew of its own input edge, ruled-out groups included (two stages below show it), so a ruled-out group can set the slew that the next stage sees. A stage on a left-out state-edge, a stage missing from OpenSTA's report, an edge that differs between the tools, a cell of the netlist that the library lacks, a cell of the library that no stage holds and ties of a cell without `when` that select a state other than the slowest (by the fitted models at OpenSTA's slew and load) each stop the run with the stage named. reports/fo4_tt.md gives every stage's delay and slew from both tools side by side, with its state, timing group and slew source.
 
-The figures below come from `make chain` at commit 50bc7fa (reports/fo4_tt.md). The deck took 19 s of ngspice at commit 9ab6011, whose deck measured the same values.
+The figures below come from `make chain` at commit 50bc7fa (reports/fo4_tt.md). With an empty cache the deck took 19.5 s wall (`kornerwatch chain` timed by the shell, with the code of commit 9ab6011, which measured the same values).
 
 | Input | OpenSTA (ps) | ngspice (ps) | Error |
 |---|---|---|---|
