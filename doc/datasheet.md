@@ -305,7 +305,8 @@ The figures below come from the runs named in each row, on this repository's mac
 | time of a point | 0.033 to 0.040 s (inv_1), up to 0.30 s (fa_1, slow and light) | `make cost`, reports/point_cost.md |
 | library load | 8.5 to 11.8 s | `make cost`, reports/point_cost.md |
 | first library at tt, all seven cells | 6,206 points planned by `make study` (6,084 delay points in the cost budget); 1,335 s of ngspice CPU and 441 s of fit CPU (section 4.1); 1,351 CPU s in the cost budget | `make cost`, reports/point_cost.md, and the runs of section 4.1 |
-| .ci/run on a clean clone, 2 cores, empty HOME, with the watcher | passed in 2,185 s (36 min) with every deck run afresh, against CI's budget of 45 minutes on 2 cores; 505 unit tests; SIGNOFF PASS. 2,129 s at commit 064bdae, before the runner took the largest decks first, and 2,733 s at commit 5efccad, with a deck of its own for every variant | .ci/run at commit 4e61aa0 under `taskset -c 2,3`, with a copy of the shared folder beside the clone; for part of it a second run of .ci/run used two other cores |
+| .ci/run on a clean clone, 2 cores, empty HOME, with the watcher and the timed chain | passed in 2,027 s (34 min) with every deck run afresh, against CI's budget of 45 minutes on 2 cores; 526 unit tests; SIGNOFF PASS | .ci/run at commit efd5e43 under `taskset -c 4,5`, with a copy of the shared folder beside the clone; for part of it a second run of .ci/run used four other cores |
+| .ci/run on a clean clone, 2 cores, empty HOME, with the watcher | passed in 2,185 s (36 min); 505 unit tests; SIGNOFF PASS. 2,129 s at commit 064bdae, before the runner took the largest decks first, and 2,733 s at commit 5efccad, with a deck of its own for every variant | .ci/run at commit 4e61aa0 under `taskset -c 2,3`, with a copy of the shared folder beside the clone; for part of it a second run of .ci/run used two other cores |
 | .ci/run before the watcher | passed in 1,205 s (20 min); 434 unit tests | .ci/run at commit 2cf11e4 under `taskset -c 0,1` |
 | watcher, fixed points at all nine conditions | model within 0.37 of the bound in delay and 0.83 in slew of the direct runs at both fixed points of all 16 watched state-edges; k within 0.28 of its allowance | `kornerwatch readings` at commit f13e77f, reports/readings.md |
 | watcher, step bench at all nine conditions | every line within 3 % in slope and 10 % in intercept but the four listed items of cells/watch_misses.toml: fa_1 A to COUT (B low, CIN high, output fall) at eight conditions, slope 5.9 to 7.6 % low and intercept 16.2 to 17.2 % high; fa_1 A to SUM (B and CIN low, output fall) at six, slope 3.4 to 3.7 % high; inv_1's falling intercept and p_inv at temp_m40. Inside the training grid fa_1's model meets its fast-input points within 0.3 %, and at 2 and 4 times the heaviest training load it lies 2.4 and 4.1 % under the direct runs (A to COUT), so the lines miss in the extrapolation | `kornerwatch readings` at commit f13e77f; the model at the step loads computed by a throwaway probe outside the repository from that run's points and parameters |
