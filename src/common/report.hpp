@@ -16,4 +16,7 @@ std::string report_head(const std::string &title, const std::string &command);
 // one number in a printf pattern, such as "%.2f"
 std::string formatted(const char *pattern, double value);
 
+// rise or fall
+inline std::string edge_name(bool rise) { return rise ? "rise" : "fall"; }
+
 }  // namespace kw

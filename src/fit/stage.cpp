@@ -8,6 +8,7 @@
 
 #include "catalogue/catalogue.hpp"
 #include "common/error.hpp"
+#include "common/report.hpp"
 #include "common/parallel.hpp"
 #include "common/project.hpp"
 #include "common/settings.hpp"
@@ -22,8 +23,6 @@
 namespace kw {
 
 namespace {
-
-std::string edge_name(bool rise) { return rise ? "rise" : "fall"; }
 
 std::string group_name(const std::string &cell, const EdgePoints &group) {
     return cell + " " + group.arc.id() + " output " + edge_name(group.output_rise);

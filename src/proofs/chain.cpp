@@ -11,6 +11,7 @@
 #include <sstream>
 
 #include "common/error.hpp"
+#include "common/report.hpp"
 
 namespace kw {
 
@@ -369,8 +370,6 @@ bool path_agrees(double sta_ps, double spice_ps) { return std::fabs(path_error(s
 
 namespace {
 
-std::string edge(bool rise) { return rise ? "rise" : "fall"; }
-
 const PathStep *step_of(const PathReport &report, const std::string &pin) {
     for (const auto &step : report.steps)
         if (step.pin == pin) return &step;
@@ -418,15 +417,15 @@ PathCheck check_chain(const PathReport &sta, const PathReport &other, const Chai
         check.spice_delay = spice.stages[k].delay_ps;
         check.spice_slew = spice.stages[k].out_slew_ps;
         if (check.output_rise != (check.input_rise == stage.arc.positive))
-            throw Error(source + ": " + name + ": OpenSTA's output " + edge(check.output_rise) + " does not follow an input " +
-                        edge(check.input_rise) + " through " + (stage.arc.positive ? "a positive" : "a negative") +
+            throw Error(source + ": " + name + ": OpenSTA's output " + edge_name(check.output_rise) + " does not follow an input " +
+                        edge_name(check.input_rise) + " through " + (stage.arc.positive ? "a positive" : "a negative") +
                         " unate arc");
         if (spice.stages[k].output_rise != check.output_rise)
-            throw Error(source + ": " + name + ": ngspice's output moves " + edge(spice.stages[k].output_rise) +
-                        ", OpenSTA's " + edge(check.output_rise));
+            throw Error(source + ": " + name + ": ngspice's output moves " + edge_name(spice.stages[k].output_rise) +
+                        ", OpenSTA's " + edge_name(check.output_rise));
         for (bool rise : {true, false})
             if (find_left_out(left_out, stage.cell, stage.arc.id(), rise))
-                throw Error(source + ": " + name + ": " + stage.arc.id() + " output " + edge(rise) +
+                throw Error(source + ": " + name + ": " + stage.arc.id() + " output " + edge_name(rise) +
                             " is left out of the library");
 
         // timing groups of the stage's pin that end on its output edge, and the input edge each takes
@@ -462,8 +461,8 @@ PathCheck check_chain(const PathReport &sta, const PathReport &other, const Chai
         int selected = int(std::count_if(groups.begin(), groups.end(), [](const Group &g) { return g.selected; }));
         if (selected != 1)
             throw Error(source + ": " + name + ": " + std::to_string(selected) + " timing groups of " + file +
-                        " give " + stage.arc.related + " " + edge(check.input_rise) + " to " + stage.arc.output + " " +
-                        edge(check.output_rise) + " under its ties, not one");
+                        " give " + stage.arc.related + " " + edge_name(check.input_rise) + " to " + stage.arc.output + " " +
+                        edge_name(check.output_rise) + " under its ties, not one");
 
         // OpenSTA keeps one slew an edge at a pin, so the other input edge's slew is that of the other report
         const PathStep *opposite = step_of(other, in->pin);
@@ -487,7 +486,7 @@ PathCheck check_chain(const PathReport &sta, const PathReport &other, const Chai
             double slew_in = group.input_rise == in->rise ? in->slew : opposite->slew;
             if (std::fabs(group.slew.at(slew_in, load) * ps - check.sta_slew) <= path_delay_tolerance * ps)
                 check.slew_source = (group.when.empty() ? "no when" : "when " + group.when) + ", input " +
-                                    edge(group.input_rise);
+                                    edge_name(group.input_rise);
         }
         if (!own && check.slew_source.empty())
             throw Error(source + ": " + name + ": OpenSTA's slew " + std::to_string(check.sta_slew) +
@@ -502,7 +501,7 @@ void check_slowest_state(const StageCheck &check, const FittedCell &fitted) {
     if (!check.group.empty()) return;
     std::string name = "stage " + std::to_string(check.number) + " (" + check.stage.instance + ", " + check.stage.cell + ")";
     const FittedEdge *tied = find_edge(fitted, check.stage.arc.id(), check.output_rise);
-    if (!tied) throw Error(name + ": no fitted model of " + check.stage.arc.id() + " output " + edge(check.output_rise));
+    if (!tied) throw Error(name + ": no fitted model of " + check.stage.arc.id() + " output " + edge_name(check.output_rise));
     double own = tied->model.delay(check.sta_slew_in, check.sta_load);
     const FittedEdge *slowest = tied;
     double worst = own;
@@ -517,7 +516,7 @@ void check_slowest_state(const StageCheck &check, const FittedCell &fitted) {
         }
     }
     if (slowest != tied)
-        throw Error(name + ": its ties select " + check.stage.arc.id() + ", whose output " + edge(check.output_rise) +
+        throw Error(name + ": its ties select " + check.stage.arc.id() + ", whose output " + edge_name(check.output_rise) +
                     " takes " + std::to_string(own) + " ps at OpenSTA's slew and load, but the table holds the slowest state " +
                     slowest->arc.id() + " at " + std::to_string(worst) + " ps");
 }

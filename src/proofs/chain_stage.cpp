@@ -27,14 +27,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string edge(bool rise) { return rise ? "rise" : "fall"; }
-
-std::string lower(std::string text) {
-    for (auto &c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
-// the deck's instances: nets in lower case, ties on the rails
+// the deck's instances, ties on the rails
 std::vector<ChainInstance> deck_instances(const Netlist &netlist) {
     std::vector<ChainInstance> out;
     for (const auto &instance : netlist.instances) {
@@ -42,7 +35,7 @@ std::vector<ChainInstance> deck_instances(const Netlist &netlist) {
         each.name = instance.name;
         each.cell = instance.cell;
         for (const auto &[pin, net] : instance.pins)
-            each.nodes[pin] = net == "1'b1" ? "vpwr" : net == "1'b0" ? "vgnd" : lower(net);
+            each.nodes[pin] = net == "1'b1" ? "vpwr" : net == "1'b0" ? "vgnd" : net;
         out.push_back(each);
     }
     return out;
@@ -56,7 +49,7 @@ std::string stage_row(const StageCheck &check) {
                                                     : "no when, slowest of " + std::to_string(check.states) + " states";
     std::string source = check.slew_source.empty() ? "its group" : "merged from " + check.slew_source;
     return "| " + std::to_string(check.number) + " | " + check.stage.instance + " | " + check.stage.cell + " | " +
-           arc.related + " " + edge(check.input_rise) + " to " + arc.output + " " + edge(check.output_rise) + " | " +
+           arc.related + " " + edge_name(check.input_rise) + " to " + arc.output + " " + edge_name(check.output_rise) + " | " +
            state + " | " + group + " | " + formatted("%.1f", check.sta_slew_in) + " | " +
            formatted("%.2f", check.sta_load) + " | " + formatted("%.1f", check.sta_delay) + " | " +
            formatted("%.1f", check.spice_delay) + " | " +
@@ -86,10 +79,10 @@ int run_chain(const Settings &settings, const std::string &netlist_path, const s
     std::map<std::pair<bool, bool>, PathReport> reports;   // input rise, after SDF
     for (bool rise : {true, false})
         for (bool sdf : {false, true}) {
-            std::string file = paths + "." + edge(rise) + (sdf ? ".sdf" : "") + ".path";
+            std::string file = paths + "." + edge_name(rise) + (sdf ? ".sdf" : "") + ".path";
             PathReport report = read_path_report(read_file(file), file);
             if (report.steps.empty() || report.steps.front().rise != rise)
-                throw Error(file + ": the path does not start with an input " + edge(rise));
+                throw Error(file + ": the path does not start with an input " + edge_name(rise));
             reports[{rise, sdf}] = report;
         }
     auto kit_library = read_liberty(kit.liberty());
@@ -105,10 +98,10 @@ int run_chain(const Settings &settings, const std::string &netlist_path, const s
         inputs.subckts[instance.cell] = cell_subckt(spec.netlist.empty() ? kit.netlist() : spec.netlist, instance.cell);
     }
     inputs.instances = deck_instances(netlist);
-    inputs.input = lower(stages.front().from);
+    inputs.input = stages.front().from;
     std::vector<std::pair<double, int>> priors;
     for (const auto &stage : stages) {
-        inputs.stages.push_back({stage.instance, lower(stage.from), lower(stage.to)});
+        inputs.stages.push_back({stage.instance, stage.from, stage.to});
         priors.push_back({find_cell(catalogue, stage.cell).prior_kohm, stage.fanout});
     }
     inputs.condition = condition;
@@ -154,7 +147,7 @@ int run_chain(const Settings &settings, const std::string &netlist_path, const s
     std::vector<PathCheck> checks;
     bool same = true;
     for (bool rise : {true, false}) {
-        std::string file = paths + "." + edge(rise) + ".path";
+        std::string file = paths + "." + edge_name(rise) + ".path";
         PathCheck check = check_chain(reports.at({rise, false}), reports.at({!rise, false}), rise ? runs.rise : runs.fall,
                                       stages, *library, left_out, ps, ff, file);
         for (const auto &stage : check.stages)
@@ -186,7 +179,7 @@ int run_chain(const Settings &settings, const std::string &netlist_path, const s
         const PathReport &after = reports.at({check.input_rise, true});
         bool agrees = path_agrees(check.sta, check.spice);
         misses += agrees ? 0 : 1;
-        text += "| " + edge(check.input_rise) + " | " + formatted("%.1f", check.sta) + " | " + formatted("%.1f", check.spice) +
+        text += "| " + edge_name(check.input_rise) + " | " + formatted("%.1f", check.sta) + " | " + formatted("%.1f", check.spice) +
                 " | " + formatted("%+.2f", 100 * path_error(check.sta, check.spice)) + " | " +
                 formatted("%.1f", (after.arrival - after.start) * ps) + " | " + (agrees ? "yes" : "MISS") + " |\n";
     }
@@ -195,7 +188,7 @@ int run_chain(const Settings &settings, const std::string &netlist_path, const s
                   : "reports a different path for at least one input edge.\n");
 
     for (const auto &check : checks) {
-        text += "\n## " + std::string(check.input_rise ? "2" : "3") + " Stages, input " + edge(check.input_rise) + "\n\n";
+        text += "\n## " + std::string(check.input_rise ? "2" : "3") + " Stages, input " + edge_name(check.input_rise) + "\n\n";
         text += "Each stage's delay and output slew come from OpenSTA's report and from ngspice. The group is the timing "
                 "group whose table OpenSTA's delay equals at its input slew and load, and the slew source says whether "
                 "the slew OpenSTA carries at the output is that group's or merged from a group that the ties rule out.\n\n";
@@ -211,7 +204,7 @@ int run_chain(const Settings &settings, const std::string &netlist_path, const s
 
     for (const auto &check : checks)
         std::printf("chain %s: input %s, OpenSTA %.1f ps, ngspice %.1f ps, %+.2f %%%s\n", settings.condition.c_str(),
-                    edge(check.input_rise).c_str(), check.sta, check.spice, 100 * path_error(check.sta, check.spice),
+                    edge_name(check.input_rise).c_str(), check.sta, check.spice, 100 * path_error(check.sta, check.spice),
                     path_agrees(check.sta, check.spice) ? "" : ", outside the bound");
     if (!same) std::printf("chain %s: the path after read_sdf differs\n", settings.condition.c_str());
     return misses == 0 && same ? 0 : 1;

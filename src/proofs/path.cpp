@@ -221,8 +221,6 @@ std::string fixed(double value, int digits) {
     return text;
 }
 
-std::string edge(bool rise) { return rise ? "rise" : "fall"; }
-
 }  // namespace
 
 int run_path(const Settings &settings, const std::string &path_file, const std::string &sdf_path_file,
@@ -266,7 +264,7 @@ int run_path(const Settings &settings, const std::string &path_file, const std::
     for (const auto &check : checks) ++ends[{check.to.substr(check.to.find('/') + 1), check.output_rise}];
     text += "By output pin and edge, the path's cell arcs end on";
     for (const auto &[end, count] : ends)
-        text += std::string(end == ends.begin()->first ? " " : ", ") + end.first + " " + edge(end.second) + " (" +
+        text += std::string(end == ends.begin()->first ? " " : ", ") + end.first + " " + edge_name(end.second) + " (" +
                 std::to_string(count) + ")";
     text += ".\n\n";
     text += "Each arc's delay below is computed again from the written tables with the project's own bilinear "
@@ -276,8 +274,8 @@ int run_path(const Settings &settings, const std::string &path_file, const std::
     text += "| From | To | Cell | Edges | Input slew (ps) | Load (fF) | OpenSTA (ps) | Tables (ps) | Difference (ps) "
             "| Groups |\n|---|---|---|---|---|---|---|---|---|---|\n";
     for (const auto &check : checks)
-        text += "| " + check.from + " | " + check.to + " | " + check.cell + " | " + edge(check.input_rise) + " to " +
-                edge(check.output_rise) + " | " + fixed(check.slew * ps, 2) + " | " + fixed(check.load * ff, 3) +
+        text += "| " + check.from + " | " + check.to + " | " + check.cell + " | " + edge_name(check.input_rise) + " to " +
+                edge_name(check.output_rise) + " | " + fixed(check.slew * ps, 2) + " | " + fixed(check.load * ff, 3) +
                 " | " + fixed(check.sta_delay * ps, 2) + " | " + fixed(check.table_delay * ps, 2) + " | " +
                 fixed(std::fabs(check.sta_delay - check.table_delay) * ps < 5e-4 ? 0.0 : (check.sta_delay - check.table_delay) * ps, 3) + (arc_agrees(check) ? "" : " MISS") + " | " +
                 std::to_string(check.groups) + " |\n";
@@ -298,7 +296,7 @@ int run_path(const Settings &settings, const std::string &path_file, const std::
         for (const auto &[key, tally] : edges)
             if (tally.first == tally.second)
                 lost += "- " + spec.name + " " + std::get<0>(key) + " to " + std::get<1>(key) + ", output " +
-                        edge(std::get<2>(key)) + "\n";
+                        edge_name(std::get<2>(key)) + "\n";
     }
     if (!untimed.empty())
         text += "\nThe state-edges below are left out of the library (" + settings.left_out +

@@ -38,8 +38,6 @@ double error_ratio(double predicted_ps, double simulated_ps) {
 
 namespace {
 
-std::string edge_name(bool rise) { return rise ? "rise" : "fall"; }
-
 std::string point_label(double slew, double load, bool review) {
     char text[64];
     std::snprintf(text, sizeof text, "slew %.1f ps, load %.2f fF", slew, load);

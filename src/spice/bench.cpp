@@ -513,6 +513,18 @@ Fragments fragments(const DeckInputs &inputs, const std::string &point_template)
     return {point, template_text(inputs, "settle_attempt.sp")};
 }
 
+// template values that the delay and charge points share
+std::map<std::string, std::string> point_values(const BenchPoint &point, const std::string &next,
+                                               const std::string &attempts) {
+    return {{"ID", std::to_string(point.id)},
+            {"NEXT", next},
+            {"ARC", point.arc.id()},
+            {"EDGE", point.input_rise ? "rise" : "fall"},
+            {"SLEW", number(point.slew_ps)},
+            {"INPUT", lower(point.arc.related)},
+            {"ATTEMPTS", attempts}};
+}
+
 std::string delay_point_text(const DeckInputs &inputs, const BenchPoint &point, const std::string &next,
                              const Fragments &text) {
     const auto &cell = *inputs.cell;
@@ -527,22 +539,15 @@ std::string delay_point_text(const DeckInputs &inputs, const BenchPoint &point, 
 
     double stop = stop_time_ps(cell.prior_kohm, ramp, point.load_ff);
     std::string attempts = settle_runs(text.attempt, stop, inputs.condition.steps, vdd, lower(point.arc.output), level);
-    return fill(text.point,
-                {{"ID", std::to_string(point.id)},
-                 {"NEXT", next},
-                 {"ARC", point.arc.id()},
-                 {"EDGE", point.input_rise ? "rise" : "fall"},
-                 {"SLEW", number(point.slew_ps)},
-                 {"LOAD", number(point.load_ff)},
-                 {"DRIVES", drive},
-                 {"OUTPUT", lower(point.arc.output)},
-                 {"INPUT", lower(point.arc.related)},
-                 {"ATTEMPTS", attempts},
-                 {"VIN_MID", number(point.input_rise ? level.vin_mid_rise : level.vin_mid_fall)},
-                 {"VOUT_MID", number(level.vout_mid)},
-                 {"VSLEW_LOW", number(level.slew_low)},
-                 {"VSLEW_HIGH", number(level.slew_high)}},
-                "delay_point.sp");
+    auto values = point_values(point, next, attempts);
+    values.insert({{"LOAD", number(point.load_ff)},
+                   {"DRIVES", drive},
+                   {"OUTPUT", lower(point.arc.output)},
+                   {"VIN_MID", number(point.input_rise ? level.vin_mid_rise : level.vin_mid_fall)},
+                   {"VOUT_MID", number(level.vout_mid)},
+                   {"VSLEW_LOW", number(level.slew_low)},
+                   {"VSLEW_HIGH", number(level.slew_high)}});
+    return fill(text.point, values, "delay_point.sp");
 }
 
 std::string charge_point_text(const DeckInputs &inputs, const BenchPoint &point, const std::string &next,
@@ -558,20 +563,13 @@ std::string charge_point_text(const DeckInputs &inputs, const BenchPoint &point,
     double stop = stop_time_ps(cell.prior_kohm, ramp, charge_load_ff);
     if (series_kohm > 0) stop += 10 * series_kohm * series_pin_ff;
     std::string attempts = settle_runs(text.attempt, stop, inputs.condition.steps, vdd, lower(point.arc.output), level);
-    return fill(text.point,
-                {{"ID", std::to_string(point.id)},
-                 {"NEXT", next},
-                 {"ARC", point.arc.id()},
-                 {"EDGE", point.input_rise ? "rise" : "fall"},
-                 {"SLEW", number(point.slew_ps)},
-                 {"DRIVER", series_kohm > 0 ? "driven through " + number(series_kohm) + " kOhm" : "driven directly"},
-                 {"DRIVES", drives(cell, point, vdd, start_ps, end)},
-                 {"ATTEMPTS", attempts},
-                 {"INPUT", lower(point.arc.related)},
-                 {"VIN_END", number(point.input_rise ? vdd : 0)},
-                 {"BAND", number(level.band)},
-                 {"T_START", number(start_ps) + "p"}},
-                "charge_point.sp");
+    auto values = point_values(point, next, attempts);
+    values.insert({{"DRIVER", series_kohm > 0 ? "driven through " + number(series_kohm) + " kOhm" : "driven directly"},
+                   {"DRIVES", drives(cell, point, vdd, start_ps, end)},
+                   {"VIN_END", number(point.input_rise ? vdd : 0)},
+                   {"BAND", number(level.band)},
+                   {"T_START", number(start_ps) + "p"}});
+    return fill(text.point, values, "charge_point.sp");
 }
 
 // the entries of every part in order; throws unless the parts share one cell and model section
@@ -701,7 +699,7 @@ std::string chain_instance(const ChainInstance &instance, const std::string &sub
         auto node = instance.nodes.find(word);
         if (node == instance.nodes.end())
             throw Error("instance " + instance.name + ": port " + word + " of " + instance.cell + " has no node");
-        text += " " + node->second;
+        text += " " + lower(node->second);
         used.insert(word);
     }
     for (const auto &[pin, node] : instance.nodes)
@@ -733,7 +731,7 @@ std::string chain_deck(const ChainDeckInputs &inputs) {
         instances += chain_instance(instance, subckt->second);
     }
     if (inputs.stages.empty()) throw Error("chain deck: the chain has no stage");
-    std::string output = inputs.stages.back().to;
+    std::string output = lower(inputs.stages.back().to);
 
     // stages, then the whole path
     std::string stage_text = template_text(templates, "chain_stage.sp");
@@ -744,8 +742,8 @@ std::string chain_deck(const ChainDeckInputs &inputs) {
         stages += fill(stage_text,
                        {{"NUMBER", number_text},
                         {"INSTANCE", stage.instance},
-                        {"FROM", stage.from},
-                        {"TO", stage.to},
+                        {"FROM", lower(stage.from)},
+                        {"TO", lower(stage.to)},
                         {"VMID", number(level.vout_mid)},
                         {"VSLEW_LOW", number(level.slew_low)},
                         {"VSLEW_HIGH", number(level.slew_high)}},
@@ -768,7 +766,7 @@ std::string chain_deck(const ChainDeckInputs &inputs) {
                       {"RAMP", rise ? pwl_step(0, vdd, start_ps, start_ps + ramp) : pwl_step(vdd, 0, start_ps, start_ps + ramp)},
                       {"ATTEMPTS", settle_runs(attempt_text, inputs.stop_ps, inputs.condition.steps, vdd, output, level)},
                       {"STAGES", stages},
-                      {"INPUT", inputs.input},
+                      {"INPUT", lower(inputs.input)},
                       {"OUTPUT", output},
                       {"VMID", number(level.vout_mid)},
                       {"VALUES", values}},
@@ -786,7 +784,7 @@ std::string chain_deck(const ChainDeckInputs &inputs) {
                  {"METHOD", inputs.condition.method},
                  {"SUBCKTS", subckts},
                  {"VDD", number(vdd)},
-                 {"INPUT", inputs.input},
+                 {"INPUT", lower(inputs.input)},
                  {"INSTANCES", instances},
                  {"RUNS", runs},
                  {"COUNT", "2"},

@@ -166,7 +166,7 @@ struct ChainDeckInputs {
 
 // One deck with a run for a rising input (chain_rise_run) and one for a falling input, each under
 // the settle rule on the last stage's output. Ports are matched to pins by name, the supply ports
-// to the rails. Throws naming the instance on a cell without a subcircuit, a signal port without a
+// to the rails, and nodes are written in lower case. Throws naming the instance on a cell without a subcircuit, a signal port without a
 // node or a node on a pin the subcircuit lacks, and on delay and slew thresholds that differ.
 std::string chain_deck(const ChainDeckInputs &inputs);
 constexpr int chain_rise_run = 1;
