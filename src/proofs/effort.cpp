@@ -20,10 +20,6 @@
 
 namespace kw {
 
-namespace {
-
-}  // namespace
-
 bool agrees(double derived, double reference, double tolerance) {
     if (!std::isfinite(derived) || !std::isfinite(reference) || reference == 0) return false;
     return std::fabs(derived - reference) <= tolerance * std::fabs(reference);

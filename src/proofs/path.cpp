@@ -213,16 +213,6 @@ bool arc_agrees(const ArcCheck &check) { return std::fabs(check.sta_delay - chec
 // Report
 // ======================================================================
 
-namespace {
-
-std::string fixed(double value, int digits) {
-    char text[32];
-    std::snprintf(text, sizeof text, "%.*f", digits, value);
-    return text;
-}
-
-}  // namespace
-
 int run_path(const Settings &settings, const std::string &path_file, const std::string &sdf_path_file,
              const std::string &netlist) {
     std::string text_before = read_file(path_file);
@@ -256,10 +246,10 @@ int run_path(const Settings &settings, const std::string &path_file, const std::
 
     text += "\n## 2 Longest path\n\n";
     text += "OpenSTA (sta/adder.tcl) times the mapped netlist with " + conditions + ". Its longest path runs from " +
-            before.startpoint + " to " + before.endpoint + " and arrives at " + fixed(before.arrival * ps, 1) +
+            before.startpoint + " to " + before.endpoint + " and arrives at " + formatted("%.1f", before.arrival * ps) +
             " ps. After write_sdf and read_sdf the longest path is " +
-            (same ? "the same, at " + fixed(after.arrival * ps, 1) + " ps"
-                  : "a different one, arriving at " + fixed(after.arrival * ps, 1) + " ps") + ".\n\n";
+            (same ? "the same, at " + formatted("%.1f", after.arrival * ps) + " ps"
+                  : "a different one, arriving at " + formatted("%.1f", after.arrival * ps) + " ps") + ".\n\n";
     std::map<std::pair<std::string, bool>, int> ends;
     for (const auto &check : checks) ++ends[{check.to.substr(check.to.find('/') + 1), check.output_rise}];
     text += "By output pin and edge, the path's cell arcs end on";
@@ -270,14 +260,14 @@ int run_path(const Settings &settings, const std::string &path_file, const std::
     text += "Each arc's delay below is computed again from the written tables with the project's own bilinear "
             "interpolation, at the input pin's slew and the output's load as OpenSTA reports them, as the largest "
             "over the timing groups (states) that give the arc's edges. The two must agree within " +
-            fixed(path_delay_tolerance * ps, 2) + " ps.\n\n";
+            formatted("%.2f", path_delay_tolerance * ps) + " ps.\n\n";
     text += "| From | To | Cell | Edges | Input slew (ps) | Load (fF) | OpenSTA (ps) | Tables (ps) | Difference (ps) "
             "| Groups |\n|---|---|---|---|---|---|---|---|---|---|\n";
     for (const auto &check : checks)
         text += "| " + check.from + " | " + check.to + " | " + check.cell + " | " + edge_name(check.input_rise) + " to " +
-                edge_name(check.output_rise) + " | " + fixed(check.slew * ps, 2) + " | " + fixed(check.load * ff, 3) +
-                " | " + fixed(check.sta_delay * ps, 2) + " | " + fixed(check.table_delay * ps, 2) + " | " +
-                fixed(std::fabs(check.sta_delay - check.table_delay) * ps < 5e-4 ? 0.0 : (check.sta_delay - check.table_delay) * ps, 3) + (arc_agrees(check) ? "" : " MISS") + " | " +
+                edge_name(check.output_rise) + " | " + formatted("%.2f", check.slew * ps) + " | " + formatted("%.3f", check.load * ff) +
+                " | " + formatted("%.2f", check.sta_delay * ps) + " | " + formatted("%.2f", check.table_delay * ps) + " | " +
+                formatted("%.3f", std::fabs(check.sta_delay - check.table_delay) * ps < 5e-4 ? 0.0 : (check.sta_delay - check.table_delay) * ps) + (arc_agrees(check) ? "" : " MISS") + " | " +
                 std::to_string(check.groups) + " |\n";
 
     // left-out state-edges of the netlist's cells, and the edges that lose every state
