@@ -13,10 +13,16 @@ CELL_ARGS := --condition $(CONDITION) $(foreach cell,$(CELLS),--cell $(cell))
 LIBRARY   := $(BUILD)/lib/kornerwatch_$(CONDITION).lib
 ADDER     := adder4_$(CONDITION)
 
-PACKAGES  := build-essential cmake git rsync libeigen3-dev libgtest-dev libtomlplusplus-dev \
+PACKAGES  := build-essential cmake ccache git rsync libeigen3-dev libgtest-dev libtomlplusplus-dev \
              nlohmann-json3-dev libcli11-dev libssl-dev
 
-.PHONY: all check packages program unit measured characterise forms library proofs unseen effort adder chain kit-tables cost \
+# ccache keys its entries by paths relative to this checkout and keeps them under build/, so that
+# a copy of the project in another folder, with its build, recompiles only the files it changed
+export CCACHE_BASEDIR   := $(CURDIR)
+export CCACHE_DIR       := $(CURDIR)/$(BUILD)/ccache
+export CCACHE_NOHASHDIR := true
+
+.PHONY: all check packages configured program unit measured characterise forms library proofs unseen effort adder chain kit-tables cost \
         catalogue sample study watch-reference drift-reference watch-variants watch baseline tolerances
 
 all: drift-reference proofs watch
@@ -36,16 +42,21 @@ packages:
 	fi
 
 # A build folder copied from another checkout still names that checkout's sources, so it is
-# configured afresh whenever its recorded source folder is not this one.
-program: packages
+# configured afresh whenever its recorded source folder is not this one. The unit tests are built
+# by the unit target alone, because their sources hold the checkout's path and so miss the cache
+# in a copy.
+configured: packages
 	@if [ -f $(CMAKE_DIR)/CMakeCache.txt ] && \
 	   ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_DIR)/CMakeCache.txt; then \
 	  echo "$(CMAKE_DIR) was configured for another checkout; starting afresh"; rm -rf $(CMAKE_DIR); \
 	fi
-	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
-	cmake --build $(CMAKE_DIR) -j $$(nproc)
+	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache > /dev/null
+
+program: configured
+	cmake --build $(CMAKE_DIR) -j $$(nproc) --target kornerwatch
 
 unit: program
+	cmake --build $(CMAKE_DIR) -j $$(nproc) --target unit_tests
 	$(UNIT) --gtest_brief=1
 	tests/cases/cli/bad_input.sh $(KW)
 

@@ -45,6 +45,7 @@ int main(int argc, char **argv) {
         ->capture_default_str();
     bench->add_flag("--watch", settings.watch, "bench the watched states only, with fixed points and step bench");
     bench->add_option("--watch-list", settings.watch_list, "watch list")->capture_default_str();
+    bench->add_option("--catalogue", settings.catalogue, "catalogue of the cells")->capture_default_str();
     bench->add_option("--and-condition", settings.more_conditions,
                       "further condition of a watch bench (repeatable); conditions of one model section share decks");
     auto run = add("run", "run the decks of each cell through the cache", true, [&] { return kw::run_decks(settings); });

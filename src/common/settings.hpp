@@ -27,6 +27,7 @@ struct Settings {
     std::string pending = "signoff/pending";
     std::string templates = "decks";
     std::string build = "build";
+    std::string root = ".";                        // repository root, from which a cell's netlist key resolves
     std::string cache = "build/cache";            // shared by every build folder, keyed by content
     int slews = 0;                                 // training slews of a study; 0: the committed count
     std::string reports = "reports";

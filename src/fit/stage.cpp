@@ -63,7 +63,7 @@ int run_fit(const Settings &settings) {
 
     for (const auto &name : settings.cells) {
         const CellSpec &cell = find_cell(catalogue, name);
-        bool internal = internal_stage(kit, cell);
+        bool internal = internal_stage(kit, cell, settings.root);
         if (!internal) check_no_rows(forms, name);
 
         std::string source = settings.points_file(name);
@@ -166,7 +166,7 @@ int run_forms(const Settings &settings) {
 
     for (const auto &name : settings.cells) {
         const CellSpec &cell = find_cell(catalogue, name);
-        if (!internal_stage(kit, cell)) {
+        if (!internal_stage(kit, cell, settings.root)) {
             std::printf("forms %s: no internal stage, one-stage throughout\n", name.c_str());
             continue;
         }

@@ -186,7 +186,7 @@ int run_study(const Settings &settings, const std::string &study_folder, const s
             Task task;
             task.edge = &edge;
             task.slews = slews;
-            task.internal = internal_stage(kit, cell);
+            task.internal = internal_stage(kit, cell, settings.root);
             const std::string name = edge.cell + " " + edge.arc + " output " + edge.output_edge;
             auto training_groups_of = training_groups(points, source);
             auto unseen_groups = point_groups(points, source, {"midpoint", "drawn"});

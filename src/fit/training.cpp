@@ -65,9 +65,8 @@ std::vector<EdgePoints> training_groups(const Json &measured, const std::string 
     return point_groups(measured, source, {"training"});
 }
 
-bool internal_stage(const Kit &kit, const CellSpec &cell) {
-    std::string netlist = cell.netlist.empty() ? kit.netlist() : cell.netlist;
-    return has_internal_gate(cell_subckt(netlist, cell.full_name()), cell);
+bool internal_stage(const Kit &kit, const CellSpec &cell, const std::string &root) {
+    return has_internal_gate(catalogue_subckt(cell, kit, root), cell);
 }
 
 }  // namespace kw

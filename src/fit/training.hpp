@@ -30,6 +30,6 @@ std::vector<EdgePoints> point_groups(const Json &measured, const std::string &so
 std::vector<EdgePoints> training_groups(const Json &measured, const std::string &source);
 
 // a cell whose transistors are all gated by its own ports has no internal stage
-bool internal_stage(const Kit &kit, const CellSpec &cell);
+bool internal_stage(const Kit &kit, const CellSpec &cell, const std::string &root);
 
 }  // namespace kw

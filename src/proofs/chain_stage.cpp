@@ -95,7 +95,7 @@ int run_chain(const Settings &settings, const std::string &netlist_path, const s
     inputs.top = netlist.module;
     for (const auto &instance : netlist.instances) {
         const CellSpec &spec = find_cell(catalogue, instance.cell.substr(std::string("sky130_fd_sc_hd__").size()));
-        inputs.subckts[instance.cell] = cell_subckt(spec.netlist.empty() ? kit.netlist() : spec.netlist, instance.cell);
+        inputs.subckts[instance.cell] = catalogue_subckt(spec, kit, settings.root);
     }
     inputs.instances = deck_instances(netlist);
     inputs.input = stages.front().from;

@@ -101,14 +101,23 @@ std::string drives(const CellSpec &cell, const BenchPoint &point, double vdd, do
     return out;
 }
 
-std::string subckt_ports(const std::string &subckt) {
+// port names of a subcircuit, from its .subckt line and any continuation lines
+std::vector<std::string> port_names(const std::string &subckt) {
     std::istringstream lines(subckt);
-    std::string line;
-    std::getline(lines, line);
-    std::istringstream words(line);
-    std::string word, ports;
+    std::string line, header;
+    std::getline(lines, header);
+    while (std::getline(lines, line) && !line.empty() && line[0] == '+') header += " " + line.substr(1);
+    std::istringstream words(header);
+    std::string word;
     words >> word >> word;
-    while (words >> word) {
+    std::vector<std::string> out;
+    while (words >> word) out.push_back(word);
+    return out;
+}
+
+std::string subckt_ports(const std::string &subckt) {
+    std::string ports;
+    for (const auto &word : port_names(subckt)) {
         std::string node = lower(word);
         if (node == "vnb") node = "vgnd";
         if (node == "vpb") node = "vpwr";
@@ -436,6 +445,40 @@ std::string cell_subckt(const std::string &netlist_path, const std::string &full
     }
     if (inside) throw Error(netlist_path + ": subcircuit " + full_name + " has no .ends");
     throw Error(netlist_path + ": no subcircuit " + full_name);
+}
+
+std::string cell_netlist(const CellSpec &cell, const Kit &kit, const std::string &root) {
+    if (cell.netlist.empty()) return kit.netlist();
+    return root + "/" + cell.netlist;
+}
+
+std::string catalogue_subckt(const CellSpec &cell, const Kit &kit, const std::string &root) {
+    std::string netlist = cell_netlist(cell, kit, root);
+    std::string text;
+    try {
+        text = cell_subckt(netlist, cell.full_name());
+    } catch (const Error &error) {
+        throw Error(cell.name + ": " + error.what());
+    }
+
+    std::set<std::string> expected{"vgnd", "vnb", "vpb", "vpwr"};
+    for (const auto &pin : cell.inputs) expected.insert(lower(pin));
+    for (const auto &[pin, function] : cell.outputs) expected.insert(lower(pin));
+    std::vector<std::string> listed = port_names(text);
+    std::set<std::string> ports;
+    for (const auto &word : listed)
+        if (!ports.insert(lower(word)).second)
+            throw Error(cell.name + ": " + netlist + ": subcircuit " + cell.full_name() + " lists port " + word + " twice");
+    if (ports != expected) {
+        auto joined = [](const auto &names) {
+            std::string out;
+            for (const auto &name : names) out += (out.empty() ? "" : " ") + name;
+            return out;
+        };
+        throw Error(cell.name + ": " + netlist + ": subcircuit " + cell.full_name() + " has ports " + joined(listed) +
+                    ", not the cell's pins and supplies (" + joined(expected) + ", in any order)");
+    }
+    return text;
 }
 
 // ----------------------------------------------------------------------

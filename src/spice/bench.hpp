@@ -10,6 +10,7 @@
 
 #include "catalogue/catalogue.hpp"
 #include "catalogue/review_points.hpp"
+#include "common/project.hpp"
 #include "kit/kitlib.hpp"
 
 namespace kw {
@@ -101,6 +102,16 @@ double stop_time_ps(double prior_kohm, double ramp, double load_ff);
 
 // subcircuit text of a cell, cut from a SPICE netlist; throws on a missing file or cell
 std::string cell_subckt(const std::string &netlist_path, const std::string &full_name);
+
+// netlist file of a catalogue cell: the kit's for an empty key, else the key's path taken from
+// the repository's root
+std::string cell_netlist(const CellSpec &cell, const Kit &kit, const std::string &root);
+
+// Subcircuit of a catalogue cell from its netlist. Its ports must be the cell's pins and the four
+// supplies, in any order, because every deck wires the cell by port name (Magic lists the ports
+// of an extracted cell in layout order). Throws naming the cell on a missing file, a missing
+// subcircuit and any other set of ports.
+std::string catalogue_subckt(const CellSpec &cell, const Kit &kit, const std::string &root);
 
 struct DeckInputs {
     const CellSpec *cell = nullptr;

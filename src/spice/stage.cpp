@@ -107,12 +107,10 @@ CellRange kit_range(const Setup &setup) {
     return [&setup](const CellSpec &cell) { return grid_ps_ff(cell_grid(*setup.library, cell.full_name()), setup.header); };
 }
 
-std::string netlist_of(const CellSpec &cell, const Kit &kit) { return cell.netlist.empty() ? kit.netlist() : cell.netlist; }
-
 DeckInputs deck_inputs(const Setup &setup, const Settings &settings, const CellSpec &cell, const Grid &grid) {
     DeckInputs inputs;
     inputs.cell = &cell;
-    inputs.subckt = cell_subckt(netlist_of(cell, setup.kit), cell.full_name());
+    inputs.subckt = catalogue_subckt(cell, setup.kit, settings.root);
     inputs.fanout_subckt = cell_subckt(setup.kit.netlist(), "sky130_fd_sc_hd__inv_1");
     inputs.condition = setup.condition;
     inputs.header = setup.header;
