@@ -16,6 +16,8 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
 
 The watcher (doc/datasheet.md, section 9) characterises the 16 watched state-edges of baseline/watch.toml at tt and at the eight variants of cells/conditions.toml in build/watch. `make drift-reference` compares tt with baseline/tt.json before any Liberty is written, and `make watch` judges the models against direct runs and the step bench at every condition (reports/readings.md), compares each variant with its own baseline, writes every variant against tt to reports/drift.md and compares the supply drop with the handbook (reports/supply_drop.md). `make baseline` rewrites the nine baselines and `make tolerances` rewrites baseline/tolerances.toml and reports/convergence.md from two convergence runs of tt; both are run by hand, and their output is committed with its diff.
 
+Four planted faults (doc/datasheet.md, section 9.5) test the watcher. Each is a `[[fault]]` of signoff/kornerwatch.toml whose patch in tests/cases/faults/ signoff applies to a copy of the project and its build, and `make drift-reference` must then fail with the drift row that the entry names. The catalogue's `netlist` key selects the netlist that every bench simulates for a cell: `kit` for the kit's SPICE netlist, or a path from the repository's root, as the length fault's copy of nand3_2 is.
+
 ## 2 Tools the project needs
 
 The tools below must be on the PATH. They are not Debian packages and are not installed by `make`.
@@ -31,7 +33,7 @@ The process kit is read from $PDK_ROOT/sky130A ($PDK_ROOT defaults to /opt/pdk).
 
 ## 3 Packages
 
-The Debian packages are build-essential, cmake, git, rsync, libeigen3-dev, libgtest-dev, libtomlplusplus-dev, nlohmann-json3-dev, libcli11-dev and libssl-dev (OpenSSL gives the SHA-256 of the cache keys). Every package named for the project is served by Debian 13, so none is replaced.
+The Debian packages are build-essential, cmake, ccache, git, rsync, libeigen3-dev, libgtest-dev, libtomlplusplus-dev, nlohmann-json3-dev, libcli11-dev and libssl-dev (OpenSSL gives the SHA-256 of the cache keys). ccache keeps its cache in build/ccache, keyed relative to the checkout, so that a copy of the project with its build recompiles only the files it changed. Every package named for the project is served by Debian 13, so none is replaced.
 
 ## 4 Continuous integration
 

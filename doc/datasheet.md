@@ -9,7 +9,7 @@ The flow runs one way, and every stage leaves files that the next stage reads. T
 | Stage | Command | Source | Reads | Writes |
 |---|---|---|---|---|
 | catalogue | `kornerwatch catalogue` | src/catalogue | cells/catalogue.toml | build/arcs.json, state counts on stdout |
-| bench | `kornerwatch bench` | src/spice | catalogue, cells/review_points.toml, kit netlist and tt Liberty, decks/ | build/decks/COND/CELL/*.sp, plan.json |
+| bench | `kornerwatch bench` | src/spice | catalogue, cells/review_points.toml, each cell's netlist (section 3), kit tt Liberty, decks/ | build/decks/COND/CELL/*.sp, plan.json |
 | run | `kornerwatch run -j N` | src/spice | decks | build/cache/KEY/, build/decks/COND/CELL/*.out |
 | measure | `kornerwatch measure` | src/spice | plan, ngspice output | build/points/COND/CELL.json |
 | forms | `kornerwatch forms` (tt only) | src/fit | points | cells/forms.toml, committed |
@@ -17,7 +17,7 @@ The flow runs one way, and every stage leaves files that the next stage reads. T
 | liberty | `kornerwatch liberty`, `head`, make | src/liberty | parameters, kit header and grid, kit LEF | build/lib/COND/CELL.lib, build/lib/kornerwatch_COND.lib |
 | proofs | `kornerwatch unseen`, `effort`, `kit-tables` (tt only) | src/proofs | points, step and charge benches, parameters, cells/review_points.toml, written Liberty, kit tt Liberty, signoff's report.json | reports/unseen_COND.md, reports/effort_COND.md, reports/kit_tables_tt.md |
 | mapping | yosys (synth/), sta (sta/), `kornerwatch path` | synth/, sta/, src/proofs | tests/cases/adder4.v, written Liberty | build/synth/, build/sta/, reports/adder_COND.md |
-| timed chain | sta (sta/chain.tcl), `kornerwatch chain` | sta/, src/proofs, src/spice | tests/cases/fo4/chain.v, written Liberty, parameters, kit netlist and tt Liberty, decks/ | build/sta/, build/chain/COND/, reports/fo4_COND.md |
+| timed chain | sta (sta/chain.tcl), `kornerwatch chain` | sta/, src/proofs, src/spice | tests/cases/fo4/chain.v, written Liberty, parameters, each cell's netlist, kit tt Liberty, decks/ | build/sta/, build/chain/COND/, reports/fo4_COND.md |
 | watcher | `kornerwatch readings`, `drift`, `drift-table`, `supply-drop`, `baseline`, `tolerances` | src/watch | build/watch/points and params of every condition, baseline/, cells/watch_misses.toml | reports/readings.md, drift.md, supply_drop.md, convergence.md; baseline/ (by hand) |
 
 The readers of the kit's files (the Liberty header, index grids and tables, and the LEF) are in src/kit, and the code that every stage shares (project files, two-index tables, report heads) in src/common. Both lie below every stage, and a stage includes only the stages before it.
@@ -48,7 +48,7 @@ A point at which a draw with new seeds finds a state-edge outside the bound is a
 
 ## 3 Benches
 
-Each deck is filled from the templates in decks/ and loads libs.tech/combined/sky130.lib.spice once, at the condition's section. The cell's subcircuit is copied into the deck as text. One delay deck holds the points of one cell, and a second deck holds its charge points. A delay deck is split only where every part keeps at least ten library loads of estimated work (points times the catalogue's time a point, against a load of 7 s). Of the seven cells, a221oi_1 is split into three decks and fa_1 into seven (`make sample` at commit ac577a7).
+Each deck is filled from the templates in decks/ and loads libs.tech/combined/sky130.lib.spice once, at the condition's section. The cell's subcircuit is copied into the deck as text, from the netlist that the catalogue's `netlist` key selects: `kit` (every cell of the committed catalogue) for the kit's SPICE netlist, or a path taken from the repository's root. The subcircuit's ports must be the cell's pins and the four supplies, in any order, and the cell is wired by port name, because Magic lists the ports of an extracted cell in layout order (nand3_2 as VNB VPB VGND VPWR C A Y B). A missing file, a file without the cell's subcircuit and any other set of ports stop the bench with the cell named. One delay deck holds the points of one cell, and a second deck holds its charge points. A delay deck is split only where every part keeps at least ten library loads of estimated work (points times the catalogue's time a point, against a load of 7 s). Of the seven cells, a221oi_1 is split into three decks and fa_1 into seven (`make sample` at commit ac577a7).
 
 Every input has a piecewise-linear source that is changed with `alter` at each point. The related pin gets a linear ramp that starts at 20 ps and whose 20 to 80 percent time is the table slew multiplied by slew_derate_from_library. The full ramp is that time divided by the share of the swing between the lower and upper slew thresholds (0.6 for 20 and 80 percent). The other inputs are held at their state's levels. The output carries a capacitor set to the point's load, and an output not measured at a point carries the grid's smallest load. The figures of a point are as follows.
 
@@ -272,6 +272,19 @@ At every condition both fixed points of every watched state-edge run directly in
 ### 9.4 Supply-drop study
 
 `kornerwatch supply-drop` compares tt with vdd_1v62, a 10 percent drop. For every watched state-edge it takes the delay increase at the fixed point from the two direct runs and from the two models, which must agree within 3 percentage points, and the models' least, median and largest increase over the training grid, leaving aside grid points whose tt delay lies below 2 ps. Document 1 (section Dynamic IR Drop Impact on Timing) states a typical increase of 15 to 25 percent, which reports/supply_drop.md gives beside the figures as a comparison only.
+
+### 9.5 Planted faults
+
+Four faults test the watcher. Each is a `[[fault]]` of signoff/kornerwatch.toml: signoff copies the project with its build, applies the fault's patch from tests/cases/faults/ (whose first lines say that it is a deliberate test bug), runs the fault's build and then `make drift-reference`, which must fail and print the drift row that the entry names. The same command must pass on a clean copy. The faults are listed below with the row that each entry names.
+
+| Fault | Planted in the copy | Row that must be outside |
+|---|---|---|
+| rise and fall swapped on fa_1 A to SUM (B and CIN low) | src/spice/stage.cpp, where the measure stage files each point under its output edge | delay of fa_1/A-SUM-B=0,CIN=0/rise |
+| pin capacitance 1000 times too large | src/spice/measure.cpp, the charge over swing of the charge bench | Cin of nand3_2/A-Y-B=1,C=1/rise |
+| wrong sense on mux2i_1 | src/catalogue/catalogue.cpp, the sense derivation | sense of mux2i_1/S-Y-A0=1,A1=0/rise |
+| length of one transistor doubled in nand3_2 | cells/catalogue.toml points nand3_2 at build/faults/nand3_2_long.spice, which the fault's build (tests/cases/faults/double_length.sh) writes from the kit's netlist with the l= of X6, one of the two NMOS fingers that A gates, doubled | delay of nand3_2/A-Y-B=1,C=1/fall |
+
+A copy lives in another folder, so its CMake build folder is configured afresh. The compiler runs through ccache, whose entries are keyed relative to the checkout (CCACHE_BASEDIR) and kept in build/ccache, which the copy carries, so a copy compiles only the file that its patch changed. The unit tests, whose sources hold the checkout's path, are built by `make unit` alone. The watch decks of an unpatched cell are the same text in the copy, so they come from build/cache, and only the length fault simulates its cell again.
 
 ## 10 Measured figures
 
