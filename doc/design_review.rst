@@ -35,7 +35,7 @@ The design review of the first plan lists twelve findings, R1 to R12, on ordinar
      - signoff's own runs and the planted faults were missing from the budget.
      - moderate
      - Budget rows for signoff and the faults.
-     - signoff prints the seconds of every check in the CI log. The faults are not built yet (Release 2; rows brief:r2:fault:* in signoff/pending).
+     - signoff prints the seconds of every check in the CI log, the faults check included (doc/datasheet.md, section 10, gives the faults' times).
    * - R5
      - A model just inside the bound plus interpolation error fails signoff between grid points; four inserted points were too few.
      - serious
@@ -55,12 +55,12 @@ The design review of the first plan lists twelve findings, R1 to R12, on ordinar
      - Tolerances taken from the variants they judge hold those rows inside by construction.
      - serious
      - Tolerances from a separate convergence run; ``drift --reference`` gates.
-     - Not built yet (Release 2; rows brief:r2:baseline and brief:r2:drift-table).
+     - ``make tolerances`` writes baseline/tolerances.toml from the convergence conditions alone (reports/convergence.md), and ``kornerwatch drift`` computes them again and stops on a difference. signoff's faults check runs ``make drift-reference`` on a clean copy of the project, where it must pass, and on the copy of each of the four [[fault]] entries of signoff/kornerwatch.toml, where it must fail with the row that the entry names (doc/datasheet.md, section 9.5).
    * - R9
      - A sense fault changes no parameter, and a swap planted after the parameters is not seen; a settle test against the declared rail would crash.
      - serious
      - Parameters keyed by the output edge seen in simulation; settling judged against the rail the output approaches.
-     - Built: ``kornerwatch fit`` files points under their measured output edge, and decks/settle_attempt.sp takes the rail opposite the output's start value. The faults that prove it are not built yet (rows brief:r2:fault:fa_1-rise-fall-swap and brief:r2:fault:mux2i_1-wrong-sense).
+     - ``kornerwatch fit`` files points under their measured output edge, and decks/settle_attempt.sp takes the rail opposite the output's start value. The [[fault]] entries fa_1_rise_fall_swap and mux2i_1_wrong_sense of signoff/kornerwatch.toml are caught by ``make drift-reference`` through the delay of fa_1/A-SUM-B=0,CIN=0/rise and the sense of mux2i_1/S-Y-A0=1,A1=0/rise, in signoff's faults check.
    * - R10
      - An edit of a file reached through sky130.lib.spice left the cache key unchanged.
      - moderate
@@ -75,7 +75,7 @@ The design review of the first plan lists twelve findings, R1 to R12, on ordinar
      - A copied CMake build folder compiles the original checkout's sources.
      - serious
      - Every build recipe configures afresh when the recorded source folder differs.
-     - Built in the Makefile's ``program`` target. The fault that proves it in CI is not built yet (Release 2).
+     - The Makefile's ``configured`` target, which ``program`` and ``unit`` run. In signoff's faults check each fault's copy lies in another folder and configures its build afresh; the fa_1_rise_fall_swap, pin_cap_x1000 and mux2i_1_wrong_sense faults patch C++ and are caught only because the copy compiles its patched source.
 
 2 Cases of the second reading
 =============================
@@ -92,12 +92,12 @@ Three cases (S1 to S3) were found later by reading the plan, and each held for t
      - Cover
    * - S1
      - Variants are compared only with the tt baseline, so a model change that moves only ss, -40 C, 1.62 V or gear is never flagged, and variant rows gate nothing.
-     - Not built yet. Each variant is to be compared with a baseline of its own and gate; the tt comparison becomes a report (doc/datasheet.md, section 9).
-     - The watcher of Release 2 (rows brief:r2:baseline, brief:r2:drift-table).
+     - Fixed. Each variant is compared with a baseline of its own and gates; the comparison with tt is a report (doc/datasheet.md, section 9.3).
+     - ``make watch`` in CI runs ``kornerwatch drift --condition VARIANT`` against baseline/VARIANT.json for each of the eight variants, and ``kornerwatch drift-table`` writes reports/drift.md.
    * - S2
      - The baseline keeps a written table's middle value, which belongs to the slowest state and to a load that moves with inserted points, so variant rows compare different states and loads.
-     - Not built yet. The baseline is to hold delay and slew per state-edge from the model at one fixed point of the kit's original grid (doc/datasheet.md, section 9).
-     - The watcher of Release 2 (rows brief:r2:baseline, brief:r2:supply-drop).
+     - Fixed. The baseline holds delay and slew per state-edge from the model at a fixed point set by value in baseline/watch.toml, off the training grid in both axes (doc/datasheet.md, section 9).
+     - Unit test ``WatchList.FixedPointsStayOffEveryTrainingGrid`` in tests/unit/test_watch.cpp; ``kornerwatch readings`` in CI judges the model at both fixed points against direct runs at every condition (reports/readings.md).
    * - S3
      - The written table of an arc without when holds its slowest state, so comparing it with each state's own runs fails a correct table, and drawn points differed between states.
      - Fixed. Drawn points of an arc without when are shared by its states; the table is judged against the largest run at each point and each state's model against its own runs.
@@ -133,12 +133,12 @@ The review of the Release 2 plan lists nine findings, DR1 to DR9. The table belo
      - A wrong sense or a relabelled output edge is stopped by the Liberty stage before any drift row prints.
      - serious
      - The watcher reads only the parameters, the catalogue and cells/forms.toml, straight after the fit.
-     - Built in part. ``kornerwatch drift`` reads build/watch/params, the catalogue's arcs and cells/left_out.toml; the form comes from the parameters, which the fit takes from cells/forms.toml. ``make check`` runs ``make drift-reference`` before the Liberty stage. Unit test ``DriftRows.SenseAndFormCompareExactly`` in tests/unit/test_drift.cpp puts a changed sense or form outside at any tolerance. The sense and swap [[fault]] entries that would show it end to end are not built yet (rows brief:r2:fault:mux2i_1-wrong-sense and brief:r2:fault:fa_1-rise-fall-swap).
+     - ``kornerwatch drift`` reads build/watch/params, the catalogue's arcs and cells/left_out.toml; the form comes from the parameters, which the fit takes from cells/forms.toml. ``make check`` runs ``make drift-reference`` before the Liberty stage. Unit test ``DriftRows.SenseAndFormCompareExactly`` in tests/unit/test_drift.cpp puts a changed sense or form outside at any tolerance. End to end, the [[fault]] entries mux2i_1_wrong_sense and fa_1_rise_fall_swap each end ``make drift-reference`` with their row printed as OUTSIDE, in signoff's faults check, and never reach the Liberty stage.
    * - DR2
      - Fault copies rebuild from scratch and refit the library, which would take CI past its budget.
      - serious
      - ccache based at the checkout; the reference drift run fits only the watched state-edges.
-     - Built in part. ``make drift-reference`` fits only the 16 watched state-edges, and a variant's fit starts from the reference fit (``kornerwatch fit --start``, unit tests ``FitStart.*`` in tests/unit/test_fit_start.cpp). The conditions of one model section share their decks (doc/datasheet.md, section 9), which took the ngspice CPU of the eight variants from 2,174 s to 1,292 s, and .ci/run on a clean clone on 2 cores from 2,733 s to 2,129 s (2,185 s at commit 4e61aa0), within the 45 minutes. Unit tests ``KitBench.SharedDeckSwitchesConditionOnceBetweenRuns`` in tests/unit/test_bench.cpp and ``RealOutput.SharedChargeDeckReadsOneConditionsPoints`` in tests/unit/test_measure.cpp. ccache and the fault copies are not built yet (rows brief:r2:fault:*).
+     - Built in part. ``make drift-reference`` fits only the 16 watched state-edges, and a variant's fit starts from the reference fit (``kornerwatch fit --start``, unit tests ``FitStart.*`` in tests/unit/test_fit_start.cpp). The conditions of one model section share their decks (doc/datasheet.md, section 9), which took the ngspice CPU of the eight variants from 2,174 s to 1,292 s, and .ci/run on a clean clone on 2 cores from 2,733 s to 2,129 s (2,185 s at commit 4e61aa0), within the 45 minutes. Unit tests ``KitBench.SharedDeckSwitchesConditionOnceBetweenRuns`` in tests/unit/test_bench.cpp and ``RealOutput.SharedChargeDeckReadsOneConditionsPoints`` in tests/unit/test_measure.cpp. The compiler runs through ccache based at the checkout with its cache in build/ccache, and the unit tests are built by ``make unit`` alone, so a fault's copy compiles the file its patch changed and links. signoff's log gives each fault's time (doc/datasheet.md, section 10), and the CI time on 2 cores with the faults is measured on a clean clone.
    * - DR3
      - k and the supply-drop figure have no second computation.
      - serious
