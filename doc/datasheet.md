@@ -275,7 +275,7 @@ At every condition both fixed points of every watched state-edge run directly in
 
 ### 9.5 Planted faults
 
-Four faults test the watcher. Each is a `[[fault]]` of signoff/kornerwatch.toml: signoff copies the project with its build, applies the fault's patch from tests/cases/faults/ (whose first lines say that it is a deliberate test bug), runs the fault's build and then `make drift-reference`, which must fail and print the drift row that the entry names. The same command must pass on a clean copy. The faults are listed below with the row that each entry names.
+Four faults test the watcher. Each is a `[[fault]]` of signoff/kornerwatch.toml: signoff copies the project with its build, applies the fault's patch from tests/cases/faults/ (whose first lines say that it is a deliberate test bug), runs the fault's build and then `make drift-reference`, which must fail and print the drift row that the entry names. The same command must pass on a clean copy. The faults are listed below with the row that each entry names. In the signoff run of .ci/run at commit 243bc79 the clean copy's command passed with 0 of 130 rows outside, and each fault's command exited with status 2 after printing its row as OUTSIDE (4 of 4 items).
 
 | Fault | Planted in the copy | Row that must be outside |
 |---|---|---|
@@ -318,6 +318,9 @@ The figures below come from the runs named in each row, on this repository's mac
 | time of a point | 0.033 to 0.040 s (inv_1), up to 0.30 s (fa_1, slow and light) | `make cost`, reports/point_cost.md |
 | library load | 8.5 to 11.8 s | `make cost`, reports/point_cost.md |
 | first library at tt, all seven cells | 6,206 points planned by `make study` (6,084 delay points in the cost budget); 1,335 s of ngspice CPU and 441 s of fit CPU (section 4.1); 1,351 CPU s in the cost budget | `make cost`, reports/point_cost.md, and the runs of section 4.1 |
+| .ci/run on a clean clone, 2 cores, empty HOME, with the planted faults | passed in 1,767 s (29 min), against CI's budget of 45 minutes on 2 cores; 594 unit tests; SIGNOFF PASS, the faults check 4 of 4 in 158 s | .ci/run at commit 243bc79 under `taskset -c 0,1`, with a copy of the shared folder beside the clone and no other run on the machine |
+| planted faults, from the patch to the end of the command | pin_cap_x1000 51 s (build 8 s), fa_1_rise_fall_swap 59 s (build 15 s), mux2i_1_wrong_sense 61 s (build 13 s), nand3_2_double_length 63 s (build under 1 s; 2 of its 14 watch decks simulated again); signoff ran two at a time on the 2 cores, after the clean copy's command, which ended 44 s after signoff started | times of the files in build/signoff/kornerwatch/faults/ of the same .ci/run at commit 243bc79 |
+| rows outside in each fault's copy | fa_1_rise_fall_swap 12 of 130 (every numeric row of both edges of fa_1 A to SUM, B and CIN low); pin_cap_x1000 34 (tau, p_inv, and Cin and p of every watched state-edge; g is unchanged, because tau grows by the same factor); mux2i_1_wrong_sense 2 (sense of both edges); nand3_2_double_length 12 (every numeric row of both edges of nand3_2 A to Y; delay of the falling output 49.74 to 53.96 ps, Cin 4.11 to 4.71 fF) | `make drift-reference` in copies of the working tree that became commit 1872ce1, patched and built by hand as the entries are |
 | .ci/run on a clean clone, 2 cores, empty HOME, with the watcher and the timed chain | passed in 2,027 s (34 min) with every deck run afresh, against CI's budget of 45 minutes on 2 cores; 526 unit tests; SIGNOFF PASS | .ci/run at commit efd5e43 under `taskset -c 4,5`, with a copy of the shared folder beside the clone; for part of it a second run of .ci/run used four other cores |
 | .ci/run on a clean clone, 2 cores, empty HOME, with the watcher | passed in 2,185 s (36 min); 505 unit tests; SIGNOFF PASS. 2,129 s at commit 064bdae, before the runner took the largest decks first, and 2,733 s at commit 5efccad, with a deck of its own for every variant | .ci/run at commit 4e61aa0 under `taskset -c 2,3`, with a copy of the shared folder beside the clone; for part of it a second run of .ci/run used two other cores |
 | .ci/run before the watcher | passed in 1,205 s (20 min); 434 unit tests | .ci/run at commit 2cf11e4 under `taskset -c 0,1` |
