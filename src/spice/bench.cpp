@@ -722,15 +722,9 @@ namespace {
 
 // the instance line of one cell, its ports in the subcircuit's order
 std::string chain_instance(const ChainInstance &instance, const std::string &subckt) {
-    std::istringstream lines(subckt);
-    std::string line, word;
-    std::getline(lines, line);
-    std::istringstream words(line);
-    words >> word >> word;
-
     std::string text = "X" + instance.name;
     std::set<std::string> used;
-    while (words >> word) {
+    for (const auto &word : port_names(subckt)) {
         if (word == "VPWR" || word == "VPB") {
             text += " vpwr";
             continue;

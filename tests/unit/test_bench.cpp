@@ -806,6 +806,34 @@ TEST_F(KitBench, UnknownCellThrowsNamingIt)
                     {"sky130_fd_sc_hd__nand3_9", kit.netlist()});
 }
 
+// Magic lists an extracted nand3_2 as VNB VPB VGND VPWR C A Y B; the deck must wire each port to
+// its own node whatever the order, with the body ties on the rails.
+TEST_F(KitBench, ReorderedSubcircuitIsWiredByName)
+{
+    ScratchFolder folder;
+    std::string kit_text = kw::cell_subckt(kit.netlist(), "sky130_fd_sc_hd__nand3_2");
+    std::string reordered = kw_test::replaced(kit_text, "nand3_2 A B C VGND VNB VPB VPWR Y", "nand3_2 VNB VPB VGND VPWR C A Y B");
+    folder.write("reordered.spice", reordered);
+    CellSpec cell = kw::find_cell(catalogue(), "nand3_2");
+    cell.netlist = "reordered.spice";
+
+    kw::DeckInputs inputs = inputs_of(cell);
+    inputs.subckt = kw::catalogue_subckt(cell, kit, folder.path(""));
+    BenchPoint point;
+    point.arc = kw::enumerate_arcs(cell).front();
+    point.input_rise = true;
+    point.slew_ps = 50;
+    point.load_ff = 5;
+    std::string deck = kw::delay_deck(inputs, {point});
+    EXPECT_NE(deck.find("\nXDUT vgnd vpwr vgnd vpwr c a y b sky130_fd_sc_hd__nand3_2\n"), std::string::npos) << deck;
+    EXPECT_NE(deck.find(reordered), std::string::npos);
+
+    // the kit's order gives the same nodes on the same ports
+    inputs.subckt = kit_text;
+    EXPECT_NE(kw::delay_deck(inputs, {point}).find("\nXDUT a b c vgnd vgnd vpwr vpwr y sky130_fd_sc_hd__nand3_2\n"),
+              std::string::npos);
+}
+
 TEST(CellSubckt, MissingFileThrowsNamingIt)
 {
     ScratchFolder folder;

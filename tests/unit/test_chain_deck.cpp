@@ -168,6 +168,14 @@ TEST(ChainDeck, InstancesFollowEachSubcircuitsPortOrder) {
     EXPECT_EQ(occurrences(deck, "\nXs2 vgnd vpwr vgnd vpwr vgnd n1 out vpwr sky130_fd_sc_hd__kwcase_gate\n"), 1u) << deck;
 }
 
+// Magic may continue a long port list on a + line; the instance still takes every port in order.
+TEST(ChainDeck, PortListContinuedOnASecondLine) {
+    kw::ChainDeckInputs inputs = deck_inputs();
+    inputs.subckts["sky130_fd_sc_hd__kwcase_gate"] = replaced(gate_subckt, "VPWR C A", "VPWR\n+ C A");
+    std::string deck = kw::chain_deck(inputs);
+    EXPECT_EQ(occurrences(deck, "\nXs2 vgnd vpwr vgnd vpwr vgnd n1 out vpwr sky130_fd_sc_hd__kwcase_gate\n"), 1u) << deck;
+}
+
 TEST(ChainDeck, SubcircuitsSuppliesAndHeader) {
     std::string deck = kw::chain_deck(deck_inputs());
     EXPECT_EQ(line_starting(deck, "* kornerwatch chain "), "* kornerwatch chain kwcase_chain at tt, input slew 50 ps");

@@ -1,9 +1,6 @@
 // ----------------------------------------------------------------------
 // test_netlist_key.cpp    Netlist key of a catalogue cell
 // ----------------------------------------------------------------------
-#include <fstream>
-#include <sstream>
-
 #include "spice/bench.hpp"
 #include "support.hpp"
 
@@ -15,15 +12,6 @@ using kw_test::replaced;
 namespace {
 
 const std::string source_dir = KW_SOURCE_DIR;
-
-std::string read_all(const std::string &path) {
-    std::ifstream in(path);
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
-void write_all(const std::string &path, const std::string &text) { std::ofstream(path) << text; }
 
 CellSpec nand3_with(const std::string &netlist) {
     CellSpec cell = kw::find_cell(kw_test::project_catalogue(), "nand3_2");
@@ -54,7 +42,7 @@ protected:
 
 TEST(CatalogueNetlist, CommittedCatalogueNamesTheKitForEveryCell)
 {
-    std::string text = read_all(source_dir + "/cells/catalogue.toml");
+    std::string text = kw::read_file(source_dir + "/cells/catalogue.toml");
     size_t cells = 0, keys = 0;
     for (size_t at = text.find("[[cell]]"); at != std::string::npos; at = text.find("[[cell]]", at + 1)) ++cells;
     for (size_t at = text.find("\nnetlist     = \"kit\""); at != std::string::npos;
@@ -68,9 +56,9 @@ TEST(CatalogueNetlist, CommittedCatalogueNamesTheKitForEveryCell)
 TEST(CatalogueNetlist, EmptyKeyIsRefused)
 {
     kw_test::Scratch scratch("netlist_empty_key");
-    std::string text = replaced(read_all(source_dir + "/cells/catalogue.toml"), "netlist     = \"kit\"",
+    std::string text = replaced(kw::read_file(source_dir + "/cells/catalogue.toml"), "netlist     = \"kit\"",
                                 "netlist     = \"\"");
-    write_all(scratch.path("catalogue.toml"), text);
+    kw::write_file(scratch.path("catalogue.toml"), text);
     expect_mentions(error_of([&] { kw::read_catalogue(scratch.path("catalogue.toml")); }),
                     {"inv_1", "'netlist' must be kit or a path relative to the project root"});
 }
@@ -111,7 +99,7 @@ TEST_F(NetlistKey, MissingFileStopsNamingTheCell)
 TEST_F(NetlistKey, FileWithoutTheSubcircuitStopsNamingTheCell)
 {
     kw_test::Scratch scratch("netlist_other_cell");
-    write_all(scratch.path("inv.spice"), kw::cell_subckt(kit.netlist(), "sky130_fd_sc_hd__inv_1"));
+    kw::write_file(scratch.path("inv.spice"), kw::cell_subckt(kit.netlist(), "sky130_fd_sc_hd__inv_1"));
     CellSpec cell = nand3_with("inv.spice");
     expect_mentions(error_of([&] { kw::catalogue_subckt(cell, kit, scratch.path("")); }),
                     {"nand3_2: ", "inv.spice", "no subcircuit sky130_fd_sc_hd__nand3_2"});
@@ -121,7 +109,7 @@ TEST_F(NetlistKey, OtherPortNamesStopNamingTheCell)
 {
     kw_test::Scratch scratch("netlist_other_ports");
     std::string renamed = replaced(kit_nand3(), "A B C VGND", "A B D VGND");
-    write_all(scratch.path("renamed.spice"), renamed);
+    kw::write_file(scratch.path("renamed.spice"), renamed);
     CellSpec cell = nand3_with("renamed.spice");
     expect_mentions(error_of([&] { kw::catalogue_subckt(cell, kit, scratch.path("")); }),
                     {"nand3_2: ", "renamed.spice", "has ports A B D VGND VNB VPB VPWR Y",
@@ -131,8 +119,8 @@ TEST_F(NetlistKey, OtherPortNamesStopNamingTheCell)
 TEST_F(NetlistKey, MissingAndExtraPortsStop)
 {
     kw_test::Scratch scratch("netlist_port_count");
-    write_all(scratch.path("short.spice"), replaced(kit_nand3(), " VPWR Y", " Y"));
-    write_all(scratch.path("long.spice"), replaced(kit_nand3(), " VPWR Y", " VPWR Y D"));
+    kw::write_file(scratch.path("short.spice"), replaced(kit_nand3(), " VPWR Y", " Y"));
+    kw::write_file(scratch.path("long.spice"), replaced(kit_nand3(), " VPWR Y", " VPWR Y D"));
     expect_mentions(error_of([&] { kw::catalogue_subckt(nand3_with("short.spice"), kit, scratch.path("")); }),
                     {"nand3_2: ", "has ports A B C VGND VNB VPB Y,"});
     expect_mentions(error_of([&] { kw::catalogue_subckt(nand3_with("long.spice"), kit, scratch.path("")); }),
@@ -142,7 +130,7 @@ TEST_F(NetlistKey, MissingAndExtraPortsStop)
 TEST_F(NetlistKey, PortGivenTwiceStops)
 {
     kw_test::Scratch scratch("netlist_twice");
-    write_all(scratch.path("twice.spice"), replaced(kit_nand3(), "A B C VGND", "A B C c VGND"));
+    kw::write_file(scratch.path("twice.spice"), replaced(kit_nand3(), "A B C VGND", "A B C c VGND"));
     expect_mentions(error_of([&] { kw::catalogue_subckt(nand3_with("twice.spice"), kit, scratch.path("")); }),
                     {"nand3_2: ", "lists port c twice"});
 }
@@ -150,47 +138,7 @@ TEST_F(NetlistKey, PortGivenTwiceStops)
 TEST_F(NetlistKey, UnclosedSubcircuitStopsNamingTheCell)
 {
     kw_test::Scratch scratch("netlist_unclosed");
-    write_all(scratch.path("open.spice"), replaced(kit_nand3(), ".ends", ""));
+    kw::write_file(scratch.path("open.spice"), replaced(kit_nand3(), ".ends", ""));
     expect_mentions(error_of([&] { kw::catalogue_subckt(nand3_with("open.spice"), kit, scratch.path("")); }),
                     {"nand3_2: ", "has no .ends"});
-}
-
-// ======================================================================
-// Ports wired by name
-// ======================================================================
-
-// Magic lists an extracted nand3_2 as VNB VPB VGND VPWR C A Y B; the deck must wire each port to
-// its own node whatever the order, with the body ties on the rails.
-TEST_F(NetlistKey, ReorderedSubcircuitIsWiredByName)
-{
-    kw_test::Scratch scratch("netlist_reordered");
-    std::string kit_text = kit_nand3();
-    std::string reordered = replaced(kit_text, "nand3_2 A B C VGND VNB VPB VPWR Y", "nand3_2 VNB VPB VGND VPWR C A Y B");
-    write_all(scratch.path("reordered.spice"), reordered);
-    CellSpec cell = nand3_with("reordered.spice");
-
-    kw::DeckInputs inputs;
-    inputs.cell = &cell;
-    inputs.subckt = kw::catalogue_subckt(cell, kit, scratch.path(""));
-    inputs.fanout_subckt = kw::cell_subckt(kit.netlist(), "sky130_fd_sc_hd__inv_1");
-    inputs.condition = kw::find_condition(kw::read_conditions(source_dir + "/cells/conditions.toml"), "tt");
-    inputs.header = kw_test::tt_like_header();
-    inputs.models = kit.models();
-    inputs.template_dir = source_dir + "/decks";
-    inputs.side_load_ff = 0.7;
-
-    auto arcs = kw::enumerate_arcs(cell);
-    kw::BenchPoint point;
-    point.arc = arcs.front();
-    point.input_rise = true;
-    point.slew_ps = 50;
-    point.load_ff = 5;
-    std::string deck = kw::delay_deck(inputs, {point});
-    EXPECT_NE(deck.find("\nXDUT vgnd vpwr vgnd vpwr c a y b sky130_fd_sc_hd__nand3_2\n"), std::string::npos) << deck;
-    EXPECT_NE(deck.find(reordered), std::string::npos);
-
-    // the kit's order gives the same nodes on the same ports
-    inputs.subckt = kit_text;
-    EXPECT_NE(kw::delay_deck(inputs, {point}).find("\nXDUT a b c vgnd vgnd vpwr vpwr y sky130_fd_sc_hd__nand3_2\n"),
-              std::string::npos);
 }
