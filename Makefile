@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------
 CONDITION ?= tt
 CELLS     ?= inv_1 nand3_2 buf_8 a221oi_1 mux2i_1 xnor2_1 fa_1
+ALL_CELLS := inv_1 nand3_2 a221oi_1 mux2i_1 xnor2_1 fa_1 buf_8
+ALL_CELL_ARGS := $(foreach cell,$(ALL_CELLS),--cell $(cell))
 JOBS      ?= 0
 
 BUILD     := build
@@ -22,7 +24,7 @@ export CCACHE_BASEDIR   := $(CURDIR)
 export CCACHE_DIR       := $(CURDIR)/$(BUILD)/ccache
 export CCACHE_NOHASHDIR := true
 
-.PHONY: all check packages configured program unit measured characterise forms library proofs unseen effort adder chain kit-tables cost \
+.PHONY: all check packages configured program unit extract measured characterise forms library proofs unseen effort adder chain kit-tables cost \
         catalogue sample study watch-reference drift-reference watch-variants watch baseline tolerances
 
 all: drift-reference proofs watch
@@ -55,10 +57,49 @@ configured: packages
 program: configured
 	cmake --build $(CMAKE_DIR) -j $$(nproc) --target kornerwatch
 
-unit: program
+# the command-line cases bench cells, whose charge loads come from the extraction
+unit: program extract
 	cmake --build $(CMAKE_DIR) -j $$(nproc) --target unit_tests
 	$(UNIT) --gtest_brief=1
 	tests/cases/cli/bad_input.sh $(KW)
+	tests/cases/extract/cases.sh $(KW)
+
+# ======================================================================
+# extraction
+# ======================================================================
+
+# Every cell of the catalogue is extracted from the kit's GDS in one Magic session, written in a
+# fixed order and compared with the kit's netlist by netgen. The files depend on the GDS, the tech
+# file and Magic's version alone, so that a catalogue edit or a fault's copy never extracts again.
+KIT_ROOT    := $(or $(PDK_ROOT),/opt/pdk)/sky130A
+KIT_GDS     := $(KIT_ROOT)/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+MAGIC_TECH  := $(KIT_ROOT)/libs.tech/magic/sky130A.tech
+MAGIC_RC    := $(KIT_ROOT)/libs.tech/magic/sky130A.magicrc
+EXTRACTED   := $(BUILD)/extracted
+FULL_NAMES      := $(foreach cell,$(ALL_CELLS),sky130_fd_sc_hd__$(cell))
+EXTRACTIONS     := $(foreach name,$(FULL_NAMES),$(EXTRACTED)/$(name).spice)
+
+extract: $(EXTRACTIONS)
+
+# rewritten only when the version changes, so that its time stamp stands for the version
+$(EXTRACTED)/magic.version: FORCE
+	@mkdir -p $(EXTRACTED)
+	@magic --version > $@.new || { echo "make extract: magic is not on PATH" >&2; rm -f $@.new; exit 1; }
+	@if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
+
+# a failed step leaves no extraction behind, so that the next make starts again
+$(EXTRACTIONS) &: $(KIT_GDS) $(MAGIC_TECH) $(EXTRACTED)/magic.version | program
+	@rm -rf $(EXTRACTED)/magic $(EXTRACTED)/netgen $(EXTRACTIONS)
+	@set -e; trap 'status=$$?; [ $$status = 0 ] || rm -f $(EXTRACTIONS)' EXIT; \
+	echo "magic: extracting $(words $(FULL_NAMES)) cells from $(KIT_GDS)"; \
+	EXTRACT_GDS=$(KIT_GDS) EXTRACT_CELLS="$(FULL_NAMES)" EXTRACT_FOLDER=$(EXTRACTED)/magic \
+	  magic -dnull -noconsole -rcfile $(MAGIC_RC) extract/extract.tcl > $(EXTRACTED)/magic.log 2>&1 || \
+	  { grep "^extract:" $(EXTRACTED)/magic.log >&2 || tail -n 5 $(EXTRACTED)/magic.log >&2; exit 1; }; \
+	$(KW) extract $(ALL_CELL_ARGS); \
+	for name in $(FULL_NAMES); do extract/compare.sh $(EXTRACTED)/$$name.spice $$name $(EXTRACTED)/netgen/$$name.txt; done; \
+	$(KW) compare $(ALL_CELL_ARGS)
+
+FORCE:
 
 # ======================================================================
 # characterisation
@@ -67,7 +108,7 @@ unit: program
 catalogue: program
 	$(KW) catalogue
 
-measured: program
+measured: program extract
 	$(KW) catalogue
 	$(KW) bench $(CELL_ARGS)
 	$(KW) run $(CELL_ARGS) -j $(JOBS)
@@ -143,9 +184,8 @@ kit-tables: program
 # its report reports/training_study_tt.md is committed
 STUDY_SLEWS ?= 5 6 8 9
 STUDY_DIR   := $(BUILD)/study
-ALL_CELL_ARGS = $(foreach cell,$(ALL_CELLS),--cell $(cell))
 
-study: program
+study: program extract
 	for slews in $(STUDY_SLEWS); do \
 	  folder=$(STUDY_DIR)/s$$slews; \
 	  $(KW) catalogue --build $$folder > /dev/null && \
@@ -156,10 +196,8 @@ study: program
 	$(KW) study --condition $(CONDITION) --study $(STUDY_DIR) $(foreach slews,$(STUDY_SLEWS),--slews $(slews)) -j $(JOBS)
 
 # time of a point at the corners of each cell's grid, written to reports/point_cost.md
-cost: program
+cost: program extract
 	$(KW) cost --condition $(CONDITION) --points 8 $(foreach cell,$(ALL_CELLS),--cell $(cell))
-
-ALL_CELLS := inv_1 nand3_2 a221oi_1 mux2i_1 xnor2_1 fa_1 buf_8
 
 # ======================================================================
 # watcher
@@ -185,7 +223,7 @@ define watch_runs
 	done
 endef
 
-watch-reference: program
+watch-reference: program extract
 	$(call watch_runs,$(REFERENCE),)
 
 # the watched values at tt against baseline/tt.json; any row outside fails

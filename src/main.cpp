@@ -11,6 +11,7 @@
 #include "common/error.hpp"
 #include "common/settings.hpp"
 #include "fit/study.hpp"
+#include "spice/bench.hpp"
 
 int main(int argc, char **argv) {
     kw::Settings settings;
@@ -40,6 +41,19 @@ int main(int argc, char **argv) {
 
     add("catalogue", "print the arcs and state counts of the catalogue", false,
         [&] { return kw::run_catalogue(settings); });
+    std::string magic_folder = "build/extracted/magic", report_folder = "build/extracted/netgen";
+    std::string extracted_folder = kw::extracted_folder;
+    auto extract = add("extract", "write Magic's netlist of each cell in a fixed order", true,
+                       [&] { return kw::run_extract(settings, magic_folder, extracted_folder); });
+    extract->add_option("--magic", magic_folder, "folder of Magic's netlists")->capture_default_str();
+    extract->add_option("--to", extracted_folder, "folder of the written netlists, which the benches read from "
+                        "build/extracted")->capture_default_str();
+    auto compare = add("compare", "judge netgen's comparison of each extracted cell with the kit's netlist", true,
+                       [&] { return kw::run_compare(settings, report_folder); });
+    compare->add_option("--reports", report_folder, "folder of netgen's reports, one CELL.txt a cell")
+        ->capture_default_str();
+    for (auto *command : {extract, compare})
+        command->add_option("--catalogue", settings.catalogue, "catalogue of the cells")->capture_default_str();
     auto bench = add("bench", "write the decks and point plan of each cell", true, [&] { return kw::run_bench(settings); });
     bench->add_option("--slews", settings.slews, "training slews, for a study (0: the committed count)")
         ->capture_default_str();

@@ -469,8 +469,8 @@ private:
         if (table.contains("netlist")) {
             cell.netlist = require_string(table, "netlist", label);
             if (cell.netlist.empty() || cell.netlist.front() == '/')
-                fail(*table.get("netlist"), label, "'netlist' must be kit or a path relative to the project root");
-            if (cell.netlist == "kit") cell.netlist.clear();
+                fail(*table.get("netlist"), label,
+                     "'netlist' must be kit, extracted or a path relative to the project root");
         }
         return cell;
     }

@@ -31,7 +31,7 @@ struct CellSpec {
     std::vector<std::string> inputs;                      // in port order
     std::vector<std::pair<std::string, Function>> outputs;
     bool conditional = false;                             // arcs carry when and sdf_cond
-    std::string netlist;                                  // empty for the kit's, else a path from the project root
+    std::string netlist = "extracted";                    // kit, extracted, or a path from the project root
     double prior_kohm = 0;                                // rough drive for the stop time
     double point_s = 0.3;                                 // measured seconds a point, for deck sizing
     bool reference_benches = false;                       // step and series-resistor benches as well

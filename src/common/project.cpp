@@ -33,6 +33,11 @@ std::string read_file(const std::string &path) {
     return text.str();
 }
 
+std::string lower(std::string text) {
+    for (auto &c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
 void make_folder(const std::string &path) {
     if (path.empty()) return;
     std::error_code error;

@@ -30,6 +30,7 @@ void write_json(const std::string &path, const Json &value); // makes the folder
 std::string read_file(const std::string &path);              // throws naming the path
 void write_file(const std::string &path, const std::string &text);
 void make_folder(const std::string &path);
+std::string lower(std::string text);
 
 // field of a JSON object, or an error naming the file and the key
 const Json &field(const Json &object, const std::string &key, const std::string &source);

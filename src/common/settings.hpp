@@ -25,6 +25,7 @@ struct Settings {
     std::string effort_misses = "cells/effort_misses.toml";
     std::string watch_misses = "cells/watch_misses.toml";
     std::string pending = "signoff/pending";
+    std::string signoff = "signoff/kornerwatch.toml";   // its [library] netlist must name the characterised files
     std::string templates = "decks";
     std::string build = "build";
     std::string root = ".";                        // repository root, from which a cell's netlist key resolves
@@ -46,6 +47,8 @@ struct Settings {
 
 // stages, one command each
 int run_catalogue(const Settings &settings);
+int run_extract(const Settings &settings, const std::string &magic_folder, const std::string &out_folder);
+int run_compare(const Settings &settings, const std::string &report_folder);
 int run_bench(const Settings &settings);
 int run_decks(const Settings &settings);
 int run_measure(const Settings &settings);

@@ -10,6 +10,7 @@
 #include "common/settings.hpp"
 #include "fit/params.hpp"
 #include "kit/kitlib.hpp"
+#include "liberty/netlists.hpp"
 #include "liberty/view.hpp"
 #include "liberty/writer.hpp"
 #include "spice/bench.hpp"
@@ -22,6 +23,7 @@ int run_liberty(const Settings &settings) {
     auto library = read_liberty(kit.liberty());
     LibHeader header = read_header(*library);
     auto left_out = read_pending_left_out(settings.left_out, catalogue, settings.pending);
+    check_signoff_netlists(catalogue, kit, settings.root, settings.signoff);
 
     for (const auto &name : settings.cells) {
         const CellSpec &spec = find_cell(catalogue, name);

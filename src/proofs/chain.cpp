@@ -29,11 +29,6 @@ bool identifier(const std::string &word) {
                        [](char c) { return std::isalnum(static_cast<unsigned char>(c)) || c == '_' || c == '$'; });
 }
 
-std::string lower(std::string text) {
-    for (auto &c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
 // the text without comments, and the line each character came from
 struct Source {
     std::string text;

@@ -35,11 +35,6 @@ std::string number(double value) {
     return text;
 }
 
-std::string lower(std::string text) {
-    for (auto &c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
 // ${NAME} substitution; a name left unfilled is an error
 std::string fill(const std::string &text, const std::map<std::string, std::string> &values,
                  const std::string &what) {
@@ -447,20 +442,17 @@ std::string cell_subckt(const std::string &netlist_path, const std::string &full
     throw Error(netlist_path + ": no subcircuit " + full_name);
 }
 
+std::string extracted_netlist(const CellSpec &cell) {
+    return std::string(extracted_folder) + "/" + cell.full_name() + ".spice";
+}
+
 std::string cell_netlist(const CellSpec &cell, const Kit &kit, const std::string &root) {
-    if (cell.netlist.empty()) return kit.netlist();
+    if (cell.netlist == "kit") return kit.netlist();
+    if (cell.netlist == "extracted") return root + "/" + extracted_netlist(cell);
     return root + "/" + cell.netlist;
 }
 
-std::string catalogue_subckt(const CellSpec &cell, const Kit &kit, const std::string &root) {
-    std::string netlist = cell_netlist(cell, kit, root);
-    std::string text;
-    try {
-        text = cell_subckt(netlist, cell.full_name());
-    } catch (const Error &error) {
-        throw Error(cell.name + ": " + error.what());
-    }
-
+void check_ports(const CellSpec &cell, const std::string &text, const std::string &netlist) {
     std::set<std::string> expected{"vgnd", "vnb", "vpb", "vpwr"};
     for (const auto &pin : cell.inputs) expected.insert(lower(pin));
     for (const auto &[pin, function] : cell.outputs) expected.insert(lower(pin));
@@ -478,6 +470,17 @@ std::string catalogue_subckt(const CellSpec &cell, const Kit &kit, const std::st
         throw Error(cell.name + ": " + netlist + ": subcircuit " + cell.full_name() + " has ports " + joined(listed) +
                     ", not the cell's pins and supplies (" + joined(expected) + ", in any order)");
     }
+}
+
+std::string catalogue_subckt(const CellSpec &cell, const Kit &kit, const std::string &root) {
+    std::string netlist = cell_netlist(cell, kit, root);
+    std::string text;
+    try {
+        text = cell_subckt(netlist, cell.full_name());
+    } catch (const Error &error) {
+        throw Error(cell.name + ": " + error.what());
+    }
+    check_ports(cell, text, netlist);
     return text;
 }
 
@@ -654,17 +657,55 @@ std::string delay_text(const DeckInputs &header, const std::vector<Entry> &entri
     return fill(template_text(header, "bench.sp"), values, "bench.sp");
 }
 
+// The charge bench's load is the catalogue's inv_1 under a subcircuit name of its own, so that an
+// inv_1 under test and its loads never share a name whatever netlist either comes from.
+constexpr const char *load_name = "kw_load_inv_1";
+
+std::string load_fixture(const std::string &inverter) {
+    std::istringstream lines(inverter);
+    std::string line, out;
+    bool first = true;
+    while (std::getline(lines, line)) {
+        std::istringstream words(line);
+        std::string keyword, name, rest;
+        words >> keyword >> name;
+        std::getline(words, rest);
+        if (first && lower(keyword) != ".subckt") throw Error("the charge bench's load is not a subcircuit");
+        if ((first || lower(keyword) == ".ends") && !name.empty()) line = keyword + " " + load_name + rest;
+        out += line + "\n";
+        first = false;
+    }
+    return out;
+}
+
+// one load, wired by the fixture's port names
+std::string load_instance(const std::string &name, const std::string &input, const std::string &output,
+                          const std::vector<std::string> &ports) {
+    std::string line = name;
+    for (const auto &port : ports) {
+        std::string node = lower(port);
+        if (node == "a") node = input;
+        else if (node == "y") node = output;
+        else if (node == "vnb" || node == "vgnd") node = "vgnd";
+        else if (node == "vpb" || node == "vpwr") node = "vpwr";
+        else throw Error("the charge bench's inv_1 load has port " + port + ", which is neither A, Y nor a supply");
+        line += " " + node;
+    }
+    return line + " " + load_name + "\n";
+}
+
 std::string charge_text(const DeckInputs &header, const std::vector<Entry> &entries, double series_kohm) {
     const auto &cell = *header.cell;
     std::vector<BenchPoint> points;
     for (const auto &entry : entries) points.push_back(entry.point);
 
     // four inv_1 inputs on every output
+    std::vector<std::string> load_ports = port_names(header.fanout_subckt);
     std::string loads;
     for (const auto &[pin, function] : cell.outputs)
         for (int k = 0; k < 4; ++k)
-            loads += "XFO_" + pin + "_" + std::to_string(k) + " " + lower(pin) + " vgnd vgnd vpwr vpwr fo_" +
-                     lower(pin) + "_" + std::to_string(k) + " sky130_fd_sc_hd__inv_1\n";
+            loads += load_instance("XFO_" + pin + "_" + std::to_string(k), lower(pin),
+                                   "fo_" + lower(pin) + "_" + std::to_string(k), load_ports);
 
     auto values = head_values(header, series_kohm > 0 ? "series-resistor charge" : "charge", points);
     if (series_kohm > 0) {
@@ -674,7 +715,7 @@ std::string charge_text(const DeckInputs &header, const std::vector<Entry> &entr
                        "_drive " + lower(pin) + " " + number(series_kohm) + "k\n";
         values["SOURCES"] = sources;
     }
-    if (cell.name != "inv_1") values["SUBCKT"] += "\n" + header.fanout_subckt;
+    values["SUBCKT"] += "\n" + load_fixture(header.fanout_subckt);
     values["LOADS"] = loads;
     Fragments text = fragments(header, "charge_point.sp");
     values["POINTS"] = deck_body(entries, header.condition,

@@ -103,9 +103,18 @@ double stop_time_ps(double prior_kohm, double ramp, double load_ff);
 // subcircuit text of a cell, cut from a SPICE netlist; throws on a missing file or cell
 std::string cell_subckt(const std::string &netlist_path, const std::string &full_name);
 
-// netlist file of a catalogue cell: the kit's for an empty key, else the key's path taken from
-// the repository's root
+// Magic's extractions, one file a cell under its full name, from the repository's root; every
+// build folder of the project reads the same files
+constexpr const char *extracted_folder = "build/extracted";
+std::string extracted_netlist(const CellSpec &cell);
+
+// netlist file of a catalogue cell: the kit's for the key kit, the cell's extraction for
+// extracted, else the key's path taken from the repository's root
 std::string cell_netlist(const CellSpec &cell, const Kit &kit, const std::string &root);
+
+// throws naming the cell unless the subcircuit's ports are the cell's pins and the four supplies,
+// in any order, each once
+void check_ports(const CellSpec &cell, const std::string &subckt, const std::string &netlist);
 
 // Subcircuit of a catalogue cell from its netlist. Its ports must be the cell's pins and the four
 // supplies, in any order, because every deck wires the cell by port name (Magic lists the ports
@@ -116,7 +125,7 @@ std::string catalogue_subckt(const CellSpec &cell, const Kit &kit, const std::st
 struct DeckInputs {
     const CellSpec *cell = nullptr;
     std::string subckt;
-    std::string fanout_subckt;          // inv_1, the load of the charge bench
+    std::string fanout_subckt;          // the catalogue's inv_1, written as the charge bench's load
     Condition condition;
     LibHeader header;
     std::string models;                 // path of sky130.lib.spice

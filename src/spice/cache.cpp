@@ -4,6 +4,7 @@
 #include "spice/cache.hpp"
 
 #include "common/error.hpp"
+#include "common/project.hpp"
 
 #include <openssl/evp.h>
 
@@ -87,13 +88,6 @@ bool read_text(const fs::path &path, std::string &text)
     text.resize(static_cast<size_t>(size));
     in.read(text.data(), static_cast<std::streamsize>(size));
     return static_cast<std::uintmax_t>(in.gcount()) == size;
-}
-
-std::string lower(std::string text)
-{
-    std::transform(text.begin(), text.end(), text.begin(),
-                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-    return text;
 }
 
 fs::path normal_absolute(const fs::path &path)

@@ -111,7 +111,7 @@ DeckInputs deck_inputs(const Setup &setup, const Settings &settings, const CellS
     DeckInputs inputs;
     inputs.cell = &cell;
     inputs.subckt = catalogue_subckt(cell, setup.kit, settings.root);
-    inputs.fanout_subckt = cell_subckt(setup.kit.netlist(), "sky130_fd_sc_hd__inv_1");
+    inputs.fanout_subckt = catalogue_subckt(find_cell(setup.catalogue, "inv_1"), setup.kit, settings.root);
     inputs.condition = setup.condition;
     inputs.header = setup.header;
     inputs.models = setup.kit.models();

@@ -1164,7 +1164,8 @@ TEST_F(KitBench, ChargeDeckOfNand3HoldsFourInverterLoads)
     auto points = kw::charge_points(kw::enumerate_arcs(cell), 50);
     std::string deck = kw::charge_deck(inputs_of(cell), points);
 
-    EXPECT_EQ(occurrences(deck, ".subckt sky130_fd_sc_hd__inv_1 "), 1u);
+    EXPECT_EQ(occurrences(deck, ".subckt kw_load_inv_1 "), 1u);
+    EXPECT_EQ(occurrences(deck, ".subckt sky130_fd_sc_hd__inv_1 "), 0u);
     EXPECT_EQ(occurrences(deck, ".subckt sky130_fd_sc_hd__nand3_2 "), 1u);
     EXPECT_EQ(deck.find("${"), std::string::npos);
     EXPECT_NE(deck.find("echo \"kwdone " + std::to_string(points.size()) + " "), std::string::npos);
@@ -1175,7 +1176,7 @@ TEST_F(KitBench, ChargeDeckOfNand3HoldsFourInverterLoads)
     ASSERT_EQ(fanouts.size(), 4u);
     for (int k = 0; k < 4; ++k)
         EXPECT_EQ(fanouts[k], "XFO_Y_" + std::to_string(k) + " y vgnd vgnd vpwr vpwr fo_y_" + std::to_string(k) +
-                                  " sky130_fd_sc_hd__inv_1");
+                                  " kw_load_inv_1");
 
     // the charge runs from the start of the ramp to the end of a run in which the output settled
     auto blocks = point_blocks(deck);
@@ -1191,6 +1192,25 @@ TEST_F(KitBench, ChargeDeckOfNand3HoldsFourInverterLoads)
     }
     EXPECT_NE(deck.find("VIN_A a 0 pwl"), std::string::npos);
     EXPECT_EQ(deck.find("RIN_"), std::string::npos);
+}
+
+// Magic lists inv_1 as VPB VNB VGND VPWR A Y; written in the kit's order, a load would put VPB on
+// the output.
+TEST_F(KitBench, ChargeDeckWiresAReorderedInverterLoadByName)
+{
+    const CellSpec &cell = kw::find_cell(catalogue(), "nand3_2");
+    kw::DeckInputs inputs = inputs_of(cell);
+    inputs.fanout_subckt = kw_test::replaced(inputs.fanout_subckt, "inv_1 A VGND VNB VPB VPWR Y", "inv_1 VPB VNB VGND VPWR A Y");
+    std::string deck = kw::charge_deck(inputs, kw::charge_points(kw::enumerate_arcs(cell), 50));
+    EXPECT_NE(deck.find("\n.subckt kw_load_inv_1 VPB VNB VGND VPWR A Y\n"), std::string::npos) << deck;
+    for (int k = 0; k < 4; ++k)
+        EXPECT_NE(deck.find("\nXFO_Y_" + std::to_string(k) + " vpwr vgnd vgnd vpwr y fo_y_" + std::to_string(k) +
+                            " kw_load_inv_1\n"),
+                  std::string::npos);
+
+    inputs.fanout_subckt = kw_test::replaced(inputs.fanout_subckt, "VPWR A Y", "VPWR A Z");
+    expect_mentions(error_of([&] { kw::charge_deck(inputs, kw::charge_points(kw::enumerate_arcs(cell), 50)); }),
+                    {"inv_1 load has port Z"});
 }
 
 TEST_F(KitBench, SeriesResistorDeckDrivesEveryInputThroughIt)
@@ -1219,15 +1239,18 @@ TEST_F(KitBench, ChargeDeckLoadsEveryOutput)
     }
     EXPECT_EQ(cout_loads, 4u);
     EXPECT_EQ(sum_loads, 4u);
-    EXPECT_EQ(occurrences(deck, ".subckt sky130_fd_sc_hd__inv_1 "), 1u);
+    EXPECT_EQ(occurrences(deck, ".subckt kw_load_inv_1 "), 1u);
 }
 
+// the inverter under test and its loads never share a subcircuit name
 TEST_F(KitBench, ChargeDeckOfInverterHoldsItsSubcircuitOnce)
 {
     const CellSpec &cell = kw::find_cell(catalogue(), "inv_1");
     std::string deck = kw::charge_deck(inputs_of(cell), kw::charge_points(kw::enumerate_arcs(cell), 50));
     EXPECT_EQ(occurrences(deck, ".subckt sky130_fd_sc_hd__inv_1 "), 1u);
+    EXPECT_EQ(occurrences(deck, ".subckt kw_load_inv_1 "), 1u);
     EXPECT_EQ(occurrences(deck, "\nXFO_Y_"), 4u);
+    EXPECT_EQ(occurrences(deck, " kw_load_inv_1\n"), 4u);
     EXPECT_EQ(occurrences(deck, "\nXDUT a vgnd vgnd vpwr vpwr y sky130_fd_sc_hd__inv_1\n"), 1u);
 }
 

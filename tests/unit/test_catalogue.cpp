@@ -227,7 +227,7 @@ TEST(Catalogue, ReadsSevenCellsInOrder)
         EXPECT_EQ(pins, outputs.at(cell.name)) << cell.name;
         EXPECT_DOUBLE_EQ(cell.prior_kohm, drive.at(cell.name)) << cell.name;
         EXPECT_EQ(cell.conditional, conditional.at(cell.name)) << cell.name;
-        EXPECT_TRUE(cell.netlist.empty()) << cell.name;
+        EXPECT_EQ(cell.netlist, "extracted") << cell.name;
         EXPECT_EQ(cell.reference_benches, cell.name == "inv_1" || cell.name == "buf_8" || cell.name == "xnor2_1") << cell.name;
     }
     EXPECT_EQ(kw::find_cell(cells, "a221oi_1").full_name(), "sky130_fd_sc_hd__a221oi_1");

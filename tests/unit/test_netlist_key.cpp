@@ -1,6 +1,7 @@
 // ----------------------------------------------------------------------
 // test_netlist_key.cpp    Netlist key of a catalogue cell
 // ----------------------------------------------------------------------
+#include "liberty/netlists.hpp"
 #include "spice/bench.hpp"
 #include "support.hpp"
 
@@ -40,27 +41,35 @@ protected:
 // Catalogue
 // ======================================================================
 
-TEST(CatalogueNetlist, CommittedCatalogueNamesTheKitForEveryCell)
+TEST(CatalogueNetlist, CommittedCatalogueNamesTheExtractionForEveryCell)
 {
     std::string text = kw::read_file(source_dir + "/cells/catalogue.toml");
     size_t cells = 0, keys = 0;
     for (size_t at = text.find("[[cell]]"); at != std::string::npos; at = text.find("[[cell]]", at + 1)) ++cells;
-    for (size_t at = text.find("\nnetlist     = \"kit\""); at != std::string::npos;
-         at = text.find("\nnetlist     = \"kit\"", at + 1))
+    for (size_t at = text.find("\nnetlist     = \"extracted\""); at != std::string::npos;
+         at = text.find("\nnetlist     = \"extracted\"", at + 1))
         ++keys;
     EXPECT_EQ(cells, 7u);
     EXPECT_EQ(keys, cells);
-    for (const auto &cell : kw_test::project_catalogue()) EXPECT_TRUE(cell.netlist.empty()) << cell.name;
+    for (const auto &cell : kw_test::project_catalogue()) EXPECT_EQ(cell.netlist, "extracted") << cell.name;
+}
+
+TEST(CatalogueNetlist, AbsentKeyTakesTheExtraction)
+{
+    kw_test::Scratch scratch("netlist_absent_key");
+    std::string text = replaced(kw::read_file(source_dir + "/cells/catalogue.toml"), "netlist     = \"extracted\"\n", "");
+    kw::write_file(scratch.path("catalogue.toml"), text);
+    EXPECT_EQ(kw::find_cell(kw::read_catalogue(scratch.path("catalogue.toml")), "inv_1").netlist, "extracted");
 }
 
 TEST(CatalogueNetlist, EmptyKeyIsRefused)
 {
     kw_test::Scratch scratch("netlist_empty_key");
-    std::string text = replaced(kw::read_file(source_dir + "/cells/catalogue.toml"), "netlist     = \"kit\"",
+    std::string text = replaced(kw::read_file(source_dir + "/cells/catalogue.toml"), "netlist     = \"extracted\"",
                                 "netlist     = \"\"");
     kw::write_file(scratch.path("catalogue.toml"), text);
     expect_mentions(error_of([&] { kw::read_catalogue(scratch.path("catalogue.toml")); }),
-                    {"inv_1", "'netlist' must be kit or a path relative to the project root"});
+                    {"inv_1", "'netlist' must be kit, extracted or a path relative to the project root"});
 }
 
 // ======================================================================
@@ -69,9 +78,29 @@ TEST(CatalogueNetlist, EmptyKeyIsRefused)
 
 TEST_F(NetlistKey, KitKeyTakesTheKitsNetlist)
 {
-    CellSpec cell = nand3_with("");
+    CellSpec cell = nand3_with("kit");
     EXPECT_EQ(kw::cell_netlist(cell, kit, "/anywhere"), kit.netlist());
     EXPECT_EQ(kw::catalogue_subckt(cell, kit, "/anywhere"), kit_nand3());
+}
+
+// under the cell's full name, the name that signoff puts in place of {cell}
+TEST_F(NetlistKey, ExtractedKeyTakesTheCellsExtractionUnderItsFullName)
+{
+    CellSpec cell = nand3_with("extracted");
+    EXPECT_EQ(kw::cell_netlist(cell, kit, "/anywhere"), "/anywhere/build/extracted/sky130_fd_sc_hd__nand3_2.spice");
+
+    kw_test::Scratch scratch("netlist_extracted");
+    kw::write_file(scratch.path("build/extracted/sky130_fd_sc_hd__nand3_2.spice"),
+                   kw::read_file(kw_test::case_file("netlist", "made_up_nand3.spice")));
+    std::string text = kw::catalogue_subckt(cell, kit, scratch.path(""));
+    EXPECT_EQ(text.substr(0, text.find('\n')), ".subckt sky130_fd_sc_hd__nand3_2 VNB VPB VGND VPWR");
+}
+
+TEST_F(NetlistKey, MissingExtractionStopsNamingTheCell)
+{
+    kw_test::Scratch scratch("netlist_no_extraction");
+    expect_mentions(error_of([&] { kw::catalogue_subckt(nand3_with("extracted"), kit, scratch.path("")); }),
+                    {"nand3_2: ", "build/extracted/sky130_fd_sc_hd__nand3_2.spice"});
 }
 
 // The unit tests run in the build folder, so a path taken from the working folder is not found.
@@ -141,4 +170,58 @@ TEST_F(NetlistKey, UnclosedSubcircuitStopsNamingTheCell)
     kw::write_file(scratch.path("open.spice"), replaced(kit_nand3(), ".ends", ""));
     expect_mentions(error_of([&] { kw::catalogue_subckt(nand3_with("open.spice"), kit, scratch.path("")); }),
                     {"nand3_2: ", "has no .ends"});
+}
+
+// ======================================================================
+// signoff's netlist line
+// ======================================================================
+
+TEST_F(NetlistKey, CommittedCatalogueMatchesSignoffsNetlistLine)
+{
+    EXPECT_NO_THROW(kw::check_signoff_netlists(kw_test::project_catalogue(), kit, source_dir,
+                                               source_dir + "/signoff/kornerwatch.toml"));
+}
+
+TEST_F(NetlistKey, KeyOtherThanSignoffsLineIsRefused)
+{
+    std::string configuration = source_dir + "/signoff/kornerwatch.toml";
+    std::vector<CellSpec> cells = kw_test::project_catalogue();
+    cells[1] = nand3_with("kit");
+    expect_mentions(error_of([&] { kw::check_signoff_netlists(cells, kit, source_dir, configuration); }),
+                    {"nand3_2: the catalogue's netlist key kit gives " + kit.netlist(),
+                     "has signoff simulate " + source_dir + "/build/extracted/sky130_fd_sc_hd__nand3_2.spice"});
+    cells[1] = nand3_with("build/faults/nand3_2_long.spice");
+    expect_mentions(error_of([&] { kw::check_signoff_netlists(cells, kit, source_dir, configuration); }),
+                    {"nand3_2: ", "nand3_2_long.spice", "sky130_fd_sc_hd__nand3_2.spice"});
+}
+
+// with no line signoff simulates the kit's netlist
+TEST_F(NetlistKey, AbsentLineAcceptsTheKitAlone)
+{
+    kw_test::Scratch scratch("netlist_no_line");
+    kw::write_file(scratch.path("plain.toml"), "[library]\ncells = [\"sky130_fd_sc_hd__nand3_2\"]\n");
+    EXPECT_NO_THROW(kw::check_signoff_netlists({nand3_with("kit")}, kit, source_dir, scratch.path("plain.toml")));
+    expect_mentions(error_of([&] {
+                        kw::check_signoff_netlists({nand3_with("extracted")}, kit, source_dir, scratch.path("plain.toml"));
+                    }),
+                    {"nand3_2: the catalogue's netlist key extracted", "has signoff simulate " + kit.netlist()});
+}
+
+TEST_F(NetlistKey, MissingOrGarbledConfigurationIsRefused)
+{
+    kw_test::Scratch scratch("netlist_bad_configuration");
+    expect_mentions(error_of([&] {
+                        kw::check_signoff_netlists({nand3_with("extracted")}, kit, source_dir, scratch.path("absent.toml"));
+                    }),
+                    {"absent.toml"});
+    kw::write_file(scratch.path("garbled.toml"), "[library\nnetlist = \n");
+    expect_mentions(error_of([&] {
+                        kw::check_signoff_netlists({nand3_with("extracted")}, kit, source_dir, scratch.path("garbled.toml"));
+                    }),
+                    {"garbled.toml: "});
+    kw::write_file(scratch.path("number.toml"), "[library]\nnetlist = 3\n");
+    expect_mentions(error_of([&] {
+                        kw::check_signoff_netlists({nand3_with("extracted")}, kit, source_dir, scratch.path("number.toml"));
+                    }),
+                    {"number.toml: [library] netlist must be a string"});
 }

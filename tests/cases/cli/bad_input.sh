@@ -60,26 +60,29 @@ rm -rf "$scratch"
 # a cell's netlist key: a missing file stops the bench naming the cell; a reordered subcircuit
 # named from the repository's root is benched
 scratch=$(mktemp -d)
-sed 's|^netlist     = "kit"$|netlist     = "tests/cases/netlist/absent.spice"|' cells/catalogue.toml > "$scratch/absent.toml"
+sed '/^name        = "nand3_2"$/,/^netlist/ s|^netlist     = "extracted"$|netlist     = "tests/cases/netlist/absent.spice"|' cells/catalogue.toml > "$scratch/absent.toml"
 expect_error "nand3_2: cannot read netlist ./tests/cases/netlist/absent.spice" \
   "$program" bench --catalogue "$scratch/absent.toml" --cell nand3_2 --build "$scratch"
-sed 's|^netlist     = "kit"$|netlist     = "tests/cases/netlist/made_up_nand3.spice"|' cells/catalogue.toml > "$scratch/made_up.toml"
+sed '/^name        = "nand3_2"$/,/^netlist/ s|^netlist     = "extracted"$|netlist     = "tests/cases/netlist/made_up_nand3.spice"|' cells/catalogue.toml > "$scratch/made_up.toml"
 expect_pass "bench of nand3_2 on a reordered subcircuit" \
   "$program" bench --catalogue "$scratch/made_up.toml" --cell nand3_2 --build "$scratch"
 rm -rf "$scratch"
 
 # the build of the length fault: one length doubled, and a device, cell or length it cannot find once
 scratch=$(mktemp -d)
-expect_pass "double_length.sh writes nand3_2 with X6 doubled" \
-  tests/cases/faults/double_length.sh kit sky130_fd_sc_hd__nand3_2 X6 "$scratch/long.spice"
-expect_pass "the copy holds X6 at twice the length" \
-  grep -qxF "X6 Y A a_27_47# VNB sky130_fd_pr__nfet_01v8 w=650000u l=300000u" "$scratch/long.spice"
-expect_pass "the copy holds X8 at the kit's length" \
-  grep -qxF "X8 a_27_47# A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u" "$scratch/long.spice"
+extraction=tests/cases/extract/nand3_2_reordered.spice
+expect_pass "double_length.sh writes nand3_2 with X5 doubled" \
+  tests/cases/faults/double_length.sh $extraction sky130_fd_sc_hd__nand3_2 X5 "$scratch/long.spice"
+expect_pass "the copy holds X5 at twice the length" \
+  grep -qxF "X5 Y A a_27_47# VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.3" \
+  "$scratch/long.spice"
+expect_pass "the copy holds X10 at the layout's length" \
+  grep -qxF "X10 a_27_47# A Y VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.08775 ps=0.92 w=0.65 l=0.15" \
+  "$scratch/long.spice"
 expect_error "0 instances named X66 in sky130_fd_sc_hd__nand3_2, not one" \
-  tests/cases/faults/double_length.sh kit sky130_fd_sc_hd__nand3_2 X66 "$scratch/none.spice"
+  tests/cases/faults/double_length.sh $extraction sky130_fd_sc_hd__nand3_2 X66 "$scratch/none.spice"
 expect_error "no subcircuit sky130_fd_sc_hd__nand3_9" \
-  tests/cases/faults/double_length.sh kit sky130_fd_sc_hd__nand3_9 X6 "$scratch/none.spice"
+  tests/cases/faults/double_length.sh $extraction sky130_fd_sc_hd__nand3_9 X5 "$scratch/none.spice"
 sed 's/^\(X0 .*\)$/\1 l=1/' tests/cases/netlist/made_up_nand3.spice > "$scratch/two.spice"
 expect_error "2 lengths on X0 of sky130_fd_sc_hd__nand3_2, not one" \
   tests/cases/faults/double_length.sh "$scratch/two.spice" sky130_fd_sc_hd__nand3_2 X0 "$scratch/none.spice"

@@ -4,18 +4,15 @@
 # ----------------------------------------------------------------------
 # Usage: double_length.sh NETLIST CELL DEVICE OUT
 # Writes the subcircuit CELL of NETLIST to OUT with the l= of instance DEVICE
-# doubled. NETLIST is a file, or kit for the kit's SPICE netlist as in the
-# catalogue. It is the build of a planted fault, so it stops unless exactly
-# one instance and exactly one length are found.
+# doubled. It is the build of a planted fault, which copies the netlist that the
+# clean run simulates (build/extracted/), so it stops unless exactly one
+# instance and exactly one length are found.
 set -euo pipefail
 if [ $# -ne 4 ]; then
   echo "usage: $0 NETLIST CELL DEVICE OUT" >&2
   exit 2
 fi
 netlist=$1 cell=$2 device=$3 out=$4
-if [ "$netlist" = kit ]; then
-  netlist=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-fi
 [ -r "$netlist" ] || { echo "$0: cannot read $netlist" >&2; exit 1; }
 trap 'rm -f "$out.partial"' EXIT
 
