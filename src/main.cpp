@@ -17,6 +17,7 @@ int main(int argc, char **argv) {
     kw::Settings settings;
     int cost_points = 4;
     std::string signoff_report = "build/signoff/kornerwatch/report.json";
+    std::string plain_report = "reports/kit_tables_plain_tt.md";
     std::string path_report, sdf_path_report, netlist;
     std::string study_folder = "build/study", study_edges = "cells/training_study.toml";
     std::vector<int> study_slews{5, 6, 8, 9};
@@ -81,8 +82,10 @@ int main(int argc, char **argv) {
     add("unseen", "judge the models and the written tables at unseen points", true,
         [&] { return kw::run_unseen(settings); });
     auto kit_tables = add("kit-tables", "compare the models with ngspice and the kit's tables, with histograms", true,
-                          [&] { return kw::run_kit_tables(settings, signoff_report); });
+                          [&] { return kw::run_kit_tables(settings, signoff_report, plain_report); });
     kit_tables->add_option("--signoff", signoff_report, "signoff's report.json, for its kit median")
+        ->capture_default_str();
+    kit_tables->add_option("--plain", plain_report, "report of the last run on the kit's plain netlists")
         ->capture_default_str();
     auto path = add("path", "check OpenSTA's longest adder path against the written tables", false,
                     [&] { return kw::run_path(settings, path_report, sdf_path_report, netlist); });

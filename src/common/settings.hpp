@@ -58,7 +58,7 @@ int run_effort(const Settings &settings);
 int run_liberty(const Settings &settings);
 int run_head(const Settings &settings);
 int run_unseen(const Settings &settings);
-int run_kit_tables(const Settings &settings, const std::string &signoff_report);
+int run_kit_tables(const Settings &settings, const std::string &signoff_report, const std::string &plain_report);
 int run_path(const Settings &settings, const std::string &path_report, const std::string &sdf_path_report,
              const std::string &netlist);
 int run_chain(const Settings &settings, const std::string &netlist, const std::string &paths);

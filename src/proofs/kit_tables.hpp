@@ -4,6 +4,7 @@
 #pragma once
 
 #include <array>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -72,6 +73,24 @@ Summary summarise(const std::vector<const Comparison *> &figures);
 // signoff's figure of one name from its report.json; throws naming the file when the file,
 // the figure or its number is missing
 double signoff_figure(const Json &report, const std::string &name, const std::string &source);
+
+// Medians of a kit-tables report made on the kit's plain netlists, shown beside the extracted
+// figures. Keys are SECTION/QUANTITY/CLASS for the class tables of sections 2 and 3 (quantity delay
+// or slew), and cell/CELL/QUANTITY for the cell table.
+struct PlainFigures {
+    std::string source;
+    std::string commit;             // of the run that made the report
+    double signoff_median_pct = 0;
+    std::map<std::string, double> medians;
+};
+
+// extracted where every cell's netlist key is extracted, plain where every key is kit; throws on
+// a mix or a path, because signoff's median is of one class
+std::string netlist_class(const std::vector<CellSpec> &catalogue, const std::vector<std::string> &cells);
+
+// Throws naming the file and line on a missing file, a report without its commit or signoff's
+// median, a row it cannot read, and a report without the all row of each of its four class tables.
+PlainFigures read_plain_figures(const std::string &path);
 
 // throws naming the source unless signoff's report lists the library among its inputs with
 // this SHA-256, so that a figure of another build is never quoted

@@ -503,3 +503,58 @@ TEST(SignoffFigure, OnlyForTheLibraryBuiltNow) {
 }
 
 }  // namespace
+
+// ======================================================================
+// Plain figures beside the extracted ones
+// ======================================================================
+
+TEST(PlainFigures, CommittedPlainReportGivesItsMedians)
+{
+    kw::PlainFigures plain = kw::read_plain_figures(std::string(KW_SOURCE_DIR) + "/reports/kit_tables_plain_tt.md");
+    EXPECT_EQ(plain.commit, "ac577a7");
+    EXPECT_DOUBLE_EQ(plain.signoff_median_pct, 10.06);
+    EXPECT_DOUBLE_EQ(plain.medians.at("2/delay/one-stage"), 0.3);
+    EXPECT_DOUBLE_EQ(plain.medians.at("2/slew/all"), 0.5);
+    EXPECT_DOUBLE_EQ(plain.medians.at("3/delay/two-stage"), 19.0);
+    EXPECT_DOUBLE_EQ(plain.medians.at("3/slew/worst of states"), 10.8);
+    EXPECT_DOUBLE_EQ(plain.medians.at("cell/fa_1/delay"), 20.7);
+    EXPECT_DOUBLE_EQ(plain.medians.at("cell/inv_1/slew"), 8.5);
+    EXPECT_EQ(plain.medians.size(), 34u);
+}
+
+TEST(PlainFigures, MissingOrGarbledReportFails)
+{
+    kw_test::Scratch scratch("plain_figures");
+    std::string committed = kw::read_file(std::string(KW_SOURCE_DIR) + "/reports/kit_tables_plain_tt.md");
+    expect_mentions(error_of([&] { kw::read_plain_figures(scratch.path("absent.md")); }), {"absent.md"});
+
+    kw::write_file(scratch.path("row.md"), kw_test::replaced(committed, "| one-stage | 700 | 9.7 % |", "| one-stage | 700 | 9.7 |"));
+    expect_mentions(error_of([&] { kw::read_plain_figures(scratch.path("row.md")); }),
+                    {"row.md:", "cannot read ' 9.7 ' as a percentage"});
+    kw::write_file(scratch.path("class.md"), kw_test::replaced(committed, "| one-stage | 700 |", "| one stage | 700 |"));
+    expect_mentions(error_of([&] { kw::read_plain_figures(scratch.path("class.md")); }),
+                    {"class.md:", "cannot read the row of 'one stage'"});
+    kw::write_file(scratch.path("commit.md"), kw_test::replaced(committed, " at commit ac577a7", ""));
+    expect_mentions(error_of([&] { kw::read_plain_figures(scratch.path("commit.md")); }),
+                    {"commit.md: no commit"});
+    kw::write_file(scratch.path("median.md"), kw_test::replaced(committed, "found a median error of", "found"));
+    expect_mentions(error_of([&] { kw::read_plain_figures(scratch.path("median.md")); }),
+                    {"median.md: no median of signoff's"});
+    std::string cut = committed.substr(0, committed.find("## 3"));
+    kw::write_file(scratch.path("cut.md"), cut);
+    expect_mentions(error_of([&] { kw::read_plain_figures(scratch.path("cut.md")); }),
+                    {"cut.md: no row of all points in table 3/delay"});
+}
+
+TEST(PlainFigures, NetlistClassFollowsTheKeys)
+{
+    auto cells = kw_test::project_catalogue();
+    EXPECT_EQ(kw::netlist_class(cells, {"inv_1", "fa_1"}), "extracted");
+    cells[0].netlist = "kit";
+    cells[1].netlist = "kit";
+    EXPECT_EQ(kw::netlist_class(cells, {cells[0].name, cells[1].name}), "plain");
+    expect_mentions(error_of([&] { kw::netlist_class(cells, {cells[0].name, cells[2].name}); }),
+                    {"netlist keys are extracted, kit"});
+    cells[2].netlist = "build/faults/copy.spice";
+    expect_mentions(error_of([&] { kw::netlist_class(cells, {cells[2].name}); }), {"build/faults/copy.spice"});
+}

@@ -18,7 +18,7 @@ expect_error "reference condition tt only" "$program" forms --condition ss --cel
 expect_error "reference condition tt only, not ss" "$program" kit-tables --condition ss --cell inv_1
 expect_error "tests/cases/kit_tables/absent.json" \
   "$program" kit-tables --cell inv_1 --signoff tests/cases/kit_tables/absent.json
-expect_error "tests/cases/kit_tables/no_figure.json: no figure kit_median_error_tt_plain_pct" \
+expect_error "tests/cases/kit_tables/no_figure.json: no figure kit_median_error_tt_extracted_pct" \
   "$program" kit-tables --cell inv_1 --signoff tests/cases/kit_tables/no_figure.json
 
 # the adder's path reports

@@ -2,21 +2,23 @@
 
 kornerwatch is a regression bench for sky130_fd_sc_hd gates. It simulates every timing arc of a cell with ngspice, fits an alpha-power ramp delay model in logical-effort form to the results, writes Liberty whose tables are evaluated from the fitted model, and proves the model and the written tables against ngspice runs at points the fit never saw. It compares the models with the kit's own tt tables, maps a 4-bit adder onto the written library with Yosys, proves the mapped netlist equal to its RTL, and times it with OpenSTA, which writes and reads back its SDF. The design is described in doc/datasheet.md.
 
+Every cell is characterised on its own layout. `make extract` extracts the seven cells from the kit's GDS with Magic, with every coupling capacitance and no resistance, into build/extracted/ under their full names, and netgen compares each extraction with the kit's SPICE netlist of the cell; only a unique match with no property error passes. The benches, the proofs, the watcher and the timed chain simulate those files, and signoff simulates the same ones.
+
 The first library holds all seven cells of the catalogue at tt, 25 C, 1.80 V: sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand3_2, sky130_fd_sc_hd__buf_8 (two-stage form), sky130_fd_sc_hd__a221oi_1 (21 states, written as the slowest) and the conditional cells sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__xnor2_1 and sky130_fd_sc_hd__fa_1, whose arcs are written per state with `when` and `sdf_cond`. Every state-edge is written. A state-edge whose model misses would be left out of the library and listed with its measured error in cells/left_out.toml and signoff/pending; the list is empty since the training study (doc/datasheet.md, section 4.1) brought back the five that the first library left out. Points at which a draw with new seeds found a state-edge outside the bound are kept in cells/review_points.toml. They are run with each cell's other points, never passed to the fit, and judged by the unseen-point proof like its midpoints and drawn points.
 
 ## 1 Commands
 
 Two commands do all the set-up on a fresh machine, from the repository's root:
 
-    make          # installs missing packages, builds, characterises the cells at tt,
+    make          # installs missing packages, builds, extracts the cells, characterises them at tt,
                   # writes and merges the Liberty, runs the proofs and the watcher
     make check    # unit tests and the CI checks (the characterisation, proofs and watcher above)
 
-`make` installs Debian packages with apt-get and so must run as root or under sudo. The merged library is written to build/lib/kornerwatch_tt.lib. `make adder`, which `make` and `make check` run, maps tests/cases/adder4.v onto it, proves the result and times it (reports/adder_tt.md). `make chain`, which they run as well, times the fanout-of-four chain of tests/cases/fo4/chain.v through every cell in OpenSTA and in ngspice and requires the whole path to agree within 10 percent for both input edges (reports/fo4_tt.md). `make kit-tables` compares the models with ngspice and with the kit's tables and writes the histograms of reports/kit_tables_tt.md. It reads the points and parameters that `make check` leaves and signoff's kit median from build/signoff/kornerwatch/report.json, so it runs after `make check` and `signoff run signoff/kornerwatch.toml`. `make cost` times a point of all seven cells and rewrites reports/point_cost.md. `make forms` fits both model forms at tt and rewrites the committed cells/forms.toml; it is run by hand when a cell with an internal stage is added or the model changes. `make study` characterises every cell again on training grids of 5, 6, 8 and 9 slews (STUDY_SLEWS), each in build/study/sN, fits the state-edges listed in cells/training_study.toml with each knee of the output slew, and rewrites reports/training_study_tt.md; it is run by hand, takes about an hour of CPU time, and decides the training grid and knee that the program holds.
+`make` installs Debian packages with apt-get and so must run as root or under sudo. Both commands run `make extract` before any bench. Its files depend on the kit's GDS, Magic's tech file and Magic's version alone, so a catalogue edit never extracts again, and two extractions of one layout give the same bytes, because the capacitors and devices are written sorted and numbered afresh. The merged library is written to build/lib/kornerwatch_tt.lib. `make adder`, which `make` and `make check` run, maps tests/cases/adder4.v onto it, proves the result and times it (reports/adder_tt.md). `make chain`, which they run as well, times the fanout-of-four chain of tests/cases/fo4/chain.v through every cell in OpenSTA and in ngspice and requires the whole path to agree within 10 percent for both input edges (reports/fo4_tt.md). `make kit-tables` compares the models with ngspice and with the kit's tables and writes the histograms of reports/kit_tables_tt.md, with the medians of the last run on the kit's plain netlists (reports/kit_tables_plain_tt.md, kept as that run wrote it) beside them. It reads the points and parameters that `make check` leaves and signoff's kit median from build/signoff/kornerwatch/report.json, so it runs after `make check` and `signoff run signoff/kornerwatch.toml`. `make cost` times a point of all seven cells and rewrites reports/point_cost.md. `make forms` fits both model forms at tt and rewrites the committed cells/forms.toml; it is run by hand when a cell with an internal stage is added or the model changes. `make study` characterises every cell again on training grids of 5, 6, 8 and 9 slews (STUDY_SLEWS), each in build/study/sN, fits the state-edges listed in cells/training_study.toml with each knee of the output slew, and rewrites reports/training_study_tt.md; it is run by hand, takes about an hour of CPU time, and decides the training grid and knee that the program holds.
 
-The watcher (doc/datasheet.md, section 9) characterises the 16 watched state-edges of baseline/watch.toml at tt and at the eight variants of cells/conditions.toml in build/watch. `make drift-reference` compares tt with baseline/tt.json before any Liberty is written, and `make watch` judges the models against direct runs and the step bench at every condition (reports/readings.md), compares each variant with its own baseline, writes every variant against tt to reports/drift.md and compares the supply drop with the handbook (reports/supply_drop.md). `make baseline` rewrites the nine baselines and `make tolerances` rewrites baseline/tolerances.toml and reports/convergence.md from two convergence runs of tt; both are run by hand, and their output is committed with its diff.
+The watcher (doc/datasheet.md, section 9) characterises the 16 watched state-edges of baseline/watch.toml at tt and at the eight variants of cells/conditions.toml in build/watch. `make drift-reference` compares tt with baseline/tt.json before any Liberty is written, and `make watch` judges the models against direct runs and the step bench at every condition (reports/readings.md), compares each variant with its own baseline, writes every variant against tt to reports/drift.md and compares the supply drop with the handbook (reports/supply_drop.md). `make baseline` rewrites the nine baselines and `make tolerances` rewrites baseline/tolerances.toml and reports/convergence.md from three convergence runs of tt; both are run by hand, and their output is committed with its diff.
 
-Four planted faults (doc/datasheet.md, section 9.5) test the watcher. Each is a `[[fault]]` of signoff/kornerwatch.toml whose patch in tests/cases/faults/ signoff applies to a copy of the project and its build, and `make drift-reference` must then fail with the drift row that the entry names. The catalogue's `netlist` key selects the netlist that every bench simulates for a cell: `kit` for the kit's SPICE netlist, or a path from the repository's root, as the length fault's copy of nand3_2 is.
+Four planted faults (doc/datasheet.md, section 9.5) test the watcher. Each is a `[[fault]]` of signoff/kornerwatch.toml whose patch in tests/cases/faults/ signoff applies to a copy of the project and its build, and `make drift-reference` must then fail with the drift row that the entry names. The catalogue's `netlist` key selects the netlist that every bench simulates for a cell: `extracted` (every cell, and the default) for build/extracted/, `kit` for the kit's SPICE netlist, or a path from the repository's root, as the length fault's copy of nand3_2 is. The Liberty stage refuses a catalogue whose keys name other files than the `netlist` line of signoff/kornerwatch.toml, so that signoff simulates the netlists that were characterised; a fault's command stops after the watcher and never reaches that stage.
 
 ## 2 Tools the project needs
 
@@ -25,6 +27,8 @@ The tools below must be on the PATH. They are not Debian packages and are not in
 | Tool | Used for |
 |---|---|
 | ngspice 45 | every simulation, with the kit's libs.tech/combined/sky130.lib.spice |
+| magic | extracts the cells from the kit's GDS (extract/extract.tcl) with the kit's sky130A.magicrc |
+| netgen | compares each extraction with the kit's netlist (extract/compare.sh) with the kit's sky130A_setup.tcl |
 | signoff | the project's sign-off of the written Liberty, configured in signoff/kornerwatch.toml |
 | yosys | maps and proves the adder (synth/), and reads the Liberty inside signoff's checks |
 | sta (OpenSTA) | times the mapped adder and the fanout-of-four chain and writes and reads their SDF (sta/), and reads the Liberty inside signoff's checks |
