@@ -21,8 +21,10 @@ struct EdgePoints {
     std::vector<Point> points;
 };
 
-// points of the given kinds (training, midpoint, drawn, review) by state-edge, in the order met;
-// throws naming the source on a state-edge reached by both input edges
+// Points of the given kinds (training, midpoint, drawn, review) by state-edge, the state-edges in
+// the order met and the points of each sorted by kind (in the order of kinds), slew and load, so
+// that a fit never depends on the order in which the decks returned them. Throws naming the
+// source on a row that lacks a field or a state-edge reached by both input edges.
 std::vector<EdgePoints> point_groups(const Json &measured, const std::string &source,
                                 const std::vector<std::string> &kinds);
 

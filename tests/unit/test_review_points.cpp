@@ -179,6 +179,77 @@ TEST(TrainingGroups, ReviewRunIsNotPassedToTheFit) {
     EXPECT_TRUE(kw::training_groups({{"points", only}}, "points.json").empty());
 }
 
+// fa_1 CIN to SUM with A = B = 1, the state-edge of the tests above
+kw::Arc sum_arc() {
+    for (const auto &candidate : kw::enumerate_arcs(kw::find_cell(catalogue(), "fa_1")))
+        if (candidate.id() == "CIN-SUM-A=1,B=1") return candidate;
+    throw kw::Error("no CIN-SUM-A=1,B=1");
+}
+
+std::vector<std::pair<double, double>> slews_and_loads(const kw::EdgePoints &group) {
+    std::vector<std::pair<double, double>> out;
+    for (const auto &point : group.points) out.emplace_back(point.slew_ps, point.load_ff);
+    return out;
+}
+
+TEST(TrainingGroups, ScrambledRowsAreSortedBySlewThenLoad) {
+    const kw::Arc arc = sum_arc();
+    kw::Json rows = kw::Json::array();
+    int id = 0;
+    for (auto [slew, load] : std::vector<std::pair<double, double>>{{122, 9}, {10, 156}, {1500, 0.5}, {10, 0.5},
+                                                                    {122, 0.5}, {1500, 9}})
+        rows.push_back(measured_row(id++, arc, true, slew, load, slew + load, kw::PointKind::Training));
+
+    auto groups = kw::training_groups({{"points", rows}}, "points.json");
+    ASSERT_EQ(groups.size(), 1u);
+    std::vector<std::pair<double, double>> sorted{{10, 0.5}, {10, 156}, {122, 0.5}, {122, 9}, {1500, 0.5}, {1500, 9}};
+    EXPECT_EQ(slews_and_loads(groups[0]), sorted);
+    for (const auto &point : groups[0].points) EXPECT_DOUBLE_EQ(point.delay_ps, point.slew_ps + point.load_ff);
+}
+
+TEST(TrainingGroups, EqualSlewsInEitherOrderSortByLoad) {
+    const kw::Arc arc = sum_arc();
+    kw::Json light = measured_row(0, arc, true, 35, 1.5, 40, kw::PointKind::Training);
+    kw::Json heavy = measured_row(1, arc, true, 35, 12, 90, kw::PointKind::Training);
+    for (bool heavy_first : {true, false}) {
+        SCOPED_TRACE(heavy_first ? "heavy load first" : "light load first");
+        kw::Json rows = heavy_first ? kw::Json::array({heavy, light}) : kw::Json::array({light, heavy});
+        auto groups = kw::training_groups({{"points", rows}}, "points.json");
+        ASSERT_EQ(groups.size(), 1u);
+        ASSERT_EQ(groups[0].points.size(), 2u);
+        EXPECT_DOUBLE_EQ(groups[0].points[0].load_ff, 1.5);
+        EXPECT_DOUBLE_EQ(groups[0].points[0].delay_ps, 40);
+        EXPECT_DOUBLE_EQ(groups[0].points[1].load_ff, 12);
+        EXPECT_DOUBLE_EQ(groups[0].points[1].delay_ps, 90);
+    }
+}
+
+TEST(PointGroups, MixedKindsFollowTheKindsList) {
+    const kw::Arc arc = sum_arc();
+    kw::Json rows = kw::Json::array({measured_row(0, arc, true, 300, 2, 50, kw::PointKind::Drawn),
+                                     measured_row(1, arc, true, 100, 2, 50, kw::PointKind::Midpoint),
+                                     measured_row(2, arc, true, 20, 2, 50, kw::PointKind::Drawn),
+                                     measured_row(3, arc, true, 60, 2, 50, kw::PointKind::Midpoint)});
+    auto slews = [&](const std::vector<std::string> &kinds) {
+        auto groups = kw::point_groups({{"points", rows}}, "points.json", kinds);
+        std::vector<double> out;
+        if (groups.size() == 1)
+            for (const auto &point : groups[0].points) out.push_back(point.slew_ps);
+        return out;
+    };
+    EXPECT_EQ(slews({"midpoint", "drawn"}), (std::vector<double>{60, 100, 20, 300}));
+    EXPECT_EQ(slews({"drawn", "midpoint"}), (std::vector<double>{20, 300, 60, 100}));
+}
+
+TEST(TrainingGroups, RowWithoutSlewThrows) {
+    const kw::Arc arc = sum_arc();
+    kw::Json rows = kw::Json::array({measured_row(0, arc, true, 10, 1, 20, kw::PointKind::Training),
+                                     measured_row(1, arc, true, 35, 1, 30, kw::PointKind::Training)});
+    rows[1].erase("slew_ps");
+    expect_mentions(error_of([&] { kw::training_groups({{"points", rows}}, "points.json"); }),
+                    {"points.json", "slew_ps"});
+}
+
 // ======================================================================
 // Runs of the review points
 // ======================================================================

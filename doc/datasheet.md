@@ -90,7 +90,7 @@ The output slew has its own R, Cp, vt and alpha and adds a floor that follows th
 
 The first library's floor, m T^3 / (T^2 + knee^2), tends to a line m T through the origin and fades only slowly below its knee. The falling outputs of fa_1 and xnor2_1 keep a flat slew until the ramp passes a knee and then rise. On fa_1's B to COUT (A low, CIN high) at 0.5 fF the output slew stays at 33.6 ps from a table slew of 10 ps up to 428.6 ps and reaches 56.7 ps at 1,500 ps, and at 1.03 fF it is 38.2 ps at 229.1 ps and 47.7 ps at 801.8 ps (`make measured` at commit 817a40f). The hinge places its knee where the data turn, and its width lets the turn be as sharp as they are. It was chosen by the training study of section 4.1.
 
-Both fits use Eigen's Levenberg-Marquardt solver with each residual divided by the bound at its point, max(5 % of the value, 2 ps). R, alpha, L, m, the knee and w are fitted through logarithms, vt and CL (as a share of its cap) through a logistic and Cp as a square. The delay fit starts from 54 fixed points and the slew fit from 36, and the least cost wins. Because the bound limits the worst point, the winner is then refined under the cost r^2 + r^4 and the refined answer is kept where its worst residual is smaller. No step draws a random number, so a run repeats bit for bit. Training points form a 6 by 5 grid (slews by loads), geometric in slew and load over the kit's index range, both ends included (section 4.1).
+Both fits use Eigen's Levenberg-Marquardt solver with each residual divided by the bound at its point, max(5 % of the value, 2 ps). R, alpha, L, m, the knee and w are fitted through logarithms, vt and CL (as a share of its cap) through a logistic and Cp as a square. The delay fit starts from 54 fixed points and the slew fit from 36, and the least cost wins. Because the bound limits the worst point, the winner is then refined under the cost r^2 + r^4 and the refined answer is kept where its worst residual is smaller. No step draws a random number, so a run repeats bit for bit. Before a fit, the training points of each state-edge are sorted by slew and then load, so the answer does not depend on the order in which the decks return them. Training points form a 6 by 5 grid (slews by loads), geometric in slew and load over the kit's index range, both ends included (section 4.1).
 
 In the two-stage form a first stage with a fixed internal load passes a ramp T2 to the output stage. The output stage keeps the one-stage parameters and sees T2 in place of T, and the first stage adds its own charge time at a fixed charge q1.
 
