@@ -167,7 +167,7 @@ ALL_CELLS := inv_1 nand3_2 a221oi_1 mux2i_1 xnor2_1 fa_1 buf_8
 
 # The watched states of every cell run in their own build folder at each condition, and the
 # conditions of one model section share their decks. A variant's fit starts from the reference
-# fit; the convergence runs fit from the full start list.
+# fit; the simulated convergence runs fit from the full start list.
 WATCH        := $(BUILD)/watch
 WATCH_CELLS  := inv_1 nand3_2 a221oi_1 mux2i_1 xnor2_1 fa_1 buf_8
 REFERENCE    := tt
@@ -212,7 +212,10 @@ baseline: watch-variants
 	  $(KW) baseline --build $(WATCH) --condition $$condition || exit 1; \
 	done
 
-# baseline/tolerances.toml and reports/convergence.md from the convergence runs; run by hand
+# baseline/tolerances.toml and reports/convergence.md from the convergence runs; run by hand.
+# The third run simulates nothing: it fits the tt points again from the tt answer with every
+# parameter moved by 1 percent, into $(WATCH)/params/$(REFERENCE)_start_moved.
 tolerances: watch-reference
 	$(call watch_runs,$(CONVERGENCE),)
+	$(KW) fit --condition $(REFERENCE) $(WATCH_ARGS) -j $(JOBS) --start $(WATCH)/params/$(REFERENCE) --moved-start
 	$(KW) tolerances --build $(WATCH)

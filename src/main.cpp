@@ -9,7 +9,9 @@
 #include <CLI/CLI.hpp>
 
 #include "common/error.hpp"
+#include "common/report.hpp"
 #include "common/settings.hpp"
+#include "fit/model.hpp"
 #include "fit/study.hpp"
 
 int main(int argc, char **argv) {
@@ -56,7 +58,11 @@ int main(int argc, char **argv) {
         [&] { return kw::run_measure(settings); });
     auto fit = add("fit", "fit the model of every state-edge", true, [&] { return kw::run_fit(settings); });
     fit->add_option("-j,--jobs", settings.jobs, "threads (0: one per core)")->capture_default_str();
-    fit->add_option("--start", settings.start, "params folder of the reference fit to start from");
+    auto start = fit->add_option("--start", settings.start, "params folder of the reference fit to start from");
+    fit->add_flag("--moved-start", settings.moved_start,
+                  "move every parameter of the start by " + kw::formatted("%g", 100 * kw::start_move_share) +
+                      " percent, fit once without the fixed list, and write the params as CONDITION_start_moved")
+        ->needs(start);
     auto forms = add("forms", "choose the model form of each state-edge at the reference condition", true,
                      [&] { return kw::run_forms(settings); });
     forms->add_option("-j,--jobs", settings.jobs, "threads (0: one per core)")->capture_default_str();

@@ -11,6 +11,10 @@ namespace kw {
 // condition at which the model form of every state-edge is chosen
 constexpr const char *reference_condition = "tt";
 
+// Params folder of the convergence run that fits a condition's training points again from its
+// own answer with every parameter moved (fit --moved-start); nothing is simulated for it.
+inline std::string moved_start_run(const std::string &condition) { return condition + "_start_moved"; }
+
 struct Settings {
     std::string kit = "sky130A";
     std::string condition = "tt";
@@ -36,6 +40,7 @@ struct Settings {
     bool watch = false;                            // bench: the watch list's states instead of the library's
     std::vector<std::string> more_conditions;      // run: further conditions whose decks share the pool
     std::string start;                             // params folder a fit starts from; empty: the fixed list
+    bool moved_start = false;                      // fit: the start moved by start_move_share, one run, no list
 
     std::string deck_folder(const std::string &cell) const { return build + "/decks/" + condition + "/" + cell; }
     std::string points_file(const std::string &cell) const { return build + "/points/" + condition + "/" + cell + ".json"; }

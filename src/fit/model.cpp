@@ -35,6 +35,7 @@ constexpr int    kMaxEvaluations  = 2000;
 constexpr double kBadResidual     = 1e6;
 constexpr double kLeastFirstStage = 1e-3;    // ps for T20, plain for beta
 constexpr double kStartHold       = 1e-9;    // least Cp, T20 and beta of a start from a fitted model
+constexpr double kShareHold       = 1e-9;    // least distance of a start's logistic share from 0 and 1
 constexpr double kLogTop          = 50.0;    // largest magnitude of a log-encoded parameter
 constexpr double kLagLoadShare    = 0.25;    // CL at most this share of the heaviest load
 constexpr double kSharpStart      = 4.0;     // knee sharpness n at every start
@@ -597,7 +598,7 @@ double held_square_root(double value) {
 
 double held_logit(double share) {
     if (!(share >= 0 && share <= 1)) return std::numeric_limits<double>::quiet_NaN();
-    return logit(std::clamp(share, 1e-9, 1.0 - 1e-9));
+    return logit(std::clamp(share, kShareHold, 1.0 - kShareHold));
 }
 
 // unconstrained vector of a whole model of either form, the inverse of delay_physical and
@@ -752,6 +753,26 @@ FitResult fit_edge(const std::vector<Point> &points, Form form, double ramp_per_
 
 bool within_bound(const FitResult &result) { return result.worst_delay_ratio <= 1 && result.worst_slew_ratio <= 1; }
 
+namespace {
+
+FitResult one_run(const FitSetup &setup, const SolverVectors &from) {
+    SolverVectors fitted;
+    for (bool delay : {true, false}) {
+        const auto &x = delay ? from.delay : from.slew;
+        Eigen::VectorXd first = Eigen::Map<const Eigen::VectorXd>(x.data(), static_cast<Eigen::Index>(x.size()));
+        Eigen::VectorXd answer = least_cost(setup.residuals(delay), {first}, delay ? "delay" : "output slew");
+        (delay ? fitted.delay : fitted.slew).assign(answer.data(), answer.data() + answer.size());
+    }
+    return judged(model_of(fitted, setup.trial, setup.lag_cap), setup.points);
+}
+
+}  // namespace
+
+FitResult fit_edge_once(const std::vector<Point> &points, const EdgeModel &start) {
+    FitSetup setup = fit_setup(points, start.form, start.ramp_per_slew, start.knee);
+    return one_run(setup, solver_vectors(start, setup.lag_cap));
+}
+
 FitResult fit_edge_from(const std::vector<Point> &points, const EdgeModel &start, bool *full_list) {
     FitSetup setup = fit_setup(points, start.form, start.ramp_per_slew, start.knee);
     SolverVectors from = solver_vectors(start, setup.lag_cap);
@@ -760,14 +781,7 @@ FitResult fit_edge_from(const std::vector<Point> &points, const EdgeModel &start
     FitResult result;
     bool inside = false;
     try {
-        SolverVectors fitted;
-        for (bool delay : {true, false}) {
-            auto &x = delay ? from.delay : from.slew;
-            Eigen::VectorXd first = Eigen::Map<Eigen::VectorXd>(x.data(), static_cast<Eigen::Index>(x.size()));
-            Eigen::VectorXd answer = least_cost(setup.residuals(delay), {first}, delay ? "delay" : "output slew");
-            (delay ? fitted.delay : fitted.slew).assign(answer.data(), answer.data() + answer.size());
-        }
-        result = judged(model_of(fitted, setup.trial, setup.lag_cap), points);
+        result = one_run(setup, from);
         inside = within_bound(result);
     } catch (const Error &) {
         inside = false;
@@ -776,6 +790,38 @@ FitResult fit_edge_from(const std::vector<Point> &points, const EdgeModel &start
     if (full_list) *full_list = !inside;
     if (inside) return result;
     return fit_edge(points, start.form, start.ramp_per_slew, nullptr, start.knee);
+}
+
+// A value below the hold of a lower limit stays below it when moved, and the start holds it there
+// as it holds every start taken from a fitted model (mux2i_1's fitted slew Cp at tt, 7e-12 fF, is one).
+EdgeModel moved_start(const EdgeModel &model, const std::vector<Point> &points, double share) {
+    if (!(share > 0 && share < 1))
+        throw Error("fit: a start is moved by a share of " + number(share) + ", not one between 0 and 1");
+    FitSetup setup = fit_setup(points, model.form, model.ramp_per_slew, model.knee);
+
+    EdgeModel moved = model;
+    for (bool delay : {true, false}) {
+        const char *what = delay ? "delay" : "output slew";
+        auto &params = delay ? moved.delay_params : moved.slew_params;
+        check_count(what, model.form, delay, model.knee, params);
+        auto names = delay ? model.delay_param_names() : model.slew_param_names();
+
+        for (std::size_t i = 0; i < params.size(); ++i) {
+            const std::string &name = names[i];
+            bool share_coded = name == "vt" || name == "vt1" || name == "gamma" || name == "CL";
+            bool square_coded = name == "Cp" || name == "T20" || name == "beta";
+            double top = name == "CL" ? setup.lag_cap : 1.0;
+            std::string where = std::string("fit: ") + what + " parameter " + name + " is " + number(params[i]);
+            if (params[i] == 0 && !share_coded && !square_coded) throw Error(where + ", which no share moves");
+
+            // vt at 0.995, say, would pass 1 when moved up, so it is moved down by the same share
+            double up = params[i] * (1.0 + share);
+            params[i] = share_coded && up > top * (1.0 - kShareHold) ? params[i] * (1.0 - share) : up;
+            if (share_coded && params[i] > top * (1.0 - kShareHold))
+                throw Error(where + ", past its upper limit of " + number(top) + " even when moved down");
+        }
+    }
+    return moved;
 }
 
 FitResult refit_slew(const std::vector<Point> &points, const FitResult &fitted, SlewKnee knee,

@@ -102,4 +102,21 @@ EdgeModel model_of(const SolverVectors &vectors, const EdgeModel &shape, double 
 // which was returned. Throws as fit_edge does on bad points, and on a start that solver_vectors refuses.
 FitResult fit_edge_from(const std::vector<Point> &points, const EdgeModel &start, bool *full_list = nullptr);
 
+// One Levenberg-Marquardt run for the delay and one for the output slew from the start, with no
+// fallback to the fixed list whatever the result. Throws as fit_edge_from does, and when either
+// run gives no finite answer.
+FitResult fit_edge_once(const std::vector<Point> &points, const EdgeModel &start);
+
+// share by which the convergence run of make tolerances moves every parameter of its start
+constexpr double start_move_share = 0.01;
+
+// The model with every parameter multiplied by 1 + share, as a start for fit_edge_once on these
+// points. A parameter with an upper limit (vt, vt1 and gamma below 1, CL below a quarter of the
+// heaviest load) that the move would carry to within 1e-9 of its limit is multiplied by 1 - share
+// instead. A value below the hold of its lower limit (1e-9 for Cp, T20 and beta, and 1e-9 of the
+// limit for the others) is held there by the start, as in fit_edge_from. Throws naming the
+// parameter on a zero d0 or kT, which no share moves, on a value past its upper limit even when
+// moved down, and as fit_edge does on bad points or a wrong parameter count.
+EdgeModel moved_start(const EdgeModel &model, const std::vector<Point> &points, double share = start_move_share);
+
 }  // namespace kw

@@ -48,6 +48,17 @@ FitResult fit_group_from(const std::string &cell, const EdgePoints &group, EdgeM
     }
 }
 
+// The convergence run of make tolerances measures where one run from the moved start ends, so
+// it takes no fallback to the fixed list, which would give the reference answer again.
+FitResult fit_group_moved(const std::string &cell, const EdgePoints &group, EdgeModel start, const LibHeader &header) {
+    start.ramp_per_slew = ramp_ps(1.0, header, group.input_rise);
+    try {
+        return fit_edge_once(group.points, moved_start(start, group.points));
+    } catch (const Error &error) {
+        throw Error(group_name(cell, group) + ", " + form_name(start.form) + " from the moved reference: " + error.what());
+    }
+}
+
 }  // namespace
 
 // ----------------------------------------------------------------------
@@ -55,6 +66,10 @@ FitResult fit_group_from(const std::string &cell, const EdgePoints &group, EdgeM
 // ----------------------------------------------------------------------
 
 int run_fit(const Settings &settings) {
+    if (settings.moved_start && settings.start.empty())
+        throw Error("fit --moved-start needs the params folder to start from (--start)");
+    std::string written = settings.moved_start ? moved_start_run(settings.condition) : settings.condition;
+
     Kit kit = find_kit(settings.kit);
     auto catalogue = read_catalogue(settings.catalogue);
     auto library = read_liberty(kit.liberty());
@@ -93,6 +108,10 @@ int run_fit(const Settings &settings) {
                 results[k] = fit_group(name, groups[k], chosen[k], header);
                 return;
             }
+            if (settings.moved_start) {
+                results[k] = fit_group_moved(name, groups[k], starts[k], header);
+                return;
+            }
             bool full_list = false;
             results[k] = fit_group_from(name, groups[k], starts[k], header, &full_list);
             full_lists[k] = full_list;
@@ -122,7 +141,7 @@ int run_fit(const Settings &settings) {
                         {"intercept_ps", line.intercept_ps}};
             std::string how = form_name(form);
             if (started) {
-                std::string start = full_lists[k] ? "full list" : "reference";
+                std::string start = settings.moved_start ? "moved reference" : full_lists[k] ? "full list" : "reference";
                 row["start"] = start;
                 how += ", start " + start;
             }
@@ -137,8 +156,8 @@ int run_fit(const Settings &settings) {
         for (const auto &input : cell.inputs)
             pin_rows.push_back({{"pin", input}, {"rise_ff", pins[input].first}, {"fall_ff", pins[input].second}});
 
-        Json out = {{"cell", name}, {"condition", settings.condition}, {"edges", edges}, {"pins", pin_rows}};
-        write_json(settings.params_file(name), out);
+        Json out = {{"cell", name}, {"condition", written}, {"edges", edges}, {"pins", pin_rows}};
+        write_json(settings.build + "/params/" + written + "/" + name + ".json", out);
     }
     return 0;
 }

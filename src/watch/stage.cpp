@@ -114,10 +114,17 @@ int run_tolerances(const Settings &settings) {
     std::string reference = conditions_of(conditions, ConditionKind::Reference).front();
     auto runs = conditions_of(conditions, ConditionKind::Convergence);
     if (runs.empty()) throw Error(settings.conditions + ": no convergence condition");
+    runs.push_back(moved_start_run(reference));
 
     WatchValues values = values_at(settings, watch, reference);
     std::vector<WatchValues> tightened;
-    for (const auto &run : runs) tightened.push_back(values_at(settings, watch, run));
+    for (const auto &run : runs) {
+        try {
+            tightened.push_back(values_at(settings, watch, run));
+        } catch (const Error &error) {
+            throw Error("convergence run " + run + ": " + error.what());
+        }
+    }
     auto figures = convergence_figures(values, tightened);
 
     std::string command = "make tolerances (kornerwatch tolerances)";

@@ -17,6 +17,7 @@
 #include "common/project.hpp"
 #include "common/report.hpp"
 #include "common/rows.hpp"
+#include "fit/model.hpp"
 
 namespace kw {
 
@@ -154,11 +155,16 @@ std::string convergence_report(const std::vector<ConvergenceFigure> &figures, co
     std::snprintf(multiple, sizeof multiple, "%g", tolerance_multiple);
 
     std::string text = report_head("Convergence of the watched values", command);
+    std::string moved = formatted("%g", 100 * start_move_share);
     text += "## 1 Runs\n\n"
             "The watched values are fitted at the reference condition and again in each convergence run of it. "
-            "One run sets reltol to 1e-5 instead of 1e-4, and the other halves the largest time step. Every other "
-            "setting, the watch list and the fixed points are those of the reference. The runs compared here are " +
-            joined(runs) + ".\n\n";
+            "Two runs simulate the reference again. One sets reltol to 1e-5 instead of 1e-4, and the other halves "
+            "the largest time step. Every other setting, the watch list and the fixed points are those of the "
+            "reference. The third run simulates nothing. It fits the reference training points again, each "
+            "state-edge once from the reference answer with every parameter moved up by " + moved + " percent "
+            "(down where the move up would reach the upper limit of vt, vt1, gamma or CL), and never falls back "
+            "to the fixed list of starts. It measures the convergence of the solver itself, on which the warm "
+            "start of every variant relies. The runs compared here are " + joined(runs) + ".\n\n";
     text += "The change of a value is (run - reference) / |reference|, except for k, whose change is run - "
             "reference in ps per ps. Sense and form must not change in a convergence run.\n\n";
 

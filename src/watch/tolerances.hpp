@@ -20,7 +20,7 @@ struct ConvergenceFigure {
     ToleranceKind kind = ToleranceKind::Relative;
     double largest_change = 0;    // |change| as drift defines it
     std::string item;             // where it occurs: WatchedEdge::name(), or inv_1
-    std::string run;              // condition of the run
+    std::string run;              // condition of the run, or the moved-start run (tt_start_moved)
 };
 
 // The largest |change| of each numeric value from the reference over every watched item and

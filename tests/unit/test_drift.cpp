@@ -11,6 +11,9 @@
 
 #include "common/error.hpp"
 #include "common/project.hpp"
+#include "common/settings.hpp"
+#include "fit/params.hpp"
+#include "spice/points.hpp"
 #include "watch/drift.hpp"
 #include "watch/tolerances.hpp"
 #include "support.hpp"
@@ -265,7 +268,26 @@ const kw::ConvergenceFigure &figure_of(const std::vector<kw::ConvergenceFigure> 
 }
 
 std::string toleranced_report(const std::vector<kw::ConvergenceFigure> &figures) {
-    return kw::convergence_report(figures, {"tt_reltol_1e-5", "tt_step_half"}, "make tolerances (kornerwatch tolerances)");
+    return kw::convergence_report(figures, {"tt_reltol_1e-5", "tt_step_half", "tt_start_moved"},
+                                  "make tolerances (kornerwatch tolerances)");
+}
+
+// the two simulated runs of figures_of and the moved-start run, which moves the inverter's
+// falling delay by delay_share and tau by tau_share; the moved-start run first or last
+std::vector<kw::ConvergenceFigure> figures_with_moved_start(double delay_share, double tau_share, bool nand_first,
+                                                            bool moved_first) {
+    kw::WatchValues reference = watch_values("tt", nand_first);
+    kw::WatchValues reltol = watch_values("tt_reltol_1e-5", nand_first);
+    kw::WatchValues step = watch_values("tt_step_half", !nand_first);
+    kw::WatchValues moved = watch_values("tt_start_moved", nand_first);
+    step.tau_ps *= 0.998;
+    edge_of(reltol, inv_fall).delay_ps = 64.0 * 1.02;
+    edge_of(step, nand_rise).delay_ps = 64.0 * 0.97;
+    moved.tau_ps *= 1.0 + tau_share;
+    edge_of(moved, inv_fall).delay_ps = 64.0 * (1.0 + delay_share);
+    std::vector<kw::WatchValues> runs{reltol, step};
+    runs.insert(moved_first ? runs.begin() : runs.end(), moved);
+    return kw::convergence_figures(reference, runs);
 }
 
 }  // namespace
@@ -288,6 +310,31 @@ TEST(Convergence, LargestChangeInAnyOrder) {
             EXPECT_NEAR(k.largest_change, 0.004, 1e-12);
             EXPECT_EQ(k.item, nand_rise);
             EXPECT_EQ(figure_of(figures, "slew").largest_change, 0.0);
+        }
+}
+
+// the moved-start run moves the delay 4 percent and tau 0.3 percent, past the simulated runs'
+// 3 and 0.2 percent, and then 2.5 and 0.15 percent, short of them
+TEST(Convergence, MovedStartRunCountsWhereItIsLargest) {
+    for (bool nand_first : {true, false})
+        for (bool moved_first : {true, false}) {
+            SCOPED_TRACE(std::string(nand_first ? "nand first" : "inverter first") +
+                         (moved_first ? ", moved start first" : ", moved start last"));
+            auto largest = figures_with_moved_start(0.04, 0.003, nand_first, moved_first);
+            EXPECT_NEAR(figure_of(largest, "delay").largest_change, 0.04, 1e-12);
+            EXPECT_EQ(figure_of(largest, "delay").item, inv_fall);
+            EXPECT_EQ(figure_of(largest, "delay").run, "tt_start_moved");
+            EXPECT_NEAR(figure_of(largest, "tau").largest_change, 0.003, 1e-12);
+            EXPECT_EQ(figure_of(largest, "tau").run, "tt_start_moved");
+            EXPECT_NEAR(kw::tolerances_from(largest).of("delay").amount, 0.12, 1e-12);
+
+            auto smaller = figures_with_moved_start(0.025, 0.0015, nand_first, moved_first);
+            EXPECT_NEAR(figure_of(smaller, "delay").largest_change, 0.03, 1e-12);
+            EXPECT_EQ(figure_of(smaller, "delay").item, nand_rise);
+            EXPECT_EQ(figure_of(smaller, "delay").run, "tt_step_half");
+            EXPECT_NEAR(figure_of(smaller, "tau").largest_change, 0.002, 1e-12);
+            EXPECT_EQ(figure_of(smaller, "tau").run, "tt_step_half");
+            EXPECT_NEAR(kw::tolerances_from(smaller).of("delay").amount, 0.09, 1e-12);
         }
 }
 
@@ -485,8 +532,62 @@ TEST(ToleranceFiles, BadToleranceRowsThrow) {
 TEST(ToleranceFiles, ReportNamesTheRunsAndTheMultiple) {
     std::string text = toleranced_report(figures_of(true, true));
     expect_mentions(text, {"# Convergence of the watched values", "`make tolerances (kornerwatch tolerances)`",
-                           "tt_reltol_1e-5 and tt_step_half", "reltol to 1e-5 instead of 1e-4",
-                           "halves the largest time step", "Each tolerance is 3 times",
+                           "tt_reltol_1e-5, tt_step_half and tt_start_moved", "reltol to 1e-5 instead of 1e-4",
+                           "halves the largest time step", "every parameter moved up by 1 percent",
+                           "Each tolerance is 3 times",
                            "| delay | relative | 0.03 | " + nand_rise + " | tt_step_half | 0.09 |",
                            "| k | absolute | 0.004 | " + nand_rise + " | tt_step_half | 0.012 |"});
+}
+
+// ----------------------------------------------------------------------
+// Tolerances stage
+// ----------------------------------------------------------------------
+
+namespace {
+
+// inv_1's params under RUN, the rising output's R and d0 multiplied by scale
+void write_inverter(const kw_test::Scratch &scratch, const std::string &run, double scale) {
+    kw::Arc arc = kw::enumerate_arcs(kw::find_cell(kw_test::project_catalogue(), "inv_1")).front();
+    kw::Json edges = kw::Json::array();
+    edges.push_back({{"arc", kw::arc_json(arc)}, {"output_edge", "rise"}, {"input_edge", "fall"},
+                     {"model", kw::model_json(kw_test::one_stage_model(5 * scale, 10 * scale))}});
+    edges.push_back({{"arc", kw::arc_json(arc)}, {"output_edge", "fall"}, {"input_edge", "rise"},
+                     {"model", kw::model_json(kw_test::one_stage_model(3, 8))}});
+    kw::Json pins = kw::Json::array({{{"pin", "A"}, {"rise_ff", 2.0}, {"fall_ff", 2.2}}});
+    kw::write_json(scratch.path("build/params/" + run + "/inv_1.json"),
+                   {{"cell", "inv_1"}, {"edges", edges}, {"pins", pins}});
+}
+
+}  // namespace
+
+// The simulated runs move the inverter's rising output by 0.1 and 0.2 percent and the moved-start
+// run by 0.5 percent. Without the moved-start run's params the stage stops, naming the file.
+TEST(ToleranceStage, MovedStartRunIsReadAndCounted) {
+    kw_test::Scratch scratch("tolerance_stage");
+    kw::Settings settings;
+    settings.catalogue = std::string(KW_SOURCE_DIR) + "/cells/catalogue.toml";
+    settings.conditions = std::string(KW_SOURCE_DIR) + "/cells/conditions.toml";
+    settings.left_out = std::string(KW_SOURCE_DIR) + "/cells/left_out.toml";
+    settings.watch_list = kw_test::case_file("watch", "inverter.toml");
+    settings.build = scratch.path("build");
+    settings.reports = scratch.path("reports");
+    settings.baseline = scratch.path("baseline");
+
+    write_inverter(scratch, "tt", 1.0);
+    write_inverter(scratch, "tt_reltol_1e-5", 1.001);
+    write_inverter(scratch, "tt_step_half", 1.002);
+    expect_mentions(error_of([&] { kw::run_tolerances(settings); }),
+                    {"convergence run tt_start_moved", scratch.path("build/params/tt_start_moved/inv_1.json")});
+
+    write_inverter(scratch, "tt_start_moved", 1.005);
+    ASSERT_EQ(kw::run_tolerances(settings), 0);
+    std::string report = scratch.path("reports/convergence.md");
+    expect_mentions(kw::read_file(report), {"tt_reltol_1e-5, tt_step_half and tt_start_moved"});
+    auto figures = kw::read_convergence(report);
+    EXPECT_EQ(figure_of(figures, "delay").run, "tt_start_moved");
+    EXPECT_EQ(figure_of(figures, "delay").item, "inv_1/A-Y/rise");
+    EXPECT_EQ(figure_of(figures, "tau").run, "tt_start_moved");
+
+    std::string tolerances = scratch.path("baseline/tolerances.toml");
+    EXPECT_NO_THROW(kw::check_tolerances(kw::read_tolerances(tolerances), tolerances, figures, report));
 }

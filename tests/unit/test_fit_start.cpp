@@ -264,6 +264,92 @@ TEST(FitStart, SameInputSameBits) {
 }
 
 // ----------------------------------------------------------------------
+// Moved start
+// ----------------------------------------------------------------------
+
+// The grid's heaviest load is 180 fF, so CL is capped at 45 fF. The delay's vt of 0.99 moves up
+// to 0.9999, just inside 1; the slew's vt of 0.995 and CL of 44.9 fF would pass their limits
+// and move down instead.
+TEST(FitStart, MovedStartIsOnePercentOffEveryParameter) {
+    kw::EdgeModel model = two_stage(kw::SlewKnee::Hinge);
+    model.delay_params[2] = 0.99;
+    model.delay_params[7] = 44.9;
+    model.slew_params[2] = 0.995;
+    std::vector<kw::Point> points = grid_points(two_stage(kw::SlewKnee::Hinge));
+    kw::EdgeModel moved = kw::moved_start(model, points);
+
+    for (bool delay : {true, false}) {
+        const auto &before = delay ? model.delay_params : model.slew_params;
+        const auto &after = delay ? moved.delay_params : moved.slew_params;
+        auto names = delay ? model.delay_param_names() : model.slew_param_names();
+        ASSERT_EQ(after.size(), before.size());
+        for (std::size_t i = 0; i < before.size(); ++i) {
+            bool down = (delay && names[i] == "CL") || (!delay && names[i] == "vt");
+            EXPECT_DOUBLE_EQ(after[i], before[i] * (down ? 0.99 : 1.01)) << (delay ? "delay " : "slew ") << names[i];
+        }
+    }
+    EXPECT_LT(moved.delay_params[2], 1.0);
+
+    // the start keeps every move
+    kw::EdgeModel back = kw::model_of(kw::solver_vectors(moved, kLagCap), moved, kLagCap);
+    expect_same_params(back.delay_params, moved.delay_params, "delay");
+    expect_same_params(back.slew_params, moved.slew_params, "slew");
+}
+
+// mux2i_1's fitted slew Cp of 7e-12 fF is moved, and the start holds it at 1e-9 as it holds a
+// start from any fitted model
+TEST(FitStart, MovedValueBelowTheHoldIsHeld) {
+    std::vector<kw::Point> points = grid_points(two_stage(kw::SlewKnee::Hinge));
+    kw::EdgeModel model = two_stage(kw::SlewKnee::Hinge);
+    model.slew_params[1] = 7e-12;
+    model.delay_params[1] = 0.0;
+    kw::EdgeModel moved = kw::moved_start(model, points);
+    EXPECT_DOUBLE_EQ(moved.slew_params[1], 7.07e-12);
+    EXPECT_EQ(moved.delay_params[1], 0.0);
+
+    kw::EdgeModel back = kw::model_of(kw::solver_vectors(moved, kLagCap), moved, kLagCap);
+    EXPECT_NEAR(back.slew_params[1], 1e-9, 1e-20);
+    EXPECT_NEAR(back.delay_params[1], 1e-9, 1e-20);
+}
+
+TEST(FitStart, MoveThatCannotBeMadeThrows) {
+    std::vector<kw::Point> points = grid_points(two_stage(kw::SlewKnee::Hinge));
+    kw::EdgeModel zero = two_stage(kw::SlewKnee::Hinge);
+    zero.delay_params[4] = 0.0;
+    expect_mentions(error_of([&] { kw::moved_start(zero, points); }), {"delay parameter d0 is 0, which no share moves"});
+
+    // a CL above its cap of 45 fF, which a fit to these points cannot give
+    kw::EdgeModel above = two_stage(kw::SlewKnee::Hinge);
+    above.delay_params[7] = 46.0;
+    expect_mentions(error_of([&] { kw::moved_start(above, points); }), {"delay parameter CL is 46, past its upper limit"});
+
+    kw::EdgeModel short_slew = two_stage(kw::SlewKnee::Hinge);
+    short_slew.slew_params.pop_back();
+    expect_mentions(error_of([&] { kw::moved_start(short_slew, points); }), {"output slew", "11", "12"});
+    expect_mentions(error_of([&] { kw::moved_start(two_stage(kw::SlewKnee::Hinge), {}); }), {"0 points"});
+}
+
+// From the moved start one run comes back close to the model: the two-stage output slew stopped
+// at 0.0034 of the bound when this test was written, so the limit is 0.01. From a start a hundred
+// times too strong one run stays outside the bound, where fit_edge_from takes the full list.
+TEST(FitStart, OnceFromTheStartTakesNoList) {
+    for (kw::EdgeModel truth : {one_stage(kw::SlewKnee::Hinge), two_stage(kw::SlewKnee::Hinge)}) {
+        std::vector<kw::Point> points = grid_points(truth);
+        kw::FitResult result = kw::fit_edge_once(points, kw::moved_start(truth, points));
+        EXPECT_LT(result.worst_delay_ratio, 0.01) << kw::form_name(truth.form);
+        EXPECT_LT(result.worst_slew_ratio, 0.01) << kw::form_name(truth.form);
+    }
+
+    kw::EdgeModel truth = one_stage(kw::SlewKnee::Hinge);
+    std::vector<kw::Point> points = grid_points(truth);
+    kw::EdgeModel strong = truth;
+    strong.delay_params[0] *= 100;
+    strong.slew_params[0] *= 100;
+    EXPECT_FALSE(kw::within_bound(kw::fit_edge_once(points, strong)));
+    EXPECT_TRUE(kw::within_bound(kw::fit_edge_from(points, strong)));
+}
+
+// ----------------------------------------------------------------------
 // Bad points
 // ----------------------------------------------------------------------
 TEST(FitStart, BadPointsThrowAsTheFixedListDoes) {

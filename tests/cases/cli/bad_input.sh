@@ -43,7 +43,8 @@ expect_error "tests/cases/study/absent.toml: no such file" "$program" study --ed
 expect_error "$scratch/s5/decks/tt/inv_1/plan.json" "$program" study --study "$scratch" --slews 5
 rm -rf "$scratch"
 
-# the watcher: a fixed point on the training grid, an edited tolerance, a missing fit
+# the watcher: a fixed point on the training grid, an edited tolerance, a missing fit, a moved
+# start with nothing to start from
 scratch=$(mktemp -d)
 sed '0,/^load_ff        = 4$/s//load_ff        = 9.5/' baseline/watch.toml > "$scratch/on_grid.toml"
 expect_error "inv_1: fixed load 9.5 fF lies within" \
@@ -55,6 +56,7 @@ sed -i '0,/^amount = .*/s//amount = 0.5/' "$scratch/baseline/tolerances.toml"
 expect_error "$scratch/baseline/tolerances.toml" "$program" drift --reference --baseline "$scratch/baseline"
 expect_error "$scratch/params/tt/inv_1.json" "$program" drift --reference --build "$scratch"
 expect_error "$scratch/params/tt/inv_1.json" "$program" readings --build "$scratch"
+expect_error "--moved-start requires --start" "$program" fit --cell inv_1 --moved-start --build "$scratch"
 rm -rf "$scratch"
 
 # a cell's netlist key: a missing file stops the bench naming the cell; a reordered subcircuit

@@ -259,7 +259,7 @@ At every condition both fixed points of every watched state-edge run directly in
 
 ### 9.3 Tolerances, baselines and drift
 
-`make tolerances` runs the watch list at the two convergence conditions and writes reports/convergence.md and baseline/tolerances.toml. Each tolerance is 3 times the largest change of its value over the watch list and both runs. A rerun at the reference settings carries up to the numerical error that a convergence run shows, in either direction, so two reruns can differ by twice it, and the rest is margin. `kornerwatch drift` reads the convergence table, computes the tolerances again, and stops on any difference from the committed file.
+`make tolerances` runs the watch list at the two convergence conditions and then makes a third run, tt_start_moved, which simulates nothing. It fits the tt training points again, each state-edge once from the tt answer with every parameter moved up by 1 percent (`kornerwatch fit --start build/watch/params/tt --moved-start`), and never falls back to the fixed list of starts, so the solver's own convergence, on which every variant's warm start relies, is inside the tolerance. vt, vt1, gamma and CL are moved down instead where the move up would reach their upper limit, and a value already below the start's hold of 1e-9 stays held. The stage writes reports/convergence.md and baseline/tolerances.toml, and each tolerance is 3 times the largest change of its value over the watch list and the three runs. A rerun at the reference settings carries up to the numerical error that a convergence run shows, in either direction, so two reruns can differ by twice it, and the rest is margin. `kornerwatch drift` reads the convergence table, computes the tolerances again, and stops on any difference from the committed file.
 
 `make baseline` writes baseline/CONDITION.json for tt and the eight variants; CI never writes one. Three comparisons use `kornerwatch drift`.
 
