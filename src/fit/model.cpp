@@ -32,6 +32,7 @@ constexpr int    kOneStageDelay   = 8;       // R, Cp, vt, alpha, d0, kT, L, CL
 constexpr int    kOneStageSlew    = 6;       // R, Cp, vt, alpha, m, knee, and n or w but for fade
 constexpr int    kFirstStage      = 5;       // added by the two-stage form
 constexpr int    kMaxEvaluations  = 2000;
+constexpr double kStepTolerance   = 1e-10;   // Levenberg-Marquardt xtol; Eigen's default is about 1.5e-8
 constexpr double kBadResidual     = 1e6;
 constexpr double kLeastFirstStage = 1e-3;    // ps for T20, plain for beta
 constexpr double kStartHold       = 1e-9;    // least Cp, T20 and beta of a start from a fitted model
@@ -181,6 +182,11 @@ struct Residuals {
     }
 };
 
+// A run stops once its trust region is smaller than xtol times the scaled norm of the
+// parameters. Saturated encodings (the logit of a share near its limit, the log of a vanishing
+// knee) make that norm large, and with Eigen's default xtol a run whose first trial steps were
+// all turned down stopped where it started: from the tt answer moved by 1 percent, fa_1's A to
+// COUT delay (falling output) ended at 10 times the answer's cost, and buf_8's rising slew at 26 times.
 Eigen::VectorXd least_cost(const Residuals &residuals, const std::vector<Eigen::VectorXd> &starts, const char *what) {
     double best_cost = std::numeric_limits<double>::infinity();
     Eigen::VectorXd best;
@@ -190,6 +196,7 @@ Eigen::VectorXd least_cost(const Residuals &residuals, const std::vector<Eigen::
         Eigen::NumericalDiff<Residuals> differences(residuals);
         Eigen::LevenbergMarquardt<Eigen::NumericalDiff<Residuals>> solver(differences);
         solver.parameters.maxfev = kMaxEvaluations;
+        solver.parameters.xtol = kStepTolerance;
         solver.minimize(x);
 
         Eigen::VectorXd residual(residuals.count);
@@ -214,6 +221,7 @@ Eigen::VectorXd least_cost(const Residuals &residuals, const std::vector<Eigen::
     Eigen::NumericalDiff<Residuals> differences(steep);
     Eigen::LevenbergMarquardt<Eigen::NumericalDiff<Residuals>> solver(differences);
     solver.parameters.maxfev = kMaxEvaluations;
+    solver.parameters.xtol = kStepTolerance;
     solver.minimize(refined);
 
     Eigen::VectorXd before(residuals.count), after(residuals.count);

@@ -126,9 +126,11 @@ int run_tolerances(const Settings &settings) {
         }
     }
     auto figures = convergence_figures(values, tightened);
+    std::vector<std::vector<ConvergenceFigure>> per_run;
+    for (const auto &run : tightened) per_run.push_back(convergence_figures(values, {run}));
 
     std::string command = "make tolerances (kornerwatch tolerances)";
-    write_file(settings.reports + "/convergence.md", convergence_report(figures, runs, command));
+    write_file(settings.reports + "/convergence.md", convergence_report(figures, runs, command, per_run));
     write_file(settings.baseline + "/tolerances.toml", tolerances_text(tolerances_from(figures), command));
     for (const auto &figure : figures)
         std::printf("tolerances %-6s largest change %.6g (%s, %s)\n", figure.value.c_str(), figure.largest_change,

@@ -150,7 +150,8 @@ std::vector<ConvergenceFigure> convergence_figures(const WatchValues &reference,
 // ======================================================================
 
 std::string convergence_report(const std::vector<ConvergenceFigure> &figures, const std::vector<std::string> &runs,
-                               const std::string &command) {
+                               const std::string &command,
+                               const std::vector<std::vector<ConvergenceFigure>> &per_run) {
     char multiple[16];
     std::snprintf(multiple, sizeof multiple, "%g", tolerance_multiple);
 
@@ -182,6 +183,18 @@ std::string convergence_report(const std::vector<ConvergenceFigure> &figures, co
     for (const auto &figure : figures)
         text += "| " + figure.value + " | " + kind_name(figure.kind) + " | " + formatted("%.6g", figure.largest_change) + " | " +
                 figure.item + " | " + figure.run + " | " + tolerance_of(figure.largest_change) + " |\n";
+    if (per_run.empty()) return text;
+
+    if (per_run.size() != runs.size()) throw Error("convergence report: figures of " + std::to_string(per_run.size()) +
+                                                   " runs for " + std::to_string(runs.size()) + " runs");
+    text += "\nTable 2 gives the largest change of each value in each run on its own.\n\n"
+            "| Value | Run | Largest change | State-edge |\n|---|---|---:|---|\n";
+    for (const auto &figure : figures)
+        for (std::size_t k = 0; k < runs.size(); ++k)
+            for (const auto &own : per_run[k])
+                if (own.value == figure.value)
+                    text += "| " + own.value + " | " + runs[k] + " | " + formatted("%.6g", own.largest_change) + " | " +
+                            own.item + " |\n";
     return text;
 }
 

@@ -29,9 +29,11 @@ struct ConvergenceFigure {
 // or no state-edge.
 std::vector<ConvergenceFigure> convergence_figures(const WatchValues &reference, const std::vector<WatchValues> &runs);
 
-// text of reports/convergence.md
+// Text of reports/convergence.md. Table 1 holds the figures; where each run's own figures are
+// given (convergence_figures of that run alone, in the order of runs), table 2 lists them.
 std::string convergence_report(const std::vector<ConvergenceFigure> &figures, const std::vector<std::string> &runs,
-                               const std::string &command);
+                               const std::string &command,
+                               const std::vector<std::vector<ConvergenceFigure>> &per_run = {});
 
 // The table of a convergence report. Throws naming the file, and the line where there is one,
 // when the file or table is missing, or on a row that does not parse, an unknown, repeated or

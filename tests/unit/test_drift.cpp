@@ -529,6 +529,14 @@ TEST(ToleranceFiles, BadToleranceRowsThrow) {
     expect_mentions(error_of([&] { kw::read_tolerances(scratch.path("empty.toml")); }), {"no [[tolerance]] table"});
 }
 
+TEST(ToleranceFiles, RunTableNeedsTheFiguresOfEveryRun) {
+    auto figures = figures_of(true, true);
+    expect_mentions(error_of([&] {
+                        kw::convergence_report(figures, {"tt_reltol_1e-5", "tt_step_half"}, "make tolerances", {figures});
+                    }),
+                    {"figures of 1 runs for 2 runs"});
+}
+
 TEST(ToleranceFiles, ReportNamesTheRunsAndTheMultiple) {
     std::string text = toleranced_report(figures_of(true, true));
     expect_mentions(text, {"# Convergence of the watched values", "`make tolerances (kornerwatch tolerances)`",
@@ -582,7 +590,10 @@ TEST(ToleranceStage, MovedStartRunIsReadAndCounted) {
     write_inverter(scratch, "tt_start_moved", 1.005);
     ASSERT_EQ(kw::run_tolerances(settings), 0);
     std::string report = scratch.path("reports/convergence.md");
-    expect_mentions(kw::read_file(report), {"tt_reltol_1e-5, tt_step_half and tt_start_moved"});
+    expect_mentions(kw::read_file(report), {"tt_reltol_1e-5, tt_step_half and tt_start_moved",
+                                            "Table 2 gives the largest change of each value in each run",
+                                            "| delay | tt_reltol_1e-5 | ", "| delay | tt_step_half | ",
+                                            "| delay | tt_start_moved | ", "| tau | tt_start_moved | "});
     auto figures = kw::read_convergence(report);
     EXPECT_EQ(figure_of(figures, "delay").run, "tt_start_moved");
     EXPECT_EQ(figure_of(figures, "delay").item, "inv_1/A-Y/rise");

@@ -12,6 +12,7 @@
 #include "common/project.hpp"
 #include "fit/model.hpp"
 #include "fit/params.hpp"
+#include "fit/training.hpp"
 #include "spice/points.hpp"
 #include "support.hpp"
 
@@ -460,4 +461,27 @@ TEST(ReferenceStarts, OtherFormOrKneeThrows) {
                         kw::reference_starts(folder.path(""), "kwcase_start", {{a, false, kw::Form::OneStage}});
                     }),
                     {"kwcase_start A-Y-S=1 output fall", "fade knee", "committed hinge"});
+}
+
+// With Eigen's default xtol these two runs stopped where they started, at 10 and 26 times the
+// answer's cost (the watch run at tt on extracted netlists); the cases are measured points.
+TEST(FitStart, MovedStartReturnsToTheAnswerOnMeasuredPoints) {
+    std::string source = kw_test::case_file("fit", "stall_cases.json");
+    kw::Json file = kw::read_json(source);
+    ASSERT_EQ(kw::field(file, "cases", source).size(), 2u);
+    for (const auto &entry : kw::field(file, "cases", source)) {
+        std::string name = entry.at("cell").get<std::string>() + " " + entry.at("arc").get<std::string>();
+        kw::Json measured = {{"points", entry.at("points")}};
+        auto groups = kw::training_groups(measured, source);
+        ASSERT_EQ(groups.size(), 1u) << name;
+        const auto &points = groups.front().points;
+        kw::EdgeModel answer = kw::model_from_json(entry.at("model"), source);
+        kw::FitResult before = kw::judged(answer, points);
+
+        kw::FitResult after = kw::fit_edge_once(points, kw::moved_start(answer, points));
+        EXPECT_NEAR(after.worst_delay_ratio, before.worst_delay_ratio, 0.02) << name;
+        EXPECT_NEAR(after.worst_slew_ratio, before.worst_slew_ratio, 0.02) << name;
+        EXPECT_NEAR(after.model.delay(100, 5) / answer.delay(100, 5), 1.0, 1e-4) << name;
+        EXPECT_NEAR(after.model.slew(100, 5) / answer.slew(100, 5), 1.0, 1e-3) << name;
+    }
 }
