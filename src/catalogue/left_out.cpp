@@ -12,6 +12,18 @@
 
 namespace kw {
 
+int state_count(const CellSpec &cell, const std::string &arc_id) {
+    int states = 0;
+    const Arc *named = nullptr;
+    auto arcs = enumerate_arcs(cell);
+    for (const auto &arc : arcs)
+        if (arc.id() == arc_id) named = &arc;
+    if (!named) throw Error(cell.name + ": no state " + arc_id);
+    for (const auto &arc : arcs)
+        if (arc.related == named->related && arc.output == named->output) ++states;
+    return states;
+}
+
 std::vector<LeftOut> read_left_out(const std::string &path, const std::vector<CellSpec> &catalogue) {
     std::vector<LeftOut> rows;
     std::set<std::string> seen;
@@ -34,9 +46,11 @@ std::vector<LeftOut> read_left_out(const std::string &path, const std::vector<Ce
             throw Error(where + ": " + error.what());
         }
 
-        // a table without when holds the slowest state, so one state cannot be dropped from it
-        if (!spec->conditional)
-            throw Error(where + ": " + row.cell + " has no when, so only the whole cell can be left out");
+        // A table without when holds the slowest state, so one state cannot be dropped from it. An
+        // arc with a single state is its own table, and its edge is left out as a conditional one is.
+        if (!spec->conditional && state_count(*spec, row.arc) > 1)
+            throw Error(where + ": " + row.cell + " has no when and " + row.arc +
+                        " shares its table with other states, so only the whole cell can be left out");
         if (row.figure != "delay" && row.figure != "slew") throw Error(where + ": figure must be delay or slew");
         if (row.found != "unseen" && row.found != "signoff") throw Error(where + ": found must be unseen or signoff");
         if (!std::isfinite(row.worst) || !(row.worst > 1))

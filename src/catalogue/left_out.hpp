@@ -10,7 +10,7 @@
 
 namespace kw {
 
-// one state-edge of a conditional cell whose model misses at unseen points
+// one state-edge of a conditional cell, or of a single-state arc, whose model misses at unseen points
 struct LeftOut {
     std::string cell;
     std::string arc;            // Arc::id()
@@ -23,8 +23,11 @@ struct LeftOut {
     std::string pending_item() const { return cell + "/" + arc + "/" + output_edge; }   // after miss:left-out:
 };
 
-// Throws naming the file when it is missing or garbled, or on a row whose cell is not a
-// conditional cell of the catalogue, whose arc is not one of the cell's, whose edge, figure or
+// sensitising states of the arc's related pin and output; throws naming the cell on an unknown arc
+int state_count(const CellSpec &cell, const std::string &arc_id);
+
+// Throws naming the file when it is missing or garbled, or on a row whose cell is not in the
+// catalogue or has no when while the arc shares its table with other states, whose arc is not one of the cell's, whose edge, figure or
 // finder is unknown, whose worst is not above 1, or that repeats another.
 std::vector<LeftOut> read_left_out(const std::string &path, const std::vector<CellSpec> &catalogue);
 

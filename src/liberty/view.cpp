@@ -101,8 +101,9 @@ CellView cell_view(const CellSpec &spec, const FittedCell &fitted, const Grid &g
             for (bool output_rise : {true, false}) {
                 const FittedEdge *edge = fitted_edge(fitted, arc, output_rise, view.name, spec.conditional);
                 if (find_left_out(left_out, spec.name, arc.id(), output_rise)) {
-                    if (!spec.conditional)
-                        throw Error(view.name + ": " + arc.id() + " has no when, so it cannot be left out alone");
+                    if (!spec.conditional && state_count(spec, arc.id()) > 1)
+                        throw Error(view.name + ": " + arc.id() + " has no when and shares its table with other "
+                                    "states, so it cannot be left out alone");
                     continue;
                 }
                 if (!groups.count(key)) order.push_back(key);

@@ -318,7 +318,7 @@ std::vector<ChainStage> chain_stages(const Netlist &netlist, const std::vector<C
 }
 
 void check_chain_cells(const Netlist &netlist, const std::vector<ChainStage> &stages, const LibGroup &library,
-                       const std::string &source) {
+                       const std::string &source, const std::vector<std::string> &unstaged) {
     std::string file = library.file.empty() ? "the library" : library.file;
     for (const auto &instance : netlist.instances) {
         if (library_cell(library, instance.cell)) continue;
@@ -336,9 +336,25 @@ void check_chain_cells(const Netlist &netlist, const std::vector<ChainStage> &st
     }
     std::set<std::string> staged;
     for (const auto &stage : stages) staged.insert("sky130_fd_sc_hd__" + stage.cell);
+    for (const auto &name : unstaged)
+        if (staged.count(name)) throw Error(source + ": cell " + name + " is listed as no stage, but a stage holds it");
     for (const auto *cell : library.children("cell"))
-        if (!cell->args.empty() && !staged.count(cell->args.front()))
+        if (!cell->args.empty() && !staged.count(cell->args.front()) &&
+            std::find(unstaged.begin(), unstaged.end(), cell->args.front()) == unstaged.end())
             throw Error(source + ": cell " + cell->args.front() + " of " + file + " is not a stage of the chain");
+}
+
+std::vector<std::string> cells_without_whole_arc(const std::vector<CellSpec> &catalogue,
+                                                 const std::vector<LeftOut> &left_out) {
+    std::vector<std::string> out;
+    for (const auto &cell : catalogue) {
+        bool whole = false;
+        for (const auto &arc : enumerate_arcs(cell))
+            whole = whole || (!find_left_out(left_out, cell.name, arc.id(), true) &&
+                              !find_left_out(left_out, cell.name, arc.id(), false));
+        if (!whole) out.push_back(cell.name);
+    }
+    return out;
 }
 
 double chain_input_slew(const PathReport &rise, const PathReport &fall, const Grid &kit_grid,

@@ -57,9 +57,14 @@ struct ChainStage {
 std::vector<ChainStage> chain_stages(const Netlist &netlist, const std::vector<CellSpec> &catalogue);
 
 // Throws naming the instance on a cell of the netlist that the library lacks, and naming the cell
-// on a cell of the library that no stage holds.
+// on a cell of the library that no stage holds and that unstaged (full names) does not name.
 void check_chain_cells(const Netlist &netlist, const std::vector<ChainStage> &stages, const LibGroup &library,
-                       const std::string &source);
+                       const std::string &source, const std::vector<std::string> &unstaged = {});
+
+// Catalogue cells, by short name, none of whose arcs is written on both edges, so that no chain
+// stage can hold them (a stage runs both edges of its arc).
+std::vector<std::string> cells_without_whole_arc(const std::vector<CellSpec> &catalogue,
+                                                 const std::vector<LeftOut> &left_out);
 
 // half the last digit of a report written with -digits 6
 constexpr double report_rounding = 0.5e-6;

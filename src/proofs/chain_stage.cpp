@@ -10,6 +10,7 @@
 #include "catalogue/catalogue.hpp"
 #include "catalogue/left_out.hpp"
 #include "common/error.hpp"
+#include "common/pending.hpp"
 #include "common/project.hpp"
 #include "common/report.hpp"
 #include "common/settings.hpp"
@@ -73,7 +74,12 @@ int run_chain(const Settings &settings, const std::string &netlist_path, const s
     Netlist netlist = read_netlist(read_file(netlist_path), netlist_path);
     auto stages = chain_stages(netlist, catalogue);
 
-    check_chain_cells(netlist, stages, *library, netlist_path);
+    // a cell that no stage can hold stands on the pending list as miss:chain:CELL
+    auto unstageable = cells_without_whole_arc(catalogue, left_out);
+    check_pending(settings.pending, "miss:chain:", unstageable);
+    std::vector<std::string> unstaged;
+    for (const auto &name : unstageable) unstaged.push_back(find_cell(catalogue, name).full_name());
+    check_chain_cells(netlist, stages, *library, netlist_path, unstaged);
 
     // OpenSTA's paths, before and after SDF
     std::map<std::pair<bool, bool>, PathReport> reports;   // input rise, after SDF

@@ -64,19 +64,26 @@ struct Watcher {
     std::vector<CellSpec> catalogue;
     WatchList watch;
     std::vector<LeftOut> left_out;
+    std::vector<std::string> unwritten;   // watched state-edges left out of the tt library
 };
 
+// A watched state-edge that the tt library leaves out is still fitted and watched, but only while
+// signoff/pending lists it as miss:watch-left-out:CELL/ARC/EDGE, so that no release is cut while
+// the watcher holds a state-edge that the library does not.
 Watcher watcher(const Settings &settings) {
     Watcher out;
     out.catalogue = read_catalogue(settings.catalogue);
     out.watch = read_watch_list(settings.watch_list, out.catalogue);
     out.left_out = read_left_out(settings.left_out, out.catalogue);
+    for (const auto &edge : out.watch.edges())
+        if (find_left_out(out.left_out, edge.cell, edge.arc, edge.output_edge == "rise")) out.unwritten.push_back(edge.name());
+    check_pending(settings.pending, "miss:watch-left-out:", out.unwritten);
     return out;
 }
 
 WatchValues values_at(const Settings &settings, const Watcher &watcher, const std::string &condition) {
     return watch_values(watcher.watch, params_folder(settings, condition), condition, watcher.catalogue,
-                        watcher.left_out, settings.left_out);
+                        watcher.left_out, settings.left_out, watcher.unwritten);
 }
 
 std::string baseline_path(const Settings &settings, const std::string &condition) {
@@ -173,6 +180,12 @@ int run_drift_table(const Settings &settings) {
             "tolerance carries an asterisk, and sense and form must not change at all. The tolerances come from "
             "reports/convergence.md. Each variant is also compared with its own baseline, which gates CI; this table "
             "is a report only, because a corner is expected to move.\n\n";
+    if (!watch.unwritten.empty()) {
+        std::string names;
+        for (const auto &name : watch.unwritten) names += (names.empty() ? "" : ", ") + name;
+        text += "The watched state-edges " + names + " are left out of the tt library (" + settings.left_out +
+                ") and listed in " + settings.pending + ". Their models are fitted and watched like the others.\n\n";
+    }
     text += "The tolerances in use are given below.\n\n| Value | Kind | Tolerance |\n|---|---|---|\n";
     for (const auto &tolerance : tolerances.items)
         text += "| " + tolerance.value + " | " + kind_name(tolerance.kind) + " | " +

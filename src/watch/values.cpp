@@ -19,7 +19,7 @@ double model_secant(const EdgeModel &model, const FixedPoint &fixed) {
 
 WatchValues watch_values(const WatchList &watch, const std::string &folder, const std::string &condition,
                          const std::vector<CellSpec> &catalogue, const std::vector<LeftOut> &left_out,
-                         const std::string &left_out_path) {
+                         const std::string &left_out_path, const std::vector<std::string> &listed) {
     std::map<std::string, FittedCell> cells;
     auto params_of = [&](const std::string &cell) -> const FittedCell & {
         auto found = cells.find(cell);
@@ -32,9 +32,10 @@ WatchValues watch_values(const WatchList &watch, const std::string &folder, cons
     for (const auto &watched : watch.edges()) {
         bool output_rise = watched.output_edge == "rise";
         std::string source = folder + "/" + watched.cell + ".json";
-        if (find_left_out(left_out, watched.cell, watched.arc, output_rise))
+        bool listed_miss = std::find(listed.begin(), listed.end(), watched.name()) != listed.end();
+        if (find_left_out(left_out, watched.cell, watched.arc, output_rise) && !listed_miss)
             throw Error(left_out_path + ": watched state-edge " + watched.name() +
-                        " is left out of the tt library, so it cannot be watched");
+                        " is left out of the tt library, so it cannot be watched unless signoff/pending lists it");
 
         auto arcs = enumerate_arcs(find_cell(catalogue, watched.cell));
         if (std::none_of(arcs.begin(), arcs.end(), [&](const Arc &arc) { return arc.id() == watched.arc; }))

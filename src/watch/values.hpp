@@ -43,10 +43,11 @@ double model_secant(const EdgeModel &model, const FixedPoint &fixed);
 
 // Values of every watched state-edge from the fitted parameters in params_folder (CELL.json a
 // cell) and the catalogue's arcs. Throws naming the file and the state-edge on a watched
-// state-edge that cells/left_out.toml leaves out of the tt library, that the catalogue does not
-// hold, or that the parameters lack.
+// state-edge that cells/left_out.toml leaves out of the tt library unless listed names it
+// (WatchedEdge::name(), a listed miss of signoff/pending), that the catalogue does not hold, or
+// that the parameters lack.
 WatchValues watch_values(const WatchList &watch, const std::string &params_folder, const std::string &condition,
                          const std::vector<CellSpec> &catalogue, const std::vector<LeftOut> &left_out,
-                         const std::string &left_out_path);
+                         const std::string &left_out_path, const std::vector<std::string> &listed = {});
 
 }  // namespace kw

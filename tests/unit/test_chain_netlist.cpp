@@ -345,6 +345,30 @@ TEST(ChainCells, LibraryCellThatIsNoStageThrowsNamingTheCell) {
                     {chain_path, "sky130_fd_sc_hd__buf_8", "not a stage"});
 }
 
+// a cell with no arc written on both edges is listed, not staged
+TEST(ChainCells, ListedCellNeedNotBeAStage) {
+    kw::Netlist netlist = kw::read_netlist(chain_text(), chain_path);
+    auto stages = kw::chain_stages(netlist, kw_test::project_catalogue());
+    stages.erase(stages.begin() + 2);
+    kw::LibGroup library = sample_library();
+    EXPECT_NO_THROW(kw::check_chain_cells(netlist, stages, library, chain_path, {"sky130_fd_sc_hd__buf_8"}));
+    expect_mentions(error_of([&] {
+                        kw::check_chain_cells(netlist, stages, library, chain_path, {"sky130_fd_sc_hd__inv_1"});
+                    }),
+                    {"sky130_fd_sc_hd__inv_1 is listed as no stage, but a stage holds it"});
+}
+
+TEST(ChainCells, CellWithoutAWholeArcIsFound) {
+    const auto &catalogue = kw_test::project_catalogue();
+    std::vector<kw::LeftOut> left_out = {{"buf_8", "A-X", "fall", "slew", 1.22, "unseen"}};
+    EXPECT_EQ(kw::cells_without_whole_arc(catalogue, left_out), std::vector<std::string>{"buf_8"});
+    left_out = {{"xnor2_1", "A-Y-B=0", "fall", "slew", 1.5, "unseen"}, {"xnor2_1", "A-Y-B=1", "rise", "slew", 1.5, "unseen"},
+                {"xnor2_1", "B-Y-A=0", "fall", "slew", 1.5, "unseen"}};
+    EXPECT_TRUE(kw::cells_without_whole_arc(catalogue, left_out).empty());
+    left_out.push_back({"xnor2_1", "B-Y-A=1", "rise", "slew", 1.5, "unseen"});
+    EXPECT_EQ(kw::cells_without_whole_arc(catalogue, left_out), std::vector<std::string>{"xnor2_1"});
+}
+
 // ======================================================================
 // Input slew
 // ======================================================================

@@ -580,6 +580,8 @@ TEST(ToleranceStage, MovedStartRunIsReadAndCounted) {
     settings.build = scratch.path("build");
     settings.reports = scratch.path("reports");
     settings.baseline = scratch.path("baseline");
+    settings.pending = scratch.path("pending");
+    kw::write_file(settings.pending, "miss:*    a listed miss\n");
 
     write_inverter(scratch, "tt", 1.0);
     write_inverter(scratch, "tt_reltol_1e-5", 1.001);

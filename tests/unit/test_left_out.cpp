@@ -176,12 +176,35 @@ TEST(LeftOutView, StateWithBothEdgesLeftOutHasNoGroup) {
 
 // a table without when holds the slowest state, which a dropped state would make fast
 TEST(LeftOutView, StateOfACellWithoutWhenThrows) {
-    const kw::CellSpec &spec = kw::find_cell(catalogue(), "nand3_2");
-    std::vector<kw::LeftOut> left_out = {{"nand3_2", "A-Y-B=1,C=1", "fall", "slew", 1.5, "unseen"}};
+    const kw::CellSpec &spec = kw::find_cell(catalogue(), "a221oi_1");
+    std::vector<kw::LeftOut> left_out = {{"a221oi_1", "A1-Y-A2=1,B1=0,B2=0,C1=0", "fall", "slew", 1.5, "unseen"}};
     std::string message = error_of([&] {
         kw::cell_view(spec, fit_of(spec), small_grid(), kw_test::tt_like_header(), 10.0, left_out);
     });
-    expect_mentions(message, {"sky130_fd_sc_hd__nand3_2", "A-Y-B=1,C=1", "cannot be left out"});
+    expect_mentions(message, {"sky130_fd_sc_hd__a221oi_1", "A1-Y-A2=1,B1=0,B2=0,C1=0", "cannot be left out"});
+}
+
+// an arc with one state is its own table, so its edge is left out as a conditional one is
+TEST(LeftOutView, SingleStateArcOfACellWithoutWhenLosesOneEdge) {
+    const kw::CellSpec &spec = kw::find_cell(catalogue(), "buf_8");
+    std::vector<kw::LeftOut> left_out = {{"buf_8", "A-X", "fall", "slew", 1.22, "unseen"}};
+    kw::CellView view = kw::cell_view(spec, fit_of(spec), small_grid(), kw_test::tt_like_header(), 20.0, left_out);
+    const kw::TimingGroup *group = group_of(view, "X", "A", "");
+    ASSERT_NE(group, nullptr);
+    EXPECT_TRUE(group->cell_rise);
+    EXPECT_TRUE(group->rise_transition);
+    EXPECT_FALSE(group->cell_fall);
+    EXPECT_FALSE(group->fall_transition);
+}
+
+TEST(ReadLeftOut, SingleStateArcOfACellWithoutWhenIsRead) {
+    auto rows = kw::read_left_out(kw_test::case_file("left_out", "single_state.toml"), catalogue());
+    ASSERT_EQ(rows.size(), 1u);
+    EXPECT_EQ(rows[0].name(), "buf_8 A-X output fall");
+    EXPECT_EQ(kw::state_count(kw::find_cell(catalogue(), "a221oi_1"), "A1-Y-A2=1,B1=0,B2=0,C1=0"), 3);
+    EXPECT_EQ(kw::state_count(kw::find_cell(catalogue(), "nand3_2"), "A-Y-B=1,C=1"), 1);
+    expect_mentions(error_of([] { kw::state_count(kw::find_cell(catalogue(), "nand3_2"), "A-Y-B=0,C=1"); }),
+                    {"nand3_2: no state A-Y-B=0,C=1"});
 }
 
 TEST(LeftOutView, DelayTableWithoutItsTransitionThrows) {

@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <set>
@@ -17,6 +18,7 @@
 #include "kit/units.hpp"
 #include "spice/bench.hpp"
 #include "spice/points.hpp"
+#include "common/pending.hpp"
 #include "support.hpp"
 #include "watch/readings.hpp"
 #include "watch/supply_drop.hpp"
@@ -72,31 +74,45 @@ const kw::WatchedEdge kInverterRise{"inv_1", "A-Y", "rise"};
 // Watch list
 // ======================================================================
 
-TEST(WatchList, CommittedListWatchesEightArcsOfEveryCell)
+// An arc of the eight that is not watched is a listed miss of signoff/pending
+// (miss:watch-list:CELL/ARC), and a listed arc is not watched.
+TEST(WatchList, CommittedListWatchesEightArcsOfEveryCellOrListsThem)
 {
     auto watch = kw::read_watch_list(source_path("baseline/watch.toml"), project_catalogue());
-    EXPECT_EQ(watch.arcs.size(), 8u);
-    EXPECT_EQ(watch.edges().size(), 16u);
+    auto listed = kw::pending_keys(source_path("signoff/pending"), "miss:watch-list:");
+    std::set<std::string> arcs;
+    for (const auto &arc : watch.arcs) arcs.insert(arc.cell + "/" + arc.arc);
 
     std::set<std::string> cells, expected;
-    for (const auto &arc : watch.arcs) cells.insert(arc.cell);
-    for (const auto &cell : project_catalogue()) expected.insert(cell.name);
+    for (const char *arc : {"inv_1/A-Y", "nand3_2/A-Y-B=1,C=1", "a221oi_1/A1-Y-A2=1,B1=0,B2=0,C1=0",
+                            "mux2i_1/S-Y-A0=1,A1=0", "xnor2_1/A-Y-B=0", "fa_1/A-SUM-B=0,CIN=0",
+                            "fa_1/A-COUT-B=0,CIN=1", "buf_8/A-X"}) {
+        bool miss = std::find(listed.begin(), listed.end(), std::string("miss:watch-list:") + arc) != listed.end();
+        EXPECT_NE(arcs.count(arc) == 1, miss) << arc;
+        if (!miss) cells.insert(std::string(arc).substr(0, std::string(arc).find('/')));
+    }
+    EXPECT_EQ(arcs.size() + listed.size(), 8u);
+    EXPECT_EQ(watch.edges().size(), 2 * arcs.size());
+    for (const auto &cell : project_catalogue()) {
+        bool cell_listed = std::any_of(listed.begin(), listed.end(), [&](const std::string &key) {
+            return key.rfind("miss:watch-list:" + cell.name + "/", 0) == 0;
+        });
+        if (!cell_listed) expected.insert(cell.name);
+    }
     EXPECT_EQ(cells, expected);
-
-    std::set<std::string> arcs;
-    for (const auto &arc : watch.arcs) arcs.insert(arc.cell + " " + arc.arc);
-    for (const char *arc : {"inv_1 A-Y", "nand3_2 A-Y-B=1,C=1", "a221oi_1 A1-Y-A2=1,B1=0,B2=0,C1=0",
-                            "mux2i_1 S-Y-A0=1,A1=0", "xnor2_1 A-Y-B=0", "fa_1 A-SUM-B=0,CIN=0",
-                            "fa_1 A-COUT-B=0,CIN=1", "buf_8 A-X"})
-        EXPECT_EQ(arcs.count(arc), 1u) << arc;
 }
 
-TEST(WatchList, EveryWatchedStateEdgeIsWrittenAtTypical)
+// a watched state-edge left out of the tt library is a listed miss of signoff/pending
+TEST(WatchList, EveryWatchedStateEdgeIsWrittenAtTypicalOrListed)
 {
     auto watch = kw::read_watch_list(source_path("baseline/watch.toml"), project_catalogue());
     auto left_out = kw::read_left_out(source_path("cells/left_out.toml"), project_catalogue());
-    for (const auto &edge : watch.edges())
-        EXPECT_EQ(kw::find_left_out(left_out, edge.cell, edge.arc, edge.output_edge == "rise"), nullptr) << edge.name();
+    auto listed = kw::pending_keys(source_path("signoff/pending"), "miss:watch-left-out:");
+    for (const auto &edge : watch.edges()) {
+        bool unwritten = kw::find_left_out(left_out, edge.cell, edge.arc, edge.output_edge == "rise") != nullptr;
+        bool miss = std::find(listed.begin(), listed.end(), "miss:watch-left-out:" + edge.name()) != listed.end();
+        EXPECT_EQ(unwritten, miss) << edge.name();
+    }
 }
 
 // The committed fixed points stay off the training grid of every slew count from 5 to 9 (DR4).
@@ -293,7 +309,16 @@ TEST_F(InverterParams, LeftOutOrMissingStateEdgeStops)
     row.output_edge = "fall";
     expect_mentions(
         error_of([&] { kw::watch_values(watch, folder, "tt", project_catalogue(), {row}, "cells/left_out.toml"); }),
-        {"cells/left_out.toml", "inv_1/A-Y/fall"});
+        {"cells/left_out.toml", "inv_1/A-Y/fall", "unless signoff/pending lists it"});
+
+    // listed, the state-edge is watched; another listed name does not stand for it
+    EXPECT_NO_THROW(kw::watch_values(watch, folder, "tt", project_catalogue(), {row}, "cells/left_out.toml",
+                                     {"inv_1/A-Y/fall"}));
+    expect_mentions(error_of([&] {
+                        kw::watch_values(watch, folder, "tt", project_catalogue(), {row}, "cells/left_out.toml",
+                                         {"inv_1/A-Y/rise"});
+                    }),
+                    {"inv_1/A-Y/fall"});
 }
 
 // k of the root model at 4 fF: T = slew / 0.6, so k = (sqrt(533.33 * 4) - sqrt(78.333 * 4)) / 273

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------
-// chain.v    Fanout-of-four chain through every cell of the library
+// chain.v    Seven-stage fanout-of-four chain, one stage a cell
 // ----------------------------------------------------------------------
 // Copy 0 of each stage is on the path; copies 1 to 3 load the stage
 // before it. Side inputs are tied so that each cell runs one state.
