@@ -164,7 +164,7 @@ adder: library
 # fanout-of-four chain through every cell, timed by OpenSTA and run in ngspice; the input
 # transition is a slew of the kit's grid
 CHAIN            := fo4_$(CONDITION)
-CHAIN_NETLIST    := tests/cases/fo4/chain.v
+CHAIN_NETLIST    := tests/cases/fo4/chain_written.v
 CHAIN_TRANSITION := 0.0531329
 
 chain: library
@@ -207,7 +207,7 @@ cost: program extract
 # conditions of one model section share their decks. A variant's fit starts from the reference
 # fit; the simulated convergence runs fit from the full start list.
 WATCH        := $(BUILD)/watch
-WATCH_CELLS  := inv_1 nand3_2 a221oi_1 mux2i_1 xnor2_1 fa_1 buf_8
+WATCH_CELLS  := inv_1 nand3_2 a221oi_1 mux2i_1 xnor2_1 fa_1
 REFERENCE    := tt
 VARIANTS     := ss ff vdd_1v62 vdd_1v95 temp_m40 temp_125 reltol_1e-3 gear
 CONVERGENCE  := tt_reltol_1e-5 tt_step_half

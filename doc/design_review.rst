@@ -148,7 +148,7 @@ The review of the Release 2 plan lists nine findings, DR1 to DR9. The table belo
      - A training grid of 7 slews puts every kit slew on the training grid, and a training study after the baselines voids them.
      - serious
      - The fixed point is fixed by value, off the training grid; the study lands before the first baseline.
-     - The study landed first: ``make study`` (reports/training_study_tt.md) chose 6 slews, and no baseline exists yet. Unit test ``PlanPoints.TrainingAndMidpointValues`` in tests/unit/test_bench.cpp plans the grids of 5, 6, 8 and 9 slews. Unit test ``WatchList.FixedPointsStayOffEveryTrainingGrid`` in tests/unit/test_watch.cpp checks every committed fixed point against the kit's range and the training grids of 5 to 9 slews, and ``WatchList.FixedPointNearATrainingValueOrOutsideTheRangeThrows`` takes one just inside and one just outside the 10 percent margin. The baselines were taken after the study, at commit 82dac95.
+     - The study landed first: ``make study`` (reports/training_study_tt.md) chose 6 slews, and no baseline exists yet. Unit test ``PlanPoints.TrainingAndMidpointValues`` in tests/unit/test_bench.cpp plans the grids of 5, 6, 8 and 9 slews. Unit test ``WatchList.FixedPointsStayOffEveryTrainingGrid`` in tests/unit/test_watch.cpp checks every committed fixed point against the kit's range and the training grids of 5 to 9 slews, and ``WatchList.FixedPointNearATrainingValueOrOutsideTheRangeThrows`` takes one just inside and one just outside the 10 percent margin. The baselines were taken after the study, at commit 82dac95, and again on the extracted netlists of Release 3 with the same six-slew grid.
    * - DR5
      - A red drift run is made green by editing one typed tolerance.
      - serious
@@ -163,7 +163,7 @@ The review of the Release 2 plan lists nine findings, DR1 to DR9. The table belo
      - g and p at the variants are extrapolated from fits checked at one point only.
      - moderate
      - The step bench runs at every condition for every watched state-edge.
-     - ``kornerwatch readings`` judges the step line of every watched state-edge at all nine conditions in CI (reports/readings.md). Four items miss at some conditions and are listed in cells/watch_misses.toml and signoff/pending (rows miss:watch:*).
+     - ``kornerwatch readings`` judges the step line of every watched state-edge at all nine conditions in CI (reports/readings.md). On the extracted netlists two items miss at some conditions and are listed in cells/watch_misses.toml and signoff/pending (rows miss:watch:*); the two listed on the plain netlists at temp_m40 (inv_1's falling intercept and p_inv) are met and left the list.
    * - DR8
      - A point that a review draw finds outside the bound goes on the pending list while the state-edge stays in the library.
      - moderate
@@ -174,3 +174,53 @@ The review of the Release 2 plan lists nine findings, DR1 to DR9. The table belo
      - moderate
      - Side inputs select the slowest state at that stage's slew and load.
      - ``make chain`` in CI (reports/fo4_tt.md names each stage's state and timing group). ``kornerwatch chain`` evaluates every state of a stage written without ``when`` by its fitted model at OpenSTA's slew and load, and stops when the tied state is not the slowest for the stage's output edge; a221oi_1 is tied on C1 with A1 and B1 high, the slowest state for both edges. Unit tests ``ChainSlowest.*`` in tests/unit/test_chain.cpp, with the tied state first and last among the states.
+
+4 Findings of the Release 3 review
+==================================
+
+The review of the Release 3 plan lists seven findings, X1 to X7, on the extraction, the comparison with the kit's netlist and the switch of every stage to the extracted netlists. The table below gives each with the test or run of this repository that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - X1
+     - netgen counts the extraction's capacitors as devices, so every cell fails; and a doubled length still ends "Circuits match uniquely", with the property error on the next line.
+     - serious
+     - ``ignore class c`` in the comparison; only a unique match with no property error passes.
+     - extract/compare.tcl sources the kit's sky130A_setup.tcl and adds ``ignore class c``; ``kornerwatch compare`` passes a report only with one final result of "Circuits match uniquely.", no "Property errors were found.", no altered pin list and no mismatch (src/extract/comparison.cpp). tests/cases/extract/cases.sh, run by ``make unit``, runs netgen on a copy of inv_1 with one transistor removed and a copy of nand3_2 with one length doubled (each fails with the cell named), a copy of nand3_2 with its ports reordered (passes), and judges a missing and a cut-short report (each fails). Unit tests ``Comparison.*`` in tests/unit/test_extract.cpp judge netgen's own reports of these copies, and a report with two final results, another cell or a changed final line.
+   * - X2
+     - Magic writes the capacitors in another order on every run, so every deck key changes with each extraction.
+     - serious
+     - Capacitors sorted by node pair and numbered afresh; the extraction a file target of the GDS, the tech file and Magic's version alone.
+     - ``kornerwatch extract`` writes the devices sorted by their text and the capacitors by node pair, the two nodes of each in name order, both numbered afresh (src/extract/netlist.cpp). Unit test ``Extraction.TwoExtractionsOfOneCellGiveTheSameBytes`` takes two of Magic's runs on nand3_2 whose capacitors stand in other orders (tests/fixtures/extracted/), and tests/cases/extract/cases.sh runs Magic twice on nand3_2 and compares the written files byte for byte. In the Makefile the extractions depend on the kit's GDS, sky130A.tech and build/extracted/magic.version, which is rewritten only when ``magic --version`` changes.
+   * - X3
+     - The charge bench writes its four inv_1 loads in the kit's port order, which puts VPB on the output of a Magic inv_1.
+     - serious
+     - Every instance written by port name; the loads one fixture, the catalogue's inv_1 under a subcircuit name of its own.
+     - The charge deck writes the catalogue's inv_1 as kw_load_inv_1 and wires each load by its port names (src/spice/bench.cpp). Unit tests ``KitBench.ChargeDeckWiresAReorderedInverterLoadByName`` (Magic's order VPB VNB VGND VPWR A Y, and a port that is neither A, Y nor a supply) and ``KitBench.ChargeDeckOfInverterHoldsItsSubcircuitOnce`` in tests/unit/test_bench.cpp. ``make check`` measures every charge point of the library on the extracted netlists.
+   * - X4
+     - The budget omits signoff's clean run of the fault command and gives plain no decks of its own, so CI on 2 cores reaches 41 to 50 minutes.
+     - serious
+     - Plain budgeted as 14 decks, the faults as five runs, and the watch run at tt taking the library's points before anything is added.
+     - The CI time on 2 cores on a clean clone after this step is given in doc/datasheet.md, section 10. The plain condition and the saving at tt belong to the second step of Release 3 and are not built yet.
+   * - X5
+     - A convergence run that reverses the points is sorted back inside the fit, so its change is exactly zero.
+     - moderate
+     - The third run fits the reference points from the reference answer with every parameter moved by 1 percent.
+     - ``make tolerances`` runs ``kornerwatch fit --moved-start`` into build/watch/params/tt_start_moved, and reports/convergence.md gives its largest changes in table 2 beside the two simulated runs. Unit tests ``FitStart.MovedStartIsOnePercentOffEveryParameter``, ``Convergence.MovedStartRunCountsWhereItIsLargest`` and ``ToleranceStage.MovedStartRunIsReadAndCounted``. The first such run found two solver runs that stopped where they started, which the solver's step tolerance now prevents (``FitStart.MovedStartReturnsToTheAnswerOnMeasuredPoints``, doc/datasheet.md, section 9.3).
+   * - X6
+     - signoff puts the full cell name in place of ``{cell}``, and a catalogue key of ``kit`` or a path is ignored by signoff's netlist line.
+     - moderate
+     - Extracted files under full names; the Liberty stage refuses a catalogue whose netlist keys differ from signoff's line.
+     - build/extracted/sky130_fd_sc_hd__CELL.spice (unit test ``NetlistKey.ExtractedKeyTakesTheCellsExtractionUnderItsFullName``). ``kornerwatch liberty`` reads ``netlist`` of signoff/kornerwatch.toml and stops on any cell whose key gives another file (unit tests ``NetlistKey.KeyOtherThanSignoffsLineIsRefused``, ``NetlistKey.AbsentLineAcceptsTheKitAlone``, ``NetlistKey.MissingOrGarbledConfigurationIsRefused`` and ``NetlistKey.CommittedCatalogueMatchesSignoffsNetlistLine`` in tests/unit/test_netlist_key.cpp). signoff's arcs check simulates build/extracted/ in CI.
+   * - X7
+     - A committed copy of the kit's nand3_2, compared with the extracted reference, is caught with nothing planted.
+     - moderate
+     - The fault's build copies the netlist that the clean run uses and changes one ``l=``.
+     - The nand3_2_double_length entry of signoff/kornerwatch.toml builds with ``make extract`` and tests/cases/faults/double_length.sh on build/extracted/sky130_fd_sc_hd__nand3_2.spice, doubling X5, an A NMOS finger. signoff's faults check runs the command on a clean copy, which must pass, and on the faulted copy, which must print the named row.

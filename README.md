@@ -4,7 +4,7 @@ kornerwatch is a regression bench for sky130_fd_sc_hd gates. It simulates every 
 
 Every cell is characterised on its own layout. `make extract` extracts the seven cells from the kit's GDS with Magic, with every coupling capacitance and no resistance, into build/extracted/ under their full names, and netgen compares each extraction with the kit's SPICE netlist of the cell; only a unique match with no property error passes. The benches, the proofs, the watcher and the timed chain simulate those files, and signoff simulates the same ones.
 
-The first library holds all seven cells of the catalogue at tt, 25 C, 1.80 V: sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand3_2, sky130_fd_sc_hd__buf_8 (two-stage form), sky130_fd_sc_hd__a221oi_1 (21 states, written as the slowest) and the conditional cells sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__xnor2_1 and sky130_fd_sc_hd__fa_1, whose arcs are written per state with `when` and `sdf_cond`. Every state-edge is written. A state-edge whose model misses would be left out of the library and listed with its measured error in cells/left_out.toml and signoff/pending; the list is empty since the training study (doc/datasheet.md, section 4.1) brought back the five that the first library left out. Points at which a draw with new seeds found a state-edge outside the bound are kept in cells/review_points.toml. They are run with each cell's other points, never passed to the fit, and judged by the unseen-point proof like its midpoints and drawn points.
+The first library holds all seven cells of the catalogue at tt, 25 C, 1.80 V: sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand3_2, sky130_fd_sc_hd__buf_8 (two-stage form), sky130_fd_sc_hd__a221oi_1 (21 states, written as the slowest) and the conditional cells sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__xnor2_1 and sky130_fd_sc_hd__fa_1, whose arcs are written per state with `when` and `sdf_cond`. A state-edge whose model misses is left out of the library and listed with its measured error in cells/left_out.toml and signoff/pending. On the extracted netlists seven of the 108 state-edges are left out, every falling COUT of fa_1 and the falling output of buf_8, whose output slews miss the bound at unseen points (doc/datasheet.md, section 2); on the kit's plain netlists none was. Points at which a draw with new seeds found a state-edge outside the bound are kept in cells/review_points.toml. They are run with each cell's other points, never passed to the fit, and judged by the unseen-point proof like its midpoints and drawn points.
 
 ## 1 Commands
 

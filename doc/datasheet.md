@@ -2,13 +2,14 @@
 
 ## 1 Design
 
-kornerwatch characterises sky130_fd_sc_hd cells from the kit's own SPICE netlist. Every sensitising state of every arc is simulated with ngspice on a grid of input slews and loads, an alpha-power ramp model in logical-effort form (one stage, or two where an internal net gates the output stage) is fitted to each state and output edge, and Liberty tables are evaluated from the fitted models. The models and the written tables are then judged against ngspice runs at points that were never passed to the fit.
+kornerwatch characterises sky130_fd_sc_hd cells from netlists that it extracts from the kit's layouts, with the wiring capacitance of each cell. Every sensitising state of every arc is simulated with ngspice on a grid of input slews and loads, an alpha-power ramp model in logical-effort form (one stage, or two where an internal net gates the output stage) is fitted to each state and output edge, and Liberty tables are evaluated from the fitted models. The models and the written tables are then judged against ngspice runs at points that were never passed to the fit.
 
 The flow runs one way, and every stage leaves files that the next stage reads. The stages are listed below with the command that runs each.
 
 | Stage | Command | Source | Reads | Writes |
 |---|---|---|---|---|
 | catalogue | `kornerwatch catalogue` | src/catalogue | cells/catalogue.toml | build/arcs.json, state counts on stdout |
+| extract | magic (extract/extract.tcl), `kornerwatch extract`, netgen (extract/compare.sh), `kornerwatch compare` | extract/, src/extract | the kit's GDS, sky130A.magicrc, the kit's SPICE netlist | build/extracted/sky130_fd_sc_hd__CELL.spice |
 | bench | `kornerwatch bench` | src/spice | catalogue, cells/review_points.toml, each cell's netlist (section 3), kit tt Liberty, decks/ | build/decks/COND/CELL/*.sp, plan.json |
 | run | `kornerwatch run -j N` | src/spice | decks | build/cache/KEY/, build/decks/COND/CELL/*.out |
 | measure | `kornerwatch measure` | src/spice | plan, ngspice output | build/points/COND/CELL.json |
@@ -42,13 +43,35 @@ An arc without `when` is written with the largest delay and slew over its states
 
 Before a cell is written, every fitted state-edge is matched with the states that the functions give. A missing or repeated state-edge, a sense that differs from the function and an input edge that cannot give the recorded output edge each stop the liberty stage with the cell, arc and state named.
 
-A state-edge of a conditional cell whose model misses is left out of the library. cells/left_out.toml lists it with the figure, the measured error and the check that found it (unseen points or signoff's arcs check), and signoff/pending holds a row miss:left-out:CELL/ARC/EDGE for it. `make unseen` stops unless the rows and the list name the same state-edges. Its two tables (cell_fall and fall_transition, for a falling output) are not written, while the state's other edge keeps its own. A state of a cell without `when` cannot be left out alone, because the table of such an arc holds the slowest state. The list is empty. The first library, on a 5 by 5 training grid, left out five falling state-edges of xnor2_1 and fa_1 whose output slew missed at slow inputs, and all five returned with the training grid of section 4.1.
+A state-edge of a conditional cell, or of an arc with a single state, whose model misses is left out of the library. cells/left_out.toml lists it with the figure, the measured error and the check that found it (unseen points or signoff's arcs check), and signoff/pending holds a row miss:left-out:CELL/ARC/EDGE for it. `make unseen` stops unless the rows and the list name the same state-edges. Its two tables (cell_fall and fall_transition, for a falling output) are not written, while the state's other edge keeps its own. A state of a cell without `when` cannot be left out alone where its arc has other states, because the table of such an arc holds the slowest state. An arc with one state is its own table, so its edge is left out as a conditional state-edge is. The first library, on a 5 by 5 training grid, left out five falling state-edges of xnor2_1 and fa_1 whose output slew missed at slow inputs, and all five returned with the training grid of section 4.1, on the kit's plain netlists.
+
+On the extracted netlists seven state-edges are left out, all for their output slew at unseen points. The six falling COUT edges of fa_1 miss by 1.49 to 2.53 of the bound, at 908.8 ps (1,004.5 ps for B to COUT with A low and CIN high) and the smallest loads. Their falling slew stays flat up to the training slew of 550.6 ps and has turned up by 1,500 ps, and the hinge knee, free between those two training slews, is placed too late (CIN to COUT with A high and B low: 69.35 ps simulated against 60.59 ps by the model at 908.8 ps and 1.03 fF). buf_8's falling output misses by 1.22 at 18.6 ps and 158.11 fF, where the fitted slew bends more between the training loads of 50 and 500 fF than the simulated one (97.03 ps against 91.12 ps). A probe on the same points with 8 training slews (a throwaway build folder, `kornerwatch bench --slews 8` on fa_1 and buf_8 at commit 882b2f3) brought every falling COUT edge within the bound but left buf_8 at 1.36 and put fa_1 CIN to SUM with A and B low (output fall) at 1.49, and no knee of section 4 brought buf_8 within the bound on the six-slew grid, so the grid was not changed.
 
 A point at which a draw with new seeds finds a state-edge outside the bound is added to cells/review_points.toml. Each row gives the state-edge (cell, arc and output edge), the table slew in ps, the load in fF and a note that says where the point came from. The unseen-point proof judges a review point as it judges a midpoint, so the state-edge fails the proof until its model passes there or it is left out by the route above. A missing or garbled file, an unknown key, a state-edge that is not in the catalogue, a slew or load that is not a finite positive number or lies outside the kit's index range of the cell, and a point given twice each stop the bench and the proof with the file and row named. The file holds two points of fa_1 CIN to SUM with A and B high, output rise (904.35 ps at 0.8188 fF and 730.47 ps at 0.5769 fF), found by re-simulations of the first library with new seeds, where both missed in output slew (1.19 and 1.12 of the bound in the written table). On the training grid of section 4.1 the state-edge passes at both (section 10).
 
+### 2.1 Netlists and extraction
+
+`make extract` opens the kit's sky130_fd_sc_hd GDS once in one Magic session (extract/extract.tcl, with the kit's sky130A.magicrc and `gds readonly true`) and extracts every catalogue cell flat with `ext2spice lvs`, `cthresh 0` and no resistance. A cell that the GDS lacks stops the session before any cell is extracted, and a Magic error names its cell. `kornerwatch extract` then writes each netlist to build/extracted/ under the cell's full name, the name that signoff puts in place of `{cell}`. Magic lists the capacitors in another order on every run, and a node pair in either order, so the devices are written sorted by their text and the capacitors by node pair, the two nodes of each in name order, both numbered afresh. Two extractions of one layout then give the same bytes, which every deck key needs. Ports keep Magic's layout order (inv_1 as VPB VNB VGND VPWR A Y). A second subcircuit, an instance that is not a device of the kit, a resistor, a subcircuit with no device, ports other than the cell's pins and supplies and any line that cannot be read stop the stage with the cell named.
+
+netgen compares each extraction with the cell's subcircuit in the kit's SPICE netlist, with the kit's sky130A_setup.tcl and `ignore class c` (extract/compare.tcl), because the kit's netlist holds no capacitor. `kornerwatch compare` passes a report only with one final result, "Circuits match uniquely.", and no "Property errors were found.", no altered pin list and no mismatch, because netgen ends a comparison with a doubled length in a unique match and reports the property error on the next line. All seven cells match. The extractions depend on the GDS, Magic's tech file and build/extracted/magic.version alone, which is rewritten only when `magic --version` changes, so a catalogue edit or a fault's copy never extracts again, and `make` and `make check` extract before any bench. A failed step removes every extraction.
+
+| Cell | Devices | Capacitors | Ports in Magic's order |
+|---|---|---|---|
+| inv_1 | 2 | 15 | VPB VNB VGND VPWR A Y |
+| nand3_2 | 12 | 44 | VNB VPB VGND VPWR C A Y B |
+| a221oi_1 | 10 | 70 | VGND VPWR VPB VNB Y B1 C1 A1 A2 B2 |
+| mux2i_1 | 10 | 71 | VPB VNB VGND VPWR A0 Y A1 S |
+| xnor2_1 | 10 | 45 | VGND VPWR B Y A VPB VNB |
+| fa_1 | 28 | 112 | VPB VNB VGND VPWR B COUT A CIN SUM |
+| buf_8 | 22 | 21 | VPB VNB VGND VPWR A X |
+
+The extraction of the seven cells took 2.1 s of CPU time in Magic, and netgen 4.6 s for the seven comparisons (1.8 s user, 2.8 s system), measured with /usr/bin/time on the extraction and comparison of commit 11a2dea. The extracted netlists also carry each device's drain and source areas and perimeters, which the kit's netlist lacks. On the same 6,206 points of the tt library, ngspice took 1,124 CPU s on the extracted netlists against 995 CPU s on the kit's (13 percent more), each run from an empty cache with four workers in copies of commit 11a2dea, one with every catalogue key set to kit, the two runs side by side on eight cores.
+
+The catalogue's `netlist` key is `extracted` for every cell and is the default. `kit` selects the kit's SPICE netlist, and a path from the repository's root a netlist of its own (the length fault's copy of nand3_2). signoff/kornerwatch.toml names the same files (`netlist = "build/extracted/{cell}.spice"`), and `kornerwatch liberty` stops on any cell whose key gives another file than that line, so signoff simulates exactly the netlists that were characterised.
+
 ## 3 Benches
 
-Each deck is filled from the templates in decks/ and loads libs.tech/combined/sky130.lib.spice once, at the condition's section. The cell's subcircuit is copied into the deck as text, from the netlist that the catalogue's `netlist` key selects: `kit` (every cell of the committed catalogue) for the kit's SPICE netlist, or a path taken from the repository's root. The subcircuit's ports must be the cell's pins and the four supplies, in any order, and the cell is wired by port name, because Magic lists the ports of an extracted cell in layout order (nand3_2 as VNB VPB VGND VPWR C A Y B). A missing file, a file without the cell's subcircuit and any other set of ports stop the bench with the cell named. One delay deck holds the points of one cell, and a second deck holds its charge points. A delay deck is split only where every part keeps at least ten library loads of estimated work (points times the catalogue's time a point, against a load of 7 s). Of the seven cells, a221oi_1 is split into three decks and fa_1 into seven (`make sample` at commit ac577a7).
+Each deck is filled from the templates in decks/ and loads libs.tech/combined/sky130.lib.spice once, at the condition's section. The cell's subcircuit is copied into the deck as text, from the netlist that the catalogue's `netlist` key selects (section 2.1). The subcircuit's ports must be the cell's pins and the four supplies, in any order, and the cell is wired by port name, because Magic lists the ports of an extracted cell in layout order (nand3_2 as VNB VPB VGND VPWR C A Y B). A missing file, a file without the cell's subcircuit and any other set of ports stop the bench with the cell named. One delay deck holds the points of one cell, and a second deck holds its charge points. A delay deck is split only where every part keeps at least ten library loads of estimated work (points times the catalogue's time a point, against a load of 7 s). Of the seven cells, a221oi_1 is split into three decks and fa_1 into seven (`make sample` at commit ac577a7).
 
 Every input has a piecewise-linear source that is changed with `alter` at each point. The related pin gets a linear ramp that starts at 20 ps and whose 20 to 80 percent time is the table slew multiplied by slew_derate_from_library. The full ramp is that time divided by the share of the swing between the lower and upper slew thresholds (0.6 for 20 and 80 percent). The other inputs are held at their state's levels. The output carries a capacitor set to the point's load, and an output not measured at a point carries the grid's smallest load. The figures of a point are as follows.
 
@@ -58,6 +81,8 @@ Every input has a piecewise-linear source that is changed with `alter` at each p
 | output slew | output 20 to 80 percent time divided by slew_derate_from_library |
 | output edge | rise when the output ends above its start value; recorded for every point |
 | input capacitance | integral of the input source's current from the start of the ramp to the end of a run in which the output has settled, divided by VDD, output loaded by four inv_1 inputs, slew at the middle of the kit grid |
+
+The four loads of the charge bench are the catalogue's inv_1, written into the deck under a subcircuit name of its own (kw_load_inv_1), so that an inv_1 under test and its loads never share a name, and each load is wired by its port names.
 
 A cell's review points (section 2) are placed in its delay decks after the planned points, as points of kind review. The input edge follows from the arc's sense. A review point of a cell without `when` is run in every state of its related pin, output and input edge, as a drawn point is, and a review point of a conditional cell in its own state only.
 
@@ -152,7 +177,7 @@ The proofs below run in CI. signoff's liberty, arcs and reference checks judge t
 | unseen points | model of every state-edge against its own runs, and every written table against the largest run over its states, at the 20 geometric midpoints of the training grid, 6 points drawn with a fixed seed and the review points of cells/review_points.toml | worst error at most 5 % or 2 ps | yes |
 | step bench | tau and p_inv of the fitted model against inv_1's step-bench lines; S and D0 of every state-edge of inv_1, buf_8 and xnor2_1 against its step-bench line | tau and S within 3 %, p_inv and D0 within 10 % | yes, except a line listed in cells/effort_misses.toml, which fails the proof once it agrees |
 | series-resistor bench | every charge of inv_1, buf_8 and xnor2_1 against the same state and edge driven through 10 kOhm | 2 % | yes |
-| kit tables and histograms | model against ngspice and against the kit's tt tables (bilinear) at every midpoint and drawn point, with histograms per class (section 6.1) | reported; the median is signoff's reference check | no (signoff's reference check fails CI) |
+| kit tables and histograms | model against ngspice and against the kit's tt tables (bilinear) at every midpoint and drawn point, with histograms per class (section 6.1) | reported; the median is signoff's reference check, 10 % on extracted netlists | no (signoff's reference check fails CI) |
 | mapping | tests/cases/adder4.v onto the written library, proved equal to its RTL (section 6.2) | no generic cell, one fa_1 a bit, proof complete | yes |
 | adder timing | OpenSTA's longest path, SDF written and read back, every arc's delay computed again from the written tables (section 6.2) | no warning, every arc annotated, within 0.05 ps, the same path after SDF | yes |
 | timed chain | a fanout-of-four chain through all seven cells, OpenSTA with the written library against ngspice at transistor level, for a rising and a falling input (section 6.3) | whole path within 10 % of ngspice; no warning, every arc annotated and the same paths after SDF | yes |
@@ -171,7 +196,7 @@ The step-bench tolerances were set from what the first step bench, a line throug
 
 `make kit-tables` compares every written state-edge at its midpoints and drawn points twice: the model against its own ngspice runs, and the model against the kit's tt table, which is read from the kit's Liberty and interpolated bilinearly by the same lookup that the unseen-point proof uses (src/common/table.cpp). A point outside a kit table stops the comparison. The review points are left out, because they were chosen for missing and would weigh the counts and medians towards misses. The kit's timing groups carry no `when` and differ only in timing_sense, so the states of one related pin, output, sense and output edge are compared together, at each point by the largest of their models. This applies to every multi-state arc of a221oi_1, mux2i_1 and fa_1, and the report lists them. No kit value reaches a written Liberty.
 
-An error is 100 (model - reference) / reference. The report gives, for delay and output slew separately, the count, median absolute error, worst error and a histogram in signed bins for four classes: one-stage and two-stage (the form of the state compared), conditional (a cell written per state) and worst of states (a cell written without `when` whose arc has several states). These figures are reported, not gated. The median against the kit's tables is gated by signoff's reference check (kit_median_error_tt_plain_pct, limit 25 % for plain netlists), which the project does not judge again; the report quotes signoff's figure from build/signoff/kornerwatch/report.json and stops when it is missing. One kit figure is computed by hand in a unit test, from the four shipped values of inv_1's falling delay and transition around 200 ps and 15 fF.
+An error is 100 (model - reference) / reference. The report gives, for delay and output slew separately, the count, median absolute error, worst error and a histogram in signed bins for four classes: one-stage and two-stage (the form of the state compared), conditional (a cell written per state) and worst of states (a cell written without `when` whose arc has several states). These figures are reported, not gated. The median against the kit's tables is gated by signoff's reference check, which classes a netlist that holds capacitors as extracted and bounds its median by 10 % (kit_median_error_tt_extracted_pct; 25 % for plain netlists). The project does not judge the median again. The report quotes signoff's figure from build/signoff/kornerwatch/report.json, of the class that the cells' netlist keys give, and stops when it is missing. Beside every median it prints the plain figure of reports/kit_tables_plain_tt.md, the report of the last run on the kit's plain netlists, kept as that run wrote it at commit ac577a7. One kit figure is computed by hand in a unit test, from the four shipped values of inv_1's falling delay and transition around 200 ps and 15 fF.
 
 ### 6.2 Mapped adder
 
@@ -185,9 +210,9 @@ Every state-edge of fa_1 is written, so OpenSTA times carries of both edges. The
 
 ### 6.3 Timed chain
 
-tests/cases/fo4/chain.v is a fanout-of-four chain that holds every cell of the library, one stage a cell: inv_1, nand3_2 (A with B and C high), buf_8, a221oi_1 (C1 with A1 and B1 high, A2 and B2 low), mux2i_1 (S with A0 high and A1 low), xnor2_1 (A with B low) and fa_1 (A to COUT with B low and CIN high). Each stage drives the same input pin of four copies of the next stage's cell, whose outputs are left open, and the last stage drives four inv_1 inputs. Side inputs are tied to 1'b0 and 1'b1. The states of the conditional cells are written with `when`, which OpenSTA matches against the ties. a221oi_1 is written as the slowest of its nine C1 states, and its ties select the state that is slowest at the stage's slew and load for both output edges. On A1 the slowest state differs between the edges (B1 high for the rising output, B1 and B2 low for the falling one, 2.4 percent apart by the fitted models at the stage's slew and load in a throwaway probe), so the chain switches C1.
+tests/cases/fo4/chain_written.v is a fanout-of-four chain that holds every cell of the library with an arc written on both edges, one stage a cell: inv_1, nand3_2 (A with B and C high), a221oi_1 (C1 with A1 and B1 high, A2 and B2 low), mux2i_1 (S with A0 high and A1 low), xnor2_1 (A with B low) and fa_1 (A to SUM with B and CIN low). buf_8 is no stage, because the falling edge of its one arc is left out of the library (section 2), and a stage runs both edges of its arc. `kornerwatch chain` stops on a library cell that no stage holds unless signoff/pending lists it as miss:chain:CELL, and a listed cell must have no arc written on both edges. The seven-stage chain of the plain library (tests/cases/fo4/chain.v, with buf_8 and fa_1's A to COUT) stays as the unit tests' netlist. Each stage drives the same input pin of four copies of the next stage's cell, whose outputs are left open, and the last stage drives four inv_1 inputs. Side inputs are tied to 1'b0 and 1'b1. The states of the conditional cells are written with `when`, which OpenSTA matches against the ties. a221oi_1 is written as the slowest of its nine C1 states, and its ties select the state that is slowest at the stage's slew and load for both output edges. On A1 the slowest state differs between the edges (B1 high for the rising output, B1 and B2 low for the falling one, 2.4 percent apart by the fitted models at the stage's slew and load in a throwaway probe), so the chain switches C1.
 
-`make chain` runs sta/chain.tcl, which reads the written library and the netlist into OpenSTA, links with black boxes refused, sets an input transition of 53.1 ps (a slew of the kit's grid) and reports the path for a rising and a falling input with each pin's slew and load. It writes SDF, reads it back, requires every arc to be annotated and reports both paths again. sta/run.sh fails the run on any Warning or Error line. `kornerwatch chain` then reads the netlist, follows the path from the input to the output through the one copy of each stage whose output leads on, and writes one deck (decks/chain.sp with decks/chain_run.sp and decks/chain_stage.sp). The deck holds the kit's subcircuits, ports matched to pins by name, the ties on the rails and a linear input ramp whose 20 to 80 percent time is the input transition. It runs one transient for each input edge, under the settle rule of section 3 on the last stage's output, and measures each stage's 50 to 50 percent delay and 20 to 80 percent output slew and the whole path. The deck goes through the runner and the cache like the benches.
+`make chain` runs sta/chain.tcl, which reads the written library and the netlist into OpenSTA, links with black boxes refused, sets an input transition of 53.1 ps (a slew of the kit's grid) and reports the path for a rising and a falling input with each pin's slew and load. It writes SDF, reads it back, requires every arc to be annotated and reports both paths again. sta/run.sh fails the run on any Warning or Error line. `kornerwatch chain` then reads the netlist, follows the path from the input to the output through the one copy of each stage whose output leads on, and writes one deck (decks/chain.sp with decks/chain_run.sp and decks/chain_stage.sp). The deck holds the catalogue's subcircuits (the extractions), ports matched to pins by name, the ties on the rails and a linear input ramp whose 20 to 80 percent time is the input transition. It runs one transient for each input edge, under the settle rule of section 3 on the last stage's output, and measures each stage's 50 to 50 percent delay and 20 to 80 percent output slew and the whole path. The deck goes through the runner and the cache like the benches.
 
 The whole path, input 50 percent to the last stage's output 50 percent, must agree within 10 percent of ngspice's delay for both input edges, and the paths after read_sdf must be the same. Both fail CI when missed. For every stage the program finds the timing group whose `when` the ties satisfy (or the one group of a cell written without `when`) and requires OpenSTA's delay to equal that group's table at OpenSTA's slew and load within 0.05 ps. It also names the group whose transition table gives the slew OpenSTA carries at the stage's output. OpenSTA disables the arcs whose `when` the ties rule out, but the slew it carries at an output is the largest over the timing groups of the input pin, each at the slew of its own input edge, ruled-out groups included (two stages below show it), so a ruled-out group can set the slew that the next stage sees. A stage on a left-out state-edge, a stage missing from OpenSTA's report, an edge that differs between the tools, a cell of the netlist that the library lacks, a cell of the library that no stage holds and ties of a cell without `when` that select a state other than the slowest (by the fitted models at OpenSTA's slew and load) each stop the run with the stage named. reports/fo4_tt.md gives every stage's delay and slew from both tools side by side, with its state, timing group and slew source.
 
@@ -212,7 +237,9 @@ The cache key is the SHA-256 of the deck's text, the ngspice version line, the i
 
 ## 9 Watcher
 
-The watcher answers how far the gates' delays move when the device models, an ngspice option or the operating condition change, and whether each move lies inside its tolerance. It watches eight arcs of baseline/watch.toml, one sensitising state each on both output edges, 16 state-edges in all, which cover every cell and every arc class. Each is characterised at every condition in its own build folder (build/watch) by the same stages as the library: `kornerwatch bench --watch` plans the training grid of the library (six slews by five loads), the cell's fixed point and second slew, and the step bench at 1, 2 and 4 times the heaviest training load, with the cell's full charge bench beside it. The watcher then reads only the fitted parameters, the catalogue's arcs and cells/left_out.toml, straight after the fit and before any Liberty is written, so a wrong sense or a relabelled edge shows as a drift row.
+The watcher answers how far the gates' delays move when the device models, an ngspice option or the operating condition change, and whether each move lies inside its tolerance. It watches the arcs of baseline/watch.toml, one sensitising state each on both output edges. The design names eight arcs, 16 state-edges, which cover every cell and every arc class. On the extracted netlists seven are watched, 14 state-edges: buf_8's A to X is not, while its falling edge is left out of the library (below). Each is characterised at every condition in its own build folder (build/watch) by the same stages as the library: `kornerwatch bench --watch` plans the training grid of the library (six slews by five loads), the cell's fixed point and second slew, and the step bench at 1, 2 and 4 times the heaviest training load, with the cell's full charge bench beside it. The watcher then reads only the fitted parameters, the catalogue's arcs and cells/left_out.toml, straight after the fit and before any Liberty is written, so a wrong sense or a relabelled edge shows as a drift row.
+
+A watched state-edge must be written in the tt library. On the extracted netlists two of the design's 16 are left out, both with a falling output (section 2). fa_1 A to COUT (B low, CIN high) is still fitted and watched, because its model meets its fixed points at every condition, but only while signoff/pending lists it as miss:watch-left-out:fa_1/A-COUT-B=0,CIN=1/fall. The watcher stops on a left-out watched state-edge that is not listed and on a listed one that is written, and reports/drift.md names it. buf_8 A to X is not watched: watched in a first run on the extracted netlists, its falling model missed the fixed point (250 ps, 20 fF) in slew at ss and temp_125 (1.03 and 1.02 of the bound), which no listing may excuse, and its step-bench intercept by 12.5 to 22.6 percent. signoff/pending lists it as miss:watch-list:buf_8/A-X, and a unit test holds the design's eight arcs against the list and those rows.
 
 The watched arcs and fixed points are listed below. The fixed slew and load are set by value, inside the kit's range and at least 10 percent from every training value of the grids of 5 to 9 slews.
 
@@ -224,7 +251,7 @@ The watched arcs and fixed points are listed below. The fixed slew and load are 
 | mux2i_1 | S to Y, A0 high, A1 low | 47 | 320 | 3 |
 | xnor2_1 | A to Y, B low | 47 | 320 | 3 |
 | fa_1 | A to SUM, B and CIN low; A to COUT, B low, CIN high | 47 | 320 | 4 |
-| buf_8 | A to X | 40 | 250 | 20 |
+| buf_8 | A to X, not watched (listed in signoff/pending) | 40 | 250 | 20 |
 
 The watched values of each state-edge are given below. Tolerances are relative except for k, and sense and form must match exactly.
 
@@ -237,7 +264,7 @@ The watched values of each state-edge are given below. Tolerances are relative e
 | delay, slew | the model at the fixed point |
 | sense, form | timing_sense as derived from the function, and the model form |
 
-Loading sky130.lib.spice costs about 10 s a deck, as much as a cell's whole watch plan at one condition, so the conditions of one model section share their decks. The header of a shared deck takes the first of them, and before each other condition's points the control block sets its temperature, reltol and method with `option` and its supply with `alter`. The six variants of the tt section run in one delay deck and one charge deck a cell, and ss, ff and the reference keep decks of their own, 42 decks for the eight variants instead of 112. The design's bench section gives one deck to each cell and condition, and this is the one place where the project departs from it. Every one of the 5,344 delay and charge values of the eight variants came out equal to the last printed digit in the shared decks and in decks of their own (the decks of their own that gave the baselines of commit 82dac95 against shared decks from the working tree that became commit f864796, compared value by value by a throwaway script outside the repository). A shared deck is not split among workers, because the fit's result depends on the order of its points: fa_1's three parts moved the fitted k of A to SUM (B and CIN low, output fall) at vdd_1v62 by 0.00058 ps/ps, past its tolerance of 0.00042.
+Loading sky130.lib.spice costs about 10 s a deck, as much as a cell's whole watch plan at one condition, so the conditions of one model section share their decks. The header of a shared deck takes the first of them, and before each other condition's points the control block sets its temperature, reltol and method with `option` and its supply with `alter`. The six variants of the tt section run in one delay deck and one charge deck a cell, and ss, ff and the reference keep decks of their own, 42 decks for the eight variants instead of 112. The design's bench section gives one deck to each cell and condition, and this is the one place where the project departs from it. Every one of the 5,344 delay and charge values of the eight variants came out equal to the last printed digit in the shared decks and in decks of their own (the decks of their own that gave the baselines of commit 82dac95 against shared decks from the working tree that became commit f864796, compared value by value by a throwaway script outside the repository). A shared deck is not split among workers. Before the training points were sorted ahead of each fit (section 4), the fit's result depended on the order of its points, and fa_1's three parts moved the fitted k of A to SUM (B and CIN low, output fall) at vdd_1v62 by 0.00058 ps/ps, past its tolerance of 0.00042. Split decks with sorted points were not tried.
 
 ### 9.1 Conditions
 
@@ -259,7 +286,9 @@ At every condition both fixed points of every watched state-edge run directly in
 
 ### 9.3 Tolerances, baselines and drift
 
-`make tolerances` runs the watch list at the two convergence conditions and then makes a third run, tt_start_moved, which simulates nothing. It fits the tt training points again, each state-edge once from the tt answer with every parameter moved up by 1 percent (`kornerwatch fit --start build/watch/params/tt --moved-start`), and never falls back to the fixed list of starts, so the solver's own convergence, on which every variant's warm start relies, is inside the tolerance. vt, vt1, gamma and CL are moved down instead where the move up would reach their upper limit, and a value already below the start's hold of 1e-9 stays held. The stage writes reports/convergence.md and baseline/tolerances.toml, and each tolerance is 3 times the largest change of its value over the watch list and the three runs. A rerun at the reference settings carries up to the numerical error that a convergence run shows, in either direction, so two reruns can differ by twice it, and the rest is margin. `kornerwatch drift` reads the convergence table, computes the tolerances again, and stops on any difference from the committed file.
+`make tolerances` runs the watch list at the two convergence conditions and then makes a third run, tt_start_moved, which simulates nothing. It fits the tt training points again, each state-edge once from the tt answer with every parameter moved up by 1 percent (`kornerwatch fit --start build/watch/params/tt --moved-start`), and never falls back to the fixed list of starts, so the solver's own convergence, on which every variant's warm start relies, is inside the tolerance. vt, vt1, gamma and CL are moved down instead where the move up would reach their upper limit, and a value already below the start's hold of 1e-9 stays held. The stage writes reports/convergence.md and baseline/tolerances.toml, and each tolerance is 3 times the largest change of its value over the watch list and the three runs. A rerun at the reference settings carries up to the numerical error that a convergence run shows, in either direction, so two reruns can differ by twice it, and the rest is margin. `kornerwatch drift` reads the convergence table, computes the tolerances again, and stops on any difference from the committed file. reports/convergence.md gives each run's own largest changes in a second table.
+
+The first third run on the extracted netlists found two solver runs that stopped where they started: fa_1 A to COUT (B low, CIN high, output fall) in delay, at 10 times the answer's least-squares cost, and buf_8 A to X (output rise) in slew, at 26 times. Each Levenberg-Marquardt run had turned down its first trial steps until its trust region fell below Eigen's default xtol (about 1.5e-8) times the scaled parameter norm, which the saturated encodings of parameters near a limit make large. That run would have taken the delay tolerance to 6.4 % and g's to 3 %. The solver now runs with an xtol of 1e-10, and both runs return to the answer (unit test `FitStart.MovedStartReturnsToTheAnswerOnMeasuredPoints`, on the measured points of both state-edges). The fits of the tt library took 229 CPU s against 219 CPU s before (`kornerwatch fit -j 8` on the same points, /usr/bin/time).
 
 `make baseline` writes baseline/CONDITION.json for tt and the eight variants; CI never writes one. Three comparisons use `kornerwatch drift`.
 
@@ -282,7 +311,7 @@ Four faults test the watcher. Each is a `[[fault]]` of signoff/kornerwatch.toml:
 | rise and fall swapped on fa_1 A to SUM (B and CIN low) | src/spice/stage.cpp, where the measure stage files each point under its output edge | delay of fa_1/A-SUM-B=0,CIN=0/rise |
 | pin capacitance 1000 times too large | src/spice/measure.cpp, the charge over swing of the charge bench | Cin of nand3_2/A-Y-B=1,C=1/rise |
 | wrong sense on mux2i_1 | src/catalogue/catalogue.cpp, the sense derivation | sense of mux2i_1/S-Y-A0=1,A1=0/rise |
-| length of one transistor doubled in nand3_2 | cells/catalogue.toml points nand3_2 at build/faults/nand3_2_long.spice, which the fault's build (tests/cases/faults/double_length.sh) writes from the kit's netlist with the l= of X6, one of the two NMOS fingers that A gates, doubled | delay of nand3_2/A-Y-B=1,C=1/fall |
+| length of one transistor doubled in nand3_2 | cells/catalogue.toml points nand3_2 at build/faults/nand3_2_long.spice, which the fault's build (`make extract`, then tests/cases/faults/double_length.sh) writes from build/extracted/sky130_fd_sc_hd__nand3_2.spice, the netlist of the clean run, with the l= of X5, one of the two NMOS fingers that A gates, doubled | delay of nand3_2/A-Y-B=1,C=1/fall |
 
 A copy lives in another folder, so its CMake build folder is configured afresh. The compiler runs through ccache, whose entries are keyed relative to the checkout (CCACHE_BASEDIR) and kept in build/ccache, which the copy carries, so a copy compiles only the file that its patch changed. The unit tests, whose sources hold the checkout's path, are built by `make unit` alone. The watch decks of an unpatched cell are the same text in the copy, so they come from build/cache, and only the length fault simulates its cell again.
 
