@@ -221,7 +221,7 @@ TEST(StudyEdges, GoodFileAndTheCommittedOneRead) {
     EXPECT_EQ(rows[0].arc, "B-Y-A=1");
     EXPECT_EQ(rows[0].output_edge, "fall");
     EXPECT_EQ(rows[1].reason, "least margin");
-    EXPECT_EQ(kw::read_study_edges(std::string(KW_SOURCE_DIR) + "/cells/training_study.toml", catalogue()).size(), 9u);
+    EXPECT_EQ(kw::read_study_edges(std::string(KW_SOURCE_DIR) + "/cells/training_study.toml", catalogue()).size(), 12u);
 }
 
 TEST(StudyEdges, BadFilesThrowNamingFileAndRow) {
