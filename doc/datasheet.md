@@ -151,6 +151,8 @@ The choice uses training residuals and cost alone: the grid and knee with the fe
 
 Note that the training residuals do not separate the sharp knee from the hinge, while the sharp knee misses its unseen points by 4 to 9 bounds on every grid. The choice fell on the hinge by 0.004 of the bound, so a later study that moves the residuals by that much could take the sharp knee on training residuals alone. More slews do not lower the worst training residual (0.878 at 6 slews and 0.997 at 9, with the hinge).
 
+On the extracted netlists the study ran again over twelve state-edges, the nine above and the three falling COUT edges of fa_1 that were not among them (reports/training_study_tt.md, `make study` after commit f2923f9). Its rule now takes 5 slews with the sharp knee, at a worst training residual of 0.705, while the sharp knee misses its unseen points by 2.8 to 4.0 bounds on every grid and 6 slews with the hinge, the committed grid, reach 1.055 on training points and 2.53 on unseen ones. No case brings every studied state-edge within the bound at its unseen points (the least is 1.34, at 9 slews with the hinge). The grid and knee were left as they are: taking the rule's choice would leave out far more of the library, and choosing by the unseen columns would make the unseen points a part of the fit's choice. signoff/pending lists the rule's choice as miss:design:study-rule until the rule is settled.
+
 The cost of the first library at each slew count is given below. The points are those planned by `make study`. The ngspice time is the user and system CPU time of `kornerwatch run` over all seven cells from decks that were not in the cache, taken by /usr/bin/time (5 slews: `make measured` at commit 817a40f; 6, 8 and 9 slews: the study's runs at commit 9343097, with the step bench at two loads and without review points, 14 to 18 points fewer than planned). The fit time is that of `kornerwatch fit` over all seven cells on each grid with the hinge knee and cells/forms.toml of commit efcdc4d, at commit 152ebac with 8 threads.
 
 | Slews | Points | ngspice CPU (s) | Fit CPU (s) |
@@ -317,7 +319,26 @@ A copy lives in another folder, so its CMake build folder is configured afresh. 
 
 ## 10 Measured figures
 
-The figures below come from the runs named in each row, on this repository's machine kind. Each report in reports/ names the commit that made it and holds the full table. Unless a row says otherwise, the runs are `make sample`, `make proofs` (with `make adder`), `signoff run signoff/kornerwatch.toml`, `make kit-tables`, `make cost` and `kornerwatch study` at commit ac577a7, on the seven cells with the six-slew grid and the hinge knee, and `make forms` at commit 75ecd3a.
+Release 3 characterises the extracted netlists. The table below sets the main figures of the extracted netlists beside those of the last run on the kit's plain netlists. The extracted figures come from `make check`, `make sample`, `signoff run signoff/kornerwatch.toml` and `make kit-tables` at commit babeadc (the reports name it), the plain ones from the runs that the second table names, mostly at commit ac577a7.
+
+| Figure | Plain netlists | Extracted netlists |
+|---|---|---|
+| median error against the kit's tt tables, signoff's reference check | 10.06 % (limit 25 %) | 5.83 % (limit 10 %) |
+| state-edges left out of the library | 0 of 108 | 7 of 108 (section 2) |
+| worst unseen-point error of written state-edges, model, delay and slew | 0.69 and 0.85 of the bound | 0.55 and 0.93 (mux2i_1 A0 to Y, A1 and S low, rising output; A1 to Y, A0 low, S high, rising output) |
+| model against the kit's tables at unseen points, median delay and slew | 15.0 % and 11.0 % (1,536 points) | 6.0 % and 7.6 % (1,414 points) |
+| model against ngspice at unseen points, median delay and slew | 0.3 % and 0.5 % (2,808 points) | 0.2 % and 0.4 % (2,626 points) |
+| tau and p_inv (step bench) | 10.877 ps and 0.824 (10.868 ps and 0.867) | 12.825 ps and 1.098 (12.805 ps and 1.130) |
+| inv_1 pin capacitance, charge bench | 2.056 fF | 2.423 fF |
+| timed chain, path error for a rising and a falling input | +1.5 % and -0.6 %, seven stages | +4.06 % and +0.59 %, six stages (1,494.5 ps against 1,436.2 ps and 2,368.1 ps against 2,354.2 ps) |
+| adder's longest path | 1,156.4 ps, b[0] to sum[3], through falling carries | 1,033.0 ps, a[0] to sum[3]; no falling carry is written |
+| signoff arcs check | 322 of 322 items | 294 of 294 items |
+| watched state-edges, drift of the variants against tt | 16; 577 of 1,040 rows outside | 14; 509 of 912 rows outside |
+| step-bench lines listed as misses in the watcher | 4 items | 2 items (fa_1 A to SUM and A to COUT, falling output), at 6 and 7 of 9 conditions |
+| supply drop to 1.62 V at the fixed points, direct runs | 13.2 to 27.9 % | 12.5 to 29.9 % |
+| ngspice CPU of the tt library, 6,206 points, four workers from an empty cache | 995 s | 1,124 s |
+
+The figures below come from the runs named in each row, on this repository's machine kind, and unless a row names the extracted netlists they are figures of the kit's plain netlists. Each report in reports/ names the commit that made it and holds the full table. Unless a row says otherwise, the runs are `make sample`, `make proofs` (with `make adder`), `signoff run signoff/kornerwatch.toml`, `make kit-tables`, `make cost` and `kornerwatch study` at commit ac577a7, on the seven cells with the six-slew grid and the hinge knee, and `make forms` at commit 75ecd3a.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -357,6 +378,8 @@ The figures below come from the runs named in each row, on this repository's mac
 | watcher, step bench at all nine conditions | every line within 3 % in slope and 10 % in intercept but the four listed items of cells/watch_misses.toml: fa_1 A to COUT (B low, CIN high, output fall) at eight conditions, slope 5.9 to 7.6 % low and intercept 16.2 to 17.2 % high; fa_1 A to SUM (B and CIN low, output fall) at six, slope 3.4 to 3.7 % high; inv_1's falling intercept and p_inv at temp_m40. Inside the training grid fa_1's model meets its fast-input points within 0.3 %, and at 2 and 4 times the heaviest training load it lies 2.4 and 4.1 % under the direct runs (A to COUT), so the lines miss in the extrapolation | `kornerwatch readings` at commit f13e77f; the model at the step loads computed by a throwaway probe outside the repository from that run's points and parameters |
 | watcher, own training points | every watched fit within the bound at tt and six variants; a221oi_1 A1 to Y (A2 high, B1, B2 and C1 low, output fall) at 1.03 of the bound in slew at ss and at vdd_1v62, judged by its fixed points, which it meets | `kornerwatch readings`, reports/readings.md, section 5 |
 | convergence of the watched values | largest change 0.016 % in tau, 0.18 % in p_inv, 0.049 % in g, 0.22 % in p, 0.00014 ps/ps in k, 0.015 % in Cin, 0.0075 % in delay and 0.11 % in slew; the tolerances are three times these | `make tolerances` at commit f13e77f, reports/convergence.md |
+| convergence of the watched values, extracted netlists, three runs | largest change 0.021 % in tau, 0.16 % in p_inv, 0.076 % in g, 0.17 % in p, 0.00011 ps/ps in k, 0.0078 % in Cin, 0.0054 % in delay and 0.014 % in slew, each from a simulated run; the moved-start run's largest changes lie below them (table 2 of the report) | `make tolerances` at commit babeadc, reports/convergence.md |
+| extraction and comparison of the seven cells | 2.1 CPU s in Magic; 4.6 CPU s in netgen (1.8 s user, 2.8 s system) | `make extract`'s two steps under /usr/bin/time at commit 11a2dea |
 | drift against each condition's own baseline | 0 of 130 rows outside at tt and at each of the eight variants | `make check` in .ci/run at commit 064bdae |
 | drift of the variants against tt | 577 of 1,040 rows outside; no sense or form changes; ss slows the watched delays by 11.4 to 31.5 % | `kornerwatch drift-table` at commit f13e77f, reports/drift.md |
 | supply drop to 1.62 V at the fixed points | 12.0 to 28.2 % by the models and 13.2 to 27.9 % by the direct runs, within 1.2 points of each other (inv_1 A to Y, output fall); 11 of 16 direct increases inside the handbook's 15 to 25 %, 2 below and 3 above | `kornerwatch supply-drop` at commit f13e77f, reports/supply_drop.md |
