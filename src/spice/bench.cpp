@@ -110,14 +110,17 @@ std::vector<std::string> port_names(const std::string &subckt) {
     return out;
 }
 
+// the deck's node of a port named so, with the bodies tied to the rails
+std::string port_node(const std::string &port) {
+    std::string node = lower(port);
+    if (node == "vnb") return "vgnd";
+    if (node == "vpb") return "vpwr";
+    return node;
+}
+
 std::string subckt_ports(const std::string &subckt) {
     std::string ports;
-    for (const auto &word : port_names(subckt)) {
-        std::string node = lower(word);
-        if (node == "vnb") node = "vgnd";
-        if (node == "vpb") node = "vpwr";
-        ports += (ports.empty() ? "" : " ") + node;
-    }
+    for (const auto &word : port_names(subckt)) ports += (ports.empty() ? "" : " ") + port_node(word);
     return ports;
 }
 
@@ -683,12 +686,11 @@ std::string load_instance(const std::string &name, const std::string &input, con
                           const std::vector<std::string> &ports) {
     std::string line = name;
     for (const auto &port : ports) {
-        std::string node = lower(port);
+        std::string node = port_node(port);
         if (node == "a") node = input;
         else if (node == "y") node = output;
-        else if (node == "vnb" || node == "vgnd") node = "vgnd";
-        else if (node == "vpb" || node == "vpwr") node = "vpwr";
-        else throw Error("the charge bench's inv_1 load has port " + port + ", which is neither A, Y nor a supply");
+        else if (node != "vgnd" && node != "vpwr")
+            throw Error("the charge bench's inv_1 load has port " + port + ", which is neither A, Y nor a supply");
         line += " " + node;
     }
     return line + " " + load_name + "\n";
