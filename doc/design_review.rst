@@ -198,7 +198,7 @@ The review of the Release 3 plan lists seven findings, X1 to X7, on the extracti
      - Magic writes the capacitors in another order on every run, so every deck key changes with each extraction.
      - serious
      - Capacitors sorted by node pair and numbered afresh; the extraction a file target of the GDS, the tech file and Magic's version alone.
-     - ``kornerwatch extract`` writes the devices sorted by their text and the capacitors by node pair, the two nodes of each in name order, both numbered afresh (src/extract/netlist.cpp). Unit test ``Extraction.TwoExtractionsOfOneCellGiveTheSameBytes`` takes two of Magic's runs on nand3_2 whose capacitors stand in other orders (tests/fixtures/extracted/), and tests/cases/extract/cases.sh runs Magic twice on nand3_2 and compares the written files byte for byte. In the Makefile the extractions depend on the kit's GDS, sky130A.tech and build/extracted/magic.version, which is rewritten only when ``magic --version`` changes.
+     - ``kornerwatch extract`` writes the devices sorted by their text and the capacitors by node pair, the two nodes of each in name order, both numbered afresh (src/extract/netlist.cpp). Unit test ``Extraction.TwoExtractionsOfOneCellGiveTheSameBytes`` takes two of Magic's runs on nand3_2 whose capacitors stand in other orders (tests/fixtures/extracted/), and tests/cases/extract/cases.sh runs Magic twice on nand3_2 and compares the written files byte for byte. In the Makefile the extractions depend on the kit's GDS, sky130A.tech and build/extracted/magic.version, which is rewritten only when ``magic --version`` changes. In the signoff run of .ci/run at commit 70ae52f the length fault's build ran ``make extract`` in its copy without extracting again, and the faults check took 136 s for the four faults.
    * - X3
      - The charge bench writes its four inv_1 loads in the kit's port order, which puts VPB on the output of a Magic inv_1.
      - serious
@@ -208,7 +208,7 @@ The review of the Release 3 plan lists seven findings, X1 to X7, on the extracti
      - The budget omits signoff's clean run of the fault command and gives plain no decks of its own, so CI on 2 cores reaches 41 to 50 minutes.
      - serious
      - Plain budgeted as 14 decks, the faults as five runs, and the watch run at tt taking the library's points before anything is added.
-     - The CI time on 2 cores on a clean clone after this step is given in doc/datasheet.md, section 10. The plain condition and the saving at tt belong to the second step of Release 3 and are not built yet.
+     - .ci/run on a clean clone on 2 cores passed in 1,784 s (30 minutes) at commit 70ae52f, after the extraction, within the 45 minutes, so the saving at tt was not taken in this step (doc/datasheet.md, section 10). The plain condition, its 14 decks and the saving at tt belong to the second step of Release 3 and are not built yet.
    * - X5
      - A convergence run that reverses the points is sorted back inside the fit, so its change is exactly zero.
      - moderate
@@ -223,4 +223,4 @@ The review of the Release 3 plan lists seven findings, X1 to X7, on the extracti
      - A committed copy of the kit's nand3_2, compared with the extracted reference, is caught with nothing planted.
      - moderate
      - The fault's build copies the netlist that the clean run uses and changes one ``l=``.
-     - The nand3_2_double_length entry of signoff/kornerwatch.toml builds with ``make extract`` and tests/cases/faults/double_length.sh on build/extracted/sky130_fd_sc_hd__nand3_2.spice, doubling X5, an A NMOS finger. signoff's faults check runs the command on a clean copy, which must pass, and on the faulted copy, which must print the named row.
+     - The nand3_2_double_length entry of signoff/kornerwatch.toml builds with ``make extract`` and tests/cases/faults/double_length.sh on build/extracted/sky130_fd_sc_hd__nand3_2.spice, doubling X5, an A NMOS finger. signoff's faults check runs the command on a clean copy, which must pass, and on the faulted copy, which must print the named row. In .ci/run at commit 70ae52f the clean copy's command passed with 0 of 114 rows outside, and the faulted copy's put the falling delay of nand3_2 A to Y at 61.72 ps against 56.81 ps in baseline/tt.json, 12 rows outside.

@@ -188,7 +188,7 @@ The drawn points of an arc without `when` are shared by all its states, so that 
 
 Review points are judged like the other unseen points, for the models and the written tables, and a worst that stands at one is marked (review) in reports/unseen_COND.md. `make unseen` reads cells/review_points.toml, checks it against the catalogue and the kit's ranges, and stops when a review point of the file has no run in the points file or a review run is not in the file. No review point reaches the fit, which takes training points only.
 
-The step bench of xnor2_1 compares the fast-input line of every state-edge with a second simulation, so g and p of a conditional state are checked as those of inv_1 are (reports/effort_tt.md). Slopes agree within 1.0 %, which separates the two edges of a state (5.4 and 15.2 ps/fF on A to Y with B low). Seven of the eight intercepts agree within 10 %. B to Y with A low, output falling, gives 19.63 ps against 16.70 ps (18 %, `make effort` at commit 204df94 on the six-slew grid; 19.47 ps on the first library's grid). It is listed in cells/effort_misses.toml and, as miss:effort:CELL/ARC/EDGE, in signoff/pending, and `make effort` stops unless both name the same lines.
+The step bench of xnor2_1 compares the fast-input line of every state-edge with a second simulation, so g and p of a conditional state are checked as those of inv_1 are (reports/effort_tt.md). Slopes agree within 1.0 %, which separates the two edges of a state (5.4 and 15.2 ps/fF on A to Y with B low). Seven of the eight intercepts agree within 10 %. B to Y with A low, output falling, gives 19.63 ps against 16.70 ps (18 %, `make effort` at commit 204df94 on the six-slew grid; 19.47 ps on the first library's grid). It is listed in cells/effort_misses.toml and, as miss:effort:CELL/ARC/EDGE, in signoff/pending, and `make effort` stops unless both name the same lines. On the extracted netlists the same line gives 27.65 ps against 24.08 ps (15 %), and buf_8 A to X (output fall), whose state-edge is left out of the library, 119.01 ps against 105.44 ps (13 %); both are listed (`make effort` at commit babeadc, reports/effort_tt.md).
 
 The miss lies in the model, not in the bench. In the sweep of section 3 the model's delay (parameters of `make effort` at commit f4b1384, on the first library's 5 by 5 grid) at the bench's 1 ps ramp lies above ngspice at every load, by 3.1 ps at 5.9 fF, 6.0 ps at 69.6 fF and 28 ps at 557 fF, and its slope (5.396 ps/fF) is 0.85 % above the simulated 5.350 ps/fF. The gap is already present inside the training grid. At the fastest training slew (10 ps) the model lies 3.6 ps above ngspice at 69.6 fF, which is 0.18 of the bound there, so the fit is not driven to close it, and the extrapolation from that slew (a 16.7 ps ramp) to the step adds 2.4 ps more. A 10 % tolerance on an intercept of 17 ps asks for about 0.4 % of the delay at the heaviest training load, far inside the fit's 5 % bound. The line is not mended, and the six-slew grid, whose fastest slew is the same 10 ps, leaves it listed.
 
@@ -306,7 +306,7 @@ The first third run on the extracted netlists found two solver runs that stopped
 
 ### 9.5 Planted faults
 
-Four faults test the watcher. Each is a `[[fault]]` of signoff/kornerwatch.toml: signoff copies the project with its build, applies the fault's patch from tests/cases/faults/ (whose first lines say that it is a deliberate test bug), runs the fault's build and then `make drift-reference`, which must fail and print the drift row that the entry names. The same command must pass on a clean copy. The faults are listed below with the row that each entry names. In the signoff run of .ci/run at commit 243bc79 the clean copy's command passed with 0 of 130 rows outside, and each fault's command exited with status 2 after printing its row as OUTSIDE (4 of 4 items).
+Four faults test the watcher. Each is a `[[fault]]` of signoff/kornerwatch.toml: signoff copies the project with its build, applies the fault's patch from tests/cases/faults/ (whose first lines say that it is a deliberate test bug), runs the fault's build and then `make drift-reference`, which must fail and print the drift row that the entry names. The same command must pass on a clean copy. The faults are listed below with the row that each entry names. In the signoff run of .ci/run at commit 243bc79 the clean copy's command passed with 0 of 130 rows outside, and each fault's command exited with status 2 after printing its row as OUTSIDE (4 of 4 items). On the extracted netlists (.ci/run at commit 70ae52f) the clean copy passed with 0 of 114 rows outside and the four faults put 12, 30, 2 and 12 rows outside, the length fault's falling delay of nand3_2 at 61.72 ps against 56.81 ps.
 
 | Fault | Planted in the copy | Row that must be outside |
 |---|---|---|
@@ -368,6 +368,7 @@ The figures below come from the runs named in each row, on this repository's mac
 | time of a point | 0.033 to 0.040 s (inv_1), up to 0.30 s (fa_1, slow and light) | `make cost`, reports/point_cost.md |
 | library load | 8.5 to 11.8 s | `make cost`, reports/point_cost.md |
 | first library at tt, all seven cells | 6,206 points planned by `make study` (6,084 delay points in the cost budget); 1,335 s of ngspice CPU and 441 s of fit CPU (section 4.1); 1,351 CPU s in the cost budget | `make cost`, reports/point_cost.md, and the runs of section 4.1 |
+| .ci/run on a clean clone, 2 cores, empty HOME, extracted netlists | passed in 1,784 s (30 min), against CI's budget of 45 minutes on 2 cores; 639 unit tests; SIGNOFF PASS with the kit median at 5.83 %, the faults check 4 of 4 in 136 s (rows outside: swap 12, pin capacitance 30, sense 2, length 12 of 114; the clean copy 0) | .ci/run at commit 70ae52f under `taskset -c 0,1`, with a copy of the shared folder beside the clone; for about a minute a unit-test build ran on every core beside it |
 | .ci/run on a clean clone, 2 cores, empty HOME, with the planted faults | passed in 1,767 s (29 min), against CI's budget of 45 minutes on 2 cores; 594 unit tests; SIGNOFF PASS, the faults check 4 of 4 in 158 s | .ci/run at commit 243bc79 under `taskset -c 0,1`, with a copy of the shared folder beside the clone and no other run on the machine |
 | planted faults, from the patch to the end of the command | pin_cap_x1000 51 s (build 8 s), fa_1_rise_fall_swap 59 s (build 15 s), mux2i_1_wrong_sense 61 s (build 13 s), nand3_2_double_length 63 s (build under 1 s; 2 of its 14 watch decks simulated again); signoff ran two at a time on the 2 cores, after the clean copy's command, which ended 44 s after signoff started | times of the files in build/signoff/kornerwatch/faults/ of the same .ci/run at commit 243bc79 |
 | rows outside in each fault's copy | fa_1_rise_fall_swap 12 of 130 (every numeric row of both edges of fa_1 A to SUM, B and CIN low); pin_cap_x1000 34 (tau, p_inv, and Cin and p of every watched state-edge; g is unchanged, because tau grows by the same factor); mux2i_1_wrong_sense 2 (sense of both edges); nand3_2_double_length 12 (every numeric row of both edges of nand3_2 A to Y; delay of the falling output 49.74 to 53.96 ps, Cin 4.11 to 4.71 fF) | `make drift-reference` in copies of the working tree that became commit 1872ce1, patched and built by hand as the entries are |
