@@ -138,7 +138,7 @@ The review of the Release 2 plan lists nine findings, DR1 to DR9. The table belo
      - Fault copies rebuild from scratch and refit the library, which would take CI past its budget.
      - serious
      - ccache based at the checkout; the reference drift run fits only the watched state-edges.
-     - Built in part. ``make drift-reference`` fits only the 16 watched state-edges, and a variant's fit starts from the reference fit (``kornerwatch fit --start``, unit tests ``FitStart.*`` in tests/unit/test_fit_start.cpp). The conditions of one model section share their decks (doc/datasheet.md, section 9), which took the ngspice CPU of the eight variants from 2,174 s to 1,292 s, and .ci/run on a clean clone on 2 cores from 2,733 s to 2,129 s (2,185 s at commit 4e61aa0), within the 45 minutes. Unit tests ``KitBench.SharedDeckSwitchesConditionOnceBetweenRuns`` in tests/unit/test_bench.cpp and ``RealOutput.SharedChargeDeckReadsOneConditionsPoints`` in tests/unit/test_measure.cpp. The compiler runs through ccache based at the checkout with its cache in build/ccache, and the unit tests are built by ``make unit`` alone, so a fault's copy compiles the file its patch changed and links. signoff's log gives each fault's time (doc/datasheet.md, section 10), and the CI time on 2 cores with the faults is measured on a clean clone.
+     - Built in part. ``make drift-reference`` fits only the watched state-edges (16 on the plain netlists, 14 on the extracted ones), and a variant's fit starts from the reference fit (``kornerwatch fit --start``, unit tests ``FitStart.*`` in tests/unit/test_fit_start.cpp). The conditions of one model section share their decks (doc/datasheet.md, section 9), which took the ngspice CPU of the eight variants from 2,174 s to 1,292 s, and .ci/run on a clean clone on 2 cores from 2,733 s to 2,129 s (2,185 s at commit 4e61aa0), within the 45 minutes. Unit tests ``KitBench.SharedDeckSwitchesConditionOnceBetweenRuns`` in tests/unit/test_bench.cpp and ``RealOutput.SharedChargeDeckReadsOneConditionsPoints`` in tests/unit/test_measure.cpp. The compiler runs through ccache based at the checkout with its cache in build/ccache, and the unit tests are built by ``make unit`` alone, so a fault's copy compiles the file its patch changed and links. signoff's log gives each fault's time (doc/datasheet.md, section 10), and the CI time on 2 cores with the faults is measured on a clean clone.
    * - DR3
      - k and the supply-drop figure have no second computation.
      - serious

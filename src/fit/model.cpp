@@ -801,7 +801,8 @@ FitResult fit_edge_from(const std::vector<Point> &points, const EdgeModel &start
 }
 
 // A value below the hold of a lower limit stays below it when moved, and the start holds it there
-// as it holds every start taken from a fitted model (mux2i_1's fitted slew Cp at tt, 7e-12 fF, is one).
+// as it holds every start taken from a fitted model (mux2i_1's fitted slew Cp at tt on the kit's
+// plain netlists, 7e-12 fF, was one).
 EdgeModel moved_start(const EdgeModel &model, const std::vector<Point> &points, double share) {
     if (!(share > 0 && share < 1))
         throw Error("fit: a start is moved by a share of " + number(share) + ", not one between 0 and 1");

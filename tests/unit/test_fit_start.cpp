@@ -297,7 +297,7 @@ TEST(FitStart, MovedStartIsOnePercentOffEveryParameter) {
     expect_same_params(back.slew_params, moved.slew_params, "slew");
 }
 
-// mux2i_1's fitted slew Cp of 7e-12 fF is moved, and the start holds it at 1e-9 as it holds a
+// a fitted slew Cp of 7e-12 fF (mux2i_1's on the kit's plain netlists) is moved, and the start holds it at 1e-9 as it holds a
 // start from any fitted model
 TEST(FitStart, MovedValueBelowTheHoldIsHeld) {
     std::vector<kw::Point> points = grid_points(two_stage(kw::SlewKnee::Hinge));
