@@ -46,17 +46,6 @@ std::string trimmed(const std::string &text) {
     return text.substr(first, last - first + 1);
 }
 
-std::vector<std::string> cells_of(const std::string &line) {
-    std::string text = trimmed(line);
-    std::vector<std::string> cells;
-    if (text.size() < 2 || text.front() != '|' || text.back() != '|') return cells;
-    std::stringstream inner(text.substr(1, text.size() - 2));
-    std::string cell;
-    while (std::getline(inner, cell, '|')) cells.push_back(trimmed(cell));
-    if (text.size() > 2 && text[text.size() - 2] == '|') cells.push_back("");
-    return cells;
-}
-
 // a figure as the report prints it; the tolerance is taken from this, so that the generator
 // and the drift command, which reads the report back, arrive at the same text
 double rounded(double value) { return *parse_number(formatted("%.6g", value)); }
@@ -218,7 +207,7 @@ std::vector<ConvergenceFigure> read_convergence(const std::string &path) {
     std::vector<ConvergenceFigure> read;
     for (std::size_t index = head + 2; index < lines.size() && trimmed(lines[index]).rfind("|", 0) == 0; ++index) {
         const std::string where = line_of(index);
-        std::vector<std::string> cells = cells_of(lines[index]);
+        std::vector<std::string> cells = table_cells(lines[index]);
         if (cells.size() != 6) throw Error(where + ": the row does not have the table's six columns");
 
         ConvergenceFigure figure;
