@@ -204,18 +204,19 @@ cost: program extract
 # ======================================================================
 
 # The watched states of every cell run in their own build folder at each condition, and the
-# conditions of one model section share their decks. A variant's fit starts from the reference
-# fit; the simulated convergence runs fit from the full start list.
+# conditions of one model section and netlist share their decks, so plain runs in decks of its
+# own. A variant's fit starts from the reference fit; the simulated convergence runs fit from the
+# full start list.
 WATCH        := $(BUILD)/watch
 WATCH_CELLS  := inv_1 nand3_2 a221oi_1 mux2i_1 xnor2_1 fa_1
 REFERENCE    := tt
-VARIANTS     := ss ff vdd_1v62 vdd_1v95 temp_m40 temp_125 reltol_1e-3 gear
+VARIANTS     := ss ff vdd_1v62 vdd_1v95 temp_m40 temp_125 reltol_1e-3 gear plain
 CONVERGENCE  := tt_reltol_1e-5 tt_step_half
 WATCH_ARGS   := --build $(WATCH) $(foreach cell,$(WATCH_CELLS),--cell $(cell))
 condition_args = --condition $(firstword $(1)) $(foreach condition,$(wordlist 2,99,$(1)),--and-condition $(condition))
 
 define watch_runs
-	$(KW) bench --watch $(call condition_args,$(1)) $(WATCH_ARGS)
+	$(KW) bench --watch $(call condition_args,$(1)) $(WATCH_ARGS) $(3)
 	$(KW) run $(call condition_args,$(1)) $(WATCH_ARGS) -j $(JOBS)
 	for condition in $(1); do \
 	  $(KW) measure --condition $$condition $(WATCH_ARGS) > /dev/null && \
@@ -223,8 +224,11 @@ define watch_runs
 	done
 endef
 
-watch-reference: program extract
-	$(call watch_runs,$(REFERENCE),)
+# The reference takes the training points and charges of the watched states from the library's
+# own run at tt, which make measured leaves in $(BUILD)/points, and simulates the fixed points and
+# the step bench alone.
+watch-reference: measured
+	$(call watch_runs,$(REFERENCE),,--library $(BUILD))
 
 # the watched values at tt against baseline/tt.json; any row outside fails
 drift-reference: watch-reference

@@ -57,11 +57,15 @@ int main(int argc, char **argv) {
         ->capture_default_str();
     for (auto *command : {extract, compare})
         command->add_option("--catalogue", settings.catalogue, "catalogue of the cells")->capture_default_str();
-    auto bench = add("bench", "write the decks and point plan of each cell", true, [&] { return kw::run_bench(settings); });
+    auto bench = add("bench", "write the decks and point plan of each cell", true,
+                     [&] { return settings.watch ? kw::run_watch_bench(settings) : kw::run_bench(settings); });
     bench->add_option("--slews", settings.slews, "training slews, for a study (0: the committed count)")
         ->capture_default_str();
     bench->add_flag("--watch", settings.watch, "bench the watched states only, with fixed points and step bench");
     bench->add_option("--watch-list", settings.watch_list, "watch list")->capture_default_str();
+    bench->add_option("--library", settings.library_build,
+                      "build folder of the library at the same condition, whose training points and charges of the "
+                      "watched states a watch bench takes instead of simulating them again");
     bench->add_option("--catalogue", settings.catalogue, "catalogue of the cells")->capture_default_str();
     bench->add_option("--and-condition", settings.more_conditions,
                       "further condition of a watch bench (repeatable); conditions of one model section share decks");

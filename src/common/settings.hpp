@@ -39,6 +39,7 @@ struct Settings {
     std::string watch_list = "baseline/watch.toml";
     std::string baseline = "baseline";             // baselines and tolerances
     bool watch = false;                            // bench: the watch list's states instead of the library's
+    std::string library_build;                     // watch bench: library folder whose training points it takes
     std::vector<std::string> more_conditions;      // run: further conditions whose decks share the pool
     std::string start;                             // params folder a fit starts from; empty: the fixed list
     bool moved_start = false;                      // fit: the start moved by start_move_share, one run, no list
@@ -55,6 +56,7 @@ int run_catalogue(const Settings &settings);
 int run_extract(const Settings &settings, const std::string &magic_folder, const std::string &out_folder);
 int run_compare(const Settings &settings, const std::string &report_folder);
 int run_bench(const Settings &settings);
+int run_watch_bench(const Settings &settings);
 int run_decks(const Settings &settings);
 int run_measure(const Settings &settings);
 int run_fit(const Settings &settings);

@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <filesystem>
 #include <fstream>
 #include <map>
 #include <random>
@@ -223,6 +224,9 @@ std::vector<Condition> read_conditions(const std::string &path) {
         auto method = (*table)["method"].value<std::string>();
         auto kind = (*table)["kind"].value<std::string>();
         auto steps = (*table)["steps"].value<int64_t>();
+        auto netlist = (*table)["netlist"].value<std::string>();
+        if ((*table).contains("netlist") && (!netlist || netlist->empty()))
+            throw Error(path + ": condition " + name.value_or("?") + " has a netlist key that is not a file or kit");
         std::string missing;
         if (!name) missing += " name";
         if (!kind) missing += " kind";
@@ -234,7 +238,8 @@ std::vector<Condition> read_conditions(const std::string &path) {
         if (!steps) missing += " steps";
         if (!missing.empty())
             throw Error(path + ": condition " + name.value_or("?") + " lacks" + missing);
-        condition = {*name, *section, *vdd, *temp, *reltol, *method, ConditionKind::Reference, int(*steps)};
+        condition = {*name, *section, *vdd, *temp, *reltol, *method, ConditionKind::Reference, int(*steps), ""};
+        condition.netlist = netlist.value_or("");
 
         bool known = false;
         for (auto each : {ConditionKind::Reference, ConditionKind::Variant, ConditionKind::Convergence})
@@ -252,6 +257,32 @@ std::vector<Condition> read_conditions(const std::string &path) {
     }
     if (conditions_of(out, ConditionKind::Reference).size() != 1)
         throw Error(path + ": exactly one condition must be the reference");
+
+    // one change from the reference each
+    const Condition &reference = find_condition(out, conditions_of(out, ConditionKind::Reference).front());
+    if (!reference.netlist.empty())
+        throw Error(path + ": the reference " + reference.name + " must take the catalogue's netlists");
+    for (const auto &condition : out) {
+        if (condition.kind == ConditionKind::Reference) continue;
+        std::vector<std::string> changes;
+        if (condition.section != reference.section) changes.push_back("section");
+        if (condition.vdd != reference.vdd) changes.push_back("vdd");
+        if (condition.temp != reference.temp) changes.push_back("temp");
+        if (condition.reltol != reference.reltol) changes.push_back("reltol");
+        if (condition.method != reference.method) changes.push_back("method");
+        if (condition.steps != reference.steps) changes.push_back("steps");
+        if (condition.netlist != reference.netlist) changes.push_back("netlist");
+        std::string named;
+        for (const auto &change : changes) named += (named.empty() ? "" : ", ") + change;
+        bool variant = condition.kind == ConditionKind::Variant;
+        bool allowed = changes.size() == 1 &&
+                       (variant ? changes.front() != "steps" : changes.front() == "reltol" || changes.front() == "steps");
+        if (!allowed)
+            throw Error(path + ": " + condition_kind_name(condition.kind) + " " + condition.name + " changes " +
+                        (changes.empty() ? std::string("nothing") : named) + " from " + reference.name + "; a " +
+                        (variant ? "variant changes exactly one of section, vdd, temp, reltol, method and netlist"
+                                 : "convergence run changes exactly one of reltol and steps"));
+    }
     return out;
 }
 
@@ -333,26 +364,6 @@ std::vector<BenchPoint> plan_points(const CellSpec &cell, const std::vector<Arc>
             }
         }
     }
-    return out;
-}
-
-std::vector<BenchPoint> plan_watch_points(const std::vector<Arc> &watched, const Grid &range, const LibHeader &header,
-                                          double fixed_slew_ps, double second_slew_ps, double fixed_load_ff,
-                                          int slew_count) {
-    if (slew_count < 2) throw Error("a training grid needs two slews, not " + std::to_string(slew_count));
-    auto slews = geometric_grid(range.slew.front(), range.slew.back(), slew_count);
-    auto loads = geometric_grid(range.load.front(), range.load.back(), training_loads);
-    std::vector<BenchPoint> out;
-    for (const auto &arc : watched)
-        for (bool rise : {true, false}) {
-            auto add = [&](double slew, double load, PointKind kind) { add_point(out, arc, rise, slew, load, kind); };
-            for (double slew : slews)
-                for (double load : loads) add(slew, load, PointKind::Training);
-            add(fixed_slew_ps, fixed_load_ff, PointKind::Fixed);
-            add(second_slew_ps, fixed_load_ff, PointKind::Fixed);
-            double step_slew = step_ramp_ps / ramp_ps(1.0, header, rise);
-            for (double load : step_loads(loads.back())) add(step_slew, load, PointKind::Step);
-        }
     return out;
 }
 
@@ -485,6 +496,21 @@ std::string catalogue_subckt(const CellSpec &cell, const Kit &kit, const std::st
     }
     check_ports(cell, text, netlist);
     return text;
+}
+
+std::string condition_subckt(const CellSpec &cell, const Condition &condition, const Kit &kit,
+                             const std::string &root) {
+    if (condition.netlist.empty()) return catalogue_subckt(cell, kit, root);
+    CellSpec own = cell;
+    own.netlist = condition.netlist;
+    if (own.netlist != "kit") {
+        for (auto at = own.netlist.find("{cell}"); at != std::string::npos; at = own.netlist.find("{cell}"))
+            own.netlist.replace(at, 6, cell.full_name());
+        if (!std::filesystem::is_regular_file(root + "/" + own.netlist))
+            throw Error("condition " + condition.name + ": netlist key '" + condition.netlist + "' names no file for " +
+                        cell.name + " (" + root + "/" + own.netlist + ")");
+    }
+    return catalogue_subckt(own, kit, root);
 }
 
 // ----------------------------------------------------------------------

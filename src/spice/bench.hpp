@@ -29,10 +29,14 @@ struct Condition {
     std::string method;
     ConditionKind kind = ConditionKind::Reference;
     int steps = 1000;                  // stop time over the largest time step
+    std::string netlist;               // empty: the catalogue's; kit, or a path with {cell} from the root
 };
 
 // Throws naming the file on a missing or garbled file, a condition that lacks a key, an
 // unknown kind, a step count below 100, a repeated name, or a file without exactly one reference.
+// A variant must differ from the reference in exactly one of section, vdd, temp, reltol, method
+// and netlist, and a convergence run in exactly one of reltol and steps; the reference and the
+// convergence runs take the catalogue's netlists.
 std::vector<Condition> read_conditions(const std::string &path);
 const Condition &find_condition(const std::vector<Condition> &conditions, const std::string &name);
 
@@ -74,13 +78,6 @@ std::vector<std::pair<double, double>> drawn_points(const std::string &name, con
 std::vector<BenchPoint> plan_points(const CellSpec &cell, const std::vector<Arc> &arcs, const Grid &range_ps_ff,
                                     const LibHeader &header, int slews = training_slews);
 
-// Points of the watched states of a cell at one condition: for every state and input edge the
-// training grid of slews by training_loads, the fixed point and its second slew, and the near-step
-// input at the step loads. Throws on fewer than two slews.
-std::vector<BenchPoint> plan_watch_points(const std::vector<Arc> &watched, const Grid &range_ps_ff,
-                                          const LibHeader &header, double fixed_slew_ps, double second_slew_ps,
-                                          double fixed_load_ff, int slews = training_slews);
-
 // Loads of the step bench, the heaviest training load times step_load_factors. The delay of
 // xnor2_1 still bends between the two heaviest training loads, so the line is read at and past
 // the heaviest. Throws unless the heaviest load is finite and positive.
@@ -121,6 +118,12 @@ void check_ports(const CellSpec &cell, const std::string &subckt, const std::str
 // of an extracted cell in layout order). Throws naming the cell on a missing file, a missing
 // subcircuit and any other set of ports.
 std::string catalogue_subckt(const CellSpec &cell, const Kit &kit, const std::string &root);
+
+// Subcircuit of a cell at a condition: the catalogue's unless the condition names a netlist, kit
+// for the kit's, else a path from the root in which {cell} stands for the cell's full name. Throws
+// naming the condition when its key names no file, and as catalogue_subckt on the ports.
+std::string condition_subckt(const CellSpec &cell, const Condition &condition, const Kit &kit,
+                             const std::string &root);
 
 struct DeckInputs {
     const CellSpec *cell = nullptr;

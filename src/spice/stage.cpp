@@ -12,6 +12,7 @@
 #include <map>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 #include "catalogue/catalogue.hpp"
 #include "common/error.hpp"
@@ -25,7 +26,7 @@
 #include "spice/points.hpp"
 #include "spice/runner.hpp"
 #include "common/report.hpp"
-#include "watch/watch_list.hpp"
+#include "spice/stage.hpp"
 
 namespace kw {
 
@@ -81,38 +82,29 @@ BenchPoint point_from_json(const Json &json, const std::string &source) {
     return point;
 }
 
-namespace {
-
 // ----------------------------------------------------------------------
 // shared set-up
 // ----------------------------------------------------------------------
 
-struct Setup {
-    Kit kit;
-    std::vector<CellSpec> catalogue;
-    Condition condition;
-    std::shared_ptr<LibGroup> library;
-    LibHeader header;
-};
-
-Setup setup(const Settings &settings) {
-    Setup out{find_kit(settings.kit), read_catalogue(settings.catalogue), {}, nullptr, {}};
+BenchSetup bench_setup(const Settings &settings) {
+    BenchSetup out{find_kit(settings.kit), read_catalogue(settings.catalogue), {}, nullptr, {}};
     out.condition = find_condition(read_conditions(settings.conditions), settings.condition);
     out.library = read_liberty(out.kit.liberty());
     out.header = read_header(*out.library);
     return out;
 }
 
-CellRange kit_range(const Setup &setup) {
-    return [&setup](const CellSpec &cell) { return grid_ps_ff(cell_grid(*setup.library, cell.full_name()), setup.header); };
+Grid kit_grid(const BenchSetup &setup, const CellSpec &cell) {
+    return grid_ps_ff(cell_grid(*setup.library, cell.full_name()), setup.header);
 }
 
-DeckInputs deck_inputs(const Setup &setup, const Settings &settings, const CellSpec &cell, const Grid &grid) {
+DeckInputs deck_inputs(const BenchSetup &setup, const Settings &settings, const CellSpec &cell,
+                       const Condition &condition, const Grid &grid) {
     DeckInputs inputs;
     inputs.cell = &cell;
-    inputs.subckt = catalogue_subckt(cell, setup.kit, settings.root);
-    inputs.fanout_subckt = catalogue_subckt(find_cell(setup.catalogue, "inv_1"), setup.kit, settings.root);
-    inputs.condition = setup.condition;
+    inputs.subckt = condition_subckt(cell, condition, setup.kit, settings.root);
+    inputs.fanout_subckt = condition_subckt(find_cell(setup.catalogue, "inv_1"), condition, setup.kit, settings.root);
+    inputs.condition = condition;
     inputs.header = setup.header;
     inputs.models = setup.kit.models();
     inputs.template_dir = settings.templates;
@@ -120,14 +112,11 @@ DeckInputs deck_inputs(const Setup &setup, const Settings &settings, const CellS
     return inputs;
 }
 
-// split a cell's delay points only where every part keeps ten library loads of work
 int deck_parts(const CellSpec &cell, size_t points) {
     double work = double(points) * cell.point_s;
     int parts = int(std::floor(work / (10 * library_load_s)));
     return std::max(1, parts);
 }
-
-}  // namespace
 
 // ----------------------------------------------------------------------
 // catalogue
@@ -153,139 +142,18 @@ int run_catalogue(const Settings &settings) {
 // bench
 // ----------------------------------------------------------------------
 
-namespace {
-
-// ids of a shared deck's conditions lie apart by this stride, so that every point of the deck has its own
-constexpr int shared_id_stride = 100000;
-
-// The watched states of each cell at every condition given. Conditions of one model section share
-// their decks, because loading sky130.lib.spice costs as much as a cell's whole watch plan; a
-// condition alone in its section keeps decks of its own, the same as without sharing.
-int run_watch_bench(const Settings &settings) {
-    Setup set = setup(settings);
-    int slews = settings.slews > 0 ? settings.slews : training_slews;
-    WatchList watch = read_watch_list(settings.watch_list, set.catalogue);
-    auto all = read_conditions(settings.conditions);
-
-    // conditions by model section, in the order given
-    std::vector<std::vector<Condition>> groups;
-    std::vector<std::string> names{settings.condition};
-    names.insert(names.end(), settings.more_conditions.begin(), settings.more_conditions.end());
-    for (size_t i = 0; i < names.size(); ++i) {
-        const Condition &condition = find_condition(all, names[i]);
-        if (std::find(names.begin(), names.begin() + i, names[i]) != names.begin() + i)
-            throw Error("bench: condition " + names[i] + " is given twice");
-        auto group = std::find_if(groups.begin(), groups.end(),
-                                  [&](const auto &each) { return each.front().section == condition.section; });
-        if (group != groups.end()) group->push_back(condition);
-        else groups.push_back({condition});
-    }
-
-    for (const auto &name : settings.cells) {
-        const CellSpec &cell = find_cell(set.catalogue, name);
-        auto arcs = enumerate_arcs(cell);
-        Grid grid = grid_ps_ff(cell_grid(*set.library, cell.full_name()), set.header);
-        const FixedPoint &fixed = watch.fixed_of(name);
-        check_fixed_point(name, fixed, grid, slews);
-        std::vector<Arc> watched;
-        for (const auto &row : watch.arcs_of(name))
-            for (const auto &arc : arcs)
-                if (arc.id() == row.arc) watched.push_back(arc);
-        double charge_slew = grid.slew[grid.slew.size() / 2];
-
-        for (const auto &group : groups) {
-            bool shared = group.size() > 1;
-            std::vector<ConditionPoints> delays, charges;
-            for (size_t k = 0; k < group.size(); ++k) {
-                DeckInputs inputs = deck_inputs(set, settings, cell, grid);
-                inputs.condition = group[k];
-                auto points = plan_watch_points(watched, grid, set.header, fixed.slew_ps, fixed.second_slew_ps,
-                                                fixed.load_ff, slews);
-                auto charge = charge_points(arcs, charge_slew);
-                for (auto &point : points) point.id += int(k) * shared_id_stride;
-                for (auto &point : charge) point.id += int(k) * shared_id_stride;
-                delays.push_back({inputs, points});
-                charges.push_back({inputs, charge});
-            }
-
-            Settings first = settings;
-            first.condition = group.front().name;
-            std::string deck_folder = shared ? settings.build + "/decks/shared_" + group.front().name + "/" + name
-                                             : first.deck_folder(name);
-            fs::remove_all(deck_folder);
-            make_folder(deck_folder);
-
-            // A shared deck is not split, so that each condition's points reach the fit in plan order,
-            // as from a deck of its own: the same points of fa_1 in the order of three parts moved the
-            // fitted k of A to SUM (B and CIN low, output fall) at vdd_1v62 by 0.00058 ps/ps, past its
-            // drift tolerance. Each part takes every parts-th point of each condition.
-            size_t total = 0;
-            for (const auto &part : delays) total += part.points.size();
-            int parts = shared ? 1 : deck_parts(cell, total);
-            std::vector<Json> decks(group.size(), Json::array());
-            auto add_deck = [&](const std::string &file, const char *bench, const std::vector<ConditionPoints> &share) {
-                size_t count = 0;
-                for (const auto &part : share) count += part.points.size();
-                for (size_t k = 0; k < group.size(); ++k) {
-                    Json ids = Json::array();
-                    for (const auto &point : share[k].points) ids.push_back(point.id);
-                    Json deck = {{"file", file}, {"bench", bench}, {"points", ids}};
-                    if (shared) {
-                        deck["folder"] = deck_folder;
-                        deck["deck_points"] = count;
-                        deck["deck_vdd"] = group.front().vdd;
-                    }
-                    decks[k].push_back(deck);
-                }
-            };
-            for (int part = 0; part < parts; ++part) {
-                std::vector<ConditionPoints> share;
-                for (const auto &each : delays) {
-                    share.push_back({each.inputs, {}});
-                    for (size_t i = part; i < each.points.size(); i += parts) share.back().points.push_back(each.points[i]);
-                }
-                std::string file = "delay_" + std::to_string(part) + ".sp";
-                write_file(deck_folder + "/" + file, shared_delay_deck(share));
-                add_deck(file, "delay", share);
-            }
-            write_file(deck_folder + "/charge.sp", shared_charge_deck(charges));
-            add_deck("charge.sp", "charge", charges);
-
-            for (size_t k = 0; k < group.size(); ++k) {
-                Settings each = settings;
-                each.condition = group[k].name;
-                std::string folder = each.deck_folder(name);
-                if (shared) {
-                    fs::remove_all(folder);
-                    make_folder(folder);
-                }
-                Json plan = {{"cell", name}, {"condition", group[k].name}, {"decks", decks[k]}};
-                for (const auto &point : delays[k].points) plan["delay_points"].push_back(point_json(point));
-                for (const auto &point : charges[k].points) plan["charge_points"].push_back(point_json(point));
-                plan["series_points"] = Json::array();
-                write_json(folder + "/plan.json", plan);
-            }
-            std::printf("bench %s at %s: %zu delay points in %d deck(s)%s\n", name.c_str(),
-                        group.size() == 1 ? group.front().name.c_str() : ("every " + group.front().section + " condition").c_str(),
-                        total, parts, shared ? ", shared" : "");
-        }
-    }
-    return 0;
-}
-
-}  // namespace
-
 int run_bench(const Settings &settings) {
-    if (settings.watch) return run_watch_bench(settings);
     if (!settings.more_conditions.empty()) throw Error("bench: only a watch bench takes more than one condition");
+    if (!settings.library_build.empty()) throw Error("bench: only a watch bench takes the library's points");
 
-    Setup set = setup(settings);
-    auto review = read_review_points(settings.review_points, set.catalogue, kit_range(set));
+    BenchSetup set = bench_setup(settings);
+    auto review = read_review_points(settings.review_points, set.catalogue,
+                                     [&set](const CellSpec &cell) { return kit_grid(set, cell); });
     for (const auto &name : settings.cells) {
         const CellSpec &cell = find_cell(set.catalogue, name);
         auto arcs = enumerate_arcs(cell);
         Grid grid = grid_ps_ff(cell_grid(*set.library, cell.full_name()), set.header);
-        DeckInputs inputs = deck_inputs(set, settings, cell, grid);
+        DeckInputs inputs = deck_inputs(set, settings, cell, set.condition, grid);
 
         auto points = plan_points(cell, arcs, grid, set.header, settings.slews > 0 ? settings.slews : training_slews);
 
@@ -373,8 +241,8 @@ int run_decks(const Settings &settings) {
         }
     }
 
-    // the largest decks first, so that the last deck to start is a short one; a shared watch deck
-    // holds six conditions' points and would otherwise start last
+    // the largest decks first, so that the last deck to start is a short one; a shared deck holds
+    // six conditions' points and would otherwise start last
     std::vector<size_t> order(jobs.size());
     for (size_t i = 0; i < order.size(); ++i) order[i] = i;
     std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) { return jobs[a].points > jobs[b].points; });
@@ -420,8 +288,54 @@ int run_decks(const Settings &settings) {
 // measure
 // ----------------------------------------------------------------------
 
+namespace {
+
+// Points that a plan takes from another measured file of the same condition, each found by its arc,
+// input edge, kind, slew and load (a charge by all but the load), and filed under the plan's id.
+void take_points(const Json &taken, const std::string &plan_path, Json &out) {
+    std::string file = field(taken, "file", plan_path).get<std::string>();
+    std::string condition = field(taken, "condition", plan_path).get<std::string>();
+    Json measured = read_json(file);
+    std::string measured_condition = field(measured, "condition", file).get<std::string>();
+    if (measured_condition != condition)
+        throw Error(plan_path + ": takes points of " + condition + " from " + file + ", which holds " + measured_condition);
+
+    using Key = std::tuple<std::string, std::string, std::string, double, double>;
+    auto key = [](const Json &row, const std::string &source, bool with_load) {
+        return Key{field(field(row, "arc", source), "id", source).get<std::string>(),
+                   field(row, "input_edge", source).get<std::string>(), field(row, "kind", source).get<std::string>(),
+                   field(row, "slew_ps", source).get<double>(),
+                   with_load ? field(row, "load_ff", source).get<double>() : 0.0};
+    };
+    auto name = [](const Key &key) {
+        return std::get<0>(key) + " input " + std::get<1>(key) + " " + std::get<2>(key) + " point at " +
+               formatted("%.6g ps, ", std::get<3>(key)) + formatted("%.6g fF", std::get<4>(key));
+    };
+
+    for (const char *list : {"points", "charges"}) {
+        bool delay = std::string(list) == "points";
+        std::map<Key, const Json *> by_key;
+        for (const auto &row : field(measured, list, file)) by_key[key(row, file, delay)] = &row;
+        for (const auto &json : field(taken, list, plan_path)) {
+            BenchPoint point = point_from_json(json, plan_path);
+            Json wanted = point_json(point);
+            auto found = by_key.find(key(wanted, plan_path, delay));
+            if (found == by_key.end())
+                throw Error(plan_path + ": " + file + " holds no " + name(key(wanted, plan_path, delay)) +
+                            ", which the plan takes; measure that library first");
+            Json row = wanted;
+            for (const char *value : delay ? std::vector<const char *>{"output_edge", "delay_ps", "out_slew_ps"}
+                                           : std::vector<const char *>{"capacitance_ff"})
+                row[value] = field(*found->second, value, file);
+            out[list].push_back(row);
+        }
+    }
+}
+
+}  // namespace
+
 int run_measure(const Settings &settings) {
-    Setup set = setup(settings);
+    BenchSetup set = bench_setup(settings);
     for (const auto &name : settings.cells) {
         std::string folder = settings.deck_folder(name);
         std::string plan_path = folder + "/plan.json";
@@ -487,6 +401,7 @@ int run_measure(const Settings &settings) {
                 }
             }
         }
+        if (plan.contains("taken")) take_points(plan.at("taken"), plan_path, out);
         write_json(settings.points_file(name), out);
         std::printf("measure %s: %zu points, %zu charges\n", name.c_str(), out["points"].size(), out["charges"].size());
     }
@@ -519,7 +434,7 @@ std::vector<double> analysis_readings(const std::string &text, const std::string
 
 int run_cost(const Settings &settings, int per_corner) {
     if (per_corner < 1) throw Error("cost needs at least one point a corner");
-    Setup set = setup(settings);
+    BenchSetup set = bench_setup(settings);
     std::string folder = settings.build + "/cost";
     fs::remove_all(folder);
     make_folder(folder);
@@ -542,7 +457,7 @@ int run_cost(const Settings &settings, int per_corner) {
         const CellSpec &cell = find_cell(set.catalogue, name);
         auto arcs = enumerate_arcs(cell);
         Grid grid = grid_ps_ff(cell_grid(*set.library, cell.full_name()), set.header);
-        DeckInputs inputs = deck_inputs(set, settings, cell, grid);
+        DeckInputs inputs = deck_inputs(set, settings, cell, set.condition, grid);
 
         // the first state of the cell, both input edges, at each corner of its grid
         std::vector<BenchPoint> points;

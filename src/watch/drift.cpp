@@ -215,6 +215,94 @@ std::string drift_text(const std::vector<DriftRow> &rows) {
     return text + ".\n";
 }
 
+// ======================================================================
+// Drift table
+// ======================================================================
+
+double share_of_tolerance(const DriftRow &row) {
+    if (row.exact) throw Error("drift: " + row_name(row) + " is exact and has no tolerance");
+    if (!std::isfinite(row.tolerance) || !(row.tolerance > 0))
+        throw Error("drift: " + row_name(row) + " has tolerance " + formatted("%g", row.tolerance) +
+                    ", not a finite positive number");
+    return std::fabs(row.change) / row.tolerance;
+}
+
+const DriftRow *largest_share(const std::vector<DriftRow> &rows) {
+    const DriftRow *largest = nullptr;
+    double share = -1;
+    for (const auto &row : rows) {
+        if (row.exact) continue;
+        double each = share_of_tolerance(row);
+        if (each > share) {
+            share = each;
+            largest = &row;
+        }
+    }
+    return largest;
+}
+
+int change_decimals(double tolerance) {
+    if (!std::isfinite(tolerance) || !(tolerance > 0))
+        throw Error("drift: a tolerance of " + formatted("%g", tolerance) + " gives no precision for a change");
+    return std::max(1, 1 - int(std::floor(std::log10(tolerance))));
+}
+
+namespace {
+
+double in_unit(const DriftRow &row, double value) {
+    return kind_of(row.value) == ToleranceKind::Absolute ? value : 100 * value;
+}
+
+std::string signed_fixed(double value, int decimals) {
+    char text[64];
+    std::snprintf(text, sizeof text, "%+.*f", decimals, value);
+    return text;
+}
+
+}  // namespace
+
+std::string table_change(const DriftRow &row) {
+    if (row.exact) return row.outside ? row.now_text + " *" : std::string("same");
+    int decimals = change_decimals(in_unit(row, row.tolerance));
+    return signed_fixed(in_unit(row, row.change), decimals) + (row.outside ? " *" : "");
+}
+
+std::string drift_section(int number, const std::string &reference, const std::string &condition,
+                          const std::string &about, const std::vector<DriftRow> &rows) {
+    std::string text = "\n## " + std::to_string(number) + " " + condition + "\n\n";
+    if (!about.empty()) text += about + " ";
+    text += "The table below gives the change of every watched value from " + reference + " to " + condition + ". ";
+    text += std::to_string(outside_count(rows)) + " of " + std::to_string(rows.size()) + " rows lie outside. ";
+    if (const DriftRow *largest = largest_share(rows)) {
+        bool absolute = kind_of(largest->value) == ToleranceKind::Absolute;
+        std::string unit = absolute ? " ps/ps" : " %";
+        int decimals = change_decimals(in_unit(*largest, largest->tolerance));
+        text += "The largest change is " + largest->value + " of " + largest->item + ", " +
+                signed_fixed(in_unit(*largest, largest->change), decimals) + unit + " against a tolerance of " +
+                formatted("%.3g", in_unit(*largest, largest->tolerance)) + unit + ", " +
+                formatted("%.3g", share_of_tolerance(*largest)) + " of its tolerance.";
+    }
+    text += "\n\n";
+
+    std::map<std::string, std::map<std::string, std::string>> by_item;
+    std::vector<std::string> items;
+    for (const auto &row : rows) {
+        if (!by_item.count(row.item)) items.push_back(row.item);
+        by_item[row.item][row.value] = table_change(row);
+    }
+    text += "| Item | tau | p_inv | g | p | k | Cin | delay | slew | sense | form |\n"
+            "|---|---|---|---|---|---|---|---|---|---|---|\n";
+    for (const auto &item : items) {
+        text += "| " + item;
+        for (const char *value : {"tau", "p_inv", "g", "p", "k", "Cin", "delay", "slew", "sense", "form"}) {
+            auto found = by_item[item].find(value);
+            text += " | " + (found == by_item[item].end() ? std::string("") : found->second);
+        }
+        text += " |\n";
+    }
+    return text;
+}
+
 std::string drift_lines(const std::vector<DriftRow> &rows) {
     std::string text;
     char line[512];

@@ -67,6 +67,28 @@ std::vector<DriftRow> drift_rows(const WatchValues &baseline, const WatchValues 
 
 std::size_t outside_count(const std::vector<DriftRow> &rows);
 
+// |change| over the tolerance of a numeric row; throws on an exact row or a tolerance that is not
+// finite and positive
+double share_of_tolerance(const DriftRow &row);
+
+// the numeric row whose change is the largest share of its tolerance, the first of equal ones;
+// nullptr when no row is numeric
+const DriftRow *largest_share(const std::vector<DriftRow> &rows);
+
+// Decimals of a change printed in the unit of its tolerance (percent, or ps per ps for k): enough
+// to show the tolerance to two significant digits, and at least one. Throws unless the tolerance
+// is finite and positive.
+int change_decimals(double tolerance_in_unit);
+
+// a row's change in the drift table: percent for a relative value, ps per ps for k, signed, with
+// change_decimals of its tolerance; same or the new text for sense and form
+std::string table_change(const DriftRow &row);
+
+// One section of reports/drift.md: a sentence on what the condition changes (about), the count
+// of rows outside, the largest change as a share of its tolerance, and one table row an item.
+std::string drift_section(int number, const std::string &reference, const std::string &condition,
+                          const std::string &about, const std::vector<DriftRow> &rows);
+
 // markdown table and a sentence naming every row outside
 std::string drift_text(const std::vector<DriftRow> &rows);
 

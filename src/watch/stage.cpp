@@ -176,8 +176,9 @@ int run_drift_table(const Settings &settings) {
     std::string text = report_head("Drift of the watched values across conditions", "kornerwatch drift-table");
     text += "## 1 Method\n\nEvery variant of the reference condition " + reference + " is fitted on the same training "
             "grid, and its watched values are compared with baseline/" + reference + ".json. A relative change is given "
-            "in percent of the baseline value, and k, whose tolerance is absolute, in ps per ps. A change outside its "
-            "tolerance carries an asterisk, and sense and form must not change at all. The tolerances come from "
+            "in percent of the baseline value, and k, whose tolerance is absolute, in ps per ps, each with enough "
+            "decimals to show its tolerance to two significant digits. A change outside its tolerance carries an "
+            "asterisk, and sense and form must not change at all. The tolerances come from "
             "reports/convergence.md. Each variant is also compared with its own baseline, which gates CI; this table "
             "is a report only, because a corner is expected to move.\n\n";
     if (!watch.unwritten.empty()) {
@@ -199,35 +200,21 @@ int run_drift_table(const Settings &settings) {
         auto rows = drift_rows(baseline, values_at(settings, watch, variant), tolerances);
         all_rows += rows.size();
         all_outside += outside_count(rows);
-
-        auto cell = [&](const DriftRow &row) {
-            if (row.exact) return row.outside ? row.now_text + " *" : std::string("same");
-            std::string change = row.value == "k" ? formatted("%+.4f", row.change) : formatted("%+.1f", 100 * row.change);
-            return change + (row.outside ? " *" : "");
-        };
-        text += "\n## " + std::to_string(section++) + " " + variant + "\n\n";
-        text += "The table below gives the change of every watched value from " + reference + " to " + variant + ". ";
-        text += std::to_string(outside_count(rows)) + " of " + std::to_string(rows.size()) + " rows lie outside.\n\n";
-
-        std::map<std::string, std::map<std::string, std::string>> by_item;
-        std::vector<std::string> items;
-        for (const auto &row : rows) {
-            if (!by_item.count(row.item)) items.push_back(row.item);
-            by_item[row.item][row.value] = cell(row);
+        for (const auto &row : rows)
             if (row.exact && row.outside)
                 exact_changes.push_back(row.item + " " + row.value + " at " + variant + ": " + row.baseline_text +
                                         " to " + row.now_text);
-        }
-        text += "| Item | tau | p_inv | g | p | k | Cin | delay | slew | sense | form |\n"
-                "|---|---|---|---|---|---|---|---|---|---|---|\n";
-        for (const auto &item : items) {
-            text += "| " + item;
-            for (const char *value : {"tau", "p_inv", "g", "p", "k", "Cin", "delay", "slew", "sense", "form"}) {
-                auto found = by_item[item].find(value);
-                text += " | " + (found == by_item[item].end() ? std::string("") : found->second);
-            }
-            text += " |\n";
-        }
+
+        // a condition with a netlist of its own shows what the wiring of the layout does
+        const Condition &condition = find_condition(conditions, variant);
+        std::string about;
+        if (condition.netlist == "kit")
+            about = variant + " simulates the kit's SPICE netlists, which carry no wiring, in place of the extracted "
+                    "ones, and keeps every setting of " + reference + ". Each change is therefore the wiring's effect "
+                    "taken away: a negative change means that the extracted wiring raises the value.";
+        else if (!condition.netlist.empty())
+            about = variant + " simulates the netlists " + condition.netlist + " in place of the catalogue's.";
+        text += drift_section(section++, reference, variant, about, rows);
     }
 
     text += "\n## " + std::to_string(section) + " Summary\n\n" + std::to_string(all_outside) + " of " +

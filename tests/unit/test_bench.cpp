@@ -2,6 +2,7 @@
 // test_bench.cpp    Unit tests of point plans and bench decks
 // ----------------------------------------------------------------------
 #include "spice/bench.hpp"
+#include "watch/bench.hpp"
 
 #include "catalogue/catalogue.hpp"
 #include "common/error.hpp"
@@ -45,6 +46,7 @@ const std::vector<CellSpec> &catalogue()
 
 using kw_test::error_of;
 using kw_test::expect_mentions;
+using kw_test::replaced;
 
 bool near_relative(double value, double expected, double tolerance = 1e-5)
 {
@@ -889,20 +891,85 @@ TEST(Conditions, TypicalFromTheProjectFile)
     EXPECT_EQ(typical.steps, 1000);
 }
 
-TEST(Conditions, EightVariantsEachChangeOneThing)
+TEST(Conditions, NineVariantsEachChangeOneThing)
 {
     auto conditions = kw::read_conditions(source_path("cells/conditions.toml"));
     const kw::Condition &typical = kw::find_condition(conditions, "tt");
     auto variants = kw::conditions_of(conditions, kw::ConditionKind::Variant);
-    ASSERT_EQ(variants.size(), 8u);
+    ASSERT_EQ(variants.size(), 9u);
     for (const auto &name : variants) {
         const kw::Condition &variant = kw::find_condition(conditions, name);
         int changed = (variant.section != typical.section) + (variant.vdd != typical.vdd) +
                       (variant.temp != typical.temp) + (variant.reltol != typical.reltol) +
-                      (variant.method != typical.method) + (variant.steps != typical.steps);
+                      (variant.method != typical.method) + (variant.steps != typical.steps) +
+                      (variant.netlist != typical.netlist);
         EXPECT_EQ(changed, 1) << name;
     }
     EXPECT_EQ(kw::conditions_of(conditions, kw::ConditionKind::Convergence).size(), 2u);
+}
+
+TEST(Conditions, PlainTakesTheKitsNetlistsAndEveryTypicalSetting)
+{
+    auto conditions = kw::read_conditions(source_path("cells/conditions.toml"));
+    const kw::Condition &plain = kw::find_condition(conditions, "plain");
+    EXPECT_EQ(plain.kind, kw::ConditionKind::Variant);
+    EXPECT_EQ(plain.netlist, "kit");
+    EXPECT_EQ(plain.section, "tt");
+    EXPECT_DOUBLE_EQ(plain.vdd, 1.8);
+    EXPECT_DOUBLE_EQ(plain.temp, 25);
+    EXPECT_DOUBLE_EQ(plain.reltol, 1e-4);
+    EXPECT_EQ(plain.method, "trap");
+    EXPECT_EQ(plain.steps, 1000);
+    EXPECT_EQ(kw::find_condition(conditions, "tt").netlist, "");
+}
+
+// the reference of condition_text and one more condition made from it
+std::string with_second(const std::string &name, const std::string &kind,
+                        const std::vector<std::pair<std::string, std::string>> &changes) {
+    std::string second = condition_text;
+    second = replaced(second, "\"tt\"\nsection", "\"" + name + "\"\nsection");
+    second = replaced(second, "\"reference\"", "\"" + kind + "\"");
+    for (const auto &[from, to] : changes) second = replaced(second, from, to);
+    return condition_text + second;
+}
+
+TEST(Conditions, VariantChangingTheNetlistAndAnythingElseThrows)
+{
+    ScratchFolder folder;
+    std::string path = folder.write("plain.toml", with_second("plain", "variant", {{"steps", "netlist = \"kit\"\nsteps"}}));
+    EXPECT_EQ(kw::read_conditions(path).size(), 2u);
+
+    const std::vector<std::pair<std::string, std::string>> others = {
+        {"vdd     = 1.80", "vdd     = 1.62"}, {"temp    = 25", "temp    = 125"}, {"reltol  = 1e-4", "reltol  = 1e-3"},
+        {"\"trap\"", "\"gear\""},           {"section = \"tt\"", "section = \"ss\""}, {"1000", "2000"}};
+    for (const auto &other : others) {
+        path = folder.write("two.toml", with_second("plain", "variant", {{"steps", "netlist = \"kit\"\nsteps"}, other}));
+        expect_mentions(error_of([&] { kw::read_conditions(path); }), {path, "plain", "netlist", "exactly one"});
+    }
+
+    // any two changes, and none
+    path = folder.write("vdd_temp.toml", with_second("hot", "variant", {others[0], others[1]}));
+    expect_mentions(error_of([&] { kw::read_conditions(path); }), {path, "hot", "vdd, temp"});
+    path = folder.write("same.toml", with_second("same", "variant", {}));
+    expect_mentions(error_of([&] { kw::read_conditions(path); }), {path, "same", "nothing"});
+    path = folder.write("steps_only.toml", with_second("long", "variant", {others[5]}));
+    expect_mentions(error_of([&] { kw::read_conditions(path); }), {path, "long", "steps"});
+}
+
+TEST(Conditions, NetlistOfTheReferenceOrAConvergenceRunThrows)
+{
+    ScratchFolder folder;
+    std::string path = folder.write("half.toml", with_second("half", "convergence", {{"1000", "2000"}}));
+    EXPECT_EQ(kw::read_conditions(path).size(), 2u);
+    path = folder.write("plain_run.toml", with_second("plain_run", "convergence", {{"steps", "netlist = \"kit\"\nsteps"}}));
+    expect_mentions(error_of([&] { kw::read_conditions(path); }), {path, "plain_run", "netlist"});
+
+    path = folder.write("reference.toml", replaced(condition_text, "steps", "netlist = \"kit\"\nsteps"));
+    expect_mentions(error_of([&] { kw::read_conditions(path); }), {path, "tt", "catalogue"});
+    path = folder.write("empty.toml", with_second("plain", "variant", {{"steps", "netlist = \"\"\nsteps"}}));
+    expect_mentions(error_of([&] { kw::read_conditions(path); }), {path, "plain", "netlist"});
+    path = folder.write("number.toml", with_second("plain", "variant", {{"steps", "netlist = 1\nsteps"}}));
+    expect_mentions(error_of([&] { kw::read_conditions(path); }), {path, "plain", "netlist"});
 }
 
 TEST(Conditions, UnknownKindFewStepsRepeatAndNoReferenceThrow)

@@ -154,6 +154,97 @@ TEST(DriftRows, KRowByHand) {
                                                         "| +0.007 ps/ps | 0.005 ps/ps | yes |"});
 }
 
+// nand3_2 A to Y (B and C high, output fall) from baseline/tt.json (extracted) to
+// baseline/plain.json, both written by make baseline on the first plain run: the delay at the
+// fixed point goes from 56.8093 to 49.7441 ps, a change of -7.0652 / 56.8093 = -12.437 percent,
+// and Cin from 4.727406 to 4.112506 fF, -0.614900 / 4.727406 = -13.007 percent.
+TEST(DriftRows, PlainRowByHand) {
+    kw::Tolerances tolerances = uniform_tolerances(0.000161042, 0.000344);
+    kw::WatchValues extracted = watch_values("tt");
+    kw::WatchValues plain = watch_values("plain");
+    const std::string nand_fall = "nand3_2/A-Y-B=1,C=1/fall";
+    for (auto *values : {&extracted, &plain}) values->edges.front().edge.output_edge = "fall";
+    edge_of(extracted, nand_fall).delay_ps = 56.809318781237714;
+    edge_of(plain, nand_fall).delay_ps = 49.74410091212527;
+    edge_of(extracted, nand_fall).cin_ff = 4.727405555555556;
+    edge_of(plain, nand_fall).cin_ff = 4.112505555555556;
+
+    auto rows = kw::drift_rows(extracted, plain, tolerances);
+    const kw::DriftRow &delay = row_of(rows, nand_fall, "delay");
+    EXPECT_NEAR(100 * delay.change, -12.437, 5e-4);
+    EXPECT_TRUE(delay.outside);
+    EXPECT_EQ(kw::table_change(delay), "-12.437 *");
+    const kw::DriftRow &cin = row_of(rows, nand_fall, "Cin");
+    EXPECT_NEAR(100 * cin.change, -13.007, 5e-4);
+    EXPECT_EQ(delay.condition, "plain");
+    EXPECT_EQ(delay.baseline_condition, "tt");
+
+    std::string section = kw::drift_section(10, "tt", "plain", "plain simulates the kit's SPICE netlists.", rows);
+    expect_mentions(section, {"## 10 plain", "plain simulates the kit's SPICE netlists.", "from tt to plain",
+                              "| " + nand_fall + " |", "| -12.437 * |", "The largest change is Cin of " + nand_fall});
+}
+
+// ----------------------------------------------------------------------
+// Digits and the largest share of a tolerance
+// ----------------------------------------------------------------------
+TEST(DriftTable, DecimalsShowTheToleranceToTwoDigits) {
+    EXPECT_EQ(kw::change_decimals(0.0161), 3);      // delay, percent
+    EXPECT_EQ(kw::change_decimals(0.484), 2);       // p_inv, percent
+    EXPECT_EQ(kw::change_decimals(0.000344), 5);    // k, ps per ps
+    EXPECT_EQ(kw::change_decimals(0.1), 2);
+    EXPECT_EQ(kw::change_decimals(0.0999), 3);
+    EXPECT_EQ(kw::change_decimals(2.0), 1);
+    EXPECT_EQ(kw::change_decimals(40.0), 1);
+    for (double bad : {0.0, -0.01, std::numeric_limits<double>::quiet_NaN(), std::numeric_limits<double>::infinity()})
+        expect_mentions(error_of([&] { kw::change_decimals(bad); }), {"tolerance"});
+}
+
+// a delay change of 0.005 percent beside a tolerance of 0.0161 percent no longer prints as +0.0
+TEST(DriftTable, SmallChangeShowsBesideItsTolerance) {
+    kw::Tolerances tolerances = uniform_tolerances(0.000161, 0.000344);
+    kw::DriftRow delay = moved("delay", 64.0, 64.0032, tolerances);
+    EXPECT_EQ(kw::table_change(delay), "+0.005");
+    kw::DriftRow k = moved("k", 0.5, 0.50012, tolerances);
+    EXPECT_EQ(kw::table_change(k), "+0.00012");
+    kw::DriftRow outside = moved("delay", 64.0, 63.98, tolerances);
+    EXPECT_EQ(kw::table_change(outside), "-0.031 *");
+}
+
+TEST(DriftTable, LargestShareInEitherOrder) {
+    kw::Tolerances tolerances = uniform_tolerances(0.01, 0.004);
+    kw::DriftRow delay = moved("delay", 64.0, 64.32, tolerances);   // 0.5 percent, 0.5 of 1 percent
+    kw::DriftRow k = moved("k", 0.5, 0.503, tolerances);           // 0.003, 0.75 of 0.004
+    EXPECT_NEAR(kw::share_of_tolerance(delay), 0.5, 1e-9);
+    EXPECT_NEAR(kw::share_of_tolerance(k), 0.75, 1e-9);
+    EXPECT_EQ(kw::largest_share({delay, k})->value, "k");
+    EXPECT_EQ(kw::largest_share({k, delay})->value, "k");
+
+    // a larger change with a larger tolerance can be the smaller share
+    kw::DriftRow wide = moved("delay", 64.0, 60.8, uniform_tolerances(0.1, 0.004));   // 5 percent, 0.5 of 10
+    EXPECT_EQ(kw::largest_share({wide, k})->value, "k");
+    EXPECT_EQ(kw::largest_share({k, wide})->value, "k");
+
+    kw::DriftRow sense;
+    sense.exact = true;
+    EXPECT_EQ(kw::largest_share({sense}), nullptr);
+    expect_mentions(error_of([&] { kw::share_of_tolerance(sense); }), {"exact"});
+    kw::DriftRow untoleranced = delay;
+    untoleranced.tolerance = 0;
+    expect_mentions(error_of([&] { kw::largest_share({delay, untoleranced}); }), {"tolerance"});
+}
+
+TEST(DriftTable, SectionGivesTheLargestShareAndEveryChange) {
+    kw::Tolerances tolerances = uniform_tolerances(0.01, 0.004);
+    kw::WatchValues baseline = watch_values("tt");
+    kw::WatchValues now = watch_values("gear");
+    edge_of(now, inv_fall).delay_ps = 64.32;
+    auto rows = kw::drift_rows(baseline, now, tolerances);
+    std::string section = kw::drift_section(3, "tt", "gear", "", rows);
+    expect_mentions(section, {"## 3 gear", "0 of " + std::to_string(rows.size()) + " rows lie outside",
+                              "The largest change is delay of " + inv_fall + ", +0.5 % against a tolerance of 1 %, 0.5 of its tolerance",
+                              "| " + inv_fall + " |  |  | +0.0 | +0.0 | +0.0000 | +0.0 | +0.5 | +0.0 | same | same |"});
+}
+
 // ----------------------------------------------------------------------
 // Rows and text
 // ----------------------------------------------------------------------

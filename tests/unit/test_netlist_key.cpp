@@ -225,3 +225,50 @@ TEST_F(NetlistKey, MissingOrGarbledConfigurationIsRefused)
                     }),
                     {"number.toml: [library] netlist must be a string"});
 }
+
+// ======================================================================
+// Netlist of a condition
+// ======================================================================
+
+namespace {
+
+kw::Condition plain_with(const std::string &netlist) {
+    kw::Condition condition;
+    condition.name = "plain";
+    condition.section = "tt";
+    condition.netlist = netlist;
+    return condition;
+}
+
+}  // namespace
+
+TEST_F(NetlistKey, ConditionWithoutNetlistTakesTheCatalogues)
+{
+    CellSpec cell = nand3_with("tests/cases/netlist/made_up_nand3.spice");
+    EXPECT_EQ(kw::condition_subckt(cell, plain_with(""), kit, source_dir), kw::catalogue_subckt(cell, kit, source_dir));
+}
+
+TEST_F(NetlistKey, PlainConditionTakesTheKitsNetlistWhateverTheCatalogueSays)
+{
+    CellSpec cell = nand3_with("tests/cases/netlist/made_up_nand3.spice");
+    EXPECT_EQ(kw::condition_subckt(cell, plain_with("kit"), kit, source_dir), kit_nand3());
+}
+
+TEST_F(NetlistKey, ConditionPathPutsTheFullNameInPlaceOfCell)
+{
+    kw_test::Scratch scratch("condition_netlist");
+    std::filesystem::create_directories(scratch.path("nets"));
+    kw::write_file(scratch.path("nets/sky130_fd_sc_hd__nand3_2.spice"),
+                   kw::read_file(kw_test::case_file("netlist", "made_up_nand3.spice")));
+    CellSpec cell = nand3_with("kit");
+    std::string text = kw::condition_subckt(cell, plain_with("nets/{cell}.spice"), kit, scratch.path(""));
+    EXPECT_NE(text.find("X0 Y A n1 VNB"), std::string::npos);
+}
+
+TEST_F(NetlistKey, ConditionKeyNamingNoFileIsRefused)
+{
+    CellSpec cell = nand3_with("kit");
+    for (const std::string key : {"tests/cases/netlist/absent/{cell}.spice", "tests/cases/netlist/absent.spice", "extracted"})
+        expect_mentions(error_of([&] { kw::condition_subckt(cell, plain_with(key), kit, source_dir); }),
+                        {"condition plain", key, "names no file", "nand3_2"});
+}

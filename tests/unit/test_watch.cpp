@@ -16,9 +16,11 @@
 #include "fit/params.hpp"
 #include "kit/kitlib.hpp"
 #include "kit/units.hpp"
+#include "common/pending.hpp"
+#include "common/settings.hpp"
 #include "spice/bench.hpp"
 #include "spice/points.hpp"
-#include "common/pending.hpp"
+#include "watch/bench.hpp"
 #include "support.hpp"
 #include "watch/readings.hpp"
 #include "watch/supply_drop.hpp"
@@ -234,6 +236,163 @@ TEST(WatchBench, TrainingGridFixedPointsAndStepBenchForEveryStateAndEdge)
         }
     }
     EXPECT_EQ(kw::kind_name(kw::PointKind::Fixed), "fixed");
+}
+
+TEST(WatchBench, TakingTheLibrarysTrainingPointsLeavesTheRestInOrder)
+{
+    const kw::CellSpec &cell = kw::find_cell(project_catalogue(), "nand3_2");
+    std::vector<kw::Arc> watched{kw::enumerate_arcs(cell).front()};
+    kw::Grid range;
+    range.slew = {10, 1500};
+    range.load = {0.5, 156.565};
+    auto whole = kw::plan_watch_points(watched, range, kw_test::tt_like_header(), 47, 320, 4, true);
+    auto taken = kw::plan_watch_points(watched, range, kw_test::tt_like_header(), 47, 320, 4, false);
+    std::vector<kw::BenchPoint> rest;
+    for (const auto &point : whole)
+        if (point.kind != kw::PointKind::Training) rest.push_back(point);
+    ASSERT_EQ(taken.size(), rest.size());
+    ASSERT_EQ(taken.size(), size_t(2 * (2 + std::size(kw::step_load_factors))));
+    for (size_t i = 0; i < taken.size(); ++i) {
+        EXPECT_EQ(taken[i].id, int(i));
+        EXPECT_EQ(taken[i].kind, rest[i].kind);
+        EXPECT_EQ(taken[i].input_rise, rest[i].input_rise);
+        EXPECT_DOUBLE_EQ(taken[i].slew_ps, rest[i].slew_ps);
+        EXPECT_DOUBLE_EQ(taken[i].load_ff, rest[i].load_ff);
+    }
+}
+
+// ----------------------------------------------------------------------
+// points taken from the library
+// ----------------------------------------------------------------------
+namespace {
+
+struct TakenCase {
+    kw_test::Scratch scratch{"taken_points"};
+    kw::Settings settings;
+    kw::BenchPoint training, charge;
+    std::string library_file;
+
+    TakenCase() {
+        settings.build = scratch.path("watch");
+        settings.catalogue = source_path("cells/catalogue.toml");
+        settings.conditions = source_path("cells/conditions.toml");
+        settings.cells = {"inv_1"};
+        library_file = scratch.path("library/points/tt/inv_1.json");
+        kw::Arc arc = kw::enumerate_arcs(kw::find_cell(project_catalogue(), "inv_1")).front();
+        training = {3, arc, true, 10.0, 0.5, kw::PointKind::Training};
+        charge = {4, arc, false, 122.0, 0.0, kw::PointKind::Training};
+    }
+
+    kw::Json library_row(const kw::BenchPoint &point, int id, double delay) const {
+        kw::BenchPoint numbered = point;
+        numbered.id = id;
+        kw::Json row = kw::point_json(numbered);
+        row["output_edge"] = "fall";
+        row["delay_ps"] = delay;
+        row["out_slew_ps"] = 2 * delay;
+        return row;
+    }
+
+    // the library holds the training point, a midpoint at the same slew and load, and the charge
+    void write_library(const std::string &condition = "tt") const {
+        kw::BenchPoint midpoint = training;
+        midpoint.kind = kw::PointKind::Midpoint;
+        kw::Json charge_row = kw::point_json(charge);
+        charge_row["capacitance_ff"] = 2.4230666;
+        kw::Json library = {{"cell", "inv_1"}, {"condition", condition},
+                            {"points", {library_row(midpoint, 40, 99.0), library_row(training, 41, 12.5)}},
+                            {"charges", {charge_row}}, {"series_charges", kw::Json::array()}};
+        std::filesystem::create_directories(std::filesystem::path(library_file).parent_path());
+        kw::write_json(library_file, library);
+    }
+
+    void write_plan() const {
+        kw::Json plan = {{"cell", "inv_1"}, {"condition", "tt"}, {"decks", kw::Json::array()},
+                         {"delay_points", kw::Json::array()}, {"charge_points", kw::Json::array()},
+                         {"series_points", kw::Json::array()}};
+        plan["taken"] = {{"file", library_file}, {"condition", "tt"},
+                         {"points", {kw::point_json(training)}}, {"charges", {kw::point_json(charge)}}};
+        std::filesystem::create_directories(settings.deck_folder("inv_1"));
+        kw::write_json(settings.deck_folder("inv_1") + "/plan.json", plan);
+    }
+};
+
+}  // namespace
+
+TEST(TakenPoints, TrainingPointAndChargeCarryTheLibrarysFiguresUnderThePlansIds)
+{
+    TakenCase taken;
+    taken.write_library();
+    taken.write_plan();
+    ASSERT_EQ(kw::run_measure(taken.settings), 0);
+    kw::Json out = kw::read_json(taken.settings.points_file("inv_1"));
+    ASSERT_EQ(out["points"].size(), 1u);
+    EXPECT_EQ(out["points"][0]["id"], 3);
+    EXPECT_EQ(out["points"][0]["kind"], "training");
+    EXPECT_DOUBLE_EQ(out["points"][0]["delay_ps"].get<double>(), 12.5);
+    EXPECT_DOUBLE_EQ(out["points"][0]["out_slew_ps"].get<double>(), 25.0);
+    EXPECT_EQ(out["points"][0]["output_edge"], "fall");
+    ASSERT_EQ(out["charges"].size(), 1u);
+    EXPECT_EQ(out["charges"][0]["id"], 4);
+    EXPECT_DOUBLE_EQ(out["charges"][0]["capacitance_ff"].get<double>(), 2.4230666);
+}
+
+TEST(TakenPoints, PointTheLibraryLacksStops)
+{
+    TakenCase taken;
+    taken.write_library();
+    taken.training.load_ff = 0.51;
+    taken.write_plan();
+    expect_mentions(error_of([&] { kw::run_measure(taken.settings); }),
+                    {taken.library_file, "holds no", "training point", "10 ps, 0.51 fF"});
+
+    // a midpoint at the training point's slew and load is not taken for it
+    taken.training.load_ff = 0.5;
+    taken.training.kind = kw::PointKind::Step;
+    taken.write_plan();
+    expect_mentions(error_of([&] { kw::run_measure(taken.settings); }), {"holds no", "step point"});
+}
+
+TEST(TakenPoints, OtherConditionMissingOrGarbledLibraryStops)
+{
+    TakenCase taken;
+    taken.write_plan();
+    expect_mentions(error_of([&] { kw::run_measure(taken.settings); }), {taken.library_file});
+
+    taken.write_library("ss");
+    expect_mentions(error_of([&] { kw::run_measure(taken.settings); }), {taken.library_file, "ss", "takes points of tt"});
+
+    kw::write_file(taken.library_file, "{\"cell\": \"inv_1\", \"condition\": ");
+    expect_mentions(error_of([&] { kw::run_measure(taken.settings); }), {taken.library_file});
+
+    kw::write_json(taken.library_file, {{"cell", "inv_1"}, {"condition", "tt"}, {"charges", kw::Json::array()}});
+    expect_mentions(error_of([&] { kw::run_measure(taken.settings); }), {taken.library_file, "points"});
+}
+
+// A condition with a netlist of its own cannot take points simulated on the catalogue's netlists,
+// and a bench that takes them runs one condition.
+TEST(TakenPoints, WatchBenchRefusesPlainOrSeveralConditions)
+{
+    kw_test::Scratch scratch("taken_refused");
+    kw::Settings settings;
+    settings.build = scratch.path("watch");
+    settings.catalogue = source_path("cells/catalogue.toml");
+    settings.conditions = source_path("cells/conditions.toml");
+    settings.watch_list = source_path("baseline/watch.toml");
+    settings.root = KW_SOURCE_DIR;
+    settings.templates = source_path("decks");
+    settings.cells = {"inv_1"};
+    settings.watch = true;
+    settings.library_build = scratch.path("library");
+
+    settings.condition = "plain";
+    expect_mentions(error_of([&] { kw::run_watch_bench(settings); }), {"plain", "netlist of its own"});
+    settings.condition = "tt";
+    settings.more_conditions = {"gear"};
+    expect_mentions(error_of([&] { kw::run_watch_bench(settings); }), {"one condition"});
+    settings.more_conditions.clear();
+    settings.watch = false;
+    expect_mentions(error_of([&] { kw::run_bench(settings); }), {"only a watch bench"});
 }
 
 // ======================================================================
