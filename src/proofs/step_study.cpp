@@ -472,9 +472,10 @@ std::string step_study_report(const std::string &condition, const std::vector<Ed
             "line is settled when the window one load lighter and the far line at half the largest step both agree "
             "with it. A settled far line that agrees with the step bench's line and not with the model's asymptote "
             "makes the bench right and the asymptote wrong; one that agrees with the asymptote and not with the "
-            "bench's line makes the model right and the bench's line short of the asymptote. Library lines are "
-            "judged against the tt library's params and points, watched lines against the watch build's at the "
-            "condition, and inv_1's two edges are the control.\n\n";
+            "bench's line makes the model right and the bench's line short of the asymptote. The effort proof's "
+            "listed lines are studied at tt alone, where the library is characterised, against the library's "
+            "params and step bench. The watcher's listed lines are studied at every condition that lists them, "
+            "against the watch build's params and step bench, and inv_1's two watched edges are the control.\n\n";
 
     text += "## 2 Verdicts\n\nThe table below gives every studied state-edge with the three lines and the verdict "
             "of the rule above.\n\n";
