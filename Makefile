@@ -25,7 +25,7 @@ export CCACHE_DIR       := $(CURDIR)/$(BUILD)/ccache
 export CCACHE_NOHASHDIR := true
 
 .PHONY: all check packages configured program unit extract measured characterise forms library proofs unseen effort adder chain kit-tables cost \
-        catalogue sample study watch-reference drift-reference watch-variants watch baseline tolerances
+        catalogue sample study step-study watch-reference drift-reference watch-variants watch baseline tolerances
 
 all: drift-reference proofs watch
 
@@ -203,7 +203,6 @@ cost: program extract
 # cells/effort_misses.toml and cells/watch_misses.toml and for inv_1, written to
 # reports/step_study_CONDITION.md; run by hand after make characterise and make watch-reference,
 # whose params it reads
-.PHONY: step-study
 step-study: program extract
 	$(KW) step-study --condition $(CONDITION) -j $(JOBS)
 

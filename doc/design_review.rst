@@ -55,7 +55,7 @@ The design review of the first plan lists twelve findings, R1 to R12, on ordinar
      - Tolerances taken from the variants they judge hold those rows inside by construction.
      - serious
      - Tolerances from a separate convergence run; ``drift --reference`` gates.
-     - ``make tolerances`` writes baseline/tolerances.toml from the convergence conditions alone (reports/convergence.md), and ``kornerwatch drift`` computes them again and stops on a difference. signoff's faults check runs ``make drift-reference`` on a clean copy of the project, where it must pass, and on the copy of each of the four [[fault]] entries of signoff/kornerwatch.toml, where it must fail with the row that the entry names (doc/datasheet.md, section 9.5).
+     - ``make tolerances`` writes baseline/tolerances.toml from the convergence conditions alone (reports/convergence.md), and ``kornerwatch drift`` computes them again and stops on a difference. signoff's faults check runs ``make drift-reference`` on a clean copy of the project, where it must pass, and on the copy of each of the four [[fault]] entries of signoff/kornerwatch.toml, where it must fail with the row that the entry names (doc/datasheet.md, section 9.6).
    * - R9
      - A sense fault changes no parameter, and a swap planted after the parameters is not seen; a settle test against the declared rail would crash.
      - serious

@@ -239,7 +239,7 @@ The cache key is the SHA-256 of the deck's text, the ngspice version line, the i
 
 ## 9 Watcher
 
-The watcher answers how far the gates' delays move when the device models, an ngspice option or the operating condition change, and whether each move lies inside its tolerance. It watches the arcs of baseline/watch.toml, one sensitising state each on both output edges. The design names eight arcs, 16 state-edges, which cover every cell and every arc class. On the extracted netlists seven are watched, 14 state-edges: buf_8's A to X is not, while its falling edge is left out of the library (below). Each is characterised at every condition in its own build folder (build/watch) by the same stages as the library: `kornerwatch bench --watch` plans the training grid of the library (six slews by five loads), the cell's fixed point and second slew, and the step bench at 1, 2 and 4 times the heaviest training load, with the cell's full charge bench beside it. The watcher then reads only the fitted parameters, the catalogue's arcs and cells/left_out.toml, straight after the fit and before any Liberty is written, so a wrong sense or a relabelled edge shows as a drift row.
+The watcher answers how far the gates' delays move when the device models, an ngspice option or the operating condition change, and whether each move lies inside its tolerance. It watches the arcs of baseline/watch.toml, one sensitising state each on both output edges. The design names eight arcs, 16 state-edges, which cover every cell and every arc class. On the extracted netlists seven are watched, 14 state-edges: buf_8's A to X is not, while its falling edge is left out of the library (below). Each is characterised at every condition in its own build folder (build/watch) by the same stages as the library: `kornerwatch bench --watch` plans the training grid of the library (six slews by five loads), the cell's fixed point and second slew, and the step bench at 1, 2 and 4 times the heaviest training load, with the cell's full charge bench beside it. At tt the library has already simulated the training grid and the charge bench of every watched state, so `make watch-reference` passes `--library build` and the plan names those points instead of simulating them again. The measure stage copies each one from the library's build/points/tt/CELL.json, found by its arc, input edge, kind, slew and load, and stops naming the point when the library lacks it or holds another condition. The tt watch run is then the fixed points and the step bench alone, 70 points in six decks. A condition with a netlist of its own never takes the library's points. The watcher then reads only the fitted parameters, the catalogue's arcs and cells/left_out.toml, straight after the fit and before any Liberty is written, so a wrong sense or a relabelled edge shows as a drift row.
 
 A watched state-edge must be written in the tt library. On the extracted netlists two of the design's 16 are left out, both with a falling output (section 2). fa_1 A to COUT (B low, CIN high) is still fitted and watched, because its model meets its fixed points at every condition, but only while signoff/pending lists it as miss:watch-left-out:fa_1/A-COUT-B=0,CIN=1/fall. The watcher stops on a left-out watched state-edge that is not listed and on a listed one that is written, and reports/drift.md names it. buf_8 A to X is not watched: watched in a first run on the extracted netlists, its falling model missed the fixed point (250 ps, 20 fF) in slew at ss and temp_125 (1.03 and 1.02 of the bound), which no listing may excuse, and its step-bench intercept by 12.5 to 22.6 percent. signoff/pending lists it as miss:watch-list:buf_8/A-X, and a unit test holds the design's eight arcs against the list and those rows.
 
@@ -266,7 +266,7 @@ The watched values of each state-edge are given below. Tolerances are relative e
 | delay, slew | the model at the fixed point |
 | sense, form | timing_sense as derived from the function, and the model form |
 
-Loading sky130.lib.spice costs about 10 s a deck, as much as a cell's whole watch plan at one condition, so the conditions of one model section share their decks. The header of a shared deck takes the first of them, and before each other condition's points the control block sets its temperature, reltol and method with `option` and its supply with `alter`. The six variants of the tt section run in one delay deck and one charge deck a cell, and ss, ff and the reference keep decks of their own, 42 decks for the eight variants instead of 112. The design's bench section gives one deck to each cell and condition, and this is the one place where the project departs from it. Every one of the 5,344 delay and charge values of the eight variants came out equal to the last printed digit in the shared decks and in decks of their own (the decks of their own that gave the baselines of commit 82dac95 against shared decks from the working tree that became commit f864796, compared value by value by a throwaway script outside the repository). A shared deck is not split among workers. Before the training points were sorted ahead of each fit (section 4), the fit's result depended on the order of its points, and fa_1's three parts moved the fitted k of A to SUM (B and CIN low, output fall) at vdd_1v62 by 0.00058 ps/ps, past its tolerance of 0.00042. Split decks with sorted points were not tried.
+Loading sky130.lib.spice costs about 10 s a deck, as much as a cell's whole watch plan at one condition, so the conditions of one model section share their decks. The header of a shared deck takes the first of them, and before each other condition's points the control block sets its temperature, reltol and method with `option` and its supply with `alter`. The six variants of the tt section run in one delay deck and one charge deck a cell, and ss, ff and the reference keep decks of their own. plain is in the tt section too, but a shared deck changes options and supply and never the subcircuit, so conditions share decks only where both the model section and the netlist are the same, and plain runs in two decks a cell of its own. The nine variants take 48 decks for the six watched cells (`make watch-variants`), instead of 108 with a deck pair for each cell and condition. The design's bench section gives one deck to each cell and condition, and this is the one place where the project departs from it. Every one of the 5,344 delay and charge values of the eight variants came out equal to the last printed digit in the shared decks and in decks of their own (the decks of their own that gave the baselines of commit 82dac95 against shared decks from the working tree that became commit f864796, compared value by value by a throwaway script outside the repository). A shared deck is not split among workers. Before the training points were sorted ahead of each fit (section 4), the fit's result depended on the order of its points, and fa_1's three parts moved the fitted k of A to SUM (B and CIN low, output fall) at vdd_1v62 by 0.00058 ps/ps, past its tolerance of 0.00042. Split decks with sorted points were not tried.
 
 ### 9.1 Conditions
 
@@ -279,6 +279,9 @@ The reference is tt (25 C, 1.80 V, reltol 1e-4, trap). Each variant in cells/con
 | temp_m40, temp_125 | temperature |
 | reltol_1e-3 | reltol 1e-3 |
 | gear | method=gear |
+| plain | the kit's SPICE netlists (`netlist = "kit"`) instead of the extracted ones |
+
+A condition's `netlist` key takes the place of the catalogue's netlist key for every cell, the four inv_1 loads of the charge bench included. It is `kit` or a path from the repository's root in which `{cell}` stands for the cell's full name, and the bench stops naming the condition and the cell when the key names no file. cells/conditions.toml is refused when a variant changes anything but exactly one of section, vdd, temp, reltol, method and netlist, or when a convergence run changes anything but exactly one of reltol and steps. The reference and the convergence runs take the catalogue's netlists.
 
 A variant's fit starts from the reference fit of the same state-edge (`kornerwatch fit --start build/watch/params/tt`). One Levenberg-Marquardt run goes from there, and the full list of fixed starts runs only where that leaves a training point outside the bound. A start keeps its fitted values down to 1e-9. Held at the fixed starts' floor of 1e-3, fa_1 fits whose slew beta lies near 2e-5 left the reference even on the reference's own points. Two more conditions of kind convergence, tt with reltol 1e-5 and tt with a halved largest step (stop time over 2,000), serve `make tolerances` only.
 
@@ -292,7 +295,7 @@ At every condition both fixed points of every watched state-edge run directly in
 
 The first third run on the extracted netlists found two solver runs that stopped where they started: fa_1 A to COUT (B low, CIN high, output fall) in delay, at 10 times the answer's least-squares cost, and buf_8 A to X (output rise) in slew, at 26 times. Each Levenberg-Marquardt run had turned down its first trial steps until its trust region fell below Eigen's default xtol (about 1.5e-8) times the scaled parameter norm, which the saturated encodings of parameters near a limit make large. That run would have taken the delay tolerance to 6.4 % and g's to 3 %. The solver now runs with an xtol of 1e-10, and both runs return to the answer (unit test `FitStart.MovedStartReturnsToTheAnswerOnMeasuredPoints`, on the measured points of both state-edges). The fits of the tt library took 229 CPU s against 219 CPU s before (`kornerwatch fit -j 8` on the same points, /usr/bin/time).
 
-`make baseline` writes baseline/CONDITION.json for tt and the eight variants; CI never writes one. Three comparisons use `kornerwatch drift`.
+`make baseline` writes baseline/CONDITION.json for tt and the nine variants; CI never writes one. Three comparisons use `kornerwatch drift`.
 
 | Comparison | Command | Gate |
 |---|---|---|
@@ -300,11 +303,17 @@ The first third run on the extracted netlists found two solver runs that stopped
 | each variant against its own baseline | `kornerwatch drift --condition VARIANT` in `make watch` | any row outside fails |
 | each variant against baseline/tt.json | `kornerwatch drift-table`, reports/drift.md | report only, every row outside marked |
 
+In reports/drift.md a relative change is printed in percent and k in ps per ps, each with as many decimals as show its tolerance to two significant digits (three for delay against 0.0161 %, five for k against 0.000344 ps/ps), so that a change at reltol_1e-3 or gear can be read against its tolerance. Each section names its largest change as a share of its tolerance.
+
 ### 9.4 Supply-drop study
 
 `kornerwatch supply-drop` compares tt with vdd_1v62, a 10 percent drop. For every watched state-edge it takes the delay increase at the fixed point from the two direct runs and from the two models, which must agree within 3 percentage points, and the models' least, median and largest increase over the training grid, leaving aside grid points whose tt delay lies below 2 ps. Document 1 (section Dynamic IR Drop Impact on Timing) states a typical increase of 15 to 25 percent, which reports/supply_drop.md gives beside the figures as a comparison only.
 
-### 9.5 Planted faults
+### 9.5 Wiring of the layout
+
+plain runs the watched states on the kit's SPICE netlists, which carry no wiring, with every other setting of tt, so its section of reports/drift.md gives the change of each watched value from the extracted reference to the plain netlist. Read the other way, from plain to extracted, the wiring raises Cin by 15 to 24 % on five cells and by 94 % on fa_1's A pin, and p by 16 to 49 %, with tau up 17.9 % and p_inv up 33 %. g, the ratio of Cin times the load slope to tau, moves far less where the wiring loads the input and the inverter alike: within 2.5 % on inv_1, nand3_2 and xnor2_1, and up 4 to 5 % on a221oi_1 and mux2i_1. On fa_1 the input's wiring outweighs tau's rise, and g climbs 64 to 88 %. These figures are baseline/plain.json against baseline/tt.json, both written by `make baseline` at commit BASELINE_COMMIT. The plain values agree with the last baseline of the plain netlists (baseline/tt.json at commit 82dac95) within 0.17 % on every value and 0.000016 ps/ps in k, and within 3e-8 in tau and p_inv, compared by a throwaway script outside the repository; the fits have changed since in point order and solver tolerance only.
+
+### 9.6 Planted faults
 
 Four faults test the watcher. Each is a `[[fault]]` of signoff/kornerwatch.toml: signoff copies the project with its build, applies the fault's patch from tests/cases/faults/ (whose first lines say that it is a deliberate test bug), runs the fault's build and then `make drift-reference`, which must fail and print the drift row that the entry names. The same command must pass on a clean copy. The faults are listed below with the row that each entry names. In the signoff run of .ci/run at commit 243bc79 the clean copy's command passed with 0 of 130 rows outside, and each fault's command exited with status 2 after printing its row as OUTSIDE (4 of 4 items). On the extracted netlists (.ci/run at commit 70ae52f) the clean copy passed with 0 of 114 rows outside and the four faults put 12, 30, 2 and 12 rows outside, the length fault's falling delay of nand3_2 at 61.72 ps against 56.81 ps.
 
@@ -315,7 +324,7 @@ Four faults test the watcher. Each is a `[[fault]]` of signoff/kornerwatch.toml:
 | wrong sense on mux2i_1 | src/catalogue/catalogue.cpp, the sense derivation | sense of mux2i_1/S-Y-A0=1,A1=0/rise |
 | length of one transistor doubled in nand3_2 | cells/catalogue.toml points nand3_2 at build/faults/nand3_2_long.spice, which the fault's build (`make extract`, then tests/cases/faults/double_length.sh) writes from build/extracted/sky130_fd_sc_hd__nand3_2.spice, the netlist of the clean run, with the l= of X5, one of the two NMOS fingers that A gates, doubled | delay of nand3_2/A-Y-B=1,C=1/fall |
 
-A copy lives in another folder, so its CMake build folder is configured afresh. The compiler runs through ccache, whose entries are keyed relative to the checkout (CCACHE_BASEDIR) and kept in build/ccache, which the copy carries, so a copy compiles only the file that its patch changed. The unit tests, whose sources hold the checkout's path, are built by `make unit` alone. The watch decks of an unpatched cell are the same text in the copy, so they come from build/cache, and only the length fault simulates its cell again.
+A copy lives in another folder, so its CMake build folder is configured afresh. The compiler runs through ccache, whose entries are keyed relative to the checkout (CCACHE_BASEDIR) and kept in build/ccache, which the copy carries, so a copy compiles only the file that its patch changed. The unit tests, whose sources hold the checkout's path, are built by `make unit` alone. Because the tt watch run takes the library's training points and charges, `make drift-reference` depends on `make measured`, so a fault's command benches and measures the whole tt library in its copy, and the patched measure stage files the library's points as it files the watch's. The decks of an unpatched cell are the same text in the copy, so they come from build/cache, and only the length fault simulates its cell again, nand3_2's library decks (336 delay points) and its watch deck at tt.
 
 ## 10 Measured figures
 
