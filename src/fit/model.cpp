@@ -42,9 +42,6 @@ constexpr double kLagLoadShare    = 0.25;    // CL at most this share of the hea
 constexpr double kSharpStart      = 4.0;     // knee sharpness n at every start
 constexpr double kHingeWidthShare = 0.25;    // hinge width w over the knee at every start
 
-// a fit setup keeps a reference to its asymptote points, so a fit without any refers to this
-const std::vector<Point> kNoPoints;
-
 std::string number(double value) {
     char text[32];
     std::snprintf(text, sizeof text, "%g", value);
@@ -356,7 +353,15 @@ std::vector<Eigen::VectorXd> slew_starts(const std::vector<Point> &points, doubl
 // ----------------------------------------------------------------------
 // Input checks
 // ----------------------------------------------------------------------
-void check_values(const std::vector<Point> &points, const char *what) {
+void check_points(const std::vector<Point> &points, Form form, double ramp_per_slew, SlewKnee knee) {
+    if (!std::isfinite(ramp_per_slew) || ramp_per_slew <= 0)
+        throw Error("fit: ramp per slew is " + number(ramp_per_slew) + "; it must be finite and positive");
+
+    int needed = std::max(param_count(form, true, knee), param_count(form, false, knee));
+    if (static_cast<int>(points.size()) < needed)
+        throw Error("fit: " + std::to_string(points.size()) + " points for a " + form_name(form) +
+                    " model that needs at least " + std::to_string(needed));
+
     // A delay may be zero or negative: with a slow input and a light load the output can pass
     // 50 percent before the input does.
     struct Field {
@@ -374,22 +379,11 @@ void check_values(const std::vector<Point> &points, const char *what) {
         for (const auto &field : fields) {
             double value = point.*field.value;
             if (std::isfinite(value) && (value > 0 || field.any_sign)) continue;
-            throw Error(std::string("fit: ") + what + " " + std::to_string(i) + " (slew " + number(point.slew_ps) +
-                        " ps, load " + number(point.load_ff) + " fF) has " + field.name + " " + number(value) +
+            throw Error("fit: point " + std::to_string(i) + " (slew " + number(point.slew_ps) + " ps, load " +
+                        number(point.load_ff) + " fF) has " + field.name + " " + number(value) +
                         (field.any_sign ? "; it must be finite" : "; it must be finite and positive"));
         }
     }
-}
-
-void check_points(const std::vector<Point> &points, Form form, double ramp_per_slew, SlewKnee knee) {
-    if (!std::isfinite(ramp_per_slew) || ramp_per_slew <= 0)
-        throw Error("fit: ramp per slew is " + number(ramp_per_slew) + "; it must be finite and positive");
-
-    int needed = std::max(param_count(form, true, knee), param_count(form, false, knee));
-    if (static_cast<int>(points.size()) < needed)
-        throw Error("fit: " + std::to_string(points.size()) + " points for a " + form_name(form) +
-                    " model that needs at least " + std::to_string(needed));
-    check_values(points, "point");
 }
 
 }  // namespace
@@ -421,28 +415,6 @@ SlewKnee parse_knee(const std::string &name) {
 }
 
 double bound_ps(double value_ps) { return std::max(kBoundShare * std::fabs(value_ps), kBoundFloorPs); }
-
-double asymptote_bound_ps(const std::vector<Point> &asymptote) {
-    check_values(asymptote, "asymptote point");
-    double n = 0, sum_x = 0, sum_y = 0, sum_xx = 0, sum_xy = 0;
-    for (const auto &point : asymptote) {
-        n += 1;
-        sum_x += point.load_ff;
-        sum_y += point.delay_ps;
-        sum_xx += point.load_ff * point.load_ff;
-        sum_xy += point.load_ff * point.delay_ps;
-    }
-    double spread = n * sum_xx - sum_x * sum_x;
-    if (n < 2 || !(spread > 1e-12 * sum_xx * n))
-        throw Error("fit: " + std::to_string(asymptote.size()) +
-                    " asymptote points; a line needs two at different loads at least");
-    double slope = (n * sum_xy - sum_x * sum_y) / spread;
-    double intercept = (sum_y - slope * sum_x) / n;
-    if (!(intercept > 0))
-        throw Error("fit: the line through the asymptote points meets zero load at " + number(intercept) +
-                    " ps; its intercept must be positive to bound them");
-    return asymptote_bound_share * intercept;
-}
 
 // The first branch holds while the ramp is still rising at the device; the second is the linear
 // tail after it. Both meet at q = T (1 - vt) / (alpha + 1) with equal value and slope.
@@ -706,17 +678,13 @@ namespace {
 
 struct FitSetup {
     const std::vector<Point> &points;
-    const std::vector<Point> &asymptote;
     EdgeModel trial;
     double lag_cap = 0;
-    double asymptote_bound = 0;
 
-    // the delay's residuals end with the asymptote points
     Residuals residuals(bool delay) const {
         int count = static_cast<int>(points.size());
-        int extra = delay ? static_cast<int>(asymptote.size()) : 0;
-        return Residuals{param_count(trial.form, delay, trial.knee), count + extra,
-                         [this, delay, count, extra](const Eigen::VectorXd &x, Eigen::VectorXd &residual) {
+        return Residuals{param_count(trial.form, delay, trial.knee), count,
+                         [this, delay, count](const Eigen::VectorXd &x, Eigen::VectorXd &residual) {
                              EdgeModel model = trial;
                              if (delay) model.delay_params = delay_physical(x, lag_cap);
                              else model.slew_params = slew_physical(x, trial.knee);
@@ -727,22 +695,15 @@ struct FitSetup {
                                                       : model.slew(point.slew_ps, point.load_ff);
                                  residual[i] = (value - measured) / bound_ps(measured);
                              }
-                             for (int i = 0; i < extra; ++i) {
-                                 const Point &point = asymptote[i];
-                                 residual[count + i] =
-                                     (model.delay(point.slew_ps, point.load_ff) - point.delay_ps) / asymptote_bound;
-                             }
                          }};
     }
 };
 
-FitSetup fit_setup(const std::vector<Point> &points, Form form, double ramp_per_slew, SlewKnee knee,
-                   const std::vector<Point> &asymptote) {
+FitSetup fit_setup(const std::vector<Point> &points, Form form, double ramp_per_slew, SlewKnee knee) {
     check_points(points, form, ramp_per_slew, knee);
     double heaviest = 0;
     for (const auto &point : points) heaviest = std::max(heaviest, point.load_ff);
-    FitSetup setup{points, asymptote, {}, kLagLoadShare * heaviest, 0};
-    if (!asymptote.empty()) setup.asymptote_bound = asymptote_bound_ps(asymptote);
+    FitSetup setup{points, {}, kLagLoadShare * heaviest};
     setup.trial.form = form;
     setup.trial.knee = knee;
     setup.trial.ramp_per_slew = ramp_per_slew;
@@ -751,8 +712,8 @@ FitSetup fit_setup(const std::vector<Point> &points, Form form, double ramp_per_
 
 // the one-stage answer that a two-stage fit starts from, given or fitted here
 EdgeModel one_stage_answer(const std::vector<Point> &points, double ramp_per_slew, SlewKnee knee,
-                           const EdgeModel *given, const std::vector<Point> &asymptote = {}) {
-    if (!given) return fit_edge(points, Form::OneStage, ramp_per_slew, nullptr, knee, asymptote).model;
+                           const EdgeModel *given) {
+    if (!given) return fit_edge(points, Form::OneStage, ramp_per_slew, nullptr, knee).model;
     if (given->form != Form::OneStage || given->ramp_per_slew != ramp_per_slew || given->knee != knee)
         throw Error("fit: the two-stage fit was given a " + form_name(given->form) + " answer with a " +
                     knee_name(given->knee) + " knee for a ramp per slew of " + number(given->ramp_per_slew) +
@@ -762,14 +723,8 @@ EdgeModel one_stage_answer(const std::vector<Point> &points, double ramp_per_sle
 
 }  // namespace
 
-FitResult judged(const EdgeModel &model, const std::vector<Point> &points, const std::vector<Point> &asymptote) {
+FitResult judged(const EdgeModel &model, const std::vector<Point> &points) {
     FitResult result;
-    if (!asymptote.empty()) {
-        double bound = asymptote_bound_ps(asymptote);
-        for (const auto &point : asymptote)
-            result.worst_asymptote_ratio = std::max(
-                result.worst_asymptote_ratio, std::fabs(model.delay(point.slew_ps, point.load_ff) - point.delay_ps) / bound);
-    }
     result.model = model;
     for (const auto &point : points) {
         double delay_ratio =
@@ -783,13 +738,13 @@ FitResult judged(const EdgeModel &model, const std::vector<Point> &points, const
 }
 
 FitResult fit_edge(const std::vector<Point> &points, Form form, double ramp_per_slew, const EdgeModel *one_stage,
-                   SlewKnee knee, const std::vector<Point> &asymptote) {
-    FitSetup setup = fit_setup(points, form, ramp_per_slew, knee, asymptote);
+                   SlewKnee knee) {
+    FitSetup setup = fit_setup(points, form, ramp_per_slew, knee);
 
     // the two-stage form starts, among others, from the one-stage answer
     Eigen::VectorXd delay_answer, slew_answer;
     if (form == Form::TwoStage) {
-        EdgeModel answer = one_stage_answer(points, ramp_per_slew, knee, one_stage, asymptote);
+        EdgeModel answer = one_stage_answer(points, ramp_per_slew, knee, one_stage);
         delay_answer = encoded(answer, true, setup.lag_cap);
         slew_answer = encoded(answer, false, setup.lag_cap);
     }
@@ -801,7 +756,7 @@ FitResult fit_edge(const std::vector<Point> &points, Form form, double ramp_per_
     EdgeModel model = setup.trial;
     model.delay_params = delay_physical(delay_x, setup.lag_cap);
     model.slew_params = slew_physical(slew_x, knee);
-    return judged(model, points, asymptote);
+    return judged(model, points);
 }
 
 bool within_bound(const FitResult &result) { return result.worst_delay_ratio <= 1 && result.worst_slew_ratio <= 1; }
@@ -816,20 +771,18 @@ FitResult one_run(const FitSetup &setup, const SolverVectors &from) {
         Eigen::VectorXd answer = least_cost(setup.residuals(delay), {first}, delay ? "delay" : "output slew");
         (delay ? fitted.delay : fitted.slew).assign(answer.data(), answer.data() + answer.size());
     }
-    return judged(model_of(fitted, setup.trial, setup.lag_cap), setup.points, setup.asymptote);
+    return judged(model_of(fitted, setup.trial, setup.lag_cap), setup.points);
 }
 
 }  // namespace
 
-FitResult fit_edge_once(const std::vector<Point> &points, const EdgeModel &start,
-                        const std::vector<Point> &asymptote) {
-    FitSetup setup = fit_setup(points, start.form, start.ramp_per_slew, start.knee, asymptote);
+FitResult fit_edge_once(const std::vector<Point> &points, const EdgeModel &start) {
+    FitSetup setup = fit_setup(points, start.form, start.ramp_per_slew, start.knee);
     return one_run(setup, solver_vectors(start, setup.lag_cap));
 }
 
-FitResult fit_edge_from(const std::vector<Point> &points, const EdgeModel &start, bool *full_list,
-                        const std::vector<Point> &asymptote) {
-    FitSetup setup = fit_setup(points, start.form, start.ramp_per_slew, start.knee, asymptote);
+FitResult fit_edge_from(const std::vector<Point> &points, const EdgeModel &start, bool *full_list) {
+    FitSetup setup = fit_setup(points, start.form, start.ramp_per_slew, start.knee);
     SolverVectors from = solver_vectors(start, setup.lag_cap);
 
     // one start gives one answer or none, and none counts as a point outside the bound
@@ -844,7 +797,7 @@ FitResult fit_edge_from(const std::vector<Point> &points, const EdgeModel &start
 
     if (full_list) *full_list = !inside;
     if (inside) return result;
-    return fit_edge(points, start.form, start.ramp_per_slew, nullptr, start.knee, asymptote);
+    return fit_edge(points, start.form, start.ramp_per_slew, nullptr, start.knee);
 }
 
 // A value below the hold of a lower limit stays below it when moved, and the start holds it there
@@ -853,7 +806,7 @@ FitResult fit_edge_from(const std::vector<Point> &points, const EdgeModel &start
 EdgeModel moved_start(const EdgeModel &model, const std::vector<Point> &points, double share) {
     if (!(share > 0 && share < 1))
         throw Error("fit: a start is moved by a share of " + number(share) + ", not one between 0 and 1");
-    FitSetup setup = fit_setup(points, model.form, model.ramp_per_slew, model.knee, kNoPoints);
+    FitSetup setup = fit_setup(points, model.form, model.ramp_per_slew, model.knee);
 
     EdgeModel moved = model;
     for (bool delay : {true, false}) {
@@ -883,7 +836,7 @@ EdgeModel moved_start(const EdgeModel &model, const std::vector<Point> &points, 
 FitResult refit_slew(const std::vector<Point> &points, const FitResult &fitted, SlewKnee knee,
                      const EdgeModel *one_stage) {
     Form form = fitted.model.form;
-    FitSetup setup = fit_setup(points, form, fitted.model.ramp_per_slew, knee, kNoPoints);
+    FitSetup setup = fit_setup(points, form, fitted.model.ramp_per_slew, knee);
 
     Eigen::VectorXd slew_answer;
     if (form == Form::TwoStage) {

@@ -33,16 +33,6 @@ struct Point {
 // accuracy bound of a point: max(5 % of the value, 2 ps)
 double bound_ps(double value_ps);
 
-// Residual bound of an asymptote point, as a share of the intercept of the least-squares line
-// through the state-edge's asymptote points. Two points each within it put the intercept of the
-// line through them within three times the share, inside the effort proof's 10 %. The accuracy
-// bound, 5 % of a delay at eight times the heaviest load, would leave these points no weight.
-constexpr double asymptote_bound_share = 0.03;
-
-// Residual bound of every asymptote point of one state-edge. Throws unless the points hold two
-// loads at least, every value is finite and positive, and their line has a positive intercept.
-double asymptote_bound_ps(const std::vector<Point> &asymptote);
-
 // time (ps) at which the switching device has moved the charge q (ps, as R times charge over swing)
 // under an input ramp of ramp_ps from 0 to 100 percent
 double charge_time(double charge_ps, double ramp_ps, double vt, double alpha);
@@ -70,14 +60,12 @@ struct EdgeModel {
 
 struct FitResult {
     EdgeModel model;
-    double worst_delay_ratio = 0;       // largest |model - point| / bound over the training points
+    double worst_delay_ratio = 0;   // largest |model - point| / bound over the training points
     double worst_slew_ratio = 0;
-    double worst_asymptote_ratio = 0;   // delay over the asymptote points and their own bound
 };
 
-// The model with its worst |model - point| / bound over the points, delay and output slew apart,
-// and its worst delay ratio over the asymptote points, which never enter the other two.
-FitResult judged(const EdgeModel &model, const std::vector<Point> &points, const std::vector<Point> &asymptote = {});
+// the model with its worst |model - point| / bound over the points, delay and output slew apart
+FitResult judged(const EdgeModel &model, const std::vector<Point> &points);
 
 // every training point within its bound, delay and output slew alike (worst ratios at most 1)
 bool within_bound(const FitResult &result);
@@ -86,11 +74,8 @@ bool within_bound(const FitResult &result);
 // Throws on fewer points than parameters, a non-finite value, or a non-positive slew, load or output slew.
 // The two-stage form also starts from the one-stage answer, which is fitted here unless the
 // caller has it already (one_stage, fitted to the same points); any other model throws.
-// Asymptote points join the delay fit alone, under asymptote_bound_ps; the starts, the cap of CL
-// and the worst training ratios come from the training points.
 FitResult fit_edge(const std::vector<Point> &points, Form form, double ramp_per_slew,
-                   const EdgeModel *one_stage = nullptr, SlewKnee knee = committed_knee,
-                   const std::vector<Point> &asymptote = {});
+                   const EdgeModel *one_stage = nullptr, SlewKnee knee = committed_knee);
 
 // the output slew of a fitted model fitted again with another knee, its delay kept; a two-stage
 // model needs the one-stage answer of the same knee (one_stage) to start from, and throws without it
@@ -115,14 +100,12 @@ EdgeModel model_of(const SolverVectors &vectors, const EdgeModel &shape, double 
 // model's parameters, with the form, knee and ramp per slew of the start. Where the result leaves
 // a training point outside the bound the fixed list of fit_edge runs instead, and full_list says
 // which was returned. Throws as fit_edge does on bad points, and on a start that solver_vectors refuses.
-FitResult fit_edge_from(const std::vector<Point> &points, const EdgeModel &start, bool *full_list = nullptr,
-                        const std::vector<Point> &asymptote = {});
+FitResult fit_edge_from(const std::vector<Point> &points, const EdgeModel &start, bool *full_list = nullptr);
 
 // One Levenberg-Marquardt run for the delay and one for the output slew from the start, with no
 // fallback to the fixed list whatever the result. Throws as fit_edge_from does, and when either
 // run gives no finite answer.
-FitResult fit_edge_once(const std::vector<Point> &points, const EdgeModel &start,
-                        const std::vector<Point> &asymptote = {});
+FitResult fit_edge_once(const std::vector<Point> &points, const EdgeModel &start);
 
 // share by which the convergence run of make tolerances moves every parameter of its start
 constexpr double start_move_share = 0.01;

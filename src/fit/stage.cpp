@@ -31,8 +31,7 @@ std::string group_name(const std::string &cell, const EdgePoints &group) {
 FitResult fit_group(const std::string &cell, const EdgePoints &group, Form form, const LibHeader &header,
                     const EdgeModel *one_stage = nullptr) {
     try {
-        return fit_edge(group.points, form, ramp_ps(1.0, header, group.input_rise), one_stage, committed_knee,
-                        group.asymptote);
+        return fit_edge(group.points, form, ramp_ps(1.0, header, group.input_rise), one_stage);
     } catch (const Error &error) {
         throw Error(group_name(cell, group) + ", " + form_name(form) + ": " + error.what());
     }
@@ -43,7 +42,7 @@ FitResult fit_group_from(const std::string &cell, const EdgePoints &group, EdgeM
                          bool *full_list) {
     start.ramp_per_slew = ramp_ps(1.0, header, group.input_rise);
     try {
-        return fit_edge_from(group.points, start, full_list, group.asymptote);
+        return fit_edge_from(group.points, start, full_list);
     } catch (const Error &error) {
         throw Error(group_name(cell, group) + ", " + form_name(start.form) + " from the reference: " + error.what());
     }
@@ -54,7 +53,7 @@ FitResult fit_group_from(const std::string &cell, const EdgePoints &group, EdgeM
 FitResult fit_group_moved(const std::string &cell, const EdgePoints &group, EdgeModel start, const LibHeader &header) {
     start.ramp_per_slew = ramp_ps(1.0, header, group.input_rise);
     try {
-        return fit_edge_once(group.points, moved_start(start, group.points), group.asymptote);
+        return fit_edge_once(group.points, moved_start(start, group.points));
     } catch (const Error &error) {
         throw Error(group_name(cell, group) + ", " + form_name(start.form) + " from the moved reference: " + error.what());
     }
@@ -86,7 +85,7 @@ int run_fit(const Settings &settings) {
         Json measured = read_json(source);
 
         // the forms are looked up before any fit starts, so a missing row stops the stage at once
-        auto groups = fit_groups(measured, source);
+        auto groups = training_groups(measured, source);
         std::vector<Form> chosen;
         for (const auto &group : groups)
             chosen.push_back(internal ? form_of(forms, name, group.arc.id(), edge_name(group.output_rise))
@@ -138,8 +137,6 @@ int run_fit(const Settings &settings) {
                         {"training_points", group.points.size()},
                         {"worst_delay_ratio", result.worst_delay_ratio},
                         {"worst_slew_ratio", result.worst_slew_ratio},
-                        {"asymptote_points", group.asymptote.size()},
-                        {"worst_asymptote_ratio", result.worst_asymptote_ratio},
                         {"slope_ps_per_ff", line.slope_ps_per_ff},
                         {"intercept_ps", line.intercept_ps}};
             std::string how = form_name(form);
@@ -149,9 +146,9 @@ int run_fit(const Settings &settings) {
                 how += ", start " + start;
             }
             edges.push_back(row);
-            std::printf("fit %s %-28s %s, worst training delay %.2f, slew %.2f of the bound, asymptote %.2f of its own\n",
-                        name.c_str(), (group.arc.id() + "/" + output).c_str(), how.c_str(), result.worst_delay_ratio,
-                        result.worst_slew_ratio, result.worst_asymptote_ratio);
+            std::printf("fit %s %-28s %s, worst training delay %.2f, slew %.2f of the bound\n", name.c_str(),
+                        (group.arc.id() + "/" + output).c_str(), how.c_str(), result.worst_delay_ratio,
+                        result.worst_slew_ratio);
         }
 
         auto pins = pin_capacitances(field(measured, "charges", source), cell, source);
@@ -193,7 +190,7 @@ int run_forms(const Settings &settings) {
             continue;
         }
         std::string source = settings.points_file(name);
-        auto groups = fit_groups(read_json(source), source);
+        auto groups = training_groups(read_json(source), source);
         std::vector<FitResult> ones(groups.size()), twos(groups.size());
         parallel_for(groups.size(), settings.jobs, [&](std::size_t k) {
             ones[k] = fit_group(name, groups[k], Form::OneStage, header);

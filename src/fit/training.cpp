@@ -51,7 +51,7 @@ std::vector<EdgePoints> point_groups(const Json &measured, const std::string &so
         auto found = index.find(key);
         if (found == index.end()) {
             index[key] = groups.size();
-            groups.push_back(EdgePoints{arc, output_rise, input_rise, {}, {}});
+            groups.push_back(EdgePoints{arc, output_rise, input_rise, {}});
             ranked.emplace_back();
         } else if (groups[found->second].input_rise != input_rise) {
             throw Error(source + ": " + key + " is reached by both input edges");
@@ -79,20 +79,6 @@ std::vector<EdgePoints> point_groups(const Json &measured, const std::string &so
 
 std::vector<EdgePoints> training_groups(const Json &measured, const std::string &source) {
     return point_groups(measured, source, {"training"});
-}
-
-std::vector<EdgePoints> fit_groups(const Json &measured, const std::string &source) {
-    auto groups = training_groups(measured, source);
-    auto asymptote = point_groups(measured, source, {"asymptote"});
-    for (auto &group : groups) {
-        for (const auto &other : asymptote)
-            if (other.arc.id() == group.arc.id() && other.output_rise == group.output_rise)
-                group.asymptote = other.points;
-        if (group.asymptote.empty())
-            throw Error(source + ": " + group.arc.id() + "/" + (group.output_rise ? "rise" : "fall") +
-                        " has no asymptote points, which its delay fit needs; bench and measure the cell again");
-    }
-    return groups;
 }
 
 bool internal_stage(const Kit &kit, const CellSpec &cell, const std::string &root) {

@@ -19,7 +19,6 @@ struct EdgePoints {
     bool output_rise = false;
     bool input_rise = false;
     std::vector<Point> points;
-    std::vector<Point> asymptote;    // filled by fit_groups alone
 };
 
 // Points of the given kinds (training, midpoint, drawn, review) by state-edge, the state-edges in
@@ -29,12 +28,8 @@ struct EdgePoints {
 std::vector<EdgePoints> point_groups(const Json &measured, const std::string &source,
                                 const std::vector<std::string> &kinds);
 
-// training points only, which are all that a fit is judged on
+// training points only, which are all that a fit is given
 std::vector<EdgePoints> training_groups(const Json &measured, const std::string &source);
-
-// Training groups, each with the asymptote points of its state-edge, which the delay fit takes as
-// well. Throws naming the state-edge when it has training points and no asymptote points.
-std::vector<EdgePoints> fit_groups(const Json &measured, const std::string &source);
 
 // a cell whose transistors are all gated by its own ports has no internal stage
 bool internal_stage(const Kit &kit, const CellSpec &cell, const std::string &root);

@@ -8,7 +8,6 @@
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
-#include <iterator>
 #include <map>
 #include <random>
 #include <set>
@@ -312,7 +311,6 @@ std::string kind_name(PointKind kind) {
     case PointKind::Step: return "step";
     case PointKind::Review: return "review";
     case PointKind::Fixed: return "fixed";
-    case PointKind::Asymptote: return "asymptote";
     }
     return "?";
 }
@@ -360,34 +358,21 @@ std::vector<BenchPoint> plan_points(const CellSpec &cell, const std::vector<Arc>
             if (cell.conditional) name += ":" + arc.id();
             for (auto [slew, load] : drawn_points(name, range, drawn_count)) add(slew, load, PointKind::Drawn);
 
-            double step_slew = step_ramp_ps / ramp_ps(1.0, header, rise);
-            for (double load : asymptote_loads(loads.back())) add(step_slew, load, PointKind::Asymptote);
-            if (cell.reference_benches)
-                for (double load : step_loads(loads.back())) add(step_slew, load, PointKind::Step);
+            if (cell.reference_benches) {
+                double slew = step_ramp_ps / ramp_ps(1.0, header, rise);
+                for (double load : step_loads(loads.back())) add(slew, load, PointKind::Step);
+            }
         }
     }
     return out;
 }
 
-namespace {
-
-std::vector<double> scaled_loads(const char *what, const double *first, const double *last, double heaviest_ff) {
-    if (!std::isfinite(heaviest_ff) || !(heaviest_ff > 0))
-        throw Error(std::string(what) + " loads need a finite, positive heaviest load, not " + number(heaviest_ff) + " fF");
-    std::vector<double> out;
-    for (const double *factor = first; factor != last; ++factor) out.push_back(*factor * heaviest_ff);
-    return out;
-}
-
-}  // namespace
-
 std::vector<double> step_loads(double heaviest_ff) {
-    return scaled_loads("step", std::begin(step_load_factors), std::end(step_load_factors), heaviest_ff);
-}
-
-std::vector<double> asymptote_loads(double heaviest_ff) {
-    return scaled_loads("asymptote", std::begin(asymptote_load_factors), std::end(asymptote_load_factors),
-                        heaviest_ff);
+    if (!std::isfinite(heaviest_ff) || !(heaviest_ff > 0))
+        throw Error("step loads need a finite, positive heaviest load, not " + number(heaviest_ff) + " fF");
+    std::vector<double> out;
+    for (double factor : step_load_factors) out.push_back(factor * heaviest_ff);
+    return out;
 }
 
 std::vector<BenchPoint> plan_review_points(const CellSpec &cell, const std::vector<Arc> &arcs,

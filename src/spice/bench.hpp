@@ -51,7 +51,7 @@ constexpr int training_count = training_slews * training_loads;
 constexpr int midpoint_count = (training_slews - 1) * (training_loads - 1);
 constexpr int edge_points    = training_count + midpoint_count + drawn_count;   // step and review points aside
 
-enum class PointKind { Training, Midpoint, Drawn, Step, Review, Fixed, Asymptote };
+enum class PointKind { Training, Midpoint, Drawn, Step, Review, Fixed };
 std::string kind_name(PointKind kind);
 
 struct BenchPoint {
@@ -70,11 +70,11 @@ std::vector<double> geometric_grid(double low, double high, int count);
 // name always gives the same points
 std::vector<std::pair<double, double>> drawn_points(const std::string &name, const Grid &range_ps_ff, int count);
 
-// slews by training_loads training points, their geometric midpoints, 6 drawn points and the
-// asymptote points for every state and input edge; states of an arc without when share the drawn
-// points of their pin and edge, which do not depend on the slew count. A cell with reference
-// benches adds, for every state and input edge, a near-step input (step_ramp_ps) at the step
-// loads; the header gives the slew of that ramp. Throws on fewer than two slews.
+// slews by training_loads training points, their geometric midpoints and 6 drawn points for
+// every state and input edge; states of an arc without when share the drawn points of their pin
+// and edge, which do not depend on the slew count. A cell with reference benches adds, for every
+// state and input edge, a near-step input (step_ramp_ps) at the step loads; the header gives the
+// slew of that ramp. Throws on fewer than two slews.
 std::vector<BenchPoint> plan_points(const CellSpec &cell, const std::vector<Arc> &arcs, const Grid &range_ps_ff,
                                     const LibHeader &header, int slews = training_slews);
 
@@ -82,12 +82,6 @@ std::vector<BenchPoint> plan_points(const CellSpec &cell, const std::vector<Arc>
 // xnor2_1 still bends between the two heaviest training loads, so the line is read at and past
 // the heaviest. Throws unless the heaviest load is finite and positive.
 std::vector<double> step_loads(double heaviest_ff);
-
-// Loads of the asymptote points, the heaviest training load times asymptote_load_factors, at
-// the step bench's near-step input. The delay fit takes them so that the model's fast-input
-// line is pinned past the grid, and they lie past the step loads, so that the step bench
-// stays a reading the fit never saw. Throws as step_loads does.
-std::vector<double> asymptote_loads(double heaviest_ff);
 
 // Bench points of a cell's review points, numbered on from first_id. The input edge follows
 // from the arc's sense. A point of a cell without when is run in every state of its related
@@ -209,7 +203,6 @@ constexpr int    settle_attempts  = 3;      // first run and at most two reruns
 constexpr double start_ps         = 20;     // input ramp starts here
 constexpr double step_ramp_ps     = 1;      // near-step input of the reference benches
 inline constexpr double step_load_factors[] = {1, 2, 4};
-inline constexpr double asymptote_load_factors[] = {8, 16};
 constexpr double series_kohm      = 10;     // driver resistance of the series-resistor bench
 constexpr double charge_load_ff   = 10;     // four inv_1 inputs, rounded up, for the stop time only
 constexpr double series_pin_ff    = 20;     // above any pin of the library, for the stop time only

@@ -78,7 +78,6 @@ BenchPoint point_from_json(const Json &json, const std::string &source) {
     else if (kind == "step") point.kind = PointKind::Step;
     else if (kind == "review") point.kind = PointKind::Review;
     else if (kind == "fixed") point.kind = PointKind::Fixed;
-    else if (kind == "asymptote") point.kind = PointKind::Asymptote;
     else throw Error(source + ": unknown point kind " + kind);
     return point;
 }

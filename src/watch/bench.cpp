@@ -38,14 +38,12 @@ std::vector<BenchPoint> plan_watch_points(const std::vector<Arc> &watched, const
     };
     for (const auto &arc : watched)
         for (bool rise : {true, false}) {
-            double step_slew = step_ramp_ps / ramp_ps(1.0, header, rise);
-            if (with_training) {
+            if (with_training)
                 for (double slew : slews)
                     for (double load : loads) add(arc, rise, slew, load, PointKind::Training);
-                for (double load : asymptote_loads(loads.back())) add(arc, rise, step_slew, load, PointKind::Asymptote);
-            }
             add(arc, rise, fixed_slew_ps, fixed_load_ff, PointKind::Fixed);
             add(arc, rise, second_slew_ps, fixed_load_ff, PointKind::Fixed);
+            double step_slew = step_ramp_ps / ramp_ps(1.0, header, rise);
             for (double load : step_loads(loads.back())) add(arc, rise, step_slew, load, PointKind::Step);
         }
     return out;
@@ -187,8 +185,7 @@ int run_watch_bench(const Settings &settings) {
                 for (const auto &point : charges[k].points) plan["charge_points"].push_back(point_json(point));
                 plan["series_points"] = Json::array();
 
-                // the library's training and asymptote points of the watched states and its charges,
-                // named exactly
+                // the library's training points of the watched states and its charges, named exactly
                 if (taken) {
                     Settings library = settings;
                     library.build = settings.library_build;
@@ -197,7 +194,7 @@ int run_watch_bench(const Settings &settings) {
                     int id = int(delays[k].points.size());
                     Json points = Json::array();
                     for (auto point : wanted)
-                        if (point.kind == PointKind::Training || point.kind == PointKind::Asymptote) {
+                        if (point.kind == PointKind::Training) {
                             point.id = id++;
                             points.push_back(point_json(point));
                         }

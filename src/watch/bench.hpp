@@ -12,9 +12,8 @@
 namespace kw {
 
 // Points of the watched states of a cell at one condition, for every state and input edge: the
-// training grid of slews by training_loads and the asymptote points (unless with_training is
-// false, where the library's own are taken), the fixed point and its second slew, and the
-// near-step input at the step loads.
+// training grid of slews by training_loads (unless with_training is false, where the library's
+// own are taken), the fixed point and its second slew, and the near-step input at the step loads.
 // Throws on fewer than two slews.
 std::vector<BenchPoint> plan_watch_points(const std::vector<Arc> &watched, const Grid &range_ps_ff,
                                           const LibHeader &header, double fixed_slew_ps, double second_slew_ps,

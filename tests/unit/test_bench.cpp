@@ -11,7 +11,6 @@
 
 #include <gtest/gtest.h>
 
-#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -407,14 +406,14 @@ protected:
     }
 };
 
-// training points, midpoints, drawn points and two asymptote points a state and edge, and three
-// step points more where the cell has reference benches
+// training points, midpoints and drawn points a state and edge, and three step points more
+// where the cell has reference benches
 TEST_F(PlanPoints, PlannedPointsPerStateAndEdge)
 {
     for (const CellSpec &cell : catalogue()) {
         auto arcs = kw::enumerate_arcs(cell);
         auto points = kw::plan_points(cell, arcs, grid, kw_test::tt_like_header());
-        size_t group_size = per_group + 2 + (cell.reference_benches ? 3 : 0);
+        size_t group_size = per_group + (cell.reference_benches ? 3 : 0);
         ASSERT_EQ(points.size(), arcs.size() * 2 * group_size) << cell.name;
 
         for (size_t i = 0; i < points.size(); ++i) {
@@ -426,7 +425,6 @@ TEST_F(PlanPoints, PlannedPointsPerStateAndEdge)
             PointKind kind = place < training               ? PointKind::Training
                              : place < training + midpoints ? PointKind::Midpoint
                              : place < per_group            ? PointKind::Drawn
-                             : place < per_group + 2        ? PointKind::Asymptote
                                                             : PointKind::Step;
             EXPECT_EQ(kw::kind_name(point.kind), kw::kind_name(kind)) << cell.name << " point " << i;
         }
@@ -453,29 +451,6 @@ TEST_F(PlanPoints, StepPointsAtAndPastTheHeaviestLoad)
     for (const auto &point : plan("nand3_2")) EXPECT_NE(point.kind, PointKind::Step);
 }
 
-// every cell, reference benches or not, at 8 and 16 times the heaviest load, apart from the step loads
-TEST_F(PlanPoints, AsymptotePointsPastTheStepLoadsForEveryStateAndEdge)
-{
-    double heaviest = kw::geometric_grid(grid.load.front(), grid.load.back(), kw::training_loads).back();
-    auto steps = kw::step_loads(heaviest);
-    for (const char *name : {"inv_1", "nand3_2"}) {
-        const CellSpec &cell = kw::find_cell(catalogue(), name);
-        auto arcs = kw::enumerate_arcs(cell);
-        std::map<std::pair<std::string, bool>, std::vector<double>> loads;
-        for (const auto &point : kw::plan_points(cell, arcs, grid, kw_test::tt_like_header()))
-            if (point.kind == PointKind::Asymptote) {
-                EXPECT_NEAR(point.slew_ps, 0.6, 1e-12) << name;
-                EXPECT_EQ(std::find(steps.begin(), steps.end(), point.load_ff), steps.end()) << name;
-                loads[{point.arc.id(), point.input_rise}].push_back(point.load_ff);
-            }
-        ASSERT_EQ(loads.size(), arcs.size() * 2) << name;
-        for (const auto &[edge, each] : loads) EXPECT_EQ(each, (std::vector<double>{8 * heaviest, 16 * heaviest})) << name;
-    }
-    EXPECT_EQ(kw::kind_name(PointKind::Asymptote), "asymptote");
-    EXPECT_EQ(kw::asymptote_loads(2.5), (std::vector<double>{20, 40}));
-    expect_mentions(error_of([] { kw::asymptote_loads(0); }), {"asymptote loads", "not 0 fF"});
-}
-
 // the committed slew count and the counts of the training study, each with its own midpoints
 TEST_F(PlanPoints, TrainingAndMidpointValues)
 {
@@ -487,7 +462,7 @@ TEST_F(PlanPoints, TrainingAndMidpointValues)
         auto points = kw::plan_points(cell, arcs, grid, kw_test::tt_like_header(), slew_count);
         size_t trained = size_t(slew_count) * loads.size();
         size_t between = size_t(slew_count - 1) * (loads.size() - 1);
-        size_t group = trained + between + kw::drawn_count + std::size(kw::asymptote_load_factors);
+        size_t group = trained + between + kw::drawn_count;
         ASSERT_EQ(points.size(), arcs.size() * 2 * group) << slew_count << " slews";
 
         for (size_t start = 0; start < points.size(); start += group) {
@@ -536,8 +511,7 @@ TEST_F(PlanPoints, FewerThanTwoSlewsThrow)
     const CellSpec &cell = kw::find_cell(catalogue(), "inv_1");
     auto arcs = kw::enumerate_arcs(cell);
     EXPECT_EQ(kw::plan_points(cell, arcs, grid, kw_test::tt_like_header(), 2).size(),
-              2 * (2 * kw::training_loads + (kw::training_loads - 1) + kw::drawn_count +
-                   std::size(kw::asymptote_load_factors) + std::size(kw::step_load_factors)));
+              2 * (2 * kw::training_loads + (kw::training_loads - 1) + kw::drawn_count + std::size(kw::step_load_factors)));
     expect_mentions(error_of([&] { kw::plan_points(cell, arcs, grid, kw_test::tt_like_header(), 1); }),
                     {"inv_1", "two slews", "not 1"});
 }
@@ -545,7 +519,6 @@ TEST_F(PlanPoints, FewerThanTwoSlewsThrow)
 TEST_F(PlanPoints, DrawnPointsInsideTheRange)
 {
     for (const auto &point : plan("a221oi_1")) {
-        if (point.kind == PointKind::Asymptote) continue;
         EXPECT_GE(point.slew_ps, grid.slew.front());
         EXPECT_LE(point.slew_ps, grid.slew.back());
         EXPECT_GE(point.load_ff, grid.load.front());
@@ -722,7 +695,7 @@ TEST(PointJson, EveryKindReadsBackAndAnUnknownKindThrows)
     point.slew_ps = 904.35;
     point.load_ff = 0.8188;
     for (PointKind kind : {PointKind::Training, PointKind::Midpoint, PointKind::Drawn, PointKind::Step,
-                           PointKind::Review, PointKind::Asymptote}) {
+                           PointKind::Review}) {
         point.kind = kind;
         BenchPoint back = kw::point_from_json(kw::point_json(point), "plan.json");
         EXPECT_EQ(back.kind, kind) << kw::kind_name(kind);

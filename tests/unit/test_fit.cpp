@@ -44,7 +44,6 @@ Worst worst_of(const kw::EdgeModel &model, const std::vector<kw::Point> &points,
 }
 
 using kw_test::error_of;
-using kw_test::expect_mentions;
 using kw_test::grid_points;
 
 }  // namespace
@@ -161,73 +160,6 @@ TEST(Bound, EachSideOfKnee) {
     EXPECT_DOUBLE_EQ(kw::bound_ps(40.1), 2.005);
     EXPECT_DOUBLE_EQ(kw::bound_ps(0.0), 2.0);
     EXPECT_DOUBLE_EQ(kw::bound_ps(-60.0), 3.0);
-}
-
-// ----------------------------------------------------------------------
-// Asymptote points
-// ----------------------------------------------------------------------
-namespace {
-
-// near-step points at 8 and 16 times the heaviest grid load of grid_points, raised by lift
-std::vector<kw::Point> asymptote_points(const kw::EdgeModel &model, double lift_ps = 0) {
-    std::vector<kw::Point> out;
-    for (double factor : {8.0, 16.0}) {
-        kw::Point point;
-        point.slew_ps = 0.6;
-        point.load_ff = factor * 180.0;
-        point.delay_ps = model.delay(point.slew_ps, point.load_ff) + lift_ps;
-        point.out_slew_ps = model.slew(point.slew_ps, point.load_ff);
-        out.push_back(point);
-    }
-    return out;
-}
-
-}  // namespace
-
-// The line through 3224 ps at 800 fF and 6424 ps at 1600 fF meets zero load at 24 ps, and 3 % of
-// it is 0.72 ps. A model 0.36 ps off at one point and on the other is half the bound off.
-TEST(AsymptoteBound, ShareOfTheLinesInterceptByHand) {
-    std::vector<kw::Point> points(2);
-    points[0] = {0.6, 800, 3224, 900};
-    points[1] = {0.6, 1600, 6424, 1800};
-    EXPECT_DOUBLE_EQ(kw::asymptote_bound_share, 0.03);
-    EXPECT_NEAR(kw::asymptote_bound_ps(points), 0.72, 1e-9);
-
-    kw::EdgeModel model = known_model();
-    std::vector<kw::Point> lifted = asymptote_points(model);
-    lifted[0].delay_ps += 0.36;
-    double intercept = 2 * lifted[0].delay_ps - lifted[1].delay_ps;
-    kw::FitResult result = kw::judged(model, grid_points(model), lifted);
-    EXPECT_NEAR(result.worst_asymptote_ratio, 0.36 / (0.03 * intercept), 1e-9);
-    EXPECT_LT(result.worst_delay_ratio, 1e-9);
-    EXPECT_EQ(kw::judged(model, grid_points(model)).worst_asymptote_ratio, 0.0);
-}
-
-TEST(AsymptoteBound, OneLoadNoInterceptOrBadValueThrows) {
-    kw::Point point{0.6, 800, 3224, 900};
-    expect_mentions(error_of([&] { kw::asymptote_bound_ps({point}); }), {"1 asymptote points", "two at different loads"});
-    expect_mentions(error_of([&] { kw::asymptote_bound_ps({point, point}); }), {"two at different loads"});
-    kw::Point steep{0.6, 1600, 6500, 1800};
-    expect_mentions(error_of([&] { kw::asymptote_bound_ps({point, steep}); }), {"-52 ps", "positive"});
-    kw::Point broken{0.6, 1600, std::nan(""), 1800};
-    expect_mentions(error_of([&] { kw::asymptote_bound_ps({point, broken}); }), {"asymptote point 1", "delay nan"});
-}
-
-// Asymptote points lifted by 1 ps pull the fitted line up, while the worst training ratio is
-// still judged on the training points alone.
-TEST(Fit, AsymptotePointsPullTheLineAndStayOutOfTheTrainingRatio) {
-    kw::EdgeModel truth = known_model();
-    std::vector<kw::Point> training = grid_points(truth);
-    std::vector<kw::Point> lifted = asymptote_points(truth, 1.0);
-
-    kw::FitResult plain = kw::fit_edge(training, kw::Form::OneStage, kRampPerSlew, nullptr, kw::SlewKnee::Fade);
-    kw::FitResult pinned =
-        kw::fit_edge(training, kw::Form::OneStage, kRampPerSlew, nullptr, kw::SlewKnee::Fade, lifted);
-    EXPECT_EQ(plain.worst_asymptote_ratio, 0.0);
-    EXPECT_GT(pinned.model.asymptote().intercept_ps, plain.model.asymptote().intercept_ps + 0.5);
-    EXPECT_DOUBLE_EQ(pinned.worst_delay_ratio, worst_of(pinned.model, training, true).ratio);
-    EXPECT_DOUBLE_EQ(pinned.worst_asymptote_ratio, kw::judged(pinned.model, training, lifted).worst_asymptote_ratio);
-    EXPECT_EQ(pinned.model.slew_params, plain.model.slew_params);
 }
 
 // ----------------------------------------------------------------------

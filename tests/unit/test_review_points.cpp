@@ -241,34 +241,6 @@ TEST(PointGroups, MixedKindsFollowTheKindsList) {
     EXPECT_EQ(slews({"drawn", "midpoint"}), (std::vector<double>{20, 300, 60, 100}));
 }
 
-TEST(FitGroups, AsymptotePointsJoinTheirStateEdgeAlone) {
-    const kw::Arc arc = sum_arc();
-    kw::Json rows = kw::Json::array();
-    for (int i = 0; i < 4; ++i)
-        rows.push_back(measured_row(i, arc, true, 10.0 * (i + 1), 1.0 + i, 20.0 + i, kw::PointKind::Training));
-    rows.push_back(measured_row(4, arc, true, 0.6, 2505, 8600, kw::PointKind::Asymptote));
-    rows.push_back(measured_row(5, arc, true, 0.6, 1252, 4578, kw::PointKind::Asymptote));
-    rows.push_back(measured_row(6, arc, true, 0.6, 313, 1560, kw::PointKind::Step));
-
-    auto groups = kw::fit_groups({{"points", rows}}, "points.json");
-    ASSERT_EQ(groups.size(), 1u);
-    EXPECT_EQ(groups[0].points.size(), 4u);
-    ASSERT_EQ(groups[0].asymptote.size(), 2u);
-    EXPECT_DOUBLE_EQ(groups[0].asymptote[0].load_ff, 1252);
-    EXPECT_DOUBLE_EQ(groups[0].asymptote[1].delay_ps, 8600);
-    EXPECT_TRUE(kw::training_groups({{"points", rows}}, "points.json")[0].asymptote.empty());
-}
-
-TEST(FitGroups, StateEdgeWithoutAsymptotePointsThrows) {
-    const kw::Arc arc = sum_arc();
-    kw::Json rows = kw::Json::array();
-    for (int i = 0; i < 4; ++i)
-        rows.push_back(measured_row(i, arc, true, 10.0 * (i + 1), 1.0 + i, 20.0 + i, kw::PointKind::Training));
-    rows.push_back(measured_row(4, arc, true, 0.6, 313, 1560, kw::PointKind::Step));
-    expect_mentions(error_of([&] { kw::fit_groups({{"points", rows}}, "points.json"); }),
-                    {"points.json", "CIN-SUM-A=1,B=1/rise", "no asymptote points"});
-}
-
 TEST(TrainingGroups, RowWithoutSlewThrows) {
     const kw::Arc arc = sum_arc();
     kw::Json rows = kw::Json::array({measured_row(0, arc, true, 10, 1, 20, kw::PointKind::Training),

@@ -218,13 +218,11 @@ TEST(WatchBench, TrainingGridFixedPointsAndStepBenchForEveryStateAndEdge)
     range.load = {0.5, 156.565};
     auto points = kw::plan_watch_points(watched, range, kw_test::tt_like_header(), 47, 320, 4);
 
-    int per_edge = kw::training_count + int(std::size(kw::asymptote_load_factors)) + 2 +
-                   int(std::size(kw::step_load_factors));
+    int per_edge = kw::training_count + 2 + int(std::size(kw::step_load_factors));
     ASSERT_EQ(points.size(), size_t(4 * per_edge));
     std::map<kw::PointKind, int> kinds;
     for (const auto &point : points) ++kinds[point.kind];
     EXPECT_EQ(kinds[kw::PointKind::Training], 4 * kw::training_count);
-    EXPECT_EQ(kinds[kw::PointKind::Asymptote], 4 * int(std::size(kw::asymptote_load_factors)));
     EXPECT_EQ(kinds[kw::PointKind::Fixed], 8);
     EXPECT_EQ(kinds[kw::PointKind::Step], 4 * int(std::size(kw::step_load_factors)));
 
@@ -235,10 +233,6 @@ TEST(WatchBench, TrainingGridFixedPointsAndStepBenchForEveryStateAndEdge)
         }
         if (point.kind == kw::PointKind::Step) {
             EXPECT_GE(point.load_ff, 156.565);
-        }
-        if (point.kind == kw::PointKind::Asymptote) {
-            EXPECT_NEAR(point.slew_ps, 0.6, 1e-12);
-            EXPECT_TRUE(point.load_ff == 8 * 156.565 || point.load_ff == 16 * 156.565);
         }
     }
     EXPECT_EQ(kw::kind_name(kw::PointKind::Fixed), "fixed");
@@ -255,7 +249,7 @@ TEST(WatchBench, TakingTheLibrarysTrainingPointsLeavesTheRestInOrder)
     auto taken = kw::plan_watch_points(watched, range, kw_test::tt_like_header(), 47, 320, 4, false);
     std::vector<kw::BenchPoint> rest;
     for (const auto &point : whole)
-        if (point.kind != kw::PointKind::Training && point.kind != kw::PointKind::Asymptote) rest.push_back(point);
+        if (point.kind != kw::PointKind::Training) rest.push_back(point);
     ASSERT_EQ(taken.size(), rest.size());
     ASSERT_EQ(taken.size(), size_t(2 * (2 + std::size(kw::step_load_factors))));
     for (size_t i = 0; i < taken.size(); ++i) {
