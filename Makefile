@@ -199,10 +199,9 @@ study: program extract
 cost: program extract
 	$(KW) cost --condition $(CONDITION) --points 8 $(foreach cell,$(ALL_CELLS),--cell $(cell))
 
-# near-step input from a quarter of the heaviest training load to 32 times it, for every line of
-# cells/effort_misses.toml and cells/watch_misses.toml and for inv_1, written to
-# reports/step_study_CONDITION.md; run by hand after make characterise and make watch-reference,
-# whose params it reads
+# near-step input from a quarter of the heaviest training load to 32 times it, for every state-edge
+# listed in cells/step_study.toml, written to reports/step_study_CONDITION.md; run by hand after
+# make characterise and make watch-reference, whose params it reads
 step-study: program extract
 	$(KW) step-study --condition $(CONDITION) -j $(JOBS)
 

@@ -144,9 +144,11 @@ int main(int argc, char **argv) {
                     [&] { return kw::run_cost(settings, cost_points); });
     cost->add_option("--points", cost_points, "points timed at each corner")->capture_default_str();
     std::string watch_build = "build/watch";
-    auto step_study = add("step-study", "run the near-step input far past the step bench's loads for every listed line",
-                          false, [&] { return kw::run_step_study(settings, watch_build); });
+    auto step_study = add("step-study",
+                          "run the near-step input far past the step bench's loads for every studied state-edge", false,
+                          [&] { return kw::run_step_study(settings, watch_build); });
     step_study->add_option("--watch-build", watch_build, "build folder of the watcher")->capture_default_str();
+    step_study->add_option("--edges", settings.step_edges, "studied state-edges")->capture_default_str();
     step_study->add_option("-j,--jobs", settings.jobs, "workers (0: one per core)")->capture_default_str();
 
     CLI11_PARSE(app, argc, argv);

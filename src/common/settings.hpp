@@ -28,6 +28,7 @@ struct Settings {
     std::string review_points = "cells/review_points.toml";
     std::string effort_misses = "cells/effort_misses.toml";
     std::string watch_misses = "cells/watch_misses.toml";
+    std::string step_edges = "cells/step_study.toml";  // state-edges of the step study
     std::string pending = "signoff/pending";
     std::string signoff = "signoff/kornerwatch.toml";   // its [library] netlist must name the characterised files
     std::string templates = "decks";

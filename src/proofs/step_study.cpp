@@ -15,6 +15,7 @@
 #include "common/error.hpp"
 #include "common/project.hpp"
 #include "common/report.hpp"
+#include "common/rows.hpp"
 #include "kit/kitlib.hpp"
 #include "kit/units.hpp"
 #include "proofs/effort.hpp"
@@ -22,7 +23,6 @@
 #include "spice/measure.hpp"
 #include "spice/points.hpp"
 #include "spice/runner.hpp"
-#include "watch/readings.hpp"
 #include "watch/watch_list.hpp"
 
 namespace kw {
@@ -116,39 +116,54 @@ StepVerdict step_verdict(const Asymptote &far, const Asymptote &before_far, cons
 // studied state-edges
 // ======================================================================
 
-std::vector<StudiedEdge> studied_edges(const Settings &settings, const std::vector<CellSpec> &catalogue) {
-    auto conditions = read_conditions(settings.conditions);
-    find_condition(conditions, settings.condition);
-    std::vector<std::string> names;
-    for (const auto &condition : conditions) names.push_back(condition.name);
-
+std::vector<StudiedEdge> read_studied_edges(const std::string &path, const std::vector<CellSpec> &catalogue,
+                                            const WatchList &watch) {
+    auto watched = watch.edges();
     std::vector<StudiedEdge> out;
-    auto held = [&](const std::string &name) {
-        return std::any_of(out.begin(), out.end(), [&](const StudiedEdge &edge) { return edge.name() == name; });
-    };
-    auto add = [&](const StudiedEdge &edge) {
-        find_state_edge(catalogue, edge.cell, edge.arc, edge.output_edge);
-        if (held(edge.name())) throw Error("step study: " + edge.name() + " is listed twice");
+    std::set<std::string> seen;
+    int number = 0;
+    for (const auto &row : read_rows(path, "edge", {"cell", "arc", "output", "fit", "reason"})) {
+        std::string where = path + ": row " + std::to_string(++number);
+        StudiedEdge edge;
+        edge.cell = required_value<std::string>(row, "cell", "a string", where);
+        edge.arc = required_value<std::string>(row, "arc", "a string", where);
+        edge.output_edge = required_value<std::string>(row, "output", "a string", where);
+        std::string fit = required_value<std::string>(row, "fit", "a string", where);
+        edge.reason = required_value<std::string>(row, "reason", "a string", where);
+
+        where += ": " + edge.name();
+        try {
+            find_state_edge(catalogue, edge.cell, edge.arc, edge.output_edge);
+        } catch (const Error &error) {
+            throw Error(where + ": " + error.what());
+        }
+        if (fit == "library")
+            edge.source = StudySource::Library;
+        else if (fit == "watcher")
+            edge.source = StudySource::Watcher;
+        else
+            throw Error(where + ": unknown fit " + fit + ", not library or watcher");
+        bool is_watched = std::any_of(watched.begin(), watched.end(),
+                                      [&](const WatchedEdge &each) { return each.name() == edge.name(); });
+        if (edge.source == StudySource::Watcher && !is_watched)
+            throw Error(where + ": a watcher fit of a state-edge that " + watch.path + " does not watch");
+        if (edge.reason.empty()) throw Error(where + ": the reason is empty");
+        if (!seen.insert(edge.name()).second) throw Error(where + ": the state-edge is listed twice");
         out.push_back(edge);
-    };
-
-    if (settings.condition == reference_condition)
-        for (const auto &line : read_listed_lines(settings.effort_misses))
-            add({line.cell, line.arc, line.output_edge, StudySource::Library, "effort miss"});
-
-    WatchList watch = read_watch_list(settings.watch_list, catalogue);
-    for (const auto &miss : read_listed_misses(settings.watch_misses, watch, names)) {
-        if (std::find(miss.conditions.begin(), miss.conditions.end(), settings.condition) == miss.conditions.end()) continue;
-        for (const auto &edge : watch.edges())
-            if (edge.name() == miss.item) add({edge.cell, edge.arc, edge.output_edge, StudySource::Watcher, "watch miss"});
     }
 
-    // inv_1's lines agree with their step bench, so they show what a sound reading looks like
-    for (const auto &edge : watch.edges())
-        if (edge.cell == "inv_1" && !held(edge.name()))
-            add({edge.cell, edge.arc, edge.output_edge, StudySource::Watcher, "control"});
-    if (std::none_of(out.begin(), out.end(), [](const StudiedEdge &edge) { return edge.reason == "control"; }))
-        throw Error("step study: " + settings.watch_list + " watches no edge of inv_1, the control");
+    // inv_1 agrees with its step bench, so it shows what a sound reading looks like
+    if (std::none_of(out.begin(), out.end(), [](const StudiedEdge &edge) { return edge.cell == "inv_1"; }))
+        throw Error(path + ": no edge of inv_1, the control");
+    return out;
+}
+
+std::vector<StudiedEdge> studied_edges(const Settings &settings, const std::vector<CellSpec> &catalogue) {
+    find_condition(read_conditions(settings.conditions), settings.condition);
+    WatchList watch = read_watch_list(settings.watch_list, catalogue);
+    std::vector<StudiedEdge> out;
+    for (const auto &edge : read_studied_edges(settings.step_edges, catalogue, watch))
+        if (edge.source == StudySource::Watcher || settings.condition == reference_condition) out.push_back(edge);
     return out;
 }
 
@@ -454,7 +469,7 @@ std::string edge_section(const EdgeStudy &study, int number) {
 }  // namespace
 
 std::string step_study_report(const std::string &condition, const std::vector<EdgeStudy> &studies,
-                              const std::string &command) {
+                              const std::string &command, const std::string &edges_path) {
     std::string text = report_head("Step study at " + condition, command);
     text += "## 1 Method\n\n";
     text += "g and p of a state-edge are the slope S and intercept D0 of the fitted model's fast-input asymptote, "
@@ -472,14 +487,16 @@ std::string step_study_report(const std::string &condition, const std::vector<Ed
             "line is settled when the window one load lighter and the far line at half the largest step both agree "
             "with it. A settled far line that agrees with the step bench's line and not with the model's asymptote "
             "makes the bench right and the asymptote wrong; one that agrees with the asymptote and not with the "
-            "bench's line makes the model right and the bench's line short of the asymptote. The effort proof's "
-            "listed lines are studied at tt alone, where the library is characterised, against the library's "
-            "params and step bench. The watcher's listed lines are studied at every condition that lists them, "
-            "against the watch build's params and step bench, and inv_1's two watched edges are the control.\n\n";
+            "bench's line makes the model right and the bench's line short of the asymptote.\n\n";
+    text += "The studied state-edges and the reason for each are read from " + edges_path + ", which is kept apart "
+            "from the effort proof's and the watcher's lists of misses, so that a mended line is studied again. "
+            "Those of the library's fit are studied at tt alone, where the library is characterised, against the "
+            "library's params and step bench. Those of the watcher's fit are studied at every condition against "
+            "the watch build's params and step bench. inv_1's edges are the control.\n\n";
 
     text += "## 2 Verdicts\n\nThe table below gives every studied state-edge with the three lines and the verdict "
             "of the rule above.\n\n";
-    text += "| State-edge | Fit | Listed as | S bench | S model | S far | D0 bench (ps) | D0 model (ps) | D0 far (ps) | "
+    text += "| State-edge | Fit | Reason | S bench | S model | S far | D0 bench (ps) | D0 model (ps) | D0 far (ps) | "
             "Verdict |\n|---|---|---|---|---|---|---|---|---|---|\n";
     for (const auto &study : studies)
         text += "| " + study.edge.name() + " | " + source_text(study.edge.source) + " | " + study.edge.reason + " | " +
@@ -675,8 +692,9 @@ int run_step_study(const Settings &settings, const std::string &watch_build) {
                     study.model.intercept_ps, verdict_text(study.verdict).c_str());
     }
     std::string command = "kornerwatch step-study --condition " + settings.condition;
+    if (settings.step_edges != Settings{}.step_edges) command += " --edges " + settings.step_edges;
     write_file(settings.reports + "/step_study_" + settings.condition + ".md",
-               step_study_report(settings.condition, studies, command));
+               step_study_report(settings.condition, studies, command, settings.step_edges));
     return 0;
 }
 

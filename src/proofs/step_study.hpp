@@ -11,6 +11,7 @@
 #include "common/settings.hpp"
 #include "fit/model.hpp"
 #include "fit/params.hpp"
+#include "watch/watch_list.hpp"
 
 namespace kw {
 
@@ -64,15 +65,22 @@ struct StudiedEdge {
     std::string arc;            // Arc::id()
     std::string output_edge;    // rise or fall
     StudySource source = StudySource::Library;
-    std::string reason;         // effort miss, watch miss or control
+    std::string reason;         // why it is studied
 
     std::string name() const { return cell + "/" + arc + "/" + output_edge; }
 };
 
-// The lines of cells/effort_misses.toml at the reference condition only, where the library is
-// characterised; the watched state-edges listed in cells/watch_misses.toml at the condition; and
-// inv_1's two watched edges as the control. Throws on any list the readers refuse, on a state-edge
-// the catalogue lacks and on one given twice.
+// One [[edge]] row a state-edge: cell, arc, output, fit (library or watcher) and reason. Throws
+// naming the file and the row (counted from 1) when the file is missing or garbled, or on an
+// unknown key, a missing or wrongly typed value, an empty reason, an unknown fit, a state-edge the
+// catalogue lacks, a watcher's state-edge that the watch list lacks, a repeated state-edge, and a
+// file without an edge of inv_1, the control.
+std::vector<StudiedEdge> read_studied_edges(const std::string &path, const std::vector<CellSpec> &catalogue,
+                                            const WatchList &watch);
+
+// The rows of settings.step_edges studied at the condition, in file order: the library's at the
+// reference condition only, where the library is characterised, and the watcher's at every
+// condition. Throws on an unknown condition and as read_studied_edges does.
 std::vector<StudiedEdge> studied_edges(const Settings &settings, const std::vector<CellSpec> &catalogue);
 
 // The fitted model of one studied state-edge from a params file. Throws naming the file and the
@@ -150,9 +158,9 @@ EdgeStudy study_edge(const StudiedEdge &edge, const std::vector<StudyPoint> &poi
 std::vector<GridReading> fastest_training(const Json &measured, const std::string &source, const StudiedEdge &edge,
                                           const EdgeModel &model);
 
-// reports/step_study_CONDITION.md
+// reports/step_study_CONDITION.md; edges_path is the list the state-edges were read from
 std::string step_study_report(const std::string &condition, const std::vector<EdgeStudy> &studies,
-                              const std::string &command);
+                              const std::string &command, const std::string &edges_path);
 
 // plans, runs and measures the study's decks through the cache, then writes the report
 int run_step_study(const Settings &settings, const std::string &watch_build);

@@ -11,6 +11,7 @@
 #include "common/settings.hpp"
 #include "proofs/step_study.hpp"
 #include "support.hpp"
+#include "watch/watch_list.hpp"
 
 namespace {
 
@@ -19,7 +20,7 @@ using kw_test::expect_mentions;
 
 std::string study_case(const std::string &name) { return kw_test::case_file("step_study", name); }
 
-const kw::StudiedEdge xnor_edge{"xnor2_1", "B-Y-A=0", "fall", kw::StudySource::Library, "effort miss"};
+const kw::StudiedEdge xnor_edge{"xnor2_1", "B-Y-A=0", "fall", kw::StudySource::Library, "intercept"};
 
 kw::Asymptote scaled(const kw::Asymptote &line, double slope_factor, double intercept_factor) {
     return {line.slope_ps_per_ff * slope_factor, line.intercept_ps * intercept_factor};
@@ -30,15 +31,21 @@ kw::Settings committed_settings(const std::string &condition) {
     std::string root = KW_SOURCE_DIR;
     settings.condition = condition;
     settings.conditions = root + "/cells/conditions.toml";
-    settings.effort_misses = root + "/cells/effort_misses.toml";
-    settings.watch_misses = root + "/cells/watch_misses.toml";
+    settings.step_edges = root + "/cells/step_study.toml";
     settings.watch_list = root + "/baseline/watch.toml";
     return settings;
 }
 
+const kw::WatchList &committed_watch() {
+    static const kw::WatchList watch =
+        kw::read_watch_list(std::string(KW_SOURCE_DIR) + "/baseline/watch.toml", kw_test::project_catalogue());
+    return watch;
+}
+
 std::vector<std::string> names_of(const std::vector<kw::StudiedEdge> &edges) {
     std::vector<std::string> out;
-    for (const auto &edge : edges) out.push_back(edge.name() + " " + edge.reason);
+    for (const auto &edge : edges)
+        out.push_back(edge.name() + (edge.source == kw::StudySource::Library ? " library" : " watcher"));
     return out;
 }
 
@@ -123,21 +130,65 @@ TEST(StepStudy, VerdictAtEachLimitOfTheRule) {
 // Studied state-edges and their inputs
 // ----------------------------------------------------------------------
 
-TEST(StepStudy, StudiedEdgesFollowTheCommittedLists) {
+TEST(StepStudy, CommittedEdgesReadBack) {
     const auto &catalogue = kw_test::project_catalogue();
-    auto at_tt = names_of(kw::studied_edges(committed_settings("tt"), catalogue));
-    EXPECT_EQ(at_tt, (std::vector<std::string>{"xnor2_1/B-Y-A=0/fall effort miss", "buf_8/A-X/fall effort miss",
-                                               "fa_1/A-COUT-B=0,CIN=1/fall watch miss",
-                                               "fa_1/A-SUM-B=0,CIN=0/fall watch miss", "inv_1/A-Y/rise control",
-                                               "inv_1/A-Y/fall control"}));
+    auto edges = kw::read_studied_edges(std::string(KW_SOURCE_DIR) + "/cells/step_study.toml", catalogue,
+                                        committed_watch());
+    EXPECT_EQ(names_of(edges), (std::vector<std::string>{"xnor2_1/B-Y-A=0/fall library", "buf_8/A-X/fall library",
+                                                         "fa_1/A-COUT-B=0,CIN=1/fall watcher",
+                                                         "fa_1/A-SUM-B=0,CIN=0/fall watcher",
+                                                         "inv_1/A-Y/rise watcher", "inv_1/A-Y/fall watcher"}));
+    for (const auto &edge : edges) EXPECT_FALSE(edge.reason.empty()) << edge.name();
+    EXPECT_EQ(names_of(kw::studied_edges(committed_settings("tt"), catalogue)), names_of(edges));
+}
 
-    // the library is characterised at tt alone, and temp_125 lists A to COUT only
-    auto at_temp = names_of(kw::studied_edges(committed_settings("temp_125"), catalogue));
-    EXPECT_EQ(at_temp, (std::vector<std::string>{"fa_1/A-COUT-B=0,CIN=1/fall watch miss", "inv_1/A-Y/rise control",
-                                                 "inv_1/A-Y/fall control"}));
-    EXPECT_EQ(kw::studied_edges(committed_settings("ff"), catalogue).size(), 2u);
+// the library is characterised at tt alone; the watcher's fits are studied at every condition
+TEST(StepStudy, LibraryEdgesAreSkippedAwayFromTheReference) {
+    const auto &catalogue = kw_test::project_catalogue();
+    std::vector<std::string> watcher{"fa_1/A-COUT-B=0,CIN=1/fall watcher", "fa_1/A-SUM-B=0,CIN=0/fall watcher",
+                                     "inv_1/A-Y/rise watcher", "inv_1/A-Y/fall watcher"};
+    for (const char *condition : {"ss", "temp_125", "plain"}) {
+        SCOPED_TRACE(condition);
+        EXPECT_EQ(names_of(kw::studied_edges(committed_settings(condition), catalogue)), watcher);
+    }
+
+    auto settings = committed_settings("ss");
+    settings.step_edges = study_case("edges_good.toml");
+    EXPECT_EQ(names_of(kw::studied_edges(settings, catalogue)),
+              (std::vector<std::string>{"inv_1/A-Y/rise watcher", "fa_1/A-SUM-B=0,CIN=0/fall watcher"}));
+    settings.condition = "tt";
+    EXPECT_EQ(kw::studied_edges(settings, catalogue).size(), 3u);
+
     expect_mentions(error_of([&] { kw::studied_edges(committed_settings("nocondition"), catalogue); }),
                     {"nocondition"});
+}
+
+TEST(StepStudy, BadEdgeListsFailNamingFileAndRow) {
+    struct Case {
+        std::string file;
+        std::vector<std::string> says;
+    };
+    const std::string xnor = "row 2: xnor2_1/B-Y-A=0/fall";
+    for (const auto &item : std::vector<Case>{
+             {"edges_absent.toml", {"edges_absent.toml", "no such file"}},
+             {"edges_garbled.toml", {"edges_garbled.toml", "line 9"}},
+             {"edges_unknown_key.toml", {"edges_unknown_key.toml", "row 2", "unknown key slews"}},
+             {"edges_no_fit.toml", {"edges_no_fit.toml", "row 2", "lacks fit"}},
+             {"edges_wrong_type.toml", {"edges_wrong_type.toml", "row 2", "reason is not a string"}},
+             {"edges_unknown_fit.toml", {"edges_unknown_fit.toml", xnor, "unknown fit kit"}},
+             {"edges_unknown_cell.toml", {"edges_unknown_cell.toml", "row 2: nosuch/A-Y/fall", "nosuch"}},
+             {"edges_unknown_arc.toml", {"edges_unknown_arc.toml", "row 2: xnor2_1/B-Y-A=2/fall"}},
+             {"edges_unknown_output.toml", {"edges_unknown_output.toml", "row 2: xnor2_1/B-Y-A=0/falling"}},
+             {"edges_unwatched.toml", {"edges_unwatched.toml", xnor, "watch.toml does not watch"}},
+             {"edges_empty_reason.toml", {"edges_empty_reason.toml", xnor, "reason is empty"}},
+             {"edges_repeated.toml", {"edges_repeated.toml", "row 2: inv_1/A-Y/rise", "listed twice"}},
+             {"edges_no_control.toml", {"edges_no_control.toml", "no edge of inv_1"}}}) {
+        SCOPED_TRACE(item.file);
+        expect_mentions(error_of([&] {
+                            kw::read_studied_edges(study_case(item.file), kw_test::project_catalogue(), committed_watch());
+                        }),
+                        item.says);
+    }
 }
 
 TEST(StepStudy, ModelOfAStudiedEdge) {

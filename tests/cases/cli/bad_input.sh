@@ -59,13 +59,15 @@ expect_error "$scratch/params/tt/inv_1.json" "$program" readings --build "$scrat
 expect_error "--moved-start requires --start" "$program" fit --cell inv_1 --moved-start --build "$scratch"
 rm -rf "$scratch"
 
-# the step study: a fit missing from either build, an unknown condition
+# the step study: a fit missing from either build, an unknown condition, a missing edge list
 scratch=$(mktemp -d)
 expect_error "xnor2_1/B-Y-A=0/fall: cannot read $scratch/params/tt/xnor2_1.json" \
   "$program" step-study --build "$scratch" --watch-build "$scratch/watch"
 expect_error "fa_1/A-COUT-B=0,CIN=1/fall: cannot read $scratch/watch/params/ss/fa_1.json" \
   "$program" step-study --condition ss --build "$scratch" --watch-build "$scratch/watch"
 expect_error "unknown condition nocorner" "$program" step-study --condition nocorner --build "$scratch"
+expect_error "tests/cases/step_study/absent.toml: no such file" \
+  "$program" step-study --edges tests/cases/step_study/absent.toml --build "$scratch"
 rm -rf "$scratch"
 
 # a cell's netlist key: a missing file stops the bench naming the cell; a reordered subcircuit

@@ -14,7 +14,7 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
                   # writes and merges the Liberty, runs the proofs and the watcher
     make check    # unit tests and the CI checks (the characterisation, proofs and watcher above)
 
-`make` installs Debian packages with apt-get and so must run as root or under sudo. Both commands run `make extract` before any bench. Its files depend on the kit's GDS, Magic's tech file and Magic's version alone, so a catalogue edit never extracts again, and two extractions of one layout give the same bytes, because the capacitors and devices are written sorted and numbered afresh. The merged library is written to build/lib/kornerwatch_tt.lib. `make adder`, which `make` and `make check` run, maps tests/cases/adder4.v onto it, proves the result and times it (reports/adder_tt.md). `make chain`, which they run as well, times the fanout-of-four chain of tests/cases/fo4/chain_written.v through every cell with an arc written on both edges in OpenSTA and in ngspice and requires the whole path to agree within 10 percent for both input edges (reports/fo4_tt.md). `make kit-tables` compares the models with ngspice and with the kit's tables and writes the histograms of reports/kit_tables_tt.md, with the medians of the last run on the kit's plain netlists (reports/kit_tables_plain_tt.md, kept as that run wrote it) beside them. It reads the points and parameters that `make check` leaves and signoff's kit median from build/signoff/kornerwatch/report.json, so it runs after `make check` and `signoff run signoff/kornerwatch.toml`. `make cost` times a point of all seven cells and rewrites reports/point_cost.md. `make forms` fits both model forms at tt and rewrites the committed cells/forms.toml; it is run by hand when a cell with an internal stage is added or the model changes. `make study` characterises every cell again on training grids of 5, 6, 8 and 9 slews (STUDY_SLEWS), each in build/study/sN, fits the state-edges listed in cells/training_study.toml with each knee of the output slew, and rewrites reports/training_study_tt.md; it is run by hand and takes about an hour of CPU time. It decided the training grid and knee that the program holds on the kit's plain netlists; on the extracted netlists its rule takes another, which signoff/pending lists (doc/datasheet.md, section 4.1). `make step-study` runs a near-step input at eight loads from a quarter of the heaviest training load to 32 times it for every line listed in cells/effort_misses.toml and cells/watch_misses.toml and for inv_1, and rewrites reports/step_study_tt.md (CONDITION=ss gives reports/step_study_ss.md); it is run by hand after `make characterise` and `make watch-reference` (and `make watch-variants` for a variant), whose parameters it reads.
+`make` installs Debian packages with apt-get and so must run as root or under sudo. Both commands run `make extract` before any bench. Its files depend on the kit's GDS, Magic's tech file and Magic's version alone, so a catalogue edit never extracts again, and two extractions of one layout give the same bytes, because the capacitors and devices are written sorted and numbered afresh. The merged library is written to build/lib/kornerwatch_tt.lib. `make adder`, which `make` and `make check` run, maps tests/cases/adder4.v onto it, proves the result and times it (reports/adder_tt.md). `make chain`, which they run as well, times the fanout-of-four chain of tests/cases/fo4/chain_written.v through every cell with an arc written on both edges in OpenSTA and in ngspice and requires the whole path to agree within 10 percent for both input edges (reports/fo4_tt.md). `make kit-tables` compares the models with ngspice and with the kit's tables and writes the histograms of reports/kit_tables_tt.md, with the medians of the last run on the kit's plain netlists (reports/kit_tables_plain_tt.md, kept as that run wrote it) beside them. It reads the points and parameters that `make check` leaves and signoff's kit median from build/signoff/kornerwatch/report.json, so it runs after `make check` and `signoff run signoff/kornerwatch.toml`. `make cost` times a point of all seven cells and rewrites reports/point_cost.md. `make forms` fits both model forms at tt and rewrites the committed cells/forms.toml; it is run by hand when a cell with an internal stage is added or the model changes. `make study` characterises every cell again on training grids of 5, 6, 8 and 9 slews (STUDY_SLEWS), each in build/study/sN, fits the state-edges listed in cells/training_study.toml with each knee of the output slew, and rewrites reports/training_study_tt.md; it is run by hand and takes about an hour of CPU time. It decided the training grid and knee that the program holds on the kit's plain netlists; on the extracted netlists its rule takes another, which signoff/pending lists (doc/datasheet.md, section 4.1). `make step-study` runs a near-step input at eight loads from a quarter of the heaviest training load to 32 times it for every state-edge listed in cells/step_study.toml, and rewrites reports/step_study_tt.md (CONDITION=ss gives reports/step_study_ss.md); it is run by hand after `make characterise` and `make watch-reference` (and `make watch-variants` for a variant), whose parameters it reads.
 
 The watcher (doc/datasheet.md, section 9) characterises the watched state-edges of baseline/watch.toml (14 on the extracted netlists; buf_8 is listed in signoff/pending while its falling edge is left out) at tt and at the nine variants of cells/conditions.toml in build/watch, one of which, plain, simulates the kit's SPICE netlists so that reports/drift.md shows what the wiring of the layout does to every watched value. At tt the watcher takes the training points and charges of the watched states from the library's own run instead of simulating them again. `make drift-reference` compares tt with baseline/tt.json before any Liberty is written, and `make watch` judges the models against direct runs and the step bench at every condition (reports/readings.md), compares each variant with its own baseline, writes every variant against tt to reports/drift.md and compares the supply drop with the handbook (reports/supply_drop.md). `make baseline` rewrites the ten baselines and `make tolerances` rewrites baseline/tolerances.toml and reports/convergence.md from two convergence runs of tt and a refit of the tt points from the tt answer with every parameter moved by 1 percent; both are run by hand, and their output is committed with its diff.
 
