@@ -128,6 +128,10 @@ The form of every state-edge is fixed. A cell whose transistors are all gated by
 
 The fast-input delay becomes a straight line at large loads, with slope S = R and intercept D0 = R Cp + d0 + L in the one-stage form. In the two-stage form the output stage still sees the ramp T20 at T = 0, so D0 = R Cp + T20 (1/2 - (1 - vt) / (alpha + 1)) + d0 + L + q1. tau is the mean over inv_1's two output edges of Cin S, where Cin is the capacitance of the input edge that drives the output edge, and p_inv is the mean of D0 / tau. For every other edge g = Cin S / tau and p = D0 / tau. A unit test fits both forms to one synthetic arc and finds the same S and D0, hence the same g and p, within 2 %.
 
+The line is read far beyond the training grid, and a fit to the grid alone does not fix it. A third reading at loads from a quarter of the heaviest training load to 32 times it (`make step-study` at commit 01bf81a, reports/step_study_tt.md and reports/step_study_ss.md, run before the change below) found four fast-input lines that missed their step bench, and in each the bench was right and the model's asymptote wrong, because the simulated lines past the bench settle on the bench's line. On fa_1's falling A to SUM (B and CIN low) and A to COUT (B low, CIN high) the simulated slope keeps falling past the heaviest training load (156.6 fF) to about twice it, while the fitted model is straight from about 54 fF, so the model's S lay 7.2 and 6.6 % above the line through the three heaviest loads at tt and its D0 7.7 and 8.4 % below. On buf_8's falling output the lag term still added slope far past the grid and left R 0.6 % low and D0 12 % high. On xnor2_1 B to Y (A low, output fall) the gap lay inside the grid at the fastest training slew (+2.07 ps at the heaviest load) and in the step from that slew to the near-step input (+2.28 ps).
+
+A trial gave every state and input edge two asymptote points, the near-step input of the step bench at 8 and 16 times the heaviest training load, which the delay fit took beside the training points with residuals divided by 3 % of the intercept of the line through them (commit 289ea13; the accuracy bound, 5 % of a delay at eight times the heaviest load, would leave them no weight). At tt all four lines then met their step bench (xnor2_1 D0 25.27 against 24.08 ps, buf_8 105.94 against 105.44 ps, fa_1 A to COUT and A to SUM S within 0.3 % and D0 within 1.4 %), inv_1 still agreed, and every training and unseen-point ratio of the library stayed within 1 (the worst unseen delay of xnor2_1 rose from 0.47 to 0.66 of the bound). The fit, however, no longer repeated itself. In the convergence runs of `make tolerances` the watched delay of fa_1 A to SUM (B and CIN low, output fall) moved by 0.38 % from a start moved by 1 %, against at most 0.0054 % for any watched delay before, p of mux2i_1 S to Y (output fall) by 1.7 % and k by 0.0026 ps/ps, and the moved run of fa_1 ended at 0.17 of the bound on its training points against 0.10 for the reference answer, with its internal parameters far from the reference's, so the two-stage form meets the grid and the far points in more than one answer of nearly equal cost. The generated tolerances would have grown from 0.016 to 1.1 % in delay, from 0.50 to 5.0 % in p and from 0.00034 to 0.0077 ps/ps in k, and with a bound of 10 % instead of 3 % still to 0.71 % in delay and 9 % in p (the same fits run again from the points of those runs, with the bound set from the environment in a throwaway build). A watcher whose delay tolerance grows seventy-fold is worth less than the four lines, so the asymptote points were taken out again (commit c643cd5). The four lines stay listed in cells/effort_misses.toml, cells/watch_misses.toml and signoff/pending with the reason found, until a model form or fit that pins the far line without losing its repeatability is found.
+
 ### 4.1 Training grid
 
 The training grid holds 6 slews by 5 loads, and every fitted output slew takes the hinge knee. Both were chosen by `make study`, which characterises all seven cells again on grids of 5, 6, 8 and 9 slews (7 would put every slew of the kit's index on the training grid, so that no fixed point of the watcher could lie off it), and fits the nine state-edges of cells/training_study.toml on each grid with three knees: fade (the first library's), sharp (m T u^n / (1 + u^n), u = T / knee, with a fitted n above 1) and hinge. The nine are the five state-edges that the first library left out, fa_1 CIN to SUM with A and B high (output rise), which missed at the review points, and the three with the least margin (nand3_2 C to Y, output rise; a221oi_1 A1 to Y with A2 high, output fall; buf_8 A to X, output fall). The form of each is taken by the rule of section 4.
