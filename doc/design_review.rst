@@ -163,7 +163,7 @@ The review of the Release 2 plan lists nine findings, DR1 to DR9. The table belo
      - g and p at the variants are extrapolated from fits checked at one point only.
      - moderate
      - The step bench runs at every condition for every watched state-edge.
-     - ``kornerwatch readings`` judges the step line of every watched state-edge at all nine conditions in CI (reports/readings.md). On the extracted netlists two items miss at some conditions and are listed in cells/watch_misses.toml and signoff/pending (rows miss:watch:*); the two listed on the plain netlists at temp_m40 (inv_1's falling intercept and p_inv) are met and left the list.
+     - ``kornerwatch readings`` judges the step line of every watched state-edge at all ten conditions in CI (reports/readings.md). On the extracted netlists two items miss at some conditions, and at plain as well, and are listed in cells/watch_misses.toml and signoff/pending (rows miss:watch:*); the two listed on the plain netlists at temp_m40 (inv_1's falling intercept and p_inv) are met and left the list. ``make step-study`` reads both lines again at loads up to 32 times the heaviest training load and finds the model's asymptote wrong and the bench right (reports/step_study_tt.md, doc/datasheet.md, section 4); a trial that fitted near-step points at 8 and 16 times that load met both lines but loosened the generated tolerances up to seventy-fold and was taken out again.
    * - DR8
      - A point that a review draw finds outside the bound goes on the pending list while the state-edge stays in the library.
      - moderate

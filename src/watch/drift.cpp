@@ -253,6 +253,14 @@ double in_unit(const DriftRow &row, double value) {
     return kind_of(row.value) == ToleranceKind::Absolute ? value : 100 * value;
 }
 
+// a share of a tolerance in three digits, whole numbers from 1,000 up
+std::string share_text(double share) {
+    if (share < 1000) return formatted("%.3g", share);
+    std::string digits = formatted("%.0f", share);
+    for (int at = int(digits.size()) - 3; at > 0; at -= 3) digits.insert(size_t(at), ",");
+    return digits;
+}
+
 std::string signed_fixed(double value, int decimals) {
     char text[64];
     std::snprintf(text, sizeof text, "%+.*f", decimals, value);
@@ -280,7 +288,7 @@ std::string drift_section(int number, const std::string &reference, const std::s
         text += "The largest change is " + largest->value + " of " + largest->item + ", " +
                 signed_fixed(in_unit(*largest, largest->change), decimals) + unit + " against a tolerance of " +
                 formatted("%.3g", in_unit(*largest, largest->tolerance)) + unit + ", " +
-                formatted("%.3g", share_of_tolerance(*largest)) + " of its tolerance.";
+                share_text(share_of_tolerance(*largest)) + " of its tolerance.";
     }
     text += "\n\n";
 

@@ -181,7 +181,13 @@ TEST(DriftRows, PlainRowByHand) {
 
     std::string section = kw::drift_section(10, "tt", "plain", "plain simulates the kit's SPICE netlists.", rows);
     expect_mentions(section, {"## 10 plain", "plain simulates the kit's SPICE netlists.", "from tt to plain",
-                              "| " + nand_fall + " |", "| -12.437 * |", "The largest change is Cin of " + nand_fall});
+                              "| " + nand_fall + " |", "| -12.437 * |", "The largest change is Cin of " + nand_fall,
+                              "-13.007 % against a tolerance of 0.0161 %, 808 of its tolerance"});
+
+    // a share past a thousand is written whole, with a separator
+    edge_of(plain, nand_fall).cin_ff = 2.0;
+    section = kw::drift_section(10, "tt", "plain", "", kw::drift_rows(extracted, plain, tolerances));
+    expect_mentions(section, {"-57.693 % against a tolerance of 0.0161 %, 3,583 of its tolerance"});
 }
 
 // ----------------------------------------------------------------------

@@ -194,7 +194,7 @@ Review points are judged like the other unseen points, for the models and the wr
 
 The step bench of xnor2_1 compares the fast-input line of every state-edge with a second simulation, so g and p of a conditional state are checked as those of inv_1 are (reports/effort_tt.md). Slopes agree within 1.0 %, which separates the two edges of a state (5.4 and 15.2 ps/fF on A to Y with B low). Seven of the eight intercepts agree within 10 %. B to Y with A low, output falling, gives 19.63 ps against 16.70 ps (18 %, `make effort` at commit 204df94 on the six-slew grid; 19.47 ps on the first library's grid). It is listed in cells/effort_misses.toml and, as miss:effort:CELL/ARC/EDGE, in signoff/pending, and `make effort` stops unless both name the same lines. On the extracted netlists the same line gives 27.65 ps against 24.08 ps (15 %), and buf_8 A to X (output fall), whose state-edge is left out of the library, 119.01 ps against 105.44 ps (13 %); both are listed (`make effort` at commit babeadc, reports/effort_tt.md).
 
-The miss lies in the model, not in the bench. In the sweep of section 3 the model's delay (parameters of `make effort` at commit f4b1384, on the first library's 5 by 5 grid) at the bench's 1 ps ramp lies above ngspice at every load, by 3.1 ps at 5.9 fF, 6.0 ps at 69.6 fF and 28 ps at 557 fF, and its slope (5.396 ps/fF) is 0.85 % above the simulated 5.350 ps/fF. The gap is already present inside the training grid. At the fastest training slew (10 ps) the model lies 3.6 ps above ngspice at 69.6 fF, which is 0.18 of the bound there, so the fit is not driven to close it, and the extrapolation from that slew (a 16.7 ps ramp) to the step adds 2.4 ps more. A 10 % tolerance on an intercept of 17 ps asks for about 0.4 % of the delay at the heaviest training load, far inside the fit's 5 % bound. The line is not mended, and the six-slew grid, whose fastest slew is the same 10 ps, leaves it listed.
+The miss lies in the model, not in the bench. In the sweep of section 3 the model's delay (parameters of `make effort` at commit f4b1384, on the first library's 5 by 5 grid) at the bench's 1 ps ramp lies above ngspice at every load, by 3.1 ps at 5.9 fF, 6.0 ps at 69.6 fF and 28 ps at 557 fF, and its slope (5.396 ps/fF) is 0.85 % above the simulated 5.350 ps/fF. The gap is already present inside the training grid. At the fastest training slew (10 ps) the model lies 3.6 ps above ngspice at 69.6 fF, which is 0.18 of the bound there, so the fit is not driven to close it, and the extrapolation from that slew (a 16.7 ps ramp) to the step adds 2.4 ps more. A 10 % tolerance on an intercept of 17 ps asks for about 0.4 % of the delay at the heaviest training load, far inside the fit's 5 % bound. The line is not mended, and the six-slew grid, whose fastest slew is the same 10 ps, leaves it listed. On the extracted netlists the third reading of section 4 confirms the side: the near-step line through 8, 16 and 32 times the heaviest training load gives D0 24.41 ps, within 1.4 % of the bench, and the model's 27.65 ps stays 13 % above it. The same reading puts buf_8's miss in the model's extrapolation past the grid. Both lines stay listed, because the trial that brought them within the bench cost the watcher its repeatability (section 4).
 
 The step-bench tolerances were set from what the first step bench, a line through the two heaviest training loads, showed (reports/effort_tt.md, made by `make effort` at commit 3b291d3): slopes within 0.3 % and intercepts within 6 %, with the largest gap on inv_1's falling output (D0 5.81 ps against 6.17 ps). The tolerances lie below the errors the proof must catch, 10 % in tau and 20 % in p_inv. Both charge benches agreed within 0.2 %, and inv_1's written capacitance (2.056 fF) lies inside signoff's charge over swing (2.054 to 2.057 fF).
 
@@ -347,7 +347,7 @@ Release 3 characterises the extracted netlists. The table below sets the main fi
 | adder's longest path | 1,156.4 ps, b[0] to sum[3], through falling carries | 1,033.0 ps, a[0] to sum[3]; no falling carry is written |
 | signoff arcs check | 322 of 322 items | 294 of 294 items |
 | watched state-edges, drift of the variants against tt | 16; 577 of 1,040 rows outside | 14; 509 of 912 rows outside |
-| step-bench lines listed as misses in the watcher | 4 items | 2 items (fa_1 A to SUM and A to COUT, falling output), at 6 and 7 of 9 conditions |
+| step-bench lines listed as misses in the watcher | 4 items | 2 items (fa_1 A to SUM and A to COUT, falling output), at 7 and 8 of 10 conditions, plain among them; the model's asymptote is wrong and the bench right (section 4) |
 | supply drop to 1.62 V at the fixed points, direct runs | 13.2 to 27.9 % | 12.5 to 29.9 % |
 | ngspice CPU of the tt library, 6,206 points, four workers from an empty cache | 995 s | 1,124 s |
 
@@ -400,6 +400,9 @@ The figures below come from the runs named in each row, on this repository's mac
 | variant fits from the reference start | 128 fits in 150 CPU s, 18 of them through the full start list; 652 CPU s for the same fits from the full list alone | `kornerwatch fit --start` and without it, at commits a70b896 and 064bdae, -j 4, /usr/bin/time |
 | ngspice CPU of the eight variants | 1,292 s in 42 decks with shared decks (5,344 points); 2,174 s in 112 decks with a deck of its own for every condition | `kornerwatch run` from an empty cache at commits 064bdae and a70b896, four workers, /usr/bin/time |
 | watch list at tt, bench to fit | 346 CPU s; the 16 fits from the full start list took 97 CPU s of it in an earlier run of `kornerwatch fit -j 4` | `make watch-reference` at commit 064bdae from an empty cache, four workers, /usr/bin/time |
+| watch list at tt, bench to fit, extracted netlists | 185 CPU s (109 s wall) simulating the training points and charge benches of the 14 watched state-edges again; 88 CPU s (53 s wall) taking them from the library's run, which leaves the fixed points and the step bench, 70 points in 6 decks, and includes `make measured` from the cache | `make watch-reference` at commit dcb93db and at commit 850c8e6, each in a fresh clone with the watch decks not in the cache, two workers under `taskset -c 0,1`, the shell's `times` and /usr/bin/time; other runs used the other cores |
+| plain condition of the watcher | 596 points (490 delay, 106 charge) in 12 decks, 147 CPU s of ngspice from an empty cache; 14 fits from the tt start in 33 CPU s | `kornerwatch run` and `kornerwatch fit --condition plain` with the code of commit fde0c06 in a scratch build folder, two workers, /usr/bin/time |
+| third reading of the listed step-bench lines | 144 points in 8 decks at tt, 74 CPU s of ngspice; 96 points in 4 decks at ss, 33 CPU s | `make step-study` at commit 01bf81a, four workers |
 | characterisation of the three conditional cells | 2,688 points in 11 decks, 3 min 21 s wall and 14 CPU minutes on six workers | `make measured` at commit 87ccdc8 with the three cells, timed by the shell |
 | forms, fit, Liberty, proofs and signoff of all seven cells, every deck from the cache | 4 min 56 s wall and 21.5 CPU minutes, JOBS=6 | `make forms`, `make sample`, `make proofs` and the signoff run at commit 12037a9, timed by the shell |
 
