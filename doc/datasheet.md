@@ -346,7 +346,7 @@ Release 3 characterises the extracted netlists. The table below sets the main fi
 | timed chain, path error for a rising and a falling input | +1.5 % and -0.6 %, seven stages | +4.06 % and +0.59 %, six stages (1,494.5 ps against 1,436.2 ps and 2,368.1 ps against 2,354.2 ps) |
 | adder's longest path | 1,156.4 ps, b[0] to sum[3], through falling carries | 1,033.0 ps, a[0] to sum[3]; no falling carry is written |
 | signoff arcs check | 322 of 322 items | 294 of 294 items |
-| watched state-edges, drift of the variants against tt | 16; 577 of 1,040 rows outside | 14; 509 of 912 rows outside |
+| watched state-edges, drift of the variants against tt | 16; 577 of 1,040 rows outside | 14; 509 of 912 rows outside over the eight variants of Release 2, and 84 of 114 at plain (reports/drift.md at commit 323641d) |
 | step-bench lines listed as misses in the watcher | 4 items | 2 items (fa_1 A to SUM and A to COUT, falling output), at 7 and 8 of 10 conditions, plain among them; the model's asymptote is wrong and the bench right (section 4) |
 | supply drop to 1.62 V at the fixed points, direct runs | 13.2 to 27.9 % | 12.5 to 29.9 % |
 | ngspice CPU of the tt library, 6,206 points, four workers from an empty cache | 995 s | 1,124 s |
