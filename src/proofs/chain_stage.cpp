@@ -21,6 +21,7 @@
 #include "spice/bench.hpp"
 #include "spice/measure.hpp"
 #include "spice/runner.hpp"
+#include "spice/stage.hpp"
 
 namespace kw {
 
@@ -124,14 +125,8 @@ int run_chain(const Settings &settings, const std::string &netlist_path, const s
     // one deck through the runner and the cache
     std::vector<std::string> instances;
     for (const auto &stage : stages) instances.push_back(stage.instance);
-    std::string init = settings.build + "/init/.spiceinit";
-    write_file(init, read_file(settings.templates + "/spiceinit"));
-    RunOptions options;
+    RunOptions options = pool_options(settings);
     options.workers = 1;
-    options.command = settings.command;
-    options.work_dir = settings.build + "/work";
-    options.cache_dir = settings.cache;
-    options.init_files = {init};
     Job job;
     job.name = settings.condition + "/" + netlist.module;
     job.deck_path = deck;

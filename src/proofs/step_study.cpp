@@ -23,6 +23,7 @@
 #include "spice/measure.hpp"
 #include "spice/points.hpp"
 #include "spice/runner.hpp"
+#include "spice/stage.hpp"
 #include "watch/watch_list.hpp"
 
 namespace kw {
@@ -641,14 +642,7 @@ int run_step_study(const Settings &settings, const std::string &watch_build) {
         job.ends_point = ends_point;
         jobs.push_back(job);
     }
-    std::string init = settings.build + "/init/.spiceinit";
-    write_file(init, read_file(settings.templates + "/spiceinit"));
-    RunOptions options;
-    options.workers = settings.jobs;
-    options.command = settings.command;
-    options.work_dir = settings.build + "/work";
-    options.cache_dir = settings.cache;
-    options.init_files = {init};
+    RunOptions options = pool_options(settings);
     std::printf("step study %s: %zu state-edges, %zu decks\n", settings.condition.c_str(), edges.size(), decks.size());
     std::fflush(stdout);
     double cpu_before = children_cpu_s();

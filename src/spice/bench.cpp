@@ -174,7 +174,8 @@ std::string template_text(const DeckInputs &inputs, const std::string &name) {
     return text.substr(at);
 }
 
-// the next point of a plan, numbered by its place
+}  // namespace
+
 void add_point(std::vector<BenchPoint> &plan, const Arc &arc, bool input_rise, double slew_ps, double load_ff,
                PointKind kind) {
     BenchPoint point;
@@ -186,8 +187,6 @@ void add_point(std::vector<BenchPoint> &plan, const Arc &arc, bool input_rise, d
     point.kind = kind;
     plan.push_back(point);
 }
-
-}  // namespace
 
 // ----------------------------------------------------------------------
 // conditions

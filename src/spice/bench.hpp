@@ -63,6 +63,10 @@ struct BenchPoint {
     PointKind kind = PointKind::Training;
 };
 
+// the next point of a plan, numbered by its place in it
+void add_point(std::vector<BenchPoint> &plan, const Arc &arc, bool input_rise, double slew_ps, double load_ff,
+               PointKind kind);
+
 // slews and loads of the training grid, geometric over [low, high], both ends included
 std::vector<double> geometric_grid(double low, double high, int count);
 

@@ -112,6 +112,18 @@ DeckInputs deck_inputs(const BenchSetup &setup, const Settings &settings, const 
     return inputs;
 }
 
+RunOptions pool_options(const Settings &settings) {
+    std::string init = settings.build + "/init/.spiceinit";
+    write_file(init, read_file(settings.templates + "/spiceinit"));
+    RunOptions options;
+    options.workers = settings.jobs;
+    options.command = settings.command;
+    options.work_dir = settings.build + "/work";
+    options.cache_dir = settings.cache;
+    options.init_files = {init};
+    return options;
+}
+
 int deck_parts(const CellSpec &cell, size_t points) {
     double work = double(points) * cell.point_s;
     int parts = int(std::floor(work / (10 * library_load_s)));
@@ -255,16 +267,7 @@ int run_decks(const Settings &settings) {
     jobs.swap(sorted_jobs);
     outs.swap(sorted_outs);
 
-    // the run folders take the init file under the name ngspice looks for
-    std::string init = settings.build + "/init/.spiceinit";
-    write_file(init, read_file(settings.templates + "/spiceinit"));
-
-    RunOptions options;
-    options.workers = settings.jobs;
-    options.command = settings.command;
-    options.work_dir = settings.build + "/work";
-    options.cache_dir = settings.cache;
-    options.init_files = {init};
+    RunOptions options = pool_options(settings);
 
     size_t loads = jobs.size();
     long planned = 0;

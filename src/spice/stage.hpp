@@ -11,6 +11,7 @@
 #include "common/settings.hpp"
 #include "kit/kitlib.hpp"
 #include "spice/bench.hpp"
+#include "spice/runner.hpp"
 
 namespace kw {
 
@@ -35,5 +36,10 @@ DeckInputs deck_inputs(const BenchSetup &setup, const Settings &settings, const 
 
 // parts of a cell's delay deck: it is split only where every part keeps ten library loads of work
 int deck_parts(const CellSpec &cell, size_t points);
+
+// Options of the runner's pool from the settings: workers, run command, run folders under the
+// build folder and the shared cache. The init file is written where every run folder takes it,
+// under the name ngspice looks for.
+RunOptions pool_options(const Settings &settings);
 
 }  // namespace kw

@@ -26,25 +26,16 @@ std::vector<BenchPoint> plan_watch_points(const std::vector<Arc> &watched, const
     auto slews = geometric_grid(range.slew.front(), range.slew.back(), slew_count);
     auto loads = geometric_grid(range.load.front(), range.load.back(), training_loads);
     std::vector<BenchPoint> out;
-    auto add = [&](const Arc &arc, bool rise, double slew, double load, PointKind kind) {
-        BenchPoint point;
-        point.id = int(out.size());
-        point.arc = arc;
-        point.input_rise = rise;
-        point.slew_ps = slew;
-        point.load_ff = load;
-        point.kind = kind;
-        out.push_back(point);
-    };
     for (const auto &arc : watched)
         for (bool rise : {true, false}) {
+            auto add = [&](double slew, double load, PointKind kind) { add_point(out, arc, rise, slew, load, kind); };
             if (with_training)
                 for (double slew : slews)
-                    for (double load : loads) add(arc, rise, slew, load, PointKind::Training);
-            add(arc, rise, fixed_slew_ps, fixed_load_ff, PointKind::Fixed);
-            add(arc, rise, second_slew_ps, fixed_load_ff, PointKind::Fixed);
+                    for (double load : loads) add(slew, load, PointKind::Training);
+            add(fixed_slew_ps, fixed_load_ff, PointKind::Fixed);
+            add(second_slew_ps, fixed_load_ff, PointKind::Fixed);
             double step_slew = step_ramp_ps / ramp_ps(1.0, header, rise);
-            for (double load : step_loads(loads.back())) add(arc, rise, step_slew, load, PointKind::Step);
+            for (double load : step_loads(loads.back())) add(step_slew, load, PointKind::Step);
         }
     return out;
 }
