@@ -646,8 +646,8 @@ std::string charge_point_text(const DeckInputs &inputs, const BenchPoint &point,
     return fill(text.point, values, "charge_point.sp");
 }
 
-// the entries of every part in order; throws unless the parts share one cell and model section
-// and every point id is its own
+// the entries of every part in order; throws unless the parts share one cell, model section and
+// pair of subcircuits and every point id is its own
 std::vector<Entry> shared_entries(const std::vector<ConditionPoints> &parts) {
     if (parts.empty()) throw Error("a shared deck needs at least one condition");
     std::vector<Entry> out;
@@ -659,6 +659,10 @@ std::vector<Entry> shared_entries(const std::vector<ConditionPoints> &parts) {
             throw Error("condition " + part.inputs.condition.name + " is of model section " +
                         part.inputs.condition.section + ", not " + parts.front().inputs.condition.section +
                         ", so it cannot share a deck with " + parts.front().inputs.condition.name);
+        if (part.inputs.subckt != parts.front().inputs.subckt ||
+            part.inputs.fanout_subckt != parts.front().inputs.fanout_subckt)
+            throw Error("condition " + part.inputs.condition.name + " simulates another netlist than " +
+                        parts.front().inputs.condition.name + ", so it cannot share a deck with it");
         for (const auto &point : part.points) {
             if (!ids.insert(point.id).second)
                 throw Error("point " + std::to_string(point.id) + " is given twice in a shared deck");

@@ -150,7 +150,7 @@ std::string charge_deck(const DeckInputs &inputs, const std::vector<BenchPoint> 
 // Points of several conditions of one model section in one deck, the points of each condition
 // together. The header takes the first condition, and ngspice moves to each other condition's
 // temperature, reltol, method and supply before its points. Throws unless every part holds the
-// same cell and model section and every point id is its own.
+// same cell, model section and subcircuits and every point id is its own.
 struct ConditionPoints {
     DeckInputs inputs;
     std::vector<BenchPoint> points;

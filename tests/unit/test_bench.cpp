@@ -258,7 +258,7 @@ TEST_F(KitBench, SharedDeckSwitchesConditionOnceBetweenRuns)
     EXPECT_EQ(kw::shared_delay_deck({{low, points}}), kw::delay_deck(low, points));
 }
 
-TEST_F(KitBench, SharedDeckRefusesOtherSectionCellOrRepeatedPoint)
+TEST_F(KitBench, SharedDeckRefusesOtherSectionCellNetlistOrRepeatedPoint)
 {
     const CellSpec &cell = kw::find_cell(catalogue(), "inv_1");
     const CellSpec &other = kw::find_cell(catalogue(), "buf_8");
@@ -278,6 +278,19 @@ TEST_F(KitBench, SharedDeckRefusesOtherSectionCellOrRepeatedPoint)
                     {"point 0", "twice"});
     expect_mentions(error_of([&] { kw::shared_delay_deck({{typical, {point}}, {buffer, {moved}}}); }), {"one cell"});
     EXPECT_THROW(kw::shared_delay_deck({}), kw::Error);
+
+    // plain is of the tt section but simulates the kit's netlist, the cell's or the loads'
+    kw::DeckInputs plain = inputs_of(cell), loads = inputs_of(cell);
+    plain.condition = kw::find_condition(conditions, "plain");
+    plain.subckt += "* another netlist\n";
+    loads.condition = plain.condition;
+    loads.fanout_subckt += "* another netlist\n";
+    for (const auto *other_netlist : {&plain, &loads}) {
+        expect_mentions(error_of([&] { kw::shared_delay_deck({{typical, {point}}, {*other_netlist, {moved}}}); }),
+                        {"plain", "another netlist", "tt"});
+        expect_mentions(error_of([&] { kw::shared_charge_deck({{typical, {point}}, {*other_netlist, {moved}}}); }),
+                        {"plain", "another netlist"});
+    }
 }
 
 // ======================================================================
