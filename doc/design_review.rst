@@ -208,7 +208,7 @@ The review of the Release 3 plan lists seven findings, X1 to X7, on the extracti
      - The budget omits signoff's clean run of the fault command and gives plain no decks of its own, so CI on 2 cores reaches 41 to 50 minutes.
      - serious
      - Plain budgeted as 14 decks, the faults as five runs, and the watch run at tt taking the library's points before anything is added.
-     - .ci/run on a clean clone on 2 cores passed in 1,784 s (30 minutes) at commit 70ae52f, after the extraction, within the 45 minutes, so the saving at tt was not taken in this step (doc/datasheet.md, section 10). The plain condition, its 14 decks and the saving at tt belong to the second step of Release 3 and are not built yet.
+     - The watch run at tt takes the training points and charges of the watched states from the library's run (``make watch-reference`` passes ``--library build``), which took ``make watch-reference`` from 185 to 88 CPU s on two workers (doc/datasheet.md, section 10). plain then runs in decks of its own, 12 for the six watched cells (596 points, 147 CPU s of ngspice, 33 CPU s of fits). .ci/run on a clean clone on 2 cores passed in 1,748 s before this step (commit dcb93db) and in 1,866 s (31 minutes) after it (commit 6a68585), within the 45 minutes. Unit tests ``TakenPoints.*`` in tests/unit/test_watch.cpp and ``KitBench.SharedDeckRefusesOtherSectionCellNetlistOrRepeatedPoint`` in tests/unit/test_bench.cpp.
    * - X5
      - A convergence run that reverses the points is sorted back inside the fit, so its change is exactly zero.
      - moderate

@@ -381,6 +381,7 @@ The figures below come from the runs named in each row, on this repository's mac
 | time of a point | 0.033 to 0.040 s (inv_1), up to 0.30 s (fa_1, slow and light) | `make cost`, reports/point_cost.md |
 | library load | 8.5 to 11.8 s | `make cost`, reports/point_cost.md |
 | first library at tt, all seven cells | 6,206 points planned by `make study` (6,084 delay points in the cost budget); 1,335 s of ngspice CPU and 441 s of fit CPU (section 4.1); 1,351 CPU s in the cost budget | `make cost`, reports/point_cost.md, and the runs of section 4.1 |
+| .ci/run on a clean clone, 2 cores, empty HOME, with plain and the watch run at tt taking the library's points | passed in 1,866 s (31 min), against 1,748 s (29 min) just before this step at commit dcb93db, within CI's budget of 45 minutes on 2 cores; 671 unit tests; SIGNOFF PASS, the faults check 4 of 4 in 173 s (rows outside: swap 12, pin capacitance 30, sense 2, length 12 of 114) | .ci/run at commit 6a68585 and at dcb93db under `taskset -c 0,1`, each with a copy of the shared folder beside the clone; a second .ci/run used the other six cores for the first 882 s of the later run, and unit-test builds on every core for about two minutes; the earlier run shared the machine with step-study and watch runs on four other cores |
 | .ci/run on a clean clone, 2 cores, empty HOME, extracted netlists | passed in 1,784 s (30 min), against CI's budget of 45 minutes on 2 cores; 639 unit tests; SIGNOFF PASS with the kit median at 5.83 %, the faults check 4 of 4 in 136 s (rows outside: swap 12, pin capacitance 30, sense 2, length 12 of 114; the clean copy 0) | .ci/run at commit 70ae52f under `taskset -c 0,1`, with a copy of the shared folder beside the clone; for about a minute a unit-test build ran on every core beside it |
 | .ci/run on a clean clone, 2 cores, empty HOME, with the planted faults | passed in 1,767 s (29 min), against CI's budget of 45 minutes on 2 cores; 594 unit tests; SIGNOFF PASS, the faults check 4 of 4 in 158 s | .ci/run at commit 243bc79 under `taskset -c 0,1`, with a copy of the shared folder beside the clone and no other run on the machine |
 | planted faults, from the patch to the end of the command | pin_cap_x1000 51 s (build 8 s), fa_1_rise_fall_swap 59 s (build 15 s), mux2i_1_wrong_sense 61 s (build 13 s), nand3_2_double_length 63 s (build under 1 s; 2 of its 14 watch decks simulated again); signoff ran two at a time on the 2 cores, after the clean copy's command, which ended 44 s after signoff started | times of the files in build/signoff/kornerwatch/faults/ of the same .ci/run at commit 243bc79 |
