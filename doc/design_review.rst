@@ -93,7 +93,7 @@ Three cases (S1 to S3) were found later by reading the plan, and each held for t
    * - S1
      - Variants are compared only with the tt baseline, so a model change that moves only ss, -40 C, 1.62 V or gear is never flagged, and variant rows gate nothing.
      - Fixed. Each variant is compared with a baseline of its own and gates; the comparison with tt is a report (doc/datasheet.md, section 9.3).
-     - ``make watch`` in CI runs ``kornerwatch drift --condition VARIANT`` against baseline/VARIANT.json for each of the eight variants, and ``kornerwatch drift-table`` writes reports/drift.md.
+     - ``make watch`` in CI runs ``kornerwatch drift --condition VARIANT`` against baseline/VARIANT.json for each variant (eight in Release 2, nine with plain from Release 3), and ``kornerwatch drift-table`` writes reports/drift.md.
    * - S2
      - The baseline keeps a written table's middle value, which belongs to the slowest state and to a load that moves with inserted points, so variant rows compare different states and loads.
      - Fixed. The baseline holds delay and slew per state-edge from the model at a fixed point set by value in baseline/watch.toml, off the training grid in both axes (doc/datasheet.md, section 9).

@@ -396,6 +396,7 @@ The figures below come from the runs named in each row, on this repository's mac
 | convergence of the watched values, extracted netlists, three runs | largest change 0.021 % in tau, 0.16 % in p_inv, 0.076 % in g, 0.17 % in p, 0.00011 ps/ps in k, 0.0078 % in Cin, 0.0054 % in delay and 0.014 % in slew, each from a simulated run; the moved-start run's largest changes lie below them (table 2 of the report) | `make tolerances` at commit babeadc, reports/convergence.md |
 | extraction and comparison of the seven cells | 2.1 CPU s in Magic; 4.6 CPU s in netgen (1.8 s user, 2.8 s system) | `make extract`'s two steps under /usr/bin/time at commit 11a2dea |
 | drift against each condition's own baseline | 0 of 130 rows outside at tt and at each of the eight variants | `make check` in .ci/run at commit 064bdae |
+| drift against each condition's own baseline, extracted netlists | 0 of 114 rows outside at tt and at each of the nine variants, plain among them; every fixed point and secant within its limit at all ten conditions, and the step-bench lines all met but the two listed items | `make check` in .ci/run at commit 6a68585 |
 | drift of the variants against tt | 577 of 1,040 rows outside; no sense or form changes; ss slows the watched delays by 11.4 to 31.5 % | `kornerwatch drift-table` at commit f13e77f, reports/drift.md |
 | supply drop to 1.62 V at the fixed points | 12.0 to 28.2 % by the models and 13.2 to 27.9 % by the direct runs, within 1.2 points of each other (inv_1 A to Y, output fall); 11 of 16 direct increases inside the handbook's 15 to 25 %, 2 below and 3 above | `kornerwatch supply-drop` at commit f13e77f, reports/supply_drop.md |
 | variant fits from the reference start | 128 fits in 150 CPU s, 18 of them through the full start list; 652 CPU s for the same fits from the full list alone | `kornerwatch fit --start` and without it, at commits a70b896 and 064bdae, -j 4, /usr/bin/time |
