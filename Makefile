@@ -24,6 +24,11 @@ export CCACHE_BASEDIR   := $(CURDIR)
 export CCACHE_DIR       := $(CURDIR)/$(BUILD)/ccache
 export CCACHE_NOHASHDIR := true
 
+# ccache hashes LANG, LC_ALL, LC_CTYPE and LC_MESSAGES, so every build runs under this one locale.
+# Otherwise a caller with no locale and signoff's fault copies, whose Python sets LC_CTYPE, key
+# every object apart and each copy compiles the whole program again.
+BUILD_ENV := env LANG=C.UTF-8 LC_ALL=C.UTF-8 LC_CTYPE=C.UTF-8 LC_MESSAGES=C.UTF-8
+
 .PHONY: all check packages configured program unit extract measured characterise forms library proofs unseen effort adder chain kit-tables cost \
         catalogue sample study step-study watch-reference drift-reference watch-variants watch baseline tolerances
 
@@ -52,17 +57,18 @@ configured: packages
 	   ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_DIR)/CMakeCache.txt; then \
 	  echo "$(CMAKE_DIR) was configured for another checkout; starting afresh"; rm -rf $(CMAKE_DIR); \
 	fi
-	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache > /dev/null
+	$(BUILD_ENV) cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache > /dev/null
 
 program: configured
-	cmake --build $(CMAKE_DIR) -j $$(nproc) --target kornerwatch
+	$(BUILD_ENV) cmake --build $(CMAKE_DIR) -j $$(nproc) --target kornerwatch
 
 # the command-line cases bench cells, whose charge loads come from the extraction
 unit: program extract
-	cmake --build $(CMAKE_DIR) -j $$(nproc) --target unit_tests
+	$(BUILD_ENV) cmake --build $(CMAKE_DIR) -j $$(nproc) --target unit_tests
 	$(UNIT) --gtest_brief=1
 	tests/cases/cli/bad_input.sh $(KW)
 	tests/cases/extract/cases.sh $(KW)
+	tests/cases/ccache/locale.sh
 
 # ======================================================================
 # extraction

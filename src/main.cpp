@@ -10,11 +10,13 @@
 
 #include "common/error.hpp"
 #include "common/report.hpp"
+#include "catalogue/catalogue.hpp"
 #include "common/settings.hpp"
 #include "fit/model.hpp"
 #include "fit/study.hpp"
 #include "proofs/step_study.hpp"
 #include "spice/bench.hpp"
+#include "watch/watch_list.hpp"
 
 int main(int argc, char **argv) {
     kw::Settings settings;
@@ -146,7 +148,12 @@ int main(int argc, char **argv) {
     std::string watch_build = "build/watch";
     auto step_study = add("step-study",
                           "run the near-step input far past the step bench's loads for every studied state-edge", false,
-                          [&] { return kw::run_step_study(settings, watch_build); });
+                          [&] {
+                              auto watch = kw::read_watch_list(settings.watch_list, kw::read_catalogue(settings.catalogue));
+                              kw::WatchedNames watched{watch.path, {}};
+                              for (const auto &edge : watch.edges()) watched.edges.push_back(edge.name());
+                              return kw::run_step_study(settings, watch_build, watched);
+                          });
     step_study->add_option("--watch-build", watch_build, "build folder of the watcher")->capture_default_str();
     step_study->add_option("--edges", settings.step_edges, "studied state-edges")->capture_default_str();
     step_study->add_option("-j,--jobs", settings.jobs, "workers (0: one per core)")->capture_default_str();

@@ -24,7 +24,6 @@
 #include "spice/points.hpp"
 #include "spice/runner.hpp"
 #include "spice/stage.hpp"
-#include "watch/watch_list.hpp"
 
 namespace kw {
 
@@ -118,8 +117,7 @@ StepVerdict step_verdict(const Asymptote &far, const Asymptote &before_far, cons
 // ======================================================================
 
 std::vector<StudiedEdge> read_studied_edges(const std::string &path, const std::vector<CellSpec> &catalogue,
-                                            const WatchList &watch) {
-    auto watched = watch.edges();
+                                            const WatchedNames &watched) {
     std::vector<StudiedEdge> out;
     std::set<std::string> seen;
     int number = 0;
@@ -144,10 +142,9 @@ std::vector<StudiedEdge> read_studied_edges(const std::string &path, const std::
             edge.source = StudySource::Watcher;
         else
             throw Error(where + ": unknown fit " + fit + ", not library or watcher");
-        bool is_watched = std::any_of(watched.begin(), watched.end(),
-                                      [&](const WatchedEdge &each) { return each.name() == edge.name(); });
+        bool is_watched = std::find(watched.edges.begin(), watched.edges.end(), edge.name()) != watched.edges.end();
         if (edge.source == StudySource::Watcher && !is_watched)
-            throw Error(where + ": a watcher fit of a state-edge that " + watch.path + " does not watch");
+            throw Error(where + ": a watcher fit of a state-edge that " + watched.path + " does not watch");
         if (edge.reason.empty()) throw Error(where + ": the reason is empty");
         if (!seen.insert(edge.name()).second) throw Error(where + ": the state-edge is listed twice");
         out.push_back(edge);
@@ -159,11 +156,11 @@ std::vector<StudiedEdge> read_studied_edges(const std::string &path, const std::
     return out;
 }
 
-std::vector<StudiedEdge> studied_edges(const Settings &settings, const std::vector<CellSpec> &catalogue) {
+std::vector<StudiedEdge> studied_edges(const Settings &settings, const std::vector<CellSpec> &catalogue,
+                                       const WatchedNames &watched) {
     find_condition(read_conditions(settings.conditions), settings.condition);
-    WatchList watch = read_watch_list(settings.watch_list, catalogue);
     std::vector<StudiedEdge> out;
-    for (const auto &edge : read_studied_edges(settings.step_edges, catalogue, watch))
+    for (const auto &edge : read_studied_edges(settings.step_edges, catalogue, watched))
         if (edge.source == StudySource::Watcher || settings.condition == reference_condition) out.push_back(edge);
     return out;
 }
@@ -542,13 +539,13 @@ double children_cpu_s() {
 
 }  // namespace
 
-int run_step_study(const Settings &settings, const std::string &watch_build) {
+int run_step_study(const Settings &settings, const std::string &watch_build, const WatchedNames &watched) {
     Kit kit = find_kit(settings.kit);
     auto catalogue = read_catalogue(settings.catalogue);
     Condition condition = find_condition(read_conditions(settings.conditions), settings.condition);
     auto library = read_liberty(kit.liberty());
     LibHeader header = read_header(*library);
-    auto edges = studied_edges(settings, catalogue);
+    auto edges = studied_edges(settings, catalogue, watched);
 
     // fits and step benches first, so that a missing file stops the study before any run
     std::vector<EdgeModel> models;

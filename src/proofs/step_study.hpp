@@ -11,7 +11,6 @@
 #include "common/settings.hpp"
 #include "fit/model.hpp"
 #include "fit/params.hpp"
-#include "watch/watch_list.hpp"
 
 namespace kw {
 
@@ -60,6 +59,13 @@ StepVerdict step_verdict(const Asymptote &far, const Asymptote &before_far, cons
 // library: the tt library's params and step bench; watcher: the watch build's at the condition
 enum class StudySource { Library, Watcher };
 
+// State-edges that the watcher fits (CELL/ARC/EDGE) and the watch list that names them. The
+// watcher lies above the proofs, so its caller reads the list and passes the names in.
+struct WatchedNames {
+    std::string path;
+    std::vector<std::string> edges;
+};
+
 struct StudiedEdge {
     std::string cell;
     std::string arc;            // Arc::id()
@@ -76,12 +82,13 @@ struct StudiedEdge {
 // catalogue lacks, a watcher's state-edge that the watch list lacks, a repeated state-edge, and a
 // file without an edge of inv_1, the control.
 std::vector<StudiedEdge> read_studied_edges(const std::string &path, const std::vector<CellSpec> &catalogue,
-                                            const WatchList &watch);
+                                            const WatchedNames &watched);
 
 // The rows of settings.step_edges studied at the condition, in file order: the library's at the
 // reference condition only, where the library is characterised, and the watcher's at every
 // condition. Throws on an unknown condition and as read_studied_edges does.
-std::vector<StudiedEdge> studied_edges(const Settings &settings, const std::vector<CellSpec> &catalogue);
+std::vector<StudiedEdge> studied_edges(const Settings &settings, const std::vector<CellSpec> &catalogue,
+                                       const WatchedNames &watched);
 
 // The fitted model of one studied state-edge from a params file. Throws naming the file and the
 // state-edge on a missing or garbled file, a fit of another cell, a missing state-edge and a
@@ -163,6 +170,6 @@ std::string step_study_report(const std::string &condition, const std::vector<Ed
                               const std::string &command, const std::string &edges_path);
 
 // plans, runs and measures the study's decks through the cache, then writes the report
-int run_step_study(const Settings &settings, const std::string &watch_build);
+int run_step_study(const Settings &settings, const std::string &watch_build, const WatchedNames &watched);
 
 }  // namespace kw

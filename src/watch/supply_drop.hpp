@@ -15,7 +15,7 @@ namespace kw {
 
 constexpr const char *dropped_condition     = "vdd_1v62";
 constexpr double      drop_agreement        = 0.03;   // direct and model increase, as shares
-constexpr double      handbook_least_share  = 0.15;   // Document 1, Dynamic IR Drop Impact on Timing
+constexpr double      handbook_least_share  = 0.15;   // STA cheatsheet, Dynamic IR Drop Impact on Timing
 constexpr double      handbook_most_share   = 0.25;
 
 struct SupplyDrop {

@@ -32,14 +32,18 @@ kw::Settings committed_settings(const std::string &condition) {
     settings.condition = condition;
     settings.conditions = root + "/cells/conditions.toml";
     settings.step_edges = root + "/cells/step_study.toml";
-    settings.watch_list = root + "/baseline/watch.toml";
     return settings;
 }
 
-const kw::WatchList &committed_watch() {
-    static const kw::WatchList watch =
-        kw::read_watch_list(std::string(KW_SOURCE_DIR) + "/baseline/watch.toml", kw_test::project_catalogue());
-    return watch;
+// the committed watch list's state-edges, as the command line passes them to the study
+const kw::WatchedNames &committed_watch() {
+    static const kw::WatchedNames watched = [] {
+        auto watch = kw::read_watch_list(std::string(KW_SOURCE_DIR) + "/baseline/watch.toml", kw_test::project_catalogue());
+        kw::WatchedNames out{watch.path, {}};
+        for (const auto &edge : watch.edges()) out.edges.push_back(edge.name());
+        return out;
+    }();
+    return watched;
 }
 
 std::vector<std::string> names_of(const std::vector<kw::StudiedEdge> &edges) {
@@ -139,7 +143,7 @@ TEST(StepStudy, CommittedEdgesReadBack) {
                                                          "fa_1/A-SUM-B=0,CIN=0/fall watcher",
                                                          "inv_1/A-Y/rise watcher", "inv_1/A-Y/fall watcher"}));
     for (const auto &edge : edges) EXPECT_FALSE(edge.reason.empty()) << edge.name();
-    EXPECT_EQ(names_of(kw::studied_edges(committed_settings("tt"), catalogue)), names_of(edges));
+    EXPECT_EQ(names_of(kw::studied_edges(committed_settings("tt"), catalogue, committed_watch())), names_of(edges));
 }
 
 // the library is characterised at tt alone; the watcher's fits are studied at every condition
@@ -149,17 +153,17 @@ TEST(StepStudy, LibraryEdgesAreSkippedAwayFromTheReference) {
                                      "inv_1/A-Y/rise watcher", "inv_1/A-Y/fall watcher"};
     for (const char *condition : {"ss", "temp_125", "plain"}) {
         SCOPED_TRACE(condition);
-        EXPECT_EQ(names_of(kw::studied_edges(committed_settings(condition), catalogue)), watcher);
+        EXPECT_EQ(names_of(kw::studied_edges(committed_settings(condition), catalogue, committed_watch())), watcher);
     }
 
     auto settings = committed_settings("ss");
     settings.step_edges = study_case("edges_good.toml");
-    EXPECT_EQ(names_of(kw::studied_edges(settings, catalogue)),
+    EXPECT_EQ(names_of(kw::studied_edges(settings, catalogue, committed_watch())),
               (std::vector<std::string>{"inv_1/A-Y/rise watcher", "fa_1/A-SUM-B=0,CIN=0/fall watcher"}));
     settings.condition = "tt";
-    EXPECT_EQ(kw::studied_edges(settings, catalogue).size(), 3u);
+    EXPECT_EQ(kw::studied_edges(settings, catalogue, committed_watch()).size(), 3u);
 
-    expect_mentions(error_of([&] { kw::studied_edges(committed_settings("nocondition"), catalogue); }),
+    expect_mentions(error_of([&] { kw::studied_edges(committed_settings("nocondition"), catalogue, committed_watch()); }),
                     {"nocondition"});
 }
 
