@@ -77,7 +77,10 @@ unit: program extract
 # Every cell of the catalogue is extracted from the kit's GDS in one Magic session, written in a
 # fixed order and compared with the kit's netlist by netgen. The files depend on the GDS, the tech
 # file and Magic's version alone, so that a catalogue edit or a fault's copy never extracts again.
-KIT_ROOT    := $(or $(PDK_ROOT),/opt/pdk)/sky130A
+# The kit's sky130A.magicrc reads PDK_ROOT and looks under HOME without it, so the default root
+# is exported to every tool that make starts.
+export PDK_ROOT := $(or $(PDK_ROOT),/opt/pdk)
+KIT_ROOT    := $(PDK_ROOT)/sky130A
 KIT_GDS     := $(KIT_ROOT)/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 MAGIC_TECH  := $(KIT_ROOT)/libs.tech/magic/sky130A.tech
 MAGIC_RC    := $(KIT_ROOT)/libs.tech/magic/sky130A.magicrc
