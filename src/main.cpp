@@ -150,9 +150,7 @@ int main(int argc, char **argv) {
                           "run the near-step input far past the step bench's loads for every studied state-edge", false,
                           [&] {
                               auto watch = kw::read_watch_list(settings.watch_list, kw::read_catalogue(settings.catalogue));
-                              kw::WatchedNames watched{watch.path, {}};
-                              for (const auto &edge : watch.edges()) watched.edges.push_back(edge.name());
-                              return kw::run_step_study(settings, watch_build, watched);
+                              return kw::run_step_study(settings, watch_build, {watch.path, watch.edge_names()});
                           });
     step_study->add_option("--watch-build", watch_build, "build folder of the watcher")->capture_default_str();
     step_study->add_option("--edges", settings.step_edges, "studied state-edges")->capture_default_str();

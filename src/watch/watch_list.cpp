@@ -63,6 +63,12 @@ std::vector<WatchedEdge> WatchList::edges() const {
     return out;
 }
 
+std::vector<std::string> WatchList::edge_names() const {
+    std::vector<std::string> out;
+    for (const auto &edge : edges()) out.push_back(edge.name());
+    return out;
+}
+
 WatchList read_watch_list(const std::string &path, const std::vector<CellSpec> &catalogue) {
     WatchList out;
     out.path = path;

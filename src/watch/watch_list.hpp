@@ -50,6 +50,7 @@ struct WatchList {
     std::vector<std::string> cell_names() const;                 // in file order
     std::vector<WatchedArc> arcs_of(const std::string &cell) const;
     std::vector<WatchedEdge> edges() const;                      // each arc, rise then fall
+    std::vector<std::string> edge_names() const;                 // WatchedEdge::name() of edges()
 };
 
 constexpr double least_slew_span = 5.0;    // second fixed slew over the first, at least

@@ -37,12 +37,9 @@ kw::Settings committed_settings(const std::string &condition) {
 
 // the committed watch list's state-edges, as the command line passes them to the study
 const kw::WatchedNames &committed_watch() {
-    static const kw::WatchedNames watched = [] {
-        auto watch = kw::read_watch_list(std::string(KW_SOURCE_DIR) + "/baseline/watch.toml", kw_test::project_catalogue());
-        kw::WatchedNames out{watch.path, {}};
-        for (const auto &edge : watch.edges()) out.edges.push_back(edge.name());
-        return out;
-    }();
+    static const kw::WatchList watch =
+        kw::read_watch_list(std::string(KW_SOURCE_DIR) + "/baseline/watch.toml", kw_test::project_catalogue());
+    static const kw::WatchedNames watched{watch.path, watch.edge_names()};
     return watched;
 }
 

@@ -104,6 +104,18 @@ TEST(WatchList, CommittedListWatchesEightArcsOfEveryCellOrListsThem)
     EXPECT_EQ(cells, expected);
 }
 
+// the names that the step study is given, one for each watched state-edge in order
+TEST(WatchList, EdgeNamesFollowTheEdges)
+{
+    auto watch = kw::read_watch_list(source_path("baseline/watch.toml"), project_catalogue());
+    auto edges = watch.edges();
+    auto names = watch.edge_names();
+    ASSERT_EQ(names.size(), edges.size());
+    for (size_t i = 0; i < names.size(); ++i) EXPECT_EQ(names[i], edges[i].name());
+    EXPECT_EQ(names.at(0), "inv_1/A-Y/rise");
+    EXPECT_EQ(names.at(1), "inv_1/A-Y/fall");
+}
+
 // a watched state-edge left out of the tt library is a listed miss of signoff/pending
 TEST(WatchList, EveryWatchedStateEdgeIsWrittenAtTypicalOrListed)
 {
