@@ -208,12 +208,12 @@ The review of the Release 3 plan lists seven findings, X1 to X7, on the extracti
      - The budget omits signoff's clean run of the fault command and gives plain no decks of its own, so CI on 2 cores reaches 41 to 50 minutes.
      - serious
      - Plain budgeted as 14 decks, the faults as five runs, and the watch run at tt taking the library's points before anything is added.
-     - The watch run at tt takes the training points and charges of the watched states from the library's run (``make watch-reference`` passes ``--library build``), which took ``make watch-reference`` from 185 to 88 CPU s on two workers (doc/datasheet.md, section 10). plain then runs in decks of its own, 12 for the six watched cells (596 points, 147 CPU s of ngspice, 33 CPU s of fits). .ci/run on a clean clone on 2 cores passed in 1,748 s before this step (commit dcb93db) and in 1,866 s (31 minutes) after it (commit 6a68585), within the 45 minutes. Unit tests ``TakenPoints.*`` in tests/unit/test_watch.cpp and ``KitBench.SharedDeckRefusesOtherSectionCellNetlistOrRepeatedPoint`` in tests/unit/test_bench.cpp.
+     - The watch run at tt takes the training points and charges of the watched states from the library's run (``make watch-reference`` passes ``--library build``), which took ``make watch-reference`` from 185 to 88 CPU s on two workers (``make watch-reference`` at commits dcb93db and 850c8e6, /usr/bin/time). plain then runs in decks of its own, 12 for the six watched cells (596 points, 147 CPU s of ngspice, 33 CPU s of fits). .ci/run on a clean clone on 2 cores passed in 1,748 s before this step (commit dcb93db) and in 1,866 s (31 minutes) after it (commit 6a68585), within the 45 minutes. Unit tests ``TakenPoints.*`` in tests/unit/test_watch.cpp and ``KitBench.SharedDeckRefusesOtherSectionCellNetlistOrRepeatedPoint`` in tests/unit/test_bench.cpp.
    * - X5
      - A convergence run that reverses the points is sorted back inside the fit, so its change is exactly zero.
      - moderate
      - The third run fits the reference points from the reference answer with every parameter moved by 1 percent.
-     - ``make tolerances`` runs ``kornerwatch fit --moved-start`` into build/watch/params/tt_start_moved, and reports/convergence.md gives its largest changes in table 2 beside the two simulated runs. Unit tests ``FitStart.MovedStartIsOnePercentOffEveryParameter``, ``Convergence.MovedStartRunCountsWhereItIsLargest`` and ``ToleranceStage.MovedStartRunIsReadAndCounted``. The first such run found two solver runs that stopped where they started, which the solver's step tolerance now prevents (``FitStart.MovedStartReturnsToTheAnswerOnMeasuredPoints``, doc/datasheet.md, section 9.3).
+     - ``make tolerances`` runs ``kornerwatch fit --moved-start`` into build/watch/params/tt_start_moved, and reports/convergence.md gives its largest changes in table 2 beside the two simulated runs. Unit tests ``FitStart.MovedStartIsOnePercentOffEveryParameter``, ``Convergence.MovedStartRunCountsWhereItIsLargest`` and ``ToleranceStage.MovedStartRunIsReadAndCounted``. The first such run found two solver runs that stopped where they started, which the solver's step tolerance now prevents (``FitStart.MovedStartReturnsToTheAnswerOnMeasuredPoints``, doc/datasheet.md, section 4).
    * - X6
      - signoff puts the full cell name in place of ``{cell}``, and a catalogue key of ``kit`` or a path is ignored by signoff's netlist line.
      - moderate
