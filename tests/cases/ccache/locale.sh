@@ -16,6 +16,11 @@ if [ -z "$build_env" ]; then
 fi
 echo 'int probe() { return 42; }' > "$scratch/probe.cpp"
 
+# every cmake call of the Makefile runs under it
+unprefixed=$(grep -nE '^[[:space:]]+(@)?cmake ' Makefile)
+expect_pass "every cmake recipe line starts with BUILD_ENV" test -z "$unprefixed"
+[ -z "$unprefixed" ] || echo "$unprefixed"
+
 # hits of the scratch cache so far
 hits() {
   CCACHE_DIR="$scratch/ccache" ccache --print-stats |
