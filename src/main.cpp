@@ -8,9 +8,9 @@
 
 #include <CLI/CLI.hpp>
 
+#include "catalogue/catalogue.hpp"
 #include "common/error.hpp"
 #include "common/report.hpp"
-#include "catalogue/catalogue.hpp"
 #include "common/settings.hpp"
 #include "fit/model.hpp"
 #include "fit/study.hpp"
@@ -149,7 +149,8 @@ int main(int argc, char **argv) {
     auto step_study = add("step-study",
                           "run the near-step input far past the step bench's loads for every studied state-edge", false,
                           [&] {
-                              auto watch = kw::read_watch_list(settings.watch_list, kw::read_catalogue(settings.catalogue));
+                              auto catalogue = kw::read_catalogue(settings.catalogue);
+                              auto watch = kw::read_watch_list(settings.watch_list, catalogue);
                               return kw::run_step_study(settings, watch_build, {watch.path, watch.edge_names()});
                           });
     step_study->add_option("--watch-build", watch_build, "build folder of the watcher")->capture_default_str();

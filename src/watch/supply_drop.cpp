@@ -62,7 +62,8 @@ std::string supply_drop_report(const std::vector<SupplyDrop> &rows, const std::s
             "conditions give the increase at the same point beside it. The two must agree within " +
             formatted("%g", 100 * drop_agreement) + " percentage points. The models also give the least, median and "
             "largest increase over the training grid, leaving aside points whose tt delay lies below 2 ps. The Static "
-            "Timing Analysis (STA) & Timing Closure Cheatsheet (section Dynamic IR Drop Impact on Timing) states that a 10 percent drop typically increases gate delay by " +
+            "Timing Analysis (STA) & Timing Closure Cheatsheet (section Dynamic IR Drop Impact on Timing) states "
+            "that a 10 percent drop typically increases gate delay by " +
             formatted("%g", 100 * handbook_least_share) + " to " + formatted("%g", 100 * handbook_most_share) +
             " percent. That range is a comparison, not a pass mark.\n\n";
 
