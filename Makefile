@@ -29,7 +29,7 @@ export CCACHE_NOHASHDIR := true
 # every object apart and each copy compiles the whole program again.
 BUILD_ENV := env LANG=C.UTF-8 LC_ALL=C.UTF-8 LC_CTYPE=C.UTF-8 LC_MESSAGES=C.UTF-8
 
-.PHONY: all check packages configured program unit extract measured characterise forms library proofs unseen effort adder chain kit-tables cost \
+.PHONY: all check packages configured program unit extract measured refine characterise forms library proofs unseen effort adder chain kit-tables cost \
         catalogue sample study step-study watch-reference drift-reference watch-variants watch baseline tolerances
 
 all: drift-reference proofs watch
@@ -126,6 +126,12 @@ measured: program extract
 characterise: measured
 	$(KW) fit $(CELL_ARGS) -j $(JOBS)
 
+# Training grid of every state-edge at CONDITION, refined where its model misses (datasheet
+# section 4), into the committed cells/grids/CONDITION.toml, with its review points in
+# cells/review_points.toml and reports/refine_CONDITION.md; run by hand, never by CI
+refine: program extract
+	$(KW) refine --condition $(CONDITION) $(ALL_CELL_ARGS) -j $(JOBS)
+
 # model form of every state-edge with an internal stage, chosen at tt into the committed
 # cells/forms.toml, which every condition's fit reads
 forms: measured
@@ -165,15 +171,17 @@ adder: library
 	yosys -q -l $(BUILD)/synth/$(ADDER).proof.log -c synth/prove_adder.tcl
 	LIBERTY=$(LIBRARY) NETLIST=$(BUILD)/synth/$(ADDER).v TOP=adder4 SDF=$(BUILD)/sta/$(ADDER).sdf \
 	  PATH_REPORT=$(BUILD)/sta/$(ADDER).path PATH_REPORT_SDF=$(BUILD)/sta/$(ADDER).sdf.path \
+	  CARRY_REPORT=$(BUILD)/sta/$(ADDER).carry.path CARRY_REPORT_SDF=$(BUILD)/sta/$(ADDER).carry.sdf.path \
 	  sta/run.sh $(BUILD)/sta/$(ADDER).log sta/adder.tcl
 	$(KW) path --condition $(CONDITION) --path $(BUILD)/sta/$(ADDER).path \
-	  --sdf-path $(BUILD)/sta/$(ADDER).sdf.path --netlist $(BUILD)/synth/$(ADDER).v
+	  --sdf-path $(BUILD)/sta/$(ADDER).sdf.path --carry-path $(BUILD)/sta/$(ADDER).carry.path \
+	  --carry-sdf-path $(BUILD)/sta/$(ADDER).carry.sdf.path --netlist $(BUILD)/synth/$(ADDER).v
 	tests/cases/synth/cases.sh $(LIBRARY)
 
 # fanout-of-four chain through every cell, timed by OpenSTA and run in ngspice; the input
 # transition is a slew of the kit's grid
 CHAIN            := fo4_$(CONDITION)
-CHAIN_NETLIST    := tests/cases/fo4/chain_written.v
+CHAIN_NETLIST    := tests/cases/fo4/chain.v
 CHAIN_TRANSITION := 0.0531329
 
 chain: library
@@ -223,7 +231,7 @@ step-study: program extract
 # own. A variant's fit starts from the reference fit; the simulated convergence runs fit from the
 # full start list.
 WATCH        := $(BUILD)/watch
-WATCH_CELLS  := inv_1 nand3_2 a221oi_1 mux2i_1 xnor2_1 fa_1
+WATCH_CELLS  := inv_1 nand3_2 a221oi_1 mux2i_1 xnor2_1 fa_1 buf_8
 REFERENCE    := tt
 VARIANTS     := ss ff vdd_1v62 vdd_1v95 temp_m40 temp_125 reltol_1e-3 gear plain
 CONVERGENCE  := tt_reltol_1e-5 tt_step_half

@@ -13,7 +13,9 @@
 #include "common/report.hpp"
 #include "common/settings.hpp"
 #include "fit/model.hpp"
+#include "fit/refine.hpp"
 #include "fit/study.hpp"
+#include "proofs/path.hpp"
 #include "proofs/step_study.hpp"
 #include "spice/bench.hpp"
 #include "watch/watch_list.hpp"
@@ -23,7 +25,7 @@ int main(int argc, char **argv) {
     int cost_points = 4;
     std::string signoff_report = "build/signoff/kornerwatch/report.json";
     std::string plain_report = "reports/kit_tables_plain_tt.md";
-    std::string path_report, sdf_path_report, netlist;
+    std::string netlist;
     std::string study_folder = "build/study", study_edges = "cells/training_study.toml";
     std::vector<int> study_slews{5, 6, 8, 9};
 
@@ -85,6 +87,20 @@ int main(int argc, char **argv) {
                   "move every parameter of the start by " + kw::formatted("%g", 100 * kw::start_move_share) +
                       " percent, fit once without the fixed list, and write the params as CONDITION_start_moved")
         ->needs(start);
+    auto refine = add("refine", "refine the training grid of every state-edge where its model misses, two rounds", true, [&] {
+        auto catalogue = kw::read_catalogue(settings.catalogue);
+        auto watch = kw::read_watch_list(settings.watch_list, catalogue);
+        std::vector<kw::FixedLines> fixed;
+        for (const auto &cell : watch.cells) {
+            kw::FixedLines lines{cell.cell, {}, {cell.fixed.slew_ps, cell.fixed.second_slew_ps}, {cell.fixed.load_ff}};
+            for (const auto &arc : watch.arcs_of(cell.cell)) lines.arcs.push_back(arc.arc);
+            fixed.push_back(lines);
+        }
+        return kw::run_refine(settings, fixed);
+    });
+    refine->add_option("-j,--jobs", settings.jobs, "workers and threads (0: one per core)")->capture_default_str();
+    refine->add_option("--watch-list", settings.watch_list, "watch list, whose fixed points no inserted line may come "
+                       "near")->capture_default_str();
     auto forms = add("forms", "choose the model form of each state-edge at the reference condition", true,
                      [&] { return kw::run_forms(settings); });
     forms->add_option("-j,--jobs", settings.jobs, "threads (0: one per core)")->capture_default_str();
@@ -100,10 +116,15 @@ int main(int argc, char **argv) {
         ->capture_default_str();
     kit_tables->add_option("--plain", plain_report, "report of the last run on the kit's plain netlists")
         ->capture_default_str();
-    auto path = add("path", "check OpenSTA's longest adder path against the written tables", false,
-                    [&] { return kw::run_path(settings, path_report, sdf_path_report, netlist); });
-    path->add_option("--path", path_report, "report_checks path before SDF")->required();
-    path->add_option("--sdf-path", sdf_path_report, "report_checks path after read_sdf")->required();
+    kw::AdderPaths adder_paths;
+    auto path = add("path", "check OpenSTA's longest adder path and carry-fall path against the written tables", false,
+                    [&] { return kw::run_path(settings, adder_paths, netlist); });
+    path->add_option("--path", adder_paths.longest, "report_checks path before SDF")->required();
+    path->add_option("--sdf-path", adder_paths.longest_sdf, "report_checks path after read_sdf")->required();
+    path->add_option("--carry-path", adder_paths.carry_fall, "longest path through a falling COUT before SDF")
+        ->required();
+    path->add_option("--carry-sdf-path", adder_paths.carry_fall_sdf,
+                     "longest path through a falling COUT after read_sdf")->required();
     path->add_option("--netlist", netlist, "mapped Verilog netlist")->required();
     std::string chain_netlist, chain_paths;
     auto chain = add("chain", "time a chain in ngspice and compare it with OpenSTA's paths", false,

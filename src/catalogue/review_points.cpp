@@ -39,7 +39,7 @@ std::string ReviewPoint::name() const {
 std::vector<ReviewPoint> read_review_points(const std::string &path, const std::vector<CellSpec> &catalogue,
                                             const CellRange &range) {
     std::vector<ReviewPoint> points;
-    auto rows = read_rows(path, "point", {"cell", "arc", "output", "slew_ps", "load_ff", "note"});
+    auto rows = read_rows(path, "point", {"cell", "arc", "output", "slew_ps", "load_ff", "note", "condition", "found"});
     for (std::size_t i = 0; i < rows.size(); ++i) {
         const toml::table &row = rows[i];
         std::string where = path + ": row " + std::to_string(i + 1);
@@ -53,6 +53,15 @@ std::vector<ReviewPoint> read_review_points(const std::string &path, const std::
         point.load_ff = required_value<double>(row, "load_ff", "a number", where);
         point.note = required_value<std::string>(row, "note", "a string", where);
         if (point.note.empty()) throw Error(where + ": note is empty; say where the point came from");
+        if (row.contains("condition")) {
+            point.condition = required_value<std::string>(row, "condition", "a string", where);
+            if (point.condition.empty()) throw Error(where + ": condition is empty; leave the key out for every condition");
+        }
+        if (row.contains("found")) {
+            point.found = required_value<std::string>(row, "found", "a string", where);
+            if (point.found != "refine") throw Error(where + ": found is " + point.found + ", not refine");
+            if (point.condition.empty()) throw Error(where + ": a point found by the refinement names its condition");
+        }
 
         const CellSpec *spec = nullptr;
         try {
@@ -68,12 +77,20 @@ std::vector<ReviewPoint> read_review_points(const std::string &path, const std::
         for (std::size_t j = 0; j < points.size(); ++j) {
             const ReviewPoint &other = points[j];
             if (other.cell == point.cell && other.arc == point.arc && other.output_edge == point.output_edge &&
-                other.slew_ps == point.slew_ps && other.load_ff == point.load_ff)
+                other.slew_ps == point.slew_ps && other.load_ff == point.load_ff &&
+                (other.condition.empty() || point.condition.empty() || other.condition == point.condition))
                 throw Error(where + ": the same point as row " + std::to_string(j + 1));
         }
         points.push_back(point);
     }
     return points;
+}
+
+std::vector<ReviewPoint> review_points_at(const std::vector<ReviewPoint> &points, const std::string &condition) {
+    std::vector<ReviewPoint> out;
+    for (const auto &point : points)
+        if (point.condition.empty() || point.condition == condition) out.push_back(point);
+    return out;
 }
 
 std::vector<ReviewPoint> review_points_of(const std::vector<ReviewPoint> &points, const std::string &cell) {

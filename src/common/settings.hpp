@@ -26,6 +26,7 @@ struct Settings {
     std::string forms = "cells/forms.toml";
     std::string left_out = "cells/left_out.toml";
     std::string review_points = "cells/review_points.toml";
+    std::string grids = "cells/grids";             // committed training grids, one CONDITION.toml each
     std::string effort_misses = "cells/effort_misses.toml";
     std::string watch_misses = "cells/watch_misses.toml";
     std::string step_edges = "cells/step_study.toml";  // state-edges of the step study
@@ -67,8 +68,6 @@ int run_liberty(const Settings &settings);
 int run_head(const Settings &settings);
 int run_unseen(const Settings &settings);
 int run_kit_tables(const Settings &settings, const std::string &signoff_report, const std::string &plain_report);
-int run_path(const Settings &settings, const std::string &path_report, const std::string &sdf_path_report,
-             const std::string &netlist);
 int run_chain(const Settings &settings, const std::string &netlist, const std::string &paths);
 int run_cost(const Settings &settings, int points_per_corner);
 int run_readings(const Settings &settings);

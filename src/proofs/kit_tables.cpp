@@ -463,8 +463,8 @@ int run_kit_tables(const Settings &settings, const std::string &signoff_report, 
             ". Beside each median stands the plain figure of " + plain.source + ", which make kit-tables wrote at commit " +
             plain.commit + " from the kit's plain netlists, when signoff's median was " + fixed(plain.signoff_median_pct, 2) +
             " %. A plain figure is none where that report has no point of the class.\n\n";
-    text += "Both comparisons are made at the unseen points of every written state-edge: " +
-            std::to_string(midpoint_count) + " geometric midpoints of the training grid and " +
+    text += "Both comparisons are made at the unseen points of every written state-edge: the geometric midpoints "
+            "of its committed training grid (" + grids_path(settings.grids, settings.condition) + ") and " +
             std::to_string(drawn_count) + " points drawn with a fixed seed, none of them passed to the fit. The review points "
             "of " + settings.review_points + " are left out, because they were chosen for missing. An error is "
             "100 (model - reference) / reference, in percent, and the median is that of the absolute errors. The "

@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------
 #include "proofs/path.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <sstream>
@@ -213,26 +214,87 @@ bool arc_agrees(const ArcCheck &check) { return std::fabs(check.sta_delay - chec
 // Report
 // ======================================================================
 
-int run_path(const Settings &settings, const std::string &path_file, const std::string &sdf_path_file,
-             const std::string &netlist) {
-    std::string text_before = read_file(path_file);
-    PathReport before = read_path_report(text_before, path_file);
-    PathReport after = read_path_report(read_file(sdf_path_file), sdf_path_file);
+bool passes_falling(const std::vector<ArcCheck> &checks, const std::string &pin) {
+    return std::any_of(checks.begin(), checks.end(), [&](const ArcCheck &check) {
+        auto slash = check.to.find('/');
+        return slash != std::string::npos && check.to.substr(slash + 1) == pin && !check.output_rise;
+    });
+}
 
+namespace {
+
+// the path, after SDF, and every arc of it against the written tables
+struct TimedPath {
+    PathReport before, after;
+    std::vector<ArcCheck> checks;
+    bool same = false;
+    int misses = 0;
+};
+
+// the reports are read before the library, so that a missing report is named first
+struct PathFiles {
+    PathReport before, after;
+};
+
+PathFiles path_files(const std::string &path_file, const std::string &sdf_path_file) {
+    return {read_path_report(read_file(path_file), path_file), read_path_report(read_file(sdf_path_file), sdf_path_file)};
+}
+
+TimedPath timed_path(const PathFiles &files, const std::string &path_file, const std::string &sdf_path_file,
+                     const LibGroup &library) {
+    TimedPath out;
+    out.before = files.before;
+    out.after = files.after;
+    out.checks = check_path(out.before, library, path_file);
+    check_path(out.after, library, sdf_path_file);
+    out.same = same_path(out.before, out.after);
+    for (const auto &check : out.checks) out.misses += arc_agrees(check) ? 0 : 1;
+    return out;
+}
+
+std::string path_section(const TimedPath &path, double ps, double ff) {
+    std::string text = "It runs from " + path.before.startpoint + " to " + path.before.endpoint + " and arrives at " +
+                       formatted("%.1f", path.before.arrival * ps) + " ps. After write_sdf and read_sdf the path is " +
+                       (path.same ? "the same, at " + formatted("%.1f", path.after.arrival * ps) + " ps"
+                                  : "a different one, arriving at " + formatted("%.1f", path.after.arrival * ps) + " ps") +
+                       ".\n\n";
+    std::map<std::pair<std::string, bool>, int> ends;
+    for (const auto &check : path.checks) ++ends[{check.to.substr(check.to.find('/') + 1), check.output_rise}];
+    text += "By output pin and edge, the path's cell arcs end on";
+    for (const auto &[end, count] : ends)
+        text += std::string(end == ends.begin()->first ? " " : ", ") + end.first + " " + edge_name(end.second) + " (" +
+                std::to_string(count) + ")";
+    text += ".\n\n";
+    text += "| From | To | Cell | Edges | Input slew (ps) | Load (fF) | OpenSTA (ps) | Tables (ps) | Difference (ps) "
+            "| Groups |\n|---|---|---|---|---|---|---|---|---|---|\n";
+    for (const auto &check : path.checks)
+        text += "| " + check.from + " | " + check.to + " | " + check.cell + " | " + edge_name(check.input_rise) + " to " +
+                edge_name(check.output_rise) + " | " + formatted("%.2f", check.slew * ps) + " | " + formatted("%.3f", check.load * ff) +
+                " | " + formatted("%.2f", check.sta_delay * ps) + " | " + formatted("%.2f", check.table_delay * ps) + " | " +
+                formatted("%.3f", std::fabs(check.sta_delay - check.table_delay) * ps < 5e-4 ? 0.0 : (check.sta_delay - check.table_delay) * ps) + (arc_agrees(check) ? "" : " MISS") + " | " +
+                std::to_string(check.groups) + " |\n";
+    return text;
+}
+
+}  // namespace
+
+int run_path(const Settings &settings, const AdderPaths &paths, const std::string &netlist) {
+    std::string text_before = read_file(paths.longest);
+    PathFiles longest_files = path_files(paths.longest, paths.longest_sdf);
+    PathFiles carry_files = path_files(paths.carry_fall, paths.carry_fall_sdf);
     auto library = read_liberty(settings.library());
     LibHeader header = read_header(*library);
     double ps = ps_per_time_unit(header), ff = ff_per_cap_unit(header);
     auto catalogue = read_catalogue(settings.catalogue);
     auto left_out = read_pending_left_out(settings.left_out, catalogue, settings.pending);
-    auto checks = check_path(before, *library, path_file);
-    check_path(after, *library, sdf_path_file);
+    TimedPath longest = timed_path(longest_files, paths.longest, paths.longest_sdf, *library);
+    TimedPath carry = timed_path(carry_files, paths.carry_fall, paths.carry_fall_sdf, *library);
     auto counts = netlist_cells(netlist);
-    bool same = same_path(before, after);
-    int misses = 0;
-    for (const auto &check : checks) misses += arc_agrees(check) ? 0 : 1;
+
+    bool carried = passes_falling(carry.checks, "COUT");
 
     std::string conditions = text_before.substr(0, text_before.find('\n'));
-    if (!starts_with(conditions, "# ")) throw Error(path_file + ": the first line does not state the conditions");
+    if (!starts_with(conditions, "# ")) throw Error(paths.longest + ": the first line does not state the conditions");
     conditions = conditions.substr(2);
 
     std::string text = report_head("Mapped adder at " + settings.condition,
@@ -245,30 +307,17 @@ int run_path(const Settings &settings, const std::string &path_file, const std::
     for (const auto &[cell, count] : counts) text += "| " + cell + " | " + std::to_string(count) + " |\n";
 
     text += "\n## 2 Longest path\n\n";
-    text += "OpenSTA (sta/adder.tcl) times the mapped netlist with " + conditions + ". Its longest path runs from " +
-            before.startpoint + " to " + before.endpoint + " and arrives at " + formatted("%.1f", before.arrival * ps) +
-            " ps. After write_sdf and read_sdf the longest path is " +
-            (same ? "the same, at " + formatted("%.1f", after.arrival * ps) + " ps"
-                  : "a different one, arriving at " + formatted("%.1f", after.arrival * ps) + " ps") + ".\n\n";
-    std::map<std::pair<std::string, bool>, int> ends;
-    for (const auto &check : checks) ++ends[{check.to.substr(check.to.find('/') + 1), check.output_rise}];
-    text += "By output pin and edge, the path's cell arcs end on";
-    for (const auto &[end, count] : ends)
-        text += std::string(end == ends.begin()->first ? " " : ", ") + end.first + " " + edge_name(end.second) + " (" +
-                std::to_string(count) + ")";
-    text += ".\n\n";
-    text += "Each arc's delay below is computed again from the written tables with the project's own bilinear "
-            "interpolation, at the input pin's slew and the output's load as OpenSTA reports them, as the largest "
-            "over the timing groups (states) that give the arc's edges. The two must agree within " +
-            formatted("%.2f", path_delay_tolerance * ps) + " ps.\n\n";
-    text += "| From | To | Cell | Edges | Input slew (ps) | Load (fF) | OpenSTA (ps) | Tables (ps) | Difference (ps) "
-            "| Groups |\n|---|---|---|---|---|---|---|---|---|---|\n";
-    for (const auto &check : checks)
-        text += "| " + check.from + " | " + check.to + " | " + check.cell + " | " + edge_name(check.input_rise) + " to " +
-                edge_name(check.output_rise) + " | " + formatted("%.2f", check.slew * ps) + " | " + formatted("%.3f", check.load * ff) +
-                " | " + formatted("%.2f", check.sta_delay * ps) + " | " + formatted("%.2f", check.table_delay * ps) + " | " +
-                formatted("%.3f", std::fabs(check.sta_delay - check.table_delay) * ps < 5e-4 ? 0.0 : (check.sta_delay - check.table_delay) * ps) + (arc_agrees(check) ? "" : " MISS") + " | " +
-                std::to_string(check.groups) + " |\n";
+    text += "OpenSTA (sta/adder.tcl) times the mapped netlist with " + conditions + ". Each arc's delay below is "
+            "computed again from the written tables with the project's own bilinear interpolation, at the input "
+            "pin's slew and the output's load as OpenSTA reports them, as the largest over the timing groups "
+            "(states) that give the arc's edges. The two must agree within " +
+            formatted("%.2f", path_delay_tolerance * ps) + " ps, in this section and the next.\n\n";
+    text += path_section(longest, ps, ff);
+
+    text += "\n## 3 Longest path through a falling carry\n\n";
+    text += "The longest path that passes a falling COUT of any fa_1 (report_checks -fall_through on every COUT "
+            "pin), from the same run. " + path_section(carry, ps, ff);
+    if (!carried) text += "\nThis path passes no falling COUT, so the falling carry is not timed. MISS\n";
 
     // left-out state-edges of the netlist's cells, and the edges that lose every state
     std::string untimed, lost;
@@ -296,11 +345,16 @@ int run_path(const Settings &settings, const std::string &path_file, const std::
                 "through one is timed:\n\n" + lost;
     write_file(settings.reports + "/adder_" + settings.condition + ".md", text);
 
-    std::printf("path %s: %s to %s arrives at %.1f ps (%.1f ps after SDF), %zu arcs, %d differ from the tables\n",
-                settings.condition.c_str(), before.startpoint.c_str(), before.endpoint.c_str(), before.arrival * ps,
-                after.arrival * ps, checks.size(), misses);
-    if (!same) std::printf("path %s: the longest path after read_sdf differs\n", settings.condition.c_str());
-    return misses == 0 && same ? 0 : 1;
+    for (const auto *path : {&longest, &carry}) {
+        const char *what = path == &longest ? "longest" : "carry-fall";
+        std::printf("path %s %s: %s to %s arrives at %.1f ps (%.1f ps after SDF), %zu arcs, %d differ from the tables\n",
+                    settings.condition.c_str(), what, path->before.startpoint.c_str(), path->before.endpoint.c_str(),
+                    path->before.arrival * ps, path->after.arrival * ps, path->checks.size(), path->misses);
+        if (!path->same) std::printf("path %s %s: the path after read_sdf differs\n", settings.condition.c_str(), what);
+    }
+    if (!carried) std::printf("path %s: the carry-fall path passes no falling COUT\n", settings.condition.c_str());
+    bool pass = longest.misses == 0 && longest.same && carry.misses == 0 && carry.same && carried;
+    return pass ? 0 : 1;
 }
 
 }  // namespace kw

@@ -7,6 +7,7 @@
 #include <string>
 #include <vector>
 
+#include "common/settings.hpp"
 #include "kit/kitlib.hpp"
 
 namespace kw {
@@ -58,5 +59,18 @@ bool same_path(const PathReport &first, const PathReport &second);
 // instances of each sky130_fd_sc_hd cell in a mapped Verilog netlist; throws naming the file
 // when it holds none
 std::map<std::string, int> netlist_cells(const std::string &netlist);
+
+// whether an arc of the path ends on a falling output pin of that name (COUT of _3_/COUT)
+bool passes_falling(const std::vector<ArcCheck> &checks, const std::string &pin);
+
+// OpenSTA's reports of the adder: its longest path and its longest path through a falling COUT,
+// each before and after the SDF round trip
+struct AdderPaths {
+    std::string longest, longest_sdf, carry_fall, carry_fall_sdf;
+};
+
+// make adder's check and reports/adder_CONDITION.md; fails when an arc of either path differs
+// from the tables, a path changes after read_sdf, or the carry path passes no falling COUT
+int run_path(const Settings &settings, const AdderPaths &paths, const std::string &netlist);
 
 }  // namespace kw

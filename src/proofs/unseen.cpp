@@ -174,9 +174,11 @@ int run_unseen(const Settings &settings) {
     LibHeader header = read_header(*kit_library);
     auto written = read_liberty(settings.library());
     auto left_out = read_pending_left_out(settings.left_out, catalogue, settings.pending);
-    auto review = read_review_points(settings.review_points, catalogue, [&](const CellSpec &cell) {
-        return grid_ps_ff(cell_grid(*kit_library, cell.full_name()), header);
-    });
+    auto review = review_points_at(read_review_points(settings.review_points, catalogue,
+                                                      [&](const CellSpec &cell) {
+                                                          return grid_ps_ff(cell_grid(*kit_library, cell.full_name()), header);
+                                                      }),
+                                   settings.condition);
 
     std::vector<UnseenRow> rows;
     int review_runs = 0;
@@ -195,12 +197,13 @@ int run_unseen(const Settings &settings) {
     bool pass = true;
     std::string text = report_head("Unseen points at " + settings.condition,
                                    "make unseen (kornerwatch unseen --condition " + settings.condition + ")");
-    text += "## 1 Result\n\nEvery fitted state-edge is run at the " +
-            std::to_string(midpoint_count) + " geometric midpoints of its " +
-            std::to_string(training_slews) + " by " + std::to_string(training_loads) + " training grid, at " +
-            std::to_string(drawn_count) + " points drawn with a fixed seed and at the review points listed for it in " + settings.review_points +
+    text += "## 1 Result\n\nEvery fitted state-edge is run at the geometric midpoints of its committed training grid (" +
+            grids_path(settings.grids, settings.condition) + "), at " + std::to_string(drawn_count) +
+            " points drawn with a fixed seed and at the review points listed for it at " + settings.condition + " in " +
+            settings.review_points +
             ", none of them passed to the fit. A review point is a point at which a draw with new seeds found a "
-            "model or a written table outside the bound. It is run in every state that shares its drawn points "
+            "model or a written table outside the bound, or a point that make refine ran and left off the final "
+            "grid. It is run in every state that shares its drawn points "
             "(for a cell without when, every state of its related pin, output and input edge). This report holds " +
             std::to_string(review_runs) + " such runs, and a worst found at one is marked (review). The model of each state-edge is "
             "compared with its own runs. The written table (bilinear) is compared with the largest run over the "

@@ -314,14 +314,6 @@ std::string kind_name(PointKind kind) {
     return "?";
 }
 
-std::vector<double> geometric_grid(double low, double high, int count) {
-    if (!(low > 0) || !(high > low) || count < 2) throw Error("geometric grid needs 0 < low < high and two points");
-    std::vector<double> out;
-    for (int i = 0; i < count; ++i) out.push_back(low * std::pow(high / low, double(i) / (count - 1)));
-    out.back() = high;
-    return out;
-}
-
 std::vector<std::pair<double, double>> drawn_points(const std::string &name, const Grid &range, int count) {
     if (range.slew.empty() || range.load.empty()) throw Error(name + ": empty index range");
     double slew_low = range.slew.front(), slew_high = range.slew.back();
@@ -338,19 +330,15 @@ std::vector<std::pair<double, double>> drawn_points(const std::string &name, con
 }
 
 std::vector<BenchPoint> plan_points(const CellSpec &cell, const std::vector<Arc> &arcs, const Grid &range,
-                                    const LibHeader &header, int slew_count) {
-    if (slew_count < 2) throw Error(cell.name + ": a training grid needs two slews, not " + std::to_string(slew_count));
-    auto slews = geometric_grid(range.slew.front(), range.slew.back(), slew_count);
-    auto loads = geometric_grid(range.load.front(), range.load.back(), training_loads);
+                                    const LibHeader &header, const GridFile &grids) {
     std::vector<BenchPoint> out;
     for (const auto &arc : arcs) {
         for (bool rise : {true, false}) {
             auto add = [&](double slew, double load, PointKind kind) { add_point(out, arc, rise, slew, load, kind); };
-            for (double slew : slews)
-                for (double load : loads) add(slew, load, PointKind::Training);
-            for (size_t i = 0; i + 1 < slews.size(); ++i)
-                for (size_t j = 0; j + 1 < loads.size(); ++j)
-                    add(std::sqrt(slews[i] * slews[i + 1]), std::sqrt(loads[j] * loads[j + 1]), PointKind::Midpoint);
+            const EdgeGrid &grid = grids.of(cell.name, arc.id(), output_rise_of(arc, rise));
+            for (double slew : grid.slews_ps)
+                for (double load : grid.loads_ff) add(slew, load, PointKind::Training);
+            for (auto [slew, load] : grid_midpoints(grid)) add(slew, load, PointKind::Midpoint);
 
             // an arc without when is judged at the same points in every state
             std::string name = cell.name + ":" + arc.related + "-" + arc.output + ":" + (rise ? "rise" : "fall");
@@ -359,11 +347,19 @@ std::vector<BenchPoint> plan_points(const CellSpec &cell, const std::vector<Arc>
 
             if (cell.reference_benches) {
                 double slew = step_ramp_ps / ramp_ps(1.0, header, rise);
-                for (double load : step_loads(loads.back())) add(slew, load, PointKind::Step);
+                for (double load : step_loads(grid.loads_ff.back())) add(slew, load, PointKind::Step);
             }
         }
     }
     return out;
+}
+
+std::vector<BenchPoint> plan_points(const CellSpec &cell, const std::vector<Arc> &arcs, const Grid &range,
+                                    const LibHeader &header, int slew_count) {
+    if (slew_count < 2) throw Error(cell.name + ": a training grid needs two slews, not " + std::to_string(slew_count));
+    GridFile uniform = base_grids({cell}, [&](const CellSpec &) { return range; }, slew_count,
+                                  "base grid of " + std::to_string(slew_count) + " slews");
+    return plan_points(cell, arcs, range, header, uniform);
 }
 
 std::vector<double> step_loads(double heaviest_ff) {

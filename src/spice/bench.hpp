@@ -9,6 +9,7 @@
 #include <vector>
 
 #include "catalogue/catalogue.hpp"
+#include "catalogue/grids.hpp"
 #include "catalogue/review_points.hpp"
 #include "common/project.hpp"
 #include "kit/kitlib.hpp"
@@ -43,13 +44,14 @@ const Condition &find_condition(const std::vector<Condition> &conditions, const 
 // names of the conditions of one kind, in file order
 std::vector<std::string> conditions_of(const std::vector<Condition> &conditions, ConditionKind kind);
 
-// training grid of every state-edge: slews chosen by the training study (datasheet section 4)
-constexpr int training_slews = 6;
-constexpr int training_loads = 5;
+// Counts of the base grid, from which make refine starts; a state-edge trains on its committed
+// grid (cells/grids/CONDITION.toml), which may hold more lines. drawn_count holds for every grid.
+constexpr int training_slews = base_slews;
+constexpr int training_loads = base_loads;
 constexpr int drawn_count    = 6;
 constexpr int training_count = training_slews * training_loads;
 constexpr int midpoint_count = (training_slews - 1) * (training_loads - 1);
-constexpr int edge_points    = training_count + midpoint_count + drawn_count;   // step and review points aside
+constexpr int edge_points    = training_count + midpoint_count + drawn_count;   // base grid, step and review points aside
 
 enum class PointKind { Training, Midpoint, Drawn, Step, Review, Fixed };
 std::string kind_name(PointKind kind);
@@ -67,20 +69,25 @@ struct BenchPoint {
 void add_point(std::vector<BenchPoint> &plan, const Arc &arc, bool input_rise, double slew_ps, double load_ff,
                PointKind kind);
 
-// slews and loads of the training grid, geometric over [low, high], both ends included
-std::vector<double> geometric_grid(double low, double high, int count);
-
 // fixed-seed draw of count points, log-uniform over the kit range; the same
 // name always gives the same points
 std::vector<std::pair<double, double>> drawn_points(const std::string &name, const Grid &range_ps_ff, int count);
 
-// slews by training_loads training points, their geometric midpoints and 6 drawn points for
-// every state and input edge; states of an arc without when share the drawn points of their pin
-// and edge, which do not depend on the slew count. A cell with reference benches adds, for every
-// state and input edge, a near-step input (step_ramp_ps) at the step loads; the header gives the
-// slew of that ramp. Throws on fewer than two slews.
+// The training points of every state and input edge on the committed grid of its state-edge
+// (grids), the geometric midpoints of that grid and 6 drawn points; states of an arc without when
+// share the drawn points of their pin and edge, which do not depend on the grid. A cell with
+// reference benches adds, for every state and input edge, a near-step input (step_ramp_ps) at the
+// step loads of the heaviest training load; the header gives the slew of that ramp. Throws naming
+// the grid file when it lacks a state-edge of the cell.
+std::vector<BenchPoint> plan_points(const CellSpec &cell, const std::vector<Arc> &arcs, const Grid &range_ps_ff,
+                                    const LibHeader &header, const GridFile &grids);
+
+// the same on the base grid of the given slew count for every state-edge (a study's grid)
 std::vector<BenchPoint> plan_points(const CellSpec &cell, const std::vector<Arc> &arcs, const Grid &range_ps_ff,
                                     const LibHeader &header, int slews = training_slews);
+
+// output edge of a state and input edge
+inline bool output_rise_of(const Arc &arc, bool input_rise) { return arc.positive == input_rise; }
 
 // Loads of the step bench, the heaviest training load times step_load_factors. The delay of
 // xnor2_1 still bends between the two heaviest training loads, so the line is read at and past

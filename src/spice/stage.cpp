@@ -154,66 +154,90 @@ int run_catalogue(const Settings &settings) {
 // bench
 // ----------------------------------------------------------------------
 
-int run_bench(const Settings &settings) {
-    if (!settings.more_conditions.empty()) throw Error("bench: only a watch bench takes more than one condition");
-    if (!settings.library_build.empty()) throw Error("bench: only a watch bench takes the library's points");
+int write_cell_bench(const BenchSetup &set, const Settings &settings, const CellSpec &cell,
+                     const std::vector<BenchPoint> &points, bool with_charges) {
+    auto arcs = enumerate_arcs(cell);
+    Grid grid = kit_grid(set, cell);
+    DeckInputs inputs = deck_inputs(set, settings, cell, set.condition, grid);
+    double charge_slew = grid.slew[grid.slew.size() / 2];
+    auto charges = with_charges ? charge_points(arcs, charge_slew) : std::vector<BenchPoint>{};
 
-    BenchSetup set = bench_setup(settings);
-    auto review = read_review_points(settings.review_points, set.catalogue,
-                                     [&set](const CellSpec &cell) { return kit_grid(set, cell); });
-    for (const auto &name : settings.cells) {
-        const CellSpec &cell = find_cell(set.catalogue, name);
-        auto arcs = enumerate_arcs(cell);
-        Grid grid = grid_ps_ff(cell_grid(*set.library, cell.full_name()), set.header);
-        DeckInputs inputs = deck_inputs(set, settings, cell, set.condition, grid);
+    std::string folder = settings.deck_folder(cell.name);
+    fs::remove_all(folder);
+    make_folder(folder);
 
-        auto points = plan_points(cell, arcs, grid, set.header, settings.slews > 0 ? settings.slews : training_slews);
-
-        // committed review points, numbered after the plan
-        auto review_runs = plan_review_points(cell, arcs, review_points_of(review, name),
-                                              points.empty() ? 0 : points.back().id + 1);
-        points.insert(points.end(), review_runs.begin(), review_runs.end());
-
-        double charge_slew = grid.slew[grid.slew.size() / 2];
-        auto charges = charge_points(arcs, charge_slew);
-
-        std::string folder = settings.deck_folder(name);
-        fs::remove_all(folder);
-        make_folder(folder);
-
-        Json decks = Json::array();
-        int parts = deck_parts(cell, points.size());
-        for (int part = 0; part < parts; ++part) {
-            std::vector<BenchPoint> share;
-            for (size_t i = part; i < points.size(); i += parts) share.push_back(points[i]);
-            std::string file = "delay_" + std::to_string(part) + ".sp";
-            write_file(folder + "/" + file, delay_deck(inputs, share));
-            Json ids = Json::array();
-            for (const auto &point : share) ids.push_back(point.id);
-            decks.push_back({{"file", file}, {"bench", "delay"}, {"points", ids}});
-        }
+    Json decks = Json::array();
+    int parts = deck_parts(cell, points.size());
+    for (int part = 0; part < parts; ++part) {
+        std::vector<BenchPoint> share;
+        for (size_t i = part; i < points.size(); i += parts) share.push_back(points[i]);
+        std::string file = "delay_" + std::to_string(part) + ".sp";
+        write_file(folder + "/" + file, delay_deck(inputs, share));
+        Json ids = Json::array();
+        for (const auto &point : share) ids.push_back(point.id);
+        decks.push_back({{"file", file}, {"bench", "delay"}, {"points", ids}});
+    }
+    std::vector<BenchPoint> series;
+    if (with_charges) {
         Json charge_ids = Json::array();
         for (const auto &point : charges) charge_ids.push_back(point.id);
         write_file(folder + "/charge.sp", charge_deck(inputs, charges));
         decks.push_back({{"file", "charge.sp"}, {"bench", "charge"}, {"points", charge_ids}});
 
         // the same charges through a series resistor from a near-step source
-        std::vector<BenchPoint> series = charges;
         if (cell.reference_benches) {
+            series = charges;
             for (auto &point : series) point.slew_ps = step_ramp_ps / ramp_ps(1.0, set.header, point.input_rise);
             write_file(folder + "/charge_series.sp", charge_deck(inputs, series, series_kohm));
             decks.push_back({{"file", "charge_series.sp"}, {"bench", "charge_series"}, {"points", charge_ids}});
         }
+    }
 
-        Json plan = {{"cell", name}, {"condition", settings.condition}, {"decks", decks}};
-        for (const auto &point : points) plan["delay_points"].push_back(point_json(point));
-        for (const auto &point : charges) plan["charge_points"].push_back(point_json(point));
-        plan["series_points"] = Json::array();
-        if (cell.reference_benches)
-            for (const auto &point : series) plan["series_points"].push_back(point_json(point));
-        write_json(folder + "/plan.json", plan);
+    Json plan = {{"cell", cell.name}, {"condition", settings.condition}, {"decks", decks}};
+    plan["delay_points"] = Json::array();
+    plan["charge_points"] = Json::array();
+    plan["series_points"] = Json::array();
+    for (const auto &point : points) plan["delay_points"].push_back(point_json(point));
+    for (const auto &point : charges) plan["charge_points"].push_back(point_json(point));
+    for (const auto &point : series) plan["series_points"].push_back(point_json(point));
+    write_json(folder + "/plan.json", plan);
+    return parts;
+}
+
+GridFile committed_grids(const BenchSetup &set, const Settings &settings, const std::string &condition) {
+    return read_grids(grids_path(settings.grids, condition), set.catalogue,
+                      [&set](const CellSpec &cell) { return kit_grid(set, cell); });
+}
+
+int run_bench(const Settings &settings) {
+    if (!settings.more_conditions.empty()) throw Error("bench: only a watch bench takes more than one condition");
+    if (!settings.library_build.empty()) throw Error("bench: only a watch bench takes the library's points");
+
+    BenchSetup set = bench_setup(settings);
+    auto review = review_points_at(read_review_points(settings.review_points, set.catalogue,
+                                                      [&set](const CellSpec &cell) { return kit_grid(set, cell); }),
+                                   settings.condition);
+
+    // a study trains on a uniform grid of its own slew count; every other run on the committed grid
+    std::vector<CellSpec> cells;
+    for (const auto &name : settings.cells) cells.push_back(find_cell(set.catalogue, name));
+    GridFile grids = settings.slews > 0
+                         ? base_grids(cells, [&set](const CellSpec &cell) { return kit_grid(set, cell); },
+                                      settings.slews, "study grid of " + std::to_string(settings.slews) + " slews")
+                         : committed_grids(set, settings, settings.condition);
+    for (const auto &name : settings.cells) {
+        const CellSpec &cell = find_cell(set.catalogue, name);
+        auto arcs = enumerate_arcs(cell);
+        auto points = plan_points(cell, arcs, kit_grid(set, cell), set.header, grids);
+
+        // committed review points, numbered after the plan
+        auto review_runs = plan_review_points(cell, arcs, review_points_of(review, name),
+                                              points.empty() ? 0 : points.back().id + 1);
+        points.insert(points.end(), review_runs.begin(), review_runs.end());
+
+        int parts = write_cell_bench(set, settings, cell, points, true);
         std::printf("bench %s: %zu delay points (%zu review) in %d deck(s), %zu charge points\n", name.c_str(),
-                    points.size(), review_runs.size(), parts, charges.size());
+                    points.size(), review_runs.size(), parts, 2 * arcs.size());
     }
     return 0;
 }

@@ -37,6 +37,14 @@ DeckInputs deck_inputs(const BenchSetup &setup, const Settings &settings, const 
 // parts of a cell's delay deck: it is split only where every part keeps ten library loads of work
 int deck_parts(const CellSpec &cell, size_t points);
 
+// Decks and plan.json of a cell's delay points in its deck folder under the settings' build
+// folder, with the charge benches when asked; returns the number of delay decks.
+int write_cell_bench(const BenchSetup &setup, const Settings &settings, const CellSpec &cell,
+                     const std::vector<BenchPoint> &points, bool with_charges);
+
+// the committed grid file of a condition (settings.grids), read against the kit's ranges
+GridFile committed_grids(const BenchSetup &setup, const Settings &settings, const std::string &condition);
+
 // Options of the runner's pool from the settings: workers, run command, run folders under the
 // build folder and the shared cache. The init file is written where every run folder takes it,
 // under the name ngspice looks for.

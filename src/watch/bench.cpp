@@ -19,25 +19,35 @@ namespace kw {
 
 namespace fs = std::filesystem;
 
-std::vector<BenchPoint> plan_watch_points(const std::vector<Arc> &watched, const Grid &range, const LibHeader &header,
+std::vector<BenchPoint> plan_watch_points(const std::vector<Arc> &watched, const LibHeader &header,
                                           double fixed_slew_ps, double second_slew_ps, double fixed_load_ff,
-                                          bool with_training, int slew_count) {
-    if (slew_count < 2) throw Error("a training grid needs two slews, not " + std::to_string(slew_count));
-    auto slews = geometric_grid(range.slew.front(), range.slew.back(), slew_count);
-    auto loads = geometric_grid(range.load.front(), range.load.back(), training_loads);
+                                          bool with_training, const GridFile &grids) {
     std::vector<BenchPoint> out;
     for (const auto &arc : watched)
         for (bool rise : {true, false}) {
             auto add = [&](double slew, double load, PointKind kind) { add_point(out, arc, rise, slew, load, kind); };
+            const EdgeGrid &grid = grids.of(arc.cell, arc.id(), output_rise_of(arc, rise));
             if (with_training)
-                for (double slew : slews)
-                    for (double load : loads) add(slew, load, PointKind::Training);
+                for (double slew : grid.slews_ps)
+                    for (double load : grid.loads_ff) add(slew, load, PointKind::Training);
             add(fixed_slew_ps, fixed_load_ff, PointKind::Fixed);
             add(second_slew_ps, fixed_load_ff, PointKind::Fixed);
             double step_slew = step_ramp_ps / ramp_ps(1.0, header, rise);
-            for (double load : step_loads(loads.back())) add(step_slew, load, PointKind::Step);
+            for (double load : step_loads(grid.loads_ff.back())) add(step_slew, load, PointKind::Step);
         }
     return out;
+}
+
+std::vector<BenchPoint> plan_watch_points(const std::vector<Arc> &watched, const Grid &range, const LibHeader &header,
+                                          double fixed_slew_ps, double second_slew_ps, double fixed_load_ff,
+                                          bool with_training, int slew_count) {
+    if (slew_count < 2) throw Error("a training grid needs two slews, not " + std::to_string(slew_count));
+    GridFile uniform;
+    uniform.path = "base grid of " + std::to_string(slew_count) + " slews";
+    EdgeGrid grid = base_grid(range, slew_count);
+    for (const auto &arc : watched)
+        for (const char *edge : {"rise", "fall"}) uniform.rows.push_back({arc.cell, arc.id(), edge, grid, 0, 0});
+    return plan_watch_points(watched, header, fixed_slew_ps, second_slew_ps, fixed_load_ff, with_training, uniform);
 }
 
 // ----------------------------------------------------------------------
@@ -90,6 +100,12 @@ int run_watch_bench(const Settings &settings) {
         throw Error("bench: condition " + set.condition.name + " names a netlist of its own, so it cannot take the "
                     "library's points, which were simulated on the catalogue's netlists");
 
+    // every condition trains on the reference's committed grid, as the variants' fits start from its answer
+    GridFile grids = settings.slews > 0
+                         ? base_grids(set.catalogue, [&set](const CellSpec &cell) { return kit_grid(set, cell); }, slews,
+                                      "study grid of " + std::to_string(slews) + " slews")
+                         : committed_grids(set, settings, reference_condition);
+
     for (const auto &name : settings.cells) {
         const CellSpec &cell = find_cell(set.catalogue, name);
         auto arcs = enumerate_arcs(cell);
@@ -100,6 +116,8 @@ int run_watch_bench(const Settings &settings) {
         for (const auto &row : watch.arcs_of(name))
             for (const auto &arc : arcs)
                 if (arc.id() == row.arc) watched.push_back(arc);
+        for (const auto &arc : watched)
+            for (bool rise : {true, false}) check_fixed_lines(fixed, grids.row_of(name, arc.id(), rise), grids.path);
         double charge_slew = grid.slew[grid.slew.size() / 2];
 
         for (const auto &group : groups) {
@@ -107,8 +125,8 @@ int run_watch_bench(const Settings &settings) {
             std::vector<ConditionPoints> delays, charges;
             for (size_t k = 0; k < group.size(); ++k) {
                 DeckInputs inputs = deck_inputs(set, settings, cell, group[k], grid);
-                auto points = plan_watch_points(watched, grid, set.header, fixed.slew_ps, fixed.second_slew_ps,
-                                                fixed.load_ff, !taken, slews);
+                auto points = plan_watch_points(watched, set.header, fixed.slew_ps, fixed.second_slew_ps,
+                                                fixed.load_ff, !taken, grids);
                 auto charge = taken ? std::vector<BenchPoint>{} : charge_points(arcs, charge_slew);
                 for (auto &point : points) point.id += int(k) * shared_id_stride;
                 for (auto &point : charge) point.id += int(k) * shared_id_stride;
@@ -180,8 +198,8 @@ int run_watch_bench(const Settings &settings) {
                 if (taken) {
                     Settings library = settings;
                     library.build = settings.library_build;
-                    auto wanted = plan_watch_points(watched, grid, set.header, fixed.slew_ps, fixed.second_slew_ps,
-                                                    fixed.load_ff, true, slews);
+                    auto wanted = plan_watch_points(watched, set.header, fixed.slew_ps, fixed.second_slew_ps,
+                                                    fixed.load_ff, true, grids);
                     int id = int(delays[k].points.size());
                     Json points = Json::array();
                     for (auto point : wanted)

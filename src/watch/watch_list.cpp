@@ -150,4 +150,17 @@ void check_fixed_point(const std::string &cell, const FixedPoint &fixed, const G
     }
 }
 
+void check_fixed_lines(const FixedPoint &fixed, const GridRow &row, const std::string &grid_path) {
+    auto check = [&](const std::vector<double> &lines, const std::vector<double> &values, const char *axis,
+                     const char *unit) {
+        for (double line : lines)
+            if (near_fixed(line, values))
+                throw Error(grid_path + ": " + row.name() + ": " + axis + " line " + formatted("%.6g", line) + " " + unit +
+                            " lies within " + formatted("%g", 100 * fixed_clearance) + " percent of a watched fixed " +
+                            axis + " (DR4)");
+    };
+    check(row.grid.slews_ps, {fixed.slew_ps, fixed.second_slew_ps}, "slew", "ps");
+    check(row.grid.loads_ff, {fixed.load_ff}, "load", "fF");
+}
+
 }  // namespace kw

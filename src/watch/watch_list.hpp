@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "catalogue/catalogue.hpp"
+#include "catalogue/grids.hpp"
 #include "kit/kitlib.hpp"
 
 namespace kw {
@@ -66,5 +67,9 @@ WatchList read_watch_list(const std::string &path, const std::vector<CellSpec> &
 // Throws naming the cell unless both slews and the load lie inside the kit range (ends
 // included) and at least off_grid_ratio from every value of the training grid of that slew count.
 void check_fixed_point(const std::string &cell, const FixedPoint &fixed, const Grid &range_ps_ff, int slews);
+
+// DR4: throws naming the grid file and the state-edge when a slew line of its committed grid lies
+// within fixed_clearance of either fixed slew, or a load line within it of the fixed load.
+void check_fixed_lines(const FixedPoint &fixed, const GridRow &row, const std::string &grid_path);
 
 }  // namespace kw

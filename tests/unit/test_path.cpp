@@ -236,4 +236,20 @@ TEST(CheckPath, CellMissingFromTheLibrary) {
                     {"cell.txt", "cell kwcase_nand of u2 is missing from", library.path()});
 }
 
+TEST(PassesFalling, OnlyAFallingArcOfThatPinCounts) {
+    auto arc = [](const std::string &to, bool output_rise) {
+        kw::ArcCheck check;
+        check.from = "_3_/A";
+        check.to = to;
+        check.output_rise = output_rise;
+        return check;
+    };
+    EXPECT_TRUE(kw::passes_falling({arc("_3_/SUM", true), arc("_4_/COUT", false)}, "COUT"));
+    EXPECT_TRUE(kw::passes_falling({arc("_4_/COUT", false), arc("_3_/SUM", true)}, "COUT"));
+    EXPECT_FALSE(kw::passes_falling({arc("_4_/COUT", true), arc("_3_/SUM", false)}, "COUT"));
+    EXPECT_FALSE(kw::passes_falling({arc("_4_/COUTX", false)}, "COUT"));
+    EXPECT_FALSE(kw::passes_falling({arc("COUT", false)}, "COUT"));
+    EXPECT_FALSE(kw::passes_falling({}, "COUT"));
+}
+
 }  // namespace

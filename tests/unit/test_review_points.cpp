@@ -6,6 +6,8 @@
 #include "common/error.hpp"
 #include "common/project.hpp"
 #include "fit/training.hpp"
+#include "kit/kitlib.hpp"
+#include "kit/units.hpp"
 #include "proofs/unseen.hpp"
 #include "spice/bench.hpp"
 #include "spice/points.hpp"
@@ -64,11 +66,46 @@ TEST(ReadReviewPoints, RowsInFileOrder) {
 }
 
 TEST(ReadReviewPoints, CommittedFileReadsAgainstTheKitGrid) {
+    kw::Kit kit = kw::find_kit("sky130A");
+    auto library = kw::read_liberty(kit.liberty());
+    kw::LibHeader header = kw::read_header(*library);
     auto points = kw::read_review_points(std::string(KW_SOURCE_DIR) + "/cells/review_points.toml", catalogue(),
-                                         kit_like_range);
-    ASSERT_EQ(points.size(), 2u);
-    for (const auto &point : points) EXPECT_EQ(point.cell + " " + point.arc + " " + point.output_edge,
-                                               "fa_1 CIN-SUM-A=1,B=1 rise");
+                                         [&](const kw::CellSpec &cell) {
+                                             return kw::grid_ps_ff(kw::cell_grid(*library, cell.full_name()), header);
+                                         });
+    int hand = 0;
+    for (const auto &point : points) {
+        if (!point.found.empty()) {
+            EXPECT_EQ(point.found, "refine");
+            EXPECT_FALSE(point.condition.empty()) << point.name();
+            continue;
+        }
+        ++hand;
+        EXPECT_EQ(point.cell + " " + point.arc + " " + point.output_edge, "fa_1 CIN-SUM-A=1,B=1 rise");
+    }
+    EXPECT_EQ(hand, 2);
+}
+
+TEST(ReadReviewPoints, RowsOfTheRefinementStandAtTheirConditionAlone) {
+    auto points = read("refine_rows.toml");
+    ASSERT_EQ(points.size(), 3u);
+    EXPECT_TRUE(points[0].condition.empty());
+    EXPECT_EQ(points[1].found, "refine");
+    EXPECT_EQ(points[1].condition, "tt");
+
+    auto tt = kw::review_points_at(points, "tt");
+    ASSERT_EQ(tt.size(), 2u);
+    EXPECT_EQ(tt[0].note, "hand row");
+    EXPECT_EQ(tt[1].note, "refinement at tt");
+    auto other = kw::review_points_at(points, "nokit_100C_1v60");
+    ASSERT_EQ(other.size(), 2u);
+    EXPECT_EQ(other[1].note, "refinement at another condition");
+}
+
+TEST(ReadReviewPoints, RefinementRowWithoutItsConditionOrOtherFinderThrows) {
+    expect_mentions(read_error("found_without_condition.toml"), {"found_without_condition.toml", "row 1", "condition"});
+    expect_mentions(read_error("found_other.toml"), {"found_other.toml", "row 1", "hand", "not refine"});
+    expect_mentions(read_error("repeated_at_condition.toml"), {"repeated_at_condition.toml", "row 2", "row 1"});
 }
 
 TEST(ReadReviewPoints, FileWithoutRowsHoldsNone) { EXPECT_TRUE(read("empty.toml").empty()); }

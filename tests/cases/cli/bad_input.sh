@@ -23,7 +23,14 @@ expect_error "tests/cases/kit_tables/no_figure.json: no figure kit_median_error_
 
 # the adder's path reports
 expect_error "tests/cases/sta/absent.path" "$program" path --path tests/cases/sta/absent.path \
-  --sdf-path tests/cases/sta/path_two_cells.txt --netlist tests/cases/synth/adder4_wrong.v
+  --sdf-path tests/cases/sta/path_two_cells.txt --carry-path tests/cases/sta/path_two_cells.txt \
+  --carry-sdf-path tests/cases/sta/path_two_cells.txt --netlist tests/cases/synth/adder4_wrong.v
+expect_error "tests/cases/sta/absent_carry.path" "$program" path --path tests/cases/sta/path_two_cells.txt \
+  --sdf-path tests/cases/sta/path_two_cells.txt --carry-path tests/cases/sta/absent_carry.path \
+  --carry-sdf-path tests/cases/sta/path_two_cells.txt --netlist tests/cases/synth/adder4_wrong.v
+
+# the library's bench trains on the committed grid of its condition, and no variant has one
+expect_error "cells/grids/ss.toml: no such file" "$program" bench --condition ss --cell inv_1
 
 # the timed chain: a netlist cell that the library lacks, a missing path report
 scratch=$(mktemp -d)

@@ -1,0 +1,197 @@
+// ----------------------------------------------------------------------
+// test_refine.cpp    Insertion rule of the grid refinement
+// ----------------------------------------------------------------------
+#include "fit/refine.hpp"
+
+#include "catalogue/grids.hpp"
+#include "kit/kitlib.hpp"
+#include "kit/units.hpp"
+
+#include "common/error.hpp"
+#include "common/project.hpp"
+
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <string>
+#include <vector>
+
+#include "support.hpp"
+
+namespace {
+
+using kw_test::error_of;
+using kw_test::expect_mentions;
+
+// slews 10, 100, 1000 and 10000 ps, loads 1, 10 and 100 fF: midpoints at 31.62, 316.2 and 3162 ps
+// and at 3.162 and 31.62 fF
+kw::GridRow made_up_row() {
+    return {"fa_1", "A-COUT-B=0,CIN=1", "fall", {{10, 100, 1000, 10000}, {1, 10, 100}}, 0, 0};
+}
+
+double middle(double low, double high) { return std::sqrt(low * high); }
+
+kw::MidpointError at(double slew_low, double slew_high, double load_low, double load_high, double ratio) {
+    return {middle(slew_low, slew_high), middle(load_low, load_high), ratio};
+}
+
+std::vector<double> values(const kw::Insertion &insertion, bool slew_axis) {
+    std::vector<double> out;
+    for (const auto &line : insertion.lines)
+        if (line.slew_axis == slew_axis) out.push_back(line.value);
+    return out;
+}
+
+kw::Insertion plan(const kw::GridRow &row, const std::vector<kw::MidpointError> &errors, int round = 1) {
+    return kw::plan_insertion(row, errors, round, {}, {});
+}
+
+// ======================================================================
+// Share of the bound
+// ======================================================================
+
+TEST(PlanInsertion, MidpointJustPastTheShareInsertsALineOnEachAxis) {
+    auto insertion = plan(made_up_row(), {at(100, 1000, 1, 10, 0.81), at(10, 100, 10, 100, 0.3)});
+    EXPECT_EQ(values(insertion, true), (std::vector<double>{middle(100, 1000)}));
+    EXPECT_EQ(values(insertion, false), (std::vector<double>{middle(1, 10)}));
+    EXPECT_DOUBLE_EQ(insertion.lines.front().cause.ratio, 0.81);
+    EXPECT_TRUE(insertion.refused.empty());
+}
+
+TEST(PlanInsertion, MidpointAtTheShareInsertsNothing) {
+    EXPECT_TRUE(plan(made_up_row(), {at(100, 1000, 1, 10, 0.80)}).lines.empty());
+    EXPECT_TRUE(plan(made_up_row(), {at(100, 1000, 1, 10, 0.0)}).lines.empty());
+}
+
+TEST(PlanInsertion, TwoMissesInOneIntervalInsertOneLine) {
+    auto insertion = plan(made_up_row(), {at(100, 1000, 1, 10, 0.9), at(100, 1000, 10, 100, 1.4)});
+    EXPECT_EQ(values(insertion, true), (std::vector<double>{middle(100, 1000)}));
+    EXPECT_EQ(values(insertion, false), (std::vector<double>{middle(1, 10), middle(10, 100)}));
+    EXPECT_DOUBLE_EQ(insertion.lines.front().cause.ratio, 1.4);
+}
+
+TEST(PlanInsertion, MissesInEitherOrderGiveTheSameGrid) {
+    kw::GridRow row = made_up_row();
+    row.inserted_slews = 1;
+    row.grid.slews_ps.insert(row.grid.slews_ps.begin() + 1, 31.6227766);
+    std::vector<kw::MidpointError> errors{at(10, 31.6227766, 1, 10, 0.7), at(100, 1000, 10, 100, 0.95),
+                                          at(1000, 10000, 1, 10, 2.1), at(31.6227766, 100, 10, 100, 0.95)};
+    std::vector<kw::MidpointError> reversed(errors.rbegin(), errors.rend());
+    kw::GridRow one = kw::apply_insertion(row, plan(row, errors));
+    kw::GridRow other = kw::apply_insertion(row, plan(row, reversed));
+    EXPECT_EQ(one.grid.slews_ps, other.grid.slews_ps);
+    EXPECT_EQ(one.grid.loads_ff, other.grid.loads_ff);
+
+    // three slew intervals ask and two lines are free: the worst two win, then the lower of equals
+    EXPECT_EQ(one.inserted_slews, 3);
+    EXPECT_EQ(one.grid.slews_ps, (std::vector<double>{10, 31.6227766, middle(31.6227766, 100), 100, 1000,
+                                                      middle(1000, 10000), 10000}));
+    EXPECT_EQ(one.grid.loads_ff, (std::vector<double>{1, middle(1, 10), 10, middle(10, 100), 100}));
+    EXPECT_EQ(plan(row, errors).refused.size(), 1u);
+}
+
+// ======================================================================
+// Lines an axis and rounds
+// ======================================================================
+
+TEST(PlanInsertion, FourthLineOnAnAxisIsRefusedWhileTheOtherAxisTakesLines) {
+    kw::GridRow row{"fa_1", "A-COUT-B=0,CIN=1", "fall", {{10, 20, 40, 80, 1000}, {1, 10, 100}}, 3, 0};
+    auto insertion = plan(row, {at(80, 1000, 10, 100, 1.5)}, 2);
+    EXPECT_TRUE(values(insertion, true).empty());
+    EXPECT_EQ(values(insertion, false), (std::vector<double>{middle(10, 100)}));
+    ASSERT_EQ(insertion.refused.size(), 1u);
+    expect_mentions(insertion.refused[0], {"slew line", "3 inserted lines"});
+
+    // with two held, the third still goes in
+    row.inserted_slews = 2;
+    EXPECT_EQ(values(plan(row, {at(80, 1000, 10, 100, 1.5)}, 2), true), (std::vector<double>{middle(80, 1000)}));
+}
+
+TEST(PlanInsertion, ThirdRoundIsNotRun) {
+    EXPECT_NO_THROW(plan(made_up_row(), {}, 2));
+    expect_mentions(error_of([] { plan(made_up_row(), {at(100, 1000, 1, 10, 2)}, 3); }),
+                    {"fa_1 A-COUT-B=0,CIN=1 output fall", "round 3", "2 rounds"});
+    EXPECT_THROW(plan(made_up_row(), {}, 0), kw::Error);
+}
+
+TEST(ApplyInsertion, LinesGoInOrderAndAreCounted) {
+    kw::GridRow row = made_up_row();
+    kw::GridRow refined = kw::apply_insertion(row, plan(row, {at(1000, 10000, 10, 100, 1.1), at(10, 100, 1, 10, 0.9)}));
+    EXPECT_EQ(refined.grid.slews_ps, (std::vector<double>{10, middle(10, 100), 100, 1000, middle(1000, 10000), 10000}));
+    EXPECT_EQ(refined.grid.loads_ff, (std::vector<double>{1, middle(1, 10), 10, middle(10, 100), 100}));
+    EXPECT_EQ(refined.inserted_slews, 2);
+    EXPECT_EQ(refined.inserted_loads, 2);
+}
+
+// ======================================================================
+// Watched fixed point (DR4)
+// ======================================================================
+
+TEST(PlanInsertion, LineNearAWatchedFixedValueIsRefusedAndTakesNoPlace) {
+    kw::GridRow row = made_up_row();
+    double line = middle(10, 100);
+    auto near = kw::plan_insertion(row, {at(10, 100, 1, 10, 1.2)}, 1, {line * 1.019}, {});
+    EXPECT_TRUE(values(near, true).empty());
+    EXPECT_EQ(values(near, false).size(), 1u);
+    ASSERT_EQ(near.refused.size(), 1u);
+    expect_mentions(near.refused[0], {"DR4"});
+
+    auto clear = kw::plan_insertion(row, {at(10, 100, 1, 10, 1.2)}, 1, {line * 1.021}, {middle(1, 10) / 1.021});
+    EXPECT_EQ(values(clear, true), (std::vector<double>{line}));
+    EXPECT_EQ(values(clear, false).size(), 1u);
+
+    auto load_near = kw::plan_insertion(row, {at(10, 100, 1, 10, 1.2)}, 1, {}, {middle(1, 10) / 1.019});
+    EXPECT_TRUE(values(load_near, false).empty());
+}
+
+// ======================================================================
+// Garbled errors
+// ======================================================================
+
+TEST(PlanInsertion, PointOffTheMidpointsOrRatioNotFiniteThrows) {
+    expect_mentions(error_of([] { plan(made_up_row(), {{50, middle(1, 10), 2}}); }), {"slew 50", "not the middle"});
+    expect_mentions(error_of([] { plan(made_up_row(), {{middle(10, 100), 5, 2}}); }), {"load 5", "not the middle"});
+    EXPECT_THROW(plan(made_up_row(), {at(10, 100, 1, 10, std::nan(""))}), kw::Error);
+    EXPECT_THROW(plan(made_up_row(), {at(10, 100, 1, 10, -0.1)}), kw::Error);
+}
+
+// ======================================================================
+// Committed refinement at tt
+// ======================================================================
+
+// fa_1 CIN to COUT (A high, B low), falling output: reports/refine_tt.md gives 2.526 of the bound at
+// the base grid's midpoint 908.829 ps, 1.0255 fF. By hand, fa_1's base slews end at 550.6 and
+// 1500 ps and its first loads are 0.5 and 2.1033 fF (6 and 5 lines, geometric over 10 to 1500 ps
+// and 0.5 to 156.565 fF), so the lines go in at sqrt(550.6 x 1500) = 908.8 ps and
+// sqrt(0.5 x 2.1033) = 1.0255 fF.
+TEST(CommittedRefinement, InsertedLineOfFa1FollowsFromItsMidpointError) {
+    const double ratio = 2.526, slew_line = std::sqrt(550.6 * 1500), load_line = std::sqrt(0.5 * 2.1033);
+    EXPECT_GT(ratio, kw::refine_share);
+    EXPECT_NEAR(slew_line, 908.8, 0.1);
+    EXPECT_NEAR(load_line, 1.0255, 1e-4);
+
+    std::string report = kw::read_file(std::string(KW_SOURCE_DIR) + "/reports/refine_tt.md");
+    EXPECT_NE(report.find("| fa_1 CIN-COUT-A=1,B=0 output fall | 1 | slew | 908.829 ps | 908.829 | 1.0255 | 2.526 |"),
+              std::string::npos);
+    EXPECT_NE(report.find("| fa_1 CIN-COUT-A=1,B=0 output fall | 1 | load | 1.0255 fF | 908.829 | 1.0255 | 2.526 |"),
+              std::string::npos);
+
+    kw::Kit kit = kw::find_kit("sky130A");
+    auto library = kw::read_liberty(kit.liberty());
+    kw::LibHeader header = kw::read_header(*library);
+    auto file = kw::read_grids(std::string(KW_SOURCE_DIR) + "/cells/grids/tt.toml", kw_test::project_catalogue(),
+                               [&](const kw::CellSpec &cell) {
+                                   return kw::grid_ps_ff(kw::cell_grid(*library, cell.full_name()), header);
+                               });
+    const kw::GridRow &row = file.row_of("fa_1", "CIN-COUT-A=1,B=0", false);
+    auto has = [](const std::vector<double> &lines, double value, double within) {
+        return std::any_of(lines.begin(), lines.end(), [&](double line) { return std::fabs(line - value) < within; });
+    };
+    EXPECT_TRUE(has(row.grid.slews_ps, slew_line, 0.1));
+    EXPECT_TRUE(has(row.grid.loads_ff, load_line, 1e-4));
+    EXPECT_GE(row.inserted_slews, 1);
+    EXPECT_GE(row.inserted_loads, 1);
+}
+
+}  // namespace
