@@ -224,3 +224,43 @@ The review of the Release 3 plan lists seven findings, X1 to X7, on the extracti
      - moderate
      - The fault's build copies the netlist that the clean run uses and changes one ``l=``.
      - The nand3_2_double_length entry of signoff/kornerwatch.toml builds with ``make extract`` and tests/cases/faults/double_length.sh on build/extracted/sky130_fd_sc_hd__nand3_2.spice, doubling X5, an A NMOS finger. signoff's faults check runs the command on a clean copy, which must pass, and on the faulted copy, which must print the named row. In .ci/run at commit 70ae52f the clean copy's command passed with 0 of 114 rows outside, and the faulted copy's put the falling delay of nand3_2 A to Y at 61.72 ps against 56.81 ps in baseline/tt.json, 12 rows outside.
+
+5 Findings of the Release 4 review
+==================================
+
+The review of the Release 4 plan lists five findings, Y1 to Y5, on the refined training grids, the corner libraries and the cost of CI. The table below gives each with the test or run of this repository that covers it, and "not built yet" names the row of signoff/pending that holds it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 26 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - Y1
+     - At ss_100C_1v60 the kit's own tables lie far from ngspice on falling outputs, so no model can pass signoff's kit median there.
+     - serious
+     - ``make kit-bias`` measures the kit's tables against its plain netlists at every corner written, and only a corner that misses the plain bound sets signoff's ``unlike_kit``.
+     - Not built yet: the corner step (brief:corner:ss_100C_1v60 and brief:corner:ff_n40C_1v95 in signoff/pending).
+   * - Y2
+     - The corner samples leave out mux2i_1 and xnor2_1, the two cells whose falling slews missed at ss_100C_1v60.
+     - serious
+     - The samples hold the cells that missed.
+     - Not built yet: the corner step (the same rows).
+   * - Y3
+     - Two corner samples and the hdll twins bring CI on 2 cores past its cap.
+     - moderate
+     - A CI-cost step before the corners cuts CI on 2 cores to at most 0.7 of its value.
+     - Not built yet: the CI-cost step. The 2-core time of .ci/run after the refinement is given in the datasheet, section 10.
+   * - Y4
+     - Refining the tt grid adds lines to watched state-edges, so the reference drift, each variant's own-baseline gate and the faults' clean copy fail.
+     - moderate
+     - A landing that commits a grid file retakes the baselines and tolerances in the same landing.
+     - The refinement inserted lines into fa_1's watched A to SUM (B and CIN low) and A to COUT (B low, CIN high), both falling, and buf_8 returned to the watch list. ``make baseline`` and ``make tolerances`` ran at commit COMMIT_RUNS and their files land with cells/grids/tt.toml. In .ci/run at commit COMMIT_CI the reference drift and every variant's own-baseline gate found 0 rows outside at each of the ten conditions, and signoff's faults check passed its clean copy.
+   * - Y5
+     - An inserted line passes through check points that are then neither training points nor midpoints, and one shared limit can spend an axis's lines on a bend in the other.
+     - moderate
+     - Every point that a refinement ran and left off the final grid becomes a committed review point; lines are counted per axis.
+     - ``make refine CONDITION=tt`` at commit COMMIT_RUNS wrote 94 review points of the refined state-edges to cells/review_points.toml (found = "refine", condition = "tt"), and ``make unseen`` judges each against the final model. Unit tests ``PlanInsertion.FourthLineOnAnAxisIsRefusedWhileTheOtherAxisTakesLines``, ``PlanInsertion.MidpointJustPastTheShareInsertsALineOnEachAxis``, ``PlanInsertion.MidpointAtTheShareInsertsNothing``, ``PlanInsertion.ThirdRoundIsNotRun``, ``PlanInsertion.TwoMissesInOneIntervalInsertOneLine`` and ``PlanInsertion.MissesInEitherOrderGiveTheSameGrid`` in tests/unit/test_refine.cpp. In the run, buf_8's falling edge filled its slew axis in the first round while its load axis took a line in the second.

@@ -27,9 +27,10 @@ std::string first_line_of(const std::string &command) {
 std::string commit_label() {
     std::string commit = first_line_of("git rev-parse --short HEAD 2>/dev/null");
     if (commit.empty()) return "no commit";
-    // the generated reports, samples and form file themselves do not make the tree differ
+    // the generated reports, samples, form file, grids and review points themselves do not make the tree differ
     std::string changes = first_line_of(
-        "git status --porcelain --untracked-files=no -- . ':!reports' ':!models' ':!cells/forms.toml' ':!baseline' 2>/dev/null");
+        "git status --porcelain --untracked-files=no -- . ':!reports' ':!models' ':!cells/forms.toml' ':!baseline' "
+        "':!cells/grids' ':!cells/review_points.toml' 2>/dev/null");
     return changes.empty() ? commit : commit + "+changes";
 }
 
