@@ -27,6 +27,7 @@ time_paths() {
   name=$(basename "$1" .v)
   env LIBERTY="$library" NETLIST="$1" TOP=adder4 SDF="$scratch/$name.sdf" \
     PATH_REPORT="$scratch/$name.path" PATH_REPORT_SDF="$scratch/$name.sdf.path" \
+    CARRY_REPORT="$scratch/$name.carry.path" CARRY_REPORT_SDF="$scratch/$name.carry.sdf.path" \
     "$root/sta/run.sh" "$scratch/$name.log" "$root/sta/adder.tcl"
 }
 
