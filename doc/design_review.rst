@@ -109,7 +109,7 @@ Three cases (S1 to S3) were found later by reading the plan, and each held for t
    * - S5
      - Every state of fa_1's CIN to COUT falling edge is left out of the library, so OpenSTA has no such arc and never times a falling carry through the chain; the adder's reported longest path holds rising carries only.
      - Fixed by the six-slew training grid and the hinge knee (doc/datasheet.md, section 4.1), which bring every left-out state-edge back.
-     - ``make adder`` (reports/adder_tt.md): the longest path runs from b[0] to sum[3] through three falling carries (COUT fall three times, SUM rise once); cells/left_out.toml is empty.
+     - Broken again on the extracted netlists (Release 3) and fixed by the refined grids of Release 4 (doc/datasheet.md, section 4.1), with cells/left_out.toml empty. ``make adder`` reports the longest path through a falling COUT besides the longest path and fails when it passes none (reports/adder_tt.md at commit 0bc8167); unit test ``PassesFalling.OnlyAFallingArcOfThatPinCounts``.
    * - S6
      - OpenSTA writes an arc that has a rise table alone as a single SDF value, which a simulator applies to both edges, so the SDF of the adder gives a falling B to COUT (A low, CIN high) the rising delay.
      - Fixed with S5, because no state-edge of fa_1 is left out. It returns whenever a state-edge is left out of a conditional cell.
@@ -258,9 +258,9 @@ The review of the Release 4 plan lists five findings, Y1 to Y5, on the refined t
      - Refining the tt grid adds lines to watched state-edges, so the reference drift, each variant's own-baseline gate and the faults' clean copy fail.
      - moderate
      - A landing that commits a grid file retakes the baselines and tolerances in the same landing.
-     - The refinement inserted lines into fa_1's watched A to SUM (B and CIN low) and A to COUT (B low, CIN high), both falling, and buf_8 returned to the watch list. ``make baseline`` and ``make tolerances`` ran at commit COMMIT_RUNS and their files land with cells/grids/tt.toml. In .ci/run at commit COMMIT_CI the reference drift and every variant's own-baseline gate found 0 rows outside at each of the ten conditions, and signoff's faults check passed its clean copy.
+     - The refinement inserted lines into fa_1's watched A to SUM (B and CIN low) and A to COUT (B low, CIN high), both falling, and buf_8 returned to the watch list. ``make baseline`` and ``make tolerances`` ran at commit 0bc8167, and their files landed with cells/grids/tt.toml in commit b414d88. ``make check`` at 0bc8167 found 0 of 130 rows outside in the reference drift and in every variant's own-baseline gate, and signoff's faults check on the tree of b414d88 passed its clean copy with 0 of 130 outside.
    * - Y5
      - An inserted line passes through check points that are then neither training points nor midpoints, and one shared limit can spend an axis's lines on a bend in the other.
      - moderate
      - Every point that a refinement ran and left off the final grid becomes a committed review point; lines are counted per axis.
-     - ``make refine CONDITION=tt`` at commit COMMIT_RUNS wrote 94 review points of the refined state-edges to cells/review_points.toml (found = "refine", condition = "tt"), and ``make unseen`` judges each against the final model. Unit tests ``PlanInsertion.FourthLineOnAnAxisIsRefusedWhileTheOtherAxisTakesLines``, ``PlanInsertion.MidpointJustPastTheShareInsertsALineOnEachAxis``, ``PlanInsertion.MidpointAtTheShareInsertsNothing``, ``PlanInsertion.ThirdRoundIsNotRun``, ``PlanInsertion.TwoMissesInOneIntervalInsertOneLine`` and ``PlanInsertion.MissesInEitherOrderGiveTheSameGrid`` in tests/unit/test_refine.cpp. In the run, buf_8's falling edge filled its slew axis in the first round while its load axis took a line in the second.
+     - ``make refine CONDITION=tt`` at commit 0bc8167 wrote 94 review points of the refined state-edges to cells/review_points.toml (found = "refine", condition = "tt"), and ``make unseen`` judges each against the final model. Unit tests ``PlanInsertion.FourthLineOnAnAxisIsRefusedWhileTheOtherAxisTakesLines``, ``PlanInsertion.MidpointJustPastTheShareInsertsALineOnEachAxis``, ``PlanInsertion.MidpointAtTheShareInsertsNothing``, ``PlanInsertion.ThirdRoundIsNotRun``, ``PlanInsertion.TwoMissesInOneIntervalInsertOneLine`` and ``PlanInsertion.MissesInEitherOrderGiveTheSameGrid`` in tests/unit/test_refine.cpp. In the run, buf_8's falling edge filled its slew axis in the first round while its load axis took a line in the second.

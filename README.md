@@ -42,7 +42,7 @@ The targets are listed below in the order of the flow. CONDITION (default tt), C
 
 ## 3 The library
 
-The library holds the seven cells of the catalogue at tt, 25 C, 1.80 V, each characterised on the netlist that `make extract` takes from its layout. Arcs without `when` are written as the slowest of their states, and the arcs of mux2i_1, xnor2_1 and fa_1 are written per state with `when` and `sdf_cond`. A state-edge whose model misses is left out of the library and listed with its measured error in cells/left_out.toml and signoff/pending. Seven of the 108 state-edges are left out today, every falling COUT of fa_1 and the falling output of buf_8 (doc/datasheet.md, section 2).
+The library holds the seven cells of the catalogue at tt, 25 C, 1.80 V, each characterised on the netlist that `make extract` takes from its layout. Arcs without `when` are written as the slowest of their states, and the arcs of mux2i_1, xnor2_1 and fa_1 are written per state with `when` and `sdf_cond`. A state-edge whose model misses is left out of the library and listed with its measured error in cells/left_out.toml and signoff/pending. Each state-edge trains on its own grid, committed in cells/grids/tt.toml by `make refine`, and none of the 108 state-edges is left out today (doc/datasheet.md, sections 2 and 4.1).
 
 The extraction depends on the kit's GDS, Magic's tech file and Magic's version alone, so a catalogue edit or a fault's copy never extracts again. The catalogue's `netlist` key selects what every bench simulates: `extracted` (the default), `kit` for the kit's SPICE netlist, or a path from the repository's root. The Liberty stage refuses keys that name other files than the `netlist` line of signoff/kornerwatch.toml, so that signoff simulates the netlists that were characterised.
 

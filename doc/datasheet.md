@@ -10,6 +10,7 @@ The flow runs one way, and each stage leaves files that the next one reads. The 
 |---|---|---|
 | catalogue | `kornerwatch catalogue` | build/arcs.json |
 | extract | magic, `kornerwatch extract`, netgen, `kornerwatch compare` | build/extracted/ |
+| refine (by hand) | `kornerwatch refine` | cells/grids/COND.toml, review points |
 | bench, run, measure | `kornerwatch bench`, `run -j N`, `measure` | build/decks/, build/cache/, build/points/COND/CELL.json |
 | forms (tt, by hand) | `kornerwatch forms` | cells/forms.toml |
 | fit | `kornerwatch fit` | build/params/COND/CELL.json |
@@ -35,33 +36,19 @@ cells/catalogue.toml gives each cell's inputs, the Liberty function of each outp
 
 An arc without `when` is written with the largest delay and slew over its states at every table point. A conditional arc is written per state, with its own timing_sense and tables, `when` and `sdf_cond` (`when : "B&!CIN"` and `sdf_cond : "B == 1'b1 && CIN == 1'b0"` on fa_1's A to SUM). fa_1's output that is not measured carries the grid's smallest load.
 
-A state-edge of a conditional cell, or of an arc with a single state, whose model misses is left out of the library and listed with its figure and measured error in cells/left_out.toml and as miss:left-out:CELL/ARC/EDGE in signoff/pending. A state of a multi-state arc without `when` cannot be left out alone, because that arc's table holds the slowest state. The unseen-point proof fails once a left-out state-edge comes within the bound, so that it returns to the library.
+A state-edge of a conditional cell, or of an arc with a single state, whose model misses is left out of the library and listed with its figure and error in cells/left_out.toml and as miss:left-out:CELL/ARC/EDGE in signoff/pending. A state of a multi-state arc without `when` cannot be left out alone, because that arc's table holds the slowest state. The unseen-point proof fails once a left-out state-edge comes within the bound, so that it returns to the library.
 
-Seven of the 108 state-edges are left out, each for its output slew at an unseen point. They are listed below from reports/unseen_tt.md (`make unseen` at commit 1b53c20).
-
-| Cell | Arc | Output edge | Worst slew (bounds) | At |
-|---|---|---|---|---|
-| fa_1 | A-COUT-B=0,CIN=1 | fall | 1.56 | 908.8 ps, 1.03 fF |
-| fa_1 | A-COUT-B=1,CIN=0 | fall | 1.58 | 908.8 ps, 1.03 fF |
-| fa_1 | B-COUT-A=0,CIN=1 | fall | 2.15 | 1,004.5 ps, 0.52 fF |
-| fa_1 | B-COUT-A=1,CIN=0 | fall | 1.49 | 908.8 ps, 1.03 fF |
-| fa_1 | CIN-COUT-A=0,B=1 | fall | 1.84 | 908.8 ps, 1.03 fF |
-| fa_1 | CIN-COUT-A=1,B=0 | fall | 2.53 | 908.8 ps, 1.03 fF |
-| buf_8 | A-X | fall | 1.22 | 18.6 ps, 158.11 fF |
-
-The falling COUT slew of fa_1 stays flat up to the training slew of 550.6 ps and has turned up by 1,500 ps, and the hinge knee, free between those two slews, is placed too late. buf_8's fitted falling slew bends more between its training loads of 50 and 500 fF than the simulated one. No carry-fall path through fa_1 and no falling edge through buf_8 can be timed with this library.
-
-cells/review_points.toml holds points at which a draw with new seeds found a state-edge outside the bound. They are run with their cell's other points, never reach the fit, and are judged like midpoints. Its two points of fa_1 CIN to SUM with A and B high (output rise) pass (reports/unseen_tt.md).
+No state-edge is left out at tt since the refinement of section 4.1 (reports/unseen_tt.md at commit 0bc8167), so every arc of the seven cells is written on both edges. cells/review_points.toml also holds points at which a draw with new seeds found a state-edge outside the bound, of every condition. Review points are run with their cell's other points, never reach the fit, and are judged like midpoints.
 
 ### 2.1 Netlists and extraction
 
-`make extract` opens the kit's GDS once in one Magic session (extract/extract.tcl) and extracts every cell flat with `ext2spice lvs`, `cthresh 0` and no resistance into build/extracted/. Devices and capacitors are written sorted and numbered afresh, because Magic's order changes from run to run and every deck key needs the same bytes. netgen compares each extraction with the kit's netlist with `ignore class c`, and `kornerwatch compare` passes only a final "Circuits match uniquely." with no property error, because netgen reports a doubled length inside a unique match. All seven cells match. The extractions depend on the GDS, Magic's tech file and Magic's version alone, so a catalogue edit or a fault's copy never extracts again.
+`make extract` opens the kit's GDS once in one Magic session (extract/extract.tcl) and extracts every cell flat with `ext2spice lvs`, `cthresh 0` and no resistance into build/extracted/. Devices and capacitors are written sorted and numbered afresh, because Magic's order changes from run to run and every deck key needs the same bytes. netgen compares each extraction with the kit's netlist with `ignore class c`, and `kornerwatch compare` passes only a final "Circuits match uniquely." with no property error, because netgen reports a doubled length inside a unique match. All seven cells match. The extractions depend on the GDS, Magic's tech file and Magic's version alone.
 
 The catalogue's `netlist` key selects the netlist that every bench simulates for a cell: `extracted` (every cell, and the default), `kit` for the kit's SPICE netlist, or a path from the repository's root. signoff/kornerwatch.toml names the same files, and `kornerwatch liberty` stops on a cell whose key gives another file, so signoff simulates exactly the netlists that were characterised.
 
 ## 3 Benches
 
-Each deck is filled from the templates in decks/ and loads libs.tech/combined/sky130.lib.spice once, at the condition's section. The cell's subcircuit is copied in as text and wired by port name, because Magic lists ports in layout order. One delay deck and one charge deck hold the points of a cell, and a delay deck is split only where every part keeps at least ten library loads of estimated work (a221oi_1 in three decks, fa_1 in seven).
+Each deck is filled from the templates in decks/ and loads libs.tech/combined/sky130.lib.spice once, at the condition's section. The cell's subcircuit is copied in as text and wired by port name, because Magic lists ports in layout order. One delay deck and one charge deck hold the points of a cell, and a delay deck is split only where every part keeps at least ten library loads of estimated work (a221oi_1 in three decks, fa_1 in eight).
 
 The related pin gets a linear ramp that starts at 20 ps and whose 20 to 80 percent time is the table slew times slew_derate_from_library, and the full ramp T is that time over 0.6. The other inputs hold their state's levels, and the output carries a capacitor at the point's load. The figures of a point are defined below.
 
@@ -105,11 +92,32 @@ A cell whose transistors are all gated by its own ports takes the one-stage form
 
 The fast-input delay becomes a straight line at large loads, with slope S = R and intercept D0 = R Cp + d0 + L in the one-stage form, and D0 = R Cp + T20 (1/2 - (1 - vt) / (alpha + 1)) + d0 + L + q1 in the two-stage form. tau is the mean over inv_1's two output edges of Cin S, with Cin the capacitance of the driving input edge, and p_inv is the mean of D0 / tau. For every other edge g = Cin S / tau and p = D0 / tau.
 
-Four fast-input lines with a falling output miss their step bench and are listed (sections 6 and 9.2): xnor2_1 B-Y-A=0, buf_8 A-X, fa_1 A-SUM-B=0,CIN=0 and fa_1 A-COUT-B=0,CIN=1. `make step-study` runs a near-step input at loads up to 32 times the heaviest training load, and in all four the far line settles on the bench's, so the model's asymptote is wrong (reports/step_study_tt.md, at commit 323641d). Near-step points in the delay fit met all four but loosened the convergence tolerances of section 9.3 up to seventy-fold, so they were taken out again (commit c643cd5).
+Three fast-input lines with a falling output miss their step bench and are listed (sections 6 and 9.2): xnor2_1 B-Y-A=0, fa_1 A-SUM-B=0,CIN=0 and fa_1 A-COUT-B=0,CIN=1. `make step-study` runs a near-step input at loads up to 32 times the heaviest training load, and in all three the far line settles on the bench's, so the model's asymptote is wrong (reports/step_study_tt.md at commit 0bc8167). buf_8 A-X missed as well on the base grid and meets its bench on the committed grid.
 
 ### 4.1 Training grid
 
-Training points form a grid of 6 slews by 5 loads, geometric over each cell's kit index range with both ends included, and every fitted output slew takes the hinge knee. Both were chosen on the kit's plain netlists by `make study`, whose rule takes the grid and knee with the fewest points whose worst training residual over the state-edges of cells/training_study.toml is at most 0.8 of the bound, or else the smallest such residual. On the extracted netlists the rule takes 5 slews with the sharp knee (worst training residual 0.705), though that knee misses its unseen points by 2.8 to 4.0 bounds on every grid, and the committed grid reaches 1.055 on training and 2.53 at unseen points (reports/training_study_tt.md, `make study` at commit 1d7b89b). The grid was kept, because the rule's choice would leave out far more of the library, and signoff/pending lists it as miss:design:study-rule.
+Each state-edge trains on its own grid, committed in cells/grids/CONDITION.toml. `make refine CONDITION=C` fits every state-edge on the base grid of 6 slews by 5 loads, geometric over the cell's kit index range, ends included, and runs ngspice at every geometric midpoint. Through each midpoint whose error in delay or slew exceeds 0.8 of the bound it inserts a slew line and a load line at the midpoint's own slew and load, runs the new points and fits again. Two misses in one interval insert one line. An axis holds at most three inserted lines, the worst midpoints winning where fewer are free, and the refinement stops after two rounds. A line within 2 percent of a watched fixed slew or load is refused (DR4). The states of a cell without `when` share one grid, judged at the worst of their models, because their table is judged at shared points. Every point that the refinement ran and left off the final grid becomes a review point of its condition in cells/review_points.toml (`found = "refine"`). Every other run at C reads the committed grid, and the watcher trains on the tt grid at every condition.
+
+The base grid's 6 slews and the hinge knee were chosen by `make study` on the kit's plain netlists (reports/training_study_tt.md at commit 1d7b89b). Its rule no longer chooses any grid, because each state-edge's lines follow from its own unseen midpoints, and `make study` stays as the record of that choice.
+
+At tt the refinement inserted lines into the ten grids below (reports/refine_tt.md, `make refine CONDITION=tt` at commit 0bc8167). Before and after give the worst unseen point, delay or slew, in bounds, from reports/unseen_tt.md at commits 1b53c20 (base grid) and 0bc8167.
+
+| State-edge (output edge) | Slew lines | Load lines | Worst unseen before | After |
+|---|---|---|---|---|
+| mux2i_1 A1-Y-A0=0,S=1 (rise) | 1 | 1 | 0.93 | 0.58 |
+| fa_1 A-COUT-B=0,CIN=1 (fall) | 1 | 2 | 1.56 | 0.49 |
+| fa_1 A-COUT-B=1,CIN=0 (fall) | 1 | 2 | 1.58 | 0.46 |
+| fa_1 B-COUT-A=0,CIN=1 (fall) | 1 | 1 | 2.15 | 0.38 |
+| fa_1 B-COUT-A=1,CIN=0 (fall) | 1 | 2 | 1.49 | 0.28 |
+| fa_1 CIN-COUT-A=0,B=1 (fall) | 1 | 2 | 1.84 | 0.41 |
+| fa_1 CIN-COUT-A=1,B=0 (fall) | 1 | 2 | 2.53 | 0.55 |
+| fa_1 A-SUM-B=0,CIN=0 (fall) | 1 | 1 | 0.87 | 0.34 |
+| fa_1 B-SUM-A=0,CIN=0 (fall) | 1 | 1 | 0.84 | 0.35 |
+| buf_8 A-X (fall) | 3 | 2 | 1.22 | 0.74 |
+
+Every worst point before was an output slew. buf_8's falling edge filled its slew axis in the first round, and two further slew lines were refused for it.
+
+The committed grids add 324 training points and midpoints and 94 review points to the library, 6,624 points against 6,206 on the base grid. From a cache that held only inv_1's and buf_8's decks, `make refine CONDITION=tt JOBS=8` took 7 min 44 s on 8 cores and 33.6 CPU minutes for 5,818 points in three rounds and three fits (the tree that became commit 5a4c262).
 
 ## 5 Liberty
 
@@ -123,7 +131,7 @@ The proofs below run in CI, beside signoff's own liberty, arcs and reference che
 
 | Proof | Method | Bound | Fails CI when missed |
 |---|---|---|---|
-| unseen points | models and written tables against ngspice at the 20 geometric midpoints of the training grid, 6 points drawn with a fixed seed and the review points | 5 % or 2 ps | yes |
+| unseen points | models and written tables against ngspice at the geometric midpoints of the committed grid, 6 points drawn with a fixed seed and the review points | 5 % or 2 ps | yes |
 | step bench | tau, p_inv, and S and D0 of every state-edge of inv_1, buf_8 and xnor2_1, against the step-bench lines | tau and S 3 %, p_inv and D0 10 % | yes, except a listed line, which fails once it agrees |
 | series-resistor bench | every charge of inv_1, buf_8 and xnor2_1 against the same input driven through 10 kOhm | 2 % | yes |
 | kit tables | model against ngspice and against the kit's tt tables (section 6.1) | reported | no (signoff's reference check gates the median) |
@@ -132,23 +140,23 @@ The proofs below run in CI, beside signoff's own liberty, arcs and reference che
 
 The written table of an arc without `when` is judged against the largest run over its states at shared points, and every other table and every model against its own state's runs.
 
-The step-bench tolerances lie below the errors that the proof must catch, 10 % in tau and 20 % in p_inv. Every slope agrees within 1 %, and two intercepts miss and are listed in cells/effort_misses.toml and signoff/pending: xnor2_1 B-Y-A=0 (output fall) at 27.65 ps against 24.08 ps (15 %), and buf_8 A-X (output fall) at 119.01 ps against 105.44 ps (13 %). The two charge benches agree within 0.3 % (reports/effort_tt.md, `make effort` at commit 1b53c20).
+The step-bench tolerances lie below the errors that the proof must catch, 10 % in tau and 20 % in p_inv. Every slope agrees within 1 %, and one intercept misses and is listed in cells/effort_misses.toml and signoff/pending, xnor2_1 B-Y-A=0 (output fall) at 27.65 ps against 24.08 ps (15 %). The two charge benches agree within 0.3 % (reports/effort_tt.md, `make effort` at commit 0bc8167).
 
 ### 6.1 Kit tables and histograms
 
-`make kit-tables` compares every written state-edge at its midpoints and drawn points with its own ngspice runs and with the kit's tt table, interpolated bilinearly by the unseen-point proof's lookup. The review points are left out, because they were chosen for missing. The kit's groups carry no `when`, so the states of one pin, sense and output edge are compared by the largest of their models. The report gives the median absolute error, worst error and a signed histogram of 100 (model - reference) / reference for the one-stage, two-stage, conditional and worst-of-states classes. It gates nothing, and it quotes signoff's kit median, which signoff gates at 10 %.
+`make kit-tables` compares every written state-edge at its midpoints and drawn points, never its review points, with its own ngspice runs and with the kit's tt table, interpolated bilinearly. The kit's groups carry no `when`, so the states of one pin, sense and output edge are compared by the largest of their models. It gives the median absolute error, the worst error and a signed histogram of 100 (model - reference) / reference for each class of model, gates nothing, and quotes signoff's kit median.
 
 ### 6.2 Mapped adder
 
 `make adder` maps tests/cases/adder4.v, a 4-bit ripple-carry adder, onto the written library. synth/map_adder.tcl runs extract_fa, maps $fa onto fa_1 and runs abc with the written Liberty on what remains, and it stops on a generic cell, a cell the library lacks and any count of fa_1 other than one a bit. synth/prove_adder.tcl proves the netlist equal to the RTL with a SAT miter over all nine input bits, with each cell's function read from the same Liberty.
 
-sta/adder.tcl times the netlist in OpenSTA at an input transition of 0.1 ns and an output load of 0.005 pF, writes and reads back SDF, and sta/run.sh fails on any Warning or Error line. `kornerwatch path` computes every arc's delay again from the written tables at OpenSTA's slew and load, within 0.05 ps, and requires the same path and arrival after read_sdf.
+sta/adder.tcl times the netlist in OpenSTA at an input transition of 0.1 ns and an output load of 0.005 pF, writes and reads back SDF, and sta/run.sh fails on any Warning or Error line. It reports the longest path and the longest path through a falling COUT, which must pass one. `kornerwatch path` computes every arc's delay of both paths again from the written tables at OpenSTA's slew and load, within 0.05 ps, and requires the same paths and arrivals after read_sdf.
 
 ### 6.3 Timed chain
 
-tests/cases/fo4/chain_written.v is a fanout-of-four chain with one stage for each cell that has an arc written on both edges: inv_1, nand3_2 (A), a221oi_1 (C1), mux2i_1 (S), xnor2_1 (A) and fa_1 (A to SUM). Each stage drives the same pin of four copies of the next cell, side inputs are tied, and the last stage drives four inv_1 inputs. buf_8 is no stage while its falling edge is left out (miss:chain:buf_8). a221oi_1's ties select the state that is slowest at the stage's slew and load for both output edges.
+tests/cases/fo4/chain.v is a fanout-of-four chain with one stage for each cell: inv_1, nand3_2 (A), buf_8, a221oi_1 (C1), mux2i_1 (S), xnor2_1 (A) and fa_1 (A to COUT). Each stage drives the same pin of four copies of the next cell, side inputs are tied, and the last stage drives four inv_1 inputs. a221oi_1's ties select the state that is slowest at the stage's slew and load for both output edges.
 
-`make chain` times the path in OpenSTA (sta/chain.tcl) at an input transition of 53.1 ps for a rising and a falling input, with SDF written and read back, and `kornerwatch chain` runs the same path in one ngspice deck with a linear ramp of the same 20 to 80 percent time. The whole path must agree within 10 percent for both edges, and each stage's OpenSTA delay must equal its timing group's table within 0.05 ps. The stage errors run from -6.1 % to +17.8 % and partly cancel (reports/fo4_tt.md). OpenSTA carries at an output the largest slew over the input pin's timing groups, ruled-out groups included, so mux2i_1's falling output carries 241.1 ps against 146.6 ps in ngspice, a path error that no per-arc proof sees.
+`make chain` times the path in OpenSTA (sta/chain.tcl) at an input transition of 53.1 ps for both input edges, with SDF written and read back, and `kornerwatch chain` runs it in ngspice with a linear ramp of the same 20 to 80 percent time. The whole path must agree within 10 percent for both edges, and each stage's OpenSTA delay must equal its timing group's table within 0.05 ps. The stage errors run from -7.4 % to +17.6 % and partly cancel (reports/fo4_tt.md at commit 0bc8167). OpenSTA carries at an output the largest slew over the input pin's timing groups, ruled-out groups included, so mux2i_1's falling output carries 241.1 ps against 146.7 ps in ngspice, a path error that no per-arc proof sees.
 
 ## 7 Runner and cache
 
@@ -160,9 +168,9 @@ A pool of workers (`-j N`) takes the decks with the most points first, each work
 
 ## 9 Watcher
 
-The watcher measures how far the gates' delays move when the device models, an ngspice option or the operating condition change. It characterises the arcs of baseline/watch.toml, one sensitising state each on both output edges, at every condition in build/watch with the library's own stages, on the training grid, the cell's fixed point and second slew, the step bench and the charge bench. It reads the fitted parameters before any Liberty is written, so a wrong sense or a relabelled edge shows as a drift row. At tt the training points and charges are copied from the library's own run, matched by arc, input edge, kind, slew and load.
+The watcher characterises the arcs of baseline/watch.toml, one sensitising state each on both output edges, at every condition in build/watch with the library's own stages, on the committed tt grid of each state-edge, the cell's fixed point and second slew, the step bench and the charge bench. It reads the fitted parameters before any Liberty is written, so a wrong sense or a relabelled edge shows as a drift row. At tt the training points and charges are copied from the library's own run.
 
-The watched arcs and fixed points are listed below. The fixed slew and load are set by value, inside the kit's range and at least 10 percent from every training value of the grids of 5 to 9 slews.
+The watched arcs and fixed points are listed below. The fixed slew and load are set by value, inside the kit's range, at least 10 percent from every value of the base grids of 5 to 9 slews and at least 2 percent from every line of the committed grids (DR4, unit test `CommittedGrids.WatchedLinesKeepClearOfTheFixedPoints`).
 
 | Cell | Watched arc | Slew (ps) | Second slew (ps) | Load (fF) |
 |---|---|---|---|---|
@@ -172,9 +180,7 @@ The watched arcs and fixed points are listed below. The fixed slew and load are 
 | mux2i_1 | S-Y-A0=1,A1=0 | 47 | 320 | 3 |
 | xnor2_1 | A-Y-B=0 | 47 | 320 | 3 |
 | fa_1 | A-SUM-B=0,CIN=0 and A-COUT-B=0,CIN=1 | 47 | 320 | 4 |
-| buf_8 | A-X, not watched | 40 | 250 | 20 |
-
-The design names 16 state-edges, and 14 are watched. fa_1's falling A to COUT is left out of the library but watched, because its model meets its fixed points at every condition, while signoff/pending lists it (miss:watch-left-out). buf_8 is not watched, because its falling model missed the fixed point in slew at ss and temp_125 (miss:watch-list:buf_8/A-X).
+| buf_8 | A-X | 40 | 250 | 20 |
 
 The watched values of each state-edge are defined below. Tolerances are relative except for k, and sense and form must match exactly.
 
@@ -187,7 +193,7 @@ The watched values of each state-edge are defined below. Tolerances are relative
 | delay, slew | the model at the fixed point |
 | sense, form | timing_sense as derived from the function, and the model form |
 
-Loading sky130.lib.spice costs about as much as a cell's whole watch plan at one condition, so the conditions of one model section and one netlist share their decks, and the control block sets each condition's temperature, reltol, method and supply before its points. This is where the project departs from the design's one deck for each cell and condition.
+Loading sky130.lib.spice costs about as much as a cell's whole watch plan at one condition, so the conditions of one model section and one netlist share their decks, unlike the design's one deck a condition, and the control block sets each condition's temperature, reltol, method and supply before its points.
 
 ### 9.1 Conditions
 
@@ -206,17 +212,17 @@ A variant's fit starts from the reference fit (`kornerwatch fit --start`), and t
 
 ### 9.2 Second readings
 
-At every condition both fixed points of every watched state-edge run directly in ngspice. `kornerwatch readings` requires the model's delay and slew at each within the bound of the direct run, and its secant k within the sum of the two direct delays' bounds over the slew span. Every step-bench line must meet the fitted asymptote within the effort proof's tolerances, unless cells/watch_misses.toml lists it at that condition, and a listed line that is met fails, so a mended reading leaves the list. Over the ten conditions the worst fixed-point errors are 0.36 of the bound in delay, 0.73 in slew and 0.26 of the allowance in k, and only the two listed fa_1 lines of section 4 miss, A to COUT at 8 conditions and A to SUM at 7 (reports/readings.md, commit 1b53c20).
+At every condition both fixed points of every watched state-edge run directly in ngspice. `kornerwatch readings` requires the model's delay and slew at each within the bound of the direct run, and its secant k within the sum of the two direct delays' bounds over the slew span. Every step-bench line must meet the fitted asymptote within the effort proof's tolerances, unless cells/watch_misses.toml lists it at that condition, and a listed line that is met fails, so a mended reading leaves the list. Over the ten conditions the worst fixed-point errors are 0.36 of the bound in delay, 0.85 in slew and 0.26 of the allowance in k, and only the two listed fa_1 lines of section 4 miss, each at all ten conditions (reports/readings.md at commit 0bc8167). On the base grid they met the bench at ff, vdd_1v95 and, for A to SUM, temp_125, and on the committed grid they miss there by as much as elsewhere.
 
 ### 9.3 Tolerances, baselines and drift
 
-`make tolerances` runs the watch list at the two convergence conditions and refits the tt points from the tt answer with every parameter moved by 1 percent. Each tolerance is 3 times the largest change of its value over the watched state-edges and the three runs, because two reruns can differ by twice the numerical error that a convergence run shows. `kornerwatch drift` computes the tolerances again from reports/convergence.md and stops on any difference from baseline/tolerances.toml. The tolerances below come from `make tolerances` at commit babeadc.
+`make tolerances` runs the watch list at the two convergence conditions and refits the tt points from the tt answer with every parameter moved by 1 percent. Each tolerance is 3 times the largest change of its value over the watched state-edges and the three runs. `kornerwatch drift` computes the tolerances again from reports/convergence.md and stops on any difference from baseline/tolerances.toml. The tolerances below come from `make tolerances` at commit 0bc8167.
 
 | Value | tau | p_inv | g | p | k | Cin | delay | slew |
 |---|---|---|---|---|---|---|---|---|
-| Tolerance | 0.062 % | 0.48 % | 0.23 % | 0.50 % | 0.00034 ps/ps | 0.023 % | 0.016 % | 0.043 % |
+| Tolerance | 0.062 % | 0.48 % | 0.21 % | 0.50 % | 0.00031 ps/ps | 0.023 % | 0.010 % | 0.12 % |
 
-`make baseline` writes baseline/CONDITION.json for tt and the nine variants, and CI never writes one. The three comparisons that `kornerwatch drift` makes are listed below.
+buf_8's rising slew, back on the list, sets the slew tolerance, which was 0.043 % without it. `make baseline` writes baseline/CONDITION.json for tt and the nine variants, and CI never writes one. The three comparisons that `kornerwatch drift` makes are listed below.
 
 | Comparison | Command | Gate |
 |---|---|---|
@@ -224,15 +230,15 @@ At every condition both fixed points of every watched state-edge run directly in
 | each variant against its own baseline | `kornerwatch drift --condition VARIANT` in `make watch` | any row outside fails |
 | each variant against baseline/tt.json | `kornerwatch drift-table`, reports/drift.md | reported, every row outside marked |
 
-Over the nine variants 593 of 1,026 rows of reports/drift.md lie outside their tolerance against tt, with no sense or form changed (`kornerwatch drift-table` at commit 323641d).
+Over the nine variants 679 of 1,170 rows of reports/drift.md lie outside their tolerance against tt, with no sense or form changed (`kornerwatch drift-table` at commit 0bc8167).
 
 ### 9.4 Supply-drop study
 
-`kornerwatch supply-drop` compares tt with vdd_1v62, a 10 percent drop. The delay increase at each fixed point is taken from the direct runs and from the models, which must agree within 3 percentage points. The Static Timing Analysis (STA) & Timing Closure Cheatsheet (section Dynamic IR Drop Impact on Timing) states a typical increase of 15 to 25 percent, which reports/supply_drop.md gives as a comparison only. The direct increases run from 12.5 to 29.9 percent, 9 of the 14 inside that range, 2 below and 3 above (`kornerwatch supply-drop` at commit 8fbae88).
+`kornerwatch supply-drop` compares tt with vdd_1v62, a 10 percent drop. The delay increase at each fixed point is taken from the direct runs and from the models, which must agree within 3 percentage points. The Static Timing Analysis (STA) & Timing Closure Cheatsheet (section Dynamic IR Drop Impact on Timing) states a typical increase of 15 to 25 percent, which reports/supply_drop.md gives as a comparison only. The direct increases run from 12.5 to 29.9 percent, 11 of the 16 inside that range, 2 below and 3 above (`kornerwatch supply-drop` at commit 0bc8167).
 
 ### 9.5 Wiring of the layout
 
-plain runs the watched states on the kit's SPICE netlists, which carry no wiring, so its section of reports/drift.md gives the wiring's effect on each watched value. From plain to extracted the wiring raises Cin by 15 to 24 % on five cells and by 94 % on fa_1's A pin, p by 16 to 49 %, tau by 17.9 % and p_inv by 33 %. g moves by at most 5 % on five cells, where the wiring loads the input and the inverter alike, and by 64 to 88 % on fa_1 (baseline/plain.json against baseline/tt.json, `make baseline` at commit c643cd5).
+plain runs the watched states on the kit's SPICE netlists, which carry no wiring, so its section of reports/drift.md gives the wiring's effect on each watched value. From plain to extracted the wiring raises Cin by 15 to 24 % on six cells and by 94 % on fa_1's A pin, p by 5 to 49 %, tau by 17.9 % and p_inv by 33 %. g moves by at most 5 % on six cells, where the wiring loads the input and the inverter alike, and by 64 to 88 % on fa_1 (baseline/plain.json against baseline/tt.json, `make baseline` at commit 0bc8167).
 
 ### 9.6 Planted faults
 
@@ -245,24 +251,21 @@ Four faults test the watcher, each a `[[fault]]` of signoff/kornerwatch.toml. si
 | wrong sense on mux2i_1 | src/catalogue/catalogue.cpp, the sense derivation | sense of mux2i_1/S-Y-A0=1,A1=0/rise |
 | length of one transistor doubled in nand3_2 | cells/catalogue.toml points nand3_2 at a copy of its extraction with the l= of X5 (an NMOS finger that A gates) doubled | delay of nand3_2/A-Y-B=1,C=1/fall |
 
-The compiler runs through ccache, keyed relative to the checkout with its cache in build/ccache, which a copy carries, so a copy compiles only the file that its patch changed. ccache also hashes LANG, LC_ALL, LC_CTYPE and LC_MESSAGES, and signoff's Python sets LC_CTYPE in the copies, so every build that the Makefile starts runs under C.UTF-8 (tests/cases/ccache/locale.sh). A fault's command takes the library's decks from the cache, and only the length fault simulates its cell again.
+The compiler runs through ccache, keyed relative to the checkout with its cache in build/ccache, which a copy carries, so a copy compiles only the file that its patch changed. Every build that the Makefile starts runs under C.UTF-8, because ccache hashes the locale and signoff's Python sets LC_CTYPE (tests/cases/ccache/locale.sh). A fault's command takes the library's decks from the cache, and only the length fault simulates its cell again.
 
 ## 10 Measured figures
 
-The current figures are given below. A row that cites a report comes from the run of `make check` and `make kit-tables` at commit 1b53c20 that wrote it.
+The current figures are given below. A row that cites a report comes from the run of `make check` and `make kit-tables` at commit 0bc8167 that wrote it.
 
 | Figure | Value | Run |
 |---|---|---|
-| state-edges left out of the library | 7 of 108 (section 2) | reports/unseen_tt.md |
-| worst unseen-point error, models of written state-edges | 0.55 of the bound in delay (mux2i_1 A0-Y-A1=0,S=0, rise), 0.93 in slew (mux2i_1 A1-Y-A0=0,S=1, rise) | reports/unseen_tt.md |
-| model against ngspice at unseen points, median delay and slew | 0.2 % and 0.4 % over 2,626 points | reports/kit_tables_tt.md |
-| model against the kit's tables at unseen points, median delay and slew | 6.0 % and 7.6 % over 1,414 points | reports/kit_tables_tt.md |
+| state-edges left out of the library | 0 of 108 | reports/unseen_tt.md |
+| worst unseen-point error, models of written state-edges | 0.58 of the bound in delay (mux2i_1 A1-Y-A0=0,S=1, rise), 0.74 in slew (buf_8 A-X, fall) | reports/unseen_tt.md |
+| model against ngspice at unseen points, median delay and slew | 0.2 % and 0.4 % over 2,956 points | reports/kit_tables_tt.md |
+| model against the kit's tables at unseen points, median delay and slew | 6.0 % and 8.2 % over 1,672 points | reports/kit_tables_tt.md |
 | tau and p_inv, model (step bench) | 12.825 ps and 1.098 (12.805 ps and 1.130) | reports/effort_tt.md |
-| timed chain, path error for a rising and a falling input | +4.06 % and +0.59 % (1,494.5 ps against 1,436.2 ps, 2,368.1 ps against 2,354.2 ps) | reports/fo4_tt.md |
-| adder's longest path | 1,033.0 ps, a[0] to sum[3], rising carries only | reports/adder_tt.md |
-| ngspice CPU of the tt library, 6,206 points from an empty cache | 1,124 s with four workers | `kornerwatch run` at commit 11a2dea, /usr/bin/time |
-| median against the kit's tt tables, signoff's reference check | 5.83 % (limit 10 %) | signoff run in .ci/run at commit 15a4e56 |
-| watched values outside against their own baselines | 0 of 114 at each of the ten conditions | `make check` in the same run |
-| planted faults, rows outside | 12 (swap), 30 (pin capacitance), 2 (sense), 12 (length) of 114, and 0 in the clean copy | signoff's faults check in the same run |
-| .ci/run on a clean clone, 2 cores, `env -i` (no locale, empty HOME) | passed in 2,784 s, SIGNOFF PASS, faults check 294 s (builds 5 to 26 s) | .ci/run at commit 15a4e56, `taskset -c 0,1`, beside the run below and a `make check` on cores 4 to 7 |
-| the same before the locale was fixed | passed in 3,949 s, faults check 1,441 s (builds 5.3 to 6.3 min) | .ci/run at commit 89d1429, `taskset -c 2,3`, PDK_ROOT set |
+| timed chain, path error for a rising and a falling input | +2.62 % and +0.39 % (1,711.0 ps against 1,667.3 ps, 2,550.0 ps against 2,540.1 ps) | reports/fo4_tt.md |
+| adder's longest path, and the longest through a falling carry | 1,904.3 ps, a[0] to sum[3], the same path | reports/adder_tt.md |
+| median against the kit's tt tables, signoff's reference check | 5.87 % (limit 10 %) | `signoff run` on the tree of commit b414d88 |
+| watched values outside against their own baselines | 0 of 130 at each of the ten conditions | `make check` at commit 0bc8167 |
+| planted faults, rows outside | 12 (swap), 34 (pin capacitance), 2 (sense), 12 (length) of 130, and 0 in the clean copy | the same signoff run |
