@@ -5,22 +5,18 @@
 
 #include <charconv>
 #include <cmath>
-#include <cstdio>
 #include <map>
 #include <tuple>
 
 #include "common/error.hpp"
+#include "common/report.hpp"
 #include "common/rows.hpp"
 
 namespace kw {
 
 namespace {
 
-std::string short_number(double value) {
-    char text[32];
-    std::snprintf(text, sizeof text, "%.6g", value);
-    return text;
-}
+std::string short_number(double value) { return formatted("%.6g", value); }
 
 std::vector<double> axis_of(const toml::table &row, const std::string &key, const std::string &where) {
     if (!row.contains(key)) throw Error(where + ": lacks " + key);
