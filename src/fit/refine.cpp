@@ -240,7 +240,11 @@ void run_round(const BenchSetup &set, const Settings &settings, const std::vecto
     }
 }
 
+}  // namespace
+
 // the refinement's rows of one condition between these lines, replaced by each run at that condition
+namespace {
+
 std::string section_begin(const std::string &condition) {
     return "# ---- make refine CONDITION=" + condition + ": the rows from here to the next such line are generated ----";
 }
@@ -248,22 +252,40 @@ std::string section_end(const std::string &condition) {
     return "# ---- end of the rows of make refine CONDITION=" + condition + " ----";
 }
 
-std::string without_section(const std::string &text, const std::string &condition, const std::string &path) {
-    std::string begin = section_begin(condition), end = section_end(condition);
-    auto from = text.find(begin);
-    if (from == std::string::npos) {
-        if (text.find(end) != std::string::npos) throw Error(path + ": the refinement's rows of " + condition + " have an end and no start");
-        return text;
-    }
-    auto to = text.find(end, from);
-    if (to == std::string::npos) throw Error(path + ": the refinement's rows of " + condition + " have a start and no end");
-    to += end.size();
-    if (to < text.size() && text[to] == '\n') ++to;
-    while (from > 0 && text[from - 1] == '\n' && from > 1 && text[from - 2] == '\n') --from;
-    return text.substr(0, from) + text.substr(to);
-}
-
 }  // namespace
+
+std::string with_refined_points(const std::string &text, const std::string &condition,
+                                const std::vector<ReviewPoint> &points, const std::string &head, const std::string &path) {
+    std::string begin = section_begin(condition), end = section_end(condition);
+    std::string out = text;
+    auto from = out.find(begin);
+    if (from == std::string::npos) {
+        if (out.find(end) != std::string::npos)
+            throw Error(path + ": the refinement's rows of " + condition + " have an end and no start");
+    } else {
+        auto to = out.find(end, from);
+        if (to == std::string::npos)
+            throw Error(path + ": the refinement's rows of " + condition + " have a start and no end");
+        to += end.size();
+        if (to < out.size() && out[to] == '\n') ++to;
+        out = out.substr(0, from) + out.substr(to);
+    }
+    while (!out.empty() && out.back() == '\n') out.pop_back();
+
+    out += "\n\n" + begin + "\n" + head + "\n";
+    for (const auto &point : points) {
+        out += "\n[[point]]\n";
+        out += "cell      = \"" + point.cell + "\"\n";
+        out += "arc       = \"" + point.arc + "\"\n";
+        out += "output    = \"" + point.output_edge + "\"\n";
+        out += "slew_ps   = " + exact_number(point.slew_ps) + "\n";
+        out += "load_ff   = " + exact_number(point.load_ff) + "\n";
+        out += "condition = \"" + condition + "\"\n";
+        out += "found     = \"refine\"\n";
+        out += "note      = \"" + point.note + "\"\n";
+    }
+    return out + "\n" + end + "\n";
+}
 
 int run_refine(const Settings &settings, const std::vector<FixedLines> &fixed) {
     BenchSetup set = bench_setup(settings);
@@ -432,22 +454,10 @@ int run_refine(const Settings &settings, const std::vector<FixedLines> &fixed) {
     read_grids(grid_path, set.catalogue, range);
 
     // the review points of this condition that the refinement found, in a section of their own
-    std::string text = without_section(read_file(settings.review_points), settings.condition, settings.review_points);
-    while (!text.empty() && text.back() == '\n') text.pop_back();
-    text += "\n\n" + section_begin(settings.condition) + "\n# Written by `" + command + "` at commit " +
-            commit_label() + ": every point that it ran and left off the final grid of its state-edge.\n";
-    for (const auto &point : found) {
-        text += "\n[[point]]\n";
-        text += "cell      = \"" + point.cell + "\"\n";
-        text += "arc       = \"" + point.arc + "\"\n";
-        text += "output    = \"" + point.output_edge + "\"\n";
-        text += "slew_ps   = " + exact_number(point.slew_ps) + "\n";
-        text += "load_ff   = " + exact_number(point.load_ff) + "\n";
-        text += "condition = \"" + point.condition + "\"\n";
-        text += "found     = \"refine\"\n";
-        text += "note      = \"" + point.note + "\"\n";
-    }
-    text += "\n" + section_end(settings.condition) + "\n";
+    std::string text = with_refined_points(read_file(settings.review_points), settings.condition, found,
+                                           "# Written by `" + command + "` at commit " + commit_label() +
+                                               ": every point that it ran and left off the final grid of its state-edge.",
+                                           settings.review_points);
     write_file(settings.review_points, text);
     read_review_points(settings.review_points, set.catalogue, range);
 

@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "catalogue/grids.hpp"
+#include "catalogue/review_points.hpp"
 #include "common/settings.hpp"
 
 namespace kw {
@@ -50,6 +51,13 @@ Insertion plan_insertion(const GridRow &row, const std::vector<MidpointError> &e
 
 // the row with the insertion's lines in place and counted
 GridRow apply_insertion(GridRow row, const Insertion &insertion);
+
+// The review points file with the refinement's section of a condition replaced by these points (the
+// condition and found = refine written on each), after the head line; a file without the section
+// gains it at its end. Throws naming the file when the section has a start and no end, or an end
+// and no start.
+std::string with_refined_points(const std::string &text, const std::string &condition,
+                                const std::vector<ReviewPoint> &points, const std::string &head, const std::string &path);
 
 // the watched fixed point of a cell's watched arcs, which no inserted line may come near (DR4)
 struct FixedLines {

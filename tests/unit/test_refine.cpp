@@ -194,4 +194,60 @@ TEST(CommittedRefinement, InsertedLineOfFa1FollowsFromItsMidpointError) {
     EXPECT_GE(row.inserted_loads, 1);
 }
 
+// ======================================================================
+// Review points of the refinement
+// ======================================================================
+
+kw::ReviewPoint refined_point(double slew_ps) {
+    kw::ReviewPoint point;
+    point.cell = "fa_1";
+    point.arc = "A-COUT-B=0,CIN=1";
+    point.output_edge = "fall";
+    point.slew_ps = slew_ps;
+    point.load_ff = std::sqrt(0.5 * 2.1033);
+    point.note = "made-up refinement";
+    return point;
+}
+
+const std::string hand_rows = "# review points\n\n[[point]]\ncell    = \"fa_1\"\narc     = \"CIN-SUM-A=1,B=1\"\n"
+                              "output  = \"rise\"\nslew_ps = 904.35\nload_ff = 0.8188\nnote    = \"hand row\"\n";
+
+TEST(RefinedPoints, SectionIsAddedThenReplacedAndOtherRowsKept) {
+    std::string once = kw::with_refined_points(hand_rows, "tt", {refined_point(100), refined_point(200)}, "# head", "f");
+    EXPECT_EQ(once.find(hand_rows), 0u);
+    std::string other = kw::with_refined_points(once, "nokit_100C_1v60", {refined_point(300)}, "# other head", "f");
+    std::string again = kw::with_refined_points(other, "tt", {refined_point(150)}, "# head", "f");
+
+    EXPECT_NE(again.find("hand row"), std::string::npos);
+    EXPECT_NE(again.find("# other head"), std::string::npos);
+    EXPECT_NE(again.find("slew_ps   = 150\n"), std::string::npos);
+    EXPECT_EQ(again.find("slew_ps   = 100\n"), std::string::npos);
+    EXPECT_EQ(again.find("slew_ps   = 200\n"), std::string::npos);
+    EXPECT_EQ(kw::with_refined_points(again, "tt", {refined_point(150)}, "# head", "f"), again);
+
+    std::string path = ::testing::TempDir() + "refined_points.toml";
+    kw::write_file(path, again);
+    auto points = kw::read_review_points(path, kw_test::project_catalogue(), [](const kw::CellSpec &) {
+        return kw::Grid{{10, 1500}, {0.5, 156.565}};
+    });
+    ASSERT_EQ(points.size(), 3u);
+    EXPECT_TRUE(points[0].found.empty());
+    EXPECT_EQ(points[1].condition, "nokit_100C_1v60");
+    EXPECT_EQ(points[2].condition, "tt");
+    EXPECT_EQ(points[2].found, "refine");
+    EXPECT_EQ(points[2].load_ff, std::sqrt(0.5 * 2.1033));
+}
+
+TEST(RefinedPoints, SectionWithoutItsStartOrEndThrows) {
+    std::string whole = kw::with_refined_points(hand_rows, "tt", {refined_point(100)}, "# head", "f");
+    std::string start = "# ---- make refine CONDITION=tt";
+    std::string cut_end = whole.substr(0, whole.find("# ---- end of"));
+    expect_mentions(error_of([&] { kw::with_refined_points(cut_end, "tt", {}, "# head", "points.toml"); }),
+                    {"points.toml", "tt", "a start and no end"});
+    std::string cut_start = whole;
+    cut_start.erase(cut_start.find(start), start.size());
+    expect_mentions(error_of([&] { kw::with_refined_points(cut_start, "tt", {}, "# head", "points.toml"); }),
+                    {"points.toml", "an end and no start"});
+}
+
 }  // namespace
