@@ -255,7 +255,7 @@ The compiler runs through ccache, keyed relative to the checkout with its cache 
 
 ## 10 Measured figures
 
-The current figures are given below. A row that cites a report comes from the run of `make check` and `make kit-tables` at commit 0bc8167 that wrote it.
+A row below that cites a report comes from the run of `make check` and `make kit-tables` at commit 0bc8167 that wrote it.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -269,3 +269,4 @@ The current figures are given below. A row that cites a report comes from the ru
 | median against the kit's tt tables, signoff's reference check | 5.87 % (limit 10 %) | `signoff run` on the tree of commit b414d88 |
 | watched values outside against their own baselines | 0 of 130 at each of the ten conditions | `make check` at commit 0bc8167 |
 | planted faults, rows outside | 12 (swap), 34 (pin capacitance), 2 (sense), 12 (length) of 130, and 0 in the clean copy | the same signoff run |
+| .ci/run on a clean clone, 2 cores | passed in 3,012 s, 1.14 times the 2,652 s of commit aa38890 and over the 45-minute budget (miss:budget:ci-two-cores) | .ci/run at commit e91fe33 on `taskset -c 2,3`, beside aa38890 on cores 0 and 1 and a 4-core .ci/run |
