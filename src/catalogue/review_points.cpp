@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------
 #include "catalogue/review_points.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <optional>
@@ -84,6 +85,14 @@ std::vector<ReviewPoint> read_review_points(const std::string &path, const std::
         points.push_back(point);
     }
     return points;
+}
+
+void check_review_conditions(const std::vector<ReviewPoint> &points, const std::vector<std::string> &known,
+                             const std::string &path) {
+    for (const auto &point : points)
+        if (!point.condition.empty() && std::find(known.begin(), known.end(), point.condition) == known.end())
+            throw Error(path + ": " + point.name() + " names the condition " + point.condition +
+                        ", which the conditions file does not hold");
 }
 
 std::vector<ReviewPoint> review_points_at(const std::vector<ReviewPoint> &points, const std::string &condition) {

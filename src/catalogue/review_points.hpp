@@ -40,6 +40,11 @@ using CellRange = std::function<Grid(const CellSpec &cell)>;
 std::vector<ReviewPoint> read_review_points(const std::string &path, const std::vector<CellSpec> &catalogue,
                                             const CellRange &range);
 
+// Throws naming the file and the point when a row names a condition that is not among known, so
+// that a misspelt condition is never skipped as another condition's row.
+void check_review_conditions(const std::vector<ReviewPoint> &points, const std::vector<std::string> &known,
+                             const std::string &path);
+
 // the rows run at a condition (its own and those of every condition), in file order
 std::vector<ReviewPoint> review_points_at(const std::vector<ReviewPoint> &points, const std::string &condition);
 

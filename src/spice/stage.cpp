@@ -214,9 +214,12 @@ int run_bench(const Settings &settings) {
     if (!settings.library_build.empty()) throw Error("bench: only a watch bench takes the library's points");
 
     BenchSetup set = bench_setup(settings);
-    auto review = review_points_at(read_review_points(settings.review_points, set.catalogue,
-                                                      [&set](const CellSpec &cell) { return kit_grid(set, cell); }),
-                                   settings.condition);
+    auto all_review = read_review_points(settings.review_points, set.catalogue,
+                                         [&set](const CellSpec &cell) { return kit_grid(set, cell); });
+    std::vector<std::string> known;
+    for (const auto &condition : read_conditions(settings.conditions)) known.push_back(condition.name);
+    check_review_conditions(all_review, known, settings.review_points);
+    auto review = review_points_at(all_review, settings.condition);
 
     // a study trains on a uniform grid of its own slew count; every other run on the committed grid
     std::vector<CellSpec> cells;

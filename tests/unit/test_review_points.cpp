@@ -102,6 +102,16 @@ TEST(ReadReviewPoints, RowsOfTheRefinementStandAtTheirConditionAlone) {
     EXPECT_EQ(other[1].note, "refinement at another condition");
 }
 
+TEST(ReviewConditions, UnknownConditionOfARowThrows) {
+    auto points = read("refine_rows.toml");
+    EXPECT_NO_THROW(kw::check_review_conditions(points, {"tt", "nokit_100C_1v60"}, "refine_rows.toml"));
+    expect_mentions(error_of([&] { kw::check_review_conditions(points, {"tt"}, "refine_rows.toml"); }),
+                    {"refine_rows.toml", "nokit_100C_1v60", "908.8 ps"});
+    expect_mentions(error_of([&] { kw::check_review_conditions(points, {"nokit_100C_1v60"}, "refine_rows.toml"); }),
+                    {"condition tt"});
+    EXPECT_NO_THROW(kw::check_review_conditions(read("good.toml"), {}, "good.toml"));
+}
+
 TEST(ReadReviewPoints, RefinementRowWithoutItsConditionOrOtherFinderThrows) {
     expect_mentions(read_error("found_without_condition.toml"), {"found_without_condition.toml", "row 1", "condition"});
     expect_mentions(read_error("found_other.toml"), {"found_other.toml", "row 1", "hand", "not refine"});
