@@ -216,8 +216,7 @@ bool arc_agrees(const ArcCheck &check) { return std::fabs(check.sta_delay - chec
 
 bool passes_falling(const std::vector<ArcCheck> &checks, const std::string &pin) {
     return std::any_of(checks.begin(), checks.end(), [&](const ArcCheck &check) {
-        auto slash = check.to.find('/');
-        return slash != std::string::npos && check.to.substr(slash + 1) == pin && !check.output_rise;
+        return !instance_of(check.to).empty() && port_of(check.to) == pin && !check.output_rise;
     });
 }
 
@@ -231,25 +230,21 @@ struct TimedPath {
     int misses = 0;
 };
 
-// the reports are read before the library, so that a missing report is named first
-struct PathFiles {
-    PathReport before, after;
-};
-
-PathFiles path_files(const std::string &path_file, const std::string &sdf_path_file) {
-    return {read_path_report(read_file(path_file), path_file), read_path_report(read_file(sdf_path_file), sdf_path_file)};
+// both reports of a path, read before the library so that a missing report is named first
+TimedPath read_paths(const std::string &path_file, const std::string &sdf_path_file) {
+    TimedPath out;
+    out.before = read_path_report(read_file(path_file), path_file);
+    out.after = read_path_report(read_file(sdf_path_file), sdf_path_file);
+    return out;
 }
 
-TimedPath timed_path(const PathFiles &files, const std::string &path_file, const std::string &sdf_path_file,
-                     const LibGroup &library) {
-    TimedPath out;
-    out.before = files.before;
-    out.after = files.after;
-    out.checks = check_path(out.before, library, path_file);
-    check_path(out.after, library, sdf_path_file);
-    out.same = same_path(out.before, out.after);
-    for (const auto &check : out.checks) out.misses += arc_agrees(check) ? 0 : 1;
-    return out;
+// every arc of the path against the written tables, and the same path after SDF
+void check_paths(TimedPath &path, const std::string &path_file, const std::string &sdf_path_file,
+                 const LibGroup &library) {
+    path.checks = check_path(path.before, library, path_file);
+    check_path(path.after, library, sdf_path_file);
+    path.same = same_path(path.before, path.after);
+    for (const auto &check : path.checks) path.misses += arc_agrees(check) ? 0 : 1;
 }
 
 std::string path_section(const TimedPath &path, double ps, double ff) {
@@ -259,7 +254,7 @@ std::string path_section(const TimedPath &path, double ps, double ff) {
                                   : "a different one, arriving at " + formatted("%.1f", path.after.arrival * ps) + " ps") +
                        ".\n\n";
     std::map<std::pair<std::string, bool>, int> ends;
-    for (const auto &check : path.checks) ++ends[{check.to.substr(check.to.find('/') + 1), check.output_rise}];
+    for (const auto &check : path.checks) ++ends[{port_of(check.to), check.output_rise}];
     text += "By output pin and edge, the path's cell arcs end on";
     for (const auto &[end, count] : ends)
         text += std::string(end == ends.begin()->first ? " " : ", ") + end.first + " " + edge_name(end.second) + " (" +
@@ -280,15 +275,15 @@ std::string path_section(const TimedPath &path, double ps, double ff) {
 
 int run_path(const Settings &settings, const AdderPaths &paths, const std::string &netlist) {
     std::string text_before = read_file(paths.longest);
-    PathFiles longest_files = path_files(paths.longest, paths.longest_sdf);
-    PathFiles carry_files = path_files(paths.carry_fall, paths.carry_fall_sdf);
+    TimedPath longest = read_paths(paths.longest, paths.longest_sdf);
+    TimedPath carry = read_paths(paths.carry_fall, paths.carry_fall_sdf);
     auto library = read_liberty(settings.library());
     LibHeader header = read_header(*library);
     double ps = ps_per_time_unit(header), ff = ff_per_cap_unit(header);
     auto catalogue = read_catalogue(settings.catalogue);
     auto left_out = read_pending_left_out(settings.left_out, catalogue, settings.pending);
-    TimedPath longest = timed_path(longest_files, paths.longest, paths.longest_sdf, *library);
-    TimedPath carry = timed_path(carry_files, paths.carry_fall, paths.carry_fall_sdf, *library);
+    check_paths(longest, paths.longest, paths.longest_sdf, *library);
+    check_paths(carry, paths.carry_fall, paths.carry_fall_sdf, *library);
     auto counts = netlist_cells(netlist);
 
     bool carried = passes_falling(carry.checks, "COUT");

@@ -19,6 +19,7 @@
 #include "fit/model.hpp"
 #include "common/project.hpp"
 #include "kit/kitlib.hpp"
+#include "kit/units.hpp"
 #include "liberty/writer.hpp"
 
 namespace kw_test {
@@ -55,6 +56,14 @@ inline const std::vector<kw::CellSpec> &project_catalogue() {
     static const std::vector<kw::CellSpec> cells =
         kw::read_catalogue(std::string(KW_SOURCE_DIR) + "/cells/catalogue.toml");
     return cells;
+}
+
+// index range of each cell in the kit's tt Liberty, in ps and fF, as the benches read it; the
+// Liberty is read once
+inline kw::Grid kit_range(const kw::CellSpec &cell) {
+    static const std::shared_ptr<kw::LibGroup> library = kw::read_liberty(kw::find_kit("sky130A").liberty());
+    static const kw::LibHeader header = kw::read_header(*library);
+    return kw::grid_ps_ff(kw::cell_grid(*library, cell.full_name()), header);
 }
 
 // a file of tests/cases/FOLDER

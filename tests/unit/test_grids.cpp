@@ -6,7 +6,6 @@
 #include "common/error.hpp"
 #include "common/project.hpp"
 #include "kit/kitlib.hpp"
-#include "kit/units.hpp"
 #include "spice/bench.hpp"
 #include "watch/watch_list.hpp"
 
@@ -44,17 +43,6 @@ kw::GridFile read(const std::string &name) { return kw::read_grids(case_path(nam
 std::string read_error(const std::string &name) {
     return error_of([&] { read(name); });
 }
-
-// the kit's own tt ranges, as the benches read them
-struct KitRanges {
-    kw::Kit kit = kw::find_kit("sky130A");
-    std::shared_ptr<kw::LibGroup> library = kw::read_liberty(kit.liberty());
-    kw::LibHeader header = kw::read_header(*library);
-
-    kw::Grid operator()(const kw::CellSpec &cell) const {
-        return kw::grid_ps_ff(kw::cell_grid(*library, cell.full_name()), header);
-    }
-};
 
 // ======================================================================
 // Reader
@@ -215,8 +203,7 @@ TEST(PlanOnGrids, InsertedLinesAddTrainingPointsAndMidpoints) {
 // ======================================================================
 
 TEST(CommittedGrids, EveryStateEdgeOfTheCatalogueHasARow) {
-    KitRanges ranges;
-    auto file = kw::read_grids(source_path("cells/grids/tt.toml"), catalogue(), ranges);
+    auto file = kw::read_grids(source_path("cells/grids/tt.toml"), catalogue(), kw_test::kit_range);
     for (const auto &cell : catalogue())
         for (const auto &arc : kw::enumerate_arcs(cell))
             for (bool rise : {true, false}) EXPECT_NO_THROW(file.of(cell.name, arc.id(), rise)) << arc.id();
@@ -224,11 +211,10 @@ TEST(CommittedGrids, EveryStateEdgeOfTheCatalogueHasARow) {
 
 // DR4: no line of a watched state-edge's committed grid comes within 2 percent of its fixed point
 TEST(CommittedGrids, WatchedLinesKeepClearOfTheFixedPoints) {
-    KitRanges ranges;
     auto watch = kw::read_watch_list(source_path("baseline/watch.toml"), catalogue());
     int checked = 0;
     for (const auto &entry : std::filesystem::directory_iterator(source_path("cells/grids"))) {
-        auto file = kw::read_grids(entry.path().string(), catalogue(), ranges);
+        auto file = kw::read_grids(entry.path().string(), catalogue(), kw_test::kit_range);
         for (const auto &edge : watch.edges()) {
             const kw::FixedPoint &fixed = watch.fixed_of(edge.cell);
             const kw::GridRow &row = file.row_of(edge.cell, edge.arc, edge.output_edge == "rise");

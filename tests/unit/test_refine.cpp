@@ -4,8 +4,6 @@
 #include "fit/refine.hpp"
 
 #include "catalogue/grids.hpp"
-#include "kit/kitlib.hpp"
-#include "kit/units.hpp"
 
 #include "common/error.hpp"
 #include "common/project.hpp"
@@ -177,13 +175,8 @@ TEST(CommittedRefinement, InsertedLineOfFa1FollowsFromItsMidpointError) {
     EXPECT_NE(report.find("| fa_1 CIN-COUT-A=1,B=0 output fall | 1 | load | 1.0255 fF | 908.829 | 1.0255 | 2.526 |"),
               std::string::npos);
 
-    kw::Kit kit = kw::find_kit("sky130A");
-    auto library = kw::read_liberty(kit.liberty());
-    kw::LibHeader header = kw::read_header(*library);
     auto file = kw::read_grids(std::string(KW_SOURCE_DIR) + "/cells/grids/tt.toml", kw_test::project_catalogue(),
-                               [&](const kw::CellSpec &cell) {
-                                   return kw::grid_ps_ff(kw::cell_grid(*library, cell.full_name()), header);
-                               });
+                               kw_test::kit_range);
     const kw::GridRow &row = file.row_of("fa_1", "CIN-COUT-A=1,B=0", false);
     auto has = [](const std::vector<double> &lines, double value, double within) {
         return std::any_of(lines.begin(), lines.end(), [&](double line) { return std::fabs(line - value) < within; });

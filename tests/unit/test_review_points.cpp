@@ -6,8 +6,6 @@
 #include "common/error.hpp"
 #include "common/project.hpp"
 #include "fit/training.hpp"
-#include "kit/kitlib.hpp"
-#include "kit/units.hpp"
 #include "proofs/unseen.hpp"
 #include "spice/bench.hpp"
 #include "spice/points.hpp"
@@ -66,13 +64,8 @@ TEST(ReadReviewPoints, RowsInFileOrder) {
 }
 
 TEST(ReadReviewPoints, CommittedFileReadsAgainstTheKitGrid) {
-    kw::Kit kit = kw::find_kit("sky130A");
-    auto library = kw::read_liberty(kit.liberty());
-    kw::LibHeader header = kw::read_header(*library);
     auto points = kw::read_review_points(std::string(KW_SOURCE_DIR) + "/cells/review_points.toml", catalogue(),
-                                         [&](const kw::CellSpec &cell) {
-                                             return kw::grid_ps_ff(kw::cell_grid(*library, cell.full_name()), header);
-                                         });
+                                         kw_test::kit_range);
     int hand = 0;
     for (const auto &point : points) {
         if (!point.found.empty()) {
