@@ -731,8 +731,12 @@ FitResult judged(const EdgeModel &model, const std::vector<Point> &points) {
             std::fabs(model.delay(point.slew_ps, point.load_ff) - point.delay_ps) / bound_ps(point.delay_ps);
         double slew_ratio =
             std::fabs(model.slew(point.slew_ps, point.load_ff) - point.out_slew_ps) / bound_ps(point.out_slew_ps);
-        result.worst_delay_ratio = std::max(result.worst_delay_ratio, delay_ratio);
-        result.worst_slew_ratio = std::max(result.worst_slew_ratio, slew_ratio);
+        // std::max would drop a NaN, and a model that gives none at a training point must not pass
+        auto keep = [](double &worst, double ratio) {
+            if (std::isnan(ratio) || ratio > worst) worst = std::isnan(worst) ? worst : ratio;
+        };
+        keep(result.worst_delay_ratio, delay_ratio);
+        keep(result.worst_slew_ratio, slew_ratio);
     }
     return result;
 }

@@ -64,7 +64,8 @@ struct FitResult {
     double worst_slew_ratio = 0;
 };
 
-// the model with its worst |model - point| / bound over the points, delay and output slew apart
+// the model with its worst |model - point| / bound over the points, delay and output slew apart;
+// a point where the model gives no number makes that worst NaN, which within_bound refuses
 FitResult judged(const EdgeModel &model, const std::vector<Point> &points);
 
 // every training point within its bound, delay and output slew alike (worst ratios at most 1)

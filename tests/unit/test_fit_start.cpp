@@ -192,6 +192,24 @@ TEST(FitStart, WithinBoundEachSideOfOne) {
     EXPECT_FALSE(kw::within_bound(result));
 }
 
+TEST(FitStart, PointWithoutANumberIsNeverWithinBound) {
+    kw::EdgeModel model = one_stage(kw::SlewKnee::Hinge);
+    std::vector<kw::Point> points = grid_points(model);
+    EXPECT_TRUE(kw::within_bound(kw::judged(model, points)));
+
+    // the NaN point first and last, so that no later or earlier finite point hides it
+    kw::Point broken = points.front();
+    broken.delay_ps = std::numeric_limits<double>::quiet_NaN();
+    std::vector<kw::Point> first = points, last = points;
+    first.insert(first.begin(), broken);
+    last.push_back(broken);
+    for (const auto &set : {first, last}) {
+        kw::FitResult result = kw::judged(model, set);
+        EXPECT_TRUE(std::isnan(result.worst_delay_ratio));
+        EXPECT_FALSE(kw::within_bound(result));
+    }
+}
+
 // ----------------------------------------------------------------------
 // Fit from a start
 // ----------------------------------------------------------------------
