@@ -15,7 +15,7 @@ CELL_ARGS := --condition $(CONDITION) $(foreach cell,$(CELLS),--cell $(cell))
 LIBRARY   := $(BUILD)/lib/kornerwatch_$(CONDITION).lib
 ADDER     := adder4_$(CONDITION)
 
-PACKAGES  := build-essential cmake ccache git rsync libeigen3-dev libgtest-dev libtomlplusplus-dev \
+PACKAGES  := build-essential cmake ninja-build ccache git rsync libeigen3-dev libgtest-dev libtomlplusplus-dev \
              nlohmann-json3-dev libcli11-dev libssl-dev
 
 # ccache keys its entries by paths relative to this checkout and keeps them under build/, so that
@@ -29,7 +29,7 @@ export CCACHE_NOHASHDIR := true
 # every object apart and each copy compiles the whole program again.
 BUILD_ENV := env LANG=C.UTF-8 LC_ALL=C.UTF-8 LC_CTYPE=C.UTF-8 LC_MESSAGES=C.UTF-8
 
-.PHONY: all check packages configured program unit extract measured refine characterise forms library proofs unseen effort adder chain kit-tables cost \
+.PHONY: all check packages configured program programs unit extract measured refine characterise forms library proofs unseen effort adder chain kit-tables cost \
         catalogue sample study step-study watch-reference drift-reference watch-variants watch baseline tolerances
 
 all: drift-reference proofs watch
@@ -48,23 +48,28 @@ packages:
 	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends $$missing; \
 	fi
 
-# A build folder copied from another checkout still names that checkout's sources, so it is
-# configured afresh whenever its recorded source folder is not this one. The unit tests are built
-# by the unit target alone, because their sources hold the checkout's path and so miss the cache
-# in a copy.
+# A build folder copied from another checkout still names that checkout's sources, and one made
+# by another generator cannot be reused, so either is configured afresh. Ninja compiles the unit
+# tests beside the program's batches in one call, where make's generator would wait for the
+# library first.
 configured: packages
 	@if [ -f $(CMAKE_DIR)/CMakeCache.txt ] && \
-	   ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_DIR)/CMakeCache.txt; then \
-	  echo "$(CMAKE_DIR) was configured for another checkout; starting afresh"; rm -rf $(CMAKE_DIR); \
+	   { ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_DIR)/CMakeCache.txt || \
+	     ! grep -qx "CMAKE_GENERATOR:INTERNAL=Ninja" $(CMAKE_DIR)/CMakeCache.txt; }; then \
+	  echo "$(CMAKE_DIR) was configured for another checkout or generator; starting afresh"; rm -rf $(CMAKE_DIR); \
 	fi
-	$(BUILD_ENV) cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache > /dev/null
+	$(BUILD_ENV) cmake -G Ninja -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache > /dev/null
 
 program: configured
 	$(BUILD_ENV) cmake --build $(CMAKE_DIR) -j $$(nproc) --target kornerwatch
 
+# The unit tests are built by the unit target alone, because their sources hold the checkout's
+# path and so miss the cache in a copy; the program is built in the same call.
+programs: configured
+	$(BUILD_ENV) cmake --build $(CMAKE_DIR) -j $$(nproc) --target kornerwatch unit_tests
+
 # the command-line cases bench cells, whose charge loads come from the extraction
-unit: program extract
-	$(BUILD_ENV) cmake --build $(CMAKE_DIR) -j $$(nproc) --target unit_tests
+unit: programs extract
 	$(UNIT) --gtest_brief=1
 	tests/cases/cli/bad_input.sh $(KW)
 	tests/cases/extract/cases.sh $(KW)
@@ -123,8 +128,15 @@ measured: program extract
 	$(KW) run $(CELL_ARGS) -j $(JOBS)
 	$(KW) measure $(CELL_ARGS)
 
+# Every fit at tt starts each state-edge from the committed answer of the tt library, which make
+# sample writes beside it, and takes the fixed list of starts where that leaves a training point
+# outside the bound or the file has no start of the state-edge's form. COLD=1 fits from the fixed
+# list alone, by hand.
+WARM_FILE  := models/kornerwatch_tt.params.json
+fit_start   = $(if $(COLD),--cold,$(if $(filter tt,$(1)),--warm $(WARM_FILE)))
+
 characterise: measured
-	$(KW) fit $(CELL_ARGS) -j $(JOBS)
+	$(KW) fit $(CELL_ARGS) -j $(JOBS) $(call fit_start,$(CONDITION))
 
 # Training grid of every state-edge at CONDITION, refined where its model misses (datasheet
 # section 4), into the committed cells/grids/CONDITION.toml, with its review points in
@@ -145,9 +157,11 @@ library: characterise
 	  echo "}"; } > $(LIBRARY).partial
 	mv $(LIBRARY).partial $(LIBRARY)
 
-# committed sample of the merged library, which signoff compares with every fresh build
+# committed sample of the merged library, which signoff compares with every fresh build, and
+# beside it the fitted answer that the next fit at the condition starts from
 sample: library
 	cp $(LIBRARY) models/kornerwatch_$(CONDITION).lib
+	$(KW) warm-file $(CELL_ARGS) --out models/kornerwatch_$(CONDITION).params.json
 
 # ======================================================================
 # proofs
@@ -251,7 +265,7 @@ endef
 # own run at tt, which make measured leaves in $(BUILD)/points, and simulates the fixed points and
 # the step bench alone.
 watch-reference: measured
-	$(call watch_runs,$(REFERENCE),,--library $(BUILD))
+	$(call watch_runs,$(REFERENCE),$(call fit_start,$(REFERENCE)),--library $(BUILD))
 
 # the watched values at tt against baseline/tt.json; any row outside fails
 drift-reference: watch-reference

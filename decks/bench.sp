@@ -2,7 +2,7 @@
 * ----------------------------------------------------------------------
 * bench.sp    Deck around one cell, swept point by point
 * ----------------------------------------------------------------------
-.lib "${MODELS}" ${SECTION}
+${MODELS}
 .temp ${TEMP}
 .option reltol=${RELTOL} method=${METHOD}
 

@@ -2,7 +2,7 @@
 * ----------------------------------------------------------------------
 * chain.sp    Deck of a timed chain, one run an input edge
 * ----------------------------------------------------------------------
-.lib "${MODELS}" ${SECTION}
+${MODELS}
 .temp ${TEMP}
 .option reltol=${RELTOL} method=${METHOD}
 

@@ -87,6 +87,16 @@ int main(int argc, char **argv) {
                   "move every parameter of the start by " + kw::formatted("%g", 100 * kw::start_move_share) +
                       " percent, fit once without the fixed list, and write the params as CONDITION_start_moved")
         ->needs(start);
+    auto warm = fit->add_option("--warm", settings.warm,
+                                "committed answer of the library (make sample) that each state-edge starts from");
+    auto cold = fit->add_flag("--cold", settings.cold, "every state-edge from the fixed list of starts alone");
+    warm->excludes(start);
+    cold->excludes(start);
+    warm->excludes(cold);
+    std::string warm_out;
+    auto warm_file = add("warm-file", "write the committed answer of the library from the params of every cell", true,
+                         [&] { return kw::run_warm_file(settings, warm_out); });
+    warm_file->add_option("--out", warm_out, "file to write, beside the committed library")->required();
     auto refine = add("refine", "refine the training grid of every state-edge where its model misses, two rounds", true, [&] {
         auto catalogue = kw::read_catalogue(settings.catalogue);
         auto watch = kw::read_watch_list(settings.watch_list, catalogue);

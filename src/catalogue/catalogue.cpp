@@ -68,9 +68,9 @@ NodePtr make_branch(Kind kind, NodePtr left, NodePtr right = nullptr)
 }
 
 // recursive descent, loosest operator first
-class Parser {
+class CatalogueParser {
 public:
-    explicit Parser(const std::string &text) : text_(text) {}
+    explicit CatalogueParser(const std::string &text) : text_(text) {}
 
     NodePtr run()
     {
@@ -251,7 +251,7 @@ Function Function::parse(const std::string &text)
 {
     Function function;
     function.text_ = text;
-    function.root_ = Parser(text).run();
+    function.root_ = CatalogueParser(text).run();
     return function;
 }
 

@@ -15,7 +15,7 @@ namespace kw {
 
 namespace {
 
-std::string number(double value) {
+std::string point_number(double value) {
     char text[32];
     std::snprintf(text, sizeof text, "%.6g", value);
     return text;
@@ -24,17 +24,17 @@ std::string number(double value) {
 void check_value(double value, const std::vector<double> &index, const std::string &what, const std::string &unit,
                  const std::string &where) {
     if (!std::isfinite(value) || !(value > 0))
-        throw Error(where + ": " + what + " " + number(value) + " is not a finite positive number");
+        throw Error(where + ": " + what + " " + point_number(value) + " is not a finite positive number");
     if (index.empty()) throw Error(where + ": the kit grid has no " + what + " index");
     if (value < index.front() || value > index.back())
-        throw Error(where + ": " + what + " " + number(value) + " " + unit + " lies outside the kit's range " +
-                    number(index.front()) + " to " + number(index.back()) + " " + unit);
+        throw Error(where + ": " + what + " " + point_number(value) + " " + unit + " lies outside the kit's range " +
+                    point_number(index.front()) + " to " + point_number(index.back()) + " " + unit);
 }
 
 }  // namespace
 
 std::string ReviewPoint::name() const {
-    return cell + " " + arc + " output " + output_edge + " at " + number(slew_ps) + " ps, " + number(load_ff) + " fF";
+    return cell + " " + arc + " output " + output_edge + " at " + point_number(slew_ps) + " ps, " + point_number(load_ff) + " fF";
 }
 
 std::vector<ReviewPoint> read_review_points(const std::string &path, const std::vector<CellSpec> &catalogue,

@@ -38,6 +38,13 @@ std::string lower(std::string text) {
     return text;
 }
 
+std::string trimmed(const std::string &text) {
+    auto first = text.find_first_not_of(" \t\r");
+    if (first == std::string::npos) return "";
+    auto last = text.find_last_not_of(" \t\r");
+    return text.substr(first, last - first + 1);
+}
+
 void make_folder(const std::string &path) {
     if (path.empty()) return;
     std::error_code error;

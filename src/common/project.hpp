@@ -31,6 +31,7 @@ std::string read_file(const std::string &path);              // throws naming th
 void write_file(const std::string &path, const std::string &text);
 void make_folder(const std::string &path);
 std::string lower(std::string text);
+std::string trimmed(const std::string &text);                 // without blanks, tabs and CR at either end
 
 // field of a JSON object, or an error naming the file and the key
 const Json &field(const Json &object, const std::string &key, const std::string &source);

@@ -45,6 +45,8 @@ struct Settings {
     std::vector<std::string> more_conditions;      // run: further conditions whose decks share the pool
     std::string start;                             // params folder a fit starts from; empty: the fixed list
     bool moved_start = false;                      // fit: the start moved by start_move_share, one run, no list
+    std::string warm;                              // fit: committed answer of the library to start from
+    bool cold = false;                             // fit at tt: the fixed list alone, by hand
 
     std::string deck_folder(const std::string &cell) const { return build + "/decks/" + condition + "/" + cell; }
     std::string points_file(const std::string &cell) const { return build + "/points/" + condition + "/" + cell + ".json"; }
@@ -63,6 +65,7 @@ int run_decks(const Settings &settings);
 int run_measure(const Settings &settings);
 int run_fit(const Settings &settings);
 int run_forms(const Settings &settings);
+int run_warm_file(const Settings &settings, const std::string &out);
 int run_effort(const Settings &settings);
 int run_liberty(const Settings &settings);
 int run_head(const Settings &settings);

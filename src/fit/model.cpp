@@ -42,7 +42,7 @@ constexpr double kLagLoadShare    = 0.25;    // CL at most this share of the hea
 constexpr double kSharpStart      = 4.0;     // knee sharpness n at every start
 constexpr double kHingeWidthShare = 0.25;    // hinge width w over the knee at every start
 
-std::string number(double value) {
+std::string message_number(double value) {
     char text[32];
     std::snprintf(text, sizeof text, "%g", value);
     return text;
@@ -89,7 +89,7 @@ int one_stage_slew_count(SlewKnee knee) { return kOneStageSlew + (knee == SlewKn
 
 void check_query(const char *what, double slew_ps, double load_ff) {
     if (!std::isfinite(slew_ps) || !std::isfinite(load_ff) || slew_ps < 0 || load_ff < 0)
-        throw Error(std::string(what) + " asked at slew " + number(slew_ps) + " ps, load " + number(load_ff) +
+        throw Error(std::string(what) + " asked at slew " + message_number(slew_ps) + " ps, load " + message_number(load_ff) +
                     " fF; both must be finite and not negative");
 }
 
@@ -355,7 +355,7 @@ std::vector<Eigen::VectorXd> slew_starts(const std::vector<Point> &points, doubl
 // ----------------------------------------------------------------------
 void check_points(const std::vector<Point> &points, Form form, double ramp_per_slew, SlewKnee knee) {
     if (!std::isfinite(ramp_per_slew) || ramp_per_slew <= 0)
-        throw Error("fit: ramp per slew is " + number(ramp_per_slew) + "; it must be finite and positive");
+        throw Error("fit: ramp per slew is " + message_number(ramp_per_slew) + "; it must be finite and positive");
 
     int needed = std::max(param_count(form, true, knee), param_count(form, false, knee));
     if (static_cast<int>(points.size()) < needed)
@@ -379,8 +379,8 @@ void check_points(const std::vector<Point> &points, Form form, double ramp_per_s
         for (const auto &field : fields) {
             double value = point.*field.value;
             if (std::isfinite(value) && (value > 0 || field.any_sign)) continue;
-            throw Error("fit: point " + std::to_string(i) + " (slew " + number(point.slew_ps) + " ps, load " +
-                        number(point.load_ff) + " fF) has " + field.name + " " + number(value) +
+            throw Error("fit: point " + std::to_string(i) + " (slew " + message_number(point.slew_ps) + " ps, load " +
+                        message_number(point.load_ff) + " fF) has " + field.name + " " + message_number(value) +
                         (field.any_sign ? "; it must be finite" : "; it must be finite and positive"));
         }
     }
@@ -635,7 +635,7 @@ Eigen::VectorXd whole_encoded(const EdgeModel &model, bool delay, double lag_cap
 // ----------------------------------------------------------------------
 SolverVectors solver_vectors(const EdgeModel &model, double lag_cap_ff) {
     if (!std::isfinite(lag_cap_ff) || lag_cap_ff <= 0)
-        throw Error("fit: the cap of CL is " + number(lag_cap_ff) + " fF; it must be finite and positive");
+        throw Error("fit: the cap of CL is " + message_number(lag_cap_ff) + " fF; it must be finite and positive");
 
     SolverVectors out;
     for (bool delay : {true, false}) {
@@ -647,7 +647,7 @@ SolverVectors solver_vectors(const EdgeModel &model, double lag_cap_ff) {
         auto names = delay ? model.delay_param_names() : model.slew_param_names();
         for (Eigen::Index i = 0; i < x.size(); ++i)
             if (!std::isfinite(x[i]))
-                throw Error(std::string("fit: ") + what + " parameter " + names[i] + " is " + number(params[i]) +
+                throw Error(std::string("fit: ") + what + " parameter " + names[i] + " is " + message_number(params[i]) +
                             ", outside the range the fit can take");
         (delay ? out.delay : out.slew).assign(x.data(), x.data() + x.size());
     }
@@ -716,8 +716,8 @@ EdgeModel one_stage_answer(const std::vector<Point> &points, double ramp_per_sle
     if (!given) return fit_edge(points, Form::OneStage, ramp_per_slew, nullptr, knee).model;
     if (given->form != Form::OneStage || given->ramp_per_slew != ramp_per_slew || given->knee != knee)
         throw Error("fit: the two-stage fit was given a " + form_name(given->form) + " answer with a " +
-                    knee_name(given->knee) + " knee for a ramp per slew of " + number(given->ramp_per_slew) +
-                    ", not a one-stage one with a " + knee_name(knee) + " knee for " + number(ramp_per_slew));
+                    knee_name(given->knee) + " knee for a ramp per slew of " + message_number(given->ramp_per_slew) +
+                    ", not a one-stage one with a " + knee_name(knee) + " knee for " + message_number(ramp_per_slew));
     return *given;
 }
 
@@ -809,7 +809,7 @@ FitResult fit_edge_from(const std::vector<Point> &points, const EdgeModel &start
 // plain netlists, 7e-12 fF, was one).
 EdgeModel moved_start(const EdgeModel &model, const std::vector<Point> &points, double share) {
     if (!(share > 0 && share < 1))
-        throw Error("fit: a start is moved by a share of " + number(share) + ", not one between 0 and 1");
+        throw Error("fit: a start is moved by a share of " + message_number(share) + ", not one between 0 and 1");
     FitSetup setup = fit_setup(points, model.form, model.ramp_per_slew, model.knee);
 
     EdgeModel moved = model;
@@ -824,14 +824,14 @@ EdgeModel moved_start(const EdgeModel &model, const std::vector<Point> &points, 
             bool share_coded = name == "vt" || name == "vt1" || name == "gamma" || name == "CL";
             bool square_coded = name == "Cp" || name == "T20" || name == "beta";
             double top = name == "CL" ? setup.lag_cap : 1.0;
-            std::string where = std::string("fit: ") + what + " parameter " + name + " is " + number(params[i]);
+            std::string where = std::string("fit: ") + what + " parameter " + name + " is " + message_number(params[i]);
             if (params[i] == 0 && !share_coded && !square_coded) throw Error(where + ", which no share moves");
 
             // vt at 0.995, say, would pass 1 when moved up, so it is moved down by the same share
             double up = params[i] * (1.0 + share);
             params[i] = share_coded && up > top * (1.0 - kShareHold) ? params[i] * (1.0 - share) : up;
             if (share_coded && params[i] > top * (1.0 - kShareHold))
-                throw Error(where + ", past its upper limit of " + number(top) + " even when moved down");
+                throw Error(where + ", past its upper limit of " + message_number(top) + " even when moved down");
         }
     }
     return moved;

@@ -16,6 +16,7 @@
 #include "fit/model.hpp"
 #include "fit/params.hpp"
 #include "fit/training.hpp"
+#include "fit/warm.hpp"
 #include "kit/kitlib.hpp"
 #include "spice/bench.hpp"
 #include "spice/points.hpp"
@@ -39,12 +40,12 @@ FitResult fit_group(const std::string &cell, const EdgePoints &group, Form form,
 
 // The start keeps the stage's own ramp per slew, which is an input of the fit and not a fitted value.
 FitResult fit_group_from(const std::string &cell, const EdgePoints &group, EdgeModel start, const LibHeader &header,
-                         bool *full_list) {
+                         bool *full_list, const std::string &from) {
     start.ramp_per_slew = ramp_ps(1.0, header, group.input_rise);
     try {
         return fit_edge_from(group.points, start, full_list);
     } catch (const Error &error) {
-        throw Error(group_name(cell, group) + ", " + form_name(start.form) + " from the reference: " + error.what());
+        throw Error(group_name(cell, group) + ", " + form_name(start.form) + " from the " + from + ": " + error.what());
     }
 }
 
@@ -68,6 +69,14 @@ FitResult fit_group_moved(const std::string &cell, const EdgePoints &group, Edge
 int run_fit(const Settings &settings) {
     if (settings.moved_start && settings.start.empty())
         throw Error("fit --moved-start needs the params folder to start from (--start)");
+    if (int(!settings.start.empty()) + int(!settings.warm.empty()) + int(settings.cold) > 1)
+        throw Error("fit starts from one of a reference fit (--start), the committed answer (--warm) and the "
+                    "fixed list (--cold)");
+    // every fit at the reference condition starts from the committed answer, or says that it does not
+    if (settings.condition == reference_condition && settings.start.empty() && settings.warm.empty() && !settings.cold)
+        throw Error(std::string("fit at ") + reference_condition +
+                    " starts from the committed answer of its library (--warm FILE) or, by hand, from the fixed "
+                    "list alone (--cold)");
     std::string written = settings.moved_start ? moved_start_run(settings.condition) : settings.condition;
 
     Kit kit = find_kit(settings.kit);
@@ -75,6 +84,9 @@ int run_fit(const Settings &settings) {
     auto library = read_liberty(kit.liberty());
     LibHeader header = read_header(*library);
     FormFile forms = read_forms(settings.forms, catalogue);
+    // a committed file that cannot be read stops the fit before any cell, naming the file
+    bool warm = !settings.warm.empty();
+    WarmFile warm_file = warm ? read_warm_file(settings.warm) : WarmFile{};
 
     for (const auto &name : settings.cells) {
         const CellSpec &cell = find_cell(catalogue, name);
@@ -87,23 +99,30 @@ int run_fit(const Settings &settings) {
         // the forms are looked up before any fit starts, so a missing row stops the stage at once
         auto groups = training_groups(measured, source);
         std::vector<Form> chosen;
-        for (const auto &group : groups)
+        std::vector<EdgeRequest> requests;
+        for (const auto &group : groups) {
             chosen.push_back(internal ? form_of(forms, name, group.arc.id(), edge_name(group.output_rise))
                                       : Form::OneStage);
+            requests.push_back({group.arc, group.output_rise, chosen.back()});
+        }
 
         bool started = !settings.start.empty();
         std::vector<EdgeModel> starts;
-        if (started) {
-            std::vector<EdgeRequest> requests;
-            for (std::size_t k = 0; k < groups.size(); ++k)
-                requests.push_back({groups[k].arc, groups[k].output_rise, chosen[k]});
-            starts = reference_starts(settings.start, name, requests);
-        }
+        if (started) starts = reference_starts(settings.start, name, requests);
+        std::vector<WarmStart> warm_starts;
+        if (warm)
+            for (const auto &request : requests) warm_starts.push_back(warm_start(warm_file, name, request));
 
         // char, not bool: std::vector<bool> packs its elements, so workers setting neighbours would race
         std::vector<FitResult> results(groups.size());
         std::vector<char> full_lists(groups.size(), 0);
         parallel_for(groups.size(), settings.jobs, [&](std::size_t k) {
+            if (warm && warm_starts[k].found) {
+                bool full_list = false;
+                results[k] = fit_group_from(name, groups[k], warm_starts[k].model, header, &full_list, "committed answer");
+                full_lists[k] = full_list;
+                return;
+            }
             if (!started) {
                 results[k] = fit_group(name, groups[k], chosen[k], header);
                 return;
@@ -113,7 +132,7 @@ int run_fit(const Settings &settings) {
                 return;
             }
             bool full_list = false;
-            results[k] = fit_group_from(name, groups[k], starts[k], header, &full_list);
+            results[k] = fit_group_from(name, groups[k], starts[k], header, &full_list, "reference");
             full_lists[k] = full_list;
         });
 
@@ -140,8 +159,16 @@ int run_fit(const Settings &settings) {
                         {"slope_ps_per_ff", line.slope_ps_per_ff},
                         {"intercept_ps", line.intercept_ps}};
             std::string how = form_name(form);
-            if (started) {
-                std::string start = settings.moved_start ? "moved reference" : full_lists[k] ? "full list" : "reference";
+            std::string start;
+            if (started)
+                start = settings.moved_start ? "moved reference" : full_lists[k] ? "full list" : "reference";
+            else if (warm && warm_starts[k].found)
+                start = full_lists[k] ? "full list" : "warm";
+            else if (warm)
+                start = "fixed list, " + warm_starts[k].reason;
+            else if (settings.cold)
+                start = "fixed list, by --cold";
+            if (!start.empty()) {
                 row["start"] = start;
                 how += ", start " + start;
             }
@@ -149,6 +176,15 @@ int run_fit(const Settings &settings) {
             std::printf("fit %s %-28s %s, worst training delay %.2f, slew %.2f of the bound\n", name.c_str(),
                         (group.arc.id() + "/" + output).c_str(), how.c_str(), result.worst_delay_ratio,
                         result.worst_slew_ratio);
+        }
+
+        if (warm) {
+            std::size_t kept = 0, fallen = 0, missing = 0;
+            for (std::size_t k = 0; k < groups.size(); ++k)
+                (warm_starts[k].found ? (full_lists[k] ? fallen : kept) : missing) += 1;
+            std::printf("fit %s: %zu of %zu state-edges from the committed answer, %zu fell back to the fixed list "
+                        "with a training point outside the bound, %zu had no start in %s\n",
+                        name.c_str(), kept, groups.size(), fallen, missing, settings.warm.c_str());
         }
 
         auto pins = pin_capacitances(field(measured, "charges", source), cell, source);
@@ -159,6 +195,30 @@ int run_fit(const Settings &settings) {
         Json out = {{"cell", name}, {"condition", written}, {"edges", edges}, {"pins", pin_rows}};
         write_json(settings.build + "/params/" + written + "/" + name + ".json", out);
     }
+    return 0;
+}
+
+// ----------------------------------------------------------------------
+// committed answer
+// ----------------------------------------------------------------------
+
+// The fitted params of every cell at the condition, in cell order, into the file beside the
+// committed library that the next fit of the library starts from.
+int run_warm_file(const Settings &settings, const std::string &out) {
+    std::vector<FittedCell> cells;
+    std::string command = "kornerwatch warm-file --condition " + settings.condition;
+    std::size_t edges = 0;
+    for (const auto &name : settings.cells) {
+        std::string path = settings.params_file(name);
+        FittedCell cell = read_params(path);
+        if (cell.cell != name) throw Error(path + " holds the fit of " + cell.cell + ", not " + name);
+        edges += cell.edges.size();
+        cells.push_back(cell);
+        command += " --cell " + name;
+    }
+    write_file(out, warm_file_text(cells, settings.condition, command + " --out " + out));
+    std::printf("warm-file: %zu state-edges of %zu cells at %s into %s\n", edges, cells.size(),
+                settings.condition.c_str(), out.c_str());
     return 0;
 }
 

@@ -78,13 +78,13 @@ namespace {
 const SlewKnee kKnees[] = {SlewKnee::Fade, SlewKnee::Sharp, SlewKnee::Hinge};
 constexpr int kKneeCount = 3;
 
-struct Worst {
+struct StudyWorst {
     double delay = 0, slew = 0;
     int count = 0;
     double larger() const { return std::max(delay, slew); }
 };
 
-Worst worst_of(const EdgeModel &model, const std::vector<Point> &points) {
+StudyWorst worst_of(const EdgeModel &model, const std::vector<Point> &points) {
     FitResult result = judged(model, points);
     return {result.worst_delay_ratio, result.worst_slew_ratio, int(points.size())};
 }
@@ -102,7 +102,7 @@ struct KneeResult {
     double one_stage = 0, two_stage = 0;   // worst training, the larger of delay and slew
     Form form = Form::OneStage;            // by the rule of cells/forms.toml
     bool cut_only = false;                 // the first library's rule, a third's cut alone
-    Worst training, unseen, review;        // of the form taken
+    StudyWorst training, unseen, review;        // of the form taken
 };
 
 std::array<KneeResult, kKneeCount> study_task(const Task &task) {
@@ -216,11 +216,11 @@ int run_study(const Settings &settings, const std::string &study_folder, const s
 
     // one case per slew count and knee, judged on training residuals alone
     std::vector<StudyCase> cases;
-    std::map<std::pair<int, int>, Worst> unseen_of, review_of;
+    std::map<std::pair<int, int>, StudyWorst> unseen_of, review_of;
     for (int slews : slew_counts)
         for (int k = 0; k < kKneeCount; ++k) {
             StudyCase one{slews, kKnees[k], planned[slews], 0};
-            Worst unseen, review;
+            StudyWorst unseen, review;
             for (std::size_t t = 0; t < tasks.size(); ++t) {
                 if (tasks[t].slews != slews) continue;
                 const KneeResult &result = results[t][k];
@@ -257,12 +257,12 @@ int run_study(const Settings &settings, const std::string &study_folder, const s
     text += "## 2 Cases\n\nThe table below gives, for each slew count and knee, the planned points of the first "
             "library (delay, charge and series-resistor points of all seven cells) and the worst errors over the "
             "studied state-edges, in bounds.\n\n";
-    text += "| Slews | Knee | Points | Worst training | Worst unseen delay | Worst unseen slew | Review points | "
-            "Worst review delay | Worst review slew |\n|---|---|---|---|---|---|---|---|---|\n";
+    text += "| Slews | Knee | Points | StudyWorst training | StudyWorst unseen delay | StudyWorst unseen slew | Review points | "
+            "StudyWorst review delay | StudyWorst review slew |\n|---|---|---|---|---|---|---|---|---|\n";
     for (std::size_t c = 0; c < cases.size(); ++c) {
         const StudyCase &one = cases[c];
-        const Worst &unseen = unseen_of[{one.slews, int(c % kKneeCount)}];
-        const Worst &review = review_of[{one.slews, int(c % kKneeCount)}];
+        const StudyWorst &unseen = unseen_of[{one.slews, int(c % kKneeCount)}];
+        const StudyWorst &review = review_of[{one.slews, int(c % kKneeCount)}];
         text += "| " + std::to_string(one.slews) + " | " + knee_name(one.knee) + " | " +
                 std::to_string(long(one.points)) + " | " + three_places(one.worst_training) + " | " +
                 two_places(unseen.delay) + " | " + two_places(unseen.slew) + " | " + std::to_string(review.count) +

@@ -186,7 +186,7 @@ private:
 };
 
 // ======================================================================
-// Parser
+// LibertyParser
 // ======================================================================
 
 const char *describe(const Token &token) {
@@ -211,9 +211,9 @@ std::string quoted_text(const Token &token) {
     return "'" + token.text + "'";
 }
 
-class Parser {
+class LibertyParser {
 public:
-    Parser(const std::string &text, const std::string &file) : lexer_(text, file) { advance(); }
+    LibertyParser(const std::string &text, const std::string &file) : lexer_(text, file) { advance(); }
 
     std::shared_ptr<LibGroup> top() {
         if (token_.kind == TokenKind::end) lexer_.fail(token_.line, "no library group");
@@ -325,7 +325,7 @@ std::string where(const LibGroup &library) {
     return "library " + (library.args.empty() ? library.type : library.args.front());
 }
 
-bool parse_number(const std::string &text, double &value) {
+bool parse_liberty_number(const std::string &text, double &value) {
     const char *begin = text.c_str();
     char *stop = nullptr;
     value = std::strtod(begin, &stop);
@@ -354,7 +354,7 @@ std::vector<double> number_list(const std::vector<std::string> &args, const std:
     for (const auto &arg : args) {
         for (const auto &item : split_commas(arg)) {
             double value = 0;
-            if (!parse_number(item, value)) throw Error(context + ": '" + item + "' is not a number");
+            if (!parse_liberty_number(item, value)) throw Error(context + ": '" + item + "' is not a number");
             numbers.push_back(value);
         }
     }
@@ -436,7 +436,7 @@ std::shared_ptr<LibGroup> read_liberty(const std::string &path) {
     }
     if (!in) throw Error("cannot read Liberty file " + path);
 
-    Parser parser(text, path);
+    LibertyParser parser(text, path);
     auto library = parser.top();
     library->file = path;
     return library;
@@ -458,7 +458,7 @@ LibHeader read_header(const LibGroup &library) {
     auto number = [&](const char *name) {
         std::string value = text(name);
         double result = 0;
-        if (!parse_number(value, result))
+        if (!parse_liberty_number(value, result))
             throw Error(context + ": attribute " + std::string(name) + " is not a number: \"" + value + "\"");
         return result;
     };
@@ -472,7 +472,7 @@ LibHeader read_header(const LibGroup &library) {
 
     const auto *load_unit = complex_attr(library, "capacitive_load_unit");
     if (!load_unit) throw Error(context + " lacks attribute capacitive_load_unit");
-    if (load_unit->size() != 2 || !parse_number((*load_unit)[0], header.capacitive_load_unit) ||
+    if (load_unit->size() != 2 || !parse_liberty_number((*load_unit)[0], header.capacitive_load_unit) ||
         (*load_unit)[1].empty())
         throw Error(context + ": attribute capacitive_load_unit must hold a number and a unit name");
     header.capacitive_load_name = (*load_unit)[1];
@@ -609,8 +609,8 @@ double lef_area(const std::string &lef_path, const std::string &full_cell_name) 
         std::string width_text, by, height_text, semicolon, extra;
         double width = 0, height = 0;
         words >> width_text >> by >> height_text >> semicolon;
-        if (by != "BY" || semicolon != ";" || words >> extra || !parse_number(width_text, width) ||
-            !parse_number(height_text, height) || width <= 0 || height <= 0)
+        if (by != "BY" || semicolon != ";" || words >> extra || !parse_liberty_number(width_text, width) ||
+            !parse_liberty_number(height_text, height) || width <= 0 || height <= 0)
             throw Error(lef_path + ":" + std::to_string(number) + ": macro " + full_cell_name +
                         ": SIZE must read 'SIZE width BY height ;' with positive sizes");
         return width * height;

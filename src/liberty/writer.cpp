@@ -16,7 +16,7 @@ namespace kw {
 
 namespace {
 
-std::string number(double value) {
+std::string liberty_number(double value) {
     char text[32];
     std::snprintf(text, sizeof text, "%.7g", value);
     return text;
@@ -24,7 +24,7 @@ std::string number(double value) {
 
 std::string list(const std::vector<double> &values) {
     std::string out;
-    for (size_t i = 0; i < values.size(); ++i) out += (i ? ", " : "") + number(values[i]);
+    for (size_t i = 0; i < values.size(); ++i) out += (i ? ", " : "") + liberty_number(values[i]);
     return out;
 }
 
@@ -54,8 +54,8 @@ Surface named(const Surface &surface, const std::string &kind, const std::string
     return [surface, kind, where](double slew, double load) {
         double value = surface(slew, load);
         if (!std::isfinite(value))
-            throw Error(where + " " + kind + ": model gives no finite value at slew " + number(slew) + " ns, load " +
-                        number(load) + " pF");
+            throw Error(where + " " + kind + ": model gives no finite value at slew " + liberty_number(slew) + " ns, load " +
+                        liberty_number(load) + " pF");
         return value;
     };
 }
@@ -83,7 +83,7 @@ std::string cell_liberty(const CellView &cell, const Grid &grid, const LibHeader
 
     std::ostringstream out;
     out << "  cell (\"" << cell.name << "\") {\n";
-    out << "    area : " << number(cell.area) << ";\n";
+    out << "    area : " << liberty_number(cell.area) << ";\n";
 
     // supply pins
     const char *supplies[][3] = {{"VGND", "primary_ground", "VNB"},
@@ -102,10 +102,10 @@ std::string cell_liberty(const CellView &cell, const Grid &grid, const LibHeader
     for (const auto &pin : cell.inputs) {
         out << "    pin (\"" << pin.name << "\") {\n";
         out << "      direction : \"input\";\n";
-        out << "      capacitance : " << number(std::max(pin.rise_capacitance, pin.fall_capacitance)) << ";\n";
-        out << "      rise_capacitance : " << number(pin.rise_capacitance) << ";\n";
-        out << "      fall_capacitance : " << number(pin.fall_capacitance) << ";\n";
-        out << "      max_transition : " << number(header.default_max_transition) << ";\n";
+        out << "      capacitance : " << liberty_number(std::max(pin.rise_capacitance, pin.fall_capacitance)) << ";\n";
+        out << "      rise_capacitance : " << liberty_number(pin.rise_capacitance) << ";\n";
+        out << "      fall_capacitance : " << liberty_number(pin.fall_capacitance) << ";\n";
+        out << "      max_transition : " << liberty_number(header.default_max_transition) << ";\n";
         out << "      related_ground_pin : \"VGND\";\n";
         out << "      related_power_pin : \"VPWR\";\n";
         out << "    }\n";
@@ -115,8 +115,8 @@ std::string cell_liberty(const CellView &cell, const Grid &grid, const LibHeader
         out << "    pin (\"" << pin.name << "\") {\n";
         out << "      direction : \"output\";\n";
         out << "      function : \"" << pin.function << "\";\n";
-        out << "      max_capacitance : " << number(pin.max_capacitance) << ";\n";
-        out << "      max_transition : " << number(header.default_max_transition) << ";\n";
+        out << "      max_capacitance : " << liberty_number(pin.max_capacitance) << ";\n";
+        out << "      max_transition : " << liberty_number(header.default_max_transition) << ";\n";
         out << "      related_ground_pin : \"VGND\";\n";
         out << "      related_power_pin : \"VPWR\";\n";
         for (const auto &group : pin.timing) {
@@ -178,35 +178,35 @@ std::string library_head(const std::string &library_name, const LibHeader &heade
     out << "  current_unit : \"" << header.current_unit << "\";\n";
     out << "  leakage_power_unit : \"" << header.leakage_power_unit << "\";\n";
     out << "  pulling_resistance_unit : \"" << header.pulling_resistance_unit << "\";\n";
-    out << "  capacitive_load_unit (" << number(header.capacitive_load_unit) << ", \"" << header.capacitive_load_name
+    out << "  capacitive_load_unit (" << liberty_number(header.capacitive_load_unit) << ", \"" << header.capacitive_load_name
         << "\");\n";
-    out << "  input_threshold_pct_rise : " << number(header.input_threshold_rise) << ";\n";
-    out << "  input_threshold_pct_fall : " << number(header.input_threshold_fall) << ";\n";
-    out << "  output_threshold_pct_rise : " << number(header.output_threshold_rise) << ";\n";
-    out << "  output_threshold_pct_fall : " << number(header.output_threshold_fall) << ";\n";
-    out << "  slew_lower_threshold_pct_rise : " << number(header.slew_lower_rise) << ";\n";
-    out << "  slew_lower_threshold_pct_fall : " << number(header.slew_lower_fall) << ";\n";
-    out << "  slew_upper_threshold_pct_rise : " << number(header.slew_upper_rise) << ";\n";
-    out << "  slew_upper_threshold_pct_fall : " << number(header.slew_upper_fall) << ";\n";
-    out << "  slew_derate_from_library : " << number(header.slew_derate) << ";\n";
-    out << "  default_max_transition : " << number(header.default_max_transition) << ";\n";
+    out << "  input_threshold_pct_rise : " << liberty_number(header.input_threshold_rise) << ";\n";
+    out << "  input_threshold_pct_fall : " << liberty_number(header.input_threshold_fall) << ";\n";
+    out << "  output_threshold_pct_rise : " << liberty_number(header.output_threshold_rise) << ";\n";
+    out << "  output_threshold_pct_fall : " << liberty_number(header.output_threshold_fall) << ";\n";
+    out << "  slew_lower_threshold_pct_rise : " << liberty_number(header.slew_lower_rise) << ";\n";
+    out << "  slew_lower_threshold_pct_fall : " << liberty_number(header.slew_lower_fall) << ";\n";
+    out << "  slew_upper_threshold_pct_rise : " << liberty_number(header.slew_upper_rise) << ";\n";
+    out << "  slew_upper_threshold_pct_fall : " << liberty_number(header.slew_upper_fall) << ";\n";
+    out << "  slew_derate_from_library : " << liberty_number(header.slew_derate) << ";\n";
+    out << "  default_max_transition : " << liberty_number(header.default_max_transition) << ";\n";
     out << "  default_input_pin_cap : 0;\n";
     out << "  default_output_pin_cap : 0;\n";
     out << "  default_inout_pin_cap : 0;\n";
     out << "  default_fanout_load : 1;\n";
     out << "  default_cell_leakage_power : 0;\n";
     out << "  default_leakage_power_density : 0;\n";
-    out << "  nom_process : " << number(condition.process) << ";\n";
-    out << "  nom_voltage : " << number(condition.voltage) << ";\n";
-    out << "  nom_temperature : " << number(condition.temperature) << ";\n";
+    out << "  nom_process : " << liberty_number(condition.process) << ";\n";
+    out << "  nom_voltage : " << liberty_number(condition.voltage) << ";\n";
+    out << "  nom_temperature : " << liberty_number(condition.temperature) << ";\n";
     out << "  operating_conditions (\"" << condition.name << "\") {\n";
-    out << "    process : " << number(condition.process) << ";\n";
-    out << "    voltage : " << number(condition.voltage) << ";\n";
-    out << "    temperature : " << number(condition.temperature) << ";\n";
+    out << "    process : " << liberty_number(condition.process) << ";\n";
+    out << "    voltage : " << liberty_number(condition.voltage) << ";\n";
+    out << "    temperature : " << liberty_number(condition.temperature) << ";\n";
     out << "  }\n";
     out << "  default_operating_conditions : \"" << condition.name << "\";\n";
-    out << "  voltage_map (\"VPWR\", " << number(condition.voltage) << ");\n";
-    out << "  voltage_map (\"VPB\", " << number(condition.voltage) << ");\n";
+    out << "  voltage_map (\"VPWR\", " << liberty_number(condition.voltage) << ");\n";
+    out << "  voltage_map (\"VPB\", " << liberty_number(condition.voltage) << ");\n";
     out << "  voltage_map (\"VGND\", 0);\n";
     out << "  voltage_map (\"VNB\", 0);\n";
     return out.str();

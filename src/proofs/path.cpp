@@ -36,13 +36,6 @@ bool read_number(const std::string &word, double &value) {
     return stop != begin && *stop == '\0' && std::isfinite(value);
 }
 
-std::string trimmed(const std::string &text) {
-    auto first = text.find_first_not_of(" \t\r");
-    if (first == std::string::npos) return "";
-    auto last = text.find_last_not_of(" \t\r");
-    return text.substr(first, last - first + 1);
-}
-
 bool starts_with(const std::string &text, const std::string &prefix) { return text.rfind(prefix, 0) == 0; }
 
 std::string instance_of(const std::string &pin) {

@@ -17,6 +17,7 @@
 #include <toml++/toml.hpp>
 
 #include "common/error.hpp"
+#include "kit/models.hpp"
 
 namespace kw {
 
@@ -30,7 +31,7 @@ std::string read_text(const std::string &path) {
     return text.str();
 }
 
-std::string number(double value) {
+std::string deck_number(double value) {
     char text[32];
     std::snprintf(text, sizeof text, "%.6g", value);
     return text;
@@ -68,11 +69,11 @@ uint64_t fnv1a(const std::string &text) {
 }
 
 std::string pwl_step(double from, double to, double start, double end) {
-    return "[ 0 " + number(from) + " " + number(start) + "p " + number(from) + " " + number(end) + "p " +
-           number(to) + " ]";
+    return "[ 0 " + deck_number(from) + " " + deck_number(start) + "p " + deck_number(from) + " " + deck_number(end) + "p " +
+           deck_number(to) + " ]";
 }
 
-std::string pwl_level(double level) { return "[ 0 " + number(level) + " 1n " + number(level) + " ]"; }
+std::string pwl_level(double level) { return "[ 0 " + deck_number(level) + " 1n " + deck_number(level) + " ]"; }
 
 // drives of every input for one point: a ramp on the related pin, levels on the others
 std::string drives(const CellSpec &cell, const BenchPoint &point, double vdd, double start, double end) {
@@ -150,12 +151,12 @@ std::string settle_runs(const std::string &attempt_text, double stop, int steps,
     std::string out;
     for (int attempt = 0; attempt < settle_attempts; ++attempt, stop *= 2)
         out += fill(attempt_text,
-                    {{"STEP", number(stop / steps) + "p"},
-                     {"STOP", number(stop) + "p"},
-                     {"VDD", number(vdd)},
+                    {{"STEP", deck_number(stop / steps) + "p"},
+                     {"STOP", deck_number(stop) + "p"},
+                     {"VDD", deck_number(vdd)},
                      {"OUTPUT", output},
-                     {"VHALF", number(level.half)},
-                     {"BAND", number(level.band)}},
+                     {"VHALF", deck_number(level.half)},
+                     {"BAND", deck_number(level.band)}},
                     "settle_attempt.sp");
     return out;
 }
@@ -364,7 +365,7 @@ std::vector<BenchPoint> plan_points(const CellSpec &cell, const std::vector<Arc>
 
 std::vector<double> step_loads(double heaviest_ff) {
     if (!std::isfinite(heaviest_ff) || !(heaviest_ff > 0))
-        throw Error("step loads need a finite, positive heaviest load, not " + number(heaviest_ff) + " fF");
+        throw Error("step loads need a finite, positive heaviest load, not " + deck_number(heaviest_ff) + " fF");
     std::vector<double> out;
     for (double factor : step_load_factors) out.push_back(factor * heaviest_ff);
     return out;
@@ -520,13 +521,12 @@ std::map<std::string, std::string> head_values(const DeckInputs &inputs, const s
     return {{"BENCH", bench},
             {"CELL", cell.full_name()},
             {"CONDITION", inputs.condition.name},
-            {"MODELS", inputs.models},
-            {"SECTION", inputs.condition.section},
-            {"TEMP", number(inputs.condition.temp)},
-            {"RELTOL", number(inputs.condition.reltol)},
+            {"MODELS", device_models(inputs.models, inputs.condition.section)},
+            {"TEMP", deck_number(inputs.condition.temp)},
+            {"RELTOL", deck_number(inputs.condition.reltol)},
             {"METHOD", inputs.condition.method},
             {"SUBCKT", inputs.subckt},
-            {"VDD", number(inputs.condition.vdd)},
+            {"VDD", deck_number(inputs.condition.vdd)},
             {"SOURCES", sources(cell)},
             {"PORTS", subckt_ports(inputs.subckt)},
             {"COUNT", std::to_string(points.size())},
@@ -548,9 +548,9 @@ struct Entry {
 // results this way as with the settings in the deck's header (temp_125, vdd_1v62, reltol_1e-3
 // and gear on inv_1, each compared point by point).
 std::string condition_switch(const Condition &condition) {
-    return "* condition " + condition.name + "\noption temp=" + number(condition.temp) + "\noption reltol=" +
-           number(condition.reltol) + "\noption method=" + condition.method + "\nalter vdd dc = " +
-           number(condition.vdd) + "\n";
+    return "* condition " + condition.name + "\noption temp=" + deck_number(condition.temp) + "\noption reltol=" +
+           deck_number(condition.reltol) + "\noption method=" + condition.method + "\nalter vdd dc = " +
+           deck_number(condition.vdd) + "\n";
 }
 
 std::string next_entry(const std::vector<Entry> &entries, size_t i) {
@@ -590,7 +590,7 @@ std::map<std::string, std::string> point_values(const BenchPoint &point, const s
             {"NEXT", next},
             {"ARC", point.arc.id()},
             {"EDGE", point.input_rise ? "rise" : "fall"},
-            {"SLEW", number(point.slew_ps)},
+            {"SLEW", deck_number(point.slew_ps)},
             {"INPUT", lower(point.arc.related)},
             {"ATTEMPTS", attempts}};
 }
@@ -605,18 +605,18 @@ std::string delay_point_text(const DeckInputs &inputs, const BenchPoint &point, 
     std::string drive = drives(cell, point, vdd, start_ps, end);
     for (const auto &[pin, function] : cell.outputs)
         if (pin != point.arc.output)
-            drive += "alter @cl_" + lower(pin) + "[capacitance] = " + number(inputs.side_load_ff) + "f\n";
+            drive += "alter @cl_" + lower(pin) + "[capacitance] = " + deck_number(inputs.side_load_ff) + "f\n";
 
     double stop = stop_time_ps(cell.prior_kohm, ramp, point.load_ff);
     std::string attempts = settle_runs(text.attempt, stop, inputs.condition.steps, vdd, lower(point.arc.output), level);
     auto values = point_values(point, next, attempts);
-    values.insert({{"LOAD", number(point.load_ff)},
+    values.insert({{"LOAD", deck_number(point.load_ff)},
                    {"DRIVES", drive},
                    {"OUTPUT", lower(point.arc.output)},
-                   {"VIN_MID", number(point.input_rise ? level.vin_mid_rise : level.vin_mid_fall)},
-                   {"VOUT_MID", number(level.vout_mid)},
-                   {"VSLEW_LOW", number(level.slew_low)},
-                   {"VSLEW_HIGH", number(level.slew_high)}});
+                   {"VIN_MID", deck_number(point.input_rise ? level.vin_mid_rise : level.vin_mid_fall)},
+                   {"VOUT_MID", deck_number(level.vout_mid)},
+                   {"VSLEW_LOW", deck_number(level.slew_low)},
+                   {"VSLEW_HIGH", deck_number(level.slew_high)}});
     return fill(text.point, values, "delay_point.sp");
 }
 
@@ -634,11 +634,11 @@ std::string charge_point_text(const DeckInputs &inputs, const BenchPoint &point,
     if (series_kohm > 0) stop += 10 * series_kohm * series_pin_ff;
     std::string attempts = settle_runs(text.attempt, stop, inputs.condition.steps, vdd, lower(point.arc.output), level);
     auto values = point_values(point, next, attempts);
-    values.insert({{"DRIVER", series_kohm > 0 ? "driven through " + number(series_kohm) + " kOhm" : "driven directly"},
+    values.insert({{"DRIVER", series_kohm > 0 ? "driven through " + deck_number(series_kohm) + " kOhm" : "driven directly"},
                    {"DRIVES", drives(cell, point, vdd, start_ps, end)},
-                   {"VIN_END", number(point.input_rise ? vdd : 0)},
-                   {"BAND", number(level.band)},
-                   {"T_START", number(start_ps) + "p"}});
+                   {"VIN_END", deck_number(point.input_rise ? vdd : 0)},
+                   {"BAND", deck_number(level.band)},
+                   {"T_START", deck_number(start_ps) + "p"}});
     return fill(text.point, values, "charge_point.sp");
 }
 
@@ -671,7 +671,7 @@ std::vector<Entry> shared_entries(const std::vector<ConditionPoints> &parts) {
 std::string delay_text(const DeckInputs &header, const std::vector<Entry> &entries) {
     std::string loads;
     for (const auto &[pin, function] : header.cell->outputs)
-        loads += "CL_" + pin + " " + lower(pin) + " 0 " + number(header.side_load_ff) + "f\n";
+        loads += "CL_" + pin + " " + lower(pin) + " 0 " + deck_number(header.side_load_ff) + "f\n";
     std::vector<BenchPoint> points;
     for (const auto &entry : entries) points.push_back(entry.point);
 
@@ -739,7 +739,7 @@ std::string charge_text(const DeckInputs &header, const std::vector<Entry> &entr
         std::string sources;
         for (const auto &pin : cell.inputs)
             sources += "VIN_" + pin + " " + lower(pin) + "_drive 0 pwl(0 0 1n 0)\nRIN_" + pin + " " + lower(pin) +
-                       "_drive " + lower(pin) + " " + number(series_kohm) + "k\n";
+                       "_drive " + lower(pin) + " " + deck_number(series_kohm) + "k\n";
         values["SOURCES"] = sources;
     }
     values["SUBCKT"] += "\n" + load_fixture(header.fanout_subckt);
@@ -849,9 +849,9 @@ std::string chain_deck(const ChainDeckInputs &inputs) {
                         {"INSTANCE", stage.instance},
                         {"FROM", lower(stage.from)},
                         {"TO", lower(stage.to)},
-                        {"VMID", number(level.vout_mid)},
-                        {"VSLEW_LOW", number(level.slew_low)},
-                        {"VSLEW_HIGH", number(level.slew_high)}},
+                        {"VMID", deck_number(level.vout_mid)},
+                        {"VSLEW_LOW", deck_number(level.slew_low)},
+                        {"VSLEW_HIGH", deck_number(level.slew_high)}},
                        "chain_stage.sp");
         for (const char *name : {"kw_d_", "kw_s_", "kw_v0_", "kw_vend_"}) values += " $&" + std::string(name) + number_text;
     }
@@ -867,13 +867,13 @@ std::string chain_deck(const ChainDeckInputs &inputs) {
                      {{"ID", std::to_string(id)},
                       {"NEXT", rise ? std::to_string(chain_fall_run) : "end"},
                       {"EDGE", rise ? "rise" : "fall"},
-                      {"SLEW", number(inputs.slew_ps)},
+                      {"SLEW", deck_number(inputs.slew_ps)},
                       {"RAMP", rise ? pwl_step(0, vdd, start_ps, start_ps + ramp) : pwl_step(vdd, 0, start_ps, start_ps + ramp)},
                       {"ATTEMPTS", settle_runs(attempt_text, inputs.stop_ps, inputs.condition.steps, vdd, output, level)},
                       {"STAGES", stages},
                       {"INPUT", lower(inputs.input)},
                       {"OUTPUT", output},
-                      {"VMID", number(level.vout_mid)},
+                      {"VMID", deck_number(level.vout_mid)},
                       {"VALUES", values}},
                      "chain_run.sp");
     }
@@ -881,14 +881,13 @@ std::string chain_deck(const ChainDeckInputs &inputs) {
     return fill(template_text(templates, "chain.sp"),
                 {{"TOP", inputs.top},
                  {"CONDITION", inputs.condition.name},
-                 {"SLEW", number(inputs.slew_ps)},
-                 {"MODELS", inputs.models},
-                 {"SECTION", inputs.condition.section},
-                 {"TEMP", number(inputs.condition.temp)},
-                 {"RELTOL", number(inputs.condition.reltol)},
+                 {"SLEW", deck_number(inputs.slew_ps)},
+                 {"MODELS", device_models(inputs.models, inputs.condition.section)},
+                 {"TEMP", deck_number(inputs.condition.temp)},
+                 {"RELTOL", deck_number(inputs.condition.reltol)},
                  {"METHOD", inputs.condition.method},
                  {"SUBCKTS", subckts},
-                 {"VDD", number(vdd)},
+                 {"VDD", deck_number(vdd)},
                  {"INPUT", lower(inputs.input)},
                  {"INSTANCES", instances},
                  {"RUNS", runs},

@@ -142,7 +142,7 @@ struct DeckInputs {
     std::string fanout_subckt;          // the catalogue's inv_1, written as the charge bench's load
     Condition condition;
     LibHeader header;
-    std::string models;                 // path of sky130.lib.spice
+    std::string models;                 // path of sky130.lib.spice, whose FET part of the section the deck loads
     std::string template_dir;           // decks/
     double side_load_ff = 0;            // load of outputs not measured at a point
 };

@@ -15,7 +15,7 @@ namespace kw {
 
 namespace {
 
-bool parse_number(const std::string &word, double &value) {
+bool parse_spice_number(const std::string &word, double &value) {
     if (word.empty()) return false;
     char *end = nullptr;
     value = std::strtod(word.c_str(), &end);
@@ -77,7 +77,7 @@ std::vector<LineForm> forms_of(const char *const (&table)[count]) {
 
 bool word_fits(const std::string &pattern, const std::string &word) {
     double value = 0;
-    return pattern == "#" ? parse_number(word, value) : pattern == word;
+    return pattern == "#" ? parse_spice_number(word, value) : pattern == word;
 }
 
 bool fits(const LineForm &form, const std::vector<std::string> &words) {
@@ -96,7 +96,7 @@ bool fits_any(const std::vector<LineForm> &forms, const std::vector<std::string>
     return std::any_of(forms.begin(), forms.end(), [&](const LineForm &form) { return fits(form, words); });
 }
 
-std::string trimmed(const std::string &text) {
+std::string without_blanks(const std::string &text) {
     size_t first = text.find_first_not_of(" \t");
     if (first == std::string::npos) return "";
     return text.substr(first, text.find_last_not_of(" \t") - first + 1);
@@ -105,8 +105,8 @@ std::string trimmed(const std::string &text) {
 // a row of the operating point table: node or branch name, then its value
 bool table_row(const std::vector<std::string> &words) {
     double value = 0;
-    return words.size() == 2 && !parse_number(words[0], value) && words[0].find('=') == std::string::npos &&
-           parse_number(words[1], value);
+    return words.size() == 2 && !parse_spice_number(words[0], value) && words[0].find('=') == std::string::npos &&
+           parse_spice_number(words[1], value);
 }
 
 // Progress lines end in a carriage return and follow one another on one line,
@@ -126,8 +126,8 @@ void check_lines(const std::vector<std::string> &lines, const std::string &where
             in_table = words == table_head;
 
             if (words.empty()) continue;
-            if (fits_any(errors, words)) throw Error(where + ": ngspice says '" + trimmed(part) + "'");
-            if (!fits_any(harmless, words)) throw Error(where + ": unknown line '" + trimmed(part) + "'");
+            if (fits_any(errors, words)) throw Error(where + ": ngspice says '" + without_blanks(part) + "'");
+            if (!fits_any(harmless, words)) throw Error(where + ": unknown line '" + without_blanks(part) + "'");
         }
     }
 }
@@ -159,7 +159,7 @@ bool result_tag(const std::string &tag) {
 
 bool parse_id(const std::string &word, int &id) {
     double value = 0;
-    if (!parse_number(word, value) || value != std::floor(value) || value < 0 || value > 1e9) return false;
+    if (!parse_spice_number(word, value) || value != std::floor(value) || value < 0 || value > 1e9) return false;
     id = int(value);
     return true;
 }
@@ -195,7 +195,7 @@ Scan scan(const std::string &text, const std::string &source) {
             out.blocks[id].result = words;
         } else if (tag == "kwdone") {
             int count = 0;
-            if (words.size() != 4 || !parse_id(words[1], count) || !parse_number(words[2], out.vdd) ||
+            if (words.size() != 4 || !parse_id(words[1], count) || !parse_spice_number(words[2], out.vdd) ||
                 !(out.vdd > 0) || !parse_id(words[3], out.first))
                 throw Error(where + ": unreadable line '" + line + "'");
             out.done = true;
@@ -212,7 +212,7 @@ std::vector<double> values_of(const std::vector<std::string> &words, size_t coun
     std::vector<double> out;
     for (size_t i = 2; i < words.size(); ++i) {
         double value = 0;
-        if (!parse_number(words[i], value)) throw Error(where + ": unreadable value '" + words[i] + "'");
+        if (!parse_spice_number(words[i], value)) throw Error(where + ": unreadable value '" + words[i] + "'");
         out.push_back(value);
     }
     return out;
@@ -391,7 +391,7 @@ ChainMeasure chain_run(const Scan &found, int id, const std::string &source, con
 
     auto value = [&](size_t at, const std::string &what, const std::string &name) {
         double out = 0;
-        if (!parse_number(result[at], out)) throw Error(what + ": unreadable " + name + " '" + result[at] + "'");
+        if (!parse_spice_number(result[at], out)) throw Error(what + ": unreadable " + name + " '" + result[at] + "'");
         return out;
     };
     ChainMeasure measure;

@@ -39,13 +39,6 @@ std::optional<double> parse_number(const std::string &text) {
     return value;
 }
 
-std::string trimmed(const std::string &text) {
-    auto first = text.find_first_not_of(" \t\r");
-    if (first == std::string::npos) return "";
-    auto last = text.find_last_not_of(" \t\r");
-    return text.substr(first, last - first + 1);
-}
-
 // a figure as the report prints it; the tolerance is taken from this, so that the generator
 // and the drift command, which reads the report back, arrive at the same text
 double rounded(double value) { return *parse_number(formatted("%.6g", value)); }

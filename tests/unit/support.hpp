@@ -5,6 +5,7 @@
 
 #include <filesystem>
 #include <memory>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -23,6 +24,12 @@
 #include "liberty/writer.hpp"
 
 namespace kw_test {
+
+// full ramp per 20 to 80 percent slew
+inline constexpr double kRampPerSlew = 1.0 / 0.6;
+
+// a rising state-edge of nand3_2
+inline const std::string nand_rise = "nand3_2/A-Y-B=1,C=1/rise";
 
 // message of the kw::Error that an action throws; the test fails when none is thrown
 template <typename Action>
@@ -65,6 +72,17 @@ inline kw::Grid kit_range(const kw::CellSpec &cell) {
     static const kw::LibHeader header = kw::read_header(*library);
     return kw::grid_ps_ff(kw::cell_grid(*library, cell.full_name()), header);
 }
+
+// the ends of the kit's tt grid of fa_1, for every cell
+inline kw::Grid kit_like_range(const kw::CellSpec &) {
+    kw::Grid grid;
+    grid.slew = {10, 122.474, 1500};
+    grid.load = {0.5, 8.85, 156.565};
+    return grid;
+}
+
+// a file of the source tree
+inline std::string source_path(const std::string &relative) { return std::string(KW_SOURCE_DIR) + "/" + relative; }
 
 // a file of tests/cases/FOLDER
 inline std::string case_file(const std::string &folder, const std::string &name) {
@@ -118,6 +136,24 @@ inline void expect_mentions(const std::string &message, const std::vector<std::s
         EXPECT_NE(message.find(fragment), std::string::npos) << "\"" << fragment << "\" missing from: " << message;
 }
 
+// part stands in text
+inline bool has(const std::string &text, const std::string &part) { return text.find(part) != std::string::npos; }
+
+// count of part in text, overlaps included
+inline std::size_t occurrences(const std::string &text, const std::string &part) {
+    std::size_t count = 0;
+    for (std::size_t at = text.find(part); at != std::string::npos; at = text.find(part, at + 1)) ++count;
+    return count;
+}
+
+// words of a line, split at white space
+inline std::vector<std::string> words_of(const std::string &line) {
+    std::istringstream stream(line);
+    std::vector<std::string> out;
+    for (std::string word; stream >> word;) out.push_back(word);
+    return out;
+}
+
 // text with one exact piece replaced; the test fails when the piece is absent
 inline std::string replaced(std::string text, const std::string &from, const std::string &to) {
     auto at = text.find(from);
@@ -161,6 +197,34 @@ inline std::shared_ptr<kw::LibGroup> written_library(const std::string &path, co
     for (const auto &cell : cells) text += kw::cell_liberty(cell, grid, header, report);
     kw::write_file(path, text + "}\n");
     return kw::read_liberty(path);
+}
+
+// tables of a timing group
+inline const char *const table_kinds[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+
+// 3 by 3 grid in ns and pF
+inline kw::Grid small_grid() {
+    kw::Grid grid;
+    grid.slew = {0.01, 0.1, 0.6};
+    grid.load = {0.001, 0.01, 0.08};
+    return grid;
+}
+
+// planar surfaces in ns of ns and pF, so that bilinear lookup returns them exactly
+inline kw::Surface plane(double base, double per_slew, double per_load) {
+    return [=](double s, double c) { return base + per_slew * s + per_load * c; };
+}
+
+// first child group of a type whose first argument is name
+inline const kw::LibGroup *child_named(const kw::LibGroup &group, const std::string &type, const std::string &name) {
+    for (const auto *child : group.children(type))
+        if (!child->args.empty() && child->args.front() == name) return child;
+    return nullptr;
+}
+
+// %.7g keeps seven significant digits
+inline void expect_printed(double written, double exact) {
+    EXPECT_NEAR(written, exact, 1e-6 * std::fabs(exact)) << "exact " << exact;
 }
 
 }  // namespace kw_test

@@ -17,8 +17,8 @@ namespace {
 using kw::Json;
 using kw_test::error_of;
 using kw_test::expect_mentions;
+using kw_test::nand_rise;
 
-const std::string nand_rise = "nand3_2/A-Y-B=1,C=1/rise";
 const std::string nand_fall = "nand3_2/A-Y-B=1,C=1/fall";
 
 kw::WatchList case_watch() {
@@ -29,7 +29,7 @@ kw::WatchList case_watch() {
     return watch;
 }
 
-std::string case_path() { return kw_test::case_file("watch", "baseline_tt.json"); }
+std::string baseline_case() { return kw_test::case_file("watch", "baseline_tt.json"); }
 
 // index of a state-edge in the case file's list
 std::size_t entry_of(const Json &document, const std::string &name) {
@@ -51,7 +51,7 @@ std::size_t entry_of(const Json &document, const std::string &name) {
 // Reading
 // ----------------------------------------------------------------------
 TEST(Baseline, CaseFileReadsInWatchOrder) {
-    kw::WatchValues values = kw::read_baseline(case_path(), case_watch(), "tt");
+    kw::WatchValues values = kw::read_baseline(baseline_case(), case_watch(), "tt");
     EXPECT_EQ(values.condition, "tt");
     EXPECT_EQ(values.tau_ps, 10.877);
     EXPECT_EQ(values.p_inv, 0.824);
@@ -67,7 +67,7 @@ TEST(Baseline, CaseFileReadsInWatchOrder) {
 }
 
 TEST(Baseline, WrittenValuesReadBackExactly) {
-    kw::WatchValues values = kw::read_baseline(case_path(), case_watch(), "tt");
+    kw::WatchValues values = kw::read_baseline(baseline_case(), case_watch(), "tt");
     values.tau_ps = 0.1 + 0.2;
     values.p_inv = 1.0 / 3.0;
     values.edges[0].g = std::nextafter(1.34, 2.0);
@@ -103,7 +103,7 @@ TEST(Baseline, WrittenValuesReadBackExactly) {
 }
 
 TEST(Baseline, NonFiniteValueIsNotWritten) {
-    kw::WatchValues values = kw::read_baseline(case_path(), case_watch(), "tt");
+    kw::WatchValues values = kw::read_baseline(baseline_case(), case_watch(), "tt");
     values.edges[1].slew_ps = std::numeric_limits<double>::quiet_NaN();
     expect_mentions(error_of([&] { kw::values_json(values, "test"); }), {"tt", nand_fall, "slew_ps"});
 }
@@ -116,7 +116,7 @@ TEST(Baseline, MissingGarbledAndTruncatedFilesThrow) {
     expect_mentions(error_of([&] { kw::read_baseline(scratch.path("none.json"), case_watch(), "tt"); }),
                     {"none.json", "no such file"});
 
-    std::string text = kw::read_file(case_path());
+    std::string text = kw::read_file(baseline_case());
     std::string garbled = text;
     garbled.replace(garbled.find("\"p_inv\":"), 8, "\"p_inv\" 0.824,");
     kw::write_file(scratch.path("garbled.json"), garbled);
@@ -134,7 +134,7 @@ TEST(Baseline, MissingGarbledAndTruncatedFilesThrow) {
 
 TEST(Baseline, StateEdgeListMustMatchTheWatchList) {
     kw_test::Scratch scratch("baseline_edges");
-    const Json good = kw::read_json(case_path());
+    const Json good = kw::read_json(baseline_case());
     auto read = [&](const Json &document) {
         kw::write_json(scratch.path("tt.json"), document);
         return error_of([&] { kw::read_baseline(scratch.path("tt.json"), case_watch(), "tt"); });
@@ -156,13 +156,13 @@ TEST(Baseline, StateEdgeListMustMatchTheWatchList) {
 }
 
 TEST(Baseline, WrongConditionThrows) {
-    expect_mentions(error_of([&] { kw::read_baseline(case_path(), case_watch(), "ss"); }),
+    expect_mentions(error_of([&] { kw::read_baseline(baseline_case(), case_watch(), "ss"); }),
                     {"baseline_tt.json", "condition tt, not ss"});
 }
 
 TEST(Baseline, BadKeysAndValuesNameTheStateEdge) {
     kw_test::Scratch scratch("baseline_values");
-    const Json good = kw::read_json(case_path());
+    const Json good = kw::read_json(baseline_case());
     const std::size_t fall = entry_of(good, nand_fall);
     auto read = [&](const Json &document) {
         kw::write_json(scratch.path("tt.json"), document);
@@ -196,7 +196,7 @@ TEST(Baseline, BadKeysAndValuesNameTheStateEdge) {
 
 TEST(Baseline, BadInverterValuesThrow) {
     kw_test::Scratch scratch("baseline_inverter");
-    const Json good = kw::read_json(case_path());
+    const Json good = kw::read_json(baseline_case());
     auto read = [&](const Json &document) {
         kw::write_json(scratch.path("tt.json"), document);
         return error_of([&] { kw::read_baseline(scratch.path("tt.json"), case_watch(), "tt"); });
@@ -214,7 +214,7 @@ TEST(Baseline, BadInverterValuesThrow) {
     lacking.erase("commit");
     expect_mentions(read(lacking), {"tt.json", "lacks key commit"});
 
-    std::string text = kw::read_file(case_path());
+    std::string text = kw::read_file(baseline_case());
     text.replace(text.find("10.877"), 6, "1e999");
     kw::write_file(scratch.path("overflow.json"), text);
     expect_mentions(error_of([&] { kw::read_baseline(scratch.path("overflow.json"), case_watch(), "tt"); }),

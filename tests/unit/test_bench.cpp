@@ -7,6 +7,7 @@
 #include "catalogue/catalogue.hpp"
 #include "common/error.hpp"
 #include "common/project.hpp"
+#include "kit/models.hpp"
 #include "spice/points.hpp"
 
 #include <gtest/gtest.h>
@@ -36,7 +37,7 @@ namespace {
 // Helpers
 // ======================================================================
 
-std::string source_path(const std::string &relative) { return std::string(KW_SOURCE_DIR) + "/" + relative; }
+using kw_test::source_path;
 
 const std::vector<CellSpec> &catalogue()
 {
@@ -46,7 +47,9 @@ const std::vector<CellSpec> &catalogue()
 
 using kw_test::error_of;
 using kw_test::expect_mentions;
+using kw_test::occurrences;
 using kw_test::replaced;
+using kw_test::words_of;
 
 bool near_relative(double value, double expected, double tolerance = 1e-5)
 {
@@ -62,15 +65,6 @@ std::vector<std::string> lines_of(const std::string &text)
     return out;
 }
 
-std::vector<std::string> words_of(const std::string &line)
-{
-    std::vector<std::string> out;
-    std::istringstream stream(line);
-    std::string word;
-    while (stream >> word) out.push_back(word);
-    return out;
-}
-
 std::string trimmed(const std::string &line)
 {
     size_t first = line.find_first_not_of(" \t");
@@ -78,13 +72,6 @@ std::string trimmed(const std::string &line)
 }
 
 bool starts_with(const std::string &text, const std::string &head) { return text.compare(0, head.size(), head) == 0; }
-
-size_t occurrences(const std::string &text, const std::string &part)
-{
-    size_t count = 0;
-    for (size_t at = text.find(part); at != std::string::npos; at = text.find(part, at + 1)) ++count;
-    return count;
-}
 
 // time or voltage word of a deck in ps or volts: "940p", "1n", "1.8"
 double deck_value(const std::string &word)
@@ -142,7 +129,7 @@ std::string lower(std::string text)
     return text;
 }
 
-kw::Grid made_up_grid()
+kw::Grid bench_grid()
 {
     kw::Grid grid;
     grid.slew = {6, 25, 90, 400, 1300};
@@ -347,15 +334,15 @@ TEST(GeometricGrid, BadRangeThrows)
 
 TEST(DrawnPoints, SameNameSamePoints)
 {
-    auto first = kw::drawn_points("nand3_2:A-Y:rise", made_up_grid(), 6);
-    auto second = kw::drawn_points("nand3_2:A-Y:rise", made_up_grid(), 6);
+    auto first = kw::drawn_points("nand3_2:A-Y:rise", bench_grid(), 6);
+    auto second = kw::drawn_points("nand3_2:A-Y:rise", bench_grid(), 6);
     EXPECT_EQ(first, second);
 }
 
 TEST(DrawnPoints, TwoNamesDiffer)
 {
-    auto rise = kw::drawn_points("nand3_2:A-Y:rise", made_up_grid(), 6);
-    auto fall = kw::drawn_points("nand3_2:A-Y:fall", made_up_grid(), 6);
+    auto rise = kw::drawn_points("nand3_2:A-Y:rise", bench_grid(), 6);
+    auto fall = kw::drawn_points("nand3_2:A-Y:fall", bench_grid(), 6);
     ASSERT_EQ(rise.size(), fall.size());
     for (size_t i = 0; i < rise.size(); ++i) {
         EXPECT_NE(rise[i].first, fall[i].first) << "point " << i;
@@ -365,7 +352,7 @@ TEST(DrawnPoints, TwoNamesDiffer)
 
 TEST(DrawnPoints, CountAndRange)
 {
-    kw::Grid grid = made_up_grid();
+    kw::Grid grid = bench_grid();
     for (int count : {0, 1, 6, 200}) {
         auto points = kw::drawn_points("xnor2_1:B-Y:fall", grid, count);
         EXPECT_EQ(points.size(), size_t(count));
@@ -380,11 +367,11 @@ TEST(DrawnPoints, CountAndRange)
 
 TEST(DrawnPoints, EmptyRangeThrowsNamingThePoints)
 {
-    kw::Grid no_slew = made_up_grid();
+    kw::Grid no_slew = bench_grid();
     no_slew.slew.clear();
     expect_mentions(error_of([&] { kw::drawn_points("inv_1:A-Y:rise", no_slew, 6); }), {"inv_1:A-Y:rise"});
 
-    kw::Grid no_load = made_up_grid();
+    kw::Grid no_load = bench_grid();
     no_load.load.clear();
     expect_mentions(error_of([&] { kw::drawn_points("inv_1:A-Y:fall", no_load, 6); }), {"inv_1:A-Y:fall"});
 }
@@ -399,7 +386,7 @@ protected:
     static constexpr size_t midpoints = kw::midpoint_count;
     static constexpr size_t per_group = kw::edge_points;
 
-    kw::Grid grid = made_up_grid();
+    kw::Grid grid = bench_grid();
 
     std::vector<BenchPoint> plan(const std::string &name)
     {
@@ -1076,7 +1063,8 @@ TEST_F(KitBench, DelayDeckHeadAndClosing)
     EXPECT_TRUE(starts_with(lines.front(), "* ")) << lines.front();
     expect_mentions(lines.front(), {"delay", "sky130_fd_sc_hd__nand3_2", "tt"});
     EXPECT_EQ(deck.find("${"), std::string::npos);
-    EXPECT_NE(deck.find(".lib \"" + kit.models() + "\" tt\n"), std::string::npos);
+    EXPECT_NE(deck.find("\n" + kw::device_models(kit.models(), "tt") + "\n.temp 25\n"), std::string::npos);
+    EXPECT_EQ(deck.find(".lib "), std::string::npos);
     EXPECT_NE(deck.find("VDD vpwr 0 1.8\n"), std::string::npos);
 
     EXPECT_EQ(occurrences(deck, "echo \"kwdone "), 1u);

@@ -17,8 +17,6 @@
 
 namespace fs = std::filesystem;
 
-namespace {
-
 // ======================================================================
 // Fixture
 // ======================================================================
@@ -55,12 +53,10 @@ protected:
     std::string in_case(const std::string &name) { return (root / "case" / name).string(); }
 };
 
-using kw_test::error_of;
+namespace {
 
-bool has(const std::string &text, const std::string &part)
-{
-    return text.find(part) != std::string::npos;
-}
+using kw_test::error_of;
+using kw_test::has;
 
 }  // namespace
 

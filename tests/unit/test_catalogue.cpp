@@ -21,7 +21,7 @@ namespace {
 
 std::string catalogue_path() { return std::string(KW_SOURCE_DIR) + "/cells/catalogue.toml"; }
 
-std::string case_path(const std::string &name) { return std::string(KW_SOURCE_DIR) + "/tests/cases/catalogue/" + name; }
+std::string catalogue_case(const std::string &name) { return std::string(KW_SOURCE_DIR) + "/tests/cases/catalogue/" + name; }
 
 using kw_test::error_of;
 using kw_test::expect_mentions;
@@ -268,7 +268,7 @@ TEST(Catalogue, FindCell)
 
 TEST(Catalogue, InputLimit)
 {
-    std::vector<CellSpec> cells = kw::read_catalogue(case_path("inputs_8.toml"));
+    std::vector<CellSpec> cells = kw::read_catalogue(catalogue_case("inputs_8.toml"));
     ASSERT_EQ(cells.size(), 1u);
     EXPECT_EQ(cells[0].netlist, "cells/and8_1.spice");
     EXPECT_DOUBLE_EQ(cells[0].prior_kohm, 0.5);
@@ -282,57 +282,57 @@ TEST(Catalogue, InputLimit)
             EXPECT_TRUE(side.second) << arc.id();
     }
 
-    expect_mentions(error_of([] { kw::read_catalogue(case_path("inputs_9.toml")); }),
+    expect_mentions(error_of([] { kw::read_catalogue(catalogue_case("inputs_9.toml")); }),
                     {"inputs_9.toml", "line 7", "cell and9_1", "9 inputs"});
 }
 
 TEST(Catalogue, MissingFile)
 {
-    expect_mentions(error_of([] { kw::read_catalogue(case_path("does_not_exist.toml")); }),
+    expect_mentions(error_of([] { kw::read_catalogue(catalogue_case("does_not_exist.toml")); }),
                     {"does_not_exist.toml", "cannot open"});
 }
 
 TEST(Catalogue, GarbledToml)
 {
-    expect_mentions(error_of([] { kw::read_catalogue(case_path("garbled.toml")); }), {"garbled.toml", "line 7"});
-    expect_mentions(error_of([] { kw::read_catalogue(case_path("no_cells.toml")); }), {"no_cells.toml", "no [[cell]]"});
-    expect_mentions(error_of([] { kw::read_catalogue(case_path("wrong_type.toml")); }),
+    expect_mentions(error_of([] { kw::read_catalogue(catalogue_case("garbled.toml")); }), {"garbled.toml", "line 7"});
+    expect_mentions(error_of([] { kw::read_catalogue(catalogue_case("no_cells.toml")); }), {"no_cells.toml", "no [[cell]]"});
+    expect_mentions(error_of([] { kw::read_catalogue(catalogue_case("wrong_type.toml")); }),
                     {"wrong_type.toml", "cell inv_1", "'inputs' must be an array"});
-    expect_mentions(error_of([] { kw::read_catalogue(case_path("unknown_key.toml")); }),
+    expect_mentions(error_of([] { kw::read_catalogue(catalogue_case("unknown_key.toml")); }),
                     {"unknown_key.toml", "line 9", "cell mux2i_1", "conditonal"});
 }
 
 TEST(Catalogue, CellWithoutInputsOrOutputs)
 {
-    expect_mentions(error_of([] { kw::read_catalogue(case_path("no_inputs.toml")); }),
+    expect_mentions(error_of([] { kw::read_catalogue(catalogue_case("no_inputs.toml")); }),
                     {"no_inputs.toml", "cell inv_1", "no inputs"});
-    expect_mentions(error_of([] { kw::read_catalogue(case_path("no_outputs.toml")); }),
+    expect_mentions(error_of([] { kw::read_catalogue(catalogue_case("no_outputs.toml")); }),
                     {"no_outputs.toml", "cell inv_1", "missing 'outputs'"});
-    expect_mentions(error_of([] { kw::read_catalogue(case_path("empty_outputs.toml")); }),
+    expect_mentions(error_of([] { kw::read_catalogue(catalogue_case("empty_outputs.toml")); }),
                     {"empty_outputs.toml", "cell inv_1", "no outputs"});
 }
 
 TEST(Catalogue, BadFunctions)
 {
-    expect_mentions(error_of([] { kw::read_catalogue(case_path("unknown_pin.toml")); }),
+    expect_mentions(error_of([] { kw::read_catalogue(catalogue_case("unknown_pin.toml")); }),
                     {"unknown_pin.toml", "line 8", "cell nand3_2", "names D", "not an input"});
-    expect_mentions(error_of([] { kw::read_catalogue(case_path("bad_function.toml")); }),
+    expect_mentions(error_of([] { kw::read_catalogue(catalogue_case("bad_function.toml")); }),
                     {"bad_function.toml", "cell nand3_2", "\"!(A&B&C\"", "unmatched '('"});
 }
 
 TEST(Catalogue, DuplicatesAndBadValues)
 {
-    expect_mentions(error_of([] { kw::read_catalogue(case_path("duplicate_cell.toml")); }),
+    expect_mentions(error_of([] { kw::read_catalogue(catalogue_case("duplicate_cell.toml")); }),
                     {"duplicate_cell.toml", "line 19", "cell inv_1", "duplicate cell"});
-    expect_mentions(error_of([] { kw::read_catalogue(case_path("duplicate_input.toml")); }),
+    expect_mentions(error_of([] { kw::read_catalogue(catalogue_case("duplicate_input.toml")); }),
                     {"duplicate_input.toml", "cell nand3_2", "input A listed twice"});
-    expect_mentions(error_of([] { kw::read_catalogue(case_path("output_is_input.toml")); }),
+    expect_mentions(error_of([] { kw::read_catalogue(catalogue_case("output_is_input.toml")); }),
                     {"output_is_input.toml", "cell inv_1", "also an input"});
-    expect_mentions(error_of([] { kw::read_catalogue(case_path("zero_drive.toml")); }),
+    expect_mentions(error_of([] { kw::read_catalogue(catalogue_case("zero_drive.toml")); }),
                     {"zero_drive.toml", "cell inv_1", "'prior_kohm' must be positive"});
-    expect_mentions(error_of([] { kw::read_catalogue(case_path("absolute_netlist.toml")); }),
+    expect_mentions(error_of([] { kw::read_catalogue(catalogue_case("absolute_netlist.toml")); }),
                     {"absolute_netlist.toml", "cell inv_1", "relative to the project root"});
-    expect_mentions(error_of([] { kw::read_catalogue(case_path("reference_not_bool.toml")); }),
+    expect_mentions(error_of([] { kw::read_catalogue(catalogue_case("reference_not_bool.toml")); }),
                     {"reference_not_bool.toml", "cell inv_1", "'reference_benches' must be true or false"});
 }
 

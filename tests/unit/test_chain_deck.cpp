@@ -21,7 +21,9 @@ namespace {
 
 using kw_test::error_of;
 using kw_test::expect_mentions;
+using kw_test::occurrences;
 using kw_test::replaced;
+using kw_test::words_of;
 
 // ======================================================================
 // Helpers
@@ -45,19 +47,6 @@ std::string cut(std::string text, const std::string &first, const std::string &l
     EXPECT_NE(end, std::string::npos) << first << " to " << last;
     if (end == std::string::npos) return text;
     return text.substr(0, from) + insert + text.substr(end + 1);
-}
-
-std::vector<std::string> words_of(const std::string &line) {
-    std::istringstream stream(line);
-    std::vector<std::string> out;
-    for (std::string word; stream >> word;) out.push_back(word);
-    return out;
-}
-
-size_t occurrences(const std::string &text, const std::string &part) {
-    size_t count = 0;
-    for (size_t at = text.find(part); at != std::string::npos; at = text.find(part, at + 1)) ++count;
-    return count;
 }
 
 // ======================================================================
@@ -96,7 +85,7 @@ kw::ChainDeckInputs deck_inputs() {
     inputs.condition.method = "gear";
     inputs.condition.steps = 1000;
     inputs.header = kw_test::tt_like_header();
-    inputs.models = "/kit/sky130A/libs.tech/ngspice/sky130.lib.spice";
+    inputs.models = kw_test::case_file("models", "library.spice");
     inputs.template_dir = KW_SOURCE_DIR "/decks";
     inputs.slew_ps = deck_slew_ps;
     inputs.stop_ps = 2000;
@@ -183,7 +172,10 @@ TEST(ChainDeck, SubcircuitsSuppliesAndHeader) {
     EXPECT_EQ(occurrences(deck, gate_subckt), 1u);
     EXPECT_EQ(line_starting(deck, "VDD "), "VDD vpwr 0 1.8");
     EXPECT_EQ(line_starting(deck, "VSS "), "VSS vgnd 0 0");
-    EXPECT_EQ(line_starting(deck, ".lib "), ".lib \"/kit/sky130A/libs.tech/ngspice/sky130.lib.spice\" tt");
+    EXPECT_EQ(line_starting(deck, "* models: "),
+              "* models: section tt of " + kw_test::case_file("models", "library.spice") + " up to its FET models");
+    EXPECT_EQ(line_starting(deck, ".include "),
+              ".include \"" + kw_test::case_file("models", "") + "continuous/parameters_fet_tt.spice\"");
     EXPECT_EQ(line_starting(deck, "echo \"kwdone"), "echo \"kwdone 2 1.8 1\"");
 }
 

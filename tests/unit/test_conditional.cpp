@@ -30,6 +30,10 @@ using kw_test::error_of;
 using kw_test::expect_mentions;
 
 using kw_test::Scratch;
+using kw_test::child_named;
+using kw_test::expect_printed;
+using kw_test::small_grid;
+using kw_test::table_kinds;
 
 const kw::CellSpec &catalogue_cell(const std::string &name) {
     static const std::vector<kw::CellSpec> cells =
@@ -38,15 +42,6 @@ const kw::CellSpec &catalogue_cell(const std::string &name) {
 }
 
 const char *const conditional_cells[] = {"mux2i_1", "xnor2_1", "fa_1"};
-
-const char *const table_kinds[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
-
-kw::Grid small_grid() {
-    kw::Grid grid;
-    grid.slew = {0.01, 0.1, 0.6};
-    grid.load = {0.001, 0.01, 0.08};
-    return grid;
-}
 
 // one grid point, in ns and pF
 constexpr double probe_slew = 0.1;
@@ -107,12 +102,6 @@ std::shared_ptr<kw::LibGroup> written_conditional_cells(const Scratch &scratch) 
     return write_and_read(scratch, views);
 }
 
-const kw::LibGroup *child_named(const kw::LibGroup &group, const std::string &type, const std::string &name) {
-    for (const auto *child : group.children(type))
-        if (!child->args.empty() && child->args.front() == name) return child;
-    return nullptr;
-}
-
 std::string attr_or_empty(const kw::LibGroup &group, const std::string &name) {
     const std::string *text = group.attr(name);
     return text ? *text : "";
@@ -132,11 +121,6 @@ double value_at(const kw::Table &table, double slew, double load) {
 double model_ns(const kw::EdgeModel &model, bool delay, double slew_ns, double load_pf) {
     double ps = delay ? model.delay(slew_ns * 1000, load_pf * 1000) : model.slew(slew_ns * 1000, load_pf * 1000);
     return ps / 1000;
-}
-
-// %.7g keeps seven significant digits
-void expect_printed(double written, double exact) {
-    EXPECT_NEAR(written, exact, 1e-6 * std::fabs(exact)) << "exact " << exact;
 }
 
 // ======================================================================

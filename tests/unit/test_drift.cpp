@@ -22,8 +22,8 @@ namespace {
 
 using kw_test::error_of;
 using kw_test::expect_mentions;
+using kw_test::nand_rise;
 
-const std::string nand_rise = "nand3_2/A-Y-B=1,C=1/rise";
 const std::string inv_fall = "inv_1/A-Y/fall";
 
 kw::EdgeValues edge_values(const std::string &cell, const std::string &arc, const std::string &output) {

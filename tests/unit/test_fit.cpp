@@ -14,7 +14,7 @@
 
 namespace {
 
-constexpr double kRampPerSlew = 1.0 / 0.6;
+using kw_test::kRampPerSlew;
 
 kw::EdgeModel known_model(double d0_ps = 5.0) {
     kw::EdgeModel model;

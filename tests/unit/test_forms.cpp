@@ -31,6 +31,8 @@ one_stage = 6.668
 two_stage = 0.322
 )";
 
+}  // namespace
+
 class FormFileTest : public ::testing::Test {
 protected:
     fs::path folder;
@@ -50,8 +52,6 @@ protected:
         return path;
     }
 };
-
-}  // namespace
 
 // ----------------------------------------------------------------------
 // Choice

@@ -23,25 +23,16 @@ namespace {
 
 using kw_test::error_of;
 using kw_test::expect_mentions;
+using kw_test::kit_like_range;
+using kw_test::project_catalogue;
+using kw_test::source_path;
 
-const std::vector<kw::CellSpec> &catalogue() { return kw_test::project_catalogue(); }
+std::string grid_case(const std::string &name) { return kw_test::case_file("grids", name); }
 
-std::string case_path(const std::string &name) { return kw_test::case_file("grids", name); }
+kw::GridFile grid_file(const std::string &name) { return kw::read_grids(grid_case(name), project_catalogue(), kit_like_range); }
 
-std::string source_path(const std::string &relative) { return std::string(KW_SOURCE_DIR) + "/" + relative; }
-
-// the ends of the kit's tt grid of fa_1, for every cell
-kw::Grid kit_like_range(const kw::CellSpec &) {
-    kw::Grid grid;
-    grid.slew = {10, 122.474, 1500};
-    grid.load = {0.5, 8.85, 156.565};
-    return grid;
-}
-
-kw::GridFile read(const std::string &name) { return kw::read_grids(case_path(name), catalogue(), kit_like_range); }
-
-std::string read_error(const std::string &name) {
-    return error_of([&] { read(name); });
+std::string grid_error(const std::string &name) {
+    return error_of([&] { grid_file(name); });
 }
 
 // ======================================================================
@@ -49,7 +40,7 @@ std::string read_error(const std::string &name) {
 // ======================================================================
 
 TEST(ReadGrids, RowsInFileOrderWithTheirCounts) {
-    auto file = read("good.toml");
+    auto file = grid_file("good.toml");
     ASSERT_EQ(file.rows.size(), 2u);
     EXPECT_EQ(file.rows[0].name(), "fa_1 CIN-SUM-A=1,B=1 output rise");
     EXPECT_EQ(file.rows[0].grid.slews_ps, (std::vector<double>{10, 122.474, 1500}));
@@ -64,52 +55,52 @@ TEST(ReadGrids, RowsInFileOrderWithTheirCounts) {
 }
 
 TEST(ReadGrids, StateEdgeWithoutARowThrowsNamingTheFile) {
-    auto file = read("good.toml");
+    auto file = grid_file("good.toml");
     expect_mentions(error_of([&] { file.of("fa_1", "CIN-SUM-A=1,B=1", false); }),
                     {"good.toml", "CIN-SUM-A=1,B=1", "fall", "make refine"});
 }
 
 TEST(ReadGrids, EndsOfTheRangeAreInside) {
-    auto file = read("ends.toml");
+    auto file = grid_file("ends.toml");
     ASSERT_EQ(file.rows.size(), 1u);
     EXPECT_EQ(file.rows[0].grid.loads_ff, (std::vector<double>{0.5, 156.565}));
 }
 
 TEST(ReadGrids, JustPastEachEndOfTheRangeThrows) {
     for (const char *name : {"slew_below.toml", "slew_above.toml"})
-        expect_mentions(read_error(name), {name, "row 1", "slews_ps", "outside the kit's range"});
+        expect_mentions(grid_error(name), {name, "row 1", "slews_ps", "outside the kit's range"});
     for (const char *name : {"load_below.toml", "load_above.toml"})
-        expect_mentions(read_error(name), {name, "row 1", "loads_ff", "outside the kit's range"});
+        expect_mentions(grid_error(name), {name, "row 1", "loads_ff", "outside the kit's range"});
 }
 
 TEST(ReadGrids, UnsortedOrRepeatedLineThrows) {
-    expect_mentions(read_error("unsorted.toml"), {"unsorted.toml", "row 1", "slews_ps line 3", "unsorted or repeated"});
-    expect_mentions(read_error("repeated.toml"), {"repeated.toml", "row 1", "loads_ff line 3", "unsorted or repeated"});
+    expect_mentions(grid_error("unsorted.toml"), {"unsorted.toml", "row 1", "slews_ps line 3", "unsorted or repeated"});
+    expect_mentions(grid_error("repeated.toml"), {"repeated.toml", "row 1", "loads_ff line 3", "unsorted or repeated"});
 }
 
 TEST(ReadGrids, BadRowsNameTheFileAndRow) {
-    expect_mentions(read_error("unknown_cell.toml"), {"unknown_cell.toml", "row 1", "nokit_1"});
-    expect_mentions(read_error("unknown_arc.toml"), {"unknown_arc.toml", "row 1", "CIN-SUM-A=1,B=2"});
-    expect_mentions(read_error("bad_edge.toml"), {"bad_edge.toml", "row 1", "rise or fall"});
-    expect_mentions(read_error("same_edge.toml"), {"same_edge.toml", "row 2", "row 1"});
-    expect_mentions(read_error("one_line.toml"), {"one_line.toml", "row 1", "two"});
-    expect_mentions(read_error("zero_line.toml"), {"zero_line.toml", "row 1", "finite positive"});
-    expect_mentions(read_error("not_a_number.toml"), {"not_a_number.toml", "row 1", "not a number"});
-    expect_mentions(read_error("missing_loads.toml"), {"missing_loads.toml", "row 1", "lacks loads_ff"});
-    expect_mentions(read_error("too_many_inserted.toml"), {"too_many_inserted.toml", "inserted_slews = 2", "0 to 1"});
-    expect_mentions(read_error("negative_inserted.toml"), {"negative_inserted.toml", "inserted_loads = -1"});
-    expect_mentions(read_error("unknown_key.toml"), {"unknown_key.toml", "knee"});
+    expect_mentions(grid_error("unknown_cell.toml"), {"unknown_cell.toml", "row 1", "nokit_1"});
+    expect_mentions(grid_error("unknown_arc.toml"), {"unknown_arc.toml", "row 1", "CIN-SUM-A=1,B=2"});
+    expect_mentions(grid_error("bad_edge.toml"), {"bad_edge.toml", "row 1", "rise or fall"});
+    expect_mentions(grid_error("same_edge.toml"), {"same_edge.toml", "row 2", "row 1"});
+    expect_mentions(grid_error("one_line.toml"), {"one_line.toml", "row 1", "two"});
+    expect_mentions(grid_error("zero_line.toml"), {"zero_line.toml", "row 1", "finite positive"});
+    expect_mentions(grid_error("not_a_number.toml"), {"not_a_number.toml", "row 1", "not a number"});
+    expect_mentions(grid_error("missing_loads.toml"), {"missing_loads.toml", "row 1", "lacks loads_ff"});
+    expect_mentions(grid_error("too_many_inserted.toml"), {"too_many_inserted.toml", "inserted_slews = 2", "0 to 1"});
+    expect_mentions(grid_error("negative_inserted.toml"), {"negative_inserted.toml", "inserted_loads = -1"});
+    expect_mentions(grid_error("unknown_key.toml"), {"unknown_key.toml", "knee"});
 }
 
 TEST(ReadGrids, MissingGarbledOrEmptyFileThrows) {
-    expect_mentions(read_error("absent.toml"), {"absent.toml", "no such file"});
-    expect_mentions(read_error("garbled.toml"), {"garbled.toml", "line"});
-    expect_mentions(read_error("empty.toml"), {"empty.toml", "no [[edge]] rows"});
+    expect_mentions(grid_error("absent.toml"), {"absent.toml", "no such file"});
+    expect_mentions(grid_error("garbled.toml"), {"garbled.toml", "line"});
+    expect_mentions(grid_error("empty.toml"), {"empty.toml", "no [[edge]] rows"});
 }
 
 TEST(ReadGrids, StatesOfATableWithoutWhenShareTheirGrid) {
-    EXPECT_EQ(read("shared_states.toml").rows.size(), 2u);
-    expect_mentions(read_error("states_apart.toml"), {"states_apart.toml", "row 2", "row 1", "share their grid"});
+    EXPECT_EQ(grid_file("shared_states.toml").rows.size(), 2u);
+    expect_mentions(grid_error("states_apart.toml"), {"states_apart.toml", "row 2", "row 1", "share their grid"});
 }
 
 // ======================================================================
@@ -117,7 +108,7 @@ TEST(ReadGrids, StatesOfATableWithoutWhenShareTheirGrid) {
 // ======================================================================
 
 TEST(BaseGrid, SixSlewsByFiveLoadsWithBothEnds) {
-    kw::EdgeGrid grid = kw::base_grid(kit_like_range(catalogue().front()));
+    kw::EdgeGrid grid = kw::base_grid(kit_like_range(project_catalogue().front()));
     ASSERT_EQ(grid.slews_ps.size(), 6u);
     ASSERT_EQ(grid.loads_ff.size(), 5u);
     EXPECT_EQ(grid.slews_ps.front(), 10);
@@ -158,7 +149,7 @@ TEST(GridsText, WrittenGridReadsBackTheSame) {
     std::vector<kw::GridRow> rows{{"fa_1", "A-COUT-B=0,CIN=1", "fall", {{10, std::sqrt(550.6 * 1500), 1500}, {0.5, 156.565}}, 1, 0}};
     std::string path = ::testing::TempDir() + "grids_written.toml";
     kw::write_file(path, kw::grids_text(rows, "kornerwatch refine --condition tt", " in a test"));
-    auto file = kw::read_grids(path, catalogue(), kit_like_range);
+    auto file = kw::read_grids(path, project_catalogue(), kit_like_range);
     ASSERT_EQ(file.rows.size(), 1u);
     EXPECT_EQ(file.rows[0].grid.slews_ps, rows[0].grid.slews_ps);
     EXPECT_EQ(file.rows[0].inserted_slews, 1);
@@ -170,7 +161,7 @@ TEST(GridsText, WrittenGridReadsBackTheSame) {
 // ======================================================================
 
 TEST(PlanOnGrids, InsertedLinesAddTrainingPointsAndMidpoints) {
-    const kw::CellSpec &cell = kw::find_cell(catalogue(), "fa_1");
+    const kw::CellSpec &cell = kw::find_cell(project_catalogue(), "fa_1");
     auto arcs = kw::enumerate_arcs(cell);
     kw::Grid range = kit_like_range(cell);
     kw::GridFile grids = kw::base_grids({cell}, kit_like_range, kw::base_slews, "made-up grids");
@@ -203,18 +194,18 @@ TEST(PlanOnGrids, InsertedLinesAddTrainingPointsAndMidpoints) {
 // ======================================================================
 
 TEST(CommittedGrids, EveryStateEdgeOfTheCatalogueHasARow) {
-    auto file = kw::read_grids(source_path("cells/grids/tt.toml"), catalogue(), kw_test::kit_range);
-    for (const auto &cell : catalogue())
+    auto file = kw::read_grids(source_path("cells/grids/tt.toml"), project_catalogue(), kw_test::kit_range);
+    for (const auto &cell : project_catalogue())
         for (const auto &arc : kw::enumerate_arcs(cell))
             for (bool rise : {true, false}) EXPECT_NO_THROW(file.of(cell.name, arc.id(), rise)) << arc.id();
 }
 
 // DR4: no line of a watched state-edge's committed grid comes within 2 percent of its fixed point
 TEST(CommittedGrids, WatchedLinesKeepClearOfTheFixedPoints) {
-    auto watch = kw::read_watch_list(source_path("baseline/watch.toml"), catalogue());
+    auto watch = kw::read_watch_list(source_path("baseline/watch.toml"), project_catalogue());
     int checked = 0;
     for (const auto &entry : std::filesystem::directory_iterator(source_path("cells/grids"))) {
-        auto file = kw::read_grids(entry.path().string(), catalogue(), kw_test::kit_range);
+        auto file = kw::read_grids(entry.path().string(), project_catalogue(), kw_test::kit_range);
         for (const auto &edge : watch.edges()) {
             const kw::FixedPoint &fixed = watch.fixed_of(edge.cell);
             const kw::GridRow &row = file.row_of(edge.cell, edge.arc, edge.output_edge == "rise");

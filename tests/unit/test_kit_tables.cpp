@@ -24,6 +24,7 @@ namespace {
 
 using kw_test::error_of;
 using kw_test::expect_mentions;
+using kw_test::plane;
 
 // ======================================================================
 // Fixtures
@@ -81,11 +82,6 @@ kw::Json point_row(int id, const kw::Arc &arc, bool output_rise, double slew, do
 
 kw::Json measured_of(const std::string &cell, const kw::Json &rows) {
     return {{"cell", cell}, {"condition", "tt"}, {"points", rows}, {"charges", kw::Json::array()}};
-}
-
-// planar surfaces in ns of ns and pF, so that bilinear lookup returns them exactly
-kw::Surface plane(double base, double per_slew, double per_load) {
-    return [=](double s, double c) { return base + per_slew * s + per_load * c; };
 }
 
 // a kit-like library of one cell, written by the project's own writer

@@ -16,7 +16,7 @@ namespace {
 
 using kw::Error;
 
-std::string case_path(const std::string &name) { return std::string(KW_SOURCE_DIR) + "/tests/cases/liberty/" + name; }
+std::string liberty_case(const std::string &name) { return std::string(KW_SOURCE_DIR) + "/tests/cases/liberty/" + name; }
 
 std::string kit_root() {
     const char *root = std::getenv("PDK_ROOT");
@@ -39,12 +39,12 @@ using kw_test::expect_mentions;
 // ======================================================================
 
 TEST(ReadLiberty, GroupsAndAttributes) {
-    auto library = kw::read_liberty(case_path("full.lib"));
+    auto library = kw::read_liberty(liberty_case("full.lib"));
     EXPECT_EQ(library->type, "library");
     ASSERT_EQ(library->args.size(), 1u);
     EXPECT_EQ(library->args[0], "kwcase");
     EXPECT_EQ(library->line, 4);
-    EXPECT_EQ(library->file, case_path("full.lib"));
+    EXPECT_EQ(library->file, liberty_case("full.lib"));
 
     ASSERT_NE(library->attr("delay_model"), nullptr);
     EXPECT_EQ(*library->attr("delay_model"), "table_lookup");
@@ -71,7 +71,7 @@ TEST(ReadLiberty, GroupsAndAttributes) {
 }
 
 TEST(ReadLiberty, ContinuedRowsAndGroupArguments) {
-    auto library = kw::read_liberty(case_path("full.lib"));
+    auto library = kw::read_liberty(liberty_case("full.lib"));
     const kw::LibGroup *nand = nullptr;
     for (const auto *cell : library->children("cell"))
         if (cell->args[0] == "kw_nand") nand = cell;
@@ -89,31 +89,31 @@ TEST(ReadLiberty, ContinuedRowsAndGroupArguments) {
 }
 
 TEST(ReadLiberty, MissingFile) {
-    std::string path = case_path("absent.lib");
+    std::string path = liberty_case("absent.lib");
     std::string message = error_of([&] { kw::read_liberty(path); });
     EXPECT_CONTAINS(message, path);
 }
 
 TEST(ReadLiberty, GarbledLineNamesFileAndLine) {
-    std::string message = error_of([] { kw::read_liberty(case_path("garbled.lib")); });
+    std::string message = error_of([] { kw::read_liberty(liberty_case("garbled.lib")); });
     EXPECT_CONTAINS(message, "garbled.lib:6:");
     EXPECT_CONTAINS(message, "voltage_unit");
 }
 
 TEST(ReadLiberty, UnclosedGroup) {
-    std::string message = error_of([] { kw::read_liberty(case_path("unclosed.lib")); });
+    std::string message = error_of([] { kw::read_liberty(liberty_case("unclosed.lib")); });
     EXPECT_CONTAINS(message, "unclosed.lib:");
     EXPECT_CONTAINS(message, "group library opened at line 4 is not closed");
 }
 
 TEST(ReadLiberty, MissingSemicolon) {
-    std::string message = error_of([] { kw::read_liberty(case_path("no_semicolon.lib")); });
+    std::string message = error_of([] { kw::read_liberty(liberty_case("no_semicolon.lib")); });
     EXPECT_CONTAINS(message, "no_semicolon.lib:6:");
     EXPECT_CONTAINS(message, "missing ';' after attribute area");
 }
 
 TEST(ReadLiberty, UnclosedString) {
-    std::string message = error_of([] { kw::read_liberty(case_path("open_string.lib")); });
+    std::string message = error_of([] { kw::read_liberty(liberty_case("open_string.lib")); });
     EXPECT_CONTAINS(message, "open_string.lib:5:");
     EXPECT_CONTAINS(message, "string is not closed");
 }
@@ -123,7 +123,7 @@ TEST(ReadLiberty, UnclosedString) {
 // ======================================================================
 
 TEST(ReadHeader, EveryAttribute) {
-    auto header = kw::read_header(*kw::read_liberty(case_path("full.lib")));
+    auto header = kw::read_header(*kw::read_liberty(liberty_case("full.lib")));
     EXPECT_EQ(header.time_unit, "1ns");
     EXPECT_EQ(header.voltage_unit, "1V");
     EXPECT_EQ(header.current_unit, "1mA");
@@ -144,21 +144,21 @@ TEST(ReadHeader, EveryAttribute) {
 }
 
 TEST(ReadHeader, MissingThreshold) {
-    auto library = kw::read_liberty(case_path("no_slew_lower.lib"));
+    auto library = kw::read_liberty(liberty_case("no_slew_lower.lib"));
     std::string message = error_of([&] { kw::read_header(*library); });
     EXPECT_CONTAINS(message, "slew_lower_threshold_pct_rise");
     EXPECT_CONTAINS(message, "no_slew_lower.lib");
 }
 
 TEST(ReadHeader, ThresholdNotANumber) {
-    auto library = kw::read_liberty(case_path("bad_number.lib"));
+    auto library = kw::read_liberty(liberty_case("bad_number.lib"));
     std::string message = error_of([&] { kw::read_header(*library); });
     EXPECT_CONTAINS(message, "input_threshold_pct_fall");
     EXPECT_CONTAINS(message, "fifty");
 }
 
 TEST(ReadHeader, MissingLoadUnitWithoutFileNamesLibrary) {
-    auto library = kw::read_liberty(case_path("full.lib"));
+    auto library = kw::read_liberty(liberty_case("full.lib"));
     library->file.clear();
     library->complex.clear();
     std::string message = error_of([&] { kw::read_header(*library); });
@@ -171,7 +171,7 @@ TEST(ReadHeader, MissingLoadUnitWithoutFileNamesLibrary) {
 // ======================================================================
 
 TEST(CellGrid, FirstDelayTableInEitherOrder) {
-    auto library = kw::read_liberty(case_path("full.lib"));
+    auto library = kw::read_liberty(liberty_case("full.lib"));
 
     auto fall_first = kw::cell_grid(*library, "kw_fall_first");
     EXPECT_EQ(fall_first.slew, (std::vector<double>{0.01, 0.1, 1.0}));
@@ -183,7 +183,7 @@ TEST(CellGrid, FirstDelayTableInEitherOrder) {
 }
 
 TEST(CellGrid, UnknownCellAndCellWithoutTables) {
-    auto library = kw::read_liberty(case_path("full.lib"));
+    auto library = kw::read_liberty(liberty_case("full.lib"));
     std::string message = error_of([&] { kw::cell_grid(*library, "kw_absent"); });
     EXPECT_CONTAINS(message, "unknown cell kw_absent in ");
     EXPECT_CONTAINS(message, "full.lib");
@@ -197,7 +197,7 @@ TEST(CellGrid, UnknownCellAndCellWithoutTables) {
 }
 
 TEST(KitTable, WhenMatchingIgnoresSpacesAndOuterParentheses) {
-    auto library = kw::read_liberty(case_path("full.lib"));
+    auto library = kw::read_liberty(liberty_case("full.lib"));
 
     auto with_when = kw::kit_table(*library, "kw_nand", "Y", "A", "B&!C", "cell_rise");
     EXPECT_EQ(with_when.index_1, (std::vector<double>{0.01, 0.1, 1.0}));
@@ -218,7 +218,7 @@ TEST(KitTable, WhenMatchingIgnoresSpacesAndOuterParentheses) {
 }
 
 TEST(KitTable, AbsentArcs) {
-    auto library = kw::read_liberty(case_path("full.lib"));
+    auto library = kw::read_liberty(liberty_case("full.lib"));
     std::string message = error_of([&] { kw::kit_table(*library, "kw_nand", "Y", "A", "!B", "cell_rise"); });
     EXPECT_CONTAINS(message, "no table for cell kw_nand, pin Y, related_pin A, when \"!B\", cell_rise");
 
@@ -233,7 +233,7 @@ TEST(KitTable, AbsentArcs) {
 }
 
 TEST(KitTable, SensePicksBetweenGroupsWithoutWhen) {
-    auto library = kw::read_liberty(case_path("senses.lib"));
+    auto library = kw::read_liberty(liberty_case("senses.lib"));
 
     // either sense, whichever group comes first in the file
     EXPECT_DOUBLE_EQ(kw::kit_table(*library, "kw_xnor", "Y", "A", "", "cell_rise", "negative_unate").values[0][0], 0.11);
@@ -251,7 +251,7 @@ TEST(KitTable, SensePicksBetweenGroupsWithoutWhen) {
 }
 
 TEST(KitTable, ShapeDisagreesWithIndices) {
-    auto library = kw::read_liberty(case_path("full.lib"));
+    auto library = kw::read_liberty(liberty_case("full.lib"));
     std::string message = error_of([&] { kw::kit_table(*library, "kw_bad_rows", "Y", "A", "", "cell_rise"); });
     EXPECT_CONTAINS(message, "2 rows of values for 3 points of index_1");
 
@@ -267,21 +267,21 @@ TEST(KitTable, ShapeDisagreesWithIndices) {
 // ======================================================================
 
 TEST(LefArea, Macros) {
-    EXPECT_NEAR(kw::lef_area(case_path("small.lef"), "kw_inv_1"), 1.38 * 2.72, 1e-12);
-    EXPECT_NEAR(kw::lef_area(case_path("small.lef"), "kw_inv"), 0.46 * 2.72, 1e-12);
+    EXPECT_NEAR(kw::lef_area(liberty_case("small.lef"), "kw_inv_1"), 1.38 * 2.72, 1e-12);
+    EXPECT_NEAR(kw::lef_area(liberty_case("small.lef"), "kw_inv"), 0.46 * 2.72, 1e-12);
 }
 
 TEST(LefArea, MissingAndGarbled) {
-    std::string message = error_of([] { kw::lef_area(case_path("absent.lef"), "kw_inv_1"); });
+    std::string message = error_of([] { kw::lef_area(liberty_case("absent.lef"), "kw_inv_1"); });
     EXPECT_CONTAINS(message, "absent.lef");
 
-    message = error_of([] { kw::lef_area(case_path("small.lef"), "kw_absent"); });
+    message = error_of([] { kw::lef_area(liberty_case("small.lef"), "kw_absent"); });
     EXPECT_CONTAINS(message, "macro kw_absent not found");
 
-    message = error_of([] { kw::lef_area(case_path("small.lef"), "kw_no_size"); });
+    message = error_of([] { kw::lef_area(liberty_case("small.lef"), "kw_no_size"); });
     EXPECT_CONTAINS(message, "kw_no_size has no SIZE");
 
-    message = error_of([] { kw::lef_area(case_path("small.lef"), "kw_bad_size"); });
+    message = error_of([] { kw::lef_area(liberty_case("small.lef"), "kw_bad_size"); });
     EXPECT_CONTAINS(message, "small.lef:21:");
 }
 

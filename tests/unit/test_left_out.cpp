@@ -21,13 +21,13 @@ namespace {
 
 using kw_test::error_of;
 using kw_test::expect_mentions;
+using kw_test::project_catalogue;
+using kw_test::small_grid;
 
-const std::vector<kw::CellSpec> &catalogue() { return kw_test::project_catalogue(); }
+std::string left_out_case(const std::string &name) { return kw_test::case_file("left_out", name); }
 
-std::string case_path(const std::string &name) { return kw_test::case_file("left_out", name); }
-
-std::string read_error(const std::string &name) {
-    return error_of([&] { kw::read_left_out(case_path(name), catalogue()); });
+std::string left_out_error(const std::string &name) {
+    return error_of([&] { kw::read_left_out(left_out_case(name), project_catalogue()); });
 }
 
 // ======================================================================
@@ -35,7 +35,7 @@ std::string read_error(const std::string &name) {
 // ======================================================================
 
 TEST(ReadLeftOut, RowsInFileOrder) {
-    auto rows = kw::read_left_out(case_path("good.toml"), catalogue());
+    auto rows = kw::read_left_out(left_out_case("good.toml"), project_catalogue());
     ASSERT_EQ(rows.size(), 2u);
     EXPECT_EQ(rows[0].name(), "fa_1 B-COUT-A=0,CIN=1 output fall");
     EXPECT_EQ(rows[0].figure, "slew");
@@ -54,20 +54,20 @@ TEST(ReadLeftOut, RowsInFileOrder) {
 
 TEST(ReadPendingLeftOut, ListsMustAgree) {
     std::string pending = std::string(KW_SOURCE_DIR) + "/tests/cases/pending/good";
-    EXPECT_EQ(kw::read_pending_left_out(case_path("good.toml"), catalogue(), pending).size(), 2u);
+    EXPECT_EQ(kw::read_pending_left_out(left_out_case("good.toml"), project_catalogue(), pending).size(), 2u);
 
     // the pending list's two left-out rows against a file that lists none
-    std::string message = error_of([&] { kw::read_pending_left_out(case_path("empty.toml"), catalogue(), pending); });
+    std::string message = error_of([&] { kw::read_pending_left_out(left_out_case("empty.toml"), project_catalogue(), pending); });
     kw_test::expect_mentions(message, {"tests/cases/pending/good", "fa_1/B-COUT-A=0,CIN=1/fall"});
 }
 
 TEST(ReadLeftOut, FileWithoutRowsLeavesNothingOut) {
-    EXPECT_TRUE(kw::read_left_out(case_path("empty.toml"), catalogue()).empty());
+    EXPECT_TRUE(kw::read_left_out(left_out_case("empty.toml"), project_catalogue()).empty());
 }
 
 TEST(ReadLeftOut, WorstMustBePastTheBound) {
-    expect_mentions(read_error("worst_at_bound.toml"), {"worst_at_bound.toml", "within the bound"});
-    EXPECT_EQ(kw::read_left_out(case_path("worst_past_bound.toml"), catalogue()).size(), 1u);
+    expect_mentions(left_out_error("worst_at_bound.toml"), {"worst_at_bound.toml", "within the bound"});
+    EXPECT_EQ(kw::read_left_out(left_out_case("worst_past_bound.toml"), project_catalogue()).size(), 1u);
 }
 
 TEST(ReadLeftOut, BadRowsNameTheFileAndRow) {
@@ -84,13 +84,13 @@ TEST(ReadLeftOut, BadRowsNameTheFileAndRow) {
         {"stray_table.toml", "unknown key note"}};
     for (const auto &[name, fragment] : cases) {
         SCOPED_TRACE(name);
-        expect_mentions(read_error(name), {name, fragment});
+        expect_mentions(left_out_error(name), {name, fragment});
     }
 }
 
 TEST(ReadLeftOut, MissingOrGarbledFileThrows) {
-    expect_mentions(read_error("absent.toml"), {"absent.toml", "no such file"});
-    expect_mentions(read_error("garbled.toml"), {"garbled.toml"});
+    expect_mentions(left_out_error("absent.toml"), {"absent.toml", "no such file"});
+    expect_mentions(left_out_error("garbled.toml"), {"garbled.toml"});
 }
 
 // ======================================================================
@@ -113,13 +113,6 @@ kw::FittedCell fit_of(const kw::CellSpec &spec) {
     return fitted;
 }
 
-kw::Grid small_grid() {
-    kw::Grid grid;
-    grid.slew = {0.01, 0.1, 0.6};
-    grid.load = {0.001, 0.01, 0.08};
-    return grid;
-}
-
 const kw::TimingGroup *group_of(const kw::CellView &view, const std::string &output, const std::string &related,
                                 const std::string &when) {
     for (const auto &pin : view.outputs)
@@ -130,7 +123,7 @@ const kw::TimingGroup *group_of(const kw::CellView &view, const std::string &out
 }
 
 TEST(LeftOutView, LeftOutEdgeHasNoTablesAndTheOtherEdgeKeepsItsOwn) {
-    const kw::CellSpec &spec = kw::find_cell(catalogue(), "fa_1");
+    const kw::CellSpec &spec = kw::find_cell(project_catalogue(), "fa_1");
     std::vector<kw::LeftOut> left_out = {{"fa_1", "B-COUT-A=0,CIN=1", "fall", "slew", 3.11, "unseen"}};
     kw::CellView view =
         kw::cell_view(spec, fit_of(spec), small_grid(), kw_test::tt_like_header(), 20.0, left_out);
@@ -163,7 +156,7 @@ TEST(LeftOutView, LeftOutEdgeHasNoTablesAndTheOtherEdgeKeepsItsOwn) {
 }
 
 TEST(LeftOutView, StateWithBothEdgesLeftOutHasNoGroup) {
-    const kw::CellSpec &spec = kw::find_cell(catalogue(), "xnor2_1");
+    const kw::CellSpec &spec = kw::find_cell(project_catalogue(), "xnor2_1");
     std::vector<kw::LeftOut> left_out = {{"xnor2_1", "B-Y-A=1", "fall", "slew", 1.11, "unseen"},
                                          {"xnor2_1", "B-Y-A=1", "rise", "slew", 1.2, "unseen"}};
     kw::CellView view =
@@ -176,7 +169,7 @@ TEST(LeftOutView, StateWithBothEdgesLeftOutHasNoGroup) {
 
 // a table without when holds the slowest state, which a dropped state would make fast
 TEST(LeftOutView, StateOfACellWithoutWhenThrows) {
-    const kw::CellSpec &spec = kw::find_cell(catalogue(), "a221oi_1");
+    const kw::CellSpec &spec = kw::find_cell(project_catalogue(), "a221oi_1");
     std::vector<kw::LeftOut> left_out = {{"a221oi_1", "A1-Y-A2=1,B1=0,B2=0,C1=0", "fall", "slew", 1.5, "unseen"}};
     std::string message = error_of([&] {
         kw::cell_view(spec, fit_of(spec), small_grid(), kw_test::tt_like_header(), 10.0, left_out);
@@ -186,7 +179,7 @@ TEST(LeftOutView, StateOfACellWithoutWhenThrows) {
 
 // an arc with one state is its own table, so its edge is left out as a conditional one is
 TEST(LeftOutView, SingleStateArcOfACellWithoutWhenLosesOneEdge) {
-    const kw::CellSpec &spec = kw::find_cell(catalogue(), "buf_8");
+    const kw::CellSpec &spec = kw::find_cell(project_catalogue(), "buf_8");
     std::vector<kw::LeftOut> left_out = {{"buf_8", "A-X", "fall", "slew", 1.22, "unseen"}};
     kw::CellView view = kw::cell_view(spec, fit_of(spec), small_grid(), kw_test::tt_like_header(), 20.0, left_out);
     const kw::TimingGroup *group = group_of(view, "X", "A", "");
@@ -198,17 +191,17 @@ TEST(LeftOutView, SingleStateArcOfACellWithoutWhenLosesOneEdge) {
 }
 
 TEST(ReadLeftOut, SingleStateArcOfACellWithoutWhenIsRead) {
-    auto rows = kw::read_left_out(kw_test::case_file("left_out", "single_state.toml"), catalogue());
+    auto rows = kw::read_left_out(kw_test::case_file("left_out", "single_state.toml"), project_catalogue());
     ASSERT_EQ(rows.size(), 1u);
     EXPECT_EQ(rows[0].name(), "buf_8 A-X output fall");
-    EXPECT_EQ(kw::state_count(kw::find_cell(catalogue(), "a221oi_1"), "A1-Y-A2=1,B1=0,B2=0,C1=0"), 3);
-    EXPECT_EQ(kw::state_count(kw::find_cell(catalogue(), "nand3_2"), "A-Y-B=1,C=1"), 1);
-    expect_mentions(error_of([] { kw::state_count(kw::find_cell(catalogue(), "nand3_2"), "A-Y-B=0,C=1"); }),
+    EXPECT_EQ(kw::state_count(kw::find_cell(project_catalogue(), "a221oi_1"), "A1-Y-A2=1,B1=0,B2=0,C1=0"), 3);
+    EXPECT_EQ(kw::state_count(kw::find_cell(project_catalogue(), "nand3_2"), "A-Y-B=1,C=1"), 1);
+    expect_mentions(error_of([] { kw::state_count(kw::find_cell(project_catalogue(), "nand3_2"), "A-Y-B=0,C=1"); }),
                     {"nand3_2: no state A-Y-B=0,C=1"});
 }
 
 TEST(LeftOutView, DelayTableWithoutItsTransitionThrows) {
-    const kw::CellSpec &spec = kw::find_cell(catalogue(), "xnor2_1");
+    const kw::CellSpec &spec = kw::find_cell(project_catalogue(), "xnor2_1");
     kw::CellView view = kw::cell_view(spec, fit_of(spec), small_grid(), kw_test::tt_like_header(), 10.0);
     view.outputs[0].timing[0].fall_transition = nullptr;
     kw::WriteReport report;

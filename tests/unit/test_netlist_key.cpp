@@ -20,6 +20,8 @@ CellSpec nand3_with(const std::string &netlist) {
     return cell;
 }
 
+}  // namespace
+
 class NetlistKey : public ::testing::Test {
 protected:
     kw::Kit kit;
@@ -34,8 +36,6 @@ protected:
 
     std::string kit_nand3() const { return kw::cell_subckt(kit.netlist(), "sky130_fd_sc_hd__nand3_2"); }
 };
-
-}  // namespace
 
 // ======================================================================
 // Catalogue

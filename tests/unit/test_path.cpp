@@ -18,15 +18,12 @@ namespace {
 
 using kw_test::error_of;
 using kw_test::expect_mentions;
+using kw_test::plane;
 using kw_test::replaced;
 
 const std::string report_path = std::string(KW_SOURCE_DIR) + "/tests/cases/sta/path_two_cells.txt";
 
 std::string report_text() { return kw::read_file(report_path); }
-
-kw::Surface plane(double base, double per_slew, double per_load) {
-    return [=](double s, double c) { return base + per_slew * s + per_load * c; };
-}
 
 // kwcase_mux: A to Y in two states, the first slower at the report's point (55 against 52 ps);
 // kwcase_inv: A to Y, negative unate, 55 ps falling at the report's point

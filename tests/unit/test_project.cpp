@@ -24,7 +24,7 @@ using kw_test::error_of;
 
 #define EXPECT_CONTAINS(text, part) EXPECT_NE(std::string(text).find(part), std::string::npos) << (text)
 
-std::string case_path(const std::string &name) { return std::string(KW_SOURCE_DIR) + "/tests/cases/project/" + name; }
+std::string project_case(const std::string &name) { return std::string(KW_SOURCE_DIR) + "/tests/cases/project/" + name; }
 
 // PDK_ROOT as it stood, put back when the test ends however it ends
 class SavedPdkRoot {
@@ -117,7 +117,7 @@ TEST_F(ProjectFiles, ReadJsonMissingFile) {
 }
 
 TEST(ReadJson, GarbledFileNamesPath) {
-    std::string garbled = case_path("garbled.json");
+    std::string garbled = project_case("garbled.json");
     EXPECT_CONTAINS(error_of([&] { kw::read_json(garbled); }), garbled);
 }
 

@@ -21,25 +21,17 @@ namespace {
 
 using kw_test::error_of;
 using kw_test::expect_mentions;
+using kw_test::kit_like_range;
+using kw_test::project_catalogue;
 
-const std::vector<kw::CellSpec> &catalogue() { return kw_test::project_catalogue(); }
+std::string review_case(const std::string &name) { return kw_test::case_file("review_points", name); }
 
-std::string case_path(const std::string &name) { return kw_test::case_file("review_points", name); }
-
-// the ends of the kit's tt grid of fa_1, for every cell
-kw::Grid kit_like_range(const kw::CellSpec &) {
-    kw::Grid grid;
-    grid.slew = {10, 122.474, 1500};
-    grid.load = {0.5, 8.85, 156.565};
-    return grid;
+std::vector<kw::ReviewPoint> review_file(const std::string &name) {
+    return kw::read_review_points(review_case(name), project_catalogue(), kit_like_range);
 }
 
-std::vector<kw::ReviewPoint> read(const std::string &name) {
-    return kw::read_review_points(case_path(name), catalogue(), kit_like_range);
-}
-
-std::string read_error(const std::string &name) {
-    return error_of([&] { read(name); });
+std::string review_error(const std::string &name) {
+    return error_of([&] { review_file(name); });
 }
 
 // ======================================================================
@@ -47,7 +39,7 @@ std::string read_error(const std::string &name) {
 // ======================================================================
 
 TEST(ReadReviewPoints, RowsInFileOrder) {
-    auto points = read("good.toml");
+    auto points = review_file("good.toml");
     ASSERT_EQ(points.size(), 2u);
     EXPECT_EQ(points[0].name(), "fa_1 CIN-SUM-A=1,B=1 output rise at 904.35 ps, 0.8188 fF");
     EXPECT_TRUE(points[0].output_rise());
@@ -64,7 +56,7 @@ TEST(ReadReviewPoints, RowsInFileOrder) {
 }
 
 TEST(ReadReviewPoints, CommittedFileReadsAgainstTheKitGrid) {
-    auto points = kw::read_review_points(std::string(KW_SOURCE_DIR) + "/cells/review_points.toml", catalogue(),
+    auto points = kw::read_review_points(std::string(KW_SOURCE_DIR) + "/cells/review_points.toml", project_catalogue(),
                                          kw_test::kit_range);
     int hand = 0;
     for (const auto &point : points) {
@@ -80,7 +72,7 @@ TEST(ReadReviewPoints, CommittedFileReadsAgainstTheKitGrid) {
 }
 
 TEST(ReadReviewPoints, RowsOfTheRefinementStandAtTheirConditionAlone) {
-    auto points = read("refine_rows.toml");
+    auto points = review_file("refine_rows.toml");
     ASSERT_EQ(points.size(), 3u);
     EXPECT_TRUE(points[0].condition.empty());
     EXPECT_EQ(points[1].found, "refine");
@@ -96,25 +88,25 @@ TEST(ReadReviewPoints, RowsOfTheRefinementStandAtTheirConditionAlone) {
 }
 
 TEST(ReviewConditions, UnknownConditionOfARowThrows) {
-    auto points = read("refine_rows.toml");
+    auto points = review_file("refine_rows.toml");
     EXPECT_NO_THROW(kw::check_review_conditions(points, {"tt", "nokit_100C_1v60"}, "refine_rows.toml"));
     expect_mentions(error_of([&] { kw::check_review_conditions(points, {"tt"}, "refine_rows.toml"); }),
                     {"refine_rows.toml", "nokit_100C_1v60", "908.8 ps"});
     expect_mentions(error_of([&] { kw::check_review_conditions(points, {"nokit_100C_1v60"}, "refine_rows.toml"); }),
                     {"condition tt"});
-    EXPECT_NO_THROW(kw::check_review_conditions(read("good.toml"), {}, "good.toml"));
+    EXPECT_NO_THROW(kw::check_review_conditions(review_file("good.toml"), {}, "good.toml"));
 }
 
 TEST(ReadReviewPoints, RefinementRowWithoutItsConditionOrOtherFinderThrows) {
-    expect_mentions(read_error("found_without_condition.toml"), {"found_without_condition.toml", "row 1", "condition"});
-    expect_mentions(read_error("found_other.toml"), {"found_other.toml", "row 1", "hand", "not refine"});
-    expect_mentions(read_error("repeated_at_condition.toml"), {"repeated_at_condition.toml", "row 2", "row 1"});
+    expect_mentions(review_error("found_without_condition.toml"), {"found_without_condition.toml", "row 1", "condition"});
+    expect_mentions(review_error("found_other.toml"), {"found_other.toml", "row 1", "hand", "not refine"});
+    expect_mentions(review_error("repeated_at_condition.toml"), {"repeated_at_condition.toml", "row 2", "row 1"});
 }
 
-TEST(ReadReviewPoints, FileWithoutRowsHoldsNone) { EXPECT_TRUE(read("empty.toml").empty()); }
+TEST(ReadReviewPoints, FileWithoutRowsHoldsNone) { EXPECT_TRUE(review_file("empty.toml").empty()); }
 
 TEST(ReadReviewPoints, EndsOfTheRangeAreInside) {
-    auto points = read("ends.toml");
+    auto points = review_file("ends.toml");
     ASSERT_EQ(points.size(), 2u);
     EXPECT_DOUBLE_EQ(points[0].slew_ps, 10);
     EXPECT_DOUBLE_EQ(points[1].load_ff, 156.565);
@@ -128,12 +120,12 @@ TEST(ReadReviewPoints, JustPastEachEndOfTheRangeThrows) {
         {"load_above.toml", "load 156.57 fF lies outside the kit's range 0.5 to 156.565 fF"}};
     for (const auto &[name, fragment] : cases) {
         SCOPED_TRACE(name);
-        expect_mentions(read_error(name), {name, "row 1 (fa_1 CIN-SUM-A=1,B=1 output rise)", fragment});
+        expect_mentions(review_error(name), {name, "row 1 (fa_1 CIN-SUM-A=1,B=1 output rise)", fragment});
     }
 }
 
 TEST(ReadReviewPoints, SamePointOnAnotherStateEdgeIsNoRepeat) {
-    EXPECT_EQ(read("same_point_other_edge.toml").size(), 3u);
+    EXPECT_EQ(review_file("same_point_other_edge.toml").size(), 3u);
 }
 
 TEST(ReadReviewPoints, BadRowsNameTheFileAndRow) {
@@ -153,15 +145,15 @@ TEST(ReadReviewPoints, BadRowsNameTheFileAndRow) {
         {"load_negative.toml", {"row 1", "load -1 is not a finite positive number"}}};
     for (const auto &[name, fragments] : cases) {
         SCOPED_TRACE(name);
-        std::string message = read_error(name);
+        std::string message = review_error(name);
         expect_mentions(message, {"tests/cases/review_points/" + name});
         expect_mentions(message, fragments);
     }
 }
 
 TEST(ReadReviewPoints, MissingOrGarbledFileThrows) {
-    expect_mentions(read_error("absent.toml"), {"absent.toml", "no such file"});
-    expect_mentions(read_error("garbled.toml"), {"garbled.toml", "line 10"});
+    expect_mentions(review_error("absent.toml"), {"absent.toml", "no such file"});
+    expect_mentions(review_error("garbled.toml"), {"garbled.toml", "line 10"});
 }
 
 // ======================================================================
@@ -186,7 +178,7 @@ kw::Json measured_row(int id, const kw::Arc &arc, bool input_rise, double slew, 
 
 // A review run of the same state-edge, given first and last, with values no training run has.
 TEST(TrainingGroups, ReviewRunIsNotPassedToTheFit) {
-    const kw::CellSpec &fa = kw::find_cell(catalogue(), "fa_1");
+    const kw::CellSpec &fa = kw::find_cell(project_catalogue(), "fa_1");
     kw::Arc arc;
     for (const auto &candidate : kw::enumerate_arcs(fa))
         if (candidate.id() == "CIN-SUM-A=1,B=1") arc = candidate;
@@ -221,7 +213,7 @@ TEST(TrainingGroups, ReviewRunIsNotPassedToTheFit) {
 
 // fa_1 CIN to SUM with A = B = 1, the state-edge of the tests above
 kw::Arc sum_arc() {
-    for (const auto &candidate : kw::enumerate_arcs(kw::find_cell(catalogue(), "fa_1")))
+    for (const auto &candidate : kw::enumerate_arcs(kw::find_cell(project_catalogue(), "fa_1")))
         if (candidate.id() == "CIN-SUM-A=1,B=1") return candidate;
     throw kw::Error("no CIN-SUM-A=1,B=1");
 }
@@ -299,7 +291,7 @@ protected:
     void SetUp() override {
         for (const auto &arc : kw::enumerate_arcs(fa_))
             if (arc.id() == "CIN-SUM-A=1,B=1") arc_ = arc;
-        review_ = read("good.toml");
+        review_ = review_file("good.toml");
         planned_ = kw::plan_review_points(fa_, kw::enumerate_arcs(fa_), kw::review_points_of(review_, "fa_1"), 0);
     }
 
@@ -312,7 +304,7 @@ protected:
         return {{"points", rows}};
     }
 
-    const kw::CellSpec &fa_ = kw::find_cell(catalogue(), "fa_1");
+    const kw::CellSpec &fa_ = kw::find_cell(project_catalogue(), "fa_1");
     kw::Arc arc_;
     std::vector<kw::ReviewPoint> review_;
     std::vector<kw::BenchPoint> planned_;

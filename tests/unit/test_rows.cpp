@@ -16,11 +16,8 @@
 namespace {
 
 using kw_test::error_of;
+using kw_test::case_file;
 using kw_test::expect_mentions;
-
-std::string case_path(const std::string &folder, const std::string &name) {
-    return std::string(KW_SOURCE_DIR) + "/tests/cases/" + folder + "/" + name;
-}
 
 const std::vector<std::string> edge_keys = {"cell", "worst"};
 
@@ -29,12 +26,12 @@ const std::vector<std::string> edge_keys = {"cell", "worst"};
 // ======================================================================
 
 TEST(ReadRows, RowsInFileOrder) {
-    auto rows = kw::read_rows(case_path("rows", "good.toml"), "edge", edge_keys);
+    auto rows = kw::read_rows(case_file("rows", "good.toml"), "edge", edge_keys);
     ASSERT_EQ(rows.size(), 2u);
     EXPECT_EQ(rows[0]["cell"].value<std::string>(), "fa_1");
     EXPECT_EQ(rows[1]["cell"].value<std::string>(), "xnor2_1");
     EXPECT_DOUBLE_EQ(*rows[1]["worst"].value<double>(), 1.5);
-    EXPECT_TRUE(kw::read_rows(case_path("rows", "empty.toml"), "edge", edge_keys).empty());
+    EXPECT_TRUE(kw::read_rows(case_file("rows", "empty.toml"), "edge", edge_keys).empty());
 }
 
 TEST(ReadRows, BadFilesNameThemselves) {
@@ -47,7 +44,7 @@ TEST(ReadRows, BadFilesNameThemselves) {
         {"unknown_row_key.toml", "unknown key error in a [[edge]] row"}};
     for (const auto &[name, fragment] : cases) {
         SCOPED_TRACE(name);
-        expect_mentions(error_of([&] { kw::read_rows(case_path("rows", name), "edge", edge_keys); }),
+        expect_mentions(error_of([&] { kw::read_rows(case_file("rows", name), "edge", edge_keys); }),
                         {name, fragment});
     }
 }
@@ -57,23 +54,23 @@ TEST(ReadRows, BadFilesNameThemselves) {
 // ======================================================================
 
 TEST(PendingKeys, KeysUnderThePrefixInFileOrder) {
-    auto keys = kw::pending_keys(case_path("pending", "good"), "miss:left-out:");
+    auto keys = kw::pending_keys(case_file("pending", "good"), "miss:left-out:");
     ASSERT_EQ(keys.size(), 2u);
     EXPECT_EQ(keys[0], "miss:left-out:fa_1/B-COUT-A=0,CIN=1/fall");
     EXPECT_EQ(keys[1], "miss:left-out:xnor2_1/B-Y-A=1/fall");
-    EXPECT_EQ(kw::pending_keys(case_path("pending", "good"), "miss:effort:").size(), 1u);
-    EXPECT_TRUE(kw::pending_keys(case_path("pending", "good"), "miss:unseen:").empty());
+    EXPECT_EQ(kw::pending_keys(case_file("pending", "good"), "miss:effort:").size(), 1u);
+    EXPECT_TRUE(kw::pending_keys(case_file("pending", "good"), "miss:unseen:").empty());
 }
 
 TEST(PendingKeys, MissingFileOrRowWithoutReasonThrows) {
-    expect_mentions(error_of([] { kw::pending_keys(case_path("pending", "absent"), "miss:"); }),
+    expect_mentions(error_of([] { kw::pending_keys(case_file("pending", "absent"), "miss:"); }),
                     {"absent", "no such file"});
-    expect_mentions(error_of([] { kw::pending_keys(case_path("pending", "no_reason"), "miss:left-out:"); }),
+    expect_mentions(error_of([] { kw::pending_keys(case_file("pending", "no_reason"), "miss:left-out:"); }),
                     {"no_reason", "gives no reason"});
 }
 
 TEST(CheckPending, ListAndRowsAgreeInEitherOrder) {
-    std::string path = case_path("pending", "good");
+    std::string path = case_file("pending", "good");
     EXPECT_NO_THROW(kw::check_pending(path, "miss:left-out:", {"fa_1/B-COUT-A=0,CIN=1/fall", "xnor2_1/B-Y-A=1/fall"}));
     EXPECT_NO_THROW(kw::check_pending(path, "miss:left-out:", {"xnor2_1/B-Y-A=1/fall", "fa_1/B-COUT-A=0,CIN=1/fall"}));
     EXPECT_NO_THROW(kw::check_pending(path, "miss:effort:", {"xnor2_1/B-Y-A=0/fall"}));
@@ -81,7 +78,7 @@ TEST(CheckPending, ListAndRowsAgreeInEitherOrder) {
 
 TEST(CheckPending, ListedItemWithoutRowThrows) {
     std::string message = error_of([] {
-        kw::check_pending(case_path("pending", "good"), "miss:left-out:",
+        kw::check_pending(case_file("pending", "good"), "miss:left-out:",
                           {"fa_1/B-COUT-A=0,CIN=1/fall", "xnor2_1/B-Y-A=1/fall", "fa_1/CIN-SUM-A=0,B=0/fall"});
     });
     expect_mentions(message, {"good", "no row miss:left-out:fa_1/CIN-SUM-A=0,B=0/fall"});
@@ -89,9 +86,9 @@ TEST(CheckPending, ListedItemWithoutRowThrows) {
 
 TEST(CheckPending, RowWithoutListedItemThrows) {
     std::string message = error_of(
-        [] { kw::check_pending(case_path("pending", "good"), "miss:left-out:", {"fa_1/B-COUT-A=0,CIN=1/fall"}); });
+        [] { kw::check_pending(case_file("pending", "good"), "miss:left-out:", {"fa_1/B-COUT-A=0,CIN=1/fall"}); });
     expect_mentions(message, {"miss:left-out:xnor2_1/B-Y-A=1/fall", "stands behind no listed item"});
-    EXPECT_NE(error_of([] { kw::check_pending(case_path("pending", "good"), "miss:effort:", {}); }).find("B-Y-A=0"),
+    EXPECT_NE(error_of([] { kw::check_pending(case_file("pending", "good"), "miss:effort:", {}); }).find("B-Y-A=0"),
               std::string::npos);
 }
 

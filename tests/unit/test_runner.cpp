@@ -31,6 +31,8 @@ namespace {
 using Report = std::pair<long, long>;
 using Reports = std::vector<Report>;
 
+}  // namespace
+
 // Decks are small shell scripts run with "sh {deck}", so no simulator is
 // needed; an output is whole when it holds a line "done".
 class RunnerTest : public ::testing::Test {
@@ -113,18 +115,21 @@ protected:
     }
 };
 
+namespace {
+
 std::string whole_when_done(const std::string &text)
 {
     return text.find("done\n") == std::string::npos ? "no done line" : "";
 }
 
-std::string read(const std::string &path)
+std::string file_text(const std::string &path)
 {
     std::ifstream in(path, std::ios::binary);
     return std::string(std::istreambuf_iterator<char>(in), std::istreambuf_iterator<char>());
 }
 
 using kw_test::error_of;
+using kw_test::has;
 
 // a job whose points end at ngspice's result lines
 kw::Job marked(kw::Job job)
@@ -137,11 +142,6 @@ kw::Job marked(kw::Job job)
 std::string points_body(int count)
 {
     return "i=0\nwhile [ $i -lt " + std::to_string(count) + " ]; do echo \"kwpoint $i\"; i=$((i+1)); done\necho done\n";
-}
-
-bool has(const std::string &text, const std::string &part)
-{
-    return text.find(part) != std::string::npos;
 }
 
 }  // namespace
@@ -158,7 +158,7 @@ TEST_F(RunnerTest, MissFillsCacheThenHits)
     ASSERT_EQ(first.size(), 1u);
     EXPECT_FALSE(first[0].hit);
     EXPECT_EQ(first[0].key.size(), 64u);
-    EXPECT_EQ(read(first[0].output), "delay 12.5\ndone\n");
+    EXPECT_EQ(file_text(first[0].output), "delay 12.5\ndone\n");
     EXPECT_TRUE(fs::is_regular_file(fs::path(options.cache_dir) / first[0].key / "complete"));
     EXPECT_EQ(entries(), std::vector<std::string>{first[0].key});
 
@@ -167,7 +167,7 @@ TEST_F(RunnerTest, MissFillsCacheThenHits)
     EXPECT_TRUE(second[0].hit);
     EXPECT_EQ(second[0].key, first[0].key);
     EXPECT_EQ(second[0].output, first[0].output);
-    EXPECT_EQ(read(second[0].output), "delay 12.5\ndone\n");
+    EXPECT_EQ(file_text(second[0].output), "delay 12.5\ndone\n");
     EXPECT_EQ(runs_of("inv"), 1);
 }
 
@@ -176,7 +176,7 @@ TEST_F(RunnerTest, DeckEditIsAMiss)
     kw::Job one = job("inv", "echo 'delay 1'\necho done\n");
     std::string key = kw::run_jobs({one}, options, whole_when_done)[0].key;
 
-    write("decks/inv.sh", read(one.deck_path) + "echo 'extra'\n");
+    write("decks/inv.sh", file_text(one.deck_path) + "echo 'extra'\n");
     kw::JobResult again = kw::run_jobs({one}, options, whole_when_done)[0];
     EXPECT_FALSE(again.hit);
     EXPECT_NE(again.key, key);
@@ -291,8 +291,8 @@ TEST_F(RunnerTest, FailedRunFolderIsKept)
     std::vector<kw::Job> jobs{job("broken", "echo partial\necho 'bad model' >&2\nexit 1\n")};
     EXPECT_THROW(kw::run_jobs(jobs, options, whole_when_done), kw::Error);
     fs::path folder = fs::path(options.work_dir) / "w0";
-    EXPECT_EQ(read((folder / "output.txt").string()), "partial\n");
-    EXPECT_EQ(read((folder / "error.txt").string()), "bad model\n");
+    EXPECT_EQ(file_text((folder / "output.txt").string()), "partial\n");
+    EXPECT_EQ(file_text((folder / "error.txt").string()), "bad model\n");
 }
 
 TEST_F(RunnerTest, MissingDeckThrowsNamingJob)
@@ -352,7 +352,7 @@ TEST_F(RunnerTest, EntryWithoutMarkerIsRebuilt)
     EXPECT_FALSE(second.hit);
     EXPECT_TRUE(has(log, "broken entry")) << log;
     EXPECT_TRUE(fs::is_regular_file(entry / "complete"));
-    EXPECT_EQ(read(second.output), "done\n");
+    EXPECT_EQ(file_text(second.output), "done\n");
     EXPECT_EQ(runs_of("inv"), 2);
 }
 
@@ -368,7 +368,7 @@ TEST_F(RunnerTest, EntryWithRejectedOutputIsRebuilt)
 
     EXPECT_FALSE(second.hit);
     EXPECT_TRUE(has(log, "no done line")) << log;
-    EXPECT_EQ(read(second.output), "delay 7\ndone\n");
+    EXPECT_EQ(file_text(second.output), "delay 7\ndone\n");
     EXPECT_EQ(runs_of("inv"), 2);
 }
 
@@ -383,7 +383,7 @@ TEST_F(RunnerTest, EntryWithoutOutputIsRebuilt)
     testing::internal::GetCapturedStderr();
 
     EXPECT_FALSE(second.hit);
-    EXPECT_EQ(read(second.output), "done\n");
+    EXPECT_EQ(file_text(second.output), "done\n");
 }
 
 // ======================================================================
@@ -397,10 +397,10 @@ TEST_F(RunnerTest, ResultsKeepJobOrder)
                               job("c", "sleep 0.1\necho c\necho done\n"), job("d", "echo d\necho done\n")};
     std::vector<kw::JobResult> results = kw::run_jobs(jobs, options, whole_when_done);
     ASSERT_EQ(results.size(), 4u);
-    EXPECT_EQ(read(results[0].output), "a\ndone\n");
-    EXPECT_EQ(read(results[1].output), "b\ndone\n");
-    EXPECT_EQ(read(results[2].output), "c\ndone\n");
-    EXPECT_EQ(read(results[3].output), "d\ndone\n");
+    EXPECT_EQ(file_text(results[0].output), "a\ndone\n");
+    EXPECT_EQ(file_text(results[1].output), "b\ndone\n");
+    EXPECT_EQ(file_text(results[2].output), "c\ndone\n");
+    EXPECT_EQ(file_text(results[3].output), "d\ndone\n");
 }
 
 TEST_F(RunnerTest, WorkersRunInSeparateFolders)
@@ -419,8 +419,8 @@ TEST_F(RunnerTest, WorkersRunInSeparateFolders)
     std::vector<kw::Job> jobs{job("left", left_body), job("right", right_body)};
     std::vector<kw::JobResult> results = kw::run_jobs(jobs, options, whole_when_done);
 
-    std::string left = read(results[0].output);
-    std::string right = read(results[1].output);
+    std::string left = file_text(results[0].output);
+    std::string right = file_text(results[1].output);
     fs::path work = fs::path(options.work_dir);
     EXPECT_TRUE(has(left, work.string() + "/w")) << left;
     EXPECT_TRUE(has(right, work.string() + "/w")) << right;
@@ -435,14 +435,14 @@ TEST_F(RunnerTest, RunFolderIsEmptiedAndFilled)
     second.beside = {write("decks/stimulus.txt", "pulse\n").string()};
 
     std::vector<kw::JobResult> results = kw::run_jobs({first, second}, options, whole_when_done);
-    EXPECT_EQ(read(results[1].output), ".spiceinit\nerror.txt\noutput.txt\nsecond.sh\nstimulus.txt\ndone\n");
+    EXPECT_EQ(file_text(results[1].output), ".spiceinit\nerror.txt\noutput.txt\nsecond.sh\nstimulus.txt\ndone\n");
 }
 
 TEST_F(RunnerTest, DeckNameReplacesEveryPlaceholder)
 {
     options.command = "echo {deck} && sh {deck}";
     kw::JobResult result = kw::run_jobs({job("inv", "echo done\n")}, options, whole_when_done)[0];
-    EXPECT_EQ(read(result.output), "inv.sh\ndone\n");
+    EXPECT_EQ(file_text(result.output), "inv.sh\ndone\n");
 }
 
 TEST_F(RunnerTest, SameDeckTwiceSharesOneEntry)
@@ -452,7 +452,7 @@ TEST_F(RunnerTest, SameDeckTwiceSharesOneEntry)
     std::vector<kw::JobResult> results = kw::run_jobs({one, one}, options, whole_when_done);
     EXPECT_EQ(results[0].key, results[1].key);
     EXPECT_EQ(entries(), std::vector<std::string>{results[0].key});
-    EXPECT_EQ(read(results[0].output), "done\n");
+    EXPECT_EQ(file_text(results[0].output), "done\n");
 }
 
 TEST_F(RunnerTest, ZeroWorkersUsesEveryCore)

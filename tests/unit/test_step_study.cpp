@@ -18,7 +18,7 @@ namespace {
 using kw_test::error_of;
 using kw_test::expect_mentions;
 
-std::string study_case(const std::string &name) { return kw_test::case_file("step_study", name); }
+std::string step_study_case(const std::string &name) { return kw_test::case_file("step_study", name); }
 
 const kw::StudiedEdge xnor_edge{"xnor2_1", "B-Y-A=0", "fall", kw::StudySource::Library, "intercept"};
 
@@ -154,7 +154,7 @@ TEST(StepStudy, LibraryEdgesAreSkippedAwayFromTheReference) {
     }
 
     auto settings = committed_settings("ss");
-    settings.step_edges = study_case("edges_good.toml");
+    settings.step_edges = step_study_case("edges_good.toml");
     EXPECT_EQ(names_of(kw::studied_edges(settings, catalogue, committed_watch())),
               (std::vector<std::string>{"inv_1/A-Y/rise watcher", "fa_1/A-SUM-B=0,CIN=0/fall watcher"}));
     settings.condition = "tt";
@@ -186,14 +186,14 @@ TEST(StepStudy, BadEdgeListsFailNamingFileAndRow) {
              {"edges_no_control.toml", {"edges_no_control.toml", "no edge of inv_1"}}}) {
         SCOPED_TRACE(item.file);
         expect_mentions(error_of([&] {
-                            kw::read_studied_edges(study_case(item.file), kw_test::project_catalogue(), committed_watch());
+                            kw::read_studied_edges(step_study_case(item.file), kw_test::project_catalogue(), committed_watch());
                         }),
                         item.says);
     }
 }
 
 TEST(StepStudy, ModelOfAStudiedEdge) {
-    auto model = kw::studied_model(study_case("params_good.json"), xnor_edge);
+    auto model = kw::studied_model(step_study_case("params_good.json"), xnor_edge);
     EXPECT_EQ(model.asymptote().slope_ps_per_ff, 5.0);
     EXPECT_NEAR(model.asymptote().intercept_ps, 5.0 * 2.0 + 8.0 + 3.0, 1e-12);
 }
@@ -210,12 +210,12 @@ TEST(StepStudy, MissingOrGarbledParamsFail) {
                                               {"params_other_edge.json", {"no fit of this state-edge"}},
                                               {"params_wrong_type.json", {"params_wrong_type.json"}}}) {
         SCOPED_TRACE(item.file);
-        expect_mentions(error_of([&] { kw::studied_model(study_case(item.file), xnor_edge); }), item.says);
+        expect_mentions(error_of([&] { kw::studied_model(step_study_case(item.file), xnor_edge); }), item.says);
     }
 }
 
 TEST(StepStudy, PointsReadBack) {
-    auto points = kw::read_study_points(study_case("points_good.json"), "tt");
+    auto points = kw::read_study_points(step_study_case("points_good.json"), "tt");
     ASSERT_EQ(points.size(), 12u);
     EXPECT_EQ(points[4].series, kw::StudySeries::HalfStep);
     EXPECT_EQ(points[9].load_ff, 70.0);
@@ -242,9 +242,9 @@ TEST(StepStudy, MissingOrGarbledPointsFail) {
                                               {"points_no_load.json", {"point 6", "load_ff"}},
                                               {"points_negative_load.json", {"point 7", "positive"}}}) {
         SCOPED_TRACE(item.file);
-        expect_mentions(error_of([&] { kw::read_study_points(study_case(item.file), "tt"); }), item.says);
+        expect_mentions(error_of([&] { kw::read_study_points(step_study_case(item.file), "tt"); }), item.says);
     }
-    expect_mentions(error_of([] { kw::read_study_points(study_case("points_good.json"), "ss"); }),
+    expect_mentions(error_of([] { kw::read_study_points(step_study_case("points_good.json"), "ss"); }),
                     {"condition tt, not ss"});
 }
 
@@ -255,8 +255,8 @@ TEST(StepStudy, MissingOrGarbledPointsFail) {
 // The step points lie on 24 + 5.35 C, so every window reads that line and the model, whose
 // asymptote is 5 C + 21, misses it in slope by 6.5 percent.
 TEST(StepStudy, StudyOfOneEdge) {
-    auto points = kw::read_study_points(study_case("points_good.json"), "tt");
-    auto model = kw::studied_model(study_case("params_good.json"), xnor_edge);
+    auto points = kw::read_study_points(step_study_case("points_good.json"), "tt");
+    auto model = kw::studied_model(step_study_case("params_good.json"), xnor_edge);
     auto study = kw::study_edge(xnor_edge, points, model, {5.35, 24.5}, {});
     EXPECT_EQ(study.factors, (std::vector<double>{0.5, 1, 2, 4}));
     EXPECT_EQ(study.step_slew_ps, 0.6);
@@ -275,7 +275,7 @@ TEST(StepStudy, StudyOfOneEdge) {
                     study.slope_lever_ps,
                 study.model.intercept_ps - study.far.intercept_ps, 1e-9);
 
-    auto missing = kw::read_study_points(study_case("points_missing_half.json"), "tt");
+    auto missing = kw::read_study_points(step_study_case("points_missing_half.json"), "tt");
     expect_mentions(error_of([&] { kw::study_edge(xnor_edge, missing, model, {5.35, 24.5}, {}); }),
                     {"half_step", "factors"});
     kw::StudiedEdge other{"xnor2_1", "A-Y-B=0", "fall", kw::StudySource::Library, "control"};
@@ -283,8 +283,8 @@ TEST(StepStudy, StudyOfOneEdge) {
 }
 
 TEST(StepStudy, FastestTrainingSlewIsTheLeastInEitherOrder) {
-    auto model = kw::studied_model(study_case("params_good.json"), xnor_edge);
-    kw::Json arc = kw::read_json(study_case("params_good.json"))["edges"][0]["arc"];
+    auto model = kw::studied_model(step_study_case("params_good.json"), xnor_edge);
+    kw::Json arc = kw::read_json(step_study_case("params_good.json"))["edges"][0]["arc"];
     auto row = [&](double slew, double load, const char *kind) {
         return kw::Json{{"arc", arc}, {"output_edge", "fall"}, {"kind", kind}, {"slew_ps", slew},
                         {"load_ff", load},  {"delay_ps", 10 * slew + load}};

@@ -19,12 +19,10 @@ namespace {
 
 using kw_test::error_of;
 using kw_test::expect_mentions;
+using kw_test::kRampPerSlew;
+using kw_test::project_catalogue;
 
-constexpr double kRampPerSlew = 1.0 / 0.6;
-
-const std::vector<kw::CellSpec> &catalogue() { return kw_test::project_catalogue(); }
-
-std::string study_case(const std::string &name) { return kw_test::case_file("study", name); }
+std::string study_edges_case(const std::string &name) { return kw_test::case_file("study", name); }
 
 // stage of the slew-by-hand test of test_fit.cpp: R 2 kOhm, Cp 1 fF, vt 0.5, alpha 1
 kw::EdgeModel hand_model(kw::SlewKnee knee, std::vector<double> tail) {
@@ -215,13 +213,13 @@ TEST(ChooseStudy, UnusableCasesThrow) {
 // Studied state-edges
 // ----------------------------------------------------------------------
 TEST(StudyEdges, GoodFileAndTheCommittedOneRead) {
-    auto rows = kw::read_study_edges(study_case("good.toml"), catalogue());
+    auto rows = kw::read_study_edges(study_edges_case("good.toml"), project_catalogue());
     ASSERT_EQ(rows.size(), 2u);
     EXPECT_EQ(rows[0].cell, "xnor2_1");
     EXPECT_EQ(rows[0].arc, "B-Y-A=1");
     EXPECT_EQ(rows[0].output_edge, "fall");
     EXPECT_EQ(rows[1].reason, "least margin");
-    EXPECT_EQ(kw::read_study_edges(std::string(KW_SOURCE_DIR) + "/cells/training_study.toml", catalogue()).size(), 12u);
+    EXPECT_EQ(kw::read_study_edges(std::string(KW_SOURCE_DIR) + "/cells/training_study.toml", project_catalogue()).size(), 12u);
 }
 
 TEST(StudyEdges, BadFilesThrowNamingFileAndRow) {
@@ -241,5 +239,5 @@ TEST(StudyEdges, BadFilesThrowNamingFileAndRow) {
         {"missing.toml", {"missing.toml", "no such file"}},
     };
     for (const auto &one : cases)
-        expect_mentions(error_of([&] { kw::read_study_edges(study_case(one.file), catalogue()); }), one.fragments);
+        expect_mentions(error_of([&] { kw::read_study_edges(study_edges_case(one.file), project_catalogue()); }), one.fragments);
 }

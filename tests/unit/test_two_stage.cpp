@@ -14,7 +14,7 @@
 
 namespace {
 
-constexpr double kRampPerSlew = 1.0 / 0.6;
+using kw_test::kRampPerSlew;
 
 // buf_8-like arc: a first stage with a fixed internal load ahead of a strong output stage
 kw::EdgeModel two_stage_model() {

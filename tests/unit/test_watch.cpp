@@ -33,8 +33,7 @@ using kw_test::error_of;
 using kw_test::expect_mentions;
 using kw_test::replaced;
 using kw_test::project_catalogue;
-
-std::string source_path(const std::string &relative) { return std::string(KW_SOURCE_DIR) + "/" + relative; }
+using kw_test::source_path;
 
 std::string write(const kw_test::Scratch &scratch, const std::string &name, const std::string &text) {
     std::string path = scratch.path(name);

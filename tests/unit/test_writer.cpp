@@ -28,6 +28,9 @@ using kw_test::error_of;
 #define EXPECT_CONTAINS(text, part) EXPECT_NE(std::string(text).find(part), std::string::npos) << (text)
 
 using kw_test::Scratch;
+using kw_test::child_named;
+using kw_test::expect_printed;
+using kw_test::table_kinds;
 
 // ======================================================================
 // Made-up cell
@@ -47,7 +50,7 @@ kw::LibHeader made_up_header() {
     return header;
 }
 
-kw::Grid made_up_grid() {
+kw::Grid liberty_grid() {
     kw::Grid grid;
     grid.slew = {0.01, 0.05, 0.2, 1.5};
     grid.load = {0.0005, 0.005, 0.05, 0.2};
@@ -108,12 +111,6 @@ std::shared_ptr<kw::LibGroup> write_and_read(const Scratch &scratch, const std::
     return kw::read_liberty(path);
 }
 
-const kw::LibGroup *child_named(const kw::LibGroup &group, const std::string &type, const std::string &name) {
-    for (const auto *child : group.children(type))
-        if (!child->args.empty() && child->args.front() == name) return child;
-    return nullptr;
-}
-
 double number_of(const kw::LibGroup &group, const std::string &name) {
     const std::string *text = group.attr(name);
     if (!text) {
@@ -129,18 +126,11 @@ std::vector<std::string> complex_of(const kw::LibGroup &group, const std::string
     return {};
 }
 
-// %.7g keeps seven significant digits
-void expect_printed(double written, double exact) {
-    EXPECT_NEAR(written, exact, 1e-6 * std::fabs(exact)) << "exact " << exact;
-}
-
 void expect_holds_grid(const std::vector<double> &index, const std::vector<double> &grid) {
     for (double point : grid)
         EXPECT_NE(std::find(index.begin(), index.end(), point), index.end()) << "grid point " << point << " missing";
     EXPECT_TRUE(std::is_sorted(index.begin(), index.end()));
 }
-
-const char *const table_kinds[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
 
 kw::Surface plain_surface(const std::string &kind) {
     if (kind == "cell_rise") return plain_cell_rise;
@@ -157,7 +147,7 @@ TEST(CellLiberty, PinsAndTimingGroupsReadBack) {
     Scratch scratch("writer_pins");
     kw::LibHeader header = made_up_header();
     kw::WriteReport report;
-    std::string text = kw::cell_liberty(made_up_cell(), made_up_grid(), header, report);
+    std::string text = kw::cell_liberty(made_up_cell(), liberty_grid(), header, report);
     auto library = write_and_read(scratch, kw::library_head("kwcase", header, {"typical", 1, 1.8, 25}), text);
 
     const kw::LibGroup *cell = child_named(*library, "cell", cell_name);
@@ -208,7 +198,7 @@ TEST(CellLiberty, PinsAndTimingGroupsReadBack) {
 TEST(CellLiberty, GridValuesEqualSurfaces) {
     Scratch scratch("writer_values");
     kw::LibHeader header = made_up_header();
-    kw::Grid grid = made_up_grid();
+    kw::Grid grid = liberty_grid();
     kw::WriteReport report;
     std::string text = kw::cell_liberty(made_up_cell(), grid, header, report);
     auto library = write_and_read(scratch, kw::library_head("kwcase", header, {"typical", 1, 1.8, 25}), text);
@@ -238,7 +228,7 @@ TEST(CellLiberty, GridValuesEqualSurfaces) {
 TEST(CellLiberty, SharpBendInsertsPointsAndInterpolationHolds) {
     Scratch scratch("writer_bend");
     kw::LibHeader header = made_up_header();
-    kw::Grid grid = made_up_grid();
+    kw::Grid grid = liberty_grid();
     kw::CellView cell = made_up_cell();
     cell.outputs[0].timing.resize(1);
     cell.outputs[0].timing[0].cell_fall = bent_cell_fall;
@@ -316,7 +306,7 @@ TEST(CellLiberty, SharpBendInsertsPointsAndInterpolationHolds) {
 TEST(CellLiberty, TemplateOfEveryTableShape) {
     Scratch scratch("writer_templates");
     kw::LibHeader header = made_up_header();
-    kw::Grid grid = made_up_grid();
+    kw::Grid grid = liberty_grid();
     kw::CellView cell = made_up_cell();
     cell.outputs[0].timing[1].cell_fall = bent_cell_fall;
 
@@ -362,7 +352,7 @@ TEST(CellLiberty, NonFiniteOrMissingSurfaceNamesCellAndTable) {
 
     kw::CellView everywhere = made_up_cell();
     everywhere.outputs[0].timing[0].cell_fall = [](double, double) { return std::nan(""); };
-    std::string message = error_of([&] { kw::cell_liberty(everywhere, made_up_grid(), header, report); });
+    std::string message = error_of([&] { kw::cell_liberty(everywhere, liberty_grid(), header, report); });
     EXPECT_CONTAINS(message, cell_name);
     EXPECT_CONTAINS(message, "cell_fall");
 
@@ -371,14 +361,14 @@ TEST(CellLiberty, NonFiniteOrMissingSurfaceNamesCellAndTable) {
     one_corner.outputs[0].timing[1].fall_transition = [](double slew, double load) {
         return load >= 0.2 ? std::numeric_limits<double>::quiet_NaN() : plain_fall_transition(slew, load);
     };
-    message = error_of([&] { kw::cell_liberty(one_corner, made_up_grid(), header, report); });
+    message = error_of([&] { kw::cell_liberty(one_corner, liberty_grid(), header, report); });
     EXPECT_CONTAINS(message, cell_name);
     EXPECT_CONTAINS(message, "fall_transition");
     EXPECT_CONTAINS(message, "when A");
 
     kw::CellView missing = made_up_cell();
     missing.outputs[0].timing[0].rise_transition = nullptr;
-    message = error_of([&] { kw::cell_liberty(missing, made_up_grid(), header, report); });
+    message = error_of([&] { kw::cell_liberty(missing, liberty_grid(), header, report); });
     EXPECT_CONTAINS(message, cell_name);
     EXPECT_CONTAINS(message, "rise_transition");
 }
@@ -389,14 +379,14 @@ TEST(CellLiberty, WhenWithoutSdfCondOrTheReverseThrows) {
 
     kw::CellView no_sdf_cond = made_up_cell();
     no_sdf_cond.outputs[0].timing[1].sdf_cond.clear();
-    std::string message = error_of([&] { kw::cell_liberty(no_sdf_cond, made_up_grid(), header, report); });
+    std::string message = error_of([&] { kw::cell_liberty(no_sdf_cond, liberty_grid(), header, report); });
     EXPECT_CONTAINS(message, cell_name);
     EXPECT_CONTAINS(message, "B to Y when A");
     EXPECT_CONTAINS(message, "without sdf_cond");
 
     kw::CellView no_when = made_up_cell();
     no_when.outputs[0].timing[0].sdf_cond = "B == 1'b1";
-    message = error_of([&] { kw::cell_liberty(no_when, made_up_grid(), header, report); });
+    message = error_of([&] { kw::cell_liberty(no_when, liberty_grid(), header, report); });
     EXPECT_CONTAINS(message, cell_name);
     EXPECT_CONTAINS(message, "A to Y");
     EXPECT_CONTAINS(message, "sdf_cond \"B == 1'b1\" without when");

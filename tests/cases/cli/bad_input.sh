@@ -66,6 +66,19 @@ expect_error "$scratch/params/tt/inv_1.json" "$program" readings --build "$scrat
 expect_error "--moved-start requires --start" "$program" fit --cell inv_1 --moved-start --build "$scratch"
 rm -rf "$scratch"
 
+# a fit at tt starts from the committed answer or says that it does not; that answer missing or
+# garbled stops the fit before any cell
+scratch=$(mktemp -d)
+expect_error "fit at tt starts from the committed answer of its library (--warm FILE)" \
+  "$program" fit --cell inv_1 --build "$scratch"
+expect_error "$scratch/absent.params.json: the committed answer that the fit starts from is missing" \
+  "$program" fit --cell inv_1 --build "$scratch" --warm "$scratch/absent.params.json"
+printf '{"condition": "tt", "edges": [' > "$scratch/cut.params.json"
+expect_error "$scratch/cut.params.json: " "$program" fit --cell inv_1 --build "$scratch" --warm "$scratch/cut.params.json"
+expect_error "--warm excludes --cold" \
+  "$program" fit --cell inv_1 --build "$scratch" --warm models/kornerwatch_tt.params.json --cold
+rm -rf "$scratch"
+
 # the step study: a fit missing from either build, an unknown condition, a missing edge list
 scratch=$(mktemp -d)
 expect_error "xnor2_1/B-Y-A=0/fall: cannot read $scratch/params/tt/xnor2_1.json" \

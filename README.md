@@ -24,7 +24,7 @@ The targets are listed below in the order of the flow. CONDITION (default tt), C
 | extract | extracts the seven cells from the kit's GDS with Magic into build/extracted/ and compares each with the kit's netlist in netgen | `make`, `make check` |
 | refine | fits the base grid of every state-edge at CONDITION, inserts lines where its midpoints miss and rewrites cells/grids/CONDITION.toml, the refinement's review points and reports/refine_CONDITION.md | by hand, output committed with its diff; baselines and tolerances are retaken in the same landing |
 | measured | plans, runs and measures every cell's decks at CONDITION on its committed grid | `make`, `make check` |
-| characterise | fits every state-edge | `make`, `make check` |
+| characterise | fits every state-edge, at tt from the committed answer of models/kornerwatch_tt.params.json (COLD=1: from the fixed list of starts alone) | `make`, `make check` |
 | library | writes each cell's Liberty and merges them into build/lib/kornerwatch_CONDITION.lib | `make`, `make check` |
 | unseen, effort | the unseen-point proof and the step and series-resistor benches (reports/unseen_tt.md, reports/effort_tt.md) | `make`, `make check` |
 | adder | maps, proves and times tests/cases/adder4.v, its longest path and its longest path through a falling carry (reports/adder_tt.md) | `make`, `make check` |
@@ -32,7 +32,7 @@ The targets are listed below in the order of the flow. CONDITION (default tt), C
 | watch-reference, drift-reference | fits the watched state-edges at tt and compares them with baseline/tt.json before any Liberty is written | `make`, `make check` |
 | watch-variants, watch | the watched state-edges at the nine variants, each against its own baseline, with the second readings, the supply drop and reports/drift.md | `make`, `make check` |
 | kit-tables | histograms against ngspice and the kit's tables (reports/kit_tables_tt.md), quoting signoff's kit median | .ci/run, after `make check` and a signoff run |
-| sample | copies the written library to the committed models/kornerwatch_CONDITION.lib | by hand |
+| sample | copies the written library to the committed models/kornerwatch_CONDITION.lib and writes its fitted answer beside it (models/kornerwatch_CONDITION.params.json), from which every fit at tt starts | by hand |
 | forms | fits both model forms at tt and rewrites cells/forms.toml | by hand, when a cell with an internal stage is added or the model changes |
 | study | characterises every cell on uniform training grids of 5, 6, 8 and 9 slews and rewrites reports/training_study_tt.md (about an hour of CPU time); the record of the base grid's choice | by hand |
 | step-study | a near-step input at loads up to 32 times the heaviest training load for each state-edge of cells/step_study.toml (reports/step_study_CONDITION.md) | by hand, after `make characterise` and `make watch-reference` |
@@ -56,17 +56,17 @@ The tools below must be on the PATH. They are not Debian packages and are not in
 
 | Tool | Used for |
 |---|---|
-| ngspice 45 | every simulation, with the kit's libs.tech/combined/sky130.lib.spice |
+| ngspice 45 | every simulation, with the FET models of the kit's libs.tech/combined/sky130.lib.spice |
 | magic | extracts the cells from the kit's GDS (extract/extract.tcl) with the kit's sky130A.magicrc |
 | netgen | compares each extraction with the kit's netlist (extract/compare.sh) with the kit's sky130A_setup.tcl |
 | signoff | the project's sign-off of the written Liberty, configured in signoff/kornerwatch.toml |
 | yosys | maps and proves the adder (synth/), and reads the Liberty inside signoff's checks |
 | sta (OpenSTA) | times the adder and the chain and writes and reads their SDF (sta/), and reads the Liberty inside signoff's checks |
 
-The process kit is read from $PDK_ROOT/sky130A ($PDK_ROOT defaults to /opt/pdk). The Debian packages are build-essential, cmake, ccache, git, rsync, libeigen3-dev, libgtest-dev, libtomlplusplus-dev, nlohmann-json3-dev, libcli11-dev and libssl-dev (OpenSSL gives the SHA-256 of the cache keys). Every one is served by Debian 13.
+The process kit is read from $PDK_ROOT/sky130A ($PDK_ROOT defaults to /opt/pdk). The Debian packages are build-essential, cmake, ninja-build, ccache, git, rsync, libeigen3-dev, libgtest-dev, libtomlplusplus-dev, nlohmann-json3-dev, libcli11-dev and libssl-dev (OpenSSL gives the SHA-256 of the cache keys). Every one is served by Debian 13.
 
-ccache keeps its cache in build/ccache, keyed relative to the checkout, so a copy of the project with its build recompiles only the files it changed. ccache also hashes the locale variables, so every build that the Makefile starts runs under C.UTF-8 whatever the caller's environment.
+ccache keeps its cache in build/ccache, keyed relative to the checkout, so a copy of the project with its build recompiles only the unity batch (CMake's UNITY_BUILD, eight of the program's sources a batch) that holds a file it changed. The build runs under Ninja. ccache also hashes the locale variables, so every build that the Makefile starts runs under C.UTF-8 whatever the caller's environment.
 
 ## 6 Continuous integration
 
-.ci/run installs the packages, runs `make check` (which includes the watcher at all ten conditions), runs `signoff run signoff/kornerwatch.toml` whole, runs `make kit-tables`, prints signoff/pending and fails when any step fails. It keeps to the repository and passes with an empty HOME.
+.ci/run installs the packages, runs `make check` (which includes the watcher at all ten conditions), runs `signoff run signoff/kornerwatch.toml` whole, runs `make kit-tables`, prints signoff/pending and fails when any step fails. It keeps to the repository and passes with an empty HOME. Each line of the three steps is printed after the seconds since CI started, from which reports/ci_cost.md takes the time of each phase.
