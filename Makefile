@@ -157,11 +157,14 @@ library: characterise
 	  echo "}"; } > $(LIBRARY).partial
 	mv $(LIBRARY).partial $(LIBRARY)
 
-# committed sample of the merged library, which signoff compares with every fresh build, and
-# beside it the fitted answer that the next fit at the condition starts from
-sample: library
-	cp $(LIBRARY) models/kornerwatch_$(CONDITION).lib
+# Committed sample of the merged library, which signoff compares with every fresh build, and
+# beside it the answer of the fixed list of starts, which every fit at tt starts from. The sample
+# is fitted from that answer, as CI fits, so that CI writes the same library bit for bit.
+sample: measured
+	$(KW) fit $(CELL_ARGS) -j $(JOBS) --cold
 	$(KW) warm-file $(CELL_ARGS) --out models/kornerwatch_$(CONDITION).params.json
+	$(MAKE) --no-print-directory library
+	cp $(LIBRARY) models/kornerwatch_$(CONDITION).lib
 
 # ======================================================================
 # proofs
@@ -242,8 +245,10 @@ step-study: program extract
 
 # The watched states of every cell run in their own build folder at each condition, and the
 # conditions of one model section and netlist share their decks, so plain runs in decks of its
-# own. A variant's fit starts from the reference fit; the simulated convergence runs fit from the
-# full start list.
+# own. A variant's fit starts from the reference fit, and the reference and the simulated
+# convergence runs fit from the fixed list of starts. A reference started from the committed answer
+# of the library moved mux2i_1's p at ss by 15 percent and put 57 variant rows outside their
+# tolerance (signoff/pending, miss:warm:watch-reference).
 WATCH        := $(BUILD)/watch
 WATCH_CELLS  := inv_1 nand3_2 a221oi_1 mux2i_1 xnor2_1 fa_1 buf_8
 REFERENCE    := tt
@@ -265,7 +270,7 @@ endef
 # own run at tt, which make measured leaves in $(BUILD)/points, and simulates the fixed points and
 # the step bench alone.
 watch-reference: measured
-	$(call watch_runs,$(REFERENCE),$(call fit_start,$(REFERENCE)),--library $(BUILD))
+	$(call watch_runs,$(REFERENCE),--cold,--library $(BUILD))
 
 # the watched values at tt against baseline/tt.json; any row outside fails
 drift-reference: watch-reference

@@ -15,6 +15,7 @@
 #include "fit/model.hpp"
 #include "fit/refine.hpp"
 #include "fit/study.hpp"
+#include "liberty/compare.hpp"
 #include "proofs/path.hpp"
 #include "proofs/step_study.hpp"
 #include "spice/bench.hpp"
@@ -126,6 +127,17 @@ int main(int argc, char **argv) {
         ->capture_default_str();
     kit_tables->add_option("--plain", plain_report, "report of the last run on the kit's plain netlists")
         ->capture_default_str();
+    std::string compared_lib, against_lib;
+    auto compare_libs = add("compare-libs", "compare every delay and transition table of two written libraries", false, [&] {
+        kw::LibraryComparison result = kw::compare_libraries(compared_lib, against_lib);
+        std::printf("compare-libs: %zu tables, %zu values at shared points, largest change %.3g (%s)\n", result.tables,
+                    result.values, result.largest_change, result.largest_at.c_str());
+        std::printf("compare-libs: %zu tables on other indices\n", result.other_indices.size());
+        for (const auto &name : result.other_indices) std::printf("  %s\n", name.c_str());
+        return 0;
+    });
+    compare_libs->add_option("--lib", compared_lib, "library compared")->required();
+    compare_libs->add_option("--against", against_lib, "library it is compared against")->required();
     kw::AdderPaths adder_paths;
     auto path = add("path", "check OpenSTA's longest adder path and carry-fall path against the written tables", false,
                     [&] { return kw::run_path(settings, adder_paths, netlist); });
