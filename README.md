@@ -24,7 +24,7 @@ The targets are listed below in the order of the flow. CONDITION (default tt), C
 | extract | extracts the seven cells from the kit's GDS with Magic into build/extracted/ and compares each with the kit's netlist in netgen | `make`, `make check` |
 | refine | fits the base grid of every state-edge at CONDITION, inserts lines where its midpoints miss and rewrites cells/grids/CONDITION.toml, the refinement's review points and reports/refine_CONDITION.md | by hand, output committed with its diff; baselines and tolerances are retaken in the same landing |
 | measured | plans, runs and measures every cell's decks at CONDITION on its committed grid | `make`, `make check` |
-| characterise | fits every state-edge, at tt from the committed answer of models/kornerwatch_tt.params.json (COLD=1: from the fixed list of starts alone) | `make`, `make check` |
+| characterise | fits every state-edge, at tt from the committed answer of models/kornerwatch_tt.params.json (COLD=1: from the fixed list of starts alone); the watcher's reference fits from the fixed list | `make`, `make check` |
 | library | writes each cell's Liberty and merges them into build/lib/kornerwatch_CONDITION.lib | `make`, `make check` |
 | unseen, effort | the unseen-point proof and the step and series-resistor benches (reports/unseen_tt.md, reports/effort_tt.md) | `make`, `make check` |
 | adder | maps, proves and times tests/cases/adder4.v, its longest path and its longest path through a falling carry (reports/adder_tt.md) | `make`, `make check` |
@@ -32,7 +32,7 @@ The targets are listed below in the order of the flow. CONDITION (default tt), C
 | watch-reference, drift-reference | fits the watched state-edges at tt and compares them with baseline/tt.json before any Liberty is written | `make`, `make check` |
 | watch-variants, watch | the watched state-edges at the nine variants, each against its own baseline, with the second readings, the supply drop and reports/drift.md | `make`, `make check` |
 | kit-tables | histograms against ngspice and the kit's tables (reports/kit_tables_tt.md), quoting signoff's kit median | .ci/run, after `make check` and a signoff run |
-| sample | copies the written library to the committed models/kornerwatch_CONDITION.lib and writes its fitted answer beside it (models/kornerwatch_CONDITION.params.json), from which every fit at tt starts | by hand |
+| sample | fits every state-edge from the fixed list of starts, writes that answer to models/kornerwatch_CONDITION.params.json, fits the library from it as CI does and copies it to the committed models/kornerwatch_CONDITION.lib | by hand |
 | forms | fits both model forms at tt and rewrites cells/forms.toml | by hand, when a cell with an internal stage is added or the model changes |
 | study | characterises every cell on uniform training grids of 5, 6, 8 and 9 slews and rewrites reports/training_study_tt.md (about an hour of CPU time); the record of the base grid's choice | by hand |
 | step-study | a near-step input at loads up to 32 times the heaviest training load for each state-edge of cells/step_study.toml (reports/step_study_CONDITION.md) | by hand, after `make characterise` and `make watch-reference` |

@@ -14,6 +14,7 @@ The flow runs one way, and each stage leaves files that the next one reads. The 
 | bench, run, measure | `kornerwatch bench`, `run -j N`, `measure` | build/decks/, build/cache/, build/points/COND/CELL.json |
 | forms (tt, by hand) | `kornerwatch forms` | cells/forms.toml |
 | fit | `kornerwatch fit` | build/params/COND/CELL.json |
+| sample (tt, by hand) | `kornerwatch fit --cold`, `warm-file` | models/kornerwatch_tt.params.json and .lib |
 | liberty | `kornerwatch liberty`, `head` | build/lib/kornerwatch_COND.lib |
 | proofs | `kornerwatch unseen`, `effort`, `path`, `chain`, `kit-tables` | reports/*_COND.md |
 | watcher | `kornerwatch readings`, `drift`, `drift-table`, `supply-drop` | reports/ |
@@ -48,7 +49,7 @@ The catalogue's `netlist` key selects the netlist that every bench simulates for
 
 ## 3 Benches
 
-Each deck is filled from the templates in decks/ and loads libs.tech/combined/sky130.lib.spice once, at the condition's section. The cell's subcircuit is copied in as text and wired by port name, because Magic lists ports in layout order. One delay deck and one charge deck hold the points of a cell, and a delay deck is split only where every part keeps at least ten library loads of estimated work (a221oi_1 in three decks, fa_1 in eight).
+Each deck is filled from the templates in decks/ and loads the condition's section of libs.tech/combined/sky130.lib.spice once, only up to its FET models, because the bipolar, diode, resistor, capacitor and legacy models that follow serve no cell and took 6.8 of the 7.3 s of inv_1's charge deck. All 89 decks of a CI run print the same result lines (reports/ci_cost.md). The cell's subcircuit is copied in as text and wired by port name, because Magic lists ports in layout order. One delay deck and one charge deck hold the points of a cell, and a delay deck is split only where every part keeps at least ten library loads of estimated work (a221oi_1 in three decks, fa_1 in eight).
 
 The related pin gets a linear ramp that starts at 20 ps and whose 20 to 80 percent time is the table slew times slew_derate_from_library, and the full ramp T is that time over 0.6. The other inputs hold their state's levels, and the output carries a capacitor at the point's load. The figures of a point are defined below.
 
@@ -88,17 +89,19 @@ In the two-stage form a first stage with a fixed internal load passes a ramp T2 
 
 Both fits use Eigen's Levenberg-Marquardt solver with each residual divided by the bound at its point, max(5 % of the value, 2 ps), and an xtol of 1e-10, because with Eigen's default two runs from a moved start stopped where they started. The delay fit starts from 54 fixed points and the slew fit from 36, and the least cost wins and is refined under the cost r^2 + r^4 where that lowers its worst residual. The two-stage fit also starts from the one-stage answer, so it is never worse on its training points. No step draws a random number, so a run repeats bit for bit.
 
+Every library fit at tt starts from the committed answer of models/kornerwatch_tt.params.json and takes the fixed list where that leaves a training point outside the bound or the file has no start of that form and parameter count. `make sample` writes the file from a fit from the fixed list and fits the sample from it. The 108 fits take 0.8 s, not 286 s, on two cores (`kornerwatch fit -j 2` at commit 5a73b3a). The tables move by at most 1.35 % (0.97 ps, a fa_1 fall transition), 8 fa_1 tables change an inserted line, and the worst training ratios stay 0.63 and 0.92 (`kornerwatch compare-libs`). The watcher's reference keeps the fixed list (miss:warm:watch-reference).
+
 A cell whose transistors are all gated by its own ports takes the one-stage form. For any other cell `make forms` takes the two-stage form where it cuts the worst training residual at tt by at least a third, or where the one-stage form misses the bound on its training points and the two-stage residual is smaller. The margin keeps the one-stage form where both fit, because the two-stage form contains it and would leave p in a flat valley. The choice is committed in cells/forms.toml and read at every condition.
 
 The fast-input delay becomes a straight line at large loads, with slope S = R and intercept D0 = R Cp + d0 + L in the one-stage form, and D0 = R Cp + T20 (1/2 - (1 - vt) / (alpha + 1)) + d0 + L + q1 in the two-stage form. tau is the mean over inv_1's two output edges of Cin S, with Cin the capacitance of the driving input edge, and p_inv is the mean of D0 / tau. For every other edge g = Cin S / tau and p = D0 / tau.
 
-Three fast-input lines with a falling output miss their step bench and are listed (sections 6 and 9.2): xnor2_1 B-Y-A=0, fa_1 A-SUM-B=0,CIN=0 and fa_1 A-COUT-B=0,CIN=1. `make step-study` runs a near-step input at loads up to 32 times the heaviest training load, and in all three the far line settles on the bench's, so the model's asymptote is wrong (reports/step_study_tt.md at commit 0bc8167). buf_8 A-X missed as well on the base grid and meets its bench on the committed grid.
+Three fast-input lines with a falling output miss their step bench and are listed (sections 6 and 9.2): xnor2_1 B-Y-A=0, fa_1 A-SUM-B=0,CIN=0 and fa_1 A-COUT-B=0,CIN=1. `make step-study` runs a near-step input at loads up to 32 times the heaviest training load, and in all three the far line settles on the bench's, so the model's asymptote is wrong (reports/step_study_tt.md at commit 0bc8167).
 
 ### 4.1 Training grid
 
-Each state-edge trains on its own grid, committed in cells/grids/CONDITION.toml. `make refine CONDITION=C` fits every state-edge on the base grid of 6 slews by 5 loads, geometric over the cell's kit index range, ends included, and runs ngspice at every geometric midpoint. Through each midpoint whose error in delay or slew exceeds 0.8 of the bound it inserts a slew line and a load line at the midpoint's own slew and load, runs the new points and fits again. Two misses in one interval insert one line. An axis holds at most three inserted lines, the worst midpoints winning where fewer are free, and the refinement stops after two rounds. A line within 2 percent of a watched fixed slew or load is refused (DR4). The states of a cell without `when` share one grid, judged at the worst of their models, because their table is judged at shared points. Every point that the refinement ran and left off the final grid becomes a review point of its condition in cells/review_points.toml (`found = "refine"`). Every other run at C reads the committed grid, and the watcher trains on the tt grid at every condition.
+Each state-edge trains on its own grid, committed in cells/grids/CONDITION.toml. `make refine CONDITION=C` fits every state-edge on the base grid of 6 slews by 5 loads, geometric over the cell's kit index range, ends included, and runs ngspice at every geometric midpoint. Through each midpoint whose error in delay or slew exceeds 0.8 of the bound it inserts a slew line and a load line at the midpoint's own slew and load, runs the new points and fits again. An axis holds at most three inserted lines, the worst midpoints winning where fewer are free, and the refinement stops after two rounds. A line within 2 percent of a watched fixed slew or load is refused (DR4). The states of a cell without `when` share one grid, judged at the worst of their models, because their table is judged at shared points. Every point that the refinement ran and left off the final grid becomes a review point of its condition in cells/review_points.toml (`found = "refine"`). Every other run at C reads the committed grid, and the watcher trains on the tt grid at every condition.
 
-The base grid's 6 slews and the hinge knee were chosen by `make study` on the kit's plain netlists (reports/training_study_tt.md at commit 1d7b89b). Its rule no longer chooses any grid, because each state-edge's lines follow from its own unseen midpoints, and `make study` stays as the record of that choice.
+The base grid's 6 slews and the hinge knee were chosen by `make study` on the kit's plain netlists (reports/training_study_tt.md at commit 1d7b89b). It no longer chooses any grid, and `make study` stays as the record of that choice.
 
 At tt the refinement inserted lines into the ten grids below (reports/refine_tt.md, `make refine CONDITION=tt` at commit 0bc8167). Before and after give the worst unseen point, delay or slew, in bounds, from reports/unseen_tt.md at commits 1b53c20 (base grid) and 0bc8167.
 
@@ -115,15 +118,15 @@ At tt the refinement inserted lines into the ten grids below (reports/refine_tt.
 | fa_1 B-SUM-A=0,CIN=0 (fall) | 1 | 1 | 0.84 | 0.35 |
 | buf_8 A-X (fall) | 3 | 2 | 1.22 | 0.74 |
 
-Every worst point before was an output slew. buf_8's falling edge filled its slew axis in the first round, and two further slew lines were refused for it.
+Every worst point before was an output slew.
 
-The committed grids add 324 training points and midpoints and 94 review points to the library, 6,624 points against 6,206 on the base grid. From a cache that held only inv_1's and buf_8's decks, `make refine CONDITION=tt JOBS=8` took 7 min 44 s on 8 cores and 33.6 CPU minutes for 5,818 points in three rounds and three fits (the tree that became commit 5a4c262).
+The committed grids add 324 training points and midpoints and 94 review points to the library, 6,624 points against 6,206 on the base grid. `make refine CONDITION=tt` took 33.6 CPU minutes for 5,818 points (tree of commit 5a4c262).
 
 ## 5 Liberty
 
 The header and each cell's index grid are read from the kit's sky130_fd_sc_hd__tt_025C_1v80 Liberty and kept for every condition, while nom_voltage, nom_temperature, operating_conditions and voltage_map come from the simulated condition. No table value is read from a shipped library. Each cell's file opens with one lu_table_template for every table shape it uses, because abc takes a table's size from its template. Area comes from the cell's SIZE in the kit's LEF, and max_capacitance is the grid's largest load.
 
-Each table is evaluated from the fitted models at the kit's grid. A point is inserted in an index wherever bilinear interpolation of any surface of a timing group differs from the surface by more than 1 percent or 0.5 ps, judged at eight points inside each interval along every grid line and midline and at the 3 by 3 interior points of every table cell, up to 24 points an index. A failing cell interior is split in the index whose split leaves the smaller estimated error, or in both where neither estimate is at most half the other.
+Each table is evaluated from the fitted models at the kit's grid. A point is inserted in an index wherever bilinear interpolation of any surface of a timing group differs from the surface by more than 1 percent or 0.5 ps, judged at eight points inside each interval along every grid line and midline and at the 3 by 3 interior points of every table cell, up to 24 points an index.
 
 ## 6 Proofs
 
@@ -164,7 +167,7 @@ A pool of workers (`-j N`) takes the decks with the most points first, each work
 
 ## 8 Cost
 
-`make cost` times each cell's first state at the four corners of its grid for the catalogue's time a point (reports/point_cost.md). A point takes 0.025 to 0.029 s on inv_1 and up to 0.297 s on fa_1, and loading the library takes 5.3 to 6.5 s (`make cost` at commit 1d7b89b). These times move by up to a third between runs on the same machine, so they size decks and budgets and gate nothing.
+`make cost` times each cell's first state at the four corners of its grid for the catalogue's time a point (reports/point_cost.md). A point takes 0.025 to 0.029 s on inv_1 and up to 0.297 s on fa_1, and loading the whole section took 5.3 to 6.5 s (`make cost` at commit 1d7b89b). They move by a third between runs and gate nothing.
 
 ## 9 Watcher
 
@@ -193,7 +196,7 @@ The watched values of each state-edge are defined below. Tolerances are relative
 | delay, slew | the model at the fixed point |
 | sense, form | timing_sense as derived from the function, and the model form |
 
-Loading sky130.lib.spice costs about as much as a cell's whole watch plan at one condition, so the conditions of one model section and one netlist share their decks, unlike the design's one deck a condition, and the control block sets each condition's temperature, reltol, method and supply before its points.
+The conditions of one model section and one netlist share their decks, unlike the design's one deck a condition, and the control block sets each condition's temperature, reltol, method and supply before its points.
 
 ### 9.1 Conditions
 
@@ -212,7 +215,7 @@ A variant's fit starts from the reference fit (`kornerwatch fit --start`), and t
 
 ### 9.2 Second readings
 
-At every condition both fixed points of every watched state-edge run directly in ngspice. `kornerwatch readings` requires the model's delay and slew at each within the bound of the direct run, and its secant k within the sum of the two direct delays' bounds over the slew span. Every step-bench line must meet the fitted asymptote within the effort proof's tolerances, unless cells/watch_misses.toml lists it at that condition, and a listed line that is met fails, so a mended reading leaves the list. Over the ten conditions the worst fixed-point errors are 0.36 of the bound in delay, 0.85 in slew and 0.26 of the allowance in k, and only the two listed fa_1 lines of section 4 miss, each at all ten conditions (reports/readings.md at commit 0bc8167). On the base grid they met the bench at ff, vdd_1v95 and, for A to SUM, temp_125, and on the committed grid they miss there by as much as elsewhere.
+At every condition both fixed points of every watched state-edge run directly in ngspice. `kornerwatch readings` requires the model's delay and slew at each within the bound of the direct run, and its secant k within the sum of the two direct delays' bounds over the slew span. Every step-bench line must meet the fitted asymptote within the effort proof's tolerances, unless cells/watch_misses.toml lists it at that condition, and a listed line that is met fails, so a mended reading leaves the list. Over the ten conditions the worst fixed-point errors are 0.36 of the bound in delay, 0.85 in slew and 0.26 of the allowance in k, and only the two listed fa_1 lines of section 4 miss, each at all ten conditions (reports/readings.md at commit 0bc8167).
 
 ### 9.3 Tolerances, baselines and drift
 
@@ -222,7 +225,7 @@ At every condition both fixed points of every watched state-edge run directly in
 |---|---|---|---|---|---|---|---|---|
 | Tolerance | 0.062 % | 0.48 % | 0.21 % | 0.50 % | 0.00031 ps/ps | 0.023 % | 0.010 % | 0.12 % |
 
-buf_8's rising slew, back on the list, sets the slew tolerance, which was 0.043 % without it. `make baseline` writes baseline/CONDITION.json for tt and the nine variants, and CI never writes one. The three comparisons that `kornerwatch drift` makes are listed below.
+`make baseline` writes baseline/CONDITION.json for tt and the nine variants, and CI never writes one. The three comparisons that `kornerwatch drift` makes are listed below.
 
 | Comparison | Command | Gate |
 |---|---|---|
@@ -251,7 +254,7 @@ Four faults test the watcher, each a `[[fault]]` of signoff/kornerwatch.toml. si
 | wrong sense on mux2i_1 | src/catalogue/catalogue.cpp, the sense derivation | sense of mux2i_1/S-Y-A0=1,A1=0/rise |
 | length of one transistor doubled in nand3_2 | cells/catalogue.toml points nand3_2 at a copy of its extraction with the l= of X5 (an NMOS finger that A gates) doubled | delay of nand3_2/A-Y-B=1,C=1/fall |
 
-The compiler runs through ccache, keyed relative to the checkout with its cache in build/ccache, which a copy carries, so a copy compiles only the file that its patch changed. Every build that the Makefile starts runs under C.UTF-8, because ccache hashes the locale and signoff's Python sets LC_CTYPE (tests/cases/ccache/locale.sh). A fault's command takes the library's decks from the cache, and only the length fault simulates its cell again.
+The compiler runs through ccache, keyed relative to the checkout with its cache in build/ccache, which a copy carries, so a copy compiles only the unity batch (eight sources) of the file that its patch changed. Every build that the Makefile starts runs under C.UTF-8, because ccache hashes the locale and signoff's Python sets LC_CTYPE (tests/cases/ccache/locale.sh). A fault's command takes the library's decks from the cache, and only the length fault simulates its cell again.
 
 ## 10 Measured figures
 
@@ -269,4 +272,4 @@ A row below that cites a report comes from the run of `make check` and `make kit
 | median against the kit's tt tables, signoff's reference check | 5.87 % (limit 10 %) | `signoff run` on the tree of commit b414d88 |
 | watched values outside against their own baselines | 0 of 130 at each of the ten conditions | `make check` at commit 0bc8167 |
 | planted faults, rows outside | 12 (swap), 34 (pin capacitance), 2 (sense), 12 (length) of 130, and 0 in the clean copy | the same signoff run |
-| .ci/run on a clean clone, 2 cores | passed in 3,012 s, 1.14 times the 2,652 s of commit aa38890 and over the 45-minute budget (miss:budget:ci-two-cores) | .ci/run at commit e91fe33 on `taskset -c 2,3`, beside aa38890 on cores 0 and 1 and a 4-core .ci/run |
+| .ci/run on a clean clone, 2 cores | passed in 2,661 s, 0.82 of the 3,247 s of commit 4119c5d run before it, the build 0.63 (miss:budget:ci-cost, reports/ci_cost.md) | .ci/run at commits 4119c5d and c91ac09 on `taskset -c 0,1` |
