@@ -138,9 +138,10 @@ fit_start   = $(if $(COLD),--cold,$(if $(filter tt,$(1)),--warm $(WARM_FILE)))
 characterise: measured
 	$(KW) fit $(CELL_ARGS) -j $(JOBS) $(call fit_start,$(CONDITION))
 
-# Training grid of every state-edge at CONDITION, refined where its model misses (datasheet
-# section 4), into the committed cells/grids/CONDITION.toml, with its review points in
-# cells/review_points.toml and reports/refine_CONDITION.md; run by hand, never by CI
+# Training grid of every state-edge at CONDITION, refined where its model misses at a midpoint or
+# at a review point listed by hand (datasheet section 4.1), into the committed
+# cells/grids/CONDITION.toml, with its review points in cells/review_points.toml and
+# reports/refine_CONDITION.md; run by hand, never by CI
 refine: program extract
 	$(KW) refine --condition $(CONDITION) $(ALL_CELL_ARGS) -j $(JOBS)
 

@@ -43,26 +43,48 @@ std::size_t interval_of(const std::vector<double> &lines, double value, const ch
     throw Error(name + ": " + axis + " " + formatted("%.6g", value) + " is not the middle of an interval of its grid");
 }
 
+// interval of a sorted axis that holds value strictly inside it, none for a value on a line, or
+// throws for a value outside the axis
+constexpr std::size_t on_line = std::size_t(-1);
+
+std::size_t interval_holding(const std::vector<double> &lines, double value, const char *axis, const std::string &name) {
+    for (std::size_t i = 0; i < lines.size(); ++i) {
+        if (std::fabs(lines[i] - value) <= 1e-9 * lines[i]) return on_line;
+        if (i + 1 < lines.size() && lines[i] < value && value < lines[i + 1]) return i;
+    }
+    throw Error(name + ": review point's " + axis + " " + formatted("%.6g", value) + " lies outside its grid");
+}
+
 }  // namespace
 
-Insertion plan_insertion(const GridRow &row, const std::vector<MidpointError> &errors, int round,
+Insertion plan_insertion(const GridRow &row, const std::vector<PointError> &errors, int round,
                          const std::vector<double> &fixed_slews, const std::vector<double> &fixed_loads) {
     if (round < 1 || round > refine_rounds)
         throw Error(row.name() + ": round " + std::to_string(round) + " is not run; the refinement stops after " +
                     std::to_string(refine_rounds) + " rounds");
-    // worst midpoint of every slew interval and of every load interval that asks for a line
-    std::map<std::size_t, MidpointError> slew_asks, load_asks;
-    auto worse = [](const MidpointError &a, const MidpointError &b) {
+    // worst judged point of every slew interval and of every load interval that asks for a line
+    std::map<std::size_t, PointError> slew_asks, load_asks;
+    auto worse = [](const PointError &a, const PointError &b) {
         return std::tie(a.ratio, b.slew_ps, b.load_ff) > std::tie(b.ratio, a.slew_ps, a.load_ff);
     };
     for (const auto &error : errors) {
         if (!std::isfinite(error.ratio) || error.ratio < 0)
             throw Error(row.name() + ": error " + formatted("%g", error.ratio) + " at " + formatted("%.6g", error.slew_ps) +
                         " ps, " + formatted("%.6g", error.load_ff) + " fF is not a finite ratio");
-        std::size_t i = interval_of(row.grid.slews_ps, error.slew_ps, "slew", row.name());
-        std::size_t j = interval_of(row.grid.loads_ff, error.load_ff, "load", row.name());
+        std::size_t i, j;
+        if (error.review) {
+            i = interval_holding(row.grid.slews_ps, error.slew_ps, "slew", row.name());
+            j = interval_holding(row.grid.loads_ff, error.load_ff, "load", row.name());
+            if (i == on_line && j == on_line)
+                throw Error(row.name() + ": review point at " + formatted("%.6g", error.slew_ps) + " ps, " +
+                            formatted("%.6g", error.load_ff) + " fF is a training point of its grid");
+        } else {
+            i = interval_of(row.grid.slews_ps, error.slew_ps, "slew", row.name());
+            j = interval_of(row.grid.loads_ff, error.load_ff, "load", row.name());
+        }
         if (!(error.ratio > refine_share)) continue;
-        auto take = [&](std::map<std::size_t, MidpointError> &asks, std::size_t at) {
+        auto take = [&](std::map<std::size_t, PointError> &asks, std::size_t at) {
+            if (at == on_line) return;
             auto found = asks.find(at);
             if (found == asks.end() || worse(error, found->second)) asks[at] = error;
         };
@@ -71,9 +93,9 @@ Insertion plan_insertion(const GridRow &row, const std::vector<MidpointError> &e
     }
 
     Insertion out;
-    auto choose = [&](const std::map<std::size_t, MidpointError> &asks, const std::vector<double> &lines,
+    auto choose = [&](const std::map<std::size_t, PointError> &asks, const std::vector<double> &lines,
                       const std::vector<double> &fixed, int held, bool slew_axis) {
-        std::vector<std::pair<std::size_t, MidpointError>> order(asks.begin(), asks.end());
+        std::vector<std::pair<std::size_t, PointError>> order(asks.begin(), asks.end());
         std::stable_sort(order.begin(), order.end(), [&](const auto &a, const auto &b) {
             if (a.second.ratio != b.second.ratio) return a.second.ratio > b.second.ratio;
             return a.first < b.first;
@@ -112,6 +134,17 @@ GridRow apply_insertion(GridRow row, const Insertion &insertion) {
     return row;
 }
 
+std::vector<ReviewPoint> judged_review_points(const std::vector<ReviewPoint> &rows, const std::string &condition,
+                                              const std::string &cell, const std::vector<std::string> &arcs,
+                                              const std::string &output_edge) {
+    std::vector<ReviewPoint> out;
+    for (const auto &row : review_points_at(rows, condition))
+        if (row.found.empty() && row.cell == cell && row.output_edge == output_edge &&
+            std::find(arcs.begin(), arcs.end(), row.arc) != arcs.end())
+            out.push_back(row);
+    return out;
+}
+
 // ----------------------------------------------------------------------
 // make refine
 // ----------------------------------------------------------------------
@@ -138,6 +171,8 @@ struct Unit {
     std::vector<double> fixed_slews, fixed_loads;
     bool changed = true;                      // fitted again in the next round
     std::vector<double> worst_midpoint;       // worst midpoint of each round's fit
+    std::vector<std::pair<double, double>> listed;      // review points listed by hand, judged every round
+    std::vector<std::vector<double>> listed_ratio;      // each listed point's ratio at each round's fit
     std::vector<GridLine> inserted;
     std::vector<int> inserted_round;
     std::vector<std::string> refused;
@@ -203,6 +238,7 @@ void run_round(const BenchSetup &set, const Settings &settings, const std::vecto
         };
         for (auto [slew, load] : training_of(unit.row.grid)) add(slew, load, PointKind::Training);
         for (auto [slew, load] : grid_midpoints(unit.row.grid)) add(slew, load, PointKind::Midpoint);
+        for (auto [slew, load] : unit.listed) add(slew, load, PointKind::Review);
     }
     int count = 0;
     for (const auto &[name, plan] : plans) {
@@ -291,7 +327,7 @@ int run_refine(const Settings &settings, const std::vector<FixedLines> &fixed) {
     BenchSetup set = bench_setup(settings);
     FormFile forms = read_forms(settings.forms, set.catalogue);
     auto range = [&set](const CellSpec &cell) { return kit_grid(set, cell); };
-    auto hand_review = read_review_points(settings.review_points, set.catalogue, range);
+    auto review_rows = read_review_points(settings.review_points, set.catalogue, range);
 
     // state-edges and the units that share a grid
     std::vector<Edge> edges;
@@ -331,6 +367,16 @@ int run_refine(const Settings &settings, const std::vector<FixedLines> &fixed) {
             }
     }
 
+    // review points listed by hand for each unit's state-edges, judged with its midpoints
+    for (auto &unit : units) {
+        std::vector<std::string> arcs;
+        for (std::size_t k : unit.edges) arcs.push_back(edges[k].arc.id());
+        std::set<std::pair<double, double>> seen;
+        for (const auto &row : judged_review_points(review_rows, settings.condition, unit.row.cell, arcs,
+                                                    unit.row.output_edge))
+            if (seen.insert({row.slew_ps, row.load_ff}).second) unit.listed.emplace_back(row.slew_ps, row.load_ff);
+    }
+
     Measured measured;
     std::vector<int> points_run;
     for (int round = 0; round <= refine_rounds; ++round) {
@@ -357,19 +403,30 @@ int run_refine(const Settings &settings, const std::vector<FixedLines> &fixed) {
             }
         });
 
-        // each unit's midpoints against its states' models, and the lines of the next round
+        // each unit's midpoints and listed review points against its states' models, and the lines
+        // of the next round
         bool any = false;
         for (auto &unit : units) {
-            std::vector<MidpointError> errors;
-            double worst = 0;
-            for (auto [slew, load] : grid_midpoints(unit.row.grid)) {
+            auto ratio_at = [&](double slew, double load) {
                 double ratio = 0;
                 for (std::size_t k : unit.edges)
                     ratio = std::max(ratio, point_ratio(edges[k].model, run_at(measured, edges[k], slew, load)));
-                errors.push_back({slew, load, ratio});
+                return ratio;
+            };
+            std::vector<PointError> errors;
+            double worst = 0;
+            for (auto [slew, load] : grid_midpoints(unit.row.grid)) {
+                double ratio = ratio_at(slew, load);
+                errors.push_back({slew, load, ratio, false});
                 worst = std::max(worst, ratio);
             }
             unit.worst_midpoint.push_back(worst);
+            unit.listed_ratio.emplace_back();
+            for (auto [slew, load] : unit.listed) {
+                double ratio = ratio_at(slew, load);
+                errors.push_back({slew, load, ratio, true});
+                unit.listed_ratio.back().push_back(ratio);
+            }
             unit.changed = false;
             if (round == refine_rounds) continue;
             Insertion insertion = plan_insertion(unit.row, errors, round + 1, unit.fixed_slews, unit.fixed_loads);
@@ -392,6 +449,7 @@ int run_refine(const Settings &settings, const std::vector<FixedLines> &fixed) {
         std::set<std::pair<double, double>> kept;
         for (auto point : training_of(unit.row.grid)) kept.insert(point);
         for (auto point : grid_midpoints(unit.row.grid)) kept.insert(point);
+        for (auto point : unit.listed) kept.insert(point);
         const Edge &first = edges[unit.edges.front()];
         std::set<std::pair<double, double>> off;
         for (const auto &[key, point] : measured.runs) {
@@ -416,11 +474,7 @@ int run_refine(const Settings &settings, const std::vector<FixedLines> &fixed) {
             point.note = "run by make refine at " + settings.condition + " in round " +
                          std::to_string(measured.round_of.at(key_of(first, slew, load))) +
                          " and left off the final grid";
-            bool listed = std::any_of(hand_review.begin(), hand_review.end(), [&](const ReviewPoint &other) {
-                return other.found.empty() && other.cell == point.cell && other.arc == point.arc &&
-                       other.output_edge == point.output_edge && other.slew_ps == slew && other.load_ff == load;
-            });
-            if (!listed) found.push_back(point);
+            found.push_back(point);
         }
     }
 
@@ -470,9 +524,10 @@ int run_refine(const Settings &settings, const std::vector<FixedLines> &fixed) {
     std::size_t refined = std::count_if(units.begin(), units.end(), [](const Unit &unit) { return !unit.inserted.empty(); });
     report += "## 1 Result\n\nEach state-edge starts from the base grid of " + std::to_string(base_slews) + " slews by " +
               std::to_string(base_loads) + " loads over the kit's index range of its cell. Its model is fitted, run at "
-              "every geometric midpoint of the grid, and through every midpoint whose error in delay or slew exceeds " +
+              "every geometric midpoint of the grid and at the review points listed by hand for it in " +
+              settings.review_points + ", and through every such point whose error in delay or slew exceeds " +
               formatted("%g", refine_share) + " of the bound a slew line and a load line are inserted at the geometric "
-              "middle of that midpoint's intervals, at most " + std::to_string(refine_axis_lines) +
+              "middle of that point's intervals (none on an axis where a review point lies on a line), at most " + std::to_string(refine_axis_lines) +
               " inserted lines an axis and " + std::to_string(refine_rounds) +
               " rounds. The states of a cell without when share one grid, judged at the worst of their models. "
               "A ratio is the larger of the delay and slew errors over the bound, max(5 % of the simulated value, 2 ps).\n\n";
@@ -495,25 +550,39 @@ int run_refine(const Settings &settings, const std::vector<FixedLines> &fixed) {
                   " | " + std::to_string(unit.review_count) + " | " + formatted("%.2f", unit.worst_review) +
                   (unit.worst_review > 1 ? " MISS" : "") + " |\n";
     }
-    report += "\n## 3 Inserted lines\n\nEach line with the midpoint that asked for it, the worst of its interval.\n\n";
-    report += "| Unit | Round | Axis | Line | Midpoint slew (ps) | Midpoint load (fF) | Ratio |\n|---|---|---|---|---|---|---|\n";
+    report += "\n## 3 Inserted lines\n\nEach line with the judged point that asked for it, the worst of its interval.\n\n";
+    report += "| Unit | Round | Axis | Line | Asked by | Slew (ps) | Load (fF) | Ratio |\n|---|---|---|---|---|---|---|---|\n";
     for (const auto &unit : units)
         for (std::size_t n = 0; n < unit.inserted.size(); ++n) {
             const GridLine &line = unit.inserted[n];
             report += "| " + unit.name() + " | " + std::to_string(unit.inserted_round[n]) + " | " +
                       (line.slew_axis ? "slew" : "load") + " | " + formatted("%.6g", line.value) +
-                      (line.slew_axis ? " ps" : " fF") + " | " + formatted("%.6g", line.cause.slew_ps) + " | " +
+                      (line.slew_axis ? " ps" : " fF") + " | " + (line.cause.review ? "review point" : "midpoint") + " | " +
+                      formatted("%.6g", line.cause.slew_ps) + " | " +
                       formatted("%.6g", line.cause.load_ff) + " | " + formatted("%.3f", line.cause.ratio) + " |\n";
         }
-    report += "\n## 4 Lines refused\n\n";
+    report += "\n## 4 Review points listed by hand\n\nEach review point of the condition that was judged with "
+              "the midpoints, against the model of the base grid and of the final grid.\n\n";
     bool none = true;
+    for (const auto &unit : units)
+        for (std::size_t n = 0; n < unit.listed.size(); ++n) {
+            if (none) report += "| Unit | Slew (ps) | Load (fF) | Base grid | Final grid |\n|---|---|---|---|---|\n";
+            none = false;
+            double last = unit.listed_ratio.back()[n];
+            report += "| " + unit.name() + " | " + formatted("%.6g", unit.listed[n].first) + " | " +
+                      formatted("%.6g", unit.listed[n].second) + " | " + formatted("%.2f", unit.listed_ratio.front()[n]) +
+                      " | " + formatted("%.2f", last) + (last > 1 ? " MISS" : "") + " |\n";
+        }
+    if (none) report += "None.\n";
+    report += "\n## 5 Lines refused\n\n";
+    none = true;
     for (const auto &unit : units)
         for (const auto &refused : unit.refused) {
             report += "- " + unit.name() + ", " + refused + "\n";
             none = false;
         }
     if (none) report += "None.\n";
-    report += "\n## 5 Units still outside the bound at a midpoint of the final grid\n\n";
+    report += "\n## 6 Units still outside the bound at a midpoint of the final grid\n\n";
     none = true;
     for (const auto &unit : units)
         if (unit.worst_midpoint.back() > 1) {

@@ -30,9 +30,11 @@ kw::GridRow made_up_row() {
 
 double middle(double low, double high) { return std::sqrt(low * high); }
 
-kw::MidpointError at(double slew_low, double slew_high, double load_low, double load_high, double ratio) {
+kw::PointError at(double slew_low, double slew_high, double load_low, double load_high, double ratio) {
     return {middle(slew_low, slew_high), middle(load_low, load_high), ratio};
 }
+
+kw::PointError review_at(double slew_ps, double load_ff, double ratio) { return {slew_ps, load_ff, ratio, true}; }
 
 std::vector<double> values(const kw::Insertion &insertion, bool slew_axis) {
     std::vector<double> out;
@@ -41,7 +43,7 @@ std::vector<double> values(const kw::Insertion &insertion, bool slew_axis) {
     return out;
 }
 
-kw::Insertion plan(const kw::GridRow &row, const std::vector<kw::MidpointError> &errors, int round = 1) {
+kw::Insertion plan(const kw::GridRow &row, const std::vector<kw::PointError> &errors, int round = 1) {
     return kw::plan_insertion(row, errors, round, {}, {});
 }
 
@@ -73,9 +75,9 @@ TEST(PlanInsertion, MissesInEitherOrderGiveTheSameGrid) {
     kw::GridRow row = made_up_row();
     row.inserted_slews = 1;
     row.grid.slews_ps.insert(row.grid.slews_ps.begin() + 1, 31.6227766);
-    std::vector<kw::MidpointError> errors{at(10, 31.6227766, 1, 10, 0.7), at(100, 1000, 10, 100, 0.95),
+    std::vector<kw::PointError> errors{at(10, 31.6227766, 1, 10, 0.7), at(100, 1000, 10, 100, 0.95),
                                           at(1000, 10000, 1, 10, 2.1), at(31.6227766, 100, 10, 100, 0.95)};
-    std::vector<kw::MidpointError> reversed(errors.rbegin(), errors.rend());
+    std::vector<kw::PointError> reversed(errors.rbegin(), errors.rend());
     kw::GridRow one = kw::apply_insertion(row, plan(row, errors));
     kw::GridRow other = kw::apply_insertion(row, plan(row, reversed));
     EXPECT_EQ(one.grid.slews_ps, other.grid.slews_ps);
@@ -152,6 +154,78 @@ TEST(PlanInsertion, PointOffTheMidpointsOrRatioNotFiniteThrows) {
     expect_mentions(error_of([] { plan(made_up_row(), {{middle(10, 100), 5, 2}}); }), {"load 5", "not the middle"});
     EXPECT_THROW(plan(made_up_row(), {at(10, 100, 1, 10, std::nan(""))}), kw::Error);
     EXPECT_THROW(plan(made_up_row(), {at(10, 100, 1, 10, -0.1)}), kw::Error);
+}
+
+// ======================================================================
+// Review points listed by hand
+// ======================================================================
+
+TEST(PlanInsertion, ReviewPointJustPastTheShareAsksForTheMiddlesOfItsIntervals) {
+    auto insertion = plan(made_up_row(), {review_at(700, 4, 0.81)});
+    EXPECT_EQ(values(insertion, true), (std::vector<double>{middle(100, 1000)}));
+    EXPECT_EQ(values(insertion, false), (std::vector<double>{middle(1, 10)}));
+    EXPECT_TRUE(insertion.lines.front().cause.review);
+    EXPECT_TRUE(plan(made_up_row(), {review_at(700, 4, 0.80)}).lines.empty());
+}
+
+TEST(PlanInsertion, ReviewPointOnALineAsksOnlyOnTheOtherAxis) {
+    auto on_load = plan(made_up_row(), {review_at(700, 1, 1.9)});
+    EXPECT_EQ(values(on_load, true), (std::vector<double>{middle(100, 1000)}));
+    EXPECT_TRUE(values(on_load, false).empty());
+
+    auto on_slew = plan(made_up_row(), {review_at(10000, 50, 1.9)});
+    EXPECT_TRUE(values(on_slew, true).empty());
+    EXPECT_EQ(values(on_slew, false), (std::vector<double>{middle(10, 100)}));
+}
+
+TEST(PlanInsertion, ReviewPointAndMidpointInOneIntervalAskForOneLineEitherOrder) {
+    std::vector<kw::PointError> errors{at(100, 1000, 1, 10, 0.9), review_at(700, 1, 1.9)};
+    std::vector<kw::PointError> reversed(errors.rbegin(), errors.rend());
+    for (const auto &order : {errors, reversed}) {
+        auto insertion = plan(made_up_row(), order);
+        EXPECT_EQ(values(insertion, true), (std::vector<double>{middle(100, 1000)}));
+        EXPECT_EQ(values(insertion, false), (std::vector<double>{middle(1, 10)}));
+        ASSERT_EQ(insertion.lines.size(), 2u);
+        EXPECT_TRUE(insertion.lines[0].cause.review);
+        EXPECT_DOUBLE_EQ(insertion.lines[0].cause.ratio, 1.9);
+        EXPECT_FALSE(insertion.lines[1].cause.review);
+    }
+}
+
+TEST(PlanInsertion, ReviewPointOutsideTheGridOrOnATrainingPointThrows) {
+    expect_mentions(error_of([] { plan(made_up_row(), {review_at(20000, 4, 2)}); }), {"slew 20000", "outside its grid"});
+    expect_mentions(error_of([] { plan(made_up_row(), {review_at(700, 0.5, 2)}); }), {"load 0.5", "outside its grid"});
+    expect_mentions(error_of([] { plan(made_up_row(), {review_at(1000, 10, 0.2)}); }), {"1000 ps", "training point"});
+    EXPECT_THROW(plan(made_up_row(), {review_at(700, 4, std::nan(""))}), kw::Error);
+}
+
+kw::ReviewPoint listed(const std::string &arc, const std::string &output, const std::string &condition,
+                       const std::string &found = "") {
+    kw::ReviewPoint point;
+    point.cell = "fa_1";
+    point.arc = arc;
+    point.output_edge = output;
+    point.slew_ps = 1096.694;
+    point.load_ff = 0.5;
+    point.condition = condition;
+    point.found = found;
+    point.note = "made-up row";
+    return point;
+}
+
+TEST(JudgedReviewPoints, RowsOfTheConditionAndOfEveryConditionOnlyListedByHand) {
+    std::vector<kw::ReviewPoint> rows{
+        listed("CIN-SUM-A=0,B=0", "fall", "tt"),        listed("CIN-SUM-A=0,B=0", "fall", ""),
+        listed("CIN-SUM-A=0,B=0", "fall", "ss"),        listed("CIN-SUM-A=0,B=0", "fall", "tt", "refine"),
+        listed("CIN-SUM-A=0,B=0", "rise", "tt"),        listed("CIN-SUM-A=1,B=1", "fall", "tt")};
+    auto judged = kw::judged_review_points(rows, "tt", "fa_1", {"CIN-SUM-A=0,B=0"}, "fall");
+    ASSERT_EQ(judged.size(), 2u);
+    EXPECT_EQ(judged[0].condition, "tt");
+    EXPECT_EQ(judged[1].condition, "");
+
+    auto both = kw::judged_review_points(rows, "tt", "fa_1", {"CIN-SUM-A=1,B=1", "CIN-SUM-A=0,B=0"}, "fall");
+    EXPECT_EQ(both.size(), 3u);
+    EXPECT_TRUE(kw::judged_review_points(rows, "tt", "mux2i_1", {"CIN-SUM-A=0,B=0"}, "fall").empty());
 }
 
 // ======================================================================

@@ -58,17 +58,18 @@ TEST(ReadReviewPoints, RowsInFileOrder) {
 TEST(ReadReviewPoints, CommittedFileReadsAgainstTheKitGrid) {
     auto points = kw::read_review_points(std::string(KW_SOURCE_DIR) + "/cells/review_points.toml", project_catalogue(),
                                          kw_test::kit_range);
-    int hand = 0;
+    std::vector<std::string> hand;
     for (const auto &point : points) {
         if (!point.found.empty()) {
             EXPECT_EQ(point.found, "refine");
             EXPECT_FALSE(point.condition.empty()) << point.name();
             continue;
         }
-        ++hand;
-        EXPECT_EQ(point.cell + " " + point.arc + " " + point.output_edge, "fa_1 CIN-SUM-A=1,B=1 rise");
+        hand.push_back(point.cell + " " + point.arc + " " + point.output_edge + " " + point.condition);
     }
-    EXPECT_EQ(hand, 2);
+    EXPECT_EQ(hand, (std::vector<std::string>{"fa_1 CIN-SUM-A=1,B=1 rise ", "fa_1 CIN-SUM-A=1,B=1 rise ",
+                                              "fa_1 CIN-SUM-A=0,B=0 fall tt", "fa_1 CIN-SUM-A=0,B=0 fall tt",
+                                              "fa_1 CIN-SUM-A=0,B=0 fall tt"}));
 }
 
 TEST(ReadReviewPoints, RowsOfTheRefinementStandAtTheirConditionAlone) {

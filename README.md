@@ -22,7 +22,7 @@ The targets are listed below in the order of the flow. CONDITION (default tt), C
 | program | builds build/cmake/kornerwatch through ccache | `make`, `make check` |
 | unit | builds and runs the unit tests, then the command-line, extraction and build-cache cases | `make check` |
 | extract | extracts the seven cells from the kit's GDS with Magic into build/extracted/ and compares each with the kit's netlist in netgen | `make`, `make check` |
-| refine | fits the base grid of every state-edge at CONDITION, inserts lines where its midpoints miss and rewrites cells/grids/CONDITION.toml, the refinement's review points and reports/refine_CONDITION.md | by hand, output committed with its diff; baselines and tolerances are retaken in the same landing |
+| refine | fits the base grid of every state-edge at CONDITION, inserts lines where its midpoints or its listed review points miss and rewrites cells/grids/CONDITION.toml, the refinement's review points and reports/refine_CONDITION.md | by hand, output committed with its diff; baselines and tolerances are retaken in the same landing |
 | measured | plans, runs and measures every cell's decks at CONDITION on its committed grid | `make`, `make check` |
 | characterise | fits every state-edge, at tt from the committed answer of models/kornerwatch_tt.params.json (COLD=1: from the fixed list of starts alone); the watcher's reference fits from the fixed list | `make`, `make check` |
 | library | writes each cell's Liberty and merges them into build/lib/kornerwatch_CONDITION.lib | `make`, `make check` |
