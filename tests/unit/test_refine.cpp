@@ -244,9 +244,9 @@ TEST(CommittedRefinement, InsertedLineOfFa1FollowsFromItsMidpointError) {
     EXPECT_NEAR(load_line, 1.0255, 1e-4);
 
     std::string report = kw::read_file(std::string(KW_SOURCE_DIR) + "/reports/refine_tt.md");
-    EXPECT_NE(report.find("| fa_1 CIN-COUT-A=1,B=0 output fall | 1 | slew | 908.829 ps | 908.829 | 1.0255 | 2.526 |"),
+    EXPECT_NE(report.find("| fa_1 CIN-COUT-A=1,B=0 output fall | 1 | slew | 908.829 ps | midpoint | 908.829 | 1.0255 | 2.526 |"),
               std::string::npos);
-    EXPECT_NE(report.find("| fa_1 CIN-COUT-A=1,B=0 output fall | 1 | load | 1.0255 fF | 908.829 | 1.0255 | 2.526 |"),
+    EXPECT_NE(report.find("| fa_1 CIN-COUT-A=1,B=0 output fall | 1 | load | 1.0255 fF | midpoint | 908.829 | 1.0255 | 2.526 |"),
               std::string::npos);
 
     auto file = kw::read_grids(std::string(KW_SOURCE_DIR) + "/cells/grids/tt.toml", kw_test::project_catalogue(),
@@ -259,6 +259,34 @@ TEST(CommittedRefinement, InsertedLineOfFa1FollowsFromItsMidpointError) {
     EXPECT_TRUE(has(row.grid.loads_ff, load_line, 1e-4));
     EXPECT_GE(row.inserted_slews, 1);
     EXPECT_GE(row.inserted_loads, 1);
+}
+
+// fa_1 CIN to SUM (A and B low), falling output: reports/refine_tt.md gives 1.887 of the bound at the
+// listed review point 1,096.69 ps, 0.5 fF and 1.233 at 1,096.69 ps, 4.3 fF. By hand, 1,096.69 ps lies
+// between the base slews 550.6 and 1500 ps, 0.5 fF on the first load line and 4.3 fF between the
+// loads 2.1033 and 8.8477 fF, so the lines go in at sqrt(550.6 x 1500) = 908.8 ps and
+// sqrt(2.1033 x 8.8477) = 4.3139 fF, and no load line comes from the point on the line.
+TEST(CommittedRefinement, InsertedLinesOfFa1FollowFromItsListedReviewPoints) {
+    const double slew_line = std::sqrt(550.6 * 1500), load_line = std::sqrt(2.1033 * 8.8477);
+    EXPECT_NEAR(slew_line, 908.8, 0.1);
+    EXPECT_NEAR(load_line, 4.3139, 1e-4);
+
+    std::string report = kw::read_file(std::string(KW_SOURCE_DIR) + "/reports/refine_tt.md");
+    EXPECT_NE(report.find("| fa_1 CIN-SUM-A=0,B=0 output fall | 1 | slew | 908.829 ps | review point | 1096.69 | 0.5 | 1.887 |"),
+              std::string::npos);
+    EXPECT_NE(report.find("| fa_1 CIN-SUM-A=0,B=0 output fall | 1 | load | 4.31387 fF | review point | 1096.69 | 4.3 | 1.233 |"),
+              std::string::npos);
+
+    auto file = kw::read_grids(std::string(KW_SOURCE_DIR) + "/cells/grids/tt.toml", kw_test::project_catalogue(),
+                               kw_test::kit_range);
+    const kw::GridRow &row = file.row_of("fa_1", "CIN-SUM-A=0,B=0", false);
+    EXPECT_EQ(row.inserted_slews, 1);
+    EXPECT_EQ(row.inserted_loads, 1);
+    ASSERT_EQ(row.grid.slews_ps.size(), 7u);
+    ASSERT_EQ(row.grid.loads_ff.size(), 6u);
+    EXPECT_NEAR(row.grid.slews_ps[5], slew_line, 0.1);
+    EXPECT_NEAR(row.grid.loads_ff[2], load_line, 1e-4);
+    EXPECT_DOUBLE_EQ(row.grid.loads_ff[0], 0.5);
 }
 
 // ======================================================================
