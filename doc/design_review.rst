@@ -80,7 +80,7 @@ The design review of the first plan lists twelve findings, R1 to R12, on ordinar
 2 Cases of the second reading
 =============================
 
-Three cases (S1 to S3) were found later by reading the plan, and each held for the plan as written. Three more (S4 to S6) were found while mapping and timing the adder. The table below gives each with its disposition.
+Three cases (S1 to S3) were found later by reading the plan, and each held for the plan as written. Three more (S4 to S6) were found while mapping and timing the adder, and S7 in direct runs of the written library. The table below gives each with its disposition.
 
 .. list-table::
    :header-rows: 1
@@ -114,6 +114,10 @@ Three cases (S1 to S3) were found later by reading the plan, and each held for t
      - OpenSTA writes an arc that has a rise table alone as a single SDF value, which a simulator applies to both edges, so the SDF of the adder gives a falling B to COUT (A low, CIN high) the rising delay.
      - Fixed with S5, because no state-edge of fa_1 is left out. It returns whenever a state-edge is left out of a conditional cell.
      - The SDF of ``make adder`` (build/sta/adder4_tt.sdf) holds two values on every one of its 72 IOPATH lines. No simulator reads the SDF in this project.
+   * - S7
+     - fa_1's falling SUM slew from CIN bends between two slew lines, below the share at their midpoint; the written table missed by 1.89.
+     - Fixed. ``make refine`` also judges listed review points.
+     - reports/refine_tt.md, section 4; tests/unit/test_refine.cpp.
 
 3 Findings of the Release 2 review
 ==================================

@@ -232,6 +232,14 @@ TEST(JudgedReviewPoints, RowsOfTheConditionAndOfEveryConditionOnlyListedByHand) 
 // Committed refinement at tt
 // ======================================================================
 
+std::string committed_report() { return kw::read_file(std::string(KW_SOURCE_DIR) + "/reports/refine_tt.md"); }
+
+kw::GridRow committed_row(const std::string &arc) {
+    auto file = kw::read_grids(std::string(KW_SOURCE_DIR) + "/cells/grids/tt.toml", kw_test::project_catalogue(),
+                               kw_test::kit_range);
+    return file.row_of("fa_1", arc, false);
+}
+
 // fa_1 CIN to COUT (A high, B low), falling output: reports/refine_tt.md gives 2.526 of the bound at
 // the base grid's midpoint 908.829 ps, 1.0255 fF. By hand, fa_1's base slews end at 550.6 and
 // 1500 ps and its first loads are 0.5 and 2.1033 fF (6 and 5 lines, geometric over 10 to 1500 ps
@@ -243,15 +251,13 @@ TEST(CommittedRefinement, InsertedLineOfFa1FollowsFromItsMidpointError) {
     EXPECT_NEAR(slew_line, 908.8, 0.1);
     EXPECT_NEAR(load_line, 1.0255, 1e-4);
 
-    std::string report = kw::read_file(std::string(KW_SOURCE_DIR) + "/reports/refine_tt.md");
+    std::string report = committed_report();
     EXPECT_NE(report.find("| fa_1 CIN-COUT-A=1,B=0 output fall | 1 | slew | 908.829 ps | midpoint | 908.829 | 1.0255 | 2.526 |"),
               std::string::npos);
     EXPECT_NE(report.find("| fa_1 CIN-COUT-A=1,B=0 output fall | 1 | load | 1.0255 fF | midpoint | 908.829 | 1.0255 | 2.526 |"),
               std::string::npos);
 
-    auto file = kw::read_grids(std::string(KW_SOURCE_DIR) + "/cells/grids/tt.toml", kw_test::project_catalogue(),
-                               kw_test::kit_range);
-    const kw::GridRow &row = file.row_of("fa_1", "CIN-COUT-A=1,B=0", false);
+    kw::GridRow row = committed_row("CIN-COUT-A=1,B=0");
     auto has = [](const std::vector<double> &lines, double value, double within) {
         return std::any_of(lines.begin(), lines.end(), [&](double line) { return std::fabs(line - value) < within; });
     };
@@ -271,15 +277,13 @@ TEST(CommittedRefinement, InsertedLinesOfFa1FollowFromItsListedReviewPoints) {
     EXPECT_NEAR(slew_line, 908.8, 0.1);
     EXPECT_NEAR(load_line, 4.3139, 1e-4);
 
-    std::string report = kw::read_file(std::string(KW_SOURCE_DIR) + "/reports/refine_tt.md");
+    std::string report = committed_report();
     EXPECT_NE(report.find("| fa_1 CIN-SUM-A=0,B=0 output fall | 1 | slew | 908.829 ps | review point | 1096.69 | 0.5 | 1.887 |"),
               std::string::npos);
     EXPECT_NE(report.find("| fa_1 CIN-SUM-A=0,B=0 output fall | 1 | load | 4.31387 fF | review point | 1096.69 | 4.3 | 1.233 |"),
               std::string::npos);
 
-    auto file = kw::read_grids(std::string(KW_SOURCE_DIR) + "/cells/grids/tt.toml", kw_test::project_catalogue(),
-                               kw_test::kit_range);
-    const kw::GridRow &row = file.row_of("fa_1", "CIN-SUM-A=0,B=0", false);
+    kw::GridRow row = committed_row("CIN-SUM-A=0,B=0");
     EXPECT_EQ(row.inserted_slews, 1);
     EXPECT_EQ(row.inserted_loads, 1);
     ASSERT_EQ(row.grid.slews_ps.size(), 7u);

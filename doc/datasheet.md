@@ -39,17 +39,17 @@ An arc without `when` is written with the largest delay and slew over its states
 
 A state-edge of a conditional cell, or of an arc with a single state, whose model misses is left out of the library and listed with its figure and error in cells/left_out.toml and as miss:left-out:CELL/ARC/EDGE in signoff/pending. A state of a multi-state arc without `when` cannot be left out alone, because that arc's table holds the slowest state. The unseen-point proof fails once a left-out state-edge comes within the bound, so that it returns to the library.
 
-No state-edge is left out at tt since the refinement of section 4.1 (reports/unseen_tt.md at commit 0bc8167), so every arc of the seven cells is written on both edges. cells/review_points.toml also holds points at which a draw with new seeds found a state-edge outside the bound, of every condition. Review points are run with their cell's other points, never reach the fit, and are judged like midpoints.
+No state-edge is left out at tt since the refinement of section 4.1 (reports/unseen_tt.md at commit 3e2db94), so every arc of the seven cells is written on both edges. cells/review_points.toml also holds points at which a draw with new seeds, or a run at a chosen slew and load, found a state-edge outside the bound. Review points are run with their cell's other points, never reach the fit, and are judged like midpoints.
 
 ### 2.1 Netlists and extraction
 
-`make extract` opens the kit's GDS once in one Magic session (extract/extract.tcl) and extracts every cell flat with `ext2spice lvs`, `cthresh 0` and no resistance into build/extracted/. Devices and capacitors are written sorted and numbered afresh, because Magic's order changes from run to run and every deck key needs the same bytes. netgen compares each extraction with the kit's netlist with `ignore class c`, and `kornerwatch compare` passes only a final "Circuits match uniquely." with no property error, because netgen reports a doubled length inside a unique match. All seven cells match. The extractions depend on the GDS, Magic's tech file and Magic's version alone.
+`make extract` opens the kit's GDS once in one Magic session (extract/extract.tcl) and extracts every cell flat with `ext2spice lvs`, `cthresh 0` and no resistance into build/extracted/. Devices and capacitors are written sorted and numbered afresh, because Magic's order changes from run to run and every deck key needs the same bytes. netgen compares each extraction with the kit's netlist with `ignore class c`, and `kornerwatch compare` passes only a final "Circuits match uniquely." with no property error, because netgen reports a doubled length inside a unique match. All seven cells match.
 
-The catalogue's `netlist` key selects the netlist that every bench simulates for a cell: `extracted` (every cell, and the default), `kit` for the kit's SPICE netlist, or a path from the repository's root. signoff/kornerwatch.toml names the same files, and `kornerwatch liberty` stops on a cell whose key gives another file, so signoff simulates exactly the netlists that were characterised.
+Every cell's `netlist` key in the catalogue selects its extraction (README, section 3), signoff/kornerwatch.toml names the same files, and `kornerwatch liberty` stops on a cell whose key gives another file, so signoff simulates exactly the netlists that were characterised.
 
 ## 3 Benches
 
-Each deck is filled from the templates in decks/ and loads the condition's section of libs.tech/combined/sky130.lib.spice once, only up to its FET models, because the bipolar, diode, resistor, capacitor and legacy models that follow serve no cell and took 6.8 of the 7.3 s of inv_1's charge deck. All 89 decks of a CI run print the same result lines (reports/ci_cost.md). The cell's subcircuit is copied in as text and wired by port name, because Magic lists ports in layout order. One delay deck and one charge deck hold the points of a cell, and a delay deck is split only where every part keeps at least ten library loads of estimated work (a221oi_1 in three decks, fa_1 in eight).
+Each deck is filled from the templates in decks/ and loads the condition's section of libs.tech/combined/sky130.lib.spice once, only up to its FET models, because the bipolar, diode, resistor, capacitor and legacy models that follow serve no cell and took 6.8 of the 7.3 s of inv_1's charge deck. The cell's subcircuit is copied in as text and wired by port name, because Magic lists ports in layout order. One delay deck and one charge deck hold the points of a cell, and a delay deck is split only where every part keeps at least ten library loads of estimated work (a221oi_1 in three decks, fa_1 in nine).
 
 The related pin gets a linear ramp that starts at 20 ps and whose 20 to 80 percent time is the table slew times slew_derate_from_library, and the full ramp T is that time over 0.6. The other inputs hold their state's levels, and the output carries a capacitor at the point's load. The figures of a point are defined below.
 
@@ -89,7 +89,7 @@ In the two-stage form a first stage with a fixed internal load passes a ramp T2 
 
 Both fits use Eigen's Levenberg-Marquardt solver with each residual divided by the bound at its point, max(5 % of the value, 2 ps), and an xtol of 1e-10, because with Eigen's default two runs from a moved start stopped where they started. The delay fit starts from 54 fixed points and the slew fit from 36, and the least cost wins and is refined under the cost r^2 + r^4 where that lowers its worst residual. The two-stage fit also starts from the one-stage answer, so it is never worse on its training points. No step draws a random number, so a run repeats bit for bit.
 
-Every library fit at tt starts from the committed answer of models/kornerwatch_tt.params.json and takes the fixed list where that leaves a training point outside the bound or the file has no start of that form and parameter count. `make sample` writes the file from a fit from the fixed list and fits the sample from it. The 108 fits take 0.8 s, not 286 s, on two cores (`kornerwatch fit -j 2` at commit 5a73b3a). The tables move by at most 1.35 % (0.97 ps, a fa_1 fall transition), 8 fa_1 tables change an inserted line, and the worst training ratios stay 0.63 and 0.92 (`kornerwatch compare-libs`). The watcher's reference keeps the fixed list (miss:warm:watch-reference).
+Every library fit at tt starts from the committed answer of models/kornerwatch_tt.params.json and takes the fixed list where that leaves a training point outside the bound or the file has no start of that form and parameter count. `make sample` writes the file from a fit from the fixed list and fits the sample from it. The 108 fits take 0.8 s, not 286 s, on two cores (`kornerwatch fit -j 2` at commit 5a73b3a). The tables move by at most 0.35 % (1.44 ps, a fa_1 cell_fall), 4 fa_1 tables change an inserted line, and the worst training ratios stay 0.63 and 0.92 (`kornerwatch compare-libs` and `make sample` at commit 537d9d6). The watcher's reference keeps the fixed list (miss:warm:watch-reference).
 
 A cell whose transistors are all gated by its own ports takes the one-stage form. For any other cell `make forms` takes the two-stage form where it cuts the worst training residual at tt by at least a third, or where the one-stage form misses the bound on its training points and the two-stage residual is smaller. The margin keeps the one-stage form where both fit, because the two-stage form contains it and would leave p in a flat valley. The choice is committed in cells/forms.toml and read at every condition.
 
@@ -99,11 +99,11 @@ Three fast-input lines with a falling output miss their step bench and are liste
 
 ### 4.1 Training grid
 
-Each state-edge trains on its own grid, committed in cells/grids/CONDITION.toml. `make refine CONDITION=C` fits every state-edge on the base grid of 6 slews by 5 loads, geometric over the cell's kit index range, ends included, and runs ngspice at every geometric midpoint. Through each midpoint whose error in delay or slew exceeds 0.8 of the bound it inserts a slew line and a load line at the midpoint's own slew and load, runs the new points and fits again. An axis holds at most three inserted lines, the worst midpoints winning where fewer are free, and the refinement stops after two rounds. A line within 2 percent of a watched fixed slew or load is refused (DR4). The states of a cell without `when` share one grid, judged at the worst of their models, because their table is judged at shared points. Every point that the refinement ran and left off the final grid becomes a review point of its condition in cells/review_points.toml (`found = "refine"`). Every other run at C reads the committed grid, and the watcher trains on the tt grid at every condition.
+Each state-edge trains on its own grid, committed in cells/grids/CONDITION.toml. `make refine CONDITION=C` fits every state-edge on the base grid of 6 slews by 5 loads, geometric over the cell's kit index range, ends included, and runs ngspice at every geometric midpoint. Through each midpoint whose error in delay or slew exceeds 0.8 of the bound it inserts a slew line and a load line at the midpoint's own slew and load, runs the new points and fits again. The review points listed by hand for C are judged with the midpoints, because a bend between two lines can stay below the share at their midpoint, and one above the share asks for the middle of each interval that holds it (none on an axis where it lies on a line). Such a point has chosen a grid line, though it never reaches the fit. An axis holds at most three inserted lines, the worst midpoints winning where fewer are free, and the refinement stops after two rounds. A line within 2 percent of a watched fixed slew or load is refused (DR4). The states of a cell without `when` share one grid, judged at the worst of their models, because their table is judged at shared points. Every point that the refinement ran and left off the final grid becomes a review point of its condition in cells/review_points.toml (`found = "refine"`). Every other run at C reads the committed grid, and the watcher trains on the tt grid at every condition.
 
-The base grid's 6 slews and the hinge knee were chosen by `make study` on the kit's plain netlists (reports/training_study_tt.md at commit 1d7b89b). It no longer chooses any grid, and `make study` stays as the record of that choice.
+The base grid's 6 slews and the hinge knee were chosen by `make study` on the kit's plain netlists (reports/training_study_tt.md at commit 1d7b89b), which stays as the record of that choice.
 
-At tt the refinement inserted lines into the ten grids below (reports/refine_tt.md, `make refine CONDITION=tt` at commit 0bc8167). Before and after give the worst unseen point, delay or slew, in bounds, from reports/unseen_tt.md at commits 1b53c20 (base grid) and 0bc8167.
+At tt the refinement inserted lines into the eleven grids below (reports/refine_tt.md, `make refine CONDITION=tt` at commit 6338a82). Before and after give the worst unseen point, delay or slew, in bounds, from reports/unseen_tt.md on the base grid (commit 1b53c20, for fa_1 CIN-SUM-A=0,B=0 commit 1c21dc1 with its review points) and at commit 3e2db94.
 
 | State-edge (output edge) | Slew lines | Load lines | Worst unseen before | After |
 |---|---|---|---|---|
@@ -116,11 +116,12 @@ At tt the refinement inserted lines into the ten grids below (reports/refine_tt.
 | fa_1 CIN-COUT-A=1,B=0 (fall) | 1 | 2 | 2.53 | 0.55 |
 | fa_1 A-SUM-B=0,CIN=0 (fall) | 1 | 1 | 0.87 | 0.34 |
 | fa_1 B-SUM-A=0,CIN=0 (fall) | 1 | 1 | 0.84 | 0.35 |
+| fa_1 CIN-SUM-A=0,B=0 (fall) | 1 | 1 | 1.89 | 0.58 |
 | buf_8 A-X (fall) | 3 | 2 | 1.22 | 0.74 |
 
 Every worst point before was an output slew.
 
-The committed grids add 324 training points and midpoints and 94 review points to the library, 6,624 points against 6,206 on the base grid. `make refine CONDITION=tt` took 33.6 CPU minutes for 5,818 points (tree of commit 5a4c262).
+The committed grids add 346 training points and midpoints and 101 review points to the library, and the listed review points of fa_1 CIN-SUM-A=0,B=0 3 more, 6,656 points against 6,206 on the base grid. `make refine CONDITION=tt` took 29.2 CPU minutes for 5,852 points with no cached deck (the code of commit 6338a82).
 
 ## 5 Liberty
 
@@ -167,7 +168,7 @@ A pool of workers (`-j N`) takes the decks with the most points first, each work
 
 ## 8 Cost
 
-`make cost` times each cell's first state at the four corners of its grid for the catalogue's time a point (reports/point_cost.md). A point takes 0.025 to 0.029 s on inv_1 and up to 0.297 s on fa_1, and loading the whole section took 5.3 to 6.5 s (`make cost` at commit 1d7b89b). They move by a third between runs and gate nothing.
+`make cost` times each cell's first state at the four corners of its grid for the catalogue's time a point (reports/point_cost.md). A point takes 0.025 to 0.029 s on inv_1 and up to 0.297 s on fa_1 (`make cost` at commit 1d7b89b). They move by a third between runs and gate nothing.
 
 ## 9 Watcher
 
@@ -196,7 +197,7 @@ The watched values of each state-edge are defined below. Tolerances are relative
 | delay, slew | the model at the fixed point |
 | sense, form | timing_sense as derived from the function, and the model form |
 
-The conditions of one model section and one netlist share their decks, unlike the design's one deck a condition, and the control block sets each condition's temperature, reltol, method and supply before its points.
+The conditions of one model section and one netlist share their decks, and the control block sets each condition's temperature, reltol, method and supply before its points.
 
 ### 9.1 Conditions
 
@@ -254,22 +255,22 @@ Four faults test the watcher, each a `[[fault]]` of signoff/kornerwatch.toml. si
 | wrong sense on mux2i_1 | src/catalogue/catalogue.cpp, the sense derivation | sense of mux2i_1/S-Y-A0=1,A1=0/rise |
 | length of one transistor doubled in nand3_2 | cells/catalogue.toml points nand3_2 at a copy of its extraction with the l= of X5 (an NMOS finger that A gates) doubled | delay of nand3_2/A-Y-B=1,C=1/fall |
 
-The compiler runs through ccache, keyed relative to the checkout with its cache in build/ccache, which a copy carries, so a copy compiles only the unity batch (eight sources) of the file that its patch changed. Every build that the Makefile starts runs under C.UTF-8, because ccache hashes the locale and signoff's Python sets LC_CTYPE (tests/cases/ccache/locale.sh). A fault's command takes the library's decks from the cache, and only the length fault simulates its cell again.
+A copy carries build/ccache, so it compiles only the unity batch of the file that its patch changed (README, section 5). A fault's command takes the library's decks from the cache, and only the length fault simulates its cell again.
 
 ## 10 Measured figures
 
-A row below that cites a report comes from the run of `make check` and `make kit-tables` at commit 0bc8167 that wrote it.
+A row below that cites a report comes from .ci/run at commit 3e2db94, whose chain figures equal those of reports/fo4_tt.md at commit 0bc8167.
 
 | Figure | Value | Run |
 |---|---|---|
 | state-edges left out of the library | 0 of 108 | reports/unseen_tt.md |
-| worst unseen-point error, models of written state-edges | 0.58 of the bound in delay (mux2i_1 A1-Y-A0=0,S=1, rise), 0.74 in slew (buf_8 A-X, fall) | reports/unseen_tt.md |
-| model against ngspice at unseen points, median delay and slew | 0.2 % and 0.4 % over 2,956 points | reports/kit_tables_tt.md |
-| model against the kit's tables at unseen points, median delay and slew | 6.0 % and 8.2 % over 1,672 points | reports/kit_tables_tt.md |
+| worst unseen-point error, models of written state-edges | 0.58 of the bound in delay (mux2i_1 A1-Y-A0=0,S=1, rise, and fa_1 CIN-SUM-A=0,B=0, fall), 0.74 in slew (buf_8 A-X, fall) | reports/unseen_tt.md |
+| model against ngspice at unseen points, median delay and slew | 0.2 % and 0.4 % over 2,966 points | reports/kit_tables_tt.md |
+| model against the kit's tables at unseen points, median delay and slew | 6.0 % and 8.2 % over 1,690 points | reports/kit_tables_tt.md |
 | tau and p_inv, model (step bench) | 12.825 ps and 1.098 (12.805 ps and 1.130) | reports/effort_tt.md |
 | timed chain, path error for a rising and a falling input | +2.62 % and +0.39 % (1,711.0 ps against 1,667.3 ps, 2,550.0 ps against 2,540.1 ps) | reports/fo4_tt.md |
 | adder's longest path, and the longest through a falling carry | 1,904.3 ps, a[0] to sum[3], the same path | reports/adder_tt.md |
-| median against the kit's tt tables, signoff's reference check | 5.87 % (limit 10 %) | `signoff run` on the tree of commit b414d88 |
-| watched values outside against their own baselines | 0 of 130 at each of the ten conditions | `make check` at commit 0bc8167 |
+| median against the kit's tt tables, signoff's reference check | 5.89 % (limit 10 %) | `signoff run` in .ci/run at commit 3e2db94 |
+| watched values outside against their own baselines | 0 of 130 at each of the ten conditions | `make check` at commit 3e2db94 |
 | planted faults, rows outside | 12 (swap), 34 (pin capacitance), 2 (sense), 12 (length) of 130, and 0 in the clean copy | the same signoff run |
 | .ci/run on a clean clone, 2 cores | passed in 2,661 s, 0.82 of the 3,247 s of commit 4119c5d run before it, the build 0.63 (miss:budget:ci-cost, reports/ci_cost.md) | .ci/run at commits 4119c5d and c91ac09 on `taskset -c 0,1` |
