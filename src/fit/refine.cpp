@@ -527,8 +527,8 @@ int run_refine(const Settings &settings, const std::vector<FixedLines> &fixed) {
               "every geometric midpoint of the grid and at the review points listed by hand for it in " +
               settings.review_points + ", and through every such point whose error in delay or slew exceeds " +
               formatted("%g", refine_share) + " of the bound a slew line and a load line are inserted at the geometric "
-              "middle of that point's intervals (none on an axis where a review point lies on a line), at most " + std::to_string(refine_axis_lines) +
-              " inserted lines an axis and " + std::to_string(refine_rounds) +
+              "middle of that point's intervals (none on an axis where a review point lies on a line), at most " +
+              std::to_string(refine_axis_lines) + " inserted lines an axis and " + std::to_string(refine_rounds) +
               " rounds. The states of a cell without when share one grid, judged at the worst of their models. "
               "A ratio is the larger of the delay and slew errors over the bound, max(5 % of the simulated value, 2 ps).\n\n";
     report += "Units of one grid: " + std::to_string(units.size()) + " (" + std::to_string(edges.size()) +

@@ -99,7 +99,7 @@ Three fast-input lines with a falling output miss their step bench and are liste
 
 ### 4.1 Training grid
 
-Each state-edge trains on its own grid, committed in cells/grids/CONDITION.toml. `make refine CONDITION=C` fits every state-edge on the base grid of 6 slews by 5 loads, geometric over the cell's kit index range, ends included, and runs ngspice at every geometric midpoint. Through each midpoint whose error in delay or slew exceeds 0.8 of the bound it inserts a slew line and a load line at the midpoint's own slew and load, runs the new points and fits again. The review points listed by hand for C are judged with the midpoints, because a bend between two lines can stay below the share at their midpoint, and one above the share asks for the middle of each interval that holds it (none on an axis where it lies on a line). Such a point has chosen a grid line, though it never reaches the fit. An axis holds at most three inserted lines, the worst midpoints winning where fewer are free, and the refinement stops after two rounds. A line within 2 percent of a watched fixed slew or load is refused (DR4). The states of a cell without `when` share one grid, judged at the worst of their models, because their table is judged at shared points. Every point that the refinement ran and left off the final grid becomes a review point of its condition in cells/review_points.toml (`found = "refine"`). Every other run at C reads the committed grid, and the watcher trains on the tt grid at every condition.
+Each state-edge trains on its own grid, committed in cells/grids/CONDITION.toml. `make refine CONDITION=C` fits every state-edge on the base grid of 6 slews by 5 loads, geometric over the cell's kit index range, ends included, and runs ngspice at every geometric midpoint. Through each midpoint whose error in delay or slew exceeds 0.8 of the bound it inserts a slew line and a load line at the midpoint's own slew and load, runs the new points and fits again. The review points listed by hand for C are judged with the midpoints, because a bend between two lines can stay below the share at their midpoint, and one above the share asks for the middle of each interval that holds it (none on an axis where it lies on a line). Such a point has chosen a grid line, though it never reaches the fit. An axis holds at most three inserted lines, the worst points winning where fewer are free, and the refinement stops after two rounds. A line within 2 percent of a watched fixed slew or load is refused (DR4). The states of a cell without `when` share one grid, judged at the worst of their models, because their table is judged at shared points. Every point that the refinement ran and left off the final grid becomes a review point of its condition in cells/review_points.toml (`found = "refine"`). Every other run at C reads the committed grid, and the watcher trains on the tt grid at every condition.
 
 The base grid's 6 slews and the hinge knee were chosen by `make study` on the kit's plain netlists (reports/training_study_tt.md at commit 1d7b89b), which stays as the record of that choice.
 
